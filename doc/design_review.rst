@@ -1,0 +1,88 @@
+Design review
+=============
+
+This is the project's table of the findings from the design review of the first release. The review was done before any design work, by reading and hand calculation. It covered ordinary operation, limits and mode changes, and budgets. No limit was changed. Each row gives the case that fails, how serious it is, what the design does about it, and the test or run that shows that the fix holds.
+
+In this release only the skeleton of the input pair exists. You will find its sizing file, its xschem schematic and its Magic layout (ABBA over BAAB with dummies, in a p+ guard ring), sign-off ``drc``, ``lvs`` and ``pex`` of the pair, and tcltest tests of the sizing-dict reader and of the common-centroid placement. The lookup tables, the sizer, the benches and the ``bench`` command, the prediction check and the planted faults are later work. A row whose test is not yet built says so, and the parts that its test needs stay on the pending list in ``signoff/pending`` until they are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - 1
+     - If ``cmstep`` starts with the nodes at vcm + vstep and C_SNS has just been reset at vcm, the whole error is stored on C_SNS. ``inn`` then sits at vcm, the common mode never moves, and ``settle_ns`` reads 0 even with ``ibias`` open.
+     - serious
+     - C_SNS is reset in unity gain with the nodes at vcm, and the step is injected at t0. ``settle_ns`` is printed only when the final common mode lies within 10 mV of vcm.
+     - Covered later by a bench test with ``ibias`` open that must print no value, and by the ``cm_settle`` row in sign-off. Neither is built yet.
+   * - 2
+     - A reset with the loop open and both inputs at vcm puts the output at its balance point plus the gain times the offset. With a balance point near 1.0 V and 3.3 mV of offset (1σ), most dies rail, and a die railed low can't correct a positive drift.
+     - serious
+     - The reset is done in unity gain, so the output rests at vcm plus the offset and can move either way.
+     - Covered later by a few mismatch samples of ``cmstep`` in the project's tests, not yet built.
+   * - 3
+     - Tables with one temperature a process overstate gm at ss_hot. Sized from 27 °C data, the pair loses 12 to 15 % of gm at 85 °C, and settling takes 20.4 to 21 ns against the 20 ns row.
+     - serious
+     - The tables are keyed by the sign-off corners (process and temperature), with one model load a process, and the sizer designs gm at ss_hot from the 85 °C table.
+     - Covered later by a lookup-table test for each corner and by the prediction check at ss_hot, not yet built.
+   * - 4
+     - An offset budget of 3.3 mV (1σ) for mismatch alone gives 9.9 mV at 3σ before the 1.3 to 2.1 mV of systematic offset. A sigma taken from 40 samples can also read 18 % high, so most seed sets fail the ±10 mV row.
+     - serious
+     - The budget is 2.2 mV (1σ) for mismatch and 1 mV systematic. Sigma comes from the kit's mismatch models through the tables. The pair has a W·L of 120 µm² or more, and the mirror and folding sources run at gm/ID near 5.
+     - Covered later by the ``offset`` row (40 samples) in sign-off and a second seed of the project's bench, recorded as a score. Neither is built yet.
+   * - 5
+     - The ABBA over BAAB array needs four fingers a device. A 15-finger device drawn as 16 fingers is 6.7 % too wide and fails LVS.
+     - serious
+     - The sizer rounds the pair to a multiple of four fingers and matched pairs to an even count. The generator draws exactly the fingers in the sizing file and never rounds again.
+     - For the pair, a tcltest test of the reader that must reject a finger count that is not a multiple of four, the placement test of the common-centroid array, and ``lvs`` of the pair in sign-off. Covered later by a sizer test on the finger counts, not yet built.
+   * - 6
+     - The NMOS-to-PMOS transfer device of the bias sees 1.8 V at ss and 2.6 V at ff. Uncascoded, it moves the folding current by about 13 %. Sized at ss, the block draws 266 µA at ff. Sized at ff, the folding current at ss falls below the tail and a cascode turns off while the pair slews.
+     - serious
+     - The transfer device is cascoded. The sizer checks the folding-to-tail ratio at ss and ff, and the supply current at ff_hot.
+     - Covered later by a sizer test on that ratio at ss and ff and by the ``supply_current`` row at every corner, not yet built.
+   * - 7
+     - The planted gds fault either crashes the sizer (Inf times 0 is a domain error in Tcl), which catches nothing, or, with only one gds dropped, moves the gain by 5.4 dB, which a factor-of-2 tolerance lets through.
+     - serious
+     - A prediction is finite or is reported as failed. The tolerances are 3 dB on gain, 20 % on gm and 25 % on UGB, and the patch names the term it drops.
+     - Covered later by the ``gds_dropped`` fault in sign-off and by prediction-check tests with a non-finite and a missing prediction, not yet built.
+   * - 8
+     - An estimate that counts only the folding-node pole overstates the phase margin. The mirror doublet costs about 8° and the cascode source nodes 2.5°, which leaves about 63° before extraction. A 1.2 µm PMOS cascode drops it to about 56°.
+     - serious
+     - The PMOS cascodes are 0.8 µm long or less, the mirror runs at gm/ID near 5, and the folding-node wiring is kept short. The sizer prints each phase term.
+     - Covered later by the ``phase_margin`` row after extraction at every corner, not yet built.
+   * - 9
+     - When the gm of the folding sources is close to that of the pair, the input noise at ss_hot is about 10.5 nV/√Hz against the 10 nV/√Hz stretch row.
+     - minor
+     - The folding sources and the mirror run at gm/ID near 5, which gives about 9.2 nV/√Hz.
+     - Covered later by the ``input_noise`` stretch row in sign-off and one point compared with a hand calculation, not yet built.
+   * - 10
+     - In the sensor, reading ΔVBE through the resistor adds about 0.31 °C per mV of core OTA offset after the one-point trim. The core current also spreads 2:1, which crowds the 10 µA supply row.
+     - minor
+     - ΔVBE is taken at the two emitters, the VBE branch runs at half the core current, and the resistor is sized for 1 µA at ss and 0 °C.
+     - Covered later by the sensor's stretch rows and by ΔVBE at 27 °C compared with kT/q·ln 8 = 53.8 mV, not yet built.
+
+The review also recomputed these budgets, and all of them close. The feedback factor is 0.42, and slewing adds about 0.6 ns for the 0.15 V step. With the tail halved, the UGB is near 63 MHz at ss_hot, so that fault fails its row. The NMOS pair's tail has about 0.54 V at ss_cold and stays saturated. CI needs about 100 model loads, some 10 minutes of simulation on two cores.
+
+Second review
+-------------
+
+This case was filed from reading the plan, before anything was simulated. A behavioural simulation was then run for it, and its set-up and results are in ``doc/studies/reset_residual.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - 1
+     - After a read phase that corrected a full 0.15 V error, ``out`` sits 0.31 V from vcm. When the reset ties ``out`` to ``inn``, charge sharing over 3.15 pF leaves both about 0.20 V off, and the 5 ns left in the 25 ns read phase is far too short to settle this. The error that remains on C_SNS moves the regulated common mode away from vcm. ``cmstep`` starts from a finished reset, so it can't see this. With a behavioural OTA (0.76 mS, ±100 µA), 80 mV remains after 5 ns, and the residual falls under 0.75 mV only after 24.2 ns, because the last part settles at C/gm of about 4 ns.
+     - serious
+     - The reset is scheduled outside the read phase, with at least 25 ns of closed switch plus the non-overlap. That leaves 0.62 mV on C_SNS from the full 0.31 V start. The timing of the first release has no such slot, so the design must create one.
+     - Open. The OTA and ``cmstep`` are not built yet. This rule goes into the description of the ``cmstep`` bench, which will be written with the benches: the reset is scheduled outside the read phase with a stated duration and residual, and ``cmstep`` runs successive conversions with that switch timing, each starting from the previous output level. Until then, the case is held open under the pending row ``rx_icmfb:spec:cm_settle``. The behavioural deck ``doc/studies/reset_residual.sp`` covers it now.

@@ -1,0 +1,95 @@
+# ilot-sizer command line
+
+set ilot_root [file dirname [file normalize [info script]]]
+foreach source {sizing placement guard_ring xschem} {
+    source [file join $ilot_root lib $source.tcl]
+}
+
+set ilot_usage {
+    {lut    "lut build -device D -L {0.5 0.8 1.2} -corners {tt ss ff} -out luts/" "not built yet"}
+    {size   "size ota -spec S -topology folded_cascode -out build/B" "not built yet"}
+    {emit   "emit xschem build/B" ""}
+    {check  "check sizing FILE | check guard_ring build/B" ""}
+    {bench  "bench build/B -corners {tt ss ff} -mc N -seed S" "not built yet"}
+    {report "report build/B" "not built yet"}
+}
+
+# Print the usage lines
+proc ilot_usage {{channel stderr}} {
+    global ilot_usage
+    puts $channel "usage:"
+    foreach entry $ilot_usage {
+        lassign $entry command line state
+        set note [expr {$state eq "" ? "" : "   ($state)"}]
+        puts $channel "  tclsh ilot.tcl $line$note"
+    }
+}
+
+# Check the guard ring of every drawn pair cell of a build
+proc ilot_check_guard_ring {build} {
+    set sizing [::ilot::sizing::read [file join $build sizing.tcl]]
+    set checked 0
+    dict for {cell body} [dict get $sizing cells] {
+        set pair [::ilot::sizing::devices_with_role $sizing $cell pair]
+        if {[llength $pair] != 2} continue
+        set net [dict get $body devices [lindex $pair 0] pins b]
+        set flat [file join $build layout ${cell}_flat.mag]
+        lassign [::ilot::guard_ring::check $flat $net] devices ring
+        puts "guard ring of $cell: closed around $devices device shapes, $ring ring shapes, labelled $net"
+        incr checked
+    }
+    if {$checked == 0} {
+        return -code error "[file join $build sizing.tcl]: no pair cell to check"
+    }
+}
+
+# Run one command
+proc ilot_main {arguments} {
+    global ilot_usage
+    set command [lindex $arguments 0]
+    set rest [lrange $arguments 1 end]
+    switch -- $command {
+        emit {
+            if {[lindex $rest 0] ne "xschem" || [llength $rest] != 2} {
+                return -code error "usage: tclsh ilot.tcl emit xschem build/B"
+            }
+            ::ilot::xschem::emit [lindex $rest 1]
+        }
+        check {
+            lassign $rest what target
+            if {[llength $rest] != 2} {
+                return -code error "usage: tclsh ilot.tcl check sizing FILE | check guard_ring build/B"
+            }
+            switch -- $what {
+                sizing {
+                    ::ilot::sizing::read $target
+                    puts "$target: sizing dict is well formed"
+                }
+                guard_ring {
+                    ilot_check_guard_ring $target
+                }
+                default {
+                    return -code error "unknown check '$what' (known: sizing, guard_ring)"
+                }
+            }
+        }
+        help - "" {
+            ilot_usage stdout
+        }
+        default {
+            foreach entry $ilot_usage {
+                lassign $entry name line state
+                if {$name eq $command} {
+                    return -code error "'$command' is $state: tclsh ilot.tcl $line"
+                }
+            }
+            ilot_usage
+            return -code error "unknown command '$command'"
+        }
+    }
+}
+
+if {[catch {ilot_main $argv} message]} {
+    puts stderr "ilot: $message"
+    exit 1
+}

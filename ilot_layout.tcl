@@ -1,0 +1,68 @@
+# ilot-sizer layout in Magic
+
+set ilot_root [file dirname [file normalize [info script]]]
+foreach source {sizing placement draw} {
+    source [file join $ilot_root lib $source.tcl]
+}
+
+# Stop Magic with one line and an exit code
+proc ilot_fail {message} {
+    puts stderr "ilot_layout: $message"
+    exit 1
+}
+
+# Draw every cell that the layout knows
+proc ilot_draw {build} {
+    set sizing [::ilot::sizing::read [file join $build sizing.tcl]]
+    set partial [file join $build layout.partial]
+    file delete -force $partial
+    file mkdir $partial
+    set here [pwd]
+    cd $partial
+    set drawn {}
+    dict for {cell body} [dict get $sizing cells] {
+        if {[llength [::ilot::sizing::devices_with_role $sizing $cell pair]] != 2} {
+            puts "ilot_layout: $cell has no generator yet, skipped"
+            continue
+        }
+        puts "ilot_layout: drawing $cell"
+        ::ilot::draw::pair $sizing $cell
+        lappend drawn $cell
+    }
+    if {$drawn eq ""} {
+        cd $here
+        return -code error "no cell of [file join $build sizing.tcl] could be drawn"
+    }
+
+    # Write the cells, the GDS and a flat copy for the checks
+    foreach cell $drawn {
+        writeall force $cell {*}[cellname list children $cell]
+    }
+    foreach cell $drawn {
+        load $cell -silent
+        select top cell
+        gds write $cell.gds
+        flatten ${cell}_flat
+        load ${cell}_flat -silent
+        save ${cell}_flat.mag
+        load $cell -silent
+        select top cell
+        puts "ilot_layout: $cell is [box size] internal units of 5 nm"
+    }
+    cd $here
+
+    # Replace the previous layout only now
+    set layout [file join $build layout]
+    file delete -force $layout
+    file rename $partial $layout
+    puts "ilot_layout: wrote $layout"
+}
+
+set ilot_build [lindex $argv end]
+if {[llength $argv] < 1 || ![file isdirectory $ilot_build]} {
+    ilot_fail "usage: magic -dnull -noconsole -rcfile \$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ilot_layout.tcl BUILD_DIR ('$ilot_build' is not a folder)"
+}
+if {[catch {ilot_draw $ilot_build} message]} {
+    ilot_fail $message
+}
+exit 0

@@ -1,0 +1,209 @@
+# Sizing dict reader and writer
+
+namespace eval ::ilot::sizing {
+    variable format 1
+    variable devices {nfet_g5v0d10v5 pfet_g5v0d10v5 pnp_05v5}
+    variable top_keys {format kit prefix block ports cells predictions}
+    variable cell_keys {ports devices}
+    variable device_keys {type role w wf nf l m pins}
+    variable mos_pins {d g s b}
+    variable pnp_pins {c b e}
+}
+
+# Report a fault in a sizing file and stop
+proc ::ilot::sizing::fail {file message} {
+    return -code error -errorcode {ILOT SIZING} "$file: $message"
+}
+
+# Read a sizing file in a safe interpreter and check it
+proc ::ilot::sizing::read {file} {
+    if {![file exists $file]} {
+        fail $file "no such sizing file"
+    }
+    set safe [interp create -safe]
+    set channel [open $file r]
+    set text [::read $channel]
+    close $channel
+    if {[catch {$safe eval $text} message]} {
+        interp delete $safe
+        fail $file "does not evaluate as Tcl: $message"
+    }
+    if {![$safe eval {info exists sizing}]} {
+        interp delete $safe
+        fail $file "sets no variable sizing"
+    }
+    set sizing [$safe eval {set sizing}]
+    interp delete $safe
+    check $file $sizing
+    return $sizing
+}
+
+# Check the structure and the device rules
+proc ::ilot::sizing::check {file sizing} {
+    variable format
+    variable top_keys
+    variable cell_keys
+    variable device_keys
+    if {[catch {dict size $sizing}]} {
+        fail $file "sizing is not a dict"
+    }
+    foreach key $top_keys {
+        if {![dict exists $sizing $key]} {
+            fail $file "missing key '$key'"
+        }
+    }
+    if {[dict get $sizing format] != $format} {
+        fail $file "format [dict get $sizing format] is not $format"
+    }
+    check_kit $file [dict get $sizing kit]
+    set prefix [dict get $sizing prefix]
+    set block [dict get $sizing block]
+    if {![regexp {^[a-z][a-z0-9]*$} $prefix]} {
+        fail $file "prefix '$prefix' is not a lower-case word"
+    }
+    if {[string first "${prefix}_" $block] != 0} {
+        fail $file "block '$block' does not carry the prefix '${prefix}_'"
+    }
+    if {[catch {dict size [dict get $sizing predictions]}]} {
+        fail $file "predictions is not a dict"
+    }
+    if {[catch {dict size [dict get $sizing cells]}]} {
+        fail $file "cells is not a dict"
+    }
+    dict for {cell body} [dict get $sizing cells] {
+        if {[string first "${prefix}_" $cell] != 0} {
+            fail $file "cell '$cell' does not carry the prefix '${prefix}_'"
+        }
+        if {[catch {dict size $body}]} {
+            fail $file "cell '$cell' is not a dict"
+        }
+        foreach key $cell_keys {
+            if {![dict exists $body $key]} {
+                fail $file "cell '$cell' is missing key '$key'"
+            }
+        }
+        set ports [dict get $body ports]
+        if {[llength $ports] == 0 || [llength [lsort -unique $ports]] != [llength $ports]} {
+            fail $file "cell '$cell' has an empty or repeated port list"
+        }
+        if {[catch {dict size [dict get $body devices]}]} {
+            fail $file "devices of '$cell' is not a dict"
+        }
+        dict for {name device} [dict get $body devices] {
+            check_device $file $cell $name $device
+        }
+        check_pair $file $cell [dict get $body devices]
+    }
+}
+
+# Check that the kit lies under PDK_ROOT
+proc ::ilot::sizing::check_kit {file kit} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        fail $file "PDK_ROOT is not set, so kit '$kit' can't be found"
+    }
+    if {![file isdirectory [file join $env(PDK_ROOT) $kit libs.tech]]} {
+        fail $file "kit '$kit' is not installed under $env(PDK_ROOT)"
+    }
+}
+
+# Check one device entry
+proc ::ilot::sizing::check_device {file cell name device} {
+    variable devices
+    variable device_keys
+    variable mos_pins
+    variable pnp_pins
+    set where "device '$name' of '$cell'"
+    if {[catch {dict size $device}]} {
+        fail $file "$where is not a dict"
+    }
+    foreach key $device_keys {
+        if {![dict exists $device $key]} {
+            fail $file "$where is missing key '$key'"
+        }
+    }
+    set type [dict get $device type]
+    if {$type ni $devices} {
+        fail $file "$where has unknown device type '$type' (known: $devices)"
+    }
+    foreach key {w wf l} {
+        set value [dict get $device $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            fail $file "$where has $key '$value', not a positive number"
+        }
+    }
+    foreach key {nf m} {
+        set value [dict get $device $key]
+        if {![string is integer -strict $value] || $value < 1} {
+            fail $file "$where has $key '$value', not a whole number of one or more"
+        }
+    }
+    set total [expr {[dict get $device wf] * [dict get $device nf]}]
+    if {abs($total - [dict get $device w]) > 1e-6 * $total} {
+        fail $file "$where has w [dict get $device w], but wf times nf is $total"
+    }
+    set expected [expr {$type eq "pnp_05v5" ? $pnp_pins : $mos_pins}]
+    set pins [dict get $device pins]
+    if {[catch {dict keys $pins} names] || [lsort $names] ne [lsort $expected]} {
+        fail $file "$where must connect exactly the pins $expected"
+    }
+    if {$type ne "pnp_05v5"} {
+        if {[dict get $device l] < 0.5} {
+            fail $file "$where has l [dict get $device l], under the 0.5 um minimum of $type"
+        }
+        if {[dict get $device wf] < 0.42} {
+            fail $file "$where has finger width [dict get $device wf], under the 0.42 um minimum"
+        }
+    }
+}
+
+# Check the finger counts of matched groups
+proc ::ilot::sizing::check_pair {file cell devices} {
+    set pair {}
+    dict for {name device} $devices {
+        set role [dict get $device role]
+        set nf [dict get $device nf]
+        if {$role eq "pair"} {
+            lappend pair $name
+            if {$nf % 4 != 0} {
+                fail $file "pair device '$name' of '$cell' has $nf fingers, not a multiple of four for the ABBA over BAAB array"
+            }
+        } elseif {[dict exists $device match] && $nf % 2 != 0} {
+            fail $file "matched device '$name' of '$cell' has $nf fingers, not an even count"
+        }
+    }
+    if {[llength $pair] ni {0 2}} {
+        fail $file "'$cell' has [llength $pair] pair devices, not two"
+    }
+    if {[llength $pair] == 2} {
+        lassign $pair first second
+        foreach key {type w wf nf l m} {
+            if {[dict get $devices $first $key] != [dict get $devices $second $key]} {
+                fail $file "pair devices '$first' and '$second' of '$cell' differ in $key"
+            }
+        }
+    }
+}
+
+# Return the names of a cell's devices with a role, in name order
+proc ::ilot::sizing::devices_with_role {sizing cell role} {
+    set names {}
+    dict for {name device} [dict get $sizing cells $cell devices] {
+        if {[dict get $device role] eq $role} {
+            lappend names $name
+        }
+    }
+    return [lsort $names]
+}
+
+# Write a sizing dict to a file, through a temporary file
+proc ::ilot::sizing::write {file sizing title} {
+    check $file $sizing
+    file mkdir [file dirname $file]
+    set partial $file.partial
+    set channel [open $partial w]
+    puts $channel "# $title"
+    puts $channel "set sizing [list $sizing]"
+    close $channel
+    file rename -force $partial $file
+}

@@ -1,0 +1,497 @@
+# Xschem schematic writer and netlister
+
+namespace eval ::ilot::xschem {
+    variable here [file normalize [file dirname [info script]]]
+    # Kit symbol of each device type this writer can draw
+    variable symbols {
+        nfet_g5v0d10v5 sky130_fd_pr/nfet_g5v0d10v5.sym
+        pfet_g5v0d10v5 sky130_fd_pr/pfet_g5v0d10v5.sym
+    }
+    # Settings given to every xschem run, after the kit's xschemrc:
+    # undo in memory (disk undo clashes when many runs start at once),
+    # the top level written as a .subckt, the default device format
+    # (W=total width, nf, L, mult) with the X prefix, and no TCP listener
+    variable settings {set undo_type memory; set top_is_subckt 1; set lvs_netlist 0; set spiceprefix 1; set bespice_listen_port {}}
+    variable files {sch sym spice}
+}
+
+source [file join $::ilot::xschem::here sizing.tcl]
+
+# Report a fault and stop, naming the file at fault
+proc ::ilot::xschem::fail {file message} {
+    return -code error -errorcode {ILOT XSCHEM} "$file: $message"
+}
+
+# Write schematics, symbols and netlists for every cell of build_dir/sizing.tcl
+# into build_dir/xschem.partial, then move them into build_dir/xschem once
+# every cell netlisted; on a failure xschem/ stays as it was, and after an
+# xschem failure xschem.partial keeps its log; return the netlists
+proc ::ilot::xschem::emit {build_dir} {
+    variable files
+    set build_dir [file normalize $build_dir]
+    set sizing_file [file join $build_dir sizing.tcl]
+    set sizing [::ilot::sizing::read $sizing_file]
+    set kit_dir [kit_dir $sizing]
+    set rcfile [file join $kit_dir xschemrc]
+    if {![file isfile $rcfile]} {
+        fail $rcfile "no xschemrc in the kit"
+    }
+    set cells [dict get $sizing cells]
+    dict for {cell body} $cells {
+        check_cell $sizing_file $cell $body
+    }
+    set partial [file join $build_dir xschem.partial]
+    set final [file join $build_dir xschem]
+    file delete -force $partial
+    file mkdir $partial
+    dict for {cell body} $cells {
+        write_symbol [file join $partial $cell.sym] $body
+        write_schematic [file join $partial $cell.sch] $kit_dir $body
+    }
+    home_folder
+    dict for {cell body} $cells {
+        netlist $rcfile $partial $cell $body
+    }
+    file mkdir $final
+    set written {}
+    dict for {cell body} $cells {
+        relocate [file join $partial $cell.spice] [file join $final $cell.sch]
+        foreach extension $files {
+            file rename -force [file join $partial $cell.$extension] [file join $final $cell.$extension]
+        }
+        lappend written [file join $final $cell.spice]
+    }
+    file delete -force $partial
+    return $written
+}
+
+# Return the kit's xschem folder
+proc ::ilot::xschem::kit_dir {sizing} {
+    global env
+    return [file join $env(PDK_ROOT) [dict get $sizing kit] libs.tech xschem]
+}
+
+# Check that a cell uses only names and devices this writer can draw
+proc ::ilot::xschem::check_cell {file cell body} {
+    variable symbols
+    if {![regexp {^[A-Za-z0-9_]+$} $cell]} {
+        fail $file "cell name '$cell' is not made of letters, digits and underscores"
+    }
+    foreach port [dict get $body ports] {
+        if {![regexp {^[A-Za-z0-9_]+$} $port]} {
+            fail $file "port '$port' of '$cell' is not made of letters, digits and underscores"
+        }
+    }
+    dict for {name device} [dict get $body devices] {
+        set type [dict get $device type]
+        if {![dict exists $symbols $type]} {
+            fail $file "device '$name' of '$cell' has type '$type', which the xschem writer can't draw yet (it draws [dict keys $symbols])"
+        }
+        if {![regexp {^[A-Za-z0-9_]+$} $name]} {
+            fail $file "device name '$name' of '$cell' is not made of letters, digits and underscores"
+        }
+        dict for {pin net} [dict get $device pins] {
+            if {![regexp {^[A-Za-z0-9_]+$} $net]} {
+                fail $file "net '$net' on pin $pin of device '$name' of '$cell' is not made of letters, digits and underscores"
+            }
+        }
+    }
+}
+
+# Return the pins of a kit symbol as a dict name -> {x y}
+proc ::ilot::xschem::symbol_pins {file} {
+    if {[catch {open $file r} channel]} {
+        fail $file "can't read the kit symbol: $channel"
+    }
+    set text [read $channel]
+    close $channel
+    set pins {}
+    foreach line [split $text \n] {
+        if {[regexp {^B 5 (\S+) (\S+) (\S+) (\S+) \{(.*)\}$} $line -> x1 y1 x2 y2 attributes]
+                && [regexp {(?:^|\s)name=(\S+)} $attributes -> name]} {
+            dict set pins $name [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+        }
+    }
+    if {[dict size $pins] == 0} {
+        fail $file "kit symbol has no pins"
+    }
+    return $pins
+}
+
+# Return the direction of each port: in (gates only), out (drains, no
+# sources or bulk) or inout
+proc ::ilot::xschem::port_directions {body} {
+    set directions {}
+    foreach port [dict get $body ports] {
+        set uses {}
+        dict for {name device} [dict get $body devices] {
+            dict for {pin net} [dict get $device pins] {
+                if {$net eq $port} {
+                    lappend uses $pin
+                }
+            }
+        }
+        set uses [lsort -unique $uses]
+        if {$uses eq "g"} {
+            dict set directions $port in
+        } elseif {"d" in $uses && "s" ni $uses && "b" ni $uses} {
+            dict set directions $port out
+        } else {
+            dict set directions $port inout
+        }
+    }
+    return $directions
+}
+
+# Format a number for a schematic attribute
+proc ::ilot::xschem::number {value} {
+    return [format %.12g [expr {double($value)}]]
+}
+
+# Return a name with the prefix that is not in taken
+proc ::ilot::xschem::fresh_name {prefix index taken} {
+    while {"$prefix$index" in $taken} {
+        incr index
+    }
+    return $prefix$index
+}
+
+# Write a file in one go
+proc ::ilot::xschem::write_file {file text} {
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Write the symbol of a cell: one pin per port, in port order, inputs on
+# the left and the other pins on the right
+proc ::ilot::xschem::write_symbol {file body} {
+    set directions [port_directions $body]
+    set left 0
+    set right 0
+    set pins {}
+    foreach port [dict get $body ports] {
+        set direction [dict get $directions $port]
+        if {$direction eq "in"} {
+            set y [expr {$left * 20}]
+            incr left
+            append pins "L 4 -80 $y -60 $y {}\n"
+            append pins "B 5 -82.5 [expr {$y - 2.5}] -77.5 [expr {$y + 2.5}] {name=$port dir=$direction}\n"
+            append pins "T {$port} -55 [expr {$y - 6}] 0 0 0.2 0.2 {}\n"
+        } else {
+            set y [expr {$right * 20}]
+            incr right
+            append pins "L 4 60 $y 80 $y {}\n"
+            append pins "B 5 77.5 [expr {$y - 2.5}] 82.5 [expr {$y + 2.5}] {name=$port dir=$direction}\n"
+            append pins "T {$port} 55 [expr {$y - 6}] 0 1 0.2 0.2 {}\n"
+        }
+    }
+    set bottom [expr {([tcl::mathfunc::max $left $right] - 1) * 20 + 20}]
+    set text "v {xschem version=3.4.5 file_version=1.2}\n"
+    append text "G {}\n"
+    append text "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\n"
+    append text "V {}\nS {}\nE {}\n"
+    append text "P 4 5 -60 -20 60 -20 60 $bottom -60 $bottom -60 -20 {}\n"
+    append text $pins
+    append text "T {@symname} 0 -45 0 0 0.3 0.3 {hcenter=true}\n"
+    append text "T {@name} 0 [expr {$bottom + 5}] 0 0 0.2 0.2 {hcenter=true}\n"
+    write_file $file $text
+}
+
+# Write the schematic of a cell: port pins in port order, then each device
+# with a short wire and a net label on every pin
+proc ::ilot::xschem::write_schematic {file kit_dir body} {
+    variable symbols
+    set directions [port_directions $body]
+    set devices [dict get $body devices]
+    set taken [dict keys $devices]
+    set text "v {xschem version=3.4.5 file_version=1.2}\n"
+    append text "G {}\nK {}\nV {}\nS {}\nE {}\n"
+    set index 0
+    foreach port [dict get $body ports] {
+        set symbol [dict get {in ipin out opin inout iopin} [dict get $directions $port]]
+        set name [fresh_name p [incr index] $taken]
+        lappend taken $name
+        append text "C {devices/$symbol.sym} -300 [expr {$index * 30}] 0 0 {name=$name lab=$port}\n"
+    }
+    set x 0
+    set labels 0
+    dict for {name device} $devices {
+        set type [dict get $device type]
+        set symbol [dict get $symbols $type]
+        set pins [symbol_pins [file join $kit_dir $symbol]]
+        set attributes [list name=$name \
+            L=[number [dict get $device l]] \
+            W=[number [dict get $device w]] \
+            nf=[format %d [dict get $device nf]] \
+            mult=[format %d [dict get $device m]] \
+            model=$type spiceprefix=X]
+        append text "C {$symbol} $x 0 0 0 {[join $attributes]}\n"
+        dict for {pin net} [dict get $device pins] {
+            set key [string toupper $pin]
+            if {![dict exists $pins $key]} {
+                fail [file join $kit_dir $symbol] "kit symbol has no pin $key"
+            }
+            lassign [dict get $pins $key] px py
+            # Lead the wire away from the symbol, label at its end
+            if {abs($px) >= abs($py)} {
+                set dx [expr {$px < 0 ? -40 : 40}]
+                set dy 0
+                set orientation [expr {$px < 0 ? "0 0" : "0 1"}]
+            } else {
+                set dx 0
+                set dy [expr {$py < 0 ? -40 : 40}]
+                set orientation [expr {$py < 0 ? "3 0" : "1 0"}]
+            }
+            set x1 [number [expr {$x + $px}]]
+            set y1 [number $py]
+            set x2 [number [expr {$x + $px + $dx}]]
+            set y2 [number [expr {$py + $dy}]]
+            set label [fresh_name l [incr labels] $taken]
+            lappend taken $label
+            append text "N $x1 $y1 $x2 $y2 {lab=$net}\n"
+            append text "C {devices/lab_pin.sym} $x2 $y2 $orientation {name=$label sig_type=std_logic lab=$net}\n"
+        }
+        incr x 240
+    }
+    write_file $file $text
+}
+
+# Make sure $HOME/.xschem exists: without it xschem may write no netlist
+proc ::ilot::xschem::home_folder {} {
+    global env
+    if {![info exists env(HOME)] || $env(HOME) eq ""} {
+        fail HOME "HOME is not set, and xschem needs a .xschem folder in it"
+    }
+    set folder [file join $env(HOME) .xschem]
+    if {[catch {file mkdir $folder} message]} {
+        fail $folder "can't make xschem's user folder: $message"
+    }
+}
+
+# Netlist one cell's schematic with xschem and check the netlist
+proc ::ilot::xschem::netlist {rcfile partial cell body} {
+    variable settings
+    set schematic [file join $partial $cell.sch]
+    set spice [file join $partial $cell.spice]
+    set log [file join $partial $cell.log]
+    file delete -force $spice
+    set start [clock seconds]
+    set status [catch {
+        exec xschem -n -s -q -x -r --rcfile $rcfile --tcl $settings \
+            -o $partial --netlist_filename $cell.spice $schematic \
+            < /dev/null >& $log
+    } message options]
+    if {$status} {
+        set code [dict get $options -errorcode]
+        switch -- [lindex $code 0] {
+            CHILDSTATUS {
+                fail $schematic "xschem exited with status [lindex $code 2][log_excerpt $log]"
+            }
+            CHILDKILLED {
+                fail $schematic "xschem was killed by [lindex $code 2][log_excerpt $log]"
+            }
+            default {
+                fail $schematic "could not run xschem: $message"
+            }
+        }
+    }
+    if {![file isfile $spice]} {
+        fail $schematic "xschem exited with success but wrote no netlist $spice[log_excerpt $log]"
+    }
+    if {[file mtime $spice] < $start} {
+        fail $spice "netlist is older than this xschem run"
+    }
+    check_netlist $spice $cell $body
+}
+
+# Point the netlist's sch_path comment, which names the schematic xschem
+# read in xschem.partial, at the schematic's final place
+proc ::ilot::xschem::relocate {spice schematic} {
+    set channel [open $spice r]
+    set text [read $channel]
+    close $channel
+    set replacement [string map {\\ \\\\ & \\&} "** sch_path: $schematic"]
+    regsub -line {^\*\* sch_path: .*$} $text $replacement text
+    write_file $spice $text
+}
+
+# Return the lines of an xschem log that tell what went wrong
+proc ::ilot::xschem::log_excerpt {log} {
+    if {[catch {open $log r} channel]} {
+        return ""
+    }
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set found [lsearch -all -inline -regexp -nocase $lines {error|not found|unable|missing|fail}]
+    if {[llength $found] == 0} {
+        set found [lrange $lines end end]
+    }
+    set found [lrange $found 0 2]
+    if {[llength $found] == 0} {
+        return " (see $log)"
+    }
+    return " ([join $found {; }]; see $log)"
+}
+
+# Check that a netlist holds only the cell's subckt, with the dict's ports
+# and devices
+proc ::ilot::xschem::check_netlist {spice cell body} {
+    set channel [open $spice r]
+    set text [read $channel]
+    close $channel
+    if {[regexp -line {^.*IS MISSING.*$} $text line]} {
+        fail $spice "xschem could not find a symbol: [string trim $line]"
+    }
+    set inside 0
+    set subckts 0
+    foreach line [logical_lines $spice] {
+        set word [string tolower [lindex [split [string trim $line]] 0]]
+        if {$word eq ".subckt"} {
+            incr subckts
+            set inside 1
+        } elseif {$word eq ".ends"} {
+            set inside 0
+        } elseif {!$inside} {
+            fail $spice "netlist holds more than the subckt: '$line'"
+        }
+    }
+    if {$subckts != 1} {
+        fail $spice "netlist holds $subckts subckts, not one"
+    }
+    set ports [subckt_ports $spice $cell]
+    if {$ports ne [dict get $body ports]} {
+        fail $spice "subckt $cell has ports {$ports}, not the sizing's {[dict get $body ports]}"
+    }
+    set found [subckt_devices $spice $cell]
+    set devices [dict get $body devices]
+    if {[llength $found] != [dict size $devices]} {
+        fail $spice "subckt $cell has [llength $found] devices, not the sizing's [dict size $devices]"
+    }
+    foreach line $found {
+        set name [string range [dict get $line name] 1 end]
+        if {![dict exists $devices $name]} {
+            fail $spice "device [dict get $line name] is not in the sizing"
+        }
+        set device [dict get $devices $name]
+        set where "device [dict get $line name]"
+        set model sky130_fd_pr__[dict get $device type]
+        if {[dict get $line model] ne $model} {
+            fail $spice "$where has model [dict get $line model], not $model"
+        }
+        set nets {}
+        foreach pin {d g s b} {
+            lappend nets [dict get $device pins $pin]
+        }
+        if {[dict get $line nodes] ne $nets} {
+            fail $spice "$where connects {[dict get $line nodes]}, not {$nets} (d g s b)"
+        }
+        foreach {key param} {w w l l nf nf m mult} {
+            set params [dict get $line params]
+            if {![dict exists $params $param]} {
+                fail $spice "$where has no $param"
+            }
+            set value [dict get $params $param]
+            set want [dict get $device $key]
+            if {![string is double -strict $value] || abs($value - $want) > 1e-9 * abs($want)} {
+                fail $spice "$where has $param=$value, not $want"
+            }
+        }
+    }
+}
+
+# Return the lines of a SPICE file with continuations joined and comments
+# and blank lines dropped
+proc ::ilot::xschem::logical_lines {file} {
+    if {[catch {open $file r} channel]} {
+        fail $file "can't read the netlist: $channel"
+    }
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trimright $line "\r"]
+        set trimmed [string trim $line]
+        if {$trimmed eq "" || [string index $trimmed 0] eq "*"} {
+            continue
+        }
+        if {[string index $trimmed 0] eq "+" && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $trimmed 1 end]"
+        } else {
+            lappend lines $trimmed
+        }
+    }
+    return $lines
+}
+
+# Split a SPICE line into words, keeping 'quoted expressions' whole
+proc ::ilot::xschem::spice_words {line} {
+    return [regexp -all -inline {(?:[^\s']|'[^']*')+} $line]
+}
+
+# Return the logical lines of a subckt: its header and its body
+proc ::ilot::xschem::subckt_lines {spice_file cell} {
+    set lines [logical_lines $spice_file]
+    set header -1
+    set index 0
+    foreach line $lines {
+        set words [spice_words $line]
+        if {[string equal -nocase [lindex $words 0] .subckt]
+                && [string equal -nocase [lindex $words 1] $cell]} {
+            set header $index
+            break
+        }
+        incr index
+    }
+    if {$header < 0} {
+        fail $spice_file "no .subckt $cell"
+    }
+    set body {}
+    foreach line [lrange $lines [expr {$header + 1}] end] {
+        if {[string equal -nocase [lindex [spice_words $line] 0] .ends]} {
+            return [list [lindex $lines $header] $body]
+        }
+        lappend body $line
+    }
+    fail $spice_file "subckt $cell has no .ends"
+}
+
+# Return the port list of the .subckt line of a cell
+proc ::ilot::xschem::subckt_ports {spice_file cell} {
+    lassign [subckt_lines $spice_file $cell] header
+    set ports {}
+    foreach word [lrange [spice_words $header] 2 end] {
+        if {[string first = $word] >= 0 || [string equal -nocase $word params:]
+                || [string index $word 0] in {$ ;}} {
+            break
+        }
+        lappend ports $word
+    }
+    return $ports
+}
+
+# Return the X instances of a subckt, each a dict with name, nodes, model
+# and params (lower-case keys)
+proc ::ilot::xschem::subckt_devices {spice_file cell} {
+    lassign [subckt_lines $spice_file $cell] header body
+    set devices {}
+    foreach line $body {
+        set words [spice_words $line]
+        if {![string equal -nocase [string index [lindex $words 0] 0] x]} {
+            continue
+        }
+        set positional {}
+        set params {}
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^([^=]+)=(.*)$} $word -> key value]} {
+                dict set params [string tolower $key] $value
+            } else {
+                lappend positional $word
+            }
+        }
+        lappend devices [dict create name [lindex $words 0] \
+            nodes [lrange $positional 0 end-1] model [lindex $positional end] \
+            params $params]
+    }
+    return $devices
+}

@@ -1,0 +1,25 @@
+# Shared test helpers
+
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+# Give the tests a fresh scratch folder under the system's temporary folder
+close [file tempfile scratch_base ilot_tests]
+file delete $scratch_base
+file mkdir $scratch_base
+configure -tmpdir $scratch_base
+
+# Read a whole file
+proc slurp {file} {
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Remove the scratch folder after the tests
+proc finish {} {
+    cleanupTests
+    file delete -force $::scratch_base
+}

@@ -1,0 +1,147 @@
+# Sizing dict reader
+
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+source [file join $root lib sizing.tcl]
+
+set case [file join $root tests cases rx_icmfb_pair.sizing.tcl]
+set scratch [makeDirectory sizing_scratch]
+
+# Read the case and change one value
+proc case_with {path value} {
+    set sizing [::ilot::sizing::read $::case]
+    dict set sizing {*}$path $value
+    return $sizing
+}
+
+# Write a sizing dict as a file without checking it
+proc write_raw {name text} {
+    set file [file join $::scratch $name]
+    set channel [open $file w]
+    puts $channel $text
+    close $channel
+    return $file
+}
+
+test sizing-1.1 {the pair case reads} -body {
+    set sizing [::ilot::sizing::read $case]
+    list [dict get $sizing block] [::ilot::sizing::devices_with_role $sizing rx_icmfb_pair pair]
+} -result {rx_icmfb {m1 m2}}
+
+test sizing-2.1 {a missing file fails with its name} -body {
+    ::ilot::sizing::read [file join $scratch absent.tcl]
+} -returnCodes error -match glob -result {*absent.tcl: no such sizing file}
+
+test sizing-2.2 {a garbled file fails with its name} -body {
+    ::ilot::sizing::read [write_raw garbled.tcl "set sizing \{format 1 kit"]
+} -returnCodes error -match glob -result {*garbled.tcl: does not evaluate as Tcl*}
+
+test sizing-2.3 {a file that sets no sizing fails} -body {
+    ::ilot::sizing::read [write_raw empty.tcl "set other 1"]
+} -returnCodes error -match glob -result {*empty.tcl: sets no variable sizing}
+
+test sizing-2.4 {a file that runs a command fails in the safe interpreter} -body {
+    ::ilot::sizing::read [write_raw unsafe.tcl "exec true\nset sizing {}"]
+} -returnCodes error -match glob -result {*unsafe.tcl: does not evaluate as Tcl*}
+
+test sizing-3.1 {a missing key fails} -body {
+    set sizing [::ilot::sizing::read $case]
+    dict unset sizing ports
+    ::ilot::sizing::check case $sizing
+} -returnCodes error -result {case: missing key 'ports'}
+
+test sizing-3.2 {a device missing its length fails} -body {
+    set sizing [::ilot::sizing::read $case]
+    dict unset sizing cells rx_icmfb_pair devices m1 l
+    ::ilot::sizing::check case $sizing
+} -returnCodes error -result {case: device 'm1' of 'rx_icmfb_pair' is missing key 'l'}
+
+test sizing-4.1 {a kit that is not installed fails} -body {
+    ::ilot::sizing::check case [case_with kit nokit]
+} -returnCodes error -match glob -result {case: kit 'nokit' is not installed under *}
+
+test sizing-4.2 {an unknown device fails} -body {
+    ::ilot::sizing::check case [case_with {cells rx_icmfb_pair devices m1 type} nfet_01v8]
+} -returnCodes error -match glob -result {*device 'm1' of 'rx_icmfb_pair' has unknown device type 'nfet_01v8'*}
+
+test sizing-5.1 {28 fingers pass, 26 and 30 fail the multiple of four} -body {
+    set results {}
+    foreach nf {26 28 30} {
+        set sizing [::ilot::sizing::read $case]
+        foreach device {m1 m2} {
+            dict set sizing cells rx_icmfb_pair devices $device nf $nf
+            dict set sizing cells rx_icmfb_pair devices $device w [expr {4 * $nf}]
+        }
+        lappend results [catch {::ilot::sizing::check case $sizing}]
+    }
+    set results
+} -result {1 0 1}
+
+test sizing-5.2 {the message names the pair device and its count} -body {
+    set sizing [::ilot::sizing::read $case]
+    dict set sizing cells rx_icmfb_pair devices m1 nf 30
+    dict set sizing cells rx_icmfb_pair devices m1 w 120
+    ::ilot::sizing::check case $sizing
+} -returnCodes error -result {case: pair device 'm1' of 'rx_icmfb_pair' has 30 fingers, not a multiple of four for the ABBA over BAAB array}
+
+test sizing-5.3 {a matched device with an odd count fails, an even one passes} -body {
+    set sizing [::ilot::sizing::read $case]
+    dict set sizing cells rx_icmfb_pair devices m3 {type pfet_g5v0d10v5 role fold w 12 wf 4 nf 3 l 1.2 m 1 match fold pins {d dp g vss s vss b vss}}
+    set odd [catch {::ilot::sizing::check case $sizing} message]
+    dict set sizing cells rx_icmfb_pair devices m3 nf 4
+    dict set sizing cells rx_icmfb_pair devices m3 w 16
+    list $odd $message [catch {::ilot::sizing::check case $sizing}]
+} -result {1 {case: matched device 'm3' of 'rx_icmfb_pair' has 3 fingers, not an even count} 0}
+
+test sizing-5.4 {unequal pair devices fail} -body {
+    ::ilot::sizing::check case [case_with {cells rx_icmfb_pair devices m2 l} 0.8]
+} -returnCodes error -result {case: pair devices 'm1' and 'm2' of 'rx_icmfb_pair' differ in l}
+
+test sizing-6.1 {a total width that is not wf times nf fails} -body {
+    ::ilot::sizing::check case [case_with {cells rx_icmfb_pair devices m1 w} 110]
+} -returnCodes error -result {case: device 'm1' of 'rx_icmfb_pair' has w 110, but wf times nf is 112}
+
+test sizing-6.2 {a length of 0.5 um passes and 0.49 um fails} -body {
+    set results {}
+    foreach l {0.49 0.5} {
+        set sizing [::ilot::sizing::read $case]
+        dict set sizing cells rx_icmfb_pair devices m1 l $l
+        dict set sizing cells rx_icmfb_pair devices m2 l $l
+        lappend results [catch {::ilot::sizing::check case $sizing}]
+    }
+    set results
+} -result {1 0}
+
+test sizing-6.3 {a finger of 0.42 um passes and 0.41 um fails} -body {
+    set results {}
+    foreach wf {0.41 0.42} {
+        set sizing [::ilot::sizing::read $case]
+        foreach device {m1 m2} {
+            dict set sizing cells rx_icmfb_pair devices $device wf $wf
+            dict set sizing cells rx_icmfb_pair devices $device w [expr {$wf * 28}]
+        }
+        lappend results [catch {::ilot::sizing::check case $sizing}]
+    }
+    set results
+} -result {1 0}
+
+test sizing-6.4 {a block without the prefix fails} -body {
+    ::ilot::sizing::check case [case_with block icmfb]
+} -returnCodes error -result {case: block 'icmfb' does not carry the prefix 'rx_'}
+
+test sizing-7.1 {a written dict reads back equal} -body {
+    set sizing [::ilot::sizing::read $case]
+    set file [file join $scratch written.tcl]
+    ::ilot::sizing::write $file $sizing "Sizing written by the test"
+    expr {[::ilot::sizing::read $file] eq $sizing}
+} -result 1
+
+test sizing-7.2 {a bad dict is not written over a good file} -body {
+    set sizing [::ilot::sizing::read $case]
+    set file [file join $scratch kept.tcl]
+    ::ilot::sizing::write $file $sizing "Sizing written by the test"
+    dict set sizing kit nokit
+    catch {::ilot::sizing::write $file $sizing "Broken"}
+    expr {[::ilot::sizing::read $file] eq [::ilot::sizing::read $case]}
+} -result 1
+
+finish

@@ -1,0 +1,247 @@
+# Tests of the xschem writer
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. lib xschem.tcl]
+set case [file join $here cases rx_icmfb_pair.sizing.tcl]
+set cell rx_icmfb_pair
+
+# Made folders and files, removed by forget
+set made {}
+
+# Return a fresh empty folder under the system temp dir
+proc fresh_folder {} {
+    global env made
+    set tmp /tmp
+    if {[info exists env(TMPDIR)] && [file isdirectory $env(TMPDIR)]} {
+        set tmp $env(TMPDIR)
+    }
+    close [file tempfile reserved [file join $tmp ilot-xschem]]
+    file mkdir $reserved.d
+    lappend made $reserved $reserved.d
+    return $reserved.d
+}
+
+# Remove every made folder and file
+proc forget {} {
+    global made
+    foreach path $made {
+        file delete -force $path
+    }
+    set made {}
+}
+
+# Write a file in one go
+proc put {file text} {
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Return a file's content
+proc get {file} {
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Return a build folder whose sizing file is the case file
+proc case_build {} {
+    global case
+    set build [fresh_folder]
+    file copy $case [file join $build sizing.tcl]
+    return $build
+}
+
+# Return a build folder whose sizing file sets the given dict
+proc dict_build {sizing} {
+    set build [fresh_folder]
+    put [file join $build sizing.tcl] "# Test sizing\nset sizing [list $sizing]\n"
+    return $build
+}
+
+# Put a fake xschem running the given shell body first on PATH
+proc fake_xschem {body} {
+    global env saved_path
+    set bin [fresh_folder]
+    put [file join $bin xschem] "#!/bin/sh\n$body\n"
+    file attributes [file join $bin xschem] -permissions 0755
+    set saved_path $env(PATH)
+    set env(PATH) $bin:$env(PATH)
+}
+
+# Take the fake xschem off PATH, if it is on
+proc real_xschem {} {
+    global env saved_path
+    if {[info exists saved_path]} {
+        set env(PATH) $saved_path
+        unset saved_path
+    }
+}
+
+# Return the error message of a script, or "no error"
+proc message_of {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "no error"
+}
+
+test xschem-1.1 {the subckt ports follow the sizing's port order} -setup {
+    set build [case_build]
+} -body {
+    ::ilot::xschem::emit $build
+    set sizing [::ilot::sizing::read [file join $build sizing.tcl]]
+    set want [dict get $sizing cells $cell ports]
+    set got [::ilot::xschem::subckt_ports [file join $build xschem $cell.spice] $cell]
+    expr {$got eq $want ? "same" : "got {$got}, want {$want}"}
+} -cleanup {
+    forget
+} -result same
+
+test xschem-1.2 {two device lines with total width, fingers, length, mult and model} -setup {
+    set build [case_build]
+} -body {
+    ::ilot::xschem::emit $build
+    set spice [file join $build xschem $cell.spice]
+    lassign [::ilot::xschem::subckt_lines $spice $cell] header body
+    set report [list lines [llength $body]]
+    foreach device [::ilot::xschem::subckt_devices $spice $cell] {
+        set params [dict get $device params]
+        lappend report [dict get $device model] \
+            [expr {[dict get $params w] == 112}] \
+            [expr {[dict get $params nf] == 28}] \
+            [expr {[dict get $params l] == 1.2}] \
+            [expr {[dict get $params mult] == 1}]
+    }
+    set report
+} -cleanup {
+    forget
+} -result {lines 2 sky130_fd_pr__nfet_g5v0d10v5 1 1 1 1 sky130_fd_pr__nfet_g5v0d10v5 1 1 1 1}
+
+test xschem-1.3 {the pair devices connect the sizing's nets} -setup {
+    set build [case_build]
+} -body {
+    ::ilot::xschem::emit $build
+    set nodes {}
+    foreach device [::ilot::xschem::subckt_devices [file join $build xschem $cell.spice] $cell] {
+        lappend nodes [dict get $device name] [dict get $device nodes]
+    }
+    set nodes
+} -cleanup {
+    forget
+} -result {Xm1 {dp inp tail vss} Xm2 {dn inn tail vss}}
+
+test xschem-1.4 {schematic, symbol pins in port order, no wrapper, no partial folder} -setup {
+    set build [case_build]
+} -body {
+    ::ilot::xschem::emit $build
+    set folder [file join $build xschem]
+    set pins [regexp -all -inline -line {^B 5 .*name=(\S+)} [get [file join $folder $cell.sym]]]
+    set report [list [file isfile [file join $folder $cell.sch]]]
+    lappend report [lmap {line name} $pins {set name}]
+    lappend report [file exists [file join $build xschem.partial]]
+    set controls {}
+    foreach line [::ilot::xschem::logical_lines [file join $folder $cell.spice]] {
+        set word [string tolower [lindex $line 0]]
+        if {[string index $word 0] eq "."} {
+            lappend controls $word
+        }
+    }
+    lappend report $controls
+} -cleanup {
+    forget
+} -result {1 {inp inn dp dn tail vss} 0 {.subckt .ends}}
+
+test xschem-2.1 {a garbled sizing file fails, naming it, and leaves xschem/ untouched} -setup {
+    set build [case_build]
+} -body {
+    ::ilot::xschem::emit $build
+    set spice [file join $build xschem $cell.spice]
+    set before [get $spice]
+    set sizing_file [file join $build sizing.tcl]
+    put $sizing_file "set sizing \{format 1 kit\n"
+    set message [message_of {::ilot::xschem::emit $build}]
+    list [string first $sizing_file $message] [expr {[get $spice] eq $before}] \
+        [file exists [file join $build xschem.partial]]
+} -cleanup {
+    forget
+} -result {0 1 0}
+
+test xschem-2.2 {a device of unknown type fails, naming the file and the type} -setup {
+    set sizing [::ilot::sizing::read $case]
+    dict set sizing cells $cell devices m2 type nfet_bogus
+    set build [dict_build $sizing]
+} -body {
+    message_of {::ilot::xschem::emit $build}
+} -cleanup {
+    forget
+} -match glob -result "[file join * sizing.tcl]: device 'm2' of '$cell' has unknown device type 'nfet_bogus'*"
+
+test xschem-2.3 {a pnp device is refused, naming the file} -setup {
+    set sizing [::ilot::sizing::read $case]
+    dict set sizing cells $cell devices q1 \
+        {type pnp_05v5 role ref w 3.4 wf 3.4 nf 1 l 3.4 m 1 pins {c vss b vss e tail}}
+    set build [dict_build $sizing]
+} -body {
+    list [message_of {::ilot::xschem::emit $build}] [file exists [file join $build xschem]]
+} -cleanup {
+    forget
+} -match glob -result [list "[file join * sizing.tcl]: device 'q1' of '$cell' has type 'pnp_05v5', which the xschem writer can't draw yet*" 0]
+
+test xschem-2.4 {a missing sizing file fails, naming it} -setup {
+    set build [fresh_folder]
+} -body {
+    message_of {::ilot::xschem::emit $build}
+} -cleanup {
+    forget
+} -match glob -result "[file join * sizing.tcl]: no such sizing file"
+
+test xschem-2.5 {xschem exiting with success but writing nothing fails and keeps xschem/} -setup {
+    set build [case_build]
+} -body {
+    ::ilot::xschem::emit $build
+    set spice [file join $build xschem $cell.spice]
+    set before [get $spice]
+    fake_xschem "exit 0"
+    set message [message_of {::ilot::xschem::emit $build}]
+    list [string match "*$cell.sch: xschem exited with success but wrote no netlist*" $message] \
+        [expr {[get $spice] eq $before}]
+} -cleanup {
+    real_xschem
+    forget
+} -result {1 1}
+
+test xschem-2.6 {xschem exiting with failure fails with its status} -setup {
+    set build [case_build]
+} -body {
+    fake_xschem "echo 'Error: something broke' >&2; exit 3"
+    set message [message_of {::ilot::xschem::emit $build}]
+    list $message [file exists [file join $build xschem]]
+} -cleanup {
+    real_xschem
+    forget
+} -match glob -result [list "*$cell.sch: xschem exited with status 3 (Error: something broke; see *)" 0]
+
+test xschem-3.1 {subckt_ports joins continuation lines and stops at parameters} -setup {
+    set spice [file join [fresh_folder] cont.spice]
+    put $spice "* comment\n.subckt other a b\n.ends\n.SUBCKT cont a b\n* between\n+ c\n+ d w=1\nx1 a b c d other\n.ends\n"
+} -body {
+    ::ilot::xschem::subckt_ports $spice cont
+} -cleanup {
+    forget
+} -result {a b c d}
+
+test xschem-3.2 {subckt_ports fails on a missing cell, naming the file} -setup {
+    set spice [file join [fresh_folder] none.spice]
+    put $spice ".subckt other a b\n.ends\n"
+} -body {
+    message_of {::ilot::xschem::subckt_ports $spice cont}
+} -cleanup {
+    forget
+} -match glob -result "*none.spice: no .subckt cont"
+
+cleanupTests
