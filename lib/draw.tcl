@@ -205,29 +205,40 @@ proc ::ilot::draw::pair {sizing cell} {
     }
 
     # Join sources and drains on metal2 tracks over each row
+    # Keep the same track order in both rows, so that the two drain straps come out equally long.
     set source_tracks {}
     foreach row_number {0 1} {
         set y_centre [expr {-$row_number * $row_pitch}]
-        set sign [expr {$row_number == 0 ? 1 : -1}]
         set tracks [dict create $tail $y_centre \
-            [dict get $nets a d] [expr {$y_centre + $sign * $track_pitch}] \
-            [dict get $nets b d] [expr {$y_centre - $sign * $track_pitch}]]
+            [dict get $nets a d] [expr {$y_centre + $track_pitch}] \
+            [dict get $nets b d] [expr {$y_centre - $track_pitch}]]
         dict set source_tracks $row_number $tracks
-        set first_edge {}
+        set spans {}
         foreach unit $units {
             lassign $unit side count edge unit_y unit_row
             if {$side eq "dummy" || $unit_row != $row_number} continue
-            if {$first_edge eq ""} {set first_edge $edge}
-            set last_edge [expr {$edge + $count * $pitch + $contact}]
+            set right [expr {$edge + $count * $pitch + $contact}]
+            set drain [dict get $nets $side d]
+            foreach net [list $tail $drain] {
+                if {[dict exists $spans $net]} {
+                    lassign [dict get $spans $net] low high
+                    dict set spans $net [list [expr {min($low, $edge)}] [expr {max($high, $right)}]]
+                } else {
+                    dict set spans $net [list $edge $right]
+                }
+            }
             set column 0
             foreach x [columns $edge $count $pitch] {
-                set net [expr {$column % 2 == 0 ? $tail : [dict get $nets $side d]}]
+                set net [expr {$column % 2 == 0 ? $tail : $drain}]
                 via1 $x [dict get $tracks $net]
                 incr column
             }
         }
+
+        # Run each track over its own units only
         dict for {net y} $tracks {
-            rect metal2 $first_edge [expr {$y - $track / 2.0}] $last_edge [expr {$y + $track / 2.0}]
+            lassign [dict get $spans $net] low high
+            rect metal2 $low [expr {$y - $track / 2.0}] $high [expr {$y + $track / 2.0}]
         }
     }
 
