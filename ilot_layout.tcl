@@ -13,7 +13,8 @@ proc ilot_fail {message} {
 
 # Draw every cell that the layout knows
 proc ilot_draw {build} {
-    set sizing [::ilot::sizing::read [file join $build sizing.tcl]]
+    set file [file join $build sizing.tcl]
+    set sizing [::ilot::sizing::read $file]
     set partial [file join $build layout.partial]
     file delete -force $partial
     file mkdir $partial
@@ -26,12 +27,15 @@ proc ilot_draw {build} {
             continue
         }
         puts "ilot_layout: drawing $cell"
-        ::ilot::draw::pair $sizing $cell
+        if {[catch {::ilot::draw::pair $sizing $cell} message]} {
+            cd $here
+            return -code error "$file: $cell: $message"
+        }
         lappend drawn $cell
     }
     if {$drawn eq ""} {
         cd $here
-        return -code error "no cell of [file join $build sizing.tcl] could be drawn"
+        return -code error "$file: no cell could be drawn"
     }
 
     # Write the cells, the GDS and a flat copy for the checks
@@ -47,7 +51,8 @@ proc ilot_draw {build} {
         save ${cell}_flat.mag
         load $cell -silent
         select top cell
-        puts "ilot_layout: $cell is [box size] internal units of 5 nm"
+        lassign [box size] width height
+        puts [format "ilot_layout: %s is %.2f by %.2f um" $cell [expr {$width / 200.0}] [expr {$height / 200.0}]]
     }
     cd $here
 

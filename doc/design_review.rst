@@ -3,7 +3,7 @@ Design review
 
 This is the project's table of the findings from the design review of the first release. The review was done before any design work, by reading and hand calculation. It covered ordinary operation, limits and mode changes, and budgets. No limit was changed. Each row gives the case that fails, how serious it is, what the design does about it, and the test or run that shows that the fix holds.
 
-In this release only the skeleton of the input pair exists. You will find its sizing file, its xschem schematic and its Magic layout (ABBA over BAAB with dummies, in a p+ guard ring), sign-off ``drc``, ``lvs`` and ``pex`` of the pair, and tcltest tests of the sizing-dict reader and of the common-centroid placement. The lookup tables, the sizer, the benches and the ``bench`` command, the prediction check and the planted faults are later work. A row whose test is not yet built says so, and the parts that its test needs stay on the pending list in ``signoff/pending`` until they are built.
+In this release only the input pair is built. You will find its sizing file, its xschem schematic and its Magic layout (ABBA over BAAB with dummies, in a p+ guard ring), sign-off ``drc``, ``lvs`` and ``pex`` of the pair, the guard-ring check with its planted fault ``guard_ring_removed``, and tcltest tests of the sizing-dict reader and of the common-centroid placement. The lookup tables, the sizer, the benches and the ``bench`` command, the prediction check and the other two planted faults are later work. A row whose test is not yet built says so, and the parts that its test needs stay on the pending list in ``signoff/pending`` until they are built.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +70,7 @@ The review also recomputed these budgets, and all of them close. The feedback fa
 Second review
 -------------
 
-This case was filed from reading the plan, before anything was simulated. A behavioural simulation was then run for it, and its set-up and results are in ``doc/studies/reset_residual.md``.
+This case was filed from reading the plan, before anything was simulated. A behavioural simulation was then run for it (``ngspice -b doc/studies/reset_residual.sp``), and its set-up and results are in ``doc/studies/reset_residual.md``.
 
 .. list-table::
    :header-rows: 1
@@ -85,4 +85,4 @@ This case was filed from reading the plan, before anything was simulated. A beha
      - After a read phase that corrected a full 0.15 V error, ``out`` sits 0.31 V from vcm. When the reset ties ``out`` to ``inn``, charge sharing over 3.15 pF leaves both about 0.20 V off, and the 5 ns left in the 25 ns read phase is far too short to settle this. The error that remains on C_SNS moves the regulated common mode away from vcm. ``cmstep`` starts from a finished reset, so it can't see this. With a behavioural OTA (0.76 mS, ±100 µA), 80 mV remains after 5 ns, and the residual falls under 0.75 mV only after 24.2 ns, because the last part settles at C/gm of about 4 ns.
      - serious
      - The reset is scheduled outside the read phase, with at least 25 ns of closed switch plus the non-overlap. That leaves 0.62 mV on C_SNS from the full 0.31 V start. The timing of the first release has no such slot, so the design must create one.
-     - Open. The OTA and ``cmstep`` are not built yet. This rule goes into the description of the ``cmstep`` bench, which will be written with the benches: the reset is scheduled outside the read phase with a stated duration and residual, and ``cmstep`` runs successive conversions with that switch timing, each starting from the previous output level. Until then, the case is held open under the pending row ``rx_icmfb:spec:cm_settle``. The behavioural deck ``doc/studies/reset_residual.sp`` covers it now.
+     - Open. The OTA and ``cmstep`` are not built yet. The rule stands in the description of the ``cmstep`` bench in ``doc/benches.md``, for when the benches are written: the reset is scheduled outside the read phase with a stated duration and residual, and ``cmstep`` runs successive conversions with that switch timing, each starting from the previous output level. Until then, the case is held open under the pending row ``rx_icmfb:spec:cm_settle``. The behavioural deck ``doc/studies/reset_residual.sp`` shows the case, and shows no fix.

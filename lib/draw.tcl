@@ -106,6 +106,9 @@ proc ::ilot::draw::pair {sizing cell} {
     lassign [::ilot::sizing::devices_with_role $sizing $cell pair] first second
     set device [dict get $body devices $first]
     set type [dict get $device type]
+    if {$type ne "nfet_g5v0d10v5"} {
+        return -code error "the pair generator draws nfet_g5v0d10v5 in a p+ ring, not $type"
+    }
     set wf [dict get $device wf]
     set l [dict get $device l]
     set nf [dict get $device nf]
@@ -127,6 +130,7 @@ proc ::ilot::draw::pair {sizing cell} {
     load $cell -silent
     select top cell
     erase *
+    units internal
     snap internal
 
     # Place the rows

@@ -67,7 +67,12 @@ test layout-2.2 {a garbled sizing file leaves the earlier layout untouched} -bod
         [file exists [file join $good layout.partial]]
 } -result {1 1 0}
 
-test layout-2.3 {a missing build folder fails} -body {
+test layout-2.3 {a pair of another device fails with one line naming the file} -body {
+    set build [build_with layout_pmos [string map {nfet_g5v0d10v5 pfet_g5v0d10v5} [slurp $case]]]
+    draw $build
+} -match glob -result {1 {ilot_layout: */layout_pmos/sizing.tcl: rx_icmfb_pair: the pair generator draws nfet_g5v0d10v5 in a p+ ring, not pfet_g5v0d10v5}}
+
+test layout-2.4 {a missing build folder fails} -body {
     draw [file join [temporaryDirectory] layout_absent]
 } -match glob -result {1 {ilot_layout: usage: *is not a folder)}}
 

@@ -75,4 +75,13 @@ The sign-off command is `signoff`, a tool that this project needs and does not c
 | planted fault `guard_ring_removed` | caught by `check guard_ring` |
 | area | 918.78 µm² |
 
+The drains of the pair are the OTA's folding nodes, where each 10 fF of wiring costs about 0.5° of phase margin, so the two drains are routed alike. `signoff extract signoff/rx_icmfb.toml rx_icmfb_pair` gives this wiring capacitance, which adds to the devices' own junction and overlap capacitance.
+
+| Net | Wiring capacitance | Largest part |
+|---|---|---|
+| `dp` | 26.97 fF | 13.02 fF to `tail` |
+| `dn` | 26.98 fF | 13.03 fF to `tail` |
+| `inp` | 52.74 fF | 17.70 fF to `vss` |
+| `inn` | 52.63 fF | 17.54 fF to `vss` |
+
 The specification rows of the OTA stay open until the sizer and the benches exist. The design review's findings and their coverage are in `doc/design_review.rst`.
