@@ -38,20 +38,25 @@ proc ::ilot::sizing::read {file} {
     return $sizing
 }
 
+# Stop unless a value is a dict holding every key
+proc ::ilot::sizing::require_keys {file where value keys} {
+    if {[catch {dict size $value}]} {
+        fail $file "$where is not a dict"
+    }
+    foreach key $keys {
+        if {![dict exists $value $key]} {
+            fail $file "$where is missing key '$key'"
+        }
+    }
+}
+
 # Check the structure and the device rules
 proc ::ilot::sizing::check {file sizing} {
     variable format
     variable top_keys
     variable cell_keys
     variable device_keys
-    if {[catch {dict size $sizing}]} {
-        fail $file "sizing is not a dict"
-    }
-    foreach key $top_keys {
-        if {![dict exists $sizing $key]} {
-            fail $file "missing key '$key'"
-        }
-    }
+    require_keys $file sizing $sizing $top_keys
     if {[dict get $sizing format] != $format} {
         fail $file "format [dict get $sizing format] is not $format"
     }
@@ -74,14 +79,7 @@ proc ::ilot::sizing::check {file sizing} {
         if {[string first "${prefix}_" $cell] != 0} {
             fail $file "cell '$cell' does not carry the prefix '${prefix}_'"
         }
-        if {[catch {dict size $body}]} {
-            fail $file "cell '$cell' is not a dict"
-        }
-        foreach key $cell_keys {
-            if {![dict exists $body $key]} {
-                fail $file "cell '$cell' is missing key '$key'"
-            }
-        }
+        require_keys $file "cell '$cell'" $body $cell_keys
         set ports [dict get $body ports]
         if {[llength $ports] == 0 || [llength [lsort -unique $ports]] != [llength $ports]} {
             fail $file "cell '$cell' has an empty or repeated port list"
@@ -114,14 +112,7 @@ proc ::ilot::sizing::check_device {file cell name device} {
     variable mos_pins
     variable pnp_pins
     set where "device '$name' of '$cell'"
-    if {[catch {dict size $device}]} {
-        fail $file "$where is not a dict"
-    }
-    foreach key $device_keys {
-        if {![dict exists $device $key]} {
-            fail $file "$where is missing key '$key'"
-        }
-    }
+    require_keys $file $where $device $device_keys
     set type [dict get $device type]
     if {$type ni $devices} {
         fail $file "$where has unknown device type '$type' (known: $devices)"

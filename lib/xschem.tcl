@@ -2,15 +2,13 @@
 
 namespace eval ::ilot::xschem {
     variable here [file normalize [file dirname [info script]]]
-    # Kit symbol of each device type this writer can draw
+    # Kit symbols
     variable symbols {
         nfet_g5v0d10v5 sky130_fd_pr/nfet_g5v0d10v5.sym
         pfet_g5v0d10v5 sky130_fd_pr/pfet_g5v0d10v5.sym
     }
-    # Settings given to every xschem run, after the kit's xschemrc:
-    # undo in memory (disk undo clashes when many runs start at once),
-    # the top level written as a .subckt, the default device format
-    # (W=total width, nf, L, mult) with the X prefix, and no TCP listener
+    # Keep undo in memory, because undo files on disk clash when many runs start at once.
+    # Close the kit's TCP listener, which parallel runs would fight over.
     variable settings {set undo_type memory; set top_is_subckt 1; set lvs_netlist 0; set spiceprefix 1; set bespice_listen_port {}}
     variable files {sch sym spice}
 }
@@ -22,10 +20,7 @@ proc ::ilot::xschem::fail {file message} {
     return -code error -errorcode {ILOT XSCHEM} "$file: $message"
 }
 
-# Write schematics, symbols and netlists for every cell of build_dir/sizing.tcl
-# into build_dir/xschem.partial, then move them into build_dir/xschem once
-# every cell netlisted; on a failure xschem/ stays as it was, and after an
-# xschem failure xschem.partial keeps its log; return the netlists
+# Write and netlist every cell, replacing xschem/ only when all succeed
 proc ::ilot::xschem::emit {build_dir} {
     variable files
     set build_dir [file normalize $build_dir]
@@ -100,11 +95,7 @@ proc ::ilot::xschem::check_cell {file cell body} {
 
 # Return the pins of a kit symbol as a dict name -> {x y}
 proc ::ilot::xschem::symbol_pins {file} {
-    if {[catch {open $file r} channel]} {
-        fail $file "can't read the kit symbol: $channel"
-    }
-    set text [read $channel]
-    close $channel
+    set text [read_file $file "kit symbol"]
     set pins {}
     foreach line [split $text \n] {
         if {[regexp {^B 5 (\S+) (\S+) (\S+) (\S+) \{(.*)\}$} $line -> x1 y1 x2 y2 attributes]
@@ -118,8 +109,7 @@ proc ::ilot::xschem::symbol_pins {file} {
     return $pins
 }
 
-# Return the direction of each port: in (gates only), out (drains, no
-# sources or bulk) or inout
+# Guess each port's direction from the pins it drives
 proc ::ilot::xschem::port_directions {body} {
     set directions {}
     foreach port [dict get $body ports] {
@@ -156,6 +146,16 @@ proc ::ilot::xschem::fresh_name {prefix index taken} {
     return $prefix$index
 }
 
+# Read a whole file, naming it on a failure
+proc ::ilot::xschem::read_file {file what} {
+    if {[catch {open $file r} channel]} {
+        fail $file "can't read the $what: $channel"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Write a file in one go
 proc ::ilot::xschem::write_file {file text} {
     set channel [open $file w]
@@ -163,8 +163,7 @@ proc ::ilot::xschem::write_file {file text} {
     close $channel
 }
 
-# Write the symbol of a cell: one pin per port, in port order, inputs on
-# the left and the other pins on the right
+# Write a cell's symbol in port order
 proc ::ilot::xschem::write_symbol {file body} {
     set directions [port_directions $body]
     set left 0
@@ -198,8 +197,7 @@ proc ::ilot::xschem::write_symbol {file body} {
     write_file $file $text
 }
 
-# Write the schematic of a cell: port pins in port order, then each device
-# with a short wire and a net label on every pin
+# Write a cell's schematic
 proc ::ilot::xschem::write_schematic {file kit_dir body} {
     variable symbols
     set directions [port_directions $body]
@@ -305,12 +303,9 @@ proc ::ilot::xschem::netlist {rcfile partial cell body} {
     check_netlist $spice $cell $body
 }
 
-# Point the netlist's sch_path comment, which names the schematic xschem
-# read in xschem.partial, at the schematic's final place
+# Point the netlist's sch_path comment away from xschem.partial
 proc ::ilot::xschem::relocate {spice schematic} {
-    set channel [open $spice r]
-    set text [read $channel]
-    close $channel
+    set text [read_file $spice netlist]
     set replacement [string map {\\ \\\\ & \\&} "** sch_path: $schematic"]
     regsub -line {^\*\* sch_path: .*$} $text $replacement text
     write_file $spice $text
@@ -334,12 +329,9 @@ proc ::ilot::xschem::log_excerpt {log} {
     return " ([join $found {; }]; see $log)"
 }
 
-# Check that a netlist holds only the cell's subckt, with the dict's ports
-# and devices
+# Check the netlist against the sizing
 proc ::ilot::xschem::check_netlist {spice cell body} {
-    set channel [open $spice r]
-    set text [read $channel]
-    close $channel
+    set text [read_file $spice netlist]
     if {[regexp -line {^.*IS MISSING.*$} $text line]} {
         fail $spice "xschem could not find a symbol: [string trim $line]"
     }
@@ -400,14 +392,9 @@ proc ::ilot::xschem::check_netlist {spice cell body} {
     }
 }
 
-# Return the lines of a SPICE file with continuations joined and comments
-# and blank lines dropped
+# Return a SPICE file's logical lines, without comments
 proc ::ilot::xschem::logical_lines {file} {
-    if {[catch {open $file r} channel]} {
-        fail $file "can't read the netlist: $channel"
-    }
-    set text [read $channel]
-    close $channel
+    set text [read_file $file netlist]
     set lines {}
     foreach line [split $text \n] {
         set line [string trimright $line "\r"]
@@ -470,8 +457,7 @@ proc ::ilot::xschem::subckt_ports {spice_file cell} {
     return $ports
 }
 
-# Return the X instances of a subckt, each a dict with name, nodes, model
-# and params (lower-case keys)
+# Return a subckt's X instances as dicts of name, nodes, model and params
 proc ::ilot::xschem::subckt_devices {spice_file cell} {
     lassign [subckt_lines $spice_file $cell] header body
     set devices {}

@@ -10,6 +10,9 @@ file delete $scratch_base
 file mkdir $scratch_base
 configure -tmpdir $scratch_base
 
+# Print each test as it passes, and the body of a failure
+configure -verbose {pass body error}
+
 # Read a whole file
 proc slurp {file} {
     set channel [open $file r]

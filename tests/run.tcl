@@ -10,30 +10,23 @@ if {$files eq ""} {
     exit 1
 }
 
-# Read the listed misses: file, test name and reason
-set misses {}
-set listed [file join $here misses]
-if {[file exists $listed]} {
-    set channel [open $listed r]
-    foreach line [split [read $channel] "\n"] {
-        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
-        dict set misses [lindex $line 0] [lindex $line 1] [lrange $line 2 end]
-    }
-    close $channel
-}
-
 set passed 0
 set failed 0
 set skipped 0
-set missed 0
 foreach file $files {
     set name [file tail $file]
     puts "== $name"
     flush stdout
 
-    # Run each file in its own interpreter process
-    set status [catch {exec [info nameofexecutable] $file 2>@1} output]
-    puts $output
+    # Run each file in its own interpreter process, echoing as it goes
+    set pipe [open "|[list [info nameofexecutable] $file] 2>@1" r]
+    set output ""
+    while {[gets $pipe line] >= 0} {
+        puts $line
+        flush stdout
+        append output $line "\n"
+    }
+    set status [catch {close $pipe}]
     set totals [regexp -inline -line {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output]
     if {$totals eq ""} {
         puts "$name: no tcltest summary, counted as one failure"
@@ -43,20 +36,12 @@ foreach file $files {
     lassign $totals -> total file_passed file_skipped file_failed
     incr passed $file_passed
     incr skipped $file_skipped
-
-    # Count a failure on the misses list apart
-    foreach {-> test} [regexp -all -inline -line {^==== (\S+) FAILED} $output] {
-        if {[dict exists $misses $name $test]} {
-            puts "$name: $test is a listed miss: [dict get $misses $name $test]"
-            incr missed
-            incr file_failed -1
-        }
-    }
     incr failed $file_failed
+    if {$status && $file_failed == 0} {
+        puts "$name: the test process exited with an error, counted as one failure"
+        incr failed
+    }
 }
 
-if {$missed} {
-    puts "listed misses: $missed"
-}
 puts "$passed passed, $failed failed, $skipped skipped"
 exit [expr {$failed == 0 ? 0 : 1}]

@@ -47,7 +47,7 @@ test sizing-3.1 {a missing key fails} -body {
     set sizing [::ilot::sizing::read $case]
     dict unset sizing ports
     ::ilot::sizing::check case $sizing
-} -returnCodes error -result {case: missing key 'ports'}
+} -returnCodes error -result {case: sizing is missing key 'ports'}
 
 test sizing-3.2 {a device missing its length fails} -body {
     set sizing [::ilot::sizing::read $case]

@@ -1,36 +1,15 @@
 # Tests of the xschem writer
 
-package require tcltest
-namespace import ::tcltest::*
-
-set here [file dirname [file normalize [info script]]]
-source [file join $here .. lib xschem.tcl]
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+set here [file join $root tests]
+source [file join $root lib xschem.tcl]
 set case [file join $here cases rx_icmfb_pair.sizing.tcl]
 set cell rx_icmfb_pair
 
-# Made folders and files, removed by forget
-set made {}
-
-# Return a fresh empty folder under the system temp dir
+# Return a fresh empty folder in the scratch folder
+set folders 0
 proc fresh_folder {} {
-    global env made
-    set tmp /tmp
-    if {[info exists env(TMPDIR)] && [file isdirectory $env(TMPDIR)]} {
-        set tmp $env(TMPDIR)
-    }
-    close [file tempfile reserved [file join $tmp ilot-xschem]]
-    file mkdir $reserved.d
-    lappend made $reserved $reserved.d
-    return $reserved.d
-}
-
-# Remove every made folder and file
-proc forget {} {
-    global made
-    foreach path $made {
-        file delete -force $path
-    }
-    set made {}
+    makeDirectory xschem_[incr ::folders]
 }
 
 # Write a file in one go
@@ -42,10 +21,7 @@ proc put {file text} {
 
 # Return a file's content
 proc get {file} {
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
-    return $text
+    slurp $file
 }
 
 # Return a build folder whose sizing file is the case file
@@ -98,8 +74,6 @@ test xschem-1.1 {the subckt ports follow the sizing's port order} -setup {
     set want [dict get $sizing cells $cell ports]
     set got [::ilot::xschem::subckt_ports [file join $build xschem $cell.spice] $cell]
     expr {$got eq $want ? "same" : "got {$got}, want {$want}"}
-} -cleanup {
-    forget
 } -result same
 
 test xschem-1.2 {two device lines with total width, fingers, length, mult and model} -setup {
@@ -118,8 +92,6 @@ test xschem-1.2 {two device lines with total width, fingers, length, mult and mo
             [expr {[dict get $params mult] == 1}]
     }
     set report
-} -cleanup {
-    forget
 } -result {lines 2 sky130_fd_pr__nfet_g5v0d10v5 1 1 1 1 sky130_fd_pr__nfet_g5v0d10v5 1 1 1 1}
 
 test xschem-1.3 {the pair devices connect the sizing's nets} -setup {
@@ -131,8 +103,6 @@ test xschem-1.3 {the pair devices connect the sizing's nets} -setup {
         lappend nodes [dict get $device name] [dict get $device nodes]
     }
     set nodes
-} -cleanup {
-    forget
 } -result {Xm1 {dp inp tail vss} Xm2 {dn inn tail vss}}
 
 test xschem-1.4 {schematic, symbol pins in port order, no wrapper, no partial folder} -setup {
@@ -152,8 +122,6 @@ test xschem-1.4 {schematic, symbol pins in port order, no wrapper, no partial fo
         }
     }
     lappend report $controls
-} -cleanup {
-    forget
 } -result {1 {inp inn dp dn tail vss} 0 {.subckt .ends}}
 
 test xschem-2.1 {a garbled sizing file fails, naming it, and leaves xschem/ untouched} -setup {
@@ -167,8 +135,6 @@ test xschem-2.1 {a garbled sizing file fails, naming it, and leaves xschem/ unto
     set message [message_of {::ilot::xschem::emit $build}]
     list [string first $sizing_file $message] [expr {[get $spice] eq $before}] \
         [file exists [file join $build xschem.partial]]
-} -cleanup {
-    forget
 } -result {0 1 0}
 
 test xschem-2.2 {a device of unknown type fails, naming the file and the type} -setup {
@@ -177,8 +143,6 @@ test xschem-2.2 {a device of unknown type fails, naming the file and the type} -
     set build [dict_build $sizing]
 } -body {
     message_of {::ilot::xschem::emit $build}
-} -cleanup {
-    forget
 } -match glob -result "[file join * sizing.tcl]: device 'm2' of '$cell' has unknown device type 'nfet_bogus'*"
 
 test xschem-2.3 {a pnp device is refused, naming the file} -setup {
@@ -188,16 +152,12 @@ test xschem-2.3 {a pnp device is refused, naming the file} -setup {
     set build [dict_build $sizing]
 } -body {
     list [message_of {::ilot::xschem::emit $build}] [file exists [file join $build xschem]]
-} -cleanup {
-    forget
 } -match glob -result [list "[file join * sizing.tcl]: device 'q1' of '$cell' has type 'pnp_05v5', which the xschem writer can't draw yet*" 0]
 
 test xschem-2.4 {a missing sizing file fails, naming it} -setup {
     set build [fresh_folder]
 } -body {
     message_of {::ilot::xschem::emit $build}
-} -cleanup {
-    forget
 } -match glob -result "[file join * sizing.tcl]: no such sizing file"
 
 test xschem-2.5 {xschem exiting with success but writing nothing fails and keeps xschem/} -setup {
@@ -212,7 +172,6 @@ test xschem-2.5 {xschem exiting with success but writing nothing fails and keeps
         [expr {[get $spice] eq $before}]
 } -cleanup {
     real_xschem
-    forget
 } -result {1 1}
 
 test xschem-2.6 {xschem exiting with failure fails with its status} -setup {
@@ -223,7 +182,6 @@ test xschem-2.6 {xschem exiting with failure fails with its status} -setup {
     list $message [file exists [file join $build xschem]]
 } -cleanup {
     real_xschem
-    forget
 } -match glob -result [list "*$cell.sch: xschem exited with status 3 (Error: something broke; see *)" 0]
 
 test xschem-3.1 {subckt_ports joins continuation lines and stops at parameters} -setup {
@@ -231,8 +189,6 @@ test xschem-3.1 {subckt_ports joins continuation lines and stops at parameters} 
     put $spice "* comment\n.subckt other a b\n.ends\n.SUBCKT cont a b\n* between\n+ c\n+ d w=1\nx1 a b c d other\n.ends\n"
 } -body {
     ::ilot::xschem::subckt_ports $spice cont
-} -cleanup {
-    forget
 } -result {a b c d}
 
 test xschem-3.2 {subckt_ports fails on a missing cell, naming the file} -setup {
@@ -240,8 +196,6 @@ test xschem-3.2 {subckt_ports fails on a missing cell, naming the file} -setup {
     put $spice ".subckt other a b\n.ends\n"
 } -body {
     message_of {::ilot::xschem::subckt_ports $spice cont}
-} -cleanup {
-    forget
 } -match glob -result "*none.spice: no .subckt cont"
 
-cleanupTests
+finish

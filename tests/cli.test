@@ -1,0 +1,46 @@
+# Command line
+
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+set case [file join $root tests cases rx_icmfb_pair.sizing.tcl]
+
+# Run ilot.tcl and return its exit status and output
+proc ilot {args} {
+    set status [catch {exec [info nameofexecutable] [file join $::root ilot.tcl] {*}$args 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    return [list $status $output]
+}
+
+test cli-1.1 {help prints the usage lines} -body {
+    lassign [ilot help] status output
+    list $status [llength [lsearch -all [split $output "\n"] "  tclsh ilot.tcl *"]]
+} -result {0 6}
+
+test cli-1.2 {an unknown command fails} -body {
+    lindex [split [lindex [ilot frobnicate] 1] "\n"] end
+} -result {ilot: unknown command 'frobnicate'}
+
+test cli-1.3 {a command not built yet fails and says so} -body {
+    ilot lut build -device nfet_g5v0d10v5
+} -result {1 {ilot: 'lut' is not built yet: tclsh ilot.tcl lut build -device D -L {0.5 0.8 1.2} -corners {tt ss ff} -out luts/}}
+
+test cli-2.1 {check sizing passes the pair case} -body {
+    lindex [ilot check sizing $case] 0
+} -result 0
+
+test cli-2.2 {check sizing fails on a garbled file with one line} -body {
+    set file [makeFile "set sizing \{format" garbled.tcl]
+    lassign [ilot check sizing $file] status output
+    list $status [llength [split $output "\n"]] [string match "ilot: *garbled.tcl: does not evaluate as Tcl*" $output]
+} -result {1 1 1}
+
+test cli-2.3 {check guard_ring fails on a build with no layout} -body {
+    set build [makeDirectory cli_build]
+    file copy $case [file join $build sizing.tcl]
+    ilot check guard_ring $build
+} -match glob -result {1 {ilot: */cli_build/layout/rx_icmfb_pair_flat.mag: no such layout}}
+
+test cli-2.4 {an unknown check fails} -body {
+    ilot check wells $case
+} -result {1 {ilot: unknown check 'wells' (known: sizing, guard_ring)}}
+
+finish
