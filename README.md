@@ -84,4 +84,6 @@ The drains of the pair are the OTA's folding nodes, where each 10 fF of wiring c
 | `inp` | 52.74 fF | 17.70 fF to `vss` |
 | `inn` | 52.63 fF | 17.54 fF to `vss` |
 
+Each gate adds about 53 fF of wiring to the OTA's input capacitance, against the 0.15 pF that the architecture assumes for C_in in the feedback factor, so the sizer must count it. Widening the gap between the two gate tracks from 0.4 to 1.2 µm took off only 3.6 fF for 15 % more area, and was not kept.
+
 The specification rows of the OTA stay open until the sizer and the benches exist. The design review's findings and their coverage are in `doc/design_review.rst`.
