@@ -29,10 +29,9 @@ proc ilot_usage {{channel stderr}} {
 proc ilot_check_guard_ring {build} {
     set sizing [::ilot::sizing::read [file join $build sizing.tcl]]
     set checked 0
-    dict for {cell body} [dict get $sizing cells] {
-        set pair [::ilot::sizing::devices_with_role $sizing $cell pair]
-        if {[llength $pair] != 2} continue
-        set net [dict get $body devices [lindex $pair 0] pins b]
+    foreach cell [::ilot::sizing::pair_cells $sizing] {
+        set first [lindex [::ilot::sizing::devices_with_role $sizing $cell pair] 0]
+        set net [dict get $sizing cells $cell devices $first pins b]
         set flat [file join $build layout ${cell}_flat.mag]
         lassign [::ilot::guard_ring::check $flat $net] devices ring
         puts "guard ring of $cell: closed around $devices device shapes, $ring ring shapes, labelled $net"

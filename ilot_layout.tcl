@@ -11,31 +11,22 @@ proc ilot_fail {message} {
     exit 1
 }
 
-# Draw every cell that the layout knows
-proc ilot_draw {build} {
-    set file [file join $build sizing.tcl]
-    set sizing [::ilot::sizing::read $file]
-    set partial [file join $build layout.partial]
-    file delete -force $partial
-    file mkdir $partial
-    set here [pwd]
-    cd $partial
-    set drawn {}
+# Draw the pair cells and write them, the GDS and flat copies here
+proc draw_cells {file sizing} {
+    set drawn [::ilot::sizing::pair_cells $sizing]
+    if {$drawn eq ""} {
+        return -code error "$file: no cell could be drawn"
+    }
     dict for {cell body} [dict get $sizing cells] {
-        if {[llength [::ilot::sizing::devices_with_role $sizing $cell pair]] != 2} {
+        if {$cell ni $drawn} {
             puts "ilot_layout: $cell has no generator yet, skipped"
-            continue
         }
+    }
+    foreach cell $drawn {
         puts "ilot_layout: drawing $cell"
         if {[catch {::ilot::draw::pair $sizing $cell} message]} {
-            cd $here
             return -code error "$file: $cell: $message"
         }
-        lappend drawn $cell
-    }
-    if {$drawn eq ""} {
-        cd $here
-        return -code error "$file: no cell could be drawn"
     }
 
     # Write the cells, the GDS and a flat copy for the checks
@@ -54,7 +45,22 @@ proc ilot_draw {build} {
         lassign [box size] width height
         puts [format "ilot_layout: %s is %.2f by %.2f um" $cell [expr {$width / 200.0}] [expr {$height / 200.0}]]
     }
-    cd $here
+}
+
+# Draw a build into layout.partial, then put it in place of layout
+proc ilot_draw {build} {
+    set file [file join $build sizing.tcl]
+    set sizing [::ilot::sizing::read $file]
+    set partial [file join $build layout.partial]
+    file delete -force $partial
+    file mkdir $partial
+    set here [pwd]
+    cd $partial
+    try {
+        draw_cells $file $sizing
+    } finally {
+        cd $here
+    }
 
     # Replace the previous layout only now
     set layout [file join $build layout]

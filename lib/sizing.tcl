@@ -187,6 +187,17 @@ proc ::ilot::sizing::devices_with_role {sizing cell role} {
     return [lsort $names]
 }
 
+# Return the cells that hold an input pair
+proc ::ilot::sizing::pair_cells {sizing} {
+    set cells {}
+    dict for {cell body} [dict get $sizing cells] {
+        if {[llength [devices_with_role $sizing $cell pair]] == 2} {
+            lappend cells $cell
+        }
+    }
+    return $cells
+}
+
 # Write a sizing dict to a file, through a temporary file
 proc ::ilot::sizing::write {file sizing title} {
     check $file $sizing

@@ -21,6 +21,14 @@ proc slurp {file} {
     return $text
 }
 
+# Write a whole file and return its name
+proc spill {file text} {
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+    return $file
+}
+
 # Remove the scratch folder after the tests
 proc finish {} {
     cleanupTests

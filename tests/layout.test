@@ -9,9 +9,7 @@ set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 # Make a build folder holding a sizing file
 proc build_with {name text} {
     set build [makeDirectory $name]
-    set channel [open [file join $build sizing.tcl] w]
-    puts -nonewline $channel $text
-    close $channel
+    spill [file join $build sizing.tcl] $text
     return $build
 }
 
@@ -59,9 +57,7 @@ test layout-2.1 {a garbled sizing file fails with one line naming it} -body {
 
 test layout-2.2 {a garbled sizing file leaves the earlier layout untouched} -body {
     set before [slurp [file join $good layout rx_icmfb_pair.mag]]
-    set channel [open [file join $good sizing.tcl] w]
-    puts $channel "set sizing \{format 1"
-    close $channel
+    spill [file join $good sizing.tcl] "set sizing \{format 1\n"
     set status [lindex [draw $good] 0]
     list $status [expr {[slurp [file join $good layout rx_icmfb_pair.mag]] eq $before}] \
         [file exists [file join $good layout.partial]]

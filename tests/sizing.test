@@ -13,15 +13,6 @@ proc case_with {path value} {
     return $sizing
 }
 
-# Write a sizing dict as a file without checking it
-proc write_raw {name text} {
-    set file [file join $::scratch $name]
-    set channel [open $file w]
-    puts $channel $text
-    close $channel
-    return $file
-}
-
 test sizing-1.1 {the pair case reads} -body {
     set sizing [::ilot::sizing::read $case]
     list [dict get $sizing block] [::ilot::sizing::devices_with_role $sizing rx_icmfb_pair pair]
@@ -32,15 +23,15 @@ test sizing-2.1 {a missing file fails with its name} -body {
 } -returnCodes error -match glob -result {*absent.tcl: no such sizing file}
 
 test sizing-2.2 {a garbled file fails with its name} -body {
-    ::ilot::sizing::read [write_raw garbled.tcl "set sizing \{format 1 kit"]
+    ::ilot::sizing::read [spill [file join $scratch garbled.tcl] "set sizing \{format 1 kit"]
 } -returnCodes error -match glob -result {*garbled.tcl: does not evaluate as Tcl*}
 
 test sizing-2.3 {a file that sets no sizing fails} -body {
-    ::ilot::sizing::read [write_raw empty.tcl "set other 1"]
+    ::ilot::sizing::read [spill [file join $scratch empty.tcl] "set other 1"]
 } -returnCodes error -match glob -result {*empty.tcl: sets no variable sizing}
 
 test sizing-2.4 {a file that runs a command fails in the safe interpreter} -body {
-    ::ilot::sizing::read [write_raw unsafe.tcl "exec true\nset sizing {}"]
+    ::ilot::sizing::read [spill [file join $scratch unsafe.tcl] "exec true\nset sizing {}"]
 } -returnCodes error -match glob -result {*unsafe.tcl: does not evaluate as Tcl*}
 
 test sizing-3.1 {a missing key fails} -body {
@@ -127,6 +118,13 @@ test sizing-6.3 {a finger of 0.42 um passes and 0.41 um fails} -body {
 test sizing-6.4 {a block without the prefix fails} -body {
     ::ilot::sizing::check case [case_with block icmfb]
 } -returnCodes error -result {case: block 'icmfb' does not carry the prefix 'rx_'}
+
+test sizing-6.5 {only a cell with two pair devices is a pair cell} -body {
+    set sizing [::ilot::sizing::read $case]
+    dict set sizing cells rx_icmfb_bias {ports {ibias vss} devices {m9 {type nfet_g5v0d10v5 role bias w 8 wf 4 nf 2 l 1.2 m 1 pins {d ibias g ibias s vss b vss}}}}
+    ::ilot::sizing::check case $sizing
+    ::ilot::sizing::pair_cells $sizing
+} -result rx_icmfb_pair
 
 test sizing-7.1 {a written dict reads back equal} -body {
     set sizing [::ilot::sizing::read $case]

@@ -12,18 +12,6 @@ proc fresh_folder {} {
     makeDirectory xschem_[incr ::folders]
 }
 
-# Write a file in one go
-proc put {file text} {
-    set channel [open $file w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# Return a file's content
-proc get {file} {
-    slurp $file
-}
-
 # Return a build folder whose sizing file is the case file
 proc case_build {} {
     global case
@@ -35,7 +23,7 @@ proc case_build {} {
 # Return a build folder whose sizing file sets the given dict
 proc dict_build {sizing} {
     set build [fresh_folder]
-    put [file join $build sizing.tcl] "# Test sizing\nset sizing [list $sizing]\n"
+    spill [file join $build sizing.tcl] "# Test sizing\nset sizing [list $sizing]\n"
     return $build
 }
 
@@ -43,7 +31,7 @@ proc dict_build {sizing} {
 proc fake_xschem {body} {
     global env saved_path
     set bin [fresh_folder]
-    put [file join $bin xschem] "#!/bin/sh\n$body\n"
+    spill [file join $bin xschem] "#!/bin/sh\n$body\n"
     file attributes [file join $bin xschem] -permissions 0755
     set saved_path $env(PATH)
     set env(PATH) $bin:$env(PATH)
@@ -110,7 +98,7 @@ test xschem-1.4 {schematic, symbol pins in port order, no wrapper, no partial fo
 } -body {
     ::ilot::xschem::emit $build
     set folder [file join $build xschem]
-    set pins [regexp -all -inline -line {^B 5 .*name=(\S+)} [get [file join $folder $cell.sym]]]
+    set pins [regexp -all -inline -line {^B 5 .*name=(\S+)} [slurp [file join $folder $cell.sym]]]
     set report [list [file isfile [file join $folder $cell.sch]]]
     lappend report [lmap {line name} $pins {set name}]
     lappend report [file exists [file join $build xschem.partial]]
@@ -129,11 +117,11 @@ test xschem-2.1 {a garbled sizing file fails, naming it, and leaves xschem/ unto
 } -body {
     ::ilot::xschem::emit $build
     set spice [file join $build xschem $cell.spice]
-    set before [get $spice]
+    set before [slurp $spice]
     set sizing_file [file join $build sizing.tcl]
-    put $sizing_file "set sizing \{format 1 kit\n"
+    spill $sizing_file "set sizing \{format 1 kit\n"
     set message [message_of {::ilot::xschem::emit $build}]
-    list [string first $sizing_file $message] [expr {[get $spice] eq $before}] \
+    list [string first $sizing_file $message] [expr {[slurp $spice] eq $before}] \
         [file exists [file join $build xschem.partial]]
 } -result {0 1 0}
 
@@ -165,11 +153,11 @@ test xschem-2.5 {xschem exiting with success but writing nothing fails and keeps
 } -body {
     ::ilot::xschem::emit $build
     set spice [file join $build xschem $cell.spice]
-    set before [get $spice]
+    set before [slurp $spice]
     fake_xschem "exit 0"
     set message [message_of {::ilot::xschem::emit $build}]
     list [string match "*$cell.sch: xschem exited with success but wrote no netlist*" $message] \
-        [expr {[get $spice] eq $before}]
+        [expr {[slurp $spice] eq $before}]
 } -cleanup {
     real_xschem
 } -result {1 1}
@@ -186,14 +174,14 @@ test xschem-2.6 {xschem exiting with failure fails with its status} -setup {
 
 test xschem-3.1 {subckt_ports joins continuation lines and stops at parameters} -setup {
     set spice [file join [fresh_folder] cont.spice]
-    put $spice "* comment\n.subckt other a b\n.ends\n.SUBCKT cont a b\n* between\n+ c\n+ d w=1\nx1 a b c d other\n.ends\n"
+    spill $spice "* comment\n.subckt other a b\n.ends\n.SUBCKT cont a b\n* between\n+ c\n+ d w=1\nx1 a b c d other\n.ends\n"
 } -body {
     ::ilot::xschem::subckt_ports $spice cont
 } -result {a b c d}
 
 test xschem-3.2 {subckt_ports fails on a missing cell, naming the file} -setup {
     set spice [file join [fresh_folder] none.spice]
-    put $spice ".subckt other a b\n.ends\n"
+    spill $spice ".subckt other a b\n.ends\n"
 } -body {
     message_of {::ilot::xschem::subckt_ports $spice cont}
 } -match glob -result "*none.spice: no .subckt cont"
