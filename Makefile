@@ -5,20 +5,32 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BUILD := build/rx_icmfb
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sizing xschem layout check-layout test signoff lock clean
+SPEC := specs/rx_icmfb.tcl
+LIMITS := signoff/rx_icmfb.limits.toml
+SIZER := $(wildcard lib/*.tcl) $(wildcard luts/*/*.lut)
 
-all: check-layout
+.PHONY: all spec sizing xschem layout check-layout test signoff lock clean
 
-# Take the pair's sizes from its case until the sizer writes them
-$(BUILD)/sizing.tcl: tests/cases/rx_icmfb_pair.sizing.tcl lib/sizing.tcl
-	tclsh ilot.tcl check sizing $<
-	mkdir -p $(BUILD)
-	cp $< $@
+all: check-layout op
+
+# Hold the specification to the locked limits
+spec:
+	tclsh ilot.tcl check spec $(SPEC) $(LIMITS)
+
+# Size the block from its specification and the lookup tables
+$(BUILD)/sizing.tcl: $(SPEC) $(LIMITS) $(SIZER)
+	tclsh ilot.tcl check spec $(SPEC) $(LIMITS)
+	tclsh ilot.tcl size ota -spec $(SPEC) -topology folded_cascode -out $(BUILD)
 
 sizing: $(BUILD)/sizing.tcl
 
 xschem: $(BUILD)/sizing.tcl
 	tclsh ilot.tcl emit xschem $(BUILD)
+
+# Check the operating point of the block at two corners
+.PHONY: op
+op: xschem
+	tclsh ilot.tcl op $(BUILD) -corners 'tt ss_hot'
 
 layout: $(BUILD)/sizing.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) ilot_layout.tcl $(BUILD) </dev/null
@@ -36,6 +48,24 @@ signoff: all
 # Copy the locked specification, which the pending list only narrows
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
+
+# Build the lookup tables, one make job a device
+LUT_DEVICES := nfet_g5v0d10v5 pfet_g5v0d10v5
+LUT_SWEEP := -L '0.5 0.8 1.2' -corners 'tt ss ff'
+
+.PHONY: luts check-luts
+
+luts: $(addprefix luts-,$(LUT_DEVICES))
+
+luts-%:
+	tclsh ilot.tcl lut build -device $* $(LUT_SWEEP) -out luts/
+
+# Rebuild the tables under build/ and compare them with the committed ones
+check-luts: $(addprefix check-luts-,$(LUT_DEVICES))
+	tclsh ilot.tcl lut compare luts build/luts
+
+check-luts-%:
+	tclsh ilot.tcl lut build -device $* $(LUT_SWEEP) -out build/luts/
 
 clean:
 	rm -rf build

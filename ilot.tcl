@@ -1,15 +1,16 @@
 # ilot-sizer command line
 
 set ilot_root [file dirname [file normalize [info script]]]
-foreach source {sizing placement guard_ring xschem} {
+foreach source {sizing placement guard_ring xschem spec op lut ota} {
     source [file join $ilot_root lib $source.tcl]
 }
 
 set ilot_usage {
-    {lut    "lut build -device D -L {0.5 0.8 1.2} -corners {tt ss ff} -out luts/" "not built yet"}
-    {size   "size ota -spec S -topology folded_cascode -out build/B" "not built yet"}
+    {lut    "lut build -device D -L {0.5 0.8 1.2} -corners {tt ss ff} -out luts/ | lut compare DIR_A DIR_B" ""}
+    {size   "size ota -spec S -topology folded_cascode -out build/B ?-luts luts?" ""}
     {emit   "emit xschem build/B" ""}
-    {check  "check sizing FILE | check guard_ring build/B" ""}
+    {check  "check sizing FILE | check guard_ring build/B | check spec SPEC LIMITS" ""}
+    {op     "op build/B -corners {tt ss_hot} ?-limits signoff/rx_icmfb.limits.toml?" ""}
     {bench  "bench build/B -corners {tt ss ff} -mc N -seed S" "not built yet"}
     {report "report build/B" "not built yet"}
 }
@@ -55,9 +56,9 @@ proc ilot_main {arguments} {
             ::ilot::xschem::emit [lindex $rest 1]
         }
         check {
-            lassign $rest what target
-            if {[llength $rest] != 2} {
-                return -code error "usage: tclsh ilot.tcl check sizing FILE | check guard_ring build/B"
+            lassign $rest what target limits
+            if {[llength $rest] != ($what eq "spec" ? 3 : 2)} {
+                return -code error "usage: tclsh ilot.tcl check sizing FILE | check guard_ring build/B | check spec SPEC LIMITS"
             }
             switch -- $what {
                 sizing {
@@ -67,8 +68,58 @@ proc ilot_main {arguments} {
                 guard_ring {
                     ilot_check_guard_ring $target
                 }
+                spec {
+                    ::ilot::spec::check_limits [::ilot::spec::read $target] $target $limits
+                }
                 default {
-                    return -code error "unknown check '$what' (known: sizing, guard_ring)"
+                    return -code error "unknown check '$what' (known: sizing, guard_ring, spec)"
+                }
+            }
+        }
+        size {
+            ::ilot::ota::main $rest
+        }
+        op {
+            set usage "usage: tclsh ilot.tcl op build/B -corners {tt ss_hot} ?-limits FILE?"
+            set build [lindex $rest 0]
+            set words {}
+            set limits ""
+            set option ""
+            foreach word [lrange $rest 1 end] {
+                if {$word in {-corners -limits}} {
+                    set option $word
+                } elseif {$option eq "-corners"} {
+                    lappend words $word
+                } elseif {$option eq "-limits" && $limits eq ""} {
+                    set limits $word
+                } else {
+                    return -code error "unexpected '$word'; $usage"
+                }
+            }
+
+            # Take the braces of the usage line too, which a shell hands on inside two words
+            set corners [string trim [join $words " "]]
+            if {[string match "\{*\}" $corners]} {
+                set corners [string range $corners 1 end-1]
+            }
+            if {$build eq "" || ![regexp {^[A-Za-z0-9_ ]+$} $corners]} {
+                return -code error $usage
+            }
+            ::ilot::op::main $build $corners $limits
+        }
+        lut {
+            switch -- [lindex $rest 0] {
+                build {
+                    ::ilot::lut::build {*}[lrange $rest 1 end]
+                }
+                compare {
+                    if {[llength $rest] != 3} {
+                        return -code error "usage: tclsh ilot.tcl lut compare DIR_A DIR_B"
+                    }
+                    ::ilot::lut::compare [lindex $rest 1] [lindex $rest 2]
+                }
+                default {
+                    return -code error "usage: tclsh ilot.tcl lut build -device D -L {0.5 0.8 1.2} -corners {tt ss ff} -out luts/ | lut compare DIR_A DIR_B"
                 }
             }
         }

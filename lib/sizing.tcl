@@ -6,6 +6,8 @@ namespace eval ::ilot::sizing {
     variable top_keys {format kit prefix block ports cells predictions}
     variable cell_keys {ports devices}
     variable device_keys {type role w wf nf l m pins}
+    variable optional_device_keys {match stack}
+    variable instance_keys {cell pins}
     variable mos_pins {d g s b}
     variable pnp_pins {c b e}
 }
@@ -75,6 +77,7 @@ proc ::ilot::sizing::check {file sizing} {
     if {[catch {dict size [dict get $sizing cells]}]} {
         fail $file "cells is not a dict"
     }
+    set earlier {}
     dict for {cell body} [dict get $sizing cells] {
         if {[string first "${prefix}_" $cell] != 0} {
             fail $file "cell '$cell' does not carry the prefix '${prefix}_'"
@@ -91,6 +94,59 @@ proc ::ilot::sizing::check {file sizing} {
             check_device $file $cell $name $device
         }
         check_pair $file $cell [dict get $body devices]
+        set instances {}
+        if {[dict exists $body instances]} {
+            set instances [dict get $body instances]
+            if {[catch {dict size $instances}]} {
+                fail $file "instances of '$cell' is not a dict"
+            }
+            dict for {name instance} $instances {
+                check_instance $file $sizing $earlier $cell $name $instance
+            }
+        }
+        if {[dict size [dict get $body devices]] + [dict size $instances] == 0} {
+            fail $file "cell '$cell' has no device and no instance"
+        }
+        lappend earlier $cell
+    }
+}
+
+# Check one instance of another cell
+proc ::ilot::sizing::check_instance {file sizing earlier cell name instance} {
+    variable instance_keys
+    set where "instance '$name' of '$cell'"
+    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+        fail $file "$where is not named by a lower-case letter and then letters, digits or underscores"
+    }
+    if {[dict exists $sizing cells $cell devices $name]} {
+        fail $file "$where has the name of a device of the same cell"
+    }
+    require_keys $file $where $instance $instance_keys
+    set placed [dict get $instance cell]
+    if {$placed eq $cell} {
+        fail $file "$where places its own cell"
+    }
+    if {![dict exists $sizing cells $placed]} {
+        fail $file "$where places unknown cell '$placed'"
+    }
+    if {$placed ni $earlier} {
+        fail $file "$where places '$placed', which must come before '$cell' in cells"
+    }
+
+    # Connect each port of the placed cell exactly once
+    set ports [dict get $sizing cells $placed ports]
+    set pins [dict get $instance pins]
+    if {[catch {llength $pins} count] || $count % 2 != 0} {
+        fail $file "$where has pins that are not port and net pairs"
+    }
+    set connected [lmap {port net} $pins {set port}]
+    if {[lsort $connected] ne [lsort $ports]} {
+        fail $file "$where must connect each port of '$placed' exactly once ($ports), not {$connected}"
+    }
+    foreach {port net} $pins {
+        if {![regexp {^[A-Za-z0-9_]+$} $net]} {
+            fail $file "$where has net '$net' on port $port, not made of letters, digits and underscores"
+        }
     }
 }
 
@@ -111,8 +167,14 @@ proc ::ilot::sizing::check_device {file cell name device} {
     variable device_keys
     variable mos_pins
     variable pnp_pins
+    variable optional_device_keys
     set where "device '$name' of '$cell'"
     require_keys $file $where $device $device_keys
+    foreach key $optional_device_keys {
+        if {[dict exists $device $key] && ![regexp {^[A-Za-z0-9_]+$} [dict get $device $key]]} {
+            fail $file "$where has $key '[dict get $device $key]', not a word"
+        }
+    }
     set type [dict get $device type]
     if {$type ni $devices} {
         fail $file "$where has unknown device type '$type' (known: $devices)"

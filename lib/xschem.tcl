@@ -40,17 +40,26 @@ proc ::ilot::xschem::emit {build_dir} {
     file delete -force $partial
     file mkdir $partial
     dict for {cell body} $cells {
-        write_symbol [file join $partial $cell.sym] $body
-        write_schematic [file join $partial $cell.sch] $kit_dir $body
+        write_symbol [file join $partial $cell.sym] $sizing $cell
+        write_schematic [file join $partial $cell.sch] $kit_dir $partial $sizing $cell
     }
     home_folder
-    dict for {cell body} $cells {
-        netlist $rcfile $partial $cell $body
+
+    # Netlist from inside the folder, because xschem looks up a symbol
+    # that is on no library path in its working folder
+    set here [pwd]
+    cd $partial
+    try {
+        dict for {cell body} $cells {
+            netlist $rcfile $partial $sizing $cell
+        }
+    } finally {
+        cd $here
     }
     file mkdir $final
     set written {}
     dict for {cell body} $cells {
-        relocate [file join $partial $cell.spice] [file join $final $cell.sch]
+        relocate [file join $partial $cell.spice] $partial $final
         foreach extension $files {
             file rename -force [file join $partial $cell.$extension] [file join $final $cell.$extension]
         }
@@ -91,6 +100,36 @@ proc ::ilot::xschem::check_cell {file cell body} {
             }
         }
     }
+    dict for {name instance} [instances $body] {
+        if {![regexp {^[A-Za-z0-9_]+$} $name]} {
+            fail $file "instance name '$name' of '$cell' is not made of letters, digits and underscores"
+        }
+    }
+}
+
+# Return a cell's instances, none when it has no instances key
+proc ::ilot::xschem::instances {body} {
+    if {[dict exists $body instances]} {
+        return [dict get $body instances]
+    }
+    return {}
+}
+
+# Return every cell that a cell places, at any depth, in dict order
+proc ::ilot::xschem::placed_cells {sizing cell} {
+    set found {}
+    dict for {name instance} [instances [dict get $sizing cells $cell]] {
+        set placed [dict get $instance cell]
+        foreach below [concat [placed_cells $sizing $placed] [list $placed]] {
+            if {$below ni $found} {
+                lappend found $below
+            }
+        }
+    }
+    return [lmap name [dict keys [dict get $sizing cells]] {
+        if {$name ni $found} continue
+        set name
+    }]
 }
 
 # Return the pins of a kit symbol as a dict name -> {x y}
@@ -110,19 +149,37 @@ proc ::ilot::xschem::symbol_pins {file} {
 }
 
 # Guess each port's direction from the pins it drives
-proc ::ilot::xschem::port_directions {body} {
+proc ::ilot::xschem::port_directions {sizing cell} {
+    set body [dict get $sizing cells $cell]
     set directions {}
     foreach port [dict get $body ports] {
         set uses {}
+        set diode 0
         dict for {name device} [dict get $body devices] {
-            dict for {pin net} [dict get $device pins] {
+            set pins [dict get $device pins]
+            dict for {pin net} $pins {
                 if {$net eq $port} {
                     lappend uses $pin
                 }
             }
+            if {[dict exists $pins d] && [dict get $pins d] eq $port && [dict get $pins g] eq $port} {
+                set diode 1
+            }
+        }
+
+        # Take a placed cell's port as a gate, drain or source of the same direction
+        dict for {name instance} [instances $body] {
+            set inner [port_directions $sizing [dict get $instance cell]]
+            foreach {pin net} [dict get $instance pins] {
+                if {$net eq $port} {
+                    lappend uses [dict get {in g out d inout s} [dict get $inner $pin]]
+                }
+            }
         }
         set uses [lsort -unique $uses]
-        if {$uses eq "g"} {
+
+        # A diode-connected device on a port takes a bias current in
+        if {$uses eq "g" || ($diode && "s" ni $uses && "b" ni $uses)} {
             dict set directions $port in
         } elseif {"d" in $uses && "s" ni $uses && "b" ni $uses} {
             dict set directions $port out
@@ -164,8 +221,9 @@ proc ::ilot::xschem::write_file {file text} {
 }
 
 # Write a cell's symbol in port order
-proc ::ilot::xschem::write_symbol {file body} {
-    set directions [port_directions $body]
+proc ::ilot::xschem::write_symbol {file sizing cell} {
+    set body [dict get $sizing cells $cell]
+    set directions [port_directions $sizing $cell]
     set left 0
     set right 0
     set pins {}
@@ -188,7 +246,7 @@ proc ::ilot::xschem::write_symbol {file body} {
     set bottom [expr {([tcl::mathfunc::max $left $right] - 1) * 20 + 20}]
     set text "v {xschem version=3.4.5 file_version=1.2}\n"
     append text "G {}\n"
-    append text "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\n"
+    append text "K {type=subcircuit\nformat=\"X@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\n"
     append text "V {}\nS {}\nE {}\n"
     append text "P 4 5 -60 -20 60 -20 60 $bottom -60 $bottom -60 -20 {}\n"
     append text $pins
@@ -198,11 +256,12 @@ proc ::ilot::xschem::write_symbol {file body} {
 }
 
 # Write a cell's schematic
-proc ::ilot::xschem::write_schematic {file kit_dir body} {
+proc ::ilot::xschem::write_schematic {file kit_dir partial sizing cell} {
     variable symbols
-    set directions [port_directions $body]
+    set body [dict get $sizing cells $cell]
+    set directions [port_directions $sizing $cell]
     set devices [dict get $body devices]
-    set taken [dict keys $devices]
+    set taken [concat [dict keys $devices] [dict keys [instances $body]]]
     set text "v {xschem version=3.4.5 file_version=1.2}\n"
     append text "G {}\nK {}\nV {}\nS {}\nE {}\n"
     set index 0
@@ -212,9 +271,14 @@ proc ::ilot::xschem::write_schematic {file kit_dir body} {
         lappend taken $name
         append text "C {devices/$symbol.sym} -300 [expr {$index * 30}] 0 0 {name=$name lab=$port}\n"
     }
-    set x 0
+
+    # Place the kit devices in rows of eight
     set labels 0
+    set count 0
     dict for {name device} $devices {
+        set x [expr {($count % 8) * 240}]
+        set y [expr {($count / 8) * 200}]
+        incr count
         set type [dict get $device type]
         set symbol [dict get $symbols $type]
         set pins [symbol_pins [file join $kit_dir $symbol]]
@@ -224,35 +288,55 @@ proc ::ilot::xschem::write_schematic {file kit_dir body} {
             nf=[format %d [dict get $device nf]] \
             mult=[format %d [dict get $device m]] \
             model=$type spiceprefix=X]
-        append text "C {$symbol} $x 0 0 0 {[join $attributes]}\n"
+        append text "C {$symbol} $x $y 0 0 {[join $attributes]}\n"
         dict for {pin net} [dict get $device pins] {
             set key [string toupper $pin]
             if {![dict exists $pins $key]} {
                 fail [file join $kit_dir $symbol] "kit symbol has no pin $key"
             }
-            lassign [dict get $pins $key] px py
-            # Lead the wire away from the symbol, label at its end
-            if {abs($px) >= abs($py)} {
-                set dx [expr {$px < 0 ? -40 : 40}]
-                set dy 0
-                set orientation [expr {$px < 0 ? "0 0" : "0 1"}]
-            } else {
-                set dx 0
-                set dy [expr {$py < 0 ? -40 : 40}]
-                set orientation [expr {$py < 0 ? "3 0" : "1 0"}]
-            }
-            set x1 [number [expr {$x + $px}]]
-            set y1 [number $py]
-            set x2 [number [expr {$x + $px + $dx}]]
-            set y2 [number [expr {$py + $dy}]]
             set label [fresh_name l [incr labels] $taken]
             lappend taken $label
-            append text "N $x1 $y1 $x2 $y2 {lab=$net}\n"
-            append text "C {devices/lab_pin.sym} $x2 $y2 $orientation {name=$label sig_type=std_logic lab=$net}\n"
+            append text [labelled_wire $x $y [dict get $pins $key] $net $label]
         }
-        incr x 240
+    }
+
+    # Place the other cells in a row below, through their own symbols written beside this one
+    set x 80
+    set y [expr {(($count + 7) / 8) * 200 + 40}]
+    dict for {name instance} [instances $body] {
+        set symbol [dict get $instance cell].sym
+        set pins [symbol_pins [file join $partial $symbol]]
+        append text "C {$symbol} $x $y 0 0 {name=$name}\n"
+        foreach {pin net} [dict get $instance pins] {
+            set label [fresh_name l [incr labels] $taken]
+            lappend taken $label
+            append text [labelled_wire $x $y [dict get $pins $pin] $net $label]
+        }
+        incr x 400
     }
     write_file $file $text
+}
+
+# Return a wire led away from a pin of a symbol placed at x y, labelled at its end
+proc ::ilot::xschem::labelled_wire {x y pin net label} {
+    lassign $pin px py
+    # Lead the side pins of a generated symbol out sideways however low they sit
+    if {abs($px) >= abs($py) || abs($px) >= 80} {
+        set dx [expr {$px < 0 ? -40 : 40}]
+        set dy 0
+        set orientation [expr {$px < 0 ? "0 0" : "0 1"}]
+    } else {
+        set dx 0
+        set dy [expr {$py < 0 ? -40 : 40}]
+        set orientation [expr {$py < 0 ? "3 0" : "1 0"}]
+    }
+    set x1 [number [expr {$x + $px}]]
+    set y1 [number [expr {$y + $py}]]
+    set x2 [number [expr {$x + $px + $dx}]]
+    set y2 [number [expr {$y + $py + $dy}]]
+    set text "N $x1 $y1 $x2 $y2 {lab=$net}\n"
+    append text "C {devices/lab_pin.sym} $x2 $y2 $orientation {name=$label sig_type=std_logic lab=$net}\n"
+    return $text
 }
 
 # Make sure $HOME/.xschem exists: without it xschem may write no netlist
@@ -268,7 +352,7 @@ proc ::ilot::xschem::home_folder {} {
 }
 
 # Netlist one cell's schematic with xschem and check the netlist
-proc ::ilot::xschem::netlist {rcfile partial cell body} {
+proc ::ilot::xschem::netlist {rcfile partial sizing cell} {
     variable settings
     set schematic [file join $partial $cell.sch]
     set spice [file join $partial $cell.spice]
@@ -300,15 +384,22 @@ proc ::ilot::xschem::netlist {rcfile partial cell body} {
     if {[file mtime $spice] < $start} {
         fail $spice "netlist is older than this xschem run"
     }
-    check_netlist $spice $cell $body
+    check_netlist $spice $sizing $cell
 }
 
-# Point the netlist's sch_path comment away from xschem.partial
-proc ::ilot::xschem::relocate {spice schematic} {
-    set text [read_file $spice netlist]
-    set replacement [string map {\\ \\\\ & \\&} "** sch_path: $schematic"]
-    regsub -line {^\*\* sch_path: .*$} $text $replacement text
-    write_file $spice $text
+# Point the netlist's sch_path and sym_path comments away from xschem.partial
+proc ::ilot::xschem::relocate {spice partial final} {
+    set lines {}
+    foreach line [split [read_file $spice netlist] \n] {
+        foreach kind {sch_path sym_path} {
+            set prefix "** $kind: $partial/"
+            if {[string first $prefix $line] == 0} {
+                set line "** $kind: $final/[string range $line [string length $prefix] end]"
+            }
+        }
+        lappend lines $line
+    }
+    write_file $spice [join $lines \n]
 }
 
 # Return the lines of an xschem log that tell what went wrong
@@ -329,66 +420,116 @@ proc ::ilot::xschem::log_excerpt {log} {
     return " ([join $found {; }]; see $log)"
 }
 
-# Check the netlist against the sizing
-proc ::ilot::xschem::check_netlist {spice cell body} {
+# Check a cell's netlist against the sizing, with the subckts of the cells it places
+proc ::ilot::xschem::check_netlist {spice sizing cell} {
     set text [read_file $spice netlist]
     if {[regexp -line {^.*IS MISSING.*$} $text line]} {
         fail $spice "xschem could not find a symbol: [string trim $line]"
     }
     set inside 0
-    set subckts 0
+    set subckts {}
     foreach line [logical_lines $spice] {
-        set word [string tolower [lindex [split [string trim $line]] 0]]
+        set words [spice_words $line]
+        set word [string tolower [lindex $words 0]]
         if {$word eq ".subckt"} {
-            incr subckts
+            lappend subckts [lindex $words 1]
             set inside 1
         } elseif {$word eq ".ends"} {
             set inside 0
         } elseif {!$inside} {
-            fail $spice "netlist holds more than the subckt: '$line'"
+            fail $spice "netlist holds more than the subckts: '$line'"
         }
     }
-    if {$subckts != 1} {
-        fail $spice "netlist holds $subckts subckts, not one"
+    set expected [concat [list $cell] [placed_cells $sizing $cell]]
+    if {[lsort $subckts] ne [lsort $expected]} {
+        fail $spice "netlist holds the subckts {$subckts}, not {$expected}"
     }
+    foreach name $expected {
+        check_subckt $spice $sizing $name
+    }
+}
+
+# Check that a subckt holds exactly the devices and instances of its cell
+proc ::ilot::xschem::check_subckt {spice sizing cell} {
+    set body [dict get $sizing cells $cell]
     set ports [subckt_ports $spice $cell]
     if {$ports ne [dict get $body ports]} {
         fail $spice "subckt $cell has ports {$ports}, not the sizing's {[dict get $body ports]}"
     }
-    set found [subckt_devices $spice $cell]
-    set devices [dict get $body devices]
-    if {[llength $found] != [dict size $devices]} {
-        fail $spice "subckt $cell has [llength $found] devices, not the sizing's [dict size $devices]"
+
+    # Allow only kit devices and subcircuit instances
+    lassign [subckt_lines $spice $cell] header lines
+    foreach line $lines {
+        if {![string equal -nocase [string index $line 0] x]} {
+            fail $spice "subckt $cell holds '$line', which is neither a kit device nor a subcircuit instance"
+        }
     }
-    foreach line $found {
-        set name [string range [dict get $line name] 1 end]
-        if {![dict exists $devices $name]} {
-            fail $spice "device [dict get $line name] is not in the sizing"
+
+    set devices [dict get $body devices]
+    set instances [instances $body]
+    set seen {}
+    foreach line [subckt_devices $spice $cell] {
+        set element [dict get $line name]
+        set name [string range $element 1 end]
+        if {$name in $seen} {
+            fail $spice "subckt $cell holds $element twice"
         }
-        set device [dict get $devices $name]
-        set where "device [dict get $line name]"
-        set model sky130_fd_pr__[dict get $device type]
-        if {[dict get $line model] ne $model} {
-            fail $spice "$where has model [dict get $line model], not $model"
+        lappend seen $name
+        if {[dict exists $devices $name]} {
+            check_device_line $spice $cell $line [dict get $devices $name]
+        } elseif {[dict exists $instances $name]} {
+            check_instance_line $spice $sizing $cell $line [dict get $instances $name]
+        } else {
+            fail $spice "subckt $cell holds $element, which is not in the sizing"
         }
-        set nets {}
-        foreach pin {d g s b} {
-            lappend nets [dict get $device pins $pin]
+    }
+    foreach name [concat [dict keys $devices] [dict keys $instances]] {
+        if {$name ni $seen} {
+            set what [expr {[dict exists $devices $name] ? "device" : "instance"}]
+            fail $spice "$what '$name' of '$cell' is missing from subckt $cell"
         }
-        if {[dict get $line nodes] ne $nets} {
-            fail $spice "$where connects {[dict get $line nodes]}, not {$nets} (d g s b)"
+    }
+}
+
+# Check a kit device line against its sizing entry
+proc ::ilot::xschem::check_device_line {spice cell line device} {
+    set where "device [dict get $line name] of subckt $cell"
+    set model sky130_fd_pr__[dict get $device type]
+    if {[dict get $line model] ne $model} {
+        fail $spice "$where has model [dict get $line model], not $model"
+    }
+    set nets {}
+    foreach pin {d g s b} {
+        lappend nets [dict get $device pins $pin]
+    }
+    if {[dict get $line nodes] ne $nets} {
+        fail $spice "$where connects {[dict get $line nodes]}, not {$nets} (d g s b)"
+    }
+    set params [dict get $line params]
+    foreach {key param} {w w l l nf nf m mult} {
+        if {![dict exists $params $param]} {
+            fail $spice "$where has no $param"
         }
-        foreach {key param} {w w l l nf nf m mult} {
-            set params [dict get $line params]
-            if {![dict exists $params $param]} {
-                fail $spice "$where has no $param"
-            }
-            set value [dict get $params $param]
-            set want [dict get $device $key]
-            if {![string is double -strict $value] || abs($value - $want) > 1e-9 * abs($want)} {
-                fail $spice "$where has $param=$value, not $want"
-            }
+        set value [dict get $params $param]
+        set want [dict get $device $key]
+        if {![string is double -strict $value] || abs($value - $want) > 1e-9 * abs($want)} {
+            fail $spice "$where has $param=$value, not $want"
         }
+    }
+}
+
+# Check a subcircuit instance line against its sizing entry
+proc ::ilot::xschem::check_instance_line {spice sizing cell line instance} {
+    set where "instance [dict get $line name] of subckt $cell"
+    set placed [dict get $instance cell]
+    if {[dict get $line model] ne $placed} {
+        fail $spice "$where calls [dict get $line model], not $placed"
+    }
+    set nets [lmap port [dict get $sizing cells $placed ports] {
+        dict get $instance pins $port
+    }]
+    if {[dict get $line nodes] ne $nets} {
+        fail $spice "$where connects {[dict get $line nodes]}, not {$nets} ([dict get $sizing cells $placed ports])"
     }
 }
 

@@ -13,15 +13,15 @@ proc ilot {args} {
 test cli-1.1 {help prints the usage lines} -body {
     lassign [ilot help] status output
     list $status [llength [lsearch -all [split $output "\n"] "  tclsh ilot.tcl *"]]
-} -result {0 6}
+} -result {0 7}
 
 test cli-1.2 {an unknown command fails} -body {
     lindex [split [lindex [ilot frobnicate] 1] "\n"] end
 } -result {ilot: unknown command 'frobnicate'}
 
 test cli-1.3 {a command not built yet fails and says so} -body {
-    ilot lut build -device nfet_g5v0d10v5
-} -result {1 {ilot: 'lut' is not built yet: tclsh ilot.tcl lut build -device D -L {0.5 0.8 1.2} -corners {tt ss ff} -out luts/}}
+    ilot report build/B
+} -result {1 {ilot: 'report' is not built yet: tclsh ilot.tcl report build/B}}
 
 test cli-2.1 {check sizing passes the pair case} -body {
     lindex [ilot check sizing $case] 0
@@ -41,6 +41,18 @@ test cli-2.3 {check guard_ring fails on a build with no layout} -body {
 
 test cli-2.4 {an unknown check fails} -body {
     ilot check wells $case
-} -result {1 {ilot: unknown check 'wells' (known: sizing, guard_ring)}}
+} -result {1 {ilot: unknown check 'wells' (known: sizing, guard_ring, spec)}}
+
+test cli-3.1 {size without its options fails with the usage} -body {
+    ilot size ota -spec specs/rx_icmfb.tcl
+} -match glob -result {1 {ilot: missing -topology; usage: tclsh ilot.tcl size ota*}}
+
+test cli-3.2 {size of an unknown topology fails} -body {
+    ilot size ota -spec specs/rx_icmfb.tcl -topology two_stage -out build/none
+} -result {1 {ilot: unknown topology 'two_stage' (known: folded_cascode)}}
+
+test cli-3.3 {size with a missing specification fails naming it} -body {
+    ilot size ota -spec specs/absent.tcl -topology folded_cascode -out build/none
+} -result {1 {ilot: specs/absent.tcl: no such specification file}}
 
 finish

@@ -142,4 +142,101 @@ test sizing-7.2 {a bad dict is not written over a good file} -body {
     expr {[::ilot::sizing::read $file] eq [::ilot::sizing::read $case]}
 } -result 1
 
+set whole [file join $root tests cases rx_icmfb.sizing.tcl]
+
+# Read the whole OTA case and change one value
+proc whole_with {path value} {
+    set sizing [::ilot::sizing::read $::whole]
+    dict set sizing {*}$path $value
+    return $sizing
+}
+
+# Return the fault that the check finds in a dict, or "passes"
+proc fault_of {sizing} {
+    if {[catch {::ilot::sizing::check case $sizing} message]} {
+        return $message
+    }
+    return passes
+}
+
+test sizing-8.1 {the whole OTA case reads, with its instance and stacks} -body {
+    set sizing [::ilot::sizing::read $whole]
+    list [dict keys [dict get $sizing cells]] \
+        [dict get $sizing cells rx_icmfb instances xpair cell] \
+        [dict get $sizing cells rx_icmfb devices mpb2 stack]
+} -result {{rx_icmfb_pair rx_icmfb} rx_icmfb_pair pbias}
+
+test sizing-8.2 {an instance of an unknown cell fails} -body {
+    fault_of [whole_with {cells rx_icmfb instances xpair cell} rx_icmfb_bias]
+} -result {case: instance 'xpair' of 'rx_icmfb' places unknown cell 'rx_icmfb_bias'}
+
+test sizing-8.3 {a cell that places itself fails} -body {
+    fault_of [whole_with {cells rx_icmfb instances xpair cell} rx_icmfb]
+} -result {case: instance 'xpair' of 'rx_icmfb' places its own cell}
+
+test sizing-8.4 {a cell placed before it is written fails} -body {
+    set sizing [::ilot::sizing::read $whole]
+    set cells [dict get $sizing cells]
+    dict set sizing cells [dict create rx_icmfb [dict get $cells rx_icmfb] rx_icmfb_pair [dict get $cells rx_icmfb_pair]]
+    fault_of $sizing
+} -result {case: instance 'xpair' of 'rx_icmfb' places 'rx_icmfb_pair', which must come before 'rx_icmfb' in cells}
+
+test sizing-8.5 {an instance name with a capital or a leading digit fails} -body {
+    set results {}
+    foreach name {Xpair 1pair} {
+        set sizing [::ilot::sizing::read $whole]
+        set instance [dict get $sizing cells rx_icmfb instances xpair]
+        dict set sizing cells rx_icmfb instances [dict create $name $instance]
+        lappend results [fault_of $sizing]
+    }
+    set results
+} -result {{case: instance 'Xpair' of 'rx_icmfb' is not named by a lower-case letter and then letters, digits or underscores} {case: instance '1pair' of 'rx_icmfb' is not named by a lower-case letter and then letters, digits or underscores}}
+
+test sizing-8.6 {an instance named like a device of its cell fails} -body {
+    set sizing [::ilot::sizing::read $whole]
+    set instance [dict get $sizing cells rx_icmfb instances xpair]
+    dict set sizing cells rx_icmfb instances [dict create mtail $instance]
+    fault_of $sizing
+} -result {case: instance 'mtail' of 'rx_icmfb' has the name of a device of the same cell}
+
+test sizing-8.7 {a missing port fails} -body {
+    fault_of [whole_with {cells rx_icmfb instances xpair pins} {inp inp inn inn dp fold_p dn fold_n tail tail}]
+} -result {case: instance 'xpair' of 'rx_icmfb' must connect each port of 'rx_icmfb_pair' exactly once (inp inn dp dn tail vss), not {inp inn dp dn tail}}
+
+test sizing-8.8 {a port connected twice fails} -body {
+    fault_of [whole_with {cells rx_icmfb instances xpair pins} {inp inp inn inn dp fold_p dn fold_n tail tail vss vss tail vss}]
+} -result {case: instance 'xpair' of 'rx_icmfb' must connect each port of 'rx_icmfb_pair' exactly once (inp inn dp dn tail vss), not {inp inn dp dn tail vss tail}}
+
+test sizing-8.9 {a port the placed cell lacks fails} -body {
+    fault_of [whole_with {cells rx_icmfb instances xpair pins} {inp inp inn inn dp fold_p dn fold_n tail tail vss vss vdd vdd}]
+} -result {case: instance 'xpair' of 'rx_icmfb' must connect each port of 'rx_icmfb_pair' exactly once (inp inn dp dn tail vss), not {inp inn dp dn tail vss vdd}}
+
+test sizing-8.10 {an odd pin list fails} -body {
+    fault_of [whole_with {cells rx_icmfb instances xpair pins} {inp inp inn}]
+} -result {case: instance 'xpair' of 'rx_icmfb' has pins that are not port and net pairs}
+
+test sizing-8.11 {a net with a hyphen fails} -body {
+    fault_of [whole_with {cells rx_icmfb instances xpair pins} {inp inp inn inn dp fold-p dn fold_n tail tail vss vss}]
+} -result {case: instance 'xpair' of 'rx_icmfb' has net 'fold-p' on port dp, not made of letters, digits and underscores}
+
+test sizing-8.12 {an instance without its cell fails} -body {
+    fault_of [whole_with {cells rx_icmfb instances xpair} {pins {inp inp}}]
+} -result {case: instance 'xpair' of 'rx_icmfb' is missing key 'cell'}
+
+test sizing-8.13 {instances that are not a dict fail} -body {
+    fault_of [whole_with {cells rx_icmfb instances} {xpair}]
+} -result {case: instances of 'rx_icmfb' is not a dict}
+
+test sizing-8.14 {a cell with no device and no instance fails, one with only an instance passes} -body {
+    set sizing [whole_with {cells rx_icmfb devices} {}]
+    set only_instance [fault_of $sizing]
+    dict unset sizing cells rx_icmfb instances
+    list $only_instance [fault_of $sizing]
+} -result {passes {case: cell 'rx_icmfb' has no device and no instance}}
+
+test sizing-8.15 {a stack or match name that is not a word fails} -body {
+    list [fault_of [whole_with {cells rx_icmfb devices mpb2 stack} {p bias}]] \
+        [fault_of [whole_with {cells rx_icmfb devices mfoldp match} fold.p]]
+} -result {{case: device 'mpb2' of 'rx_icmfb' has stack 'p bias', not a word} {case: device 'mfoldp' of 'rx_icmfb' has match 'fold.p', not a word}}
+
 finish

@@ -186,4 +186,123 @@ test xschem-3.2 {subckt_ports fails on a missing cell, naming the file} -setup {
     message_of {::ilot::xschem::subckt_ports $spice cont}
 } -match glob -result "*none.spice: no .subckt cont"
 
+set whole_case [file join $here cases rx_icmfb.sizing.tcl]
+set block rx_icmfb
+
+# Return a build folder whose sizing file is the whole OTA case
+proc whole_build {} {
+    global whole_case
+    set build [fresh_folder]
+    file copy $whole_case [file join $build sizing.tcl]
+    return $build
+}
+
+# Copy a netlist with one substitution and return the copy
+proc edited_netlist {spice from to} {
+    set text [slurp $spice]
+    if {[string first $from $text] < 0} {
+        error "'$from' is not in $spice"
+    }
+    set copy [file join [fresh_folder] [file tail $spice]]
+    spill $copy [string map [list $from $to] $text]
+    return $copy
+}
+
+puts "emitting the whole OTA case once for the tests that read it"
+set whole [whole_build]
+::ilot::xschem::emit $whole
+set whole_sizing [::ilot::sizing::read [file join $whole sizing.tcl]]
+set top_spice [file join $whole xschem $block.spice]
+
+test xschem-4.1 {the whole OTA writes both cells, and both netlists pass the check} -body {
+    set report {}
+    foreach cell {rx_icmfb_pair rx_icmfb} {
+        foreach extension {sch sym spice} {
+            lappend report [file isfile [file join $whole xschem $cell.$extension]]
+        }
+        ::ilot::xschem::check_netlist [file join $whole xschem $cell.spice] $whole_sizing $cell
+        lappend report checked
+    }
+    set report
+} -result {1 1 1 checked 1 1 1 checked}
+
+test xschem-4.2 {the top netlist calls the pair with its nets and holds the pair's subckt} -body {
+    set lines [lsearch -all -inline -nocase [::ilot::xschem::logical_lines $top_spice] {x*rx_icmfb_pair}]
+    set subckts [lsearch -all -inline -nocase [::ilot::xschem::logical_lines $top_spice] {.subckt *}]
+    list $lines [lmap line $subckts {lindex $line 1}]
+} -result {{{Xxpair inp inn fold_p fold_n tail vss rx_icmfb_pair}} {rx_icmfb rx_icmfb_pair}}
+
+test xschem-4.3 {every device of the top cell is a kit device with the sizing's total width and fingers} -body {
+    set report {}
+    foreach line [::ilot::xschem::subckt_devices $top_spice $block] {
+        set name [string range [dict get $line name] 1 end]
+        if {![dict exists $whole_sizing cells $block devices $name]} {
+            continue
+        }
+        set device [dict get $whole_sizing cells $block devices $name]
+        set params [dict get $line params]
+        if {[dict get $line model] ne "sky130_fd_pr__[dict get $device type]"
+                || [dict get $params w] != [dict get $device wf] * [dict get $device nf]
+                || [dict get $params nf] != [dict get $device nf]} {
+            lappend report $name
+        }
+        incr counted
+    }
+    list $counted $report
+} -setup {
+    set counted 0
+} -result {22 {}}
+
+test xschem-4.4 {the block symbol has the block's ports with their directions} -body {
+    set pins [regexp -all -inline -line {name=(\w+) dir=(\w+)} [slurp [file join $whole xschem $block.sym]]]
+    lmap {match name direction} $pins {list $name $direction}
+} -result {{vdd inout} {vss inout} {ibias in} {inp in} {inn in} {out out}}
+
+test xschem-4.5 {the top schematic places the pair through its own symbol} -body {
+    regexp -all -inline -line {^C \{rx_icmfb_pair.sym\} .*$} [slurp [file join $whole xschem $block.sch]]
+} -match glob -result {{C {rx_icmfb_pair.sym} * {name=xpair}}}
+
+test xschem-4.6 {a device missing from the top netlist fails, naming it} -body {
+    set line [lsearch -inline [split [slurp $top_spice] \n] {Xmtail *}]
+    set copy [edited_netlist $top_spice "$line\n" ""]
+    message_of {::ilot::xschem::check_netlist $copy $whole_sizing $block}
+} -match glob -result "*$block.spice: device 'mtail' of '$block' is missing from subckt $block"
+
+test xschem-4.7 {a device missing from the pair's subckt in the top netlist fails, naming it} -body {
+    set lines [split [slurp $top_spice] \n]
+    set index [lsearch $lines {Xm2 *}]
+    set copy [edited_netlist $top_spice "[join [lrange $lines $index [expr {$index + 1}]] \n]\n" ""]
+    message_of {::ilot::xschem::check_netlist $copy $whole_sizing $block}
+} -match glob -result "*$block.spice: device 'm2' of 'rx_icmfb_pair' is missing from subckt rx_icmfb_pair"
+
+test xschem-4.8 {a missing pair instance fails, naming it} -body {
+    set copy [edited_netlist $top_spice "Xxpair inp inn fold_p fold_n tail vss rx_icmfb_pair\n" ""]
+    message_of {::ilot::xschem::check_netlist $copy $whole_sizing $block}
+} -match glob -result "*$block.spice: instance 'xpair' of '$block' is missing from subckt $block"
+
+test xschem-4.9 {a pair instance on swapped nets fails, naming it} -body {
+    set copy [edited_netlist $top_spice "Xxpair inp inn fold_p fold_n" "Xxpair inp inn fold_n fold_p"]
+    message_of {::ilot::xschem::check_netlist $copy $whole_sizing $block}
+} -match glob -result "*$block.spice: instance Xxpair of subckt $block connects {inp inn fold_n fold_p tail vss}, not {inp inn fold_p fold_n tail vss} (inp inn dp dn tail vss)"
+
+test xschem-4.10 {an ideal element in the block fails} -body {
+    set copy [edited_netlist $top_spice "Xxpair inp" "R1 out vss 1k\nXxpair inp"]
+    message_of {::ilot::xschem::check_netlist $copy $whole_sizing $block}
+} -match glob -result "*$block.spice: subckt $block holds 'R1 out vss 1k', which is neither a kit device nor a subcircuit instance"
+
+test xschem-4.11 {a top netlist without the pair's subckt fails} -body {
+    set text [slurp $top_spice]
+    set copy [file join [fresh_folder] $block.spice]
+    spill $copy [string range $text 0 [expr {[string first ".ends" $text] + 4}]]\n
+    message_of {::ilot::xschem::check_netlist $copy $whole_sizing $block}
+} -match glob -result "*$block.spice: netlist holds the subckts {rx_icmfb}, not {rx_icmfb rx_icmfb_pair}"
+
+test xschem-4.12 {an instance of an unknown cell fails before any schematic is written} -setup {
+    set sizing [::ilot::sizing::read $whole_case]
+    dict set sizing cells $block instances xpair cell rx_icmfb_bias
+    set build [dict_build $sizing]
+} -body {
+    list [message_of {::ilot::xschem::emit $build}] [file exists [file join $build xschem]]
+} -match glob -result [list "[file join * sizing.tcl]: instance 'xpair' of '$block' places unknown cell 'rx_icmfb_bias'" 0]
+
 finish

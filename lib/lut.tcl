@@ -1,0 +1,892 @@
+# gm/ID lookup tables
+
+namespace eval ::ilot::lut {
+    variable here [file normalize [file dirname [info script]]]
+    variable root [file dirname $here]
+    variable kit sky130A
+    variable library [file join libs.tech combined sky130.lib.spice]
+    variable default_limits [file join signoff rx_icmfb.limits.toml]
+    variable runs [file join $root build lut_runs]
+
+    # Devices, with the sign that turns table voltages into node voltages
+    variable devices {
+        nfet_g5v0d10v5 {model sky130_fd_pr__nfet_g5v0d10v5 sign 1}
+        pfet_g5v0d10v5 {model sky130_fd_pr__pfet_g5v0d10v5 sign -1}
+    }
+
+    # One finger of the layout. The areas and perimeters are those the kit's
+    # xschem symbols give a one-finger device, so the drain junction is not shared.
+    variable width 4
+    variable finger {nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
+
+    # Grid
+    variable vgs_start 0.30
+    variable vgs_stop 2.20
+    variable vgs_step 0.05
+    variable vds_grid {0.02 0.05 0.1 0.2 0.35 0.5 0.8 1.2 1.8 2.6}
+    variable vsb_grid {0 0.4 0.8 1.2}
+
+    variable columns {l vgs vds vsb id_w gm_id gm_gds cgg_w cdd_w vth vdsat}
+    variable quantities {id_w gm_id gm_gds cgg_w cdd_w vth vdsat}
+    variable saved {id gm gds cgg capbd cgdo cgd vth vdsat}
+    variable tolerance 1e-9
+}
+
+# Load the limits reader unless already loaded
+if {[info commands ::ilot::limits::expand] eq ""} {
+    source [file join $::ilot::lut::here limits.tcl]
+}
+
+# Report a fault and stop, naming the file at fault
+proc ::ilot::lut::fail {file message} {
+    return -code error -errorcode {ILOT LUT} "$file: $message"
+}
+
+# Return the gate voltages of the sweep
+proc ::ilot::lut::vgs_grid {} {
+    variable vgs_start
+    variable vgs_stop
+    variable vgs_step
+    set count [expr {int(round(($vgs_stop - $vgs_start) / $vgs_step)) + 1}]
+    set grid {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend grid [format %.5g [expr {$vgs_start + $index * $vgs_step}]]
+    }
+    return $grid
+}
+
+# Build
+
+# Build the tables of one device over the corners of the given processes
+proc ::ilot::lut::build {args} {
+    variable root
+    variable devices
+    variable kit
+    variable library
+    variable default_limits
+    variable runs
+    global env
+
+    # Read the options
+    set usage "usage: tclsh ilot.tcl lut build -device D -L {0.5 0.8 1.2} -corners {tt ss ff} -out luts/ ?-limits FILE?"
+    set options [parse_options $args $usage]
+    foreach key {-device -L -corners -out} {
+        if {![dict exists $options $key] || [llength [dict get $options $key]] == 0} {
+            return -code error "missing $key; $usage"
+        }
+    }
+    set device [dict get $options -device]
+    if {![dict exists $devices $device]} {
+        return -code error "unknown device '$device' (known: [join [dict keys $devices] {, }])"
+    }
+    set lengths {}
+    foreach length [dict get $options -L] {
+        if {![string is double -strict $length] || $length <= 0} {
+            return -code error "length '$length' is not a positive number"
+        }
+        lappend lengths [format %.5g $length]
+    }
+    if {[llength [lsort -unique -real $lengths]] != [llength $lengths]} {
+        return -code error "lengths '[dict get $options -L]' repeat a length"
+    }
+
+    # Take the limits file from the project root unless given
+    if {[dict exists $options -limits]} {
+        set limits_shown [dict get $options -limits]
+        set limits_file [file normalize $limits_shown]
+    } else {
+        set limits_shown $default_limits
+        set limits_file [file join $root $default_limits]
+    }
+    set corners [::ilot::limits::expand $limits_file [dict get $options -corners]]
+
+    # Check the kit and the simulator
+    if {![info exists env(PDK_ROOT)]} {
+        return -code error "PDK_ROOT is not set, so kit '$kit' can't be found"
+    }
+    set models [file join $env(PDK_ROOT) $kit $library]
+    if {![file isfile $models]} {
+        fail $models "no such model library"
+    }
+    catch {exec ngspice -v 2>@1} version
+    if {![regexp {ngspice-[0-9A-Za-z.+-]+} $version simulator]} {
+        return -code error "ngspice -v names no version: [string range [string trim $version] 0 200]"
+    }
+
+    set out [file normalize [dict get $options -out]]
+    set command [list tclsh ilot.tcl lut build -device $device -L [dict get $options -L] \
+        -corners [dict get $options -corners] -limits $limits_shown -out [dict get $options -out]]
+    set started [clock milliseconds]
+
+    # Group the corners by process, keeping their order
+    set processes [dict create]
+    foreach corner $corners {
+        dict lappend processes [dict get $corner process] $corner
+    }
+
+    # Sweep each process in its own ngspice run
+    set rows [dict create]
+    dict for {process process_corners} $processes {
+        set temps [lsort -unique -real [lmap corner $process_corners {expr {double([dict get $corner temp])}}]]
+        set names [join [lmap corner $process_corners {dict get $corner name}] {, }]
+        set run_dir [file join $runs ${device}_$process]
+        puts "$device process $process (corners $names): started"
+        flush stdout
+        set begun [clock milliseconds]
+        dict set rows $process [sweep $device $process $temps $lengths $models $run_dir]
+        puts [format "%s process %s: finished in %.1f s" $device $process \
+            [expr {([clock milliseconds] - $begun) / 1000.0}]]
+        flush stdout
+    }
+
+    # Write every table only after all runs succeeded
+    file mkdir [file join $out $device]
+    foreach corner $corners {
+        set process [dict get $corner process]
+        set temp [expr {double([dict get $corner temp])}]
+        set header [header $device $corner $command $simulator]
+        set name [file join $device [dict get $corner name].lut]
+        write_table [file join $out $name] $header [dict get $rows $process $temp]
+        puts "wrote [file join [dict get $options -out] $name]"
+    }
+    puts [format "%s: %d corner tables in %.1f s" $device [llength $corners] \
+        [expr {([clock milliseconds] - $started) / 1000.0}]]
+}
+
+# Read the build options into a dict.
+# A list given as {0.5 0.8 1.2} reaches Tcl from a shell as three words, so
+# the words up to the next option are joined and one pair of braces is dropped.
+proc ::ilot::lut::parse_options {words usage} {
+    set options [dict create]
+    set key ""
+    foreach word $words {
+        if {[regexp {^-[A-Za-z]} $word]} {
+            if {$word ni {-device -L -corners -out -limits}} {
+                return -code error "unknown option '$word'; $usage"
+            }
+            if {[dict exists $options $word]} {
+                return -code error "option $word is given twice; $usage"
+            }
+            set key $word
+            dict set options $key {}
+            continue
+        }
+        if {$key eq ""} {
+            return -code error "'$word' follows no option; $usage"
+        }
+        dict lappend options $key $word
+    }
+    dict for {key words} $options {
+        if {$key in {-device -out -limits}} {
+            if {[llength $words] != 1 || [lindex $words 0] eq ""} {
+                return -code error "option $key takes one value; $usage"
+            }
+            dict set options $key [lindex $words 0]
+            continue
+        }
+        set value [join $words]
+        regexp {^\{(.*)\}$} $value -> value
+        if {[catch {llength $value}] || [string trim $value] eq ""} {
+            return -code error "option $key has no usable value; $usage"
+        }
+        dict set options $key $value
+    }
+    return $options
+}
+
+# Return the header lines of one table
+proc ::ilot::lut::header {device corner command simulator} {
+    variable devices
+    variable kit
+    variable library
+    variable width
+    variable finger
+    variable columns
+    set model [dict get $devices $device model]
+    set name [dict get $corner name]
+    set lines [list \
+        "# gm/ID lookup table of $device at corner $name" \
+        "# command: $command" \
+        "# kit: $kit" \
+        "# models: \$PDK_ROOT/$kit/$library, section [dict get $corner process]" \
+        "# simulator: $simulator, dc sweeps of the gate voltage" \
+        "# corner: $name" \
+        "# temp: [dict get $corner temp] C" \
+        "# vdd: [dict get $corner vdd] V" \
+        "# device: $device ($model)" \
+        "# finger: w=$width l=L $finger, values per um of drawn width"]
+    lappend lines "# units: l in um, vgs vds vsb vth vdsat in V, id_w in A/um, gm_id in 1/V, gm_gds plain, cgg_w cdd_w in F/um"
+    lappend lines "# cdd_w: (capbd + cgdo + |cgd|) / W, the drain capacitance with the other terminals held"
+    if {[dict get $devices $device sign] > 0} {
+        lappend lines "# signs: vgs, vds and vsb are node voltages against the source, id_w vth vdsat are magnitudes"
+    } else {
+        lappend lines "# signs: PMOS magnitudes, columns vgs vds vsb hold vsg vsd vbs, id_w vth vdsat are magnitudes"
+    }
+    lappend lines $columns
+    return $lines
+}
+
+# Write a table through a temporary file, so a failure keeps the old one
+proc ::ilot::lut::write_table {file header rows} {
+    set partial $file.partial[pid]
+    set channel [open $partial w]
+    try {
+        puts $channel [join $header \n]
+        foreach row $rows {
+            puts $channel $row
+        }
+    } finally {
+        close $channel
+    }
+    file rename -force $partial $file
+}
+
+# Return the vectors that one sweep saves
+proc ::ilot::lut::vectors {device lengths} {
+    variable devices
+    variable saved
+    set model [dict get $devices $device model]
+    set vectors {}
+    for {set index 0} {$index < [llength $lengths]} {incr index} {
+        foreach quantity $saved {
+            lappend vectors "@m.xl$index.m$model\[$quantity\]"
+        }
+    }
+    return $vectors
+}
+
+# Return the sweep deck of one process
+proc ::ilot::lut::deck {device process temps lengths models} {
+    variable devices
+    variable width
+    variable finger
+    variable vds_grid
+    variable vsb_grid
+    variable vgs_start
+    variable vgs_stop
+    variable vgs_step
+    set model [dict get $devices $device model]
+    set sign [dict get $devices $device sign]
+    set vectors [vectors $device $lengths]
+
+    set lines [list "* Lookup table sweep of $device, process $process" \
+        ".lib $models $process" \
+        "vg g 0 0" "vd d 0 0" "vb b 0 0"]
+
+    # Place one instance a length on shared nodes, so one sweep covers all lengths
+    set index 0
+    foreach length $lengths {
+        lappend lines "xl$index d g 0 b $model w=$width l=$length $finger"
+        incr index
+    }
+    foreach vector $vectors {
+        lappend lines ".save $vector"
+    }
+
+    lappend lines .control "option numdgt=7" "set wr_singlescale" "set wr_vecnames"
+    set sweep [format "dc vg %.5g %.5g %.5g" [expr {$sign * $vgs_start}] [expr {$sign * $vgs_stop}] \
+        [expr {$sign * $vgs_step}]]
+    set temp_index 0
+    foreach temp $temps {
+        lappend lines "option temp=$temp"
+        set vsb_index 0
+        foreach vsb $vsb_grid {
+            lappend lines [format "alter vb dc=%.5g" [expr {-$sign * $vsb}]]
+            set vds_index 0
+            foreach vds $vds_grid {
+                lappend lines [format "alter vd dc=%.5g" [expr {$sign * $vds}]] $sweep
+                lappend lines "wrdata [data_name $temp_index $vsb_index $vds_index] [join $vectors]"
+                lappend lines "destroy all"
+                incr vds_index
+            }
+            incr vsb_index
+        }
+        incr temp_index
+    }
+    lappend lines .endc .end
+    return [join $lines \n]\n
+}
+
+# Name the data file of one sweep
+proc ::ilot::lut::data_name {temp_index vsb_index vds_index} {
+    return t${temp_index}_b${vsb_index}_d${vds_index}.dat
+}
+
+# Run one process and return its rows by temperature
+proc ::ilot::lut::sweep {device process temps lengths models run_dir} {
+    variable vds_grid
+    variable vsb_grid
+    file delete -force $run_dir
+    file mkdir $run_dir
+    set deck_file [file join $run_dir sweep.sp]
+    set log [file join $run_dir sweep.log]
+    set channel [open $deck_file w]
+    puts -nonewline $channel [deck $device $process $temps $lengths $models]
+    close $channel
+
+    # Select the HSPICE compatibility mode in .spiceinit, because ngspice
+    # reads the netlist before it runs a .control block
+    set channel [open [file join $run_dir .spiceinit] w]
+    puts $channel "set ngbehavior=hsa"
+    close $channel
+
+    # Run inside the run folder, where ngspice finds .spiceinit
+    set here [pwd]
+    cd $run_dir
+    try {
+        set status [catch {exec ngspice -b sweep.sp >& sweep.log}]
+    } finally {
+        cd $here
+    }
+    if {$status} {
+        set tail [lrange [split [string trim [slurp_file $log]] \n] end-4 end]
+        fail $log "ngspice failed on process $process: [join $tail { | }]"
+    }
+
+    # Collect the rows of every temperature
+    set rows [dict create]
+    set temp_index 0
+    foreach temp $temps {
+        set sweeps [dict create]
+        set vsb_index 0
+        foreach vsb $vsb_grid {
+            set vds_index 0
+            foreach vds $vds_grid {
+                set file [file join $run_dir [data_name $temp_index $vsb_index $vds_index]]
+                dict set sweeps $vsb_index $vds_index [read_sweep $file $device $lengths]
+                incr vds_index
+            }
+            incr vsb_index
+        }
+        dict set rows $temp [table_rows $sweeps $lengths]
+        incr temp_index
+    }
+    return $rows
+}
+
+# Read a whole file
+proc ::ilot::lut::slurp_file {file} {
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Read one wrdata file into a list of rows of numbers, checking every point
+proc ::ilot::lut::read_sweep {file device lengths} {
+    variable devices
+    set sign [dict get $devices $device sign]
+    if {![file isfile $file]} {
+        fail $file "no such sweep output, so the sweep did not finish"
+    }
+    set lines [split [string trim [slurp_file $file]] \n]
+    set expected [list v-sweep {*}[vectors $device $lengths]]
+    if {[catch {join [lindex $lines 0]} names] || $names ne [join $expected]} {
+        fail $file "names the columns '[string range [lindex $lines 0] 0 200]', not the saved vectors"
+    }
+    set grid [vgs_grid]
+    if {[llength $lines] - 1 != [llength $grid]} {
+        fail $file "holds [expr {[llength $lines] - 1}] gate voltages, not [llength $grid]"
+    }
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] vgs $grid {
+        incr number
+        if {[catch {llength $line} count]} {
+            fail $file "line $number is not a row of numbers"
+        }
+        if {$count != [llength $expected]} {
+            fail $file "line $number holds $count values, not [llength $expected]"
+        }
+        foreach value $line {
+            if {![finite $value]} {
+                fail $file "line $number: '$value' is not a number"
+            }
+        }
+        if {abs($sign * [lindex $line 0] - $vgs) > 1e-6} {
+            fail $file "line $number is at gate voltage [lindex $line 0], not [expr {$sign * $vgs}]"
+        }
+        lappend rows $line
+    }
+    return $rows
+}
+
+# Tell whether a string is a finite number
+proc ::ilot::lut::finite {value} {
+    # Refuse leading zeros as well, which expr reads as octal
+    if {![regexp {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        return 0
+    }
+    return [expr {abs($value) < 1e300}]
+}
+
+# Turn the sweeps of one temperature into table rows
+proc ::ilot::lut::table_rows {sweeps lengths} {
+    variable width
+    variable vds_grid
+    variable vsb_grid
+    variable saved
+    set grid [vgs_grid]
+    set rows {}
+    set length_index 0
+    foreach length $lengths {
+        set vsb_index 0
+        foreach vsb $vsb_grid {
+            set vds_index 0
+            foreach vds $vds_grid {
+                set first [expr {1 + $length_index * [llength $saved]}]
+                set last [expr {$first + [llength $saved] - 1}]
+                foreach line [dict get $sweeps $vsb_index $vds_index] vgs $grid {
+                    lassign [lrange $line $first $last] id gm gds cgg capbd cgdo cgd vth vdsat
+                    if {$id == 0 || $gds == 0} {
+                        return -code error "zero current or output conductance at l $length vgs $vgs vds $vds vsb $vsb"
+                    }
+                    set values [list $length $vgs $vds $vsb \
+                        [expr {abs($id) / $width}] [expr {$gm / abs($id)}] [expr {$gm / $gds}] \
+                        [expr {$cgg / $width}] [expr {($capbd + $cgdo + abs($cgd)) / $width}] \
+                        [expr {abs($vth)}] [expr {abs($vdsat)}]]
+                    lappend rows [join [lmap value $values {format %.5g $value}]]
+                }
+                incr vds_index
+            }
+            incr vsb_index
+        }
+        incr length_index
+    }
+    return $rows
+}
+
+# Compare
+
+# Compare two table folders file by file and stop at the first difference
+proc ::ilot::lut::compare {dir_a dir_b} {
+    foreach dir [list $dir_a $dir_b] {
+        if {![file isdirectory $dir]} {
+            return -code error "$dir: no such table folder"
+        }
+    }
+    set files_a [files_under $dir_a]
+    set files_b [files_under $dir_b]
+    foreach name $files_a {
+        if {$name ni $files_b} {
+            fail [file join $dir_b $name] "is missing, but [file join $dir_a $name] exists"
+        }
+    }
+    foreach name $files_b {
+        if {$name ni $files_a} {
+            fail [file join $dir_a $name] "is missing, but [file join $dir_b $name] exists"
+        }
+    }
+    if {[llength $files_a] == 0} {
+        return -code error "$dir_a: holds no tables"
+    }
+    foreach name $files_a {
+        puts "comparing $name"
+        flush stdout
+        compare_file $name [file join $dir_a $name] [file join $dir_b $name]
+    }
+    puts "equal: [llength $files_a] tables in $dir_a and $dir_b"
+}
+
+# Return the files under a folder, relative to it and sorted
+proc ::ilot::lut::files_under {dir {prefix ""}} {
+    set names {}
+    foreach path [lsort [glob -nocomplain -directory $dir *]] {
+        set name [file join {*}$prefix [file tail $path]]
+        if {[file isdirectory $path]} {
+            lappend names {*}[files_under $path [list {*}$prefix [file tail $path]]]
+        } else {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+# Compare two tables line by line, skipping the command line that names the output
+proc ::ilot::lut::compare_file {name file_a file_b} {
+    variable columns
+    set lines_a [split [string trimright [slurp_file $file_a] \n] \n]
+    set lines_b [split [string trimright [slurp_file $file_b] \n] \n]
+    set count [expr {max([llength $lines_a], [llength $lines_b])}]
+    for {set index 0} {$index < $count} {incr index} {
+        set number [expr {$index + 1}]
+        if {$index >= [llength $lines_a] || $index >= [llength $lines_b]} {
+            set shorter [expr {$index >= [llength $lines_a] ? $file_a : $file_b}]
+            set longer [expr {$index >= [llength $lines_a] ? $file_b : $file_a}]
+            set line [lindex [expr {$index >= [llength $lines_a] ? $lines_b : $lines_a}] $index]
+            return -code error "$name line $number: $shorter ends before it, $longer has '$line'"
+        }
+        set line_a [lindex $lines_a $index]
+        set line_b [lindex $lines_b $index]
+        if {$line_a eq $line_b} {
+            continue
+        }
+        if {[string match "# command: *" $line_a] && [string match "# command: *" $line_b]} {
+            continue
+        }
+
+        # Name the column when both lines are rows of the same width
+        if {![string match #* $line_a] && ![catch {llength $line_a} width_a] && ![catch {llength $line_b} width_b]
+            && $width_a == $width_b && $width_a == [llength $columns]} {
+            foreach value_a $line_a value_b $line_b column $columns {
+                if {$value_a ne $value_b} {
+                    return -code error "$name line $number column $column: $file_a has $value_a, $file_b has $value_b"
+                }
+            }
+        }
+        return -code error "$name line $number: $file_a has '$line_a', $file_b has '$line_b'"
+    }
+}
+
+# Reader
+
+# Load the table of one device at one corner
+proc ::ilot::lut::load {dir device corner} {
+    variable columns
+    set file [file join $dir $device $corner.lut]
+    if {![file isfile $file]} {
+        fail $file "no such lookup table"
+    }
+    set lines [split [slurp_file $file] \n]
+
+    # Read the header and check that it names the requested table
+    set header [dict create]
+    set number 0
+    foreach line $lines {
+        incr number
+        if {![string match #* $line]} {
+            break
+        }
+        if {[regexp {^#\s*(\w+):\s*(.*)$} $line -> key value]} {
+            dict set header $key $value
+        }
+    }
+    foreach {key wanted} [list corner $corner device $device] {
+        if {![dict exists $header $key]} {
+            fail $file "has no $key line in its header"
+        }
+        set found [lindex [dict get $header $key] 0]
+        if {$found ne $wanted} {
+            fail $file "header names $key $found, not $wanted"
+        }
+    }
+    if {[string trim [lindex $lines $number-1]] ne $columns} {
+        fail $file "line $number names the columns '[lindex $lines $number-1]', not '$columns'"
+    }
+
+    # Read the rows, keyed by the grid values
+    set rows {}
+    set axes {l {} vgs {} vds {} vsb {}}
+    foreach line [lrange $lines $number end] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[catch {llength $line} count]} {
+            fail $file "line $number is not a row of numbers"
+        }
+        if {$count != [llength $columns]} {
+            fail $file "line $number holds $count values, not [llength $columns]"
+        }
+        foreach value $line column $columns {
+            if {![finite $value]} {
+                fail $file "line $number column $column: '$value' is not a number"
+            }
+        }
+        set row [lmap value $line {expr {double($value)}}]
+        foreach axis {l vgs vds vsb} value [lrange $row 0 3] {
+            dict set axes $axis $value 1
+        }
+        lappend rows $number $row
+    }
+    if {[llength $rows] == 0} {
+        fail $file "holds no rows"
+    }
+
+    # Index the grid and check that every point is present once
+    set table [dict create file $file device $device corner $corner]
+    set index [dict create]
+    foreach axis {l vgs vds vsb} {
+        set values [lsort -real [dict keys [dict get $axes $axis]]]
+        dict set table $axis $values
+        set position 0
+        foreach value $values {
+            dict set index $axis $value $position
+            incr position
+        }
+    }
+    set points [dict create]
+    foreach {number row} $rows {
+        set key [lmap axis {l vgs vds vsb} value [lrange $row 0 3] {dict get $index $axis $value}]
+        if {[dict exists $points $key]} {
+            fail $file "line $number repeats the point l [lindex $row 0] vgs [lindex $row 1] vds [lindex $row 2] vsb [lindex $row 3]"
+        }
+        dict set points $key [lrange $row 4 end]
+    }
+    set expected 1
+    foreach axis {l vgs vds vsb} {
+        set expected [expr {$expected * [llength [dict get $table $axis]]}]
+    }
+    if {[dict size $points] != $expected} {
+        foreach l [dict get $table l] {
+            foreach vgs [dict get $table vgs] {
+                foreach vds [dict get $table vds] {
+                    foreach vsb [dict get $table vsb] {
+                        set key [lmap axis {l vgs vds vsb} value [list $l $vgs $vds $vsb] {dict get $index $axis $value}]
+                        if {![dict exists $points $key]} {
+                            fail $file "incomplete grid, [dict size $points] of $expected points, no row at l $l vgs $vgs vds $vds vsb $vsb"
+                        }
+                    }
+                }
+            }
+        }
+    }
+    dict set table points $points
+    return $table
+}
+
+# Return the lengths of a table
+proc ::ilot::lut::lengths {table} {
+    return [dict get $table l]
+}
+
+# Return the index of a grid length
+proc ::ilot::lut::length_index {table l} {
+    variable tolerance
+    if {![finite $l]} {
+        return -code error "length '$l' is not a number"
+    }
+    set position 0
+    foreach length [dict get $table l] {
+        if {abs($length - $l) <= $tolerance} {
+            return $position
+        }
+        incr position
+    }
+    fail [dict get $table file] "length $l is not on the grid ([join [dict get $table l] {, }])"
+}
+
+# Return the lower index and weight of a value between two grid values
+proc ::ilot::lut::bracket {table axis value} {
+    variable tolerance
+    if {![finite $value]} {
+        return -code error "$axis '$value' is not a number"
+    }
+    set values [dict get $table $axis]
+    set low [lindex $values 0]
+    set high [lindex $values end]
+    if {$value < $low - $tolerance || $value > $high + $tolerance} {
+        fail [dict get $table file] "$axis $value is outside the table ($low to $high)"
+    }
+    set count [llength $values]
+    if {$count == 1} {
+        return {0 0 0.0}
+    }
+    set lower 0
+    while {$lower < $count - 2 && [lindex $values $lower+1] <= $value} {
+        incr lower
+    }
+    set start [lindex $values $lower]
+    set end [lindex $values $lower+1]
+    set weight [expr {($value - $start) / ($end - $start)}]
+    set weight [expr {min(1.0, max(0.0, $weight))}]
+    return [list $lower [expr {$lower + 1}] $weight]
+}
+
+# Interpolate the table in vgs, vds and vsb at a grid length
+proc ::ilot::lut::at {table l vgs vds vsb} {
+    variable quantities
+    set length_index [length_index $table $l]
+    lassign [bracket $table vgs $vgs] g0 g1 gw
+    lassign [bracket $table vds $vds] d0 d1 dw
+    lassign [bracket $table vsb $vsb] b0 b1 bw
+
+    # Between two vsb planes, align them at equal vgs - vth, because the current moves by decades with the threshold shift
+    if {$bw == 0.0 || $b0 == $b1} {
+        set sums [plane $table $length_index $vgs $d0 $d1 $dw $b0]
+    } elseif {$bw == 1.0} {
+        set sums [plane $table $length_index $vgs $d0 $d1 $dw $b1]
+    } else {
+        set index [lsearch -exact $quantities vth]
+        set vth_0 [lindex [plane $table $length_index $vgs $d0 $d1 $dw $b0] $index]
+        set vth_1 [lindex [plane $table $length_index $vgs $d0 $d1 $dw $b1] $index]
+        set vth [expr {(1.0 - $bw) * $vth_0 + $bw * $vth_1}]
+        set low [lindex [dict get $table vgs] 0]
+        set high [lindex [dict get $table vgs] end]
+        set shifted_0 [expr {min($high, max($low, $vgs - $vth + $vth_0))}]
+        set shifted_1 [expr {min($high, max($low, $vgs - $vth + $vth_1))}]
+        set lower [plane $table $length_index $shifted_0 $d0 $d1 $dw $b0]
+        set upper [plane $table $length_index $shifted_1 $d0 $d1 $dw $b1]
+        set sums [lmap a $lower b $upper {expr {(1.0 - $bw) * $a + $bw * $b}}]
+        set index [lsearch -exact $quantities id_w]
+        set current [expr {exp((1.0 - $bw) * log([lindex $lower $index]) + $bw * log([lindex $upper $index]))}]
+        set sums [lreplace $sums $index $index $current]
+    }
+    set result [dict create]
+    foreach quantity $quantities sum $sums {
+        dict set result $quantity $sum
+    }
+    dict set result vgs [expr {double($vgs)}]
+    dict set result vds [expr {double($vds)}]
+    dict set result vsb [expr {double($vsb)}]
+    dict set result l [lindex [dict get $table l] $length_index]
+    return $result
+}
+
+# Interpolate one vsb plane bilinearly in vgs and vds, returning the quantities as a list
+proc ::ilot::lut::plane {table length_index vgs d0 d1 dw b} {
+    variable quantities
+    lassign [bracket $table vgs $vgs] g0 g1 gw
+    set points [dict get $table points]
+    set sums [lrepeat [llength $quantities] 0.0]
+    set current [lsearch -exact $quantities id_w]
+    set log_current 0.0
+    set used 0
+    foreach g [list $g0 $g1] g_weight [list [expr {1.0 - $gw}] $gw] {
+        foreach d [list $d0 $d1] d_weight [list [expr {1.0 - $dw}] $dw] {
+            set weight [expr {$g_weight * $d_weight}]
+            if {$weight == 0.0} {
+                continue
+            }
+            incr used
+            set values [dict get $points [list $length_index $g $d $b]]
+            set sums [lmap sum $sums value $values {expr {$sum + $weight * $value}}]
+            set log_current [expr {$log_current + $weight * log(max([lindex $values $current], 1e-30))}]
+        }
+    }
+
+    # Take the current geometrically, because it grows exponentially with vgs below threshold
+    if {$used == 1} {
+        return $sums
+    }
+    return [lreplace $sums $current $current [expr {exp($log_current)}]]
+}
+
+# Return one quantity at every grid gate voltage as a flat list of vgs value
+proc ::ilot::lut::curve {table l quantity vds vsb} {
+    set curve {}
+    foreach vgs [dict get $table vgs] {
+        lappend curve $vgs [dict get [at $table $l $vgs $vds $vsb] $quantity]
+    }
+    return $curve
+}
+
+# Return the grid gate voltages around the first crossing of a target on a curve, or nothing
+proc ::ilot::lut::crossing {curve target} {
+    foreach {vgs_0 value_0} [lrange $curve 0 end-2] {vgs_1 value_1} [lrange $curve 2 end] {
+        if {($value_0 - $target) * ($value_1 - $target) > 0} {
+            continue
+        }
+        return [list $vgs_0 $vgs_1]
+    }
+    if {[llength $curve] == 2 && [lindex $curve 1] == $target} {
+        return [list [lindex $curve 0] [lindex $curve 0]]
+    }
+    return ""
+}
+
+# Narrow a crossing between two gate voltages on the interpolated table
+proc ::ilot::lut::refine {table l quantity target bracket vds vsb} {
+    lassign $bracket low high
+    set low_error [expr {[dict get [at $table $l $low $vds $vsb] $quantity] - $target}]
+    set high_error [expr {[dict get [at $table $l $high $vds $vsb] $quantity] - $target}]
+    if {$low_error == 0.0} {
+        return $low
+    }
+    if {$high_error == 0.0} {
+        return $high
+    }
+
+    # Use false position with the Illinois step, which halves a stale end's weight
+    set side 0
+    for {set step 0} {$step < 60 && $high - $low > 1e-12} {incr step} {
+        set middle [expr {($low * $high_error - $high * $low_error) / ($high_error - $low_error)}]
+        if {$middle <= $low || $middle >= $high} {
+            set middle [expr {($low + $high) / 2.0}]
+        }
+        set error [expr {[dict get [at $table $l $middle $vds $vsb] $quantity] - $target}]
+        if {$error == 0.0} {
+            return $middle
+        }
+        if {($error < 0) == ($low_error < 0)} {
+            set low $middle
+            set low_error $error
+            if {$side == -1} {
+                set high_error [expr {$high_error / 2.0}]
+            }
+            set side -1
+        } else {
+            set high $middle
+            set high_error $error
+            if {$side == 1} {
+                set low_error [expr {$low_error / 2.0}]
+            }
+            set side 1
+        }
+        if {abs($error) <= 1e-12 * abs($target)} {
+            return $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# Find the gate voltage of a gm/ID on the strong-inversion side of its maximum
+proc ::ilot::lut::vgs_for_gm_id {table l gm_id vds vsb} {
+    if {![finite $gm_id]} {
+        return -code error "gm/ID '$gm_id' is not a number"
+    }
+    set curve [curve $table $l gm_id $vds $vsb]
+
+    # Drop the weak-inversion side, below the peak
+    set peak 0
+    set values [lmap {vgs value} $curve {set value}]
+    for {set index 1} {$index < [llength $values]} {incr index} {
+        if {[lindex $values $index] > [lindex $values $peak]} {
+            set peak $index
+        }
+    }
+    set strong [lrange $curve [expr {2 * $peak}] end]
+    set strong_values [lrange $values $peak end]
+    set low [tcl::mathfunc::min {*}$strong_values]
+    set high [lindex $values $peak]
+
+    set bracket [crossing $strong $gm_id]
+    if {$bracket eq ""} {
+        fail [dict get $table file] [format "gm/ID %g is out of reach at l %g vds %g vsb %g, the strong-inversion side spans %.5g to %.5g 1/V" \
+            $gm_id $l $vds $vsb $low $high]
+    }
+    set vgs [refine $table $l gm_id $gm_id $bracket $vds $vsb]
+    return [at $table $l $vgs $vds $vsb]
+}
+
+# Find the gate voltage of a current density
+proc ::ilot::lut::vgs_for_id_w {table l id_w vds vsb} {
+    if {![finite $id_w]} {
+        return -code error "id_w '$id_w' is not a number"
+    }
+    # Search the grid by halves, because the current rises with vgs
+    set grid [dict get $table vgs]
+    set low 0
+    set high [expr {[llength $grid] - 1}]
+    set low_value [dict get [at $table $l [lindex $grid $low] $vds $vsb] id_w]
+    set high_value [dict get [at $table $l [lindex $grid $high] $vds $vsb] id_w]
+    set bracket ""
+    if {$id_w >= $low_value && $id_w <= $high_value} {
+        while {$high - $low > 1} {
+            set middle [expr {($low + $high) / 2}]
+            if {[dict get [at $table $l [lindex $grid $middle] $vds $vsb] id_w] < $id_w} {
+                set low $middle
+            } else {
+                set high $middle
+            }
+        }
+        set bracket [list [lindex $grid $low] [lindex $grid $high]]
+    }
+    if {$bracket eq ""} {
+        set values [list $low_value $high_value]
+        fail [dict get $table file] [format "id_w %g A/um is out of reach at l %g vds %g vsb %g, the table spans %.5g to %.5g A/um" \
+            $id_w $l $vds $vsb [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
+    }
+    set vgs [refine $table $l id_w $id_w $bracket $vds $vsb]
+    return [at $table $l $vgs $vds $vsb]
+}

@@ -1,0 +1,1069 @@
+# Folded-cascode OTA sizer
+
+namespace eval ::ilot::ota {
+    variable here [file normalize [file dirname [info script]]]
+    variable types {n nfet_g5v0d10v5 p pfet_g5v0d10v5}
+    variable tables {}
+    variable quiet 0
+    variable pi 3.14159265358979
+}
+
+foreach library {sizing limits spec lut} {
+    if {[info commands ::ilot::${library}::read] eq "" && [info commands ::ilot::${library}::load] eq ""} {
+        source [file join $::ilot::ota::here $library.tcl]
+    }
+}
+
+# Report a fault of the sizer and stop
+proc ::ilot::ota::fail {message} {
+    return -code error -errorcode {ILOT SIZER} $message
+}
+
+# Print one quantity of the sizing
+proc ::ilot::ota::say {name value unit {note ""}} {
+    variable quiet
+    if {$quiet} {
+        return
+    }
+    if {[string is double -strict $value]} {
+        set value [format %.4g $value]
+    }
+    puts [format "  %-34s %12s %-7s %s" $name $value $unit $note]
+}
+
+# Print a heading
+proc ::ilot::ota::heading {text} {
+    variable quiet
+    if {!$quiet} {
+        puts "\n$text"
+    }
+}
+
+# Round a width up to whole fingers, in steps of a multiple
+proc ::ilot::ota::round_fingers {width finger_width multiple} {
+    if {![string is double -strict $width] || $width <= 0} {
+        fail "can't round width '$width' to fingers"
+    }
+    set fingers [expr {int(ceil($width / $finger_width - 1e-9))}]
+    set fingers [expr {$multiple * int(ceil(double($fingers) / $multiple))}]
+    return [expr {max($fingers, $multiple)}]
+}
+
+# Return the corner whose value is worst, least for sense min and greatest for max
+proc ::ilot::ota::worst {values sense} {
+    if {[dict size $values] == 0} {
+        fail "no values to pick the worst of"
+    }
+    set pick ""
+    dict for {corner value} $values {
+        if {![string is double -strict $value] || $value != $value} {
+            fail "value '$value' of corner $corner is not a number"
+        }
+        if {$pick eq ""
+                || ($sense eq "min" && $value < [dict get $values $pick])
+                || ($sense eq "max" && $value > [dict get $values $pick])} {
+            set pick $corner
+        }
+    }
+    return $pick
+}
+
+# Judge one rule, returning {pass|fail line}
+proc ::ilot::ota::judge {name value relation limit unit} {
+    if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+        return [list fail "$name: no finite value ($value)"]
+    }
+    switch -- $relation {
+        >= { set ok [expr {$value >= $limit}] }
+        <= { set ok [expr {$value <= $limit}] }
+        default { fail "unknown relation '$relation' of rule $name" }
+    }
+    set by [expr {abs($value - $limit)}]
+    set text [format "%s: %.4g %s %s %.4g %s" $name $value $unit $relation $limit $unit]
+    if {$ok} {
+        return [list pass "$text, margin [format %.3g $by] $unit"]
+    }
+    return [list fail "$text fails by [format %.3g $by] $unit"]
+}
+
+# Load the tables of both devices at every corner
+proc ::ilot::ota::load_tables {lut_dir corners} {
+    variable types
+    variable tables
+    set tables {}
+    foreach corner $corners {
+        dict for {kind device} $types {
+            dict set tables $kind $corner [::ilot::lut::load $lut_dir $device $corner]
+        }
+    }
+}
+
+# Return a device's operating point from the tables
+proc ::ilot::ota::point {kind corner l w vgs vds vsb} {
+    variable tables
+    set row [::ilot::lut::at [dict get $tables $kind $corner] $l $vgs $vds $vsb]
+    set id [expr {[dict get $row id_w] * $w}]
+    set gm [expr {[dict get $row gm_id] * $id}]
+    dict set row w $w
+    dict set row id $id
+    dict set row gm $gm
+    dict set row gds [expr {$gm / [dict get $row gm_gds]}]
+    dict set row cgg [expr {[dict get $row cgg_w] * $w}]
+    dict set row cdd [expr {[dict get $row cdd_w] * $w}]
+    return $row
+}
+
+# Return the gate voltage that carries a current
+proc ::ilot::ota::vgs_for {kind corner l w id vds vsb} {
+    variable tables
+    set row [::ilot::lut::vgs_for_id_w [dict get $tables $kind $corner] $l [expr {$id / $w}] $vds $vsb]
+    return [dict get $row vgs]
+}
+
+# Return the drain current at which a device of a width reaches a gm
+proc ::ilot::ota::current_for_gm {kind corner l w gm vds vsb} {
+    set low [expr {$gm / 40.0}]
+    set high [expr {$gm / 2.0}]
+    for {set step 0} {$step < 50} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        set reached [dict get [point $kind $corner $l $w [vgs_for $kind $corner $l $w $middle $vds $vsb] $vds $vsb] gm]
+        if {$reached < $gm} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $high
+}
+
+# Return the operating point of a diode-connected device carrying a current
+proc ::ilot::ota::diode {kind corner l w id vsb} {
+    set vgs 1.0
+    for {set step 0} {$step < 8} {incr step} {
+        set vgs [vgs_for $kind $corner $l $w $id $vgs $vsb]
+    }
+    return [point $kind $corner $l $w $vgs $vgs $vsb]
+}
+
+# Find where a rising function crosses zero between two ends, by false position with the Illinois step
+proc ::ilot::ota::root {function low high tolerance} {
+    set low_value [apply $function $low]
+    set high_value [apply $function $high]
+    if {$low_value > 0 || $high_value < 0} {
+        return -code error -errorcode {ILOT SIZER RANGE} "no crossing between $low and $high"
+    }
+    set side 0
+    for {set step 0} {$step < 60 && $high - $low > $tolerance} {incr step} {
+        set middle [expr {($low * $high_value - $high * $low_value) / ($high_value - $low_value)}]
+        if {!($middle > $low && $middle < $high)} {
+            set middle [expr {($low + $high) / 2.0}]
+        }
+        set value [apply $function $middle]
+        if {$value == 0.0} {
+            return $middle
+        }
+        if {$value < 0} {
+            set low $middle
+            set low_value $value
+            if {$side == -1} {
+                set high_value [expr {$high_value / 2.0}]
+            }
+            set side -1
+        } else {
+            set high $middle
+            set high_value $value
+            if {$side == 1} {
+                set low_value [expr {$low_value / 2.0}]
+            }
+            set side 1
+        }
+        if {abs($value) < 1e-9 * $tolerance} {
+            return $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# Return the drain voltage at which a device with a fixed gate carries a current
+proc ::ilot::ota::vds_for {kind corner l w id vgs vsb {low 0.02} {high 2.6}} {
+    if {[dict get [point $kind $corner $l $w $vgs $high $vsb] id] < $id} {
+        return -code error -errorcode {ILOT SIZER RANGE} "current [format %.3g $id] A is out of reach at vgs [format %.3f $vgs] V"
+    }
+    if {[dict get [point $kind $corner $l $w $vgs $low $vsb] id] > $id} {
+        return $low
+    }
+    set excess [list drain [format {expr {[dict get [::ilot::ota::point %s %s %s %s %s $drain %s] id] / %s - 1.0}} \
+        $kind $corner $l $w $vgs $vsb $id]]
+    return [root $excess $low $high 1e-7]
+}
+
+# Return the gate voltage of a diode-connected series stack of equal devices carrying a current
+proc ::ilot::ota::stack {kind corner l w count id} {
+    set excess [list gate [list ::ilot::ota::stack_excess $kind $corner $l $w $count $id]]
+    set excess [list gate "::ilot::ota::stack_excess $kind $corner $l $w $count $id \$gate"]
+    return [root $excess 0.4 2.2 1e-6]
+}
+
+# Return how far the top of a stack at this gate voltage overshoots its own gate
+proc ::ilot::ota::stack_excess {kind corner l w count id gate} {
+    set source 0.0
+
+    # Walk up the devices below the top, each in triode at the stack's current
+    for {set index 1} {$index < $count} {incr index} {
+        set vgs [expr {$gate - $source}]
+        if {$vgs < 0.3} {
+            return -1.0
+        }
+        if {[catch {vds_for $kind $corner $l $w $id $vgs $source} vds]} {
+            return -1.0
+        }
+        set source [expr {$source + $vds}]
+    }
+
+    # Compare the top device's gate drive with the one its current needs
+    set vgs [expr {$gate - $source}]
+    if {$vgs < 0.3} {
+        return -1.0
+    }
+    set needed [vgs_for $kind $corner $l $w $id $vgs $source]
+    return [expr {$vgs - $needed}]
+}
+
+# Return a sizing target, failing when the specification lacks it
+proc ::ilot::ota::target {spec name key} {
+    if {![dict exists $spec targets $name $key]} {
+        fail "the specification has no target $name -$key"
+    }
+    return [dict get $spec targets $name $key]
+}
+
+# Return the feedback network seen in the read phase
+proc ::ilot::ota::network {spec input_cap output_cap} {
+    set conditions [dict get $spec conditions]
+    foreach name {ccm cnode csns} {
+        set $name [dict get $conditions $name]
+    }
+
+    # Series capacitance of two capacitors
+    set series {{a b} {expr {$a * $b / ($a + $b)}}}
+    set sense [apply $series [expr {2 * $csns}] $input_cap]
+    set node [expr {2 * $cnode + $sense}]
+    set beta_node [expr {2 * $ccm / (2 * $ccm + $node)}]
+    set beta_sense [expr {2 * $csns / (2 * $csns + $input_cap)}]
+    set load [expr {[apply $series [expr {2 * $ccm}] $node] + $output_cap}]
+    return [dict create beta_node $beta_node beta_sense $beta_sense \
+        beta [expr {$beta_node * $beta_sense}] load $load]
+}
+
+# Return the settling time of a read from the loop's gm, current and network
+proc ::ilot::ota::settling {spec gm current net} {
+    set accuracy [dict get $spec timing accuracy]
+    set step [expr {[dict get $spec conditions vstep] / [dict get $net beta_node]}]
+    set beta [dict get $net beta]
+    set load [dict get $net load]
+    set tau [expr {$load / ($beta * $gm)}]
+
+    # Slew until the output error falls to what the tail current can correct linearly
+    set linear [expr {$current / ($gm * $beta)}]
+    set slewing [expr {max(0.0, $step - $linear) * $load / $current}]
+    set start [expr {min($step, $linear)}]
+    set linear_time [expr {$tau * log($start / ($accuracy * $step))}]
+    return [dict create step $step tau $tau slew $slewing \
+        linear $linear_time total [expr {$slewing + $linear_time}]]
+}
+
+# Size the pair at one gm/ID for the settling row, iterating its input capacitance
+proc ::ilot::ota::pair_at {spec plan gm_id} {
+    set corner [dict get $plan corner]
+    set finger [dict get $plan finger]
+    set l [target $spec pair l]
+    set unit [dict get $plan unit_n]
+    set settle [expr {[dict get $spec timing settle] * (1 - [target $spec design margin])}]
+    set wiring [target $spec pair gate_wiring]
+    set output_cap [dict get $plan output_cap]
+    set min_fingers [round_fingers [expr {[target $spec pair min_area] / $l}] $finger 4]
+
+    set input_cap [expr {0.15e-12 + $wiring}]
+    set vds 1.4
+    set vsb 0.8
+    set current 100e-6
+    for {set round 1} {$round <= 12} {incr round} {
+        set net [network $spec $input_cap $output_cap]
+
+        # Solve the gm that meets the designed settling time
+        set low 1e-5
+        set high 1e-1
+        for {set step 0} {$step < 60} {incr step} {
+            set gm [expr {sqrt($low * $high)}]
+            if {[dict get [settling $spec $gm $current $net] total] > $settle} {
+                set low $gm
+            } else {
+                set high $gm
+            }
+        }
+        set gm_needed $high
+
+        # Size at the gm/ID, then round the pair to fingers and the tail to unit currents
+        set row [::ilot::lut::vgs_for_gm_id [dict get $::ilot::ota::tables n $corner] $l $gm_id $vds $vsb]
+        set drain [expr {$gm_needed / $gm_id}]
+        set fingers [round_fingers [expr {$drain / [dict get $row id_w]}] $finger 4]
+
+        # Widen to the least area, where the needed gm then takes less current
+        if {$fingers < $min_fingers} {
+            set fingers $min_fingers
+            set drain [current_for_gm n $corner $l [expr {$fingers * $finger}] $gm_needed $vds $vsb]
+        }
+        set tail_fingers [expr {int(ceil(2 * $drain / $unit - 1e-9))}]
+        set current [expr {$tail_fingers * $unit}]
+        set width [expr {$fingers * $finger}]
+        set vgs [vgs_for n $corner $l $width [expr {$current / 2}] $vds $vsb]
+        set device [point n $corner $l $width $vgs $vds $vsb]
+        set vsb [expr {[dict get $spec conditions vcm] - $vgs}]
+        set updated [expr {[dict get $device cgg] + $wiring}]
+        set change [expr {abs($updated - $input_cap) / $input_cap}]
+        set input_cap $updated
+        if {$change < 1e-3 && $round > 2} {
+            break
+        }
+    }
+    if {$change >= 1e-3} {
+        fail "the pair's input capacitance did not settle in 12 rounds at gm/ID $gm_id (last change [format %.2g $change])"
+    }
+    set net [network $spec $input_cap $output_cap]
+    return [dict create gm_id $gm_id l $l fingers $fingers width $width current $current tail_fingers $tail_fingers \
+        device $device input_cap $input_cap net $net gm_needed $gm_needed rounds $round min_fingers $min_fingers \
+        timing [settling $spec [dict get $device gm] $current $net]]
+}
+
+# Size the input pair and the tail current for the settling row at the design corner
+proc ::ilot::ota::size_pair {spec plan} {
+    set corner [dict get $plan corner]
+    set unit [dict get $plan unit_n]
+    set margin [target $spec design margin]
+    set accuracy [dict get $spec timing accuracy]
+
+    heading "Settling budget"
+    set period [expr {1.0 / [dict get $spec timing clock]}]
+    set conversion [expr {$period * [dict get $spec timing clocks_per_conversion]}]
+    say "clock period" [expr {$period * 1e9}] ns
+    say "conversion period (one read phase)" [expr {$conversion * 1e9}] ns
+    say "settling allowed" [expr {[dict get $spec timing settle] * 1e9}] ns
+    say "left for reset and non-overlap" [expr {($conversion - [dict get $spec timing settle]) * 1e9}] ns
+    say "settling designed for" [expr {[dict get $spec timing settle] * (1 - $margin) * 1e9}] ns "margin $margin"
+    say "time constants to [expr {$accuracy * 100}] %" [expr {log(1.0 / $accuracy)}] ""
+
+    # Size at the target gm/ID, unless the least area makes the pair wider
+    heading "Input pair at $corner"
+    set best [pair_at $spec $plan [target $spec pair gm_id]]
+    dict with best {}
+    say "input capacitance (Cgg + gate wiring)" [expr {$input_cap * 1e15}] fF "after $rounds rounds"
+    say "feedback factor, output to nodes" [dict get $net beta_node] ""
+    say "feedback factor, nodes to inn" [dict get $net beta_sense] ""
+    say "feedback factor" [dict get $net beta] ""
+    say "load seen by out" [expr {[dict get $net load] * 1e12}] pF
+    say "output step of a read" [dict get $timing step] V
+    say "gm needed" [expr {$gm_needed * 1e3}] mS
+    say "crossover needed, beta*gm/(2 pi C)" [expr {$gm_needed * [dict get $net beta] / (2 * $::ilot::ota::pi * [dict get $net load]) / 1e6}] MHz
+    say "open-loop UGB needed into that load" [expr {$gm_needed / (2 * $::ilot::ota::pi * [dict get $net load]) / 1e6}] MHz
+    say "pair gm/ID target" $gm_id 1/V [expr {$fingers == $min_fingers ? "the least area sets the width instead" : ""}]
+    say "pair length" $l um
+    say "pair fingers a device" $fingers "" "multiple of 4, at least $min_fingers for W*L >= [target $spec pair min_area] um2"
+    say "pair width a device" $width um
+    say "pair W*L a device" [expr {$width * $l}] um2
+    say "tail current" [expr {$current * 1e6}] uA "$tail_fingers unit fingers of [expr {$unit * 1e6}] uA"
+    say "pair gm" [expr {[dict get $device gm] * 1e3}] mS
+    say "pair gm/ID" [dict get $device gm_id] 1/V
+    say "slewing" [expr {[dict get $timing slew] * 1e9}] ns
+    say "linear settling" [expr {[dict get $timing linear] * 1e9}] ns
+    say "settling estimate" [expr {[dict get $timing total] * 1e9}] ns
+
+    dict set plan pair [dict create l $l fingers $fingers width $width]
+    dict set plan tail [dict create l [target $spec tail l] fingers $tail_fingers current $current]
+    dict set plan input_cap $input_cap
+    return $plan
+}
+
+# Choose the folding sources and the PMOS unit current
+proc ::ilot::ota::size_folding {spec plan} {
+    set corner [dict get $plan corner]
+    set finger [dict get $plan finger]
+    set unit [dict get $plan unit_n]
+    set l [target $spec fold l]
+    set over [target $spec fold over_tail]
+    set low [target $spec fold gm_id_min]
+    set high [target $spec fold gm_id_max]
+    set tail [dict get $plan tail current]
+    set iref [dict get $spec conditions iref]
+
+    # Try one to four NMOS unit currents a PMOS finger, and keep the lowest supply current
+    heading "Folding sources at $corner"
+    set best ""
+    for {set units 1} {$units <= 4} {incr units} {
+        set per_finger [expr {$units * $unit}]
+        set vsg [vgs_for p $corner $l $finger $per_finger 0.5 0]
+        set gm_id [dict get [point p $corner $l $finger $vsg 0.5 0] gm_id]
+        set fingers [expr {2 * int(ceil($over * $tail / $per_finger / 2.0))}]
+        set folding [expr {$fingers * $per_finger}]
+
+        # Count the transfer, both bias branches and the reference
+        set supply [expr {2 * $folding + 2 * $per_finger + $unit + $iref}]
+        set fits [expr {$gm_id >= $low && $gm_id <= $high}]
+        say "option $units unit(s) a finger" [expr {$supply * 1e6}] uA \
+            "gm/ID [format %.2f $gm_id], $fingers fingers of [format %.3g [expr {$per_finger * 1e6}]] uA[expr {$fits ? "" : ", outside $low to $high"}]"
+        if {$fits && ($best eq "" || $supply < [dict get $best supply])} {
+            set best [dict create units $units per_finger $per_finger fingers $fingers current $folding supply $supply gm_id $gm_id]
+        }
+    }
+    if {$best eq ""} {
+        fail "no PMOS unit current puts the folding sources between gm/ID $low and $high"
+    }
+    say "chosen" [dict get $best units] "units" "gm/ID [format %.2f [dict get $best gm_id]]"
+    say "folding current a side" [expr {[dict get $best current] * 1e6}] uA
+    say "folding over tail, by fingers" [expr {[dict get $best current] / $tail}] ""
+    dict set plan fold [dict create l $l fingers [dict get $best fingers] current [dict get $best current]]
+    dict set plan unit_p [dict get $best per_finger]
+    dict set plan transfer_units [dict get $best units]
+    return $plan
+}
+
+# Size a matched pair of devices for a current at a gm/ID
+proc ::ilot::ota::size_matched {spec plan name kind current vds vsb} {
+    set corner [dict get $plan corner]
+    set finger [dict get $plan finger]
+    set l [target $spec $name l]
+    set gm_id [target $spec $name gm_id]
+    set row [::ilot::lut::vgs_for_gm_id [dict get $::ilot::ota::tables $kind $corner] $l $gm_id $vds $vsb]
+    set width [expr {$current / [dict get $row id_w]}]
+    set fingers [round_fingers $width $finger 2]
+    say "$name fingers a device" $fingers "" "gm/ID $gm_id at L $l, [format %.3g [expr {$current * 1e6}]] uA, even count"
+    dict set plan $name [dict create l $l fingers $fingers]
+    return $plan
+}
+
+# Choose the stack lengths that make the cascode bias voltages
+proc ::ilot::ota::size_bias {spec plan} {
+    set corner [dict get $plan corner]
+    set finger [dict get $plan finger]
+    set headroom [target $spec headroom min]
+    set vdd [dict get $spec corners $corner vdd]
+    set vcm [dict get $spec conditions vcm]
+    set step [dict get $plan swing]
+    set bias_l [target $spec bias l]
+    set tail [dict get $plan tail current]
+    set folding [dict get $plan fold current]
+    set cascode [expr {$folding - $tail / 2}]
+    set limit [target $spec bias max_stack]
+
+    heading "Cascode bias at $corner"
+    say "output swing around vcm" $step V "vstep over the network's feedback factor"
+
+    # Place the folding node midway between the folding source's edge and the cascode's edge at the top of the swing
+    set fold [point p $corner [dict get $plan fold l] [expr {[dict get $plan fold fingers] * $finger}] \
+        [dict get [diode p $corner [dict get $plan fold l] $finger [dict get $plan unit_p] 0] vgs] 0.5 0]
+    set pcasc_width [expr {[dict get $plan pcasc fingers] * $finger}]
+    set pcasc_vsg [vgs_for p $corner [dict get $plan pcasc l] $pcasc_width $cascode 0.6 0.5]
+    set pcasc [point p $corner [dict get $plan pcasc l] $pcasc_width $pcasc_vsg 0.6 0.5]
+    set low [expr {[dict get $fold vdsat] + $headroom}]
+    set high [expr {$vdd - ($vcm + $step) - [dict get $pcasc vdsat] - $headroom}]
+    if {$high < $low} {
+        fail "no room for the folding source and the PMOS cascode at $corner: the folding node needs [format %.3f $low] V, but the top of the swing leaves [format %.3f $high] V"
+    }
+    set vsd_fold [expr {$low + min(0.15, ($high - $low) / 2)}]
+    set pcasc_vsg [vgs_for p $corner [dict get $plan pcasc l] $pcasc_width $cascode 0.6 $vsd_fold]
+    set needed [expr {$pcasc_vsg + $vsd_fold}]
+    say "folding source drop, window" [format "%.3f to %.3f" $low $high] V
+    say "folding source drop, aimed" $vsd_fold V
+    say "PMOS cascode bias below vdd, needed" $needed V
+    lassign [pick_stack p $corner $bias_l $finger [list [dict get $plan unit_n]] $needed $limit] count
+    dict set plan pbias [dict create l $bias_l count $count]
+
+    # Place the mirror's drain midway between its own edge and the NMOS cascode's edge at the bottom of the swing
+    set mirror_width [expr {[dict get $plan mirror fingers] * $finger}]
+    set mirror_vgs [vgs_for n $corner [dict get $plan mirror l] $mirror_width $cascode 0.5 0]
+    set mirror [point n $corner [dict get $plan mirror l] $mirror_width $mirror_vgs 0.5 0]
+    set ncasc_width [expr {[dict get $plan ncasc fingers] * $finger}]
+    set ncasc_vgs [vgs_for n $corner [dict get $plan ncasc l] $ncasc_width $cascode 0.6 0.5]
+    set ncasc [point n $corner [dict get $plan ncasc l] $ncasc_width $ncasc_vgs 0.6 0.5]
+    set low [expr {[dict get $mirror vdsat] + $headroom}]
+    set high [expr {$vcm - $step - [dict get $ncasc vdsat] - $headroom}]
+    if {$high < $low} {
+        fail "no room for the mirror and the NMOS cascode at $corner: the mirror needs [format %.3f $low] V, but the bottom of the swing leaves [format %.3f $high] V"
+    }
+    set vds_mirror [expr {$low + min(0.15, ($high - $low) / 2)}]
+    set ncasc_vgs [vgs_for n $corner [dict get $plan ncasc l] $ncasc_width $cascode 0.6 $vds_mirror]
+    set needed [expr {$ncasc_vgs + $vds_mirror}]
+    say "mirror drain, window" [format "%.3f to %.3f" $low $high] V
+    say "mirror drain, aimed" $vds_mirror V
+    say "NMOS cascode bias, needed" $needed V
+    set unit [dict get $plan unit_p]
+    lassign [pick_stack n $corner $bias_l $finger [list $unit [expr {2 * $unit}]] $needed $limit] count option
+    dict set plan nbias [dict create l $bias_l count $count]
+    dict set plan nbias_source [dict create l [dict get $plan fold l] fingers [expr {$option + 1}]]
+    return $plan
+}
+
+# Return the stack length and current option that reach the voltage needed with the least current
+proc ::ilot::ota::pick_stack {kind corner l finger currents needed limit} {
+    set best ""
+    set nearest ""
+    foreach current $currents {
+        set option [lsearch -exact $currents $current]
+        for {set count 1} {$count <= $limit} {incr count} {
+            set voltage [stack $kind $corner $l $finger $count $current]
+            set error [expr {abs($voltage - $needed)}]
+            say "  stack of $count at [format %.3g [expr {$current * 1e6}]] uA" $voltage V
+            if {$nearest eq "" || $error < [lindex $nearest 2]} {
+                set nearest [list $count $option $error]
+            }
+            if {$error <= 0.05 && $best eq ""} {
+                set best [list $count $option $error]
+            }
+            if {$voltage > $needed + 0.05} {
+                break
+            }
+        }
+        if {$best ne ""} {
+            break
+        }
+    }
+    if {$best eq ""} {
+        set best $nearest
+    }
+    lassign $best count option error
+    say "stack chosen" $count "devices" "at [format %.3g [expr {[lindex $currents $option] * 1e6}]] uA, [format %.0f [expr {$error * 1e3}]] mV from the voltage needed"
+    return [list $count $option]
+}
+
+# Return the width of a planned device
+proc ::ilot::ota::width {plan name} {
+    return [expr {[dict get $plan $name fingers] * [dict get $plan finger]}]
+}
+
+# Solve the operating point of the block at one corner from the tables
+proc ::ilot::ota::solve {spec plan corner} {
+    set finger [dict get $plan finger]
+    set vdd [dict get $spec corners $corner vdd]
+    set vcm [dict get $spec conditions vcm]
+    set iref [dict get $spec conditions iref]
+    set bias_l [dict get $plan ref l]
+    set fold_l [dict get $plan fold l]
+    set units [dict get $plan transfer_units]
+
+    # Reference diode and its cascode diode
+    set ref [diode n $corner $bias_l [width $plan ref] $iref 0]
+    set vbn [dict get $ref vgs]
+    set refc [diode n $corner $bias_l [width $plan ref] $iref $vbn]
+    set vibias [expr {$vbn + [dict get $refc vgs]}]
+
+    # PMOS cascode bias: a PMOS stack sunk by one NMOS unit
+    set drop 1.5
+    for {set round 0} {$round < 8} {incr round} {
+        set sink [point n $corner $bias_l $finger $vbn [expr {$vdd - $drop}] 0]
+        set updated [stack p $corner [dict get $plan pbias l] $finger [dict get $plan pbias count] [dict get $sink id]]
+        set settled [expr {abs($updated - $drop) < 1e-5}]
+        set drop $updated
+        if {$settled} {
+            break
+        }
+    }
+    set vbpc [expr {$vdd - $drop}]
+
+    # Cascoded transfer into the PMOS diode, whose own cascode copies the folding source's drop
+    set transfer_w [expr {$units * $finger}]
+    set cascode_l [dict get $plan pdiode_cascode l]
+    set tr $vbn
+    set vsg_pd 1.2
+    set knee [expr {$vdd - 0.5}]
+    for {set round 0} {$round < 12} {incr round} {
+        set itr [dict get [point n $corner $bias_l $transfer_w $vbn $tr 0] id]
+        set vsg_pdc [vgs_for p $corner $cascode_l $finger $itr [expr {$knee - ($vdd - $vsg_pd)}] [expr {$vdd - $knee}]]
+        set knee [expr {$vbpc + $vsg_pdc}]
+        set vsg_pd [vgs_for p $corner $fold_l $finger $itr [expr {$vdd - $knee}] 0]
+        set vgs_trc [vgs_for n $corner $bias_l $transfer_w $itr [expr {$vdd - $vsg_pd - $tr}] $tr]
+        set tr [expr {$vibias - $vgs_trc}]
+    }
+    set vbp [expr {$vdd - $vsg_pd}]
+    set pdiode [point p $corner $fold_l $finger $vsg_pd [expr {$vdd - $knee}] 0]
+    set pdiode_c [point p $corner $cascode_l $finger $vsg_pdc [expr {$knee - $vbp}] [expr {$vdd - $knee}]]
+    set transfer [point n $corner $bias_l $transfer_w $vbn $tr 0]
+    set transfer_c [point n $corner $bias_l $transfer_w $vgs_trc [expr {$vbp - $tr}] $tr]
+
+    # NMOS cascode bias: an NMOS stack fed by PMOS units
+    set source_w [expr {[dict get $plan nbias_source fingers] * $finger}]
+    set vbnc 1.4
+    for {set round 0} {$round < 8} {incr round} {
+        set source [point p $corner $fold_l $source_w $vsg_pd [expr {$vdd - $vbnc}] 0]
+        set updated [stack n $corner [dict get $plan nbias l] $finger [dict get $plan nbias count] [dict get $source id]]
+        set settled [expr {abs($updated - $vbnc) < 1e-5}]
+        set vbnc $updated
+        if {$settled} {
+            break
+        }
+    }
+
+    # Core at balance, with out held at vcm by the feedback
+    set tail_node 0.6
+    set fold_node [expr {$vdd - 0.5}]
+    set mirror_node 1.0
+    set mid 0.5
+    set mid_out 0.5
+    set pair_w [width $plan pair]
+    for {set round 0} {$round < 40} {incr round} {
+        set before [list $tail_node $fold_node $mirror_node $mid $mid_out]
+        set tail [point n $corner [dict get $plan tail l] [width $plan tail] $vbn $tail_node 0]
+        set half [expr {[dict get $tail id] / 2}]
+        set vgs_pair [vgs_for n $corner [dict get $plan pair l] $pair_w $half [expr {$fold_node - $tail_node}] $tail_node]
+        set tail_node [expr {$vcm - $vgs_pair}]
+        set fold [point p $corner $fold_l [width $plan fold] $vsg_pd [expr {$vdd - $fold_node}] 0]
+        set cascode [expr {[dict get $fold id] - $half}]
+        if {$cascode <= 0} {
+            fail "the cascodes carry no current at $corner: folding [format %.3g [dict get $fold id]] A, half tail [format %.3g $half] A"
+        }
+        set vsg_pc [vgs_for p $corner [dict get $plan pcasc l] [width $plan pcasc] $cascode [expr {$fold_node - $mirror_node}] [expr {$vdd - $fold_node}]]
+        set fold_node [expr {$vbpc + $vsg_pc}]
+        set mirror_node [vgs_for n $corner [dict get $plan mirror l] [width $plan mirror] $cascode $mid 0]
+        set vgs_nc [vgs_for n $corner [dict get $plan ncasc l] [width $plan ncasc] $cascode [expr {$mirror_node - $mid}] $mid]
+        set mid [expr {$vbnc - $vgs_nc}]
+        set vgs_nc_out [vgs_for n $corner [dict get $plan ncasc l] [width $plan ncasc] $cascode [expr {$vcm - $mid_out}] $mid_out]
+        set mid_out [expr {$vbnc - $vgs_nc_out}]
+        set change 0
+        foreach old $before new [list $tail_node $fold_node $mirror_node $mid $mid_out] {
+            set change [expr {max($change, abs($new - $old))}]
+        }
+        if {$change < 1e-6} {
+            break
+        }
+    }
+    if {$change >= 1e-6} {
+        fail "the operating point at $corner did not converge in 40 rounds (last change [format %.2g $change] V)"
+    }
+
+    # Operating point of every device
+    set pair [point n $corner [dict get $plan pair l] $pair_w $vgs_pair [expr {$fold_node - $tail_node}] $tail_node]
+    set pcasc [point p $corner [dict get $plan pcasc l] [width $plan pcasc] $vsg_pc [expr {$fold_node - $vcm}] [expr {$vdd - $fold_node}]]
+    set pcasc_mirror [point p $corner [dict get $plan pcasc l] [width $plan pcasc] $vsg_pc [expr {$fold_node - $mirror_node}] [expr {$vdd - $fold_node}]]
+    set ncasc [point n $corner [dict get $plan ncasc l] [width $plan ncasc] $vgs_nc_out [expr {$vcm - $mid_out}] $mid_out]
+    set ncasc_mirror [point n $corner [dict get $plan ncasc l] [width $plan ncasc] $vgs_nc [expr {$mirror_node - $mid}] $mid]
+    set mirror [point n $corner [dict get $plan mirror l] [width $plan mirror] $mirror_node $mid 0]
+    set mirror_out [point n $corner [dict get $plan mirror l] [width $plan mirror] $mirror_node $mid_out 0]
+    set sink [point n $corner $bias_l $finger $vbn $vbpc 0]
+    set source [point p $corner $fold_l $source_w $vsg_pd [expr {$vdd - $vbnc}] 0]
+
+    # Output current error of the mirror, referred to the input
+    set offset [expr {([dict get $mirror_out id] - $cascode) / [dict get $pair gm]}]
+
+    set idd [expr {2 * [dict get $fold id] + [dict get $transfer id] + [dict get $sink id] + [dict get $source id] + $iref}]
+    set devices [dict create pair $pair tail $tail fold $fold pcasc $pcasc pcasc_mirror $pcasc_mirror \
+        ncasc $ncasc ncasc_mirror $ncasc_mirror mirror $mirror mirror_out $mirror_out ref $ref refc $refc \
+        transfer $transfer transfer_c $transfer_c pdiode $pdiode pdiode_c $pdiode_c sink $sink source $source]
+    set nodes [dict create vbn $vbn ibias $vibias tr $tr vbp $vbp knee $knee vbpc $vbpc vbnc $vbnc tail $tail_node \
+        fold $fold_node mirror $mirror_node mid $mid mid_out $mid_out]
+    return [dict create corner $corner vdd $vdd devices $devices nodes $nodes idd $idd offset $offset \
+        cascode $cascode]
+}
+
+# Multiply and divide complex numbers held as {re im}
+proc ::ilot::ota::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+proc ::ilot::ota::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {$br * $br + $bi * $bi}]
+    return [list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]]
+}
+
+# Return the loop gain at a frequency as {re im}
+proc ::ilot::ota::loop {model frequency} {
+    dict with model {}
+    set pole {{f p} {list 1.0 [expr {$f / $p}]}}
+    set direct [::ilot::ota::cdiv {1.0 0.0} [apply $pole $frequency $fold_pole]]
+    set through [::ilot::ota::cdiv {1.0 0.0} [::ilot::ota::cmul [apply $pole $frequency $mirror_pole] [apply $pole $frequency $mid_pole]]]
+    set paths [list [expr {0.5 * (1.0 + [lindex $through 0])}] [expr {0.5 * [lindex $through 1]}]]
+    set gain [::ilot::ota::cdiv [list $dc 0.0] [apply $pole $frequency $dominant]]
+    return [::ilot::ota::cmul [::ilot::ota::cmul $gain $direct] $paths]
+}
+
+# Return the small-signal figures of one corner's operating point
+proc ::ilot::ota::small_signal {spec plan op} {
+    variable pi
+    set devices [dict get $op devices]
+    foreach name {pair fold pcasc pcasc_mirror ncasc ncasc_mirror mirror mirror_out} {
+        set $name [dict get $devices $name]
+    }
+
+    # Output resistance of each cascode
+    set fold_r [expr {1.0 / ([dict get $pair gds] + [dict get $fold gds])}]
+    set pcasc_r [expr {1.0 / [dict get $pcasc gds]}]
+    set up [expr {$pcasc_r + (1 + [dict get $pcasc gm] * $pcasc_r) * $fold_r}]
+    set ncasc_r [expr {1.0 / [dict get $ncasc gds]}]
+    set down [expr {$ncasc_r + (1 + [dict get $ncasc gm] * $ncasc_r) / [dict get $mirror_out gds]}]
+    set rout [expr {$up * $down / ($up + $down)}]
+    set dc [expr {[dict get $pair gm] * $rout}]
+
+    # Node capacitances with the wiring allowances
+    set fold_cap [expr {[dict get $pcasc cgg] + [dict get $fold cdd] + [dict get $pair cdd] + [target $spec pair drain_wiring]}]
+    set mirror_cap [expr {2 * [dict get $mirror cgg] + [dict get $ncasc_mirror cdd] + [dict get $pcasc_mirror cdd] + [target $spec mirror wiring]}]
+    set mid_cap [expr {[dict get $ncasc cgg] + [dict get $mirror_out cdd]}]
+    set out_cap [expr {[dict get $pcasc cdd] + [dict get $ncasc cdd] + [target $spec output wiring]}]
+    set input_cap [expr {[dict get $pair cgg] + [target $spec pair gate_wiring]}]
+    set load [expr {[dict get $spec conditions cload] + $out_cap + $input_cap}]
+
+    set model [dict create dc $dc \
+        dominant [expr {1.0 / (2 * $pi * $rout * $load)}] \
+        fold_pole [expr {[dict get $pcasc gm] / (2 * $pi * $fold_cap)}] \
+        mirror_pole [expr {[dict get $mirror gm] / (2 * $pi * $mirror_cap)}] \
+        mid_pole [expr {[dict get $ncasc gm] / (2 * $pi * $mid_cap)}]]
+
+    # Find the unity-gain frequency of the loop in unity feedback
+    set low 1e3
+    set high 1e10
+    for {set step 0} {$step < 80} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        lassign [loop $model $middle] re im
+        if {hypot($re, $im) > 1.0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set ugb [expr {sqrt($low * $high)}]
+    lassign [loop $model $ugb] re im
+    set margin [expr {180.0 + atan2($im, $re) * 180.0 / $pi}]
+
+    # Each phase term at the unity-gain frequency
+    set degrees [expr {180.0 / $pi}]
+    set terms [dict create \
+        dominant [expr {atan($ugb / [dict get $model dominant]) * $degrees}] \
+        fold [expr {atan($ugb / [dict get $model fold_pole]) * $degrees}]]
+    lassign [cdiv {1.0 0.0} [cmul [list 1.0 [expr {$ugb / [dict get $model mirror_pole]}]] {1.0 0.0}]] re im
+    set mirror_only [expr {-atan2(0.5 * $im, 0.5 * (1 + $re)) * $degrees}]
+    set mirror_path [loop [dict replace $model fold_pole Inf dominant Inf dc 1.0] $ugb]
+    set both [expr {-atan2([lindex $mirror_path 1], [lindex $mirror_path 0]) * $degrees}]
+    dict set terms mirror $mirror_only
+    dict set terms cascode_source [expr {$both - $mirror_only}]
+
+    set net [network $spec $input_cap $out_cap]
+    set timing [settling $spec [dict get $pair gm] [expr {2 * [dict get $pair id]}] $net]
+    return [dict create gain_db [expr {20 * log10($dc)}] ugb_mhz [expr {$ugb / 1e6}] pm_deg $margin \
+        gm_pair_ms [expr {[dict get $pair gm] * 1e3}] idd_ua [expr {[dict get $op idd] * 1e6}] \
+        settle_ns [expr {[dict get $timing total] * 1e9}] \
+        fold_over_tail [expr {[dict get $fold id] / (2 * [dict get $pair id])}] \
+        offset_mv [expr {[dict get $op offset] * 1e3}] \
+        terms $terms model $model rout $rout up $up down $down fold_r $fold_r \
+        caps [dict create fold $fold_cap mirror $mirror_cap mid $mid_cap out $out_cap input $input_cap load $load] \
+        net $net timing $timing]
+}
+
+# Return the devices of the block as sizing-dict entries
+proc ::ilot::ota::devices {plan} {
+    set finger [dict get $plan finger]
+    set nf nfet_g5v0d10v5
+    set pf pfet_g5v0d10v5
+    set entries {}
+    set entry {{type role name pins {extra {}}} {
+        upvar plan plan finger finger entries entries
+        set fingers [dict get $plan $role fingers]
+        dict set entries $name [dict merge [dict create type $type role $role \
+            w [expr {$fingers * $finger}] wf $finger nf $fingers l [dict get $plan $role l] m 1 pins $pins] $extra]
+    }}
+    apply $entry $nf tail mtail {d tail g vbn s vss b vss}
+    apply $entry $pf fold mfoldp {d fold_p g vbp s vdd b vdd} {match fold}
+    apply $entry $pf fold mfoldn {d fold_n g vbp s vdd b vdd} {match fold}
+    apply $entry $pf pcasc mpcp {d mirror g vbpc s fold_p b vdd} {match pcasc}
+    apply $entry $pf pcasc mpcn {d out g vbpc s fold_n b vdd} {match pcasc}
+    apply $entry $nf ncasc mncp {d mirror g vbnc s mid_p b vss} {match ncasc}
+    apply $entry $nf ncasc mncn {d out g vbnc s mid_n b vss} {match ncasc}
+    apply $entry $nf mirror mmirp {d mid_p g mirror s vss b vss} {match mirror}
+    apply $entry $nf mirror mmirn {d mid_n g mirror s vss b vss} {match mirror}
+    apply $entry $nf ref mref {d vbn g vbn s vss b vss}
+    apply $entry $nf ref_cascode mrefc {d ibias g ibias s vbn b vss}
+    apply $entry $nf transfer mtr {d tr g vbn s vss b vss}
+    apply $entry $nf transfer_cascode mtrc {d vbp g ibias s tr b vss}
+    apply $entry $pf pdiode mpd {d knee g vbp s vdd b vdd}
+    apply $entry $pf pdiode_cascode mpdc {d vbp g vbpc s knee b vdd}
+    apply $entry $nf pbias_sink mpsink {d vbpc g vbn s vss b vss}
+    apply $entry $pf nbias_source mnsrc {d vbnc g vbp s vdd b vdd}
+
+    # Series stacks, numbered from the rail
+    foreach {role kind type rail gate bulk} [list pbias p $pf vdd vbpc vdd nbias n $nf vss vbnc vss] {
+        set count [dict get $plan $role count]
+        set below $rail
+        for {set index 1} {$index <= $count} {incr index} {
+            set above [expr {$index == $count ? $gate : "${role}_$index"}]
+            set name m${role}$index
+            dict set entries $name [dict create type $type role $role stack $role \
+                w $finger wf $finger nf 1 l [dict get $plan $role l] m 1 \
+                pins [dict create d $above g $gate s $below b $bulk]]
+            set below $above
+        }
+    }
+    return $entries
+}
+
+# Print the operating point of one corner
+proc ::ilot::ota::print_point {op} {
+    variable quiet
+    if {$quiet} {
+        return
+    }
+    puts [format "  %-14s %8s %8s %8s %8s %9s %8s" device vgs vds vdsat "vds-vdsat" "id uA" "gm/ID"]
+    dict for {name row} [dict get $op devices] {
+        puts [format "  %-14s %8.3f %8.3f %8.3f %8.3f %9.2f %8.2f" $name [dict get $row vgs] [dict get $row vds] \
+            [dict get $row vdsat] [expr {[dict get $row vds] - [dict get $row vdsat]}] \
+            [expr {[dict get $row id] * 1e6}] [dict get $row gm_id]]
+    }
+    set nodes {}
+    dict for {node value} [dict get $op nodes] {
+        lappend nodes "$node [format %.3f $value]"
+    }
+    puts "  nodes (V): [join $nodes {, }]"
+}
+
+# Return the headroom rows of one corner, each {name value}
+proc ::ilot::ota::headroom {spec plan op} {
+    set vcm [dict get $spec conditions vcm]
+    set step [dict get $plan swing]
+    set nodes [dict get $op nodes]
+    set rows {}
+    foreach name {pair tail fold pcasc pcasc_mirror ncasc ncasc_mirror mirror mirror_out transfer transfer_c pdiode pdiode_c sink source} {
+        set row [dict get $op devices $name]
+        lappend rows $name [expr {[dict get $row vds] - [dict get $row vdsat]}]
+    }
+    set pcasc [dict get $op devices pcasc]
+    set ncasc [dict get $op devices ncasc]
+    lappend rows "pcasc at out [format %.2f [expr {$vcm + $step}]] V" \
+        [expr {[dict get $nodes fold] - ($vcm + $step) - [dict get $pcasc vdsat]}]
+    lappend rows "ncasc at out [format %.2f [expr {$vcm - $step}]] V" \
+        [expr {($vcm - $step) - [dict get $nodes mid_out] - [dict get $ncasc vdsat]}]
+    return $rows
+}
+
+# Size every device for a plan holding the design corner, unit current and output capacitance
+proc ::ilot::ota::design {spec plan} {
+    set design [dict get $plan corner]
+    set plan [size_pair $spec $plan]
+    set plan [size_folding $spec $plan]
+    set units [dict get $plan transfer_units]
+    foreach role {transfer transfer_cascode pbias_sink} fingers [list $units $units 1] {
+        dict set plan $role [dict create l [target $spec bias l] fingers $fingers]
+    }
+    dict set plan pdiode [dict create l [dict get $plan fold l] fingers 1]
+    dict set plan pdiode_cascode [dict create l [target $spec pcasc l] fingers 1]
+
+    # Size the cascodes and the mirror for the current left after folding
+    heading "Cascodes and mirror at $design"
+    set cascode [expr {[dict get $plan fold current] - [dict get $plan tail current] / 2}]
+    say "cascode current a side" [expr {$cascode * 1e6}] uA
+    set plan [size_matched $spec $plan pcasc p $cascode 0.6 0.5]
+    set plan [size_matched $spec $plan ncasc n $cascode 0.6 0.5]
+    set plan [size_matched $spec $plan mirror n $cascode 0.5 0]
+    set net [network $spec [dict get $plan input_cap] [dict get $plan output_cap]]
+    dict set plan swing [expr {[dict get $spec conditions vstep] / [dict get $net beta_node]}]
+    return [size_bias $spec $plan]
+}
+
+# Size the block, print every step, and return the sizing dict
+proc ::ilot::ota::size {spec_file lut_dir} {
+    set spec [::ilot::spec::read $spec_file]
+    set corners [dict keys [dict get $spec corners]]
+    set design [target $spec design corner]
+    load_tables $lut_dir $corners
+    puts "sizing [dict get $spec block] from $spec_file, designed at $design, tables from $lut_dir"
+
+    # Unit currents of the NMOS mirrors
+    set iref [dict get $spec conditions iref]
+    set unit [target $spec bias unit_current]
+    set ratio [expr {$iref / $unit}]
+    if {abs($ratio - round($ratio)) > 1e-6 || round($ratio) < 1} {
+        fail "the reference current [format %.3g $iref] A is not a whole number of [format %.3g $unit] A units"
+    }
+    if {[target $spec tail l] != [target $spec bias l]} {
+        fail "the tail length [target $spec tail l] must equal the bias length [target $spec bias l], because the tail mirrors the reference"
+    }
+    set plan [dict create corner $design finger [target $spec design finger_width] unit_n $unit \
+        output_cap [target $spec output wiring]]
+    dict set plan ref [dict create l [target $spec bias l] fingers [expr {int(round($ratio))}]]
+    dict set plan ref_cascode [dict get $plan ref]
+
+    # Size once quietly to learn the drains on out, then size again with them
+    variable quiet
+    set quiet 1
+    try {
+        set first [design $spec $plan]
+        set op [solve $spec $first $design]
+        set out_cap [dict get [small_signal $spec $first $op] caps out]
+    } finally {
+        set quiet 0
+    }
+    puts "first pass: output capacitance [format %.1f [expr {$out_cap * 1e15}]] fF with the drains on out, against [format %.1f [expr {[dict get $plan output_cap] * 1e15}]] fF of wiring alone"
+    dict set plan output_cap $out_cap
+    set plan [design $spec $plan]
+
+    # Evaluate every corner
+    set results {}
+    foreach corner $corners {
+        heading "Operating point at $corner ([dict get $spec corners $corner process], [dict get $spec corners $corner vdd] V, [dict get $spec corners $corner temp] C)"
+        set op [solve $spec $plan $corner]
+        print_point $op
+        set figures [small_signal $spec $plan $op]
+        print_figures $figures
+        dict set results $corner [dict create op $op figures $figures headroom [headroom $spec $plan $op]]
+    }
+
+    set verdict [judge_all $spec $plan $results]
+    set predictions {}
+    dict for {corner result} $results {
+        set figures [dict get $result figures]
+        foreach key {gm_pair_ms gain_db ugb_mhz pm_deg idd_ua settle_ns fold_over_tail offset_mv} {
+            dict set predictions $corner $key [format %.4g [dict get $figures $key]]
+        }
+    }
+
+    set pair_fingers [dict get $plan pair fingers]
+    set pair_entry [dict create type nfet_g5v0d10v5 role pair w [expr {$pair_fingers * [dict get $plan finger]}] \
+        wf [dict get $plan finger] nf $pair_fingers l [dict get $plan pair l] m 1]
+    set prefix [dict get $spec prefix]
+    set block [dict get $spec block]
+    set sizing [dict create format 1 kit [dict get $spec kit] prefix $prefix block $block \
+        ports [dict get $spec ports] cells [dict create \
+            ${block}_pair [dict create ports {inp inn dp dn tail vss} devices [dict create \
+                m1 [dict merge $pair_entry {pins {d dp g inp s tail b vss}}] \
+                m2 [dict merge $pair_entry {pins {d dn g inn s tail b vss}}]]] \
+            $block [dict create ports [dict get $spec ports] \
+                instances [dict create xpair [dict create cell ${block}_pair \
+                    pins {inp inp inn inn dp fold_p dn fold_n tail tail vss vss}]] \
+                devices [devices $plan]]] \
+        predictions $predictions]
+    return [list $verdict $sizing]
+}
+
+# Print the small-signal figures of one corner
+proc ::ilot::ota::print_figures {figures} {
+    set model [dict get $figures model]
+    set caps [dict get $figures caps]
+    set terms [dict get $figures terms]
+    say "pair gm" [dict get $figures gm_pair_ms] mS
+    say "resistance into the folding node" [expr {[dict get $figures fold_r] / 1e3}] kOhm "pair and folding gds"
+    say "resistance looking up from out" [expr {[dict get $figures up] / 1e6}] MOhm "PMOS cascode gain times that"
+    say "resistance looking down from out" [expr {[dict get $figures down] / 1e6}] MOhm "NMOS cascode gain times mirror ro"
+    say "DC gain" [dict get $figures gain_db] dB
+    say "folding node capacitance" [expr {[dict get $caps fold] * 1e15}] fF "pole [format %.0f [expr {[dict get $model fold_pole] / 1e6}]] MHz"
+    say "mirror node capacitance" [expr {[dict get $caps mirror] * 1e15}] fF "pole [format %.0f [expr {[dict get $model mirror_pole] / 1e6}]] MHz"
+    say "NMOS cascode source capacitance" [expr {[dict get $caps mid] * 1e15}] fF "pole [format %.0f [expr {[dict get $model mid_pole] / 1e6}]] MHz"
+    say "output parasitic capacitance" [expr {[dict get $caps out] * 1e15}] fF
+    say "UGB, unity feedback, 1 pF" [dict get $figures ugb_mhz] MHz
+    say "phase of the folding node" [dict get $terms fold] deg
+    say "phase of the mirror doublet" [dict get $terms mirror] deg
+    say "phase of the cascode source node" [dict get $terms cascode_source] deg
+    say "phase margin" [dict get $figures pm_deg] deg
+    say "feedback factor of the read" [dict get $figures net beta] ""
+    say "settling of a read" [dict get $figures settle_ns] ns "slewing [format %.2f [expr {[dict get $figures timing slew] * 1e9}]] ns"
+    say "folding over tail" [dict get $figures fold_over_tail] ""
+    say "systematic offset" [dict get $figures offset_mv] mV
+    say "supply current, reference included" [dict get $figures idd_ua] uA
+}
+
+# Judge the sizing rules and the binding rows, printing each, and return pass or fail
+proc ::ilot::ota::judge_all {spec plan results} {
+    set lines [rules $spec $plan $results]
+    heading "Checks"
+    set failed 0
+    foreach line $lines {
+        lassign $line state text
+        puts "  [string toupper $state] $text"
+        if {$state eq "fail"} {
+            incr failed
+        }
+    }
+    puts "  [llength $lines] checks, $failed failed"
+    return [expr {$failed ? "fail" : "pass"}]
+}
+
+# Return every sizing rule and binding row as {pass|fail text}
+proc ::ilot::ota::rules {spec plan results} {
+    set lines {}
+    set limits [dict get $spec limits]
+
+    # Worst corner of each binding row
+    foreach {row key relation} {dc_gain gain_db >= ugb ugb_mhz >= phase_margin pm_deg >= cm_settle settle_ns <= supply_current idd_ua <=} {
+        set values {}
+        dict for {corner result} $results {
+            dict set values $corner [dict get $result figures $key]
+        }
+        set sense [expr {$relation eq ">=" ? "min" : "max"}]
+        set corner [worst $values $sense]
+        set limit [dict get $limits $row [expr {$relation eq ">=" ? "min" : "max"}]]
+        lappend lines [judge "$row at $corner (worst)" [dict get $values $corner] $relation $limit [dict get $limits $row unit]]
+    }
+
+    # Folding current against the tail at the slow and fast corners (design review, finding 6)
+    dict for {corner result} $results {
+        if {[dict get $spec corners $corner process] in {ss ff}} {
+            lappend lines [judge "folding over tail at $corner" [dict get $result figures fold_over_tail] >= 1.0 ""]
+        }
+    }
+
+    # Lengths and inversion levels (findings 8 and 9)
+    lappend lines [judge "PMOS cascode length" [dict get $plan pcasc l] <= 0.8 um]
+    set design [dict get $plan corner]
+    foreach role {fold mirror} name {fold mirror} {
+        set gm_id [dict get $results $design op devices $name gm_id]
+        lappend lines [judge "$role gm/ID at $design" $gm_id >= [target $spec $role gm_id_min] 1/V]
+        lappend lines [judge "$role gm/ID at $design" $gm_id <= [target $spec $role gm_id_max] 1/V]
+    }
+    lappend lines [judge "pair W*L" [expr {[dict get $plan pair width] * [dict get $plan pair l]}] >= [target $spec pair min_area] um2]
+    lappend lines [judge "pair fingers, multiple of 4" [expr {[dict get $plan pair fingers] % 4 == 0}] >= 1 ""]
+    foreach role {fold pcasc ncasc mirror} {
+        lappend lines [judge "$role fingers, even" [expr {[dict get $plan $role fingers] % 2 == 0}] >= 1 ""]
+    }
+
+    # Systematic offset and headroom of every device at every corner
+    set offsets {}
+    dict for {corner result} $results {
+        dict set offsets $corner [expr {abs([dict get $result figures offset_mv])}]
+    }
+    set corner [worst $offsets max]
+    lappend lines [judge "systematic offset at $corner (worst)" [dict get $offsets $corner] <= [target $spec offset systematic_mv] mV]
+    set minimum [target $spec headroom min]
+    dict for {corner result} $results {
+        foreach {name value} [dict get $result headroom] {
+            lappend lines [judge "headroom of $name at $corner" $value >= $minimum V]
+        }
+    }
+    return $lines
+}
+
+# Run the size command: size ota -spec S -topology T -out build/B ?-luts DIR?
+proc ::ilot::ota::main {arguments} {
+    set usage "usage: tclsh ilot.tcl size ota -spec S -topology folded_cascode -out build/B ?-luts luts?"
+    if {[lindex $arguments 0] ne "ota" || [llength $arguments] % 2 != 1} {
+        fail $usage
+    }
+    set options [dict create -luts luts]
+    foreach {key value} [lrange $arguments 1 end] {
+        if {$key ni {-spec -topology -out -luts}} {
+            fail "unknown option '$key'; $usage"
+        }
+        dict set options $key $value
+    }
+    foreach key {-spec -topology -out} {
+        if {![dict exists $options $key]} {
+            fail "missing $key; $usage"
+        }
+    }
+    if {[dict get $options -topology] ne "folded_cascode"} {
+        fail "unknown topology '[dict get $options -topology]' (known: folded_cascode)"
+    }
+    set started [clock milliseconds]
+    lassign [size [dict get $options -spec] [dict get $options -luts]] verdict sizing
+    if {$verdict ne "pass"} {
+        fail "the sizing of [dict get $sizing block] fails its checks, so no sizing file was written"
+    }
+    set file [file join [dict get $options -out] sizing.tcl]
+    ::ilot::sizing::write $file $sizing \
+        "Sizes and predictions of [dict get $sizing block], written by: tclsh ilot.tcl size ota -spec [dict get $options -spec] -topology folded_cascode -out [dict get $options -out]"
+    puts "wrote $file in [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
+}
