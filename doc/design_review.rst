@@ -3,7 +3,7 @@ Design review
 
 This is the project's table of the findings from the design review of the first release. The review was done before any design work, by reading and hand calculation. It covered ordinary operation, limits and mode changes, and budgets. No limit was changed. Each row gives the case that fails, how serious it is, what the design does about it, and the test or run that shows that the fix holds.
 
-In this release only the input pair is built. You will find its sizing file, its xschem schematic and its Magic layout (ABBA over BAAB with dummies, in a p+ guard ring), sign-off ``drc``, ``lvs`` and ``pex`` of the pair, the guard-ring check with its planted fault ``guard_ring_removed``, and tcltest tests of the sizing-dict reader and of the common-centroid placement. The lookup tables, the sizer, the benches and the ``bench`` command, the prediction check and the other two planted faults are later work. A row whose test is not yet built says so, and the parts that its test needs stay on the pending list in ``signoff/pending`` until they are built.
+In this release the lookup tables and the sizer are built, and the whole OTA is sized, drawn as an xschem schematic and checked at its operating point in ngspice. Only the input pair is laid out: its Magic layout (ABBA over BAAB with dummies, in a p+ guard ring) passes sign-off ``drc``, ``lvs`` and ``pex``, and the guard-ring check catches its planted fault ``guard_ring_removed``. The benches and the ``bench`` command, the prediction check, the mismatch columns of the tables and the other two planted faults are later work. A row whose test is not yet built says so, and the parts that its test needs stay on the pending list in ``signoff/pending`` until they are built.
 
 .. list-table::
    :header-rows: 1
@@ -28,22 +28,22 @@ In this release only the input pair is built. You will find its sizing file, its
      - Tables with one temperature a process overstate gm at ss_hot. Sized from 27 °C data, the pair loses 12 to 15 % of gm at 85 °C, and settling takes 20.4 to 21 ns against the 20 ns row.
      - serious
      - The tables are keyed by the sign-off corners (process and temperature), with one model load a process, and the sizer designs gm at ss_hot from the 85 °C table.
-     - Covered later by a lookup-table test for each corner and by the prediction check at ss_hot, not yet built.
+     - The lookup-table tests load a table for each of the five corners and check that the hot and cold tables of one process differ (``tests/lut.test``). The sizer designs at ``ss_hot`` and then judges every corner. Covered later by the prediction check at ss_hot, not yet built.
    * - 4
      - An offset budget of 3.3 mV (1σ) for mismatch alone gives 9.9 mV at 3σ before the 1.3 to 2.1 mV of systematic offset. A sigma taken from 40 samples can also read 18 % high, so most seed sets fail the ±10 mV row.
      - serious
      - The budget is 2.2 mV (1σ) for mismatch and 1 mV systematic. Sigma comes from the kit's mismatch models through the tables. The pair has a W·L of 120 µm² or more, and the mirror and folding sources run at gm/ID near 5.
-     - Covered later by the ``offset`` row (40 samples) in sign-off and a second seed of the project's bench, recorded as a score. Neither is built yet.
+     - The sizer checks the systematic offset against 1 mV at every corner. The pair is 56 µm² instead of 120 µm², because the larger pair loads ``inn`` with 0.49 pF and the settling row then needs more supply current than the row allows. ``doc/studies/pair_mismatch.tcl`` gives this pair 1.61 mV (1σ) from the kit's mismatch models. Covered later by the ``offset`` row (40 samples) in sign-off and a second seed of the project's bench, recorded as a score. Neither is built yet.
    * - 5
      - The ABBA over BAAB array needs four fingers a device. A 15-finger device drawn as 16 fingers is 6.7 % too wide and fails LVS.
      - serious
      - The sizer rounds the pair to a multiple of four fingers and matched pairs to an even count. The generator draws exactly the fingers in the sizing file and never rounds again.
-     - For the pair, a tcltest test of the reader that must reject a finger count that is not a multiple of four, the placement test of the common-centroid array, and ``lvs`` of the pair in sign-off. Covered later by a sizer test on the finger counts, not yet built.
+     - For the pair, a tcltest test of the reader that must reject a finger count that is not a multiple of four, the placement test of the common-centroid array, and ``lvs`` of the pair in sign-off. The sizer's checks of the finger counts are tested just inside and just past (``tests/ota.test``, rules ``pair_fingers`` and ``fold_fingers``).
    * - 6
      - The NMOS-to-PMOS transfer device of the bias sees 1.8 V at ss and 2.6 V at ff. Uncascoded, it moves the folding current by about 13 %. Sized at ss, the block draws 266 µA at ff. Sized at ff, the folding current at ss falls below the tail and a cascode turns off while the pair slews.
      - serious
      - The transfer device is cascoded. The sizer checks the folding-to-tail ratio at ss and ff, and the supply current at ff_hot.
-     - Covered later by a sizer test on that ratio at ss and ff and by the ``supply_current`` row at every corner, not yet built.
+     - The transfer device ``mtr`` is cascoded by ``mtrc``, and the PMOS diode's own cascode ``mpdc`` holds it at the folding sources' drain voltage. The sizer checks the ratio at ``ss_hot``, ``ss_cold``, ``ff_hot`` and ``ff_cold`` (1.060 to 1.080 in ``make sizing``) and predicts the supply current at every corner (232.0 to 233.3 µA). The rule is tested just inside and just past (``tests/ota.test``, rule ``folding``). Covered later by the ``supply_current`` row at every corner.
    * - 7
      - The planted gds fault either crashes the sizer (Inf times 0 is a domain error in Tcl), which catches nothing, or, with only one gds dropped, moves the gain by 5.4 dB, which a factor-of-2 tolerance lets through.
      - serious
@@ -53,12 +53,12 @@ In this release only the input pair is built. You will find its sizing file, its
      - An estimate that counts only the folding-node pole overstates the phase margin. The mirror doublet costs about 8° and the cascode source nodes 2.5°, which leaves about 63° before extraction. A 1.2 µm PMOS cascode drops it to about 56°.
      - serious
      - The PMOS cascodes are 0.8 µm long or less, the mirror runs at gm/ID near 5, and the folding-node wiring is kept short. The sizer prints each phase term.
-     - Covered later by the ``phase_margin`` row after extraction at every corner, not yet built.
+     - The sizer checks the PMOS cascode length and prints the phase of the folding node (13.4°), the mirror doublet (7.2°) and the cascode source node (0.7°) at ``ss_hot``, for a predicted margin of 67.6° to 69.9° before extraction. Covered later by the ``phase_margin`` row after extraction at every corner, not yet built.
    * - 9
      - When the gm of the folding sources is close to that of the pair, the input noise at ss_hot is about 10.5 nV/√Hz against the 10 nV/√Hz stretch row.
      - minor
      - The folding sources and the mirror run at gm/ID near 5, which gives about 9.2 nV/√Hz.
-     - Covered later by the ``input_noise`` stretch row in sign-off and one point compared with a hand calculation, not yet built.
+     - The sizer keeps the folding sources and the mirror between gm/ID 3.5 and 7. The folding sources run at 6.2 at ``ss_hot``, because a PMOS unit of 5 µA a finger is the one that keeps the supply row. Covered later by the ``input_noise`` stretch row in sign-off and one point compared with a hand calculation, not yet built.
    * - 10
      - In the sensor, reading ΔVBE through the resistor adds about 0.31 °C per mV of core OTA offset after the one-point trim. The core current also spreads 2:1, which crowds the 10 µA supply row.
      - minor

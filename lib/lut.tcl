@@ -785,49 +785,59 @@ proc ::ilot::lut::crossing {curve target} {
     return ""
 }
 
-# Narrow a crossing between two gate voltages on the interpolated table
-proc ::ilot::lut::refine {table l quantity target bracket vds vsb} {
-    lassign $bracket low high
-    set low_error [expr {[dict get [at $table $l $low $vds $vsb] $quantity] - $target}]
-    set high_error [expr {[dict get [at $table $l $high $vds $vsb] $quantity] - $target}]
-    if {$low_error == 0.0} {
+# Find where a command prefix, given one more argument, changes sign between two ends, by false position with the Illinois step
+proc ::ilot::lut::root {command low high tolerance} {
+    set low_value [{*}$command $low]
+    set high_value [{*}$command $high]
+    if {$low_value == 0.0} {
         return $low
     }
-    if {$high_error == 0.0} {
+    if {$high_value == 0.0} {
         return $high
     }
+    if {($low_value < 0) == ($high_value < 0)} {
+        return -code error -errorcode {ILOT LUT RANGE} "no sign change between $low and $high"
+    }
 
-    # Use false position with the Illinois step, which halves a stale end's weight
+    # Halve the weight of an end that stays put twice, so the search never stalls on one side
     set side 0
-    for {set step 0} {$step < 60 && $high - $low > 1e-12} {incr step} {
-        set middle [expr {($low * $high_error - $high * $low_error) / ($high_error - $low_error)}]
-        if {$middle <= $low || $middle >= $high} {
+    for {set step 0} {$step < 60 && $high - $low > $tolerance} {incr step} {
+        set middle [expr {($low * $high_value - $high * $low_value) / ($high_value - $low_value)}]
+        if {!($middle > $low && $middle < $high)} {
             set middle [expr {($low + $high) / 2.0}]
         }
-        set error [expr {[dict get [at $table $l $middle $vds $vsb] $quantity] - $target}]
-        if {$error == 0.0} {
+        set value [{*}$command $middle]
+        if {$value == 0.0} {
             return $middle
         }
-        if {($error < 0) == ($low_error < 0)} {
+        if {($value < 0) == ($low_value < 0)} {
             set low $middle
-            set low_error $error
+            set low_value $value
             if {$side == -1} {
-                set high_error [expr {$high_error / 2.0}]
+                set high_value [expr {$high_value / 2.0}]
             }
             set side -1
         } else {
             set high $middle
-            set high_error $error
+            set high_value $value
             if {$side == 1} {
-                set low_error [expr {$low_error / 2.0}]
+                set low_value [expr {$low_value / 2.0}]
             }
             set side 1
         }
-        if {abs($error) <= 1e-12 * abs($target)} {
-            return $middle
-        }
     }
     return [expr {($low + $high) / 2.0}]
+}
+
+# Narrow a crossing between two gate voltages on the interpolated table
+proc ::ilot::lut::refine {table l quantity target bracket vds vsb} {
+    lassign $bracket low high
+    return [root [list ::ilot::lut::excess $table $l $quantity $target $vds $vsb] $low $high 1e-12]
+}
+
+# Return a quantity's distance from its target at a gate voltage, relative to the target
+proc ::ilot::lut::excess {table l quantity target vds vsb vgs} {
+    return [expr {[dict get [at $table $l $vgs $vds $vsb] $quantity] / $target - 1.0}]
 }
 
 # Find the gate voltage of a gm/ID on the strong-inversion side of its maximum

@@ -136,6 +136,11 @@ proc ::ilot::ota::current_for_gm {kind corner l w gm vds vsb} {
     return $high
 }
 
+# Return the operating point of a device carrying a current at a drain and body voltage
+proc ::ilot::ota::carrying {kind corner l w id vds vsb} {
+    return [point $kind $corner $l $w [vgs_for $kind $corner $l $w $id $vds $vsb] $vds $vsb]
+}
+
 # Return the operating point of a diode-connected device carrying a current
 proc ::ilot::ota::diode {kind corner l w id vsb} {
     set vgs 1.0
@@ -143,45 +148,6 @@ proc ::ilot::ota::diode {kind corner l w id vsb} {
         set vgs [vgs_for $kind $corner $l $w $id $vgs $vsb]
     }
     return [point $kind $corner $l $w $vgs $vgs $vsb]
-}
-
-# Find where a rising function crosses zero between two ends, by false position with the Illinois step
-proc ::ilot::ota::root {function low high tolerance} {
-    set low_value [apply $function $low]
-    set high_value [apply $function $high]
-    if {$low_value > 0 || $high_value < 0} {
-        return -code error -errorcode {ILOT SIZER RANGE} "no crossing between $low and $high"
-    }
-    set side 0
-    for {set step 0} {$step < 60 && $high - $low > $tolerance} {incr step} {
-        set middle [expr {($low * $high_value - $high * $low_value) / ($high_value - $low_value)}]
-        if {!($middle > $low && $middle < $high)} {
-            set middle [expr {($low + $high) / 2.0}]
-        }
-        set value [apply $function $middle]
-        if {$value == 0.0} {
-            return $middle
-        }
-        if {$value < 0} {
-            set low $middle
-            set low_value $value
-            if {$side == -1} {
-                set high_value [expr {$high_value / 2.0}]
-            }
-            set side -1
-        } else {
-            set high $middle
-            set high_value $value
-            if {$side == 1} {
-                set low_value [expr {$low_value / 2.0}]
-            }
-            set side 1
-        }
-        if {abs($value) < 1e-9 * $tolerance} {
-            return $middle
-        }
-    }
-    return [expr {($low + $high) / 2.0}]
 }
 
 # Return the drain voltage at which a device with a fixed gate carries a current
@@ -192,16 +158,20 @@ proc ::ilot::ota::vds_for {kind corner l w id vgs vsb {low 0.02} {high 2.6}} {
     if {[dict get [point $kind $corner $l $w $vgs $low $vsb] id] > $id} {
         return $low
     }
-    set excess [list drain [format {expr {[dict get [::ilot::ota::point %s %s %s %s %s $drain %s] id] / %s - 1.0}} \
-        $kind $corner $l $w $vgs $vsb $id]]
-    return [root $excess $low $high 1e-7]
+    return [::ilot::lut::root [list ::ilot::ota::current_excess $kind $corner $l $w $vgs $vsb $id] $low $high 1e-7]
+}
+
+# Return how far a device's current at a drain voltage lies above a target, relative to it
+proc ::ilot::ota::current_excess {kind corner l w vgs vsb id vds} {
+    return [expr {[dict get [point $kind $corner $l $w $vgs $vds $vsb] id] / $id - 1.0}]
 }
 
 # Return the gate voltage of a diode-connected series stack of equal devices carrying a current
 proc ::ilot::ota::stack {kind corner l w count id} {
-    set excess [list gate [list ::ilot::ota::stack_excess $kind $corner $l $w $count $id]]
-    set excess [list gate "::ilot::ota::stack_excess $kind $corner $l $w $count $id \$gate"]
-    return [root $excess 0.4 2.2 1e-6]
+    if {[catch {::ilot::lut::root [list ::ilot::ota::stack_excess $kind $corner $l $w $count $id] 0.4 2.2 1e-6} gate]} {
+        fail "no stack of $count at [format %.3g $id] A finds its gate voltage between 0.4 and 2.2 V at $corner"
+    }
+    return $gate
 }
 
 # Return how far the top of a stack at this gate voltage overshoots its own gate
@@ -457,41 +427,32 @@ proc ::ilot::ota::size_bias {spec plan} {
     heading "Cascode bias at $corner"
     say "output swing around vcm" $step V "vstep over the network's feedback factor"
 
-    # Place the folding node midway between the folding source's edge and the cascode's edge at the top of the swing
-    set fold [point p $corner [dict get $plan fold l] [expr {[dict get $plan fold fingers] * $finger}] \
-        [dict get [diode p $corner [dict get $plan fold l] $finger [dict get $plan unit_p] 0] vgs] 0.5 0]
-    set pcasc_width [expr {[dict get $plan pcasc fingers] * $finger}]
-    set pcasc_vsg [vgs_for p $corner [dict get $plan pcasc l] $pcasc_width $cascode 0.6 0.5]
-    set pcasc [point p $corner [dict get $plan pcasc l] $pcasc_width $pcasc_vsg 0.6 0.5]
+    # Aim the folding source's drop a little above its own edge, within the room that the top of the swing leaves the PMOS cascode
+    set fold [carrying p $corner [dict get $plan fold l] [width $plan fold] [dict get $plan fold current] 0.5 0]
+    set pcasc [carrying p $corner [dict get $plan pcasc l] [width $plan pcasc] $cascode 0.6 0.5]
     set low [expr {[dict get $fold vdsat] + $headroom}]
     set high [expr {$vdd - ($vcm + $step) - [dict get $pcasc vdsat] - $headroom}]
     if {$high < $low} {
         fail "no room for the folding source and the PMOS cascode at $corner: the folding node needs [format %.3f $low] V, but the top of the swing leaves [format %.3f $high] V"
     }
-    set vsd_fold [expr {$low + min(0.15, ($high - $low) / 2)}]
-    set pcasc_vsg [vgs_for p $corner [dict get $plan pcasc l] $pcasc_width $cascode 0.6 $vsd_fold]
-    set needed [expr {$pcasc_vsg + $vsd_fold}]
+    set vsd_fold [aim $low $high]
+    set needed [expr {[vgs_for p $corner [dict get $plan pcasc l] [width $plan pcasc] $cascode 0.6 $vsd_fold] + $vsd_fold}]
     say "folding source drop, window" [format "%.3f to %.3f" $low $high] V
     say "folding source drop, aimed" $vsd_fold V
     say "PMOS cascode bias below vdd, needed" $needed V
     lassign [pick_stack p $corner $bias_l $finger [list [dict get $plan unit_n]] $needed $limit] count
     dict set plan pbias [dict create l $bias_l count $count]
 
-    # Place the mirror's drain midway between its own edge and the NMOS cascode's edge at the bottom of the swing
-    set mirror_width [expr {[dict get $plan mirror fingers] * $finger}]
-    set mirror_vgs [vgs_for n $corner [dict get $plan mirror l] $mirror_width $cascode 0.5 0]
-    set mirror [point n $corner [dict get $plan mirror l] $mirror_width $mirror_vgs 0.5 0]
-    set ncasc_width [expr {[dict get $plan ncasc fingers] * $finger}]
-    set ncasc_vgs [vgs_for n $corner [dict get $plan ncasc l] $ncasc_width $cascode 0.6 0.5]
-    set ncasc [point n $corner [dict get $plan ncasc l] $ncasc_width $ncasc_vgs 0.6 0.5]
+    # Aim the mirror's drain a little above its own edge, within the room that the bottom of the swing leaves the NMOS cascode
+    set mirror [carrying n $corner [dict get $plan mirror l] [width $plan mirror] $cascode 0.5 0]
+    set ncasc [carrying n $corner [dict get $plan ncasc l] [width $plan ncasc] $cascode 0.6 0.5]
     set low [expr {[dict get $mirror vdsat] + $headroom}]
     set high [expr {$vcm - $step - [dict get $ncasc vdsat] - $headroom}]
     if {$high < $low} {
         fail "no room for the mirror and the NMOS cascode at $corner: the mirror needs [format %.3f $low] V, but the bottom of the swing leaves [format %.3f $high] V"
     }
-    set vds_mirror [expr {$low + min(0.15, ($high - $low) / 2)}]
-    set ncasc_vgs [vgs_for n $corner [dict get $plan ncasc l] $ncasc_width $cascode 0.6 $vds_mirror]
-    set needed [expr {$ncasc_vgs + $vds_mirror}]
+    set vds_mirror [aim $low $high]
+    set needed [expr {[vgs_for n $corner [dict get $plan ncasc l] [width $plan ncasc] $cascode 0.6 $vds_mirror] + $vds_mirror}]
     say "mirror drain, window" [format "%.3f to %.3f" $low $high] V
     say "mirror drain, aimed" $vds_mirror V
     say "NMOS cascode bias, needed" $needed V
@@ -500,6 +461,11 @@ proc ::ilot::ota::size_bias {spec plan} {
     dict set plan nbias [dict create l $bias_l count $count]
     dict set plan nbias_source [dict create l [dict get $plan fold l] fingers [expr {$option + 1}]]
     return $plan
+}
+
+# Aim a drain 0.15 V above the low end of its window, or at the middle of a narrower one
+proc ::ilot::ota::aim {low high} {
+    return [expr {$low + min(0.15, ($high - $low) / 2)}]
 }
 
 # Return the stack length and current option that reach the voltage needed with the least current
@@ -607,9 +573,10 @@ proc ::ilot::ota::solve {spec plan corner} {
     set mirror_node 1.0
     set mid 0.5
     set mid_out 0.5
+    set fold_out [expr {$vdd - 0.5}]
     set pair_w [width $plan pair]
     for {set round 0} {$round < 40} {incr round} {
-        set before [list $tail_node $fold_node $mirror_node $mid $mid_out]
+        set before [list $tail_node $fold_node $mirror_node $mid $mid_out $fold_out]
         set tail [point n $corner [dict get $plan tail l] [width $plan tail] $vbn $tail_node 0]
         set half [expr {[dict get $tail id] / 2}]
         set vgs_pair [vgs_for n $corner [dict get $plan pair l] $pair_w $half [expr {$fold_node - $tail_node}] $tail_node]
@@ -626,8 +593,12 @@ proc ::ilot::ota::solve {spec plan corner} {
         set mid [expr {$vbnc - $vgs_nc}]
         set vgs_nc_out [vgs_for n $corner [dict get $plan ncasc l] [width $plan ncasc] $cascode [expr {$vcm - $mid_out}] $mid_out]
         set mid_out [expr {$vbnc - $vgs_nc_out}]
+
+        # Output side, whose folding node settles a little apart from the mirror side's
+        set vsg_pc_out [vgs_for p $corner [dict get $plan pcasc l] [width $plan pcasc] $cascode [expr {$fold_out - $vcm}] [expr {$vdd - $fold_out}]]
+        set fold_out [expr {$vbpc + $vsg_pc_out}]
         set change 0
-        foreach old $before new [list $tail_node $fold_node $mirror_node $mid $mid_out] {
+        foreach old $before new [list $tail_node $fold_node $mirror_node $mid $mid_out $fold_out] {
             set change [expr {max($change, abs($new - $old))}]
         }
         if {$change < 1e-6} {
@@ -640,7 +611,7 @@ proc ::ilot::ota::solve {spec plan corner} {
 
     # Operating point of every device
     set pair [point n $corner [dict get $plan pair l] $pair_w $vgs_pair [expr {$fold_node - $tail_node}] $tail_node]
-    set pcasc [point p $corner [dict get $plan pcasc l] [width $plan pcasc] $vsg_pc [expr {$fold_node - $vcm}] [expr {$vdd - $fold_node}]]
+    set pcasc [point p $corner [dict get $plan pcasc l] [width $plan pcasc] $vsg_pc_out [expr {$fold_out - $vcm}] [expr {$vdd - $fold_out}]]
     set pcasc_mirror [point p $corner [dict get $plan pcasc l] [width $plan pcasc] $vsg_pc [expr {$fold_node - $mirror_node}] [expr {$vdd - $fold_node}]]
     set ncasc [point n $corner [dict get $plan ncasc l] [width $plan ncasc] $vgs_nc_out [expr {$vcm - $mid_out}] $mid_out]
     set ncasc_mirror [point n $corner [dict get $plan ncasc l] [width $plan ncasc] $vgs_nc [expr {$mirror_node - $mid}] $mid]
@@ -657,7 +628,7 @@ proc ::ilot::ota::solve {spec plan corner} {
         ncasc $ncasc ncasc_mirror $ncasc_mirror mirror $mirror mirror_out $mirror_out ref $ref refc $refc \
         transfer $transfer transfer_c $transfer_c pdiode $pdiode pdiode_c $pdiode_c sink $sink source $source]
     set nodes [dict create vbn $vbn ibias $vibias tr $tr vbp $vbp knee $knee vbpc $vbpc vbnc $vbnc tail $tail_node \
-        fold $fold_node mirror $mirror_node mid $mid mid_out $mid_out]
+        fold $fold_node fold_out $fold_out mirror $mirror_node mid $mid mid_out $mid_out]
     return [dict create corner $corner vdd $vdd devices $devices nodes $nodes idd $idd offset $offset \
         cascode $cascode]
 }
@@ -835,7 +806,7 @@ proc ::ilot::ota::headroom {spec plan op} {
     set pcasc [dict get $op devices pcasc]
     set ncasc [dict get $op devices ncasc]
     lappend rows "pcasc at out [format %.2f [expr {$vcm + $step}]] V" \
-        [expr {[dict get $nodes fold] - ($vcm + $step) - [dict get $pcasc vdsat]}]
+        [expr {[dict get $nodes fold_out] - ($vcm + $step) - [dict get $pcasc vdsat]}]
     lappend rows "ncasc at out [format %.2f [expr {$vcm - $step}]] V" \
         [expr {($vcm - $step) - [dict get $nodes mid_out] - [dict get $ncasc vdsat]}]
     return $rows

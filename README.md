@@ -2,7 +2,7 @@
 
 ilot-sizer sizes analog blocks on the SKY130 3.3 V and 5 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5, pnp_05v5) by the gm/ID method. From a specification file it sizes a block, writes the xschem schematic and its testbenches, and draws the layout with Magic's own sky130 device generators. Every block is signed off after extraction, over corners and mismatch. The first block is the input common-mode feedback (ICMFB) OTA of an ultrasound receive front end ("A 125 µm-Pitch-Matched Transceiver ASIC", Section III-D), whose cells carry the prefix `rx`.
 
-In this release the tool draws the OTA's input pair, `rx_icmfb_pair`, from a sizing file, and signs off its layout. The sizes come from the case `tests/cases/rx_icmfb_pair.sizing.tcl` until the sizer exists.
+In this release the tool sizes the whole OTA `rx_icmfb` from its specification `specs/rx_icmfb.tcl` and the lookup tables in `luts/`, writes its xschem schematic and symbol, checks its operating point in ngspice, and draws and signs off the layout of its input pair `rx_icmfb_pair`. The rest of the layout and the testbenches come in later releases.
 
 ## Set-up
 
@@ -24,16 +24,91 @@ bash .ci/install && make test
 
 | Command | What it does | State |
 |---|---|---|
-| `tclsh ilot.tcl lut build -device D -L {0.5 0.8 1.2} -corners {tt ss ff} -out luts/` | lookup tables of gm/ID, gm/gds, ID/W and Cgg per sign-off corner | not built yet |
-| `tclsh ilot.tcl size ota -spec S -topology folded_cascode -out build/B` | sizes the OTA and writes `build/B/sizing.tcl` | not built yet |
-| `tclsh ilot.tcl emit xschem build/B` | writes each cell's schematic and symbol and netlists it with xschem | the input pair |
+| `tclsh ilot.tcl lut build -device D -L {0.5 0.8 1.2} -corners {tt ss ff} -out luts/` | lookup tables of gm/ID, gm/gds, ID/W, Cgg, drain capacitance, Vth and Vdsat per sign-off corner | built |
+| `tclsh ilot.tcl lut compare luts build/luts` | compares two sets of tables, number for number | built |
+| `tclsh ilot.tcl check spec specs/rx_icmfb.tcl signoff/rx_icmfb.limits.toml` | reads the specification and holds it to the locked limits | built |
+| `tclsh ilot.tcl size ota -spec S -topology folded_cascode -out build/B` | sizes the OTA, prints every step and check, and writes `build/B/sizing.tcl` | built |
+| `tclsh ilot.tcl emit xschem build/B` | writes each cell's schematic and symbol and netlists it with xschem | the block and its pair |
+| `tclsh ilot.tcl op build/B -corners {tt ss_hot}` | runs an ngspice operating point of the block and judges each device's region and the supply current | built |
 | `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ilot_layout.tcl build/B` | draws the layout and writes the `.mag` cells, the GDS and a flat copy | the input pair |
 | `tclsh ilot.tcl check guard_ring build/B` | checks that a closed p+ ring labelled `vss` encloses the pair's devices | built |
 | `tclsh ilot.tcl check sizing FILE` | reads a sizing file and reports its first fault | built |
 | `tclsh ilot.tcl bench build/B -corners {tt ss ff} -mc N -seed S` | runs the testbenches over corners and mismatch | not built yet |
 | `tclsh ilot.tcl report build/B` | compares predictions with simulation and writes the datasheet | not built yet |
 
-`make` chains the built commands into `build/rx_icmfb/`. A command that fails prints one line naming the file and the cause, exits non-zero, and leaves the earlier results in place.
+`make` chains the built commands into `build/rx_icmfb/`: the specification check, the sizer, the schematic, the layout, the guard-ring check and the operating point. `make luts` rebuilds the tables in place, and `make -j2 check-luts` rebuilds them under `build/luts/` and compares them with the committed ones, as CI does. A command that fails prints one line naming the file and the cause, exits non-zero, and leaves the earlier results in place.
+
+## Specification file
+
+`specs/rx_icmfb.tcl` is plain Tcl, read in a safe interpreter that knows only the commands below. `check spec` holds its corners, conditions and limits to the locked `signoff/rx_icmfb.limits.toml`, value for value, and names every disagreement.
+
+| Command | Meaning |
+|---|---|
+| `prefix`, `block`, `kit`, `ports` | chip prefix, block name, kit under `$PDK_ROOT` and the block's ports |
+| `condition NAME VALUE` | a bench condition of every corner (`vcm`, `cload`, `ccm`, `cnode`, `csns`, `vstep`, `iref`) |
+| `corner NAME -process P -vdd V -temp T` | a sign-off corner |
+| `limit NAME ?-min X? ?-max Y? -unit U ?-stretch?` | a row of the specification table |
+| `timing -clock HZ -clocks_per_conversion N -settle S -accuracy F` | the read phase that the settling row comes from |
+| `target NAME -key value …` | a sizing target: lengths, gm/ID, least pair area, wiring allowances, design corner and margin |
+
+## Lookup tables
+
+`luts/DEVICE/CORNER.lut` holds one table for each device and sign-off corner, so `ss` gives `ss_hot` (85 °C) and `ss_cold` (0 °C). Each is made by one ngspice run for each process, which loads the kit's combined models once and sweeps one finger of 4 µm, the layout's finger width, because the models are binned on W and L. The header names the command that made it.
+
+| Axis | Points |
+|---|---|
+| L | 0.5, 0.8, 1.2 µm |
+| VGS | 0.30 to 2.20 V in 50 mV steps |
+| VDS | 0.02, 0.05, 0.1, 0.2, 0.35, 0.5, 0.8, 1.2, 1.8, 2.6 V |
+| VSB | 0, 0.4, 0.8, 1.2 V |
+
+The columns are `id_w` (A/µm), `gm_id`, `gm_gds`, `cgg_w` and `cdd_w` (F/µm), `vth` and `vdsat`, as magnitudes for the PMOS. The reader interpolates the current geometrically and the rest linearly, and between two VSB planes it aligns them at equal VGS − Vth. Against a direct ngspice operating point (`tests/lut.test`), an nfet at L = 1.2 µm and VGS = 1.025 V is within 1.2 % in ID/W, gm/ID and gm/gds on a VSB plane, and within 3.1 % in ID/W and 1.6 % in gm/ID halfway between two planes. The current is interpolated least well in weak inversion between VSB planes, where it can read about 6 % high. `lut build` takes about 34 s for one device over the five corners, and `luts/` holds 3.6 MB. The mismatch columns come in a later release.
+
+## Sizer
+
+`size ota` designs the block at `ss_hot` from the 85 °C tables, then solves its operating point at every corner from the tables and judges the result. It prints every step as it goes: the settling budget, the feedback factor of the read network with the pair's own input capacitance, the gm that the settling row needs, the pair, the folding sources, the cascodes, the mirror, the cascode bias stacks, and for each corner the operating point of every device, each resistance of the gain, each pole and phase term, the settling time, the folding-to-tail ratio, the systematic offset and the supply current. It then prints each check with its margin, and writes no sizing file when any fails.
+
+The block is a folded cascode with an NMOS input pair. The reference current sunk by `ibias` runs through two stacked NMOS diodes (`mrefc` on `mref`), which give the mirror gate `vbn` and the cascode gate of the NMOS-to-PMOS transfer device. The transfer current feeds a PMOS diode (`mpd`) whose own cascode (`mpdc`) holds it at the folding sources' drain voltage, so the folding current follows the finger ratio at every corner. The cascode gates `vbpc` and `vbnc` come from diode-connected series stacks of one-finger devices, which act as one long device of low W/L, because a single 4 µm finger would need about 25 µA to reach the 1.7 V that `vbpc` needs.
+
+| Check | Source |
+|---|---|
+| the five binding rows that the sizer predicts, at their worst corner | the specification |
+| folding current over tail current at least 1 at `ss_hot`, `ss_cold`, `ff_hot` and `ff_cold` | design review, finding 6 |
+| PMOS cascode length at most 0.8 µm | finding 8 |
+| folding sources and mirror at gm/ID 3.5 to 7 | findings 8 and 9 |
+| pair W·L at least the target, pair fingers a multiple of four, matched pairs even | findings 4 and 5 |
+| systematic offset at most 1 mV | finding 4 |
+| Vds − Vdsat of every device at least 0.1 V at every corner, and at both ends of the output swing | the architecture's headroom |
+
+These are the sizes that `make sizing` writes into `build/rx_icmfb/sizing.tcl`. Every finger is 4 µm wide.
+
+| Device | Role | Type | Fingers | L (µm) | gm/ID at ss_hot |
+|---|---|---|---|---|---|
+| `xpair.m1`, `xpair.m2` | input pair | nfet | 28 | 0.5 | 15.3 |
+| `mtail` | tail, 95 µA | nfet | 19 | 1.2 | 9.1 |
+| `mfoldp`, `mfoldn` | folding sources, 100 µA | pfet | 20 | 1.2 | 6.2 |
+| `mpcp`, `mpcn` | PMOS cascodes | pfet | 18 | 0.8 | 10.2 |
+| `mncp`, `mncn` | NMOS cascodes | nfet | 4 | 0.5 | 10.4 |
+| `mmirp`, `mmirn` | mirror | nfet | 4 | 1.2 | 5.7 |
+| `mref`, `mrefc` | reference diodes, 10 µA | nfet | 2 | 1.2 | 9.1 |
+| `mtr`, `mtrc` | transfer and its cascode, 5 µA | nfet | 1 | 1.2 | 9.1 |
+| `mpd`, `mpdc` | PMOS diode and its cascode, 5 µA | pfet | 1 | 1.2, 0.8 | 6.2, 8.0 |
+| `mpsink`, `mpbias1` to `mpbias6` | `vbpc` sink and stack, 5 µA | nfet, pfet | 1 each | 1.2 | |
+| `mnsrc`, `mnbias1` to `mnbias7` | `vbnc` source and stack, 11 µA | pfet, nfet | 2, 1 each | 1.2 | |
+
+The predictions that the same run writes are below. The UGB is the loop's in unity feedback into 1 pF plus the block's own output and input capacitance, and the settling time is the single-pole estimate of a full read.
+
+| Corner | Pair gm (mS) | DC gain (dB) | UGB (MHz) | Phase margin (°) | Settling (ns) | Supply (µA) | Folding over tail |
+|---|---|---|---|---|---|---|---|
+| tt | 0.855 | 62.6 | 108.6 | 68.7 | 15.7 | 232.9 | 1.072 |
+| ss_hot | 0.720 | 59.6 | 91.3 | 68.8 | 18.5 | 232.0 | 1.069 |
+| ss_cold | 0.920 | 61.9 | 115.8 | 67.6 | 14.7 | 232.5 | 1.080 |
+| ff_hot | 0.736 | 62.2 | 94.3 | 69.9 | 18.0 | 232.7 | 1.060 |
+| ff_cold | 0.950 | 64.2 | 120.7 | 68.7 | 14.1 | 233.3 | 1.070 |
+
+The settling row and the supply row pull against each other. At 85 °C the pair's gm/ID can't exceed about 15.5, so the 0.72 mS that 19 ns needs takes a 95 µA tail, and the folding sources must carry more than that at every corner. The sizer therefore designs the settling for a 5 % margin (19 ns), which leaves 7 % on the supply row, and a 10 % margin on both rows is out of reach in this topology. A sizer run with the architecture's first estimate, a pair of 120 µm² at L = 1.2 µm, gave 0.49 pF of input capacitance, which lowers the feedback factor to 0.31 and needed a 150 µA tail and 365 µA of supply current. The pair is therefore drawn at L = 0.5 µm and W·L = 56 µm², which `doc/studies/pair_mismatch.tcl` puts at 1.61 mV (1σ) of pair offset from the kit's mismatch models (A_VT of about 8.5 mV·µm). The offset row itself is measured in a later release.
+
+`make op` checks the schematic in ngspice at `tt` and `ss_hot`. Every device that is not a lower member of a bias stack must be in saturation (Vds − Vdsat of 0.05 V or more, or weak inversion above 4kT/q), and the supply current must lie within 10 % of the prediction. In the `make` run of the sizes above, every judged device was saturated, and the supply current was 232.7 µA at tt and 230.8 µA at ss_hot, 0.1 % and 0.5 % under the predictions. The pair's gm was 0.862 mS at tt and 0.731 mS at ss_hot, 0.8 % and 1.5 % over the predictions.
 
 ## Sizing file
 
@@ -45,10 +120,10 @@ bash .ci/install && make test
 | `kit` | `sky130A`, which must lie under `$PDK_ROOT` |
 | `prefix`, `block` | chip prefix and block name (`rx`, `rx_icmfb`) |
 | `ports` | the block's ports |
-| `cells` | each cell's `ports` and `devices` |
+| `cells` | each cell's `ports`, `devices` and, for a cell that places another, `instances` |
 | `predictions` | the sizer's predicted figures |
 
-Each device holds `type`, `role`, `w` (total width in µm), `wf` (finger width), `nf` (finger count), `l`, `m` and `pins` (`d g s b` nets). The reader refuses a width that is not `wf` times `nf`, a pair device whose finger count is not a multiple of four, a matched device with an odd count, and an unknown device or kit.
+Each device holds `type`, `role`, `w` (total width in µm), `wf` (finger width), `nf` (finger count), `l`, `m` and `pins` (`d g s b` nets), and may hold `match` (its matched group) and `stack` (its series stack). Each instance holds `cell` and `pins`, the cell's ports with their nets. The reader refuses a width that is not `wf` times `nf`, a pair device whose finger count is not a multiple of four, a matched device with an odd count, and an unknown device or kit.
 
 ## The input pair
 
@@ -61,7 +136,7 @@ Each device holds `type`, `role`, `w` (total width in µm), `wf` (finger width),
 | `tail` | common source |
 | `vss` | guard ring, dummies and substrate |
 
-Each device is 28 fingers of 4 µm at L = 1.2 µm (W·L = 134 µm²). The fingers are placed as ABBA over BAAB, seven fingers a unit, with one dummy finger at each end of each row, shorted to `vss`. The gates leave each row on the side away from the other row, the drains and the tail join on metal2 over each row and on metal3 in the middle, and a closed p+ ring tied to `vss` encloses the array. The ports are labelled on metal3, and `vss` on the ring's metal1.
+Each device is 28 fingers of 4 µm at L = 0.5 µm (W·L = 56 µm²), as the sizer writes it. The fingers are placed as ABBA over BAAB, seven fingers a unit, with one dummy finger at each end of each row, shorted to `vss`. The gates leave each row on the side away from the other row, the drains and the tail join on metal2 over each row and on metal3 in the middle, and a closed p+ ring tied to `vss` encloses the array. The ports are labelled on metal3, and `vss` on the ring's metal1.
 
 ## Sign-off
 
@@ -73,17 +148,17 @@ The sign-off command is `signoff`, a tool that this project needs and does not c
 | `lvs` | pass |
 | `pex` | pass |
 | planted fault `guard_ring_removed` | caught by `check guard_ring` |
-| area | 918.78 µm² |
+| area | 577.95 µm² |
 
 The drains of the pair are the OTA's folding nodes, where each 10 fF of wiring costs about 0.5° of phase margin, so the two drains are routed alike. `signoff extract signoff/rx_icmfb.toml rx_icmfb_pair` gives this wiring capacitance, which adds to the devices' own junction and overlap capacitance.
 
 | Net | Wiring capacitance | Largest part |
 |---|---|---|
-| `dp` | 26.97 fF | 13.02 fF to `tail` |
-| `dn` | 26.98 fF | 13.03 fF to `tail` |
-| `inp` | 52.74 fF | 17.70 fF to `vss` |
-| `inn` | 52.63 fF | 17.54 fF to `vss` |
+| `dp` | 25.33 fF | 16.25 fF to `tail` |
+| `dn` | 25.33 fF | 16.24 fF to `tail` |
+| `inp` | 31.69 fF | 10.76 fF to `vss` |
+| `inn` | 31.48 fF | 10.46 fF to `vss` |
 
-Each gate adds about 53 fF of wiring to the OTA's input capacitance, against the 0.15 pF that the architecture assumes for C_in in the feedback factor, so the sizer must count it. Widening the gap between the two gate tracks from 0.4 to 1.2 µm took off only 3.6 fF for 15 % more area, and was not kept.
+The sizer counts 32 fF of gate wiring in the input capacitance and 26 fF of drain wiring on each folding node (`target pair` in the specification). With the pair's own Cgg, the input capacitance is 118 fF at ss_hot, under the 0.15 pF that the architecture assumed.
 
-The specification rows of the OTA stay open until the sizer and the benches exist. The design review's findings and their coverage are in `doc/design_review.rst`.
+The specification rows of the OTA stay open until the benches exist. The design review's findings and their coverage are in `doc/design_review.rst`.
