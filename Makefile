@@ -37,6 +37,7 @@ layout: $(BUILD)/sizing.tcl
 
 check-layout: xschem layout
 	tclsh ilot.tcl check guard_ring $(BUILD)
+	tclsh ilot.tcl check pins $(BUILD)
 
 test:
 	tclsh tests/run.tcl

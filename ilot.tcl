@@ -1,7 +1,7 @@
 # ilot-sizer command line
 
 set ilot_root [file dirname [file normalize [info script]]]
-foreach source {sizing placement guard_ring xschem spec op lut ota} {
+foreach source {sizing placement guard_ring xschem spec op lut ota pins} {
     source [file join $ilot_root lib $source.tcl]
 }
 
@@ -9,7 +9,7 @@ set ilot_usage {
     {lut    "lut build -device D -L {0.5 0.8 1.2} -corners {tt ss ff} -out luts/ | lut compare DIR_A DIR_B" ""}
     {size   "size ota -spec S -topology folded_cascode -out build/B ?-luts luts?" ""}
     {emit   "emit xschem build/B" ""}
-    {check  "check sizing FILE | check guard_ring build/B | check spec SPEC LIMITS" ""}
+    {check  "check sizing FILE | check guard_ring build/B | check pins build/B | check spec SPEC LIMITS" ""}
     {op     "op build/B -corners {tt ss_hot} ?-limits signoff/rx_icmfb.limits.toml?" ""}
     {bench  "bench build/B -corners {tt ss ff} -mc N -seed S" "not built yet"}
     {report "report build/B" "not built yet"}
@@ -58,7 +58,7 @@ proc ilot_main {arguments} {
         check {
             lassign $rest what target limits
             if {[llength $rest] != ($what eq "spec" ? 3 : 2)} {
-                return -code error "usage: tclsh ilot.tcl check sizing FILE | check guard_ring build/B | check spec SPEC LIMITS"
+                return -code error "usage: tclsh ilot.tcl check sizing FILE | check guard_ring build/B | check pins build/B | check spec SPEC LIMITS"
             }
             switch -- $what {
                 sizing {
@@ -68,11 +68,14 @@ proc ilot_main {arguments} {
                 guard_ring {
                     ilot_check_guard_ring $target
                 }
+                pins {
+                    ::ilot::pins::check $target
+                }
                 spec {
                     ::ilot::spec::check_limits [::ilot::spec::read $target] $target $limits
                 }
                 default {
-                    return -code error "unknown check '$what' (known: sizing, guard_ring, spec)"
+                    return -code error "unknown check '$what' (known: sizing, guard_ring, pins, spec)"
                 }
             }
         }

@@ -13,23 +13,30 @@ proc ilot_fail {message} {
 
 # Draw the pair cells and write them, the GDS and flat copies here
 proc draw_cells {file sizing} {
-    set drawn [::ilot::sizing::pair_cells $sizing]
-    if {$drawn eq ""} {
+    set pairs [::ilot::sizing::pair_cells $sizing]
+    if {$pairs eq ""} {
         return -code error "$file: no cell could be drawn"
     }
+
+    # Draw the pairs first, then the block that places them
+    set drawn {}
     dict for {cell body} [dict get $sizing cells] {
-        if {$cell ni $drawn} {
+        if {$cell in $pairs} {
+            set generator pair
+        } elseif {[dict exists $body instances]} {
+            set generator block
+        } else {
             puts "ilot_layout: $cell has no generator yet, skipped"
+            continue
         }
-    }
-    foreach cell $drawn {
         puts "ilot_layout: drawing $cell"
-        if {[catch {::ilot::draw::pair $sizing $cell} message]} {
+        if {[catch {::ilot::draw::$generator $sizing $cell} message]} {
             return -code error "$file: $cell: $message"
         }
+        lappend drawn $cell
     }
 
-    # Write the cells, the GDS and a flat copy for the checks
+    # Write the cells, the GDS and a flat copy of each pair for the guard-ring check
     foreach cell $drawn {
         writeall force $cell {*}[cellname list children $cell]
     }
@@ -37,11 +44,13 @@ proc draw_cells {file sizing} {
         load $cell -silent
         select top cell
         gds write $cell.gds
-        flatten ${cell}_flat
-        load ${cell}_flat -silent
-        save ${cell}_flat.mag
-        load $cell -silent
-        select top cell
+        if {$cell in $pairs} {
+            flatten ${cell}_flat
+            load ${cell}_flat -silent
+            save ${cell}_flat.mag
+            load $cell -silent
+            select top cell
+        }
         lassign [box size] width height
         puts [format "ilot_layout: %s is %.2f by %.2f um" $cell [expr {$width / 200.0}] [expr {$height / 200.0}]]
     }

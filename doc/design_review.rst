@@ -3,7 +3,7 @@ Design review
 
 This is the project's table of the findings from the design review of the first release. The review was done before any design work, by reading and hand calculation. It covered ordinary operation, limits and mode changes, and budgets. No limit was changed. Each row gives the case that fails, how serious it is, what the design does about it, and the test or run that shows that the fix holds.
 
-In this release the lookup tables and the sizer are built, and the whole OTA is sized, drawn as an xschem schematic and checked at its operating point in ngspice. Only the input pair is laid out: its Magic layout (ABBA over BAAB with dummies, in a p+ guard ring) passes sign-off ``drc``, ``lvs`` and ``pex``, and the guard-ring check catches its planted fault ``guard_ring_removed``. The benches and the ``bench`` command, the prediction check, the mismatch columns of the tables and the other two planted faults are later work. A row whose test is not yet built says so, and the parts that its test needs stay on the pending list in ``signoff/pending`` until they are built.
+In this release the lookup tables and the sizer are built, and the whole OTA is sized, drawn as an xschem schematic, checked at its operating point in ngspice and laid out in Magic. The block and its input pair (ABBA over BAAB with dummies, in a p+ guard ring) pass sign-off ``drc``, ``lvs`` and ``pex``, and the guard-ring check catches the planted fault ``guard_ring_removed``. The benches and the ``bench`` command, the prediction check, the mismatch columns of the tables and the other two planted faults are later work. A row whose test is not yet built says so, and the parts that its test needs stay on the pending list in ``signoff/pending`` until they are built.
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +53,7 @@ In this release the lookup tables and the sizer are built, and the whole OTA is 
      - An estimate that counts only the folding-node pole overstates the phase margin. The mirror doublet costs about 8° and the cascode source nodes 2.5°, which leaves about 63° before extraction. A 1.2 µm PMOS cascode drops it to about 56°.
      - serious
      - The PMOS cascodes are 0.8 µm long or less, the mirror runs at gm/ID near 5, and the folding-node wiring is kept short. The sizer prints each phase term.
-     - The sizer checks the PMOS cascode length and prints the phase of the folding node (13.4°), the mirror doublet (7.2°) and the cascode source node (0.7°) at ``ss_hot``, for a predicted margin of 67.6° to 69.9° before extraction. Covered later by the ``phase_margin`` row after extraction at every corner, not yet built.
+     - The sizer checks the PMOS cascode length and prints the phase of each node. With the wiring that ``signoff extract`` finds in the block's layout (77 to 78 fF on each folding node), it gives 15.7° for the folding node, 8.4° for the mirror doublet and 0.7° for the cascode source node at ``ss_hot``, and a margin of 64.0° to 66.4° over the corners. Covered later by the ``phase_margin`` row after extraction at every corner, not yet built.
    * - 9
      - When the gm of the folding sources is close to that of the pair, the input noise at ss_hot is about 10.5 nV/√Hz against the 10 nV/√Hz stretch row.
      - minor

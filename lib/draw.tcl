@@ -18,6 +18,23 @@ namespace eval ::ilot::draw {
     variable strap_pitch 1.0
     variable ring_width 0.6
     variable ring_margin 0.6
+
+    # Generator geometry of each kind: gate pad gap and height beyond the diffusion, box beyond the pad and beside the diffusion
+    variable kinds {
+        n {type nfet_g5v0d10v5 pad_gap 0.16 pad_height 0.23 top 0.05 side 0.0 tap mvpsubdiff tap_contact mvpsubdiffcont}
+        p {type pfet_g5v0d10v5 pad_gap 0.205 pad_height 0.23 top 0.065 side 0.18 tap mvnsubdiff tap_contact mvnsubdiffcont}
+    }
+
+    # Block rules, in um
+    variable track_step 0.8
+    variable spine_pitch 0.8
+    variable channel_gap 1.5
+    variable well_margin 0.5
+    variable row_space 0.8
+    variable region_space 2.5
+
+    # Port places of each drawn pair cell
+    variable pins {}
 }
 
 # Convert um to Magic internal units of 5 nm
@@ -278,9 +295,11 @@ proc ::ilot::draw::pair {sizing cell} {
         }
     }
 
-    # Label the ports in the cell's port order
+    # Label the ports in the cell's port order, and keep their places for the block
+    variable pins
     set ports [dict get $body ports]
     set index 0
+    dict set pins $cell ring $ring
     foreach net $ports {
         incr index
         if {$net eq $vss} {
@@ -290,10 +309,12 @@ proc ::ilot::draw::pair {sizing cell} {
             set x [dict get $middle $net]
             set y [dict get $source_tracks 0 $net]
             pin $net $index metal3 [expr {$x - $strap / 2.0}] [expr {$y - 0.2}] [expr {$x + $strap / 2.0}] [expr {$y + 0.2}]
+            dict set pins $cell ports $net [list $x $y]
         } elseif {[dict exists $strap_x $net]} {
             set x [lindex [dict get $strap_x $net] 0]
             set y [dict get $gate_tracks 0 $net]
             pin $net $index metal3 [expr {$x - $strap / 2.0}] [expr {$y - 0.2}] [expr {$x + $strap / 2.0}] [expr {$y + 0.2}]
+            dict set pins $cell ports $net [list $x $y]
         } else {
             return -code error "port '$net' of '$cell' has no place in the pair layout"
         }
@@ -302,8 +323,8 @@ proc ::ilot::draw::pair {sizing cell} {
     return $units
 }
 
-# Draw a closed p+ tap ring with contacts and metal1 over it
-proc ::ilot::draw::guard_ring {outer width} {
+# Draw a closed tap ring with contacts and metal1 over it, p+ unless told
+proc ::ilot::draw::guard_ring {outer width {tap mvpsubdiff} {tap_contact mvpsubdiffcont}} {
     lassign $outer x1 y1 x2 y2
     set sides [list \
         [list $x1 $y1 $x2 [expr {$y1 + $width}]] \
@@ -311,7 +332,7 @@ proc ::ilot::draw::guard_ring {outer width} {
         [list $x1 $y1 [expr {$x1 + $width}] $y2] \
         [list [expr {$x2 - $width}] $y1 $x2 $y2]]
     foreach side $sides {
-        rect mvpsubdiff {*}$side
+        rect $tap {*}$side
         rect locali {*}$side
         rect metal1 {*}$side
     }
@@ -320,7 +341,397 @@ proc ::ilot::draw::guard_ring {outer width} {
     set margin [expr {($width - 0.17) / 2.0}]
     foreach side $sides {
         lassign $side a b c d
-        rect mvpsubdiffcont [expr {$a + $margin}] [expr {$b + $margin}] [expr {$c - $margin}] [expr {$d - $margin}]
+        rect $tap_contact [expr {$a + $margin}] [expr {$b + $margin}] [expr {$c - $margin}] [expr {$d - $margin}]
         rect viali [expr {$a + $margin}] [expr {$b + $margin}] [expr {$c - $margin}] [expr {$d - $margin}]
     }
+}
+
+# Draw a via3 centred on a point
+proc ::ilot::draw::via3 {x y} {
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Return the gate track heights of a row above and below its centre line
+proc ::ilot::draw::gate_tracks {spec wf} {
+    variable kinds
+    variable gate_track_pitch
+    set kind [dict get $kinds [dict get $spec kind]]
+    set pad_out [expr {$wf / 2.0 + [dict get $kind pad_gap] + [dict get $kind pad_height]}]
+    set heights {}
+    foreach side {above below} sign {1 -1} {
+        set offset [expr {$pad_out + $gate_track_pitch / 2.0 + 0.25}]
+        foreach net [dict get $spec $side] {
+            dict set heights $net [expr {$sign * $offset}]
+            set offset [expr {$offset + $gate_track_pitch}]
+        }
+    }
+    return $heights
+}
+
+# Return how far a row's ring reaches above and below its centre line
+proc ::ilot::draw::row_reach {spec wf} {
+    variable kinds
+    variable track
+    variable ring_margin
+    variable ring_width
+    set kind [dict get $kinds [dict get $spec kind]]
+    set box [expr {$wf / 2.0 + [dict get $kind pad_gap] + [dict get $kind pad_height] + [dict get $kind top]}]
+    set top $box
+    set bottom $box
+    dict for {net height} [gate_tracks $spec $wf] {
+        if {$height > 0} {
+            set top [expr {max($top, $height + $track / 2.0)}]
+        } else {
+            set bottom [expr {max($bottom, -$height + $track / 2.0)}]
+        }
+    }
+    return [list [expr {$top + $ring_margin + $ring_width}] [expr {$bottom + $ring_margin + $ring_width}]]
+}
+
+# Draw one row of the block at a centre line, its tracks reaching left to their spines
+proc ::ilot::draw::row {spec devices y spines} {
+    variable kinds
+    variable contact
+    variable pad_inset
+    variable unit_gap
+    variable track
+    variable track_step
+    variable ring_width
+    variable ring_margin
+    variable well_margin
+    set kind [dict get $kinds [dict get $spec kind]]
+    dict with kind {}
+    set name [dict get $spec name]
+    set slots [dict get $spec slots]
+    set rail [dict get $spec rail]
+
+    # Take the finger width and each dummy's length from its neighbour
+    set lengths {}
+    set widths {}
+    foreach slot $slots {
+        lassign $slot device count
+        if {$device ne "dummy"} {
+            if {[dict get $devices $device type] ne $type} {
+                return -code error "row $name holds $type, not [dict get $devices $device type] ($device)"
+            }
+            lappend widths [dict get $devices $device wf]
+        }
+    }
+    set widths [lsort -unique -real $widths]
+    if {[llength $widths] != 1} {
+        return -code error "row $name mixes finger widths $widths"
+    }
+    set wf [lindex $widths 0]
+    set half [expr {$wf / 2.0}]
+    set pad_in [expr {$half + $pad_gap}]
+    set pad_out [expr {$pad_in + $pad_height}]
+    set box_half [expr {$pad_out + $top}]
+    foreach slot $slots index [lsearch -all $slots *] {
+        lassign $slot device count
+        if {$device eq "dummy"} {
+            set neighbour [lindex $slots [expr {$index == 0 ? 1 : $index - 1}] 0]
+            lappend lengths [dict get $devices $neighbour l]
+        } else {
+            lappend lengths [dict get $devices $device l]
+        }
+    }
+
+    # Place the units
+    set units {}
+    set index 0
+    set edges [::ilot::placement::unit_edges $lengths [lmap slot $slots {lindex $slot 1}] $contact $side $unit_gap]
+    foreach slot $slots l $lengths left $edges {
+        lassign $slot device count
+        set pitch [expr {$l + $contact}]
+        set width [expr {$count * $pitch + $contact}]
+        set instance ${name}_[incr index]
+        set x [expr {$left - $side}]
+        place_mos $instance $type $wf $l $count $x [expr {$y - $box_half}]
+        check_box $instance $x [expr {$y - $box_half}] [expr {$left + $width + $side}] [expr {$y + $box_half}]
+        lappend units [dict create device $device count $count left $left pitch $pitch width $width]
+    }
+    set right [expr {$left + $width + $side}]
+
+    # Ring and well around the row
+    lassign [row_reach $spec $wf] reach_up reach_down
+    set ring [list [expr {-$ring_margin - $ring_width}] [expr {$y - $reach_down}] \
+        [expr {$right + $ring_margin + $ring_width}] [expr {$y + $reach_up}]]
+    guard_ring $ring $ring_width $tap $tap_contact
+    if {[dict get $spec kind] eq "p"} {
+        lassign $ring x1 y1 x2 y2
+        rect nwell [expr {$x1 - $well_margin}] [expr {$y1 - $well_margin}] [expr {$x2 + $well_margin}] [expr {$y2 + $well_margin}]
+    }
+    set rail_x [expr {[lindex $ring 0] + $ring_width / 2.0}]
+
+    # Short the dummies and tie them to the ring
+    foreach unit $units {
+        if {[dict get $unit device] ne "dummy"} continue
+        set left [dict get $unit left]
+        set end [expr {$left + [dict get $unit width]}]
+        rect metal1 $left [expr {$y - $pad_out}] $end [expr {$y + $pad_out}]
+        if {$left < $right / 2.0} {
+            rect metal1 [lindex $ring 0] [expr {$y - 0.5}] [expr {$left + 0.1}] [expr {$y + 0.5}]
+        } else {
+            rect metal1 [expr {$end - 0.1}] [expr {$y - 0.5}] [lindex $ring 2] [expr {$y + 0.5}]
+        }
+    }
+
+    # Source and drain tracks over the diffusion, and gate tracks beyond the pads
+    set heights {}
+    set count [llength [dict get $spec tracks]]
+    foreach net [dict get $spec tracks] position [lsearch -all [dict get $spec tracks] *] {
+        dict set heights $net [expr {$y + ($position - ($count - 1) / 2.0) * $track_step}]
+    }
+    set gates {}
+    dict for {net offset} [gate_tracks $spec $wf] {
+        dict set gates $net [expr {$y + $offset}]
+    }
+    set reach_column {}
+    set reach_gate {}
+
+    # Tie each unit's gate pads to a bar and the bar to its gate track
+    foreach unit $units {
+        dict with unit {}
+        if {$device eq "dummy"} continue
+        set net [dict get $devices $device pins g]
+        set track_y [dict get $gates $net]
+        set sign [expr {$track_y > $y ? 1 : -1}]
+        set bar_left [expr {$left + $contact + $pad_inset}]
+        set bar_right [expr {$left + $count * $pitch - $pad_inset}]
+        rect metal1 $bar_left [expr {$y + $sign * $pad_in}] $bar_right [expr {$y + $sign * $pad_out}]
+        set middle [expr {$left + $width / 2.0}]
+        rect metal1 [expr {$middle - 0.16}] [expr {$y + $sign * $pad_in}] [expr {$middle + 0.16}] [expr {$track_y + $sign * 0.16}]
+        via1 $middle $track_y
+        dict lappend reach_gate $net $middle
+    }
+
+    # Drop each source and drain column onto its track, or bridge it to its neighbour
+    set previous ""
+    foreach unit $units {
+        set device [dict get $unit device]
+        if {$device eq "dummy"} {
+            set previous ""
+            continue
+        }
+        set pins [dict get $devices $device pins]
+        set left [dict get $unit left]
+        set pitch [dict get $unit pitch]
+        for {set column 0} {$column <= [dict get $unit count]} {incr column} {
+            set net [dict get $pins [expr {$column % 2 == 0 ? "s" : "d"}]]
+            set column_x [expr {$left + $contact / 2.0 + $column * $pitch}]
+            if {$net in [dict get $spec bridges]} {
+                if {$column == 0} {
+                    if {$previous eq "" || [dict get $previous net] ne $net} {
+                        return -code error "row $name: net $net of $device has no neighbour to bridge to"
+                    }
+                    rect metal1 [expr {[dict get $previous x] - 0.115}] [expr {$y - 0.2}] [expr {$column_x + 0.115}] [expr {$y + 0.2}]
+                }
+                continue
+            }
+            if {![dict exists $heights $net]} {
+                return -code error "row $name has no track for net $net of $device"
+            }
+            via1 $column_x [dict get $heights $net]
+            dict lappend reach_column $net $column_x
+        }
+        set previous [dict create net [dict get $pins d] x [expr {$left + $contact / 2.0 + [dict get $unit count] * $pitch}]]
+    }
+
+    # Run each track from its spine, or from the ring for the rail, to its last drop
+    set attach {}
+    foreach {net track_y} [concat $heights $gates] kind [concat [lrepeat [dict size $heights] column] [lrepeat [dict size $gates] gate]] {
+        set last [expr {[tcl::mathfunc::max {*}[dict get [set reach_$kind] $net]] + 0.16}]
+        if {$net eq $rail} {
+            via1 $rail_x $track_y
+            rect metal2 [expr {$rail_x - 0.16}] [expr {$track_y - $track / 2.0}] $last [expr {$track_y + $track / 2.0}]
+            continue
+        }
+        if {![dict exists $spines $net]} {
+            return -code error "row $name: net $net has no spine"
+        }
+        set spine_x [dict get $spines $net]
+        rect metal2 [expr {$spine_x - 0.2}] [expr {$track_y - $track / 2.0}] $last [expr {$track_y + $track / 2.0}]
+        via2 $spine_x $track_y
+        dict lappend attach $net $track_y
+    }
+    return [dict create ring $ring attach $attach right $right]
+}
+
+# Draw the block: rows of PMOS above the pair, rows of NMOS below, and a channel of metal3 spines on the left
+proc ::ilot::draw::block {sizing cell} {
+    variable pins
+    variable spine_pitch
+    variable channel_gap
+    variable row_space
+    variable region_space
+    variable ring_width
+    variable strap
+    variable track
+
+    set body [dict get $sizing cells $cell]
+    set devices [dict get $body devices]
+    set rows [::ilot::placement::floorplan $sizing $cell]
+    set instances [dict get $body instances]
+    if {[dict size $instances] != 1} {
+        return -code error "the block generator places one pair cell, not [dict size $instances] instances"
+    }
+    lassign [dict keys $instances] pair_name
+    set pair [dict get $instances $pair_name]
+    set pair_cell [dict get $pair cell]
+    if {![dict exists $pins $pair_cell]} {
+        return -code error "the pair cell $pair_cell must be drawn before the block"
+    }
+
+    # Give every net that leaves a row, the pair or the block a spine, the signal path nearest the rows
+    set nets {}
+    foreach port {dp dn} {
+        lappend nets [dict get $pair pins $port]
+    }
+    lappend nets out mirror
+    set signals $nets
+    foreach port {tail inn inp} {
+        lappend nets [dict get $pair pins $port]
+    }
+    lappend nets vdd vss
+    foreach spec $rows {
+        foreach net [concat [dict get $spec tracks] [dict get $spec above] [dict get $spec below]] {
+            if {$net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    dict for {port net} [dict get $pair pins] {
+        if {$net ni $nets} {
+            lappend nets $net
+        }
+    }
+    foreach net [dict get $body ports] {
+        if {$net ni $nets} {
+            return -code error "port $net of $cell reaches no device"
+        }
+    }
+
+    # Space the signal spines twice as far apart, to keep their coupling low
+    set spines {}
+    set x [expr {-$channel_gap - $ring_width}]
+    foreach net $nets {
+        dict set spines $net $x
+        set x [expr {$x - ($net in $signals ? 2 : 1) * $spine_pitch}]
+    }
+
+    load $cell -silent
+    select top cell
+    erase *
+    units internal
+    snap internal
+
+    # Stack the PMOS rows downwards from the top
+    set attach {}
+    set rings {}
+    set y 0.0
+    set previous ""
+    foreach spec $rows {
+        set kind [dict get $spec kind]
+        if {$kind eq "n" && $previous eq "p"} {
+            set y [place_pair $cell $pair_cell $pair_name $pair $y $spines attach rings]
+        }
+        set wf [dict get $devices [lindex [dict get $spec slots] 1 0] wf]
+        lassign [row_reach $spec $wf] up down
+        set centre [expr {$y - $up}]
+        set drawn [row $spec $devices $centre $spines]
+        dict for {net heights} [dict get $drawn attach] {
+            foreach height $heights {
+                dict lappend attach $net $height
+            }
+        }
+        lappend rings [list [dict get $spec rail] [dict get $drawn ring]]
+        set y [expr {$centre - $down - $row_space}]
+        set previous $kind
+    }
+
+    # Tie each ring to its rail spine with a metal1 strap along its bottom side
+    foreach entry $rings {
+        lassign $entry rail ring
+        lassign $ring x1 y1 x2 y2
+        set spine_x [dict get $spines $rail]
+        set stub_y [expr {$y1 + $ring_width / 2.0}]
+        rect metal1 [expr {$spine_x - 0.16}] [expr {$stub_y - 0.15}] $x1 [expr {$stub_y + 0.15}]
+        via1 $spine_x $stub_y
+        via2 $spine_x $stub_y
+        dict lappend attach $rail $stub_y
+    }
+
+    # Run each spine over its attachments and label the block's ports at the top
+    set top [expr {[tcl::mathfunc::max {*}[concat {*}[dict values $attach]]] + 1.0}]
+    dict for {net x} $spines {
+        if {![dict exists $attach $net]} {
+            return -code error "net $net of $cell has a spine but nothing on it"
+        }
+        set heights [dict get $attach $net]
+        set low [expr {[tcl::mathfunc::min {*}$heights] - 0.2}]
+        set high [expr {[tcl::mathfunc::max {*}$heights] + 0.2}]
+        if {$net in [dict get $body ports]} {
+            set high $top
+        }
+
+        # Keep a spine with one attachment above the least metal3 area
+        set high [expr {max($high, $low + 1.0)}]
+        rect metal3 [expr {$x - $strap / 2.0}] $low [expr {$x + $strap / 2.0}] $high
+    }
+    set index 0
+    foreach net [dict get $body ports] {
+        incr index
+        set x [dict get $spines $net]
+        pin $net $index metal3 [expr {$x - $strap / 2.0}] [expr {$top - 0.8}] [expr {$x + $strap / 2.0}] $top
+    }
+    select top cell
+    return $spines
+}
+
+# Place the pair cell below y, tie its ports to their spines on metal4, and return the next free y
+proc ::ilot::draw::place_pair {block pair_cell pair_name pair y spines attach_name rings_name} {
+    variable pins
+    variable region_space
+    variable ring_margin
+    variable ring_width
+    upvar $attach_name attach $rings_name rings
+
+    # Line the pair's ring up with the rows' rings, its top the region space below y
+    load $pair_cell -silent
+    select top cell
+    set own [lmap value [box values] {expr {$value / 200.0}}]
+    load $block -silent
+    lassign [dict get $pins $pair_cell ring] ring_x1 ring_y1 ring_x2 ring_y2
+    set dx [expr {-$ring_margin - $ring_width - $ring_x1}]
+    set dy [expr {$y - $region_space - [lindex $own 3]}]
+    set x1 [expr {[lindex $own 0] + $dx}]
+    set y1 [expr {[lindex $own 1] + $dy}]
+    box values [u $x1] [u $y1] [u $x1] [u $y1]
+    getcell $pair_cell
+    identify $pair_name
+    set placed [lmap value [box values] {expr {$value / 200.0}}]
+    set expected [list $x1 $y1 [expr {[lindex $own 2] + $dx}] [expr {[lindex $own 3] + $dy}]]
+    foreach a $placed b $expected {
+        if {abs($a - $b) > 0.003} {
+            return -code error "the pair cell landed at $placed, not at $expected"
+        }
+    }
+
+    # Tie each port to its spine on metal4
+    dict for {port place} [dict get $pins $pair_cell ports] {
+        lassign $place port_x port_y
+        set net [dict get $pair pins $port]
+        set x [expr {$port_x + $dx}]
+        set height [expr {$port_y + $dy}]
+        set spine_x [dict get $spines $net]
+        via3 $x $height
+        via3 $spine_x $height
+        rect metal4 [expr {$spine_x - 0.2}] [expr {$height - 0.2}] [expr {$x + 0.2}] [expr {$height + 0.2}]
+        dict lappend attach $net $height
+    }
+    set ring [list [expr {$ring_x1 + $dx}] [expr {$ring_y1 + $dy}] [expr {$ring_x2 + $dx}] [expr {$ring_y2 + $dy}]]
+    lappend rings [list [dict get $pair pins vss] $ring]
+    return [expr {[lindex $expected 1] - $region_space}]
 }

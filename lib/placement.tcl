@@ -72,3 +72,179 @@ proc ::ilot::placement::centroid {centres device} {
     set count [llength $points]
     return [list [expr {$sum_x / $count}] [expr {$sum_y / $count}]]
 }
+
+# Return one row of a matched pair, ABBA with half the fingers in each unit
+proc ::ilot::placement::matched_row {fingers} {
+    if {![string is integer -strict $fingers] || $fingers < 2 || $fingers % 2 != 0} {
+        return -code error "a matched device needs an even count of fingers, not '$fingers'"
+    }
+    set unit [expr {$fingers / 2}]
+    return [list [list a $unit] [list b $unit] [list b $unit] [list a $unit]]
+}
+
+# Return two rows of a matched pair: ABBA over BAAB by quarters, or AB over BA by halves
+proc ::ilot::placement::matched_rows {fingers} {
+    if {![string is integer -strict $fingers] || $fingers < 2 || $fingers % 2 != 0} {
+        return -code error "a matched device needs an even count of fingers, not '$fingers'"
+    }
+    if {$fingers % 4 == 0} {
+        return [lmap row [pair_rows $fingers] {lrange $row 1 end-1}]
+    }
+    set unit [expr {$fingers / 2}]
+    return [list [list [list a $unit] [list b $unit]] [list [list b $unit] [list a $unit]]]
+}
+
+# Return the rows of the block: each a dict of name, kind, slots, tracks, gates above and below
+proc ::ilot::placement::floorplan {sizing cell} {
+    set body [dict get $sizing cells $cell]
+    set devices [dict get $body devices]
+    set rows {}
+
+    # PMOS bias at the top: the cascoded diode, the NMOS cascode's source and the PMOS cascode's stack
+    set slots {{dummy 1}}
+    foreach role {pdiode pdiode_cascode nbias_source pbias} {
+        foreach name [names $devices $role] {
+            lappend slots [list $name [dict get $devices $name nf]]
+        }
+    }
+    lappend slots {dummy 1}
+    lappend rows [row $body pbias p $slots]
+
+    # Folding sources, then the PMOS cascodes next to the pair, two rows each, so the folding nodes stay short
+    foreach role {fold pcasc} {
+        lassign [matched $devices $role] first second
+        set index 0
+        foreach row [matched_rows [dict get $devices $first nf]] {
+            set slots [string map [list a $first b $second] $row]
+            lappend rows [row $body ${role}_[incr index] p [concat {{dummy 1}} $slots {{dummy 1}}]]
+        }
+    }
+
+    # Mirror beside the NMOS cascodes, which share its drains
+    set slots {{dummy 1}}
+    foreach role {mirror ncasc} {
+        lassign [matched $devices $role] first second
+        foreach slot [matched_row [dict get $devices $first nf]] {
+            lappend slots [string map [list a $first b $second] $slot]
+        }
+    }
+    lappend slots {dummy 1}
+    lappend rows [row $body mirror n $slots]
+
+    # Tail, reference and the NMOS cascode's stack
+    foreach {name roles} {tail {tail} ref {ref ref_cascode transfer transfer_cascode pbias_sink} nbias {nbias}} {
+        set slots {{dummy 1}}
+        foreach role $roles {
+            foreach device [names $devices $role] {
+                lappend slots [list $device [dict get $devices $device nf]]
+            }
+        }
+        lappend slots {dummy 1}
+        lappend rows [row $body $name n $slots]
+    }
+    return $rows
+}
+
+# Return the devices of a role in name order, numbered stacks by number
+proc ::ilot::placement::names {devices role} {
+    set names {}
+    dict for {name device} $devices {
+        if {[dict get $device role] eq $role} {
+            lappend names $name
+        }
+    }
+    return [lsort -dictionary $names]
+}
+
+# Return the two devices of a matched role
+proc ::ilot::placement::matched {devices role} {
+    set names [names $devices $role]
+    if {[llength $names] != 2} {
+        return -code error "the block has [llength $names] devices of the matched role '$role', not two"
+    }
+    return $names
+}
+
+# Return the left diffusion edge of each slot of a row, each slot as wide as its fingers at its length
+proc ::ilot::placement::unit_edges {lengths counts contact side gap} {
+    set edges {}
+    set x 0.0
+    foreach l $lengths count $counts {
+        lappend edges [expr {$x + $side}]
+        set x [expr {$x + $count * ($l + $contact) + $contact + 2 * $side + $gap}]
+    }
+    return $edges
+}
+
+# Return a row dict, with its source-drain tracks, gate tracks and bridged nets
+proc ::ilot::placement::row {body name kind slots} {
+    set devices [dict get $body devices]
+    set rail [expr {$kind eq "n" ? "vss" : "vdd"}]
+    set bridges [bridges $body $slots]
+    set tracks {}
+    set gates {}
+    foreach slot $slots {
+        lassign $slot device count
+        if {$device eq "dummy"} {
+            continue
+        }
+        set pins [dict get $devices $device pins]
+        foreach pin {s d} {
+            set net [dict get $pins $pin]
+            if {$net ni $tracks && $net ni $bridges} {
+                lappend tracks $net
+            }
+        }
+        if {[dict get $pins g] ni $gates} {
+            lappend gates [dict get $pins g]
+        }
+    }
+    if {[llength $tracks] > 5} {
+        return -code error "row $name needs [llength $tracks] source and drain tracks ($tracks), more than the five that a 4 um finger holds"
+    }
+    set above {}
+    set below {}
+    foreach gate $gates {
+        if {[llength $above] <= [llength $below]} {
+            lappend above $gate
+        } else {
+            lappend below $gate
+        }
+    }
+    return [dict create name $name kind $kind rail $rail slots $slots tracks $tracks above $above below $below bridges $bridges]
+}
+
+# Return the nets that join the drain of a one-finger device to the source of its right neighbour and nothing else
+proc ::ilot::placement::bridges {body slots} {
+    set bridges {}
+    foreach left [lrange $slots 0 end-1] right [lrange $slots 1 end] {
+        lassign $left first first_count
+        lassign $right second second_count
+        if {"dummy" in [list $first $second] || $first_count != 1} {
+            continue
+        }
+        set net [dict get $body devices $first pins d]
+        if {[dict get $body devices $second pins s] eq $net && [uses $body $net] == 2} {
+            lappend bridges $net
+        }
+    }
+    return $bridges
+}
+
+# Count the pins, instance pins and ports on a net
+proc ::ilot::placement::uses {body net} {
+    set count [expr {$net in [dict get $body ports]}]
+    dict for {name device} [dict get $body devices] {
+        dict for {pin value} [dict get $device pins] {
+            incr count [expr {$value eq $net}]
+        }
+    }
+    if {[dict exists $body instances]} {
+        dict for {name instance} [dict get $body instances] {
+            dict for {port value} [dict get $instance pins] {
+                incr count [expr {$value eq $net}]
+            }
+        }
+    }
+    return $count
+}

@@ -3,6 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $root lib sizing.tcl]
 source [file join $root lib guard_ring.tcl]
+source [file join $root lib pins.tcl]
 set case [file join $root tests cases rx_icmfb_pair.sizing.tcl]
 set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 
@@ -71,5 +72,27 @@ test layout-2.3 {a pair of another device fails with one line naming the file} -
 test layout-2.4 {a missing build folder fails} -body {
     draw [file join [temporaryDirectory] layout_absent]
 } -match glob -result {1 {ilot_layout: usage: *is not a folder)}}
+
+# Whole block
+
+set block [build_with layout_block [slurp [file join $root tests cases rx_icmfb_block.sizing.tcl]]]
+
+test layout-3.1 {the whole block draws with Magic} -body {
+    draw $block
+} -result {0 {ilot_layout: wrote */layout}} -match glob
+
+test layout-3.2 {the block's ports match its schematic's, in order} -body {
+    puts "  netlisting the block with xschem"
+    exec [info nameofexecutable] [file join $root ilot.tcl] emit xschem $block
+    ::ilot::pins::check $block
+} -result {rx_icmfb_pair rx_icmfb}
+
+test layout-3.3 {a garbled block sizing leaves the earlier block layout untouched} -body {
+    set before [slurp [file join $block layout rx_icmfb.mag]]
+    spill [file join $block sizing.tcl] "set sizing \{format 1 cells \{rx_icmfb\n"
+    set status [lindex [draw $block] 0]
+    list $status [expr {[slurp [file join $block layout rx_icmfb.mag]] eq $before}] \
+        [file exists [file join $block layout.partial]]
+} -result {1 1 0}
 
 finish

@@ -2,7 +2,7 @@
 
 ilot-sizer sizes analog blocks on the SKY130 3.3 V and 5 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5, pnp_05v5) by the gm/ID method. From a specification file it sizes a block, writes the xschem schematic and its testbenches, and draws the layout with Magic's own sky130 device generators. Every block is signed off after extraction, over corners and mismatch. The first block is the input common-mode feedback (ICMFB) OTA of an ultrasound receive front end ("A 125 µm-Pitch-Matched Transceiver ASIC", Section III-D), whose cells carry the prefix `rx`.
 
-In this release the tool sizes the whole OTA `rx_icmfb` from its specification `specs/rx_icmfb.tcl` and the lookup tables in `luts/`, writes its xschem schematic and symbol, checks its operating point in ngspice, and draws and signs off the layout of its input pair `rx_icmfb_pair`. The rest of the layout and the testbenches come in later releases.
+In this release the tool sizes the whole OTA `rx_icmfb` from its specification `specs/rx_icmfb.tcl` and the lookup tables in `luts/`, writes its xschem schematic and symbol, checks its operating point in ngspice, and draws the layout of the block with its input pair `rx_icmfb_pair`, which both pass DRC, LVS and extraction in sign-off. The testbenches come in a later release.
 
 ## Set-up
 
@@ -30,13 +30,14 @@ bash .ci/install && make test
 | `tclsh ilot.tcl size ota -spec S -topology folded_cascode -out build/B` | sizes the OTA, prints every step and check, and writes `build/B/sizing.tcl` | built |
 | `tclsh ilot.tcl emit xschem build/B` | writes each cell's schematic and symbol and netlists it with xschem | the block and its pair |
 | `tclsh ilot.tcl op build/B -corners {tt ss_hot}` | runs an ngspice operating point of the block and judges each device's region and the supply current | built |
-| `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ilot_layout.tcl build/B` | draws the layout and writes the `.mag` cells, the GDS and a flat copy | the input pair |
+| `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ilot_layout.tcl build/B` | draws the layout and writes the `.mag` cells and the GDS, and a flat copy of the pair | the block and its pair |
 | `tclsh ilot.tcl check guard_ring build/B` | checks that a closed p+ ring labelled `vss` encloses the pair's devices | built |
+| `tclsh ilot.tcl check pins build/B` | holds the labelled ports of each drawn cell to its netlist's, in order | built |
 | `tclsh ilot.tcl check sizing FILE` | reads a sizing file and reports its first fault | built |
 | `tclsh ilot.tcl bench build/B -corners {tt ss ff} -mc N -seed S` | runs the testbenches over corners and mismatch | not built yet |
 | `tclsh ilot.tcl report build/B` | compares predictions with simulation and writes the datasheet | not built yet |
 
-`make` chains the built commands into `build/rx_icmfb/`: the specification check, the sizer, the schematic, the layout, the guard-ring check and the operating point. `make luts` rebuilds the tables in place, and `make -j2 check-luts` rebuilds them under `build/luts/` and compares them with the committed ones, as CI does. A command that fails prints one line naming the file and the cause, exits non-zero, and leaves the earlier results in place.
+`make` chains the built commands into `build/rx_icmfb/`: the specification check, the sizer, the schematic, the layout, the guard-ring and port checks, and the operating point. `make luts` rebuilds the tables in place, and `make -j2 check-luts` rebuilds them under `build/luts/` and compares them with the committed ones, as CI does. A command that fails prints one line naming the file and the cause, exits non-zero, and leaves the earlier results in place.
 
 ## Specification file
 
@@ -96,15 +97,15 @@ These are the sizes that `make sizing` writes into `build/rx_icmfb/sizing.tcl`. 
 | `mpsink`, `mpbias1` to `mpbias6` | `vbpc` sink and stack, 5 µA | nfet, pfet | 1 each | 1.2 | |
 | `mnsrc`, `mnbias1` to `mnbias7` | `vbnc` source and stack, 11 µA | pfet, nfet | 2, 1 each | 1.2 | |
 
-The predictions that the same run writes are below. The UGB is the loop's in unity feedback into 1 pF plus the block's own output and input capacitance, and the settling time is the single-pole estimate of a full read.
+The predictions that the same run writes are below. The UGB is the loop's in unity feedback into 1 pF plus the block's own output and input capacitance, and the settling time is the single-pole estimate of a full read. The sizer counts the wiring that `signoff extract` finds in the block's layout (see below).
 
 | Corner | Pair gm (mS) | DC gain (dB) | UGB (MHz) | Phase margin (°) | Settling (ns) | Supply (µA) | Folding over tail |
 |---|---|---|---|---|---|---|---|
-| tt | 0.855 | 62.6 | 108.6 | 68.7 | 15.7 | 232.9 | 1.072 |
-| ss_hot | 0.720 | 59.6 | 91.3 | 68.8 | 18.5 | 232.0 | 1.069 |
-| ss_cold | 0.920 | 61.9 | 115.8 | 67.6 | 14.7 | 232.5 | 1.080 |
-| ff_hot | 0.736 | 62.2 | 94.3 | 69.9 | 18.0 | 232.7 | 1.060 |
-| ff_cold | 0.950 | 64.2 | 120.7 | 68.7 | 14.1 | 233.3 | 1.070 |
+| tt | 0.855 | 62.6 | 103.8 | 65.2 | 16.1 | 232.9 | 1.072 |
+| ss_hot | 0.720 | 59.6 | 87.4 | 65.4 | 19.1 | 232.0 | 1.069 |
+| ss_cold | 0.920 | 61.9 | 110.6 | 64.0 | 15.1 | 232.5 | 1.080 |
+| ff_hot | 0.736 | 62.2 | 90.3 | 66.4 | 18.6 | 232.7 | 1.060 |
+| ff_cold | 0.950 | 64.2 | 115.4 | 65.1 | 14.6 | 233.3 | 1.070 |
 
 The settling row and the supply row pull against each other. At 85 °C the pair's gm/ID can't exceed about 15.5, so the 0.72 mS that 19 ns needs takes a 95 µA tail, and the folding sources must carry more than that at every corner. The sizer therefore designs the settling for a 5 % margin (19 ns), which leaves 7 % on the supply row, and a 10 % margin on both rows is out of reach in this topology. A sizer run with the architecture's first estimate, a pair of 120 µm² at L = 1.2 µm, gave 0.49 pF of input capacitance, which lowers the feedback factor to 0.31 and needed a 150 µA tail and 365 µA of supply current. The pair is therefore drawn at L = 0.5 µm and W·L = 56 µm², which `doc/studies/pair_mismatch.tcl` puts at 1.61 mV (1σ) of pair offset from the kit's mismatch models (A_VT of about 8.5 mV·µm). The offset row itself is measured in a later release.
 
@@ -138,19 +139,38 @@ Each device holds `type`, `role`, `w` (total width in µm), `wf` (finger width),
 
 Each device is 28 fingers of 4 µm at L = 0.5 µm (W·L = 56 µm²), as the sizer writes it. The fingers are placed as ABBA over BAAB, seven fingers a unit, with one dummy finger at each end of each row, shorted to `vss`. The gates leave each row on the side away from the other row, the drains and the tail join on metal2 over each row and on metal3 in the middle, and a closed p+ ring tied to `vss` encloses the array. The ports are labelled on metal3, and `vss` on the ring's metal1.
 
+## Layout of the block
+
+The block is drawn flat in Magic around the pair cell. The devices stand in rows, each row in its own closed ring of taps (p+ to `vss` for NMOS, n+ in an n-well to `vdd` for PMOS), with one shorted dummy finger at each end. From the top, the rows are the PMOS bias, the two rows of folding sources (ABBA over BAAB), the two rows of PMOS cascodes (AB over BA), the pair, the mirror beside the NMOS cascodes (each ABBA), the tail, the reference and the NMOS bias stack. The PMOS cascodes sit next to the pair, so the folding nodes run over four rows only.
+
+Inside a row, each source and drain net has its own metal2 track over the diffusion (five at most on a 4 µm finger), each gate net a track beyond the gate pads, and the series devices of a stack are bridged on metal1. The tracks run left into a channel of vertical metal3 spines, one for each net that leaves a row. The pair's ports reach their spines on metal4. The signal spines (`fold_p`, `fold_n`, `out`, `mirror`) lie nearest the rows, at twice the spine pitch. The block's ports are labelled at the top of their spines.
+
+`signoff extract signoff/rx_icmfb.toml rx_icmfb` gives this wiring capacitance, the pair's own included.
+
+| Net | Wiring capacitance | Largest part | First sizer allowance |
+|---|---|---|---|
+| `fold_p` | 76.9 fF | 17.6 fF to `tail` | 26 fF |
+| `fold_n` | 78.4 fF | 17.9 fF to `tail` | 26 fF |
+| `out` | 37.2 fF | 11.1 fF to `fold_n` | 20 fF |
+| `mirror` | 42.9 fF | 10.5 fF to `vss` | 10 fF |
+| `inn` | 41.3 fF | 15.1 fF to `inp` | 32 fF |
+| `inp` | 44.0 fF | 15.1 fF to `inn` | 32 fF |
+
+With the first allowances the sizer predicted a phase margin of 67.6° to 69.9° before extraction. With the extracted wiring it predicts 64.0° to 66.4°, and the sizes stay as they were, so the specification now carries the extracted figures. The block is 58.88 by 103.39 µm (6098.5 µm² in sign-off), three times the 2000 µm² of the stretch row, because every row has its own ring and the spine channel takes about 15 µm of the width.
+
 ## Sign-off
 
 The sign-off command is `signoff`, a tool that this project needs and does not contain. Run `signoff run signoff/rx_icmfb.toml` from the repository root. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, and no release is cut while that list holds a row. The specification's limits are locked copies (`signoff/*.limits.toml`), which `make lock` refreshes.
 
-| Check on `rx_icmfb_pair` | Result in `make signoff` |
-|---|---|
-| `drc` (KLayout deck and Magic's full rules) | pass |
-| `lvs` | pass |
-| `pex` | pass |
-| planted fault `guard_ring_removed` | caught by `check guard_ring` |
-| area | 577.95 µm² |
+| Check | `rx_icmfb_pair` | `rx_icmfb` |
+|---|---|---|
+| `drc` (KLayout deck and Magic's full rules) | pass | pass |
+| `lvs` | pass | pass |
+| `pex` | pass | pass |
+| area | 577.95 µm² | 6098.5 µm² (stretch row of 2000 µm² missed) |
+| planted fault `guard_ring_removed` | caught by `check guard_ring` | |
 
-The drains of the pair are the OTA's folding nodes, where each 10 fF of wiring costs about 0.5° of phase margin, so the two drains are routed alike. `signoff extract signoff/rx_icmfb.toml rx_icmfb_pair` gives this wiring capacitance, which adds to the devices' own junction and overlap capacitance.
+The drains of the pair are the OTA's folding nodes, so the two drains are routed alike. `signoff extract signoff/rx_icmfb.toml rx_icmfb_pair` gives the pair's own wiring capacitance.
 
 | Net | Wiring capacitance | Largest part |
 |---|---|---|
@@ -158,7 +178,5 @@ The drains of the pair are the OTA's folding nodes, where each 10 fF of wiring c
 | `dn` | 25.33 fF | 16.24 fF to `tail` |
 | `inp` | 31.69 fF | 10.76 fF to `vss` |
 | `inn` | 31.48 fF | 10.46 fF to `vss` |
-
-The sizer counts 32 fF of gate wiring in the input capacitance and 26 fF of drain wiring on each folding node (`target pair` in the specification). With the pair's own Cgg, the input capacitance is 118 fF at ss_hot, under the 0.15 pF that the architecture assumed.
 
 The specification rows of the OTA stay open until the benches exist. The design review's findings and their coverage are in `doc/design_review.rst`.
