@@ -32,6 +32,11 @@ xschem: $(BUILD)/sizing.tcl
 op: xschem
 	tclsh ilot.tcl op $(BUILD) -corners 'tt ss_hot'
 
+# Run the testbenches over corners and mismatch
+.PHONY: bench
+bench: xschem
+	tclsh ilot.tcl bench $(BUILD) -corners 'tt ss ff' -mc 40 -seed 11
+
 layout: $(BUILD)/sizing.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) ilot_layout.tcl $(BUILD) </dev/null
 
@@ -52,21 +57,25 @@ lock:
 
 # Build the lookup tables, one make job a device
 LUT_DEVICES := nfet_g5v0d10v5 pfet_g5v0d10v5
-LUT_SWEEP := -L '0.5 0.8 1.2' -corners 'tt ss ff'
+LUT_CORNERS := -corners 'tt ss ff'
+
+# Give the PMOS a 2 um length too, for folding sources of low offset
+LUT_LENGTHS_nfet_g5v0d10v5 := 0.5 0.8 1.2
+LUT_LENGTHS_pfet_g5v0d10v5 := 0.5 0.8 1.2 2.0
 
 .PHONY: luts check-luts
 
 luts: $(addprefix luts-,$(LUT_DEVICES))
 
 luts-%:
-	tclsh ilot.tcl lut build -device $* $(LUT_SWEEP) -out luts/
+	tclsh ilot.tcl lut build -device $* -L '$(LUT_LENGTHS_$*)' $(LUT_CORNERS) -out luts/
 
 # Rebuild the tables under build/ and compare them with the committed ones
 check-luts: $(addprefix check-luts-,$(LUT_DEVICES))
 	tclsh ilot.tcl lut compare luts build/luts
 
 check-luts-%:
-	tclsh ilot.tcl lut build -device $* $(LUT_SWEEP) -out build/luts/
+	tclsh ilot.tcl lut build -device $* -L '$(LUT_LENGTHS_$*)' $(LUT_CORNERS) -out build/luts/
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 # ilot-sizer command line
 
 set ilot_root [file dirname [file normalize [info script]]]
-foreach source {sizing placement guard_ring xschem spec op lut ota pins} {
+foreach source {sizing placement guard_ring xschem spec op lut ota pins bench} {
     source [file join $ilot_root lib $source.tcl]
 }
 
@@ -11,7 +11,7 @@ set ilot_usage {
     {emit   "emit xschem build/B" ""}
     {check  "check sizing FILE | check guard_ring build/B | check pins build/B | check spec SPEC LIMITS" ""}
     {op     "op build/B -corners {tt ss_hot} ?-limits signoff/rx_icmfb.limits.toml?" ""}
-    {bench  "bench build/B -corners {tt ss ff} -mc N -seed S" "not built yet"}
+    {bench  "bench build/B -corners {tt ss ff} -mc N -seed S ?-limits FILE? ?-benches {ac cmstep noise offset}? ?-jobs N? ?-schematic?" ""}
     {report "report build/B" "not built yet"}
 }
 
@@ -81,6 +81,9 @@ proc ilot_main {arguments} {
         }
         size {
             ::ilot::ota::main $rest
+        }
+        bench {
+            ::ilot::bench::main $rest
         }
         op {
             set usage "usage: tclsh ilot.tcl op build/B -corners {tt ss_hot} ?-limits FILE?"

@@ -3,7 +3,7 @@ Design review
 
 This is the project's table of the findings from the design review of the first release. The review was done before any design work, by reading and hand calculation. It covered ordinary operation, limits and mode changes, and budgets. No limit was changed. Each row gives the case that fails, how serious it is, what the design does about it, and the test or run that shows that the fix holds.
 
-In this release the lookup tables and the sizer are built, and the whole OTA is sized, drawn as an xschem schematic, checked at its operating point in ngspice and laid out in Magic. The block and its input pair (ABBA over BAAB with dummies, in a p+ guard ring) pass sign-off ``drc``, ``lvs`` and ``pex``, and the guard-ring check catches the planted fault ``guard_ring_removed``. The benches and the ``bench`` command, the prediction check, the mismatch columns of the tables and the other two planted faults are later work. A row whose test is not yet built says so, and the parts that its test needs stay on the pending list in ``signoff/pending`` until they are built.
+In this release the lookup tables and the sizer are built, and the whole OTA is sized, drawn as an xschem schematic, checked at its operating point in ngspice and laid out in Magic. The block and its input pair (ABBA over BAAB with dummies, in a p+ guard ring) pass sign-off ``drc``, ``lvs`` and ``pex``, and the guard-ring check catches the planted fault ``guard_ring_removed``. The four benches (``ac``, ``cmstep``, ``noise`` and ``offset``) and their tests in ``tests/benches.test`` are being built in this release, and no result of them is recorded here yet. The prediction check, the mismatch columns of the tables and the other two planted faults are later work. A row whose test is not yet built says so, and the parts that its test needs stay on the pending list in ``signoff/pending`` until they are built.
 
 .. list-table::
    :header-rows: 1
@@ -17,13 +17,13 @@ In this release the lookup tables and the sizer are built, and the whole OTA is 
    * - 1
      - If ``cmstep`` starts with the nodes at vcm + vstep and C_SNS has just been reset at vcm, the whole error is stored on C_SNS. ``inn`` then sits at vcm, the common mode never moves, and ``settle_ns`` reads 0 even with ``ibias`` open.
      - serious
-     - C_SNS is reset in unity gain with the nodes at vcm, and the step is injected at t0. ``settle_ns`` is printed only when the final common mode lies within 10 mV of vcm.
-     - Covered later by a bench test with ``ibias`` open that must print no value, and by the ``cm_settle`` row in sign-off. Neither is built yet.
+     - C_SNS is reset with the nodes at vcm, and the step is injected at t0. ``settle_ns`` is printed only when the final common mode lies within a fixed band of vcm. The reset is now made from vcm by switches (second review, case 11), and the band is 15 mV (case 14).
+     - Covered by the ``cmstep`` bench, which prints ``settle_ns`` only when both final values lie within 15 mV of vcm, by a test in ``tests/benches.test`` that runs ``cmstep`` with ``ibias`` open and must get no value, and by the ``cm_settle`` row in sign-off. The bench and its test are being built in this release.
    * - 2
      - A reset with the loop open and both inputs at vcm puts the output at its balance point plus the gain times the offset. With a balance point near 1.0 V and 3.3 mV of offset (1σ), most dies rail, and a die railed low can't correct a positive drift.
      - serious
-     - The reset is done in unity gain, so the output rests at vcm plus the offset and can move either way.
-     - Covered later by a few mismatch samples of ``cmstep`` in the project's tests, not yet built.
+     - ``out`` is held at vcm by its own switch while ``inn`` is reset, so the open loop can't rail. This replaced the unity-gain reset (second review, case 11).
+     - Covered by three mismatch samples of ``cmstep`` in ``tests/benches.test``, being built in this release.
    * - 3
      - Tables with one temperature a process overstate gm at ss_hot. Sized from 27 °C data, the pair loses 12 to 15 % of gm at 85 °C, and settling takes 20.4 to 21 ns against the 20 ns row.
      - serious
@@ -33,7 +33,7 @@ In this release the lookup tables and the sizer are built, and the whole OTA is 
      - An offset budget of 3.3 mV (1σ) for mismatch alone gives 9.9 mV at 3σ before the 1.3 to 2.1 mV of systematic offset. A sigma taken from 40 samples can also read 18 % high, so most seed sets fail the ±10 mV row.
      - serious
      - The budget is 2.2 mV (1σ) for mismatch and 1 mV systematic. Sigma comes from the kit's mismatch models through the tables. The pair has a W·L of 120 µm² or more, and the mirror and folding sources run at gm/ID near 5.
-     - The sizer checks the systematic offset against 1 mV at every corner. The pair is 56 µm² instead of 120 µm², because the larger pair loads ``inn`` with 0.49 pF and the settling row then needs more supply current than the row allows. ``doc/studies/pair_mismatch.tcl`` gives this pair 1.61 mV (1σ) from the kit's mismatch models. Covered later by the ``offset`` row (40 samples) in sign-off and a second seed of the project's bench, recorded as a score. Neither is built yet.
+     - The sizer checks the systematic offset against 1 mV at every corner. The pair is 56 µm² instead of 120 µm², because the larger pair loads ``inn`` with 0.49 pF and the settling row then needs more supply current than the row allows. ``doc/studies/pair_mismatch.tcl`` gives this pair 1.61 mV (1σ) from the kit's mismatch models. Covered by the ``offset`` bench, which gives the ``offset`` row (40 samples) in sign-off, and by a second seed of it in ``tests/benches.test``, recorded as a score. Both are being built in this release.
    * - 5
      - The ABBA over BAAB array needs four fingers a device. A 15-finger device drawn as 16 fingers is 6.7 % too wide and fails LVS.
      - serious
@@ -58,7 +58,7 @@ In this release the lookup tables and the sizer are built, and the whole OTA is 
      - When the gm of the folding sources is close to that of the pair, the input noise at ss_hot is about 10.5 nV/√Hz against the 10 nV/√Hz stretch row.
      - minor
      - The folding sources and the mirror run at gm/ID near 5, which gives about 9.2 nV/√Hz.
-     - The sizer keeps the folding sources and the mirror between gm/ID 3.5 and 7. The folding sources run at 6.2 at ``ss_hot``, because a PMOS unit of 5 µA a finger is the one that keeps the supply row. Covered later by the ``input_noise`` stretch row in sign-off and one point compared with a hand calculation, not yet built.
+     - The sizer keeps the folding sources and the mirror between gm/ID 3.5 and 7. The folding sources run at 6.2 at ``ss_hot``, because a PMOS unit of 5 µA a finger is the one that keeps the supply row. Covered by the ``noise`` bench, which gives the ``input_noise`` stretch row in sign-off, and by one point of it compared with a hand calculation in ``tests/benches.test``. Both are being built in this release.
    * - 10
      - In the sensor, reading ΔVBE through the resistor adds about 0.31 °C per mV of core OTA offset after the one-point trim. The core current also spreads 2:1, which crowds the 10 µA supply row.
      - minor
@@ -70,7 +70,9 @@ The review also recomputed these budgets, and all of them close. The feedback fa
 Second review
 -------------
 
-This case was filed from reading the plan, before anything was simulated. A behavioural simulation was then run for it (``ngspice -b doc/studies/reset_residual.sp``), and its set-up and results are in ``doc/studies/reset_residual.md``.
+The reset of C_SNS was reviewed again after the input pair was drawn, through a behavioural OTA (0.76 mS, output current limited to ±100 µA, 50 dB). Case 1 was filed first, from reading the plan. The scheme that replaced it was then reviewed once more by one reader, with small behavioural decks, which gave cases 12 to 15. The failing cases below are entered as the review found them, and the figures in the last column come from the project's own runs.
+
+Two covering runs exist now, the study decks ``ngspice -b doc/studies/reset_residual.sp`` and ``ngspice -b doc/studies/repeated_reads.sp``, and their set-up and results are in the studies "Reset of C_SNS from vcm" and "Repeated reads of one channel". The ``cmstep`` bench and ``tests/benches.test`` are being built in this release, so no result of them is given here. The ``tail_halved`` fault is later work.
 
 .. list-table::
    :header-rows: 1
@@ -85,4 +87,29 @@ This case was filed from reading the plan, before anything was simulated. A beha
      - After a read phase that corrected a full 0.15 V error, ``out`` sits 0.31 V from vcm. When the reset ties ``out`` to ``inn``, charge sharing over 3.15 pF leaves both about 0.20 V off, and the 5 ns left in the 25 ns read phase is far too short to settle this. The error that remains on C_SNS moves the regulated common mode away from vcm. ``cmstep`` starts from a finished reset, so it can't see this. With a behavioural OTA (0.76 mS, ±100 µA), 80 mV remains after 5 ns, and the residual falls under 0.75 mV only after 24.2 ns, because the last part settles at C/gm of about 4 ns.
      - serious
      - The reset is scheduled outside the read phase, with at least 25 ns of closed switch plus the non-overlap. That leaves 0.62 mV on C_SNS from the full 0.31 V start. The timing of the first release has no such slot, so the design must create one.
-     - Open. The OTA and ``cmstep`` are not built yet. The rule stands in the description of the ``cmstep`` bench in ``doc/benches.md``, for when the benches are written: the reset is scheduled outside the read phase with a stated duration and residual, and ``cmstep`` runs successive conversions with that switch timing, each starting from the previous output level. Until then, the case is held open under the pending row ``rx_icmfb:spec:cm_settle``. The behavioural deck ``doc/studies/reset_residual.sp`` shows the case, and shows no fix.
+     - Superseded by case 11, which resets C_SNS from vcm inside the 5 ns slot, so no longer slot is needed. The figures of this row came from the first version of the study deck (C_in of 0.15 pF, a 100 Ω switch and ideal sources on the nodes). The reworked deck keeps the unity-gain reset for comparison, starting from the state that the read leaves with C_in of 0.13 pF and 500 Ω switches, and leaves 92.5 mV on C_SNS after 5 ns.
+   * - 11
+     - A read that corrected a full vstep leaves ``out`` about 0.3 V from vcm. A unity-gain reset then drives both C_CM, both C_SNS and C_in, and settles with τ = C/gm of about 4 ns once the error falls under I_tail/gm. After the 5 ns slot about 0.1 V stays on C_SNS, and the next common mode starts as far off. Read phases follow every 25 ns, and ``cmstep`` started from a finished reset, so no row saw it.
+     - serious
+     - C_SNS is reset from vcm by switches. When the read ends the read switches open, so C_CM leaves ``out``, and ``inn``, ``out`` and both ADC input nodes of the channel are tied to vcm for 4 ns, with 0.5 ns of non-overlap on each side. C_SNS then stores no offset, so the common mode rests at vcm plus about 1.13 times the OTA's input error, which the ``offset`` row bounds.
+     - The study deck (exists). With 500 Ω switches the reset from vcm leaves 94 µV on C_SNS, 26 µV on the nodes and −35 µV on ``inn``, which a hand calculation of the two coupled R·C modes puts at 99, 28 and −36 µV. A unity-gain reset in the same 4 ns leaves 107 mV on C_SNS. Read B, which follows a 20 ns read of A and the reset slot, settles in 16.7 ns. The ``cmstep`` bench, being built in this release, judges a read that follows a 20 ns read and the reset slot.
+   * - 12
+     - Opening the read switch before ``out`` is tied to vcm leaves each channel's C_CM floating from one read to the next, so it keeps the charge of every read. With +vstep at every read, ``out`` walks away from vcm by about vstep a read, and a 3 mV offset alone walks it by a few millivolts a read.
+     - serious
+     - Each channel's C_CM is emptied in its phase S_i, both plates at vcm, as the ADC resets C_INT and C_DMY. Every read starts with ``out`` at vcm and an empty C_CM.
+     - The repeated-read deck (exists). Over ten reads at 25 ns without the S_i reset, ``out`` ends the first five reads at 1.502, 1.353, 1.206, 1.059 and 0.913 V and the tenth at 0.189 V, and the 3 mV offset walks it up by 3.51 to 3.72 mV a read. With the S_i reset it holds between 1.502 and 1.504 V, and at 1.657 V with the offset. The deck also shows that an S_i reset inside the 4 ns reset slot leaves 11.8 mV on C_SNS, so a channel's S_i reset must not overlap the reset of its C_SNS. The ``cmstep`` bench, being built in this release, builds each channel with the S_i reset.
+   * - 13
+     - A read cut off by the reset at 20 ns is judged against its own value at 20 ns, so ``settle_ns`` can't exceed 20 ns. The review found that a tail-halved OTA (0.44 mS) read 19.3 ns while it needs 31.8 ns to settle to 0.5 %, and that it ended only 6.3 mV off at 20 ns, inside the 10 mV check.
+     - serious
+     - Each judged read is held for 200 ns and judged against its value at the end. One read starts from the reset state, the other follows a 20 ns read and the reset slot.
+     - The ``cmstep`` bench, being built in this release, judges each read held for 200 ns. The ``tail_halved`` fault, which must then fail ``cm_settle`` as well as ``ugb``, and ``cmstep`` on that copy in the project's tests are later work.
+   * - 14
+     - The final common mode is vcm plus about 1.13 times the OTA's input error, which is its offset plus the static error of 50 dB of gain. A 10 mV final-value check therefore fails a die whose offset still meets the ``offset`` row.
+     - minor
+     - The check is 15 mV, still ten times under the 150 mV of a dead loop.
+     - The 15 mV check in ``cmstep`` and three mismatch samples of ``cmstep`` in ``tests/benches.test``, both being built in this release. The study deck shows the factor: read B ends 1.716 mV from vcm with a 2 mV offset, against 1.13 × 1.515 mV = 1.711 mV by hand.
+   * - 15
+     - A ``reset_residual_mv`` row read through an ideal 500 Ω switch gives a few tens of microvolts whatever the OTA does, so it can't fail on the OTA. The charge that real switches inject is not modelled.
+     - minor
+     - No such row. The residual is shown once in the study deck, and the injected charge is the ADC's budget (under about 1.2 fC into ``inn``, which moves it by 1 mV).
+     - The study deck (exists), where the reset network holds no part of the OTA and the residual only scales with the few millivolts that the read leaves. The ``cmstep`` bench, being built in this release, carries no residual row.

@@ -26,10 +26,15 @@ namespace eval ::ilot::lut {
     variable vds_grid {0.02 0.05 0.1 0.2 0.35 0.5 0.8 1.2 1.8 2.6}
     variable vsb_grid {0 0.4 0.8 1.2}
 
-    variable columns {l vgs vds vsb id_w gm_id gm_gds cgg_w cdd_w vth vdsat}
-    variable quantities {id_w gm_id gm_gds cgg_w cdd_w vth vdsat}
+    variable columns {l vgs vds vsb id_w gm_id gm_gds cgg_w cdd_w vth vdsat sid svgs}
+    variable quantities {id_w gm_id gm_gds cgg_w cdd_w vth vdsat sid svgs}
     variable saved {id gm gds cgg capbd cgdo cgd vth vdsat}
     variable tolerance 1e-9
+
+    # Mismatch samples, each its own instance of every length
+    variable samples 16
+    variable seed 11
+    variable sample_saved {id gm}
 }
 
 # Load the limits reader unless already loaded
@@ -202,21 +207,29 @@ proc ::ilot::lut::header {device corner command simulator} {
     variable width
     variable finger
     variable columns
+    variable samples
+    variable seed
     set model [dict get $devices $device model]
     set name [dict get $corner name]
+    set process [dict get $corner process]
     set lines [list \
         "# gm/ID lookup table of $device at corner $name" \
         "# command: $command" \
         "# kit: $kit" \
-        "# models: \$PDK_ROOT/$kit/$library, section [dict get $corner process]" \
+        "# models: \$PDK_ROOT/$kit/$library, section $process" \
         "# simulator: $simulator, dc sweeps of the gate voltage" \
         "# corner: $name" \
         "# temp: [dict get $corner temp] C" \
         "# vdd: [dict get $corner vdd] V" \
         "# device: $device ($model)" \
         "# finger: w=$width l=L $finger, values per um of drawn width"]
-    lappend lines "# units: l in um, vgs vds vsb vth vdsat in V, id_w in A/um, gm_id in 1/V, gm_gds plain, cgg_w cdd_w in F/um"
+    lappend lines "# units: l in um, vgs vds vsb vth vdsat svgs in V, id_w in A/um, gm_id in 1/V, gm_gds sid plain, cgg_w cdd_w in F/um"
     lappend lines "# cdd_w: (capbd + cgdo + |cgd|) / W, the drain capacitance with the other terminals held"
+    lappend lines "# mismatch: $samples samples of each length, seed $seed, each its own instance, swept over the whole grid"
+    lappend lines "# sid: sigma(ID) / mean(ID) over the samples, sigma with n - 1"
+    lappend lines "# svgs: sigma(ID) / mean(gm) over the samples, the gate-voltage sigma of one finger"
+    lappend lines "# sampling: the nominal sweeps run with the section's MC_MM_SWITCH = 0, then alterparam MC_MM_SWITCH=1 and reset\
+        draw the samples in the same run, as section ${process}_mm draws them with this seed"
     if {[dict get $devices $device sign] > 0} {
         lappend lines "# signs: vgs, vds and vsb are node voltages against the source, id_w vth vdsat are magnitudes"
     } else {
@@ -255,6 +268,23 @@ proc ::ilot::lut::vectors {device lengths} {
     return $vectors
 }
 
+# Return the vectors that one mismatch sweep saves, every sample of a length in turn
+proc ::ilot::lut::sample_vectors {device lengths} {
+    variable devices
+    variable samples
+    variable sample_saved
+    set model [dict get $devices $device model]
+    set vectors {}
+    for {set index 0} {$index < [llength $lengths]} {incr index} {
+        for {set sample 0} {$sample < $samples} {incr sample} {
+            foreach quantity $sample_saved {
+                lappend vectors "@m.xs${index}_$sample.m$model\[$quantity\]"
+            }
+        }
+    }
+    return $vectors
+}
+
 # Return the sweep deck of one process
 proc ::ilot::lut::deck {device process temps lengths models} {
     variable devices
@@ -265,27 +295,51 @@ proc ::ilot::lut::deck {device process temps lengths models} {
     variable vgs_start
     variable vgs_stop
     variable vgs_step
+    variable samples
+    variable seed
     set model [dict get $devices $device model]
     set sign [dict get $devices $device sign]
     set vectors [vectors $device $lengths]
+    set sample_vectors [sample_vectors $device $lengths]
 
     set lines [list "* Lookup table sweep of $device, process $process" \
         ".lib $models $process" \
+        ".option seed=$seed" \
         "vg g 0 0" "vd d 0 0" "vb b 0 0"]
 
-    # Place one instance a length on shared nodes, so one sweep covers all lengths
+    # Place one instance a length and the samples of every length on shared nodes, so one sweep covers them all
     set index 0
     foreach length $lengths {
         lappend lines "xl$index d g 0 b $model w=$width l=$length $finger"
+        for {set sample 0} {$sample < $samples} {incr sample} {
+            lappend lines "xs${index}_$sample d g 0 b $model w=$width l=$length $finger"
+        }
         incr index
-    }
-    foreach vector $vectors {
-        lappend lines ".save $vector"
     }
 
     lappend lines .control "option numdgt=7" "set wr_singlescale" "set wr_vecnames"
     set sweep [format "dc vg %.5g %.5g %.5g" [expr {$sign * $vgs_start}] [expr {$sign * $vgs_stop}] \
         [expr {$sign * $vgs_step}]]
+
+    # Sweep the nominal devices while the section holds MC_MM_SWITCH at 0.
+    # Each phase saves only its own vectors, because every saved device
+    # quantity is queried at every point and that costs seconds.
+    lappend lines "save [join $vectors]"
+    lappend lines {*}[sweep_commands $temps $sign $sweep nominal $vectors]
+
+    # Switch the mismatch on and draw every instance afresh. The reset reuses
+    # the deck already read, so the models are not loaded a second time.
+    lappend lines "alterparam mc_mm_switch=1" reset "delete all" "save [join $sample_vectors]"
+    lappend lines {*}[sweep_commands $temps $sign $sweep mismatch $sample_vectors]
+    lappend lines .endc .end
+    return [join $lines \n]\n
+}
+
+# Return the control lines that sweep the grid at every temperature and write the given vectors
+proc ::ilot::lut::sweep_commands {temps sign sweep set vectors} {
+    variable vds_grid
+    variable vsb_grid
+    set lines {}
     set temp_index 0
     foreach temp $temps {
         lappend lines "option temp=$temp"
@@ -295,7 +349,7 @@ proc ::ilot::lut::deck {device process temps lengths models} {
             set vds_index 0
             foreach vds $vds_grid {
                 lappend lines [format "alter vd dc=%.5g" [expr {$sign * $vds}]] $sweep
-                lappend lines "wrdata [data_name $temp_index $vsb_index $vds_index] [join $vectors]"
+                lappend lines "wrdata [data_name $temp_index $vsb_index $vds_index $set] [join $vectors]"
                 lappend lines "destroy all"
                 incr vds_index
             }
@@ -303,13 +357,16 @@ proc ::ilot::lut::deck {device process temps lengths models} {
         }
         incr temp_index
     }
-    lappend lines .endc .end
-    return [join $lines \n]\n
+    return $lines
 }
 
 # Name the data file of one sweep
-proc ::ilot::lut::data_name {temp_index vsb_index vds_index} {
-    return t${temp_index}_b${vsb_index}_d${vds_index}.dat
+proc ::ilot::lut::data_name {temp_index vsb_index vds_index {set nominal}} {
+    set name t${temp_index}_b${vsb_index}_d${vds_index}.dat
+    if {$set eq "mismatch"} {
+        return mismatch_$name
+    }
+    return $name
 }
 
 # Run one process and return its rows by temperature
@@ -325,9 +382,11 @@ proc ::ilot::lut::sweep {device process temps lengths models run_dir} {
     close $channel
 
     # Select the HSPICE compatibility mode in .spiceinit, because ngspice
-    # reads the netlist before it runs a .control block
+    # reads the netlist before it runs a .control block. With the samples in
+    # the deck ngspice would otherwise evaluate the devices on several threads.
     set channel [open [file join $run_dir .spiceinit] w]
     puts $channel "set ngbehavior=hsa"
+    puts $channel "set num_threads=1"
     close $channel
 
     # Run inside the run folder, where ngspice finds .spiceinit
@@ -348,17 +407,20 @@ proc ::ilot::lut::sweep {device process temps lengths models run_dir} {
     set temp_index 0
     foreach temp $temps {
         set sweeps [dict create]
+        set sample_sweeps [dict create]
         set vsb_index 0
         foreach vsb $vsb_grid {
             set vds_index 0
             foreach vds $vds_grid {
                 set file [file join $run_dir [data_name $temp_index $vsb_index $vds_index]]
                 dict set sweeps $vsb_index $vds_index [read_sweep $file $device $lengths]
+                set file [file join $run_dir [data_name $temp_index $vsb_index $vds_index mismatch]]
+                dict set sample_sweeps $vsb_index $vds_index [read_sweep $file $device $lengths mismatch]
                 incr vds_index
             }
             incr vsb_index
         }
-        dict set rows $temp [table_rows $sweeps $lengths]
+        dict set rows $temp [table_rows $sweeps $sample_sweeps $lengths]
         incr temp_index
     }
     return $rows
@@ -372,15 +434,19 @@ proc ::ilot::lut::slurp_file {file} {
     return $text
 }
 
-# Read one wrdata file into a list of rows of numbers, checking every point
-proc ::ilot::lut::read_sweep {file device lengths} {
+# Read one wrdata file of the nominal or the mismatch sweep into a list of rows of numbers, checking every point
+proc ::ilot::lut::read_sweep {file device lengths {set nominal}} {
     variable devices
     set sign [dict get $devices $device sign]
     if {![file isfile $file]} {
         fail $file "no such sweep output, so the sweep did not finish"
     }
     set lines [split [string trim [slurp_file $file]] \n]
-    set expected [list v-sweep {*}[vectors $device $lengths]]
+    if {$set eq "mismatch"} {
+        set expected [list v-sweep {*}[sample_vectors $device $lengths]]
+    } else {
+        set expected [list v-sweep {*}[vectors $device $lengths]]
+    }
     if {[catch {join [lindex $lines 0]} names] || $names ne [join $expected]} {
         fail $file "names the columns '[string range [lindex $lines 0] 0 200]', not the saved vectors"
     }
@@ -398,9 +464,11 @@ proc ::ilot::lut::read_sweep {file device lengths} {
         if {$count != [llength $expected]} {
             fail $file "line $number holds $count values, not [llength $expected]"
         }
-        foreach value $line {
-            if {![finite $value]} {
-                fail $file "line $number: '$value' is not a number"
+        if {![finite_row $line]} {
+            foreach value $line {
+                if {![finite $value]} {
+                    fail $file "line $number: '$value' is not a number"
+                }
             }
         }
         if {abs($sign * [lindex $line 0] - $vgs) > 1e-6} {
@@ -420,15 +488,27 @@ proc ::ilot::lut::finite {value} {
     return [expr {abs($value) < 1e300}]
 }
 
-# Turn the sweeps of one temperature into table rows
-proc ::ilot::lut::table_rows {sweeps lengths} {
+# Tell whether a row holds only finite numbers, by one match of the whole line
+proc ::ilot::lut::finite_row {values} {
+    set number {[-+]?(?:(?:0|[1-9][0-9]*)(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    if {![regexp "^\\s*${number}(?:\\s+${number})*\\s*\$" $values]} {
+        return 0
+    }
+    return [expr {[tcl::mathfunc::max {*}$values] < 1e300 && [tcl::mathfunc::min {*}$values] > -1e300}]
+}
+
+# Turn the nominal and mismatch sweeps of one temperature into table rows
+proc ::ilot::lut::table_rows {sweeps sample_sweeps lengths} {
     variable width
     variable vds_grid
     variable vsb_grid
     variable saved
+    variable samples
+    variable sample_saved
     set grid [vgs_grid]
     set rows {}
     set length_index 0
+    set sample_width [expr {$samples * [llength $sample_saved]}]
     foreach length $lengths {
         set vsb_index 0
         foreach vsb $vsb_grid {
@@ -436,15 +516,21 @@ proc ::ilot::lut::table_rows {sweeps lengths} {
             foreach vds $vds_grid {
                 set first [expr {1 + $length_index * [llength $saved]}]
                 set last [expr {$first + [llength $saved] - 1}]
-                foreach line [dict get $sweeps $vsb_index $vds_index] vgs $grid {
+                set sample_first [expr {1 + $length_index * $sample_width}]
+                set sample_last [expr {$sample_first + $sample_width - 1}]
+                foreach line [dict get $sweeps $vsb_index $vds_index] sample_line [dict get $sample_sweeps $vsb_index $vds_index] vgs $grid {
                     lassign [lrange $line $first $last] id gm gds cgg capbd cgdo cgd vth vdsat
                     if {$id == 0 || $gds == 0} {
                         return -code error "zero current or output conductance at l $length vgs $vgs vds $vds vsb $vsb"
                     }
+                    set spread [spread [lrange $sample_line $sample_first $sample_last]]
+                    if {$spread eq ""} {
+                        return -code error "zero mean current or gm over the samples at l $length vgs $vgs vds $vds vsb $vsb"
+                    }
                     set values [list $length $vgs $vds $vsb \
                         [expr {abs($id) / $width}] [expr {$gm / abs($id)}] [expr {$gm / $gds}] \
                         [expr {$cgg / $width}] [expr {($capbd + $cgdo + abs($cgd)) / $width}] \
-                        [expr {abs($vth)}] [expr {abs($vdsat)}]]
+                        [expr {abs($vth)}] [expr {abs($vdsat)}] {*}$spread]
                     lappend rows [join [lmap value $values {format %.5g $value}]]
                 }
                 incr vds_index
@@ -454,6 +540,28 @@ proc ::ilot::lut::table_rows {sweeps lengths} {
         incr length_index
     }
     return $rows
+}
+
+# Return sid and svgs of the id gm pairs of the samples at one point, or nothing when a mean is zero
+proc ::ilot::lut::spread {pairs} {
+    set currents {}
+    set gm_sum 0.0
+    foreach {id gm} $pairs {
+        lappend currents [expr {abs($id)}]
+        set gm_sum [expr {$gm_sum + abs($gm)}]
+    }
+    set count [llength $currents]
+    set mean_id [expr {[tcl::mathop::+ {*}$currents] / double($count)}]
+    set mean_gm [expr {$gm_sum / $count}]
+    if {$mean_id == 0 || $mean_gm == 0} {
+        return ""
+    }
+    set sum 0.0
+    foreach current $currents {
+        set sum [expr {$sum + ($current - $mean_id) ** 2}]
+    }
+    set sigma [expr {sqrt($sum / ($count - 1))}]
+    return [list [expr {$sigma / $mean_id}] [expr {$sigma / $mean_gm}]]
 }
 
 # Compare
@@ -570,7 +678,16 @@ proc ::ilot::lut::load {dir device corner} {
             fail $file "header names $key $found, not $wanted"
         }
     }
-    if {[string trim [lindex $lines $number-1]] ne $columns} {
+    set names [string trim [lindex $lines $number-1]]
+    if {$names ne $columns} {
+        # Name the columns that a table of an earlier build lacks
+        if {![catch {llength $names}]} {
+            set missing [lmap column $columns {expr {$column in $names ? [continue] : $column}}]
+            set kept [lmap column $columns {expr {$column in $names ? $column : [continue]}}]
+            if {[llength $missing] > 0 && [join $kept] eq [join $names]} {
+                fail $file "line $number lacks the columns [join $missing {, }], rebuild the table with lut build"
+            }
+        }
         fail $file "line $number names the columns '[lindex $lines $number-1]', not '$columns'"
     }
 
@@ -588,9 +705,11 @@ proc ::ilot::lut::load {dir device corner} {
         if {$count != [llength $columns]} {
             fail $file "line $number holds $count values, not [llength $columns]"
         }
-        foreach value $line column $columns {
-            if {![finite $value]} {
-                fail $file "line $number column $column: '$value' is not a number"
+        if {![finite_row $line]} {
+            foreach value $line column $columns {
+                if {![finite $value]} {
+                    fail $file "line $number column $column: '$value' is not a number"
+                }
             }
         }
         set row [lmap value $line {expr {double($value)}}]

@@ -716,9 +716,19 @@ proc ::ilot::ota::small_signal {spec plan op} {
     dict set terms mirror $mirror_only
     dict set terms cascode_source [expr {$both - $mirror_only}]
 
+    # Offset from mismatch, each matched pair referred to the input by its gm over the pair's
+    # Leave out the cascodes, whose mismatch their own source degeneration divides by their gain.
+    set shares {}
+    set sum 0.0
+    foreach {name row} [list pair $pair fold $fold mirror $mirror] {
+        set share [expr {sqrt(2.0 / [dict get $plan $name fingers]) * [dict get $row svgs] * [dict get $row gm] / [dict get $pair gm]}]
+        dict set shares $name [expr {$share * 1e3}]
+        set sum [expr {$sum + $share * $share}]
+    }
+
     set net [network $spec $input_cap $out_cap]
     set timing [settling $spec [dict get $pair gm] [expr {2 * [dict get $pair id]}] $net]
-    return [dict create gain_db [expr {20 * log10($dc)}] ugb_mhz [expr {$ugb / 1e6}] pm_deg $margin \
+    return [dict create mismatch_mv [expr {sqrt($sum) * 1e3}] shares $shares gain_db [expr {20 * log10($dc)}] ugb_mhz [expr {$ugb / 1e6}] pm_deg $margin \
         gm_pair_ms [expr {[dict get $pair gm] * 1e3}] idd_ua [expr {[dict get $op idd] * 1e6}] \
         settle_ns [expr {[dict get $timing total] * 1e9}] \
         fold_over_tail [expr {[dict get $fold id] / (2 * [dict get $pair id])}] \
@@ -888,7 +898,7 @@ proc ::ilot::ota::size {spec_file lut_dir} {
     set predictions {}
     dict for {corner result} $results {
         set figures [dict get $result figures]
-        foreach key {gm_pair_ms gain_db ugb_mhz pm_deg idd_ua settle_ns fold_over_tail offset_mv} {
+        foreach key {gm_pair_ms gain_db ugb_mhz pm_deg idd_ua settle_ns fold_over_tail offset_mv mismatch_mv} {
             dict set predictions $corner $key [format %.4g [dict get $figures $key]]
         }
     }
@@ -933,6 +943,10 @@ proc ::ilot::ota::print_figures {figures} {
     say "feedback factor of the read" [dict get $figures net beta] ""
     say "settling of a read" [dict get $figures settle_ns] ns "slewing [format %.2f [expr {[dict get $figures timing slew] * 1e9}]] ns"
     say "folding over tail" [dict get $figures fold_over_tail] ""
+    dict for {name share} [dict get $figures shares] {
+        say "offset share of the $name (1 sigma)" $share mV
+    }
+    say "offset from mismatch (1 sigma)" [dict get $figures mismatch_mv] mV
     say "systematic offset" [dict get $figures offset_mv] mV
     say "supply current, reference included" [dict get $figures idd_ua] uA
 }
@@ -998,6 +1012,10 @@ proc ::ilot::ota::rules {spec plan results} {
     }
     set corner [worst $offsets max]
     lappend lines [judge "systematic offset at $corner (worst)" [dict get $offsets $corner] <= [target $spec offset systematic_mv] mV]
+
+    # Mismatch at the corner where the offset row draws its samples
+    set typical [dict get $spec targets offset corner]
+    lappend lines [judge "offset from mismatch at $typical (1 sigma)" [dict get $results $typical figures mismatch_mv] <= [target $spec offset mismatch_mv] mV]
     set minimum [target $spec headroom min]
     dict for {corner result} $results {
         foreach {name value} [dict get $result headroom] {

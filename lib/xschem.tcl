@@ -14,6 +14,7 @@ namespace eval ::ilot::xschem {
 }
 
 source [file join $::ilot::xschem::here sizing.tcl]
+source [file join $::ilot::xschem::here benches.tcl]
 
 # Report a fault and stop, naming the file at fault
 proc ::ilot::xschem::fail {file message} {
@@ -35,6 +36,7 @@ proc ::ilot::xschem::emit {build_dir} {
     dict for {cell body} $cells {
         check_cell $sizing_file $cell $body
     }
+    set benches [::ilot::benches::wanted $sizing_file $sizing]
     set partial [file join $build_dir xschem.partial]
     set final [file join $build_dir xschem]
     file delete -force $partial
@@ -43,6 +45,7 @@ proc ::ilot::xschem::emit {build_dir} {
         write_symbol [file join $partial $cell.sym] $sizing $cell
         write_schematic [file join $partial $cell.sch] $kit_dir $partial $sizing $cell
     }
+    ::ilot::benches::write $partial $sizing $benches
     home_folder
 
     # Netlist from inside the folder, because xschem looks up a symbol
@@ -52,6 +55,9 @@ proc ::ilot::xschem::emit {build_dir} {
     try {
         dict for {cell body} $cells {
             netlist $rcfile $partial $sizing $cell
+        }
+        foreach bench $benches {
+            ::ilot::benches::netlist $rcfile $partial $sizing $bench
         }
     } finally {
         cd $here
@@ -64,6 +70,13 @@ proc ::ilot::xschem::emit {build_dir} {
             file rename -force [file join $partial $cell.$extension] [file join $final $cell.$extension]
         }
         lappend written [file join $final $cell.spice]
+    }
+    foreach bench $benches {
+        relocate [file join $partial bench_$bench.spice] $partial $final
+        foreach extension {sch spice} {
+            file rename -force [file join $partial bench_$bench.$extension] [file join $final bench_$bench.$extension]
+        }
+        lappend written [file join $final bench_$bench.spice]
     }
     file delete -force $partial
     return $written

@@ -36,13 +36,13 @@ timing -clock 80e6 -clocks_per_conversion 2 -settle 20e-9 -accuracy 0.005
 
 # Sizing targets, with the wiring that signoff extract finds in the block's layout
 target design -corner ss_hot -margin 0.05 -finger_width 4
-target pair -l 0.5 -gm_id 14 -min_area 50 -gate_wiring 44e-15 -drain_wiring 78e-15
+target pair -l 0.5 -gm_id 14 -min_area 50 -gate_wiring 44e-15 -drain_wiring 83e-15
 target tail -l 1.2
-target fold -l 1.2 -gm_id_min 3.5 -gm_id_max 7 -over_tail 1.05
+target fold -l 2.0 -gm_id_min 3.5 -gm_id_max 7 -over_tail 1.05
 target pcasc -l 0.8 -gm_id 10
 target ncasc -l 0.5 -gm_id 10
 target mirror -l 1.2 -gm_id 5 -gm_id_min 3.5 -gm_id_max 7 -wiring 43e-15
 target output -wiring 37e-15
 target bias -l 1.2 -unit_current 5e-6 -max_stack 8
-target offset -systematic_mv 1
+target offset -corner tt -systematic_mv 1 -mismatch_mv 2.2
 target headroom -min 0.1

@@ -104,6 +104,46 @@ proc sweep_text {{edit {set rows}}} {
     return [join [list $header {*}$rows] \n]\n
 }
 
+# Return the text of a mismatch sweep output for one length, the samples 5 % either side of 1 uA at a gm of 10 uS
+proc sample_text {{edit {set rows}}} {
+    set header [list v-sweep {*}[::ilot::lut::sample_vectors $::nfet 1.2]]
+    set rows {}
+    foreach vgs [::ilot::lut::vgs_grid] {
+        set row [list $vgs]
+        for {set sample 0} {$sample < $::ilot::lut::samples} {incr sample} {
+            lappend row [expr {$sample % 2 ? 1.05e-6 : 0.95e-6}] 1e-5
+        }
+        lappend rows $row
+    }
+    set rows [apply [list rows $edit] $rows]
+    return [join [list $header {*}$rows] \n]\n
+}
+
+# Return the same sweep rows at every vsb and vds of the grid
+proc grid_sweeps {rows} {
+    set sweeps [dict create]
+    for {set vsb_index 0} {$vsb_index < [llength $::ilot::lut::vsb_grid]} {incr vsb_index} {
+        for {set vds_index 0} {$vds_index < [llength $::ilot::lut::vds_grid]} {incr vds_index} {
+            dict set sweeps $vsb_index $vds_index $rows
+        }
+    }
+    return $sweeps
+}
+
+# Write the sweep outputs of one length at one temperature into a fresh folder, the nominal ones and, unless told, the mismatch ones
+proc sweep_outputs {{sets {nominal mismatch}}} {
+    set dir [fresh_folder]
+    for {set vsb_index 0} {$vsb_index < [llength $::ilot::lut::vsb_grid]} {incr vsb_index} {
+        for {set vds_index 0} {$vds_index < [llength $::ilot::lut::vds_grid]} {incr vds_index} {
+            foreach set $sets {
+                set text [expr {$set eq "mismatch" ? [sample_text] : [sweep_text]}]
+                spill [file join $dir [::ilot::lut::data_name 0 $vsb_index $vds_index $set]] $text
+            }
+        }
+    }
+    return $dir
+}
+
 # Reader against the simulator
 
 test lut-1.1 {the committed nfet table agrees with a direct operating point between grid voltages} -body {
@@ -137,16 +177,17 @@ test lut-1.2 {every committed table loads and names its own corner and device} -
     foreach device [list $nfet $pfet] {
         foreach corner {tt ss_hot ss_cold ff_hot ff_cold} {
             set table [::ilot::lut::load $luts $device $corner]
-            lappend loaded [dict size [dict get $table points]]
+            lappend loaded [expr {[dict size [dict get $table points]] / [llength [::ilot::lut::lengths $table]]}]
         }
     }
     lsort -unique $loaded
-} -result [expr {3 * 39 * [llength $::ilot::lut::vds_grid] * [llength $::ilot::lut::vsb_grid]}]
+} -result [expr {39 * [llength $::ilot::lut::vds_grid] * [llength $::ilot::lut::vsb_grid]}]
 
-test lut-1.3 {the committed grid is the build grid} -body {
+test lut-1.3 {the committed grid is the build grid, with the PMOS's extra 2 um length} -body {
     set table [::ilot::lut::load $luts $pfet ss_cold]
-    list [::ilot::lut::lengths $table] [dict get $table vgs] [dict get $table vds] [dict get $table vsb]
-} -result [list {0.5 0.8 1.2} [lmap value [::ilot::lut::vgs_grid] {expr {double($value)}}] \
+    list [::ilot::lut::lengths [::ilot::lut::load $luts $nfet tt]] [::ilot::lut::lengths $table] \
+        [dict get $table vgs] [dict get $table vds] [dict get $table vsb]
+} -result [list {0.5 0.8 1.2} {0.5 0.8 1.2 2.0} [lmap value [::ilot::lut::vgs_grid] {expr {double($value)}}] \
     [lmap value $::ilot::lut::vds_grid {expr {double($value)}}] [lmap value $::ilot::lut::vsb_grid {expr {double($value)}}]]
 
 test lut-1.4 {the hot and cold tables of one process differ} -body {
@@ -155,6 +196,47 @@ test lut-1.4 {the hot and cold tables of one process differ} -body {
     expr {[dict get $hot vth] < [dict get $cold vth] && [dict get $hot id_w] > [dict get $cold id_w]}
 } -result 1
 
+test lut-1.5 {the nfet mismatch at the pair study's bias agrees with the study} -body {
+    set table [::ilot::lut::load $luts $nfet tt]
+    set point [::ilot::lut::at $table 1.2 0.8 1.2 0]
+
+    # The study's 5.46 mV is the sigma of a pair difference, so one device has 1/sqrt(2) of it
+    set study [expr {5.46e-3 / sqrt(2)}]
+    set ratio [expr {[dict get $point svgs] / $study}]
+    puts [format "  svgs at w 4 l 1.2 vgs 0.8 vds 1.2: table %.2f mV, pair study %.2f mV, ratio %.2f" \
+        [expr {1e3 * [dict get $point svgs]}] [expr {1e3 * $study}] $ratio]
+    expr {$ratio > 0.7 && $ratio < 1.4}
+} -result 1
+
+test lut-1.6 {svgs is sid times ID over gm of the same row} -body {
+    set table [::ilot::lut::load $luts $nfet tt]
+    set point [::ilot::lut::at $table 0.5 0.9 1.2 0.8]
+    set current [expr {[dict get $point id_w] * $::ilot::lut::width}]
+    set gm [expr {[dict get $point gm_id] * $current}]
+    set derived [expr {[dict get $point sid] * $current / $gm}]
+    puts [format "  nfet l 0.5 vgs 0.9 vds 1.2 vsb 0.8: svgs %.4f mV, sid ID/gm %.4f mV" \
+        [expr {1e3 * [dict get $point svgs]}] [expr {1e3 * $derived}]]
+    near [dict get $point svgs] $derived 0.01
+} -result 1
+
+test lut-1.7 {every committed table has a positive mismatch at every point} -body {
+    set bad {}
+    foreach device [list $nfet $pfet] {
+        foreach corner {tt ss_hot ss_cold ff_hot ff_cold} {
+            dict for {key values} [dict get [::ilot::lut::load $luts $device $corner] points] {
+                lassign [lrange $values end-1 end] sid svgs
+                if {!($sid > 0 && $sid < 1 && $svgs > 1e-3 && $svgs < 0.05)} {
+                    lappend bad "$device $corner $key: sid $sid svgs $svgs"
+                }
+            }
+        }
+    }
+    set point [::ilot::lut::at [::ilot::lut::load $luts $pfet tt] 1.2 1.25 0.5 0]
+    puts [format "  pfet tt l 1.2 vsg 1.25 vsd 0.5 vbs 0: sid %.4f, svgs %.3f mV" [dict get $point sid] \
+        [expr {1e3 * [dict get $point svgs]}]]
+    set bad
+} -result {}
+
 # Faulty tables
 
 test lut-2.1 {a missing table fails with its name} -body {
@@ -162,22 +244,22 @@ test lut-2.1 {a missing table fails with its name} -body {
 } -returnCodes error -match glob -result {*/nfet_g5v0d10v5/tt.lut: no such lookup table}
 
 test lut-2.2 {a bad number fails with its line and column} -body {
-    ::ilot::lut::load [table_folder [hand_with {1 0.6 0.5 0 1.05e-07 15.5 51 1.6e-15 5e-16 0.7 0.15} \
-        {{1 0.6 0.5 0 1.0x5e-07 15.5 51 1.6e-15 5e-16 0.7 0.15}}]] $nfet tt
+    ::ilot::lut::load [table_folder [hand_with {1 0.6 0.5 0 1.05e-07 15.5 51 1.6e-15 5e-16 0.7 0.15 0.06 0.003871} \
+        {{1 0.6 0.5 0 1.0x5e-07 15.5 51 1.6e-15 5e-16 0.7 0.15 0.06 0.003871}}]] $nfet tt
 } -returnCodes error -match glob -result {*/tt.lut: line 12 column id_w: '1.0x5e-07' is not a number}
 
 test lut-2.3 {a short row fails with its line} -body {
-    ::ilot::lut::load [table_folder [hand_with {1 0.6 0.5 0 1.05e-07 15.5 51 1.6e-15 5e-16 0.7 0.15} \
-        {{1 0.6 0.5 0 1.05e-07 15.5 51 1.6e-15 5e-16 0.7}}]] $nfet tt
-} -returnCodes error -match glob -result {*/tt.lut: line 12 holds 10 values, not 11}
+    ::ilot::lut::load [table_folder [hand_with {1 0.6 0.5 0 1.05e-07 15.5 51 1.6e-15 5e-16 0.7 0.15 0.06 0.003871} \
+        {{1 0.6 0.5 0 1.05e-07 15.5 51 1.6e-15 5e-16 0.7 0.15 0.06}}]] $nfet tt
+} -returnCodes error -match glob -result {*/tt.lut: line 12 holds 12 values, not 13}
 
 test lut-2.4 {a missing row fails as an incomplete grid} -body {
-    ::ilot::lut::load [table_folder [hand_with {1 0.6 0.5 0 1.05e-07 15.5 51 1.6e-15 5e-16 0.7 0.15} {}]] $nfet tt
+    ::ilot::lut::load [table_folder [hand_with {1 0.6 0.5 0 1.05e-07 15.5 51 1.6e-15 5e-16 0.7 0.15 0.06 0.003871} {}]] $nfet tt
 } -returnCodes error -match glob -result {*/tt.lut: incomplete grid, 39 of 40 points, no row at l 1.0 vgs 0.6 vds 0.5 vsb 0.0}
 
 test lut-2.5 {a repeated point fails} -body {
-    ::ilot::lut::load [table_folder [hand_with {1 0.6 0.5 0 1.05e-07 15.5 51 1.6e-15 5e-16 0.7 0.15} \
-        {{1 0.4 0.5 0 1.05e-08 20.5 51 1.4e-15 5e-16 0.7 0.1}}]] $nfet tt
+    ::ilot::lut::load [table_folder [hand_with {1 0.6 0.5 0 1.05e-07 15.5 51 1.6e-15 5e-16 0.7 0.15 0.06 0.003871} \
+        {{1 0.4 0.5 0 1.05e-08 20.5 51 1.4e-15 5e-16 0.7 0.1 0.1 0.004878}}]] $nfet tt
 } -returnCodes error -match glob -result {*/tt.lut: line 12 repeats the point l 1.0 vgs 0.4 vds 0.5 vsb 0.0}
 
 test lut-2.6 {a copy of ss_hot named ss_cold fails} -body {
@@ -192,10 +274,10 @@ test lut-2.8 {a header without a corner line fails} -body {
     ::ilot::lut::load [table_folder [hand_with {# corner: tt} {}]] $nfet tt
 } -returnCodes error -match glob -result {*/tt.lut: has no corner line in its header}
 
-test lut-2.9 {a wrong column line fails} -body {
-    ::ilot::lut::load [table_folder [hand_with {l vgs vds vsb id_w gm_id gm_gds cgg_w cdd_w vth vdsat} \
-        {{l vgs vds vsb id_w gm_id gm_gds cgg_w vth vdsat}}]] $nfet tt
-} -returnCodes error -match glob -result {*/tt.lut: line 9 names the columns*}
+test lut-2.9 {a column line in another order fails} -body {
+    ::ilot::lut::load [table_folder [hand_with {l vgs vds vsb id_w gm_id gm_gds cgg_w cdd_w vth vdsat sid svgs} \
+        {{l vgs vds vsb id_w gm_id gm_gds cgg_w cdd_w vth vdsat svgs sid}}]] $nfet tt
+} -returnCodes error -match glob -result {*/tt.lut: line 9 names the columns 'l vgs * svgs sid', not 'l vgs * sid svgs'}
 
 test lut-2.10 {an empty table fails} -body {
     ::ilot::lut::load [table_folder ""] $nfet tt
@@ -204,6 +286,26 @@ test lut-2.10 {an empty table fails} -body {
 test lut-2.11 {a table with a header and no rows fails} -body {
     ::ilot::lut::load [table_folder [join [lrange [split $hand_text \n] 0 8] \n]\n] $nfet tt
 } -returnCodes error -match glob -result {*/tt.lut: holds no rows}
+
+test lut-2.12 {a table without the mismatch columns fails and names them} -body {
+    set lines {}
+    foreach line [split [string trimright $hand_text \n] \n] {
+        lappend lines [expr {[string match #* $line] ? $line : [join [lrange $line 0 end-2]]}]
+    }
+    ::ilot::lut::load [table_folder [join $lines \n]\n] $nfet tt
+} -returnCodes error -match glob -result {*/tt.lut: line 9 lacks the columns sid, svgs, rebuild the table with lut build}
+
+test lut-2.13 {a row value of 1e300 or more fails, one just under reads} -body {
+    set under [hand_with {1 0.6 0.5 0 1.05e-07 15.5 51 1.6e-15 5e-16 0.7 0.15 0.06 0.003871} \
+        {{1 0.6 0.5 0 1.05e-07 15.5 9.9e299 1.6e-15 5e-16 0.7 0.15 0.06 0.003871}}]
+    set point [::ilot::lut::at [::ilot::lut::load [table_folder $under] $nfet tt] 1 0.6 0.5 0]
+    set results [list [dict get $point gm_gds]]
+    foreach value {1e300 -1e300} {
+        catch {::ilot::lut::load [table_folder [string map [list 9.9e299 $value] $under]] $nfet tt} message
+        lappend results [string match "*/tt.lut: line 12 column gm_gds: '$value' is not a number" $message]
+    }
+    set results
+} -result {9.9e+299 1 1}
 
 # Interpolation
 
@@ -215,33 +317,33 @@ test lut-3.1 {lengths lists the grid lengths} -body {
 
 test lut-3.2 {at a grid point returns the row exactly} -body {
     set point [::ilot::lut::at $hand_table 1 0.6 0.5 0]
-    set row {1.05e-07 15.5 51 1.6e-15 5e-16 0.7 0.15}
+    set row {1.05e-07 15.5 51 1.6e-15 5e-16 0.7 0.15 0.06 0.003871}
     lmap quantity $::ilot::lut::quantities value $row {expr {[dict get $point $quantity] == $value}}
-} -result {1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1}
 
 test lut-3.3 {at the far corner of the grid returns the last row exactly} -body {
     set point [::ilot::lut::at $hand_table 2 1.0 1.5 1]
     set row [lrange [lindex [split [string trim $hand_text] \n] end] 4 end]
     lmap quantity $::ilot::lut::quantities value $row {expr {[dict get $point $quantity] == $value}}
-} -result {1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1}
 
 test lut-3.4 {at halfway between two gate voltages returns the mean, and the geometric mean of the current} -body {
     set point [::ilot::lut::at $hand_table 1 0.5 0.5 0]
-    set low {1.05e-08 20.5 51 1.4e-15 5e-16 0.7 0.1}
-    set high {1.05e-07 15.5 51 1.6e-15 5e-16 0.7 0.15}
+    set low {1.05e-08 20.5 51 1.4e-15 5e-16 0.7 0.1 0.1 0.004878}
+    set high {1.05e-07 15.5 51 1.6e-15 5e-16 0.7 0.15 0.06 0.003871}
     lmap quantity $::ilot::lut::quantities a $low b $high {
         near [dict get $point $quantity] [expr {$quantity eq "id_w" ? sqrt($a * $b) : ($a + $b) / 2}]
     }
-} -result {1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1}
 
 test lut-3.5 {at halfway in vds on a vsb plane returns the mean of two rows} -body {
     set point [::ilot::lut::at $hand_table 1 0.6 1.0 0]
-    set low {1.05e-07 15.5 51 1.6e-15 5e-16 0.7 0.15}
-    set high {1.15e-07 16.5 151 1.6e-15 5e-16 0.7 0.15}
+    set low {1.05e-07 15.5 51 1.6e-15 5e-16 0.7 0.15 0.06 0.003871}
+    set high {1.15e-07 16.5 151 1.6e-15 5e-16 0.7 0.15 0.066 0.004}
     lmap quantity $::ilot::lut::quantities a $low b $high {
         near [dict get $point $quantity] [expr {$quantity eq "id_w" ? sqrt($a * $b) : ($a + $b) / 2}]
     }
-} -result {1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1}
 
 test lut-3.6 {at echoes the point it was asked for} -body {
     set point [::ilot::lut::at $hand_table 2 0.5 1.0 0.5]
@@ -348,11 +450,11 @@ test lut-5.1 {compare passes on equal folders whose command lines differ} -body 
 
 test lut-5.2 {compare fails on one changed number} -body {
     lassign [equal_folders] first second
-    spill [file join $second $nfet tt.lut] [hand_with {1 0.6 0.5 0 1.05e-07 15.5 51 1.6e-15 5e-16 0.7 0.15} \
-        {{1 0.6 0.5 0 1.05e-07 15.5 51 1.6e-15 5e-16 0.7 0.16}}]
+    spill [file join $second $nfet tt.lut] [hand_with {1 0.6 0.5 0 1.05e-07 15.5 51 1.6e-15 5e-16 0.7 0.15 0.06 0.003871} \
+        {{1 0.6 0.5 0 1.05e-07 15.5 51 1.6e-15 5e-16 0.7 0.15 0.06 0.003872}}]
     ::ilot::lut::compare $first $second
 } -returnCodes error -match glob -output * \
-    -result "nfet_g5v0d10v5/tt.lut line 12 column vdsat: */tt.lut has 0.15, */tt.lut has 0.16"
+    -result "nfet_g5v0d10v5/tt.lut line 12 column svgs: */tt.lut has 0.003871, */tt.lut has 0.003872"
 
 test lut-5.3 {compare fails on a file missing from the second folder} -body {
     lassign [equal_folders] first second
@@ -376,9 +478,9 @@ test lut-5.5 {compare fails on a changed header line} -body {
 
 test lut-5.6 {compare fails on an extra row} -body {
     lassign [equal_folders] first second
-    spill [file join $second $nfet tt.lut] "$hand_text[string repeat " 1" 11]\n"
+    spill [file join $second $nfet tt.lut] "$hand_text[string repeat " 1" 13]\n"
     ::ilot::lut::compare $first $second
-} -returnCodes error -match glob -output * -result {nfet_g5v0d10v5/tt.lut line 50: */tt.lut ends before it, */tt.lut has ' 1 1 1 1 1 1 1 1 1 1 1'}
+} -returnCodes error -match glob -output * -result {nfet_g5v0d10v5/tt.lut line 50: */tt.lut ends before it, */tt.lut has ' 1 1 1 1 1 1 1 1 1 1 1 1 1'}
 
 test lut-5.7 {compare fails on an empty folder} -body {
     ::ilot::lut::compare [fresh_folder] [fresh_folder]
@@ -492,8 +594,85 @@ test lut-6.16 {a zero drain current fails instead of dividing} -body {
             dict set sweeps $vsb_index $vds_index $rows
         }
     }
-    ::ilot::lut::table_rows $sweeps 1.2
+    set samples [::ilot::lut::read_sweep [spill [file join [fresh_folder] mismatch.dat] [sample_text]] $nfet 1.2 mismatch]
+    ::ilot::lut::table_rows $sweeps [grid_sweeps $samples] 1.2
 } -returnCodes error -result "zero current or output conductance at l 1.2 vgs 0.45\
     vds [lindex $::ilot::lut::vds_grid 0] vsb [lindex $::ilot::lut::vsb_grid 0]"
+
+# Mismatch
+
+test lut-7.1 {the deck loads the models once and draws the samples after the nominal sweeps} -body {
+    set deck [split [::ilot::lut::deck $nfet tt 27.0 {0.5 1.2} /kit/sky130.lib.spice] \n]
+    set libraries [lsearch -all -glob $deck .lib*]
+    set samples [lsearch -all -regexp $deck {^xs[01]_[0-9]+ d g 0 b sky130_fd_pr__nfet_g5v0d10v5 w=4 l=(0.5|1.2) }]
+    set switch [lsearch -exact $deck "alterparam mc_mm_switch=1"]
+    set nominal [lsearch -all -glob $deck "wrdata t0_*"]
+    set mismatch [lsearch -all -glob $deck "wrdata mismatch_t0_*"]
+    list [lmap index $libraries {lindex $deck $index}] [llength $samples] [lsearch -exact $deck ".option seed=11"] \
+        [expr {[lindex $nominal end] < $switch}] [lindex $deck $switch+1] [expr {[lindex $mismatch 0] > $switch}] \
+        [llength $nominal] [llength $mismatch]
+} -result [list {{.lib /kit/sky130.lib.spice tt}} 32 2 1 reset 1 40 40]
+
+test lut-7.2 {a well-formed mismatch sweep output reads} -body {
+    set file [spill [file join [fresh_folder] mismatch.dat] [sample_text]]
+    set rows [::ilot::lut::read_sweep $file $nfet 1.2 mismatch]
+    list [llength $rows] [llength [lindex $rows 0]]
+} -result [list 39 [expr {1 + 2 * $::ilot::lut::samples}]]
+
+test lut-7.3 {a nominal sweep output in place of a mismatch one fails} -body {
+    set file [spill [file join [fresh_folder] mismatch.dat] [sweep_text]]
+    ::ilot::lut::read_sweep $file $nfet 1.2 mismatch
+} -returnCodes error -match glob -result {*mismatch.dat: names the columns *, not the saved vectors}
+
+test lut-7.4 {a mismatch sweep output with a garbled value fails} -body {
+    set file [spill [file join [fresh_folder] mismatch.dat] [sample_text {lset rows 2 7 1.0.5e-6; set rows}]]
+    ::ilot::lut::read_sweep $file $nfet 1.2 mismatch
+} -returnCodes error -match glob -result {*mismatch.dat: line 4: '1.0.5e-6' is not a number}
+
+test lut-7.5 {sid and svgs are the samples' sigma over their mean current and mean gm} -body {
+    set nominal [::ilot::lut::read_sweep [spill [file join [fresh_folder] sweep.dat] [sweep_text]] $nfet 1.2]
+    set samples [::ilot::lut::read_sweep [spill [file join [fresh_folder] mismatch.dat] [sample_text]] $nfet 1.2 mismatch]
+    set rows [::ilot::lut::table_rows [grid_sweeps $nominal] [grid_sweeps $samples] 1.2]
+    set sigma [expr {0.05e-6 * sqrt(16.0 / 15)}]
+    list [llength [lindex $rows 0]] [lrange [lindex $rows 0] end-1 end] \
+        [list [format %.5g [expr {$sigma / 1e-6}]] [format %.5g [expr {$sigma / 1e-5}]]]
+} -result {13 {0.05164 0.005164} {0.05164 0.005164}}
+
+test lut-7.6 {the spread of samples does not depend on their order} -body {
+    list [::ilot::lut::spread {1e-6 1e-5 2e-6 3e-5}] [::ilot::lut::spread {2e-6 3e-5 1e-6 1e-5}]
+} -match glob -result {{0.4714* 0.03535*} {0.4714* 0.03535*}}
+
+test lut-7.7 {a zero mean gm over the samples fails instead of dividing} -body {
+    set nominal [::ilot::lut::read_sweep [spill [file join [fresh_folder] sweep.dat] [sweep_text]] $nfet 1.2]
+    set text [sample_text {set rows [lmap row $rows {lmap value $row index [lsearch -all $row *] {expr {$index > 0 && $index % 2 == 0 ? 0 : $value}}}]}]
+    set samples [::ilot::lut::read_sweep [spill [file join [fresh_folder] mismatch.dat] $text] $nfet 1.2 mismatch]
+    ::ilot::lut::table_rows [grid_sweeps $nominal] [grid_sweeps $samples] 1.2
+} -returnCodes error -result "zero mean current or gm over the samples at l 1.2 vgs 0.3\
+    vds [lindex $::ilot::lut::vds_grid 0] vsb [lindex $::ilot::lut::vsb_grid 0]"
+
+test lut-7.8 {a run that writes the nominal sweeps but no mismatch sweeps fails the build} -body {
+    set outputs [sweep_outputs nominal]
+    fake_ngspice "cp $outputs/*.dat ."
+    try {
+        ::ilot::lut::build -device nfet_g5v0d10v5 -L 1.2 -corners tt -out [fresh_folder]
+    } finally {
+        real_ngspice
+    }
+} -returnCodes error -match glob -output * -result {*/mismatch_t0_b0_d0.dat: no such sweep output, so the sweep did not finish}
+
+test lut-7.9 {a build from complete sweep outputs writes the mismatch columns and the sampling header} -body {
+    set outputs [sweep_outputs]
+    set out [fresh_folder]
+    fake_ngspice "cp $outputs/*.dat ."
+    try {
+        ::ilot::lut::build -device nfet_g5v0d10v5 -L 1.2 -corners tt -out $out
+    } finally {
+        real_ngspice
+    }
+    set table [::ilot::lut::load $out $nfet tt]
+    set text [slurp [file join $out $nfet tt.lut]]
+    list [dict get [::ilot::lut::at $table 1.2 1.0 0.5 0.4] sid] [dict get [::ilot::lut::at $table 1.2 1.0 0.5 0.4] svgs] \
+        [regexp {# mismatch: 16 samples of each length, seed 11} $text] [regexp {alterparam MC_MM_SWITCH=1 and reset} $text]
+} -output * -match glob -result {0.05164 0.005164 1 1}
 
 finish

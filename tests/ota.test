@@ -88,7 +88,7 @@ test ota-6.1 {the loop of a single pole crosses at gm over 2 pi C} -body {
 proc passing_results {} {
     set results {}
     foreach corner {tt ss_hot ss_cold ff_hot ff_cold} {
-        dict set results $corner figures {gain_db 60 ugb_mhz 120 pm_deg 70 settle_ns 17 idd_ua 220 fold_over_tail 1.05 offset_mv 0.2}
+        dict set results $corner figures {gain_db 60 ugb_mhz 120 pm_deg 70 settle_ns 17 idd_ua 220 fold_over_tail 1.05 offset_mv 0.2 mismatch_mv 1.8}
         dict set results $corner op devices {fold {gm_id 5} mirror {gm_id 5}}
         dict set results $corner headroom {pair 0.5 tail 0.3}
     }
@@ -125,6 +125,7 @@ foreach {name what path inside past pattern} {
     offset_high results {tt figures offset_mv} 0.99 1.01 {systematic offset at tt*}
     offset_low results {ff_hot figures offset_mv} -0.99 -1.01 {systematic offset at ff_hot*}
     headroom results {ss_cold headroom tail} 0.101 0.099 {headroom of tail at ss_cold*}
+    mismatch results {tt figures mismatch_mv} 2.19 2.21 {offset from mismatch at tt*}
     fold_high results {ss_hot op devices fold gm_id} 7.0 7.01 {fold gm/ID at ss_hot*}
     fold_low results {ss_hot op devices fold gm_id} 3.5 3.49 {fold gm/ID at ss_hot*}
     mirror_high results {ss_hot op devices mirror gm_id} 7.0 7.01 {mirror gm/ID at ss_hot*}

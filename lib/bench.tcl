@@ -1,0 +1,881 @@
+# Testbench runner
+
+namespace eval ::ilot::bench {
+    variable here [file normalize [file dirname [info script]]]
+    variable default_benches {ac cmstep noise offset}
+    variable typical tt
+    variable mismatch_bench offset
+    # Sample k of seed S draws with .option seed=S*10000+k, the numbering that
+    # signoff gives its own samples, so the seeds of two runs never collide
+    variable seed_stride 10000
+    variable most_seeds 99999
+    variable most_samples 9999
+    # A figure as print, meas and echo write it. Print may prefix a plot name
+    # (tran1.gain) and meas ac may add a zero imaginary part.
+    variable figure_line {^\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S*)(.*)$}
+    variable number {^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:,-?0\.0*e\+00)?$}
+    variable crash {\m(error|fatal|abort\w*)\M|timestep too small|undefined parameter|unable to open|unknown subckt|too (few|many) parameters}
+    # Names that ngspice reads as functions under ngbehavior=hsa
+    variable reserved {ln log exp}
+    variable spiceinit "set ngbehavior=hsa\nset num_threads=1\n"
+}
+
+source [file join $::ilot::bench::here sizing.tcl]
+source [file join $::ilot::bench::here xschem.tcl]
+source [file join $::ilot::bench::here limits.tcl]
+
+# Report a fault and stop, naming the file at fault
+proc ::ilot::bench::fail {file message} {
+    return -code error -errorcode {ILOT BENCH} "$file: $message"
+}
+
+# Return 1 when a value is a finite number
+proc ::ilot::bench::finite {value} {
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    if {[catch {expr {abs($value) <= 1.7976931348623157e308}} inside]} {
+        return 0
+    }
+    return $inside
+}
+
+# Return a path relative to the working folder when it lies inside it
+proc ::ilot::bench::shown {path} {
+    set here [file normalize [pwd]]
+    set path [file normalize $path]
+    if {[string first $here/ $path] == 0} {
+        return [string range $path [string length $here/] end]
+    }
+    return $path
+}
+
+# Return the number of processors, one when nproc can't tell
+proc ::ilot::bench::processors {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
+}
+
+# Return the seed of mismatch sample index (from 1) of a run seed
+proc ::ilot::bench::sample_seed {seed index} {
+    variable seed_stride
+    return [expr {$seed * $seed_stride + $index}]
+}
+
+# Return the corners asked for, by corner name or by process, in the order asked
+proc ::ilot::bench::pick_corners {limits_file names} {
+    variable reserved
+    set corners [::ilot::limits::corners $limits_file]
+    set known [lmap corner $corners {dict get $corner name}]
+    set processes {}
+    foreach corner $corners {
+        if {[dict get $corner process] ni $processes} {
+            lappend processes [dict get $corner process]
+        }
+    }
+    set picked {}
+    foreach name $names {
+        set index [lsearch -exact $known $name]
+        if {$index >= 0} {
+            set found [list [lindex $corners $index]]
+        } elseif {$name in $processes} {
+            set found [::ilot::limits::expand $limits_file [list $name]]
+        } else {
+            fail $limits_file "no corner or process named '$name' (corners: $known; processes: $processes)"
+        }
+        foreach corner $found {
+            if {[dict get $corner name] ni [lmap taken $picked {dict get $taken name}]} {
+                lappend picked $corner
+            }
+        }
+    }
+    if {[llength $picked] == 0} {
+        fail $limits_file "no corner asked for"
+    }
+
+    # Check the parameters that each deck will be given
+    foreach corner $picked {
+        set params [expr {[dict exists $corner params] ? [dict get $corner params] : {}}]
+        dict for {key value} [dict merge [list vdd [dict get $corner vdd]] $params] {
+            if {[string tolower $key] in $reserved} {
+                fail $limits_file "corner '[dict get $corner name]' has a parameter named $key, which ngspice reads as a function"
+            }
+            if {![finite $value]} {
+                fail $limits_file "corner '[dict get $corner name]' has $key = '$value', not a finite number"
+            }
+        }
+    }
+    return $picked
+}
+
+# Return the [[spec]] rows of a limits file, each checked
+proc ::ilot::bench::spec_rows {limits_file} {
+    set limits [::ilot::limits::read $limits_file]
+    set rows {}
+    if {![dict exists $limits spec]} {
+        return $rows
+    }
+    foreach row [dict get $limits spec] {
+        foreach key {name figure} {
+            if {![dict exists $row $key]} {
+                fail $limits_file "a \[\[spec\]\] row lacks '$key'"
+            }
+        }
+        set name [dict get $row name]
+        if {![regexp {^[^.]+\.[^.]+$} [dict get $row figure]]} {
+            fail $limits_file "row '$name' has the figure '[dict get $row figure]', not BENCH.NAME"
+        }
+        if {![dict exists $row min] && ![dict exists $row max]} {
+            fail $limits_file "row '$name' has neither min nor max"
+        }
+        foreach key {min max} {
+            if {[dict exists $row $key] && ![finite [dict get $row $key]]} {
+                fail $limits_file "row '$name' has $key = '[dict get $row $key]', not a number"
+            }
+        }
+        if {[dict exists $row min] && [dict exists $row max] && [dict get $row min] > [dict get $row max]} {
+            fail $limits_file "row '$name' has min [dict get $row min] over max [dict get $row max]"
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# Return the bench and the figure name of a row
+proc ::ilot::bench::row_figure {row} {
+    return [split [string tolower [dict get $row figure]] .]
+}
+
+# Return a bench deck's title and body, without its own models, cells and .end
+#
+# The body keeps every other line, joined with its continuations. A deck that
+# sets the temperature, a seed or a corner parameter fails, because its value
+# would replace the corner's.
+proc ::ilot::bench::read_deck {file block cells corner_params} {
+    set text [::ilot::xschem::read_file $file "bench deck"]
+    set lines [split [string map {\r ""} $text] \n]
+    set title [string trim [lindex $lines 0]]
+
+    # Join continuation lines and drop comments
+    set logical {}
+    foreach line [lrange $lines 1 end] {
+        set trimmed [string trim $line]
+        if {$trimmed eq "" || [string index $trimmed 0] eq "*"} {
+            continue
+        }
+        if {[string index $trimmed 0] eq "+" && [llength $logical] > 0} {
+            lset logical end "[lindex $logical end] [string trim [string range $trimmed 1 end]]"
+        } else {
+            lappend logical $trimmed
+        }
+    }
+
+    # Drop models, cells and .end, and refuse the corner's own settings
+    set body {}
+    set skipping 0
+    set control 0
+    set instantiated 0
+    set owned [lmap name [concat [list $block] $cells] {string tolower $name}]
+    foreach line $logical {
+        set words [::ilot::xschem::spice_words $line]
+        set first [string tolower [lindex $words 0]]
+        if {$skipping > 0} {
+            switch -- $first {
+                .subckt {incr skipping}
+                .ends {incr skipping -1}
+            }
+            continue
+        }
+        switch -- $first {
+            .control {set control 1}
+            .endc {set control 0}
+        }
+        if {$first eq ".end"} {
+            break
+        }
+        if {$first in {.include .inc .lib .endl}} {
+            continue
+        }
+        if {$first eq ".subckt"} {
+            set cell [string tolower [lindex $words 1]]
+            if {$cell in $owned || [string match sky130_fd_pr__* $cell]} {
+                set skipping 1
+                continue
+            }
+        }
+        if {$first eq ".temp" || ($control && $first eq "set" && [regexp -nocase {^set\s+temp\s*=} $line])} {
+            fail $file "sets its own temperature ('$line'), which the corner sets"
+        }
+        if {$first in {setseed mc_source} || ([string match .opt* $first] && [regexp -nocase {\mseed\s*=} $line])} {
+            fail $file "sets its own seed ('$line'), which the sample sets"
+        }
+        if {$first eq ".param"} {
+            foreach {- name} [regexp -all -inline {([A-Za-z_]\w*)\s*=} [string range $line 6 end]] {
+                if {[string tolower $name] in $corner_params} {
+                    fail $file "defines .param $name, which the corner sets"
+                }
+            }
+        }
+        if {!$control && [string index $first 0] eq "x"} {
+            set positional {}
+            foreach word [lrange $words 1 end] {
+                if {[string equal -nocase $word params:]} {
+                    break
+                }
+                if {[string first = $word] < 0} {
+                    lappend positional $word
+                }
+            }
+            if {[string equal -nocase [lindex $positional end] $block]} {
+                set instantiated 1
+            }
+        }
+        lappend body $line
+    }
+    if {$skipping > 0} {
+        fail $file "a .subckt of its own has no .ends"
+    }
+    if {!$instantiated} {
+        fail $file "does not instantiate $block"
+    }
+    return [list $title [join $body \n]]
+}
+
+# Return the text of one run's deck
+proc ::ilot::bench::deck {title label library corner netlist body {seed ""}} {
+    set process [dict get $corner process]
+    set text "* [string trimleft $title "* "] ($label"
+    if {$seed ne ""} {
+        append text ", seed $seed"
+        append process _mm
+    }
+    append text ")\n"
+    append text ".lib $library $process\n"
+    if {$seed ne ""} {
+        append text ".option seed=$seed\n"
+    }
+    append text ".temp [dict get $corner temp]\n"
+    append text ".param vdd=[dict get $corner vdd]\n"
+    if {[dict exists $corner params]} {
+        dict for {key value} [dict get $corner params] {
+            append text ".param $key=$value\n"
+        }
+    }
+    append text ".include $netlist\n\n"
+    append text "$body\n.end\n"
+    return $text
+}
+
+# Parse a run's log into its figures, failing on a crash or a value that is not a finite number
+proc ::ilot::bench::parse {log text required} {
+    variable figure_line
+    variable number
+    variable crash
+    if {[string trim $text] eq ""} {
+        fail $log "ngspice wrote no output"
+    }
+    set figures {}
+    set lines [split [string map {\r ""} $text] \n]
+    foreach line $lines {
+        if {[regexp $figure_line $line -> name value rest] && [string trim $rest] ne "bytes."} {
+            lappend figures [list [string tolower $name] $value]
+        } elseif {[regexp -nocase $crash $line]} {
+            fail $log "ngspice failed: [string trim $line]"
+        }
+    }
+
+    # Keep the last value of each name, as signoff does
+    set values {}
+    foreach figure $figures {
+        lassign $figure name value
+        if {![regexp $number $value -> real] || ![finite $real]} {
+            fail $log "figure '$name' has the value '$value', not a finite number"
+        }
+        dict set values $name $real
+    }
+    foreach name $required {
+        if {![dict exists $values $name]} {
+            fail $log "no value printed for the figure '$name'"
+        }
+    }
+    if {[dict size $values] == 0} {
+        fail $log "no figure printed (no 'name = number' line)"
+    }
+    return $values
+}
+
+# Run every run's deck, at most jobs at once, and return each run's figures or fault
+proc ::ilot::bench::run_all {runs jobs} {
+    variable state
+    array unset state
+    set state(waiting) {}
+    for {set index 0} {$index < [llength $runs]} {incr index} {
+        lappend state(waiting) $index
+    }
+    set state(running) 0
+    set state(peak) 0
+    set state(done) 0
+    set state(total) [llength $runs]
+    set state(runs) $runs
+    set state(outcomes) [lrepeat [llength $runs] {}]
+    while {[llength $state(waiting)] > 0 || $state(running) > 0} {
+        while {[llength $state(waiting)] > 0 && $state(running) < $jobs} {
+            set index [lindex $state(waiting) 0]
+            set state(waiting) [lrange $state(waiting) 1 end]
+            start $index
+        }
+        if {$state(running) > 0} {
+            vwait ::ilot::bench::state(running)
+        }
+    }
+    return $state(outcomes)
+}
+
+# Start ngspice in one run's folder
+#
+# stdbuf keeps ngspice's output line-buffered, because otherwise a message on
+# stderr can land in the middle of a printed number.
+proc ::ilot::bench::start {index} {
+    variable state
+    set run [lindex $state(runs) $index]
+    set folder [dict get $run folder]
+    set log [open [file join $folder bench.log] w]
+    set here [pwd]
+    cd $folder
+    try {
+        set status [catch {open "|[list stdbuf -oL ngspice -b bench.spice 2>@1]" r} pipe]
+    } finally {
+        cd $here
+    }
+    if {$status} {
+        close $log
+        note_outcome $index [list error "[file join $folder bench.spice]: could not run ngspice: $pipe"]
+        return
+    }
+    fconfigure $pipe -blocking 0
+    fileevent $pipe readable [list ::ilot::bench::collect $index $pipe $log]
+    incr state(running)
+    set state(peak) [expr {max($state(peak), $state(running))}]
+}
+
+# Copy a run's output to its log, and judge the run when ngspice ends
+proc ::ilot::bench::collect {index pipe log} {
+    variable state
+    puts -nonewline $log [read $pipe]
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    set status [catch {close $pipe} message options]
+    close $log
+    set run [lindex $state(runs) $index]
+    set folder [dict get $run folder]
+    set deck [file join $folder bench.spice]
+    set log_file [file join $folder bench.log]
+    if {$status} {
+        set code [dict get $options -errorcode]
+        switch -- [lindex $code 0] {
+            CHILDSTATUS {
+                set outcome [list error "$deck: ngspice exited with status [lindex $code 2] (see $log_file)"]
+            }
+            CHILDKILLED {
+                set outcome [list error "$deck: ngspice was killed by [lindex $code 2]"]
+            }
+            default {
+                set outcome [list error "$deck: ngspice failed: $message"]
+            }
+        }
+    } elseif {[catch {parse $log_file [::ilot::xschem::read_file $log_file "ngspice log"] [dict get $run required]} values]} {
+        set outcome [list error $values]
+    } else {
+        set outcome [list values $values]
+    }
+    note_outcome $index $outcome
+    incr state(running) -1
+}
+
+# Record a run's outcome and print its progress line
+proc ::ilot::bench::note_outcome {index outcome} {
+    variable state
+    lset state(outcomes) $index $outcome
+    incr state(done)
+    set run [lindex $state(runs) $index]
+    set head "\[$state(done)/$state(total)\] [dict get $run bench] [dict get $run label]:"
+    lassign $outcome kind detail
+    if {$kind eq "error"} {
+        puts "$head ERROR $detail"
+    } else {
+        set shown {}
+        dict for {name value} $detail {
+            lappend shown "$name = [format %.4g $value]"
+        }
+        puts "$head [join $shown {, }]"
+    }
+    flush stdout
+}
+
+# Return the mean and the sample standard deviation of a list
+proc ::ilot::bench::statistics {values} {
+    set count [llength $values]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [list $mean [expr {sqrt($sum / ($count - 1))}]]
+}
+
+# Return the margin of a value to a row, negative when it fails
+proc ::ilot::bench::margin {row value} {
+    set margins {}
+    if {[dict exists $row min]} {
+        lappend margins [expr {$value - [dict get $row min]}]
+    }
+    if {[dict exists $row max]} {
+        lappend margins [expr {[dict get $row max] - $value}]
+    }
+    return [tcl::mathfunc::min {*}$margins]
+}
+
+# Return the worst of labelled values under a row, as {label value}
+#
+# A row with only a min takes the least, one with only a max the greatest,
+# and one with both the value farthest from the middle. Ties keep the first.
+proc ::ilot::bench::worst {row candidates} {
+    set has_min [dict exists $row min]
+    set has_max [dict exists $row max]
+    if {$has_min && $has_max} {
+        set middle [expr {([dict get $row min] + [dict get $row max]) / 2.0}]
+    }
+    set picked {}
+    foreach candidate $candidates {
+        lassign $candidate label value
+        if {$has_min && $has_max} {
+            set badness [expr {abs($value - $middle)}]
+        } elseif {$has_min} {
+            set badness [expr {-$value}]
+        } else {
+            set badness $value
+        }
+        if {$picked eq "" || $badness > $worst} {
+            set picked $candidate
+            set worst $badness
+        }
+    }
+    return $picked
+}
+
+# Return the judged candidates of a figure: each corner's value and, over samples, mean +- 3 sigma
+proc ::ilot::bench::candidates {corner_values sample_values} {
+    set candidates {}
+    dict for {corner value} $corner_values {
+        lappend candidates [list $corner $value]
+    }
+    dict for {corner values} $sample_values {
+        lassign [statistics $values] mean sigma
+        lappend candidates [list "$corner mean-3sigma" [expr {$mean - 3 * $sigma}]]
+        lappend candidates [list "$corner mean+3sigma" [expr {$mean + 3 * $sigma}]]
+    }
+    return $candidates
+}
+
+# Return a row's limit as text
+proc ::ilot::bench::limit_text {row} {
+    set unit [expr {[dict exists $row unit] ? " [dict get $row unit]" : ""}]
+    if {[dict exists $row min] && [dict exists $row max]} {
+        return "[dict get $row min] to [dict get $row max]$unit"
+    }
+    if {[dict exists $row min]} {
+        return ">= [dict get $row min]$unit"
+    }
+    return "<= [dict get $row max]$unit"
+}
+
+# Return the report text and the failed rows of the measured figures
+#
+# measured holds, for each figure bench.name, a dict of corner values and a
+# dict of sample values (a list for each sample corner).
+proc ::ilot::bench::report {corners rows measured} {
+    set width 14
+    dict for {figure -} $measured {
+        set width [expr {max($width, [string length $figure] + 2)}]
+    }
+
+    # Figures at each corner
+    set column 11
+    set text [format "%-${width}s" figure]
+    foreach corner $corners {
+        append text [format " %${column}s" $corner]
+    }
+    append text "  worst\n"
+    set figure_rows {}
+    dict for {figure values} $measured {
+        set row_of_figure ""
+        foreach row $rows {
+            if {[join [row_figure $row] .] eq $figure} {
+                set row_of_figure $row
+                break
+            }
+        }
+        append text [format "%-${width}s" $figure]
+        foreach corner $corners {
+            append text [format " %${column}.4g" [dict get $values corners $corner]]
+        }
+        if {$row_of_figure eq ""} {
+            append text "  -\n"
+        } else {
+            set corner_candidates [candidates [dict get $values corners] {}]
+            append text "  [lindex [worst $row_of_figure $corner_candidates] 0]\n"
+        }
+    }
+
+    # Mismatch statistics
+    set sampled 0
+    dict for {figure values} $measured {
+        dict for {corner samples} [dict get $values samples] {
+            if {!$sampled} {
+                append text [format "\n%-${width}s %-8s %7s %11s %11s %11s %11s\n" figure corner samples \
+                    mean sigma mean-3sigma mean+3sigma]
+                set sampled 1
+            }
+            lassign [statistics $samples] mean sigma
+            append text [format "%-${width}s %-8s %7d %11.4g %11.4g %11.4g %11.4g\n" $figure $corner \
+                [llength $samples] $mean $sigma [expr {$mean - 3 * $sigma}] [expr {$mean + 3 * $sigma}]]
+        }
+    }
+
+    # Judge each row whose figure was measured
+    set failed {}
+    set unmeasured {}
+    set judged 0
+    foreach row $rows {
+        set figure [join [row_figure $row] .]
+        set name [dict get $row name]
+        if {![dict exists $measured $figure]} {
+            lappend unmeasured "$name ($figure)"
+            continue
+        }
+        if {!$judged} {
+            append text [format "\n%-16s %-${width}s %-16s %-20s %11s %11s  %s\n" row figure limit "judged on" value margin verdict]
+            set judged 1
+        }
+        set values [dict get $measured $figure]
+        lassign [worst $row [candidates [dict get $values corners] [dict get $values samples]]] label value
+        set margin [margin $row $value]
+        set verdict [expr {$margin >= 0 ? "PASS" : "FAIL"}]
+        if {$margin < 0} {
+            lappend failed $name
+        }
+        set notes {}
+        if {[dict exists $row stretch] && [dict get $row stretch] eq "true"} {
+            lappend notes stretch
+        }
+        if {[dict exists $row samples]} {
+            set counts [lmap samples [dict values [dict get $values samples]] {llength $samples}]
+            set least [expr {[llength $counts] ? [tcl::mathfunc::min {*}$counts] : 0}]
+            if {$least < [dict get $row samples]} {
+                lappend notes "$least of [dict get $row samples] samples"
+            }
+        }
+        set note [expr {[llength $notes] ? " ([join $notes {, }])" : ""}]
+        append text [format "%-16s %-${width}s %-16s %-20s %11.4g %11.4g  %s%s\n" $name $figure \
+            [limit_text $row] $label $value $margin $verdict $note]
+    }
+    if {[llength $unmeasured] > 0} {
+        append text "rows not measured by these benches: [join $unmeasured {, }]\n"
+    }
+    return [list $text $failed]
+}
+
+# Return the block netlist to simulate and what it is
+proc ::ilot::bench::pick_netlist {build block schematic_only} {
+    set extracted [file join [file dirname $build] extracted $block.spice]
+    set schematic [file join $build xschem $block.spice]
+    if {!$schematic_only && [file isfile $extracted]} {
+        return [list $extracted "extracted layout"]
+    }
+    if {![file isfile $schematic]} {
+        fail $schematic "no block netlist (run tclsh ilot.tcl emit xschem [shown $build] first)"
+    }
+    return [list $schematic schematic]
+}
+
+# Read the command's options into a dict
+proc ::ilot::bench::options {arguments} {
+    variable default_benches
+    set usage "usage: tclsh ilot.tcl bench build/B -corners {tt ss ff} -mc N -seed S ?-limits FILE? ?-benches {ac cmstep noise offset}? ?-jobs N? ?-schematic?"
+    set build [lindex $arguments 0]
+    if {$build eq "" || [string index $build 0] eq "-"} {
+        return -code error $usage
+    }
+    set options [dict create build $build corners {} benches {} mc 0 seed 0 limits "" jobs "" schematic 0]
+    set lists {-corners corners -benches benches}
+    set singles {-mc mc -seed seed -limits limits -jobs jobs}
+    set given {}
+    set option ""
+    foreach word [lrange $arguments 1 end] {
+        if {$word eq "-schematic" || [dict exists $lists $word] || [dict exists $singles $word]} {
+            if {$option ne "" && [dict exists $singles $option]} {
+                return -code error "$option needs a value; $usage"
+            }
+            if {$word in $given} {
+                return -code error "$word given twice; $usage"
+            }
+            lappend given $word
+            set option [expr {$word eq "-schematic" ? "" : $word}]
+            if {$word eq "-schematic"} {
+                dict set options schematic 1
+            }
+        } elseif {[dict exists $lists $option]} {
+            dict lappend options [dict get $lists $option] $word
+        } elseif {[dict exists $singles $option]} {
+            dict set options [dict get $singles $option] $word
+            set option ""
+        } else {
+            return -code error "unexpected '$word'; $usage"
+        }
+    }
+    if {$option ne "" && [dict exists $singles $option]} {
+        return -code error "$option needs a value; $usage"
+    }
+
+    # Take the braces of the usage line too, which a shell hands on inside two words
+    foreach key {corners benches} {
+        set words [string trim [join [dict get $options $key] " "]]
+        if {[string match "\{*\}" $words]} {
+            set words [string range $words 1 end-1]
+        }
+        if {![regexp {^[A-Za-z0-9_ ]*$} $words]} {
+            return -code error "-$key takes names; $usage"
+        }
+        dict set options $key $words
+    }
+    if {[llength [dict get $options benches]] == 0} {
+        dict set options benches $default_benches
+    }
+    return $options
+}
+
+# Check the counts of the options
+proc ::ilot::bench::check_counts {options} {
+    variable most_seeds
+    variable most_samples
+    set mc [dict get $options mc]
+    set seed [dict get $options seed]
+    set jobs [dict get $options jobs]
+    if {![string is integer -strict $mc] || $mc < 0 || $mc == 1 || $mc > $most_samples} {
+        return -code error "-mc takes 0 or 2 to $most_samples samples (a sigma needs two), not '$mc'"
+    }
+    if {![string is integer -strict $seed] || $seed < 0 || $seed > $most_seeds} {
+        return -code error "-seed takes an integer from 0 to $most_seeds, not '$seed'"
+    }
+    if {$jobs ne "" && (![string is integer -strict $jobs] || $jobs < 1)} {
+        return -code error "-jobs takes a positive integer, not '$jobs'"
+    }
+}
+
+# Run the benches and return the report text, the failed rows and the run count
+proc ::ilot::bench::run {options} {
+    global env
+    variable here
+    variable typical
+    variable mismatch_bench
+    variable spiceinit
+    check_counts $options
+    set build [file normalize [dict get $options build]]
+    set sizing_file [file join $build sizing.tcl]
+    set sizing [::ilot::sizing::read $sizing_file]
+    set block [dict get $sizing block]
+    set limits_file [dict get $options limits]
+    if {$limits_file eq ""} {
+        set limits_file [file join [file dirname $here] signoff $block.limits.toml]
+    }
+    set names [dict get $options corners]
+    if {[llength $names] == 0} {
+        set names [lmap corner [::ilot::limits::corners $limits_file] {dict get $corner name}]
+    }
+    set corners [pick_corners $limits_file $names]
+    set rows [spec_rows $limits_file]
+    set benches [dict get $options benches]
+    set mc [dict get $options mc]
+    set seed [dict get $options seed]
+
+    # Pick the corners of the mismatch samples
+    set sample_corners {}
+    if {$mc > 0} {
+        if {$mismatch_bench ni $benches} {
+            return -code error "-mc $mc asks for samples of the $mismatch_bench bench, which is not among the benches ($benches)"
+        }
+        set sample_corners [pick_corners $limits_file [list $typical]]
+    }
+    foreach row $rows {
+        if {[lindex [row_figure $row] 0] in $benches && [dict exists $row statistic]
+                && [dict get $row statistic] ne "3sigma"} {
+            fail $limits_file "row '[dict get $row name]' asks for the statistic '[dict get $row statistic]', but bench judges samples by 3sigma only"
+        }
+    }
+
+    # Check the block netlist and the kit
+    lassign [pick_netlist $build $block [dict get $options schematic]] netlist netlist_kind
+    set ports [::ilot::xschem::subckt_ports $netlist $block]
+    if {$ports ne [dict get $sizing cells $block ports]} {
+        fail $netlist "subckt $block has ports {$ports}, not {[dict get $sizing cells $block ports]} as in [shown $sizing_file]"
+    }
+    set library [file join $env(PDK_ROOT) [dict get $sizing kit] libs.tech combined sky130.lib.spice]
+    if {![file isfile $library]} {
+        fail $library "no combined model library in the kit"
+    }
+
+    # Read every deck before running any
+    set corner_params {vdd}
+    foreach corner [concat $corners $sample_corners] {
+        if {[dict exists $corner params]} {
+            foreach key [dict keys [dict get $corner params]] {
+                lappend corner_params [string tolower $key]
+            }
+        }
+    }
+    set decks {}
+    foreach bench $benches {
+        set file [file join $build xschem bench_$bench.spice]
+        if {![file isfile $file]} {
+            fail $file "no deck for the bench $bench"
+        }
+        dict set decks $bench [read_deck $file $block [dict keys [dict get $sizing cells]] [lsort -unique $corner_params]]
+    }
+
+    # Write one folder a run
+    set runs {}
+    foreach bench $benches {
+        set required {}
+        foreach row $rows {
+            lassign [row_figure $row] row_bench name
+            if {$row_bench eq $bench && $name ni $required} {
+                lappend required $name
+            }
+        }
+        set plan {}
+        foreach corner $corners {
+            lappend plan [list $corner [dict get $corner name] "" ""]
+        }
+        if {$bench eq $mismatch_bench} {
+            foreach corner $sample_corners {
+                for {set index 1} {$index <= $mc} {incr index} {
+                    lappend plan [list $corner "[dict get $corner name]_s$index" [sample_seed $seed $index] [dict get $corner name]]
+                }
+            }
+        }
+        file delete -force [file join $build bench $bench]
+        lassign [dict get $decks $bench] title body
+        foreach entry $plan {
+            lassign $entry corner label sample_seed sample_corner
+            set folder [file join $build bench $bench $label]
+            file mkdir $folder
+            ::ilot::xschem::write_file [file join $folder .spiceinit] $spiceinit
+            ::ilot::xschem::write_file [file join $folder bench.spice] \
+                [deck $title "$bench at $label" $library $corner $netlist $body $sample_seed]
+            lappend runs [dict create bench $bench label $label corner [dict get $corner name] \
+                sample_corner $sample_corner seed $sample_seed folder $folder required $required]
+        }
+    }
+
+    # Run the decks
+    set jobs [processors]
+    if {[dict get $options jobs] ne ""} {
+        set jobs [expr {min($jobs, [dict get $options jobs])}]
+    }
+    set jobs [expr {min($jobs, [llength $runs])}]
+    puts "bench: $block on [shown $netlist] ($netlist_kind)"
+    if {$netlist_kind ne "schematic" && [file mtime $netlist] < [file mtime $sizing_file]} {
+        puts "bench: note that [shown $netlist] is older than [shown $sizing_file], so the layout may not follow the sizes"
+    }
+    set line "bench: [join $benches {, }] at [join [lmap corner $corners {dict get $corner name}] {, }]"
+    foreach corner $sample_corners {
+        append line ", $mc samples of $mismatch_bench at [dict get $corner name]"
+    }
+    if {$mc > 0} {
+        append line " (seeds [sample_seed $seed 1] to [sample_seed $seed $mc])"
+    }
+    puts "$line, [llength $runs] runs, $jobs at once"
+    flush stdout
+    set outcomes [run_all $runs $jobs]
+
+    # Gather the figures, and fail on any run that lacks a figure that its bench prints elsewhere
+    set errors {}
+    set names {}
+    foreach run $runs outcome $outcomes {
+        lassign $outcome kind detail
+        set bench [dict get $run bench]
+        if {![dict exists $names $bench]} {
+            dict set names $bench {}
+        }
+        if {$kind eq "error"} {
+            lappend errors $detail
+            continue
+        }
+        foreach name [dict keys $detail] {
+            if {$name ni [dict get $names $bench]} {
+                dict lappend names $bench $name
+            }
+        }
+    }
+    set measured {}
+    foreach run $runs outcome $outcomes {
+        lassign $outcome kind detail
+        if {$kind eq "error"} {
+            continue
+        }
+        set bench [dict get $run bench]
+        foreach name [dict get $names $bench] {
+            if {![dict exists $detail $name]} {
+                lappend errors "[file join [dict get $run folder] bench.log]: no value printed for the figure '$name', which other runs of $bench print"
+                continue
+            }
+            set figure $bench.$name
+            set value [dict get $detail $name]
+            if {![dict exists $measured $figure]} {
+                dict set measured $figure [dict create corners {} samples {}]
+            }
+            if {[dict get $run seed] eq ""} {
+                dict set measured $figure corners [dict get $run corner] $value
+            } else {
+                set corner [dict get $run sample_corner]
+                set samples {}
+                if {[dict exists $measured $figure samples $corner]} {
+                    set samples [dict get $measured $figure samples $corner]
+                }
+                dict set measured $figure samples $corner [linsert $samples end $value]
+            }
+        }
+    }
+    if {[llength $errors] > 0} {
+        return -code error -errorcode {ILOT BENCH} \
+            "[llength $errors] of [llength $runs] runs failed:\n[join $errors \n]"
+    }
+
+    # Keep every value for the datasheet
+    set csv "bench,run,corner,seed,figure,value\n"
+    foreach run $runs outcome $outcomes {
+        dict for {name value} [lindex $outcome 1] {
+            append csv [join [list [dict get $run bench] [dict get $run label] [dict get $run corner] \
+                [dict get $run seed] $name $value] ,]\n
+        }
+    }
+    ::ilot::xschem::write_file [file join $build bench values.csv] $csv
+
+    lassign [report [lmap corner $corners {dict get $corner name}] $rows $measured] text failed
+    return [list $text $failed [llength $runs]]
+}
+
+# Run the benches and print the table; a failed row does not fail the command
+proc ::ilot::bench::main {arguments} {
+    set started [clock milliseconds]
+    lassign [run [options $arguments]] text failed count
+    puts ""
+    puts -nonewline $text
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    set verdict [expr {[llength $failed] ? "rows failing: [join $failed {, }]" : "every measured row passes"}]
+    puts [format "bench: %d runs in %.1f s, %s" $count $seconds $verdict]
+}

@@ -1,0 +1,490 @@
+# Testbench schematics and decks
+
+namespace eval ::ilot::benches {
+    variable names {ac cmstep noise offset}
+    variable ports {vdd vss ibias inp inn out}
+    variable conditions {
+        ac {vdd vcm cload iref}
+        cmstep {vdd vcm ccm cnode csns vstep iref}
+        noise {vdd vcm cload iref}
+        offset {vdd vcm cload iref}
+    }
+    variable figures {
+        ac {gain_db ugb_mhz pm_deg idd_ua}
+        cmstep {settle_ns}
+        noise {vn_nv}
+        offset {vos_mv}
+    }
+    # Pins of xschem's own devices symbols, in the order that their format netlists them
+    variable symbols {
+        vsource {file devices/vsource.sym pins {p {0 -30} m {0 30}}}
+        isource {file devices/isource.sym pins {p {0 -30} m {0 30}}}
+        capa {file devices/capa.sym pins {p {0 -30} m {0 30}}}
+        switch {file devices/switch_ngspice.sym pins {P {0 -30} M {0 30} CP {-40 0} CM {-40 20}}}
+    }
+    variable settings {set undo_type memory; set top_is_subckt 0; set lvs_netlist 0; set spiceprefix 1; set bespice_listen_port {}}
+    variable switch_model {.model rsw sw vt=0.5 vh=0 ron=500 roff=1e12}
+
+    # Read schedule of cmstep in ns: the opening reset, the non-overlap,
+    # the first read of copy 2, the reset slot and the judged read length
+    variable reset 4.5
+    variable gap 0.5
+    variable first 20
+    variable tie 4
+    variable read 200
+    # Half of each control edge in ns, so every switch turns at the scheduled instant
+    variable edge 0.01
+}
+
+# Report a fault and stop, naming the file at fault
+proc ::ilot::benches::fail {file message} {
+    return -code error -errorcode {ILOT BENCHES} "$file: $message"
+}
+
+# Return the benches that a sizing can drive, none when it holds no cell for its block
+proc ::ilot::benches::wanted {file sizing} {
+    variable names
+    variable ports
+    set block [dict get $sizing block]
+    if {![dict exists $sizing cells $block]} {
+        return {}
+    }
+    set found [dict get $sizing cells $block ports]
+    if {$found ne $ports} {
+        fail $file "block $block has ports {$found}, but the testbenches drive {$ports} in that order"
+    }
+    return $names
+}
+
+# Format a time in ns for a deck
+proc ::ilot::benches::ns {value} {
+    return [format %gn $value]
+}
+
+# Return a PWL control that is 1 during each {on off} interval in ns (off "" runs to the end)
+proc ::ilot::benches::pwl {intervals} {
+    variable edge
+    set points {}
+    set level 0
+    if {[lindex $intervals 0 0] == 0} {
+        set level 1
+    }
+    lappend points 0 $level
+    foreach interval $intervals {
+        lassign $interval on off
+        if {$on > 0} {
+            lappend points [ns [expr {$on - $edge}]] 0 [ns [expr {$on + $edge}]] 1
+        }
+        if {$off ne ""} {
+            lappend points [ns [expr {$off - $edge}]] 1 [ns [expr {$off + $edge}]] 0
+        }
+    }
+    return "pwl([join $points])"
+}
+
+# Return the supply, reference and input sources shared by the follower benches
+proc ::ilot::benches::supplies {} {
+    return {
+        {Vsupply vsource {vdd GND} {{vdd}}}
+        {Iref isource {vdd ibias} {{iref}}}
+    }
+}
+
+# Return the description of a bench: its title, elements and control text
+#
+# An element is {name kind nets value}, with the nets in netlist order and
+# the kind a devices symbol or "dut", the block itself.
+proc ::ilot::benches::describe {name block} {
+    variable switch_model
+    switch -- $name {
+        ac {
+            # Break the loop with Tian's probe, because a single voltage injection
+            # leaves inn's own capacitance (about 13 % of cload) off the load of out
+            set title "Loop gain of $block in unity feedback, by Tian's double injection"
+            set elements [supplies]
+            lappend elements \
+                {Vinp vsource {inp GND} {{vcm}}} \
+                {dut dut {vdd GND ibias inp fb out}} \
+                {Vprobe vsource {out fb} {0 ac 1}} \
+                {Iprobe isource {GND out} {0 ac 0}} \
+                {Cload capa {out GND} {{cload}}}
+            set control {* Take the supply current, iref included, from the operating point
+.control
+op
+let idd_ua = -i(vsupply)*1e6
+print idd_ua
+
+* Inject a voltage, then a current, at out
+ac dec 100 1 10g
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 100 1 10g
+
+* Combine both runs into the loop gain (Tian's formula)
+let loop = -1/(1 - 1/(2*(ac1.i(vprobe)*ac2.v(out) - ac1.v(out)*ac2.i(vprobe)) + ac1.v(out) + ac2.i(vprobe)))
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+let gain_db = loop_db[0]
+print gain_db
+
+* Read the crossover and the phase there
+meas ac ugb_hz when loop_db=0 fall=1
+meas ac loop_ugb_deg find loop_deg at=$&ugb_hz
+let ugb_mhz = ugb_hz/1e6
+let pm_deg = 180 + loop_ugb_deg
+print ugb_mhz pm_deg
+.endc}
+        }
+        noise {
+            set title "Input noise of $block as a unity-gain follower"
+            set elements [supplies]
+            lappend elements \
+                {Vinp vsource {inp GND} {{vcm} ac 1}} \
+                {dut dut {vdd GND ibias inp out out}} \
+                {Cload capa {out GND} {{cload}}}
+            set control {* Refer the output noise at 10 MHz to vinp
+.control
+noise v(out) vinp lin 1 10meg 10meg
+setplot noise1
+let vn_nv = 1e9*inoise_spectrum
+print vn_nv
+.endc}
+        }
+        offset {
+            set title "Input offset of $block as a unity-gain follower"
+            set elements [supplies]
+            lappend elements \
+                {Vinp vsource {inp GND} {{vcm}}} \
+                {dut dut {vdd GND ibias inp out out}} \
+                {Cload capa {out GND} {{cload}}}
+            set control {.control
+op
+let vos_mv = (v(out) - v(inp))*1e3
+print vos_mv
+.endc}
+        }
+        cmstep {
+            set title "Common-mode step of $block through its read phases and the reset of C_SNS"
+            lassign [cmstep] elements control
+            set control "$switch_model\n$control"
+        }
+        default {
+            fail $name "no such bench (known: [join $::ilot::benches::names {, }])"
+        }
+    }
+    return [dict create title $title elements $elements control $control]
+}
+
+# Return one channel of the read network: two ADC input nodes with their capacitors,
+# the read switches and the switches that hold its start state
+proc ::ilot::benches::channel {channel copy level cm sns preset} {
+    set prefix $channel$copy
+    set elements {}
+    foreach side {p n} {
+        set node ${prefix}_$side
+        lappend elements \
+            [list Cccm_$prefix$side capa [list $node ${prefix}_cm] {{ccm}}] \
+            [list Cnode_$prefix$side capa [list $node GND] {{cnode}}] \
+            [list Csns_$prefix$side capa [list $node ${prefix}_sns] {{csns}}] \
+            [list Spreset_$prefix$side switch [list $node $level $preset GND]]
+    }
+
+    # Hold both plates of C_CM and C_SNS at the node level, so both start empty
+    lappend elements \
+        [list Spreset_${prefix}cm switch [list ${prefix}_cm $level $preset GND]] \
+        [list Spreset_${prefix}sns switch [list ${prefix}_sns $level $preset GND]] \
+        [list Sread_${prefix}cm switch [list ${prefix}_cm out$copy $cm GND]] \
+        [list Sread_${prefix}sns switch [list ${prefix}_sns inn$copy $sns GND]]
+    return $elements
+}
+
+# Return the elements and control text of cmstep
+#
+# Copy 1 reads channel A from the reset state. Copy 2 reads channel A, resets,
+# and reads channel B, so B starts from an output that was just held at vcm.
+proc ::ilot::benches::cmstep {} {
+    variable reset
+    variable gap
+    variable first
+    variable tie
+    variable read
+    set start [expr {$reset + $gap}]
+    set cut [expr {$start + $first}]
+    set tie_on [expr {$cut + $gap}]
+    set tie_off [expr {$tie_on + $tie}]
+    set second [expr {$tie_off + $gap}]
+    set end1 [expr {$start + $read}]
+    set end2 [expr {$second + $read}]
+
+    set elements {
+        {Vsupply vsource {vdd GND} {{vdd}}}
+        {Vvcm vsource {vcm GND} {{vcm}}}
+        {Vhigh vsource {high GND} {{vcm+vstep}}}
+        {Vlow vsource {low GND} {{vcm-vstep}}}
+        {Iref1 isource {vdd ibias1} {{iref}}}
+        {Iref2 isource {vdd ibias2} {{iref}}}
+        {dut1 dut {vdd GND ibias1 vcm inn1 out1}}
+        {dut2 dut {vdd GND ibias2 vcm inn2 out2}}
+    }
+
+    # Schedule the switch controls
+    lappend elements \
+        [list Vstart vsource {start GND} [pwl [list [list 0 $reset]]]] \
+        [list Vread1 vsource {read1 GND} [pwl [list [list $start ""]]]] \
+        [list Vcm2a vsource {cm2a GND} [pwl [list [list $start $cut]]]] \
+        [list Vsns2a vsource {sns2a GND} [pwl [list [list $start $tie_off]]]] \
+        [list Vreset2 vsource {reset2 GND} [pwl [list [list 0 $reset] [list $tie_on $tie_off]]]] \
+        [list Vtie2a vsource {tie2a GND} [pwl [list [list $tie_on $tie_off]]]] \
+        [list Vpreset2b vsource {preset2b GND} [pwl [list [list 0 $tie_off]]]] \
+        [list Vread2b vsource {read2b GND} [pwl [list [list $second ""]]]]
+
+    # Copy 1: channel A, read once
+    lappend elements {*}[channel a 1 high read1 read1 start] \
+        {Sreset_inn1 switch {inn1 vcm start GND}} \
+        {Sreset_out1 switch {out1 vcm start GND}}
+
+    # Copy 2: channel A, the reset slot, then channel B
+    lappend elements {*}[channel a 2 high cm2a sns2a start] \
+        {*}[channel b 2 low read2b read2b preset2b] \
+        {Sreset_inn2 switch {inn2 vcm reset2 GND}} \
+        {Sreset_out2 switch {out2 vcm reset2 GND}} \
+        {Stie_a2p switch {a2_p vcm tie2a GND}} \
+        {Stie_a2n switch {a2_n vcm tie2a GND}}
+
+    set control [format {* Copy 1 reads channel A from %1$s ns. Copy 2 reads channel A from %1$s ns,
+* opens its C_CM at %2$s ns, ties inn, out and A's nodes to vcm from %3$s to %4$s ns
+* with A's C_SNS still on inn, and reads channel B from %5$s ns. Each read is judged
+* against its own common mode %6$s ns after it starts.
+.control
+tran 10p %9$sn 0 50p
+
+* Judge each read against its final common mode
+let cm1 = (v(a1_p) + v(a1_n))/2
+let cm2 = (v(b2_p) + v(b2_n))/2
+meas tran final1 find cm1 at=%7$sn
+meas tran final2 find cm2 at=%8$sn
+let band = 0.005*(v(high)[0] - v(vcm)[0])
+let deviation1 = abs(cm1 - final1)
+let deviation2 = abs(cm2 - final2)
+meas tran settled1 when deviation1=$&band cross=last
+meas tran settled2 when deviation2=$&band cross=last
+let read1_ns = settled1*1e9 - %1$s
+let read2_ns = settled2*1e9 - %5$s
+let final1_mv = (final1 - v(vcm)[0])*1e3
+let final2_mv = (final2 - v(vcm)[0])*1e3
+print read1_ns read2_ns final1_mv final2_mv
+
+* Print the longer read only when both finals lie within 15 mV of vcm
+if abs(final1_mv) < 15 & abs(final2_mv) < 15
+  let settle_ns = read1_ns
+  if read2_ns > read1_ns
+    let settle_ns = read2_ns
+  end
+  print settle_ns
+end
+.endc} [format %g $start] [format %g $cut] [format %g $tie_on] [format %g $tie_off] \
+        [format %g $second] [format %g $read] [format %g $end1] [format %g $end2] \
+        [format %g [expr {$end2 + 1}]]]
+    return [list $elements $control]
+}
+
+# Escape a value for a double-quoted xschem attribute
+proc ::ilot::benches::quoted {value} {
+    return "\"[string map {\\ \\\\ \" \\\" \{ \\\{ \} \\\}} $value]\""
+}
+
+# Return a wire led away from a pin, ended by a ground symbol or a net label
+proc ::ilot::benches::lead {x y pin net label} {
+    if {$net ne "GND"} {
+        return [::ilot::xschem::labelled_wire $x $y $pin $net $label]
+    }
+    lassign $pin px py
+    set dx [expr {abs($px) >= abs($py) ? ($px < 0 ? -40 : 40) : 0}]
+    set dy [expr {$dx == 0 ? ($py < 0 ? -40 : 40) : 0}]
+    set x1 [::ilot::xschem::number [expr {$x + $px}]]
+    set y1 [::ilot::xschem::number [expr {$y + $py}]]
+    set x2 [::ilot::xschem::number [expr {$x + $px + $dx}]]
+    set y2 [::ilot::xschem::number [expr {$y + $py + $dy}]]
+    set text "N $x1 $y1 $x2 $y2 {lab=GND}\n"
+    append text "C {devices/gnd.sym} $x2 $y2 0 0 {name=$label lab=GND}\n"
+    return $text
+}
+
+# Write a bench schematic from its description
+proc ::ilot::benches::write_schematic {file description block block_pins} {
+    variable symbols
+    set text "v {xschem version=3.4.5 file_version=1.2}\n"
+    append text "G {}\nK {}\nV {}\nS {}\nE {}\n"
+    set taken [lmap element [dict get $description elements] {lindex $element 0}]
+    set labels 0
+
+    # Place the block instances on the top row and the rest below, eight to a row
+    set count 0
+    set duts 0
+    foreach element [dict get $description elements] {
+        lassign $element name kind nets value
+        if {$kind eq "dut"} {
+            set x [expr {$duts * 400}]
+            set y -300
+            incr duts
+            set pins $block_pins
+            append text "C {$block.sym} $x $y 0 0 {name=$name}\n"
+            set order [dict keys $block_pins]
+        } else {
+            set x [expr {($count % 8) * 200}]
+            set y [expr {($count / 8) * 200}]
+            incr count
+            set symbol [dict get $symbols $kind]
+            set pins [dict get $symbol pins]
+            set attributes [list name=$name]
+            if {$kind eq "switch"} {
+                lappend attributes model=rsw
+            } else {
+                lappend attributes value=[quoted $value]
+            }
+            append text "C {[dict get $symbol file]} $x $y 0 0 {[join $attributes]}\n"
+            set order [dict keys $pins]
+        }
+        foreach pin $order net $nets {
+            set label [::ilot::xschem::fresh_name l [incr labels] $taken]
+            lappend taken $label
+            append text [lead $x $y [dict get $pins $pin] $net $label]
+        }
+    }
+
+    # Show the analysis and measures below the circuit
+    set y [expr {(($count + 7) / 8) * 200 + 100}]
+    append text "C {devices/code_shown.sym} 0 $y 0 0 {name=control only_toplevel=true value=[quoted [dict get $description control]]}\n"
+    ::ilot::xschem::write_file $file $text
+}
+
+# Write the bench schematics into a folder that holds the block's symbol
+proc ::ilot::benches::write {folder sizing benches} {
+    if {[llength $benches] == 0} {
+        return
+    }
+    set block [dict get $sizing block]
+    set block_pins [::ilot::xschem::symbol_pins [file join $folder $block.sym]]
+    foreach name $benches {
+        write_schematic [file join $folder bench_$name.sch] [describe $name $block] $block $block_pins
+    }
+}
+
+# Netlist one bench with xschem, give the deck its title line and check it
+proc ::ilot::benches::netlist {rcfile folder sizing name} {
+    variable settings
+    set block [dict get $sizing block]
+    set schematic [file join $folder bench_$name.sch]
+    set spice [file join $folder bench_$name.spice]
+    set log [file join $folder bench_$name.log]
+    file delete -force $spice
+    set status [catch {
+        exec xschem -n -s -q -x -r --rcfile $rcfile --tcl $settings \
+            -o $folder --netlist_filename bench_$name.spice $schematic \
+            < /dev/null >& $log
+    } message options]
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            fail $schematic "xschem exited with status [lindex $code 2][::ilot::xschem::log_excerpt $log]"
+        }
+        fail $schematic "could not run xschem: $message"
+    }
+    if {![file isfile $spice]} {
+        fail $schematic "xschem exited with success but wrote no netlist $spice[::ilot::xschem::log_excerpt $log]"
+    }
+    set description [describe $name $block]
+    set text [::ilot::xschem::read_file $spice netlist]
+    ::ilot::xschem::write_file $spice "* [dict get $description title]\n$text"
+    check_deck $spice $sizing $name
+}
+
+# Return the lines of a deck outside its subckt definitions, and the subckt names
+proc ::ilot::benches::top_lines {spice} {
+    set lines {}
+    set subckts {}
+    set inside 0
+    foreach line [::ilot::xschem::logical_lines $spice] {
+        set word [string tolower [lindex $line 0]]
+        if {$word eq ".subckt"} {
+            lappend subckts [lindex $line 1]
+            set inside 1
+        } elseif {$word eq ".ends"} {
+            set inside 0
+        } elseif {!$inside} {
+            lappend lines $line
+        }
+    }
+    return [list $lines $subckts]
+}
+
+# Check a bench deck: its title, every element on its nets, no conditions of its own, its figures
+proc ::ilot::benches::check_deck {spice sizing name} {
+    variable conditions
+    variable figures
+    set block [dict get $sizing block]
+    set description [describe $name $block]
+    set text [::ilot::xschem::read_file $spice deck]
+    if {[string first "* [dict get $description title]\n" $text] != 0} {
+        fail $spice "deck does not begin with its title line"
+    }
+    if {[regexp -line {^.*IS MISSING.*$} $text line]} {
+        fail $spice "xschem could not find a symbol: [string trim $line]"
+    }
+    lassign [top_lines $spice] lines subckts
+
+    # Hold the element lines to the description, and keep the control block aside
+    set found {}
+    set control 0
+    foreach line $lines {
+        set word [string tolower [lindex $line 0]]
+        if {$word eq ".control"} {
+            set control 1
+        } elseif {$word eq ".endc"} {
+            set control 0
+        } elseif {$control} {
+            continue
+        } elseif {$word in {.param .lib .include .inc .temp .option .options}} {
+            fail $spice "deck holds '$line', but the conditions, models and temperature come from the corner"
+        } elseif {[string index $word 0] ne "."} {
+            dict set found $word [lrange [::ilot::xschem::spice_words $line] 1 end]
+        }
+    }
+    foreach element [dict get $description elements] {
+        lassign $element element_name kind nets
+        set key [string tolower [expr {$kind eq "dut" ? "x$element_name" : $element_name}]]
+        if {![dict exists $found $key]} {
+            fail $spice "element $key is missing"
+        }
+        set words [dict get $found $key]
+        set got [lrange $words 0 [expr {[llength $nets] - 1}]]
+        if {[string tolower $got] ne [string tolower $nets]} {
+            fail $spice "element $key connects {$got}, not {$nets}"
+        }
+        if {$kind eq "dut" && [lindex $words [llength $nets]] ne $block} {
+            fail $spice "element $key calls [lindex $words [llength $nets]], not $block"
+        }
+        dict unset found $key
+    }
+    if {[dict size $found] > 0} {
+        fail $spice "deck holds elements that the bench does not describe: [dict keys $found]"
+    }
+
+    # Allow only the block and the cells it places as subckts
+    set allowed [concat [list $block] [::ilot::xschem::placed_cells $sizing $block]]
+    foreach subckt $subckts {
+        if {$subckt ni $allowed} {
+            fail $spice "deck defines subckt $subckt, which is not a cell of the block"
+        }
+    }
+    foreach figure [dict get $figures $name] {
+        if {![regexp -line "^\\s*print\\M.*\\m$figure\\M" $text]} {
+            fail $spice "deck prints no $figure"
+        }
+    }
+    foreach condition [dict get $conditions $name] {
+        if {![regexp [format {\{[^\}]*\m%s\M} $condition] $text]} {
+            fail $spice "deck does not take {$condition} from the corner"
+        }
+    }
+}

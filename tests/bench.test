@@ -1,0 +1,401 @@
+# Testbench runner
+
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+source [file join $root lib bench.tcl]
+set cases [file join $root tests cases bench]
+set limits [file join $cases bench.limits.toml]
+set hand_file [file join $root tests cases rx_icmfb.sizing.tcl]
+set benches {ac cmstep noise offset}
+set corner_params {vdd vcm cload ccm cnode csns vstep iref}
+
+# Return the error message of a script, or "no error"
+proc message_of {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "no error"
+}
+
+# Make a build folder with the hand sizing, the stand-in block and the test decks
+proc make_build {name} {
+    set build [makeDirectory $name]
+    file copy -force $::hand_file [file join $build sizing.tcl]
+    file mkdir [file join $build xschem]
+    foreach file [glob -directory $::cases *.spice] {
+        file copy -force $file [file join $build xschem]
+    }
+    return $build
+}
+
+# Put a fake ngspice first on PATH that runs a shell body picked by bench/run, as a case pattern
+proc fake_ngspice {choices} {
+    global env saved_path
+    set bin [makeDirectory fake_bin]
+    set script "#!/bin/sh\nhere=\$(/bin/pwd)\nrun=\$(basename \"\$(dirname \"\$here\")\")/\$(basename \"\$here\")\n"
+    append script "case \"\$run\" in\n"
+    foreach {pattern body} $choices {
+        append script "$pattern) $body ;;\n"
+    }
+    append script "esac\n"
+    spill [file join $bin ngspice] $script
+    file attributes [file join $bin ngspice] -permissions 0755
+    set saved_path $env(PATH)
+    set env(PATH) $bin:$env(PATH)
+}
+
+# Take the fake ngspice off PATH
+proc real_ngspice {} {
+    global env saved_path
+    set env(PATH) $saved_path
+}
+
+# Return the shell body that prints the good figures of a bench
+proc good {bench} {
+    return [dict get {
+        ac {echo 'gain_db = 60'; echo 'ugb_mhz = 100'; echo 'pm_deg = 65'; echo 'idd_ua = 230'}
+        cmstep {echo 'settle_ns = 15'}
+        noise {echo 'vn_nv = 8'}
+        offset {echo 'vos_mv = 0.5'}
+    } $bench]
+}
+
+# Run the bench procedure and return its status and result or error
+proc bench_run {arguments} {
+    set status [catch {::ilot::bench::run [::ilot::bench::options $arguments]} result]
+    return [list $status $result]
+}
+
+# Return the table lines that begin with a word
+proc lines_of {text word} {
+    lsearch -all -inline [split $text \n] "$word *"
+}
+
+puts "judging worst values and margins"
+
+test bench-1.1 {a min row takes the least value, in both orders} -body {
+    set row {name gain min 50}
+    list [::ilot::bench::worst $row {{tt 60} {ss_hot 55}}] [::ilot::bench::worst $row {{tt 55} {ss_hot 60}}]
+} -result {{ss_hot 55} {tt 55}}
+
+test bench-1.2 {a max row takes the greatest value, in both orders} -body {
+    set row {name settle max 20}
+    list [::ilot::bench::worst $row {{tt 15} {ss_hot 18}}] [::ilot::bench::worst $row {{tt 18} {ss_hot 15}}]
+} -result {{ss_hot 18} {tt 18}}
+
+test bench-1.3 {a row with both limits takes the value farther from the middle, in both orders} -body {
+    set row {name offset min -10 max 10}
+    set skewed {name window min -10 max 20}
+    list [::ilot::bench::worst $row {{tt -3} {ss_hot 2}}] [::ilot::bench::worst $row {{tt 2} {ss_hot -3}}] \
+        [::ilot::bench::worst $skewed {{tt -4} {ss_hot 13}}] [::ilot::bench::worst $skewed {{tt 13} {ss_hot -4}}]
+} -result {{tt -3} {ss_hot -3} {tt -4} {ss_hot -4}}
+
+test bench-1.4 {a value just past each limit fails and one just inside passes} -body {
+    set results {}
+    foreach {row value} {
+        {min 50} 49.99  {min 50} 50.01
+        {max 20} 20.01  {max 20} 19.99
+        {min -10 max 10} -10.01  {min -10 max 10} 10.01  {min -10 max 10} 9.99
+    } {
+        lappend results [expr {[::ilot::bench::margin $row $value] >= 0}]
+    }
+    set results
+} -result {0 1 0 1 0 0 1}
+
+test bench-1.5 {the samples give mean and sample sigma, judged at mean +- 3 sigma} -body {
+    lassign [::ilot::bench::statistics {-1 1 3}] mean sigma
+    set ends [::ilot::bench::candidates {tt 0.5} {tt {-1 1 3}}]
+    list $mean $sigma [lmap candidate $ends {list [lindex $candidate 0] [format %.3f [lindex $candidate 1]]}] \
+        [lindex [::ilot::bench::worst {min -10 max 10} $ends] 0]
+} -result {1.0 2.0 {{tt 0.500} {{tt mean-3sigma} -5.000} {{tt mean+3sigma} 7.000}} {tt mean+3sigma}}
+
+puts "parsing logs"
+
+test bench-2.1 {a log parses, keeping the last value, a plot prefix, trailing words and a zero imaginary part} -body {
+    set log [join {
+        "Circuit: * test"
+        "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"
+        "gain_db = 10"
+        "ac1.gain_db = 6.265e+01"
+        "tdelay              =  1.5e-09 targ=  2.0e-09 trig=  5.0e-10"
+        "ugb_mhz = 1.038e+02,0.000000e+00"
+        "Reference value :  0.00000e+00"
+    } \n]
+    ::ilot::bench::parse run.log $log {gain_db}
+} -result {gain_db 6.265e+01 tdelay 1.5e-09 ugb_mhz 1.038e+02}
+
+test bench-2.2 {a run that prints no value for a figure of its row fails} -body {
+    message_of {::ilot::bench::parse run.log "ugb_mhz = 100\n" {gain_db}}
+} -result {run.log: no value printed for the figure 'gain_db'}
+
+test bench-2.3 {a run that prints no figure at all fails} -body {
+    message_of {::ilot::bench::parse run.log "Circuit: * test\nNote: done\n" {}}
+} -result {run.log: no figure printed (no 'name = number' line)}
+
+test bench-2.4 {garbled values fail} -body {
+    lmap value {1.2.3 12k 0x10 {} 1e5e3} {
+        message_of {::ilot::bench::parse run.log "vos_mv = $value\n" {}}
+    }
+} -result {{run.log: figure 'vos_mv' has the value '1.2.3', not a finite number} {run.log: figure 'vos_mv' has the value '12k', not a finite number} {run.log: figure 'vos_mv' has the value '0x10', not a finite number} {run.log: figure 'vos_mv' has the value '', not a finite number} {run.log: figure 'vos_mv' has the value '1e5e3', not a finite number}}
+
+test bench-2.5 {non-finite values and a failed measure fail} -body {
+    lmap value {nan -nan inf 1e999 failed} {
+        message_of {::ilot::bench::parse run.log "vos_mv = $value\n" {}}
+    }
+} -result {{run.log: figure 'vos_mv' has the value 'nan', not a finite number} {run.log: figure 'vos_mv' has the value '-nan', not a finite number} {run.log: figure 'vos_mv' has the value 'inf', not a finite number} {run.log: figure 'vos_mv' has the value '1e999', not a finite number} {run.log: figure 'vos_mv' has the value 'failed', not a finite number}}
+
+test bench-2.6 {an error, a fatal message or an abort fails even beside good figures} -body {
+    lmap line {
+        "Error: no such vector v(nout)"
+        "Fatal error: Pclm = -1.2 is not positive."
+        "simulation(s) aborted"
+        "doAnalyses: TRAN:  Timestep too small; time = 1e-09"
+    } {
+        message_of {::ilot::bench::parse run.log "vos_mv = 1\n$line\n" {}}
+    }
+} -result {{run.log: ngspice failed: Error: no such vector v(nout)} {run.log: ngspice failed: Fatal error: Pclm = -1.2 is not positive.} {run.log: ngspice failed: simulation(s) aborted} {run.log: ngspice failed: doAnalyses: TRAN:  Timestep too small; time = 1e-09}}
+
+test bench-2.7 {an empty log fails} -body {
+    message_of {::ilot::bench::parse run.log "\n" {}}
+} -result {run.log: ngspice wrote no output}
+
+puts "reading and writing decks"
+
+test bench-3.1 {a deck loses its own models, its copy of the block and its .end} -body {
+    lassign [::ilot::bench::read_deck [file join $cases bench_offset.spice] rx_icmfb {rx_icmfb rx_icmfb_pair} $corner_params] title body
+    list $title [regexp -line -nocase {^\.(lib|include|subckt|ends|end)\M} $body] [regexp {rshort} $body] \
+        [lindex [split $body \n] 0] [lindex [split $body \n] end]
+} -result {{* Offset of rx_icmfb in unity feedback} 0 0 {x1 vdd 0 ibias inp out out rx_icmfb} .endc}
+
+test bench-3.2 {a continuation line joins its line} -body {
+    lassign [::ilot::bench::read_deck [file join $cases bench_cmstep.spice] rx_icmfb {} $corner_params] title body
+    lsearch -inline [split $body \n] vinp*
+} -result {vinp inp 0 dc {vcm}}
+
+test bench-3.3 {a deck that sets a corner parameter, the temperature or a seed fails} -body {
+    set folder [makeDirectory own_settings]
+    set results {}
+    foreach line {".param vcm=1.2" ".PARAM gain=2 Vdd=3" ".temp 85" ".options seed=4" "setseed 3"} {
+        set file [spill [file join $folder deck.spice] "* own settings\nx1 a b c d e f rx_icmfb\n$line\n.end\n"]
+        lappend results [lindex [split [message_of {::ilot::bench::read_deck $file rx_icmfb {} $corner_params}] :] 1]
+    }
+    set results
+} -result {{ defines .param vcm, which the corner sets} { defines .param Vdd, which the corner sets} { sets its own temperature ('.temp 85'), which the corner sets} { sets its own seed ('.options seed=4'), which the sample sets} { sets its own seed ('setseed 3'), which the sample sets}}
+
+test bench-3.4 {a deck that does not instantiate the block fails} -body {
+    set file [spill [file join [makeDirectory no_block] deck.spice] "* no block\nx1 a b other\n.end\n"]
+    message_of {::ilot::bench::read_deck $file rx_icmfb {} $corner_params}
+} -match glob -result {*/deck.spice: does not instantiate rx_icmfb}
+
+test bench-3.5 {a sample's deck loads the mismatch section with its seed, a corner's deck only the process} -body {
+    set corner {name ss_hot process ss vdd 2.97 temp 85 params {vcm 1.65 iref 1e-05}}
+    set nominal [::ilot::bench::deck "* title" "ac at ss_hot" /kit/sky130.lib.spice $corner /b/rx_icmfb.spice "x1 body"]
+    set sample [::ilot::bench::deck "* title" "offset at tt_s3" /kit/sky130.lib.spice $corner /b/rx_icmfb.spice "x1 body" 110003]
+    list $nominal $sample
+} -result [list "* title (ac at ss_hot)\n.lib /kit/sky130.lib.spice ss\n.temp 85\n.param vdd=2.97\n.param vcm=1.65\n.param iref=1e-05\n.include /b/rx_icmfb.spice\n\nx1 body\n.end\n" \
+    "* title (offset at tt_s3, seed 110003)\n.lib /kit/sky130.lib.spice ss_mm\n.option seed=110003\n.temp 85\n.param vdd=2.97\n.param vcm=1.65\n.param iref=1e-05\n.include /b/rx_icmfb.spice\n\nx1 body\n.end\n"]
+
+puts "picking corners, seeds and options"
+
+test bench-4.1 {a corner name that the limits file lacks fails, naming the known ones} -body {
+    message_of {::ilot::bench::pick_corners $limits {tt nokit_hot}}
+} -match glob -result {*bench.limits.toml: no corner or process named 'nokit_hot' (corners: tt ss_hot ss_cold ff_hot ff_cold; processes: tt ss ff)}
+
+test bench-4.2 {process names expand, full names are taken, and repeats are dropped} -body {
+    lmap corner [::ilot::bench::pick_corners $limits {ff_cold ss tt ss_hot}] {dict get $corner name}
+} -result {ff_cold ss_hot ss_cold tt}
+
+test bench-4.3 {sample seeds are fixed and distinct, and differ between run seeds} -body {
+    set first [lmap index [lsearch -all [lrepeat 40 x] x] {::ilot::bench::sample_seed 11 [expr {$index + 1}]}]
+    set again [lmap index [lsearch -all [lrepeat 40 x] x] {::ilot::bench::sample_seed 11 [expr {$index + 1}]}]
+    set other [lmap index [lsearch -all [lrepeat 40 x] x] {::ilot::bench::sample_seed 12 [expr {$index + 1}]}]
+    list [lindex $first 0] [lindex $first end] [expr {$first eq $again}] [llength [lsort -unique $first]] \
+        [llength [lsort -unique [concat $first $other]]]
+} -result {110001 110040 1 40 80}
+
+test bench-4.4 {options read brace words from a shell and refuse bad counts} -body {
+    set options [::ilot::bench::options {b -corners "{tt" "ss}" -mc 4 -seed 11 -jobs 2 -schematic}]
+    set results [list [dict get $options corners] [dict get $options benches] [dict get $options schematic]]
+    foreach arguments {{b -mc 1} {b -mc -2} {b -seed x} {b -seed 100000} {b -jobs 0}} {
+        lappend results [message_of {::ilot::bench::check_counts [::ilot::bench::options $arguments]}]
+    }
+    lappend results [message_of {::ilot::bench::options {b -mc}}]
+    set results
+} -result {{tt ss} {ac cmstep noise offset} 1 {-mc takes 0 or 2 to 9999 samples (a sigma needs two), not '1'} {-mc takes 0 or 2 to 9999 samples (a sigma needs two), not '-2'} {-seed takes an integer from 0 to 99999, not 'x'} {-seed takes an integer from 0 to 99999, not '100000'} {-jobs takes a positive integer, not '0'} {-mc needs a value; usage: tclsh ilot.tcl bench build/B -corners {tt ss ff} -mc N -seed S ?-limits FILE? ?-benches {ac cmstep noise offset}? ?-jobs N? ?-schematic?}}
+
+test bench-4.5 {the extracted netlist beside the build is taken unless -schematic asks otherwise} -body {
+    set base [makeDirectory netlists]
+    set build [file join $base rx_icmfb]
+    file mkdir [file join $build xschem] [file join $base extracted]
+    spill [file join $build xschem rx_icmfb.spice] ""
+    set before [lindex [::ilot::bench::pick_netlist $build rx_icmfb 0] 1]
+    spill [file join $base extracted rx_icmfb.spice] ""
+    list $before [lindex [::ilot::bench::pick_netlist $build rx_icmfb 0] 1] [lindex [::ilot::bench::pick_netlist $build rx_icmfb 1] 1]
+} -result {schematic {extracted layout} schematic}
+
+puts "running the benches on a fake ngspice"
+set build [make_build bench_build]
+
+test bench-5.1 {the table gives each corner, the worst corner and the samples, and a failing row does not fail the run} -body {
+    fake_ngspice [list \
+        ac/tt {echo 'gain_db = 60'; echo 'idd_ua = 230'} \
+        ac/ss_hot {echo 'gain_db = 55'; echo 'idd_ua = 240'} \
+        ac/ss_cold {echo 'gain_db = 58'; echo 'idd_ua = 235'} \
+        cmstep/ss_cold {echo 'settle_ns = 21'} \
+        cmstep/* {echo 'settle_ns = 18'} \
+        noise/* [good noise] \
+        offset/tt {echo 'vos_mv = -0.5'} \
+        offset/ss_hot {echo 'vos_mv = 0.2'} \
+        offset/ss_cold {echo 'vos_mv = 0.7'} \
+        offset/tt_s1 {echo 'vos_mv = -1'} \
+        offset/tt_s2 {echo 'vos_mv = 1'} \
+        offset/tt_s3 {echo 'vos_mv = 3'}]
+    lassign [bench_run [list $build -corners {tt ss} -mc 3 -seed 11 -limits $limits]] status result
+    lassign $result text failed count
+    list $status $failed $count \
+        [lines_of $text ac.gain_db] [lines_of $text cmstep.settle_ns] [lines_of $text offset.vos_mv] \
+        [lines_of $text settle] [lines_of $text offset] [lines_of $text rows]
+} -cleanup {
+    real_ngspice
+} -result [list 0 settle 15 \
+    {{ac.gain_db                  60          55          58  ss_hot}} \
+    {{cmstep.settle_ns            18          18          21  ss_cold}} \
+    {{offset.vos_mv             -0.5         0.2         0.7  ss_cold} {offset.vos_mv      tt             3           1           2          -5           7}} \
+    {{settle           cmstep.settle_ns   <= 20 ns         ss_cold                       21          -1  FAIL}} \
+    {{offset           offset.vos_mv      -10 to 10 mV     tt mean+3sigma                 7           3  PASS (3 of 40 samples)}} \
+    {{rows not measured by these benches: area (rx_icmfb.area_um2)}}]
+
+test bench-5.2 {every value lands in values.csv} -body {
+    set csv [split [string trim [slurp [file join $build bench values.csv]]] \n]
+    list [llength $csv] [lindex $csv 0] [lsearch -inline $csv offset,tt_s2,*]
+} -result {19 bench,run,corner,seed,figure,value offset,tt_s2,tt,110002,vos_mv,1}
+
+test bench-5.3 {every crashed run is named and the run fails} -body {
+    fake_ngspice [list \
+        ac/ss_hot {echo 'gain_db = 60'; exit 3} \
+        offset/tt_s2 {echo 'Error: unknown subckt rx_icmfb'; echo 'vos_mv = 0'} \
+        ac/* [good ac] cmstep/* [good cmstep] noise/* [good noise] offset/* [good offset]]
+    lassign [bench_run [list $build -corners {tt ss_hot} -mc 2 -seed 11 -limits $limits]] status message
+    list $status [lindex [split $message \n] 0] [llength [split $message \n]] \
+        [string match "*/ac/ss_hot/bench.spice: ngspice exited with status 3 (see */ac/ss_hot/bench.log)" [lindex [split $message \n] 1]] \
+        [string match "*/offset/tt_s2/bench.log: ngspice failed: Error: unknown subckt rx_icmfb" [lindex [split $message \n] 2]]
+} -cleanup {
+    real_ngspice
+} -result {1 {2 of 10 runs failed:} 3 1 1}
+
+test bench-5.4 {a figure that one corner leaves out fails the run} -body {
+    fake_ngspice [list \
+        ac/ff_hot {echo 'gain_db = 60'; echo 'idd_ua = 230'} \
+        ac/* [good ac]]
+    lassign [bench_run [list $build -corners {tt ff_hot} -benches ac -limits $limits]] status message
+    list $status [regsub -all {/\S+/bench_build} $message BUILD]
+} -cleanup {
+    real_ngspice
+} -result {1 {2 of 2 runs failed:
+BUILD/bench/ac/ff_hot/bench.log: no value printed for the figure 'ugb_mhz', which other runs of ac print
+BUILD/bench/ac/ff_hot/bench.log: no value printed for the figure 'pm_deg', which other runs of ac print}}
+
+test bench-5.5 {a run with no output and one printing a garbled value fail} -body {
+    fake_ngspice [list \
+        noise/tt {exit 0} \
+        noise/ss_hot {echo 'vn_nv = 8.1.2'} \
+        noise/* [good noise]]
+    lassign [bench_run [list $build -corners {tt ss_hot ff_hot} -benches noise -limits $limits]] status message
+    list $status [regsub -all {/\S+/bench_build} $message BUILD]
+} -cleanup {
+    real_ngspice
+} -result {1 {2 of 3 runs failed:
+BUILD/bench/noise/tt/bench.log: ngspice wrote no output
+BUILD/bench/noise/ss_hot/bench.log: figure 'vn_nv' has the value '8.1.2', not a finite number}}
+
+test bench-5.6 {the same seed writes the same distinct seeds into the sample decks} -body {
+    fake_ngspice [list offset/* [good offset]]
+    set seen {}
+    foreach attempt {1 2} {
+        bench_run [list $build -corners tt -mc 4 -seed 11 -benches offset -limits $limits]
+        set seeds {}
+        foreach index {1 2 3 4} {
+            regexp -line {^\.option seed=(\d+)$} [slurp [file join $build bench offset tt_s$index bench.spice]] -> seed
+            lappend seeds $seed
+        }
+        lappend seen $seeds
+    }
+    list [lindex $seen 0] [expr {[lindex $seen 0] eq [lindex $seen 1]}] \
+        [regexp {seed} [slurp [file join $build bench offset tt bench.spice]]]
+} -cleanup {
+    real_ngspice
+} -result {{110001 110002 110003 110004} 1 0}
+
+test bench-5.7 {the pool never runs more than -jobs decks at once} -body {
+    set record [file join [makeDirectory pool] record]
+    fake_ngspice [list offset/* "echo start \$(date +%s%N) >> $record; sleep 0.3; echo stop \$(date +%s%N) >> $record; [good offset]"]
+    bench_run [list $build -corners tt -mc 6 -seed 11 -benches offset -limits $limits -jobs 2]
+    set events {}
+    foreach line [split [string trim [slurp $record]] \n] {
+        lassign $line kind time
+        lappend events [list $time [expr {$kind eq "start" ? 1 : -1}]]
+    }
+    set running 0
+    set peak 0
+    # Count a stop before a start at the same instant
+    foreach event [lsort -integer -index 0 [lsort -integer -index 1 $events]] {
+        incr running [lindex $event 1]
+        set peak [expr {max($peak, $running)}]
+    }
+    list [llength $events] [expr {$peak <= 2}] [expr {$peak == min(2, [::ilot::bench::processors])}] \
+        [expr {$::ilot::bench::state(peak) <= 2}]
+} -cleanup {
+    real_ngspice
+} -result {14 1 1 1}
+
+test bench-5.8 {a missing deck fails before any run} -body {
+    set bare [make_build bench_bare]
+    file delete [file join $bare xschem bench_noise.spice]
+    message_of {::ilot::bench::run [::ilot::bench::options [list $bare -corners tt -limits $limits]]}
+} -match glob -result {*/xschem/bench_noise.spice: no deck for the bench noise}
+
+test bench-5.9 {samples without the offset bench fail} -body {
+    message_of {::ilot::bench::run [::ilot::bench::options [list $build -corners tt -mc 3 -benches ac -limits $limits]]}
+} -result {-mc 3 asks for samples of the offset bench, which is not among the benches (ac)}
+
+test bench-5.10 {the command exits 0 on a failing row and 1 on a failed run} -body {
+    set results {}
+    foreach settle {21 garbled} {
+        fake_ngspice [list cmstep/* "echo 'settle_ns = $settle'"]
+        set status [catch {exec [info nameofexecutable] [file join $root ilot.tcl] bench $build -corners tt \
+            -benches cmstep -limits $limits 2>@1} output]
+        real_ngspice
+        regsub {\nchild process exited abnormally$} $output {} output
+        lappend results $status [lindex [split $output \n] end]
+    }
+    regsub -all {/\S+/bench_build} $results BUILD
+} -result {0 {bench: 1 runs in * s, rows failing: settle} 1 {BUILD/bench/cmstep/tt/bench.log: figure 'settle_ns' has the value 'garbled', not a finite number}} -match glob
+
+puts "running the offset bench at tt with ngspice and the kit's models (about 10 s)"
+
+test bench-6.1 {ngspice runs the corner and two mismatch samples of the stand-in block} -body {
+    set real [make_build bench_real]
+    lassign [bench_run [list $real -corners tt -mc 2 -seed 11 -benches offset -limits $limits]] status result
+    puts [lindex $result 0]
+    set values {}
+    foreach line [lrange [split [string trim [slurp [file join $real bench values.csv]]] \n] 1 end] {
+        lappend values [lindex [split $line ,] end]
+    }
+    set deck [slurp [file join $real bench offset tt_s2 bench.spice]]
+    set checks {}
+    foreach pattern {
+        {^\* Offset of rx_icmfb in unity feedback \(offset at tt_s2, seed 110002\)$}
+        {^\.lib \S+/sky130A/libs\.tech/combined/sky130\.lib\.spice tt_mm$}
+        {^\.option seed=110002$}
+        {^\.temp 27$}
+        {^\.param vdd=3\.3$}
+        {^\.param iref=1e-05$}
+        {^\.include \S+/bench_real/xschem/rx_icmfb\.spice$}
+    } {
+        lappend checks [regexp -line $pattern $deck]
+    }
+    list $status [llength $values] [llength [lsort -unique -real $values]] \
+        [expr {[lsearch -not -inline -regexp $values {^-?[0-9.e+-]+$}] eq ""}] $checks \
+        [slurp [file join $real bench offset tt .spiceinit]]
+} -result [list 0 3 3 1 {1 1 1 1 1 1 1} "set ngbehavior=hsa\nset num_threads=1\n"]
+
+finish

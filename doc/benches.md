@@ -1,18 +1,48 @@
 # Testbenches of the ICMFB OTA
 
-The benches are not built yet. This page holds the rules that they must follow when they are written, so that a rule found before the bench exists is not lost. Each bench is a plain ngspice deck with a title line that instantiates `rx_icmfb` by name, takes every condition from the corner's parameters (`{vdd}`, `{vcm}`, `{cload}`, `{ccm}`, `{cnode}`, `{csns}`, `{vstep}`, `{iref}`), and prints its figures as `name = number`. Ideal sources and switches belong to the benches only.
+Four testbenches measure the rows of `rx_icmfb`: `ac`, `cmstep`, `noise` and `offset`. They are being built in this release, and this page gives the rules that they follow. Each bench is a plain ngspice deck with a title line that instantiates `rx_icmfb` by name and takes every condition from the corner's parameters (`{vdd}`, `{vcm}`, `{cload}`, `{ccm}`, `{cnode}`, `{csns}`, `{vstep}`, `{iref}`), so you can't change a condition in a bench. Ideal sources and switches belong to the benches only, never to the block.
+
+| Bench | Figure | Row | Limit | What the bench drives |
+|---|---|---|---|---|
+| `ac` | `gain_db` | `dc_gain` | ≥ 50 dB | unity feedback broken by a loop-gain probe, cload on `out` |
+| `ac` | `ugb_mhz` | `ugb` | ≥ 80 MHz | as above |
+| `ac` | `pm_deg` | `phase_margin` | ≥ 60° | as above |
+| `ac` | `idd_ua` | `supply_current` | ≤ 250 µA | operating point of the same deck, reference current included |
+| `cmstep` | `settle_ns` | `cm_settle` | ≤ 20 ns | the two-channel read network below |
+| `noise` | `vn_nv` | `input_noise` (stretch) | ≤ 10 nV/√Hz | input-referred density at 10 MHz, cload on `out` |
+| `offset` | `vos_mv` | `offset` | within ±10 mV | one mismatch sample at tt a run, judged as mean ± 3σ of 40 samples |
+
+A bench prints each figure as `name = number`. A run that crashes, prints no value where one is due, or prints a value that can't be parsed is an error and never a pass. Every run has its own folder and one thread, and the `offset` runs take fixed seeds, so the same seed gives the same sample.
+
+## ac, noise and offset
+
+The `ac` bench closes the OTA in unity feedback with cload on `out` and `inp` at vcm, and breaks the loop with a probe that leaves the operating point in place. The loop gain at low frequency gives `gain_db`, its unity crossing gives `ugb_mhz`, and the phase there gives `pm_deg`. The operating point of the same deck gives `idd_ua`, the current from the supply with the `iref` that `ibias` sinks counted in.
+
+The `noise` bench prints the input-referred noise density at 10 MHz with cload on `out`. The row is a stretch row, so it is printed and gates nothing.
+
+The `offset` bench runs one mismatch sample of the block at tt and prints its input offset. Sign-off draws 40 samples and judges their mean ± 3σ against ±10 mV.
 
 ## cmstep
 
-The bench drives the read-phase network of the OTA: `out` drives each ADC input node through ccm, each node has cnode to ground and csns to `inn`, and `inp` is held at vcm. It measures `settle_ns`, the time after which the common mode of the two nodes stays within 0.5 % of vstep around its final value. It prints `settle_ns` only when that final value lies within 10 mV of vcm, so a loop that does not act gives no value and fails the `cm_settle` row.
+The bench drives the read network of the ADC with two channels, A and B. Each channel has two ADC input nodes with cnode to ground, ccm from each node to the channel's C_CM plate and csns from each node to the channel's C_SNS plate. A channel reaches the block through its own read switches (C_CM plate to `out`, C_SNS plate to `inn`), so only the channel that is read loads the loop, and `inp` is held at vcm.
 
-C_SNS is reset in unity gain: a switch ties `out` to `inn` while the nodes are held at vcm. The reset must not be taken as finished at the start of a read phase, because a read phase that corrected a full vstep leaves `out` about 0.31 V from vcm, and the reset then starts from that level. A behavioural study (`doc/studies/reset_residual.md`) left 80 mV on C_SNS after the 5 ns that the 25 ns read phase leaves, and needed 24.2 ns of closed switch to bring the residual under 0.75 mV (0.5 % of vstep). The bench must therefore follow these rules.
+The bench holds the two reads that the loop can meet.
 
-| Rule | Value |
+- The first read starts from the reset state with channel A's nodes vstep above vcm, and A is read for 200 ns.
+- The second read follows a cut-off read. Channel A is read for 20 ns, the 5 ns reset slot follows, and channel B, with its nodes vstep below vcm, is read from 25 ns for 200 ns. B therefore starts from an `out` that was just held at vcm.
+
+| Interval of the second read | Closed switches |
 |---|---|
-| Reset slot | outside the 25 ns read phase, with its duration stated in the deck |
-| Reset duration | at least 25 ns of closed switch, plus the non-overlap on each side |
-| Sequence | successive conversions, each read phase followed by a reset that starts from the output level that the read phase left |
-| Figures | `settle_ns` of each read phase after the first, and `reset_residual_mv`, the error left on C_SNS at the end of each reset, which must be 0.75 mV or less |
+| 0 to 20 ns | A's read switches |
+| 20 to 20.5 ns | A's C_SNS read switch (non-overlap) |
+| 20.5 to 24.5 ns | A's C_SNS read switch, and `inn`, `out` and A's two nodes to vcm |
+| 24.5 to 25 ns | none (non-overlap) |
+| 25 to 225 ns | B's read switches |
 
-The timing of the first release has no slot for such a reset, because read phases follow every 25 ns. Until the design gives one, this case stays open under the `rx_icmfb:spec:cm_settle` row of `signoff/pending`.
+In the reset state, C_CM and C_SNS are empty and `inn` and `out` are at vcm. C_SNS is reset from vcm by switches and never through the OTA, because a unity-gain reset leaves about 0.1 V on C_SNS after the 5 ns slot. Each channel's C_CM is emptied in the channel's phase S_i, with both plates at vcm, so every read starts with an empty C_CM. Without that reset C_CM would keep the charge of every read, and reads of one sign would walk `out` away from vcm by about vstep a read. The S_i reset of a channel must not overlap the reset of its C_SNS. Every switch is 500 Ω with no charge injection. The charge that the ADC's own switches inject into `inn` is the ADC's budget (under about 1.2 fC, which moves `inn` by 1 mV), not this block's.
+
+Each read is judged against the common mode of its nodes at the end of its own 200 ns. A read cut off at 20 ns would be judged against its own value at 20 ns, so it could never take longer than 20 ns and could never fail. For each read the bench finds the time after which the common mode stays within 0.5 % of vstep (0.75 mV) of that final value, and `settle_ns` is the longer of the two.
+
+`settle_ns` is printed only when both final values lie within 15 mV of vcm. The final common mode sits (2·csns + C_in)/(2·csns) times the OTA's input error from vcm, about 1.13 times for the 0.13 pF of the sized block. That error is the offset plus the static error of 50 dB of gain, so 15 mV leaves room for a die that meets the `offset` row. A loop that does not act leaves the common mode a whole vstep (150 mV) away, so it prints no `settle_ns` and fails `cm_settle`.
+
+The bench prints no residual of the reset. Through ideal 500 Ω switches that residual is tens of microvolts whatever the OTA does, so a row on it could never fail on the OTA. The study of the reset of C_SNS from vcm shows it once (`ngspice -b doc/studies/reset_residual.sp`), and the study of repeated reads shows the walk of `out` without the S_i reset (`ngspice -b doc/studies/repeated_reads.sp`).
