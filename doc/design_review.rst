@@ -3,7 +3,7 @@ Design review
 
 This is the project's table of the findings from the design review of the first release. The review was done before any design work, by reading and hand calculation. It covered ordinary operation, limits and mode changes, and budgets. No limit was changed. Each row gives the case that fails, how serious it is, what the design does about it, and the test or run that shows that the fix holds.
 
-In this release the lookup tables and the sizer are built, and the whole OTA is sized, drawn as an xschem schematic, checked at its operating point in ngspice and laid out in Magic. The block and its input pair (ABBA over BAAB with dummies, in a p+ guard ring) pass sign-off ``drc``, ``lvs`` and ``pex``, and the guard-ring check catches the planted fault ``guard_ring_removed``. The four benches (``ac``, ``cmstep``, ``noise`` and ``offset``) and their tests in ``tests/benches.test`` are being built in this release, and no result of them is recorded here yet. The prediction check, the mismatch columns of the tables and the other two planted faults are later work. A row whose test is not yet built says so, and the parts that its test needs stay on the pending list in ``signoff/pending`` until they are built.
+In this release the lookup tables and the sizer are built, and the whole OTA is sized, drawn as an xschem schematic, checked at its operating point in ngspice and laid out in Magic. The block and its input pair (ABBA over BAAB with dummies, in a p+ guard ring) pass sign-off ``drc``, ``lvs`` and ``pex``, and the guard-ring check catches the planted fault ``guard_ring_removed``. The four benches (``ac``, ``cmstep``, ``noise`` and ``offset``) measure every row of the specification on the extracted block, and ``signoff run signoff/rx_icmfb.toml`` passes. The figures below come from that run unless a row names another. The prediction check and the other two planted faults are later work. A row whose test is not yet built says so, and the parts that its test needs stay on the pending list in ``signoff/pending`` until they are built.
 
 .. list-table::
    :header-rows: 1
@@ -18,22 +18,22 @@ In this release the lookup tables and the sizer are built, and the whole OTA is 
      - If ``cmstep`` starts with the nodes at vcm + vstep and C_SNS has just been reset at vcm, the whole error is stored on C_SNS. ``inn`` then sits at vcm, the common mode never moves, and ``settle_ns`` reads 0 even with ``ibias`` open.
      - serious
      - C_SNS is reset with the nodes at vcm, and the step is injected at t0. ``settle_ns`` is printed only when the final common mode lies within a fixed band of vcm. The reset is now made from vcm by switches (second review, case 11), and the band is 15 mV (case 14).
-     - Covered by the ``cmstep`` bench, which prints ``settle_ns`` only when both final values lie within 15 mV of vcm, by a test in ``tests/benches.test`` that runs ``cmstep`` with ``ibias`` open and must get no value, and by the ``cm_settle`` row in sign-off. The bench and its test are being built in this release.
+     - Covered by the ``cmstep`` bench, which prints ``settle_ns`` only when both final values lie within 15 mV of vcm, by a test in ``tests/benches.test`` that runs ``cmstep`` with ``ibias`` open and gets no value, and by the ``cm_settle`` row in sign-off, met at 17.7 ns at worst (``ss_hot``).
    * - 2
      - A reset with the loop open and both inputs at vcm puts the output at its balance point plus the gain times the offset. With a balance point near 1.0 V and 3.3 mV of offset (1σ), most dies rail, and a die railed low can't correct a positive drift.
      - serious
      - ``out`` is held at vcm by its own switch while ``inn`` is reset, so the open loop can't rail. This replaced the unity-gain reset (second review, case 11).
-     - Covered by three mismatch samples of ``cmstep`` in ``tests/benches.test``, being built in this release.
+     - Covered by three mismatch samples of ``cmstep`` in ``tests/benches.test``, which each print a value.
    * - 3
      - Tables with one temperature a process overstate gm at ss_hot. Sized from 27 °C data, the pair loses 12 to 15 % of gm at 85 °C, and settling takes 20.4 to 21 ns against the 20 ns row.
      - serious
      - The tables are keyed by the sign-off corners (process and temperature), with one model load a process, and the sizer designs gm at ss_hot from the 85 °C table.
-     - The lookup-table tests load a table for each of the five corners and check that the hot and cold tables of one process differ (``tests/lut.test``). The sizer designs at ``ss_hot`` and then judges every corner. Covered later by the prediction check at ss_hot, not yet built.
+     - The lookup-table tests load a table for each of the five corners and check that the hot and cold tables of one process differ (``tests/lut.test``). The sizer designs at ``ss_hot`` and then judges every corner. The ``ac`` bench measures the extracted block at every corner, and its worst UGB (84.7 MHz) is at ``ss_hot``. Covered later by the prediction check at ss_hot, not yet built.
    * - 4
      - An offset budget of 3.3 mV (1σ) for mismatch alone gives 9.9 mV at 3σ before the 1.3 to 2.1 mV of systematic offset. A sigma taken from 40 samples can also read 18 % high, so most seed sets fail the ±10 mV row.
      - serious
      - The budget is 2.2 mV (1σ) for mismatch and 1 mV systematic. Sigma comes from the kit's mismatch models through the tables. The pair has a W·L of 120 µm² or more, and the mirror and folding sources run at gm/ID near 5.
-     - The sizer checks the systematic offset against 1 mV at every corner. The pair is 56 µm² instead of 120 µm², because the larger pair loads ``inn`` with 0.49 pF and the settling row then needs more supply current than the row allows. ``doc/studies/pair_mismatch.tcl`` gives this pair 1.61 mV (1σ) from the kit's mismatch models. Covered by the ``offset`` bench, which gives the ``offset`` row (40 samples) in sign-off, and by a second seed of it in ``tests/benches.test``, recorded as a score. Both are being built in this release.
+     - The sizer checks the systematic offset against 1 mV at every corner. The pair is 56 µm² instead of 120 µm², because the larger pair loads ``inn`` with 0.49 pF and the settling row then needs more supply current than the row allows. ``doc/studies/pair_mismatch.tcl`` gives this pair 1.61 mV (1σ) from the kit's mismatch models. The sizer now takes sigma from the mismatch columns of the tables and budgets 2.2 mV (1σ): the pair's share is 1.49 mV, and with the folding sources at L = 2 µm the total is 2.12 mV at tt. In sign-off the ``offset`` row (40 samples, tt) is met at 6.53 mV, mean and three sigma. A second seed, ``tclsh ilot.tcl bench build/rx_icmfb -corners {tt ss ff} -mc 40 -seed 11``, gave a mean of −0.49 mV and a sigma of 1.97 mV (5.42 mV at mean and three sigma), recorded as a score.
    * - 5
      - The ABBA over BAAB array needs four fingers a device. A 15-finger device drawn as 16 fingers is 6.7 % too wide and fails LVS.
      - serious
@@ -43,7 +43,7 @@ In this release the lookup tables and the sizer are built, and the whole OTA is 
      - The NMOS-to-PMOS transfer device of the bias sees 1.8 V at ss and 2.6 V at ff. Uncascoded, it moves the folding current by about 13 %. Sized at ss, the block draws 266 µA at ff. Sized at ff, the folding current at ss falls below the tail and a cascode turns off while the pair slews.
      - serious
      - The transfer device is cascoded. The sizer checks the folding-to-tail ratio at ss and ff, and the supply current at ff_hot.
-     - The transfer device ``mtr`` is cascoded by ``mtrc``, and the PMOS diode's own cascode ``mpdc`` holds it at the folding sources' drain voltage. The sizer checks the ratio at ``ss_hot``, ``ss_cold``, ``ff_hot`` and ``ff_cold`` (1.060 to 1.080 in ``make sizing``) and predicts the supply current at every corner (232.0 to 233.3 µA). The rule is tested just inside and just past (``tests/ota.test``, rule ``folding``). Covered later by the ``supply_current`` row at every corner.
+     - The transfer device ``mtr`` is cascoded by ``mtrc``, and the PMOS diode's own cascode ``mpdc`` holds it at the folding sources' drain voltage. The sizer checks the ratio at ``ss_hot``, ``ss_cold``, ``ff_hot`` and ``ff_cold`` (1.057 to 1.078 in ``make sizing``) and predicts the supply current at every corner (231.2 to 232.4 µA). The rule is tested just inside and just past (``tests/ota.test``, rule ``folding``). The ``supply_current`` row is met at every corner, 232.0 µA at worst (``ff_cold``).
    * - 7
      - The planted gds fault either crashes the sizer (Inf times 0 is a domain error in Tcl), which catches nothing, or, with only one gds dropped, moves the gain by 5.4 dB, which a factor-of-2 tolerance lets through.
      - serious
@@ -53,12 +53,12 @@ In this release the lookup tables and the sizer are built, and the whole OTA is 
      - An estimate that counts only the folding-node pole overstates the phase margin. The mirror doublet costs about 8° and the cascode source nodes 2.5°, which leaves about 63° before extraction. A 1.2 µm PMOS cascode drops it to about 56°.
      - serious
      - The PMOS cascodes are 0.8 µm long or less, the mirror runs at gm/ID near 5, and the folding-node wiring is kept short. The sizer prints each phase term.
-     - The sizer checks the PMOS cascode length and prints the phase of each node. With the wiring that ``signoff extract`` finds in the block's layout (77 to 78 fF on each folding node), it gives 15.7° for the folding node, 8.4° for the mirror doublet and 0.7° for the cascode source node at ``ss_hot``, and a margin of 64.0° to 66.4° over the corners. Covered later by the ``phase_margin`` row after extraction at every corner, not yet built.
+     - The sizer checks the PMOS cascode length and prints the phase of each node. With the wiring that ``signoff extract`` finds in the block's layout (82 to 83 fF on each folding node), it predicts 63.7° to 66.0° over the corners. The ``phase_margin`` row after extraction is met at every corner, 65.1° at worst (``ss_cold``).
    * - 9
      - When the gm of the folding sources is close to that of the pair, the input noise at ss_hot is about 10.5 nV/√Hz against the 10 nV/√Hz stretch row.
      - minor
      - The folding sources and the mirror run at gm/ID near 5, which gives about 9.2 nV/√Hz.
-     - The sizer keeps the folding sources and the mirror between gm/ID 3.5 and 7. The folding sources run at 6.2 at ``ss_hot``, because a PMOS unit of 5 µA a finger is the one that keeps the supply row. Covered by the ``noise`` bench, which gives the ``input_noise`` stretch row in sign-off, and by one point of it compared with a hand calculation in ``tests/benches.test``. Both are being built in this release.
+     - The sizer keeps the folding sources and the mirror between gm/ID 3.5 and 7. At L = 2 µm the folding sources run at gm/ID 4.4 at ``ss_hot``. The ``input_noise`` stretch row is missed at the hot corners (10.86 nV/√Hz at ``ss_hot``, 8.30 at ``ff_cold``). The sizer's white-noise estimate from the 8kT/3gm terms of the pair, folding sources and mirror is 7.20 nV/√Hz at tt, against 9.12 simulated, and ``tests/bench.test`` holds the two within a factor of two.
    * - 10
      - In the sensor, reading ΔVBE through the resistor adds about 0.31 °C per mV of core OTA offset after the one-point trim. The core current also spreads 2:1, which crowds the 10 µA supply row.
      - minor
@@ -70,9 +70,9 @@ The review also recomputed these budgets, and all of them close. The feedback fa
 Second review
 -------------
 
-The reset of C_SNS was reviewed again after the input pair was drawn, through a behavioural OTA (0.76 mS, output current limited to ±100 µA, 50 dB). Case 1 was filed first, from reading the plan. The scheme that replaced it was then reviewed once more by one reader, with small behavioural decks, which gave cases 12 to 15. The failing cases below are entered as the review found them, and the figures in the last column come from the project's own runs.
+The second review of the design review of the first release took up the reset of C_SNS after the input pair was drawn, with a behavioural OTA (0.76 mS, output current limited to ±100 µA, 50 dB). Case 1 was filed first, from the plan. Cases 11 to 15 came from the scheme that replaced it, worked through small behavioural decks. The failing cases below are entered as that review gives them, and the figures in the last column come from the project's own runs.
 
-Two covering runs exist now, the study decks ``ngspice -b doc/studies/reset_residual.sp`` and ``ngspice -b doc/studies/repeated_reads.sp``, and their set-up and results are in the studies "Reset of C_SNS from vcm" and "Repeated reads of one channel". The ``cmstep`` bench and ``tests/benches.test`` are being built in this release, so no result of them is given here. The ``tail_halved`` fault is later work.
+Two covering runs exist now, the study decks ``ngspice -b doc/studies/reset_residual.sp`` and ``ngspice -b doc/studies/repeated_reads.sp``, and their set-up and results are in the studies "Reset of C_SNS from vcm" and "Repeated reads of one channel". The ``cmstep`` bench and ``tests/benches.test`` now exist, and their results are given below. The ``tail_halved`` fault is later work.
 
 .. list-table::
    :header-rows: 1
@@ -92,24 +92,24 @@ Two covering runs exist now, the study decks ``ngspice -b doc/studies/reset_resi
      - A read that corrected a full vstep leaves ``out`` about 0.3 V from vcm. A unity-gain reset then drives both C_CM, both C_SNS and C_in, and settles with τ = C/gm of about 4 ns once the error falls under I_tail/gm. After the 5 ns slot about 0.1 V stays on C_SNS, and the next common mode starts as far off. Read phases follow every 25 ns, and ``cmstep`` started from a finished reset, so no row saw it.
      - serious
      - C_SNS is reset from vcm by switches. When the read ends the read switches open, so C_CM leaves ``out``, and ``inn``, ``out`` and both ADC input nodes of the channel are tied to vcm for 4 ns, with 0.5 ns of non-overlap on each side. C_SNS then stores no offset, so the common mode rests at vcm plus about 1.13 times the OTA's input error, which the ``offset`` row bounds.
-     - The study deck (exists). With 500 Ω switches the reset from vcm leaves 94 µV on C_SNS, 26 µV on the nodes and −35 µV on ``inn``, which a hand calculation of the two coupled R·C modes puts at 99, 28 and −36 µV. A unity-gain reset in the same 4 ns leaves 107 mV on C_SNS. Read B, which follows a 20 ns read of A and the reset slot, settles in 16.7 ns. The ``cmstep`` bench, being built in this release, judges a read that follows a 20 ns read and the reset slot.
+     - The study deck (exists). With 500 Ω switches the reset from vcm leaves 94 µV on C_SNS, 26 µV on the nodes and −35 µV on ``inn``, which a hand calculation of the two coupled R·C modes puts at 99, 28 and −36 µV. A unity-gain reset in the same 4 ns leaves 107 mV on C_SNS. Read B, which follows a 20 ns read of A and the reset slot, settles in 16.7 ns. The ``cmstep`` bench judges a read that follows a 20 ns read and the reset slot; on the extracted block that read settles in 17.7 ns at ``ss_hot``, the longer of the two reads.
    * - 12
      - Opening the read switch before ``out`` is tied to vcm leaves each channel's C_CM floating from one read to the next, so it keeps the charge of every read. With +vstep at every read, ``out`` walks away from vcm by about vstep a read, and a 3 mV offset alone walks it by a few millivolts a read.
      - serious
      - Each channel's C_CM is emptied in its phase S_i, both plates at vcm, as the ADC resets C_INT and C_DMY. Every read starts with ``out`` at vcm and an empty C_CM.
-     - The repeated-read deck (exists). Over ten reads at 25 ns without the S_i reset, ``out`` ends the first five reads at 1.502, 1.353, 1.206, 1.059 and 0.913 V and the tenth at 0.189 V, and the 3 mV offset walks it up by 3.51 to 3.72 mV a read. With the S_i reset it holds between 1.502 and 1.504 V, and at 1.657 V with the offset. The deck also shows that an S_i reset inside the 4 ns reset slot leaves 11.8 mV on C_SNS, so a channel's S_i reset must not overlap the reset of its C_SNS. The ``cmstep`` bench, being built in this release, builds each channel with the S_i reset.
+     - The repeated-read deck (exists). Over ten reads at 25 ns without the S_i reset, ``out`` ends the first five reads at 1.502, 1.353, 1.206, 1.059 and 0.913 V and the tenth at 0.189 V, and the 3 mV offset walks it up by 3.51 to 3.72 mV a read. With the S_i reset it holds between 1.502 and 1.504 V, and at 1.657 V with the offset. The deck also shows that an S_i reset inside the 4 ns reset slot leaves 11.8 mV on C_SNS, so a channel's S_i reset must not overlap the reset of its C_SNS. The ``cmstep`` bench starts each channel's C_CM empty, as its S_i reset leaves it.
    * - 13
      - A read cut off by the reset at 20 ns is judged against its own value at 20 ns, so ``settle_ns`` can't exceed 20 ns. The review found that a tail-halved OTA (0.44 mS) read 19.3 ns while it needs 31.8 ns to settle to 0.5 %, and that it ended only 6.3 mV off at 20 ns, inside the 10 mV check.
      - serious
      - Each judged read is held for 200 ns and judged against its value at the end. One read starts from the reset state, the other follows a 20 ns read and the reset slot.
-     - The ``cmstep`` bench, being built in this release, judges each read held for 200 ns. The ``tail_halved`` fault, which must then fail ``cm_settle`` as well as ``ugb``, and ``cmstep`` on that copy in the project's tests are later work.
+     - The ``cmstep`` bench judges each read held for 200 ns. In ``tests/benches.test`` a behavioural OTA of 0.44 mS limited to 50 µA gives a ``settle_ns`` within 10 % of its own long single read (29.1 ns), not the 19 to 20 ns of a read cut off at 20 ns. The ``tail_halved`` fault, which must then fail ``cm_settle`` as well as ``ugb``, and ``cmstep`` on that copy in the project's tests are later work.
    * - 14
      - The final common mode is vcm plus about 1.13 times the OTA's input error, which is its offset plus the static error of 50 dB of gain. A 10 mV final-value check therefore fails a die whose offset still meets the ``offset`` row.
      - minor
      - The check is 15 mV, still ten times under the 150 mV of a dead loop.
-     - The 15 mV check in ``cmstep`` and three mismatch samples of ``cmstep`` in ``tests/benches.test``, both being built in this release. The study deck shows the factor: read B ends 1.716 mV from vcm with a 2 mV offset, against 1.13 × 1.515 mV = 1.711 mV by hand.
+     - The 15 mV check in ``cmstep``, which ``tests/benches.test`` holds just inside (12.5 mV of offset) and just past (13 mV), and three mismatch samples of ``cmstep`` in the same file, each with a value. The study deck shows the factor: read B ends 1.716 mV from vcm with a 2 mV offset, against 1.13 × 1.515 mV = 1.711 mV by hand.
    * - 15
      - A ``reset_residual_mv`` row read through an ideal 500 Ω switch gives a few tens of microvolts whatever the OTA does, so it can't fail on the OTA. The charge that real switches inject is not modelled.
      - minor
      - No such row. The residual is shown once in the study deck, and the injected charge is the ADC's budget (under about 1.2 fC into ``inn``, which moves it by 1 mV).
-     - The study deck (exists), where the reset network holds no part of the OTA and the residual only scales with the few millivolts that the read leaves. The ``cmstep`` bench, being built in this release, carries no residual row.
+     - The study deck (exists), where the reset network holds no part of the OTA and the residual only scales with the few millivolts that the read leaves. The ``cmstep`` bench carries no residual row.

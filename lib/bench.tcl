@@ -23,21 +23,14 @@ namespace eval ::ilot::bench {
 source [file join $::ilot::bench::here sizing.tcl]
 source [file join $::ilot::bench::here xschem.tcl]
 source [file join $::ilot::bench::here limits.tcl]
+source [file join $::ilot::bench::here run.tcl]
+namespace eval ::ilot::bench {
+    namespace import ::ilot::run::finite ::ilot::run::processors
+}
 
 # Report a fault and stop, naming the file at fault
 proc ::ilot::bench::fail {file message} {
     return -code error -errorcode {ILOT BENCH} "$file: $message"
-}
-
-# Return 1 when a value is a finite number
-proc ::ilot::bench::finite {value} {
-    if {![string is double -strict $value]} {
-        return 0
-    }
-    if {[catch {expr {abs($value) <= 1.7976931348623157e308}} inside]} {
-        return 0
-    }
-    return $inside
 }
 
 # Return a path relative to the working folder when it lies inside it
@@ -50,14 +43,6 @@ proc ::ilot::bench::shown {path} {
     return $path
 }
 
-# Return the number of processors, one when nproc can't tell
-proc ::ilot::bench::processors {} {
-    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
-        return 1
-    }
-    return $count
-}
-
 # Return the seed of mismatch sample index (from 1) of a run seed
 proc ::ilot::bench::sample_seed {seed index} {
     variable seed_stride
@@ -67,33 +52,7 @@ proc ::ilot::bench::sample_seed {seed index} {
 # Return the corners asked for, by corner name or by process, in the order asked
 proc ::ilot::bench::pick_corners {limits_file names} {
     variable reserved
-    set corners [::ilot::limits::corners $limits_file]
-    set known [lmap corner $corners {dict get $corner name}]
-    set processes {}
-    foreach corner $corners {
-        if {[dict get $corner process] ni $processes} {
-            lappend processes [dict get $corner process]
-        }
-    }
-    set picked {}
-    foreach name $names {
-        set index [lsearch -exact $known $name]
-        if {$index >= 0} {
-            set found [list [lindex $corners $index]]
-        } elseif {$name in $processes} {
-            set found [::ilot::limits::expand $limits_file [list $name]]
-        } else {
-            fail $limits_file "no corner or process named '$name' (corners: $known; processes: $processes)"
-        }
-        foreach corner $found {
-            if {[dict get $corner name] ni [lmap taken $picked {dict get $taken name}]} {
-                lappend picked $corner
-            }
-        }
-    }
-    if {[llength $picked] == 0} {
-        fail $limits_file "no corner asked for"
-    }
+    set picked [::ilot::limits::pick $limits_file $names]
 
     # Check the parameters that each deck will be given
     foreach corner $picked {

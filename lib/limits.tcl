@@ -65,3 +65,35 @@ proc ::ilot::limits::expand {file processes} {
     }
     return $picked
 }
+
+# Return the corners asked for, by corner name or by process, in the order asked and each once
+proc ::ilot::limits::pick {file names} {
+    set corners [corners $file]
+    set known [lmap corner $corners {dict get $corner name}]
+    set processes {}
+    foreach corner $corners {
+        if {[dict get $corner process] ni $processes} {
+            lappend processes [dict get $corner process]
+        }
+    }
+    set picked {}
+    foreach name $names {
+        set index [lsearch -exact $known $name]
+        if {$index >= 0} {
+            set found [list [lindex $corners $index]]
+        } elseif {$name in $processes} {
+            set found [expand $file [list $name]]
+        } else {
+            fail $file "no corner or process named '$name' (corners: $known; processes: $processes)"
+        }
+        foreach corner $found {
+            if {[dict get $corner name] ni [lmap taken $picked {dict get $taken name}]} {
+                lappend picked $corner
+            }
+        }
+    }
+    if {[llength $picked] == 0} {
+        fail $file "no corner asked for"
+    }
+    return $picked
+}

@@ -14,21 +14,14 @@ namespace eval ::ilot::op {
 
 source [file join $::ilot::op::here xschem.tcl]
 source [file join $::ilot::op::here limits.tcl]
+source [file join $::ilot::op::here run.tcl]
+namespace eval ::ilot::op {
+    namespace import ::ilot::run::finite ::ilot::run::processors
+}
 
 # Report a fault and stop, naming the file at fault
 proc ::ilot::op::fail {file message} {
     return -code error -errorcode {ILOT OP} "$file: $message"
-}
-
-# Return 1 when a value is a finite number
-proc ::ilot::op::finite {value} {
-    if {![string is double -strict $value]} {
-        return 0
-    }
-    if {[catch {expr {abs($value) <= 1.7976931348623157e308}} inside]} {
-        return 0
-    }
-    return $inside
 }
 
 # Return the MOS devices of a cell and of the cells it places, in dict order
@@ -92,28 +85,14 @@ proc ::ilot::op::stack_tops {file cell devices} {
 
 # Return the corners of a limits file picked by name, in the order asked
 proc ::ilot::op::pick_corners {limits_file names} {
-    set corners [::ilot::limits::corners $limits_file]
-    set picked {}
-    foreach name $names {
-        set found {}
-        foreach corner $corners {
-            if {[dict get $corner name] eq $name} {
-                set found $corner
-            }
-        }
-        if {$found eq ""} {
-            set known [lmap corner $corners {dict get $corner name}]
-            fail $limits_file "no corner named '$name' (known: $known)"
-        }
+    set picked [::ilot::limits::pick $limits_file $names]
+    foreach found $picked {
+        set name [dict get $found name]
         foreach key {vcm cload iref} {
             if {![dict exists $found params $key] || ![finite [dict get $found params $key]]} {
                 fail $limits_file "corner '$name' has no numeric params.$key"
             }
         }
-        lappend picked $found
-    }
-    if {[llength $picked] == 0} {
-        fail $limits_file "no corner asked for"
     }
     return $picked
 }
@@ -352,14 +331,6 @@ proc ::ilot::op::collect {folder pipe log} {
         }
     }
     incr state(running) -1
-}
-
-# Return the number of processors, one when nproc can't tell
-proc ::ilot::op::processors {} {
-    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
-        return 1
-    }
-    return $count
 }
 
 # Run the op at each corner and return the report text and the names of failed corners

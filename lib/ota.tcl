@@ -726,9 +726,16 @@ proc ::ilot::ota::small_signal {spec plan op} {
         set sum [expr {$sum + $share * $share}]
     }
 
+    # White noise at the input: 8kT/3gm of each device of the pair, folding sources and mirror, referred by gm
+    set kelvin [expr {[dict get $spec corners [dict get $op corner] temp] + 273.15}]
+    set density 0.0
+    foreach row [list $pair $fold $mirror] {
+        set density [expr {$density + 2 * 8 * 1.380649e-23 * $kelvin / 3.0 * [dict get $row gm] / pow([dict get $pair gm], 2)}]
+    }
+
     set net [network $spec $input_cap $out_cap]
     set timing [settling $spec [dict get $pair gm] [expr {2 * [dict get $pair id]}] $net]
-    return [dict create mismatch_mv [expr {sqrt($sum) * 1e3}] shares $shares gain_db [expr {20 * log10($dc)}] ugb_mhz [expr {$ugb / 1e6}] pm_deg $margin \
+    return [dict create vn_nv [expr {sqrt($density) * 1e9}] mismatch_mv [expr {sqrt($sum) * 1e3}] shares $shares gain_db [expr {20 * log10($dc)}] ugb_mhz [expr {$ugb / 1e6}] pm_deg $margin \
         gm_pair_ms [expr {[dict get $pair gm] * 1e3}] idd_ua [expr {[dict get $op idd] * 1e6}] \
         settle_ns [expr {[dict get $timing total] * 1e9}] \
         fold_over_tail [expr {[dict get $fold id] / (2 * [dict get $pair id])}] \
@@ -898,7 +905,7 @@ proc ::ilot::ota::size {spec_file lut_dir} {
     set predictions {}
     dict for {corner result} $results {
         set figures [dict get $result figures]
-        foreach key {gm_pair_ms gain_db ugb_mhz pm_deg idd_ua settle_ns fold_over_tail offset_mv mismatch_mv} {
+        foreach key {gm_pair_ms gain_db ugb_mhz pm_deg idd_ua settle_ns fold_over_tail offset_mv mismatch_mv vn_nv} {
             dict set predictions $corner $key [format %.4g [dict get $figures $key]]
         }
     }
@@ -947,6 +954,7 @@ proc ::ilot::ota::print_figures {figures} {
         say "offset share of the $name (1 sigma)" $share mV
     }
     say "offset from mismatch (1 sigma)" [dict get $figures mismatch_mv] mV
+    say "input noise, white, 8kT/3gm terms" [dict get $figures vn_nv] nV/rtHz
     say "systematic offset" [dict get $figures offset_mv] mV
     say "supply current, reference included" [dict get $figures idd_ua] uA
 }

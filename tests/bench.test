@@ -398,4 +398,54 @@ test bench-6.1 {ngspice runs the corner and two mismatch samples of the stand-in
         [slurp [file join $real bench offset tt .spiceinit]]
 } -result [list 0 3 3 1 {1 1 1 1 1 1 1} "set ngbehavior=hsa\nset num_threads=1\n"]
 
+puts "comparing the bench command with signoff sim and with the sizer's noise, on the sized block"
+set second [makeDirectory second_opinion]
+file copy -force [file join $root tests cases rx_icmfb_block.sizing.tcl] [file join $second sizing.tcl]
+exec [info nameofexecutable] [file join $root ilot.tcl] emit xschem $second
+set second_table [exec [info nameofexecutable] [file join $root ilot.tcl] bench $second -corners tt -benches {ac noise} -schematic 2>@1]
+
+# Return a figure's tt value from the bench table
+proc table_value {figure} {
+    if {![regexp -line "^[string map {. \\.} $figure] +(\\S+)" $::second_table -> value]} {
+        error "the bench table has no $figure:\n$::second_table"
+    }
+    return $value
+}
+
+test bench-7.1 {the bench command's ac figures at tt agree with signoff sim of the same deck within 1 %} -body {
+    set build $second
+    set ours {}
+    foreach figure {gain_db ugb_mhz pm_deg idd_ua} {
+        dict set ours $figure [table_value ac.$figure]
+    }
+    set config [spill [file join $build second_opinion.toml] [join [list \
+        {include = "signoff/rx_icmfb.limits.toml"} {[[cell]]} {name = "rx_icmfb"} {layout = ""} \
+        "schematic = \"[file join $build xschem rx_icmfb.spice]\"" {[[bench]]} {name = "ac"} \
+        "deck = \"[file join $build xschem bench_ac.spice]\""] \n]\n]
+    set here [pwd]
+    cd $root
+    try {
+        set theirs [exec signoff sim $config ac --corner tt --schematic 2>@1]
+    } finally {
+        cd $here
+    }
+    set agree {}
+    dict for {figure value} $ours {
+        if {![regexp "$figure=(\[-+0-9.eE\]+)" $theirs -> other]} {
+            error "signoff sim printed no $figure:\n$theirs"
+        }
+        puts "  $figure: bench $value, signoff sim $other"
+        lappend agree [expr {abs($value - $other) <= 0.01 * abs($other)}]
+    }
+    set agree
+} -result {1 1 1 1}
+
+test bench-7.2 {the noise at tt lies within a factor of two of the sizer's 8kT/3gm estimate} -body {
+    source [file join $root lib sizing.tcl]
+    set predicted [dict get [::ilot::sizing::read [file join $second sizing.tcl]] predictions tt vn_nv]
+    set simulated [table_value noise.vn_nv]
+    puts "  input noise at 10 MHz: simulated $simulated nV/rtHz, estimated $predicted nV/rtHz"
+    expr {$simulated / $predicted > 0.5 && $simulated / $predicted < 2.0}
+} -result 1
+
 finish

@@ -183,7 +183,7 @@ file copy $hand_file [file join $build sizing.tcl]
 
 test op-5.1 {a corner that the limits file lacks fails} -body {
     message_of {::ilot::op::run $build {tt nokit_hot}}
-} -match glob -result {*rx_icmfb.limits.toml: no corner named 'nokit_hot' (known: *)}
+} -match glob -result {*rx_icmfb.limits.toml: no corner or process named 'nokit_hot' (corners: tt ss_hot ss_cold ff_hot ff_cold; processes: tt ss ff)}
 
 test op-5.2 {ngspice exiting with failure fails the run} -body {
     fake_ngspice "echo 'Error: something broke'; exit 3"

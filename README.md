@@ -2,7 +2,7 @@
 
 ilot-sizer sizes analog blocks on the SKY130 3.3 V and 5 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5, pnp_05v5) by the gm/ID method. From a specification file it sizes a block, writes the xschem schematic and its testbenches, and draws the layout with Magic's own sky130 device generators. Every block is signed off after extraction, over corners and mismatch. The first block is the input common-mode feedback (ICMFB) OTA of an ultrasound receive front end ("A 125 µm-Pitch-Matched Transceiver ASIC", Section III-D), whose cells carry the prefix `rx`.
 
-In this release the tool sizes the whole OTA `rx_icmfb` from its specification `specs/rx_icmfb.tcl` and the lookup tables in `luts/`, writes its xschem schematic and symbol, checks its operating point in ngspice, and draws the layout of the block with its input pair `rx_icmfb_pair`, which both pass DRC, LVS and extraction in sign-off. The testbenches come in a later release.
+In this release the tool sizes the whole OTA `rx_icmfb` from its specification `specs/rx_icmfb.tcl` and the lookup tables in `luts/`, writes its xschem schematic and symbol, checks its operating point in ngspice, draws the layout of the block with its input pair `rx_icmfb_pair`, and measures every row of its specification on the extracted layout with four testbenches. `signoff run signoff/rx_icmfb.toml` ends in SIGNOFF PASS.
 
 ## Set-up
 
@@ -28,13 +28,13 @@ bash .ci/install && make test
 | `tclsh ilot.tcl lut compare luts build/luts` | compares two sets of tables, number for number | built |
 | `tclsh ilot.tcl check spec specs/rx_icmfb.tcl signoff/rx_icmfb.limits.toml` | reads the specification and holds it to the locked limits | built |
 | `tclsh ilot.tcl size ota -spec S -topology folded_cascode -out build/B` | sizes the OTA, prints every step and check, and writes `build/B/sizing.tcl` | built |
-| `tclsh ilot.tcl emit xschem build/B` | writes each cell's schematic and symbol and netlists it with xschem | the block and its pair |
+| `tclsh ilot.tcl emit xschem build/B` | writes each cell's schematic and symbol and the four testbench schematics, and netlists them with xschem | built |
 | `tclsh ilot.tcl op build/B -corners {tt ss_hot}` | runs an ngspice operating point of the block and judges each device's region and the supply current | built |
 | `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ilot_layout.tcl build/B` | draws the layout and writes the `.mag` cells and the GDS, and a flat copy of the pair | the block and its pair |
 | `tclsh ilot.tcl check guard_ring build/B` | checks that a closed p+ ring labelled `vss` encloses the pair's devices | built |
 | `tclsh ilot.tcl check pins build/B` | holds the labelled ports of each drawn cell to its netlist's, in order | built |
 | `tclsh ilot.tcl check sizing FILE` | reads a sizing file and reports its first fault | built |
-| `tclsh ilot.tcl bench build/B -corners {tt ss ff} -mc N -seed S` | runs the testbenches over corners and mismatch | not built yet |
+| `tclsh ilot.tcl bench build/B -corners {tt ss ff} -mc N -seed S` | runs the testbenches over corners and mismatch samples, on the extracted netlist when one exists | built |
 | `tclsh ilot.tcl report build/B` | compares predictions with simulation and writes the datasheet | not built yet |
 
 `make` chains the built commands into `build/rx_icmfb/`: the specification check, the sizer, the schematic, the layout, the guard-ring and port checks, and the operating point. `make luts` rebuilds the tables in place, and `make -j2 check-luts` rebuilds them under `build/luts/` and compares them with the committed ones, as CI does. A command that fails prints one line naming the file and the cause, exits non-zero, and leaves the earlier results in place.
@@ -58,16 +58,16 @@ bash .ci/install && make test
 
 | Axis | Points |
 |---|---|
-| L | 0.5, 0.8, 1.2 µm |
+| L | 0.5, 0.8, 1.2 µm, and 2.0 µm for the PMOS |
 | VGS | 0.30 to 2.20 V in 50 mV steps |
 | VDS | 0.02, 0.05, 0.1, 0.2, 0.35, 0.5, 0.8, 1.2, 1.8, 2.6 V |
 | VSB | 0, 0.4, 0.8, 1.2 V |
 
-The columns are `id_w` (A/µm), `gm_id`, `gm_gds`, `cgg_w` and `cdd_w` (F/µm), `vth` and `vdsat`, as magnitudes for the PMOS. The reader interpolates the current geometrically and the rest linearly, and between two VSB planes it aligns them at equal VGS − Vth. Against a direct ngspice operating point (`tests/lut.test`), an nfet at L = 1.2 µm and VGS = 1.025 V is within 1.2 % in ID/W, gm/ID and gm/gds on a VSB plane, and within 3.1 % in ID/W and 1.6 % in gm/ID halfway between two planes. The current is interpolated least well in weak inversion between VSB planes, where it can read about 6 % high. `lut build` takes about 34 s for one device over the five corners, and `luts/` holds 3.6 MB. The mismatch columns come in a later release.
+The columns are `id_w` (A/µm), `gm_id`, `gm_gds`, `cgg_w` and `cdd_w` (F/µm), `vth` and `vdsat`, as magnitudes for the PMOS, and two mismatch columns: `sid`, the relative sigma of the drain current, and `svgs`, the sigma of the gate voltage, each for one finger. They come from 16 fixed-seed samples of the kit's mismatch models, swept in the same ngspice run after the nominal sweep, with the kit's mismatch switch turned on by `alterparam` and `reset`, so the models load once. Sixteen samples leave each sigma about 18 % uncertain. The reader interpolates the current geometrically and the rest linearly, and between two VSB planes it aligns them at equal VGS − Vth. Against a direct ngspice operating point (`tests/lut.test`), an nfet at L = 1.2 µm and VGS = 1.025 V is within 1.2 % in ID/W, gm/ID and gm/gds on a VSB plane, and within 3.1 % in ID/W and 1.6 % in gm/ID halfway between two planes. The current is interpolated least well in weak inversion between VSB planes, where it can read about 6 % high. `lut build` takes about 55 s for one device over the five corners (65 s for the PMOS with its fourth length), and `luts/` holds 5.2 MB.
 
 ## Sizer
 
-`size ota` designs the block at `ss_hot` from the 85 °C tables, then solves its operating point at every corner from the tables and judges the result. It prints every step as it goes: the settling budget, the feedback factor of the read network with the pair's own input capacitance, the gm that the settling row needs, the pair, the folding sources, the cascodes, the mirror, the cascode bias stacks, and for each corner the operating point of every device, each resistance of the gain, each pole and phase term, the settling time, the folding-to-tail ratio, the systematic offset and the supply current. It then prints each check with its margin, and writes no sizing file when any fails.
+`size ota` designs the block at `ss_hot` from the 85 °C tables, then solves its operating point at every corner from the tables and judges the result. It prints every step as it goes: the settling budget, the feedback factor of the read network with the pair's own input capacitance, the gm that the settling row needs, the pair, the folding sources, the cascodes, the mirror, the cascode bias stacks, and for each corner the operating point of every device, each resistance of the gain, each pole and phase term, the settling time, the folding-to-tail ratio, each device's share of the offset, the systematic offset, a white-noise estimate and the supply current. It then prints each check with its margin, and writes no sizing file when any fails.
 
 The block is a folded cascode with an NMOS input pair. The reference current sunk by `ibias` runs through two stacked NMOS diodes (`mrefc` on `mref`), which give the mirror gate `vbn` and the cascode gate of the NMOS-to-PMOS transfer device. The transfer current feeds a PMOS diode (`mpd`) whose own cascode (`mpdc`) holds it at the folding sources' drain voltage, so the folding current follows the finger ratio at every corner. The cascode gates `vbpc` and `vbnc` come from diode-connected series stacks of one-finger devices, which act as one long device of low W/L, because a single 4 µm finger would need about 25 µA to reach the 1.7 V that `vbpc` needs.
 
@@ -78,7 +78,7 @@ The block is a folded cascode with an NMOS input pair. The reference current sun
 | PMOS cascode length at most 0.8 µm | finding 8 |
 | folding sources and mirror at gm/ID 3.5 to 7 | findings 8 and 9 |
 | pair W·L at least the target, pair fingers a multiple of four, matched pairs even | findings 4 and 5 |
-| systematic offset at most 1 mV | finding 4 |
+| systematic offset at most 1 mV, and offset from mismatch at most 2.2 mV (1σ) at tt, the pair and the folding sources and mirror referred by their gm | finding 4 |
 | Vds − Vdsat of every device at least 0.1 V at every corner, and at both ends of the output swing | the architecture's headroom |
 
 These are the sizes that `make sizing` writes into `build/rx_icmfb/sizing.tcl`. Every finger is 4 µm wide.
@@ -87,29 +87,29 @@ These are the sizes that `make sizing` writes into `build/rx_icmfb/sizing.tcl`. 
 |---|---|---|---|---|---|
 | `xpair.m1`, `xpair.m2` | input pair | nfet | 28 | 0.5 | 15.3 |
 | `mtail` | tail, 95 µA | nfet | 19 | 1.2 | 9.1 |
-| `mfoldp`, `mfoldn` | folding sources, 100 µA | pfet | 20 | 1.2 | 6.2 |
+| `mfoldp`, `mfoldn` | folding sources, 100 µA | pfet | 20 | 2.0 | 4.4 |
 | `mpcp`, `mpcn` | PMOS cascodes | pfet | 18 | 0.8 | 10.2 |
 | `mncp`, `mncn` | NMOS cascodes | nfet | 4 | 0.5 | 10.4 |
 | `mmirp`, `mmirn` | mirror | nfet | 4 | 1.2 | 5.7 |
 | `mref`, `mrefc` | reference diodes, 10 µA | nfet | 2 | 1.2 | 9.1 |
 | `mtr`, `mtrc` | transfer and its cascode, 5 µA | nfet | 1 | 1.2 | 9.1 |
-| `mpd`, `mpdc` | PMOS diode and its cascode, 5 µA | pfet | 1 | 1.2, 0.8 | 6.2, 8.0 |
+| `mpd`, `mpdc` | PMOS diode and its cascode, 5 µA | pfet | 1 | 2.0, 0.8 | 4.4, 8.1 |
 | `mpsink`, `mpbias1` to `mpbias6` | `vbpc` sink and stack, 5 µA | nfet, pfet | 1 each | 1.2 | |
-| `mnsrc`, `mnbias1` to `mnbias7` | `vbnc` source and stack, 11 µA | pfet, nfet | 2, 1 each | 1.2 | |
+| `mnsrc`, `mnbias1` to `mnbias7` | `vbnc` source and stack, 10 µA | pfet, nfet | 2, 1 each | 2.0, 1.2 | |
 
 The predictions that the same run writes are below. The UGB is the loop's in unity feedback into 1 pF plus the block's own output and input capacitance, and the settling time is the single-pole estimate of a full read. The sizer counts the wiring that `signoff extract` finds in the block's layout (see below).
 
-| Corner | Pair gm (mS) | DC gain (dB) | UGB (MHz) | Phase margin (°) | Settling (ns) | Supply (µA) | Folding over tail |
-|---|---|---|---|---|---|---|---|
-| tt | 0.855 | 62.6 | 103.8 | 65.2 | 16.1 | 232.9 | 1.072 |
-| ss_hot | 0.720 | 59.6 | 87.4 | 65.4 | 19.1 | 232.0 | 1.069 |
-| ss_cold | 0.920 | 61.9 | 110.6 | 64.0 | 15.1 | 232.5 | 1.080 |
-| ff_hot | 0.736 | 62.2 | 90.3 | 66.4 | 18.6 | 232.7 | 1.060 |
-| ff_cold | 0.950 | 64.2 | 115.4 | 65.1 | 14.6 | 233.3 | 1.070 |
+| Corner | Pair gm (mS) | DC gain (dB) | UGB (MHz) | Phase margin (°) | Settling (ns) | Supply (µA) | Folding over tail | Offset, mismatch (mV, 1σ) | Noise (nV/√Hz) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.855 | 63.5 | 103.6 | 64.8 | 16.1 | 232.3 | 1.071 | 2.12 | 7.2 |
+| ss_hot | 0.720 | 60.4 | 87.2 | 65.0 | 19.1 | 231.2 | 1.066 | 2.16 | 8.6 |
+| ss_cold | 0.920 | 62.7 | 110.4 | 63.7 | 15.1 | 231.8 | 1.078 | 2.10 | 6.6 |
+| ff_hot | 0.736 | 63.0 | 90.1 | 66.0 | 18.6 | 231.7 | 1.057 | 2.16 | 8.6 |
+| ff_cold | 0.950 | 65.0 | 115.2 | 64.6 | 14.6 | 232.4 | 1.068 | 2.09 | 6.5 |
 
-The settling row and the supply row pull against each other. At 85 °C the pair's gm/ID can't exceed about 15.5, so the 0.72 mS that 19 ns needs takes a 95 µA tail, and the folding sources must carry more than that at every corner. The sizer therefore designs the settling for a 5 % margin (19 ns), which leaves 7 % on the supply row, and a 10 % margin on both rows is out of reach in this topology. A sizer run with the architecture's first estimate, a pair of 120 µm² at L = 1.2 µm, gave 0.49 pF of input capacitance, which lowers the feedback factor to 0.31 and needed a 150 µA tail and 365 µA of supply current. The pair is therefore drawn at L = 0.5 µm and W·L = 56 µm², which `doc/studies/pair_mismatch.tcl` puts at 1.61 mV (1σ) of pair offset from the kit's mismatch models (A_VT of about 8.5 mV·µm). The offset row itself is measured in a later release.
+The settling row and the supply row pull against each other. At 85 °C the pair's gm/ID can't exceed about 15.5, so the 0.72 mS that 19 ns needs takes a 95 µA tail, and the folding sources must carry more than that at every corner. The sizer therefore designs the settling for a 5 % margin (19 ns), which leaves 7 % on the supply row, and a 10 % margin on both rows is out of reach in this topology. A sizer run with the architecture's first estimate, a pair of 120 µm² at L = 1.2 µm, gave 0.49 pF of input capacitance, which lowers the feedback factor to 0.31 and needed a 150 µA tail and 365 µA of supply current. The pair is therefore drawn at L = 0.5 µm and W·L = 56 µm², which `doc/studies/pair_mismatch.tcl` puts at 1.61 mV (1σ) of pair offset from the kit's mismatch models (A_VT of about 8.5 mV·µm). With the folding sources at L = 1.2 µm the offset from mismatch came to 2.29 mV against the 2.2 mV budget, so they are drawn at L = 2 µm, where their share falls from 1.14 to 0.68 mV. `doc/studies/closing_the_table.md` records each attempt.
 
-`make op` checks the schematic in ngspice at `tt` and `ss_hot`. Every device that is not a lower member of a bias stack must be in saturation (Vds − Vdsat of 0.05 V or more, or weak inversion above 4kT/q), and the supply current must lie within 10 % of the prediction. In the `make` run of the sizes above, every judged device was saturated, and the supply current was 232.7 µA at tt and 230.8 µA at ss_hot, 0.1 % and 0.5 % under the predictions. The pair's gm was 0.862 mS at tt and 0.731 mS at ss_hot, 0.8 % and 1.5 % over the predictions.
+`make op` checks the schematic in ngspice at `tt` and `ss_hot`. Every device that is not a lower member of a bias stack must be in saturation (Vds − Vdsat of 0.05 V or more, or weak inversion above 4kT/q), and the supply current must lie within 10 % of the prediction. In the `make` run of the sizes above, every judged device was saturated, and the supply current was 231.7 µA at tt and 229.3 µA at ss_hot, 0.3 % and 0.8 % under the predictions. The pair's gm was 0.862 mS at tt and 0.731 mS at ss_hot, 0.7 % and 1.5 % over the predictions.
 
 ## Sizing file
 
@@ -149,25 +149,51 @@ Inside a row, each source and drain net has its own metal2 track over the diffus
 
 | Net | Wiring capacitance | Largest part | First sizer allowance |
 |---|---|---|---|
-| `fold_p` | 76.9 fF | 17.6 fF to `tail` | 26 fF |
-| `fold_n` | 78.4 fF | 17.9 fF to `tail` | 26 fF |
+| `fold_p` | 81.5 fF | 17.6 fF to `tail` | 26 fF |
+| `fold_n` | 83.0 fF | 17.9 fF to `tail` | 26 fF |
 | `out` | 37.2 fF | 11.1 fF to `fold_n` | 20 fF |
 | `mirror` | 42.9 fF | 10.5 fF to `vss` | 10 fF |
 | `inn` | 41.3 fF | 15.1 fF to `inp` | 32 fF |
 | `inp` | 44.0 fF | 15.1 fF to `inn` | 32 fF |
 
-With the first allowances the sizer predicted a phase margin of 67.6° to 69.9° before extraction. With the extracted wiring it predicts 64.0° to 66.4°, and the sizes stay as they were, so the specification now carries the extracted figures. The block is 58.88 by 103.39 µm (6098.5 µm² in sign-off), three times the 2000 µm² of the stretch row, because every row has its own ring and the spine channel takes about 15 µm of the width.
+With the first allowances the sizer predicted a phase margin of 67.6° to 69.9° before extraction. With the extracted wiring it predicts 63.7° to 66.0°, and the sizes stay as they were, so the specification now carries the extracted figures. `out` couples 0.64 fF to `inn`. The block is 76.48 by 103.39 µm (7921.4 µm² in sign-off), four times the 2000 µm² of the stretch row, because every row has its own ring, the folding sources are 2 µm long, and the spine channel takes about 18 µm of the width.
+
+## Testbenches
+
+`emit xschem` also writes four testbench schematics from xschem's own device symbols and the block's symbol, and netlists each into an ngspice deck (`build/rx_icmfb/xschem/bench_NAME.spice`). Each deck instantiates `rx_icmfb`, is fed from `{vdd}`, takes its conditions from the corner's parameters, and prints its figures as `name = number`. The ideal sources and switches belong to the benches only. `doc/benches.md` gives the rules of each.
+
+| Bench | What it does | Figures |
+|---|---|---|
+| `ac` | unity feedback broken by Tian's double injection at `out`, 1 pF load | `gain_db`, `ugb_mhz`, `pm_deg`, `idd_ua` (supply current, reference included) |
+| `cmstep` | the two reads of the read phase, with 500 Ω switches and the 5 ns reset slot, each read held 200 ns | `settle_ns`, printed only when both reads end within 15 mV of vcm |
+| `noise` | unity-feedback follower, input-referred density at 10 MHz | `vn_nv` |
+| `offset` | unity-feedback follower at vcm, mismatch samples drawn by the caller | `vos_mv` |
+
+`tclsh ilot.tcl bench build/rx_icmfb -corners {tt ss ff} -mc 40 -seed 11` runs the same decks on the extracted netlist (or the schematic with `-schematic`) at every corner and on 40 mismatch samples of the offset bench, with as many workers as cores, each run in its own folder under `build/rx_icmfb/bench/`. It prints each figure at each corner, its worst corner and the verdict of each row. A run that crashes or prints no number fails the command. On six cores it took 155 s.
 
 ## Sign-off
 
 The sign-off command is `signoff`, a tool that this project needs and does not contain. Run `signoff run signoff/rx_icmfb.toml` from the repository root. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, and no release is cut while that list holds a row. The specification's limits are locked copies (`signoff/*.limits.toml`), which `make lock` refreshes.
+
+`signoff run signoff/rx_icmfb.toml` ends in SIGNOFF PASS. Every binding row is met on the extracted block at its worst corner.
+
+| Row | Limit | Worst | Corner | Margin |
+|---|---|---|---|---|
+| DC gain | ≥ 50 dB | 61.9 dB | ss_hot | 24 % |
+| Unity-gain bandwidth | ≥ 80 MHz | 84.7 MHz | ss_hot | 5.9 % |
+| Phase margin | ≥ 60° | 65.1° | ss_cold | 8.4 % |
+| Common-mode step settled to 0.5 % | ≤ 20 ns | 17.7 ns | ss_hot | 11 % |
+| Supply current, reference included | ≤ 250 µA | 232.0 µA | ff_cold | 7.2 % |
+| Offset, mean ± 3σ of 40 samples | within ±10 mV | 6.53 mV | tt | 35 % |
+| Input noise at 10 MHz (stretch) | ≤ 10 nV/√Hz | 10.86 nV/√Hz | ss_hot | missed |
+| Area (stretch) | ≤ 2000 µm² | 7921.4 µm² | | missed |
 
 | Check | `rx_icmfb_pair` | `rx_icmfb` |
 |---|---|---|
 | `drc` (KLayout deck and Magic's full rules) | pass | pass |
 | `lvs` | pass | pass |
 | `pex` | pass | pass |
-| area | 577.95 µm² | 6098.5 µm² (stretch row of 2000 µm² missed) |
+| area | 577.95 µm² | 7921.4 µm² |
 | planted fault `guard_ring_removed` | caught by `check guard_ring` | |
 
 The drains of the pair are the OTA's folding nodes, so the two drains are routed alike. `signoff extract signoff/rx_icmfb.toml rx_icmfb_pair` gives the pair's own wiring capacitance.
@@ -179,4 +205,4 @@ The drains of the pair are the OTA's folding nodes, so the two drains are routed
 | `inp` | 31.69 fF | 10.76 fF to `vss` |
 | `inn` | 31.48 fF | 10.46 fF to `vss` |
 
-The specification rows of the OTA stay open until the benches exist. The design review's findings and their coverage are in `doc/design_review.rst`.
+The design review's findings and their coverage are in `doc/design_review.rst`.

@@ -1,0 +1,35 @@
+# Closing the specification table
+
+This record follows the sizing of the ICMFB OTA from the architecture's first estimate to the block that meets every binding row after extraction. Only the sizing targets in `specs/rx_icmfb.tcl` changed between attempts. The limits, the conditions and the benches stayed as they are locked or written.
+
+## Attempts
+
+| # | Sizing change | What it gave | Run |
+|---|---|---|---|
+| 1 | The architecture's first estimate: pair at L = 1.2 µm with W·L of 120 µm² or more, gm/ID 14, settling designed with 10 % margin | 0.49 pF of input capacitance, feedback factor 0.31, 1.04 mS needed, a 150 µA tail and 365 µA of supply current, over the 250 µA row | `tclsh ilot.tcl size ota` on those targets, before the pair was moved |
+| 2 | Pair at L = 0.5 µm and at least 50 µm² (28 fingers), from the kit's mismatch (see "Input-pair mismatch") | 0.14 pF of input capacitance, a 100 µA tail, folding sources of 110 µA each (even finger counts), 253 µA of supply at ff_cold: the supply check fails by 3.4 µA | the same command |
+| 3 | Settling designed with 5 % margin (19 ns) | a 95 µA tail, folding sources of 100 µA, 233 µA of supply, every sizer check met, but the offset budget from the new mismatch columns at 2.29 mV (1σ) against 2.2 mV | the same command |
+| 4 | Folding sources at L = 2 µm (the PMOS tables gain that length), same unit current | gm/ID 4.4 for the folding sources, mismatch 2.12 mV (1σ), 107 of 107 sizer checks met | `make sizing` |
+
+Attempt 4 is the committed design. After its layout was drawn, the specification took the wiring that `signoff extract` finds on the folding nodes (83 fF), the mirror node (43 fF), the output (37 fF) and the inputs (44 fF). The sizes did not change, and the predicted phase margin fell from about 68° to 63.7° to 66.0°.
+
+## Result after extraction
+
+These are the figures of `signoff run signoff/rx_icmfb.toml` on the extracted block, at its worst corner.
+
+| Row | Limit | Worst | Corner | Margin |
+|---|---|---|---|---|
+| DC gain | ≥ 50 dB | 61.9 dB | ss_hot | 24 % |
+| Unity-gain bandwidth | ≥ 80 MHz | 84.7 MHz | ss_hot | 5.9 % |
+| Phase margin | ≥ 60° | 65.1° | ss_cold | 8.4 % |
+| Common-mode step settled to 0.5 % | ≤ 20 ns | 17.7 ns | ss_hot | 11 % |
+| Supply current, reference included | ≤ 250 µA | 232.0 µA | ff_cold | 7.2 % |
+| Offset, mean ± 3σ of 40 samples | within ±10 mV | 6.53 mV | tt | 35 % |
+| Input noise at 10 MHz (stretch) | ≤ 10 nV/√Hz | 10.86 nV/√Hz | ss_hot | missed |
+| Area (stretch) | ≤ 2000 µm² | 7921 µm² | | missed |
+
+All six binding rows are met. Three of them hold less than the 10 % margin that was the goal: the UGB, the phase margin and the supply current.
+
+## Why 10 % on every row is out of reach here
+
+The UGB and the settling rows want more tail current, and the supply row wants less. At 85 °C the pair's gm/ID can't exceed about 15.5, so gm grows only with current. A 10 % margin on the UGB at ss_hot needs about 4 % more gm, which takes a 100 µA tail. The folding sources must then carry 110 µA each, because every matched pair has an even finger count and each source must carry more than the tail at every corner, and the supply current rises to about 253 µA (attempt 2), over the row. The phase margin gives up about 0.5° for each 10 fF on the folding nodes, and the two rows of folding sources and the two rows of cascodes put 83 fF there. A layout that shares rings between rows and moves the spine channel inside would shorten them, which is where the next gain lies.
