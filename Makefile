@@ -11,7 +11,7 @@ SIZER := $(wildcard lib/*.tcl) $(wildcard luts/*/*.lut)
 
 .PHONY: all spec sizing xschem layout check-layout test signoff lock clean
 
-all: check-layout op
+all: check-layout op check-predictions
 
 # Hold the specification to the locked limits
 spec:
@@ -32,6 +32,11 @@ xschem: $(BUILD)/sizing.tcl
 op: xschem
 	tclsh ilot.tcl op $(BUILD) -corners 'tt ss_hot'
 
+# Compare the sizer's predictions with the schematic at two corners
+.PHONY: check-predictions
+check-predictions: op
+	tclsh ilot.tcl report $(BUILD) -check
+
 # Run the testbenches over corners and mismatch
 .PHONY: bench
 bench: xschem
@@ -50,6 +55,11 @@ test:
 # Run every sign-off configuration whole, and fail on any SIGNOFF FAIL
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# Check the predictions again and write the datasheet
+.PHONY: report
+report: signoff
+	tclsh ilot.tcl report $(BUILD)
 
 # Copy the locked specification, which the pending list only narrows
 lock:

@@ -1,7 +1,7 @@
 # ilot-sizer command line
 
 set ilot_root [file dirname [file normalize [info script]]]
-foreach source {sizing placement guard_ring xschem spec op lut ota pins bench} {
+foreach source {sizing placement guard_ring xschem spec op lut ota pins bench report} {
     source [file join $ilot_root lib $source.tcl]
 }
 
@@ -12,7 +12,7 @@ set ilot_usage {
     {check  "check sizing FILE | check guard_ring build/B | check pins build/B | check spec SPEC LIMITS" ""}
     {op     "op build/B -corners {tt ss_hot} ?-limits signoff/rx_icmfb.limits.toml?" ""}
     {bench  "bench build/B -corners {tt ss ff} -mc N -seed S ?-limits FILE? ?-benches {ac cmstep noise offset}? ?-jobs N? ?-schematic?" ""}
-    {report "report build/B" "not built yet"}
+    {report "report build/B ?-check?" ""}
 }
 
 # Print the usage lines
@@ -84,6 +84,9 @@ proc ilot_main {arguments} {
         }
         bench {
             ::ilot::bench::main $rest
+        }
+        report {
+            ::ilot::report::main $rest
         }
         op {
             set usage "usage: tclsh ilot.tcl op build/B -corners {tt ss_hot} ?-limits FILE?"

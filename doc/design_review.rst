@@ -3,7 +3,7 @@ Design review
 
 This is the project's table of the findings from the design review of the first release. The review was done before any design work, by reading and hand calculation. It covered ordinary operation, limits and mode changes, and budgets. No limit was changed. Each row gives the case that fails, how serious it is, what the design does about it, and the test or run that shows that the fix holds.
 
-In this release the lookup tables and the sizer are built, and the whole OTA is sized, drawn as an xschem schematic, checked at its operating point in ngspice and laid out in Magic. The block and its input pair (ABBA over BAAB with dummies, in a p+ guard ring) pass sign-off ``drc``, ``lvs`` and ``pex``, and the guard-ring check catches the planted fault ``guard_ring_removed``. The four benches (``ac``, ``cmstep``, ``noise`` and ``offset``) measure every row of the specification on the extracted block, and ``signoff run signoff/rx_icmfb.toml`` passes. The figures below come from that run unless a row names another. The prediction check and the other two planted faults are later work. A row whose test is not yet built says so, and the parts that its test needs stay on the pending list in ``signoff/pending`` until they are built.
+In this release the lookup tables and the sizer are built, and the whole OTA is sized, drawn as an xschem schematic, checked at its operating point in ngspice and laid out in Magic. The block and its input pair (ABBA over BAAB with dummies, in a p+ guard ring) pass sign-off ``drc``, ``lvs`` and ``pex``, and the guard-ring check catches the planted fault ``guard_ring_removed``. The four benches (``ac``, ``cmstep``, ``noise`` and ``offset``) measure every row of the specification on the extracted block, and ``signoff run signoff/rx_icmfb.toml`` passes. The figures below come from that run unless a row names another. The prediction check runs in ``make``, and the planted faults ``tail_halved`` (twice, on ``ugb`` and ``cm_settle``) and ``gds_dropped`` are caught in sign-off. A row whose test is not yet built says so, and the parts that its test needs stay on the pending list in ``signoff/pending`` until they are built.
 
 .. list-table::
    :header-rows: 1
@@ -48,7 +48,7 @@ In this release the lookup tables and the sizer are built, and the whole OTA is 
      - The planted gds fault either crashes the sizer (Inf times 0 is a domain error in Tcl), which catches nothing, or, with only one gds dropped, moves the gain by 5.4 dB, which a factor-of-2 tolerance lets through.
      - serious
      - A prediction is finite or is reported as failed. The tolerances are 3 dB on gain, 20 % on gm and 25 % on UGB, and the patch names the term it drops.
-     - Covered later by the ``gds_dropped`` fault in sign-off and by prediction-check tests with a non-finite and a missing prediction, not yet built.
+     - The sizer computes the gain from conductances, so a zero gds leaves it finite, and with every gds at zero it records an infinite gain without a Tcl error (``tests/report.test``). The ``gds_dropped`` fault drops the output PMOS cascode's gds, which raises the predicted gain by 8.7 dB at tt and 10.7 dB at ss_hot, and sign-off catches it through the prediction check. ``tests/report.test`` holds each tolerance just inside and just past and fails a missing, an infinite and a not-a-number prediction.
    * - 8
      - An estimate that counts only the folding-node pole overstates the phase margin. The mirror doublet costs about 8° and the cascode source nodes 2.5°, which leaves about 63° before extraction. A 1.2 µm PMOS cascode drops it to about 56°.
      - serious
@@ -72,7 +72,7 @@ Second review
 
 The second review of the design review of the first release took up the reset of C_SNS after the input pair was drawn, with a behavioural OTA (0.76 mS, output current limited to ±100 µA, 50 dB). Case 1 was filed first, from the plan. Cases 11 to 15 came from the scheme that replaced it, worked through small behavioural decks. The failing cases below are entered as that review gives them, and the figures in the last column come from the project's own runs.
 
-Two covering runs exist now, the study decks ``ngspice -b doc/studies/reset_residual.sp`` and ``ngspice -b doc/studies/repeated_reads.sp``, and their set-up and results are in the studies "Reset of C_SNS from vcm" and "Repeated reads of one channel". The ``cmstep`` bench and ``tests/benches.test`` now exist, and their results are given below. The ``tail_halved`` fault is later work.
+Two covering runs exist now, the study decks ``ngspice -b doc/studies/reset_residual.sp`` and ``ngspice -b doc/studies/repeated_reads.sp``, and their set-up and results are in the studies "Reset of C_SNS from vcm" and "Repeated reads of one channel". The ``cmstep`` bench, ``tests/benches.test`` and the ``tail_halved`` faults now exist, and their results are given below.
 
 .. list-table::
    :header-rows: 1
@@ -102,7 +102,7 @@ Two covering runs exist now, the study decks ``ngspice -b doc/studies/reset_resi
      - A read cut off by the reset at 20 ns is judged against its own value at 20 ns, so ``settle_ns`` can't exceed 20 ns. The review found that a tail-halved OTA (0.44 mS) read 19.3 ns while it needs 31.8 ns to settle to 0.5 %, and that it ended only 6.3 mV off at 20 ns, inside the 10 mV check.
      - serious
      - Each judged read is held for 200 ns and judged against its value at the end. One read starts from the reset state, the other follows a 20 ns read and the reset slot.
-     - The ``cmstep`` bench judges each read held for 200 ns. In ``tests/benches.test`` a behavioural OTA of 0.44 mS limited to 50 µA gives a ``settle_ns`` within 10 % of its own long single read (29.1 ns), not the 19 to 20 ns of a read cut off at 20 ns. The ``tail_halved`` fault, which must then fail ``cm_settle`` as well as ``ugb``, and ``cmstep`` on that copy in the project's tests are later work.
+     - The ``cmstep`` bench judges each read held for 200 ns. In ``tests/benches.test`` a behavioural OTA of 0.44 mS limited to 50 µA gives a ``settle_ns`` within 10 % of its own long single read (29.1 ns), not the 19 to 20 ns of a read cut off at 20 ns. The ``tail_halved`` faults fail ``ugb`` (44.4 MHz at ``ss_hot``) and ``cm_settle`` (39.2 ns at ``ss_hot``) in sign-off. ``cmstep`` on that copy in the project's own tests is not written; sign-off's fault run is the only place it runs.
    * - 14
      - The final common mode is vcm plus about 1.13 times the OTA's input error, which is its offset plus the static error of 50 dB of gain. A 10 mV final-value check therefore fails a die whose offset still meets the ``offset`` row.
      - minor

@@ -665,14 +665,25 @@ proc ::ilot::ota::small_signal {spec plan op} {
         set $name [dict get $devices $name]
     }
 
-    # Output resistance of each cascode
-    set fold_r [expr {1.0 / ([dict get $pair gds] + [dict get $fold gds])}]
-    set pcasc_r [expr {1.0 / [dict get $pcasc gds]}]
-    set up [expr {$pcasc_r + (1 + [dict get $pcasc gm] * $pcasc_r) * $fold_r}]
-    set ncasc_r [expr {1.0 / [dict get $ncasc gds]}]
-    set down [expr {$ncasc_r + (1 + [dict get $ncasc gm] * $ncasc_r) / [dict get $mirror_out gds]}]
-    set rout [expr {$up * $down / ($up + $down)}]
-    set dc [expr {[dict get $pair gm] * $rout}]
+    # Output conductance of each cascode
+    # Work in conductances, so a zero gds gives a zero conductance and an infinite
+    # resistance or gain rather than a Tcl error.
+    set fold_g [expr {double([dict get $pair gds]) + [dict get $fold gds]}]
+    set pcasc_g [dict get $pcasc gds]
+    set up_g [expr {$pcasc_g * $fold_g / ($fold_g + $pcasc_g + [dict get $pcasc gm])}]
+    set ncasc_g [dict get $ncasc gds]
+    set mirror_g [dict get $mirror_out gds]
+    set down_g [expr {$ncasc_g * $mirror_g / ($mirror_g + $ncasc_g + [dict get $ncasc gm])}]
+    set out_g [expr {double($up_g) + $down_g}]
+    set fold_r [expr {1.0 / $fold_g}]
+    set up [expr {1.0 / $up_g}]
+    set down [expr {1.0 / $down_g}]
+    set rout [expr {1.0 / $out_g}]
+    set dc [expr {[dict get $pair gm] / $out_g}]
+
+    # Floor the loop model's conductance at a gain of 1e9. With no gds left the dominant
+    # pole would be zero, and Inf times zero is a domain error in Tcl. The UGB stays put.
+    set loop_g [expr {max($out_g, [dict get $pair gm] * 1e-9)}]
 
     # Node capacitances with the wiring allowances
     set fold_cap [expr {[dict get $pcasc cgg] + [dict get $fold cdd] + [dict get $pair cdd] + [target $spec pair drain_wiring]}]
@@ -682,8 +693,8 @@ proc ::ilot::ota::small_signal {spec plan op} {
     set input_cap [expr {[dict get $pair cgg] + [target $spec pair gate_wiring]}]
     set load [expr {[dict get $spec conditions cload] + $out_cap + $input_cap}]
 
-    set model [dict create dc $dc \
-        dominant [expr {1.0 / (2 * $pi * $rout * $load)}] \
+    set model [dict create dc [expr {[dict get $pair gm] / $loop_g}] \
+        dominant [expr {$loop_g / (2 * $pi * $load)}] \
         fold_pole [expr {[dict get $pcasc gm] / (2 * $pi * $fold_cap)}] \
         mirror_pole [expr {[dict get $mirror gm] / (2 * $pi * $mirror_cap)}] \
         mid_pole [expr {[dict get $ncasc gm] / (2 * $pi * $mid_cap)}]]

@@ -19,9 +19,14 @@ test cli-1.2 {an unknown command fails} -body {
     lindex [split [lindex [ilot frobnicate] 1] "\n"] end
 } -result {ilot: unknown command 'frobnicate'}
 
-test cli-1.3 {a command not built yet fails and says so} -body {
-    ilot report build/B
-} -result {1 {ilot: 'report' is not built yet: tclsh ilot.tcl report build/B}}
+test cli-1.3 {every command of the usage is built} -body {
+    lassign [ilot help] status output
+    list $status [string match "*not built yet*" $output]
+} -result {0 0}
+
+test cli-1.4 {report on a missing build fails naming its sizing file} -body {
+    ilot report build/absent -check
+} -match glob -result {1 {ilot: *build/absent/sizing.tcl: no such sizing file}}
 
 test cli-2.1 {check sizing passes the pair case} -body {
     lindex [ilot check sizing $case] 0

@@ -1,0 +1,1108 @@
+# Datasheet writer
+
+namespace eval ::ilot::datasheet {
+    variable here [file normalize [file dirname [info script]]]
+    variable project [file dirname $here]
+    variable typical tt
+    variable corners {tt ss_hot}
+    variable samples 40
+    variable seed 11
+    variable most_bytes 100000
+    variable predicted {gm_pair_ms {Pair gm} mS gain_db {DC gain} dB ugb_mhz UGB MHz}
+    variable units {dB dB MHz MHz deg ° ns ns uA µA mV mV nV/rtHz nV/√Hz um2 µm²}
+
+    # Data that each run appends to its bench's control block, and the figures it must print
+    variable outputs {
+        ac {lines {{wrdata loop.dat loop_db loop_deg}} data loop.dat
+            columns {frequency loop_db loop_deg} required {gain_db ugb_mhz pm_deg}}
+        cmstep {lines {{wrdata cmstep.dat cm1 cm2 deviation1 deviation2} {print band}} data cmstep.dat
+            columns {time cm1 cm2 deviation1 deviation2} required {read1_ns read2_ns settled1 settled2 band}}
+        offset {lines {} data "" columns {} required {vos_mv}}
+    }
+
+    # What the sizing file does not say about a block, after the architecture.
+    # Port functions may name a tt condition as @name@.
+    variable blocks {
+        rx_icmfb {
+            title "ICMFB OTA"
+            design {is the input common-mode feedback OTA of the ultrasound receive front end. It is a single-ended\
+                folded cascode on the SKY130 5 V devices. The NMOS input pair folds into PMOS current sources with\
+                PMOS cascodes, and the output is taken from a wide-swing NMOS cascode mirror. Every bias voltage is\
+                made inside the block from the current that `ibias` sinks.}
+            use {You hold `inp` at vcm and close the loop from `out` through the read network of the ADC\
+                (C_CM on `out`, C_SNS on `inn`), as the `cmstep` testbench does.}
+            ports {
+                vdd {supply "supply, @vdd@ at tt"}
+                vss {supply "ground and substrate"}
+                ibias {input "reference current into the block (@iref@)"}
+                inp {input "common-mode reference, held at vcm (@vcm@)"}
+                inn {input "sensed common mode from C_SNS"}
+                out {output "drives C_CM"}
+            }
+        }
+    }
+}
+
+foreach library {bench op lut} {
+    if {[info commands ::ilot::${library}::fail] eq ""} {
+        source [file join $::ilot::datasheet::here $library.tcl]
+    }
+}
+package require json
+package require csv
+namespace eval ::ilot::datasheet {
+    namespace import ::ilot::run::finite ::ilot::run::processors
+}
+
+# Report a fault and stop, naming the file at fault
+proc ::ilot::datasheet::fail {file message} {
+    return -code error -errorcode {ILOT DATASHEET} "$file: $message"
+}
+
+# Sign-off results
+
+# Read the sign-off report and check that it holds a figure for every row
+#
+# Python reads the JSON, because the Tcl reader ignores text after the
+# closing brace, so a file cut and joined to another would pass.
+proc ::ilot::datasheet::read_report {file block rows} {
+    if {![file isfile $file]} {
+        fail $file "no sign-off report (run signoff run signoff/$block.toml first)"
+    }
+    set dump {
+import json, sys
+with open(sys.argv[1], encoding="utf-8") as handle:
+    report = json.load(handle)
+if not isinstance(report, dict):
+    sys.exit("the top level is not an object")
+json.dump(report, sys.stdout, allow_nan=False)
+}
+    if {[catch {exec python3 -c $dump $file 2>@1} text]} {
+        set lines [lsearch -all -inline -not [split [string trim $text] \n] "child process exited abnormally"]
+        fail $file "is not a JSON sign-off report ([string trim [lindex $lines end]])"
+    }
+    set report [::json::json2dict $text]
+    foreach key {name verdict figures checks} {
+        if {![dict exists $report $key]} {
+            fail $file "has no '$key', so it is not a whole sign-off report"
+        }
+    }
+    if {[dict get $report name] ne $block} {
+        fail $file "is the sign-off of '[dict get $report name]', not of $block"
+    }
+    foreach row $rows {
+        set key spec.[dict get $row name]
+        if {![dict exists $report figures $key]} {
+            fail $file "has no figure $key, but the limits file has the row '[dict get $row name]'"
+        }
+        if {![finite [dict get $report figures $key]]} {
+            fail $file "figure $key is '[dict get $report figures $key]', not a finite number"
+        }
+    }
+    return $report
+}
+
+# Read every value of the sign-off's spec table, as a dict of row to {where value netlist} entries
+proc ::ilot::datasheet::read_values {file rows} {
+    set header {row where value unit netlist}
+    if {![file isfile $file]} {
+        fail $file "no sign-off values (run signoff run to write them)"
+    }
+    set lines [split [string map {\r ""} [::ilot::xschem::read_file $file "sign-off values"]] \n]
+    if {[catch {::csv::split [lindex $lines 0]} names] || $names ne $header} {
+        fail $file "line 1 is not the header '[join $header ,]'"
+    }
+    set values {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[catch {::csv::split $line} fields] || [llength $fields] != [llength $header]} {
+            fail $file "line $number is not a row of [llength $header] fields"
+        }
+        lassign $fields name where value unit netlist
+        if {![finite $value]} {
+            fail $file "line $number gives '$name' the value '$value', not a finite number"
+        }
+        dict lappend values $name [list $where $value $unit $netlist]
+    }
+
+    # Check that every row of the limits file has a value in its unit
+    foreach row $rows {
+        set name [dict get $row name]
+        if {![dict exists $values $name]} {
+            fail $file "has no value of the row '$name', which the limits file has"
+        }
+        if {[dict exists $row unit]} {
+            foreach entry [dict get $values $name] {
+                if {[lindex $entry 2] ne [dict get $row unit]} {
+                    fail $file "row '$name' is in [lindex $entry 2], but the limits file gives [dict get $row unit]"
+                }
+            }
+        }
+    }
+    return $values
+}
+
+# Judge one row on its values, returning its worst value, where it was found and its margin
+#
+# The worst is picked as bench and signoff pick it. The margin is taken on the
+# side that binds, relative to that limit, or in the row's unit when the limit is zero.
+proc ::ilot::datasheet::judge {row entries} {
+    set candidates [lmap entry $entries {lrange $entry 0 1}]
+    lassign [::ilot::bench::worst $row $candidates] where value
+    set margins {}
+    if {[dict exists $row min]} {
+        lappend margins [list [expr {$value - [dict get $row min]}] [dict get $row min]]
+    }
+    if {[dict exists $row max]} {
+        lappend margins [list [expr {[dict get $row max] - $value}] [dict get $row max]]
+    }
+    lassign [lindex [lsort -real -index 0 $margins] 0] amount limit
+    if {$limit == 0} {
+        set relative ""
+    } else {
+        set relative [expr {$amount / abs(double($limit))}]
+    }
+    set stretch [expr {[dict exists $row stretch] && [string is true -strict [dict get $row stretch]]}]
+    return [dict create where $where value $value margin $amount relative $relative \
+        met [expr {$amount >= 0}] stretch $stretch]
+}
+
+# Check that the worst of each row agrees with the figure of the sign-off report
+proc ::ilot::datasheet::check_figures {file report rows judged} {
+    foreach row $rows {
+        set name [dict get $row name]
+        set figure [dict get $report figures spec.$name]
+        set value [dict get $judged $name value]
+        if {abs($value - $figure) > 1e-6 * max(abs($figure), 1e-12)} {
+            fail $file "gives the worst of '$name' as $value at [dict get $judged $name where], but the report has $figure,\
+                so the two come from different runs"
+        }
+    }
+}
+
+# Return the git commit of the project and whether the tree has local changes
+proc ::ilot::datasheet::commit {} {
+    variable project
+    if {[catch {exec git -C $project rev-parse --short HEAD 2>@1} hash]} {
+        fail $project "git can't name the commit ([lindex [split $hash \n] 0])"
+    }
+    if {[catch {exec git -C $project status --porcelain 2>@1} status]} {
+        fail $project "git can't list the local changes ([lindex [split $status \n] 0])"
+    }
+    return [list $hash [expr {[string trim $status] ne ""}]]
+}
+
+# Return the inputs of the sign-off run that changed since, each as "path (why)"
+proc ::ilot::datasheet::changed_inputs {report folder} {
+    set changed {}
+    if {![dict exists $report inputs]} {
+        return $changed
+    }
+    dict for {path hash} [dict get $report inputs] {
+        set file [file join $folder $path]
+        if {![file isfile $file]} {
+            lappend changed "$path (gone)"
+        } elseif {[catch {exec sha256sum $file 2>@1} line] || [lindex $line 0] ne $hash} {
+            lappend changed "$path (changed)"
+        }
+    }
+    return $changed
+}
+
+# Operating point
+
+# Return the devices, the values and the log of the op run at a corner, running it when its log is missing or old
+proc ::ilot::datasheet::operating_point {build sizing corner} {
+    set block [dict get $sizing block]
+    set sizing_file [file join $build sizing.tcl]
+    set log [file join $build op $corner op.log]
+    set netlist [file join $build xschem $block.spice]
+    if {![file isfile $netlist]} {
+        fail $netlist "no block netlist (run tclsh ilot.tcl emit xschem [::ilot::bench::shown $build] first)"
+    }
+    if {![file isfile $log] || [file mtime $log] < [file mtime $netlist]} {
+        puts "datasheet: no op log at $corner newer than [::ilot::bench::shown $netlist], running the op"
+        flush stdout
+        ::ilot::op::run $build [list $corner]
+    }
+    set devices [::ilot::op::devices $sizing_file $sizing $block]
+    set measured [::ilot::op::parse $log [::ilot::xschem::read_file $log "ngspice log"] $devices]
+    return [list $devices $measured $log]
+}
+
+# Return the pins of every device of a cell on the nets of the top cell, by the op run's device names
+proc ::ilot::datasheet::flat_pins {sizing cell {path {}} {ports {}}} {
+    set body [dict get $sizing cells $cell]
+    set found {}
+    dict for {name device} [dict get $body devices] {
+        set pins {}
+        dict for {pin net} [dict get $device pins] {
+            dict set pins $pin [outer_net $net $path $ports]
+        }
+        dict set found [join [concat $path [list $name]] .] $pins
+    }
+    dict for {name instance} [::ilot::xschem::instances $body] {
+        set inner {}
+        foreach {port net} [dict get $instance pins] {
+            dict set inner $port [outer_net $net $path $ports]
+        }
+        set found [dict merge $found [flat_pins $sizing [dict get $instance cell] [concat $path [list $name]] $inner]]
+    }
+    return $found
+}
+
+# Return the top-cell name of a net inside a placed cell
+proc ::ilot::datasheet::outer_net {net path ports} {
+    if {[dict exists $ports $net]} {
+        return [dict get $ports $net]
+    }
+    if {[llength $path] == 0} {
+        return $net
+    }
+    return [join [concat $path [list $net]] .]
+}
+
+# Solve the node voltages of an op run from each device's Vds and Vgs, starting from the ground net
+proc ::ilot::datasheet::node_voltages {pins measured ground} {
+    set known [dict create $ground 0.0]
+    set changed 1
+    while {$changed} {
+        set changed 0
+        dict for {name nets} $pins {
+            if {![dict exists $measured devices $name]} {
+                continue
+            }
+            set values [dict get $measured devices $name]
+            set source [dict get $nets s]
+            set relations [list [dict get $nets d] vds [dict get $nets g] vgs]
+            if {![dict exists $known $source]} {
+                foreach {net key} $relations {
+                    if {[dict exists $known $net]} {
+                        dict set known $source [expr {[dict get $known $net] - [dict get $values $key]}]
+                        set changed 1
+                        break
+                    }
+                }
+            }
+            if {[dict exists $known $source]} {
+                foreach {net key} $relations {
+                    if {![dict exists $known $net]} {
+                        dict set known $net [expr {[dict get $known $source] + [dict get $values $key]}]
+                        set changed 1
+                    }
+                }
+            }
+        }
+    }
+    return $known
+}
+
+# Return the name, device entry and op values of the first pair device, with its Vsb
+proc ::ilot::datasheet::pair_point {sizing devices measured log} {
+    set block [dict get $sizing block]
+    set pair ""
+    foreach device $devices {
+        if {[dict get $device role] eq "pair"} {
+            set pair [dict get $device name]
+            break
+        }
+    }
+    if {$pair eq ""} {
+        fail $log "the op run has no device of role pair"
+    }
+    set path [lrange [split $pair .] 0 end-1]
+    set cell $block
+    foreach name $path {
+        set cell [dict get $sizing cells $cell instances $name cell]
+    }
+    set entry [dict get $sizing cells $cell devices [lindex [split $pair .] end]]
+    set pins [dict get [flat_pins $sizing $block] $pair]
+    set voltages [node_voltages [flat_pins $sizing $block] $measured vss]
+    foreach pin {s b} {
+        if {![dict exists $voltages [dict get $pins $pin]]} {
+            fail $log "the voltage of net [dict get $pins $pin] can't be solved from the devices' Vds and Vgs"
+        }
+    }
+    set vsb [expr {[dict get $voltages [dict get $pins s]] - [dict get $voltages [dict get $pins b]]}]
+    return [dict create name $pair device $entry values [dict get $measured devices $pair] vsb $vsb]
+}
+
+# Simulation runs for the plots
+
+# Return a bench deck's body with lines added at the end of its control block
+proc ::ilot::datasheet::append_control {file body lines} {
+    set all [split $body \n]
+    set ends [lsearch -all -exact [lmap line $all {string tolower [string trim $line]}] .endc]
+    if {[llength $ends] == 0} {
+        fail $file "has no .control block to add the data output to"
+    }
+    set added [concat {{set wr_singlescale} {set wr_vecnames}} $lines]
+    return [join [linsert $all [lindex $ends end] {*}$added] \n]
+}
+
+# Return the 40 offset samples of the bench command's last run, as {samples seeds netlist}, or nothing
+proc ::ilot::datasheet::bench_samples {build} {
+    variable typical
+    variable samples
+    set file [file join $build bench values.csv]
+    if {![file isfile $file]} {
+        return ""
+    }
+    set found {}
+    set seeds {}
+    foreach line [lrange [split [::ilot::xschem::read_file $file "bench values"] \n] 1 end] {
+        lassign [split $line ,] bench run corner seed figure value
+        if {$bench eq "offset" && $corner eq $typical && $seed ne "" && $figure eq "vos_mv"} {
+            if {![finite $value]} {
+                fail $file "sample $run has vos_mv '$value', not a finite number"
+            }
+            lappend found $value
+            lappend seeds $seed
+        }
+    }
+    if {[llength $found] != $samples} {
+        return ""
+    }
+
+    # Take the netlist from the deck of the first sample, and skip results older than it
+    set deck [file join $build bench offset ${typical}_s1 bench.spice]
+    set netlist ""
+    if {[file isfile $deck]} {
+        regexp -line {^\.include\s+(\S+)} [::ilot::xschem::read_file $deck "bench deck"] -> netlist
+    }
+    if {$netlist eq "" || ![file isfile $netlist] || [file mtime $netlist] > [file mtime $file]} {
+        return ""
+    }
+    return [list $found [lsort -integer $seeds] $netlist]
+}
+
+# Run the ac and cmstep decks for their data, and the offset samples when asked
+proc ::ilot::datasheet::simulate {build sizing netlist library limits_file with_samples} {
+    variable corners
+    variable typical
+    variable samples
+    variable seed
+    variable outputs
+    set block [dict get $sizing block]
+    set picked [::ilot::bench::pick_corners $limits_file $corners]
+    set typical_corner [lindex [::ilot::bench::pick_corners $limits_file [list $typical]] 0]
+
+    # Plan one run a corner of ac, one cmstep at tt and the samples
+    set plan {}
+    foreach corner $picked {
+        lappend plan [list ac $corner [dict get $corner name] "" ""]
+    }
+    lappend plan [list cmstep $typical_corner $typical "" ""]
+    if {$with_samples} {
+        for {set index 1} {$index <= $samples} {incr index} {
+            lappend plan [list offset $typical_corner ${typical}_s$index [::ilot::bench::sample_seed $seed $index] $typical]
+        }
+    }
+
+    # Read each deck once, with the corner parameters it must not set
+    set corner_params {vdd}
+    foreach corner [concat $picked [list $typical_corner]] {
+        if {[dict exists $corner params]} {
+            lappend corner_params {*}[lmap key [dict keys [dict get $corner params]] {string tolower $key}]
+        }
+    }
+    set corner_params [lsort -unique $corner_params]
+    set decks {}
+    foreach entry $plan {
+        set bench [lindex $entry 0]
+        if {[dict exists $decks $bench]} {
+            continue
+        }
+        set file [file join $build xschem bench_$bench.spice]
+        if {![file isfile $file]} {
+            fail $file "no deck for the bench $bench"
+        }
+        lassign [::ilot::bench::read_deck $file $block [dict keys [dict get $sizing cells]] $corner_params] title body
+        dict set decks $bench [list $title [append_control $file $body [dict get $outputs $bench lines]]]
+    }
+
+    # Write one folder a run
+    set runs {}
+    foreach entry $plan {
+        lassign $entry bench corner label sample_seed sample_corner
+        lassign [dict get $decks $bench] title body
+        set folder [file join $build datasheet $bench $label]
+        file delete -force $folder
+        file mkdir $folder
+        ::ilot::xschem::write_file [file join $folder .spiceinit] $::ilot::bench::spiceinit
+        ::ilot::xschem::write_file [file join $folder bench.spice] \
+            [::ilot::bench::deck $title "$bench at $label" $library $corner $netlist $body $sample_seed]
+        lappend runs [dict create bench $bench label $label corner [dict get $corner name] \
+            sample_corner $sample_corner seed $sample_seed folder $folder \
+            required [dict get $outputs $bench required]]
+    }
+    set jobs [expr {min([processors], [llength $runs])}]
+    puts "datasheet: [llength $runs] runs on [::ilot::bench::shown $netlist], $jobs at once"
+    flush stdout
+    set outcomes [::ilot::bench::run_all $runs $jobs]
+    set errors {}
+    foreach outcome $outcomes {
+        if {[lindex $outcome 0] eq "error"} {
+            lappend errors [lindex $outcome 1]
+        }
+    }
+    if {[llength $errors] > 0} {
+        return -code error -errorcode {ILOT DATASHEET} \
+            "[llength $errors] of [llength $runs] datasheet runs failed:\n[join $errors \n]"
+    }
+    set results {}
+    foreach run $runs outcome $outcomes {
+        lappend results [dict merge $run [dict create figures [lindex $outcome 1]]]
+    }
+    return $results
+}
+
+# Read a data file of wrdata, checking its column names and that every value is a number
+proc ::ilot::datasheet::read_data {file columns} {
+    if {![file isfile $file]} {
+        fail $file "no data file (the run wrote none)"
+    }
+    set lines [split [string trim [::ilot::xschem::read_file $file "data file"]] \n]
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {$names ne $columns} {
+        fail $file "line 1 names the columns '$names', not '$columns'"
+    }
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[catch {llength $line} count] || $count != [llength $columns]} {
+            fail $file "line $number does not hold [llength $columns] values"
+        }
+        foreach value $line {
+            if {![finite $value]} {
+                fail $file "line $number holds '$value', not a finite number"
+            }
+        }
+        lappend rows $line
+    }
+    if {[llength $rows] < 2} {
+        fail $file "holds [llength $rows] rows of data, too few to plot"
+    }
+    return $rows
+}
+
+# Plots
+
+# Run gnuplot on a script written next to its image, and check the image
+proc ::ilot::datasheet::gnuplot {image script} {
+    variable most_bytes
+    if {[auto_execok gnuplot] eq ""} {
+        fail $image "gnuplot is not on PATH (bash .ci/install installs gnuplot-nox)"
+    }
+    set file [file rootname $image].gp
+    set text "set terminal pngcairo size 800,560 font 'sans,10' noenhanced\nset output [quoted $image]\n$script\nunset output\n"
+    ::ilot::xschem::write_file $file $text
+    file delete -force $image
+    if {[catch {exec gnuplot $file 2>@1} message]} {
+        set lines [lsearch -all -inline -not [split [string trim $message] \n] "child process exited abnormally"]
+        fail $file "gnuplot failed ([string trim [lindex $lines end]])"
+    }
+    if {![file isfile $image] || [file size $image] == 0} {
+        fail $image "gnuplot wrote no image"
+    }
+    if {[file size $image] >= $most_bytes} {
+        fail $image "is [file size $image] bytes, over the $most_bytes bytes that a plot may take"
+    }
+    return $image
+}
+
+# Return a gnuplot string
+proc ::ilot::datasheet::quoted {text} {
+    return '[string map {' ''} $text]'
+}
+
+# Plot the loop gain and phase of each corner from its data file
+proc ::ilot::datasheet::plot_loop {image files title} {
+    set magnitude {}
+    set phase {}
+    dict for {corner file} $files {
+        read_data $file {frequency loop_db loop_deg}
+        lappend magnitude "[quoted $file] skip 1 using 1:2 with lines linewidth 2 title [quoted $corner]"
+        lappend phase "[quoted $file] skip 1 using 1:3 with lines linewidth 2 title [quoted $corner]"
+    }
+    set script "set multiplot layout 2,1 title [quoted $title]\n"
+    append script "set logscale x\nset grid\nset key top right\n"
+    append script "set xtics ('1' 1, '10' 10, '100' 100, '1k' 1e3, '10k' 1e4, '100k' 1e5, '1M' 1e6, '10M' 1e7, '100M' 1e8, '1G' 1e9, '10G' 1e10)\n"
+    append script "set ylabel 'Loop gain (dB)'\n"
+    append script "plot [join $magnitude {, }], 0 with lines linecolor rgb 'black' dashtype 2 notitle\n"
+    append script "set ylabel 'Loop phase (deg)'\nset xlabel 'Frequency (Hz)'\n"
+    append script "plot [join $phase {, }]\n"
+    append script "unset multiplot"
+    return [gnuplot $image $script]
+}
+
+# Plot the common mode of both reads and its distance from the final value
+#
+# starts holds the time in ns at which each read begins, band the settling band in mV.
+proc ::ilot::datasheet::plot_cmstep {image file starts band title} {
+    read_data $file {time cm1 cm2 deviation1 deviation2}
+    lassign $starts first second
+    set data [quoted $file]
+    set script "set multiplot layout 2,1 title [quoted $title]\nset grid\n"
+    append script "set ylabel 'Common mode (V)'\nset xlabel 'Time (ns)'\n"
+    append script "plot $data skip 1 using (\$1*1e9):2 with lines linewidth 2 title 'read 1 (channel A)',\
+        $data skip 1 using (\$1*1e9):3 with lines linewidth 2 title 'read 2 (channel B)'\n"
+    append script "set logscale y\nset yrange \[0.01:500\]\nset xrange \[0:100\]\n"
+    append script "set ylabel 'Distance from final value (mV)'\nset xlabel 'Time from the start of the read (ns)'\n"
+    append script "plot $data skip 1 using (\$1*1e9-$first):(\$1*1e9 >= $first ? \$4*1e3 : 1/0) with lines linewidth 2 title 'read 1',\
+        $data skip 1 using (\$1*1e9-$second):(\$1*1e9 >= $second ? \$5*1e3 : 1/0) with lines linewidth 2 title 'read 2',\
+        $band with lines linecolor rgb 'black' dashtype 2 title [quoted [format "settling band, %.3g mV" $band]]\n"
+    append script "unset multiplot"
+    return [gnuplot $image $script]
+}
+
+# Plot the histogram of offset samples with their mean, mean +- 3 sigma and the limits
+proc ::ilot::datasheet::plot_offset {image samples limits title} {
+    if {[llength $samples] < 2} {
+        fail $image "needs at least two offset samples, not [llength $samples]"
+    }
+    lassign [::ilot::bench::statistics $samples] mean sigma
+    lassign $limits low high
+
+    # Count the samples in bins of 0.5 mV
+    set width 0.5
+    set counts {}
+    foreach sample $samples {
+        set bin [expr {$width * (floor($sample / $width) + 0.5)}]
+        dict incr counts [format %.4f $bin]
+    }
+    set text ""
+    foreach bin [lsort -real [dict keys $counts]] {
+        append text "$bin [dict get $counts $bin]\n"
+    }
+    set data [file rootname $image].dat
+    ::ilot::xschem::write_file $data $text
+    set top [expr {int(1.5 * [tcl::mathfunc::max {*}[dict values $counts]]) + 2}]
+    set script "set title [quoted $title]\nset grid\nset style fill solid 0.5\nset boxwidth $width\n"
+    append script "set xlabel 'Input offset (mV)'\nset ylabel 'Samples'\nset yrange \[0:$top\]\n"
+    append script "set xrange \[[expr {min($low, $mean - 3 * $sigma) - 1}]:[expr {max($high, $mean + 3 * $sigma) + 1}]\]\n"
+    append script "set arrow from $low,0 to $low,$top nohead linecolor rgb 'red' linewidth 2\n"
+    append script "set arrow from $high,0 to $high,$top nohead linecolor rgb 'red' linewidth 2\n"
+    foreach bound [list [expr {$mean - 3 * $sigma}] [expr {$mean + 3 * $sigma}]] {
+        append script "set arrow from $bound,0 to $bound,$top nohead linecolor rgb 'black' dashtype 2\n"
+    }
+    append script "set arrow from $mean,0 to $mean,$top nohead linecolor rgb 'black'\n"
+    append script "plot [quoted $data] using 1:2 with boxes title [quoted "[llength $samples] samples"],\
+        NaN with lines linecolor rgb 'black' title [quoted [format "mean %.2f mV" $mean]],\
+        NaN with lines linecolor rgb 'black' dashtype 2 title [quoted [format "mean - 3 sigma, mean + 3 sigma (%.2f, %.2f mV)" \
+            [expr {$mean - 3 * $sigma}] [expr {$mean + 3 * $sigma}]]],\
+        NaN with lines linecolor rgb 'red' linewidth 2 title [quoted "limits ($low, $high mV)"]"
+    return [gnuplot $image $script]
+}
+
+# Plot gm/ID against ID/W of each corner's curve, with the operating point as a mark
+#
+# curves holds a data file of ID/W in uA/um and gm/ID for each corner, point the
+# operating point as {ID/W gm/ID}.
+proc ::ilot::datasheet::plot_gm_id {image curves point title} {
+    set lines {}
+    dict for {corner file} $curves {
+        read_data $file {id_w_ua gm_id}
+        lappend lines "[quoted $file] skip 1 using 1:2 with lines linewidth 2 title [quoted "table at $corner"]"
+    }
+    lassign $point id_w gm_id
+    set script "set title [quoted $title]\nset grid\nset logscale x\nset format x '%g'\nset key bottom left\n"
+    append script "set xlabel 'ID/W (uA/um)'\nset ylabel 'gm/ID (1/V)'\n"
+    append script "plot [join $lines {, }], '-' using 1:2 with points pointtype 7 pointsize 1.5 linecolor rgb 'black'\
+        title [quoted [format "op run at tt, %.3g uA/um and %.3g 1/V" $id_w $gm_id]]\n$id_w $gm_id\ne"
+    return [gnuplot $image $script]
+}
+
+# Write a gm/ID curve from a lookup table in steps of 10 mV of VGS
+proc ::ilot::datasheet::write_curve {file table l vds vsb} {
+    set grid [dict get $table vgs]
+    set low [lindex $grid 0]
+    set count [expr {int(round(([lindex $grid end] - $low) / 0.01))}]
+    set text "id_w_ua gm_id\n"
+    for {set step 0} {$step <= $count} {incr step} {
+        set point [::ilot::lut::at $table $l [expr {$low + 0.01 * $step}] $vds $vsb]
+        append text [format "%.6g %.6g\n" [expr {1e6 * [dict get $point id_w]}] [dict get $point gm_id]]
+    }
+    ::ilot::xschem::write_file $file $text
+    return $file
+}
+
+# Text
+
+# Return a list as words joined by commas and a last "and"
+proc ::ilot::datasheet::series {words} {
+    if {[llength $words] < 2} {
+        return [join $words]
+    }
+    return "[join [lrange $words 0 end-1] {, }] and [lindex $words end]"
+}
+
+# Return a number in four significant digits
+proc ::ilot::datasheet::number {value} {
+    return [format %.4g $value]
+}
+
+# Return a unit as the datasheet writes it
+proc ::ilot::datasheet::unit {unit} {
+    variable units
+    if {[dict exists $units $unit]} {
+        return [dict get $units $unit]
+    }
+    return $unit
+}
+
+# Return a value with its unit
+proc ::ilot::datasheet::with_unit {value unit} {
+    set shown [unit $unit]
+    if {$shown eq "°"} {
+        return "[number $value]°"
+    }
+    return "[number $value] $shown"
+}
+
+# Return a row's limit as text
+proc ::ilot::datasheet::limit_text {row} {
+    set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
+    if {[dict exists $row min] && [dict exists $row max]} {
+        return "[number [dict get $row min]] to [with_unit [dict get $row max] $unit]"
+    }
+    if {[dict exists $row min]} {
+        return "≥ [with_unit [dict get $row min] $unit]"
+    }
+    return "≤ [with_unit [dict get $row max] $unit]"
+}
+
+# Return the specification table
+proc ::ilot::datasheet::spec_table {rows judged} {
+    set text "| Row | Limit | Worst | Where | Margin | Status |\n|---|---|---|---|---|---|\n"
+    foreach row $rows {
+        set name [dict get $row name]
+        set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
+        set about [expr {[dict exists $row about] ? [dict get $row about] : $name}]
+        dict with judged $name {
+            if {$relative eq ""} {
+                set shown_margin [with_unit $margin $unit]
+            } else {
+                set shown_margin [format "%.1f %%" [expr {100 * $relative}]]
+            }
+            set status [expr {$met ? "met" : "missed"}]
+            if {$stretch} {
+                append status " (stretch)"
+            }
+            append text "| [string toupper $about 0 0] (`$name`) | [limit_text $row] | [with_unit $value $unit] | $where\
+                | $shown_margin | $status |\n"
+        }
+    }
+    return $text
+}
+
+# Return the prediction table, with the simulated values when the check passed them in
+proc ::ilot::datasheet::prediction_table {sizing checked} {
+    variable corners
+    variable predicted
+    set text ""
+    if {[dict size $checked] == 0} {
+        append text "| Corner |"
+        foreach {key name unit} $predicted {
+            append text " $name ($unit) |"
+        }
+        append text "\n|---|[string repeat ---| [expr {[llength $predicted] / 3}]]\n"
+        foreach corner $corners {
+            append text "| $corner |"
+            foreach {key name unit} $predicted {
+                append text " [shown_prediction $sizing $corner $key] |"
+            }
+            append text "\n"
+        }
+        return $text
+    }
+    append text "| Corner | Figure | Predicted | Simulated | Difference |\n|---|---|---|---|---|\n"
+    foreach corner $corners {
+        foreach {key name unit} $predicted {
+            set guess [shown_prediction $sizing $corner $key]
+            set value ""
+            if {[dict exists $checked $corner $key]} {
+                set value [dict get $checked $corner $key]
+            }
+            set simulated [expr {[finite $value] ? [number $value] : "none"}]
+            set difference "–"
+            if {[finite $value] && [finite $guess]} {
+                if {$unit eq "dB"} {
+                    set difference [format "%+.2f dB" [expr {$value - $guess}]]
+                } elseif {$guess != 0} {
+                    set difference [format "%+.1f %%" [expr {100.0 * ($value - $guess) / abs($guess)}]]
+                }
+            }
+            append text "| $corner | $name ($unit) | $guess | $simulated | $difference |\n"
+        }
+    }
+    return $text
+}
+
+# Return a prediction of the sizing file, or "none"
+proc ::ilot::datasheet::shown_prediction {sizing corner key} {
+    if {![dict exists $sizing predictions $corner $key] || ![finite [dict get $sizing predictions $corner $key]]} {
+        return none
+    }
+    return [number [dict get $sizing predictions $corner $key]]
+}
+
+# Return the device table, with gm/ID and region at tt from the op run
+proc ::ilot::datasheet::device_table {sizing devices measured temp} {
+    set entries [flat_entries $sizing [dict get $sizing block]]
+    set text "| Device | Type | Role | W (µm) | L (µm) | Fingers | gm/ID at tt (1/V) | Region at tt |\n"
+    append text "|---|---|---|---|---|---|---|---|\n"
+    foreach row [::ilot::op::rows $devices $measured $temp] {
+        set name [dict get $row name]
+        set entry [dict get $entries $name]
+        set fingers [dict get $entry nf]
+        if {[dict get $entry m] != 1} {
+            append fingers " × [dict get $entry m]"
+        }
+        set region [dict get {sat saturation weak "weak inversion" triode triode stack "in a bias stack, not judged"} \
+            [dict get $row region]]
+        set gm_id [expr {[dict get $row id_ua] > 0 ? [format %.1f [expr {[dict get $row gm_us] / [dict get $row id_ua]}]] : "–"}]
+        append text "| `$name` | [dict get $entry type] | [dict get $entry role] | [number [dict get $entry w]]\
+            | [number [dict get $entry l]] | $fingers | $gm_id | $region |\n"
+    }
+    return $text
+}
+
+# Return every device entry of a cell and the cells it places, by the op run's device names
+proc ::ilot::datasheet::flat_entries {sizing cell {path {}}} {
+    set body [dict get $sizing cells $cell]
+    set found {}
+    dict for {name device} [dict get $body devices] {
+        dict set found [join [concat $path [list $name]] .] $device
+    }
+    dict for {name instance} [::ilot::xschem::instances $body] {
+        set found [dict merge $found [flat_entries $sizing [dict get $instance cell] [concat $path [list $name]]]]
+    }
+    return $found
+}
+
+# Return a condition of a corner as text
+proc ::ilot::datasheet::condition {corner key} {
+    set value [expr {$key eq "vdd" ? [dict get $corner vdd] : [dict get $corner params $key]}]
+    switch -- $key {
+        vdd - vcm - vstep {return "[number $value] V"}
+        iref {return "[number [expr {1e6 * $value}]] µA"}
+        default {return "[number [expr {1e12 * $value}]] pF"}
+    }
+}
+
+# Writer
+
+# Write the datasheet of a build into doc/datasheets under root
+#
+# checked holds the simulated values of the prediction check, as a dict of
+# corner to {gm_pair_ms gain_db ugb_mhz}. Every input is read and every plot is
+# drawn before the old datasheet is replaced.
+proc ::ilot::datasheet::write {build {root ""} {checked {}}} {
+    global env
+    variable project
+    variable typical
+    variable corners
+    variable blocks
+    if {$root eq ""} {
+        set root $project
+    }
+    if {[catch {dict size $checked}]} {
+        return -code error -errorcode {ILOT DATASHEET} "the prediction check's values are not a dict: $checked"
+    }
+    set shown_build [::ilot::bench::shown $build]
+    set build [file normalize $build]
+    set sizing_file [file join $build sizing.tcl]
+    set sizing [::ilot::sizing::read $sizing_file]
+    set block [dict get $sizing block]
+    if {![dict exists $blocks $block]} {
+        fail $sizing_file "block $block has no description in the datasheet writer (known: [dict keys $blocks])"
+    }
+    set about [dict get $blocks $block]
+    set limits_file [file join $project signoff $block.limits.toml]
+    set rows [::ilot::bench::spec_rows $limits_file]
+    set typical_corner [lindex [::ilot::limits::pick $limits_file [list $typical]] 0]
+
+    # Take the limits of the offset row for the histogram
+    set offset_limits ""
+    foreach row $rows {
+        if {[lindex [::ilot::bench::row_figure $row] 0] eq "offset" && [dict exists $row min] && [dict exists $row max]} {
+            set offset_limits [list [dict get $row min] [dict get $row max]]
+        }
+    }
+    if {$offset_limits eq ""} {
+        fail $limits_file "no two-sided row of the offset bench, which the histogram marks"
+    }
+    puts "datasheet: $block from [::ilot::bench::shown $sizing_file]"
+    flush stdout
+
+    # Check the ports against the block's port table
+    set ports [dict get $sizing ports]
+    foreach port $ports {
+        if {![dict exists $about ports $port]} {
+            fail $sizing_file "port $port of $block is not in the datasheet writer's port table ([dict keys [dict get $about ports]])"
+        }
+    }
+
+    # Read the last sign-off run
+    set signoff [file join [file dirname $build] signoff $block]
+    set report_file [file join $signoff report.json]
+    set values_file [file join $signoff spec values.csv]
+    set report [read_report $report_file $block $rows]
+    set values [read_values $values_file $rows]
+    set judged {}
+    foreach row $rows {
+        dict set judged [dict get $row name] [judge $row [dict get $values [dict get $row name]]]
+    }
+    check_figures $values_file $report $rows $judged
+    set netlists [lsort -unique [concat {*}[lmap {name entries} $values {lmap entry $entries {lindex $entry 3}}]]]
+    set changed [changed_inputs $report [file dirname [file dirname $build]]]
+    lassign [commit] hash dirty
+    puts "datasheet: sign-off [dict get $report verdict] in [::ilot::bench::shown $report_file], [llength $rows] rows"
+    flush stdout
+
+    # Operating point at tt
+    lassign [operating_point $build $sizing $typical] devices measured op_log
+    set pair [pair_point $sizing $devices $measured $op_log]
+
+    # Simulate the plots' data
+    set library [file join $env(PDK_ROOT) [dict get $sizing kit] libs.tech combined sky130.lib.spice]
+    if {![file isfile $library]} {
+        fail $library "no combined model library in the kit"
+    }
+    lassign [::ilot::bench::pick_netlist $build $block 0] netlist netlist_kind
+    set bench_samples [bench_samples $build]
+    set results [simulate $build $sizing $netlist $library $limits_file [expr {$bench_samples eq ""}]]
+    if {$bench_samples ne ""} {
+        lassign $bench_samples offsets seeds sample_netlist
+        set sample_source "the bench command's last run (`[::ilot::bench::shown [file join $build bench values.csv]]`)"
+    } else {
+        set offsets {}
+        set seeds {}
+        foreach result $results {
+            if {[dict get $result bench] eq "offset"} {
+                lappend offsets [dict get $result figures vos_mv]
+                lappend seeds [dict get $result seed]
+            }
+        }
+        set sample_netlist $netlist
+        set sample_source "runs of the offset deck for this datasheet"
+    }
+
+    # Draw the plots into the build first
+    set staging [file join $build datasheet plots]
+    file delete -force $staging
+    file mkdir $staging
+    set loop_files {}
+    set figures {}
+    set cmstep_figures {}
+    foreach result $results {
+        set bench [dict get $result bench]
+        if {$bench eq "ac"} {
+            dict set loop_files [dict get $result corner] [file join [dict get $result folder] loop.dat]
+            dict set figures [dict get $result corner] [dict get $result figures]
+        } elseif {$bench eq "cmstep"} {
+            set cmstep_file [file join [dict get $result folder] cmstep.dat]
+            set cmstep_figures [dict get $result figures]
+        }
+    }
+    set kind_text [expr {$netlist_kind eq "schematic" ? "schematic" : "extracted layout"}]
+    set images {}
+    lappend images [plot_loop [file join $staging ${block}_loop.png] $loop_files \
+        "Loop gain of $block in unity feedback ($kind_text)"]
+    set starts {}
+    foreach read {1 2} {
+        lappend starts [expr {1e9 * [dict get $cmstep_figures settled$read] - [dict get $cmstep_figures read${read}_ns]}]
+    }
+    set band_mv [expr {1e3 * [dict get $cmstep_figures band]}]
+    lappend images [plot_cmstep [file join $staging ${block}_cmstep.png] $cmstep_file $starts $band_mv \
+        "Common mode of the ADC nodes in cmstep at $typical ($kind_text)"]
+    lappend images [plot_offset [file join $staging ${block}_offset.png] $offsets $offset_limits \
+        "Input offset of $block, [llength $offsets] mismatch samples at $typical"]
+
+    # Draw gm/ID of the pair's device at its own Vds and Vsb
+    set device [dict get $pair device]
+    set type [dict get $device type]
+    set length [dict get $device l]
+    set vds [expr {abs([dict get $pair values vds])}]
+    set vsb [expr {abs([dict get $pair vsb])}]
+    set curves {}
+    foreach corner $corners {
+        set table [::ilot::lut::load [file join $project luts] $type $corner]
+        dict set curves $corner [write_curve [file join $build datasheet gm_id_$corner.dat] $table $length $vds $vsb]
+        if {$corner eq $typical} {
+            set typical_table $table
+        }
+    }
+    set width [expr {[dict get $device w] * [dict get $device m]}]
+    set pair_id_w [expr {1e6 * abs([dict get $pair values id]) / $width}]
+    set pair_gm_id [expr {abs([dict get $pair values gm] / [dict get $pair values id])}]
+    lappend images [plot_gm_id [file join $staging ${block}_gm_id.png] $curves [list $pair_id_w $pair_gm_id] \
+        [format "gm/ID of %s at L = %g um, Vds = %.2f V, Vsb = %.2f V" $type $length $vds $vsb]]
+    set table_point [::ilot::lut::vgs_for_id_w $typical_table $length [expr {1e-6 * $pair_id_w}] $vds $vsb]
+    set table_gm_id [dict get $table_point gm_id]
+
+    # Compose the text
+    set text "<!-- Written by: tclsh ilot.tcl report $shown_build -->\n"
+    append text "# $block, the [dict get $about title]\n\n"
+    set pair_names {}
+    foreach row $devices {
+        if {[dict get $row role] eq "pair"} {
+            lappend pair_names `[dict get $row name]`
+        }
+    }
+    set tail ""
+    foreach row [::ilot::op::rows $devices $measured [dict get $typical_corner temp]] {
+        if {[dict get $row role] eq "tail"} {
+            set tail [format " and %.1f µA in the tail (`%s`)" [dict get $row id_ua] [dict get $row name]]
+        }
+    }
+    append text "`$block` [string map {"\n" " "} [dict get $about design]]\
+        The input pair ([join $pair_names { and }])\
+        has [dict get $device nf] fingers of [number [dict get $device wf]] µm at L = [number $length] µm in each device.\
+        At tt the op run of the schematic gives [format %.1f [dict get $measured idd_ua]] µA from `vdd`, the reference included,$tail.\n\n"
+    append text "[string map {"\n" " "} [dict get $about use]] The testbenches take vcm = [condition $typical_corner vcm],\
+        `ibias` = [condition $typical_corner iref] and a load of [condition $typical_corner cload] on `out`.\n\n"
+
+    # Ports
+    append text "## Ports\n\n| Port | Direction | Function |\n|---|---|---|\n"
+    foreach port $ports {
+        lassign [dict get $about ports $port] direction function
+        set map {}
+        foreach key {vdd vcm iref} {
+            lappend map @$key@ [condition $typical_corner $key]
+        }
+        append text "| `$port` | $direction | [string map $map $function] |\n"
+    }
+
+    # Specification
+    set kinds [lmap kind $netlists {expr {$kind eq "layout" ? "the extracted layout" : "the $kind"}}]
+    append text "\n## Specification\n\n"
+    append text "Every row below comes from the last sign-off run on [series $kinds].\
+        The worst value is the least for a lower limit, the greatest for an upper limit and the one farthest from the middle\
+        for a two-sided row. The margin is taken to the limit that binds, relative to it. The offset row is judged on the mean\
+        and three sigma of its mismatch samples, so its two values are mean − 3σ and mean + 3σ. A stretch row gates nothing.\n\n"
+    append text [spec_table $rows $judged]
+
+    # Plots
+    append text "\n## Loop gain\n\n"
+    append text "The `ac` testbench breaks the unity-feedback loop at `out` with Tian's double injection.\
+        These runs use the [expr {$netlist_kind eq "schematic" ? "schematic, because no extracted netlist exists" : "extracted layout"}]\
+        (`[::ilot::bench::shown $netlist]`).\n\n"
+    append text "| Corner | DC gain (dB) | UGB (MHz) | Phase margin (°) |\n|---|---|---|---|\n"
+    foreach corner $corners {
+        append text "| $corner | [number [dict get $figures $corner gain_db]] | [number [dict get $figures $corner ugb_mhz]]\
+            | [number [dict get $figures $corner pm_deg]] |\n"
+    }
+    append text "\n!\[Loop gain and phase at [join $corners { and }]\]([file tail [lindex $images 0]])\n\n"
+
+    append text "## Common-mode step\n\n"
+    append text "The `cmstep` testbench drives the two reads of the read phase at $typical on the same netlist.\
+        Read 1 starts from the reset state with channel A's nodes vstep above vcm. Read 2 follows a cut-off read\
+        and the reset slot, with channel B's nodes vstep below vcm. The lower panel shows how far the common mode\
+        of each read is from its own final value, and the dashed line is the settling band of 0.5 % of vstep.\
+        Read 1 settles in [number [dict get $cmstep_figures read1_ns]] ns and read 2 in\
+        [number [dict get $cmstep_figures read2_ns]] ns.\n\n"
+    append text "!\[Common mode of both reads at $typical\]([file tail [lindex $images 1]])\n\n"
+
+    lassign [::ilot::bench::statistics $offsets] mean sigma
+    append text "## Offset\n\n"
+    append text [format "The %d mismatch samples at %s (seeds %s to %s) come from %s on \`%s\`.\
+        Their mean is %.2f mV and their sigma %.2f mV, so mean − 3σ is %.2f mV and mean + 3σ is %.2f mV.\
+        Sign-off draws its own samples, so its figures in the specification table differ.\n\n" \
+        [llength $offsets] $typical [lindex $seeds 0] [lindex $seeds end] $sample_source \
+        [::ilot::bench::shown $sample_netlist] $mean $sigma [expr {$mean - 3 * $sigma}] [expr {$mean + 3 * $sigma}]]
+    append text "!\[Histogram of the offset samples\]([file tail [lindex $images 2]])\n\n"
+
+    # Predictions
+    append text "## Predictions\n\n"
+    if {[dict size $checked] == 0} {
+        append text "The sizer predicts these figures from the lookup tables. No prediction check was passed in,\
+            so the table holds the predictions only.\n\n"
+    } else {
+        append text "The sizer predicts these figures from the lookup tables, and the prediction check simulates\
+            them on the schematic (the op run for the pair's gm, the `ac` testbench for the gain and the UGB).\n\n"
+    }
+    append text [prediction_table $sizing $checked]
+
+    # Devices
+    append text "\n## Devices\n\n"
+    append text "Every finger is [number [dict get $device wf]] µm wide. The gm/ID and the region come from the op run\
+        of the schematic at $typical (`[::ilot::bench::shown $op_log]`). A device is in saturation when\
+        |Vds| − |Vdsat| is at least 50 mV, and the lower members of a bias stack are not judged.\n\n"
+    append text [device_table $sizing $devices $measured [dict get $typical_corner temp]]
+    append text [format "\nThe plot gives gm/ID against ID/W of one %s finger at the pair's length from the lookup tables\
+        at %s, at the pair's own Vds and Vsb at %s. At the pair's current density (%.3g µA/µm) the table at %s\
+        gives a gm/ID of %.2f 1/V, and the op run gives %.2f 1/V (%+.1f %%).\n\n" \
+        $type [join $corners { and }] $typical $pair_id_w $typical $table_gm_id $pair_gm_id \
+        [expr {100.0 * ($table_gm_id - $pair_gm_id) / $pair_gm_id}]]
+    append text "!\[gm/ID against ID/W of the pair's device\]([file tail [lindex $images 3]])\n\n"
+
+    # Area
+    append text "## Area\n\n| Cell | Area (µm²) |\n|---|---|\n"
+    foreach key [lsort [dict keys [dict get $report figures] *.area_um2]] {
+        append text "| `[string range $key 0 end-9]` | [number [dict get $report figures $key]] |\n"
+    }
+
+    # Origin of the figures
+    set verdict [dict get $report verdict]
+    set passed {}
+    set open {}
+    set other {}
+    dict for {check result} [dict get $report checks] {
+        switch -- [dict get $result status] {
+            pass {lappend passed $check}
+            n/a {lappend open $check}
+            default {lappend other "$check ([dict get $result status])"}
+        }
+    }
+    append text "\n## Where the figures come from\n\n"
+    set version [expr {[dict exists $report version] ? " [dict get $report version]" : ""}]
+    append text "The specification table and the area come from `signoff run signoff/$block.toml` (signoff$version),\
+        whose verdict was SIGNOFF $verdict for $block. The checks [series $passed] passed"
+    if {[llength $other] > 0} {
+        append text ", [series $other] did not"
+    }
+    if {[llength $open] > 0} {
+        append text ", and [series $open] did not apply"
+    }
+    append text "."
+    if {[dict exists $report not_run] && [llength [dict get $report not_run]] > 0} {
+        append text " These checks did not run: [series [dict get $report not_run]]."
+    }
+    append text "\n"
+    set written [clock format [file mtime $report_file] -format {%Y-%m-%d %H:%M UTC} -gmt 1]
+    if {[dict exists $report date]} {
+        append text "The report is dated [dict get $report date].\n"
+    } else {
+        append text "The report carries no date, and its file was written at $written.\n"
+    }
+    if {[llength $changed] > 0} {
+        append text "These inputs of that run have changed since: [join $changed {, }].\n"
+    } elseif {[dict exists $report inputs] && [dict size [dict get $report inputs]] > 0} {
+        append text "Its [dict size [dict get $report inputs]] inputs (layouts, netlists, decks and fault patches) are unchanged.\n"
+    }
+    append text "The loop gain, the common-mode step, the device table and the gm/ID plot come from runs of this datasheet\
+        on the files of the build at commit $hash[expr {$dirty ? " with local changes" : ""}].\n"
+
+    # Replace the plots and then the page
+    set folder [file join $root doc datasheets]
+    file mkdir $folder
+    foreach image $images {
+        file copy -force $image [file join $folder [file tail $image].partial[pid]]
+    }
+    set page [file join $folder $block.md]
+    ::ilot::xschem::write_file $page.partial[pid] $text
+    foreach image $images {
+        file rename -force [file join $folder [file tail $image].partial[pid]] [file join $folder [file tail $image]]
+    }
+    file rename -force $page.partial[pid] $page
+    puts "datasheet: wrote [::ilot::bench::shown $page] and [llength $images] plots"
+    flush stdout
+    return $page
+}

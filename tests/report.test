@@ -1,0 +1,289 @@
+# Prediction check
+
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+source [file join $root lib report.tcl]
+source [file join $root lib ota.tcl]
+set cases [file join $root tests cases report]
+set block_case [file join $root tests cases rx_icmfb_block.sizing.tcl]
+set dropped_case [file join $cases gds_dropped.sizing.tcl]
+
+# Return the verdict of each judged pair of predicted and simulated values
+proc verdicts {figure corner pairs} {
+    lmap {predicted simulated} $pairs {
+        dict get [::ilot::report::judge $figure $corner $predicted $simulated] pass
+    }
+}
+
+# Return the pass flag and the note of one judged row
+proc outcome {figure predicted simulated} {
+    set row [::ilot::report::judge $figure tt $predicted $simulated]
+    list [dict get $row pass] [dict get $row note]
+}
+
+# Return a row with a given error, as judge makes it
+proc row_with {figure corner predicted simulated} {
+    ::ilot::report::judge $figure $corner $predicted $simulated
+}
+
+# Run ilot.tcl and return its exit status and output
+proc ilot {args} {
+    set status [catch {exec [info nameofexecutable] [file join $::root ilot.tcl] {*}$args 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    return [list $status $output]
+}
+
+puts "judging rows just inside and just past each tolerance"
+
+test report-1.1 {gm passes at 19.9 % and fails at 20.1 %, of either sign} -body {
+    verdicts gm_pair_ms tt {1.0 1.199 1.0 1.201 1.0 0.801 1.0 0.799}
+} -result {1 0 1 0}
+
+test report-1.2 {gain passes at 2.99 dB and fails at 3.01 dB, of either sign} -body {
+    verdicts gain_db tt {60 62.99 60 63.01 60 57.01 60 56.99}
+} -result {1 0 1 0}
+
+test report-1.3 {UGB passes at 24.9 % and fails at 25.1 %, of either sign} -body {
+    verdicts ugb_mhz tt {100 124.9 100 125.1 100 75.1 100 74.9}
+} -result {1 0 1 0}
+
+test report-1.4 {an error exactly at the limit passes} -body {
+    concat [verdicts gm_pair_ms tt [list 0.8554 [expr {0.8554 * 1.2}] 0.8554 [expr {0.8554 * 0.8}]]] \
+        [verdicts gain_db tt {60.39 63.39 60.39 57.39}] [verdicts ugb_mhz tt {87.22 109.025 87.22 65.415}]
+} -result {1 1 1 1 1 1}
+
+test report-1.5 {the error keeps its sign, relative or in dB} -body {
+    list [format %.3f [dict get [row_with gm_pair_ms tt 0.8 0.9] error]] \
+        [format %.3f [dict get [row_with ugb_mhz tt 100 90] error]] \
+        [format %.2f [dict get [row_with gain_db tt 60 58.5] error]]
+} -result {0.125 -0.100 -1.50}
+
+puts "judging missing and garbled values"
+
+test report-2.1 {a missing prediction is a failed row} -body {
+    outcome gain_db {} 64.9
+} -result {0 {no prediction}}
+
+test report-2.2 {an infinite prediction is a failed row, in each spelling} -body {
+    list [outcome gain_db Inf 64.9] [outcome gain_db inf 64.9] [outcome ugb_mhz -Inf 100]
+} -result {{0 {prediction is infinite (Inf)}} {0 {prediction is infinite (inf)}} {0 {prediction is infinite (-Inf)}}}
+
+test report-2.3 {a prediction that is NaN is a failed row} -body {
+    list [outcome gm_pair_ms NaN 0.86] [outcome gain_db nan 64.9]
+} -result {{0 {prediction is NaN}} {0 {prediction is NaN}}}
+
+test report-2.4 {a prediction that is not a number is a failed row} -body {
+    outcome gm_pair_ms 0.86mS 0.86
+} -result {0 {prediction '0.86mS' is not a number}}
+
+test report-2.5 {a simulation that printed no value is a failed row} -body {
+    list [outcome gain_db 63.45 {}] [outcome ugb_mhz 103.6 Inf]
+} -result {{0 {the simulation printed no value}} {0 {simulated value is infinite (Inf)}}}
+
+test report-2.6 {a zero prediction of a relative figure is a failed row} -body {
+    outcome ugb_mhz 0 100
+} -result {0 {prediction is zero, so it has no relative error}}
+
+test report-2.7 {an unknown figure fails} -body {
+    ::ilot::report::judge pm_deg tt 65 70
+} -returnCodes error -result {no tolerance for the figure 'pm_deg' (known: gm_pair_ms gain_db ugb_mhz)}
+
+test report-2.8 {a sizing without a corner's predictions fails each of its rows and names them} -body {
+    set sizing {predictions {tt {gm_pair_ms 0.8554 gain_db 63.45 ugb_mhz 103.6}}}
+    set simulated {tt {gm_pair_ms 0.86 gain_db 64.87 ugb_mhz 109.6} ss_hot {gm_pair_ms 0.73 gain_db 62.13 ugb_mhz 92.6}}
+    set rows [::ilot::report::judge_all $sizing {tt ss_hot} $simulated]
+    lassign [::ilot::report::table $rows] text failed
+    list [llength $rows] $failed [lindex [split [string trim $text] \n] end]
+} -result {6 {{gm_pair_ms at ss_hot} {gain_db at ss_hot} {ugb_mhz at ss_hot}} {prediction check: FAIL, 3 of 6 rows fail: gm_pair_ms at ss_hot, gain_db at ss_hot, ugb_mhz at ss_hot}}
+
+puts "picking the worst corner of each figure"
+
+test report-3.1 {the worst corner has the largest error, of either sign, in both orders} -body {
+    set first [list [row_with gm_pair_ms tt 1.0 1.05] [row_with gm_pair_ms ss_hot 1.0 0.90]]
+    set second [list [row_with gm_pair_ms tt 1.0 0.90] [row_with gm_pair_ms ss_hot 1.0 1.05]]
+    list [dict get [::ilot::report::worst $first gm_pair_ms] corner] [dict get [::ilot::report::worst $second gm_pair_ms] corner]
+} -result {ss_hot tt}
+
+test report-3.2 {the worst gain picks the larger dB error in both orders} -body {
+    set first [list [row_with gain_db tt 60 61] [row_with gain_db ss_hot 60 62.5]]
+    set second [list [row_with gain_db tt 60 62.5] [row_with gain_db ss_hot 60 61]]
+    list [dict get [::ilot::report::worst $first gain_db] corner] [dict get [::ilot::report::worst $second gain_db] corner]
+} -result {ss_hot tt}
+
+test report-3.3 {a row without an error counts as the worst} -body {
+    set rows [list [row_with ugb_mhz tt 100 180] [row_with ugb_mhz ss_hot {} 90]]
+    dict get [::ilot::report::worst $rows ugb_mhz] corner
+} -result ss_hot
+
+test report-3.4 {the table names the worst corner of each figure and passes when every row does} -body {
+    set sizing {predictions {tt {gm_pair_ms 0.8554 gain_db 63.45 ugb_mhz 103.6} ss_hot {gm_pair_ms 0.7201 gain_db 60.39 ugb_mhz 87.22}}}
+    set simulated {tt {gm_pair_ms 0.8602 gain_db 64.87 ugb_mhz 109.6} ss_hot {gm_pair_ms 0.7295 gain_db 62.13 ugb_mhz 92.6}}
+    lassign [::ilot::report::table [::ilot::report::judge_all $sizing {tt ss_hot} $simulated]] text failed
+    list $failed [lrange [split [string trim $text] \n] end-1 end]
+} -result {{} {{worst corner: gm_pair_ms ss_hot (+1.3 %), gain_db ss_hot (+1.74 dB), ugb_mhz ss_hot (+6.2 %)} {prediction check: PASS, 6 rows within tolerance}}}
+
+puts "checking the command's arguments"
+
+test report-4.1 {the report command takes a build and -check only} -body {
+    list [catch {::ilot::report::main {}} first] $first [catch {::ilot::report::main {build/B -all}} second] $second
+} -result {1 {usage: tclsh ilot.tcl report build/B ?-check?} 1 {usage: tclsh ilot.tcl report build/B ?-check?}}
+
+test report-4.2 {a build without a sizing file fails naming it} -body {
+    ilot report [file join [temporaryDirectory] absent] -check
+} -match glob -result {1 {ilot: */absent/sizing.tcl: no such sizing file}}
+
+puts "sizing the block's gain with gds terms set to zero"
+
+# Size the block at ss_hot once and solve its operating point there
+set spec [::ilot::spec::read [file join $root specs rx_icmfb.tcl]]
+::ilot::ota::load_tables [file join $root luts] ss_hot
+set ::ilot::ota::quiet 1
+set plan [dict create corner ss_hot finger [::ilot::ota::target $spec design finger_width] \
+    unit_n [::ilot::ota::target $spec bias unit_current] output_cap [::ilot::ota::target $spec output wiring]]
+dict set plan ref [dict create l [::ilot::ota::target $spec bias l] fingers 2]
+dict set plan ref_cascode [dict get $plan ref]
+set plan [::ilot::ota::design $spec $plan]
+set solved [::ilot::ota::solve $spec $plan ss_hot]
+set ::ilot::ota::quiet 0
+set sized [::ilot::ota::small_signal $spec $plan $solved]
+
+test report-5.1 {the PMOS cascode's gds at zero gives a finite gain more than 3 dB higher, and the same UGB} -body {
+    set op $solved
+    dict set op devices pcasc gds 0.0
+    set dropped [::ilot::ota::small_signal $spec $plan $op]
+    set rise [expr {[dict get $dropped gain_db] - [dict get $sized gain_db]}]
+    puts "  gain [format %.2f [dict get $sized gain_db]] dB, with the cascode's gds dropped [format %.2f [dict get $dropped gain_db]] dB"
+    list [::ilot::run::finite [dict get $dropped gain_db]] [expr {$rise > 3.0}] \
+        [expr {abs([dict get $dropped ugb_mhz] / [dict get $sized ugb_mhz] - 1) < 1e-3}]
+} -result {1 1 1}
+
+test report-5.2 {every gds at zero gives an infinite gain without an error, and every other figure finite} -body {
+    set op $solved
+    foreach name {pair fold pcasc pcasc_mirror ncasc ncasc_mirror mirror mirror_out} {
+        dict set op devices $name gds 0
+    }
+    set figures [::ilot::ota::small_signal $spec $plan $op]
+    set finite {}
+    foreach key {gm_pair_ms ugb_mhz pm_deg idd_ua settle_ns fold_over_tail offset_mv mismatch_mv vn_nv} {
+        lappend finite [::ilot::run::finite [dict get $figures $key]]
+    }
+    list [dict get $figures gain_db] [lsort -unique $finite] \
+        [dict get [::ilot::report::judge gain_db tt [format %.4g [dict get $figures gain_db]] 62.1] note]
+} -result {Inf 1 {prediction is infinite (inf)}}
+
+puts "running the check on a scratch build of the block"
+
+# Build the block's schematic and decks from the test case
+set build [makeDirectory report_build]
+file copy -force $block_case [file join $build sizing.tcl]
+exec [info nameofexecutable] [file join $root ilot.tcl] emit xschem $build
+set sizing [::ilot::sizing::read [file join $build sizing.tcl]]
+
+# Put a fake ngspice first on PATH that runs a shell body picked by the run folder
+proc fake_ngspice {choices} {
+    global env saved_path
+    set bin [makeDirectory fake_bin]
+    set script "#!/bin/sh\nhere=\$(/bin/pwd)\nrun=\$(basename \"\$(dirname \"\$here\")\")/\$(basename \"\$here\")\n"
+    append script "case \"\$run\" in\n"
+    foreach {pattern body} $choices {
+        append script "$pattern) $body ;;\n"
+    }
+    append script "esac\n"
+    spill [file join $bin ngspice] $script
+    file attributes [file join $bin ngspice] -permissions 0755
+    set saved_path $env(PATH)
+    set env(PATH) $bin:$env(PATH)
+}
+
+# Take the fake ngspice off PATH
+proc real_ngspice {} {
+    global env saved_path
+    set env(PATH) $saved_path
+}
+
+# Return the shell body that prints an op of the pair with a gm for each device
+proc op_output {gm} {
+    set lines [list ilot_op_begin {i(vdd) = -2.3e-04}]
+    foreach device [::ilot::op::devices sizing.tcl $::sizing rx_icmfb] {
+        if {[dict get $device role] ne "pair"} {
+            continue
+        }
+        foreach {parameter value} [list id 4.7e-05 gm $gm vds 1.8 vgs 0.9 vdsat 0.1 vth 0.8] {
+            lappend lines "@[dict get $device vector]\[$parameter\] = $value"
+        }
+    }
+    lappend lines ilot_op_end
+    return [join [lmap line $lines {format "echo '%s'" $line}] "; "]
+}
+
+test report-6.1 {an ngspice that prints nothing fails every row without a crash} -setup {
+    fake_ngspice {* {exit 0}}
+} -body {
+    set result [::ilot::report::check $build]
+    set notes [lsort -unique [lmap row [dict get $result rows] {dict get $row note}]]
+    list [llength [dict get $result failed]] $notes
+} -cleanup {
+    real_ngspice
+} -result {6 {{the simulation printed no value}}}
+
+test report-6.2 {an ac run without the UGB fails only the UGB rows} -setup {
+    fake_ngspice [list op/* [op_output 8.0e-04] ac/tt {echo 'gain_db = 64.8'} ac/ss_hot {echo 'gain_db = 61.2'}]
+} -body {
+    dict get [::ilot::report::check $build] failed
+} -cleanup {
+    real_ngspice
+} -result {{ugb_mhz at tt} {ugb_mhz at ss_hot}}
+
+test report-6.3 {the command exits 0 when every figure agrees, and 1 on the gds_dropped predictions} -setup {
+    fake_ngspice [list op/* [op_output 8.0e-04] ac/tt {echo 'gain_db = 64.8'; echo 'ugb_mhz = 105'} \
+        ac/ss_hot {echo 'gain_db = 61.2'; echo 'ugb_mhz = 90'}]
+} -body {
+    set passing [lindex [ilot report $build -check] 0]
+    set copy [makeDirectory report_copy]
+    file copy -force [file join $build xschem] $copy
+    file copy -force $dropped_case [file join $copy sizing.tcl]
+    lassign [ilot report $copy -check] failing output
+    list $passing $failing [lindex [split $output \n] end]
+} -cleanup {
+    real_ngspice
+} -match glob -result {0 1 {ilot: prediction check of */report_copy/sizing.tcl failed (gain_db at tt, gain_db at ss_hot)}}
+
+test report-6.4 {without -check the command passes the simulated values to the datasheet writer} -setup {
+    fake_ngspice [list op/* [op_output 8.0e-04] ac/tt {echo 'gain_db = 64.8'; echo 'ugb_mhz = 105'} \
+        ac/ss_hot {echo 'gain_db = 61.2'; echo 'ugb_mhz = 90'}]
+    namespace eval ::ilot::datasheet {}
+    proc ::ilot::datasheet::write {build root checked} {
+        set ::written [list $build $root $checked]
+    }
+} -body {
+    ::ilot::report::main [list $build]
+    lassign $::written written_build root checked
+    list [expr {$written_build eq $build}] $root [dict get $checked tt gain_db] [dict get $checked ss_hot ugb_mhz] \
+        [format %.2f [dict get $checked tt gm_pair_ms]]
+} -cleanup {
+    rename ::ilot::datasheet::write {}
+    real_ngspice
+} -result {1 {} 64.8 90 0.80}
+
+test report-7.1 {the check passes on the block's schematic at tt and ss_hot} -body {
+    lassign [ilot report $build -check] status output
+    puts $output
+    set table {}
+    set verdicts {}
+    foreach line [split $output \n] {
+        if {[regexp {^(gm_pair_ms|gain_db|ugb_mhz) +(\S+) +\S+ +(\S+) .*(PASS|FAIL)} $line -> figure corner simulated verdict]} {
+            dict set table $corner $figure $simulated
+            lappend verdicts $verdict
+        }
+    }
+    set ::simulated $table
+    list $status [lsort -unique $verdicts] [llength [dict keys $table]] [lindex [split $output \n] end]
+} -result {0 PASS 2 {prediction check: PASS, 6 rows within tolerance}}
+
+test report-7.2 {the predictions of the gds_dropped sizer fail both gain rows against the same simulation} -body {
+    set dropped [::ilot::sizing::read $dropped_case]
+    lassign [::ilot::report::table [::ilot::report::judge_all $dropped {tt ss_hot} $::simulated]] text failed
+    puts -nonewline $text
+    set failed
+} -result {{gain_db at tt} {gain_db at ss_hot}}
+
+finish

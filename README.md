@@ -35,9 +35,9 @@ bash .ci/install && make test
 | `tclsh ilot.tcl check pins build/B` | holds the labelled ports of each drawn cell to its netlist's, in order | built |
 | `tclsh ilot.tcl check sizing FILE` | reads a sizing file and reports its first fault | built |
 | `tclsh ilot.tcl bench build/B -corners {tt ss ff} -mc N -seed S` | runs the testbenches over corners and mismatch samples, on the extracted netlist when one exists | built |
-| `tclsh ilot.tcl report build/B` | compares predictions with simulation and writes the datasheet | not built yet |
+| `tclsh ilot.tcl report build/B ?-check?` | compares the sizer's predictions with ngspice on the schematic; without `-check` it then writes the datasheet from the last sign-off run | built |
 
-`make` chains the built commands into `build/rx_icmfb/`: the specification check, the sizer, the schematic, the layout, the guard-ring and port checks, and the operating point. `make luts` rebuilds the tables in place, and `make -j2 check-luts` rebuilds them under `build/luts/` and compares them with the committed ones, as CI does. A command that fails prints one line naming the file and the cause, exits non-zero, and leaves the earlier results in place.
+`make` chains the built commands into `build/rx_icmfb/`: the specification check, the sizer, the schematic, the layout, the guard-ring and port checks, the operating point and the prediction check. `make report` signs off and then writes the datasheet. `make luts` rebuilds the tables in place, and `make -j2 check-luts` rebuilds them under `build/luts/` and compares them with the committed ones, as CI does. A command that fails prints one line naming the file and the cause, exits non-zero, and leaves the earlier results in place.
 
 ## Specification file
 
@@ -171,6 +171,21 @@ With the first allowances the sizer predicted a phase margin of 67.6° to 69.9°
 
 `tclsh ilot.tcl bench build/rx_icmfb -corners {tt ss ff} -mc 40 -seed 11` runs the same decks on the extracted netlist (or the schematic with `-schematic`) at every corner and on 40 mismatch samples of the offset bench, with as many workers as cores, each run in its own folder under `build/rx_icmfb/bench/`. It prints each figure at each corner, its worst corner and the verdict of each row. A run that crashes or prints no number fails the command. On six cores it took 155 s.
 
+## Prediction check and datasheet
+
+`tclsh ilot.tcl report build/rx_icmfb -check` runs the operating point and the `ac` bench on the schematic at tt and ss_hot and compares them with the sizer's predictions: the pair's gm within 20 %, the DC gain within 3 dB and the UGB within 25 %. A prediction that is missing, infinite or not a number fails its row. In the `make` run of the committed sizes every row passed.
+
+| Figure | Corner | Predicted | Simulated | Error |
+|---|---|---|---|---|
+| Pair gm | tt | 0.855 mS | 0.860 mS | +0.6 % |
+| Pair gm | ss_hot | 0.720 mS | 0.730 mS | +1.3 % |
+| DC gain | tt | 63.45 dB | 64.87 dB | +1.42 dB |
+| DC gain | ss_hot | 60.39 dB | 62.13 dB | +1.74 dB |
+| UGB | tt | 103.6 MHz | 109.6 MHz | +5.8 % |
+| UGB | ss_hot | 87.2 MHz | 92.6 MHz | +6.2 % |
+
+The predicted UGB counts the extracted wiring and the simulated one runs on the schematic, so the simulation reads a little high. Without `-check`, `report` then writes the datasheet [`doc/datasheets/rx_icmfb.md`](doc/datasheets/rx_icmfb.md) from the last `signoff run`: ports, the specification table with each row's worst corner and margin, the predictions against simulation, the device table, the area, and plots of the loop gain, the two reads of `cmstep`, the offset samples and the pair's gm/ID.
+
 ## Sign-off
 
 The sign-off command is `signoff`, a tool that this project needs and does not contain. Run `signoff run signoff/rx_icmfb.toml` from the repository root. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, and no release is cut while that list holds a row. The specification's limits are locked copies (`signoff/*.limits.toml`), which `make lock` refreshes.
@@ -195,6 +210,15 @@ The sign-off command is `signoff`, a tool that this project needs and does not c
 | `pex` | pass | pass |
 | area | 577.95 µm² | 7921.4 µm² |
 | planted fault `guard_ring_removed` | caught by `check guard_ring` | |
+
+Each planted fault is a patch in `tests/faults/` that sign-off applies to a copy of the project.
+
+| Fault | What the patch breaks | Caught by |
+|---|---|---|
+| `tail_halved` | the tail is drawn and netlisted with 9 of its 19 fingers, the predictions left as sized | `spec:ugb`, 44.4 MHz at ss_hot |
+| `tail_halved_settling` | the same patch | `spec:cm_settle`, 39.2 ns at ss_hot |
+| `gds_dropped` | the sizer's gain loses the output PMOS cascode's gds, 8.7 to 10.7 dB too high | the prediction check, on the gain at tt and ss_hot |
+| `guard_ring_removed` | the pair is drawn without its guard ring | `check guard_ring` |
 
 The drains of the pair are the OTA's folding nodes, so the two drains are routed alike. `signoff extract signoff/rx_icmfb.toml rx_icmfb_pair` gives the pair's own wiring capacitance.
 
