@@ -1,0 +1,125 @@
+<!-- Written by: tclsh ilot.tcl report build/rx_icmfb -->
+# rx_icmfb, the ICMFB OTA
+
+`rx_icmfb` is the input common-mode feedback OTA of the ultrasound receive front end. It is a single-ended folded cascode on the SKY130 5 V devices. The NMOS input pair folds into PMOS current sources with PMOS cascodes, and the output is taken from a wide-swing NMOS cascode mirror. Every bias voltage is made inside the block from the current that `ibias` sinks. The input pair (`xpair.m1` and `xpair.m2`) has 28 fingers of 4 µm at L = 0.5 µm in each device. At tt the op run of the schematic gives 231.7 µA from `vdd`, the reference included, and 94.1 µA in the tail (`mtail`).
+
+You hold `inp` at vcm and close the loop from `out` through the read network of the ADC (C_CM on `out`, C_SNS on `inn`), as the `cmstep` testbench does. The testbenches take vcm = 1.65 V, `ibias` = 10 µA and a load of 1 pF on `out`.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| `vdd` | supply | supply, 3.3 V at tt |
+| `vss` | supply | ground and substrate |
+| `ibias` | input | reference current into the block (10 µA) |
+| `inp` | input | common-mode reference, held at vcm (1.65 V) |
+| `inn` | input | sensed common mode from C_SNS |
+| `out` | output | drives C_CM |
+
+## Specification
+
+Every row below comes from the last sign-off run on the extracted layout. The worst value is the least for a lower limit, the greatest for an upper limit and the one farthest from the middle for a two-sided row. The margin is taken to the limit that binds, relative to it. The offset row is judged on the mean and three sigma of its mismatch samples, so its two values are mean − 3σ and mean + 3σ. A stretch row gates nothing.
+
+| Row | Limit | Worst | Where | Margin | Status |
+|---|---|---|---|---|---|
+| DC loop gain in unity feedback, 1 pF load (`dc_gain`) | ≥ 50 dB | 61.89 dB | ss_hot | 23.8 % | met |
+| Unity-gain bandwidth, 1 pF load (`ugb`) | ≥ 80 MHz | 84.72 MHz | ss_hot | 5.9 % | met |
+| Phase margin at the unity-gain frequency, 1 pF load (`phase_margin`) | ≥ 60° | 65.07° | ss_cold | 8.4 % | met |
+| Common-mode step of vstep at the ADC input nodes settled to 0.5 % of the step (`cm_settle`) | ≤ 20 ns | 17.75 ns | ss_hot | 11.3 % | met |
+| Current from the supply, reference current included (`supply_current`) | ≤ 250 µA | 232 µA | ff_cold | 7.2 % | met |
+| Input offset, mean and three sigma over mismatch samples (`offset`) | -10 to 10 mV | 6.533 mV | tt, 3sigma of 40 samples | 34.7 % | met |
+| Input-referred noise density at 10 MHz (`input_noise`) | ≤ 10 nV/√Hz | 10.86 nV/√Hz | ss_hot | -8.6 % | missed (stretch) |
+| Bounding box of the laid-out block (`area`) | ≤ 2000 µm² | 7921 µm² | the bounding box of rx_icmfb | -296.1 % | missed (stretch) |
+
+## Loop gain
+
+The `ac` testbench breaks the unity-feedback loop at `out` with Tian's double injection. These runs use the schematic, because no extracted netlist exists (`build/rx_icmfb/xschem/rx_icmfb.spice`).
+
+| Corner | DC gain (dB) | UGB (MHz) | Phase margin (°) |
+|---|---|---|---|
+| tt | 64.87 | 109.6 | 70.29 |
+| ss_hot | 62.13 | 92.6 | 70.51 |
+
+![Loop gain and phase at tt and ss_hot](rx_icmfb_loop.png)
+
+## Common-mode step
+
+The `cmstep` testbench drives the two reads of the read phase at tt on the same netlist. Read 1 starts from the reset state with channel A's nodes vstep above vcm. Read 2 follows a cut-off read and the reset slot, with channel B's nodes vstep below vcm. The lower panel shows how far the common mode of each read is from its own final value, and the dashed line is the settling band of 0.5 % of vstep. Read 1 settles in 14.08 ns and read 2 in 14.87 ns.
+
+![Common mode of both reads at tt](rx_icmfb_cmstep.png)
+
+## Offset
+
+The 40 mismatch samples at tt (seeds 110001 to 110040) come from the bench command's last run (`build/rx_icmfb/bench/values.csv`) on `build/rx_icmfb/xschem/rx_icmfb.spice`. Their mean is -0.29 mV and their sigma 2.07 mV, so mean − 3σ is -6.49 mV and mean + 3σ is 5.91 mV. Sign-off draws its own samples, so its figures in the specification table differ.
+
+![Histogram of the offset samples](rx_icmfb_offset.png)
+
+## Predictions
+
+The sizer predicts these figures from the lookup tables, and the prediction check simulates them on the schematic (the op run for the pair's gm, the `ac` testbench for the gain and the UGB).
+
+| Corner | Figure | Predicted | Simulated | Difference |
+|---|---|---|---|---|
+| tt | Pair gm (mS) | 0.8554 | 0.8602 | +0.6 % |
+| tt | DC gain (dB) | 63.45 | 64.87 | +1.42 dB |
+| tt | UGB (MHz) | 103.6 | 109.6 | +5.8 % |
+| ss_hot | Pair gm (mS) | 0.7201 | 0.7295 | +1.3 % |
+| ss_hot | DC gain (dB) | 60.39 | 62.13 | +1.74 dB |
+| ss_hot | UGB (MHz) | 87.22 | 92.6 | +6.2 % |
+
+## Devices
+
+Every finger is 4 µm wide. The gm/ID and the region come from the op run of the schematic at tt (`build/rx_icmfb/op/tt/op.log`). A device is in saturation when |Vds| − |Vdsat| is at least 50 mV, and the lower members of a bias stack are not judged.
+
+| Device | Type | Role | W (µm) | L (µm) | Fingers | gm/ID at tt (1/V) | Region at tt |
+|---|---|---|---|---|---|---|---|
+| `mtail` | nfet_g5v0d10v5 | tail | 76 | 1.2 | 19 | 10.8 | saturation |
+| `mfoldp` | pfet_g5v0d10v5 | fold | 80 | 2 | 20 | 5.0 | saturation |
+| `mfoldn` | pfet_g5v0d10v5 | fold | 80 | 2 | 20 | 5.0 | saturation |
+| `mpcp` | pfet_g5v0d10v5 | pcasc | 72 | 0.8 | 18 | 11.8 | saturation |
+| `mpcn` | pfet_g5v0d10v5 | pcasc | 72 | 0.8 | 18 | 11.6 | saturation |
+| `mncp` | nfet_g5v0d10v5 | ncasc | 16 | 0.5 | 4 | 12.2 | saturation |
+| `mncn` | nfet_g5v0d10v5 | ncasc | 16 | 0.5 | 4 | 12.5 | saturation |
+| `mmirp` | nfet_g5v0d10v5 | mirror | 16 | 1.2 | 4 | 6.7 | saturation |
+| `mmirn` | nfet_g5v0d10v5 | mirror | 16 | 1.2 | 4 | 6.7 | saturation |
+| `mref` | nfet_g5v0d10v5 | ref | 8 | 1.2 | 2 | 10.8 | saturation |
+| `mrefc` | nfet_g5v0d10v5 | ref_cascode | 8 | 1.2 | 2 | 11.5 | saturation |
+| `mtr` | nfet_g5v0d10v5 | transfer | 4 | 1.2 | 1 | 10.8 | saturation |
+| `mtrc` | nfet_g5v0d10v5 | transfer_cascode | 4 | 1.2 | 1 | 11.5 | saturation |
+| `mpd` | pfet_g5v0d10v5 | pdiode | 4 | 2 | 1 | 5.0 | saturation |
+| `mpdc` | pfet_g5v0d10v5 | pdiode_cascode | 4 | 0.8 | 1 | 9.2 | saturation |
+| `mpsink` | nfet_g5v0d10v5 | pbias_sink | 4 | 1.2 | 1 | 10.8 | saturation |
+| `mnsrc` | pfet_g5v0d10v5 | nbias_source | 8 | 2 | 2 | 5.0 | saturation |
+| `mpbias1` | pfet_g5v0d10v5 | pbias | 4 | 1.2 | 1 | 1.2 | in a bias stack, not judged |
+| `mpbias2` | pfet_g5v0d10v5 | pbias | 4 | 1.2 | 1 | 1.4 | in a bias stack, not judged |
+| `mpbias3` | pfet_g5v0d10v5 | pbias | 4 | 1.2 | 1 | 1.6 | in a bias stack, not judged |
+| `mpbias4` | pfet_g5v0d10v5 | pbias | 4 | 1.2 | 1 | 2.0 | in a bias stack, not judged |
+| `mpbias5` | pfet_g5v0d10v5 | pbias | 4 | 1.2 | 1 | 2.8 | in a bias stack, not judged |
+| `mpbias6` | pfet_g5v0d10v5 | pbias | 4 | 1.2 | 1 | 7.1 | saturation |
+| `mnbias1` | nfet_g5v0d10v5 | nbias | 4 | 1.2 | 1 | 1.4 | in a bias stack, not judged |
+| `mnbias2` | nfet_g5v0d10v5 | nbias | 4 | 1.2 | 1 | 1.6 | in a bias stack, not judged |
+| `mnbias3` | nfet_g5v0d10v5 | nbias | 4 | 1.2 | 1 | 1.8 | in a bias stack, not judged |
+| `mnbias4` | nfet_g5v0d10v5 | nbias | 4 | 1.2 | 1 | 2.1 | in a bias stack, not judged |
+| `mnbias5` | nfet_g5v0d10v5 | nbias | 4 | 1.2 | 1 | 2.6 | in a bias stack, not judged |
+| `mnbias6` | nfet_g5v0d10v5 | nbias | 4 | 1.2 | 1 | 3.5 | in a bias stack, not judged |
+| `mnbias7` | nfet_g5v0d10v5 | nbias | 4 | 1.2 | 1 | 7.9 | saturation |
+| `xpair.m1` | nfet_g5v0d10v5 | pair | 112 | 0.5 | 28 | 18.3 | weak inversion |
+| `xpair.m2` | nfet_g5v0d10v5 | pair | 112 | 0.5 | 28 | 18.3 | weak inversion |
+
+The plot gives gm/ID against ID/W of one nfet_g5v0d10v5 finger at the pair's length from the lookup tables at tt and ss_hot, at the pair's own Vds and Vsb at tt. At the pair's current density (0.421 µA/µm) the table at tt gives a gm/ID of 18.18 1/V, and the op run gives 18.28 1/V (-0.5 %).
+
+![gm/ID against ID/W of the pair's device](rx_icmfb_gm_id.png)
+
+## Area
+
+| Cell | Area (µm²) |
+|---|---|
+| `rx_icmfb` | 7921 |
+| `rx_icmfb_pair` | 578 |
+
+## Where the figures come from
+
+The specification table and the area come from `signoff run signoff/rx_icmfb.toml` (signoff 1.6c), whose verdict was SIGNOFF PASS for rx_icmfb. The checks lock, drc, lvs, pex, spec and faults passed, and lef, rebuilt and goals did not apply.
+The report carries no date, and its file was written at 2026-12-20 00:46 UTC.
+Its 11 inputs (layouts, netlists, decks and fault patches) are unchanged.
+The loop gain, the common-mode step, the device table and the gm/ID plot come from runs of this datasheet on the files of the build at commit c7c1550.
