@@ -269,90 +269,27 @@ proc ::ilot::bench::parse {log text required} {
 proc ::ilot::bench::run_all {runs jobs} {
     variable state
     array unset state
-    set state(waiting) {}
-    for {set index 0} {$index < [llength $runs]} {incr index} {
-        lappend state(waiting) $index
-    }
-    set state(running) 0
-    set state(peak) 0
     set state(done) 0
     set state(total) [llength $runs]
     set state(runs) $runs
     set state(outcomes) [lrepeat [llength $runs] {}]
-    while {[llength $state(waiting)] > 0 || $state(running) > 0} {
-        while {[llength $state(waiting)] > 0 && $state(running) < $jobs} {
-            set index [lindex $state(waiting) 0]
-            set state(waiting) [lrange $state(waiting) 1 end]
-            start $index
-        }
-        if {$state(running) > 0} {
-            vwait ::ilot::bench::state(running)
-        }
-    }
+    ::ilot::run::pool [lmap run $runs {dict get $run folder}] bench.spice $jobs ::ilot::bench::ended
     return $state(outcomes)
 }
 
-# Start ngspice in one run's folder
-#
-# stdbuf keeps ngspice's output line-buffered, because otherwise a message on
-# stderr can land in the middle of a printed number.
-proc ::ilot::bench::start {index} {
+# Judge a run when ngspice ends
+proc ::ilot::bench::ended {index fault} {
     variable state
     set run [lindex $state(runs) $index]
-    set folder [dict get $run folder]
-    set log [open [file join $folder bench.log] w]
-    set here [pwd]
-    cd $folder
-    try {
-        set status [catch {open "|[list stdbuf -oL ngspice -b bench.spice 2>@1]" r} pipe]
-    } finally {
-        cd $here
-    }
-    if {$status} {
-        close $log
-        note_outcome $index [list error "[file join $folder bench.spice]: could not run ngspice: $pipe"]
-        return
-    }
-    fconfigure $pipe -blocking 0
-    fileevent $pipe readable [list ::ilot::bench::collect $index $pipe $log]
-    incr state(running)
-    set state(peak) [expr {max($state(peak), $state(running))}]
-}
-
-# Copy a run's output to its log, and judge the run when ngspice ends
-proc ::ilot::bench::collect {index pipe log} {
-    variable state
-    puts -nonewline $log [read $pipe]
-    if {![eof $pipe]} {
-        return
-    }
-    fconfigure $pipe -blocking 1
-    set status [catch {close $pipe} message options]
-    close $log
-    set run [lindex $state(runs) $index]
-    set folder [dict get $run folder]
-    set deck [file join $folder bench.spice]
-    set log_file [file join $folder bench.log]
-    if {$status} {
-        set code [dict get $options -errorcode]
-        switch -- [lindex $code 0] {
-            CHILDSTATUS {
-                set outcome [list error "$deck: ngspice exited with status [lindex $code 2] (see $log_file)"]
-            }
-            CHILDKILLED {
-                set outcome [list error "$deck: ngspice was killed by [lindex $code 2]"]
-            }
-            default {
-                set outcome [list error "$deck: ngspice failed: $message"]
-            }
-        }
+    set log_file [file join [dict get $run folder] bench.log]
+    if {$fault ne ""} {
+        set outcome [list error $fault]
     } elseif {[catch {parse $log_file [::ilot::xschem::read_file $log_file "ngspice log"] [dict get $run required]} values]} {
         set outcome [list error $values]
     } else {
         set outcome [list values $values]
     }
     note_outcome $index $outcome
-    incr state(running) -1
 }
 
 # Record a run's outcome and print its progress line

@@ -257,80 +257,13 @@ proc ::ilot::op::report {sizing corner devices measured temp} {
     return [list $pass $text]
 }
 
-# Run ngspice in each folder, at most jobs at once, and return each log's text
+# Run ngspice in each folder, at most jobs at once, and return each log's name
 proc ::ilot::op::run_decks {folders jobs} {
-    variable state
-    array unset state
-    set state(waiting) $folders
-    set state(running) 0
-    set state(faults) {}
-    set logs {}
-    while {[llength $state(waiting)] > 0 || $state(running) > 0} {
-        while {[llength $state(waiting)] > 0 && $state(running) < $jobs} {
-            set folder [lindex $state(waiting) 0]
-            set state(waiting) [lrange $state(waiting) 1 end]
-            start $folder
-        }
-        if {$state(running) > 0} {
-            vwait ::ilot::op::state(running)
-        }
+    set faults [lsearch -all -inline -not [::ilot::run::pool $folders op.spice $jobs] {}]
+    if {[llength $faults] > 0} {
+        return -code error -errorcode {ILOT OP} [join $faults \n]
     }
-    if {[llength $state(faults)] > 0} {
-        return -code error -errorcode {ILOT OP} [join $state(faults) \n]
-    }
-    foreach folder $folders {
-        lappend logs [file join $folder op.log]
-    }
-    return $logs
-}
-
-# Start ngspice in a run folder, which holds the deck and its .spiceinit
-proc ::ilot::op::start {folder} {
-    variable state
-    set log [open [file join $folder op.log] w]
-    set here [pwd]
-    cd $folder
-    try {
-        set status [catch {open "|[list ngspice -b op.spice 2>@1]" r} pipe]
-    } finally {
-        cd $here
-    }
-    if {$status} {
-        close $log
-        lappend state(faults) "[file join $folder op.spice]: could not run ngspice: $pipe"
-        return
-    }
-    fconfigure $pipe -blocking 0
-    fileevent $pipe readable [list ::ilot::op::collect $folder $pipe $log]
-    incr state(running)
-}
-
-# Copy a run's output to its log, and note how it ended
-proc ::ilot::op::collect {folder pipe log} {
-    variable state
-    puts -nonewline $log [read $pipe]
-    if {![eof $pipe]} {
-        return
-    }
-    fconfigure $pipe -blocking 1
-    set status [catch {close $pipe} message options]
-    close $log
-    if {$status} {
-        set code [dict get $options -errorcode]
-        set deck [file join $folder op.spice]
-        switch -- [lindex $code 0] {
-            CHILDSTATUS {
-                lappend state(faults) "$deck: ngspice exited with status [lindex $code 2] (see [file join $folder op.log])"
-            }
-            CHILDKILLED {
-                lappend state(faults) "$deck: ngspice was killed by [lindex $code 2]"
-            }
-            default {
-                lappend state(faults) "$deck: ngspice failed: $message"
-            }
-        }
-    }
-    incr state(running) -1
+    return [lmap folder $folders {file join $folder op.log}]
 }
 
 # Run the op at each corner and return the report text and the names of failed corners

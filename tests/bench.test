@@ -342,7 +342,7 @@ test bench-5.7 {the pool never runs more than -jobs decks at once} -body {
         set peak [expr {max($peak, $running)}]
     }
     list [llength $events] [expr {$peak <= 2}] [expr {$peak == min(2, [::ilot::bench::processors])}] \
-        [expr {$::ilot::bench::state(peak) <= 2}]
+        [expr {$::ilot::run::state(peak) <= 2}]
 } -cleanup {
     real_ngspice
 } -result {14 1 1 1}
