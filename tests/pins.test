@@ -9,7 +9,7 @@ set good [slurp [file join $cases rx_icmfb_pair.mag]]
 proc build_with {name layout} {
     set build [makeDirectory $name]
     file mkdir [file join $build layout] [file join $build xschem]
-    file copy -force [file join $::cases sizing.tcl] [file join $build sizing.tcl]
+    file copy -force [file join $::root tests cases rx_icmfb_pair.sizing.tcl] [file join $build sizing.tcl]
     file copy -force [file join $::cases rx_icmfb_pair.spice] [file join $build xschem rx_icmfb_pair.spice]
     if {$layout ne ""} {
         spill [file join $build layout rx_icmfb_pair.mag] $layout
