@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 SPEC := specs/rx_icmfb.tcl
 LIMITS := signoff/rx_icmfb.limits.toml
-SIZER := $(wildcard lib/*.tcl) $(wildcard luts/*/*.lut)
+SIZER := $(wildcard lib/*.tcl) $(wildcard luts/*/*/*.lut)
 
 .PHONY: all spec sizing xschem layout check-layout test signoff lock clean
 
@@ -65,27 +65,20 @@ report: signoff
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-# Build the lookup tables, one make job a device
-LUT_DEVICES := nfet_g5v0d10v5 pfet_g5v0d10v5
-LUT_CORNERS := -corners 'tt ss ff'
-
-# Give the PMOS a 2 um length too, for folding sources of low offset
-LUT_LENGTHS_nfet_g5v0d10v5 := 0.5 0.8 1.2
-LUT_LENGTHS_pfet_g5v0d10v5 := 0.5 0.8 1.2 2.0
+# Build the lookup tables that every specification needs, one ngspice run a
+# device, finger width and process, as many at once as there are cores
+LUT_SPECS := specs/*.tcl
 
 .PHONY: luts check-luts
 
-luts: $(addprefix luts-,$(LUT_DEVICES))
-
-luts-%:
-	tclsh ilot.tcl lut build -device $* -L '$(LUT_LENGTHS_$*)' $(LUT_CORNERS) -out luts/
+luts:
+	tclsh ilot.tcl lut build -specs '$(LUT_SPECS)' -out luts/
 
 # Rebuild the tables under build/ and compare them with the committed ones
-check-luts: $(addprefix check-luts-,$(LUT_DEVICES))
+check-luts:
+	rm -rf build/luts
+	tclsh ilot.tcl lut build -specs '$(LUT_SPECS)' -out build/luts/
 	tclsh ilot.tcl lut compare luts build/luts
-
-check-luts-%:
-	tclsh ilot.tcl lut build -device $* -L '$(LUT_LENGTHS_$*)' $(LUT_CORNERS) -out build/luts/
 
 clean:
 	rm -rf build

@@ -6,7 +6,7 @@ foreach source {sizing placement guard_ring xschem spec op lut ota pins bench re
 }
 
 set ilot_usage {
-    {lut    "lut build -device D -L {0.5 0.8 1.2} -corners {tt ss ff} -out luts/ | lut compare DIR_A DIR_B" ""}
+    {lut    "lut build -specs {specs/*.tcl} -out luts/ ?-jobs N? | lut build -device D -finger_width W -L {0.5 0.8 1.2} -tables {tt_27 ss_0 ss_85} -out luts/ ?-jobs N? | lut compare DIR_A DIR_B" ""}
     {size   "size ota -spec S -topology folded_cascode -out build/B ?-luts luts?" ""}
     {emit   "emit xschem build/B" ""}
     {check  "check sizing FILE | check guard_ring build/B | check pins build/B | check spec SPEC LIMITS" ""}
@@ -123,12 +123,12 @@ proc ilot_main {arguments} {
                 }
                 compare {
                     if {[llength $rest] != 3} {
-                        return -code error "usage: tclsh ilot.tcl lut compare DIR_A DIR_B"
+                        return -code error "usage: $::ilot::lut::usage_compare"
                     }
                     ::ilot::lut::compare [lindex $rest 1] [lindex $rest 2]
                 }
                 default {
-                    return -code error "usage: tclsh ilot.tcl lut build -device D -L {0.5 0.8 1.2} -corners {tt ss ff} -out luts/ | lut compare DIR_A DIR_B"
+                    return -code error [::ilot::lut::usage]
                 }
             }
         }

@@ -47,7 +47,7 @@ In this release the lookup tables and the sizer are built, and the whole OTA is 
    * - 7
      - The planted gds fault either crashes the sizer (Inf times 0 is a domain error in Tcl), which catches nothing, or, with only one gds dropped, moves the gain by 5.4 dB, which a factor-of-2 tolerance lets through.
      - serious
-     - A prediction is finite or is reported as failed. The tolerances are 3 dB on gain, 20 % on gm and 25 % on UGB, and the patch names the term it drops.
+     - A prediction is finite or is reported as failed. The tolerances are 3 dB on gain, 20 % on gm and 25 % on UGB, and the patch names the term it drops. The UGB is now held within 7 % to a prediction without wiring, because the check simulates the schematic (see the README's prediction check).
      - The sizer computes the gain from conductances, so a zero gds leaves it finite, and with every gds at zero it records an infinite gain without a Tcl error (``tests/report.test``). The ``gds_dropped`` fault drops the output PMOS cascode's gds, which raises the predicted gain by 8.7 dB at tt and 10.7 dB at ss_hot, and sign-off catches it through the prediction check. ``tests/report.test`` holds each tolerance just inside and just past and fails a missing, an infinite and a not-a-number prediction.
    * - 8
      - An estimate that counts only the folding-node pole overstates the phase margin. The mirror doublet costs about 8° and the cascode source nodes 2.5°, which leaves about 63° before extraction. A 1.2 µm PMOS cascode drops it to about 56°.
@@ -113,3 +113,28 @@ Two covering runs exist now, the study decks ``ngspice -b doc/studies/reset_resi
      - minor
      - No such row. The residual is shown once in the study deck, and the injected charge is the ADC's budget (under about 1.2 fC into ``inn``, which moves it by 1 mV).
      - The study deck (exists), where the reset network holds no part of the OTA and the residual only scales with the few millivolts that the read leaves. The ``cmstep`` bench carries no residual row.
+
+Third review
+------------
+
+The third review took up the sensor, the sizer's search, the second chip, the shared tables and the views before their design work. The rows below are those whose parts are built. The other cases of that review (16 to 18, 20 and 22) come with the sensor, the second chip and the views, and those parts stay on the pending list until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - 19
+     - Tables keyed only by process and temperature are written by every chip's ``lut build``. A chip with 5 µm fingers overwrites the 4 µm table of the same process and temperature, the last writer wins, the other chip's ``size`` is refused, and CI's rebuild-and-compare fails. The same happens for another length grid.
+     - serious
+     - Tables are keyed by device, finger width, process and temperature (``luts/nfet_g5v0d10v5/w4/ss_85.lut``), and the header repeats the key. One table set is built from the union of every specification's lengths, temperatures and finger widths, and a header that disagrees with its path is refused.
+     - ``tests/lut.test`` builds the plan of two specifications of 4 and 5 µm fingers and different length grids, in which no table path is written twice and each width holds its own union of lengths (``lut-8.3`` and ``lut-8.4``), writes every planned table with a stand-in simulator (``lut-8.6``), and refuses a table filed under another width, process or temperature than its header names (``lut-2.8b`` and ``lut-2.8c``). ``tests/ota.test`` loads both widths for the sizer from one set without touching either (``ota-10.1``) and refuses a finger width or temperature that no table holds, naming the ``lut build`` to run (``ota-10.2`` and ``ota-10.3``). CI rebuilds the committed set and compares it with ``make check-luts``.
+   * - 21
+     - The sensor needs MOS tables at 70 °C and a PNP table, which the OTA's five corners don't give, so ``size tsense`` would stop on a missing table in every CI run.
+     - minor
+     - ``make luts`` builds the union of every specification's processes and temperatures, and the PNP table.
+     - ``make luts`` and ``make check-luts`` build the union of every specification in ``specs/``, so a specification with 70 °C corners gets its own ``ss_70`` and ``ff_70`` tables. ``tests/lut.test`` plans such a specification next to the receive chip's (``lut-8.3``), and the sizer refuses it while the committed set lacks those tables (``ota-10.2``). The 70 °C tables enter the committed set with the second chip's specification, and the PNP table with the sensor, which are later issues.

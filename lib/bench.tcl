@@ -18,12 +18,14 @@ namespace eval ::ilot::bench {
     # Names that ngspice reads as functions under ngbehavior=hsa
     variable reserved {ln log exp}
     variable spiceinit "set ngbehavior=hsa\nset num_threads=1\n"
+    variable summary_format 1
 }
 
 source [file join $::ilot::bench::here sizing.tcl]
 source [file join $::ilot::bench::here xschem.tcl]
 source [file join $::ilot::bench::here limits.tcl]
 source [file join $::ilot::bench::here run.tcl]
+package require json::write
 namespace eval ::ilot::bench {
     namespace import ::ilot::run::finite ::ilot::run::processors
 }
@@ -642,6 +644,9 @@ proc ::ilot::bench::run {options} {
         dict set decks $bench [read_deck $file $block [dict keys [dict get $sizing cells]] [lsort -unique $corner_params]]
     }
 
+    # Drop the last summary, so a command that fails leaves none behind
+    file delete -force [file join $build bench summary.json]
+
     # Write one folder a run
     set runs {}
     foreach bench $benches {
@@ -761,8 +766,135 @@ proc ::ilot::bench::run {options} {
     }
     ::ilot::xschem::write_file [file join $build bench values.csv] $csv
 
-    lassign [report [lmap corner $corners {dict get $corner name}] $rows $measured] text failed
+    set corner_names [lmap corner $corners {dict get $corner name}]
+    lassign [report $corner_names $rows $measured] text failed
+    write_summary [file join $build bench summary.json] [dict create \
+        block $block command [command_line $options] netlist $netlist netlist_kind $netlist_kind \
+        limits [file normalize $limits_file] benches $benches corners $corner_names mc $mc seed $seed \
+        sample_corners [lmap corner $sample_corners {dict get $corner name}] runs [llength $runs] \
+        rows $rows measured $measured failed $failed \
+        inputs [list $netlist $sizing_file [file normalize $limits_file]]]
     return [list $text $failed [llength $runs]]
+}
+
+# Return the bench command line that a set of options stands for
+proc ::ilot::bench::command_line {options} {
+    variable default_benches
+    set line "tclsh ilot.tcl bench [dict get $options build]"
+    if {[llength [dict get $options corners]] > 0} {
+        append line " -corners \{[dict get $options corners]\}"
+    }
+    append line " -mc [dict get $options mc] -seed [dict get $options seed]"
+    if {[dict get $options limits] ne ""} {
+        append line " -limits [shown [dict get $options limits]]"
+    }
+    if {[dict get $options benches] ne $default_benches} {
+        append line " -benches \{[dict get $options benches]\}"
+    }
+    if {[dict get $options schematic]} {
+        append line " -schematic"
+    }
+    return $line
+}
+
+# Return a number as JSON text
+proc ::ilot::bench::json_number {value} {
+    if {![finite $value]} {
+        return -code error -errorcode {ILOT BENCH} "'$value' is not a finite number, so it can't be written as JSON"
+    }
+    return [format %.12g $value]
+}
+
+# Return a list of strings as a JSON array
+proc ::ilot::bench::json_strings {words} {
+    return [::json::write array {*}[lmap word $words {::json::write string $word}]]
+}
+
+# Write the summary of a run: its figures at each corner, its samples, and each row's worst and verdict
+#
+# The file is written beside its final name and then renamed, so it is never
+# found cut short.
+proc ::ilot::bench::write_summary {file run} {
+    variable summary_format
+    dict with run {}
+
+    # Figures, each corner's value and each sample
+    set figure_entries {}
+    dict for {figure values} $measured {
+        set corner_entries {}
+        dict for {corner value} [dict get $values corners] {
+            lappend corner_entries $corner [json_number $value]
+        }
+        set sample_entries {}
+        dict for {corner samples} [dict get $values samples] {
+            lappend sample_entries $corner [::json::write array {*}[lmap value $samples {json_number $value}]]
+        }
+        lappend figure_entries $figure [::json::write object \
+            corners [::json::write object {*}$corner_entries] samples [::json::write object {*}$sample_entries]]
+    }
+
+    # Rows, judged as the table judges them
+    set row_entries {}
+    foreach row $rows {
+        set figure [join [row_figure $row] .]
+        set entry [list name [::json::write string [dict get $row name]] figure [::json::write string $figure]]
+        foreach key {min max} {
+            if {[dict exists $row $key]} {
+                lappend entry $key [json_number [dict get $row $key]]
+            }
+        }
+        if {[dict exists $row unit]} {
+            lappend entry unit [::json::write string [dict get $row unit]]
+        }
+        set stretch [expr {[dict exists $row stretch] && [string is true -strict [dict get $row stretch]]}]
+        lappend entry stretch [expr {$stretch ? "true" : "false"}]
+        if {![dict exists $measured $figure]} {
+            lappend entry measured false
+        } else {
+            set values [dict get $measured $figure]
+            lassign [worst $row [candidates [dict get $values corners] [dict get $values samples]]] where value
+            set margin [margin $row $value]
+            lappend entry measured true where [::json::write string $where] worst [json_number $value] \
+                margin [json_number $margin] verdict [::json::write string [expr {$margin >= 0 ? "PASS" : "FAIL"}]]
+        }
+        lappend row_entries [::json::write object {*}$entry]
+    }
+
+    # Hash the inputs, so a reader can tell when they changed since
+    set input_entries {}
+    foreach input $inputs {
+        if {[catch {exec sha256sum $input 2>@1} line]} {
+            fail $input "sha256sum can't hash it for the summary ([lindex [split $line \n] 0])"
+        }
+        lappend input_entries $input [::json::write string [lindex $line 0]]
+    }
+
+    set seeds {}
+    if {$mc > 0} {
+        set seeds [list [sample_seed $seed 1] [sample_seed $seed $mc]]
+    }
+    set text [::json::write object \
+        format $summary_format \
+        block [::json::write string $block] \
+        command [::json::write string $command] \
+        written [::json::write string [clock format [clock seconds] -format {%Y-%m-%d %H:%M UTC} -gmt 1]] \
+        netlist [::json::write string $netlist] \
+        netlist_kind [::json::write string $netlist_kind] \
+        limits [::json::write string $limits] \
+        benches [json_strings $benches] \
+        corners [json_strings $corners] \
+        mc [format %d $mc] \
+        seed [format %d $seed] \
+        sample_corners [json_strings $sample_corners] \
+        sample_seeds [::json::write array {*}$seeds] \
+        runs [format %d $runs] \
+        figures [::json::write object {*}$figure_entries] \
+        rows [::json::write array {*}$row_entries] \
+        failed [json_strings $failed] \
+        inputs [::json::write object {*}$input_entries]]
+    ::ilot::xschem::write_file $file.partial "$text\n"
+    file rename -force $file.partial $file
+    return $file
 }
 
 # Run the benches and print the table; a failed row does not fail the command

@@ -25,15 +25,17 @@ namespace eval ::ilot::benches {
     variable settings {set undo_type memory; set top_is_subckt 0; set lvs_netlist 0; set spiceprefix 1; set bespice_listen_port {}}
     variable switch_model {.model rsw sw vt=0.5 vh=0 ron=500 roff=1e12}
 
-    # Read schedule of cmstep in ns: the opening reset, the non-overlap,
-    # the first read of copy 2, the reset slot and the judged read length
+    # Fixed parts of the cmstep schedule in ns: the opening reset and the non-overlap
     variable reset 4.5
     variable gap 0.5
-    variable first 20
-    variable tie 4
-    variable read 200
+    # Judged read length in settling allowances
+    variable hold 10
     # Half of each control edge in ns, so every switch turns at the scheduled instant
     variable edge 0.01
+    # Window in mV around vcm for both final common modes, set by the offset row
+    variable window 15
+    # Frequency of the noise figure in Hz
+    variable noise_frequency 10e6
 }
 
 # Report a fault and stop, naming the file at fault
@@ -53,12 +55,71 @@ proc ::ilot::benches::wanted {file sizing} {
     if {$found ne $ports} {
         fail $file "block $block has ports {$found}, but the testbenches drive {$ports} in that order"
     }
+
+    # Refuse a cmstep schedule before anything is written
+    if {"cmstep" in $names} {
+        if {![dict exists $sizing timing]} {
+            fail $file "holds no timing, which the cmstep testbench takes its read schedule from"
+        }
+        try {
+            schedule [dict get $sizing timing]
+        } trap {ILOT BENCHES} message {
+            fail $file $message
+        }
+    }
     return $names
+}
+
+# Format a number for a deck
+proc ::ilot::benches::number {value} {
+    return [format %.10g $value]
 }
 
 # Format a time in ns for a deck
 proc ::ilot::benches::ns {value} {
-    return [format %gn $value]
+    return [number $value]n
+}
+
+# Return the cmstep switch times in ns from the specification's timing
+#
+# The first read of copy 2 lasts the settling allowance, and channel B is read
+# one conversion period after that read starts. The reset slot fills the rest of
+# the period between two non-overlaps. Times are kept in whole picoseconds.
+proc ::ilot::benches::schedule {timing} {
+    variable reset
+    variable gap
+    variable hold
+    variable edge
+    foreach key {clock clocks_per_conversion settle} {
+        if {![dict exists $timing $key]} {
+            return -code error -errorcode {ILOT BENCHES} "timing has no $key for the cmstep schedule"
+        }
+    }
+    set period [expr {round(1e12 * [dict get $timing clocks_per_conversion] / double([dict get $timing clock]))}]
+    set settle [expr {round(1e12 * [dict get $timing settle])}]
+    set reset_ps [expr {round(1e3 * $reset)}]
+    set gap_ps [expr {round(1e3 * $gap)}]
+
+    # Place each switch time
+    set start [expr {$reset_ps + $gap_ps}]
+    set cut [expr {$start + $settle}]
+    set second [expr {$start + $period}]
+    set read [expr {$hold * $settle}]
+    set times [dict create reset $reset_ps start $start cut $cut tie_on [expr {$cut + $gap_ps}] \
+        tie_off [expr {$second - $gap_ps}] second $second read $read end1 [expr {$start + $read}] \
+        end2 [expr {$second + $read}] stop [expr {$second + $read + 1000}]]
+
+    # Keep every interval longer than its two control edges, so each PWL rises
+    set shortest [expr {round(2e3 * $edge)}]
+    set tie [expr {[dict get $times tie_off] - [dict get $times tie_on]}]
+    foreach {name length} [list "first read" $settle "reset slot" $tie] {
+        if {$length <= $shortest} {
+            return -code error -errorcode {ILOT BENCHES} [format \
+                "timing gives a cmstep %s of %g ns, not longer than the %g ns of its two control edges" \
+                $name [expr {$length / 1e3}] [expr {$shortest / 1e3}]]
+        }
+    }
+    dict map {name time} $times {number [expr {$time / 1e3}]}
 }
 
 # Return a PWL control that is 1 during each {on off} interval in ns (off "" runs to the end)
@@ -94,8 +155,10 @@ proc ::ilot::benches::supplies {} {
 #
 # An element is {name kind nets value}, with the nets in netlist order and
 # the kind a devices symbol or "dut", the block itself.
-proc ::ilot::benches::describe {name block} {
+proc ::ilot::benches::describe {name sizing} {
     variable switch_model
+    variable noise_frequency
+    set block [dict get $sizing block]
     switch -- $name {
         ac {
             # Break the loop with Tian's probe, because a single voltage injection
@@ -142,9 +205,11 @@ print ugb_mhz pm_deg
                 {Vinp vsource {inp GND} {{vcm} ac 1}} \
                 {dut dut {vdd GND ibias inp out out}} \
                 {Cload capa {out GND} {{cload}}}
-            set control {* Refer the output noise at 10 MHz to vinp
+            set frequency [number [expr {$noise_frequency / 1e6}]]
+            set control "* Refer the output noise at $frequency MHz to vinp
 .control
-noise v(out) vinp lin 1 10meg 10meg
+noise v(out) vinp lin 1 ${frequency}meg ${frequency}meg"
+            append control {
 setplot noise1
 let vn_nv = 1e9*inoise_spectrum
 print vn_nv
@@ -165,7 +230,10 @@ print vos_mv
         }
         cmstep {
             set title "Common-mode step of $block through its read phases and the reset of C_SNS"
-            lassign [cmstep] elements control
+            if {![dict exists $sizing timing]} {
+                fail $name "the sizing holds no timing, which the cmstep testbench takes its read schedule from"
+            }
+            lassign [cmstep [dict get $sizing timing]] elements control
             set control "$switch_model\n$control"
         }
         default {
@@ -202,19 +270,10 @@ proc ::ilot::benches::channel {channel copy level cm sns preset} {
 #
 # Copy 1 reads channel A from the reset state. Copy 2 reads channel A, resets,
 # and reads channel B, so B starts from an output that was just held at vcm.
-proc ::ilot::benches::cmstep {} {
-    variable reset
-    variable gap
-    variable first
-    variable tie
-    variable read
-    set start [expr {$reset + $gap}]
-    set cut [expr {$start + $first}]
-    set tie_on [expr {$cut + $gap}]
-    set tie_off [expr {$tie_on + $tie}]
-    set second [expr {$tie_off + $gap}]
-    set end1 [expr {$start + $read}]
-    set end2 [expr {$second + $read}]
+proc ::ilot::benches::cmstep {timing} {
+    variable window
+    set times [schedule $timing]
+    dict with times {}
 
     set elements {
         {Vsupply vsource {vdd GND} {{vdd}}}
@@ -263,7 +322,7 @@ let cm1 = (v(a1_p) + v(a1_n))/2
 let cm2 = (v(b2_p) + v(b2_n))/2
 meas tran final1 find cm1 at=%7$sn
 meas tran final2 find cm2 at=%8$sn
-let band = 0.005*(v(high)[0] - v(vcm)[0])
+let band = %10$s*(v(high)[0] - v(vcm)[0])
 let deviation1 = abs(cm1 - final1)
 let deviation2 = abs(cm2 - final2)
 meas tran settled1 when deviation1=$&band cross=last
@@ -274,17 +333,16 @@ let final1_mv = (final1 - v(vcm)[0])*1e3
 let final2_mv = (final2 - v(vcm)[0])*1e3
 print read1_ns read2_ns final1_mv final2_mv
 
-* Print the longer read only when both finals lie within 15 mV of vcm
-if abs(final1_mv) < 15 & abs(final2_mv) < 15
+* Print the longer read only when both finals lie within %11$s mV of vcm
+if abs(final1_mv) < %11$s & abs(final2_mv) < %11$s
   let settle_ns = read1_ns
   if read2_ns > read1_ns
     let settle_ns = read2_ns
   end
   print settle_ns
 end
-.endc} [format %g $start] [format %g $cut] [format %g $tie_on] [format %g $tie_off] \
-        [format %g $second] [format %g $read] [format %g $end1] [format %g $end2] \
-        [format %g [expr {$end2 + 1}]]]
+.endc} $start $cut $tie_on $tie_off $second $read $end1 $end2 $stop \
+        [number [dict get $timing accuracy]] [number $window]]
     return [list $elements $control]
 }
 
@@ -366,14 +424,13 @@ proc ::ilot::benches::write {folder sizing benches} {
     set block [dict get $sizing block]
     set block_pins [::ilot::xschem::symbol_pins [file join $folder $block.sym]]
     foreach name $benches {
-        write_schematic [file join $folder bench_$name.sch] [describe $name $block] $block $block_pins
+        write_schematic [file join $folder bench_$name.sch] [describe $name $sizing] $block $block_pins
     }
 }
 
 # Netlist one bench with xschem, give the deck its title line and check it
 proc ::ilot::benches::netlist {rcfile folder sizing name} {
     variable settings
-    set block [dict get $sizing block]
     set schematic [file join $folder bench_$name.sch]
     set spice [file join $folder bench_$name.spice]
     set log [file join $folder bench_$name.log]
@@ -393,7 +450,7 @@ proc ::ilot::benches::netlist {rcfile folder sizing name} {
     if {![file isfile $spice]} {
         fail $schematic "xschem exited with success but wrote no netlist $spice[::ilot::xschem::log_excerpt $log]"
     }
-    set description [describe $name $block]
+    set description [describe $name $sizing]
     set text [::ilot::xschem::read_file $spice netlist]
     ::ilot::xschem::write_file $spice "* [dict get $description title]\n$text"
     check_deck $spice $sizing $name
@@ -423,7 +480,7 @@ proc ::ilot::benches::check_deck {spice sizing name} {
     variable conditions
     variable figures
     set block [dict get $sizing block]
-    set description [describe $name $block]
+    set description [describe $name $sizing]
     set text [::ilot::xschem::read_file $spice deck]
     if {[string first "* [dict get $description title]\n" $text] != 0} {
         fail $spice "deck does not begin with its title line"

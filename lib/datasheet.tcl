@@ -8,7 +8,10 @@ namespace eval ::ilot::datasheet {
     variable samples 40
     variable seed 11
     variable most_bytes 100000
-    variable predicted {gm_pair_ms {Pair gm} mS gain_db {DC gain} dB ugb_mhz UGB MHz}
+    variable predicted {gm_pair_ms {Pair gm} mS gain_db {DC gain} dB ugb_mhz {UGB with wiring} MHz
+        ugb_schematic_mhz {UGB without wiring} MHz}
+    # The prediction check's figures, each named after the prediction it is held to
+    variable compared {gm_pair_ms {Pair gm} mS gain_db {DC gain} dB ugb_mhz {UGB, schematic without wiring} MHz}
     variable units {dB dB MHz MHz deg ° ns ns uA µA mV mV nV/rtHz nV/√Hz um2 µm²}
 
     # Data that each run appends to its bench's control block, and the figures it must print
@@ -43,7 +46,7 @@ namespace eval ::ilot::datasheet {
     }
 }
 
-foreach library {bench op lut} {
+foreach library {bench op lut report} {
     if {[info commands ::ilot::${library}::fail] eq ""} {
         source [file join $::ilot::datasheet::here $library.tcl]
     }
@@ -61,14 +64,11 @@ proc ::ilot::datasheet::fail {file message} {
 
 # Sign-off results
 
-# Read the sign-off report and check that it holds a figure for every row
+# Read a JSON file whose top level is an object, as a dict
 #
 # Python reads the JSON, because the Tcl reader ignores text after the
 # closing brace, so a file cut and joined to another would pass.
-proc ::ilot::datasheet::read_report {file block rows} {
-    if {![file isfile $file]} {
-        fail $file "no sign-off report (run signoff run signoff/$block.toml first)"
-    }
+proc ::ilot::datasheet::read_json {file what} {
     set dump {
 import json, sys
 with open(sys.argv[1], encoding="utf-8") as handle:
@@ -79,9 +79,17 @@ json.dump(report, sys.stdout, allow_nan=False)
 }
     if {[catch {exec python3 -c $dump $file 2>@1} text]} {
         set lines [lsearch -all -inline -not [split [string trim $text] \n] "child process exited abnormally"]
-        fail $file "is not a JSON sign-off report ([string trim [lindex $lines end]])"
+        fail $file "is not a JSON $what ([string trim [lindex $lines end]])"
     }
-    set report [::json::json2dict $text]
+    return [::json::json2dict $text]
+}
+
+# Read the sign-off report and check that it holds a figure for every row
+proc ::ilot::datasheet::read_report {file block rows} {
+    if {![file isfile $file]} {
+        fail $file "no sign-off report (run signoff run signoff/$block.toml first)"
+    }
+    set report [read_json $file "sign-off report"]
     foreach key {name verdict figures checks} {
         if {![dict exists $report $key]} {
             fail $file "has no '$key', so it is not a whole sign-off report"
@@ -211,6 +219,231 @@ proc ::ilot::datasheet::changed_inputs {report folder} {
         }
     }
     return $changed
+}
+
+# Bench results
+
+# Return the candidates for a row's worst from a figure of the bench summary, each as {where value}
+proc ::ilot::datasheet::bench_candidates {entry} {
+    set candidates {}
+    dict for {corner value} [dict get $entry corners] {
+        lappend candidates [list $corner $value]
+    }
+    dict for {corner samples} [dict get $entry samples] {
+        lassign [::ilot::bench::statistics $samples] mean sigma
+        set count [llength $samples]
+        lappend candidates [list "$corner, mean − 3σ of $count samples" [expr {$mean - 3 * $sigma}]]
+        lappend candidates [list "$corner, mean + 3σ of $count samples" [expr {$mean + 3 * $sigma}]]
+    }
+    return $candidates
+}
+
+# Check a figure of the bench summary: a finite value at each of the run's corners, and whole sets of samples
+proc ::ilot::datasheet::check_bench_figure {file figure entry corners mc} {
+    foreach key {corners samples} {
+        if {![dict exists $entry $key] || [catch {dict size [dict get $entry $key]}]} {
+            fail $file "figure $figure has no object '$key'"
+        }
+    }
+    foreach corner $corners {
+        if {![dict exists $entry corners $corner]} {
+            fail $file "has no value of $figure at $corner, one of the run's corners"
+        }
+    }
+    dict for {corner value} [dict get $entry corners] {
+        if {$corner ni $corners} {
+            fail $file "gives $figure at $corner, which is not one of the run's corners ([join $corners {, }])"
+        }
+        if {![finite $value]} {
+            fail $file "gives $figure at $corner as '$value', not a finite number"
+        }
+    }
+    dict for {corner samples} [dict get $entry samples] {
+        if {[catch {llength $samples} count]} {
+            fail $file "gives the samples of $figure at $corner as '$samples', not a list"
+        }
+        if {$count != $mc} {
+            fail $file "holds $count samples of $figure at $corner, but the run took $mc"
+        }
+        foreach value $samples {
+            if {![finite $value]} {
+                fail $file "gives a sample of $figure at $corner as '$value', not a finite number"
+            }
+        }
+    }
+}
+
+# Read the bench command's summary, returning it with each row's values as {where value unit netlist} entries
+#
+# A row of a bench that the run did not take gets no values. Each row's worst
+# is worked out again from the figures and held to the summary's own when the
+# run was judged against the same limits file, so a summary that was edited
+# or joined from two runs fails.
+proc ::ilot::datasheet::read_summary {file block rows limits_file} {
+    set summary [read_json $file "bench summary"]
+    foreach key {format block command written netlist netlist_kind limits benches corners mc seed
+            sample_corners sample_seeds runs figures rows inputs} {
+        if {![dict exists $summary $key]} {
+            fail $file "has no '$key', so it is not a whole bench summary"
+        }
+    }
+    if {[dict get $summary format] ne $::ilot::bench::summary_format} {
+        fail $file "is of format '[dict get $summary format]', not $::ilot::bench::summary_format"
+    }
+    if {[dict get $summary block] ne $block} {
+        fail $file "is the bench run of '[dict get $summary block]', not of $block"
+    }
+    if {[dict get $summary netlist_kind] ni {schematic "extracted layout"}} {
+        fail $file "gives the netlist kind '[dict get $summary netlist_kind]', not schematic or extracted layout"
+    }
+    foreach key {mc seed runs} {
+        if {![regexp {^[0-9]+$} [dict get $summary $key]]} {
+            fail $file "gives $key as '[dict get $summary $key]', not a whole number"
+        }
+    }
+    set corners [dict get $summary corners]
+    set mc [dict get $summary mc]
+    if {[llength $corners] == 0} {
+        fail $file "names no corner"
+    }
+    foreach key {figures inputs} {
+        if {[catch {dict size [dict get $summary $key]}]} {
+            fail $file "'$key' is not an object"
+        }
+    }
+
+    # Check every figure, and the samples of each sample corner
+    set figures [dict get $summary figures]
+    dict for {figure entry} $figures {
+        check_bench_figure $file $figure $entry $corners $mc
+    }
+    dict for {figure entry} $figures {
+        if {[lindex [split $figure .] 0] ne $::ilot::bench::mismatch_bench} {
+            continue
+        }
+        foreach corner [dict get $summary sample_corners] {
+            if {![dict exists $entry samples $corner]} {
+                fail $file "has no samples of $figure at $corner, though the run took $mc there"
+            }
+        }
+    }
+
+    # Gather each row's values from the benches that the run took
+    set netlist [expr {[dict get $summary netlist_kind] eq "schematic" ? "schematic" : "layout"}]
+    set values {}
+    foreach row $rows {
+        lassign [::ilot::bench::row_figure $row] bench
+        set figure [join [::ilot::bench::row_figure $row] .]
+        if {$bench ni [dict get $summary benches]} {
+            continue
+        }
+        if {![dict exists $figures $figure]} {
+            fail $file "has no figure $figure, though the run took the bench $bench"
+        }
+        set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
+        foreach candidate [bench_candidates [dict get $figures $figure]] {
+            dict lappend values [dict get $row name] [concat $candidate [list $unit $netlist]]
+        }
+    }
+
+    # Hold each row's worst to the summary's
+    if {[file normalize [dict get $summary limits]] eq [file normalize $limits_file]} {
+        set by_name {}
+        foreach row $rows {
+            dict set by_name [dict get $row name] $row
+        }
+        foreach entry [dict get $summary rows] {
+            if {[catch {dict get $entry name} name] || ![dict exists $entry measured]} {
+                fail $file "has a row without its name or its 'measured'"
+            }
+            if {![string is true -strict [dict get $entry measured]] || ![dict exists $by_name $name]} {
+                continue
+            }
+            if {![dict exists $values $name]} {
+                fail $file "judges the row '$name', but holds none of its figures"
+            }
+            if {![dict exists $entry worst] || ![finite [dict get $entry worst]]} {
+                fail $file "row '$name' has no finite worst value"
+            }
+            set worst [dict get $entry worst]
+            set value [dict get [judge [dict get $by_name $name] [dict get $values $name]] value]
+            if {abs($value - $worst) > 1e-6 * max(abs($worst), 1e-12)} {
+                fail $file "gives the worst of '$name' as $worst, but its own figures give $value, so they come from different runs"
+            }
+        }
+    }
+    return [list $summary $values]
+}
+
+# Return the inputs of a bench run that changed since, each as "path (why)"
+proc ::ilot::datasheet::changed_bench_inputs {summary} {
+    set changed {}
+    dict for {path hash} [dict get $summary inputs] {
+        set shown [::ilot::bench::shown $path]
+        if {![file isfile $path]} {
+            lappend changed "`$shown` (gone)"
+        } elseif {[catch {exec sha256sum $path 2>@1} line] || [lindex $line 0] ne $hash} {
+            lappend changed "`$shown` (changed)"
+        }
+    }
+    return $changed
+}
+
+# Results for the specification table
+
+# Return the results that the specification table comes from, as a dict
+#
+# The last sign-off run is taken when either of its files is there, and the
+# bench command's last run otherwise. With neither, the one line of the error
+# names both places. The rows of the limits file are read unless given.
+proc ::ilot::datasheet::read_results {build {rows {}}} {
+    variable project
+    set build [file normalize $build]
+    set sizing [::ilot::sizing::read [file join $build sizing.tcl]]
+    set block [dict get $sizing block]
+    set limits_file [file join $project signoff $block.limits.toml]
+    if {[llength $rows] == 0} {
+        set rows [::ilot::bench::spec_rows $limits_file]
+    }
+    set signoff [file join [file dirname $build] signoff $block]
+    set report_file [file join $signoff report.json]
+    set values_file [file join $signoff spec values.csv]
+    set summary_file [file join $build bench summary.json]
+    set results [dict create block $block rows $rows limits_file $limits_file signoff $signoff \
+        report_file $report_file values_file $values_file summary_file $summary_file \
+        bench_too [file isfile $summary_file]]
+
+    # Take the sign-off run first
+    if {[file isfile $report_file] || [file isfile $values_file]} {
+        set report [read_report $report_file $block $rows]
+        set values [read_values $values_file $rows]
+        set judged {}
+        foreach row $rows {
+            dict set judged [dict get $row name] [judge $row [dict get $values [dict get $row name]]]
+        }
+        check_figures $values_file $report $rows $judged
+        set netlists [lsort -unique [concat {*}[lmap {name entries} $values {lmap entry $entries {lindex $entry 3}}]]]
+        return [dict merge $results [dict create kind signoff report $report values $values judged $judged \
+            netlists $netlists changed [changed_inputs $report [file dirname [file dirname $build]]]]]
+    }
+    if {![file isfile $summary_file]} {
+        return -code error -errorcode {ILOT DATASHEET} "no sign-off run in [::ilot::bench::shown $report_file]\
+            and no bench run in [::ilot::bench::shown $summary_file], so there is nothing to write the datasheet of $block from\
+            (run signoff run signoff/$block.toml or tclsh ilot.tcl bench [::ilot::bench::shown $build] first)"
+    }
+
+    # Take the bench command's last run otherwise
+    lassign [read_summary $summary_file $block $rows $limits_file] summary values
+    set judged {}
+    foreach row $rows {
+        set name [dict get $row name]
+        if {[dict exists $values $name]} {
+            dict set judged $name [judge $row [dict get $values $name]]
+        }
+    }
+    set netlists [list [expr {[dict get $summary netlist_kind] eq "schematic" ? "schematic" : "layout"}]]
+    return [dict merge $results [dict create kind bench summary $summary values $values judged $judged \
+        netlists $netlists changed [changed_bench_inputs $summary]]]
 }
 
 # Operating point
@@ -684,6 +917,10 @@ proc ::ilot::datasheet::spec_table {rows judged} {
         set name [dict get $row name]
         set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
         set about [expr {[dict exists $row about] ? [dict get $row about] : $name}]
+        if {![dict exists $judged $name]} {
+            append text "| [string toupper $about 0 0] (`$name`) | [limit_text $row] | – | – | – | not measured |\n"
+            continue
+        }
         dict with judged $name {
             if {$relative eq ""} {
                 set shown_margin [with_unit $margin $unit]
@@ -702,9 +939,13 @@ proc ::ilot::datasheet::spec_table {rows judged} {
 }
 
 # Return the prediction table, with the simulated values when the check passed them in
+#
+# Each simulated figure is set against the prediction that the check holds it to,
+# so the simulated UGB of the schematic meets the UGB predicted without wiring.
 proc ::ilot::datasheet::prediction_table {sizing checked} {
     variable corners
     variable predicted
+    variable compared
     set text ""
     if {[dict size $checked] == 0} {
         append text "| Corner |"
@@ -715,7 +956,11 @@ proc ::ilot::datasheet::prediction_table {sizing checked} {
         foreach corner $corners {
             append text "| $corner |"
             foreach {key name unit} $predicted {
-                append text " [shown_prediction $sizing $corner $key] |"
+                set value ""
+                if {[dict exists $sizing predictions $corner $key]} {
+                    set value [dict get $sizing predictions $corner $key]
+                }
+                append text " [shown_prediction $value] |"
             }
             append text "\n"
         }
@@ -723,8 +968,8 @@ proc ::ilot::datasheet::prediction_table {sizing checked} {
     }
     append text "| Corner | Figure | Predicted | Simulated | Difference |\n|---|---|---|---|---|\n"
     foreach corner $corners {
-        foreach {key name unit} $predicted {
-            set guess [shown_prediction $sizing $corner $key]
+        foreach {key name unit} $compared {
+            set guess [shown_prediction [::ilot::report::prediction $sizing $corner $key]]
             set value ""
             if {[dict exists $checked $corner $key]} {
                 set value [dict get $checked $corner $key]
@@ -744,12 +989,12 @@ proc ::ilot::datasheet::prediction_table {sizing checked} {
     return $text
 }
 
-# Return a prediction of the sizing file, or "none"
-proc ::ilot::datasheet::shown_prediction {sizing corner key} {
-    if {![dict exists $sizing predictions $corner $key] || ![finite [dict get $sizing predictions $corner $key]]} {
+# Return a prediction as the table gives it, or "none" when it is missing or not a finite number
+proc ::ilot::datasheet::shown_prediction {value} {
+    if {![finite $value]} {
         return none
     }
-    return [number [dict get $sizing predictions $corner $key]]
+    return [number $value]
 }
 
 # Return the device table, with gm/ID and region at tt from the op run
@@ -794,6 +1039,58 @@ proc ::ilot::datasheet::condition {corner key} {
         iref {return "[number [expr {1e6 * $value}]] µA"}
         default {return "[number [expr {1e12 * $value}]] pF"}
     }
+}
+
+# Return the names of netlist kinds as the text gives them
+proc ::ilot::datasheet::netlist_names {kinds} {
+    return [lmap kind $kinds {expr {$kind eq "layout" ? "the extracted layout" : "the $kind"}}]
+}
+
+# Return the paragraph that opens the datasheet: the run of the specification table and whether the block is signed off
+proc ::ilot::datasheet::status_text {results} {
+    set block [dict get $results block]
+    set signoff [::ilot::bench::shown [dict get $results signoff]]
+    set summary_file [::ilot::bench::shown [dict get $results summary_file]]
+    set kinds [series [netlist_names [dict get $results netlists]]]
+    if {[dict get $results kind] eq "signoff"} {
+        set verdict [dict get $results report verdict]
+        set text "The specification table and the area come from the sign-off run in `$signoff`\
+            (`signoff run signoff/$block.toml`) on $kinds, whose verdict was SIGNOFF $verdict"
+        if {$verdict eq "PASS"} {
+            append text "."
+        } else {
+            append text ", so $block is not signed off."
+        }
+        if {[dict get $results bench_too]} {
+            append text " A bench command run (`$summary_file`) is there too, and the sign-off run is used in its place."
+        }
+        return "$text\n"
+    }
+
+    # Name the bench run's corners, samples and seed
+    set summary [dict get $results summary]
+    set mc [dict get $summary mc]
+    set text "**$block is not signed off.** No sign-off run exists in `$signoff`, so the specification table comes from\
+        the bench command's last run, `[dict get $summary command]`, on $kinds (`[::ilot::bench::shown [dict get $summary netlist]]`).\
+        It ran the benches [series [dict get $summary benches]] at [series [dict get $summary corners]]"
+    if {$mc > 0} {
+        lassign [dict get $summary sample_seeds] first last
+        append text ", and $mc mismatch samples of $::ilot::bench::mismatch_bench at [series [dict get $summary sample_corners]]\
+            with seed [dict get $summary seed] (sample seeds $first to $last)"
+    } else {
+        append text ", without mismatch samples"
+    }
+    append text ". Its summary is `$summary_file`, written at [dict get $summary written]."
+    set open {}
+    foreach row [dict get $results rows] {
+        if {![dict exists $results judged [dict get $row name]]} {
+            lappend open `[dict get $row name]`
+        }
+    }
+    if {[llength $open] > 0} {
+        append text " The bench command does not measure [series $open], so [expr {[llength $open] > 1 ? "these rows are" : "that row is"}] left open."
+    }
+    return "$text\n"
 }
 
 # Writer
@@ -849,21 +1146,22 @@ proc ::ilot::datasheet::write {build {root ""} {checked {}}} {
         }
     }
 
-    # Read the last sign-off run
-    set signoff [file join [file dirname $build] signoff $block]
-    set report_file [file join $signoff report.json]
-    set values_file [file join $signoff spec values.csv]
-    set report [read_report $report_file $block $rows]
-    set values [read_values $values_file $rows]
-    set judged {}
-    foreach row $rows {
-        dict set judged [dict get $row name] [judge $row [dict get $values [dict get $row name]]]
-    }
-    check_figures $values_file $report $rows $judged
-    set netlists [lsort -unique [concat {*}[lmap {name entries} $values {lmap entry $entries {lindex $entry 3}}]]]
-    set changed [changed_inputs $report [file dirname [file dirname $build]]]
+    # Read the last sign-off run, or the bench command's last run
+    set spec_results [read_results $build $rows]
+    set origin [dict get $spec_results kind]
+    set judged [dict get $spec_results judged]
+    set netlists [dict get $spec_results netlists]
+    set changed [dict get $spec_results changed]
     lassign [commit] hash dirty
-    puts "datasheet: sign-off [dict get $report verdict] in [::ilot::bench::shown $report_file], [llength $rows] rows"
+    if {$origin eq "signoff"} {
+        set report [dict get $spec_results report]
+        set report_file [dict get $spec_results report_file]
+        puts "datasheet: sign-off [dict get $report verdict] in [::ilot::bench::shown $report_file], [llength $rows] rows"
+    } else {
+        set summary [dict get $spec_results summary]
+        puts "datasheet: no sign-off run, so the rows come from the bench run in\
+            [::ilot::bench::shown [dict get $spec_results summary_file]], [dict size $judged] of [llength $rows] rows measured"
+    }
     flush stdout
 
     # Operating point at tt
@@ -933,7 +1231,9 @@ proc ::ilot::datasheet::write {build {root ""} {checked {}}} {
     set vsb [expr {abs([dict get $pair vsb])}]
     set curves {}
     foreach corner $corners {
-        set table [::ilot::lut::load [file join $project luts] $type $corner]
+        set picked [lindex [::ilot::limits::pick $limits_file [list $corner]] 0]
+        set table [::ilot::lut::load [file join $project luts] $type [dict get $device wf] \
+            [dict get $picked process] [dict get $picked temp]]
         dict set curves $corner [write_curve [file join $build datasheet gm_id_$corner.dat] $table $length $vds $vsb]
         if {$corner eq $typical} {
             set typical_table $table
@@ -950,6 +1250,34 @@ proc ::ilot::datasheet::write {build {root ""} {checked {}}} {
     # Compose the text
     set text "<!-- Written by: tclsh ilot.tcl report $shown_build -->\n"
     append text "# $block, the [dict get $about title]\n\n"
+    append text "[status_text $spec_results]\n"
+
+    # Name the run and the netlist of each group of figures
+    set schematic [file join $build xschem $block.spice]
+    set kind_of [dict create $netlist [expr {$netlist_kind eq "schematic" ? "the schematic" : "the extracted layout"}]]
+    dict set kind_of $schematic "the schematic"
+    set sample_kind [expr {[dict exists $kind_of $sample_netlist] ? [dict get $kind_of $sample_netlist] : "the netlist"}]
+    append text "| Figures | Run | Netlist |\n|---|---|---|\n"
+    if {$origin eq "signoff"} {
+        append text "| Specification table | the sign-off run in `[::ilot::bench::shown [dict get $spec_results signoff]]`\
+            | [series [netlist_names $netlists]] |\n"
+        append text "| Area | the same sign-off run | the drawn layout |\n"
+    } else {
+        append text "| Specification table | the bench command's last run, `[dict get $summary command]`\
+            | [series [netlist_names $netlists]] (`[::ilot::bench::shown [dict get $summary netlist]]`) |\n"
+        append text "| Area | none, because only sign-off measures it | – |\n"
+    }
+    append text "| Loop gain and common-mode step | runs of this datasheet at [join $corners { and }]\
+        | [dict get $kind_of $netlist] (`[::ilot::bench::shown $netlist]`) |\n"
+    append text "| Offset histogram | $sample_source | $sample_kind (`[::ilot::bench::shown $sample_netlist]`) |\n"
+    if {[dict size $checked] == 0} {
+        append text "| Predictions | none simulated, because no prediction check was passed in | – |\n"
+    } else {
+        append text "| Predictions | the prediction check at [join [dict keys $checked] { and }]\
+            | the schematic (`[::ilot::bench::shown $schematic]`) |\n"
+    }
+    append text "| Devices and gm/ID | the op run at $typical (`[::ilot::bench::shown $op_log]`)\
+        | the schematic (`[::ilot::bench::shown $schematic]`) |\n\n"
     set pair_names {}
     foreach row $devices {
         if {[dict get $row role] eq "pair"} {
@@ -981,10 +1309,15 @@ proc ::ilot::datasheet::write {build {root ""} {checked {}}} {
     }
 
     # Specification
-    set kinds [lmap kind $netlists {expr {$kind eq "layout" ? "the extracted layout" : "the $kind"}}]
     append text "\n## Specification\n\n"
-    append text "Every row below comes from the last sign-off run on [series $kinds].\
-        The worst value is the least for a lower limit, the greatest for an upper limit and the one farthest from the middle\
+    if {$origin eq "signoff"} {
+        append text "Every row below comes from the last sign-off run on [series [netlist_names $netlists]]."
+    } else {
+        append text "Every row below comes from the bench command's last run on [series [netlist_names $netlists]],\
+            judged against `signoff/$block.limits.toml`. The block is not signed off, and a row that the bench command\
+            does not measure is left open."
+    }
+    append text " The worst value is the least for a lower limit, the greatest for an upper limit and the one farthest from the middle\
         for a two-sided row. The margin is taken to the limit that binds, relative to it. The offset row is judged on the mean\
         and three sigma of its mismatch samples, so its two values are mean − 3σ and mean + 3σ. A stretch row gates nothing.\n\n"
     append text [spec_table $rows $judged]
@@ -1011,22 +1344,32 @@ proc ::ilot::datasheet::write {build {root ""} {checked {}}} {
     append text "!\[Common mode of both reads at $typical\]([file tail [lindex $images 1]])\n\n"
 
     lassign [::ilot::bench::statistics $offsets] mean sigma
+    if {$origin eq "signoff"} {
+        set sample_note "Sign-off draws its own samples, so its figures in the specification table differ."
+    } elseif {$bench_samples ne ""} {
+        set sample_note "The specification table judges the same run's samples."
+    } else {
+        set sample_note "The specification table judges the bench command's own samples, so its figures differ."
+    }
     append text "## Offset\n\n"
     append text [format "The %d mismatch samples at %s (seeds %s to %s) come from %s on \`%s\`.\
         Their mean is %.2f mV and their sigma %.2f mV, so mean − 3σ is %.2f mV and mean + 3σ is %.2f mV.\
-        Sign-off draws its own samples, so its figures in the specification table differ.\n\n" \
+        %s\n\n" \
         [llength $offsets] $typical [lindex $seeds 0] [lindex $seeds end] $sample_source \
-        [::ilot::bench::shown $sample_netlist] $mean $sigma [expr {$mean - 3 * $sigma}] [expr {$mean + 3 * $sigma}]]
+        [::ilot::bench::shown $sample_netlist] $mean $sigma [expr {$mean - 3 * $sigma}] [expr {$mean + 3 * $sigma}] $sample_note]
     append text "!\[Histogram of the offset samples\]([file tail [lindex $images 2]])\n\n"
 
     # Predictions
     append text "## Predictions\n\n"
     if {[dict size $checked] == 0} {
         append text "The sizer predicts these figures from the lookup tables. No prediction check was passed in,\
-            so the table holds the predictions only.\n\n"
+            so the table holds the predictions only. The UGB with wiring counts the wiring allowances of the\
+            layout, and the UGB without wiring sets them to zero, as the schematic has none.\n\n"
     } else {
         append text "The sizer predicts these figures from the lookup tables, and the prediction check simulates\
-            them on the schematic (the op run for the pair's gm, the `ac` testbench for the gain and the UGB).\n\n"
+            them on the schematic (the op run for the pair's gm, the `ac` testbench for the gain and the UGB).\
+            The schematic has no wiring, so its UGB is compared with the UGB that the sizer predicts with every\
+            wiring allowance at zero.\n\n"
     }
     append text [prediction_table $sizing $checked]
 
@@ -1044,48 +1387,69 @@ proc ::ilot::datasheet::write {build {root ""} {checked {}}} {
     append text "!\[gm/ID against ID/W of the pair's device\]([file tail [lindex $images 3]])\n\n"
 
     # Area
-    append text "## Area\n\n| Cell | Area (µm²) |\n|---|---|\n"
-    foreach key [lsort [dict keys [dict get $report figures] *.area_um2]] {
-        append text "| `[string range $key 0 end-9]` | [number [dict get $report figures $key]] |\n"
+    append text "## Area\n\n"
+    if {$origin eq "signoff"} {
+        append text "| Cell | Area (µm²) |\n|---|---|\n"
+        foreach key [lsort [dict keys [dict get $report figures] *.area_um2]] {
+            append text "| `[string range $key 0 end-9]` | [number [dict get $report figures $key]] |\n"
+        }
+    } else {
+        append text "Only sign-off measures the area, and no sign-off run exists yet.\n"
     }
 
     # Origin of the figures
-    set verdict [dict get $report verdict]
-    set passed {}
-    set open {}
-    set other {}
-    dict for {check result} [dict get $report checks] {
-        switch -- [dict get $result status] {
-            pass {lappend passed $check}
-            n/a {lappend open $check}
-            default {lappend other "$check ([dict get $result status])"}
-        }
-    }
     append text "\n## Where the figures come from\n\n"
-    set version [expr {[dict exists $report version] ? " [dict get $report version]" : ""}]
-    append text "The specification table and the area come from `signoff run signoff/$block.toml` (signoff$version),\
-        whose verdict was SIGNOFF $verdict for $block. The checks [series $passed] passed"
-    if {[llength $other] > 0} {
-        append text ", [series $other] did not"
-    }
-    if {[llength $open] > 0} {
-        append text ", and [series $open] did not apply"
-    }
-    append text "."
-    if {[dict exists $report not_run] && [llength [dict get $report not_run]] > 0} {
-        append text " These checks did not run: [series [dict get $report not_run]]."
-    }
-    append text "\n"
-    set written [clock format [file mtime $report_file] -format {%Y-%m-%d %H:%M UTC} -gmt 1]
-    if {[dict exists $report date]} {
-        append text "The report is dated [dict get $report date].\n"
+    if {$origin eq "signoff"} {
+        set verdict [dict get $report verdict]
+        set passed {}
+        set open {}
+        set other {}
+        dict for {check result} [dict get $report checks] {
+            switch -- [dict get $result status] {
+                pass {lappend passed $check}
+                n/a {lappend open $check}
+                default {lappend other "$check ([dict get $result status])"}
+            }
+        }
+        set version [expr {[dict exists $report version] ? " [dict get $report version]" : ""}]
+        append text "The specification table and the area come from `signoff run signoff/$block.toml` (signoff$version),\
+            whose verdict was SIGNOFF $verdict for $block. The checks [series $passed] passed"
+        if {[llength $other] > 0} {
+            append text ", [series $other] did not"
+        }
+        if {[llength $open] > 0} {
+            append text ", and [series $open] did not apply"
+        }
+        append text "."
+        if {[dict exists $report not_run] && [llength [dict get $report not_run]] > 0} {
+            append text " These checks did not run: [series [dict get $report not_run]]."
+        }
+        append text "\n"
+        set written [clock format [file mtime $report_file] -format {%Y-%m-%d %H:%M UTC} -gmt 1]
+        if {[dict exists $report date]} {
+            append text "The report is dated [dict get $report date].\n"
+        } else {
+            append text "The report carries no date, and its file was written at $written.\n"
+        }
+        if {[llength $changed] > 0} {
+            append text "These inputs of that run have changed since: [join $changed {, }].\n"
+        } elseif {[dict exists $report inputs] && [dict size [dict get $report inputs]] > 0} {
+            append text "Its [dict size [dict get $report inputs]] inputs (layouts, netlists, decks and fault patches) are unchanged.\n"
+        }
     } else {
-        append text "The report carries no date, and its file was written at $written.\n"
-    }
-    if {[llength $changed] > 0} {
-        append text "These inputs of that run have changed since: [join $changed {, }].\n"
-    } elseif {[dict exists $report inputs] && [dict size [dict get $report inputs]] > 0} {
-        append text "Its [dict size [dict get $report inputs]] inputs (layouts, netlists, decks and fault patches) are unchanged.\n"
+        set limits_used [dict get $summary limits]
+        append text "The specification table comes from `[dict get $summary command]` ([dict get $summary runs] runs),\
+            whose summary `[::ilot::bench::shown [dict get $spec_results summary_file]]` was written at [dict get $summary written]."
+        if {[file normalize $limits_used] ne [file normalize [dict get $spec_results limits_file]]} {
+            append text " That run judged its rows against `[::ilot::bench::shown $limits_used]`, and this datasheet judges\
+                the same figures against `signoff/$block.limits.toml`."
+        }
+        append text " The block is signed off only when `signoff run signoff/$block.toml` ends in SIGNOFF PASS.\n"
+        if {[llength $changed] > 0} {
+            append text "These inputs of that run have changed since: [join $changed {, }].\n"
+        } else {
+            append text "Its [dict size [dict get $summary inputs]] inputs (the netlist, the sizing file and the limits file) are unchanged.\n"
+        }
     }
     append text "The loop gain, the common-mode step, the device table and the gm/ID plot come from runs of this datasheet\
         on the files of the build at commit $hash[expr {$dirty ? " with local changes" : ""}].\n"

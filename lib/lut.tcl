@@ -5,7 +5,6 @@ namespace eval ::ilot::lut {
     variable root [file dirname $here]
     variable kit sky130A
     variable library [file join libs.tech combined sky130.lib.spice]
-    variable default_limits [file join signoff rx_icmfb.limits.toml]
     variable runs [file join $root build lut_runs]
 
     # Devices, with the sign that turns table voltages into node voltages
@@ -13,11 +12,6 @@ namespace eval ::ilot::lut {
         nfet_g5v0d10v5 {model sky130_fd_pr__nfet_g5v0d10v5 sign 1}
         pfet_g5v0d10v5 {model sky130_fd_pr__pfet_g5v0d10v5 sign -1}
     }
-
-    # One finger of the layout. The areas and perimeters are those the kit's
-    # xschem symbols give a one-finger device, so the drain junction is not shared.
-    variable width 4
-    variable finger {nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
 
     # Grid
     variable vgs_start 0.30
@@ -35,16 +29,33 @@ namespace eval ::ilot::lut {
     variable samples 16
     variable seed 11
     variable sample_saved {id gm}
+
+    variable usage_specs "tclsh ilot.tcl lut build -specs {specs/*.tcl} -out luts/ ?-jobs N?"
+    variable usage_single "tclsh ilot.tcl lut build -device D -finger_width W -L {0.5 0.8 1.2} -tables {tt_27 ss_0 ss_85} -out luts/ ?-jobs N?"
+    variable usage_compare "tclsh ilot.tcl lut compare DIR_A DIR_B"
+
+    # Start times of the running sweeps, the rows read from the finished ones and the reads still waiting, by pool index
+    variable begun
+    variable read
+    variable waiting
 }
 
-# Load the limits reader unless already loaded
-if {[info commands ::ilot::limits::expand] eq ""} {
-    source [file join $::ilot::lut::here limits.tcl]
+# Load the run pool unless already loaded
+if {[info commands ::ilot::run::pool] eq ""} {
+    source [file join $::ilot::lut::here run.tcl]
 }
 
 # Report a fault and stop, naming the file at fault
 proc ::ilot::lut::fail {file message} {
     return -code error -errorcode {ILOT LUT} "$file: $message"
+}
+
+# Return the usage of the lut command
+proc ::ilot::lut::usage {} {
+    variable usage_specs
+    variable usage_single
+    variable usage_compare
+    return "usage: $usage_specs | $usage_single | $usage_compare"
 }
 
 # Return the gate voltages of the sweep
@@ -60,131 +71,298 @@ proc ::ilot::lut::vgs_grid {} {
     return $grid
 }
 
+# Keys
+
+# Return a number as a word of a table's path, with p for the decimal point and m for a minus sign
+proc ::ilot::lut::word {what value} {
+    variable tolerance
+    if {![finite $value]} {
+        return -code error -errorcode {ILOT LUT} "$what '$value' is not a number"
+    }
+
+    # Add zero to turn -0 into 0
+    set number [expr {double($value) + 0.0}]
+    set shown [format %.5g $number]
+    if {[string match *e* $shown] || abs($shown - $number) > $tolerance * max(1.0, abs($number))} {
+        return -code error -errorcode {ILOT LUT} "$what '$value' needs more than five significant digits"
+    }
+    return [string map {. p - m} $shown]
+}
+
+# Return the number that a path word stands for, in its shortest form
+proc ::ilot::lut::unword {word} {
+    return [string map {p . m -} $word]
+}
+
+# Return a finger width in its shortest form, refusing one that is not above zero
+proc ::ilot::lut::finger_width {value} {
+    set shown [unword [word "finger width" $value]]
+    if {$shown <= 0} {
+        return -code error -errorcode {ILOT LUT} "finger width '$value' is not above zero"
+    }
+    return $shown
+}
+
+# Return a temperature in its shortest form
+proc ::ilot::lut::temperature {value} {
+    return [unword [word temperature $value]]
+}
+
+# Return the name of the table of a process and temperature, such as ss_85 or ss_m40
+proc ::ilot::lut::table_name {process temp} {
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $process]} {
+        return -code error -errorcode {ILOT LUT} "process '$process' is not a name"
+    }
+    return ${process}_[word temperature $temp]
+}
+
+# Return the file of a table
+proc ::ilot::lut::table_path {dir device width process temp} {
+    return [file join $dir $device w[word "finger width" $width] [table_name $process $temp].lut]
+}
+
+# Split a table name into its process and temperature, refusing one not in its shortest form
+proc ::ilot::lut::split_name {name} {
+    if {![regexp {^([A-Za-z][A-Za-z0-9_]*)_(m?[0-9]+(p[0-9]+)?)$} $name -> process temp_word]} {
+        return -code error -errorcode {ILOT LUT} "table '$name' is not PROCESS_TEMP, such as tt_27, ss_m40 or ff_27p5"
+    }
+    regsub {^(m?)0+([0-9])} $temp_word {\1\2} temp_word
+    set temp [unword $temp_word]
+    set shortest [table_name $process $temp]
+    if {$shortest ne $name} {
+        return -code error -errorcode {ILOT LUT} "table '$name' is written $shortest"
+    }
+    return [list $process $temp]
+}
+
+# Return the single build command of one table set
+proc ::ilot::lut::single_command {device width lengths names out} {
+    return "tclsh ilot.tcl lut build -device $device -finger_width $width -L {[join $lengths]} -tables {[join $names]} -out $out"
+}
+
+# Plan
+
+# Return the plan of one table set, a run for each process
+proc ::ilot::lut::single_plan {device width lengths names} {
+    variable devices
+    if {![dict exists $devices $device]} {
+        return -code error -errorcode {ILOT LUT} "unknown device '$device' (known: [join [dict keys $devices] {, }])"
+    }
+    set width [finger_width $width]
+    set shortest {}
+    foreach length $lengths {
+        if {![finite $length] || $length <= 0} {
+            return -code error -errorcode {ILOT LUT} "length '$length' is not a positive number"
+        }
+        lappend shortest [format %.5g $length]
+    }
+    if {[llength [lsort -unique -real $shortest]] != [llength $shortest]} {
+        return -code error -errorcode {ILOT LUT} "lengths '$lengths' repeat a length"
+    }
+    set temps [dict create]
+    foreach name $names {
+        lassign [split_name $name] process temp
+        if {[dict exists $temps $process $temp]} {
+            return -code error -errorcode {ILOT LUT} "tables '$names' repeat $name"
+        }
+        dict set temps $process $temp {}
+    }
+    set plan {}
+    foreach process [lsort [dict keys $temps]] {
+        lappend plan [dict create device $device width $width process $process \
+            temps [lsort -real [dict keys [dict get $temps $process]]] lengths [lsort -real $shortest] users {}]
+    }
+    return $plan
+}
+
+# Return the plan of every table that the specifications need.
+# Each device and finger width gets the union of the specifications' lengths
+# and of their process and temperature pairs, and each process one run.
+proc ::ilot::lut::spec_plan {files} {
+    variable here
+    variable devices
+
+    # Load the sizer for its lengths here and not above, because the sizer loads this file
+    if {[info commands ::ilot::spec::read] eq ""} {
+        source [file join $here spec.tcl]
+    }
+    if {[info commands ::ilot::ota::lengths] eq ""} {
+        source [file join $here ota.tcl]
+    }
+
+    set lengths [dict create]
+    set users [dict create]
+    foreach file $files {
+        set spec [::ilot::spec::read $file]
+        if {![dict exists $spec targets design finger_width]} {
+            fail $file "has no target design -finger_width, which keys its tables"
+        }
+        if {[catch {finger_width [dict get $spec targets design finger_width]} width]} {
+            fail $file $width
+        }
+        dict for {device wanted} [::ilot::ota::lengths $spec] {
+            if {![dict exists $devices $device]} {
+                fail $file "needs device $device, which has no tables (known: [join [dict keys $devices] {, }])"
+            }
+            set key [list $device $width]
+            dict lappend lengths $key {*}$wanted
+            dict for {corner body} [dict get $spec corners] {
+                if {[catch {temperature [dict get $body temp]} temp]} {
+                    fail $file "corner $corner: $temp"
+                }
+                dict lappend users $key [list [dict get $body process] $temp $corner $file]
+            }
+        }
+    }
+
+    # Order the runs by device, finger width and process
+    set plan {}
+    foreach key [lsort -command compare_keys [dict keys $lengths]] {
+        lassign $key device width
+        set union [lsort -unique -real [lmap length [dict get $lengths $key] {format %.5g $length}]]
+        set by_process [dict create]
+        foreach user [dict get $users $key] {
+            lassign $user process temp corner file
+            dict lappend by_process $process $user
+        }
+        foreach process [lsort [dict keys $by_process]] {
+            set temps [lsort -unique -real [lmap user [dict get $by_process $process] {lindex $user 1}]]
+            set named [dict create]
+            foreach user [dict get $by_process $process] {
+                lassign $user process temp corner file
+                if {![dict exists $named $temp] || "$corner of $file" ni [dict get $named $temp]} {
+                    dict lappend named $temp "$corner of $file"
+                }
+            }
+            lappend plan [dict create device $device width $width process $process temps $temps lengths $union users $named]
+        }
+    }
+    return $plan
+}
+
+# Order two device and finger width keys
+proc ::ilot::lut::compare_keys {a b} {
+    set order [string compare [lindex $a 0] [lindex $b 0]]
+    if {$order != 0} {
+        return $order
+    }
+    return [expr {[lindex $a 1] < [lindex $b 1] ? -1 : ([lindex $a 1] > [lindex $b 1] ? 1 : 0)}]
+}
+
+# Return the table files of a plan in order, failing on a file that two runs would write
+proc ::ilot::lut::plan_files {plan dir} {
+    set files {}
+    foreach run $plan {
+        foreach temp [dict get $run temps] {
+            set file [table_path $dir [dict get $run device] [dict get $run width] [dict get $run process] $temp]
+            if {$file in $files} {
+                fail $file "is written twice by the build plan"
+            }
+            lappend files $file
+        }
+    }
+    return $files
+}
+
 # Build
 
-# Build the tables of one device over the corners of the given processes
+# Build tables from the specifications or one table set from the command line
 proc ::ilot::lut::build {args} {
-    variable root
-    variable devices
-    variable kit
-    variable library
-    variable default_limits
-    variable runs
-    global env
-
-    # Read the options
-    set usage "usage: tclsh ilot.tcl lut build -device D -L {0.5 0.8 1.2} -corners {tt ss ff} -out luts/ ?-limits FILE?"
-    set options [parse_options $args $usage]
-    foreach key {-device -L -corners -out} {
-        if {![dict exists $options $key] || [llength [dict get $options $key]] == 0} {
-            return -code error "missing $key; $usage"
+    set options [parse_options $args]
+    if {![dict exists $options -out]} {
+        return -code error -errorcode {ILOT LUT} "missing -out; [usage]"
+    }
+    if {[dict exists $options -jobs]} {
+        set jobs [dict get $options -jobs]
+        if {![string is integer -strict $jobs] || $jobs < 1} {
+            return -code error -errorcode {ILOT LUT} "-jobs '$jobs' is not a whole number above zero"
         }
-    }
-    set device [dict get $options -device]
-    if {![dict exists $devices $device]} {
-        return -code error "unknown device '$device' (known: [join [dict keys $devices] {, }])"
-    }
-    set lengths {}
-    foreach length [dict get $options -L] {
-        if {![string is double -strict $length] || $length <= 0} {
-            return -code error "length '$length' is not a positive number"
-        }
-        lappend lengths [format %.5g $length]
-    }
-    if {[llength [lsort -unique -real $lengths]] != [llength $lengths]} {
-        return -code error "lengths '[dict get $options -L]' repeat a length"
-    }
-
-    # Take the limits file from the project root unless given
-    if {[dict exists $options -limits]} {
-        set limits_shown [dict get $options -limits]
-        set limits_file [file normalize $limits_shown]
     } else {
-        set limits_shown $default_limits
-        set limits_file [file join $root $default_limits]
+        set jobs [::ilot::run::processors]
     }
-    set corners [::ilot::limits::expand $limits_file [dict get $options -corners]]
+    set out [dict get $options -out]
+    set single {-device -finger_width -L -tables}
+    set given [lmap key $single {expr {[dict exists $options $key] ? $key : [continue]}}]
 
-    # Check the kit and the simulator
-    if {![info exists env(PDK_ROOT)]} {
-        return -code error "PDK_ROOT is not set, so kit '$kit' can't be found"
+    if {[dict exists $options -specs]} {
+        if {[llength $given] > 0} {
+            return -code error -errorcode {ILOT LUT} "-specs can't be given with [join $given {, }]; [usage]"
+        }
+        set files [spec_files [dict get $options -specs]]
+        set plan [spec_plan $files]
+        set command "tclsh ilot.tcl lut build -specs {[join [dict get $options -specs]]} -out $out"
+    } else {
+        foreach key $single {
+            if {$key ni $given} {
+                return -code error -errorcode {ILOT LUT} "missing $key; [usage]"
+            }
+        }
+        set plan [single_plan [dict get $options -device] [dict get $options -finger_width] \
+            [dict get $options -L] [dict get $options -tables]]
+        set command [single_command [dict get $options -device] [dict get $options -finger_width] \
+            [dict get $options -L] [dict get $options -tables] $out]
     }
-    set models [file join $env(PDK_ROOT) $kit $library]
-    if {![file isfile $models]} {
-        fail $models "no such model library"
-    }
-    catch {exec ngspice -v 2>@1} version
-    if {![regexp {ngspice-[0-9A-Za-z.+-]+} $version simulator]} {
-        return -code error "ngspice -v names no version: [string range [string trim $version] 0 200]"
-    }
+    execute $plan $out $command $jobs
 
-    set out [file normalize [dict get $options -out]]
-    set command [list tclsh ilot.tcl lut build -device $device -L [dict get $options -L] \
-        -corners [dict get $options -corners] -limits $limits_shown -out [dict get $options -out]]
-    set started [clock milliseconds]
-
-    # Group the corners by process, keeping their order
-    set processes [dict create]
-    foreach corner $corners {
-        dict lappend processes [dict get $corner process] $corner
+    # Name the tables that no specification asked for
+    if {[dict exists $options -specs]} {
+        set written [lmap file [plan_files $plan $out] {file normalize $file}]
+        foreach name [files_under $out] {
+            if {[file extension $name] eq ".lut" && [file normalize [file join $out $name]] ni $written} {
+                puts "not asked for by these specifications: [file join $out $name]"
+            }
+        }
     }
+}
 
-    # Sweep each process in its own ngspice run
-    set rows [dict create]
-    dict for {process process_corners} $processes {
-        set temps [lsort -unique -real [lmap corner $process_corners {expr {double([dict get $corner temp])}}]]
-        set names [join [lmap corner $process_corners {dict get $corner name}] {, }]
-        set run_dir [file join $runs ${device}_$process]
-        puts "$device process $process (corners $names): started"
-        flush stdout
-        set begun [clock milliseconds]
-        dict set rows $process [sweep $device $process $temps $lengths $models $run_dir]
-        puts [format "%s process %s: finished in %.1f s" $device $process \
-            [expr {([clock milliseconds] - $begun) / 1000.0}]]
-        flush stdout
+# Return the specification files of a list of names and patterns, each once
+proc ::ilot::lut::spec_files {patterns} {
+    set files {}
+    foreach pattern $patterns {
+        if {[string match {*[*?[]*} $pattern]} {
+            set found [lsort [glob -nocomplain -types f $pattern]]
+            if {[llength $found] == 0} {
+                return -code error -errorcode {ILOT LUT} "-specs pattern '$pattern' matches no file"
+            }
+        } else {
+            set found [list $pattern]
+        }
+        foreach file $found {
+            if {$file ni $files} {
+                lappend files $file
+            }
+        }
     }
-
-    # Write every table only after all runs succeeded
-    file mkdir [file join $out $device]
-    foreach corner $corners {
-        set process [dict get $corner process]
-        set temp [expr {double([dict get $corner temp])}]
-        set header [header $device $corner $command $simulator]
-        set name [file join $device [dict get $corner name].lut]
-        write_table [file join $out $name] $header [dict get $rows $process $temp]
-        puts "wrote [file join [dict get $options -out] $name]"
-    }
-    puts [format "%s: %d corner tables in %.1f s" $device [llength $corners] \
-        [expr {([clock milliseconds] - $started) / 1000.0}]]
+    return $files
 }
 
 # Read the build options into a dict.
 # A list given as {0.5 0.8 1.2} reaches Tcl from a shell as three words, so
 # the words up to the next option are joined and one pair of braces is dropped.
-proc ::ilot::lut::parse_options {words usage} {
+proc ::ilot::lut::parse_options {words} {
     set options [dict create]
     set key ""
     foreach word $words {
         if {[regexp {^-[A-Za-z]} $word]} {
-            if {$word ni {-device -L -corners -out -limits}} {
-                return -code error "unknown option '$word'; $usage"
+            if {$word ni {-specs -device -finger_width -L -tables -out -jobs}} {
+                return -code error -errorcode {ILOT LUT} "unknown option '$word'; [usage]"
             }
             if {[dict exists $options $word]} {
-                return -code error "option $word is given twice; $usage"
+                return -code error -errorcode {ILOT LUT} "option $word is given twice; [usage]"
             }
             set key $word
             dict set options $key {}
             continue
         }
         if {$key eq ""} {
-            return -code error "'$word' follows no option; $usage"
+            return -code error -errorcode {ILOT LUT} "'$word' follows no option; [usage]"
         }
         dict lappend options $key $word
     }
     dict for {key words} $options {
-        if {$key in {-device -out -limits}} {
+        if {$key in {-device -finger_width -out -jobs}} {
             if {[llength $words] != 1 || [lindex $words 0] eq ""} {
-                return -code error "option $key takes one value; $usage"
+                return -code error -errorcode {ILOT LUT} "option $key takes one value; [usage]"
             }
             dict set options $key [lindex $words 0]
             continue
@@ -192,37 +370,194 @@ proc ::ilot::lut::parse_options {words usage} {
         set value [join $words]
         regexp {^\{(.*)\}$} $value -> value
         if {[catch {llength $value}] || [string trim $value] eq ""} {
-            return -code error "option $key has no usable value; $usage"
+            return -code error -errorcode {ILOT LUT} "option $key has no usable value; [usage]"
         }
         dict set options $key $value
     }
     return $options
 }
 
+# Run every sweep of a plan in the pool and write the tables once all have succeeded
+proc ::ilot::lut::execute {plan out command jobs} {
+    variable kit
+    variable library
+    variable runs
+    variable begun
+    variable read
+    variable waiting
+    global env
+
+    # Check the kit and the simulator
+    if {![info exists env(PDK_ROOT)]} {
+        return -code error -errorcode {ILOT LUT} "PDK_ROOT is not set, so kit '$kit' can't be found"
+    }
+    set models [file join $env(PDK_ROOT) $kit $library]
+    if {![file isfile $models]} {
+        fail $models "no such model library"
+    }
+    catch {exec ngspice -v 2>@1} version
+    if {![regexp {ngspice-[0-9A-Za-z.+-]+} $version simulator]} {
+        return -code error -errorcode {ILOT LUT} "ngspice -v names no version: [string range [string trim $version] 0 200]"
+    }
+    set files [plan_files $plan $out]
+    set started [clock milliseconds]
+
+    # Start the longest sweeps first, because the pool takes the runs in order
+    set order [lsort -integer -decreasing -index 1 [lmap run $plan index [lsearch -all $plan *] {
+        list $index [expr {[llength [dict get $run temps]] * [llength [dict get $run lengths]]}]
+    }]]
+    set order [lmap pair $order {lindex $pair 0}]
+    set folders {}
+    set labels {}
+    set pool_runs {}
+    foreach index $order {
+        set run [lindex $plan $index]
+        set name [join [list [dict get $run device] w[word "finger width" [dict get $run width]] [dict get $run process]] _]
+        set folder [file join $runs $name]
+        prepare $folder $run $models
+        lappend folders $folder
+        lappend pool_runs $run
+        lappend labels [format "%s w%s %s (%s C)" [dict get $run device] [dict get $run width] \
+            [dict get $run process] [join [dict get $run temps] {, }]]
+    }
+
+    # Print each start through a trace on the pool's start, which takes the run's index
+    array unset begun
+    array unset read
+    array unset waiting
+    set workers [expr {min($jobs, [llength $folders])}]
+    puts "[llength $folders] ngspice runs on $workers workers, one thread each"
+    flush stdout
+    set trace [list ::ilot::lut::started $labels]
+    trace add execution ::ilot::run::start enter $trace
+    try {
+        set faults [::ilot::run::pool $folders sweep.sp $jobs [list ::ilot::lut::ended $labels $folders $pool_runs]]
+    } finally {
+        trace remove execution ::ilot::run::start enter $trace
+        foreach index [array names waiting] {
+            after cancel $waiting($index)
+        }
+    }
+
+    # Read the runs whose reads were still waiting when the pool ended
+    foreach index [lsort -integer [array names waiting]] {
+        read_run $labels $folders $pool_runs $index
+    }
+
+    # Stop on any failed run or unreadable sweep before a table is written
+    set messages {}
+    set rows {}
+    foreach fault $faults folder $folders index $order position [lsearch -all $order *] {
+        if {$fault eq ""} {
+            lassign $read($position) status result
+            if {$status eq "error"} {
+                lappend messages $result
+            } else {
+                dict set rows $index $result
+            }
+            continue
+        }
+        set run [lindex $plan $index]
+        set log [file join $folder sweep.log]
+        set tail $fault
+        if {[file isfile $log]} {
+            set tail [join [lrange [split [string trim [slurp_file $log]] \n] end-4 end] { | }]
+        }
+        lappend messages "$log: ngspice failed on [dict get $run device] w[dict get $run width] process [dict get $run process]: $tail"
+    }
+    if {[llength $messages] > 0} {
+        return -code error -errorcode {ILOT LUT} [join $messages \n]
+    }
+
+    # Write the tables
+    set file_index 0
+    foreach run $plan index [lsearch -all $plan *] {
+        foreach temp [dict get $run temps] {
+            set file [lindex $files $file_index]
+            incr file_index
+            file mkdir [file dirname $file]
+            set users {}
+            if {[dict exists $run users $temp]} {
+                set users [dict get $run users $temp]
+            }
+            write_table $file [header $run $temp $users $command $simulator] [dict get $rows $index $temp]
+            puts "wrote $file"
+        }
+    }
+    puts [format "%d tables from %d runs on %d workers in %.1f s" [llength $files] [llength $folders] $workers \
+        [expr {([clock milliseconds] - $started) / 1000.0}]]
+    flush stdout
+}
+
+# Print the start of a run as the pool starts it
+proc ::ilot::lut::started {labels command operation} {
+    variable begun
+    set index [lindex $command 1]
+    set begun($index) [clock milliseconds]
+    puts "[lindex $labels $index]: started"
+    flush stdout
+}
+
+# Print the end of a run with its time, and read its sweeps once the pool has started the next run
+proc ::ilot::lut::ended {labels folders pool_runs index fault} {
+    variable begun
+    variable waiting
+    set seconds 0.0
+    if {[info exists begun($index)]} {
+        set seconds [expr {([clock milliseconds] - $begun($index)) / 1000.0}]
+    }
+    if {$fault ne ""} {
+        puts [format "%s: failed in %.1f s" [lindex $labels $index] $seconds]
+    } else {
+        puts [format "%s: finished in %.1f s" [lindex $labels $index] $seconds]
+        set waiting($index) [after idle [list ::ilot::lut::read_run $labels $folders $pool_runs $index]]
+    }
+    flush stdout
+}
+
+# Read the sweeps of a finished run, keeping the rows or the fault.
+# The pool notes an end only between two reads, so a printed time can come out a second or two long.
+proc ::ilot::lut::read_run {labels folders pool_runs index} {
+    variable read
+    variable waiting
+    unset waiting($index)
+    set reading [clock milliseconds]
+    set status [catch {collect [lindex $folders $index] [lindex $pool_runs $index]} result options]
+    if {$status && [lindex [dict get $options -errorcode] 0] ne "ILOT"} {
+        set result "[lindex $folders $index]: $result"
+    }
+    set read($index) [list [expr {$status ? "error" : "ok"}] $result]
+    puts [format "%s: sweeps read in %.1f s" [lindex $labels $index] [expr {([clock milliseconds] - $reading) / 1000.0}]]
+    flush stdout
+}
+
 # Return the header lines of one table
-proc ::ilot::lut::header {device corner command simulator} {
+proc ::ilot::lut::header {run temp users command simulator} {
     variable devices
     variable kit
     variable library
-    variable width
-    variable finger
     variable columns
     variable samples
     variable seed
+    set device [dict get $run device]
+    set width [dict get $run width]
+    set process [dict get $run process]
     set model [dict get $devices $device model]
-    set name [dict get $corner name]
-    set process [dict get $corner process]
     set lines [list \
-        "# gm/ID lookup table of $device at corner $name" \
+        "# gm/ID lookup table of $device, $width um finger, process $process at $temp C" \
         "# command: $command" \
         "# kit: $kit" \
         "# models: \$PDK_ROOT/$kit/$library, section $process" \
         "# simulator: $simulator, dc sweeps of the gate voltage" \
-        "# corner: $name" \
-        "# temp: [dict get $corner temp] C" \
-        "# vdd: [dict get $corner vdd] V" \
         "# device: $device ($model)" \
-        "# finger: w=$width l=L $finger, values per um of drawn width"]
+        "# finger_width: $width um" \
+        "# process: $process" \
+        "# temp: $temp C" \
+        "# lengths: [join [dict get $run lengths]] um"]
+    if {[llength $users] > 0} {
+        lappend lines "# corners: [join $users {, }]"
+    }
+    lappend lines "# finger: w=$width l=L [finger $width], values per um of drawn width"
     lappend lines "# units: l in um, vgs vds vsb vth vdsat svgs in V, id_w in A/um, gm_id in 1/V, gm_gds sid plain, cgg_w cdd_w in F/um"
     lappend lines "# cdd_w: (capbd + cgdo + |cgd|) / W, the drain capacitance with the other terminals held"
     lappend lines "# mismatch: $samples samples of each length, seed $seed, each its own instance, swept over the whole grid"
@@ -237,6 +572,17 @@ proc ::ilot::lut::header {device corner command simulator} {
     }
     lappend lines $columns
     return $lines
+}
+
+# Return the instance parameters of one finger, less w and l.
+# The areas and perimeters are those the kit's xschem symbols give a one-finger
+# device, so the drain junction is not shared.
+proc ::ilot::lut::finger {width} {
+    set values [list nf=1 \
+        ad=[format %.5g [expr {0.29 * $width}]] as=[format %.5g [expr {0.29 * $width}]] \
+        pd=[format %.5g [expr {2 * ($width + 0.29)}]] ps=[format %.5g [expr {2 * ($width + 0.29)}]] \
+        nrd=[format %.5g [expr {0.29 / $width}]] nrs=[format %.5g [expr {0.29 / $width}]]]
+    return [join $values]
 }
 
 # Write a table through a temporary file, so a failure keeps the old one
@@ -286,12 +632,8 @@ proc ::ilot::lut::sample_vectors {device lengths} {
 }
 
 # Return the sweep deck of one process
-proc ::ilot::lut::deck {device process temps lengths models} {
+proc ::ilot::lut::deck {device width process temps lengths models} {
     variable devices
-    variable width
-    variable finger
-    variable vds_grid
-    variable vsb_grid
     variable vgs_start
     variable vgs_stop
     variable vgs_step
@@ -299,10 +641,11 @@ proc ::ilot::lut::deck {device process temps lengths models} {
     variable seed
     set model [dict get $devices $device model]
     set sign [dict get $devices $device sign]
+    set finger [finger $width]
     set vectors [vectors $device $lengths]
     set sample_vectors [sample_vectors $device $lengths]
 
-    set lines [list "* Lookup table sweep of $device, process $process" \
+    set lines [list "* Lookup table sweep of $device, $width um finger, process $process" \
         ".lib $models $process" \
         ".option seed=$seed" \
         "vg g 0 0" "vd d 0 0" "vb b 0 0"]
@@ -334,7 +677,6 @@ proc ::ilot::lut::deck {device process temps lengths models} {
     lappend lines .endc .end
     return [join $lines \n]\n
 }
-
 # Return the control lines that sweep the grid at every temperature and write the given vectors
 proc ::ilot::lut::sweep_commands {temps sign sweep set vectors} {
     variable vds_grid
@@ -369,58 +711,48 @@ proc ::ilot::lut::data_name {temp_index vsb_index vds_index {set nominal}} {
     return $name
 }
 
-# Run one process and return its rows by temperature
-proc ::ilot::lut::sweep {device process temps lengths models run_dir} {
-    variable vds_grid
-    variable vsb_grid
-    file delete -force $run_dir
-    file mkdir $run_dir
-    set deck_file [file join $run_dir sweep.sp]
-    set log [file join $run_dir sweep.log]
-    set channel [open $deck_file w]
-    puts -nonewline $channel [deck $device $process $temps $lengths $models]
+# Write the deck of one run and its ngspice settings into a fresh run folder
+proc ::ilot::lut::prepare {folder run models} {
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $folder sweep.sp] w]
+    puts -nonewline $channel [deck [dict get $run device] [dict get $run width] [dict get $run process] \
+        [dict get $run temps] [dict get $run lengths] $models]
     close $channel
 
     # Select the HSPICE compatibility mode in .spiceinit, because ngspice
     # reads the netlist before it runs a .control block. With the samples in
     # the deck ngspice would otherwise evaluate the devices on several threads.
-    set channel [open [file join $run_dir .spiceinit] w]
+    set channel [open [file join $folder .spiceinit] w]
     puts $channel "set ngbehavior=hsa"
     puts $channel "set num_threads=1"
     close $channel
+}
 
-    # Run inside the run folder, where ngspice finds .spiceinit
-    set here [pwd]
-    cd $run_dir
-    try {
-        set status [catch {exec ngspice -b sweep.sp >& sweep.log}]
-    } finally {
-        cd $here
-    }
-    if {$status} {
-        set tail [lrange [split [string trim [slurp_file $log]] \n] end-4 end]
-        fail $log "ngspice failed on process $process: [join $tail { | }]"
-    }
-
-    # Collect the rows of every temperature
+# Read the sweeps of a finished run and return its rows by temperature
+proc ::ilot::lut::collect {folder run} {
+    variable vds_grid
+    variable vsb_grid
+    set device [dict get $run device]
+    set lengths [dict get $run lengths]
     set rows [dict create]
     set temp_index 0
-    foreach temp $temps {
+    foreach temp [dict get $run temps] {
         set sweeps [dict create]
         set sample_sweeps [dict create]
         set vsb_index 0
         foreach vsb $vsb_grid {
             set vds_index 0
             foreach vds $vds_grid {
-                set file [file join $run_dir [data_name $temp_index $vsb_index $vds_index]]
+                set file [file join $folder [data_name $temp_index $vsb_index $vds_index]]
                 dict set sweeps $vsb_index $vds_index [read_sweep $file $device $lengths]
-                set file [file join $run_dir [data_name $temp_index $vsb_index $vds_index mismatch]]
+                set file [file join $folder [data_name $temp_index $vsb_index $vds_index mismatch]]
                 dict set sample_sweeps $vsb_index $vds_index [read_sweep $file $device $lengths mismatch]
                 incr vds_index
             }
             incr vsb_index
         }
-        dict set rows $temp [table_rows $sweeps $sample_sweeps $lengths]
+        dict set rows $temp [table_rows $sweeps $sample_sweeps $lengths [dict get $run width]]
         incr temp_index
     }
     return $rows
@@ -498,8 +830,7 @@ proc ::ilot::lut::finite_row {values} {
 }
 
 # Turn the nominal and mismatch sweeps of one temperature into table rows
-proc ::ilot::lut::table_rows {sweeps sample_sweeps lengths} {
-    variable width
+proc ::ilot::lut::table_rows {sweeps sample_sweeps lengths width} {
     variable vds_grid
     variable vsb_grid
     variable saved
@@ -648,16 +979,28 @@ proc ::ilot::lut::compare_file {name file_a file_b} {
 
 # Reader
 
-# Load the table of one device at one corner
-proc ::ilot::lut::load {dir device corner} {
+# Load the table of one device, finger width, process and temperature
+proc ::ilot::lut::load {dir device finger_width process temp} {
     variable columns
-    set file [file join $dir $device $corner.lut]
+    variable devices
+    variable tolerance
+    if {![dict exists $devices $device]} {
+        return -code error -errorcode {ILOT LUT} "unknown device '$device' (known: [join [dict keys $devices] {, }])"
+    }
+    set width [finger_width $finger_width]
+    set temp [temperature $temp]
+    set name [table_name $process $temp]
+    set file [table_path $dir $device $width $process $temp]
     if {![file isfile $file]} {
-        fail $file "no such lookup table"
+        set lengths [sibling_lengths [file dirname $file]]
+        if {[llength $lengths] == 0} {
+            set lengths LENGTHS
+        }
+        fail $file "no such lookup table, build it with `[single_command $device $width $lengths $name $dir]`"
     }
     set lines [split [slurp_file $file] \n]
 
-    # Read the header and check that it names the requested table
+    # Read the header and check that it repeats the key of its path
     set header [dict create]
     set number 0
     foreach line $lines {
@@ -669,13 +1012,18 @@ proc ::ilot::lut::load {dir device corner} {
             dict set header $key $value
         }
     }
-    foreach {key wanted} [list corner $corner device $device] {
+    foreach {key wanted unit} [list device $device "" finger_width $width " um" process $process "" temp $temp " C"] {
         if {![dict exists $header $key]} {
             fail $file "has no $key line in its header"
         }
-        set found [lindex [dict get $header $key] 0]
-        if {$found ne $wanted} {
-            fail $file "header names $key $found, not $wanted"
+        regexp {^(\S*)} [dict get $header $key] -> found
+        if {$unit eq ""} {
+            set same [expr {$found eq $wanted}]
+        } else {
+            set same [expr {[finite $found] && abs($found - $wanted) <= $tolerance * max(1.0, abs($wanted))}]
+        }
+        if {!$same} {
+            fail $file "header names $key $found$unit, but its path names $wanted$unit"
         }
     }
     set names [string trim [lindex $lines $number-1]]
@@ -723,7 +1071,7 @@ proc ::ilot::lut::load {dir device corner} {
     }
 
     # Index the grid and check that every point is present once
-    set table [dict create file $file device $device corner $corner]
+    set table [dict create file $file dir $dir device $device finger_width $width process $process temp $temp]
     set index [dict create]
     foreach axis {l vgs vds vsb} {
         set values [lsort -real [dict keys [dict get $axes $axis]]]
@@ -761,6 +1109,19 @@ proc ::ilot::lut::load {dir device corner} {
         }
     }
     dict set table points $points
+
+    # Flatten the grid into one list indexed by position, because a list-keyed dict lookup costs most of an interpolation
+    set length_count [llength [dict get $table l]]
+    set vgs_count [llength [dict get $table vgs]]
+    set vds_count [llength [dict get $table vds]]
+    set vsb_count [llength [dict get $table vsb]]
+    set flat [lrepeat [expr {$length_count * $vgs_count * $vds_count * $vsb_count}] {}]
+    dict for {key values} $points {
+        lassign $key li g d b
+        lset flat [expr {((($li * $vgs_count) + $g) * $vds_count + $d) * $vsb_count + $b}] $values
+    }
+    dict set table flat $flat
+    dict set table strides [list [expr {$vgs_count * $vds_count * $vsb_count}] [expr {$vds_count * $vsb_count}] $vsb_count]
     return $table
 }
 
@@ -782,7 +1143,27 @@ proc ::ilot::lut::length_index {table l} {
         }
         incr position
     }
-    fail [dict get $table file] "length $l is not on the grid ([join [dict get $table l] {, }])"
+    set lengths [lsort -unique -real [lmap length [list {*}[dict get $table l] $l] {format %.5g $length}]]
+    set command [single_command [dict get $table device] [dict get $table finger_width] $lengths \
+        [table_name [dict get $table process] [dict get $table temp]] [dict get $table dir]]
+    fail [dict get $table file] "length $l is not on the grid ([join [dict get $table l] {, }]), build it with `$command`"
+}
+
+# Return the lengths that the header of a table in a folder names, or nothing
+proc ::ilot::lut::sibling_lengths {folder} {
+    foreach file [lsort [glob -nocomplain -types f -directory $folder *.lut]] {
+        set channel [open $file r]
+        try {
+            while {[gets $channel line] >= 0 && [string match #* $line]} {
+                if {[regexp {^# lengths: (.*) um$} $line -> lengths] && ![catch {llength $lengths}]} {
+                    return $lengths
+                }
+            }
+        } finally {
+            close $channel
+        }
+    }
+    return ""
 }
 
 # Return the lower index and weight of a value between two grid values
@@ -797,18 +1178,23 @@ proc ::ilot::lut::bracket {table axis value} {
     if {$value < $low - $tolerance || $value > $high + $tolerance} {
         fail [dict get $table file] "$axis $value is outside the table ($low to $high)"
     }
+    return [locate $values $value]
+}
+
+# Return the lower index and weight of a checked value on a sorted grid
+proc ::ilot::lut::locate {values value} {
     set count [llength $values]
     if {$count == 1} {
         return {0 0 0.0}
     }
-    set lower 0
-    while {$lower < $count - 2 && [lindex $values $lower+1] <= $value} {
-        incr lower
-    }
+
+    # Clamp with conditionals, because min and max are Tcl procedures in 8.6 and cost most of a lookup
+    set lower [lsearch -bisect -real $values $value]
+    set lower [expr {$lower < 0 ? 0 : ($lower > $count - 2 ? $count - 2 : $lower)}]
     set start [lindex $values $lower]
     set end [lindex $values $lower+1]
     set weight [expr {($value - $start) / ($end - $start)}]
-    set weight [expr {min(1.0, max(0.0, $weight))}]
+    set weight [expr {$weight < 0.0 ? 0.0 : ($weight > 1.0 ? 1.0 : $weight)}]
     return [list $lower [expr {$lower + 1}] $weight]
 }
 
@@ -855,26 +1241,30 @@ proc ::ilot::lut::at {table l vgs vds vsb} {
 # Interpolate one vsb plane bilinearly in vgs and vds, returning the quantities as a list
 proc ::ilot::lut::plane {table length_index vgs d0 d1 dw b} {
     variable quantities
-    lassign [bracket $table vgs $vgs] g0 g1 gw
-    set points [dict get $table points]
-    set sums [lrepeat [llength $quantities] 0.0]
+    lassign [locate [dict get $table vgs] $vgs] g0 g1 gw
+    set flat [dict get $table flat]
+    lassign [dict get $table strides] length_stride vgs_stride vds_stride
+    set base [expr {$length_index * $length_stride + $b}]
+    set corners {}
+    foreach g [list $g0 $g1] g_weight [list [expr {1.0 - $gw}] $gw] {
+        foreach d [list $d0 $d1] d_weight [list [expr {1.0 - $dw}] $dw] {
+            lappend corners [expr {$g_weight * $d_weight}] [lindex $flat [expr {$base + $g * $vgs_stride + $d * $vds_stride}]]
+        }
+    }
+    lassign $corners w0 v0 w1 v1 w2 v2 w3 v3
+    set sums [lmap a $v0 b $v1 c $v2 d $v3 {expr {$w0 * $a + $w1 * $b + $w2 * $c + $w3 * $d}}]
+
+    # Take the current geometrically, because it grows exponentially with vgs below threshold
     set current [lsearch -exact $quantities id_w]
     set log_current 0.0
     set used 0
-    foreach g [list $g0 $g1] g_weight [list [expr {1.0 - $gw}] $gw] {
-        foreach d [list $d0 $d1] d_weight [list [expr {1.0 - $dw}] $dw] {
-            set weight [expr {$g_weight * $d_weight}]
-            if {$weight == 0.0} {
-                continue
-            }
+    foreach {weight values} $corners {
+        if {$weight != 0.0} {
             incr used
-            set values [dict get $points [list $length_index $g $d $b]]
-            set sums [lmap sum $sums value $values {expr {$sum + $weight * $value}}]
-            set log_current [expr {$log_current + $weight * log(max([lindex $values $current], 1e-30))}]
+            set value [lindex $values $current]
+            set log_current [expr {$log_current + $weight * log($value > 1e-30 ? $value : 1e-30)}]
         }
     }
-
-    # Take the current geometrically, because it grows exponentially with vgs below threshold
     if {$used == 1} {
         return $sums
     }

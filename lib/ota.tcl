@@ -5,6 +5,9 @@ namespace eval ::ilot::ota {
     variable types {n nfet_g5v0d10v5 p pfet_g5v0d10v5}
     variable tables {}
     variable quiet 0
+    variable capturing 0
+    variable captured ""
+    variable pair_cache {}
     variable pi 3.14159265358979
 }
 
@@ -19,24 +22,32 @@ proc ::ilot::ota::fail {message} {
     return -code error -errorcode {ILOT SIZER} $message
 }
 
-# Print one quantity of the sizing
-proc ::ilot::ota::say {name value unit {note ""}} {
+# Print one line of the sizing, or keep it while a candidate's steps are captured
+proc ::ilot::ota::show {text} {
     variable quiet
+    variable capturing
+    variable captured
     if {$quiet} {
         return
     }
+    if {$capturing} {
+        append captured $text \n
+        return
+    }
+    puts $text
+}
+
+# Print one quantity of the sizing
+proc ::ilot::ota::say {name value unit {note ""}} {
     if {[string is double -strict $value]} {
         set value [format %.4g $value]
     }
-    puts [format "  %-34s %12s %-7s %s" $name $value $unit $note]
+    show [format "  %-34s %12s %-7s %s" $name $value $unit $note]
 }
 
 # Print a heading
 proc ::ilot::ota::heading {text} {
-    variable quiet
-    if {!$quiet} {
-        puts "\n$text"
-    }
+    show "\n$text"
 }
 
 # Round a width up to whole fingers, in steps of a multiple
@@ -86,14 +97,38 @@ proc ::ilot::ota::judge {name value relation limit unit} {
     return [list fail "$text fails by [format %.3g $by] $unit"]
 }
 
-# Load the tables of both devices at every corner
-proc ::ilot::ota::load_tables {lut_dir corners} {
+# Return the lengths that a specification asks of each device, the search grid included
+proc ::ilot::ota::lengths {spec} {
+    variable types
+    set wanted [dict create n {} p {}]
+    foreach {kind role} {n tail n ncasc n mirror n bias p pcasc p bias p fold} {
+        dict lappend wanted $kind [target $spec $role l]
+    }
+    dict lappend wanted n [target $spec pair l]
+    if {[dict exists $spec search]} {
+        dict lappend wanted n {*}[dict get $spec search pair_l]
+        dict lappend wanted p {*}[dict get $spec search fold_l]
+    }
+    set lengths {}
+    dict for {kind device} $types {
+        dict set lengths $device [lsort -unique -real [lmap value [dict get $wanted $kind] {format %.5g $value}]]
+    }
+    return $lengths
+}
+
+# Load the tables of both devices at every corner, each table once
+proc ::ilot::ota::load_tables {lut_dir finger corners} {
     variable types
     variable tables
     set tables {}
-    foreach corner $corners {
+    set loaded {}
+    dict for {corner body} $corners {
         dict for {kind device} $types {
-            dict set tables $kind $corner [::ilot::lut::load $lut_dir $device $corner]
+            set key [list $device $finger [dict get $body process] [dict get $body temp]]
+            if {![dict exists $loaded $key]} {
+                dict set loaded $key [::ilot::lut::load $lut_dir {*}$key]
+            }
+            dict set tables $kind $corner [dict get $loaded $key]
         }
     }
 }
@@ -276,7 +311,8 @@ proc ::ilot::ota::pair_at {spec plan gm_id} {
         # Size at the gm/ID, then round the pair to fingers and the tail to unit currents
         set row [::ilot::lut::vgs_for_gm_id [dict get $::ilot::ota::tables n $corner] $l $gm_id $vds $vsb]
         set drain [expr {$gm_needed / $gm_id}]
-        set fingers [round_fingers [expr {$drain / [dict get $row id_w]}] $finger 4]
+        set natural [expr {$drain / [dict get $row id_w]}]
+        set fingers [round_fingers $natural $finger 4]
 
         # Widen to the least area, where the needed gm then takes less current
         if {$fingers < $min_fingers} {
@@ -300,9 +336,54 @@ proc ::ilot::ota::pair_at {spec plan gm_id} {
         fail "the pair's input capacitance did not settle in 12 rounds at gm/ID $gm_id (last change [format %.2g $change])"
     }
     set net [network $spec $input_cap $output_cap]
-    return [dict create gm_id $gm_id l $l fingers $fingers width $width current $current tail_fingers $tail_fingers \
+    return [dict create gm_id $gm_id l $l fingers $fingers width $width natural $natural current $current tail_fingers $tail_fingers \
         device $device input_cap $input_cap net $net gm_needed $gm_needed rounds $round min_fingers $min_fingers \
         timing [settling $spec [dict get $device gm] $current $net]]
+}
+
+# Return the pair sized for the settling row, its current and width then scaled by the candidate's factor
+#
+# The pair of one length, gm/ID and unit current is sized once a search, because
+# its input capacitance takes up to twelve rounds to settle.
+proc ::ilot::ota::scaled_pair {spec plan} {
+    variable pair_cache
+    set corner [dict get $plan corner]
+    set finger [dict get $plan finger]
+    set unit [dict get $plan unit_n]
+    set key [list $corner $finger $unit [dict get $plan output_cap] [dict get $spec targets pair] [target $spec design margin]]
+    if {![dict exists $pair_cache $key]} {
+        dict set pair_cache $key [pair_at $spec $plan [target $spec pair gm_id]]
+    }
+    set base [dict get $pair_cache $key]
+    set scale 1.0
+    if {[dict exists $plan tail_scale]} {
+        set scale [dict get $plan tail_scale]
+    }
+    if {$scale == 1.0} {
+        return $base
+    }
+
+    # Scale the tail in whole units and the pair in groups of four fingers, at least the least area
+    set l [dict get $base l]
+    set tail_fingers [expr {int(ceil($scale * [dict get $base current] / $unit - 1e-9))}]
+    set current [expr {$tail_fingers * $unit}]
+    set min_fingers [dict get $base min_fingers]
+    set fingers [round_fingers [expr {$scale * [dict get $base natural]}] $finger 4]
+    set fingers [expr {$fingers < $min_fingers ? $min_fingers : $fingers}]
+    set width [expr {$fingers * $finger}]
+
+    # Settle the input capacitance of the scaled pair
+    set vds 1.4
+    set vsb [dict get $base device vsb]
+    for {set round 0} {$round < 4} {incr round} {
+        set vgs [vgs_for n $corner $l $width [expr {$current / 2}] $vds $vsb]
+        set vsb [expr {[dict get $spec conditions vcm] - $vgs}]
+    }
+    set device [point n $corner $l $width $vgs $vds $vsb]
+    set input_cap [expr {[dict get $device cgg] + [target $spec pair gate_wiring]}]
+    set net [network $spec $input_cap [dict get $plan output_cap]]
+    return [dict merge $base [dict create fingers $fingers width $width current $current tail_fingers $tail_fingers \
+        device $device input_cap $input_cap net $net timing [settling $spec [dict get $device gm] $current $net]]]
 }
 
 # Size the input pair and the tail current for the settling row at the design corner
@@ -324,7 +405,7 @@ proc ::ilot::ota::size_pair {spec plan} {
 
     # Size at the target gm/ID, unless the least area makes the pair wider
     heading "Input pair at $corner"
-    set best [pair_at $spec $plan [target $spec pair gm_id]]
+    set best [scaled_pair $spec $plan]
     dict with best {}
     say "input capacitance (Cgg + gate wiring)" [expr {$input_cap * 1e15}] fF "after $rounds rounds"
     say "feedback factor, output to nodes" [dict get $net beta_node] ""
@@ -414,9 +495,6 @@ proc ::ilot::ota::size_matched {spec plan name kind current vds vsb} {
 proc ::ilot::ota::size_bias {spec plan} {
     set corner [dict get $plan corner]
     set finger [dict get $plan finger]
-    set headroom [target $spec headroom min]
-    set vdd [dict get $spec corners $corner vdd]
-    set vcm [dict get $spec conditions vcm]
     set step [dict get $plan swing]
     set bias_l [target $spec bias l]
     set tail [dict get $plan tail current]
@@ -427,34 +505,19 @@ proc ::ilot::ota::size_bias {spec plan} {
     heading "Cascode bias at $corner"
     say "output swing around vcm" $step V "vstep over the network's feedback factor"
 
-    # Aim the folding source's drop a little above its own edge, within the room that the top of the swing leaves the PMOS cascode
-    set fold [carrying p $corner [dict get $plan fold l] [width $plan fold] [dict get $plan fold current] 0.5 0]
-    set pcasc [carrying p $corner [dict get $plan pcasc l] [width $plan pcasc] $cascode 0.6 0.5]
-    set low [expr {[dict get $fold vdsat] + $headroom}]
-    set high [expr {$vdd - ($vcm + $step) - [dict get $pcasc vdsat] - $headroom}]
-    if {$high < $low} {
-        fail "no room for the folding source and the PMOS cascode at $corner: the folding node needs [format %.3f $low] V, but the top of the swing leaves [format %.3f $high] V"
-    }
-    set vsd_fold [aim $low $high]
-    set needed [expr {[vgs_for p $corner [dict get $plan pcasc l] [width $plan pcasc] $cascode 0.6 $vsd_fold] + $vsd_fold}]
-    say "folding source drop, window" [format "%.3f to %.3f" $low $high] V
-    say "folding source drop, aimed" $vsd_fold V
+    # Aim the folding source's drop and the mirror's drain a little above their own edges, within the room that the swing leaves the cascodes
+    set aims [aims $spec $plan $corner]
+    dict with aims {}
+    set needed [expr {[vgs_for p $corner [dict get $plan pcasc l] [width $plan pcasc] $cascode 0.6 $fold] + $fold}]
+    say "folding source drop, window" [format "%.3f to %.3f" $fold_low $fold_high] V
+    say "folding source drop, aimed" $fold V
     say "PMOS cascode bias below vdd, needed" $needed V
     lassign [pick_stack p $corner $bias_l $finger [list [dict get $plan unit_n]] $needed $limit] count
     dict set plan pbias [dict create l $bias_l count $count]
 
-    # Aim the mirror's drain a little above its own edge, within the room that the bottom of the swing leaves the NMOS cascode
-    set mirror [carrying n $corner [dict get $plan mirror l] [width $plan mirror] $cascode 0.5 0]
-    set ncasc [carrying n $corner [dict get $plan ncasc l] [width $plan ncasc] $cascode 0.6 0.5]
-    set low [expr {[dict get $mirror vdsat] + $headroom}]
-    set high [expr {$vcm - $step - [dict get $ncasc vdsat] - $headroom}]
-    if {$high < $low} {
-        fail "no room for the mirror and the NMOS cascode at $corner: the mirror needs [format %.3f $low] V, but the bottom of the swing leaves [format %.3f $high] V"
-    }
-    set vds_mirror [aim $low $high]
-    set needed [expr {[vgs_for n $corner [dict get $plan ncasc l] [width $plan ncasc] $cascode 0.6 $vds_mirror] + $vds_mirror}]
-    say "mirror drain, window" [format "%.3f to %.3f" $low $high] V
-    say "mirror drain, aimed" $vds_mirror V
+    set needed [expr {[vgs_for n $corner [dict get $plan ncasc l] [width $plan ncasc] $cascode 0.6 $mirror] + $mirror}]
+    say "mirror drain, window" [format "%.3f to %.3f" $mirror_low $mirror_high] V
+    say "mirror drain, aimed" $mirror V
     say "NMOS cascode bias, needed" $needed V
     set unit [dict get $plan unit_p]
     lassign [pick_stack n $corner $bias_l $finger [list $unit [expr {2 * $unit}]] $needed $limit] count option
@@ -804,13 +867,9 @@ proc ::ilot::ota::devices {plan} {
 
 # Print the operating point of one corner
 proc ::ilot::ota::print_point {op} {
-    variable quiet
-    if {$quiet} {
-        return
-    }
-    puts [format "  %-14s %8s %8s %8s %8s %9s %8s" device vgs vds vdsat "vds-vdsat" "id uA" "gm/ID"]
+    show [format "  %-14s %8s %8s %8s %8s %9s %8s" device vgs vds vdsat "vds-vdsat" "id uA" "gm/ID"]
     dict for {name row} [dict get $op devices] {
-        puts [format "  %-14s %8.3f %8.3f %8.3f %8.3f %9.2f %8.2f" $name [dict get $row vgs] [dict get $row vds] \
+        show [format "  %-14s %8.3f %8.3f %8.3f %8.3f %9.2f %8.2f" $name [dict get $row vgs] [dict get $row vds] \
             [dict get $row vdsat] [expr {[dict get $row vds] - [dict get $row vdsat]}] \
             [expr {[dict get $row id] * 1e6}] [dict get $row gm_id]]
     }
@@ -818,7 +877,7 @@ proc ::ilot::ota::print_point {op} {
     dict for {node value} [dict get $op nodes] {
         lappend nodes "$node [format %.3f $value]"
     }
-    puts "  nodes (V): [join $nodes {, }]"
+    show "  nodes (V): [join $nodes {, }]"
 }
 
 # Return the headroom rows of one corner, each {name value}
@@ -828,6 +887,9 @@ proc ::ilot::ota::headroom {spec plan op} {
     set nodes [dict get $op nodes]
     set rows {}
     foreach name {pair tail fold pcasc pcasc_mirror ncasc ncasc_mirror mirror mirror_out transfer transfer_c pdiode pdiode_c sink source} {
+        if {![dict exists $op devices $name]} {
+            continue
+        }
         set row [dict get $op devices $name]
         lappend rows $name [expr {[dict get $row vds] - [dict get $row vdsat]}]
     }
@@ -842,6 +904,11 @@ proc ::ilot::ota::headroom {spec plan op} {
 
 # Size every device for a plan holding the design corner, unit current and output capacitance
 proc ::ilot::ota::design {spec plan} {
+    return [size_bias $spec [plan_core $spec $plan]]
+}
+
+# Size the pair, the tail, the folding sources, the cascodes and the mirror, but not the bias stacks
+proc ::ilot::ota::plan_core {spec plan} {
     set design [dict get $plan corner]
     set plan [size_pair $spec $plan]
     set plan [size_folding $spec $plan]
@@ -861,64 +928,404 @@ proc ::ilot::ota::design {spec plan} {
     set plan [size_matched $spec $plan mirror n $cascode 0.5 0]
     set net [network $spec [dict get $plan input_cap] [dict get $plan output_cap]]
     dict set plan swing [expr {[dict get $spec conditions vstep] / [dict get $net beta_node]}]
-    return [size_bias $spec $plan]
+    return $plan
 }
 
-# Size the block, print every step, and return the sizing dict
-proc ::ilot::ota::size {spec_file lut_dir} {
-    set spec [::ilot::spec::read $spec_file]
-    set corners [dict keys [dict get $spec corners]]
-    set design [target $spec design corner]
-    load_tables $lut_dir $corners
-    puts "sizing [dict get $spec block] from $spec_file, designed at $design, tables from $lut_dir"
+# Return the drain voltages that the bias aims the folding sources and the mirror at, at one corner, failing when the swing leaves no room
+proc ::ilot::ota::aims {spec plan corner} {
+    set headroom [target $spec headroom min]
+    set vdd [dict get $spec corners $corner vdd]
+    set vcm [dict get $spec conditions vcm]
+    set step [dict get $plan swing]
+    set cascode [expr {[dict get $plan fold current] - [dict get $plan tail current] / 2}]
+    set fold [carrying p $corner [dict get $plan fold l] [width $plan fold] [dict get $plan fold current] 0.5 0]
+    set pcasc [carrying p $corner [dict get $plan pcasc l] [width $plan pcasc] $cascode 0.6 0.5]
+    set mirror [carrying n $corner [dict get $plan mirror l] [width $plan mirror] $cascode 0.5 0]
+    set ncasc [carrying n $corner [dict get $plan ncasc l] [width $plan ncasc] $cascode 0.6 0.5]
+    set fold_low [expr {[dict get $fold vdsat] + $headroom}]
+    set fold_high [expr {$vdd - ($vcm + $step) - [dict get $pcasc vdsat] - $headroom}]
+    set mirror_low [expr {[dict get $mirror vdsat] + $headroom}]
+    set mirror_high [expr {$vcm - $step - [dict get $ncasc vdsat] - $headroom}]
+    if {$fold_high < $fold_low} {
+        fail "no room for the folding source and the PMOS cascode at $corner: the folding node needs [format %.3f $fold_low] V, but the top of the swing leaves [format %.3f $fold_high] V"
+    }
+    if {$mirror_high < $mirror_low} {
+        fail "no room for the mirror and the NMOS cascode at $corner: the mirror needs [format %.3f $mirror_low] V, but the bottom of the swing leaves [format %.3f $mirror_high] V"
+    }
+    return [dict create fold_low $fold_low fold_high $fold_high mirror_low $mirror_low mirror_high $mirror_high \
+        fold [aim $fold_low $fold_high] mirror [aim $mirror_low $mirror_high]]
+}
 
-    # Unit currents of the NMOS mirrors
+# Return the operating point of the core at one corner with ideal bias, for the search's screen
+#
+# The cascode gates are taken where the bias aims them at this corner and every current is the
+# drawn ratio of the reference, so no stack is solved. The full solve replaces all of this.
+proc ::ilot::ota::quick {spec plan corner} {
+    set vdd [dict get $spec corners $corner vdd]
+    set vcm [dict get $spec conditions vcm]
     set iref [dict get $spec conditions iref]
-    set unit [target $spec bias unit_current]
+    set aims [aims $spec $plan $corner]
+    set vsd_fold [dict get $aims fold]
+    set mid [dict get $aims mirror]
+    set tail_current [dict get $plan tail current]
+    set folding [dict get $plan fold current]
+    set cascode [expr {$folding - $tail_current / 2}]
+    set fold_node [expr {$vdd - $vsd_fold}]
+
+    # Pair, with its source following vcm
+    set pair_l [dict get $plan pair l]
+    set pair_w [width $plan pair]
+    set tail_node 0.6
+    for {set round 0} {$round < 4} {incr round} {
+        set vgs_pair [vgs_for n $corner $pair_l $pair_w [expr {$tail_current / 2}] [expr {$fold_node - $tail_node}] $tail_node]
+        set tail_node [expr {$vcm - $vgs_pair}]
+    }
+    set pair [point n $corner $pair_l $pair_w $vgs_pair [expr {$fold_node - $tail_node}] $tail_node]
+    set tail [carrying n $corner [dict get $plan tail l] [width $plan tail] $tail_current $tail_node 0]
+
+    # Folding sources, mirror and cascodes at their aimed drains
+    set fold [carrying p $corner [dict get $plan fold l] [width $plan fold] $folding $vsd_fold 0]
+    set mirror [carrying n $corner [dict get $plan mirror l] [width $plan mirror] $cascode $mid 0]
+    set mirror_node [dict get $mirror vgs]
+    set pcasc [carrying p $corner [dict get $plan pcasc l] [width $plan pcasc] $cascode [expr {$fold_node - $vcm}] $vsd_fold]
+    set pcasc_mirror [carrying p $corner [dict get $plan pcasc l] [width $plan pcasc] $cascode [expr {$fold_node - $mirror_node}] $vsd_fold]
+    set ncasc [carrying n $corner [dict get $plan ncasc l] [width $plan ncasc] $cascode [expr {$vcm - $mid}] $mid]
+    set ncasc_mirror [carrying n $corner [dict get $plan ncasc l] [width $plan ncasc] $cascode [expr {$mirror_node - $mid}] $mid]
+
+    # Count the transfer, the PMOS cascode bias sink, one PMOS unit for the NMOS cascode bias and the reference
+    set unit_n [dict get $plan unit_n]
+    set idd [expr {2 * $folding + [dict get $plan transfer_units] * $unit_n + $unit_n + [dict get $plan unit_p] + $iref}]
+    set devices [dict create pair $pair tail $tail fold $fold pcasc $pcasc pcasc_mirror $pcasc_mirror \
+        ncasc $ncasc ncasc_mirror $ncasc_mirror mirror $mirror mirror_out $mirror]
+    set nodes [dict create tail $tail_node fold $fold_node fold_out $fold_node mirror $mirror_node mid $mid mid_out $mid]
+    return [dict create corner $corner vdd $vdd devices $devices nodes $nodes idd $idd offset 0.0 cascode $cascode]
+}
+
+# Return the candidates of the search grid and the count to solve in full
+#
+# A specification without a search line is one candidate, its own targets.
+proc ::ilot::ota::grid {spec} {
+    if {[dict exists $spec search]} {
+        set grid [dict get $spec search]
+    } else {
+        set grid [dict create pair_l [target $spec pair l] pair_gm_id [target $spec pair gm_id] \
+            fold_l [target $spec fold l] unit_current [target $spec bias unit_current] tail_scale 1 full 1]
+    }
+    set candidates {}
+    set index 0
+    foreach pair_l [dict get $grid pair_l] {
+        foreach gm_id [dict get $grid pair_gm_id] {
+            foreach fold_l [dict get $grid fold_l] {
+                foreach unit [dict get $grid unit_current] {
+                    foreach scale [dict get $grid tail_scale] {
+                        lappend candidates [dict create index [incr index] pair_l $pair_l gm_id $gm_id \
+                            fold_l $fold_l unit $unit scale $scale]
+                    }
+                }
+            }
+        }
+    }
+    return [list $candidates [dict get $grid full]]
+}
+
+# Return the specification and the first plan of one candidate
+proc ::ilot::ota::candidate_plan {spec candidate} {
+    dict set spec targets pair l [dict get $candidate pair_l]
+    dict set spec targets pair gm_id [dict get $candidate gm_id]
+    dict set spec targets fold l [dict get $candidate fold_l]
+    dict set spec targets bias unit_current [dict get $candidate unit]
+
+    # Mirror the reference in whole units
+    set iref [dict get $spec conditions iref]
+    set unit [dict get $candidate unit]
     set ratio [expr {$iref / $unit}]
     if {abs($ratio - round($ratio)) > 1e-6 || round($ratio) < 1} {
         fail "the reference current [format %.3g $iref] A is not a whole number of [format %.3g $unit] A units"
     }
-    if {[target $spec tail l] != [target $spec bias l]} {
-        fail "the tail length [target $spec tail l] must equal the bias length [target $spec bias l], because the tail mirrors the reference"
-    }
-    set plan [dict create corner $design finger [target $spec design finger_width] unit_n $unit \
-        output_cap [target $spec output wiring]]
+    set plan [dict create corner [target $spec design corner] finger [target $spec design finger_width] unit_n $unit \
+        output_cap [target $spec output wiring] tail_scale [dict get $candidate scale]]
     dict set plan ref [dict create l [target $spec bias l] fingers [expr {int(round($ratio))}]]
     dict set plan ref_cascode [dict get $plan ref]
+    return [list $spec $plan]
+}
 
-    # Size once quietly to learn the drains on out, then size again with them
+# Return the gate area of the core devices, the search's second key
+proc ::ilot::ota::gate_area {plan} {
+    set area 0.0
+    foreach {role count} {pair 2 tail 1 fold 2 pcasc 2 ncasc 2 mirror 2} {
+        set area [expr {$area + $count * [width $plan $role] * [dict get $plan $role l]}]
+    }
+    return $area
+}
+
+# Return the figures, headroom and checks of a plan from one operating point a corner
+proc ::ilot::ota::evaluate {spec plan ops} {
+    set results {}
+    dict for {corner op} $ops {
+        dict set results $corner [dict create op $op figures [small_signal $spec $plan $op] headroom [headroom $spec $plan $op]]
+    }
+    return $results
+}
+
+# Return a candidate's record: its sizes, worst figures, checks and verdict
+proc ::ilot::ota::record {spec candidate plan results} {
+    set worst {}
+    foreach {key sense} {gain_db min ugb_mhz min pm_deg min settle_ns max idd_ua max} {
+        set values {}
+        dict for {corner result} $results {
+            dict set values $corner [dict get $result figures $key]
+        }
+        dict set worst $key [dict get $values [worst $values $sense]]
+    }
+    dict set worst mismatch_mv [dict get $results [target $spec offset corner] figures mismatch_mv]
+    set checks [rules $spec $plan $results]
+    set failed [lmap check $checks {expr {[lindex $check 0] eq "fail" ? [lindex $check 1] : [continue]}}]
+    return [dict merge $candidate [dict create state [expr {[llength $failed] ? "fail" : "pass"}] \
+        plan $plan results $results worst $worst checks $checks failed $failed \
+        area [gate_area $plan] supply [dict get $worst idd_ua] \
+        tail_ua [expr {[dict get $plan tail current] * 1e6}] pair_fingers [dict get $plan pair fingers] \
+        fold_fingers [dict get $plan fold fingers]]]
+}
+
+# Screen one candidate at some corners with ideal bias, returning its record
+proc ::ilot::ota::screen {spec candidate corners} {
     variable quiet
     set quiet 1
     try {
-        set first [design $spec $plan]
-        set op [solve $spec $first $design]
-        set out_cap [dict get [small_signal $spec $first $op] caps out]
+        lassign [candidate_plan $spec $candidate] spec plan
+        set plan [plan_core $spec $plan]
+        set ops {}
+        foreach corner $corners {
+            dict set ops $corner [quick $spec $plan $corner]
+        }
+        return [record $spec $candidate $plan [evaluate $spec $plan $ops]]
+    } trap {ILOT} message {
+        return [dict merge $candidate [dict create state fail failed [list $message] checks {} area Inf supply Inf]]
     } finally {
         set quiet 0
     }
-    puts "first pass: output capacitance [format %.1f [expr {$out_cap * 1e15}]] fF with the drains on out, against [format %.1f [expr {[dict get $plan output_cap] * 1e15}]] fF of wiring alone"
-    dict set plan output_cap $out_cap
-    set plan [design $spec $plan]
+}
 
-    # Evaluate every corner
-    set results {}
-    foreach corner $corners {
-        heading "Operating point at $corner ([dict get $spec corners $corner process], [dict get $spec corners $corner vdd] V, [dict get $spec corners $corner temp] C)"
-        set op [solve $spec $plan $corner]
-        print_point $op
-        set figures [small_signal $spec $plan $op]
-        print_figures $figures
-        dict set results $corner [dict create op $op figures $figures headroom [headroom $spec $plan $op]]
+# Design one candidate with its bias stacks and solve it at every corner, keeping its printed steps
+proc ::ilot::ota::solve_in_full {spec candidate} {
+    variable capturing
+    variable captured
+    set capturing 1
+    set captured ""
+    try {
+        lassign [candidate_plan $spec $candidate] spec plan
+        set plan [design $spec $plan]
+        set ops {}
+        foreach corner [dict keys [dict get $spec corners]] {
+            dict set ops $corner [solve $spec $plan $corner]
+        }
+        set record [record $spec $candidate $plan [evaluate $spec $plan $ops]]
+    } trap {ILOT} message {
+        set record [dict merge $candidate [dict create state fail failed [list $message] checks {} area Inf supply Inf]]
+    } finally {
+        set capturing 0
+    }
+    dict set record steps $captured
+    dict set record spec $spec
+    return $record
+}
+
+# Return the index of the record to pick: least supply current, then least area, then the first listed
+proc ::ilot::ota::pick {records} {
+    set order [ranked $records]
+    if {[llength $order] == 0} {
+        return ""
+    }
+    return [dict get [lindex $order 0] index]
+}
+
+# Order two records by supply current, then area, then index
+proc ::ilot::ota::compare_records {first second} {
+    foreach key {supply area index} {
+        set a [dict get $first $key]
+        set b [dict get $second $key]
+        if {$a < $b} {
+            return -1
+        }
+        if {$a > $b} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Return the passing records in the order the pick takes them
+proc ::ilot::ota::ranked {records} {
+    set passing [lmap record $records {expr {[dict get $record state] eq "pass" ? $record : [continue]}}]
+    return [lsort -command ::ilot::ota::compare_records $passing]
+}
+
+# Return the failing checks of the records, each named once with the best figure any record reached
+proc ::ilot::ota::conflicts {records} {
+    set best {}
+    set failing {}
+    foreach record $records {
+        foreach check [dict get $record checks] {
+            lassign $check state text key value relation bound unit
+            if {$key eq ""} {
+                continue
+            }
+            if {$state eq "fail"} {
+                dict set failing $key 1
+            }
+            if {![string is double -strict $value] || $value != $value} {
+                continue
+            }
+            if {![dict exists $best $key]
+                    || ($relation eq ">=" && $value > [lindex [dict get $best $key] 0])
+                    || ($relation eq "<=" && $value < [lindex [dict get $best $key] 0])} {
+                dict set best $key [list $value $relation $bound $unit]
+            }
+        }
+    }
+    set lines {}
+    foreach key [dict keys $failing] {
+        if {[dict exists $best $key]} {
+            lassign [dict get $best $key] value relation bound unit
+            lappend lines [format "%s: best %.4g %s against %s %.4g %s" $key $value $unit $relation $bound $unit]
+        } else {
+            lappend lines "$key: no candidate reached a value"
+        }
+    }
+    set reasons {}
+    foreach record $records {
+        if {[llength [dict get $record checks]] == 0} {
+            dict set reasons [lindex [dict get $record failed] 0] 1
+        }
+    }
+    foreach reason [dict keys $reasons] {
+        lappend lines "not sized: $reason"
+    }
+    return $lines
+}
+
+# Print the candidates as a table
+proc ::ilot::ota::print_candidates {title records} {
+    show "\n$title"
+    show [format "  %3s %5s %5s %5s %5s %5s %6s %4s %4s %6s %6s %5s %6s %6s %5s %6s  %s" \
+        "#" "L" "gm/ID" "Lfold" "unit" "scale" "tail" "pair" "fold" "gain" "UGB" "PM" "settle" "supply" "vos" "area" verdict]
+    show [format "  %3s %5s %5s %5s %5s %5s %6s %4s %4s %6s %6s %5s %6s %6s %5s %6s" \
+        "" "um" "1/V" "um" "uA" "" "uA" "nf" "nf" "dB" "MHz" "deg" "ns" "uA" "mV" "um2"]
+    foreach record $records {
+        set verdict [dict get $record state]
+        if {$verdict eq "fail"} {
+            set verdict "fail: [lindex [dict get $record failed] 0]"
+            if {[llength [dict get $record failed]] > 1} {
+                append verdict " (+[expr {[llength [dict get $record failed]] - 1}] more)"
+            }
+        }
+        set cells [list [dict get $record index] [dict get $record pair_l] [dict get $record gm_id] [dict get $record fold_l] \
+            [format %.3g [expr {[dict get $record unit] * 1e6}]] [dict get $record scale]]
+        if {[dict exists $record worst]} {
+            dict with record {}
+            lappend cells [format %.0f $tail_ua] $pair_fingers $fold_fingers \
+                [format %.1f [dict get $worst gain_db]] [format %.1f [dict get $worst ugb_mhz]] [format %.1f [dict get $worst pm_deg]] \
+                [format %.1f [dict get $worst settle_ns]] [format %.1f [dict get $worst idd_ua]] \
+                [format %.2f [dict get $worst mismatch_mv]] [format %.0f $area]
+        } else {
+            lappend cells - - - - - - - - - -
+        }
+        show [format "  %3s %5s %5s %5s %5s %5s %6s %4s %4s %6s %6s %5s %6s %6s %5s %6s  %s" {*}$cells $verdict]
+    }
+}
+
+# Size the block through the search, print every step, and return the verdict and the sizing dict
+proc ::ilot::ota::size {spec_file lut_dir} {
+    variable pair_cache
+    set spec [::ilot::spec::read $spec_file]
+    set corners [dict keys [dict get $spec corners]]
+    set design [target $spec design corner]
+    set margin [target $spec design margin]
+    if {[target $spec tail l] != [target $spec bias l]} {
+        fail "the tail length [target $spec tail l] must equal the bias length [target $spec bias l], because the tail mirrors the reference"
+    }
+    load_tables $lut_dir [target $spec design finger_width] [dict get $spec corners]
+    puts "sizing [dict get $spec block] from $spec_file, designed at $design with a margin of [format %g [expr {$margin * 100}]] %, tables from $lut_dir"
+
+    # Screen every candidate with ideal bias, first at the design and offset corners, then at every corner
+    lassign [grid $spec] candidates full
+    set pair_cache {}
+    set started [clock milliseconds]
+    set first [lsort -unique [list $design [target $spec offset corner]]]
+    puts "screening [llength $candidates] candidates at [join $first { and }], then the survivors at all [llength $corners] corners"
+    flush stdout
+    set screened {}
+    foreach candidate $candidates {
+        set record [screen $spec $candidate $first]
+        if {[dict get $record state] eq "pass"} {
+            set record [screen $spec $candidate $corners]
+        } else {
+            set failed [dict get $record failed]
+            dict set record failed [lreplace $failed 0 0 "at [join $first { and }]: [lindex $failed 0]"]
+        }
+        lappend screened $record
+    }
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    print_candidates "Candidates screened with ideal bias ([format %.1f $seconds] s)" $screened
+    set survivors [ranked $screened]
+    puts "\n[llength $survivors] of [llength $screened] candidates pass the screen"
+    if {[llength $survivors] == 0} {
+        puts "no candidate meets every row with a margin of [format %g [expr {$margin * 100}]] %; the rows in conflict, with the best figure each reached:"
+        foreach line [conflicts $screened] {
+            puts "  $line"
+        }
+        return [list fail {}]
     }
 
+    # Solve the survivors in full in the order of the pick, bias stacks included, until one passes
+    set solved {}
+    set chosen ""
+    foreach candidate [lrange $survivors 0 [expr {$full - 1}]] {
+        puts "solving candidate [dict get $candidate index] in full"
+        flush stdout
+        set record [solve_in_full $spec [dict filter $candidate key index pair_l gm_id fold_l unit scale]]
+        lappend solved $record
+        if {[dict get $record state] eq "pass"} {
+            set chosen [dict get $record index]
+            break
+        }
+    }
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    print_candidates "Candidates solved in full ([format %.1f $seconds] s since the screen began)" $solved
+    if {$chosen eq ""} {
+        puts "no candidate solved in full meets every row with a margin of [format %g [expr {$margin * 100}]] %; the rows in conflict, with the best figure each reached:"
+        foreach line [conflicts $solved] {
+            puts "  $line"
+        }
+        return [list fail {}]
+    }
+    puts "chosen: candidate $chosen, the first in the order of least supply current, then least area, that passes in full"
+
+    # Print the chosen design's steps, operating points and figures
+    set spec [dict get $record spec]
+    set plan [dict get $record plan]
+    set results [dict get $record results]
+    puts -nonewline [dict get $record steps]
+    dict for {corner result} $results {
+        heading "Operating point at $corner ([dict get $spec corners $corner process], [dict get $spec corners $corner vdd] V, [dict get $spec corners $corner temp] C)"
+        print_point [dict get $result op]
+        print_figures $spec [dict get $result figures]
+    }
     set verdict [judge_all $spec $plan $results]
+
+    # Predict the UGB of the schematic too, without the wiring, so the prediction check compares like with like
+    set bare $spec
+    foreach {role key} {pair gate_wiring pair drain_wiring mirror wiring output wiring} {
+        dict set bare targets $role $key 0
+    }
     set predictions {}
     dict for {corner result} $results {
         set figures [dict get $result figures]
         foreach key {gm_pair_ms gain_db ugb_mhz pm_deg idd_ua settle_ns fold_over_tail offset_mv mismatch_mv vn_nv} {
             dict set predictions $corner $key [format %.4g [dict get $figures $key]]
         }
+        set schematic [small_signal $bare $plan [dict get $result op]]
+        dict set predictions $corner ugb_schematic_mhz [format %.4g [dict get $schematic ugb_mhz]]
     }
 
     set pair_fingers [dict get $plan pair fingers]
@@ -927,7 +1334,7 @@ proc ::ilot::ota::size {spec_file lut_dir} {
     set prefix [dict get $spec prefix]
     set block [dict get $spec block]
     set sizing [dict create format 1 kit [dict get $spec kit] prefix $prefix block $block \
-        ports [dict get $spec ports] cells [dict create \
+        ports [dict get $spec ports] timing [dict get $spec timing] cells [dict create \
             ${block}_pair [dict create ports {inp inn dp dn tail vss} devices [dict create \
                 m1 [dict merge $pair_entry {pins {d dp g inp s tail b vss}}] \
                 m2 [dict merge $pair_entry {pins {d dn g inn s tail b vss}}]]] \
@@ -940,7 +1347,7 @@ proc ::ilot::ota::size {spec_file lut_dir} {
 }
 
 # Print the small-signal figures of one corner
-proc ::ilot::ota::print_figures {figures} {
+proc ::ilot::ota::print_figures {spec figures} {
     set model [dict get $figures model]
     set caps [dict get $figures caps]
     set terms [dict get $figures terms]
@@ -953,7 +1360,7 @@ proc ::ilot::ota::print_figures {figures} {
     say "mirror node capacitance" [expr {[dict get $caps mirror] * 1e15}] fF "pole [format %.0f [expr {[dict get $model mirror_pole] / 1e6}]] MHz"
     say "NMOS cascode source capacitance" [expr {[dict get $caps mid] * 1e15}] fF "pole [format %.0f [expr {[dict get $model mid_pole] / 1e6}]] MHz"
     say "output parasitic capacitance" [expr {[dict get $caps out] * 1e15}] fF
-    say "UGB, unity feedback, 1 pF" [dict get $figures ugb_mhz] MHz
+    say "UGB, unity feedback, [format %g [expr {[dict get $spec conditions cload] * 1e12}]] pF load" [dict get $figures ugb_mhz] MHz
     say "phase of the folding node" [dict get $terms fold] deg
     say "phase of the mirror doublet" [dict get $terms mirror] deg
     say "phase of the cascode source node" [dict get $terms cascode_source] deg
@@ -990,8 +1397,14 @@ proc ::ilot::ota::judge_all {spec plan results} {
 proc ::ilot::ota::rules {spec plan results} {
     set lines {}
     set limits [dict get $spec limits]
+    set margin [target $spec design margin]
 
-    # Worst corner of each binding row
+    # Judge one rule and keep its key, value and bound for the search's list of conflicts
+    set check {{key text value relation bound unit} {
+        return [concat [::ilot::ota::judge $text $value $relation $bound $unit] [list $key $value $relation $bound $unit]]
+    }}
+
+    # Worst corner of each binding row, against its limit less the design margin
     foreach {row key relation} {dc_gain gain_db >= ugb ugb_mhz >= phase_margin pm_deg >= cm_settle settle_ns <= supply_current idd_ua <=} {
         set values {}
         dict for {corner result} $results {
@@ -1000,28 +1413,30 @@ proc ::ilot::ota::rules {spec plan results} {
         set sense [expr {$relation eq ">=" ? "min" : "max"}]
         set corner [worst $values $sense]
         set limit [dict get $limits $row [expr {$relation eq ">=" ? "min" : "max"}]]
-        lappend lines [judge "$row at $corner (worst)" [dict get $values $corner] $relation $limit [dict get $limits $row unit]]
+        set bound [expr {$relation eq ">=" ? $limit * (1 + $margin) : $limit * (1 - $margin)}]
+        set text "$row at $corner (worst, limit [format %g $limit] less [format %g [expr {$margin * 100}]] %)"
+        lappend lines [apply $check $row $text [dict get $values $corner] $relation $bound [dict get $limits $row unit]]
     }
 
     # Folding current against the tail at the slow and fast corners (design review, finding 6)
     dict for {corner result} $results {
         if {[dict get $spec corners $corner process] in {ss ff}} {
-            lappend lines [judge "folding over tail at $corner" [dict get $result figures fold_over_tail] >= 1.0 ""]
+            lappend lines [apply $check "folding over tail" "folding over tail at $corner" [dict get $result figures fold_over_tail] >= 1.0 ""]
         }
     }
 
     # Lengths and inversion levels (findings 8 and 9)
-    lappend lines [judge "PMOS cascode length" [dict get $plan pcasc l] <= 0.8 um]
+    lappend lines [apply $check "PMOS cascode length" "PMOS cascode length" [dict get $plan pcasc l] <= 0.8 um]
     set design [dict get $plan corner]
-    foreach role {fold mirror} name {fold mirror} {
-        set gm_id [dict get $results $design op devices $name gm_id]
-        lappend lines [judge "$role gm/ID at $design" $gm_id >= [target $spec $role gm_id_min] 1/V]
-        lappend lines [judge "$role gm/ID at $design" $gm_id <= [target $spec $role gm_id_max] 1/V]
+    foreach role {fold mirror} {
+        set gm_id [dict get $results $design op devices $role gm_id]
+        lappend lines [apply $check "$role gm/ID least" "$role gm/ID at $design" $gm_id >= [target $spec $role gm_id_min] 1/V]
+        lappend lines [apply $check "$role gm/ID most" "$role gm/ID at $design" $gm_id <= [target $spec $role gm_id_max] 1/V]
     }
-    lappend lines [judge "pair W*L" [expr {[dict get $plan pair width] * [dict get $plan pair l]}] >= [target $spec pair min_area] um2]
-    lappend lines [judge "pair fingers, multiple of 4" [expr {[dict get $plan pair fingers] % 4 == 0}] >= 1 ""]
+    lappend lines [apply $check "pair W*L" "pair W*L" [expr {[dict get $plan pair width] * [dict get $plan pair l]}] >= [target $spec pair min_area] um2]
+    lappend lines [apply $check "pair fingers" "pair fingers, multiple of 4" [expr {[dict get $plan pair fingers] % 4 == 0}] >= 1 ""]
     foreach role {fold pcasc ncasc mirror} {
-        lappend lines [judge "$role fingers, even" [expr {[dict get $plan $role fingers] % 2 == 0}] >= 1 ""]
+        lappend lines [apply $check "$role fingers" "$role fingers, even" [expr {[dict get $plan $role fingers] % 2 == 0}] >= 1 ""]
     }
 
     # Systematic offset and headroom of every device at every corner
@@ -1030,15 +1445,15 @@ proc ::ilot::ota::rules {spec plan results} {
         dict set offsets $corner [expr {abs([dict get $result figures offset_mv])}]
     }
     set corner [worst $offsets max]
-    lappend lines [judge "systematic offset at $corner (worst)" [dict get $offsets $corner] <= [target $spec offset systematic_mv] mV]
+    lappend lines [apply $check "systematic offset" "systematic offset at $corner (worst)" [dict get $offsets $corner] <= [target $spec offset systematic_mv] mV]
 
     # Mismatch at the corner where the offset row draws its samples
     set typical [dict get $spec targets offset corner]
-    lappend lines [judge "offset from mismatch at $typical (1 sigma)" [dict get $results $typical figures mismatch_mv] <= [target $spec offset mismatch_mv] mV]
+    lappend lines [apply $check "offset from mismatch" "offset from mismatch at $typical (1 sigma)" [dict get $results $typical figures mismatch_mv] <= [target $spec offset mismatch_mv] mV]
     set minimum [target $spec headroom min]
     dict for {corner result} $results {
         foreach {name value} [dict get $result headroom] {
-            lappend lines [judge "headroom of $name at $corner" $value >= $minimum V]
+            lappend lines [apply $check "headroom of [lindex $name 0]" "headroom of $name at $corner" $value >= $minimum V]
         }
     }
     return $lines
@@ -1068,10 +1483,11 @@ proc ::ilot::ota::main {arguments} {
     set started [clock milliseconds]
     lassign [size [dict get $options -spec] [dict get $options -luts]] verdict sizing
     if {$verdict ne "pass"} {
-        fail "the sizing of [dict get $sizing block] fails its checks, so no sizing file was written"
+        set block [dict get [::ilot::spec::read [dict get $options -spec]] block]
+        fail "the sizing of $block fails its checks, so no sizing file was written"
     }
     set file [file join [dict get $options -out] sizing.tcl]
     ::ilot::sizing::write $file $sizing \
         "Sizes and predictions of [dict get $sizing block], written by: tclsh ilot.tcl size ota -spec [dict get $options -spec] -topology folded_cascode -out [dict get $options -out]"
-    puts "wrote $file in [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
+    puts "wrote $file in [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s on one core"
 }

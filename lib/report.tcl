@@ -7,8 +7,12 @@ namespace eval ::ilot::report {
     variable tolerances {
         gm_pair_ms {relative 0.20 %}
         gain_db {absolute 3.0 dB}
-        ugb_mhz {relative 0.25 %}
+        ugb_mhz {relative 0.07 %}
     }
+    # Hold the simulated UGB to the sizer's UGB without wiring, because the check runs on the schematic.
+    # 7 % lies between the committed sizing's -3.9 % and the -10 % of a sizer that leaves the input
+    # capacitance out of the load.
+    variable predicted_as {ugb_mhz ugb_schematic_mhz}
     variable ac_bench ac
 }
 
@@ -107,8 +111,12 @@ proc ::ilot::report::worst {rows figure} {
     return $picked
 }
 
-# Return a prediction of the sizing dict, or "" when it has none
+# Return a prediction of the sizing dict for a simulated figure, or "" when it has none
 proc ::ilot::report::prediction {sizing corner figure} {
+    variable predicted_as
+    if {[dict exists $predicted_as $figure]} {
+        set figure [dict get $predicted_as $figure]
+    }
     if {[catch {dict get $sizing predictions $corner $figure} value]} {
         return ""
     }
@@ -371,12 +379,17 @@ proc ::ilot::report::check {build} {
 
 # Run the report command: report build/B ?-check?
 proc ::ilot::report::main {arguments} {
-    variable here
     set usage "usage: tclsh ilot.tcl report build/B ?-check?"
     set build [lindex $arguments 0]
     set options [lrange $arguments 1 end]
     if {$build eq "" || [string index $build 0] eq "-" || $options ni {{} -check}} {
         return -code error $usage
+    }
+
+    # Find the datasheet's results before simulating, so a missing or broken run fails at once
+    if {$options ne "-check"} {
+        load_writer
+        ::ilot::datasheet::read_results $build
     }
     set result [check $build]
     puts ""
@@ -393,7 +406,12 @@ proc ::ilot::report::main {arguments} {
         return
     }
 
-    # Write the datasheet with the simulated values, when its writer is there
+    ::ilot::datasheet::write $build "" [dict get $result simulated]
+}
+
+# Load the datasheet writer, failing when it is not there
+proc ::ilot::report::load_writer {} {
+    variable here
     set writer [file join $here datasheet.tcl]
     if {[info commands ::ilot::datasheet::write] eq "" && [file isfile $writer]} {
         source $writer
@@ -401,5 +419,4 @@ proc ::ilot::report::main {arguments} {
     if {[info commands ::ilot::datasheet::write] eq ""} {
         fail $writer "no datasheet writer, so no datasheet was written"
     }
-    ::ilot::datasheet::write $build "" [dict get $result simulated]
 }

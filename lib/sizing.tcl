@@ -10,6 +10,10 @@ namespace eval ::ilot::sizing {
     variable instance_keys {cell pins}
     variable mos_pins {d g s b}
     variable pnp_pins {c b e}
+    variable timing_keys {clock clocks_per_conversion settle accuracy}
+    variable decimal {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    # Non-overlap in ps on each side of the reset slot
+    variable non_overlap 500
 }
 
 # Report a fault in a sizing file and stop
@@ -77,6 +81,9 @@ proc ::ilot::sizing::check {file sizing} {
     if {[catch {dict size [dict get $sizing cells]}]} {
         fail $file "cells is not a dict"
     }
+    if {[dict exists $sizing timing]} {
+        check_timing $file [dict get $sizing timing]
+    }
     set earlier {}
     dict for {cell body} [dict get $sizing cells] {
         if {[string first "${prefix}_" $cell] != 0} {
@@ -108,6 +115,49 @@ proc ::ilot::sizing::check {file sizing} {
             fail $file "cell '$cell' has no device and no instance"
         }
         lappend earlier $cell
+    }
+}
+
+# Check the conversion timing copied from the specification
+#
+# Times are compared in whole picoseconds, the resolution of the cmstep schedule,
+# so a settle that only floating-point rounding puts under the limit is refused.
+proc ::ilot::sizing::check_timing {file timing} {
+    variable timing_keys
+    variable decimal
+    variable non_overlap
+    require_keys $file timing $timing $timing_keys
+    foreach key [dict keys $timing] {
+        if {$key ni $timing_keys} {
+            fail $file "timing has unknown key '$key' (known: $timing_keys)"
+        }
+    }
+    # Refuse a leading zero too, because expr reads 010 as octal 8
+    dict for {key value} $timing {
+        if {![regexp $decimal $value] || [regexp {^[-+]?0[0-9]} $value]
+                || !([expr {double($value)}] > 0 && [expr {double($value)}] < Inf)} {
+            fail $file "timing $key '$value' is not a positive finite number"
+        }
+    }
+    set clocks [dict get $timing clocks_per_conversion]
+    if {![regexp {^[1-9][0-9]*$} $clocks]} {
+        fail $file "timing clocks_per_conversion '$clocks' is not a whole number"
+    }
+
+    # Leave room for the non-overlap on both sides of the reset slot
+    set period [expr {1e12 * $clocks / double([dict get $timing clock])}]
+    if {!($period < Inf)} {
+        fail $file "timing clock [dict get $timing clock] Hz gives no finite conversion period"
+    }
+    set period [expr {round($period)}]
+    set settle [expr {round(1e12 * [dict get $timing settle])}]
+    if {$settle >= $period - 2 * $non_overlap} {
+        fail $file [format "timing settle %s s is not shorter than the conversion period of %g ns less %g ns of non-overlap" \
+            [dict get $timing settle] [expr {$period / 1e3}] [expr {2 * $non_overlap / 1e3}]]
+    }
+    set accuracy [dict get $timing accuracy]
+    if {$accuracy >= 0.5} {
+        fail $file "timing accuracy $accuracy is not a fraction below 0.5"
     }
 }
 

@@ -1,7 +1,9 @@
 # Specification file reader
 
 namespace eval ::ilot::spec {
-    variable commands {prefix block kit ports condition corner limit timing target}
+    variable commands {prefix block kit ports condition corner limit timing target search}
+    # Most candidates that one search may hold
+    variable most_candidates 256
     variable tolerance 1e-12
     variable decimal {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     variable word {^[A-Za-z][A-Za-z0-9_]*$}
@@ -292,6 +294,42 @@ proc ::ilot::spec::declare_target {name args} {
     entry targets target $name $options
 }
 
+# Declare the grid of the sizer's search, each option a list of values
+proc ::ilot::spec::declare_search {args} {
+    variable most_candidates
+    set keys {pair_l pair_gm_id tail_scale fold_l unit_current full}
+    set options [options search $args $keys]
+    require search $options $keys
+    set grid {}
+    set count 1
+    foreach key $keys {
+        set values [dict get $options $key]
+        if {[catch {llength $values} size] || $size == 0} {
+            refuse "search -$key must be a list of one or more numbers"
+        }
+        foreach value $values {
+            if {[number "search -$key" $value] <= 0} {
+                refuse "search -$key $value is not above zero"
+            }
+        }
+        if {[llength [lsort -unique -real $values]] != $size} {
+            refuse "search -$key '$values' repeats a value"
+        }
+        dict set grid $key $values
+        if {$key ne "full"} {
+            set count [expr {$count * $size}]
+        }
+    }
+    set full [dict get $grid full]
+    if {[llength $full] != 1 || ![string is integer -strict $full]} {
+        refuse "search -full '$full' is not one whole number"
+    }
+    if {$count > $most_candidates} {
+        refuse "search holds $count candidates, more than the $most_candidates that one search may try"
+    }
+    once search $grid
+}
+
 # Check the parts that need the whole file
 proc ::ilot::spec::complete {file building} {
     foreach part {prefix block kit ports} {
@@ -324,6 +362,9 @@ proc ::ilot::spec::complete {file building} {
     set spec {}
     foreach part {prefix block kit ports conditions corners limits timing targets} {
         dict set spec $part [dict get $building $part]
+    }
+    if {[dict exists $building search]} {
+        dict set spec search [dict get $building search]
     }
     return $spec
 }

@@ -35,7 +35,7 @@ limit area -max 2000 -unit um2 -stretch
 timing -clock 80e6 -clocks_per_conversion 2 -settle 20e-9 -accuracy 0.005
 
 # Sizing targets, with the wiring that signoff extract finds in the block's layout
-target design -corner ss_hot -margin 0.05 -finger_width 4
+target design -corner ss_hot -margin 0.045 -finger_width 4
 target pair -l 0.5 -gm_id 14 -min_area 50 -gate_wiring 44e-15 -drain_wiring 83e-15
 target tail -l 1.2
 target fold -l 2.0 -gm_id_min 3.5 -gm_id_max 7 -over_tail 1.05
@@ -46,3 +46,6 @@ target output -wiring 37e-15
 target bias -l 1.2 -unit_current 5e-6 -max_stack 8
 target offset -corner tt -systematic_mv 1 -mismatch_mv 2.2
 target headroom -min 0.1
+
+# Grid of the sizer's search, whose candidates override the pair, folding-source and bias targets
+search -pair_l {0.5 0.8} -pair_gm_id {12 15} -fold_l {1.2 2.0} -unit_current {2.5e-6 5e-6} -tail_scale {1 1.05 1.1 1.15 1.2} -full 3

@@ -370,6 +370,73 @@ test bench-5.10 {the command exits 0 on a failing row and 1 on a failed run} -bo
     regsub -all {/\S+/bench_build} $results BUILD
 } -result {0 {bench: 1 runs in * s, rows failing: settle} 1 {BUILD/bench/cmstep/tt/bench.log: figure 'settle_ns' has the value 'garbled', not a finite number}} -match glob
 
+puts "writing the summary of a run"
+package require json
+
+# Return a summary file as a dict, after python has read it as strict JSON
+proc read_summary {file} {
+    exec python3 -c {import json, sys; json.load(open(sys.argv[1]), parse_constant=lambda name: sys.exit(name))} $file
+    ::json::json2dict [slurp $file]
+}
+
+# The fake figures of a run at tt and ss_hot with three samples
+set summary_choices [list \
+    ac/tt {echo 'gain_db = 60'; echo 'idd_ua = 230'} \
+    ac/ss_hot {echo 'gain_db = 55'; echo 'idd_ua = 240'} \
+    cmstep/tt {echo 'settle_ns = 18'} \
+    cmstep/ss_hot {echo 'settle_ns = 21'} \
+    noise/* [good noise] \
+    offset/tt_s1 {echo 'vos_mv = -1'} \
+    offset/tt_s2 {echo 'vos_mv = 1'} \
+    offset/tt_s3 {echo 'vos_mv = 3'} \
+    offset/* {echo 'vos_mv = 0.2'}]
+
+test bench-5.11 {the summary holds the command, the netlist, every figure, the samples and each row's worst and verdict} -body {
+    set summarized [make_build bench_summary]
+    fake_ngspice $summary_choices
+    bench_run [list $summarized -corners {tt ss_hot} -mc 3 -seed 11 -limits $limits]
+    set summary [read_summary [file join $summarized bench summary.json]]
+    set rows {}
+    foreach row [dict get $summary rows] {
+        if {[dict get $row measured]} {
+            lappend rows [list [dict get $row name] [dict get $row where] [dict get $row worst] [dict get $row verdict]]
+        } else {
+            lappend rows [list [dict get $row name] unmeasured]
+        }
+    }
+    list [dict get $summary format] [dict get $summary block] \
+        [string match "tclsh ilot.tcl bench */bench_summary -corners {tt ss_hot} -mc 3 -seed 11 -limits tests/cases/bench/bench.limits.toml" \
+            [dict get $summary command]] \
+        [expr {[dict get $summary netlist] eq [file join $summarized xschem rx_icmfb.spice]}] [dict get $summary netlist_kind] \
+        [dict get $summary corners] [dict get $summary mc] [dict get $summary seed] [dict get $summary sample_seeds] \
+        [dict get $summary runs] [dict get $summary figures ac.gain_db corners] [dict get $summary figures offset.vos_mv samples] \
+        $rows [dict get $summary failed] [lsort [lmap path [dict keys [dict get $summary inputs]] {file tail $path}]]
+} -cleanup {
+    real_ngspice
+} -result {1 rx_icmfb 1 1 schematic {tt ss_hot} 3 11 {110001 110003} 11 {tt 60 ss_hot 55} {tt {-1 1 3}}\
+    {{gain ss_hot 55 PASS} {supply ss_hot 240 PASS} {settle ss_hot 21 FAIL} {offset {tt mean+3sigma} 7 PASS} {noise tt 8 PASS} {area unmeasured}}\
+    settle {bench.limits.toml rx_icmfb.spice sizing.tcl}}
+
+test bench-5.12 {a run that fails leaves no summary, and a run on the extracted netlist names it} -body {
+    set summarized [file join [temporaryDirectory] bench_summary]
+    fake_ngspice [list ac/ss_hot {exit 3} {*}$summary_choices]
+    set failed [lindex [bench_run [list $summarized -corners {tt ss_hot} -mc 3 -seed 11 -limits $limits]] 0]
+    set left [glob -nocomplain -tails -directory [file join $summarized bench] summary*]
+    real_ngspice
+
+    # Stand the schematic in for the extracted netlist beside the build
+    file mkdir [file join [temporaryDirectory] extracted]
+    file copy -force [file join $summarized xschem rx_icmfb.spice] [file join [temporaryDirectory] extracted rx_icmfb.spice]
+    fake_ngspice $summary_choices
+    bench_run [list $summarized -corners tt -limits $limits -benches ac]
+    set summary [read_summary [file join $summarized bench summary.json]]
+    list $failed $left [dict get $summary netlist_kind] [file tail [file dirname [dict get $summary netlist]]] \
+        [dict get $summary mc] [dict get $summary sample_seeds] [dict keys [dict get $summary figures]]
+} -cleanup {
+    real_ngspice
+    file delete -force [file join [temporaryDirectory] extracted]
+} -result {1 {} {extracted layout} extracted 0 {} {ac.gain_db ac.idd_ua}}
+
 puts "running the offset bench at tt with ngspice and the kit's models (about 10 s)"
 
 test bench-6.1 {ngspice runs the corner and two mismatch samples of the stand-in block} -body {

@@ -206,6 +206,25 @@ set sizing [::ilot::sizing::read [file join $build sizing.tcl]]
 set decks [file join $build xschem]
 set netlist [file join $decks $block.spice]
 
+# Return a sizing file in a fresh build folder: the case with another timing, or none
+proc timed_build {timing} {
+    set folder [fresh_folder]
+    set changed [dict replace $::sizing]
+    if {$timing eq ""} {
+        dict unset changed timing
+    } else {
+        dict set changed timing $timing
+    }
+    spill [file join $folder sizing.tcl] "# Test sizing\nset sizing [list $changed]\n"
+    return $folder
+}
+
+puts "emitting the case again with a 50 ns conversion"
+set fifty_timing {clock 40e6 clocks_per_conversion 2 settle 40e-9 accuracy 0.005}
+set fifty_build [timed_build $fifty_timing]
+::ilot::xschem::emit $fifty_build
+set fifty_deck [file join $fifty_build xschem bench_cmstep.spice]
+
 test benches-1.1 {each bench schematic draws with xschem's devices symbols and the block's own symbol} -body {
     set report {}
     foreach name {ac cmstep noise offset} {
@@ -287,6 +306,7 @@ set behavioural {
     noise {noise two_pole {}}
     offset {offset two_pole {vos=0} {vos=5m}}
     settle {cmstep tanh {}}
+    fifty {fifty tanh {}}
     single {single tanh {}}
     weak_sink {cmstep tanh {isink=50u} {isink=25u}}
     weak_source {cmstep tanh {isource=50u} {isource=25u}}
@@ -301,7 +321,11 @@ dict for {key run} $behavioural {
     if {$from ne ""} {
         set file [edited_case $file $from $to]
     }
-    set deck [expr {$bench eq "single" ? [file join $cases single_read.spice] : [file join $decks bench_$bench.spice]}]
+    switch -- $bench {
+        single {set deck [file join $cases single_read.spice]}
+        fifty {set deck $fifty_deck}
+        default {set deck [file join $decks bench_$bench.spice]}
+    }
     lappend folders [run_folder [run_deck $deck $file]]
 }
 set results [dict create {*}[concat {*}[lmap key [dict keys $behavioural] values [run_all $folders] {list $key $values}]]]
@@ -362,6 +386,13 @@ test benches-2.7 {settle_ns is printed with both finals just within 15 mV of vcm
     set report
 } -result {1 0 1 1 1 0}
 
+test benches-2.8 {cmstep with a 50 ns conversion reads B from 55 ns and gives the single-read settling} -body {
+    set single [value [dict get $results single] single_ns]
+    set values [dict get $results fifty]
+    list [near [value $values settle_ns] $single 0.1] [near [value $values read2_ns] $single 0.1] \
+        [expr {[value $values settled2] > 55e-9}]
+} -result {1 1 1}
+
 # Runs of the sized block with the kit's models
 puts "running cmstep on the sized block with ibias open and on three mismatch samples (about 20 s each)"
 set folders [list [run_folder [run_deck [file join $decks bench_cmstep.spice] $netlist tt "" {iref 0}]]]
@@ -381,5 +412,100 @@ test benches-3.2 {cmstep prints settle_ns on each of three mismatch samples} -bo
         expr {[string is double -strict $settle] && $settle > 0 && $settle < 200}
     }
 } -result {1 1 1}
+
+puts "checking the cmstep schedule against the specification's timing"
+
+# Return the top of a deck down to the end of its control text, without the path comments
+proc deck_top {spice} {
+    set lines {}
+    foreach line [split [slurp $spice] \n] {
+        if {[string match {\*\*\*\* end user architecture code*} $line]} {
+            break
+        }
+        if {![string match {\*\* sch_path:*} $line]} {
+            lappend lines $line
+        }
+    }
+    join $lines \n
+}
+
+# Return the lines of a text that match a pattern, in order
+proc matching {text pattern} {
+    lmap line [split $text \n] {
+        if {![regexp $pattern $line]} continue
+        set line
+    }
+}
+
+test benches-4.1 {a 50 ns conversion gives the hand schedule} -body {
+    # Two clocks of 40 MHz make a 50 ns conversion with 40 ns of settling allowed.
+    # start = 4.5 + 0.5 = 5, cut = 5 + 40 = 45, tie_on = 45 + 0.5 = 45.5,
+    # second = 5 + 50 = 55, tie_off = 55 - 0.5 = 54.5, read = 10 * 40 = 400,
+    # end1 = 5 + 400 = 405, end2 = 55 + 400 = 455, stop = 455 + 1 = 456
+    ::ilot::benches::schedule $fifty_timing
+} -result {reset 4.5 start 5 cut 45 tie_on 45.5 tie_off 54.5 second 55 read 400 end1 405 end2 455 stop 456}
+
+test benches-4.2 {the receive chip's timing keeps the fixed schedule of earlier releases} -body {
+    ::ilot::benches::schedule [dict get $sizing timing]
+} -result {reset 4.5 start 5 cut 25 tie_on 25.5 tie_off 29.5 second 30 read 200 end1 205 end2 230 stop 231}
+
+test benches-4.3 {the receive chip's cmstep deck is the deck of the fixed schedule, line for line} -body {
+    set want [split [string trimright [slurp [file join $cases cmstep_receive.txt]] \n] \n]
+    set got [split [string trimright [deck_top [file join $decks bench_cmstep.spice]] \n] \n]
+    set report same
+    foreach index [lsearch -all [lmap a $got b $want {expr {$a ne $b}}] 1] {
+        set report "line [expr {$index + 1}]: got '[lindex $got $index]', want '[lindex $want $index]'"
+        break
+    }
+    set report
+} -result same
+
+test benches-4.4 {the 50 ns deck switches, measures and says the times of its own schedule} -body {
+    matching [deck_top $fifty_deck] {^(Vcm2a|Vtie2a|Vread2b) |^\* (Copy|opens|with|against) |^tran |at=|_ns = settled}
+} -result {{Vcm2a cm2a GND pwl(0 0 4.99n 0 5.01n 1 44.99n 1 45.01n 0)} {Vtie2a tie2a GND pwl(0 0 45.49n 0 45.51n 1 54.49n 1 54.51n 0)} {Vread2b read2b GND pwl(0 0 54.99n 0 55.01n 1)} {* Copy 1 reads channel A from 5 ns. Copy 2 reads channel A from 5 ns,} {* opens its C_CM at 45 ns, ties inn, out and A's nodes to vcm from 45.5 to 54.5 ns} {* with A's C_SNS still on inn, and reads channel B from 55 ns. Each read is judged} {* against its own common mode 400 ns after it starts.} {tran 10p 456n 0 50p} {meas tran final1 find cm1 at=405n} {meas tran final2 find cm2 at=455n} {let read1_ns = settled1*1e9 - 5} {let read2_ns = settled2*1e9 - 55}}
+
+test benches-4.5 {the settling band follows the timing's accuracy} -body {
+    lmap accuracy {0.005 0.01 2e-3} {
+        set changed $sizing
+        dict set changed timing accuracy $accuracy
+        matching [dict get [::ilot::benches::describe cmstep $changed] control] {^let band}
+    }
+} -result {{{let band = 0.005*(v(high)[0] - v(vcm)[0])}} {{let band = 0.01*(v(high)[0] - v(vcm)[0])}} {{let band = 0.002*(v(high)[0] - v(vcm)[0])}}}
+
+test benches-4.6 {a sizing without timing fails the emit of cmstep in one line that names the file} -setup {
+    set bare [timed_build ""]
+} -body {
+    set message [message_of {::ilot::xschem::emit $bare}]
+    list [string match "*/sizing.tcl: holds no timing, which the cmstep testbench takes its read schedule from" $message] \
+        [string first \n $message] [file exists [file join $bare xschem]] [file exists [file join $bare xschem.partial]]
+} -result {1 -1 0 0}
+
+test benches-4.7 {a garbled timing fails the emit, naming the file} -body {
+    lmap timing {
+        {clock 40e6 clocks_per_conversion 2 settle -40e-9 accuracy 0.005}
+        {clock fast clocks_per_conversion 2 settle 40e-9 accuracy 0.005}
+        {clock 40e6 clocks_per_conversion 2 settle 60e-9 accuracy 0.005}
+    } {
+        set folder [timed_build $timing]
+        set message [message_of {::ilot::xschem::emit $folder}]
+        list [string first [file join $folder sizing.tcl]: $message] [string range $message [string length [file join $folder sizing.tcl]:] end]
+    }
+} -result {{0 { timing settle '-40e-9' is not a positive finite number}} {0 { timing clock 'fast' is not a positive finite number}} {0 { timing settle 60e-9 s is not shorter than the conversion period of 50 ns less 1 ns of non-overlap}}}
+
+test benches-4.8 {a reset slot or first read of 0.02 ns fails and one of 0.021 ns passes} -body {
+    lmap settle {48.98e-9 48.979e-9 0.02e-9 0.021e-9} {
+        if {[catch {::ilot::benches::schedule [dict replace $fifty_timing settle $settle]} result]} {
+            set result
+        } else {
+            dict get $result tie_on
+        }
+    }
+} -result {{timing gives a cmstep reset slot of 0.02 ns, not longer than the 0.02 ns of its two control edges} 54.479 {timing gives a cmstep first read of 0.02 ns, not longer than the 0.02 ns of its two control edges} 5.521}
+
+test benches-4.9 {a timing that the reader takes but the schedule can't fit fails the emit, naming the file} -setup {
+    set tight [timed_build [dict replace $fifty_timing settle 48.98e-9]]
+} -body {
+    list [message_of {::ilot::xschem::emit $tight}] [file exists [file join $tight xschem.partial]]
+} -match glob -result {{*/sizing.tcl: timing gives a cmstep reset slot of 0.02 ns, not longer than the 0.02 ns of its two control edges} 0}
 
 finish

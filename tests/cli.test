@@ -60,4 +60,14 @@ test cli-3.3 {size with a missing specification fails naming it} -body {
     ilot size ota -spec specs/absent.tcl -topology folded_cascode -out build/none
 } -result {1 {ilot: specs/absent.tcl: no such specification file}}
 
+puts "sizing a specification that no candidate meets"
+
+test cli-3.4 {a specification that no candidate meets fails with the rows in conflict and writes no sizing file} -body {
+    set out [makeDirectory unmeetable_build]
+    lassign [ilot size ota -spec [file join $root tests cases ota unmeetable.tcl] -topology folded_cascode -out $out] status output
+    list $status [regexp {0 of 4 candidates pass the screen} $output] \
+        [regexp {the rows in conflict, with the best figure each reached:(\n  [^\n]*)*\n  supply_current: best 2[0-9.]+ uA against <= 142.5 uA} $output] \
+        [file exists [file join $out sizing.tcl]] [lindex [split $output \n] end]
+} -result {1 1 1 0 {ilot: the sizing of rx_icmfb fails its checks, so no sizing file was written}}
+
 finish

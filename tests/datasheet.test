@@ -33,6 +33,24 @@ proc make_tree {name report values} {
     return $tree
 }
 
+# Put a bench summary case into a tree's build, with its paths and the hashes of its inputs filled in
+#
+# An input that is not there gets the hash "none", so the writer finds it gone.
+proc place_summary {tree name} {
+    set build [file join $tree build rx_icmfb]
+    file mkdir [file join $build bench]
+    set text [string map [list @BUILD@ $build @ROOT@ $::root] [slurp [file join $::cases $name]]]
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^(\s*)"([^"]+)"(\s*:\s*)"@HASH@"(,?)$} $line -> indent path colon comma]} {
+            set hash [expr {[file isfile $path] ? [lindex [exec sha256sum $path] 0] : "none"}]
+            set line "$indent\"$path\"$colon\"$hash\"$comma"
+        }
+        lappend lines $line
+    }
+    return [spill [file join $build bench summary.json] [join $lines \n]]
+}
+
 # Run the writer on a scratch tree and return its message and the datasheet it leaves
 proc write_tree {tree} {
     set message [message_of {::ilot::datasheet::write [file join $tree build rx_icmfb] $tree}]
@@ -158,28 +176,50 @@ test datasheet-2.5 {the margin against a zero limit is given in the row's unit} 
     list [dict get $result relative] [dict get $result margin] [dict get $result met]
 } -result {{} 0.5 1}
 
-puts "checking the predicted UGB against a hand calculation"
+puts "checking the prediction table and its UGB against a hand calculation"
 
-test datasheet-3.1 {the predicted UGB at tt is gm over 2 pi times about 1.2 pF, within 25 %} -body {
+test datasheet-3.1 {the predicted UGB at tt is gm over 2 pi times about 1.2 pF with wiring and 1.14 pF without, within 25 %} -body {
     set sizing [::ilot::sizing::read $block_file]
     set table [::ilot::datasheet::prediction_table $sizing {}]
     set line [lsearch -inline [split $table \n] "| tt |*"]
-    lassign [lmap cell [split [string trim $line |] |] {string trim $cell}] corner gm_ms gain_db ugb_mhz
+    lassign [lmap cell [split [string trim $line |] |] {string trim $cell}] corner gm_ms gain_db ugb_mhz ugb_schematic_mhz
 
-    # One pF of load plus about 0.2 pF of the block's own output and input capacitance
+    # One pF of load plus about 0.2 pF of the block's own output and input capacitance, of which 0.08 pF is wiring
     set hand [expr {1e-3 * $gm_ms / (2 * acos(-1) * 1.2e-12) / 1e6}]
-    puts "predicted UGB at tt $ugb_mhz MHz, hand calculation [format %.1f $hand] MHz"
-    expr {abs($ugb_mhz / $hand - 1) <= 0.25}
-} -result 1
+    set hand_schematic [expr {1e-3 * $gm_ms / (2 * acos(-1) * 1.14e-12) / 1e6}]
+    puts "predicted UGB at tt $ugb_mhz MHz with wiring and $ugb_schematic_mhz MHz without,\
+        hand calculation [format %.1f $hand] and [format %.1f $hand_schematic] MHz"
+    list [expr {abs($ugb_mhz / $hand - 1) <= 0.25}] [expr {abs($ugb_schematic_mhz / $hand_schematic - 1) <= 0.25}] \
+        [expr {$ugb_schematic_mhz > $ugb_mhz}]
+} -result {1 1 1}
 
 test datasheet-3.2 {the prediction table gives each simulated value with its difference} -body {
     set sizing [::ilot::sizing::read $block_file]
-    set checked {tt {gm_pair_ms 0.94094 gain_db 64.45 ugb_mhz 98.42} ss_hot {gm_pair_ms 0.7201 gain_db 58.39}}
+    set checked {tt {gm_pair_ms 0.94094 gain_db 64.45 ugb_mhz 109.6} ss_hot {gm_pair_ms 0.7201 gain_db 58.39}}
     set lines [split [::ilot::datasheet::prediction_table $sizing $checked] \n]
     lrange $lines 2 7
 } -result {{| tt | Pair gm (mS) | 0.8554 | 0.9409 | +10.0 % |} {| tt | DC gain (dB) | 63.45 | 64.45 | +1.00 dB |}\
-    {| tt | UGB (MHz) | 103.6 | 98.42 | -5.0 % |} {| ss_hot | Pair gm (mS) | 0.7201 | 0.7201 | +0.0 % |}\
-    {| ss_hot | DC gain (dB) | 60.39 | 58.39 | -2.00 dB |} {| ss_hot | UGB (MHz) | 87.22 | none | – |}}
+    {| tt | UGB, schematic without wiring (MHz) | 114 | 109.6 | -3.9 % |} {| ss_hot | Pair gm (mS) | 0.7201 | 0.7201 | +0.0 % |}\
+    {| ss_hot | DC gain (dB) | 60.39 | 58.39 | -2.00 dB |} {| ss_hot | UGB, schematic without wiring (MHz) | 95.87 | none | – |}}
+
+test datasheet-3.3 {the table of predictions alone gives the UGB with and without wiring} -body {
+    set sizing [::ilot::sizing::read $block_file]
+    lrange [split [::ilot::datasheet::prediction_table $sizing {}] \n] 0 3
+} -result {{| Corner | Pair gm (mS) | DC gain (dB) | UGB with wiring (MHz) | UGB without wiring (MHz) |} |---|---|---|---|---|\
+    {| tt | 0.8554 | 63.45 | 103.6 | 114 |} {| ss_hot | 0.7201 | 60.39 | 87.22 | 95.87 |}}
+
+test datasheet-3.4 {the compared UGB row takes the prediction without wiring, whichever is larger, and none when it is missing} -body {
+    set sizing {predictions {tt {ugb_mhz 50 ugb_schematic_mhz 100} ss_hot {ugb_mhz 100 ugb_schematic_mhz 50}}}
+    set checked {tt {ugb_mhz 100} ss_hot {ugb_mhz 100}}
+    set both [lsearch -all -inline [split [::ilot::datasheet::prediction_table $sizing $checked] \n] "*UGB*"]
+    set old {predictions {tt {ugb_mhz 103.6} ss_hot {ugb_mhz 87.22 ugb_schematic_mhz 95.87MHz}}}
+    set missing [lsearch -all -inline [split [::ilot::datasheet::prediction_table $old $checked] \n] "*UGB*"]
+    concat $both $missing [lrange [split [::ilot::datasheet::prediction_table $old {}] \n] 2 3]
+} -result {{| tt | UGB, schematic without wiring (MHz) | 100 | 100 | +0.0 % |}\
+    {| ss_hot | UGB, schematic without wiring (MHz) | 50 | 100 | +100.0 % |}\
+    {| tt | UGB, schematic without wiring (MHz) | none | 100 | – |}\
+    {| ss_hot | UGB, schematic without wiring (MHz) | none | 100 | – |}\
+    {| tt | none | none | 103.6 | none |} {| ss_hot | none | none | 87.22 | none |}}
 
 puts "drawing the plots from hand-made data"
 
@@ -209,8 +249,8 @@ test datasheet-4.3 {the histogram of 40 samples is a PNG under 100 kB} -body {
 test datasheet-4.4 {the gm/ID plot from the lookup tables is a PNG under 100 kB} -body {
     set folder [makeDirectory plot_gm_id]
     set curves {}
-    foreach corner {tt ss_hot} {
-        set table [::ilot::lut::load [file join $root luts] nfet_g5v0d10v5 $corner]
+    foreach {corner process temp} {tt tt 27 ss_hot ss 85} {
+        set table [::ilot::lut::load [file join $root luts] nfet_g5v0d10v5 4 $process $temp]
         dict set curves $corner [::ilot::datasheet::write_curve [file join $folder $corner.dat] $table 0.5 2.06 0.74]
     }
     set image [::ilot::datasheet::plot_gm_id [file join $folder gm_id.png] $curves {0.42 18.3} "gm/ID"]
@@ -239,6 +279,115 @@ test datasheet-4.7 {without gnuplot on PATH a plot fails} -body {
         unset -nocomplain ::auto_execs(gnuplot)
     }
 } -match glob -result "*/cmstep.png: gnuplot is not on PATH*"
+
+puts "taking the sign-off run or the bench command's summary for the specification table"
+
+test datasheet-6.1 {with neither a sign-off run nor a bench summary the writer fails in one line naming both} -body {
+    set tree [make_tree neither "" ""]
+    lassign [write_tree $tree] message text
+    list [llength [split $message \n]] \
+        [string match "no sign-off run in */neither/build/signoff/rx_icmfb/report.json and no bench run in\
+            */neither/build/rx_icmfb/bench/summary.json, so there is nothing to write the datasheet of rx_icmfb from\
+            (run signoff run signoff/rx_icmfb.toml or tclsh ilot.tcl bench */neither/build/rx_icmfb first)" $message] \
+        [expr {$text eq $previous}]
+} -result {1 1 1}
+
+test datasheet-6.2 {a bench summary alone gives every row but the area, and the text says the block is not signed off} -body {
+    set tree [make_tree bench_only "" ""]
+    place_summary $tree bench_summary.json
+    set results [::ilot::datasheet::read_results [file join $tree build rx_icmfb]]
+    set worst {}
+    dict for {name judged} [dict get $results judged] {
+        lappend worst [list $name [dict get $judged where] [format %.4g [dict get $judged value]] [dict get $judged met]]
+    }
+    set status [::ilot::datasheet::status_text $results]
+    list [dict get $results kind] [dict get $results netlists] $worst \
+        [string match "\*\*rx_icmfb is not signed off.\*\* No sign-off run exists in `*/bench_only/build/signoff/rx_icmfb`,\
+            so the specification table comes from the bench command's last run,\
+            `tclsh ilot.tcl bench build/rx_icmfb -corners {tt ss_hot ff_cold} -mc 40 -seed 11`, on the schematic\
+            (`*/bench_only/build/rx_icmfb/xschem/rx_icmfb.spice`).\
+            It ran the benches ac, cmstep, noise and offset at tt, ss_hot and ff_cold, and 40 mismatch samples of offset at tt\
+            with seed 11 (sample seeds 110001 to 110040). Its summary is `*/bench_only/build/rx_icmfb/bench/summary.json`,\
+            written at *. The bench command does not measure `area`, so that row is left open.\n" $status]
+} -result {bench schematic {{dc_gain ss_hot 62.13 1} {ugb ss_hot 92.6 1} {phase_margin ff_cold 69.8 1} {cm_settle ss_hot 17.1 1} {supply_current ff_cold 232.4 1} {offset {tt, mean − 3σ of 40 samples} -4.847 1} {input_noise ss_hot 10.6 0}} 1}
+
+test datasheet-6.3 {with both runs the sign-off run is taken, and the text says so} -body {
+    set tree [make_tree both report.json values.csv]
+    place_summary $tree bench_summary.json
+    set results [::ilot::datasheet::read_results [file join $tree build rx_icmfb]]
+    list [dict get $results kind] [dict get $results bench_too] \
+        [string match "The specification table and the area come from the sign-off run in `*/both/build/signoff/rx_icmfb`\
+            (`signoff run signoff/rx_icmfb.toml`) on the extracted layout, whose verdict was SIGNOFF PASS.\
+            A bench command run (`*/both/build/rx_icmfb/bench/summary.json`) is there too, and the sign-off run is used\
+            in its place.\n" [::ilot::datasheet::status_text $results]]
+} -result {signoff 1 1}
+
+test datasheet-6.4 {a sign-off run that is not signed off says so} -body {
+    set tree [make_tree open_signoff report.json values.csv]
+    set file [file join $tree build signoff rx_icmfb report.json]
+    spill $file [string map {{"verdict": "PASS"} {"verdict": "OPEN"}} [slurp $file]]
+    set status [::ilot::datasheet::status_text [::ilot::datasheet::read_results [file join $tree build rx_icmfb]]]
+    string match "*, whose verdict was SIGNOFF OPEN, so rx_icmfb is not signed off.\n" $status
+} -result 1
+
+test datasheet-6.5 {an incomplete sign-off run fails even beside a bench summary} -body {
+    set tree [make_tree signoff_incomplete report.json ""]
+    place_summary $tree bench_summary.json
+    lassign [write_tree $tree] message text
+    list [string match "*/spec/values.csv: no sign-off values*" $message] [expr {$text eq $previous}]
+} -result {1 1}
+
+# Run the writer on a tree with only a bench summary case and return its message and whether the datasheet was kept
+proc bench_failure {name case} {
+    set tree [make_tree $name "" ""]
+    place_summary $tree $case
+    lassign [write_tree $tree] message text
+    list $message [expr {$text eq $::previous}]
+}
+
+test datasheet-6.6 {a bench summary cut short is not JSON and keeps the previous datasheet} -body {
+    bench_failure bench_cut bench_summary_cut.json
+} -match glob -result {{*/bench/summary.json: is not a JSON bench summary (*)} 1}
+
+test datasheet-6.7 {a bench summary with a value that is not a number fails} -body {
+    bench_failure bench_garbled bench_summary_garbled.json
+} -match glob -result {{*/bench/summary.json: gives ac.gain_db at tt as 'sixty-five', not a finite number} 1}
+
+test datasheet-6.8 {a bench summary lacking a corner's value fails} -body {
+    bench_failure bench_lacks_corner bench_summary_lacks_corner.json
+} -match glob -result {{*/bench/summary.json: has no value of ac.ugb_mhz at ss_hot, one of the run's corners} 1}
+
+test datasheet-6.9 {a bench summary lacking the figure of a bench that it ran fails} -body {
+    bench_failure bench_lacks_figure bench_summary_lacks_figure.json
+} -match glob -result {{*/bench/summary.json: has no figure noise.vn_nv, though the run took the bench noise} 1}
+
+test datasheet-6.10 {a bench summary with one sample too few fails} -body {
+    bench_failure bench_short_samples bench_summary_short_samples.json
+} -match glob -result {{*/bench/summary.json: holds 39 samples of offset.vos_mv at tt, but the run took 40} 1}
+
+test datasheet-6.11 {a bench summary whose worst value disagrees with its own figures fails} -body {
+    bench_failure bench_other_run bench_summary_other_run.json
+} -match glob -result {{*/bench/summary.json: gives the worst of 'dc_gain' as 61.5, but its own figures give 62.13, so they come from different runs} 1}
+
+test datasheet-6.12 {a bench summary lacking a key fails} -body {
+    set tree [make_tree bench_lacks_key "" ""]
+    set file [place_summary $tree bench_summary.json]
+    spill $file [regsub {"written"[^\n]*\n} [slurp $file] ""]
+    lassign [write_tree $tree] message text
+    list $message [expr {$text eq $previous}]
+} -match glob -result {{*/bench/summary.json: has no 'written', so it is not a whole bench summary} 1}
+
+test datasheet-6.13 {an input of the bench run that changed since is named} -body {
+    set tree [make_tree bench_changed "" ""]
+    set build [file join $tree build rx_icmfb]
+    file mkdir [file join $build xschem]
+    spill [file join $build xschem rx_icmfb.spice] "* stand-in netlist\n"
+    place_summary $tree bench_summary.json
+    set unchanged [dict get [::ilot::datasheet::read_results $build] changed]
+    spill [file join $build sizing.tcl] "[slurp [file join $build sizing.tcl]]\n"
+    set changed [dict get [::ilot::datasheet::read_results $build] changed]
+    list $unchanged [llength $changed] [string match "`*/bench_changed/build/rx_icmfb/sizing.tcl` (changed)" [lindex $changed 0]]
+} -result {{} 1 1}
 
 puts "writing a whole datasheet of the case sizing on its schematic (op, two ac runs and one cmstep run)"
 
@@ -272,5 +421,50 @@ test datasheet-5.1 {the writer replaces the datasheet, with its tables and four 
         [string match "*come from the bench command's last run*" $text] \
         $plots $small [expr {abs($table / $op - 1) < 0.05}]
 } -result {1 1 1 1 1 1 {rx_icmfb_cmstep.png rx_icmfb_gm_id.png rx_icmfb_loop.png rx_icmfb_offset.png} {1 1 1 1} 1}
+
+puts "writing the datasheet of the same build again from a bench summary alone, on a fake ngspice"
+
+# Put a fake ngspice first on PATH that copies the case data into each ac and cmstep run and prints its figures
+proc fake_ngspice {} {
+    global env saved_path
+    set bin [makeDirectory fake_bin]
+    set script "#!/bin/sh\ncase \"\$(basename \"\$(dirname \"\$(/bin/pwd)\")\")\" in\n"
+    append script "ac) cp '[file join $::cases loop_tt.dat]' loop.dat; echo 'gain_db = 64.87'; echo 'ugb_mhz = 109.6'; echo 'pm_deg = 70.29' ;;\n"
+    append script "cmstep) cp '[file join $::cases cmstep.dat]' cmstep.dat; echo 'read1_ns = 14.08'; echo 'read2_ns = 14.87';\
+        echo 'settled1 = 1.908e-08'; echo 'settled2 = 4.487e-08'; echo 'band = 0.00075' ;;\n"
+    append script "*) exit 3 ;;\nesac\n"
+    spill [file join $bin ngspice] $script
+    file attributes [file join $bin ngspice] -permissions 0755
+    set saved_path $env(PATH)
+    set env(PATH) $bin:$env(PATH)
+}
+
+test datasheet-5.2 {without a sign-off run the writer takes the bench summary and says the block is not signed off} -setup {
+    fake_ngspice
+} -body {
+    set tree [file join [temporaryDirectory] whole]
+    set build [file join $tree build rx_icmfb]
+    file delete -force [file join $tree build signoff]
+    place_summary $tree bench_summary.json
+    spill [file join $tree doc datasheets rx_icmfb.md] $previous
+    set text [slurp [::ilot::datasheet::write $build $tree]]
+    set lines [split $text \n]
+    set where [lsearch -exact $lines "## Where the figures come from"]
+    list [lindex $lines 1] \
+        [string match "\*\*rx_icmfb is not signed off.\*\* No sign-off run exists in *" [lindex $lines 3]] \
+        [string match "*`tclsh ilot.tcl bench build/rx_icmfb -corners {tt ss_hot ff_cold} -mc 40 -seed 11`*" [lindex $lines 3]] \
+        [lrange $lines 5 6] \
+        [string match "| Specification table | the bench command's last run, `tclsh ilot.tcl bench build/rx_icmfb *`\
+            | the schematic (`*/whole/build/rx_icmfb/xschem/rx_icmfb.spice`) |" [lindex $lines 7]] \
+        [lindex $lines 8] \
+        [expr {[lsearch -exact $lines "| DC loop gain in unity feedback, 1 pF load (`dc_gain`) | ≥ 50 dB | 62.13 dB | ss_hot | 24.3 % | met |"] > 0}] \
+        [expr {[lsearch -exact $lines "| Bounding box of the laid-out block (`area`) | ≤ 2000 µm² | – | – | – | not measured |"] > 0}] \
+        [expr {[lsearch -exact $lines "Only sign-off measures the area, and no sign-off run exists yet."] > 0}] \
+        [string match "The specification table comes from `tclsh ilot.tcl bench build/rx_icmfb *` (61 runs)*" [lindex $lines $where+2]] \
+        [string match "*The specification table judges the same run's samples.*" $text]
+} -cleanup {
+    set env(PATH) $saved_path
+} -result [list "# rx_icmfb, the ICMFB OTA" 1 1 {{| Figures | Run | Netlist |} |---|---|---|} 1 \
+    {| Area | none, because only sign-off measures it | – |} 1 1 1 1 1]
 
 finish

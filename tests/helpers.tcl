@@ -34,3 +34,18 @@ proc finish {} {
     cleanupTests
     file delete -force $::scratch_base
 }
+
+# Run a case that the project lists as a known miss
+#
+# The case stays in the suite and prints its outcome, but a miss does not fail
+# the file. tests/run.tcl counts the MISS lines and lists them at the end.
+proc known_miss {name description script expected} {
+    set status [catch {uplevel 1 $script} result]
+    if {!$status && $result eq $expected} {
+        puts "CAUGHT $name: $description"
+    } else {
+        set shown [string range [string map {\n " | "} $result] 0 300]
+        puts "MISS $name: $description (expected '$expected', got '$shown')"
+    }
+    flush stdout
+}

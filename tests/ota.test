@@ -5,6 +5,9 @@ source [file join $root lib ota.tcl]
 
 set spec [::ilot::spec::read [file join $root specs rx_icmfb.tcl]]
 
+# Judge the rules without a design margin unless a test sets one
+dict set spec targets design margin 0
+
 # Compare two numbers within a relative tolerance
 proc near {value expected {tolerance 1e-3}} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}
@@ -141,5 +144,129 @@ foreach {name what path inside past pattern} {
         list [llength $inside] [llength $outside] [string match $pattern [lindex $outside 0]]
     } -result {0 1 1}
 }
+
+puts "judging the binding rows with a design margin"
+
+# Each binding row just inside and just past its limit less a 10 % margin
+foreach {name path inside past pattern} {
+    gain {ss_hot figures gain_db} 55.01 54.99 {dc_gain at ss_hot*}
+    ugb {ss_cold figures ugb_mhz} 88.01 87.99 {ugb at ss_cold*}
+    phase {ff_cold figures pm_deg} 66.01 65.99 {phase_margin at ff_cold*}
+    settle {ss_hot figures settle_ns} 17.99 18.01 {cm_settle at ss_hot*}
+    supply {ff_hot figures idd_ua} 224.9 225.1 {supply_current at ff_hot*}
+} {
+    test ota-8.$name "row $name with a 10 % margin passes just inside and fails just past" -body {
+        set saved $::spec
+        dict set ::spec targets design margin 0.1
+        set results [passing_results]
+        foreach corner [dict keys $results] {
+            dict set results $corner figures {gain_db 60 ugb_mhz 120 pm_deg 70 settle_ns 17 idd_ua 220 fold_over_tail 1.05 offset_mv 0.2 mismatch_mv 1.8}
+        }
+        set outcome {}
+        foreach value [list $inside $past] {
+            set trial $results
+            dict set trial {*}$path $value
+            set failed [lmap line [::ilot::ota::rules $::spec $::plan $trial] {expr {[lindex $line 0] eq "fail" ? [lindex $line 1] : [continue]}}]
+            lappend outcome [llength $failed]
+            if {[llength $failed]} {
+                lappend outcome [string match $pattern [lindex $failed 0]]
+            }
+        }
+        set ::spec $saved
+        set outcome
+    } -result {0 1 1}
+}
+
+puts "picking a candidate"
+
+# Return a screened record of a candidate
+proc candidate {index state supply area} {
+    dict create index $index state $state supply $supply area $area
+}
+
+test ota-9.1 {the least supply current is picked, in both orders} -body {
+    set low [candidate 1 pass 220.0 900]
+    set high [candidate 2 pass 231.5 600]
+    list [::ilot::ota::pick [list $low $high]] [::ilot::ota::pick [list $high $low]]
+} -result {1 1}
+
+test ota-9.2 {a tie on supply current is broken by the least area, in both orders} -body {
+    set large [candidate 3 pass 225.0 950]
+    set small [candidate 4 pass 225.0 700]
+    list [::ilot::ota::pick [list $large $small]] [::ilot::ota::pick [list $small $large]]
+} -result {4 4}
+
+test ota-9.3 {a failing candidate is never picked, however little it draws} -body {
+    ::ilot::ota::pick [list [candidate 5 fail 150.0 300] [candidate 6 pass 240.0 900]]
+} -result 6
+
+test ota-9.4 {no passing candidate gives no pick} -body {
+    ::ilot::ota::pick [list [candidate 7 fail 150.0 300]]
+} -result {}
+
+test ota-9.5 {the conflicts name each failing row once with its best figure, in both orders} -body {
+    set first [dict merge [candidate 1 fail 260 500] [dict create checks {
+        {fail {supply_current at tt} supply_current 260.0 <= 225.0 uA}
+        {pass {ugb at ss_hot} ugb 95.0 >= 88.0 MHz}}]]
+    set second [dict merge [candidate 2 fail 230 500] [dict create checks {
+        {fail {supply_current at tt} supply_current 230.0 <= 225.0 uA}
+        {fail {ugb at ss_hot} ugb 84.0 >= 88.0 MHz}}]]
+    list [::ilot::ota::conflicts [list $first $second]] [::ilot::ota::conflicts [list $second $first]]
+} -result [lrepeat 2 [list {supply_current: best 230 uA against <= 225 uA} {ugb: best 95 MHz against >= 88 MHz}]]
+
+test ota-9.6 {the grid holds every combination, numbered in order} -body {
+    set trial $spec
+    dict set trial search {pair_l {0.5 0.8} pair_gm_id {14} fold_l {1.2 2.0} unit_current {5e-6} tail_scale {1 1.1} full 2}
+    lassign [::ilot::ota::grid $trial] candidates full
+    list [llength $candidates] $full [dict get [lindex $candidates 0] pair_l] [dict get [lindex $candidates end] index] \
+        [lsort -unique [lmap candidate $candidates {dict get $candidate gm_id}]]
+} -result {8 2 0.5 8 14}
+
+test ota-9.7 {a specification without a search is one candidate of its own targets} -body {
+    set trial $spec
+    dict unset trial search
+    lassign [::ilot::ota::grid $trial] candidates full
+    list [llength $candidates] $full [dict get [lindex $candidates 0] scale]
+} -result {1 1 1}
+
+puts "loading the tables of two finger widths from one set"
+
+# Copy the committed tables into a scratch set, with a 5 um copy of each whose header names its own width
+proc two_width_set {} {
+    set dir [makeDirectory two_widths]
+    foreach device {nfet_g5v0d10v5 pfet_g5v0d10v5} {
+        file mkdir [file join $dir $device w4] [file join $dir $device w5]
+        foreach table [glob -directory [file join $::root luts $device w4] *.lut] {
+            set name [file tail $table]
+            file copy -force $table [file join $dir $device w4 $name]
+            set text [regsub -line {^# finger_width: 4 um$} [slurp $table] {# finger_width: 5 um}]
+            spill [file join $dir $device w5 $name] $text
+        }
+    }
+    return $dir
+}
+
+test ota-10.1 {two specifications of different finger widths size from one table set, each from its own width} -body {
+    set dir [two_width_set]
+    set before [lmap file [glob -directory $dir */*/*.lut] {list $file [file mtime $file] [file size $file]}]
+    set loaded {}
+    foreach finger {4 5} {
+        ::ilot::ota::load_tables $dir $finger [dict get $spec corners]
+        lappend loaded [lsort -unique [lmap {kind corner} {n tt n ss_hot p ff_cold} {
+            file tail [file dirname [dict get $::ilot::ota::tables $kind $corner file]]}]]
+    }
+    set after [lmap file [glob -directory $dir */*/*.lut] {list $file [file mtime $file] [file size $file]}]
+    list $loaded [expr {$before eq $after}]
+} -result {{w4 w5} 1}
+
+test ota-10.2 {a specification at a temperature that no table holds is refused, naming the lut build to run} -body {
+    set status [catch {::ilot::ota::size [file join $root tests cases lut lrx_w4.tcl] [file join $root luts]} message]
+    list $status [string match "*ss_70.lut: no such lookup table, build it with `tclsh ilot.tcl lut build*-tables {ss_70}*" $message]
+} -result {1 1}
+
+test ota-10.3 {a specification of a finger width that no table holds is refused} -body {
+    set status [catch {::ilot::ota::size [file join $root tests cases lut rx_w5.tcl] [file join $root luts]} message]
+    list $status [string match "*w5/*: no such lookup table, build it with `tclsh ilot.tcl lut build*-finger_width 5*" $message]
+} -result {1 1}
 
 finish

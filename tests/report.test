@@ -42,13 +42,13 @@ test report-1.2 {gain passes at 2.99 dB and fails at 3.01 dB, of either sign} -b
     verdicts gain_db tt {60 62.99 60 63.01 60 57.01 60 56.99}
 } -result {1 0 1 0}
 
-test report-1.3 {UGB passes at 24.9 % and fails at 25.1 %, of either sign} -body {
-    verdicts ugb_mhz tt {100 124.9 100 125.1 100 75.1 100 74.9}
+test report-1.3 {UGB passes at 6.9 % and fails at 7.1 %, of either sign} -body {
+    verdicts ugb_mhz tt {100 106.9 100 107.1 100 93.1 100 92.9}
 } -result {1 0 1 0}
 
 test report-1.4 {an error exactly at the limit passes} -body {
     concat [verdicts gm_pair_ms tt [list 0.8554 [expr {0.8554 * 1.2}] 0.8554 [expr {0.8554 * 0.8}]]] \
-        [verdicts gain_db tt {60.39 63.39 60.39 57.39}] [verdicts ugb_mhz tt {87.22 109.025 87.22 65.415}]
+        [verdicts gain_db tt {60.39 63.39 60.39 57.39}] [verdicts ugb_mhz tt [list 95.87 [expr {95.87 * 1.07}] 95.87 [expr {95.87 * 0.93}]]]
 } -result {1 1 1 1 1 1}
 
 test report-1.5 {the error keeps its sign, relative or in dB} -body {
@@ -88,12 +88,45 @@ test report-2.7 {an unknown figure fails} -body {
 } -returnCodes error -result {no tolerance for the figure 'pm_deg' (known: gm_pair_ms gain_db ugb_mhz)}
 
 test report-2.8 {a sizing without a corner's predictions fails each of its rows and names them} -body {
-    set sizing {predictions {tt {gm_pair_ms 0.8554 gain_db 63.45 ugb_mhz 103.6}}}
+    set sizing {predictions {tt {gm_pair_ms 0.8554 gain_db 63.45 ugb_mhz 103.6 ugb_schematic_mhz 114}}}
     set simulated {tt {gm_pair_ms 0.86 gain_db 64.87 ugb_mhz 109.6} ss_hot {gm_pair_ms 0.73 gain_db 62.13 ugb_mhz 92.6}}
     set rows [::ilot::report::judge_all $sizing {tt ss_hot} $simulated]
     lassign [::ilot::report::table $rows] text failed
     list [llength $rows] $failed [lindex [split [string trim $text] \n] end]
 } -result {6 {{gm_pair_ms at ss_hot} {gain_db at ss_hot} {ugb_mhz at ss_hot}} {prediction check: FAIL, 3 of 6 rows fail: gm_pair_ms at ss_hot, gain_db at ss_hot, ugb_mhz at ss_hot}}
+
+puts "holding the simulated UGB to the prediction without wiring"
+
+# Return the UGB rows' notes of a sizing against the schematic's values in README.md
+proc ugb_notes {sizing} {
+    set simulated {tt {gm_pair_ms 0.8602 gain_db 64.87 ugb_mhz 109.6} ss_hot {gm_pair_ms 0.7295 gain_db 62.13 ugb_mhz 92.6}}
+    set rows [::ilot::report::judge_all $sizing {tt ss_hot} $simulated]
+    lassign [::ilot::report::table $rows] text failed
+    set notes [lmap row $rows {
+        if {[dict get $row figure] ne "ugb_mhz"} continue
+        dict get $row note
+    }]
+    list $failed $notes [lindex [split [string trim $text] \n] end]
+}
+
+test report-2.9 {a sizing without ugb_schematic_mhz fails both UGB rows as having no prediction, without a crash} -body {
+    ugb_notes {predictions {tt {gm_pair_ms 0.8554 gain_db 63.45 ugb_mhz 103.6} ss_hot {gm_pair_ms 0.7201 gain_db 60.39 ugb_mhz 87.22}}}
+} -result {{{ugb_mhz at tt} {ugb_mhz at ss_hot}} {{no prediction} {no prediction}} {prediction check: FAIL, 2 of 6 rows fail: ugb_mhz at tt, ugb_mhz at ss_hot}}
+
+test report-2.10 {a garbled ugb_schematic_mhz fails its row although ugb_mhz is a number} -body {
+    ugb_notes {predictions {tt {gm_pair_ms 0.8554 gain_db 63.45 ugb_mhz 103.6 ugb_schematic_mhz 114MHz}
+        ss_hot {gm_pair_ms 0.7201 gain_db 60.39 ugb_mhz 87.22 ugb_schematic_mhz NaN}}}
+} -result {{{ugb_mhz at tt} {ugb_mhz at ss_hot}} {{prediction '114MHz' is not a number} {prediction is NaN}} {prediction check: FAIL, 2 of 6 rows fail: ugb_mhz at tt, ugb_mhz at ss_hot}}
+
+test report-2.11 {the UGB row takes ugb_schematic_mhz and never ugb_mhz, whichever is larger} -body {
+    set sizing {predictions {tt {gain_db 63.45 ugb_mhz 50 ugb_schematic_mhz 100} ss_hot {gain_db 60.39 ugb_mhz 100 ugb_schematic_mhz 50}}}
+    set rows [::ilot::report::judge_all $sizing {tt ss_hot} {tt {ugb_mhz 100} ss_hot {ugb_mhz 100}}]
+    set ugb [lmap row $rows {
+        if {[dict get $row figure] ne "ugb_mhz"} continue
+        list [dict get $row predicted] [dict get $row error] [dict get $row pass]
+    }]
+    list $ugb [::ilot::report::prediction $sizing tt gain_db] [::ilot::report::prediction $sizing ss_hot gm_pair_ms]
+} -result {{{100 0.0 1} {50 1.0 0}} 63.45 {}}
 
 puts "picking the worst corner of each figure"
 
@@ -115,11 +148,12 @@ test report-3.3 {a row without an error counts as the worst} -body {
 } -result ss_hot
 
 test report-3.4 {the table names the worst corner of each figure and passes when every row does} -body {
-    set sizing {predictions {tt {gm_pair_ms 0.8554 gain_db 63.45 ugb_mhz 103.6} ss_hot {gm_pair_ms 0.7201 gain_db 60.39 ugb_mhz 87.22}}}
+    set sizing {predictions {tt {gm_pair_ms 0.8554 gain_db 63.45 ugb_mhz 103.6 ugb_schematic_mhz 114}
+        ss_hot {gm_pair_ms 0.7201 gain_db 60.39 ugb_mhz 87.22 ugb_schematic_mhz 95.87}}}
     set simulated {tt {gm_pair_ms 0.8602 gain_db 64.87 ugb_mhz 109.6} ss_hot {gm_pair_ms 0.7295 gain_db 62.13 ugb_mhz 92.6}}
     lassign [::ilot::report::table [::ilot::report::judge_all $sizing {tt ss_hot} $simulated]] text failed
     list $failed [lrange [split [string trim $text] \n] end-1 end]
-} -result {{} {{worst corner: gm_pair_ms ss_hot (+1.3 %), gain_db ss_hot (+1.74 dB), ugb_mhz ss_hot (+6.2 %)} {prediction check: PASS, 6 rows within tolerance}}}
+} -result {{} {{worst corner: gm_pair_ms ss_hot (+1.3 %), gain_db ss_hot (+1.74 dB), ugb_mhz tt (-3.9 %)} {prediction check: PASS, 6 rows within tolerance}}}
 
 puts "checking the command's arguments"
 
@@ -135,7 +169,8 @@ puts "sizing the block's gain with gds terms set to zero"
 
 # Size the block at ss_hot once and solve its operating point there
 set spec [::ilot::spec::read [file join $root specs rx_icmfb.tcl]]
-::ilot::ota::load_tables [file join $root luts] ss_hot
+::ilot::ota::load_tables [file join $root luts] [::ilot::ota::target $spec design finger_width] \
+    [dict filter [dict get $spec corners] key ss_hot]
 set ::ilot::ota::quiet 1
 set plan [dict create corner ss_hot finger [::ilot::ota::target $spec design finger_width] \
     unit_n [::ilot::ota::target $spec bias unit_current] output_cap [::ilot::ota::target $spec output wiring]]
@@ -169,6 +204,20 @@ test report-5.2 {every gds at zero gives an infinite gain without an error, and 
     list [dict get $figures gain_db] [lsort -unique $finite] \
         [dict get [::ilot::report::judge gain_db tt [format %.4g [dict get $figures gain_db]] 62.1] note]
 } -result {Inf 1 {prediction is infinite (inf)}}
+
+test report-5.3 {leaving the pair's input capacitance out of the load raises the predicted UGB by 5 to 15 %} -body {
+    set op $solved
+    dict set op devices pair cgg 0.0
+    set bare $spec
+    dict set bare targets pair gate_wiring 0.0
+    set dropped [::ilot::ota::small_signal $bare $plan $op]
+    set rise [expr {[dict get $dropped ugb_mhz] / [dict get $sized ugb_mhz]}]
+    set caps [dict get $sized caps]
+    puts [format "  UGB at ss_hot %.2f MHz, without the input capacitance %.2f MHz (x%.4f); cload %.0f fF, output %.1f fF, input %.1f fF" \
+        [dict get $sized ugb_mhz] [dict get $dropped ugb_mhz] $rise [expr {1e15 * [dict get $spec conditions cload]}] \
+        [expr {1e15 * [dict get $caps out]}] [expr {1e15 * [dict get $caps input]}]]
+    expr {$rise > 1.05 && $rise < 1.15}
+} -result 1
 
 puts "running the check on a scratch build of the block"
 
@@ -234,8 +283,8 @@ test report-6.2 {an ac run without the UGB fails only the UGB rows} -setup {
 } -result {{ugb_mhz at tt} {ugb_mhz at ss_hot}}
 
 test report-6.3 {the command exits 0 when every figure agrees, and 1 on the gds_dropped predictions} -setup {
-    fake_ngspice [list op/* [op_output 8.0e-04] ac/tt {echo 'gain_db = 64.8'; echo 'ugb_mhz = 105'} \
-        ac/ss_hot {echo 'gain_db = 61.2'; echo 'ugb_mhz = 90'}]
+    fake_ngspice [list op/* [op_output 8.0e-04] ac/tt {echo 'gain_db = 64.8'; echo 'ugb_mhz = 110'} \
+        ac/ss_hot {echo 'gain_db = 61.2'; echo 'ugb_mhz = 92'}]
 } -body {
     set passing [lindex [ilot report $build -check] 0]
     set copy [makeDirectory report_copy]
@@ -248,11 +297,14 @@ test report-6.3 {the command exits 0 when every figure agrees, and 1 on the gds_
 } -match glob -result {0 1 {ilot: prediction check of */report_copy/sizing.tcl failed (gain_db at tt, gain_db at ss_hot)}}
 
 test report-6.4 {without -check the command passes the simulated values to the datasheet writer} -setup {
-    fake_ngspice [list op/* [op_output 8.0e-04] ac/tt {echo 'gain_db = 64.8'; echo 'ugb_mhz = 105'} \
-        ac/ss_hot {echo 'gain_db = 61.2'; echo 'ugb_mhz = 90'}]
+    fake_ngspice [list op/* [op_output 8.0e-04] ac/tt {echo 'gain_db = 64.8'; echo 'ugb_mhz = 110'} \
+        ac/ss_hot {echo 'gain_db = 61.2'; echo 'ugb_mhz = 92'}]
     namespace eval ::ilot::datasheet {}
     proc ::ilot::datasheet::write {build root checked} {
         set ::written [list $build $root $checked]
+    }
+    proc ::ilot::datasheet::read_results {build} {
+        return {}
     }
 } -body {
     ::ilot::report::main [list $build]
@@ -261,8 +313,55 @@ test report-6.4 {without -check the command passes the simulated values to the d
         [format %.2f [dict get $checked tt gm_pair_ms]]
 } -cleanup {
     rename ::ilot::datasheet::write {}
+    rename ::ilot::datasheet::read_results {}
     real_ngspice
-} -result {1 {} 64.8 90 0.80}
+} -result {1 {} 64.8 92 0.80}
+
+test report-6.5 {without -check and with neither a sign-off nor a bench run the command fails at once in one line} -setup {
+    fake_ngspice {* {exit 0}}
+} -body {
+    set datasheet [file join $root doc datasheets rx_icmfb.md]
+    set before [expr {[file isfile $datasheet] ? [slurp $datasheet] : ""}]
+    file delete -force [file join $build report]
+    lassign [ilot report $build] status output
+    set after [expr {[file isfile $datasheet] ? [slurp $datasheet] : ""}]
+    list $status [llength [split $output \n]] $output [file exists [file join $build report]] [expr {$before eq $after}]
+} -cleanup {
+    real_ngspice
+} -match glob -result [list 1 1 "ilot: no sign-off run in */signoff/rx_icmfb/report.json and no bench run in\
+    */report_build/bench/summary.json, so there is nothing to write the datasheet of rx_icmfb from\
+    (run signoff run signoff/rx_icmfb.toml or tclsh ilot.tcl bench */report_build first)" 0 1]
+
+test report-6.6 {the command exits 1 on the input_cap_dropped predictions and names both UGB rows} -setup {
+    fake_ngspice [list op/* [op_output 8.0e-04] ac/tt {echo 'gain_db = 64.8'; echo 'ugb_mhz = 110'} \
+        ac/ss_hot {echo 'gain_db = 61.2'; echo 'ugb_mhz = 92'}]
+} -body {
+    set copy [makeDirectory report_planted]
+    file copy -force [file join $build xschem] $copy
+    file copy -force [file join $cases input_cap_dropped.sizing.tcl] [file join $copy sizing.tcl]
+    lassign [ilot report $copy -check] status output
+    list $status [lindex [split $output \n] end]
+} -cleanup {
+    real_ngspice
+} -match glob -result {1 {ilot: prediction check of */report_planted/sizing.tcl failed (ugb_mhz at tt, ugb_mhz at ss_hot)}}
+
+test report-6.7 {the command exits 1 on a sizing written before ugb_schematic_mhz, with no prediction in both UGB rows} -setup {
+    fake_ngspice [list op/* [op_output 8.0e-04] ac/tt {echo 'gain_db = 64.8'; echo 'ugb_mhz = 110'} \
+        ac/ss_hot {echo 'gain_db = 61.2'; echo 'ugb_mhz = 92'}]
+} -body {
+    set copy [makeDirectory report_old]
+    file copy -force [file join $build xschem] $copy
+    set old $sizing
+    foreach corner [dict keys [dict get $old predictions]] {
+        dict unset old predictions $corner ugb_schematic_mhz
+    }
+    ::ilot::sizing::write [file join $copy sizing.tcl] $old "rx_icmfb without ugb_schematic_mhz"
+    lassign [ilot report $copy -check] status output
+    set notes [regexp -all -line {^ugb_mhz .*FAIL \(no prediction\)$} $output]
+    list $status $notes [lindex [split $output \n] end]
+} -cleanup {
+    real_ngspice
+} -match glob -result {1 2 {ilot: prediction check of */report_old/sizing.tcl failed (ugb_mhz at tt, ugb_mhz at ss_hot)}}
 
 test report-7.1 {the check passes on the block's schematic at tt and ss_hot} -body {
     lassign [ilot report $build -check] status output
@@ -285,5 +384,63 @@ test report-7.2 {the predictions of the gds_dropped sizer fail both gain rows ag
     puts -nonewline $text
     set failed
 } -result {{gain_db at tt} {gain_db at ss_hot}}
+
+test report-7.3 {the predictions of the input_cap_dropped sizer fail both UGB rows against the same simulation} -body {
+    set planted [::ilot::sizing::read [file join $cases input_cap_dropped.sizing.tcl]]
+    lindex [::ilot::report::table [::ilot::report::judge_all $planted {tt ss_hot} $::simulated]] 1
+} -result {{ugb_mhz at tt} {ugb_mhz at ss_hot}}
+
+puts "planting a sizer that leaves the pair's input capacitance out of the UGB's load"
+
+# The correct sizing's simulation on the schematic, from the table in README.md
+set correct_case [::ilot::sizing::read $block_case]
+set dropped_input [::ilot::sizing::read [file join $cases input_cap_dropped.sizing.tcl]]
+set readme_simulated {tt {gm_pair_ms 0.8602 gain_db 64.87 ugb_mhz 109.6} ss_hot {gm_pair_ms 0.7295 gain_db 62.13 ugb_mhz 92.6}}
+
+# Return the UGB error of a sizing at each corner against the schematic, in % to one decimal
+proc ugb_errors {sizing} {
+    lmap corner {tt ss_hot} {
+        set row [::ilot::report::judge ugb_mhz $corner [::ilot::report::prediction $sizing $corner ugb_mhz] \
+            [dict get $::readme_simulated $corner ugb_mhz]]
+        format %+.1f [expr {100 * [dict get $row error]}]
+    }
+}
+
+test report-8.1 {the UGB errors against the schematic are -3.9 and -3.4 % for the correct sizing and -10.6 and -10.0 % for the planted one} -body {
+    list [ugb_errors $correct_case] [ugb_errors $dropped_input]
+} -result {{-3.9 -3.4} {-10.6 -10.0}}
+
+test report-8.2 {the check fails both UGB rows of the planted sizer and no other row} -body {
+    lassign [::ilot::report::table [::ilot::report::judge_all $dropped_input {tt ss_hot} $readme_simulated]] text failed
+    puts -nonewline $text
+    set failed
+} -result {{ugb_mhz at tt} {ugb_mhz at ss_hot}}
+
+test report-8.3 {the UGB tolerances from 0.1 to 25 % that pass the correct sizing and fail the planted one are one range holding 7 %} -body {
+    set saved $::ilot::report::tolerances
+    set separating {}
+    set both {}
+    try {
+        for {set step 1} {$step <= 250} {incr step} {
+            set tolerance [expr {$step / 1000.0}]
+            dict set ::ilot::report::tolerances ugb_mhz [list relative $tolerance %]
+            set correct [lindex [::ilot::report::table [::ilot::report::judge_all $correct_case {tt ss_hot} $readme_simulated]] 1]
+            set planted [lindex [::ilot::report::table [::ilot::report::judge_all $dropped_input {tt ss_hot} $readme_simulated]] 1]
+            if {[llength $correct] == 0 && [llength $planted] > 0} {
+                lappend separating [format %.1f [expr {100 * $tolerance}]]
+                if {[llength $planted] == 2} {
+                    lappend both [format %.1f [expr {100 * $tolerance}]]
+                }
+            }
+        }
+    } finally {
+        set ::ilot::report::tolerances $saved
+    }
+    puts "  separating UGB tolerances: [lindex $separating 0] to [lindex $separating end] %,\
+        both planted UGB rows failing: [lindex $both 0] to [lindex $both end] %"
+    set span [expr {round(10 * ([lindex $separating end] - [lindex $separating 0])) + 1}]
+    list [lindex $separating 0] [lindex $separating end] [expr {[llength $separating] == $span}] \
+        [lindex $both end] [expr {"7.0" in $both}] [dict get $::ilot::report::tolerances ugb_mhz]
+} -result {3.9 10.6 1 10.0 1 {relative 0.07 %}}
 
 finish

@@ -13,6 +13,7 @@ if {$files eq ""} {
 set passed 0
 set failed 0
 set skipped 0
+set misses {}
 foreach file $files {
     set name [file tail $file]
     puts "== $name"
@@ -25,6 +26,9 @@ foreach file $files {
         puts $line
         flush stdout
         append output $line "\n"
+        if {[string match "MISS *" $line]} {
+            lappend misses "$name: [string range $line 5 end]"
+        }
     }
     set status [catch {close $pipe}]
     set totals [regexp -inline -line {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output]
@@ -43,5 +47,12 @@ foreach file $files {
     }
 }
 
+# List the known misses, which do not fail the run
+if {[llength $misses]} {
+    puts "[llength $misses] known misses, listed and not counted as failures:"
+    foreach miss $misses {
+        puts "  $miss"
+    }
+}
 puts "$passed passed, $failed failed, $skipped skipped"
 exit [expr {$failed == 0 ? 0 : 1}]

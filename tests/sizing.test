@@ -239,4 +239,69 @@ test sizing-8.15 {a stack or match name that is not a word fails} -body {
         [fault_of [whole_with {cells rx_icmfb devices mfoldp match} fold.p]]
 } -result {{case: device 'mpb2' of 'rx_icmfb' has stack 'p bias', not a word} {case: device 'mfoldp' of 'rx_icmfb' has match 'fold.p', not a word}}
 
+puts "reading the conversion timing"
+set receive_timing {clock 80e6 clocks_per_conversion 2 settle 20e-9 accuracy 0.005}
+set fifty_timing {clock 40e6 clocks_per_conversion 2 settle 40e-9 accuracy 0.005}
+
+# Return the fault that the check finds in the whole case with another timing, or "passes"
+proc timing_fault {timing} {
+    fault_of [whole_with timing $timing]
+}
+
+test sizing-9.1 {the whole OTA case holds the receive chip's timing, and the pair case holds none} -body {
+    list [dict get [::ilot::sizing::read $whole] timing] [dict exists [::ilot::sizing::read $case] timing]
+} -result [list $receive_timing 0]
+
+test sizing-9.2 {a timing that is not a dict, lacks a key or holds an unknown key fails} -body {
+    lmap timing {
+        {clock 40e6 clocks_per_conversion}
+        {clock 40e6 clocks_per_conversion 2 settle 40e-9}
+        {clock 40e6 clocks_per_conversion 2 settle 40e-9 accuracy 0.005 period 50e-9}
+    } {timing_fault $timing}
+} -result {{case: timing is not a dict} {case: timing is missing key 'accuracy'} {case: timing has unknown key 'period' (known: clock clocks_per_conversion settle accuracy)}}
+
+test sizing-9.3 {a negative, zero, non-number, infinite or overflowing value fails} -body {
+    lmap {key value} {settle -40e-9 clock 0 clock fast clock Inf accuracy NaN clock 1e999 clock 0x10 settle 40ns clock 080e6 clock 010} {
+        timing_fault [dict replace $fifty_timing $key $value]
+    }
+} -result {{case: timing settle '-40e-9' is not a positive finite number} {case: timing clock '0' is not a positive finite number} {case: timing clock 'fast' is not a positive finite number} {case: timing clock 'Inf' is not a positive finite number} {case: timing accuracy 'NaN' is not a positive finite number} {case: timing clock '1e999' is not a positive finite number} {case: timing clock '0x10' is not a positive finite number} {case: timing settle '40ns' is not a positive finite number} {case: timing clock '080e6' is not a positive finite number} {case: timing clock '010' is not a positive finite number}}
+
+test sizing-9.4 {clocks_per_conversion must be a whole number} -body {
+    lmap clocks {2.5 2.0 2e0 1} {
+        timing_fault [dict replace $fifty_timing clocks_per_conversion $clocks settle 10e-9]
+    }
+} -result {{case: timing clocks_per_conversion '2.5' is not a whole number} {case: timing clocks_per_conversion '2.0' is not a whole number} {case: timing clocks_per_conversion '2e0' is not a whole number} passes}
+
+test sizing-9.5 {a settle 1 ps under the period less 1 ns passes, at that limit and beyond it fails} -body {
+    # Two clocks of 40 MHz make 50 ns, so the limit is 50 - 2 * 0.5 = 49 ns
+    lmap settle {48.999e-9 49e-9 50e-9 60e-9} {
+        timing_fault [dict replace $fifty_timing settle $settle]
+    }
+} -result {passes {case: timing settle 49e-9 s is not shorter than the conversion period of 50 ns less 1 ns of non-overlap} {case: timing settle 50e-9 s is not shorter than the conversion period of 50 ns less 1 ns of non-overlap} {case: timing settle 60e-9 s is not shorter than the conversion period of 50 ns less 1 ns of non-overlap}}
+
+test sizing-9.6 {an accuracy just under 0.5 passes, 0.5 fails} -body {
+    lmap accuracy {0.4999 0.5} {
+        timing_fault [dict replace $fifty_timing accuracy $accuracy]
+    }
+} -result {passes {case: timing accuracy 0.5 is not a fraction below 0.5}}
+
+test sizing-9.7 {a clock too slow for a finite period fails} -body {
+    timing_fault [dict replace $fifty_timing clock 1e-320]
+} -result {case: timing clock 1e-320 Hz gives no finite conversion period}
+
+test sizing-9.8 {a garbled timing in a file fails in one line that names the file} -body {
+    set sizing [whole_with timing [dict replace $fifty_timing settle -40e-9]]
+    set file [spill [file join $scratch garbled_timing.tcl] "set sizing [list $sizing]\n"]
+    catch {::ilot::sizing::read $file} message
+    list [expr {[string first "$file: " $message] == 0}] [string first \n $message] \
+        [string range $message [string length "$file: "] end]
+} -result {1 -1 {timing settle '-40e-9' is not a positive finite number}}
+
+test sizing-9.9 {a written timing reads back equal} -body {
+    set sizing [whole_with timing $fifty_timing]
+    set file [file join $scratch timed.tcl]
+    ::ilot::sizing::write $file $sizing "Sizing written by the test"
+    dict get [::ilot::sizing::read $file] timing
+} -result $fifty_timing
+
 finish

@@ -45,4 +45,5 @@ set sizing {
         }
     }
     predictions {}
+    timing {clock 80e6 clocks_per_conversion 2 settle 20e-9 accuracy 0.005}
 }

@@ -2,7 +2,7 @@
 
 ilot-sizer sizes analog blocks on the SKY130 3.3 V and 5 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5, pnp_05v5) by the gm/ID method. From a specification file it sizes a block, writes the xschem schematic and its testbenches, and draws the layout with Magic's own sky130 device generators. Every block is signed off after extraction, over corners and mismatch. The first block is the input common-mode feedback (ICMFB) OTA of an ultrasound receive front end ("A 125 µm-Pitch-Matched Transceiver ASIC", Section III-D), whose cells carry the prefix `rx`.
 
-In this release the tool sizes the whole OTA `rx_icmfb` from its specification `specs/rx_icmfb.tcl` and the lookup tables in `luts/`, writes its xschem schematic and symbol, checks its operating point in ngspice, draws the layout of the block with its input pair `rx_icmfb_pair`, and measures every row of its specification on the extracted layout with four testbenches. `signoff run signoff/rx_icmfb.toml` ends in SIGNOFF PASS.
+In this release the tool sizes the whole OTA `rx_icmfb` from its specification `specs/rx_icmfb.tcl` and the lookup tables in `luts/` by a search over a grid of candidates, writes its xschem schematic and symbol, checks its operating point in ngspice, draws the layout of the block with its input pair `rx_icmfb_pair`, and measures every row of its specification on the extracted layout with four testbenches. `signoff run signoff/rx_icmfb.toml` ends in SIGNOFF PASS.
 
 ## Set-up
 
@@ -24,10 +24,11 @@ bash .ci/install && make test
 
 | Command | What it does | State |
 |---|---|---|
-| `tclsh ilot.tcl lut build -device D -L {0.5 0.8 1.2} -corners {tt ss ff} -out luts/` | lookup tables of gm/ID, gm/gds, ID/W, Cgg, drain capacitance, Vth and Vdsat per sign-off corner | built |
+| `tclsh ilot.tcl lut build -specs {specs/*.tcl} -out luts/` | lookup tables of gm/ID, gm/gds, ID/W, Cgg, drain capacitance, Vth, Vdsat and mismatch for every device, finger width, process and temperature that the specifications ask for | built |
+| `tclsh ilot.tcl lut build -device D -finger_width 4 -L {0.5 0.8 1.2} -tables {tt_27 ss_85} -out luts/` | one device's tables of one finger width | built |
 | `tclsh ilot.tcl lut compare luts build/luts` | compares two sets of tables, number for number | built |
 | `tclsh ilot.tcl check spec specs/rx_icmfb.tcl signoff/rx_icmfb.limits.toml` | reads the specification and holds it to the locked limits | built |
-| `tclsh ilot.tcl size ota -spec S -topology folded_cascode -out build/B` | sizes the OTA, prints every step and check, and writes `build/B/sizing.tcl` | built |
+| `tclsh ilot.tcl size ota -spec S -topology folded_cascode -out build/B` | searches the specification's grid of candidates, prints the candidates, the chosen design's steps and every check, and writes `build/B/sizing.tcl` | built |
 | `tclsh ilot.tcl emit xschem build/B` | writes each cell's schematic and symbol and the four testbench schematics, and netlists them with xschem | built |
 | `tclsh ilot.tcl op build/B -corners {tt ss_hot}` | runs an ngspice operating point of the block and judges each device's region and the supply current | built |
 | `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ilot_layout.tcl build/B` | draws the layout and writes the `.mag` cells and the GDS, and a flat copy of the pair | the block and its pair |
@@ -35,9 +36,9 @@ bash .ci/install && make test
 | `tclsh ilot.tcl check pins build/B` | holds the labelled ports of each drawn cell to its netlist's, in order | built |
 | `tclsh ilot.tcl check sizing FILE` | reads a sizing file and reports its first fault | built |
 | `tclsh ilot.tcl bench build/B -corners {tt ss ff} -mc N -seed S` | runs the testbenches over corners and mismatch samples, on the extracted netlist when one exists | built |
-| `tclsh ilot.tcl report build/B ?-check?` | compares the sizer's predictions with ngspice on the schematic; without `-check` it then writes the datasheet from the last sign-off run | built |
+| `tclsh ilot.tcl report build/B ?-check?` | compares the sizer's predictions with ngspice on the schematic; without `-check` it then writes the datasheet from the last sign-off run, or from the last bench command when no sign-off run exists | built |
 
-`make` chains the built commands into `build/rx_icmfb/`: the specification check, the sizer, the schematic, the layout, the guard-ring and port checks, the operating point and the prediction check. `make report` signs off and then writes the datasheet. `make luts` rebuilds the tables in place, and `make -j2 check-luts` rebuilds them under `build/luts/` and compares them with the committed ones, as CI does. A command that fails prints one line naming the file and the cause, exits non-zero, and leaves the earlier results in place.
+`make` chains the built commands into `build/rx_icmfb/`: the specification check, the sizer, the schematic, the layout, the guard-ring and port checks, the operating point and the prediction check. `make report` signs off and then writes the datasheet. `make luts` rebuilds the tables in place from every specification, and `make check-luts` rebuilds them under `build/luts/` and compares them with the committed ones, as CI does. A command that fails prints one line naming the file and the cause, exits non-zero, and leaves the earlier results in place.
 
 ## Specification file
 
@@ -50,30 +51,35 @@ bash .ci/install && make test
 | `corner NAME -process P -vdd V -temp T` | a sign-off corner |
 | `limit NAME ?-min X? ?-max Y? -unit U ?-stretch?` | a row of the specification table |
 | `timing -clock HZ -clocks_per_conversion N -settle S -accuracy F` | the read phase that the settling row comes from |
-| `target NAME -key value …` | a sizing target: lengths, gm/ID, least pair area, wiring allowances, design corner and margin |
+| `target NAME -key value …` | a sizing target: lengths, gm/ID, least pair area, wiring allowances, design corner, design margin and finger width |
+| `search -pair_l {…} -pair_gm_id {…} -fold_l {…} -unit_current {…} -tail_scale {…} -full N` | the grid of the sizer's search, 256 candidates at most, and how many of the screened candidates may be solved in full |
 
 ## Lookup tables
 
-`luts/DEVICE/CORNER.lut` holds one table for each device and sign-off corner, so `ss` gives `ss_hot` (85 °C) and `ss_cold` (0 °C). Each is made by one ngspice run for each process, which loads the kit's combined models once and sweeps one finger of 4 µm, the layout's finger width, because the models are binned on W and L. The header names the command that made it.
+A table holds one device, one finger width, one process section and one temperature, at `luts/DEVICE/wW/PROCESS_TEMP.lut` (for example `luts/nfet_g5v0d10v5/w4/ss_85.lut`). A decimal point in the width or temperature is written `p` and a minus sign `m` (`w4p5`, `ss_m40`). The finger width is part of the key because the kit's models are binned on W, and a 5 µm finger differs from a 4 µm one by up to 19 % in ID/W and 46 % in gm/gds. The header repeats the key in its `device`, `finger_width`, `process` and `temp` lines and names the command that made it. The reader refuses a table whose header disagrees with its path, and names the `lut build` command to run when a table or a length is missing.
+
+`make luts` runs `tclsh ilot.tcl lut build -specs {specs/*.tcl} -out luts/`. It gives each device and finger width the union of the lengths and of the process and temperature pairs of every specification of that width, so two chips that share a process and temperature share a table and no build overwrites another's. Each device, width and process is one ngspice run, which loads the kit's combined models once and sweeps every temperature of that process. The runs share a pool of one worker a core (`-jobs N` sets it), and no table is written unless every run succeeds. Run `make luts` again after you add a specification or change its lengths, finger width or corners.
 
 | Axis | Points |
 |---|---|
-| L | 0.5, 0.8, 1.2 µm, and 2.0 µm for the PMOS |
+| L | the union of the specifications' lengths, now 0.5, 0.8 and 1.2 µm for the NMOS and 0.8, 1.2 and 2.0 µm for the PMOS |
 | VGS | 0.30 to 2.20 V in 50 mV steps |
 | VDS | 0.02, 0.05, 0.1, 0.2, 0.35, 0.5, 0.8, 1.2, 1.8, 2.6 V |
 | VSB | 0, 0.4, 0.8, 1.2 V |
 
-The columns are `id_w` (A/µm), `gm_id`, `gm_gds`, `cgg_w` and `cdd_w` (F/µm), `vth` and `vdsat`, as magnitudes for the PMOS, and two mismatch columns: `sid`, the relative sigma of the drain current, and `svgs`, the sigma of the gate voltage, each for one finger. They come from 16 fixed-seed samples of the kit's mismatch models, swept in the same ngspice run after the nominal sweep, with the kit's mismatch switch turned on by `alterparam` and `reset`, so the models load once. Sixteen samples leave each sigma about 18 % uncertain. The reader interpolates the current geometrically and the rest linearly, and between two VSB planes it aligns them at equal VGS − Vth. Against a direct ngspice operating point (`tests/lut.test`), an nfet at L = 1.2 µm and VGS = 1.025 V is within 1.2 % in ID/W, gm/ID and gm/gds on a VSB plane, and within 3.1 % in ID/W and 1.6 % in gm/ID halfway between two planes. The current is interpolated least well in weak inversion between VSB planes, where it can read about 6 % high. `lut build` takes about 55 s for one device over the five corners (65 s for the PMOS with its fourth length), and `luts/` holds 5.2 MB.
+The columns are `id_w` (A/µm), `gm_id`, `gm_gds`, `cgg_w` and `cdd_w` (F/µm), `vth` and `vdsat`, as magnitudes for the PMOS, and two mismatch columns: `sid`, the relative sigma of the drain current, and `svgs`, the sigma of the gate voltage, each for one finger. They come from 16 fixed-seed samples of the kit's mismatch models, swept in the same ngspice run after the nominal sweep, with the kit's mismatch switch turned on by `alterparam` and `reset`, so the models load once. Sixteen samples leave each sigma about 18 % uncertain. The reader interpolates the current geometrically and the rest linearly, and between two VSB planes it aligns them at equal VGS − Vth. Against a direct ngspice operating point (`tests/lut.test`), an nfet at L = 1.2 µm and VGS = 1.025 V is within 1.2 % in ID/W, gm/ID and gm/gds on a VSB plane, and within 3.1 % in ID/W and 1.6 % in gm/ID halfway between two planes. The current is interpolated least well in weak inversion between VSB planes, where it can read about 6 % high. The mismatch samples are drawn in the order of the deck, so adding a length moves the sigma at the other lengths within that uncertainty. The ten tables of `specs/rx_icmfb.tcl` (4.4 MB) took 28 s on eight cores, 58 s with `-jobs 2` and 111 s with `-jobs 1`, and one process run alone took 17 s at one temperature and 22 s at two (each measured with other jobs on the machine).
 
 ## Sizer
 
-`size ota` designs the block at `ss_hot` from the 85 °C tables, then solves its operating point at every corner from the tables and judges the result. It prints every step as it goes: the settling budget, the feedback factor of the read network with the pair's own input capacitance, the gm that the settling row needs, the pair, the folding sources, the cascodes, the mirror, the cascode bias stacks, and for each corner the operating point of every device, each resistance of the gain, each pole and phase term, the settling time, the folding-to-tail ratio, each device's share of the offset, the systematic offset, a white-noise estimate and the supply current. It then prints each check with its margin, and writes no sizing file when any fails.
+`size ota` searches the grid of the specification's `search` line. A candidate is one pair length, pair gm/ID, folding-source length and unit current, and one scale factor on the tail current. The pair is first sized at its gm/ID for the settling row at the design corner (`ss_hot`, from the 85 °C tables), and the scale then widens the tail in whole units and the pair in groups of four fingers. The folding sources, the cascodes and the mirror follow from the tail current as before. Every candidate is screened with ideal bias, where the cascode gates sit where the bias stacks would aim them and every current is its drawn ratio of the reference. The screen runs first at the design corner and at the offset row's corner (`tt`) and then, for those that pass, at every corner. The survivors are ranked by their worst supply current, then by their gate area, and are solved in full in that order, bias stacks included, until one passes or `-full` have been tried. The sizer prints the screened and the fully solved candidates as tables, then the chosen design's every step: the settling budget, the feedback factor of the read network with the pair's own input capacitance, the gm that the settling row needs, the pair, the folding sources, the cascodes, the mirror, the cascode bias stacks, and for each corner the operating point of every device, each resistance of the gain, each pole and phase term, the settling time, the folding-to-tail ratio, each device's share of the offset, the systematic offset, a white-noise estimate and the supply current. It then prints each check with its margin. When no candidate passes, it names each row that failed with the best figure that any candidate reached, exits non-zero and writes no sizing file.
+
+Each binding row is judged at its worst corner against its limit less the specification's design margin (a 50 dB gain row needs 52.25 dB at 4.5 %, a 250 µA supply row 238.75 µA). A candidate that fails the first screen shows the figures of those two corners only. The grid holds 256 candidates at most. `make sizing` screened the 80 candidates of `specs/rx_icmfb.tcl` in 15.8 s, solved one in full, and took 31.0 s in all on one core.
 
 The block is a folded cascode with an NMOS input pair. The reference current sunk by `ibias` runs through two stacked NMOS diodes (`mrefc` on `mref`), which give the mirror gate `vbn` and the cascode gate of the NMOS-to-PMOS transfer device. The transfer current feeds a PMOS diode (`mpd`) whose own cascode (`mpdc`) holds it at the folding sources' drain voltage, so the folding current follows the finger ratio at every corner. The cascode gates `vbpc` and `vbnc` come from diode-connected series stacks of one-finger devices, which act as one long device of low W/L, because a single 4 µm finger would need about 25 µA to reach the 1.7 V that `vbpc` needs.
 
 | Check | Source |
 |---|---|
-| the five binding rows that the sizer predicts, at their worst corner | the specification |
+| the five binding rows that the sizer predicts, at their worst corner, with the design margin | the specification |
 | folding current over tail current at least 1 at `ss_hot`, `ss_cold`, `ff_hot` and `ff_cold` | design review, finding 6 |
 | PMOS cascode length at most 0.8 µm | finding 8 |
 | folding sources and mirror at gm/ID 3.5 to 7 | findings 8 and 9 |
@@ -81,7 +87,15 @@ The block is a folded cascode with an NMOS input pair. The reference current sun
 | systematic offset at most 1 mV, and offset from mismatch at most 2.2 mV (1σ) at tt, the pair and the folding sources and mirror referred by their gm | finding 4 |
 | Vds − Vdsat of every device at least 0.1 V at every corner, and at both ends of the output swing | the architecture's headroom |
 
-These are the sizes that `make sizing` writes into `build/rx_icmfb/sizing.tcl`. Every finger is 4 µm wide.
+The search of `make sizing`, with the candidates that pass the first screen (the other 78 fail it, most on the supply current or the offset from mismatch):
+
+| # | Pair L (µm) | Pair gm/ID | Folding L (µm) | Unit (µA) | Scale | Tail (µA) | Gain (dB) | UGB (MHz) | PM (°) | Settling (ns) | Supply (µA) | Mismatch (mV) | Verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 17 | 0.5 | 12 | 2.0 | 5 | 1.05 | 95 | 60.0 | 88.4 | 63.0 | 18.8 | 225.0 | 2.06 | passes the screen |
+| 37 | 0.5 | 15 | 2.0 | 5 | 1.05 | 95 | 60.0 | 88.4 | 63.0 | 18.8 | 225.0 | 2.06 | passes the screen |
+| 17 | in full | | | | | | 60.4 | 87.2 | 63.6 | 19.1 | 232.4 | 2.08 | chosen |
+
+Both candidates give the same device sizes, because gm/ID 12 and 15 both leave the pair at its least area at L = 0.5 µm. These are the sizes that `make sizing` writes into `build/rx_icmfb/sizing.tcl`. Every finger is 4 µm wide.
 
 | Device | Role | Type | Fingers | L (µm) | gm/ID at ss_hot |
 |---|---|---|---|---|---|
@@ -97,17 +111,17 @@ These are the sizes that `make sizing` writes into `build/rx_icmfb/sizing.tcl`. 
 | `mpsink`, `mpbias1` to `mpbias6` | `vbpc` sink and stack, 5 µA | nfet, pfet | 1 each | 1.2 | |
 | `mnsrc`, `mnbias1` to `mnbias7` | `vbnc` source and stack, 10 µA | pfet, nfet | 2, 1 each | 2.0, 1.2 | |
 
-The predictions that the same run writes are below. The UGB is the loop's in unity feedback into 1 pF plus the block's own output and input capacitance, and the settling time is the single-pole estimate of a full read. The sizer counts the wiring that `signoff extract` finds in the block's layout (see below).
+The predictions that the same run writes are below. The UGB is the loop's in unity feedback into the specification's `cload` (1 pF) plus the block's own output and input capacitance, and the settling time is the single-pole estimate of a full read. The sizer counts the wiring that `signoff extract` finds in the block's layout (see below).
 
 | Corner | Pair gm (mS) | DC gain (dB) | UGB (MHz) | Phase margin (°) | Settling (ns) | Supply (µA) | Folding over tail | Offset, mismatch (mV, 1σ) | Noise (nV/√Hz) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.855 | 63.5 | 103.6 | 64.8 | 16.1 | 232.3 | 1.071 | 2.12 | 7.2 |
-| ss_hot | 0.720 | 60.4 | 87.2 | 65.0 | 19.1 | 231.2 | 1.066 | 2.16 | 8.6 |
-| ss_cold | 0.920 | 62.7 | 110.4 | 63.7 | 15.1 | 231.8 | 1.078 | 2.10 | 6.6 |
-| ff_hot | 0.736 | 63.0 | 90.1 | 66.0 | 18.6 | 231.7 | 1.057 | 2.16 | 8.6 |
-| ff_cold | 0.950 | 65.0 | 115.2 | 64.6 | 14.6 | 232.4 | 1.068 | 2.09 | 6.5 |
+| tt | 0.855 | 63.5 | 103.6 | 64.8 | 16.1 | 232.3 | 1.071 | 2.08 | 7.2 |
+| ss_hot | 0.720 | 60.4 | 87.2 | 65.0 | 19.1 | 231.2 | 1.066 | 2.12 | 8.6 |
+| ss_cold | 0.920 | 62.7 | 110.4 | 63.7 | 15.1 | 231.8 | 1.078 | 2.06 | 6.6 |
+| ff_hot | 0.736 | 63.0 | 90.1 | 66.0 | 18.6 | 231.7 | 1.057 | 2.12 | 8.6 |
+| ff_cold | 0.950 | 65.0 | 115.2 | 64.6 | 14.6 | 232.4 | 1.068 | 2.05 | 6.5 |
 
-The settling row and the supply row pull against each other. At 85 °C the pair's gm/ID can't exceed about 15.5, so the 0.72 mS that 19 ns needs takes a 95 µA tail, and the folding sources must carry more than that at every corner. The sizer therefore designs the settling for a 5 % margin (19 ns), which leaves 7 % on the supply row, and a 10 % margin on both rows is out of reach in this topology. A sizer run with the architecture's first estimate, a pair of 120 µm² at L = 1.2 µm, gave 0.49 pF of input capacitance, which lowers the feedback factor to 0.31 and needed a 150 µA tail and 365 µA of supply current. The pair is therefore drawn at L = 0.5 µm and W·L = 56 µm², which `doc/studies/pair_mismatch.tcl` puts at 1.61 mV (1σ) of pair offset from the kit's mismatch models (A_VT of about 8.5 mV·µm). With the folding sources at L = 1.2 µm the offset from mismatch came to 2.29 mV against the 2.2 mV budget, so they are drawn at L = 2 µm, where their share falls from 1.14 to 0.68 mV. `doc/studies/closing_the_table.md` records each attempt.
+The settling row and the supply row pull against each other. At 85 °C the pair's gm/ID can't exceed about 15.5, so the 0.72 mS that 19 ns needs takes a 95 µA tail, and the folding sources must carry more than that at every corner. With a 10 % design margin the search finds no candidate: the best figures are 66.8° of phase margin against 66°, 15.4 ns against 18 ns and 227.5 µA against 225 µA, each from a different candidate. It finds none at 8, 6 or 5 % either, and at 4.5 % it picks the design above, so the specification carries a 4.5 % margin. A sizer run with the architecture's first estimate, a pair of 120 µm² at L = 1.2 µm, gave 0.49 pF of input capacitance, which lowers the feedback factor to 0.31 and needed a 150 µA tail and 365 µA of supply current. The pair is therefore drawn at L = 0.5 µm and W·L = 56 µm², which `doc/studies/pair_mismatch.tcl` puts at 1.61 mV (1σ) of pair offset from the kit's mismatch models (A_VT of about 8.5 mV·µm). With the folding sources at L = 1.2 µm the offset from mismatch exceeds the 2.2 mV budget (2.74 mV in the search), so they are drawn at L = 2 µm. `doc/studies/closing_the_table.md` records each attempt and the search.
 
 `make op` checks the schematic in ngspice at `tt` and `ss_hot`. Every device that is not a lower member of a bias stack must be in saturation (Vds − Vdsat of 0.05 V or more, or weak inversion above 4kT/q), and the supply current must lie within 10 % of the prediction. In the `make` run of the sizes above, every judged device was saturated, and the supply current was 231.7 µA at tt and 229.3 µA at ss_hot, 0.3 % and 0.8 % under the predictions. The pair's gm was 0.862 mS at tt and 0.731 mS at ss_hot, 0.7 % and 1.5 % over the predictions.
 
@@ -122,6 +136,7 @@ The settling row and the supply row pull against each other. At 85 °C the pair'
 | `prefix`, `block` | chip prefix and block name (`rx`, `rx_icmfb`) |
 | `ports` | the block's ports |
 | `cells` | each cell's `ports`, `devices` and, for a cell that places another, `instances` |
+| `timing` | the specification's `timing`: `clock` (Hz), `clocks_per_conversion`, `settle` (s) and `accuracy`, from which the `cmstep` schedule is made |
 | `predictions` | the sizer's predicted figures |
 
 Each device holds `type`, `role`, `w` (total width in µm), `wf` (finger width), `nf` (finger count), `l`, `m` and `pins` (`d g s b` nets), and may hold `match` (its matched group) and `stack` (its series stack). Each instance holds `cell` and `pins`, the cell's ports with their nets. The reader refuses a width that is not `wf` times `nf`, a pair device whose finger count is not a multiple of four, a matched device with an odd count, and an unknown device or kit.
@@ -164,16 +179,18 @@ With the first allowances the sizer predicted a phase margin of 67.6° to 69.9°
 
 | Bench | What it does | Figures |
 |---|---|---|
-| `ac` | unity feedback broken by Tian's double injection at `out`, 1 pF load | `gain_db`, `ugb_mhz`, `pm_deg`, `idd_ua` (supply current, reference included) |
-| `cmstep` | the two reads of the read phase, with 500 Ω switches and the 5 ns reset slot, each read held 200 ns | `settle_ns`, printed only when both reads end within 15 mV of vcm |
+| `ac` | unity feedback broken by Tian's double injection at `out`, `cload` on `out` | `gain_db`, `ugb_mhz`, `pm_deg`, `idd_ua` (supply current, reference included) |
+| `cmstep` | the two reads of the read phase, with 500 Ω switches and the reset slot, each read held ten times the settling allowance | `settle_ns`, printed only when both reads end within 15 mV of vcm |
 | `noise` | unity-feedback follower, input-referred density at 10 MHz | `vn_nv` |
 | `offset` | unity-feedback follower at vcm, mismatch samples drawn by the caller | `vos_mv` |
+
+The `cmstep` schedule follows the specification's `timing`, which the sizing file carries. The first read lasts the settling allowance, the reset slot fills the rest of the conversion period with 0.5 ns of non-overlap on each side, and channel B's read starts one conversion period after channel A's. For `specs/rx_icmfb.tcl` (80 MHz, two clocks a conversion, 20 ns to settle) the reads start at 5 and 30 ns, the slot ties the nodes to vcm from 25.5 to 29.5 ns, and each read is held for 200 ns. The settling band is the specification's `accuracy` of vstep.
 
 `tclsh ilot.tcl bench build/rx_icmfb -corners {tt ss ff} -mc 40 -seed 11` runs the same decks on the extracted netlist (or the schematic with `-schematic`) at every corner and on 40 mismatch samples of the offset bench, with as many workers as cores, each run in its own folder under `build/rx_icmfb/bench/`. It prints each figure at each corner, its worst corner and the verdict of each row. A run that crashes or prints no number fails the command. On six cores it took 155 s.
 
 ## Prediction check and datasheet
 
-`tclsh ilot.tcl report build/rx_icmfb -check` runs the operating point and the `ac` bench on the schematic at tt and ss_hot and compares them with the sizer's predictions: the pair's gm within 20 %, the DC gain within 3 dB and the UGB within 25 %. A prediction that is missing, infinite or not a number fails its row. In the `make` run of the committed sizes every row passed.
+`tclsh ilot.tcl report build/rx_icmfb -check` runs the operating point and the `ac` bench on the schematic at tt and ss_hot and compares them with the sizer's predictions: the pair's gm within 20 %, the DC gain within 3 dB and the UGB within 7 %. The schematic has no wiring, so its UGB is held to the sizer's `ugb_schematic_mhz`, the UGB of the same operating point with every wiring allowance at zero. A prediction that is missing, infinite or not a number fails its row. In the `make` run of the committed sizes every row passed.
 
 | Figure | Corner | Predicted | Simulated | Error |
 |---|---|---|---|---|
@@ -181,10 +198,12 @@ With the first allowances the sizer predicted a phase margin of 67.6° to 69.9°
 | Pair gm | ss_hot | 0.720 mS | 0.730 mS | +1.3 % |
 | DC gain | tt | 63.45 dB | 64.87 dB | +1.42 dB |
 | DC gain | ss_hot | 60.39 dB | 62.13 dB | +1.74 dB |
-| UGB | tt | 103.6 MHz | 109.6 MHz | +5.8 % |
-| UGB | ss_hot | 87.2 MHz | 92.6 MHz | +6.2 % |
+| UGB without wiring | tt | 114.0 MHz | 109.6 MHz | −3.8 % |
+| UGB without wiring | ss_hot | 95.87 MHz | 92.6 MHz | −3.4 % |
 
-The predicted UGB counts the extracted wiring and the simulated one runs on the schematic, so the simulation reads a little high. Without `-check`, `report` then writes the datasheet [`doc/datasheets/rx_icmfb.md`](doc/datasheets/rx_icmfb.md) from the last `signoff run`: ports, the specification table with each row's worst corner and margin, the predictions against simulation, the device table, the area, and plots of the loop gain, the two reads of `cmstep`, the offset samples and the pair's gm/ID.
+The 7 % band lies between these errors and those of a sizer that leaves the pair's input capacitance out of the load, which predicts 122.6 and 102.9 MHz (−10.6 % and −10.0 %). Against the UGB with wiring the same two sizers read +5.8 % and −5.4 %, which no band could tell apart. `tests/report.test` holds both cases.
+
+Without `-check`, `report` then writes the datasheet [`doc/datasheets/rx_icmfb.md`](doc/datasheets/rx_icmfb.md): ports, the specification table with each row's worst corner and margin, the predictions against simulation, the device table, the area, and plots of the loop gain, the two reads of `cmstep`, the offset samples and the pair's gm/ID. It takes its figures from the last `signoff run` (`build/signoff/rx_icmfb/report.json`). When there is none, it takes them from the last bench command (`build/rx_icmfb/bench/summary.json`, which `bench` writes with its command line, netlist, corners, samples and seed), and the datasheet then opens by saying that the block is not signed off and which run and netlist each figure comes from. With neither, `report` fails with one line that names both places and leaves the earlier datasheet as it was.
 
 ## Sign-off
 
@@ -228,5 +247,9 @@ The drains of the pair are the OTA's folding nodes, so the two drains are routed
 | `dn` | 25.33 fF | 16.24 fF to `tail` |
 | `inp` | 31.69 fF | 10.76 fF to `vss` |
 | `inn` | 31.48 fF | 10.46 fF to `vss` |
+
+## Tests
+
+`make test` runs every file in `tests/` with tcltest, each in its own process, and prints each test as it passes. A case that the project keeps as a known miss prints a `MISS` line, does not fail the run, and is listed again at the end. The tests use small committed cases under `tests/cases/` and stand-in simulators where a full run would be too slow, and run ngspice, xschem and Magic where the point is the tool's own output.
 
 The design review's findings and their coverage are in `doc/design_review.rst`.

@@ -28,21 +28,37 @@ The bench drives the read network of the ADC with two channels, A and B. Each ch
 
 The bench holds the two reads that the loop can meet.
 
-- The first read starts from the reset state with channel A's nodes vstep above vcm, and A is read for 200 ns.
-- The second read follows a cut-off read. Channel A is read for 20 ns, the 5 ns reset slot follows, and channel B, with its nodes vstep below vcm, is read from 25 ns for 200 ns. B therefore starts from an `out` that was just held at vcm.
+- The first read starts from the reset state with channel A's nodes vstep above vcm, and A is read for ten settling allowances.
+- The second read follows a cut-off read. Channel A is read for one settling allowance, the reset slot fills the rest of the conversion period, and channel B, with its nodes vstep below vcm, is read from one conversion period after A's read started. B therefore starts from an `out` that was just held at vcm.
 
-| Interval of the second read | Closed switches |
-|---|---|
-| 0 to 20 ns | A's read switches |
-| 20 to 20.5 ns | A's C_SNS read switch (non-overlap) |
-| 20.5 to 24.5 ns | A's C_SNS read switch, and `inn`, `out` and A's two nodes to vcm |
-| 24.5 to 25 ns | none (non-overlap) |
-| 25 to 225 ns | B's read switches |
+The schedule follows the `timing` line of the specification, which the sizer copies into the sizing file as a top-level key:
 
-In the reset state, C_CM and C_SNS are empty and `inn` and `out` are at vcm. C_SNS is reset from vcm by switches and never through the OTA, because a unity-gain reset leaves about 0.1 V on C_SNS after the 5 ns slot. Each channel's C_CM is emptied in the channel's phase S_i, with both plates at vcm, so every read starts with an empty C_CM. Without that reset C_CM would keep the charge of every read, and reads of one sign would walk `out` away from vcm by about vstep a read. The S_i reset of a channel must not overlap the reset of its C_SNS. Every switch is 500 Ω with no charge injection. The charge that the ADC's own switches inject into `inn` is the ADC's budget (under about 1.2 fC, which moves `inn` by 1 mV), not this block's.
+```
+timing {clock 80e6 clocks_per_conversion 2 settle 20e-9 accuracy 0.005}
+```
 
-Each read is judged against the common mode of its nodes at the end of its own 200 ns. A read cut off at 20 ns would be judged against its own value at 20 ns, so it could never take longer than 20 ns and could never fail. For each read the bench finds the time after which the common mode stays within 0.5 % of vstep (0.75 mV) of that final value, and `settle_ns` is the longer of the two.
+The clock is in Hz, `settle` is the settling allowance S in seconds and `accuracy` is a fraction of vstep. The conversion period T is `clocks_per_conversion` divided by `clock`. The sizing reader refuses a timing that lacks a key or holds another, a value that is not a positive finite decimal number, a `clocks_per_conversion` that is not a whole number, a `settle` that is not shorter than T less 1 ns, and an `accuracy` of 0.5 or more. `emit xschem` fails when the sizing file holds no `timing` and the benches are to be written. Every time is kept to whole picoseconds, and each control turns through an edge of ±10 ps, so the first read and the reset slot must each be longer than 0.02 ns.
 
-`settle_ns` is printed only when both final values lie within 15 mV of vcm. The final common mode sits (2·csns + C_in)/(2·csns) times the OTA's input error from vcm, about 1.13 times for the 0.13 pF of the sized block. That error is the offset plus the static error of 50 dB of gain, so 15 mV leaves room for a die that meets the `offset` row. A loop that does not act leaves the common mode a whole vstep (150 mV) away, so it prints no `settle_ns` and fails `cm_settle`.
+The table gives the switch times of the receive chip (T = 25 ns, S = 20 ns), counted from the start of the transient.
+
+| Time | Event | Derived as | Receive chip |
+|---|---|---|---|
+| `reset` | the opening reset of both copies ends | fixed | 4.5 ns |
+| `start` | both copies read channel A | `reset` + 0.5 ns | 5 ns |
+| `cut` | copy 2 opens A's C_CM read switch | `start` + S | 25 ns |
+| `tie_on` | copy 2 ties `inn`, `out` and A's nodes to vcm, with A's C_SNS still on `inn` | `cut` + 0.5 ns | 25.5 ns |
+| `tie_off` | the ties, A's C_SNS read switch and B's preset open | `second` − 0.5 ns | 29.5 ns |
+| `second` | copy 2 reads channel B | `start` + T | 30 ns |
+| `end1` | read 1 is judged | `start` + 10 S | 205 ns |
+| `end2` | read 2 is judged | `second` + 10 S | 230 ns |
+| `stop` | the transient ends | `end2` + 1 ns | 231 ns |
+
+The comment at the head of the control text in `bench_cmstep.spice` gives the same times for the build at hand.
+
+In the reset state, C_CM and C_SNS are empty and `inn` and `out` are at vcm. C_SNS is reset from vcm by switches and never through the OTA, because a unity-gain reset leaves about 0.1 V on C_SNS in the 5 ns between the receive chip's cut and its second read. Each channel's C_CM is emptied in the channel's phase S_i, with both plates at vcm, so every read starts with an empty C_CM. Without that reset C_CM would keep the charge of every read, and reads of one sign would walk `out` away from vcm by about vstep a read. The S_i reset of a channel must not overlap the reset of its C_SNS. Every switch is 500 Ω with no charge injection. The charge that the ADC's own switches inject into `inn` is the ADC's budget (under about 1.2 fC, which moves `inn` by 1 mV), not this block's.
+
+Each read is judged against the common mode of its nodes at the end of its own hold of 10 S. A read cut off at S would be judged against its own value at S, so it could never take longer than S and could never fail. For each read the bench finds the time after which the common mode stays within `accuracy` times vstep of that final value (0.75 mV for the receive chip), and `settle_ns` is the longer of the two.
+
+`settle_ns` is printed only when both final values lie within 15 mV of vcm. The final common mode sits (2·csns + C_in)/(2·csns) times the OTA's input error from vcm, about 1.13 times for the 0.13 pF of the sized block. That error is the offset plus the static error of 50 dB of gain, so 15 mV leaves room for a die that meets the `offset` row. A loop that does not act leaves the common mode a whole vstep (150 mV) away, so it prints no `settle_ns` and fails `cm_settle`. The window is a constant of the benches (`window` in `lib/benches.tcl`) and is set from the receive chip's offset row, so a block with another offset row needs its own window.
 
 The bench prints no residual of the reset. Through ideal 500 Ω switches that residual is tens of microvolts whatever the OTA does, so a row on it could never fail on the OTA. The study of the reset of C_SNS from vcm shows it once (`ngspice -b doc/studies/reset_residual.sp`), and the study of repeated reads shows the walk of `out` without the S_i reset (`ngspice -b doc/studies/repeated_reads.sp`).

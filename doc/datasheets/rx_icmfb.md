@@ -1,6 +1,17 @@
 <!-- Written by: tclsh ilot.tcl report build/rx_icmfb -->
 # rx_icmfb, the ICMFB OTA
 
+The specification table and the area come from the sign-off run in `build/signoff/rx_icmfb` (`signoff run signoff/rx_icmfb.toml`) on the extracted layout, whose verdict was SIGNOFF PASS.
+
+| Figures | Run | Netlist |
+|---|---|---|
+| Specification table | the sign-off run in `build/signoff/rx_icmfb` | the extracted layout |
+| Area | the same sign-off run | the drawn layout |
+| Loop gain and common-mode step | runs of this datasheet at tt and ss_hot | the schematic (`build/rx_icmfb/xschem/rx_icmfb.spice`) |
+| Offset histogram | runs of the offset deck for this datasheet | the schematic (`build/rx_icmfb/xschem/rx_icmfb.spice`) |
+| Predictions | the prediction check at tt and ss_hot | the schematic (`build/rx_icmfb/xschem/rx_icmfb.spice`) |
+| Devices and gm/ID | the op run at tt (`build/rx_icmfb/op/tt/op.log`) | the schematic (`build/rx_icmfb/xschem/rx_icmfb.spice`) |
+
 `rx_icmfb` is the input common-mode feedback OTA of the ultrasound receive front end. It is a single-ended folded cascode on the SKY130 5 V devices. The NMOS input pair folds into PMOS current sources with PMOS cascodes, and the output is taken from a wide-swing NMOS cascode mirror. Every bias voltage is made inside the block from the current that `ibias` sinks. The input pair (`xpair.m1` and `xpair.m2`) has 28 fingers of 4 µm at L = 0.5 µm in each device. At tt the op run of the schematic gives 231.7 µA from `vdd`, the reference included, and 94.1 µA in the tail (`mtail`).
 
 You hold `inp` at vcm and close the loop from `out` through the read network of the ADC (C_CM on `out`, C_SNS on `inn`), as the `cmstep` testbench does. The testbenches take vcm = 1.65 V, `ibias` = 10 µA and a load of 1 pF on `out`.
@@ -50,22 +61,22 @@ The `cmstep` testbench drives the two reads of the read phase at tt on the same 
 
 ## Offset
 
-The 40 mismatch samples at tt (seeds 110001 to 110040) come from the bench command's last run (`build/rx_icmfb/bench/values.csv`) on `build/rx_icmfb/xschem/rx_icmfb.spice`. Their mean is -0.29 mV and their sigma 2.07 mV, so mean − 3σ is -6.49 mV and mean + 3σ is 5.91 mV. Sign-off draws its own samples, so its figures in the specification table differ.
+The 40 mismatch samples at tt (seeds 110001 to 110040) come from runs of the offset deck for this datasheet on `build/rx_icmfb/xschem/rx_icmfb.spice`. Their mean is -0.29 mV and their sigma 2.07 mV, so mean − 3σ is -6.49 mV and mean + 3σ is 5.91 mV. Sign-off draws its own samples, so its figures in the specification table differ.
 
 ![Histogram of the offset samples](rx_icmfb_offset.png)
 
 ## Predictions
 
-The sizer predicts these figures from the lookup tables, and the prediction check simulates them on the schematic (the op run for the pair's gm, the `ac` testbench for the gain and the UGB).
+The sizer predicts these figures from the lookup tables, and the prediction check simulates them on the schematic (the op run for the pair's gm, the `ac` testbench for the gain and the UGB). The schematic has no wiring, so its UGB is compared with the UGB that the sizer predicts with every wiring allowance at zero.
 
 | Corner | Figure | Predicted | Simulated | Difference |
 |---|---|---|---|---|
 | tt | Pair gm (mS) | 0.8554 | 0.8602 | +0.6 % |
 | tt | DC gain (dB) | 63.45 | 64.87 | +1.42 dB |
-| tt | UGB (MHz) | 103.6 | 109.6 | +5.8 % |
+| tt | UGB, schematic without wiring (MHz) | 114 | 109.6 | -3.8 % |
 | ss_hot | Pair gm (mS) | 0.7201 | 0.7295 | +1.3 % |
 | ss_hot | DC gain (dB) | 60.39 | 62.13 | +1.74 dB |
-| ss_hot | UGB (MHz) | 87.22 | 92.6 | +6.2 % |
+| ss_hot | UGB, schematic without wiring (MHz) | 95.87 | 92.6 | -3.4 % |
 
 ## Devices
 
@@ -120,6 +131,6 @@ The plot gives gm/ID against ID/W of one nfet_g5v0d10v5 finger at the pair's len
 ## Where the figures come from
 
 The specification table and the area come from `signoff run signoff/rx_icmfb.toml` (signoff 1.6c), whose verdict was SIGNOFF PASS for rx_icmfb. The checks lock, drc, lvs, pex, spec and faults passed, and lef, rebuilt and goals did not apply.
-The report carries no date, and its file was written at 2026-12-20 00:46 UTC.
+The report carries no date, and its file was written at 2026-12-20 05:46 UTC.
 Its 11 inputs (layouts, netlists, decks and fault patches) are unchanged.
-The loop gain, the common-mode step, the device table and the gm/ID plot come from runs of this datasheet on the files of the build at commit c7c1550.
+The loop gain, the common-mode step, the device table and the gm/ID plot come from runs of this datasheet on the files of the build at commit f5c2f0b with local changes.
