@@ -2,52 +2,69 @@
 
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-BUILD := build/rx_icmfb
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-
-SPEC := specs/rx_icmfb.tcl
-LIMITS := signoff/rx_icmfb.limits.toml
 SIZER := $(wildcard lib/*.tcl) $(wildcard luts/*/*/*.lut)
 
-.PHONY: all spec sizing xschem layout check-layout test signoff lock clean
+# Build every block that has a specification, or only those named (make BLOCKS=rx_icmfb)
+BLOCKS ?= $(notdir $(basename $(wildcard specs/*.tcl)))
+BUILDS := $(addprefix build/,$(BLOCKS))
 
-all: check-layout op check-predictions
+.PHONY: all spec sizing xschem layout check-layout op check-predictions bench library report test signoff lock clean
 
-# Hold the specification to the locked limits
-spec:
-	tclsh ilot.tcl check spec $(SPEC) $(LIMITS)
+all: check-layout op check-predictions library
 
-# Size the block from its specification and the lookup tables
-$(BUILD)/sizing.tcl: $(SPEC) $(LIMITS) $(SIZER)
-	tclsh ilot.tcl check spec $(SPEC) $(LIMITS)
-	tclsh ilot.tcl size ota -spec $(SPEC) -topology folded_cascode -out $(BUILD)
+# Hold each specification to its locked limits
+spec: $(addprefix spec-,$(BLOCKS))
 
-sizing: $(BUILD)/sizing.tcl
+spec-%:
+	tclsh ilot.tcl check spec specs/$*.tcl signoff/$*.limits.toml
 
-xschem: $(BUILD)/sizing.tcl
-	tclsh ilot.tcl emit xschem $(BUILD)
+# Size each block from its specification and the lookup tables
+build/%/sizing.tcl: specs/%.tcl signoff/%.limits.toml $(SIZER)
+	tclsh ilot.tcl check spec specs/$*.tcl signoff/$*.limits.toml
+	tclsh ilot.tcl size ota -spec specs/$*.tcl -topology folded_cascode -out build/$*
 
-# Check the operating point of the block at two corners
-.PHONY: op
-op: xschem
-	tclsh ilot.tcl op $(BUILD) -corners 'tt ss_hot'
+sizing: $(addsuffix /sizing.tcl,$(BUILDS))
+
+# Write the schematics, symbols and testbenches
+xschem: $(addprefix xschem-,$(BLOCKS))
+
+xschem-%: build/%/sizing.tcl
+	tclsh ilot.tcl emit xschem build/$*
+
+# Draw the layout of each block
+layout: $(addprefix layout-,$(BLOCKS))
+
+layout-%: build/%/sizing.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) ilot_layout.tcl build/$* </dev/null
+
+check-layout: $(addprefix check-layout-,$(BLOCKS))
+
+check-layout-%: xschem-% layout-%
+	tclsh ilot.tcl check guard_ring build/$*
+	tclsh ilot.tcl check pins build/$*
+
+# Check the operating point of each block at two corners
+op: $(addprefix op-,$(BLOCKS))
+
+op-%: xschem-%
+	tclsh ilot.tcl op build/$* -corners 'tt ss_hot'
 
 # Compare the sizer's predictions with the schematic at two corners
-.PHONY: check-predictions
-check-predictions: op
-	tclsh ilot.tcl report $(BUILD) -check
+check-predictions: $(addprefix check-predictions-,$(BLOCKS))
+
+check-predictions-%: op-%
+	tclsh ilot.tcl report build/$* -check
+
+# Merge the blocks' GDS into one library, which fails on a clash of cell names
+library: layout
+	tclsh ilot.tcl check library build/library.gds $(BUILDS)
 
 # Run the testbenches over corners and mismatch
-.PHONY: bench
-bench: xschem
-	tclsh ilot.tcl bench $(BUILD) -corners 'tt ss ff' -mc 40 -seed 11
+bench: $(addprefix bench-,$(BLOCKS))
 
-layout: $(BUILD)/sizing.tcl
-	magic -dnull -noconsole -rcfile $(MAGICRC) ilot_layout.tcl $(BUILD) </dev/null
-
-check-layout: xschem layout
-	tclsh ilot.tcl check guard_ring $(BUILD)
-	tclsh ilot.tcl check pins $(BUILD)
+bench-%: xschem-%
+	tclsh ilot.tcl bench build/$* -corners 'tt ss ff' -mc 40 -seed 11
 
 test:
 	tclsh tests/run.tcl
@@ -56,10 +73,9 @@ test:
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# Check the predictions again and write the datasheet
-.PHONY: report
+# Check the predictions again and write the datasheets
 report: signoff
-	tclsh ilot.tcl report $(BUILD)
+	@for block in $(BLOCKS); do tclsh ilot.tcl report build/$$block || exit 1; done
 
 # Copy the locked specification, which the pending list only narrows
 lock:

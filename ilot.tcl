@@ -1,7 +1,7 @@
 # ilot-sizer command line
 
 set ilot_root [file dirname [file normalize [info script]]]
-foreach source {sizing placement guard_ring xschem spec op lut ota pins bench report} {
+foreach source {sizing placement guard_ring xschem spec op lut ota pins bench report library} {
     source [file join $ilot_root lib $source.tcl]
 }
 
@@ -9,7 +9,7 @@ set ilot_usage {
     {lut    "lut build -specs {specs/*.tcl} -out luts/ ?-jobs N? | lut build -device D -finger_width W -L {0.5 0.8 1.2} -tables {tt_27 ss_0 ss_85} -out luts/ ?-jobs N? | lut compare DIR_A DIR_B" ""}
     {size   "size ota -spec S -topology folded_cascode -out build/B ?-luts luts?" ""}
     {emit   "emit xschem build/B" ""}
-    {check  "check sizing FILE | check guard_ring build/B | check pins build/B | check spec SPEC LIMITS" ""}
+    {check  "check sizing FILE | check guard_ring build/B | check pins build/B | check spec SPEC LIMITS | check library OUT.gds build/A ?build/B ...?" ""}
     {op     "op build/B -corners {tt ss_hot} ?-limits signoff/rx_icmfb.limits.toml?" ""}
     {bench  "bench build/B -corners {tt ss ff} -mc N -seed S ?-limits FILE? ?-benches {ac cmstep noise offset}? ?-jobs N? ?-schematic?" ""}
     {report "report build/B ?-check?" ""}
@@ -57,8 +57,9 @@ proc ilot_main {arguments} {
         }
         check {
             lassign $rest what target limits
-            if {[llength $rest] != ($what eq "spec" ? 3 : 2)} {
-                return -code error "usage: tclsh ilot.tcl check sizing FILE | check guard_ring build/B | check pins build/B | check spec SPEC LIMITS"
+            set count [llength $rest]
+            if {$what eq "library" ? $count < 3 : $count != ($what eq "spec" ? 3 : 2)} {
+                return -code error "usage: tclsh ilot.tcl [lindex [lsearch -inline -index 0 $ilot_usage check] 1]"
             }
             switch -- $what {
                 sizing {
@@ -74,8 +75,11 @@ proc ilot_main {arguments} {
                 spec {
                     ::ilot::spec::check_limits [::ilot::spec::read $target] $target $limits
                 }
+                library {
+                    ::ilot::library::check $target [lrange $rest 2 end]
+                }
                 default {
-                    return -code error "unknown check '$what' (known: sizing, guard_ring, pins, spec)"
+                    return -code error "unknown check '$what' (known: sizing, guard_ring, pins, spec, library)"
                 }
             }
         }

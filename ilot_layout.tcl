@@ -36,6 +36,16 @@ proc draw_cells {file sizing} {
         lappend drawn $cell
     }
 
+    # Name every generated device cell after the block, so the GDS of several chips merge into one library
+    set block [dict get $sizing block]
+    foreach cell $drawn {
+        foreach child [cellname list children $cell] {
+            if {![string match ${block}_* $child]} {
+                cellname rename $child ${block}_[regsub {^sky130_fd_pr__} $child {}]
+            }
+        }
+    }
+
     # Write the cells, the GDS and a flat copy of each pair for the guard-ring check
     foreach cell $drawn {
         writeall force $cell {*}[cellname list children $cell]

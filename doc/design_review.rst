@@ -117,7 +117,7 @@ Two covering runs exist now, the study decks ``ngspice -b doc/studies/reset_resi
 Third review
 ------------
 
-The third review took up the sensor, the sizer's search, the second chip, the shared tables and the views before their design work. The rows below are those whose parts are built. The other cases of that review (16 to 18, 20 and 22) come with the sensor, the second chip and the views, and those parts stay on the pending list until then.
+The third review took up the sensor, the sizer's search, the second chip, the shared tables and the views before their design work. The rows below are those whose parts are built. The other cases of that review (16 to 18 and 20) come with the sensor and the views, and those parts stay on the pending list until then.
 
 .. list-table::
    :header-rows: 1
@@ -137,4 +137,9 @@ The third review took up the sensor, the sizer's search, the second chip, the sh
      - The sensor needs MOS tables at 70 °C and a PNP table, which the OTA's five corners don't give, so ``size tsense`` would stop on a missing table in every CI run.
      - minor
      - ``make luts`` builds the union of every specification's processes and temperatures, and the PNP table.
-     - ``make luts`` and ``make check-luts`` build the union of every specification in ``specs/``, so a specification with 70 °C corners gets its own ``ss_70`` and ``ff_70`` tables. ``tests/lut.test`` plans such a specification next to the receive chip's (``lut-8.3``), and the sizer refuses it while the committed set lacks those tables (``ota-10.2``). The 70 °C tables enter the committed set with the second chip's specification, and the PNP table with the sensor, which are later issues.
+     - ``make luts`` and ``make check-luts`` build the union of every specification in ``specs/``, so the second chip's 70 °C corners gave the committed set its ``ss_70`` and ``ff_70`` tables, from which ``lrx_icmfb`` is sized and which CI rebuilds and compares. ``tests/lut.test`` plans a 70 °C specification next to the receive chip's (``lut-8.3``), and the sizer and the reader refuse a specification at 60 °C, which no table holds, naming the ``lut build`` to run (``ota-10.2`` and ``lut-8.7``). The PNP table comes with the sensor, a later issue.
+   * - 22
+     - A second chip's block signed off at five corners and 40 samples adds sign-off time, and the first budget (25 minutes for one OTA) would have put CI over 60 minutes.
+     - minor
+     - The budget rests on measured times and gives the second chip 12 minutes. No corner, sample or fault is dropped.
+     - The CI job's wall time on two cores with both blocks signed off whole, reported with each landing (see the README's set-up).

@@ -23,12 +23,12 @@ namespace eval ::ilot::datasheet {
         offset {lines {} data "" columns {} required {vos_mv}}
     }
 
-    # What the sizing file does not say about a block, after the architecture.
-    # Port functions may name a tt condition as @name@.
+    # What the sizing file does not say about a kind of block, after the architecture, keyed by a pattern
+    # of block names. Port functions may name a tt condition as @name@.
     variable blocks {
-        rx_icmfb {
+        *_icmfb {
             title "ICMFB OTA"
-            design {is the input common-mode feedback OTA of the ultrasound receive front end. It is a single-ended\
+            design {is the input common-mode feedback OTA of an ultrasound receive front end. It is a single-ended\
                 folded cascode on the SKY130 5 V devices. The NMOS input pair folds into PMOS current sources with\
                 PMOS cascodes, and the output is taken from a wide-swing NMOS cascode mirror. Every bias voltage is\
                 made inside the block from the current that `ibias` sinks.}
@@ -1117,10 +1117,16 @@ proc ::ilot::datasheet::write {build {root ""} {checked {}}} {
     set sizing_file [file join $build sizing.tcl]
     set sizing [::ilot::sizing::read $sizing_file]
     set block [dict get $sizing block]
-    if {![dict exists $blocks $block]} {
+    set about ""
+    dict for {pattern description} $blocks {
+        if {[string match $pattern $block]} {
+            set about $description
+            break
+        }
+    }
+    if {$about eq ""} {
         fail $sizing_file "block $block has no description in the datasheet writer (known: [dict keys $blocks])"
     }
-    set about [dict get $blocks $block]
     set limits_file [file join $project signoff $block.limits.toml]
     set rows [::ilot::bench::spec_rows $limits_file]
     set typical_corner [lindex [::ilot::limits::pick $limits_file [list $typical]] 0]

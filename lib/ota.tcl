@@ -1005,21 +1005,23 @@ proc ::ilot::ota::quick {spec plan corner} {
 #
 # A specification without a search line is one candidate, its own targets.
 proc ::ilot::ota::grid {spec} {
+    set grid [dict create pair_l [target $spec pair l] pair_gm_id [target $spec pair gm_id] \
+        pair_area [target $spec pair min_area] fold_l [target $spec fold l] \
+        unit_current [target $spec bias unit_current] tail_scale 1 full 1]
     if {[dict exists $spec search]} {
-        set grid [dict get $spec search]
-    } else {
-        set grid [dict create pair_l [target $spec pair l] pair_gm_id [target $spec pair gm_id] \
-            fold_l [target $spec fold l] unit_current [target $spec bias unit_current] tail_scale 1 full 1]
+        set grid [dict merge $grid [dict get $spec search]]
     }
     set candidates {}
     set index 0
     foreach pair_l [dict get $grid pair_l] {
         foreach gm_id [dict get $grid pair_gm_id] {
-            foreach fold_l [dict get $grid fold_l] {
-                foreach unit [dict get $grid unit_current] {
-                    foreach scale [dict get $grid tail_scale] {
-                        lappend candidates [dict create index [incr index] pair_l $pair_l gm_id $gm_id \
-                            fold_l $fold_l unit $unit scale $scale]
+            foreach area [dict get $grid pair_area] {
+                foreach fold_l [dict get $grid fold_l] {
+                    foreach unit [dict get $grid unit_current] {
+                        foreach scale [dict get $grid tail_scale] {
+                            lappend candidates [dict create index [incr index] pair_l $pair_l gm_id $gm_id \
+                                pair_area $area fold_l $fold_l unit $unit scale $scale]
+                        }
                     }
                 }
             }
@@ -1032,6 +1034,7 @@ proc ::ilot::ota::grid {spec} {
 proc ::ilot::ota::candidate_plan {spec candidate} {
     dict set spec targets pair l [dict get $candidate pair_l]
     dict set spec targets pair gm_id [dict get $candidate gm_id]
+    dict set spec targets pair min_area [dict get $candidate pair_area]
     dict set spec targets fold l [dict get $candidate fold_l]
     dict set spec targets bias unit_current [dict get $candidate unit]
 
@@ -1207,10 +1210,10 @@ proc ::ilot::ota::conflicts {records} {
 # Print the candidates as a table
 proc ::ilot::ota::print_candidates {title records} {
     show "\n$title"
-    show [format "  %3s %5s %5s %5s %5s %5s %6s %4s %4s %6s %6s %5s %6s %6s %5s %6s  %s" \
-        "#" "L" "gm/ID" "Lfold" "unit" "scale" "tail" "pair" "fold" "gain" "UGB" "PM" "settle" "supply" "vos" "area" verdict]
-    show [format "  %3s %5s %5s %5s %5s %5s %6s %4s %4s %6s %6s %5s %6s %6s %5s %6s" \
-        "" "um" "1/V" "um" "uA" "" "uA" "nf" "nf" "dB" "MHz" "deg" "ns" "uA" "mV" "um2"]
+    show [format "  %3s %5s %5s %5s %5s %5s %5s %6s %4s %4s %6s %6s %5s %6s %6s %5s %6s  %s" \
+        "#" "L" "gm/ID" "WL" "Lfold" "unit" "scale" "tail" "pair" "fold" "gain" "UGB" "PM" "settle" "supply" "vos" "area" verdict]
+    show [format "  %3s %5s %5s %5s %5s %5s %5s %6s %4s %4s %6s %6s %5s %6s %6s %5s %6s" \
+        "" "um" "1/V" "um2" "um" "uA" "" "uA" "nf" "nf" "dB" "MHz" "deg" "ns" "uA" "mV" "um2"]
     foreach record $records {
         set verdict [dict get $record state]
         if {$verdict eq "fail"} {
@@ -1219,7 +1222,7 @@ proc ::ilot::ota::print_candidates {title records} {
                 append verdict " (+[expr {[llength [dict get $record failed]] - 1}] more)"
             }
         }
-        set cells [list [dict get $record index] [dict get $record pair_l] [dict get $record gm_id] [dict get $record fold_l] \
+        set cells [list [dict get $record index] [dict get $record pair_l] [dict get $record gm_id] [dict get $record pair_area] [dict get $record fold_l] \
             [format %.3g [expr {[dict get $record unit] * 1e6}]] [dict get $record scale]]
         if {[dict exists $record worst]} {
             dict with record {}
@@ -1230,7 +1233,7 @@ proc ::ilot::ota::print_candidates {title records} {
         } else {
             lappend cells - - - - - - - - - -
         }
-        show [format "  %3s %5s %5s %5s %5s %5s %6s %4s %4s %6s %6s %5s %6s %6s %5s %6s  %s" {*}$cells $verdict]
+        show [format "  %3s %5s %5s %5s %5s %5s %5s %6s %4s %4s %6s %6s %5s %6s %6s %5s %6s  %s" {*}$cells $verdict]
     }
 }
 
@@ -1283,7 +1286,7 @@ proc ::ilot::ota::size {spec_file lut_dir} {
     foreach candidate [lrange $survivors 0 [expr {$full - 1}]] {
         puts "solving candidate [dict get $candidate index] in full"
         flush stdout
-        set record [solve_in_full $spec [dict filter $candidate key index pair_l gm_id fold_l unit scale]]
+        set record [solve_in_full $spec [dict filter $candidate key index pair_l gm_id pair_area fold_l unit scale]]
         lappend solved $record
         if {[dict get $record state] eq "pass"} {
             set chosen [dict get $record index]

@@ -297,12 +297,15 @@ proc ::ilot::spec::declare_target {name args} {
 # Declare the grid of the sizer's search, each option a list of values
 proc ::ilot::spec::declare_search {args} {
     variable most_candidates
-    set keys {pair_l pair_gm_id tail_scale fold_l unit_current full}
+    set keys {pair_l pair_gm_id pair_area tail_scale fold_l unit_current full}
     set options [options search $args $keys]
-    require search $options $keys
+    require search $options {pair_l pair_gm_id tail_scale fold_l unit_current full}
     set grid {}
     set count 1
     foreach key $keys {
+        if {![dict exists $options $key]} {
+            continue
+        }
         set values [dict get $options $key]
         if {[catch {llength $values} size] || $size == 0} {
             refuse "search -$key must be a list of one or more numbers"

@@ -46,7 +46,7 @@ test cli-2.3 {check guard_ring fails on a build with no layout} -body {
 
 test cli-2.4 {an unknown check fails} -body {
     ilot check wells $case
-} -result {1 {ilot: unknown check 'wells' (known: sizing, guard_ring, pins, spec)}}
+} -result {1 {ilot: unknown check 'wells' (known: sizing, guard_ring, pins, spec, library)}}
 
 test cli-3.1 {size without its options fails with the usage} -body {
     ilot size ota -spec specs/rx_icmfb.tcl

@@ -260,8 +260,8 @@ test ota-10.1 {two specifications of different finger widths size from one table
 } -result {{w4 w5} 1}
 
 test ota-10.2 {a specification at a temperature that no table holds is refused, naming the lut build to run} -body {
-    set status [catch {::ilot::ota::size [file join $root tests cases lut lrx_w4.tcl] [file join $root luts]} message]
-    list $status [string match "*ss_70.lut: no such lookup table, build it with `tclsh ilot.tcl lut build*-tables {ss_70}*" $message]
+    set status [catch {::ilot::ota::size [file join $root tests cases lut warm_w4.tcl] [file join $root luts]} message]
+    list $status [string match "*ss_60.lut: no such lookup table, build it with `tclsh ilot.tcl lut build*-tables {ss_60}*" $message]
 } -result {1 1}
 
 test ota-10.3 {a specification of a finger width that no table holds is refused} -body {

@@ -1,0 +1,48 @@
+# ICMFB OTA of a chip whose hot corners stop at 60 C, a temperature that no committed table holds
+
+prefix lrx
+block lrx_icmfb
+kit sky130A
+ports {vdd vss ibias inp inn out}
+
+# Conditions of every corner
+condition vcm 1.5
+condition cload 2e-12
+condition ccm 2e-12
+condition cnode 1.5e-12
+condition csns 0.7e-12
+condition vstep 0.1
+condition iref 10e-6
+
+# Sign-off corners
+corner tt -process tt -vdd 3.3 -temp 27
+corner ss_hot -process ss -vdd 2.97 -temp 60
+corner ss_cold -process ss -vdd 2.97 -temp 0
+corner ff_hot -process ff -vdd 3.63 -temp 60
+corner ff_cold -process ff -vdd 3.63 -temp 0
+
+# Binding rows and stretch rows
+limit dc_gain -min 55 -unit dB
+limit ugb -min 35 -unit MHz
+limit phase_margin -min 60 -unit deg
+limit cm_settle -max 40 -unit ns
+limit supply_current -max 200 -unit uA
+limit offset -min -8 -max 8 -unit mV
+limit input_noise -max 12 -unit nV/rtHz -stretch
+limit area -max 2500 -unit um2 -stretch
+
+# Read phase of the boxcar clock
+timing -clock 40e6 -clocks_per_conversion 2 -settle 40e-9 -accuracy 0.005
+
+# Sizing targets, a longer pair and fold than the front end's
+target design -corner ss_hot -margin 0.05 -finger_width 4
+target pair -l 0.7 -gm_id 14 -min_area 50 -gate_wiring 44e-15 -drain_wiring 83e-15
+target tail -l 1.2
+target fold -l 1.5 -gm_id_min 3.5 -gm_id_max 7 -over_tail 1.05
+target pcasc -l 0.8 -gm_id 10
+target ncasc -l 0.5 -gm_id 10
+target mirror -l 1.2 -gm_id 5 -gm_id_min 3.5 -gm_id_max 7 -wiring 43e-15
+target output -wiring 37e-15
+target bias -l 1.2 -unit_current 5e-6 -max_stack 8
+target offset -corner tt -systematic_mv 1 -mismatch_mv 2.2
+target headroom -min 0.1

@@ -12,7 +12,7 @@ The specification table and the area come from the sign-off run in `build/signof
 | Predictions | the prediction check at tt and ss_hot | the schematic (`build/rx_icmfb/xschem/rx_icmfb.spice`) |
 | Devices and gm/ID | the op run at tt (`build/rx_icmfb/op/tt/op.log`) | the schematic (`build/rx_icmfb/xschem/rx_icmfb.spice`) |
 
-`rx_icmfb` is the input common-mode feedback OTA of the ultrasound receive front end. It is a single-ended folded cascode on the SKY130 5 V devices. The NMOS input pair folds into PMOS current sources with PMOS cascodes, and the output is taken from a wide-swing NMOS cascode mirror. Every bias voltage is made inside the block from the current that `ibias` sinks. The input pair (`xpair.m1` and `xpair.m2`) has 28 fingers of 4 µm at L = 0.5 µm in each device. At tt the op run of the schematic gives 231.7 µA from `vdd`, the reference included, and 94.1 µA in the tail (`mtail`).
+`rx_icmfb` is the input common-mode feedback OTA of an ultrasound receive front end. It is a single-ended folded cascode on the SKY130 5 V devices. The NMOS input pair folds into PMOS current sources with PMOS cascodes, and the output is taken from a wide-swing NMOS cascode mirror. Every bias voltage is made inside the block from the current that `ibias` sinks. The input pair (`xpair.m1` and `xpair.m2`) has 28 fingers of 4 µm at L = 0.5 µm in each device. At tt the op run of the schematic gives 231.7 µA from `vdd`, the reference included, and 94.1 µA in the tail (`mtail`).
 
 You hold `inp` at vcm and close the loop from `out` through the read network of the ADC (C_CM on `out`, C_SNS on `inn`), as the `cmstep` testbench does. The testbenches take vcm = 1.65 V, `ibias` = 10 µA and a load of 1 pF on `out`.
 
@@ -131,6 +131,6 @@ The plot gives gm/ID against ID/W of one nfet_g5v0d10v5 finger at the pair's len
 ## Where the figures come from
 
 The specification table and the area come from `signoff run signoff/rx_icmfb.toml` (signoff 1.6c), whose verdict was SIGNOFF PASS for rx_icmfb. The checks lock, drc, lvs, pex, spec and faults passed, and lef, rebuilt and goals did not apply.
-The report carries no date, and its file was written at 2026-12-20 05:46 UTC.
+The report carries no date, and its file was written at 2026-12-20 06:28 UTC.
 Its 11 inputs (layouts, netlists, decks and fault patches) are unchanged.
-The loop gain, the common-mode step, the device table and the gm/ID plot come from runs of this datasheet on the files of the build at commit f5c2f0b with local changes.
+The loop gain, the common-mode step, the device table and the gm/ID plot come from runs of this datasheet on the files of the build at commit 4485c86 with local changes.

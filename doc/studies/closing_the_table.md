@@ -49,3 +49,30 @@ All six binding rows are met. Three of them hold less than the 10 % margin that 
 ## Why 10 % on every row is out of reach here
 
 The UGB and the settling rows want more tail current, and the supply row wants less. At 85 °C the pair's gm/ID can't exceed about 15.5, so gm grows only with current. A 10 % margin on the UGB at ss_hot needs about 4 % more gm, which takes a 100 µA tail. The folding sources must then carry 110 µA each, because every matched pair has an even finger count and each source must carry more than the tail at every corner, and the supply current rises to about 253 µA (attempt 2), over the row. The phase margin gives up about 0.5° for each 10 fF on the folding nodes, and the two rows of folding sources and the two rows of cascodes put 83 fF there. A layout that shares rings between rows and moves the spine channel inside would shorten them, which is where the next gain lies.
+
+## The second chip's block
+
+`lrx_icmfb` reads through a 40 MHz boxcar clock, so it has 40 ns to settle, and it drives 2 pF with 200 µA at most and a tighter offset row (±8 mV, budgeted at 1.8 mV, 1σ). Its hot corners stop at 70 °C. Only the sizing targets and the search grid of `specs/lrx_icmfb.tcl` changed between these attempts, and the tool did not change.
+
+| # | Sizing change | What it gave | Run |
+|---|---|---|---|
+| L1 | The receive chip's targets and wiring, a 10 % design margin, 144 candidates (pair length 0.5, 0.8 or 1.2 µm, least pair W·L 50, 80 or 120 µm²) | none passes the screen: a pair small enough for the supply row misses the 1.8 mV offset budget (1.86 mV at best) | `tclsh ilot.tcl size ota -spec specs/lrx_icmfb.tcl …` |
+| L1b | Least pair W·L of 80 to 200 µm² at L = 0.5 or 0.8 µm (160 candidates) | one candidate passes the screen (a 75 µA tail and a 100-finger pair), and in full it reaches 59.9 dB of gain against 60.5 dB | the same command |
+| L2 | NMOS cascodes at L = 0.8 µm instead of 0.5 µm | the gain rises to 62.5 dB, but in full the settling (36.4 ns against 36 ns) and the supply current (180.6 µA against 180 µA) fail | the same command |
+| L3 | A 9 % design margin | the search picks a 75 µA tail, an 80-finger pair at L = 0.5 µm (160 µm²) and folding sources of 32 fingers of 2.5 µA at L = 2 µm, which passes in full | the same command |
+| L4 | The wiring that `signoff extract` finds in the drawn block (133 fF on each folding node, 88 fF on each input, 42 fF on the mirror node, 37 fF on `out`), and finer tail steps of 2 % | the same design at 9 %. At 9.5 % its settling (36.26 ns) misses 36.2 ns, and at 10 % the settling and the supply current both miss | `make sizing` and the same command at each margin |
+
+The specification keeps the 9 % margin. After extraction the block meets every binding row (`signoff run signoff/lrx_icmfb.toml`):
+
+| Row | Limit | Worst | Corner | Margin |
+|---|---|---|---|---|
+| DC gain | ≥ 55 dB | 64.0 dB | ss_hot | 16 % |
+| Unity-gain bandwidth | ≥ 35 MHz | 36.66 MHz | ss_hot | 4.7 % |
+| Phase margin | ≥ 60° | 71.1° | ss_cold | 19 % |
+| Common-mode step settled to 0.5 % | ≤ 40 ns | 37.6 ns | ss_hot | 6.0 % |
+| Supply current, reference included | ≤ 200 µA | 180.6 µA | ff_cold | 9.7 % |
+| Offset, mean ± 3σ of 40 samples | within ±8 mV | 5.33 mV | tt | 33 % |
+| Input noise at 10 MHz (stretch) | ≤ 12 nV/√Hz | 10.97 nV/√Hz | ss_hot | met |
+| Area (stretch) | ≤ 2500 µm² | 10768 µm² | | missed |
+
+The UGB and the settling hold less than the 9 % that the sizer designed for, because the sizer reads this block's UGB about 6 % high: 41.73 MHz without wiring at ss_hot against 39.12 MHz on the schematic, and 38.93 MHz with wiring against 36.66 MHz after extraction. The receive chip's UGB reads only 3.4 % high on the schematic, so the error grows with the larger pair (80 fingers against 28) and the 2 pF load. It is the next thing to find in the sizer's load model. Until then the settling and supply rows pull against each other as they do on the receive chip, and a 10 % margin on every row is out of reach in this grid.

@@ -1,0 +1,139 @@
+<!-- Written by: tclsh ilot.tcl report build/lrx_icmfb -->
+# lrx_icmfb, the ICMFB OTA
+
+The specification table and the area come from the sign-off run in `build/signoff/lrx_icmfb` (`signoff run signoff/lrx_icmfb.toml`) on the extracted layout, whose verdict was SIGNOFF PASS.
+
+| Figures | Run | Netlist |
+|---|---|---|
+| Specification table | the sign-off run in `build/signoff/lrx_icmfb` | the extracted layout |
+| Area | the same sign-off run | the drawn layout |
+| Loop gain and common-mode step | runs of this datasheet at tt and ss_hot | the extracted layout (`build/extracted/lrx_icmfb.spice`) |
+| Offset histogram | runs of the offset deck for this datasheet | the extracted layout (`build/extracted/lrx_icmfb.spice`) |
+| Predictions | the prediction check at tt and ss_hot | the schematic (`build/lrx_icmfb/xschem/lrx_icmfb.spice`) |
+| Devices and gm/ID | the op run at tt (`build/lrx_icmfb/op/tt/op.log`) | the schematic (`build/lrx_icmfb/xschem/lrx_icmfb.spice`) |
+
+`lrx_icmfb` is the input common-mode feedback OTA of an ultrasound receive front end. It is a single-ended folded cascode on the SKY130 5 V devices. The NMOS input pair folds into PMOS current sources with PMOS cascodes, and the output is taken from a wide-swing NMOS cascode mirror. Every bias voltage is made inside the block from the current that `ibias` sinks. The input pair (`xpair.m1` and `xpair.m2`) has 80 fingers of 4 µm at L = 0.5 µm in each device. At tt the op run of the schematic gives 180.4 µA from `vdd`, the reference included, and 74.2 µA in the tail (`mtail`).
+
+You hold `inp` at vcm and close the loop from `out` through the read network of the ADC (C_CM on `out`, C_SNS on `inn`), as the `cmstep` testbench does. The testbenches take vcm = 1.5 V, `ibias` = 10 µA and a load of 2 pF on `out`.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| `vdd` | supply | supply, 3.3 V at tt |
+| `vss` | supply | ground and substrate |
+| `ibias` | input | reference current into the block (10 µA) |
+| `inp` | input | common-mode reference, held at vcm (1.5 V) |
+| `inn` | input | sensed common mode from C_SNS |
+| `out` | output | drives C_CM |
+
+## Specification
+
+Every row below comes from the last sign-off run on the extracted layout. The worst value is the least for a lower limit, the greatest for an upper limit and the one farthest from the middle for a two-sided row. The margin is taken to the limit that binds, relative to it. The offset row is judged on the mean and three sigma of its mismatch samples, so its two values are mean − 3σ and mean + 3σ. A stretch row gates nothing.
+
+| Row | Limit | Worst | Where | Margin | Status |
+|---|---|---|---|---|---|
+| DC loop gain in unity feedback, 2 pF load (`dc_gain`) | ≥ 55 dB | 64.03 dB | ss_hot | 16.4 % | met |
+| Unity-gain bandwidth, 2 pF load (`ugb`) | ≥ 35 MHz | 36.66 MHz | ss_hot | 4.7 % | met |
+| Phase margin at the unity-gain frequency, 2 pF load (`phase_margin`) | ≥ 60° | 71.15° | ss_cold | 18.6 % | met |
+| Common-mode step of vstep at the ADC input nodes settled to 0.5 % of the step, 40 MHz boxcar clock (`cm_settle`) | ≤ 40 ns | 37.59 ns | ss_hot | 6.0 % | met |
+| Current from the supply, reference current included (`supply_current`) | ≤ 200 µA | 180.6 µA | ff_cold | 9.7 % | met |
+| Input offset, mean and three sigma over mismatch samples (`offset`) | -8 to 8 mV | -5.327 mV | tt, 3sigma of 40 samples | 33.4 % | met |
+| Input-referred noise density at 10 MHz (`input_noise`) | ≤ 12 nV/√Hz | 10.97 nV/√Hz | ss_hot | 8.6 % | met (stretch) |
+| Bounding box of the laid-out block (`area`) | ≤ 2500 µm² | 1.077e+04 µm² | the bounding box of lrx_icmfb | -330.7 % | missed (stretch) |
+
+## Loop gain
+
+The `ac` testbench breaks the unity-feedback loop at `out` with Tian's double injection. These runs use the extracted layout (`build/extracted/lrx_icmfb.spice`).
+
+| Corner | DC gain (dB) | UGB (MHz) | Phase margin (°) |
+|---|---|---|---|
+| tt | 66.15 | 41.92 | 71.69 |
+| ss_hot | 64.03 | 36.66 | 72.11 |
+
+![Loop gain and phase at tt and ss_hot](lrx_icmfb_loop.png)
+
+## Common-mode step
+
+The `cmstep` testbench drives the two reads of the read phase at tt on the same netlist. Read 1 starts from the reset state with channel A's nodes vstep above vcm. Read 2 follows a cut-off read and the reset slot, with channel B's nodes vstep below vcm. The lower panel shows how far the common mode of each read is from its own final value, and the dashed line is the settling band of 0.5 % of vstep. Read 1 settles in 31.28 ns and read 2 in 33.21 ns.
+
+![Common mode of both reads at tt](lrx_icmfb_cmstep.png)
+
+## Offset
+
+The 40 mismatch samples at tt (seeds 110001 to 110040) come from runs of the offset deck for this datasheet on `build/extracted/lrx_icmfb.spice`. Their mean is -0.23 mV and their sigma 1.71 mV, so mean − 3σ is -5.37 mV and mean + 3σ is 4.92 mV. Sign-off draws its own samples, so its figures in the specification table differ.
+
+![Histogram of the offset samples](lrx_icmfb_offset.png)
+
+## Predictions
+
+The sizer predicts these figures from the lookup tables, and the prediction check simulates them on the schematic (the op run for the pair's gm, the `ac` testbench for the gain and the UGB). The schematic has no wiring, so its UGB is compared with the UGB that the sizer predicts with every wiring allowance at zero.
+
+| Corner | Figure | Predicted | Simulated | Difference |
+|---|---|---|---|---|
+| tt | Pair gm (mS) | 0.7025 | 0.7044 | +0.3 % |
+| tt | DC gain (dB) | 64.94 | 66.17 | +1.23 dB |
+| tt | UGB, schematic without wiring (MHz) | 47.66 | 44.55 | -6.5 % |
+| ss_hot | Pair gm (mS) | 0.6145 | 0.6199 | +0.9 % |
+| ss_hot | DC gain (dB) | 62.51 | 64.42 | +1.91 dB |
+| ss_hot | UGB, schematic without wiring (MHz) | 41.73 | 39.12 | -6.3 % |
+
+## Devices
+
+Every finger is 4 µm wide. The gm/ID and the region come from the op run of the schematic at tt (`build/lrx_icmfb/op/tt/op.log`). A device is in saturation when |Vds| − |Vdsat| is at least 50 mV, and the lower members of a bias stack are not judged.
+
+| Device | Type | Role | W (µm) | L (µm) | Fingers | gm/ID at tt (1/V) | Region at tt |
+|---|---|---|---|---|---|---|---|
+| `mtail` | nfet_g5v0d10v5 | tail | 120 | 1.2 | 30 | 13.7 | saturation |
+| `mfoldp` | pfet_g5v0d10v5 | fold | 128 | 2 | 32 | 7.1 | saturation |
+| `mfoldn` | pfet_g5v0d10v5 | fold | 128 | 2 | 32 | 7.1 | saturation |
+| `mpcp` | pfet_g5v0d10v5 | pcasc | 56 | 0.8 | 14 | 11.7 | saturation |
+| `mpcn` | pfet_g5v0d10v5 | pcasc | 56 | 0.8 | 14 | 11.6 | saturation |
+| `mncp` | nfet_g5v0d10v5 | ncasc | 24 | 0.8 | 6 | 12.2 | saturation |
+| `mncn` | nfet_g5v0d10v5 | ncasc | 24 | 0.8 | 6 | 12.4 | saturation |
+| `mmirp` | nfet_g5v0d10v5 | mirror | 16 | 1.2 | 4 | 7.2 | saturation |
+| `mmirn` | nfet_g5v0d10v5 | mirror | 16 | 1.2 | 4 | 7.2 | saturation |
+| `mref` | nfet_g5v0d10v5 | ref | 16 | 1.2 | 4 | 13.7 | saturation |
+| `mrefc` | nfet_g5v0d10v5 | ref_cascode | 16 | 1.2 | 4 | 14.7 | saturation |
+| `mtr` | nfet_g5v0d10v5 | transfer | 4 | 1.2 | 1 | 13.7 | saturation |
+| `mtrc` | nfet_g5v0d10v5 | transfer_cascode | 4 | 1.2 | 1 | 14.7 | saturation |
+| `mpd` | pfet_g5v0d10v5 | pdiode | 4 | 2 | 1 | 7.1 | saturation |
+| `mpdc` | pfet_g5v0d10v5 | pdiode_cascode | 4 | 0.8 | 1 | 12.3 | saturation |
+| `mpsink` | nfet_g5v0d10v5 | pbias_sink | 4 | 1.2 | 1 | 13.7 | saturation |
+| `mnsrc` | pfet_g5v0d10v5 | nbias_source | 8 | 2 | 2 | 7.0 | saturation |
+| `mpbias1` | pfet_g5v0d10v5 | pbias | 4 | 1.2 | 1 | 1.5 | in a bias stack, not judged |
+| `mpbias2` | pfet_g5v0d10v5 | pbias | 4 | 1.2 | 1 | 1.7 | in a bias stack, not judged |
+| `mpbias3` | pfet_g5v0d10v5 | pbias | 4 | 1.2 | 1 | 1.8 | in a bias stack, not judged |
+| `mpbias4` | pfet_g5v0d10v5 | pbias | 4 | 1.2 | 1 | 2.1 | in a bias stack, not judged |
+| `mpbias5` | pfet_g5v0d10v5 | pbias | 4 | 1.2 | 1 | 2.4 | in a bias stack, not judged |
+| `mpbias6` | pfet_g5v0d10v5 | pbias | 4 | 1.2 | 1 | 3.0 | in a bias stack, not judged |
+| `mpbias7` | pfet_g5v0d10v5 | pbias | 4 | 1.2 | 1 | 4.2 | in a bias stack, not judged |
+| `mpbias8` | pfet_g5v0d10v5 | pbias | 4 | 1.2 | 1 | 9.8 | saturation |
+| `mnbias1` | nfet_g5v0d10v5 | nbias | 4 | 1.2 | 1 | 1.9 | in a bias stack, not judged |
+| `mnbias2` | nfet_g5v0d10v5 | nbias | 4 | 1.2 | 1 | 2.1 | in a bias stack, not judged |
+| `mnbias3` | nfet_g5v0d10v5 | nbias | 4 | 1.2 | 1 | 2.3 | in a bias stack, not judged |
+| `mnbias4` | nfet_g5v0d10v5 | nbias | 4 | 1.2 | 1 | 2.6 | in a bias stack, not judged |
+| `mnbias5` | nfet_g5v0d10v5 | nbias | 4 | 1.2 | 1 | 3.0 | in a bias stack, not judged |
+| `mnbias6` | nfet_g5v0d10v5 | nbias | 4 | 1.2 | 1 | 3.7 | in a bias stack, not judged |
+| `mnbias7` | nfet_g5v0d10v5 | nbias | 4 | 1.2 | 1 | 5.1 | in a bias stack, not judged |
+| `mnbias8` | nfet_g5v0d10v5 | nbias | 4 | 1.2 | 1 | 10.7 | saturation |
+| `xpair.m1` | nfet_g5v0d10v5 | pair | 320 | 0.5 | 80 | 19.0 | weak inversion |
+| `xpair.m2` | nfet_g5v0d10v5 | pair | 320 | 0.5 | 80 | 19.0 | weak inversion |
+
+The plot gives gm/ID against ID/W of one nfet_g5v0d10v5 finger at the pair's length from the lookup tables at tt and ss_hot, at the pair's own Vds and Vsb at tt. At the pair's current density (0.116 µA/µm) the table at tt gives a gm/ID of 18.95 1/V, and the op run gives 18.99 1/V (-0.2 %).
+
+![gm/ID against ID/W of the pair's device](lrx_icmfb_gm_id.png)
+
+## Area
+
+| Cell | Area (µm²) |
+|---|---|
+| `lrx_icmfb` | 1.077e+04 |
+| `lrx_icmfb_pair` | 1245 |
+
+## Where the figures come from
+
+The specification table and the area come from `signoff run signoff/lrx_icmfb.toml` (signoff 1.6c), whose verdict was SIGNOFF PASS for lrx_icmfb. The checks lock, drc, lvs, pex, spec and faults passed, and lef, rebuilt and goals did not apply.
+The report carries no date, and its file was written at 2026-12-20 06:21 UTC.
+These inputs of that run have changed since: build/lrx_icmfb/layout/lrx_icmfb.mag (changed), build/lrx_icmfb/layout/lrx_icmfb_pair.mag (changed).
+The loop gain, the common-mode step, the device table and the gm/ID plot come from runs of this datasheet on the files of the build at commit 4485c86 with local changes.
