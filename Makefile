@@ -3,13 +3,13 @@
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SIZER := $(wildcard lib/*.tcl) $(wildcard luts/*/*/*.lut)
+SIZER := lib/ota.tcl lib/spec.tcl lib/lut.tcl lib/sizing.tcl lib/limits.tcl lib/run.tcl $(wildcard luts/*/*/*.lut)
 
 # Build every block that has a specification, or only those named (make BLOCKS=rx_icmfb)
 BLOCKS ?= $(notdir $(basename $(wildcard specs/*.tcl)))
 BUILDS := $(addprefix build/,$(BLOCKS))
 
-.PHONY: all spec sizing xschem layout check-layout op check-predictions bench library report test signoff lock clean
+.PHONY: all spec sizing xschem layout check-layout op check-predictions model check-model views bench library report test signoff lock clean
 
 all: check-layout op check-predictions library
 
@@ -55,6 +55,26 @@ check-predictions: $(addprefix check-predictions-,$(BLOCKS))
 
 check-predictions-%: op-%
 	tclsh ilot.tcl report build/$* -check
+
+# Write each block's behavioural model from its extracted netlist, and hold the model to that netlist
+model: $(addprefix model-,$(BLOCKS))
+
+model-%: layout-%
+	signoff extract signoff/$*.toml $*
+	tclsh ilot.tcl emit model build/$*
+
+check-model: $(addprefix check-model-,$(BLOCKS))
+
+check-model-%: model-% xschem-%
+	tclsh ilot.tcl check model build/$*
+
+# Copy each block's built symbol and LEF into views/, which sign-off compares with a fresh build
+views: xschem layout
+	@mkdir -p views
+	@for block in $(BLOCKS); do \
+		cp build/$$block/xschem/$$block.sym build/$$block/layout/$$block.lef views/ || exit 1; \
+		echo "views: copied the symbol and LEF of $$block"; \
+	done
 
 # Merge the blocks' GDS into one library, which fails on a clash of cell names
 library: layout

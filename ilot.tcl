@@ -1,15 +1,15 @@
 # ilot-sizer command line
 
 set ilot_root [file dirname [file normalize [info script]]]
-foreach source {sizing placement guard_ring xschem spec op lut ota pins bench report library} {
+foreach source {sizing placement guard_ring xschem spec op lut ota pins bench report library model} {
     source [file join $ilot_root lib $source.tcl]
 }
 
 set ilot_usage {
     {lut    "lut build -specs {specs/*.tcl} -out luts/ ?-jobs N? | lut build -device D -finger_width W -L {0.5 0.8 1.2} -tables {tt_27 ss_0 ss_85} -out luts/ ?-jobs N? | lut compare DIR_A DIR_B" ""}
     {size   "size ota -spec S -topology folded_cascode -out build/B ?-luts luts?" ""}
-    {emit   "emit xschem build/B" ""}
-    {check  "check sizing FILE | check guard_ring build/B | check pins build/B | check spec SPEC LIMITS | check library OUT.gds build/A ?build/B ...?" ""}
+    {emit   "emit xschem build/B | emit model build/B" ""}
+    {check  "check sizing FILE | check guard_ring build/B | check pins build/B | check spec SPEC LIMITS | check library OUT.gds build/A ?build/B ...? | check model build/B" ""}
     {op     "op build/B -corners {tt ss_hot} ?-limits signoff/rx_icmfb.limits.toml?" ""}
     {bench  "bench build/B -corners {tt ss ff} -mc N -seed S ?-limits FILE? ?-benches {ac cmstep noise offset}? ?-jobs N? ?-schematic?" ""}
     {report "report build/B ?-check?" ""}
@@ -50,10 +50,14 @@ proc ilot_main {arguments} {
     set rest [lrange $arguments 1 end]
     switch -- $command {
         emit {
-            if {[lindex $rest 0] ne "xschem" || [llength $rest] != 2} {
-                return -code error "usage: tclsh ilot.tcl emit xschem build/B"
+            if {[lindex $rest 0] ni {xschem model} || [llength $rest] != 2} {
+                return -code error "usage: tclsh ilot.tcl [lindex [lsearch -inline -index 0 $ilot_usage emit] 1]"
             }
-            ::ilot::xschem::emit [lindex $rest 1]
+            if {[lindex $rest 0] eq "model"} {
+                ::ilot::model::emit [lindex $rest 1]
+            } else {
+                ::ilot::xschem::emit [lindex $rest 1]
+            }
         }
         check {
             lassign $rest what target limits
@@ -77,6 +81,9 @@ proc ilot_main {arguments} {
                 }
                 library {
                     ::ilot::library::check $target [lrange $rest 2 end]
+                }
+                model {
+                    ::ilot::model::check $target
                 }
                 default {
                     return -code error "unknown check '$what' (known: sizing, guard_ring, pins, spec, library)"

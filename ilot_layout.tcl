@@ -64,6 +64,33 @@ proc draw_cells {file sizing} {
         lassign [box size] width height
         puts [format "ilot_layout: %s is %.2f by %.2f um" $cell [expr {$width / 200.0}] [expr {$height / 200.0}]]
     }
+
+    # Write the abstract of the block's top cell
+    if {$block in $drawn} {
+        write_lef $sizing $block
+    }
+}
+
+# Write a cell's LEF with its ports on their own metal and the rest as obstruction
+proc write_lef {sizing cell} {
+    load $cell -silent
+    set file $cell.lef
+    lef write $file -hide
+    if {[catch {open $file r} channel]} {
+        return -code error "$file: Magic's lef write left no file"
+    }
+    set text [read $channel]
+    close $channel
+    if {![regexp "\nMACRO $cell\n" $text] || ![regexp {\nEND LIBRARY\s*$} $text]} {
+        return -code error "$file: Magic's lef write left no whole macro $cell"
+    }
+
+    # Name the command on the first line, with the build folder as the Makefile gives it
+    set kit [dict get $sizing kit]
+    set command "magic -dnull -noconsole -rcfile \$PDK_ROOT/$kit/libs.tech/magic/$kit.magicrc ilot_layout.tcl build/[dict get $sizing block]"
+    set channel [open $file w]
+    puts -nonewline $channel "# Written by: $command\n$text"
+    close $channel
 }
 
 # Draw a build into layout.partial, then put it in place of layout

@@ -117,7 +117,7 @@ Two covering runs exist now, the study decks ``ngspice -b doc/studies/reset_resi
 Third review
 ------------
 
-The third review took up the sensor, the sizer's search, the second chip, the shared tables and the views before their design work. The rows below are those whose parts are built. The other cases of that review (16 to 18 and 20) come with the sensor and the views, and those parts stay on the pending list until then.
+The third review took up the sensor, the sizer's search, the second chip, the shared tables and the views before their design work. The rows below are those whose parts are built. The other cases of that review (16, 17 and 20) come with the sensor, and its parts stay on the pending list until then.
 
 .. list-table::
    :header-rows: 1
@@ -128,6 +128,11 @@ The third review took up the sensor, the sizer's search, the second chip, the sh
      - Severity
      - Fix in the design
      - Covered by
+   * - 18
+     - ``check model`` compared gain and UGB, which are fitted, and the phase margin, which the second pole is placed to match, so all three agree by construction. ``cmstep`` moves only 1.7 to 3.4 % when the output current limit is halved, doubled or removed, inside its 10 % band. The swing limits are never reached, and a supply current 1000 times off is never compared.
+     - serious
+     - Each content of the model gets its own bench: supply current at the operating point (5 %), slew rate from a large step (10 %), swing limits from a DC sweep (50 mV), besides gain (1 dB), UGB (5 %) and ``cmstep`` (10 %).
+     - ``tclsh ilot.tcl check model`` runs each of these benches on the extracted netlist and on the model at every corner, and ``tests/model.test`` holds each tolerance just inside and just past. On the blocks of ``a88d898`` the model fails its slew rate (up to −17 %) and its ``cmstep`` settling (18 to 21 % fast), because it lacks the slow recovery of the ``vbpc`` bias line, so the model is not handed over and the planted fault in its writer is not entered. Both stay open in ``signoff/pending``.
    * - 19
      - Tables keyed only by process and temperature are written by every chip's ``lut build``. A chip with 5 µm fingers overwrites the 4 µm table of the same process and temperature, the last writer wins, the other chip's ``size`` is refused, and CI's rebuild-and-compare fails. The same happens for another length grid.
      - serious
@@ -142,4 +147,4 @@ The third review took up the sensor, the sizer's search, the second chip, the sh
      - A second chip's block signed off at five corners and 40 samples adds sign-off time, and the first budget (25 minutes for one OTA) would have put CI over 60 minutes.
      - minor
      - The budget rests on measured times and gives the second chip 12 minutes. No corner, sample or fault is dropped.
-     - The CI job's wall time on two cores with both blocks signed off whole, reported with each landing (see the README's set-up).
+     - The CI job's wall time on two cores with both blocks signed off whole, every corner, sample and fault kept: 36.5 minutes in the clean-clone run of ``a88d898`` (14.0 minutes at ``4485c86``, before the second chip). The second chip's sign-off took 22 of them, 13 in its four faults, most of it in ``cmstep`` runs held for 400 ns. The hold is now five settling allowances or 200 ns, whichever is longer, which halves those runs.

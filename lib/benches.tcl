@@ -28,8 +28,9 @@ namespace eval ::ilot::benches {
     # Fixed parts of the cmstep schedule in ns: the opening reset and the non-overlap
     variable reset 4.5
     variable gap 0.5
-    # Judged read length in settling allowances
-    variable hold 10
+    # Judged read length: five settling allowances, and 200 ns at least
+    variable hold 5
+    variable least_hold 200
     # Half of each control edge in ns, so every switch turns at the scheduled instant
     variable edge 0.01
     # Window in mV around vcm for both final common modes, set by the offset row
@@ -89,6 +90,7 @@ proc ::ilot::benches::schedule {timing} {
     variable reset
     variable gap
     variable hold
+    variable least_hold
     variable edge
     foreach key {clock clocks_per_conversion settle} {
         if {![dict exists $timing $key]} {
@@ -104,7 +106,7 @@ proc ::ilot::benches::schedule {timing} {
     set start [expr {$reset_ps + $gap_ps}]
     set cut [expr {$start + $settle}]
     set second [expr {$start + $period}]
-    set read [expr {$hold * $settle}]
+    set read [expr {max(round(1e3 * $least_hold), $hold * $settle)}]
     set times [dict create reset $reset_ps start $start cut $cut tie_on [expr {$cut + $gap_ps}] \
         tie_off [expr {$second - $gap_ps}] second $second read $read end1 [expr {$start + $read}] \
         end2 [expr {$second + $read}] stop [expr {$second + $read + 1000}]]

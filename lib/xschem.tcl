@@ -257,7 +257,11 @@ proc ::ilot::xschem::write_symbol {file sizing cell} {
         }
     }
     set bottom [expr {([tcl::mathfunc::max $left $right] - 1) * 20 + 20}]
-    set text "v {xschem version=3.4.5 file_version=1.2}\n"
+
+    # Name the command on a comment line, which xschem skips on loading but drops on saving.
+    # A first line that began with #! would make xschem take the file for a generator script.
+    set text "# Written by: tclsh ilot.tcl emit xschem build/[dict get $sizing block]\n"
+    append text "v {xschem version=3.4.5 file_version=1.2}\n"
     append text "G {}\n"
     append text "K {type=subcircuit\nformat=\"X@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\n"
     append text "V {}\nS {}\nE {}\n"

@@ -440,10 +440,10 @@ proc matching {text pattern} {
 test benches-4.1 {a 50 ns conversion gives the hand schedule} -body {
     # Two clocks of 40 MHz make a 50 ns conversion with 40 ns of settling allowed.
     # start = 4.5 + 0.5 = 5, cut = 5 + 40 = 45, tie_on = 45 + 0.5 = 45.5,
-    # second = 5 + 50 = 55, tie_off = 55 - 0.5 = 54.5, read = 10 * 40 = 400,
-    # end1 = 5 + 400 = 405, end2 = 55 + 400 = 455, stop = 455 + 1 = 456
+    # second = 5 + 50 = 55, tie_off = 55 - 0.5 = 54.5, read = max(200, 5 * 40) = 200,
+    # end1 = 5 + 200 = 205, end2 = 55 + 200 = 255, stop = 255 + 1 = 256
     ::ilot::benches::schedule $fifty_timing
-} -result {reset 4.5 start 5 cut 45 tie_on 45.5 tie_off 54.5 second 55 read 400 end1 405 end2 455 stop 456}
+} -result {reset 4.5 start 5 cut 45 tie_on 45.5 tie_off 54.5 second 55 read 200 end1 205 end2 255 stop 256}
 
 test benches-4.2 {the receive chip's timing keeps the fixed schedule of earlier releases} -body {
     ::ilot::benches::schedule [dict get $sizing timing]
@@ -462,7 +462,7 @@ test benches-4.3 {the receive chip's cmstep deck is the deck of the fixed schedu
 
 test benches-4.4 {the 50 ns deck switches, measures and says the times of its own schedule} -body {
     matching [deck_top $fifty_deck] {^(Vcm2a|Vtie2a|Vread2b) |^\* (Copy|opens|with|against) |^tran |at=|_ns = settled}
-} -result {{Vcm2a cm2a GND pwl(0 0 4.99n 0 5.01n 1 44.99n 1 45.01n 0)} {Vtie2a tie2a GND pwl(0 0 45.49n 0 45.51n 1 54.49n 1 54.51n 0)} {Vread2b read2b GND pwl(0 0 54.99n 0 55.01n 1)} {* Copy 1 reads channel A from 5 ns. Copy 2 reads channel A from 5 ns,} {* opens its C_CM at 45 ns, ties inn, out and A's nodes to vcm from 45.5 to 54.5 ns} {* with A's C_SNS still on inn, and reads channel B from 55 ns. Each read is judged} {* against its own common mode 400 ns after it starts.} {tran 10p 456n 0 50p} {meas tran final1 find cm1 at=405n} {meas tran final2 find cm2 at=455n} {let read1_ns = settled1*1e9 - 5} {let read2_ns = settled2*1e9 - 55}}
+} -result {{Vcm2a cm2a GND pwl(0 0 4.99n 0 5.01n 1 44.99n 1 45.01n 0)} {Vtie2a tie2a GND pwl(0 0 45.49n 0 45.51n 1 54.49n 1 54.51n 0)} {Vread2b read2b GND pwl(0 0 54.99n 0 55.01n 1)} {* Copy 1 reads channel A from 5 ns. Copy 2 reads channel A from 5 ns,} {* opens its C_CM at 45 ns, ties inn, out and A's nodes to vcm from 45.5 to 54.5 ns} {* with A's C_SNS still on inn, and reads channel B from 55 ns. Each read is judged} {* against its own common mode 200 ns after it starts.} {tran 10p 256n 0 50p} {meas tran final1 find cm1 at=205n} {meas tran final2 find cm2 at=255n} {let read1_ns = settled1*1e9 - 5} {let read2_ns = settled2*1e9 - 55}}
 
 test benches-4.5 {the settling band follows the timing's accuracy} -body {
     lmap accuracy {0.005 0.01 2e-3} {

@@ -95,4 +95,140 @@ test layout-3.3 {a garbled block sizing leaves the earlier block layout untouche
         [file exists [file join $block layout.partial]]
 } -result {1 1 0}
 
+# Block abstract
+
+# Return a LEF's ORIGIN and SIZE as a bounding box in um
+proc lef_box {text} {
+    if {![regexp -line {^\s*ORIGIN (\S+) (\S+) ;} $text -> x y]
+            || ![regexp -line {^\s*SIZE (\S+) BY (\S+) ;} $text -> width height]} {
+        error "LEF has no ORIGIN or SIZE"
+    }
+    list [expr {-$x}] [expr {-$y}] [expr {$width - $x}] [expr {$height - $y}]
+}
+
+# Return each PIN of a LEF, in order, with the layers of its PORT
+proc lef_pins {text} {
+    set pins {}
+    set pin ""
+    set port 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp {^PIN (\S+)$} $line -> pin]} {
+            lappend pins $pin {}
+        } elseif {$pin ne "" && $line eq "END $pin"} {
+            set pin ""
+        } elseif {$pin ne "" && $line eq "PORT"} {
+            set port 1
+        } elseif {$port && $line eq "END"} {
+            set port 0
+        } elseif {$port && [regexp {^LAYER (\S+) ;$} $line -> layer]} {
+            lset pins end [lsort -unique [concat [lindex $pins end] $layer]]
+        }
+    }
+    return $pins
+}
+
+# Return the ports whose PIN is missing, repeated or has no PORT on metal
+proc lef_faults {text ports} {
+    set pins [lef_pins $text]
+    set faults {}
+    foreach port $ports {
+        set found [lsearch -all -exact $pins $port]
+        if {[llength $found] != 1
+                || [lsearch -regexp [lindex $pins [lindex $found 0]+1] {^met\d$}] < 0} {
+            lappend faults $port
+        }
+    }
+    return $faults
+}
+
+# Return a .mag cell's bounding box in um, from its own paint and its placed cells' boxes
+proc mag_box {file} {
+    set boxes {}
+    set section ""
+    foreach line [split [slurp $file] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> section]} {
+            continue
+        }
+        if {[regexp {^use } $line]} {
+            set section use
+        } elseif {[regexp {^transform (.*)$} $line -> transform]} {
+        } elseif {$section eq "use" && [regexp {^box (\S+) (\S+) (\S+) (\S+)$} $line -> x1 y1 x2 y2]} {
+            lassign $transform a b c d e f
+            set xs {}
+            set ys {}
+            foreach {x y} [list $x1 $y1 $x2 $y2 $x1 $y2 $x2 $y1] {
+                lappend xs [expr {$a * $x + $b * $y + $c}]
+                lappend ys [expr {$d * $x + $e * $y + $f}]
+            }
+            lappend boxes [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+                [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+        } elseif {$section ni {checkpaint labels use}
+                && [regexp {^rect (\S+) (\S+) (\S+) (\S+)$} $line -> x1 y1 x2 y2]} {
+            lappend boxes [list $x1 $y1 $x2 $y2]
+        }
+    }
+    if {$boxes eq ""} {
+        error "$file holds no paint"
+    }
+    lassign [lindex $boxes 0] left bottom right top
+    foreach box $boxes {
+        lassign $box x1 y1 x2 y2
+        set left [expr {min($left, $x1)}]
+        set bottom [expr {min($bottom, $y1)}]
+        set right [expr {max($right, $x2)}]
+        set top [expr {max($top, $y2)}]
+    }
+
+    # Convert from Magic's units at magscale 1 2
+    lmap value [list $left $bottom $right $top] {expr {$value * 0.005}}
+}
+
+puts "checking the block's LEF abstract"
+set block_case [::ilot::sizing::read [file join $root tests cases rx_icmfb_block.sizing.tcl]]
+set block_ports [dict get $block_case cells rx_icmfb ports]
+set lef_file [file join $block layout rx_icmfb.lef]
+
+test layout-4.1 {the block's LEF is drawn again byte for byte from the same sizing} -body {
+    set again [build_with layout_block_again [slurp [file join $root tests cases rx_icmfb_block.sizing.tcl]]]
+    lassign [draw $again] status
+    list $status [expr {[slurp [file join $again layout rx_icmfb.lef]] eq [slurp $lef_file]}]
+} -result {0 1}
+
+test layout-4.2 {the LEF's first line names the command that wrote it} -body {
+    lindex [split [slurp $lef_file] \n] 0
+} -result {# Written by: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ilot_layout.tcl build/rx_icmfb}
+
+test layout-4.3 {the LEF's origin and size are the drawn cell's bounding box} -body {
+    set lef [lef_box [slurp $lef_file]]
+    set mag [mag_box [file join $block layout rx_icmfb.mag]]
+    set differences {}
+    foreach a $lef b $mag {
+        if {abs($a - $b) >= 0.0025} {
+            lappend differences "$a against $b"
+        }
+    }
+    list $differences [format "%.3f by %.3f" [expr {[lindex $lef 2] - [lindex $lef 0]}] \
+        [expr {[lindex $lef 3] - [lindex $lef 1]}]]
+} -result {{} {76.480 by 103.390}}
+
+test layout-4.4 {the LEF has exactly one PIN for each port, in order, each with a PORT on metal} -body {
+    set pins [lef_pins [slurp $lef_file]]
+    list [lmap {name layers} $pins {set name}] [lef_faults [slurp $lef_file] $block_ports]
+} -result [list $block_ports {}]
+
+test layout-4.5 {the port checks of the tests see a missing, a repeated and a metal-less PIN} -body {
+    set text [slurp $lef_file]
+    set out_pin [string range $text [string first "  PIN out\n" $text] [string first "  END out\n" $text]+9]
+    set inn_pin [string range $text [string first "  PIN inn\n" $text] [string first "  END inn\n" $text]+9]
+    set missing [string map [list $out_pin ""] $text]
+    set repeated [string map [list $out_pin $out_pin$out_pin] $text]
+    set no_metal [string map [list $inn_pin [regsub -all {LAYER met\d} $inn_pin {LAYER nwell}]] $text]
+    list [lef_faults $missing $block_ports] [lef_faults $repeated $block_ports] [lef_faults $no_metal $block_ports]
+} -result {out out inn}
+
+test layout-4.6 {a drawn pair alone writes no LEF, because only the block's top cell gets one} -body {
+    glob -nocomplain -directory [file join $good layout] *.lef
+} -result {}
+
 finish

@@ -207,7 +207,7 @@ puts "checking the command line"
 
 test library-5.1 {check library without a build fails with the usage} -body {
     ilot check library [file join $scratch out.gds]
-} -match glob -result {1 {ilot: usage: tclsh ilot.tcl check sizing FILE | * | check library OUT.gds build/A ?build/B ...?}}
+} -match glob -result {1 {ilot: usage: tclsh ilot.tcl check sizing FILE | * | check library OUT.gds build/A ?build/B ...?*}}
 
 test library-5.2 {an interpreter without klayout fails} -body {
     set wrapper [spill [file join $scratch bare_python] "#!/bin/sh\nexec [list $python] -S \"\$@\"\n"]

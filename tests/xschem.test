@@ -305,4 +305,15 @@ test xschem-4.12 {an instance of an unknown cell fails before any schematic is w
     list [message_of {::ilot::xschem::emit $build}] [file exists [file join $build xschem]]
 } -match glob -result [list "[file join * sizing.tcl]: instance 'xpair' of '$block' places unknown cell 'rx_icmfb_bias'" 0]
 
+test xschem-4.13 {each symbol's first line names the command that wrote it, ahead of the version} -body {
+    lmap cell {rx_icmfb_pair rx_icmfb} {
+        lrange [split [slurp [file join $whole xschem $cell.sym]] \n] 0 1
+    }
+} -result [lrepeat 2 {{# Written by: tclsh ilot.tcl emit xschem build/rx_icmfb} {v {xschem version=3.4.5 file_version=1.2}}}]
+
+test xschem-4.14 {xschem reads the symbol past its comment, so the ac bench calls the block on six nets} -body {
+    set spice [file join $whole xschem bench_ac.spice]
+    lsearch -all -inline -nocase [::ilot::xschem::logical_lines $spice] {xdut *}
+} -result {{Xdut vdd GND ibias inp fb out rx_icmfb}}
+
 finish

@@ -1,0 +1,813 @@
+# Behavioural model of a block
+
+namespace eval ::ilot::model {
+    variable here [file normalize [file dirname [info script]]]
+    variable ports {vdd vss ibias inp inn out}
+    # Each compared figure: bench, content, kind of error, tolerance, unit
+    variable contents {
+        gain_db       {bench ac     content "DC gain"             kind absolute limit 1    unit dB}
+        ugb_mhz       {bench ac     content "UGB"                 kind relative limit 0.05 unit MHz}
+        pm_deg        {bench ac     content "Phase margin"        kind absolute limit 5    unit deg}
+        idd_ua        {bench ac     content "Supply current"      kind relative limit 0.05 unit uA}
+        slew_rise_vus {bench slew   content "Slew rate, rising"   kind relative limit 0.10 unit V/us}
+        slew_fall_vus {bench slew   content "Slew rate, falling"  kind relative limit 0.10 unit V/us}
+        swing_low_v   {bench swing  content "Output swing, low"   kind absolute limit 0.05 unit V}
+        swing_high_v  {bench swing  content "Output swing, high"  kind absolute limit 0.05 unit V}
+        settle_ns     {bench cmstep content "Read settling"       kind relative limit 0.10 unit ns}
+    }
+    variable check_benches {ac slew swing cmstep}
+    variable fit_figures {
+        ac {gain_db ugb_mhz pm_deg idd_ua}
+        swing {swing_low_v swing_high_v}
+        fit {vbias_v cinp_ff cinn_ff ccm_ff cvss_ff cout_ff isc_max_ua isc_min_ua isc_part_ua gm_s}
+    }
+    # Half the input step of the slew bench in V, around vcm
+    variable slew_half 0.3
+    # Half the differential sweep of the swing and fit benches in V, and the swing bench's step.
+    # Every point of the open-loop sweep of the extracted block needs gmin stepping,
+    # so the step is coarse; the limits lie at the ends of the sweep.
+    variable sweep_half 0.3
+    variable sweep_step 0.05
+    # Scales of the corner distance, in V of vdd and in degrees
+    variable vdd_scale 0.1
+    variable temp_scale 10.0
+    # Gate charge offset: a conducting input device holds 1/(1+exp(-2)) of its gate capacitance
+    variable gate_offset 2.0
+    # Output clamp: conductance in S and softness in V
+    variable clamp_conductance 1.0
+    variable clamp_softness 2e-3
+    # Differential current limit, over the tail current, and its sharpness
+    variable fold_ratio 1.1
+    variable fold_sharpness 16
+    variable spiceinit "set ngbehavior=hsa\nset num_threads=1\n"
+}
+
+source [file join $::ilot::model::here bench.tcl]
+namespace eval ::ilot::model {
+    namespace import ::ilot::run::finite ::ilot::run::processors
+}
+
+# Report a fault and stop, naming the file at fault
+proc ::ilot::model::fail {file message} {
+    return -code error -errorcode {ILOT MODEL} "$file: $message"
+}
+
+# Format a number for the model or a deck
+proc ::ilot::model::number {value} {
+    return [format %.6g $value]
+}
+
+# Return the text of the slew bench
+#
+# The input steps by twice slew_half (0.6 V) around vcm, so the pair switches
+# fully (its tail current limits the output) while the output stays more than
+# 0.5 V inside both swing limits at every corner of both blocks.
+proc ::ilot::model::slew_deck {block} {
+    variable slew_half
+    set low "{vcm-$slew_half}"
+    set high "{vcm+$slew_half}"
+    return "* Slew rate of $block as a unity-gain follower, a [number [expr {2 * $slew_half}]] V step up and down
+Vsupply vdd GND {vdd}
+Iref vdd ibias {iref}
+Vinp inp GND pwl(0 $low 20n $low 20.01n $high 120n $high 120.01n $low)
+Xdut vdd GND ibias inp out out $block
+Cload out GND {cload}
+.control
+tran 10p 219n 0 50p
+
+* Read the settled levels before each edge and at the end
+meas tran vstart find v(out) at=19n
+meas tran vtop find v(out) at=119n
+meas tran vend find v(out) at=218n
+
+* Time each edge from 10 to 90 % of its move
+let rise10 = vstart + 0.1*(vtop - vstart)
+let rise90 = vstart + 0.9*(vtop - vstart)
+let fall10 = vtop - 0.1*(vtop - vend)
+let fall90 = vtop - 0.9*(vtop - vend)
+meas tran t10r when v(out)=\$&rise10 rise=1
+meas tran t90r when v(out)=\$&rise90 rise=1
+meas tran t10f when v(out)=\$&fall10 td=120n fall=1
+meas tran t90f when v(out)=\$&fall90 td=120n fall=1
+let slew_rise_vus = 0.8*(vtop - vstart)/(t90r - t10r)/1e6
+let slew_fall_vus = 0.8*(vtop - vend)/(t90f - t10f)/1e6
+print slew_rise_vus slew_fall_vus
+.endc
+.end
+"
+}
+
+# Return the text of the swing bench, an open-loop sweep of the differential input
+proc ::ilot::model::swing_deck {block} {
+    variable sweep_half
+    variable sweep_step
+    return "* Output swing of $block, open loop, by a DC sweep of the differential input
+Vsupply vdd GND {vdd}
+Iref vdd ibias {iref}
+Vcm cm GND {vcm}
+Vid vid GND 0
+Einp inp cm vid GND 0.5
+Einn inn cm vid GND -0.5
+Xdut vdd GND ibias inp inn out $block
+Cload out GND {cload}
+.control
+dc vid -$sweep_half $sweep_half $sweep_step
+let swing_low_v = vecmin(v(out))
+let swing_high_v = vecmax(v(out))
+print swing_low_v swing_high_v
+.endc
+.end
+"
+}
+
+# Return the text of the fit bench, which only the extracted netlist runs
+#
+# Each copy of the block is closed for DC through a large inductor and held
+# for AC by large capacitors, so every small-signal figure is taken at the
+# operating point of the follower at vcm.
+proc ::ilot::model::fit_deck {block} {
+    variable sweep_half
+    set part [number [expr {$sweep_half / 3.0}]]
+    return "* Fit runs of $block: short-circuit output current, input, tail and output capacitance, bias voltage
+Vsupply vdd GND {vdd}
+
+* Output held at vcm, differential input swept
+Iref_h vdd ibias_h {iref}
+Vcm cm GND {vcm}
+Vid vid GND 0
+Einp_h inp_h cm vid GND 0.5
+Einn_h inn_h cm vid GND -0.5
+Xheld vdd GND ibias_h inp_h inn_h out_h $block
+Vheld out_h GND {vcm}
+
+* inp driven, inn and out held
+Iref_p vdd ibias_p {iref}
+Vinp_p inp_p GND {vcm} ac 1
+Xp vdd GND ibias_p inp_p inn_p out_p $block
+Lp out_p inn_p 1e12
+Cp_inn inn_p GND 1
+Cp_out out_p GND 1
+
+* inn driven, inp and out held
+Iref_n vdd ibias_n {iref}
+Vinp_n inp_n GND {vcm}
+Vac_n drive_n GND 0 ac 1
+Cdrive_n drive_n inn_n 1
+Xn vdd GND ibias_n inp_n inn_n out_n $block
+Ln out_n inn_n 1e12
+Cn_out out_n GND 1
+
+* Both inputs driven together, out held, the current out of vss read
+Iref_c vdd ibias_c {iref}
+Vinp_c inp_c GND {vcm} ac 1
+Vac_c drive_c GND 0 ac 1
+Cdrive_c drive_c inn_c 1
+Vsub_c sub_c GND 0
+Xc vdd sub_c ibias_c inp_c inn_c out_c $block
+Lc out_c inn_c 1e12
+Cc_out out_c GND 1
+
+* out driven, both inputs held
+Iref_o vdd ibias_o {iref}
+Vinp_o inp_o GND {vcm}
+Vac_o drive_o GND 0 ac 1
+Cdrive_o drive_o out_o 1
+Xo vdd GND ibias_o inp_o inn_o out_o $block
+Lo out_o inn_o 1e12
+Co_inn inn_o GND 1
+.control
+op
+let vbias_v = v(ibias_p)
+print vbias_v
+
+* Read each capacitance at 1 MHz
+ac lin 1 1meg 1meg
+let omega = 2*pi*1e6
+let cinp_ff = -imag(i(vinp_p))/omega*1e15
+let cinn_ff = -imag(i(vac_n))/omega*1e15
+let ccm_ff = -imag(i(vinp_c) + i(vac_c))/omega*1e15
+let cvss_ff = imag(i(vsub_c))/omega*1e15
+let cout_ff = -imag(i(vac_o))/omega*1e15
+print cinp_ff cinn_ff ccm_ff cvss_ff cout_ff
+
+* Read the held copy's transconductance, its output current at both ends of
+* the sweep and at a third of it. Each point is a DC run of its own, because a
+* fine sweep of the held copy converges slowly (about 10 minutes for 121
+* points), and each is printed before the next run replaces its plot.
+dc vid -0.001 0.001 0.001
+let held = i(vheld)
+let gm_s = (held\[2\] - held\[0\])/0.002
+print gm_s
+dc vid $sweep_half $sweep_half 1
+let isc_max_ua = i(vheld)*1e6
+print isc_max_ua
+dc vid -$sweep_half -$sweep_half 1
+let isc_min_ua = i(vheld)*1e6
+print isc_min_ua
+dc vid $part $part 1
+let isc_part_ua = i(vheld)*1e6
+print isc_part_ua
+.endc
+.end
+"
+}
+
+# Return the phase of the dominant pole and of the second pole, in radians, that give a loop
+# of DC gain gain (V/V) its crossover with the phase margin pm_deg
+#
+# At the crossover the two pole phases add to pi - pm and the gain times both
+# cosines is 1. The dominant pole's phase lies between half that sum and pi/2.
+proc ::ilot::model::pole_phases {gain pm_deg} {
+    set pi [expr {acos(-1)}]
+    set sum [expr {$pi - $pm_deg * $pi / 180.0}]
+    if {![finite $gain] || $gain <= 1 || $sum <= 0 || $sum >= $pi} {
+        return -code error -errorcode {ILOT MODEL} "no two-pole loop has a gain of $gain and $pm_deg degrees of phase margin"
+    }
+    set low [expr {max($sum / 2.0, $sum - $pi / 2.0)}]
+    set high [expr {min($sum, $pi / 2.0)}]
+    if {$gain * cos($low) * cos($sum - $low) < 1} {
+        return -code error -errorcode {ILOT MODEL} "no two-pole loop has a gain of $gain and $pm_deg degrees of phase margin"
+    }
+
+    # Halve the interval a fixed number of times
+    for {set step 0} {$step < 200} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {$gain * cos($middle) * cos($sum - $middle) >= 1} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [list $low [expr {$sum - $low}]]
+}
+
+# Return the sharpness n of the curve x/(1+|x|^n)^(1/n) that reads share at drive x
+#
+# A larger n gives a harder limit. The curve falls from 1 toward x/(1+x) as n
+# falls, so a share outside that range takes the nearer end of 1 to 50.
+proc ::ilot::model::sharpness {drive share} {
+    if {![finite $drive] || ![finite $share] || $drive <= 0 || $share <= 0} {
+        return -code error -errorcode {ILOT MODEL} "the pair's curve reads [number $share] of the tail at a drive of [number $drive]"
+    }
+    set low 1.0
+    set high 50.0
+    for {set step 0} {$step < 100} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {$drive / (1 + $drive ** $middle) ** (1.0 / $middle) < $share} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# Return a corner's model parameters from the figures of its extracted runs
+#
+# figures holds the ac, swing and fit figures; corner is the corner's dict.
+proc ::ilot::model::fit {figures corner} {
+    variable gate_offset
+    set pi [expr {acos(-1)}]
+    dict with figures {}
+    set params [dict get $corner params]
+    set iref [dict get $params iref]
+    set cload [dict get $params cload]
+
+    # Poles of the loop in the ac bench
+    set gain [expr {10 ** ($gain_db / 20.0)}]
+    set ugb [expr {$ugb_mhz * 1e6}]
+    lassign [pole_phases $gain $pm_deg] first second
+    set pole1 [expr {$ugb / tan($first)}]
+    set pole2 [expr {$ugb / tan($second)}]
+
+    # Tail current from the short-circuit output current, both signs averaged
+    set itail [expr {($isc_max_ua - $isc_min_ua) / 2.0 * 1e-6}]
+    set gm $gm_s
+    if {$itail <= 0 || $gm <= 0} {
+        return -code error -errorcode {ILOT MODEL} "tail current [number $itail] A or transconductance [number $gm] S is not positive"
+    }
+
+    # Sharpness of the pair's curve, so it passes through the current at a third of the sweep
+    variable sweep_half
+    set drive [expr {$gm * $sweep_half / 3.0 / $itail}]
+    set share [expr {$isc_part_ua * 1e-6 / $itail}]
+    set sharpness [sharpness $drive $share]
+
+    # Gate capacitance from the three input readings, and the tail node from the current out of vss
+    set cgate [expr {($cinp_ff + $cinn_ff - $ccm_ff) * 1e-15}]
+    set cgs [expr {$cgate * (1 + exp(-$gate_offset))}]
+    set cgbp [expr {max($cinp_ff * 1e-15 - $cgate / 2.0, 0.0)}]
+    set cgbn [expr {max($cinn_ff * 1e-15 - $cgate / 2.0, 0.0)}]
+    set ctail [expr {max(($cvss_ff - $ccm_ff) * 1e-15, 0.0)}]
+
+    # Output capacitance that puts the dominant pole where the extracted loop has it
+    set rout [expr {$gain / $gm}]
+    set ctotal [expr {1.0 / (2 * $pi * $pole1 * $rout)}]
+    # A small shortfall, within 5 % of the total, is taken as no output capacitance,
+    # because the follower bootstraps part of inn's gate capacitance
+    set cout [expr {$ctotal - $cload - $cinn_ff * 1e-15}]
+    if {$cout < 0 && $cout > -0.05 * $ctotal} {
+        set cout 0.0
+    }
+    if {$cout < 0} {
+        return -code error -errorcode {ILOT MODEL} "the dominant pole needs [number $ctotal] F in all, less than the load and inn ([number [expr {$cload + $cinn_ff * 1e-15}]] F)"
+    }
+    return [dict create \
+        vdd [dict get $corner vdd] temp [dict get $corner temp] \
+        gain $gain pole1 $pole1 pole2 $pole2 gm $gm itail $itail sharpness $sharpness \
+        cgs $cgs cgbp $cgbp cgbn $cgbn ctail $ctail cout $cout \
+        vlow $swing_low_v vhigh $swing_high_v \
+        idd [expr {$idd_ua * 1e-6 - $iref}] rbias [expr {$vbias_v / $iref}] \
+        cout_measured [expr {$cout_ff * 1e-15}]]
+}
+
+# Return the Verilog-A text of a model from each corner's parameters
+proc ::ilot::model::verilog {block command source fitted} {
+    variable vdd_scale
+    variable temp_scale
+    variable gate_offset
+    variable clamp_conductance
+    variable clamp_softness
+    variable fold_ratio
+    variable fold_sharpness
+    set names {gain pole1 pole2 gm itail sharpness cgs cgbp cgbn ctail cout vlow vhigh idd rbias}
+    set text "// $command\n"
+    append text "// Behavioural model of $block, fitted to runs of $source\n"
+    append text "`include \"disciplines.vams\"\n`include \"constants.vams\"\n\n"
+    append text "module ${block}(vdd, vss, ibias, inp, inn, out);\n"
+    append text "    inout vdd, vss, ibias, inp, inn, out;\n"
+    append text "    electrical vdd, vss, ibias, inp, inn, out;\n"
+    append text "    electrical tail, pole;\n"
+    append text "    integer corner;\n"
+    append text "    real supply, celsius, distance, nearest;\n"
+    append text "    real [join $names {, }];\n"
+    append text "    real slope, rout, i0, u1, u2, i1, i2, drive, idiff, limited, x1, x2, q1, q2, xh, xl, sh, sl;\n\n"
+    append text "    analog begin\n"
+
+    # Pick the nearest corner in supply and temperature
+    append text "        // Pick the nearest corner in supply and temperature\n"
+    append text "        supply = V(vdd, vss);\n"
+    append text "        celsius = \$temperature - 273.15;\n"
+    append text "        nearest = 1e99;\n"
+    append text "        corner = 0;\n"
+    set index 0
+    foreach name [dict keys $fitted] {
+        set values [dict get $fitted $name]
+        append text "        // $name\n"
+        append text "        distance = pow((supply - [number [dict get $values vdd]]) / [number $vdd_scale], 2)\
+            + pow((celsius - [number [dict get $values temp]]) / [number $temp_scale], 2);\n"
+        append text "        if (distance < nearest) begin\n"
+        append text "            nearest = distance;\n"
+        append text "            corner = $index;\n"
+        append text "        end\n"
+        incr index
+    }
+
+    # Fitted figures of each corner
+    append text "\n        // Gain (V/V), poles (Hz), transconductance (S), tail current (A), capacitances (F),\n"
+    append text "        // swing limits (V), supply current without the reference (A), reference load (ohm)\n"
+    set index 0
+    foreach name [dict keys $fitted] {
+        set values [dict get $fitted $name]
+        set keyword [expr {$index == 0 ? "if" : "else if"}]
+        append text "        $keyword (corner == $index) begin\n"
+        append text "            // $name\n"
+        foreach key $names {
+            append text "            $key = [number [dict get $values $key]];\n"
+        }
+        append text "        end\n"
+        incr index
+    }
+
+    # Pair with its tail node, gate charges and the folded output current
+    append text "
+        // Input pair: exponential branches around a tail node that sinks the tail current
+        slope = itail / (2 * gm);
+        i0 = itail / 2;
+        u1 = V(inp, tail) / slope;
+        u2 = V(inn, tail) / slope;
+        i1 = i0 * limexp(u1);
+        i2 = i0 * limexp(u2);
+        I(tail, vss) <+ itail - i1 - i2;
+        I(tail, vss) <+ ddt(ctail * V(tail, vss));
+
+        // Gate charge of each input device, which vanishes as the device turns off
+        x1 = u1 + [number $gate_offset];
+        x2 = u2 + [number $gate_offset];
+        if (x1 > 0) q1 = x1 + ln(1 + exp(-x1)); else q1 = ln(1 + exp(x1));
+        if (x2 > 0) q2 = x2 + ln(1 + exp(-x2)); else q2 = ln(1 + exp(x2));
+        I(inp, tail) <+ ddt(cgs * slope * q1);
+        I(inn, tail) <+ ddt(cgs * slope * q2);
+        I(inp, vss) <+ ddt(cgbp * V(inp, vss));
+        I(inn, vss) <+ ddt(cgbn * V(inn, vss));
+
+        // Split the pair's current by the fitted curve of the differential input
+        drive = gm * V(inp, inn) / itail;
+        idiff = (i1 + i2) * drive / pow(1 + pow(abs(drive), sharpness), 1 / sharpness);
+
+        // Limit the difference current to the folding current
+
+        limited = idiff / pow(1 + pow(abs(idiff) / ([number $fold_ratio] * itail), [number $fold_sharpness]), [number [expr {1.0 / $fold_sharpness}]]);
+
+        // Second pole, on a node that carries the current as a voltage across 10 kohm
+        I(pole) <+ V(pole) / 1e4 - limited;
+        I(pole) <+ ddt(V(pole) / (1e4 * 2 * `M_PI * pole2));
+
+        // Output node: current, gain, capacitance and the swing clamp
+        rout = gain / gm;
+        I(out, vss) <+ -V(pole) / 1e4 + (V(out) - V(inp)) / rout;
+        I(out, vss) <+ ddt(cout * V(out, vss));
+        xh = (V(out, vss) - vhigh) / [number $clamp_softness];
+        xl = (vlow - V(out, vss)) / [number $clamp_softness];
+        if (xh > 0) sh = xh + ln(1 + exp(-xh)); else sh = ln(1 + exp(xh));
+        if (xl > 0) sl = xl + ln(1 + exp(-xl)); else sl = ln(1 + exp(xl));
+        I(out, vss) <+ [number [expr {$clamp_conductance * $clamp_softness}]] * (sh - sl);
+
+        // Supply current and the reference load
+        I(vdd, vss) <+ idd;
+        I(ibias, vss) <+ V(ibias, vss) / rbias;
+    end
+endmodule
+"
+    return $text
+}
+
+# Return the text of the netlist that wraps the compiled model in the block's subckt
+proc ::ilot::model::wrapper {block} {
+    variable ports
+    return "* $block wrapped around its Verilog-A model
+.subckt $block [join $ports]
+Nmodel [join $ports] ${block}_model
+.ends
+.model ${block}_model $block
+"
+}
+
+# Compile a model with OpenVAF and return the seconds it took
+proc ::ilot::model::compile {va osdi} {
+    if {[auto_execok openvaf] eq ""} {
+        fail $va "openvaf is not on PATH, so the model can't be compiled"
+    }
+    file delete -force $osdi
+    set started [clock milliseconds]
+    if {[catch {exec openvaf $va -o $osdi 2>@1} message]} {
+        fail $va "openvaf failed: [lindex [split [string trim $message] \n] 0]"
+    }
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    if {![file isfile $osdi]} {
+        fail $va "openvaf wrote no $osdi"
+    }
+    return $seconds
+}
+
+# Return what a build's model command needs: sizing, block, corners, library and the extracted netlist
+proc ::ilot::model::setup {build} {
+    global env
+    variable here
+    set build [file normalize $build]
+    set sizing [::ilot::sizing::read [file join $build sizing.tcl]]
+    set block [dict get $sizing block]
+    set limits_file [file join [file dirname $here] signoff $block.limits.toml]
+    set names [lmap corner [::ilot::limits::corners $limits_file] {dict get $corner name}]
+    set corners [::ilot::bench::pick_corners $limits_file $names]
+    set extracted [file join [file dirname $build] extracted $block.spice]
+    if {![file isfile $extracted]} {
+        fail [::ilot::bench::shown $extracted] "no extracted netlist (run signoff extract signoff/$block.toml $block first)"
+    }
+    set ports [::ilot::xschem::subckt_ports $extracted $block]
+    if {$ports ne [dict get $sizing cells $block ports]} {
+        fail $extracted "subckt $block has ports {$ports}, not {[dict get $sizing cells $block ports]}"
+    }
+    set library [file join $env(PDK_ROOT) [dict get $sizing kit] libs.tech combined sky130.lib.spice]
+    if {![file isfile $library]} {
+        fail $library "no combined model library in the kit"
+    }
+    set corner_params {vdd}
+    foreach corner $corners {
+        foreach key [dict keys [dict get $corner params]] {
+            lappend corner_params [string tolower $key]
+        }
+    }
+    return [dict create build $build sizing $sizing block $block limits $limits_file corners $corners \
+        extracted $extracted library $library corner_params [lsort -unique $corner_params] \
+        folder [file join $build model]]
+}
+
+# Write a generated bench deck into the model folder and return its file
+proc ::ilot::model::write_deck {folder name text} {
+    set file [file join $folder bench_$name.spice]
+    ::ilot::xschem::write_file $file $text
+    return $file
+}
+
+# Return the deck file of each bench, the generated ones written into the model folder
+proc ::ilot::model::deck_files {context benches} {
+    dict with context {}
+    set files {}
+    foreach bench $benches {
+        switch -- $bench {
+            slew {dict set files $bench [write_deck $folder slew [slew_deck $block]]}
+            swing {dict set files $bench [write_deck $folder swing [swing_deck $block]]}
+            fit {dict set files $bench [write_deck $folder fit [fit_deck $block]]}
+            default {
+                set file [file join $build xschem bench_$bench.spice]
+                if {![file isfile $file]} {
+                    fail $file "no deck for the bench $bench (run tclsh ilot.tcl emit xschem [::ilot::bench::shown $build] first)"
+                }
+                dict set files $bench $file
+            }
+        }
+    }
+    return $files
+}
+
+# Write one run folder of a bench at a corner, on the extracted netlist or on the model
+#
+# A model run leaves out the kit's library, which it does not use and which
+# takes about 9 s to load.
+proc ::ilot::model::prepare {context bench deck_file corner kind run_folder required osdi} {
+    variable spiceinit
+    dict with context {}
+    lassign [::ilot::bench::read_deck $deck_file $block [dict keys [dict get $sizing cells]] $corner_params] title body
+    file delete -force $run_folder
+    file mkdir $run_folder
+    set label "$kind [dict get $corner name]"
+    if {$kind eq "model"} {
+        set netlist [file join $build model ${block}_wrapper.spice]
+        set text [::ilot::bench::deck $title "$bench at $label" $library $corner $netlist $body]
+        set text [join [lsearch -all -inline -not -glob [split $text \n] ".lib *"] \n]
+        set init "${spiceinit}osdi $osdi\n"
+    } else {
+        set text [::ilot::bench::deck $title "$bench at $label" $library $corner $extracted $body]
+        set init $spiceinit
+    }
+    ::ilot::xschem::write_file [file join $run_folder .spiceinit] $init
+    ::ilot::xschem::write_file [file join $run_folder bench.spice] $text
+    return [dict create bench $bench label $label corner [dict get $corner name] kind $kind \
+        folder $run_folder required $required]
+}
+
+# Run the prepared runs through the pool, one worker a core, and return each outcome
+proc ::ilot::model::run {runs} {
+    set jobs [expr {min([processors], [llength $runs])}]
+    puts "model: [llength $runs] runs, $jobs at once"
+    flush stdout
+    return [::ilot::bench::run_all $runs $jobs]
+}
+
+# Write the model of a build from runs of its extracted netlist, and compile it
+proc ::ilot::model::emit {build} {
+    variable fit_figures
+    set started [clock milliseconds]
+    set context [setup $build]
+    dict with context {}
+    file mkdir $folder
+    set command "tclsh ilot.tcl emit model [::ilot::bench::shown $build]"
+    puts "model: fitting $block to [::ilot::bench::shown $extracted]"
+
+    # Run the ac, swing and fit benches on the extracted netlist at every corner
+    set files [deck_files $context [dict keys $fit_figures]]
+    set runs {}
+    foreach bench [dict keys $fit_figures] {
+        foreach corner $corners {
+            set run_folder [file join $folder fit $bench [dict get $corner name]]
+            lappend runs [prepare $context $bench [dict get $files $bench] $corner extracted $run_folder \
+                [dict get $fit_figures $bench] ""]
+        }
+    }
+    set outcomes [run $runs]
+    set errors {}
+    set figures {}
+    foreach run $runs outcome $outcomes {
+        lassign $outcome kind detail
+        if {$kind eq "error"} {
+            lappend errors $detail
+            continue
+        }
+        dict for {name value} $detail {
+            dict set figures [dict get $run corner] $name $value
+        }
+    }
+    if {[llength $errors] > 0} {
+        return -code error -errorcode {ILOT MODEL} "[llength $errors] of [llength $runs] fit runs failed:\n[join $errors \n]"
+    }
+
+    # Fit each corner and write the model
+    set fitted {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        try {
+            dict set fitted $name [fit [dict get $figures $name] $corner]
+        } trap {ILOT MODEL} message {
+            fail [::ilot::bench::shown $extracted] "can't fit the model at $name: $message"
+        }
+    }
+    print_fit $fitted
+    set va [file join $folder $block.va]
+    ::ilot::xschem::write_file $va [verilog $block $command [::ilot::bench::shown $extracted] $fitted]
+    ::ilot::xschem::write_file [file join $folder ${block}_wrapper.spice] [wrapper $block]
+    set seconds [compile $va [file join $folder $block.osdi]]
+    puts [format "model: wrote %s, compiled by openvaf in %.2f s" [::ilot::bench::shown $va] $seconds]
+    puts [format "model: emit took %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
+}
+
+# Print each corner's fitted parameters
+proc ::ilot::model::print_fit {fitted} {
+    set columns {
+        {gain "gain" 1 %9.1f} {pole1 "pole1 kHz" 1e-3 %9.2f} {pole2 "pole2 MHz" 1e-6 %9.1f}
+        {gm "gm mS" 1e3 %7.4f} {itail "tail uA" 1e6 %7.2f} {cgs "cgs fF" 1e15 %7.1f}
+        {cgbp "cgbp fF" 1e15 %7.1f} {cgbn "cgbn fF" 1e15 %7.1f} {ctail "ctail fF" 1e15 %8.1f}
+        {cout "cout fF" 1e15 %7.1f} {cout_measured "(read)" 1e15 %7.1f}
+        {vlow "vlow V" 1 %7.3f} {vhigh "vhigh V" 1 %7.3f} {idd "idd uA" 1e6 %7.2f}
+    }
+    set line [format %-8s corner]
+    foreach column $columns {
+        lassign $column key title scale style
+        regexp {\d+} $style width
+        append line " " [format %${width}s $title]
+    }
+    puts $line
+    dict for {name values} $fitted {
+        set line [format %-8s $name]
+        foreach column $columns {
+            lassign $column key title scale style
+            append line " " [format $style [expr {[dict get $values $key] * $scale}]]
+        }
+        puts $line
+    }
+}
+
+# Judge a model figure against the extracted one, and return {error verdict}
+#
+# An error is model less extracted, in the figure's unit or relative to the
+# extracted figure. A missing or non-finite value fails.
+proc ::ilot::model::judge {figure extracted model} {
+    variable contents
+    if {![dict exists $contents $figure]} {
+        return -code error -errorcode {ILOT MODEL} "no tolerance for the figure '$figure'"
+    }
+    set content [dict get $contents $figure]
+    if {![finite $extracted] || ![finite $model]} {
+        return [list "" "no value"]
+    }
+    if {[dict get $content kind] eq "relative"} {
+        if {$extracted == 0} {
+            return [list "" "no value"]
+        }
+        set error [expr {($model - $extracted) / double($extracted)}]
+    } else {
+        set error [expr {$model - double($extracted)}]
+    }
+    set verdict [expr {abs($error) <= [dict get $content limit] ? "PASS" : "FAIL"}]
+    return [list $error $verdict]
+}
+
+# Return the worst corner of a figure's judged rows, each {corner extracted model error verdict}
+#
+# A row with no value is worst; otherwise the greatest error over its
+# tolerance, and ties keep the first.
+proc ::ilot::model::worst {figure rows} {
+    variable contents
+    set limit [dict get $contents $figure limit]
+    set picked ""
+    set worst ""
+    foreach row $rows {
+        lassign $row corner extracted model error verdict
+        set badness [expr {$verdict eq "no value" ? "inf" : abs($error) / $limit}]
+        if {$picked eq "" || $badness > $worst} {
+            set picked $row
+            set worst $badness
+        }
+    }
+    return $picked
+}
+
+# Return an error as text in its figure's kind
+proc ::ilot::model::error_text {figure error} {
+    variable contents
+    if {$error eq ""} {
+        return "-"
+    }
+    if {[dict get $contents $figure kind] eq "relative"} {
+        return [format "%+.2f %%" [expr {100 * $error}]]
+    }
+    return [format "%+.4g %s" $error [dict get $contents $figure unit]]
+}
+
+# Return a tolerance as text
+proc ::ilot::model::limit_text {figure} {
+    variable contents
+    set content [dict get $contents $figure]
+    if {[dict get $content kind] eq "relative"} {
+        return "[number [expr {100 * [dict get $content limit]}]] %"
+    }
+    return "[number [dict get $content limit]] [dict get $content unit]"
+}
+
+# Return the table of judged figures and the list of failed figures
+#
+# values holds, for each figure and corner, {extracted model}, either "" when
+# its run printed none.
+proc ::ilot::model::table {corners values} {
+    variable contents
+    set text [format "%-20s %-8s %12s %12s %12s %10s  %s\n" content corner extracted model error tolerance verdict]
+    set failed {}
+    set summary ""
+    dict for {figure content} $contents {
+        if {![dict exists $values $figure]} {
+            continue
+        }
+        set rows {}
+        foreach corner $corners {
+            lassign [expr {[dict exists $values $figure $corner] ? [dict get $values $figure $corner] : {{} {}}}] extracted model
+            lassign [judge $figure $extracted $model] error verdict
+            lappend rows [list $corner $extracted $model $error $verdict]
+            set shown [lmap value [list $extracted $model] {expr {[finite $value] ? [format %.4g $value] : "none"}}]
+            append text [format "%-20s %-8s %12s %12s %12s %10s  %s\n" [dict get $content content] $corner \
+                {*}$shown [error_text $figure $error] [limit_text $figure] $verdict]
+        }
+        lassign [worst $figure $rows] corner - - error verdict
+        append summary [format "%-20s worst at %-8s %12s  %s\n" [dict get $content content] $corner \
+            [error_text $figure $error] [expr {$verdict eq "PASS" ? "PASS" : "FAIL"}]]
+        if {$verdict ne "PASS"} {
+            lappend failed $figure
+        }
+    }
+    return [list "$text\n$summary" $failed]
+}
+
+# Run every bench on the extracted netlist and on the model at every corner, and judge each figure
+proc ::ilot::model::check {build} {
+    variable contents
+    variable check_benches
+    set started [clock milliseconds]
+    set context [setup $build]
+    dict with context {}
+    set va [file join $folder $block.va]
+    set osdi [file join $folder $block.osdi]
+    set wrapper [file join $folder ${block}_wrapper.spice]
+    if {![file isfile $va]} {
+        fail [::ilot::bench::shown $va] "no model (run tclsh ilot.tcl emit model [::ilot::bench::shown $build] first)"
+    }
+    if {![file isfile $osdi] || [file mtime $osdi] < [file mtime $va]} {
+        set seconds [compile $va $osdi]
+        puts [format "model: compiled %s by openvaf in %.2f s" [::ilot::bench::shown $va] $seconds]
+    }
+    ::ilot::xschem::write_file $wrapper [wrapper $block]
+
+    # One folder a run: each bench, corner and netlist
+    set files [deck_files $context $check_benches]
+    set runs {}
+    foreach bench $check_benches {
+        set required [dict keys [dict filter $contents script {figure content} {
+            expr {[dict get $content bench] eq $bench}
+        }]]
+        foreach corner $corners {
+            foreach kind {extracted model} {
+                set run_folder [file join $folder check $kind $bench [dict get $corner name]]
+                lappend runs [prepare $context $bench [dict get $files $bench] $corner $kind $run_folder $required $osdi]
+            }
+        }
+    }
+    puts "model: $block on [::ilot::bench::shown $extracted] and on [::ilot::bench::shown $osdi]"
+    set outcomes [run $runs]
+
+    # Gather the values, a failed run leaving its figures empty
+    set values {}
+    set errors {}
+    foreach run $runs outcome $outcomes {
+        lassign $outcome kind detail
+        set index [expr {[dict get $run kind] eq "extracted" ? 0 : 1}]
+        foreach figure [dict get $run required] {
+            set corner [dict get $run corner]
+            if {![dict exists $values $figure $corner]} {
+                dict set values $figure $corner {{} {}}
+            }
+            if {$kind eq "values" && [dict exists $detail $figure]} {
+                dict set values $figure $corner [lreplace [dict get $values $figure $corner] $index $index [dict get $detail $figure]]
+            }
+        }
+        if {$kind eq "error"} {
+            lappend errors $detail
+        }
+    }
+    lassign [table [lmap corner $corners {dict get $corner name}] $values] text failed
+    puts ""
+    puts -nonewline $text
+    foreach error $errors {
+        puts "model: run failed: $error"
+    }
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    if {[llength $failed] > 0 || [llength $errors] > 0} {
+        set causes {}
+        if {[llength $failed]} {
+            lappend causes "outside tolerance or without a value: [join $failed {, }]"
+        }
+        if {[llength $errors]} {
+            lappend causes "[llength $errors] of [llength $runs] runs failed"
+        }
+        return -code error -errorcode {ILOT MODEL} \
+            [format "%s: model check fails (%s) after %.1f s" [::ilot::bench::shown $va] [join $causes {; }] $seconds]
+    }
+    puts [format "model: every figure of %s within tolerance at every corner, %d runs in %.1f s" $block [llength $runs] $seconds]
+}

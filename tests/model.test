@@ -1,0 +1,237 @@
+# Behavioural model
+
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+source [file join $root lib model.tcl]
+set cases [file join $root tests cases model]
+set sizing_case [file join $root tests cases rx_icmfb.sizing.tcl]
+set limits_file [file join $root signoff rx_icmfb.limits.toml]
+
+# Return the error message of a script, or "no error"
+proc message_of {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "no error"
+}
+
+# Return the figures of a captured log
+proc captured {name required} {
+    set file [file join $::cases $name]
+    return [::ilot::bench::parse $file [slurp $file] $required]
+}
+
+# Return the tt corner of the receive block's limits
+proc tt_corner {} {
+    return [lindex [::ilot::bench::pick_corners $::limits_file tt] 0]
+}
+
+# Return the tt figures of the captured ac, swing and fit runs
+proc tt_figures {} {
+    set figures {}
+    dict for {bench names} $::ilot::model::fit_figures {
+        set figures [dict merge $figures [captured ${bench}_tt.out $names]]
+    }
+    return $figures
+}
+
+# Make a build with the hand sizing and, when asked, a stand-in extracted netlist
+proc make_build {name extracted} {
+    set top [makeDirectory $name]
+    set build [file join $top rx_icmfb]
+    file mkdir $build
+    file copy -force $::sizing_case [file join $build sizing.tcl]
+    if {$extracted} {
+        file mkdir [file join $top extracted]
+        spill [file join $top extracted rx_icmfb.spice] ".subckt rx_icmfb vdd vss ibias inp inn out\n.ends\n"
+    }
+    return $build
+}
+
+puts "model: tolerances just inside and just past, errors of both signs"
+
+test model-1.1 {DC gain 0.99 dB under passes, 1.01 dB over fails} -body {
+    list [lindex [::ilot::model::judge gain_db 60.0 59.01] 1] [lindex [::ilot::model::judge gain_db 60.0 61.01] 1]
+} -result {PASS FAIL}
+
+test model-1.2 {DC gain 1.01 dB under fails, 0.99 dB over passes} -body {
+    list [lindex [::ilot::model::judge gain_db 60.0 58.99] 1] [lindex [::ilot::model::judge gain_db 60.0 60.99] 1]
+} -result {FAIL PASS}
+
+test model-1.3 {UGB 4.9 % and 5.1 % of each sign} -body {
+    lmap model {95.1 94.9 104.9 105.1} {lindex [::ilot::model::judge ugb_mhz 100.0 $model] 1}
+} -result {PASS FAIL PASS FAIL}
+
+test model-1.4 {supply current 4.9 % and 5.1 % of each sign} -body {
+    lmap model {190.2 189.8 209.8 210.2} {lindex [::ilot::model::judge idd_ua 200.0 $model] 1}
+} -result {PASS FAIL PASS FAIL}
+
+test model-1.5 {slew rate 9.9 % and 10.1 % of each sign, both edges} -body {
+    concat [lmap model {72.08 71.92 87.92 88.08} {lindex [::ilot::model::judge slew_rise_vus 80.0 $model] 1}] \
+        [lmap model {54.06 53.94 65.94 66.06} {lindex [::ilot::model::judge slew_fall_vus 60.0 $model] 1}]
+} -result {PASS FAIL PASS FAIL PASS FAIL PASS FAIL}
+
+test model-1.6 {swing limits 49 mV and 51 mV of each sign} -body {
+    concat [lmap model {0.069 0.071 -0.029 -0.031} {lindex [::ilot::model::judge swing_low_v 0.02 $model] 1}] \
+        [lmap model {3.249 3.251 3.151 3.149} {lindex [::ilot::model::judge swing_high_v 3.2 $model] 1}]
+} -result {PASS FAIL PASS FAIL PASS FAIL PASS FAIL}
+
+test model-1.7 {settling 9.9 % and 10.1 % of each sign} -body {
+    lmap model {18.02 17.98 21.98 22.02} {lindex [::ilot::model::judge settle_ns 20.0 $model] 1}
+} -result {PASS FAIL PASS FAIL}
+
+test model-1.8 {the error is model less extracted, relative where the tolerance is} -body {
+    list [format %.4f [lindex [::ilot::model::judge ugb_mhz 100.0 97.0] 0]] \
+        [format %.4f [lindex [::ilot::model::judge swing_low_v 0.02 0.05] 0]]
+} -result {-0.0300 0.0300}
+
+puts "model: missing and non-finite values"
+
+test model-2.1 {a missing or non-finite value has no error and fails} -body {
+    list [::ilot::model::judge settle_ns 20.0 ""] [::ilot::model::judge settle_ns "" 20.0] \
+        [::ilot::model::judge settle_ns 20.0 NaN] [::ilot::model::judge ugb_mhz 0.0 90.0]
+} -result {{{} {no value}} {{} {no value}} {{} {no value}} {{} {no value}}}
+
+test model-2.2 {a figure without a tolerance is refused} -body {
+    message_of {::ilot::model::judge vn_nv 8.0 8.0}
+} -result {no tolerance for the figure 'vn_nv'}
+
+test model-2.3 {a slew log that prints only the rising edge fails its parse} -body {
+    set file [makeFile "slew_rise_vus = 8.2e+01\nNote: Simulation executed from .control section\n" slew_one_edge.log]
+    message_of {::ilot::bench::parse $file [slurp $file] {slew_rise_vus slew_fall_vus}}
+} -match glob -result {*slew_one_edge.log: no value printed for the figure 'slew_fall_vus'}
+
+test model-2.4 {the table fails a figure whose model run printed no value} -body {
+    set values [dict create settle_ns [dict create tt {15.0 15.2} ss_hot {17.7 {}}]]
+    lassign [::ilot::model::table {tt ss_hot} $values] text failed
+    list $failed [regexp {Read settling\s+ss_hot\s+17.7\s+none\s+-\s+10 %\s+no value} $text]
+} -result {settle_ns 1}
+
+puts "model: the worst corner, unequal errors in both orders"
+
+test model-3.1 {the larger error is worst when it comes first} -body {
+    lindex [::ilot::model::worst ugb_mhz {{tt 100 94 -0.06 FAIL} {ss_hot 90 92 0.0222 PASS}}] 0
+} -result tt
+
+test model-3.2 {the larger error is worst when it comes last} -body {
+    lindex [::ilot::model::worst ugb_mhz {{tt 100 98 -0.02 PASS} {ss_hot 90 96 0.0667 FAIL}}] 0
+} -result ss_hot
+
+test model-3.3 {a run with no value is worst over any error} -body {
+    lindex [::ilot::model::worst swing_low_v {{tt 0.02 0.5 0.48 FAIL} {ff_cold 0.02 {} {} {no value}}}] 0
+} -result ff_cold
+
+test model-3.4 {one corner out of tolerance fails the figure} -body {
+    set values [dict create idd_ua [dict create tt {231.7 231.7} ss_hot {231.5 244.0}]]
+    lindex [::ilot::model::table {tt ss_hot} $values] 1
+} -result idd_ua
+
+puts "model: missing inputs"
+
+test model-4.1 {emit without an extracted netlist names signoff extract} -body {
+    set build [make_build no_extracted 0]
+    message_of {::ilot::model::emit $build}
+} -match glob -result {*extracted/rx_icmfb.spice: no extracted netlist (run signoff extract signoff/rx_icmfb.toml rx_icmfb first)}
+
+test model-4.2 {check without a model names emit model} -body {
+    set build [make_build no_model 1]
+    message_of {::ilot::model::check $build}
+} -match glob -result {*model/rx_icmfb.va: no model (run tclsh ilot.tcl emit model *rx_icmfb first)}
+
+test model-4.3 {a fit without one of its figures fails naming it} -body {
+    set figures [dict remove [tt_figures] isc_min_ua]
+    message_of {::ilot::model::fit $figures [tt_corner]}
+} -result {can't read "isc_min_ua": no such variable}
+
+test model-4.4 {a loop that no two poles can give is refused} -body {
+    message_of {::ilot::model::pole_phases 0.5 60}
+} -result {no two-pole loop has a gain of 0.5 and 60 degrees of phase margin}
+
+puts "model: the fitted poles against a hand calculation"
+
+# The captured extracted ac run at tt reads 64.845 dB, 100.97 MHz and 65.81 deg.
+# A0 = 10^(64.845/20) = 1746.8. With the dominant pole far below the crossover its
+# phase there is close to 90 deg, so the second pole takes 180 - 65.81 - 90 = 24.19 deg
+# and the gain-bandwidth of the dominant pole is the UGB over cos(24.19 deg):
+# 100.97 MHz / 0.9122 = 110.7 MHz, so the dominant pole is 110.7 MHz / 1746.8 = 63.4 kHz.
+# A model that halved or doubled the pole would read 31.7 or 126.8 kHz.
+test model-5.1 {the emitted gain and dominant pole at tt agree with the hand calculation} -body {
+    set fitted [::ilot::model::fit [tt_figures] [tt_corner]]
+    set text [::ilot::model::verilog rx_icmfb "tclsh ilot.tcl emit model build/rx_icmfb" extracted [dict create tt $fitted]]
+    regexp {gain = ([0-9.e+-]+);} $text -> gain
+    regexp {pole1 = ([0-9.e+-]+);} $text -> pole1
+    set hand_gain 1746.8
+    set hand_pole [expr {100.97e6 / cos(24.19 * acos(-1) / 180) / $hand_gain}]
+    list [expr {abs($gain / $hand_gain - 1) < 0.002}] [expr {abs($pole1 / $hand_pole - 1) < 0.02}] \
+        [format %.1f [expr {$pole1 / 1e3}]]
+} -result {1 1 63.4}
+
+test model-5.2 {the output current limit is the tail current read from both signs} -body {
+    set fitted [::ilot::model::fit [tt_figures] [tt_corner]]
+    format %.2f [expr {[dict get $fitted itail] * 1e6}]
+} -result 92.68
+
+test model-5.3 {two writes of the same fit give the same bytes} -body {
+    set fitted [dict create tt [::ilot::model::fit [tt_figures] [tt_corner]]]
+    string equal [::ilot::model::verilog rx_icmfb cmd source $fitted] [::ilot::model::verilog rx_icmfb cmd source $fitted]
+} -result 1
+
+puts "model: compile with openvaf and run in ngspice"
+
+# Write a one-corner model of the captured tt figures and compile it
+proc tiny_model {folder} {
+    set fitted [dict create tt [::ilot::model::fit [tt_figures] [tt_corner]]]
+    set va [file join $folder rx_icmfb.va]
+    spill $va [::ilot::model::verilog rx_icmfb "tclsh ilot.tcl emit model build/rx_icmfb" extracted $fitted]
+    spill [file join $folder rx_icmfb_wrapper.spice] [::ilot::model::wrapper rx_icmfb]
+    ::ilot::model::compile $va [file join $folder rx_icmfb.osdi]
+    return $va
+}
+
+# Run a follower deck on the model in its own folder and return its outcome
+proc run_follower {folder osdi} {
+    set run [file join $folder run]
+    file mkdir $run
+    spill [file join $run .spiceinit] "$::ilot::model::spiceinit\osdi $osdi\n"
+    spill [file join $run bench.spice] "* Follower on the model
+.temp 27
+.include [file join $folder rx_icmfb_wrapper.spice]
+Vsupply vdd 0 3.3
+Iref vdd ibias 10e-6
+Vinp inp 0 1.65
+Xdut vdd 0 ibias inp out out rx_icmfb
+Cload out 0 1e-12
+.control
+op
+let idd_ua = -i(vsupply)*1e6
+let vout_v = v(out)
+let vbias_v = v(ibias)
+print idd_ua vout_v vbias_v
+.endc
+.end
+"
+    lindex [::ilot::bench::run_all [list [dict create bench follower label tt folder $run required {idd_ua vout_v}]] 1] 0
+}
+
+test model-6.1 {a compiled one-corner model draws the extracted supply current} -body {
+    set folder [makeDirectory tiny]
+    set va [tiny_model $folder]
+    lassign [run_follower $folder [file join $folder rx_icmfb.osdi]] kind values
+    list $kind [string match "// tclsh ilot.tcl emit model*" [lindex [split [slurp $va] \n] 0]] \
+        [format %.1f [dict get $values idd_ua]] [format %.3f [dict get $values vout_v]] [format %.3f [dict get $values vbias_v]]
+} -result {values 1 231.7 1.650 2.191}
+
+test model-6.2 {a garbled OSDI library fails the run} -body {
+    set folder [makeDirectory garbled]
+    spill [file join $folder rx_icmfb_wrapper.spice] [::ilot::model::wrapper rx_icmfb]
+    set osdi [spill [file join $folder rx_icmfb.osdi] "not a shared library\n"]
+    lassign [run_follower $folder $osdi] kind detail
+    list $kind [string match "*ngspice*" $detail]
+} -result {error 1}
+
+test model-6.3 {a model that openvaf can't compile fails naming the file} -body {
+    set folder [makeDirectory broken]
+    set va [spill [file join $folder broken.va] "module broken(a); inout a; electrical a; analog begin I(a) <+ ; end endmodule\n"]
+    message_of {::ilot::model::compile $va [file join $folder broken.osdi]}
+} -match glob -result {*broken.va: openvaf failed*}
+
+finish

@@ -145,7 +145,7 @@ The settling row and the supply row pull against each other. At 85 °C the pair'
 | `mref`, `mrefc` | reference diodes, 10 µA | nfet | 4 | 1.2 |
 | `mpbias1` to `mpbias8`, `mnbias1` to `mnbias8` | cascode bias stacks | pfet, nfet | 1 each | 1.2 |
 
-With a 10 % design margin no candidate passes in full (36.26 ns against 36 ns and 180.6 µA against 180 µA), and at 9.5 % the settling still misses, so the specification carries 9 %. The sizer reads this block's UGB about 6 % high (see the prediction check), so after extraction the UGB keeps 4.7 % and the settling 6.0 %. `doc/studies/closing_the_table.md` records each attempt, and [`doc/datasheets/lrx_icmfb.md`](doc/datasheets/lrx_icmfb.md) is its datasheet.
+With a 10 % design margin no candidate passes in full (36.26 ns against 36 ns and 180.6 µA against 180 µA), and at 9.5 % the settling still misses, so the specification carries 9 %. The sizer reads this block's UGB about 6 % high (see the prediction check), so after extraction the UGB keeps 4.7 % and the settling 6.2 %. `doc/studies/closing_the_table.md` records each attempt, and [`doc/datasheets/lrx_icmfb.md`](doc/datasheets/lrx_icmfb.md) is its datasheet.
 
 ## Sizing file
 
@@ -202,7 +202,7 @@ With the first allowances the sizer predicted a phase margin of 67.6° to 69.9°
 | Bench | What it does | Figures |
 |---|---|---|
 | `ac` | unity feedback broken by Tian's double injection at `out`, `cload` on `out` | `gain_db`, `ugb_mhz`, `pm_deg`, `idd_ua` (supply current, reference included) |
-| `cmstep` | the two reads of the read phase, with 500 Ω switches and the reset slot, each read held ten times the settling allowance | `settle_ns`, printed only when both reads end within 15 mV of vcm |
+| `cmstep` | the two reads of the read phase, with 500 Ω switches and the reset slot, each read held for five settling allowances or 200 ns, whichever is longer | `settle_ns`, printed only when both reads end within 15 mV of vcm |
 | `noise` | unity-feedback follower, input-referred density at 10 MHz | `vn_nv` |
 | `offset` | unity-feedback follower at vcm, mismatch samples drawn by the caller | `vos_mv` |
 
@@ -227,6 +227,35 @@ The second chip's UGB error of −6.5 % lies close to the band's edge. The 7 % b
 
 Without `-check`, `report` then writes the datasheet [`doc/datasheets/rx_icmfb.md`](doc/datasheets/rx_icmfb.md): ports, the specification table with each row's worst corner and margin, the predictions against simulation, the device table, the area, and plots of the loop gain, the two reads of `cmstep`, the offset samples and the pair's gm/ID. It takes its figures from the last `signoff run` (`build/signoff/rx_icmfb/report.json`). When there is none, it takes them from the last bench command (`build/rx_icmfb/bench/summary.json`, which `bench` writes with its command line, netlist, corners, samples and seed), and the datasheet then opens by saying that the block is not signed off and which run and netlist each figure comes from. With neither, `report` fails with one line that names both places and leaves the earlier datasheet as it was.
 
+## Views
+
+Each signed-off block is handed over with its views, committed under `views/` and compared by sign-off's `rebuilt` check with the ones that a fresh build writes. The first line of each names the command that made it. `make views` copies a fresh build's symbol and LEF into `views/`.
+
+| View | Made by | Checked by |
+|---|---|---|
+| `BLOCK.sym` | `tclsh ilot.tcl emit xschem build/BLOCK` | netlisted by xschem in every build, and `rebuilt` |
+| `BLOCK.lef` | Magic's `lef write -hide` in `ilot_layout.tcl`: the ports on their metal3 spines, everything else as obstruction | sign-off's `lef` check against the layout, and `rebuilt` |
+| `BLOCK.va` (not yet handed over) | `tclsh ilot.tcl emit model build/BLOCK`, from runs of the extracted netlist | `tclsh ilot.tcl check model build/BLOCK` |
+
+| Block | LEF size |
+|---|---|
+| `rx_icmfb` | 76.48 by 103.39 µm |
+| `lrx_icmfb` | 103.96 by 103.39 µm |
+
+The behavioural model is not handed over yet. `tclsh ilot.tcl emit model build/BLOCK` writes `build/BLOCK/model/BLOCK.va` from runs of the extracted netlist (`signoff extract` first): for each sign-off corner the DC gain, a dominant and a second pole that give the extracted UGB and phase margin, the tail current as the output current limit, the output swing limits, the input capacitances and the supply current. The model picks its corner at run time from V(vdd, vss) and the temperature. OpenVAF compiles it in about 0.3 s into `BLOCK.osdi`, which ngspice loads with `osdi` in the run folder's `.spiceinit` (`pre_osdi` there is not a command under `set ngbehavior=hsa`). `tclsh ilot.tcl check model build/BLOCK` runs the benches on the extracted netlist and on the model at every corner. In its run of `a88d898`'s blocks the gain, UGB, supply current and swing agree, but the slew rate and the `cmstep` settling do not.
+
+| Content | Tolerance | `rx_icmfb` | `lrx_icmfb` |
+|---|---|---|---|
+| DC gain | 1 dB | within 2e-5 dB | within 2e-5 dB |
+| UGB | 5 % | −0.28 to −0.36 % | −0.38 to −0.89 % |
+| Supply current | 5 % | 0.00 % | 0.00 % |
+| Output swing limits | 50 mV | +6.2 and −2.7 mV | +6.7 and −2.7 mV |
+| Slew rate, rising | 10 % | −10.3 to −11.7 % | −15.2 to −17.0 % |
+| Slew rate, falling | 10 % | −11.9 to −15.8 % | −2.6 to −5.6 % |
+| `cmstep` settling | 10 % | −17.7 to −18.5 % | −18.7 to −21.0 % |
+
+The model settles too fast because the extracted block has a slow tail that it lacks. A run of the extracted `rx_icmfb` at tt shows the PMOS cascode bias `vbpc` kicked by about −11 mV in a read, and it recovers with a time constant of about 20 ns, because only the 5 µA diode stack drives the gates of both PMOS cascodes. That tail sets the 15 ns of settling at tt (1.66, 0.48 and 0.27 mV at 12, 16 and 20 ns). A model of it needs an internal bias node with its own fit, and the bias itself could be made stiffer. `cmstep` took 62.4 s on the extracted netlist and 0.16 s on the model at tt. Until both agree, `check model` is not run by `make`, the model is not committed under `views/`, and `ilot:verilog_a` stays in `signoff/pending`.
+
 ## Sign-off
 
 The sign-off command is `signoff`, a tool that this project needs and does not contain. Run `signoff run signoff/rx_icmfb.toml` from the repository root. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, and no release is cut while that list holds a row. The specification's limits are locked copies (`signoff/*.limits.toml`), which `make lock` refreshes.
@@ -238,7 +267,7 @@ The sign-off command is `signoff`, a tool that this project needs and does not c
 | DC gain | ≥ 50 dB | 61.9 dB | ss_hot | 24 % | ≥ 55 dB | 64.0 dB | ss_hot | 16 % |
 | Unity-gain bandwidth | ≥ 80 MHz | 84.7 MHz | ss_hot | 5.9 % | ≥ 35 MHz | 36.66 MHz | ss_hot | 4.7 % |
 | Phase margin | ≥ 60° | 65.1° | ss_cold | 8.4 % | ≥ 60° | 71.1° | ss_cold | 19 % |
-| Common-mode step settled to 0.5 % | ≤ 20 ns | 17.7 ns | ss_hot | 11 % | ≤ 40 ns | 37.6 ns | ss_hot | 6.0 % |
+| Common-mode step settled to 0.5 % | ≤ 20 ns | 17.7 ns | ss_hot | 11 % | ≤ 40 ns | 37.5 ns | ss_hot | 6.2 % |
 | Supply current, reference included | ≤ 250 µA | 232.0 µA | ff_cold | 7.2 % | ≤ 200 µA | 180.6 µA | ff_cold | 9.7 % |
 | Offset, mean ± 3σ of 40 samples | within ±10 mV | 6.53 mV | tt | 35 % | within ±8 mV | 5.33 mV | tt | 33 % |
 | Input noise at 10 MHz (stretch) | ≤ 10 nV/√Hz | 10.86 nV/√Hz | ss_hot | missed | ≤ 12 nV/√Hz | 10.97 nV/√Hz | ss_hot | met |
@@ -258,7 +287,7 @@ Every block runs the same four faults.
 | Fault | What the patch breaks | Caught on `rx_icmfb` by | Caught on `lrx_icmfb` by |
 |---|---|---|---|
 | `tail_halved` | the tail is drawn and netlisted with half its fingers (19 become 9, 30 become 15), the predictions left as sized | `spec:ugb`, 44.4 MHz at ss_hot | `spec:ugb`, 19.5 MHz at ss_hot |
-| `tail_halved_settling` | the same patch | `spec:cm_settle`, 39.2 ns at ss_hot | `spec:cm_settle`, 73.7 ns at ss_hot |
+| `tail_halved_settling` | the same patch | `spec:cm_settle`, 39.2 ns at ss_hot | `spec:cm_settle`, 73.6 ns at ss_hot |
 | `gds_dropped` | the sizer's gain loses the output PMOS cascode's gds | the prediction check, on the gain at tt and ss_hot | the same |
 | `guard_ring_removed` | the pair is drawn without its guard ring | `check guard_ring` | `check guard_ring` |
 

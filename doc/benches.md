@@ -49,15 +49,15 @@ The table gives the switch times of the receive chip (T = 25 ns, S = 20 ns), cou
 | `tie_on` | copy 2 ties `inn`, `out` and A's nodes to vcm, with A's C_SNS still on `inn` | `cut` + 0.5 ns | 25.5 ns |
 | `tie_off` | the ties, A's C_SNS read switch and B's preset open | `second` − 0.5 ns | 29.5 ns |
 | `second` | copy 2 reads channel B | `start` + T | 30 ns |
-| `end1` | read 1 is judged | `start` + 10 S | 205 ns |
-| `end2` | read 2 is judged | `second` + 10 S | 230 ns |
+| `end1` | read 1 is judged | `start` + H, where H is 5 S or 200 ns, whichever is longer | 205 ns |
+| `end2` | read 2 is judged | `second` + H | 230 ns |
 | `stop` | the transient ends | `end2` + 1 ns | 231 ns |
 
 The comment at the head of the control text in `bench_cmstep.spice` gives the same times for the build at hand.
 
 In the reset state, C_CM and C_SNS are empty and `inn` and `out` are at vcm. C_SNS is reset from vcm by switches and never through the OTA, because a unity-gain reset leaves about 0.1 V on C_SNS in the 5 ns between the receive chip's cut and its second read. Each channel's C_CM is emptied in the channel's phase S_i, with both plates at vcm, so every read starts with an empty C_CM. Without that reset C_CM would keep the charge of every read, and reads of one sign would walk `out` away from vcm by about vstep a read. The S_i reset of a channel must not overlap the reset of its C_SNS. Every switch is 500 Ω with no charge injection. The charge that the ADC's own switches inject into `inn` is the ADC's budget (under about 1.2 fC, which moves `inn` by 1 mV), not this block's.
 
-Each read is judged against the common mode of its nodes at the end of its own hold of 10 S. A read cut off at S would be judged against its own value at S, so it could never take longer than S and could never fail. For each read the bench finds the time after which the common mode stays within `accuracy` times vstep of that final value (0.75 mV for the receive chip), and `settle_ns` is the longer of the two.
+Each read is judged against the common mode of its nodes at the end of its own hold H, five settling allowances or 200 ns, whichever is longer. A read cut off at S would be judged against its own value at S, so it could never take longer than S and could never fail. For each read the bench finds the time after which the common mode stays within `accuracy` times vstep of that final value (0.75 mV for the receive chip), and `settle_ns` is the longer of the two.
 
 `settle_ns` is printed only when both final values lie within 15 mV of vcm. The final common mode sits (2·csns + C_in)/(2·csns) times the OTA's input error from vcm, about 1.13 times for the 0.13 pF of the sized block. That error is the offset plus the static error of 50 dB of gain, so 15 mV leaves room for a die that meets the `offset` row. A loop that does not act leaves the common mode a whole vstep (150 mV) away, so it prints no `settle_ns` and fails `cm_settle`. The window is a constant of the benches (`window` in `lib/benches.tcl`) and is set from the receive chip's offset row, so a block with another offset row needs its own window.
 

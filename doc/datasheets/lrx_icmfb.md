@@ -36,7 +36,7 @@ Every row below comes from the last sign-off run on the extracted layout. The wo
 | DC loop gain in unity feedback, 2 pF load (`dc_gain`) | ≥ 55 dB | 64.03 dB | ss_hot | 16.4 % | met |
 | Unity-gain bandwidth, 2 pF load (`ugb`) | ≥ 35 MHz | 36.66 MHz | ss_hot | 4.7 % | met |
 | Phase margin at the unity-gain frequency, 2 pF load (`phase_margin`) | ≥ 60° | 71.15° | ss_cold | 18.6 % | met |
-| Common-mode step of vstep at the ADC input nodes settled to 0.5 % of the step, 40 MHz boxcar clock (`cm_settle`) | ≤ 40 ns | 37.59 ns | ss_hot | 6.0 % | met |
+| Common-mode step of vstep at the ADC input nodes settled to 0.5 % of the step, 40 MHz boxcar clock (`cm_settle`) | ≤ 40 ns | 37.52 ns | ss_hot | 6.2 % | met |
 | Current from the supply, reference current included (`supply_current`) | ≤ 200 µA | 180.6 µA | ff_cold | 9.7 % | met |
 | Input offset, mean and three sigma over mismatch samples (`offset`) | -8 to 8 mV | -5.327 mV | tt, 3sigma of 40 samples | 33.4 % | met |
 | Input-referred noise density at 10 MHz (`input_noise`) | ≤ 12 nV/√Hz | 10.97 nV/√Hz | ss_hot | 8.6 % | met (stretch) |
@@ -55,7 +55,7 @@ The `ac` testbench breaks the unity-feedback loop at `out` with Tian's double in
 
 ## Common-mode step
 
-The `cmstep` testbench drives the two reads of the read phase at tt on the same netlist. Read 1 starts from the reset state with channel A's nodes vstep above vcm. Read 2 follows a cut-off read and the reset slot, with channel B's nodes vstep below vcm. The lower panel shows how far the common mode of each read is from its own final value, and the dashed line is the settling band of 0.5 % of vstep. Read 1 settles in 31.28 ns and read 2 in 33.21 ns.
+The `cmstep` testbench drives the two reads of the read phase at tt on the same netlist. Read 1 starts from the reset state with channel A's nodes vstep above vcm. Read 2 follows a cut-off read and the reset slot, with channel B's nodes vstep below vcm. The lower panel shows how far the common mode of each read is from its own final value, and the dashed line is the settling band of 0.5 % of vstep. Read 1 settles in 31.25 ns and read 2 in 33.17 ns.
 
 ![Common mode of both reads at tt](lrx_icmfb_cmstep.png)
 
@@ -133,7 +133,7 @@ The plot gives gm/ID against ID/W of one nfet_g5v0d10v5 finger at the pair's len
 
 ## Where the figures come from
 
-The specification table and the area come from `signoff run signoff/lrx_icmfb.toml` (signoff 1.6c), whose verdict was SIGNOFF PASS for lrx_icmfb. The checks lock, drc, lvs, pex, spec and faults passed, and lef, rebuilt and goals did not apply.
-The report carries no date, and its file was written at 2026-12-20 06:21 UTC.
-These inputs of that run have changed since: build/lrx_icmfb/layout/lrx_icmfb.mag (changed), build/lrx_icmfb/layout/lrx_icmfb_pair.mag (changed).
-The loop gain, the common-mode step, the device table and the gm/ID plot come from runs of this datasheet on the files of the build at commit 4485c86 with local changes.
+The specification table and the area come from `signoff run signoff/lrx_icmfb.toml` (signoff 1.6c), whose verdict was SIGNOFF PASS for lrx_icmfb. The checks lock, drc, lvs, pex, lef, spec, rebuilt and faults passed, and goals did not apply.
+The report carries no date, and its file was written at 2026-12-20 08:06 UTC.
+Its 15 inputs (layouts, netlists, decks and fault patches) are unchanged.
+The loop gain, the common-mode step, the device table and the gm/ID plot come from runs of this datasheet on the files of the build at commit a88d898 with local changes.

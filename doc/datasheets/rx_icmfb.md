@@ -7,8 +7,8 @@ The specification table and the area come from the sign-off run in `build/signof
 |---|---|---|
 | Specification table | the sign-off run in `build/signoff/rx_icmfb` | the extracted layout |
 | Area | the same sign-off run | the drawn layout |
-| Loop gain and common-mode step | runs of this datasheet at tt and ss_hot | the schematic (`build/rx_icmfb/xschem/rx_icmfb.spice`) |
-| Offset histogram | runs of the offset deck for this datasheet | the schematic (`build/rx_icmfb/xschem/rx_icmfb.spice`) |
+| Loop gain and common-mode step | runs of this datasheet at tt and ss_hot | the extracted layout (`build/extracted/rx_icmfb.spice`) |
+| Offset histogram | runs of the offset deck for this datasheet | the extracted layout (`build/extracted/rx_icmfb.spice`) |
 | Predictions | the prediction check at tt and ss_hot | the schematic (`build/rx_icmfb/xschem/rx_icmfb.spice`) |
 | Devices and gm/ID | the op run at tt (`build/rx_icmfb/op/tt/op.log`) | the schematic (`build/rx_icmfb/xschem/rx_icmfb.spice`) |
 
@@ -44,24 +44,24 @@ Every row below comes from the last sign-off run on the extracted layout. The wo
 
 ## Loop gain
 
-The `ac` testbench breaks the unity-feedback loop at `out` with Tian's double injection. These runs use the schematic, because no extracted netlist exists (`build/rx_icmfb/xschem/rx_icmfb.spice`).
+The `ac` testbench breaks the unity-feedback loop at `out` with Tian's double injection. These runs use the extracted layout (`build/extracted/rx_icmfb.spice`).
 
 | Corner | DC gain (dB) | UGB (MHz) | Phase margin (°) |
 |---|---|---|---|
-| tt | 64.87 | 109.6 | 70.29 |
-| ss_hot | 62.13 | 92.6 | 70.51 |
+| tt | 64.85 | 101 | 65.81 |
+| ss_hot | 61.89 | 84.72 | 66.46 |
 
 ![Loop gain and phase at tt and ss_hot](rx_icmfb_loop.png)
 
 ## Common-mode step
 
-The `cmstep` testbench drives the two reads of the read phase at tt on the same netlist. Read 1 starts from the reset state with channel A's nodes vstep above vcm. Read 2 follows a cut-off read and the reset slot, with channel B's nodes vstep below vcm. The lower panel shows how far the common mode of each read is from its own final value, and the dashed line is the settling band of 0.5 % of vstep. Read 1 settles in 14.08 ns and read 2 in 14.87 ns.
+The `cmstep` testbench drives the two reads of the read phase at tt on the same netlist. Read 1 starts from the reset state with channel A's nodes vstep above vcm. Read 2 follows a cut-off read and the reset slot, with channel B's nodes vstep below vcm. The lower panel shows how far the common mode of each read is from its own final value, and the dashed line is the settling band of 0.5 % of vstep. Read 1 settles in 14.27 ns and read 2 in 15 ns.
 
 ![Common mode of both reads at tt](rx_icmfb_cmstep.png)
 
 ## Offset
 
-The 40 mismatch samples at tt (seeds 110001 to 110040) come from runs of the offset deck for this datasheet on `build/rx_icmfb/xschem/rx_icmfb.spice`. Their mean is -0.29 mV and their sigma 2.07 mV, so mean − 3σ is -6.49 mV and mean + 3σ is 5.91 mV. Sign-off draws its own samples, so its figures in the specification table differ.
+The 40 mismatch samples at tt (seeds 110001 to 110040) come from runs of the offset deck for this datasheet on `build/extracted/rx_icmfb.spice`. Their mean is -0.49 mV and their sigma 1.97 mV, so mean − 3σ is -6.39 mV and mean + 3σ is 5.42 mV. Sign-off draws its own samples, so its figures in the specification table differ.
 
 ![Histogram of the offset samples](rx_icmfb_offset.png)
 
@@ -130,7 +130,7 @@ The plot gives gm/ID against ID/W of one nfet_g5v0d10v5 finger at the pair's len
 
 ## Where the figures come from
 
-The specification table and the area come from `signoff run signoff/rx_icmfb.toml` (signoff 1.6c), whose verdict was SIGNOFF PASS for rx_icmfb. The checks lock, drc, lvs, pex, spec and faults passed, and lef, rebuilt and goals did not apply.
-The report carries no date, and its file was written at 2026-12-20 06:28 UTC.
-Its 11 inputs (layouts, netlists, decks and fault patches) are unchanged.
-The loop gain, the common-mode step, the device table and the gm/ID plot come from runs of this datasheet on the files of the build at commit 4485c86 with local changes.
+The specification table and the area come from `signoff run signoff/rx_icmfb.toml` (signoff 1.6c), whose verdict was SIGNOFF PASS for rx_icmfb. The checks lock, drc, lvs, pex, lef, spec, rebuilt and faults passed, and goals did not apply.
+The report carries no date, and its file was written at 2026-12-20 07:59 UTC.
+Its 15 inputs (layouts, netlists, decks and fault patches) are unchanged.
+The loop gain, the common-mode step, the device table and the gm/ID plot come from runs of this datasheet on the files of the build at commit a88d898 with local changes.

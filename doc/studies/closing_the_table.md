@@ -69,7 +69,7 @@ The specification keeps the 9 % margin. After extraction the block meets every b
 | DC gain | ≥ 55 dB | 64.0 dB | ss_hot | 16 % |
 | Unity-gain bandwidth | ≥ 35 MHz | 36.66 MHz | ss_hot | 4.7 % |
 | Phase margin | ≥ 60° | 71.1° | ss_cold | 19 % |
-| Common-mode step settled to 0.5 % | ≤ 40 ns | 37.6 ns | ss_hot | 6.0 % |
+| Common-mode step settled to 0.5 % | ≤ 40 ns | 37.5 ns | ss_hot | 6.2 % |
 | Supply current, reference included | ≤ 200 µA | 180.6 µA | ff_cold | 9.7 % |
 | Offset, mean ± 3σ of 40 samples | within ±8 mV | 5.33 mV | tt | 33 % |
 | Input noise at 10 MHz (stretch) | ≤ 12 nV/√Hz | 10.97 nV/√Hz | ss_hot | met |
