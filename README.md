@@ -6,7 +6,7 @@ In this release the tool sizes each whole OTA from its specification (`specs/rx_
 
 ## Set-up
 
-You need the chip machine's tools on PATH (Magic, xschem, netgen, ngspice, KLayout and `signoff`) and the sky130A kit under `$PDK_ROOT`. From a fresh clone, this builds everything from source and runs the main job, which is sign-off:
+You need the chip machine's tools on PATH (Magic, xschem, netgen, ngspice, KLayout with its Python module, OpenVAF and `signoff`) and the sky130A kit under `$PDK_ROOT`. From a fresh clone, this builds everything from source and runs the main job, which is sign-off:
 
 ```
 bash .ci/install && make signoff

@@ -75,4 +75,4 @@ The specification keeps the 9 % margin. After extraction the block meets every b
 | Input noise at 10 MHz (stretch) | ≤ 12 nV/√Hz | 10.97 nV/√Hz | ss_hot | met |
 | Area (stretch) | ≤ 2500 µm² | 10768 µm² | | missed |
 
-The UGB and the settling hold less than the 9 % that the sizer designed for, because the sizer reads this block's UGB about 6 % high: 41.73 MHz without wiring at ss_hot against 39.12 MHz on the schematic, and 38.93 MHz with wiring against 36.66 MHz after extraction. The receive chip's UGB reads only 3.4 % high on the schematic, so the error grows with the larger pair (80 fingers against 28) and the 2 pF load. It is the next thing to find in the sizer's load model. Until then the settling and supply rows pull against each other as they do on the receive chip, and a 10 % margin on every row is out of reach in this grid.
+The UGB and the settling hold less than the 9 % that the sizer designed for, because the sizer reads this block's UGB about 6 % high: 41.73 MHz without wiring at ss_hot against 39.12 MHz on the schematic, and 38.93 MHz with wiring against 36.66 MHz after extraction. The receive chip's UGB reads only 3.4 % high on the schematic. The error is not a missing load. With 3 pF instead of 2 pF on `out`, the schematic's `ac` bench at tt (`tclsh ilot.tcl bench … -corners tt -benches ac -schematic` with a copy of the limits file) gives 31.60 MHz against 44.55 MHz, a ratio of 1.410, and the sizer's UGB without wiring gives 33.59 against 47.66 MHz, a ratio of 1.419. The two agree, so the sizer's loop reads about 6 % too much transconductance at the crossing for this block whatever the load, and the cause is still to be found in its loop model. Until then the settling and supply rows pull against each other as they do on the receive chip, and a 10 % margin on every row is out of reach in this grid.
