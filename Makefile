@@ -11,7 +11,7 @@ BUILDS := $(addprefix build/,$(BLOCKS))
 
 .PHONY: all spec sizing xschem layout check-layout op check-predictions model check-model views bench library report test signoff lock clean
 
-all: check-layout op check-predictions library
+all: check-layout op check-predictions check-model library
 
 # Hold each specification to its locked limits
 spec: $(addprefix spec-,$(BLOCKS))
@@ -59,7 +59,7 @@ check-predictions-%: op-%
 # Write each block's behavioural model from its extracted netlist, and hold the model to that netlist
 model: $(addprefix model-,$(BLOCKS))
 
-model-%: layout-%
+model-%: xschem-% layout-%
 	signoff extract signoff/$*.toml $*
 	tclsh ilot.tcl emit model build/$*
 
@@ -68,12 +68,12 @@ check-model: $(addprefix check-model-,$(BLOCKS))
 check-model-%: model-% xschem-%
 	tclsh ilot.tcl check model build/$*
 
-# Copy each block's built symbol and LEF into views/, which sign-off compares with a fresh build
-views: xschem layout
+# Copy each block's built symbol, LEF and model into views/, which sign-off compares with a fresh build
+views: xschem layout model
 	@mkdir -p views
 	@for block in $(BLOCKS); do \
-		cp build/$$block/xschem/$$block.sym build/$$block/layout/$$block.lef views/ || exit 1; \
-		echo "views: copied the symbol and LEF of $$block"; \
+		cp build/$$block/xschem/$$block.sym build/$$block/layout/$$block.lef build/$$block/model/$$block.va views/ || exit 1; \
+		echo "views: copied the symbol, LEF and model of $$block"; \
 	done
 
 # Merge the blocks' GDS into one library, which fails on a clash of cell names

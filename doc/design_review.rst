@@ -18,7 +18,7 @@ In this release the lookup tables and the sizer are built, and the whole OTA is 
      - If ``cmstep`` starts with the nodes at vcm + vstep and C_SNS has just been reset at vcm, the whole error is stored on C_SNS. ``inn`` then sits at vcm, the common mode never moves, and ``settle_ns`` reads 0 even with ``ibias`` open.
      - serious
      - C_SNS is reset with the nodes at vcm, and the step is injected at t0. ``settle_ns`` is printed only when the final common mode lies within a fixed band of vcm. The reset is now made from vcm by switches (second review, case 11), and the band is 15 mV (case 14).
-     - Covered by the ``cmstep`` bench, which prints ``settle_ns`` only when both final values lie within 15 mV of vcm, by a test in ``tests/benches.test`` that runs ``cmstep`` with ``ibias`` open and gets no value, and by the ``cm_settle`` row in sign-off, met at 17.7 ns at worst (``ss_hot``).
+     - Covered by the ``cmstep`` bench, which prints ``settle_ns`` only when both final values lie within 15 mV of vcm, by a test in ``tests/benches.test`` that runs ``cmstep`` with ``ibias`` open and gets no value, and by the ``cm_settle`` row in sign-off, met at 16.1 ns at worst (``ss_hot``) since ``vbpc`` is bypassed (17.7 ns before).
    * - 2
      - A reset with the loop open and both inputs at vcm puts the output at its balance point plus the gain times the offset. With a balance point near 1.0 V and 3.3 mV of offset (1σ), most dies rail, and a die railed low can't correct a positive drift.
      - serious
@@ -33,7 +33,7 @@ In this release the lookup tables and the sizer are built, and the whole OTA is 
      - An offset budget of 3.3 mV (1σ) for mismatch alone gives 9.9 mV at 3σ before the 1.3 to 2.1 mV of systematic offset. A sigma taken from 40 samples can also read 18 % high, so most seed sets fail the ±10 mV row.
      - serious
      - The budget is 2.2 mV (1σ) for mismatch and 1 mV systematic. Sigma comes from the kit's mismatch models through the tables. The pair has a W·L of 120 µm² or more, and the mirror and folding sources run at gm/ID near 5.
-     - The sizer checks the systematic offset against 1 mV at every corner. The pair is 56 µm² instead of 120 µm², because the larger pair loads ``inn`` with 0.49 pF and the settling row then needs more supply current than the row allows. ``doc/studies/pair_mismatch.tcl`` gives this pair 1.61 mV (1σ) from the kit's mismatch models. The sizer now takes sigma from the mismatch columns of the tables and budgets 2.2 mV (1σ): the pair's share is 1.49 mV, and with the folding sources at L = 2 µm the total is 2.12 mV at tt. In sign-off the ``offset`` row (40 samples, tt) is met at 6.53 mV, mean and three sigma. A second seed, ``tclsh ilot.tcl bench build/rx_icmfb -corners {tt ss ff} -mc 40 -seed 11``, gave a mean of −0.49 mV and a sigma of 1.97 mV (5.42 mV at mean and three sigma), recorded as a score.
+     - The sizer checks the systematic offset against 1 mV at every corner. The pair is 56 µm² instead of 120 µm², because the larger pair loads ``inn`` with 0.49 pF and the settling row then needs more supply current than the row allows. ``doc/studies/pair_mismatch.tcl`` gives this pair 1.61 mV (1σ) from the kit's mismatch models. The sizer now takes sigma from the mismatch columns of the tables and budgets 2.2 mV (1σ): the pair's share is 1.49 mV, and with the folding sources at L = 2 µm the total is 2.12 mV at tt. In sign-off the ``offset`` row (40 samples, tt) is met at 8.35 mV, mean and three sigma (6.53 mV before the bypass devices were added, which changed the order in which sign-off draws its samples). A second seed, ``tclsh ilot.tcl bench build/rx_icmfb -corners {tt ss ff} -mc 40 -seed 11``, gave a mean of −0.49 mV and a sigma of 1.97 mV (5.42 mV at mean and three sigma), recorded as a score.
    * - 5
      - The ABBA over BAAB array needs four fingers a device. A 15-finger device drawn as 16 fingers is 6.7 % too wide and fails LVS.
      - serious
@@ -132,7 +132,7 @@ The third review took up the sensor, the sizer's search, the second chip, the sh
      - ``check model`` compared gain and UGB, which are fitted, and the phase margin, which the second pole is placed to match, so all three agree by construction. ``cmstep`` moves only 1.7 to 3.4 % when the output current limit is halved, doubled or removed, inside its 10 % band. The swing limits are never reached, and a supply current 1000 times off is never compared.
      - serious
      - Each content of the model gets its own bench: supply current at the operating point (5 %), slew rate from a large step (10 %), swing limits from a DC sweep (50 mV), besides gain (1 dB), UGB (5 %) and ``cmstep`` (10 %).
-     - ``tclsh ilot.tcl check model`` runs each of these benches on the extracted netlist and on the model at every corner, and ``tests/model.test`` holds each tolerance just inside and just past. On the blocks of ``a88d898`` the model fails its slew rate (up to −17 %) and its ``cmstep`` settling (18 to 21 % fast), because it lacks the slow recovery of the ``vbpc`` bias line, so the model is not handed over and the planted fault in its writer is not entered. Both stay open in ``signoff/pending``.
+     - ``tclsh ilot.tcl check model`` runs each of these benches on the extracted netlist and on the model at every corner in every ``make``, and ``tests/model.test`` holds each tolerance just inside and just past. The output current limits are fitted from a 1 V step (30 to 70 %), while the check reads a 0.6 V step (10 to 90 %), so the slew rate is not compared with its own fit. On the first blocks the model failed its slew rate (up to −17 %) and its ``cmstep`` settling (18 to 21 % fast). The slew rate came right once each edge's limit was fitted from the extracted block's slewing, which runs at about 1.2 times the DC short-circuit current. The settling came right once ``vbpc`` was bypassed, because the block's slow tail came from that bias line. In the ``make check-model`` run of this release every content passes at every corner of both blocks, the worst being the read settling (−8.83 % on ``rx_icmfb``, −7.70 % on ``lrx_icmfb``). The planted fault ``model_slew_halved`` in the model writer is a ``[[fault]]`` of both sign-off configurations, whose ``check model`` must fail on both slew rows.
    * - 19
      - Tables keyed only by process and temperature are written by every chip's ``lut build``. A chip with 5 µm fingers overwrites the 4 µm table of the same process and temperature, the last writer wins, the other chip's ``size`` is refused, and CI's rebuild-and-compare fails. The same happens for another length grid.
      - serious

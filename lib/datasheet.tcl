@@ -1100,6 +1100,70 @@ proc ::ilot::datasheet::status_text {results} {
 # checked holds the simulated values of the prediction check, as a dict of
 # corner to {gm_pair_ms gain_db ugb_mhz}. Every input is read and every plot is
 # drawn before the old datasheet is replaced.
+# Read the model check's table, and return its verdict and its rows, each {content corner extracted model unit error tolerance verdict}
+proc ::ilot::datasheet::read_model_check {file} {
+    if {[catch {open $file r} channel]} {
+        fail $file "can't be read"
+    }
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    if {![regexp {^# verdict: (PASS|FAIL)$} [lindex $lines 1] -> verdict]} {
+        fail $file "has no verdict line"
+    }
+    if {[lindex $lines 2] ne "content\tcorner\textracted\tmodel\tunit\terror\ttolerance\tverdict"} {
+        fail $file "has no column line"
+    }
+    set rows {}
+    set number 3
+    foreach line [lrange $lines 3 end] {
+        incr number
+        set fields [split $line \t]
+        if {[llength $fields] != 8 || [lindex $fields end] ni {PASS FAIL {no value}}} {
+            fail $file "line $number is not a row of eight columns: $line"
+        }
+        lappend rows $fields
+    }
+    if {[llength $rows] == 0} {
+        fail $file "holds no rows"
+    }
+    return [list $verdict $rows]
+}
+
+# Return the Views section: the committed views, the model check at tt and ss_hot, and how to load the model
+proc ::ilot::datasheet::views_section {build block origin} {
+    set file [file join $build model check.tsv]
+    set command "tclsh ilot.tcl check model [::ilot::bench::shown $build]"
+    set text "## Views\n\n"
+    append text "The block is handed over with these views under `views/`. Sign-off compares each with the one that a fresh build writes.\n\n"
+    append text "| View | Made by |\n|---|---|\n"
+    append text "| `$block.sym` | `tclsh ilot.tcl emit xschem [::ilot::bench::shown $build]` |\n"
+    append text "| `$block.lef` | Magic's `lef write -hide` in `ilot_layout.tcl` |\n"
+    append text "| `$block.va` | `tclsh ilot.tcl emit model [::ilot::bench::shown $build]`, from runs of the extracted netlist |\n\n"
+    if {![file isfile $file]} {
+        if {$origin eq "signoff"} {
+            fail $file "no model check of this build (run $command first)"
+        }
+        append text "The behavioural model has not been checked in this build, so no table is given (run `$command`).\n"
+        return $text
+    }
+    lassign [read_model_check $file] verdict rows
+    append text "The Verilog-A model holds, for each sign-off corner, the gain, two poles, the output current limits of\
+        each edge, the swing limits, the input capacitances and the supply current, and picks its corner from\
+        V(vdd, vss) and the temperature. `$command` runs each bench on the extracted netlist and on the model.\
+        Its verdict is $verdict, and these are its rows at tt and ss_hot.\n\n"
+    append text "| Content | Corner | Extracted | Model | Unit | Error | Tolerance | Verdict |\n|---|---|---|---|---|---|---|---|\n"
+    foreach row $rows {
+        if {[lindex $row 1] in {tt ss_hot}} {
+            append text "| [join $row { | }] |\n"
+        }
+    }
+    append text "\nTo use the model in ngspice, compile it with OpenVAF and load the library in `.spiceinit`:\n\n"
+    append text "```\nopenvaf views/$block.va -o $block.osdi\necho 'osdi $block.osdi' >> .spiceinit\n```\n\n"
+    append text "In the netlist, give the module a model card and place it with an `N` line, ports in the order of the block:\n\n"
+    append text "```\n.model ${block}_model $block\nNdut vdd vss ibias inp inn out ${block}_model\n```\n"
+    return $text
+}
+
 proc ::ilot::datasheet::write {build {root ""} {checked {}}} {
     global env
     variable project
@@ -1402,6 +1466,9 @@ proc ::ilot::datasheet::write {build {root ""} {checked {}}} {
     } else {
         append text "Only sign-off measures the area, and no sign-off run exists yet.\n"
     }
+
+    # Views
+    append text "\n" [views_section $build $block $origin]
 
     # Origin of the figures
     append text "\n## Where the figures come from\n\n"

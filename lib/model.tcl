@@ -15,14 +15,24 @@ namespace eval ::ilot::model {
         swing_high_v  {bench swing  content "Output swing, high"  kind absolute limit 0.05 unit V}
         settle_ns     {bench cmstep content "Read settling"       kind relative limit 0.10 unit ns}
     }
-    variable check_benches {ac slew swing cmstep}
+    # Benches in the order the pool starts them, the longest extracted runs first
+    variable check_benches {cmstep slew swing ac}
     variable fit_figures {
-        ac {gain_db ugb_mhz pm_deg idd_ua}
-        swing {swing_low_v swing_high_v}
         fit {vbias_v cinp_ff cinn_ff ccm_ff cvss_ff cout_ff isc_max_ua isc_min_ua isc_part_ua gm_s}
+        step {step_rise_vus step_fall_vus}
+        swing {swing_low_v swing_high_v}
+        ac {gain_db ugb_mhz pm_deg idd_ua}
     }
     # Half the input step of the slew bench in V, around vcm
     variable slew_half 0.3
+    # Half the input step of the fit's large-step bench in V, and the share of the
+    # rising output's move over which it reads the slope
+    variable step_half 0.5
+    variable step_window {0.3 0.7}
+    # Accepted range of the output current limit over the tail current
+    variable kslew_range {0.8 1.3}
+    # File in each extracted run's folder that holds its key and printed figures
+    variable cache_file figures.cache
     # Half the differential sweep of the swing and fit benches in V, and the swing bench's step.
     # Every point of the open-loop sweep of the extracted block needs gmin stepping,
     # so the step is coarse; the limits lie at the ends of the sweep.
@@ -43,6 +53,7 @@ namespace eval ::ilot::model {
 }
 
 source [file join $::ilot::model::here bench.tcl]
+package require sha256
 namespace eval ::ilot::model {
     namespace import ::ilot::run::finite ::ilot::run::processors
 }
@@ -92,6 +103,48 @@ meas tran t90f when v(out)=\$&fall90 td=120n fall=1
 let slew_rise_vus = 0.8*(vtop - vstart)/(t90r - t10r)/1e6
 let slew_fall_vus = 0.8*(vtop - vend)/(t90f - t10f)/1e6
 print slew_rise_vus slew_fall_vus
+.endc
+.end
+"
+}
+
+# Return the text of the fit's large-step bench, which only the extracted netlist runs
+#
+# The 1 V step keeps the pair switched over most of each edge, so the slope
+# between 30 and 70 % of the move is the output's slewing current over its
+# capacitance.
+proc ::ilot::model::step_deck {block} {
+    variable step_half
+    variable step_window
+    lassign $step_window first last
+    set low "{vcm-$step_half}"
+    set high "{vcm+$step_half}"
+    return "* Large step of $block as a unity-gain follower, [number [expr {2 * $step_half}]] V up and down
+Vsupply vdd GND {vdd}
+Iref vdd ibias {iref}
+Vinp inp GND pwl(0 $low 20n $low 20.01n $high 120n $high 120.01n $low)
+Xdut vdd GND ibias inp out out $block
+Cload out GND {cload}
+.control
+tran 10p 219n 0 50p
+
+* Read the settled levels around both edges
+meas tran vstart find v(out) at=19n
+meas tran vtop find v(out) at=119n
+meas tran vend find v(out) at=218n
+
+* Take the mean slope of each edge from [number [expr {100 * $first}]] to [number [expr {100 * $last}]] % of its move
+let rise_first = vstart + [number $first]*(vtop - vstart)
+let rise_last = vstart + [number $last]*(vtop - vstart)
+let fall_first = vtop - [number $first]*(vtop - vend)
+let fall_last = vtop - [number $last]*(vtop - vend)
+meas tran t_first when v(out)=\$&rise_first rise=1
+meas tran t_last when v(out)=\$&rise_last rise=1
+meas tran t_fall_first when v(out)=\$&fall_first td=120n fall=1
+meas tran t_fall_last when v(out)=\$&fall_last td=120n fall=1
+let step_rise_vus = [number [expr {$last - $first}]]*(vtop - vstart)/(t_last - t_first)/1e6
+let step_fall_vus = [number [expr {$last - $first}]]*(vtop - vend)/(t_fall_last - t_fall_first)/1e6
+print step_rise_vus step_fall_vus
 .endc
 .end
 "
@@ -287,18 +340,37 @@ proc ::ilot::model::fit {figures corner} {
         return -code error -errorcode {ILOT MODEL} "tail current [number $itail] A or transconductance [number $gm] S is not positive"
     }
 
-    # Sharpness of the pair's curve, so it passes through the current at a third of the sweep
-    variable sweep_half
-    set drive [expr {$gm * $sweep_half / 3.0 / $itail}]
-    set share [expr {$isc_part_ua * 1e-6 / $itail}]
-    set sharpness [sharpness $drive $share]
-
     # Gate capacitance from the three input readings, and the tail node from the current out of vss
     set cgate [expr {($cinp_ff + $cinn_ff - $ccm_ff) * 1e-15}]
     set cgs [expr {$cgate * (1 + exp(-$gate_offset))}]
     set cgbp [expr {max($cinp_ff * 1e-15 - $cgate / 2.0, 0.0)}]
     set cgbn [expr {max($cinn_ff * 1e-15 - $cgate / 2.0, 0.0)}]
     set ctail [expr {max(($cvss_ff - $ccm_ff) * 1e-15, 0.0)}]
+
+    # Output current limits over the tail current, from the slopes of the large step
+    # While the output rises the inn device is off, so the output node holds the load,
+    # its own capacitance and only the gate-to-bulk part of inn. While it falls, inn's
+    # gate is bootstrapped, and the model's tail node falls with the output and takes
+    # ctail times the slope from the tail current.
+    variable kslew_range
+    lassign $kslew_range kslew_low kslew_high
+    set cslew [expr {$cload + $cout_ff * 1e-15 + $cgbn}]
+    set kslew [expr {$step_rise_vus * 1e6 * $cslew / $itail}]
+    set kfall [expr {$step_fall_vus * 1e6 * $cslew / ($itail - $ctail * $step_fall_vus * 1e6)}]
+    foreach {edge factor slope} [list rises $kslew $step_rise_vus falls $kfall $step_fall_vus] {
+        if {!($factor >= $kslew_low && $factor <= $kslew_high)} {
+            return -code error -errorcode {ILOT MODEL} [format "the large step %s at %.4g V/us, which takes %.4g times the tail current of %.4g uA into %.4g fF, outside %s to %s, so the two-pole model does not describe the block's slewing" \
+                $edge $slope $factor [expr {$itail * 1e6}] [expr {$cslew * 1e15}] $kslew_low $kslew_high]
+        }
+    }
+
+    # Sharpness of the pair's curve, so it passes through the current at a third of the sweep
+    # The model stretches the curve by kslew, so the point is taken in stretched units
+    # to keep the curve on the DC reading.
+    variable sweep_half
+    set drive [expr {$gm * $sweep_half / 3.0 / $itail}]
+    set share [expr {$isc_part_ua * 1e-6 / $itail}]
+    set sharpness [sharpness [expr {$drive / $kslew}] [expr {$share / $kslew}]]
 
     # Output capacitance that puts the dominant pole where the extracted loop has it
     set rout [expr {$gain / $gm}]
@@ -314,7 +386,7 @@ proc ::ilot::model::fit {figures corner} {
     }
     return [dict create \
         vdd [dict get $corner vdd] temp [dict get $corner temp] \
-        gain $gain pole1 $pole1 pole2 $pole2 gm $gm itail $itail sharpness $sharpness \
+        gain $gain pole1 $pole1 pole2 $pole2 gm $gm itail $itail kslew $kslew kfall $kfall sharpness $sharpness \
         cgs $cgs cgbp $cgbp cgbn $cgbn ctail $ctail cout $cout \
         vlow $swing_low_v vhigh $swing_high_v \
         idd [expr {$idd_ua * 1e-6 - $iref}] rbias [expr {$vbias_v / $iref}] \
@@ -330,7 +402,7 @@ proc ::ilot::model::verilog {block command source fitted} {
     variable clamp_softness
     variable fold_ratio
     variable fold_sharpness
-    set names {gain pole1 pole2 gm itail sharpness cgs cgbp cgbn ctail cout vlow vhigh idd rbias}
+    set names {gain pole1 pole2 gm itail kslew kfall sharpness cgs cgbp cgbn ctail cout vlow vhigh idd rbias}
     set text "// $command\n"
     append text "// Behavioural model of $block, fitted to runs of $source\n"
     append text "`include \"disciplines.vams\"\n`include \"constants.vams\"\n\n"
@@ -341,7 +413,7 @@ proc ::ilot::model::verilog {block command source fitted} {
     append text "    integer corner;\n"
     append text "    real supply, celsius, distance, nearest;\n"
     append text "    real [join $names {, }];\n"
-    append text "    real slope, rout, i0, u1, u2, i1, i2, drive, idiff, limited, x1, x2, q1, q2, xh, xl, sh, sl;\n\n"
+    append text "    real slope, rout, i0, u1, u2, i1, i2, ilimit, drive, x, idiff, limited, x1, x2, q1, q2, xh, xl, sh, sl;\n\n"
     append text "    analog begin\n"
 
     # Pick the nearest corner in supply and temperature
@@ -364,8 +436,9 @@ proc ::ilot::model::verilog {block command source fitted} {
     }
 
     # Fitted figures of each corner
-    append text "\n        // Gain (V/V), poles (Hz), transconductance (S), tail current (A), capacitances (F),\n"
-    append text "        // swing limits (V), supply current without the reference (A), reference load (ohm)\n"
+    append text "\n        // Gain (V/V), poles (Hz), transconductance (S), tail current (A), output current limit\n"
+    append text "        // over the tail current, capacitances (F), swing limits (V), supply current without\n"
+    append text "        // the reference (A), reference load (ohm)\n"
     set index 0
     foreach name [dict keys $fitted] {
         set values [dict get $fitted $name]
@@ -401,13 +474,18 @@ proc ::ilot::model::verilog {block command source fitted} {
         I(inp, vss) <+ ddt(cgbp * V(inp, vss));
         I(inn, vss) <+ ddt(cgbn * V(inn, vss));
 
-        // Split the pair's current by the fitted curve of the differential input
+        // Output current limit of the edge
+        // The extracted block slews with more current than its DC short-circuit current,
+        // so both limits below are raised by kslew or kfall while the small-signal slope is kept.
         drive = gm * V(inp, inn) / itail;
-        idiff = (i1 + i2) * drive / pow(1 + pow(abs(drive), sharpness), 1 / sharpness);
+        if (drive >= 0) ilimit = kslew * itail; else ilimit = kfall * itail;
+
+        // Split the pair's current by the fitted curve of the differential input
+        x = drive * itail / ilimit;
+        idiff = (i1 + i2) * (ilimit / itail) * x / pow(1 + pow(abs(x), sharpness), 1 / sharpness);
 
         // Limit the difference current to the folding current
-
-        limited = idiff / pow(1 + pow(abs(idiff) / ([number $fold_ratio] * itail), [number $fold_sharpness]), [number [expr {1.0 / $fold_sharpness}]]);
+        limited = idiff / pow(1 + pow(abs(idiff) / ([number $fold_ratio] * ilimit), [number $fold_sharpness]), [number [expr {1.0 / $fold_sharpness}]]);
 
         // Second pole, on a node that carries the current as a voltage across 10 kohm
         I(pole) <+ V(pole) / 1e4 - limited;
@@ -490,7 +568,7 @@ proc ::ilot::model::setup {build} {
     }
     return [dict create build $build sizing $sizing block $block limits $limits_file corners $corners \
         extracted $extracted library $library corner_params [lsort -unique $corner_params] \
-        folder [file join $build model]]
+        folder [file join $build model] netlist_digest [::sha2::sha256 -hex -file $extracted]]
 }
 
 # Write a generated bench deck into the model folder and return its file
@@ -509,6 +587,7 @@ proc ::ilot::model::deck_files {context benches} {
             slew {dict set files $bench [write_deck $folder slew [slew_deck $block]]}
             swing {dict set files $bench [write_deck $folder swing [swing_deck $block]]}
             fit {dict set files $bench [write_deck $folder fit [fit_deck $block]]}
+            step {dict set files $bench [write_deck $folder step [step_deck $block]]}
             default {
                 set file [file join $build xschem bench_$bench.spice]
                 if {![file isfile $file]} {
@@ -521,16 +600,84 @@ proc ::ilot::model::deck_files {context benches} {
     return $files
 }
 
+# Return the key of an extracted run's cache
+#
+# The deck and .spiceinit are hashed each on its own and the netlist once a
+# command, because tcllib's sha256 is plain Tcl and takes about 0.2 s for a
+# 37 kB netlist. The caller puts a placeholder for the netlist's path into the
+# deck, so a copy of the project (as sign-off makes for a fault) keeps its
+# caches, while the digest still ties them to the netlist's bytes.
+proc ::ilot::model::run_key {deck init netlist_digest} {
+    set parts [lmap text [list $deck $init] {::sha2::sha256 -hex -- [encoding convertto utf-8 $text]}]
+    return [::sha2::sha256 -hex -- "[join $parts \n]\n$netlist_digest\n"]
+}
+
+# Return the state of a run folder's cache and its figures
+#
+# The state is hit, missing, garbled or stale (another key). Only a hit that
+# holds every required figure gives figures.
+proc ::ilot::model::read_cache {folder key required} {
+    variable cache_file
+    set file [file join $folder $cache_file]
+    if {![file isfile $file]} {
+        return [list missing {}]
+    }
+    if {[catch {open $file r} channel]} {
+        return [list garbled {}]
+    }
+    set text [read $channel]
+    close $channel
+
+    # Check the key line, one finite figure a line, and the end line
+    set lines [split $text \n]
+    if {[lindex $lines end] ne "" || [lindex $lines end-1] ne "end"} {
+        return [list garbled {}]
+    }
+    if {![regexp {^sha256 ([0-9a-f]{64})$} [lindex $lines 0] -> stored]} {
+        return [list garbled {}]
+    }
+    set figures {}
+    foreach line [lrange $lines 1 end-2] {
+        if {![regexp {^([a-z_]\w*) (\S+)$} $line -> name value] || ![finite $value]} {
+            return [list garbled {}]
+        }
+        dict set figures $name $value
+    }
+    if {$stored ne $key} {
+        return [list stale {}]
+    }
+    foreach name $required {
+        if {![dict exists $figures $name]} {
+            return [list garbled {}]
+        }
+    }
+    return [list hit $figures]
+}
+
+# Write a run's key and figures into its folder's cache
+proc ::ilot::model::write_cache {folder key figures} {
+    variable cache_file
+    set text "sha256 $key\n"
+    dict for {name value} $figures {
+        append text "$name $value\n"
+    }
+    append text "end\n"
+
+    # Rename a whole file into place, so an interrupted write leaves no cache
+    set file [file join $folder $cache_file]
+    ::ilot::xschem::write_file $file.new $text
+    file rename -force $file.new $file
+}
+
 # Write one run folder of a bench at a corner, on the extracted netlist or on the model
 #
 # A model run leaves out the kit's library, which it does not use and which
-# takes about 9 s to load.
+# takes about 9 s to load. An extracted run whose cache holds its key keeps its
+# folder and carries the cached figures instead.
 proc ::ilot::model::prepare {context bench deck_file corner kind run_folder required osdi} {
     variable spiceinit
     dict with context {}
     lassign [::ilot::bench::read_deck $deck_file $block [dict keys [dict get $sizing cells]] $corner_params] title body
-    file delete -force $run_folder
-    file mkdir $run_folder
     set label "$kind [dict get $corner name]"
     if {$kind eq "model"} {
         set netlist [file join $build model ${block}_wrapper.spice]
@@ -541,18 +688,83 @@ proc ::ilot::model::prepare {context bench deck_file corner kind run_folder requ
         set text [::ilot::bench::deck $title "$bench at $label" $library $corner $extracted $body]
         set init $spiceinit
     }
+    set run [dict create bench $bench label $label corner [dict get $corner name] kind $kind \
+        folder $run_folder required $required]
+
+    # Look for a cached extracted run
+    if {$kind eq "extracted"} {
+        set key [run_key [string map [list $extracted <extracted>] $text] $init $netlist_digest]
+        lassign [read_cache $run_folder $key $required] state figures
+        dict set run key $key
+        dict set run cache $state
+        if {$state eq "hit"} {
+            dict set run figures $figures
+            return $run
+        }
+    }
+
+    # Write a fresh folder
+    file delete -force $run_folder
+    file mkdir $run_folder
     ::ilot::xschem::write_file [file join $run_folder .spiceinit] $init
     ::ilot::xschem::write_file [file join $run_folder bench.spice] $text
-    return [dict create bench $bench label $label corner [dict get $corner name] kind $kind \
-        folder $run_folder required $required]
+    return $run
+}
+
+# Return a run's progress line
+proc ::ilot::model::progress {head figures} {
+    set shown {}
+    dict for {name value} $figures {
+        lappend shown "$name = [format %.4g $value]"
+    }
+    return "$head [join $shown {, }]"
 }
 
 # Run the prepared runs through the pool, one worker a core, and return each outcome
+#
+# A cached run is not run again. Every extracted run that prints its figures
+# leaves them in its folder's cache.
 proc ::ilot::model::run {runs} {
-    set jobs [expr {min([processors], [llength $runs])}]
-    puts "model: [llength $runs] runs, $jobs at once"
+    set fresh {}
+    set outcomes {}
+    set index 0
+    foreach run $runs {
+        if {[dict exists $run figures]} {
+            lappend outcomes [list values [dict get $run figures]]
+        } else {
+            lappend outcomes {}
+            lappend fresh $index
+        }
+        incr index
+    }
+    set jobs [expr {min([processors], max([llength $fresh], 1))}]
+    set cached [expr {[llength $runs] - [llength $fresh]}]
+    puts "model: [llength $runs] runs, $cached taken from their caches, [llength $fresh] to run $jobs at once"
+
+    # Report the cached runs and the caches that could not be used
+    foreach run $runs outcome $outcomes {
+        set name "[dict get $run bench] [dict get $run label]"
+        if {[dict exists $run figures]} {
+            puts [progress "\[cached\] $name:" [lindex $outcome 1]]
+        } elseif {[dict exists $run cache] && [dict get $run cache] in {garbled stale}} {
+            puts "model: the cache of $name is [dict get $run cache], so the run is made again"
+        }
+    }
     flush stdout
-    return [::ilot::bench::run_all $runs $jobs]
+    if {[llength $fresh] == 0} {
+        return $outcomes
+    }
+
+    # Run the rest and cache what the extracted runs print
+    set made [::ilot::bench::run_all [lmap index $fresh {lindex $runs $index}] $jobs]
+    foreach index $fresh outcome $made {
+        lset outcomes $index $outcome
+        set run [lindex $runs $index]
+        if {[dict get $run kind] eq "extracted" && [lindex $outcome 0] eq "values"} {
+            write_cache [dict get $run folder] [dict get $run key] [lindex $outcome 1]
+        }
+    }
+    return $outcomes
 }
 
 # Write the model of a build from runs of its extracted netlist, and compile it
@@ -565,12 +777,12 @@ proc ::ilot::model::emit {build} {
     set command "tclsh ilot.tcl emit model [::ilot::bench::shown $build]"
     puts "model: fitting $block to [::ilot::bench::shown $extracted]"
 
-    # Run the ac, swing and fit benches on the extracted netlist at every corner
+    # Run the fit's benches on the extracted netlist at every corner
     set files [deck_files $context [dict keys $fit_figures]]
     set runs {}
     foreach bench [dict keys $fit_figures] {
         foreach corner $corners {
-            set run_folder [file join $folder fit $bench [dict get $corner name]]
+            set run_folder [file join $folder runs extracted $bench [dict get $corner name]]
             lappend runs [prepare $context $bench [dict get $files $bench] $corner extracted $run_folder \
                 [dict get $fit_figures $bench] ""]
         }
@@ -615,7 +827,7 @@ proc ::ilot::model::emit {build} {
 proc ::ilot::model::print_fit {fitted} {
     set columns {
         {gain "gain" 1 %9.1f} {pole1 "pole1 kHz" 1e-3 %9.2f} {pole2 "pole2 MHz" 1e-6 %9.1f}
-        {gm "gm mS" 1e3 %7.4f} {itail "tail uA" 1e6 %7.2f} {cgs "cgs fF" 1e15 %7.1f}
+        {gm "gm mS" 1e3 %7.4f} {itail "tail uA" 1e6 %7.2f} {kslew "kslew" 1 %6.3f} {kfall "kfall" 1 %6.3f} {cgs "cgs fF" 1e15 %7.1f}
         {cgbp "cgbp fF" 1e15 %7.1f} {cgbn "cgbn fF" 1e15 %7.1f} {ctail "ctail fF" 1e15 %8.1f}
         {cout "cout fF" 1e15 %7.1f} {cout_measured "(read)" 1e15 %7.1f}
         {vlow "vlow V" 1 %7.3f} {vhigh "vhigh V" 1 %7.3f} {idd "idd uA" 1e6 %7.2f}
@@ -711,6 +923,7 @@ proc ::ilot::model::limit_text {figure} {
 proc ::ilot::model::table {corners values} {
     variable contents
     set text [format "%-20s %-8s %12s %12s %12s %10s  %s\n" content corner extracted model error tolerance verdict]
+    set tsv "content\tcorner\textracted\tmodel\tunit\terror\ttolerance\tverdict\n"
     set failed {}
     set summary ""
     dict for {figure content} $contents {
@@ -725,6 +938,8 @@ proc ::ilot::model::table {corners values} {
             set shown [lmap value [list $extracted $model] {expr {[finite $value] ? [format %.4g $value] : "none"}}]
             append text [format "%-20s %-8s %12s %12s %12s %10s  %s\n" [dict get $content content] $corner \
                 {*}$shown [error_text $figure $error] [limit_text $figure] $verdict]
+            append tsv [join [list [dict get $content content] $corner {*}$shown [dict get $content unit] \
+                [error_text $figure $error] [limit_text $figure] $verdict] \t] \n
         }
         lassign [worst $figure $rows] corner - - error verdict
         append summary [format "%-20s worst at %-8s %12s  %s\n" [dict get $content content] $corner \
@@ -733,7 +948,7 @@ proc ::ilot::model::table {corners values} {
             lappend failed $figure
         }
     }
-    return [list "$text\n$summary" $failed]
+    return [list "$text\n$summary" $failed $tsv]
 }
 
 # Run every bench on the extracted netlist and on the model at every corner, and judge each figure
@@ -746,6 +961,7 @@ proc ::ilot::model::check {build} {
     set va [file join $folder $block.va]
     set osdi [file join $folder $block.osdi]
     set wrapper [file join $folder ${block}_wrapper.spice]
+    file delete -force [file join $folder check.tsv]
     if {![file isfile $va]} {
         fail [::ilot::bench::shown $va] "no model (run tclsh ilot.tcl emit model [::ilot::bench::shown $build] first)"
     }
@@ -758,13 +974,13 @@ proc ::ilot::model::check {build} {
     # One folder a run: each bench, corner and netlist
     set files [deck_files $context $check_benches]
     set runs {}
-    foreach bench $check_benches {
-        set required [dict keys [dict filter $contents script {figure content} {
-            expr {[dict get $content bench] eq $bench}
-        }]]
-        foreach corner $corners {
-            foreach kind {extracted model} {
-                set run_folder [file join $folder check $kind $bench [dict get $corner name]]
+    foreach kind {extracted model} {
+        foreach bench $check_benches {
+            set required [dict keys [dict filter $contents script {figure content} {
+                expr {[dict get $content bench] eq $bench}
+            }]]
+            foreach corner $corners {
+                set run_folder [file join $folder runs $kind $bench [dict get $corner name]]
                 lappend runs [prepare $context $bench [dict get $files $bench] $corner $kind $run_folder $required $osdi]
             }
         }
@@ -791,9 +1007,14 @@ proc ::ilot::model::check {build} {
             lappend errors $detail
         }
     }
-    lassign [table [lmap corner $corners {dict get $corner name}] $values] text failed
+    lassign [table [lmap corner $corners {dict get $corner name}] $values] text failed tsv
     puts ""
     puts -nonewline $text
+
+    # Keep the table for the datasheet, with the verdict
+    set verdict [expr {[llength $failed] == 0 && [llength $errors] == 0 ? "PASS" : "FAIL"}]
+    ::ilot::xschem::write_file [file join $folder check.tsv] \
+        "# Written by: tclsh ilot.tcl check model [::ilot::bench::shown $build]\n# verdict: $verdict\n$tsv"
     foreach error $errors {
         puts "model: run failed: $error"
     }

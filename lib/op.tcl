@@ -9,6 +9,8 @@ namespace eval ::ilot::op {
     variable end ilot_op_end
     # Saturation margin on |Vds| - |Vdsat|, and the supply current tolerance
     variable margin 0.05
+    # Least |Vgs| - |Vth| of a MOS capacitor, so it holds its full oxide capacitance
+    variable cap_margin 0.2
     variable tolerance 0.10
 }
 
@@ -46,6 +48,7 @@ proc ::ilot::op::devices {file sizing cell {path ""} {scope x1}} {
             type $type \
             stack $stack \
             judged $judged \
+            capacitor [expr {[dict exists $device use] && [dict get $device use] eq "capacitor"}] \
             vector [string tolower "m.$scope.x$name.msky130_fd_pr__$type"]]
     }
     dict for {name instance} [::ilot::xschem::instances $body] {
@@ -197,13 +200,28 @@ proc ::ilot::op::region {values temp} {
     return [expr {$weak ? "weak" : "sat"}]
 }
 
+# Return the region of a MOS capacitor: inverted with its gate at least cap_margin past Vth, else depleted
+proc ::ilot::op::capacitor_region {values} {
+    variable cap_margin
+    if {abs([dict get $values vgs]) - abs([dict get $values vth]) < $cap_margin} {
+        return depleted
+    }
+    return inverted
+}
+
 # Return the table rows of a corner, with the region of each device
 proc ::ilot::op::rows {devices measured temp} {
     set rows {}
     foreach device $devices {
         set name [dict get $device name]
         set values [dict get $measured devices $name]
-        set region [expr {[dict get $device judged] ? [region $values $temp] : "stack"}]
+        if {![dict get $device judged]} {
+            set region stack
+        } elseif {[dict get $device capacitor]} {
+            set region [capacitor_region $values]
+        } else {
+            set region [region $values $temp]
+        }
         lappend rows [dict create name $name role [dict get $device role] region $region \
             margin [expr {abs([dict get $values vds]) - abs([dict get $values vdsat])}] \
             gm_us [expr {1e6 * abs([dict get $values gm])}] \
@@ -241,7 +259,7 @@ proc ::ilot::op::report {sizing corner devices measured temp} {
         }
         switch -- [dict get $row region] {
             stack {incr skipped}
-            triode {lappend failed [dict get $row name]}
+            triode - depleted {lappend failed [dict get $row name]}
         }
     }
     lassign [judge_supply $sizing $corner [dict get $measured idd_ua]] supply_pass supply_text
@@ -250,7 +268,7 @@ proc ::ilot::op::report {sizing corner devices measured temp} {
     set verdict "$corner: [expr {$pass ? "PASS" : "FAIL"}], $judged devices judged"
     append verdict ", $skipped stack members below the top not judged"
     if {[llength $failed] > 0} {
-        append verdict ", out of saturation: [join $failed {, }]"
+        append verdict ", out of saturation or depleted: [join $failed {, }]"
     }
     append verdict ", $supply_text"
     append text "$verdict\n"

@@ -9,6 +9,8 @@ namespace eval ::ilot::ota {
     variable captured ""
     variable pair_cache {}
     variable pi 3.14159265358979
+    # Bypass of vbpc over the PMOS cascodes' gate capacitance
+    variable bypass_ratio 3.0
 }
 
 foreach library {sizing limits spec lut} {
@@ -514,6 +516,7 @@ proc ::ilot::ota::size_bias {spec plan} {
     say "PMOS cascode bias below vdd, needed" $needed V
     lassign [pick_stack p $corner $bias_l $finger [list [dict get $plan unit_n]] $needed $limit] count
     dict set plan pbias [dict create l $bias_l count $count]
+    set plan [size_bypass $plan $corner $cascode $needed]
 
     set needed [expr {[vgs_for n $corner [dict get $plan ncasc l] [width $plan ncasc] $cascode 0.6 $mirror] + $mirror}]
     say "mirror drain, window" [format "%.3f to %.3f" $mirror_low $mirror_high] V
@@ -523,6 +526,29 @@ proc ::ilot::ota::size_bias {spec plan} {
     lassign [pick_stack n $corner $bias_l $finger [list $unit [expr {2 * $unit}]] $needed $limit] count option
     dict set plan nbias [dict create l $bias_l count $count]
     dict set plan nbias_source [dict create l [dict get $plan fold l] fingers [expr {$option + 1}]]
+    return $plan
+}
+
+# Size the MOS capacitor from the PMOS cascode bias to vdd, in rows as long as a folding source
+#
+# The cascodes' gates couple every swing of the folding nodes into vbpc, which
+# the weak bias stack restores only over tens of ns. The capacitor holds at
+# least three times their gate capacitance, so a kick shrinks to a quarter.
+proc ::ilot::ota::size_bypass {plan corner cascode vsg} {
+    variable bypass_ratio
+    set finger [dict get $plan finger]
+    set l [dict get $plan fold l]
+    set gates [expr {2 * [dict get [carrying p $corner [dict get $plan pcasc l] [width $plan pcasc] $cascode 0.6 0.5] cgg]}]
+    set unit [dict get [point p $corner $l $finger $vsg 0.02 0] cgg]
+    set fingers [expr {int(ceil($bypass_ratio * $gates / $unit))}]
+    set per_row [dict get $plan fold fingers]
+    set rows [expr {($fingers + $per_row - 1) / $per_row}]
+    say "PMOS cascode gates on vbpc" [expr {$gates * 1e15}] fF
+    say "vbpc bypass, needed" [expr {$bypass_ratio * $gates * 1e15}] fF "$fingers fingers at $l um"
+
+    # Fill each row, which costs no area
+    say "vbpc bypass, drawn" [expr {$rows * $per_row * $unit * 1e15}] fF "$rows rows of $per_row fingers"
+    dict set plan bypass [dict create l $l fingers $per_row count $rows]
     return $plan
 }
 
@@ -848,6 +874,11 @@ proc ::ilot::ota::devices {plan} {
     apply $entry $pf pdiode_cascode mpdc {d vbp g vbpc s knee b vdd}
     apply $entry $nf pbias_sink mpsink {d vbpc g vbn s vss b vss}
     apply $entry $pf nbias_source mnsrc {d vbnc g vbp s vdd b vdd}
+
+    # Bypass of vbpc, one device a row
+    for {set index 1} {$index <= [dict get $plan bypass count]} {incr index} {
+        apply $entry $pf bypass mbypass$index {d vdd g vbpc s vdd b vdd} {use capacitor}
+    }
 
     # Series stacks, numbered from the rail
     foreach {role kind type rail gate bulk} [list pbias p $pf vdd vbpc vdd nbias n $nf vss vbnc vss] {

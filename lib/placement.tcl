@@ -100,7 +100,12 @@ proc ::ilot::placement::floorplan {sizing cell} {
     set devices [dict get $body devices]
     set rows {}
 
-    # PMOS bias at the top: the cascoded diode, the NMOS cascode's source and the PMOS cascode's stack
+    # Bypass of vbpc at the top, one row each
+    foreach name [names $devices bypass] {
+        lappend rows [row $body $name p [list {dummy 1} [list $name [dict get $devices $name nf]] {dummy 1}]]
+    }
+
+    # PMOS bias below it: the cascoded diode, the NMOS cascode's source and the PMOS cascode's stack
     set slots {{dummy 1}}
     foreach role {pdiode pdiode_cascode nbias_source pbias} {
         foreach name [names $devices $role] {

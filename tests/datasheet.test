@@ -389,6 +389,39 @@ test datasheet-6.13 {an input of the bench run that changed since is named} -bod
     list $unchanged [llength $changed] [string match "`*/bench_changed/build/rx_icmfb/sizing.tcl` (changed)" [lindex $changed 0]]
 } -result {{} 1 1}
 
+puts "reading the model check's table for the Views section"
+
+# Write a model check table into a build's model folder
+proc place_check {build text} {
+    file mkdir [file join $build model]
+    spill [file join $build model check.tsv] $text
+}
+
+set check_head "# Written by: tclsh ilot.tcl check model build/rx_icmfb\n# verdict: PASS\ncontent\tcorner\textracted\tmodel\tunit\terror\ttolerance\tverdict\n"
+
+test datasheet-7.1 {the Views section gives the model check's rows at tt and ss_hot only} -body {
+    set build [file join [makeDirectory views_good] rx_icmfb]
+    place_check $build "${check_head}UGB\ttt\t100.7\t100.4\tMHz\t-0.28 %\t5 %\tPASS\nUGB\tss_hot\t84.52\t84.27\tMHz\t-0.30 %\t5 %\tPASS\nUGB\tff_cold\t111.8\t111.4\tMHz\t-0.37 %\t5 %\tPASS\n"
+    set lines [split [::ilot::datasheet::views_section $build rx_icmfb signoff] \n]
+    list [llength [lsearch -all -glob $lines "| UGB |*"]] [expr {[lsearch -exact $lines "| UGB | ss_hot | 84.52 | 84.27 | MHz | -0.30 % | 5 % | PASS |"] >= 0}] \
+        [llength [lsearch -all -glob $lines "*ff_cold*"]] [llength [lsearch -all -glob $lines "Ndut vdd vss ibias inp inn out rx_icmfb_model"]]
+} -result {2 1 0 1}
+
+test datasheet-7.2 {without a model check a sign-off datasheet fails and a bench datasheet says so} -body {
+    set build [file join [makeDirectory views_none] rx_icmfb]
+    file mkdir $build
+    list [message_of {::ilot::datasheet::views_section $build rx_icmfb signoff}] \
+        [string match "*has not been checked in this build*" [::ilot::datasheet::views_section $build rx_icmfb bench]]
+} -match glob -result {{*check.tsv: no model check of this build (run tclsh ilot.tcl check model *)} 1}
+
+test datasheet-7.3 {a model check table with a short row or without its verdict fails} -body {
+    set build [file join [makeDirectory views_bad] rx_icmfb]
+    place_check $build "${check_head}UGB\ttt\t100.7\n"
+    set short [message_of {::ilot::datasheet::views_section $build rx_icmfb signoff}]
+    place_check $build [string map {"# verdict: PASS\n" ""} "${check_head}UGB\ttt\t100.7\t100.4\tMHz\t-0.28 %\t5 %\tPASS\n"]
+    list $short [message_of {::ilot::datasheet::views_section $build rx_icmfb signoff}]
+} -match glob -result {{*check.tsv: line 4 is not a row of eight columns: UGB	tt	100.7} {*check.tsv: has no verdict line}}
+
 puts "writing a whole datasheet of the case sizing on its schematic (op, two ac runs and one cmstep run)"
 
 test datasheet-5.1 {the writer replaces the datasheet, with its tables and four small plots} -body {
@@ -405,6 +438,7 @@ test datasheet-5.1 {the writer replaces the datasheet, with its tables and four 
     file mkdir [file join $build bench offset tt_s1]
     spill [file join $build bench offset tt_s1 bench.spice] "* offset at tt_s1\n.include $netlist\n.end\n"
     spill [file join $build bench values.csv] $csv
+    place_check $build "${check_head}UGB\ttt\t100.7\t100.4\tMHz\t-0.28 %\t5 %\tPASS\n"
 
     set page [::ilot::datasheet::write $build $tree]
     set text [slurp $page]
@@ -419,8 +453,9 @@ test datasheet-5.1 {the writer replaces the datasheet, with its tables and four 
         [expr {[lsearch -glob $lines "| `xpair.m1` | nfet_g5v0d10v5 | pair | 112 | 0.5 | 28 | * |"] > 0}] \
         [string match "*These runs use the schematic, because no extracted netlist exists*" $text] \
         [string match "*come from the bench command's last run*" $text] \
-        $plots $small [expr {abs($table / $op - 1) < 0.05}]
-} -result {1 1 1 1 1 1 {rx_icmfb_cmstep.png rx_icmfb_gm_id.png rx_icmfb_loop.png rx_icmfb_offset.png} {1 1 1 1} 1}
+        $plots $small [expr {abs($table / $op - 1) < 0.05}] \
+        [expr {[lsearch -exact $lines "| UGB | tt | 100.7 | 100.4 | MHz | -0.28 % | 5 % | PASS |"] > [lsearch -exact $lines "## Views"]}]
+} -result {1 1 1 1 1 1 {rx_icmfb_cmstep.png rx_icmfb_gm_id.png rx_icmfb_loop.png rx_icmfb_offset.png} {1 1 1 1} 1 1}
 
 puts "writing the datasheet of the same build again from a bench summary alone, on a fake ngspice"
 

@@ -165,7 +165,7 @@ test model-5.1 {the emitted gain and dominant pole at tt agree with the hand cal
         [format %.1f [expr {$pole1 / 1e3}]]
 } -result {1 1 63.4}
 
-test model-5.2 {the output current limit is the tail current read from both signs} -body {
+test model-5.2 {the tail current is the short-circuit current averaged over both signs} -body {
     set fitted [::ilot::model::fit [tt_figures] [tt_corner]]
     format %.2f [expr {[dict get $fitted itail] * 1e6}]
 } -result 92.68
@@ -174,6 +174,84 @@ test model-5.3 {two writes of the same fit give the same bytes} -body {
     set fitted [dict create tt [::ilot::model::fit [tt_figures] [tt_corner]]]
     string equal [::ilot::model::verilog rx_icmfb cmd source $fitted] [::ilot::model::verilog rx_icmfb cmd source $fitted]
 } -result 1
+
+puts "model: the output current limit against a hand calculation"
+
+# The captured tt runs read a large-step slope of 95.156 V/us, a short-circuit
+# current of 92.435 and -92.932 uA (tail 92.684 uA), and input capacitances of
+# 176.258, 172.237 and 191.408 fF. The gate capacitance is 176.258 + 172.237 - 191.408
+# = 157.087 fF, so inn's gate-to-bulk part is 172.237 - 157.087/2 = 93.694 fF. With
+# the 1 pF load and 75.891 fF read at out the output holds 1169.58 fF, and
+# kslew = 95.156e6 * 1169.58e-15 / 92.684e-6 = 1.2008. Half or twice the tail current
+# would give 2.40 or 0.60, and the whole of inn's capacitance in place of its
+# gate-to-bulk part 1.272.
+test model-5.4 {kslew at tt agrees with the hand calculation} -body {
+    set fitted [::ilot::model::fit [tt_figures] [tt_corner]]
+    format %.4f [dict get $fitted kslew]
+} -result 1.2008
+
+# Return the fit error, or "no error", of the tt figures with a large-step slope that gives factor
+proc fit_at_kslew {factor} {
+    set slope [expr {$factor * 92.683595e-6 / 1169.58449e-15 / 1e6}]
+    set figures [dict replace [tt_figures] step_rise_vus $slope]
+    message_of {::ilot::model::fit $figures [tt_corner]}
+}
+
+test model-5.5 {kslew 0.801 is kept and 0.799 refused} -body {
+    list [fit_at_kslew 0.801] [fit_at_kslew 0.799]
+} -match glob -result {{no error} {*0.799 times the tail current*outside 0.8 to 1.3*}}
+
+test model-5.6 {kslew 1.299 is kept and 1.301 refused} -body {
+    list [fit_at_kslew 1.299] [fit_at_kslew 1.301]
+} -match glob -result {{no error} {*1.301 times the tail current*outside 0.8 to 1.3*}}
+
+# The falling edge of the same run reads 62.949 V/us. The model's tail node falls with
+# the output and its 519.18 fF (710.59 fF out of vss less 191.41 fF common mode) take
+# 519.18e-15 * 62.949e6 = 32.68 uA of the tail, so
+# kfall = 62.949e6 * 1169.58e-15 / (92.684e-6 - 32.68e-6) = 1.2270. Without the tail
+# node's share it would read 0.794, and with the branch current in place of the tail 5.39.
+test model-5.4b {kfall at tt agrees with the hand calculation} -body {
+    set fitted [::ilot::model::fit [tt_figures] [tt_corner]]
+    format %.4f [dict get $fitted kfall]
+} -result 1.2270
+
+# Return the fit error, or "no error", of the tt figures with a falling slope that gives factor
+proc fit_at_kfall {factor} {
+    set slope [expr {$factor * 92.683595e-6 / (1169.58449e-15 + $factor * 519.1844e-15) / 1e6}]
+    set figures [dict replace [tt_figures] step_fall_vus $slope]
+    message_of {::ilot::model::fit $figures [tt_corner]}
+}
+
+test model-5.6b {kfall 0.801 and 1.299 are kept, 0.799 and 1.301 refused} -body {
+    list [fit_at_kfall 0.801] [fit_at_kfall 0.799] [fit_at_kfall 1.299] [fit_at_kfall 1.301]
+} -match glob -result {{no error} {*falls at*0.799 times the tail current*outside 0.8 to 1.3*} {no error} {*falls at*1.301 times*}}
+
+test model-5.7 {the written model raises both current limits by kslew or kfall, not the slope} -body {
+    set fitted [::ilot::model::fit [tt_figures] [tt_corner]]
+    set text [::ilot::model::verilog rx_icmfb cmd source [dict create tt $fitted]]
+    regexp {kslew = ([0-9.e+-]+);} $text -> kslew
+    regexp {kfall = ([0-9.e+-]+);} $text -> kfall
+    list [format %.4f $kslew] [format %.4f $kfall] \
+        [regexp {if \(drive >= 0\) ilimit = kslew \* itail; else ilimit = kfall \* itail;} $text] \
+        [regexp {x = drive \* itail / ilimit;} $text] [regexp {1\.1 \* ilimit} $text]
+} -result {1.2008 1.2270 1 1 1}
+
+test model-5.9 {the stretched pair curve still reads the DC current at a third of the sweep} -body {
+    set fitted [::ilot::model::fit [tt_figures] [tt_corner]]
+    dict with fitted {}
+    set x [expr {$gm * 0.1 / $itail / $kslew}]
+    format %.2f [expr {$itail * $kslew * $x / (1 + $x ** $sharpness) ** (1.0 / $sharpness) * 1e6}]
+} -result 66.68
+
+test model-5.8 {a step log without step_rise_vus fails its parse} -body {
+    set file [makeFile "vstart = 1.149951e+00\nvtop = 2.149319e+00\nNote: Simulation executed from .control section\n" step_no_slope.log]
+    message_of {::ilot::bench::parse $file [slurp $file] [dict get $::ilot::model::fit_figures step]}
+} -match glob -result {*step_no_slope.log: no value printed for the figure 'step_rise_vus'}
+
+test model-5.8b {a step log with the rising slope only fails its parse on the falling one} -body {
+    set file [makeFile "step_rise_vus = 9.515570e+01\nNote: Simulation executed from .control section\n" step_rise_only.log]
+    message_of {::ilot::bench::parse $file [slurp $file] [dict get $::ilot::model::fit_figures step]}
+} -match glob -result {*step_rise_only.log: no value printed for the figure 'step_fall_vus'}
 
 puts "model: compile with openvaf and run in ngspice"
 
@@ -233,5 +311,75 @@ test model-6.3 {a model that openvaf can't compile fails naming the file} -body 
     set va [spill [file join $folder broken.va] "module broken(a); inout a; electrical a; analog begin I(a) <+ ; end endmodule\n"]
     message_of {::ilot::model::compile $va [file join $folder broken.osdi]}
 } -match glob -result {*broken.va: openvaf failed*}
+
+puts "model: the cache of an extracted run"
+
+# Return the context of a build with a stand-in netlist, its model folder made
+proc cache_context {name} {
+    set build [make_build $name 1]
+    spill [file join [file dirname $build] extracted rx_icmfb.spice] \
+        ".subckt rx_icmfb vdd vss ibias inp inn out\nRout out vss 1e6\n.ends\n"
+    set context [::ilot::model::setup $build]
+    file mkdir [dict get $context folder]
+    return $context
+}
+
+# Prepare the tt swing run of a context on the extracted netlist
+proc prepare_swing {context} {
+    set deck [dict get [::ilot::model::deck_files $context swing] swing]
+    set folder [file join [dict get $context folder] runs extracted swing tt]
+    ::ilot::model::prepare $context swing $deck [tt_corner] extracted $folder {swing_low_v swing_high_v} ""
+}
+
+test model-7.1 {an equal key takes the figures from the cache and runs nothing} -body {
+    set context [cache_context cache_equal]
+    set first [prepare_swing $context]
+    ::ilot::model::write_cache [dict get $first folder] [dict get $first key] {swing_low_v 1.446405e-02 swing_high_v 3.284093e+00}
+    set again [prepare_swing $context]
+    list [dict get $first cache] [dict get $again cache] [::ilot::model::run [list $again]]
+} -result {missing hit {{values {swing_low_v 1.446405e-02 swing_high_v 3.284093e+00}}}}
+
+test model-7.2 {one changed byte of the netlist makes the run again} -body {
+    set context [cache_context cache_netlist]
+    set first [prepare_swing $context]
+    ::ilot::model::write_cache [dict get $first folder] [dict get $first key] {swing_low_v 1.446405e-02 swing_high_v 3.284093e+00}
+    set netlist [dict get $context extracted]
+    spill $netlist [string map {1e6 2e6} [slurp $netlist]]
+    set again [prepare_swing [::ilot::model::setup [dict get $context build]]]
+    list [dict get $again cache] [dict exists $again figures] \
+        [file exists [file join [dict get $again folder] figures.cache]] [file exists [file join [dict get $again folder] bench.spice]]
+} -result {stale 0 0 1}
+
+test model-7.2b {a copy of the build in another folder keeps its cache} -body {
+    set context [cache_context cache_moved]
+    set first [prepare_swing $context]
+    ::ilot::model::write_cache [dict get $first folder] [dict get $first key] {swing_low_v 1.446405e-02 swing_high_v 3.284093e+00}
+    set top [file dirname [dict get $context build]]
+    set copy [file join [file dirname $top] cache_moved_copy]
+    file delete -force $copy
+    file copy $top $copy
+    set again [prepare_swing [::ilot::model::setup [file join $copy rx_icmfb]]]
+    file delete -force $copy
+    list [dict get $again cache] [dict get $again figures]
+} -result {hit {swing_low_v 1.446405e-02 swing_high_v 3.284093e+00}}
+
+test model-7.3 {a cache cut short, with a broken key line or a word for a number makes the run again} -body {
+    set context [cache_context cache_garbled]
+    set states {}
+    foreach {figures before after} {
+        {swing_low_v 1.446405e-02 swing_high_v 3.284093e+00} "end\n" ""
+        {swing_low_v 1.446405e-02 swing_high_v 3.284093e+00} "sha256 " "sha256"
+        {swing_low_v 1.446405e-02 swing_high_v none} "" ""
+    } {
+        set first [prepare_swing $context]
+        ::ilot::model::write_cache [dict get $first folder] [dict get $first key] $figures
+        set file [file join [dict get $first folder] figures.cache]
+        if {$before ne ""} {
+            spill $file [string map [list $before $after] [slurp $file]]
+        }
+        lappend states [dict get [prepare_swing $context] cache]
+    }
+    set states
+} -result {garbled garbled garbled}
 
 finish

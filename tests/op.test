@@ -111,7 +111,13 @@ test op-2.4 {a PMOS margin is taken on magnitudes, 0.049 V failing and 0.051 V p
 
 test op-2.5 {a device in triode that is not in a stack fails, naming it} -body {
     verdict_of triode.out
-} -result {0 {tt: FAIL, 3 devices judged, 1 stack members below the top not judged, out of saturation: mn, idd_ua 100.0 against 100.0 predicted (+0.0 %)}}
+} -result {0 {tt: FAIL, 3 devices judged, 1 stack members below the top not judged, out of saturation or depleted: mn, idd_ua 100.0 against 100.0 predicted (+0.0 %)}}
+
+test op-2.7 {a MOS capacitor 0.21 V past Vth is inverted and 0.19 V past it is depleted, PMOS on magnitudes} -body {
+    list [::ilot::op::capacitor_region {vgs -1.21 vth -1.0 vds 0 vdsat 0.1}] \
+        [::ilot::op::capacitor_region {vgs -1.19 vth -1.0 vds 0 vdsat 0.1}] \
+        [::ilot::op::capacitor_region {vgs 1.21 vth 1.0 vds 0 vdsat 0.1}]
+} -result {inverted depleted inverted}
 
 test op-2.6 {a stack top in triode fails} -body {
     set file [file join [makeDirectory stack_top] top.out]

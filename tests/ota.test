@@ -246,6 +246,20 @@ proc two_width_set {} {
     return $dir
 }
 
+# The rx_icmfb cascodes at ss_hot (18 fingers of 4 um at 0.8 um, 52.5 uA each) put
+# 2 x 82 fF of gate on vbpc. Three times that is 494 fF, and a 4 um finger at 2 um
+# holds 20.8 fF at 1.8 V, so 24 fingers are needed: two rows of a folding source's 20.
+test ota-11.1 {the vbpc bypass holds three times the cascode gates and fills whole rows} -body {
+    ::ilot::ota::load_tables [file join $root luts] 4 [dict get $spec corners]
+    set plan [dict create finger 4 fold {l 2.0 fingers 20} pcasc {l 0.8 fingers 18}]
+    set ::ilot::ota::quiet 1
+    set narrow [dict get [::ilot::ota::size_bypass $plan ss_hot 52.5e-6 1.8] bypass]
+    dict set plan fold fingers 30
+    set wide [dict get [::ilot::ota::size_bypass $plan ss_hot 52.5e-6 1.8] bypass]
+    set ::ilot::ota::quiet 0
+    list $narrow $wide
+} -result {{l 2.0 fingers 20 count 2} {l 2.0 fingers 30 count 1}}
+
 test ota-10.1 {two specifications of different finger widths size from one table set, each from its own width} -body {
     set dir [two_width_set]
     set before [lmap file [glob -directory $dir */*/*.lut] {list $file [file mtime $file] [file size $file]}]

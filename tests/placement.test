@@ -138,6 +138,17 @@ test placement-3.6 {a matched role with one device fails} -body {
     ::ilot::placement::floorplan $broken rx_icmfb
 } -returnCodes error -result {the block has 1 devices of the matched role 'pcasc', not two}
 
+test placement-3.8 {each bypass device of vbpc takes a row of its own at the top, on the vdd track} -body {
+    set bypassed $block
+    foreach name {mbypass1 mbypass2} {
+        dict set bypassed cells rx_icmfb devices $name [dict create type pfet_g5v0d10v5 role bypass \
+            w 80 wf 4 nf 20 l 2.0 m 1 pins {d vdd g vbpc s vdd b vdd} use capacitor]
+    }
+    set rows [::ilot::placement::floorplan $bypassed rx_icmfb]
+    list [lmap row [lrange $rows 0 2] {devices [dict get $row slots]}] \
+        [dict get [lindex $rows 0] tracks] [dict get [lindex $rows 0] above] [dict get [lindex $rows 0] kind]
+} -result {{{dummy mbypass1 dummy} {dummy mbypass2 dummy} {dummy mpd mpdc mnsrc mpbias1 mpbias2 mpbias3 mpbias4 mpbias5 mpbias6 dummy}} vdd vbpc p}
+
 test placement-3.7 {an odd matched device fails} -body {
     ::ilot::placement::matched_rows 9
 } -returnCodes error -result {a matched device needs an even count of fingers, not '9'}

@@ -37,9 +37,11 @@ bash .ci/install && make test
 | `tclsh ilot.tcl check sizing FILE` | reads a sizing file and reports its first fault | built |
 | `tclsh ilot.tcl check library build/library.gds build/rx_icmfb build/lrx_icmfb` | merges the blocks' GDS into one library with KLayout, and fails on a cell without its block's chip prefix or on one name with two different contents | built |
 | `tclsh ilot.tcl bench build/B -corners {tt ss ff} -mc N -seed S` | runs the testbenches over corners and mismatch samples, on the extracted netlist when one exists | built |
+| `tclsh ilot.tcl emit model build/B` | fits the Verilog-A model to runs of the extracted netlist and compiles it with OpenVAF | built |
+| `tclsh ilot.tcl check model build/B` | runs each bench on the extracted netlist and on the model at every corner and holds each content to its tolerance | built |
 | `tclsh ilot.tcl report build/B ?-check?` | compares the sizer's predictions with ngspice on the schematic; without `-check` it then writes the datasheet from the last sign-off run, or from the last bench command when no sign-off run exists | built |
 
-`make` builds every specification in `specs/` into `build/BLOCK/`, each with its own `signoff/BLOCK.limits.toml`: the specification check, the sizer, the schematic, the layout, the guard-ring and port checks, the operating point and the prediction check, and then merges the blocks' GDS into `build/library.gds`. A new block needs only its specification, its locked limits and its sign-off configuration, and `make BLOCKS=rx_icmfb` builds one block alone. Each step also has a target of its own for one block (`make layout-lrx_icmfb`). `make report` signs off every configuration and then writes each block's datasheet. `make luts` rebuilds the tables in place from every specification, and `make check-luts` rebuilds them under `build/luts/` and compares them with the committed ones, as CI does. A command that fails prints one line naming the file and the cause, exits non-zero, and leaves the earlier results in place.
+`make` builds every specification in `specs/` into `build/BLOCK/`, each with its own `signoff/BLOCK.limits.toml`: the specification check, the sizer, the schematic, the layout, the guard-ring and port checks, the operating point, the prediction check, the extraction with `signoff extract`, the behavioural model and its check against the extracted netlist, and then merges the blocks' GDS into `build/library.gds`. A new block needs only its specification, its locked limits and its sign-off configuration, and `make BLOCKS=rx_icmfb` builds one block alone. Each step also has a target of its own for one block (`make layout-lrx_icmfb`). `make report` signs off every configuration and then writes each block's datasheet. `make luts` rebuilds the tables in place from every specification, and `make check-luts` rebuilds them under `build/luts/` and compares them with the committed ones, as CI does. A command that fails prints one line naming the file and the cause, exits non-zero, and leaves the earlier results in place.
 
 ## Specification file
 
@@ -76,7 +78,7 @@ The columns are `id_w` (A/µm), `gm_id`, `gm_gds`, `cgg_w` and `cdd_w` (F/µm), 
 
 Each binding row is judged at its worst corner against its limit less the specification's design margin (a 50 dB gain row needs 52.25 dB at 4.5 %, a 250 µA supply row 238.75 µA). A candidate that fails the first screen shows the figures of those two corners only. The grid holds 256 candidates at most. `make sizing` screened the 80 candidates of `specs/rx_icmfb.tcl` in 15.8 s, solved one in full, and took 31.0 s in all on one core.
 
-The block is a folded cascode with an NMOS input pair. The reference current sunk by `ibias` runs through two stacked NMOS diodes (`mrefc` on `mref`), which give the mirror gate `vbn` and the cascode gate of the NMOS-to-PMOS transfer device. The transfer current feeds a PMOS diode (`mpd`) whose own cascode (`mpdc`) holds it at the folding sources' drain voltage, so the folding current follows the finger ratio at every corner. The cascode gates `vbpc` and `vbnc` come from diode-connected series stacks of one-finger devices, which act as one long device of low W/L, because a single 4 µm finger would need about 25 µA to reach the 1.7 V that `vbpc` needs.
+The block is a folded cascode with an NMOS input pair. The reference current sunk by `ibias` runs through two stacked NMOS diodes (`mrefc` on `mref`), which give the mirror gate `vbn` and the cascode gate of the NMOS-to-PMOS transfer device. The transfer current feeds a PMOS diode (`mpd`) whose own cascode (`mpdc`) holds it at the folding sources' drain voltage, so the folding current follows the finger ratio at every corner. The cascode gates `vbpc` and `vbnc` come from diode-connected series stacks of one-finger devices, which act as one long device of low W/L, because a single 4 µm finger would need about 25 µA to reach the 1.7 V that `vbpc` needs. Such a stack is a weak source, and the gates of both PMOS cascodes couple every swing of the folding nodes into `vbpc`. In a read of the extracted block at tt, `vbpc` moved by up to 100 mV and recovered over tens of ns, which added a slow tail to the settling. `vbpc` is therefore bypassed to `vdd` by a PMOS capacitor (`mbypass1`, …), gate on `vbpc` and source, drain and body on `vdd`, in inversion at every corner. The sizer gives it at least three times the cascodes' gate capacitance from the tables and fills whole rows as long as a folding source. For `rx_icmfb` that is 165 fF of cascode gates, 494 fF needed and 830 fF drawn (two rows of 20 fingers at L = 2 µm), and the `cm_settle` row at ss_hot went from 17.7 ns to 16.1 ns in sign-off. `make op` judges such a capacitor by its gate, which must lie at least 0.2 V past Vth.
 
 | Check | Source |
 |---|---|
@@ -111,6 +113,7 @@ Both candidates give the same device sizes, because gm/ID 12 and 15 both leave t
 | `mpd`, `mpdc` | PMOS diode and its cascode, 5 µA | pfet | 1 | 2.0, 0.8 | 4.4, 8.1 |
 | `mpsink`, `mpbias1` to `mpbias6` | `vbpc` sink and stack, 5 µA | nfet, pfet | 1 each | 1.2 | |
 | `mnsrc`, `mnbias1` to `mnbias7` | `vbnc` source and stack, 10 µA | pfet, nfet | 2, 1 each | 2.0, 1.2 | |
+| `mbypass1`, `mbypass2` | `vbpc` bypass, 830 fF | pfet | 20 each | 2.0 | |
 
 The predictions that the same run writes are below. The UGB is the loop's in unity feedback into the specification's `cload` (1 pF) plus the block's own output and input capacitance, and the settling time is the single-pole estimate of a full read. The sizer counts the wiring that `signoff extract` finds in the block's layout (see below).
 
@@ -144,6 +147,7 @@ The settling row and the supply row pull against each other. At 85 °C the pair'
 | `mmirp`, `mmirn` | mirror | nfet | 4 | 1.2 |
 | `mref`, `mrefc` | reference diodes, 10 µA | nfet | 4 | 1.2 |
 | `mpbias1` to `mpbias8`, `mnbias1` to `mnbias8` | cascode bias stacks | pfet, nfet | 1 each | 1.2 |
+| `mbypass1` | `vbpc` bypass, 662 fF | pfet | 32 | 2.0 |
 
 With a 10 % design margin no candidate passes in full (36.26 ns against 36 ns and 180.6 µA against 180 µA), and at 9.5 % the settling still misses, so the specification carries 9 %. The sizer reads this block's UGB about 6 % high (see the prediction check), so after extraction the UGB keeps 4.7 % and the settling 6.2 %. `doc/studies/closing_the_table.md` records each attempt, and [`doc/datasheets/lrx_icmfb.md`](doc/datasheets/lrx_icmfb.md) is its datasheet.
 
@@ -178,7 +182,7 @@ Each device is 28 fingers of 4 µm at L = 0.5 µm (W·L = 56 µm²), as the size
 
 ## Layout of the block
 
-The block is drawn flat in Magic around the pair cell. Magic's generated device cells are renamed after the block (`sky130_fd_pr__nfet_g5v0d10v5_3396QM` becomes `rx_icmfb_nfet_g5v0d10v5_3396QM`), so every cell of a block's GDS carries its chip prefix and the GDS of several chips merge into one library. The devices stand in rows, each row in its own closed ring of taps (p+ to `vss` for NMOS, n+ in an n-well to `vdd` for PMOS), with one shorted dummy finger at each end. From the top, the rows are the PMOS bias, the two rows of folding sources (ABBA over BAAB), the two rows of PMOS cascodes (AB over BA), the pair, the mirror beside the NMOS cascodes (each ABBA), the tail, the reference and the NMOS bias stack. The PMOS cascodes sit next to the pair, so the folding nodes run over four rows only.
+The block is drawn flat in Magic around the pair cell. Magic's generated device cells are renamed after the block (`sky130_fd_pr__nfet_g5v0d10v5_3396QM` becomes `rx_icmfb_nfet_g5v0d10v5_3396QM`), so every cell of a block's GDS carries its chip prefix and the GDS of several chips merge into one library. The devices stand in rows, each row in its own closed ring of taps (p+ to `vss` for NMOS, n+ in an n-well to `vdd` for PMOS), with one shorted dummy finger at each end. From the top, the rows are the bypass of `vbpc` (one row a device), the PMOS bias, the two rows of folding sources (ABBA over BAAB), the two rows of PMOS cascodes (AB over BA), the pair, the mirror beside the NMOS cascodes (each ABBA), the tail, the reference and the NMOS bias stack. The PMOS cascodes sit next to the pair, so the folding nodes run over four rows only.
 
 Inside a row, each source and drain net has its own metal2 track over the diffusion (five at most on a 4 µm finger), each gate net a track beyond the gate pads, and the series devices of a stack are bridged on metal1. The tracks run left into a channel of vertical metal3 spines, one for each net that leaves a row. The pair's ports reach their spines on metal4. The signal spines (`fold_p`, `fold_n`, `out`, `mirror`) lie nearest the rows, at twice the spine pitch. The block's ports are labelled at the top of their spines.
 
@@ -193,7 +197,7 @@ Inside a row, each source and drain net has its own metal2 track over the diffus
 | `inn` | 41.3 fF | 15.1 fF to `inp` | 32 fF |
 | `inp` | 44.0 fF | 15.1 fF to `inn` | 32 fF |
 
-With the first allowances the sizer predicted a phase margin of 67.6° to 69.9° before extraction. With the extracted wiring it predicts 63.7° to 66.0°, and the sizes stay as they were, so the specification now carries the extracted figures. `out` couples 0.64 fF to `inn`. The block is 76.48 by 103.39 µm (7921.4 µm² in sign-off), four times the 2000 µm² of the stretch row, because every row has its own ring, the folding sources are 2 µm long, and the spine channel takes about 18 µm of the width.
+With the first allowances the sizer predicted a phase margin of 67.6° to 69.9° before extraction. With the extracted wiring it predicts 63.7° to 66.0°, and the sizes stay as they were, so the specification now carries the extracted figures. `out` couples 0.64 fF to `inn`. The block is 76.48 by 121.36 µm (9295.8 µm² in sign-off), 4.6 times the 2000 µm² of the stretch row, because every row has its own ring, the folding sources are 2 µm long, the spine channel takes about 18 µm of the width, and the two bypass rows take 18 µm of the height. The wiring figures above were extracted before the bypass rows were added.
 
 ## Testbenches
 
@@ -229,32 +233,45 @@ Without `-check`, `report` then writes the datasheet [`doc/datasheets/rx_icmfb.m
 
 ## Views
 
-Each signed-off block is handed over with its views, committed under `views/` and compared by sign-off's `rebuilt` check with the ones that a fresh build writes. The first line of each names the command that made it. `make views` copies a fresh build's symbol and LEF into `views/`.
+Each signed-off block is handed over with its views, committed under `views/` and compared by sign-off's `rebuilt` check with the ones that a fresh build writes. The first line of each names the command that made it. `make views` copies a fresh build's symbol, LEF and model into `views/`.
 
 | View | Made by | Checked by |
 |---|---|---|
 | `BLOCK.sym` | `tclsh ilot.tcl emit xschem build/BLOCK` | netlisted by xschem in every build, and `rebuilt` |
 | `BLOCK.lef` | Magic's `lef write -hide` in `ilot_layout.tcl`: the ports on their metal3 spines, everything else as obstruction | sign-off's `lef` check against the layout, and `rebuilt` |
-| `BLOCK.va` (not yet handed over) | `tclsh ilot.tcl emit model build/BLOCK`, from runs of the extracted netlist | `tclsh ilot.tcl check model build/BLOCK` |
+| `BLOCK.va` | `tclsh ilot.tcl emit model build/BLOCK`, from runs of the extracted netlist | `tclsh ilot.tcl check model build/BLOCK` in every `make`, and `rebuilt` |
 
 | Block | LEF size |
 |---|---|
-| `rx_icmfb` | 76.48 by 103.39 µm |
-| `lrx_icmfb` | 103.96 by 103.39 µm |
+| `rx_icmfb` | 76.48 by 121.36 µm |
+| `lrx_icmfb` | 103.96 by 112.38 µm |
 
-The behavioural model is not handed over yet. `tclsh ilot.tcl emit model build/BLOCK` writes `build/BLOCK/model/BLOCK.va` from runs of the extracted netlist (`signoff extract` first): for each sign-off corner the DC gain, a dominant and a second pole that give the extracted UGB and phase margin, the tail current as the output current limit, the output swing limits, the input capacitances and the supply current. The model picks its corner at run time from V(vdd, vss) and the temperature. OpenVAF compiles it in about 0.3 s into `BLOCK.osdi`, which ngspice loads with `osdi` in the run folder's `.spiceinit` (`pre_osdi` there is not a command under `set ngbehavior=hsa`). `tclsh ilot.tcl check model build/BLOCK` runs the benches on the extracted netlist and on the model at every corner. In its run of `a88d898`'s blocks the gain, UGB, supply current and swing agree, but the slew rate and the `cmstep` settling do not.
+### Behavioural model
 
-| Content | Tolerance | `rx_icmfb` | `lrx_icmfb` |
-|---|---|---|---|
-| DC gain | 1 dB | within 2e-5 dB | within 2e-5 dB |
-| UGB | 5 % | −0.28 to −0.36 % | −0.38 to −0.89 % |
-| Supply current | 5 % | 0.00 % | 0.00 % |
-| Output swing limits | 50 mV | +6.2 and −2.7 mV | +6.7 and −2.7 mV |
-| Slew rate, rising | 10 % | −10.3 to −11.7 % | −15.2 to −17.0 % |
-| Slew rate, falling | 10 % | −11.9 to −15.8 % | −2.6 to −5.6 % |
-| `cmstep` settling | 10 % | −17.7 to −18.5 % | −18.7 to −21.0 % |
+`tclsh ilot.tcl emit model build/BLOCK` writes `build/BLOCK/model/BLOCK.va` from runs of the extracted netlist (`make model-BLOCK` runs `signoff extract` first). For each sign-off corner the model holds the DC gain, a dominant and a second pole that give the extracted UGB and phase margin, the tail current, the output current limit of each edge, the output swing limits, the input capacitances, the tail node's capacitance and the supply current. It picks its corner at run time from V(vdd, vss) and the temperature. The input pair is a pair of exponential branches around a tail node, so the tail node's charge and the pair's gate charge move as in the block.
 
-The model settles too fast because the extracted block has a slow tail that it lacks. A run of the extracted `rx_icmfb` at tt shows the PMOS cascode bias `vbpc` kicked by about −11 mV in a read, and it recovers with a time constant of about 20 ns, because only the 5 µA diode stack drives the gates of both PMOS cascodes. That tail sets the 15 ns of settling at tt (1.66, 0.48 and 0.27 mV at 12, 16 and 20 ns). A model of it needs an internal bias node with its own fit, and the bias itself could be made stiffer. `cmstep` took 62.4 s on the extracted netlist and 0.16 s on the model at tt. Until both agree, `check model` is not run by `make`, the model is not committed under `views/`, and `ilot:verilog_a` stays in `signoff/pending`.
+The output current limits come from a 1 V step in unity feedback on the extracted netlist. The block slews with about 1.2 times its DC short-circuit current, because the folding sources carry more than the tail and the mirror node lags, so the fit takes the mean slope between 30 and 70 % of each edge times the output node's capacitance. On the falling edge the model's tail node falls with the output and takes part of the tail current, and the fit counts that share. A factor outside 0.8 to 1.3 of the tail current stops the fit, because the model would then not describe the block.
+
+OpenVAF compiles the model in about 0.2 s into `BLOCK.osdi`, which ngspice loads with `osdi` in the run folder's `.spiceinit` (`pre_osdi` there is not a command under `set ngbehavior=hsa`). The datasheet's Views section shows how to load it.
+
+`tclsh ilot.tcl check model build/BLOCK` runs each bench on the extracted netlist and on the model at every sign-off corner, prints one table of extracted, model and error for each content, writes it to `build/BLOCK/model/check.tsv` for the datasheet, and fails when any content is outside its tolerance or any run gives no value. The slew bench's 0.6 V step and 10 to 90 % reading differ from the fit's 1 V step and 30 to 70 % reading, so the slew rate is held to a measurement of its own. In the `make check-model` run of this release every content passed at every corner. These are the worst errors.
+
+| Content | Bench on both | Tolerance | `rx_icmfb` | `lrx_icmfb` |
+|---|---|---|---|---|
+| DC gain | `ac` | 1 dB | +2e-5 dB | +2e-5 dB |
+| UGB | `ac` | 5 % | −0.37 % (ff_cold) | −0.69 % (ff_cold) |
+| Phase margin | `ac` | 5° | −0.66° (ff_cold) | −0.42° (ff_hot) |
+| Supply current | operating point of `ac` | 5 % | 0.00 % | 0.00 % |
+| Slew rate, rising | a 0.6 V step in unity feedback, 10 to 90 % | 10 % | −2.43 % (ss_hot) | −8.33 % (ss_hot) |
+| Slew rate, falling | the same | 10 % | −7.18 % (ff_hot) | −5.99 % (ff_hot) |
+| Output swing, low and high | DC sweep of the differential input | 50 mV | +6.0 mV and −2.7 mV | +6.7 mV and −2.7 mV |
+| Read settling | `cmstep` | 10 % | −8.83 % (tt) | −7.70 % (ss_cold) |
+
+The model settles a little faster than the block in every corner, and the margin on `cmstep` is thin. Before `vbpc` was bypassed, the block's settling had a slow tail from that bias line, and the model read 18 to 21 % fast. `cmstep` moves with the output current limit too: with the limit halved by the planted fault below, the read settling error of `rx_icmfb` moved by about 10 points.
+
+Each run on the extracted netlist keeps its printed figures in its folder (`figures.cache`), keyed by the SHA-256 of its deck, its `.spiceinit` and the netlist's bytes, with the netlist's path left out of the key so that a copy of the project keeps the cache. `emit` and `check` share the `ac` and swing runs, and a second run after a change to the model writer only runs the model. A cache that is missing, cut short or of another key is run again. The key does not cover the kit's model files or the ngspice version. On two cores `emit` then `check` took 213 s and 125 s for `rx_icmfb` and 340 s and 261 s for `lrx_icmfb` from cold, and under 2 s each when warm (helper measurements on `taskset -c 0,1`, before the bypass).
+
+The planted fault `model_slew_halved` (`tests/faults/model_slew_halved.patch`) makes the writer take the output current limit from the pair's branch current instead of the tail current. Sign-off applies it, writes the model again and runs `check model`, which must fail on both slew rows.
 
 ## Sign-off
 
