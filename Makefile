@@ -3,15 +3,20 @@
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SIZER := lib/ota.tcl lib/spec.tcl lib/lut.tcl lib/sizing.tcl lib/limits.tcl lib/run.tcl $(wildcard luts/*/*/*.lut)
+SIZER := topologies/folded_cascode/sizer.tcl topologies/delta_vbe/sizer.tcl lib/spec.tcl lib/lut.tcl lib/pnp.tcl lib/sizing.tcl lib/limits.tcl lib/run.tcl \
+	$(wildcard luts/*/*/*.lut)
 
 # Build every block that has a specification, or only those named (make BLOCKS=rx_icmfb)
 BLOCKS ?= $(notdir $(basename $(wildcard specs/*.tcl)))
 BUILDS := $(addprefix build/,$(BLOCKS))
 
+# Sort the blocks by the topology line of their specifications: the sensors have no layout yet
+SENSORS := $(notdir $(basename $(shell grep -l '^topology delta_vbe' $(addprefix specs/,$(addsuffix .tcl,$(BLOCKS))) /dev/null)))
+OTAS := $(filter-out $(SENSORS),$(BLOCKS))
+
 .PHONY: all spec sizing xschem layout check-layout op check-predictions model check-model views bench library report test signoff lock clean
 
-all: check-layout op check-predictions check-model library
+all: $(addprefix check-layout-,$(OTAS)) $(addprefix op-,$(OTAS)) check-predictions $(addprefix check-model-,$(OTAS)) library
 
 # Hold each specification to its locked limits
 spec: $(addprefix spec-,$(BLOCKS))
@@ -22,7 +27,7 @@ spec-%:
 # Size each block from its specification and the lookup tables
 build/%/sizing.tcl: specs/%.tcl signoff/%.limits.toml $(SIZER)
 	tclsh ilot.tcl check spec specs/$*.tcl signoff/$*.limits.toml
-	tclsh ilot.tcl size ota -spec specs/$*.tcl -topology folded_cascode -out build/$*
+	tclsh ilot.tcl size $(if $(filter $*,$(SENSORS)),tsense -spec specs/$*.tcl -topology delta_vbe,ota -spec specs/$*.tcl -topology folded_cascode) -out build/$*
 
 sizing: $(addsuffix /sizing.tcl,$(BUILDS))
 
@@ -33,19 +38,19 @@ xschem-%: build/%/sizing.tcl
 	tclsh ilot.tcl emit xschem build/$*
 
 # Draw the layout of each block
-layout: $(addprefix layout-,$(BLOCKS))
+layout: $(addprefix layout-,$(OTAS))
 
 layout-%: build/%/sizing.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) ilot_layout.tcl build/$* </dev/null
 
-check-layout: $(addprefix check-layout-,$(BLOCKS))
+check-layout: $(addprefix check-layout-,$(OTAS))
 
 check-layout-%: xschem-% layout-%
 	tclsh ilot.tcl check guard_ring build/$*
 	tclsh ilot.tcl check pins build/$*
 
 # Check the operating point of each block at two corners
-op: $(addprefix op-,$(BLOCKS))
+op: $(addprefix op-,$(OTAS))
 
 op-%: xschem-%
 	tclsh ilot.tcl op build/$* -corners 'tt ss_hot'
@@ -53,17 +58,20 @@ op-%: xschem-%
 # Compare the sizer's predictions with the schematic at two corners
 check-predictions: $(addprefix check-predictions-,$(BLOCKS))
 
-check-predictions-%: op-%
+$(addprefix check-predictions-,$(OTAS)): check-predictions-%: op-%
+$(addprefix check-predictions-,$(SENSORS)): check-predictions-%: xschem-%
+
+check-predictions-%:
 	tclsh ilot.tcl report build/$* -check
 
 # Write each block's behavioural model from its extracted netlist, and hold the model to that netlist
-model: $(addprefix model-,$(BLOCKS))
+model: $(addprefix model-,$(OTAS))
 
 model-%: xschem-% layout-%
 	signoff extract signoff/$*.toml $*
 	tclsh ilot.tcl emit model build/$*
 
-check-model: $(addprefix check-model-,$(BLOCKS))
+check-model: $(addprefix check-model-,$(OTAS))
 
 check-model-%: model-% xschem-%
 	tclsh ilot.tcl check model build/$*
@@ -71,14 +79,14 @@ check-model-%: model-% xschem-%
 # Copy each block's built symbol, LEF and model into views/, which sign-off compares with a fresh build
 views: xschem layout model
 	@mkdir -p views
-	@for block in $(BLOCKS); do \
+	@for block in $(OTAS); do \
 		cp build/$$block/xschem/$$block.sym build/$$block/layout/$$block.lef build/$$block/model/$$block.va views/ || exit 1; \
 		echo "views: copied the symbol, LEF and model of $$block"; \
 	done
 
 # Merge the blocks' GDS into one library, which fails on a clash of cell names
 library: layout
-	tclsh ilot.tcl check library build/library.gds $(BUILDS)
+	tclsh ilot.tcl check library build/library.gds $(addprefix build/,$(OTAS))
 
 # Run the testbenches over corners and mismatch
 bench: $(addprefix bench-,$(BLOCKS))

@@ -1,13 +1,16 @@
 # ilot-sizer command line
 
 set ilot_root [file dirname [file normalize [info script]]]
-foreach source {sizing placement guard_ring xschem spec op lut ota pins bench report library model} {
+foreach source {sizing placement guard_ring xschem spec op lut pins bench report library} {
     source [file join $ilot_root lib $source.tcl]
+}
+foreach source {sizer model} {
+    source [file join $ilot_root topologies folded_cascode $source.tcl]
 }
 
 set ilot_usage {
     {lut    "lut build -specs {specs/*.tcl} -out luts/ ?-jobs N? | lut build -device D -finger_width W -L {0.5 0.8 1.2} -tables {tt_27 ss_0 ss_85} -out luts/ ?-jobs N? | lut compare DIR_A DIR_B" ""}
-    {size   "size ota -spec S -topology folded_cascode -out build/B ?-luts luts?" ""}
+    {size   "size ota -spec S -topology folded_cascode -out build/B ?-luts luts? | size tsense -spec S -topology delta_vbe -out build/B ?-luts luts?" ""}
     {emit   "emit xschem build/B | emit model build/B" ""}
     {check  "check sizing FILE | check guard_ring build/B | check pins build/B | check spec SPEC LIMITS | check library OUT.gds build/A ?build/B ...? | check model build/B" ""}
     {op     "op build/B -corners {tt ss_hot} ?-limits signoff/rx_icmfb.limits.toml?" ""}
@@ -91,7 +94,12 @@ proc ilot_main {arguments} {
             }
         }
         size {
-            ::ilot::ota::main $rest
+            if {[lindex $rest 0] eq "tsense"} {
+                source [file join $::ilot_root topologies delta_vbe sizer.tcl]
+                ::ilot::tsense::main [lrange $rest 1 end]
+            } else {
+                ::ilot::ota::main $rest
+            }
         }
         bench {
             ::ilot::bench::main $rest

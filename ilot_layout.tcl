@@ -4,6 +4,9 @@ set ilot_root [file dirname [file normalize [info script]]]
 foreach source {sizing placement draw} {
     source [file join $ilot_root lib $source.tcl]
 }
+foreach source {floorplan layout} {
+    source [file join $ilot_root topologies folded_cascode $source.tcl]
+}
 
 # Stop Magic with one line and an exit code
 proc ilot_fail {message} {

@@ -92,7 +92,7 @@ Two covering runs exist now, the study decks ``ngspice -b doc/studies/reset_resi
      - A read that corrected a full vstep leaves ``out`` about 0.3 V from vcm. A unity-gain reset then drives both C_CM, both C_SNS and C_in, and settles with τ = C/gm of about 4 ns once the error falls under I_tail/gm. After the 5 ns slot about 0.1 V stays on C_SNS, and the next common mode starts as far off. Read phases follow every 25 ns, and ``cmstep`` started from a finished reset, so no row saw it.
      - serious
      - C_SNS is reset from vcm by switches. When the read ends the read switches open, so C_CM leaves ``out``, and ``inn``, ``out`` and both ADC input nodes of the channel are tied to vcm for 4 ns, with 0.5 ns of non-overlap on each side. C_SNS then stores no offset, so the common mode rests at vcm plus about 1.13 times the OTA's input error, which the ``offset`` row bounds.
-     - The study deck (exists). With 500 Ω switches the reset from vcm leaves 94 µV on C_SNS, 26 µV on the nodes and −35 µV on ``inn``, which a hand calculation of the two coupled R·C modes puts at 99, 28 and −36 µV. A unity-gain reset in the same 4 ns leaves 107 mV on C_SNS. Read B, which follows a 20 ns read of A and the reset slot, settles in 16.7 ns. The ``cmstep`` bench judges a read that follows a 20 ns read and the reset slot; on the extracted block that read settles in 17.7 ns at ``ss_hot``, the longer of the two reads.
+     - The study deck (exists). With 500 Ω switches the reset from vcm leaves 94 µV on C_SNS, 26 µV on the nodes and −35 µV on ``inn``, which a hand calculation of the two coupled R·C modes puts at 99, 28 and −36 µV. A unity-gain reset in the same 4 ns leaves 107 mV on C_SNS. Read B, which follows a 20 ns read of A and the reset slot, settles in 16.7 ns. The ``cmstep`` bench judges a read that follows a 20 ns read and the reset slot; on the extracted block that read settles in 16.1 ns at ``ss_hot`` with ``vbpc`` bypassed (17.7 ns before), the longer of the two reads.
    * - 12
      - Opening the read switch before ``out`` is tied to vcm leaves each channel's C_CM floating from one read to the next, so it keeps the charge of every read. With +vstep at every read, ``out`` walks away from vcm by about vstep a read, and a 3 mV offset alone walks it by a few millivolts a read.
      - serious
@@ -128,6 +128,16 @@ The third review took up the sensor, the sizer's search, the second chip, the sh
      - Severity
      - Fix in the design
      - Covered by
+   * - 16
+     - A one-stage PMOS-input core OTA drives the PMOS mirror gate, which must sit at vdd − VSG (2.18 V at tt, 2.60 V at ff, 70 °C), while its output can't rise above its tail node (1.7 to 1.95 V). The loop does not regulate: 5.6 µA instead of 1.5 µA at tt, 15.3 µA and 53 µA of supply at ff, 70 °C.
+     - serious
+     - The OTA drives an NMOS device (``mnd``) that sinks the current of a PMOS diode, and the diode sets the mirror gate. The sizer checks the OTA's output range against the driver's gate voltage at every corner and at 0, 27 and 70 °C. The OTA's tail runs at half the core current.
+     - The sizer's output-range table (least room 0.53 V, at ff, 70 °C, in the ``make`` run of the change that sized the sensor). The prediction check holds the core current at tt, 27 °C, to 1.501 µA predicted against 1.503 µA simulated. In sign-off the ``startup`` row is met on the schematic at every corner (1.18 to 2.05 µA) and the supply stretch row at 7.03 µA at worst (ff).
+   * - 17
+     - In the kit's models ΔVBE is 57.1 mV at 27 °C (the ideal law gives 53.8) and extrapolates to zero near 14 K. α chosen to make VBE + α·ΔVBE flat leaves −1.4 to +1.9 °C at tt after the trim, and a prediction from kT/q·ln 8 misses the 5 % check on a correct design.
+     - serious
+     - ΔVBE is predicted as VBE(I) − VBE(I/8) from the PNP table. α and A are fitted together at tt over 0 to 70 °C for the least error, with A set so that the reading is exact at the trim temperature before any trim, because the trim's term in ΔVBE otherwise trades α against A.
+     - The sizer prints 57.15 mV against 53.78 mV from the ideal law, and zero near 13.9 K. The fit gives α = 9.325 and A = 713.9 K with 0.065 °C at most at tt. The prediction check holds ΔVBE at 27 °C to 57.15 mV against 57.15 mV on the schematic. In sign-off the ``trim_error`` stretch row is met at 0.065 °C at worst (ss). ``tests/tsense.test`` recovers a straight law's α and A within 0.1 % (``tsense-1.1``) and recomputes the sweep bench's trimmed error at 0 °C by hand from the runs of all three corners, where a trim of the wrong sign moves ss and ff by more than 0.5 °C (``tsense-2.3``).
    * - 18
      - ``check model`` compared gain and UGB, which are fitted, and the phase margin, which the second pole is placed to match, so all three agree by construction. ``cmstep`` moves only 1.7 to 3.4 % when the output current limit is halved, doubled or removed, inside its 10 % band. The swing limits are never reached, and a supply current 1000 times off is never compared.
      - serious
@@ -138,11 +148,16 @@ The third review took up the sensor, the sizer's search, the second chip, the sh
      - serious
      - Tables are keyed by device, finger width, process and temperature (``luts/nfet_g5v0d10v5/w4/ss_85.lut``), and the header repeats the key. One table set is built from the union of every specification's lengths, temperatures and finger widths, and a header that disagrees with its path is refused.
      - ``tests/lut.test`` builds the plan of two specifications of 4 and 5 µm fingers and different length grids, in which no table path is written twice and each width holds its own union of lengths (``lut-8.3`` and ``lut-8.4``), writes every planned table with a stand-in simulator (``lut-8.6``), and refuses a table filed under another width, process or temperature than its header names (``lut-2.8b`` and ``lut-2.8c``). ``tests/ota.test`` loads both widths for the sizer from one set without touching either (``ota-10.1``) and refuses a finger width or temperature that no table holds, naming the ``lut build`` to run (``ota-10.2`` and ``ota-10.3``). CI rebuilds the committed set and compares it with ``make check-luts``.
+   * - 20
+     - ngspice does not scale the kit's ``res_xhigh_po`` body by its card's tc1 and tc2: 38.17 kΩ at 0 °C and 38.16 kΩ at 70 °C against 40.4 and 34.0 kΩ from the card. Supply current at ff, 70 °C reads 9.5 µA in simulation and about 10.6 µA with the card's coefficients.
+     - minor
+     - The sizer budgets the supply current with the card's coefficients applied by hand, and prints it beside the simulated one. The readout does not depend on R.
+     - The sizer's supply table: at tt the card gives 40.47 kΩ at 0 °C and 34.06 kΩ at 70 °C for the drawn 38.07 kΩ, and at ff, 70 °C the supply current reads 7.14 µA as ngspice simulates it and 7.95 µA with the card's coefficients. ``tests/tsense.test`` compares the card's value at 0 and 70 °C with a hand calculation (``tsense-3.2``), close enough to catch a swapped tc1 or a doubled tc2.
    * - 21
      - The sensor needs MOS tables at 70 °C and a PNP table, which the OTA's five corners don't give, so ``size tsense`` would stop on a missing table in every CI run.
      - minor
      - ``make luts`` builds the union of every specification's processes and temperatures, and the PNP table.
-     - ``make luts`` and ``make check-luts`` build the union of every specification in ``specs/``, so the second chip's 70 °C corners gave the committed set its ``ss_70`` and ``ff_70`` tables, from which ``lrx_icmfb`` is sized and which CI rebuilds and compares. ``tests/lut.test`` plans a 70 °C specification next to the receive chip's (``lut-8.3``), and the sizer and the reader refuse a specification at 60 °C, which no table holds, naming the ``lut build`` to run (``ota-10.2`` and ``lut-8.7``). The PNP table comes with the sensor, a later issue.
+     - ``make luts`` and ``make check-luts`` build the union of every specification in ``specs/``, so the second chip's 70 °C corners gave the committed set its ``ss_70`` and ``ff_70`` tables, from which ``lrx_icmfb`` is sized and which CI rebuilds and compares. ``tests/lut.test`` plans a 70 °C specification next to the receive chip's (``lut-8.3``), and the sizer and the reader refuse a specification at 60 °C, which no table holds, naming the ``lut build`` to run (``ota-10.2`` and ``lut-8.7``). The PNP tables of tt, ss and ff (0 to 70 °C by 5 °C) and the MOS tables at 0, 27 and 70 °C of the sensor's processes are built by the same ``make luts`` from ``specs/probe_tsense.tcl``, and every table that the OTAs were signed off from stayed byte for byte the same. ``tests/pnp.test`` holds the PNP table to a direct ngspice operating point.
    * - 22
      - A second chip's block signed off at five corners and 40 samples adds sign-off time, and the first budget (25 minutes for one OTA) would have put CI over 60 minutes.
      - minor

@@ -33,6 +33,7 @@ namespace eval ::ilot::lut {
     variable usage_specs "tclsh ilot.tcl lut build -specs {specs/*.tcl} -out luts/ ?-jobs N?"
     variable usage_single "tclsh ilot.tcl lut build -device D -finger_width W -L {0.5 0.8 1.2} -tables {tt_27 ss_0 ss_85} -out luts/ ?-jobs N?"
     variable usage_compare "tclsh ilot.tcl lut compare DIR_A DIR_B"
+    variable usage_pnp "tclsh ilot.tcl lut build -device pnp_05v5 -processes {tt ss ff} -temps {0 5 70} -out luts/ ?-jobs N?"
 
     # Start times of the running sweeps, the rows read from the finished ones and the reads still waiting, by pool index
     variable begun
@@ -54,8 +55,9 @@ proc ::ilot::lut::fail {file message} {
 proc ::ilot::lut::usage {} {
     variable usage_specs
     variable usage_single
+    variable usage_pnp
     variable usage_compare
-    return "usage: $usage_specs | $usage_single | $usage_compare"
+    return "usage: $usage_specs | $usage_single | $usage_pnp | $usage_compare"
 }
 
 # Return the gate voltages of the sweep
@@ -169,7 +171,7 @@ proc ::ilot::lut::single_plan {device width lengths names} {
     }
     set plan {}
     foreach process [lsort [dict keys $temps]] {
-        lappend plan [dict create device $device width $width process $process \
+        lappend plan [dict create kind mos device $device width $width process $process \
             temps [lsort -real [dict keys [dict get $temps $process]]] lengths [lsort -real $shortest] users {}]
     }
     return $plan
@@ -180,18 +182,17 @@ proc ::ilot::lut::single_plan {device width lengths names} {
 # and of their process and temperature pairs, and each process one run.
 proc ::ilot::lut::spec_plan {files} {
     variable here
+    variable root
     variable devices
 
-    # Load the sizer for its lengths here and not above, because the sizer loads this file
+    # Load the specification reader
     if {[info commands ::ilot::spec::read] eq ""} {
         source [file join $here spec.tcl]
-    }
-    if {[info commands ::ilot::ota::lengths] eq ""} {
-        source [file join $here ota.tcl]
     }
 
     set lengths [dict create]
     set users [dict create]
+    set pnp_users [dict create]
     foreach file $files {
         set spec [::ilot::spec::read $file]
         if {![dict exists $spec targets design finger_width]} {
@@ -200,17 +201,64 @@ proc ::ilot::lut::spec_plan {files} {
         if {[catch {finger_width [dict get $spec targets design finger_width]} width]} {
             fail $file $width
         }
-        dict for {device wanted} [::ilot::ota::lengths $spec] {
+        set corners [dict create]
+        dict for {corner body} [dict get $spec corners] {
+            if {[catch {temperature [dict get $body temp]} temp]} {
+                fail $file "corner $corner: $temp"
+            }
+            dict set corners $corner [list [dict get $body process] $temp]
+        }
+        # Load each sizer for its lengths here and not above, because each sizer loads this file
+        switch -- [dict get $spec topology] {
+            folded_cascode {
+                if {[info commands ::ilot::ota::lengths] eq ""} {
+                    source [file join [file dirname $here] topologies folded_cascode sizer.tcl]
+                }
+                set wanted [::ilot::ota::lengths $spec]
+                set temps {}
+            }
+            delta_vbe {
+                set sizer [file join $root topologies delta_vbe sizer.tcl]
+                if {[info commands ::ilot::tsense::lengths] eq ""} {
+                    if {![file isfile $sizer]} {
+                        fail $file "needs the sensor sizer $sizer for its lengths, and there is no such file"
+                    }
+                    source $sizer
+                }
+                if {[catch {::ilot::tsense::lengths $spec} wanted]} {
+                    fail $file $wanted
+                }
+                set temps [sweep_ends $file $spec]
+            }
+            default {
+                fail $file "has topology [dict get $spec topology], which has no table plan"
+            }
+        }
+        dict for {device device_lengths} $wanted {
             if {![dict exists $devices $device]} {
                 fail $file "needs device $device, which has no tables (known: [join [dict keys $devices] {, }])"
             }
             set key [list $device $width]
-            dict lappend lengths $key {*}$wanted
-            dict for {corner body} [dict get $spec corners] {
-                if {[catch {temperature [dict get $body temp]} temp]} {
-                    fail $file "corner $corner: $temp"
+            dict lappend lengths $key {*}$device_lengths
+
+            # Leave the sensor's corners off the header, so a table that it shares with an OTA keeps its bytes
+            dict for {corner pair} $corners {
+                lassign $pair process temp
+                if {[dict get $spec topology] eq "delta_vbe"} {
+                    foreach sweep_temp [lsort -unique -real [list {*}$temps $temp]] {
+                        dict lappend users $key [list $process $sweep_temp "" $file]
+                    }
+                } else {
+                    dict lappend users $key [list $process $temp $corner $file]
                 }
-                dict lappend users $key [list [dict get $body process] $temp $corner $file]
+            }
+        }
+
+        # Sweep one unit of the PNP over the whole sweep at each process
+        if {[dict get $spec topology] eq "delta_vbe"} {
+            set grid [::ilot::pnp::sweep_temps [dict get $spec sweep]]
+            dict for {corner pair} $corners {
+                dict lappend pnp_users [lindex $pair 0] {*}$grid
             }
         }
     }
@@ -230,14 +278,41 @@ proc ::ilot::lut::spec_plan {files} {
             set named [dict create]
             foreach user [dict get $by_process $process] {
                 lassign $user process temp corner file
-                if {![dict exists $named $temp] || "$corner of $file" ni [dict get $named $temp]} {
+                if {$corner ne "" && (![dict exists $named $temp] || "$corner of $file" ni [dict get $named $temp])} {
                     dict lappend named $temp "$corner of $file"
                 }
             }
-            lappend plan [dict create device $device width $width process $process temps $temps lengths $union users $named]
+            lappend plan [dict create kind mos device $device width $width process $process temps $temps lengths $union users $named]
         }
     }
+    if {[dict size $pnp_users] > 0} {
+        dict for {process temps} $pnp_users {
+            lappend plan {*}[::ilot::pnp::single_plan $process [lsort -unique -real $temps]]
+        }
+        set plan [lsort -command compare_runs $plan]
+    }
     return $plan
+}
+
+# Return the temperatures at both ends of a sensor's sweep
+proc ::ilot::lut::sweep_ends {file spec} {
+    set temps {}
+    foreach end {from to} {
+        if {[catch {temperature [dict get $spec sweep $end]} temp]} {
+            fail $file "sweep -$end: $temp"
+        }
+        lappend temps $temp
+    }
+    return $temps
+}
+
+# Order two runs by device, finger width and process
+proc ::ilot::lut::compare_runs {a b} {
+    set order [compare_keys [list [dict get $a device] [dict get $a width]] [list [dict get $b device] [dict get $b width]]]
+    if {$order != 0} {
+        return $order
+    }
+    return [string compare [dict get $a process] [dict get $b process]]
 }
 
 # Order two device and finger width keys
@@ -253,8 +328,7 @@ proc ::ilot::lut::compare_keys {a b} {
 proc ::ilot::lut::plan_files {plan dir} {
     set files {}
     foreach run $plan {
-        foreach temp [dict get $run temps] {
-            set file [table_path $dir [dict get $run device] [dict get $run width] [dict get $run process] $temp]
+        foreach {file temp} [run_tables $run $dir] {
             if {$file in $files} {
                 fail $file "is written twice by the build plan"
             }
@@ -262,6 +336,26 @@ proc ::ilot::lut::plan_files {plan dir} {
         }
     }
     return $files
+}
+
+# Return the files of one run, each with its temperature, or with nothing for a PNP table that holds every temperature
+proc ::ilot::lut::run_tables {run dir} {
+    if {[kind $run] eq "pnp"} {
+        return [list [::ilot::pnp::table_path $dir [dict get $run process]] ""]
+    }
+    set tables {}
+    foreach temp [dict get $run temps] {
+        lappend tables [table_path $dir [dict get $run device] [dict get $run width] [dict get $run process] $temp] $temp
+    }
+    return $tables
+}
+
+# Return the kind of a run, mos unless it says otherwise
+proc ::ilot::lut::kind {run} {
+    if {[dict exists $run kind]} {
+        return [dict get $run kind]
+    }
+    return mos
 }
 
 # Build
@@ -281,7 +375,7 @@ proc ::ilot::lut::build {args} {
         set jobs [::ilot::run::processors]
     }
     set out [dict get $options -out]
-    set single {-device -finger_width -L -tables}
+    set single {-device -finger_width -L -tables -processes -temps}
     set given [lmap key $single {expr {[dict exists $options $key] ? $key : [continue]}}]
 
     if {[dict exists $options -specs]} {
@@ -291,8 +385,26 @@ proc ::ilot::lut::build {args} {
         set files [spec_files [dict get $options -specs]]
         set plan [spec_plan $files]
         set command "tclsh ilot.tcl lut build -specs {[join [dict get $options -specs]]} -out $out"
+    } elseif {[dict exists $options -device] && [dict get $options -device] eq $::ilot::pnp::device} {
+        foreach key {-processes -temps} {
+            if {$key ni $given} {
+                return -code error -errorcode {ILOT LUT} "missing $key; [usage]"
+            }
+        }
+        foreach key {-finger_width -L -tables} {
+            if {$key in $given} {
+                return -code error -errorcode {ILOT LUT} "$key does not apply to $::ilot::pnp::device; [usage]"
+            }
+        }
+        set plan [::ilot::pnp::single_plan [dict get $options -processes] [dict get $options -temps]]
+        set command [::ilot::pnp::single_command [dict get $options -processes] [dict get $options -temps] $out]
     } else {
-        foreach key $single {
+        foreach key {-processes -temps} {
+            if {$key in $given} {
+                return -code error -errorcode {ILOT LUT} "$key applies to $::ilot::pnp::device only; [usage]"
+            }
+        }
+        foreach key {-device -finger_width -L -tables} {
             if {$key ni $given} {
                 return -code error -errorcode {ILOT LUT} "missing $key; [usage]"
             }
@@ -344,7 +456,7 @@ proc ::ilot::lut::parse_options {words} {
     set key ""
     foreach word $words {
         if {[regexp {^-[A-Za-z]} $word]} {
-            if {$word ni {-specs -device -finger_width -L -tables -out -jobs}} {
+            if {$word ni {-specs -device -finger_width -L -tables -processes -temps -out -jobs}} {
                 return -code error -errorcode {ILOT LUT} "unknown option '$word'; [usage]"
             }
             if {[dict exists $options $word]} {
@@ -470,17 +582,18 @@ proc ::ilot::lut::execute {plan out command jobs} {
     }
 
     # Write the tables
-    set file_index 0
     foreach run $plan index [lsearch -all $plan *] {
-        foreach temp [dict get $run temps] {
-            set file [lindex $files $file_index]
-            incr file_index
+        foreach {file temp} [run_tables $run $out] {
             file mkdir [file dirname $file]
-            set users {}
-            if {[dict exists $run users $temp]} {
-                set users [dict get $run users $temp]
+            if {[kind $run] eq "pnp"} {
+                write_table $file [::ilot::pnp::header $run $command $simulator] [dict get $rows $index]
+            } else {
+                set users {}
+                if {[dict exists $run users $temp]} {
+                    set users [dict get $run users $temp]
+                }
+                write_table $file [header $run $temp $users $command $simulator] [dict get $rows $index $temp]
             }
-            write_table $file [header $run $temp $users $command $simulator] [dict get $rows $index $temp]
             puts "wrote $file"
         }
     }
@@ -716,8 +829,12 @@ proc ::ilot::lut::prepare {folder run models} {
     file delete -force $folder
     file mkdir $folder
     set channel [open [file join $folder sweep.sp] w]
-    puts -nonewline $channel [deck [dict get $run device] [dict get $run width] [dict get $run process] \
-        [dict get $run temps] [dict get $run lengths] $models]
+    if {[kind $run] eq "pnp"} {
+        puts -nonewline $channel [::ilot::pnp::deck $run $models]
+    } else {
+        puts -nonewline $channel [deck [dict get $run device] [dict get $run width] [dict get $run process] \
+            [dict get $run temps] [dict get $run lengths] $models]
+    }
     close $channel
 
     # Select the HSPICE compatibility mode in .spiceinit, because ngspice
@@ -733,6 +850,9 @@ proc ::ilot::lut::prepare {folder run models} {
 proc ::ilot::lut::collect {folder run} {
     variable vds_grid
     variable vsb_grid
+    if {[kind $run] eq "pnp"} {
+        return [::ilot::pnp::collect $folder $run]
+    }
     set device [dict get $run device]
     set lengths [dict get $run lengths]
     set rows [dict create]
@@ -943,9 +1063,17 @@ proc ::ilot::lut::files_under {dir {prefix ""}} {
 
 # Compare two tables line by line, skipping the command line that names the output
 proc ::ilot::lut::compare_file {name file_a file_b} {
-    variable columns
     set lines_a [split [string trimright [slurp_file $file_a] \n] \n]
     set lines_b [split [string trimright [slurp_file $file_b] \n] \n]
+
+    # Take the column names from the first line after the header
+    set columns {}
+    foreach line $lines_a {
+        if {![string match #* $line]} {
+            set columns $line
+            break
+        }
+    }
     set count [expr {max([llength $lines_a], [llength $lines_b])}]
     for {set index 0} {$index < $count} {incr index} {
         set number [expr {$index + 1}]
@@ -966,7 +1094,7 @@ proc ::ilot::lut::compare_file {name file_a file_b} {
 
         # Name the column when both lines are rows of the same width
         if {![string match #* $line_a] && ![catch {llength $line_a} width_a] && ![catch {llength $line_b} width_b]
-            && $width_a == $width_b && $width_a == [llength $columns]} {
+            && $width_a == $width_b && ![catch {llength $columns}] && $width_a == [llength $columns]} {
             foreach value_a $line_a value_b $line_b column $columns {
                 if {$value_a ne $value_b} {
                     return -code error "$name line $number column $column: $file_a has $value_a, $file_b has $value_b"
@@ -1408,4 +1536,9 @@ proc ::ilot::lut::vgs_for_id_w {table l id_w vds vsb} {
     }
     set vgs [refine $table $l id_w $id_w $bracket $vds $vsb]
     return [at $table $l $vgs $vds $vsb]
+}
+
+# Load the PNP table unless already loaded
+if {![namespace exists ::ilot::pnp]} {
+    source [file join $::ilot::lut::here pnp.tcl]
 }

@@ -8,7 +8,15 @@ namespace eval ::ilot::report {
         gm_pair_ms {relative 0.20 %}
         gain_db {absolute 3.0 dB}
         ugb_mhz {relative 0.07 %}
+        dvbe_mv {relative 0.05 %}
+        core_ua {relative 0.05 %}
     }
+    # Figures of each topology, and the corners at which they are checked
+    variable checked {
+        folded_cascode {gm_pair_ms gain_db ugb_mhz}
+        delta_vbe {dvbe_mv core_ua}
+    }
+    variable sensor_corners {tt}
     # Hold the simulated UGB to the sizer's UGB without wiring, because the check runs on the schematic.
     # 7 % lies between the committed sizing's -3.9 % and the -10 % of a sizer that leaves the input
     # capacitance out of the load.
@@ -126,10 +134,9 @@ proc ::ilot::report::prediction {sizing corner figure} {
 # Judge every figure at every corner, figure by figure
 #
 # simulated holds a value for each corner and figure that the simulation printed.
-proc ::ilot::report::judge_all {sizing corners simulated} {
-    variable tolerances
+proc ::ilot::report::judge_all {sizing corners simulated {figures {gm_pair_ms gain_db ugb_mhz}}} {
     set rows {}
-    foreach figure [dict keys $tolerances] {
+    foreach figure $figures {
         foreach corner $corners {
             set value ""
             if {[dict exists $simulated $corner $figure]} {
@@ -191,7 +198,13 @@ proc ::ilot::report::table {rows} {
 
     # Name the worst corner of each figure
     set worst_corners {}
-    foreach figure [dict keys $tolerances] {
+    set figures {}
+    foreach row $rows {
+        if {[dict get $row figure] ni $figures} {
+            lappend figures [dict get $row figure]
+        }
+    }
+    foreach figure $figures {
         set row [worst $rows $figure]
         set error [dict get $row error]
         set detail [expr {$error eq "" ? [dict get $row note] : [error_text $row $error]}]
@@ -302,14 +315,18 @@ proc ::ilot::report::simulate_ac {build sizing netlist library names} {
         lappend runs [dict create bench $ac_bench label $name corner $name sample_corner "" seed "" \
             folder $folder required {}]
     }
-    set outcomes [::ilot::bench::run_all $runs [expr {min([llength $runs], [processors])}]]
+    return [gather $runs {gain_db ugb_mhz}]
+}
 
+# Run the prepared runs and return each corner's figures and the faults of those it lacks
+proc ::ilot::report::gather {runs figures} {
+    set outcomes [::ilot::bench::run_all $runs [expr {min([llength $runs], [processors])}]]
     set values {}
     set faults {}
     foreach run $runs outcome $outcomes {
         set name [dict get $run corner]
         lassign $outcome kind detail
-        foreach figure {gain_db ugb_mhz} {
+        foreach figure $figures {
             if {$kind eq "values" && [dict exists $detail $figure]} {
                 dict set values $name $figure [dict get $detail $figure]
             } elseif {$kind eq "values"} {
@@ -348,6 +365,9 @@ proc ::ilot::report::check {build} {
     if {![file isfile $library]} {
         fail $library "no combined model library in the kit"
     }
+    if {[dict exists $sizing topology] && [dict get $sizing topology] eq "delta_vbe"} {
+        return [check_sensor $build $sizing $netlist $library]
+    }
     puts "report: op and $ac_bench of $block at [join $corners {, }] on [::ilot::bench::shown $netlist] (schematic)"
     flush stdout
 
@@ -377,6 +397,49 @@ proc ::ilot::report::check {build} {
     return [dict create text $text failed $failed rows $rows simulated $simulated]
 }
 
+# Return delta VBE and the core current of a sensor at each corner from an op run, and the faults
+#
+# The core current is read in one head of the resistor, an element inside the kit's subckt,
+# because ngspice turns the body's voltage-dependent expression into a behavioural source.
+proc ::ilot::report::simulate_sensor {build sizing netlist library names} {
+    set block [dict get $sizing block]
+    set corners [::ilot::bench::pick_corners [limits_file $sizing] $names]
+    set body "Vsupply vdd 0 {vdd}
+Xdut vdd 0 ve1 ve8 vbe $block
+.control
+op
+let dvbe_mv = (v(ve1) - v(ve8))*1e3
+let core_ua = abs(@r.xdut.xrcore.rend1\[i\])*1e6
+print dvbe_mv core_ua
+.endc"
+    set runs {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set folder [file join $build report op $name]
+        prepare $folder [dict create .spiceinit $::ilot::bench::spiceinit \
+            bench.spice [::ilot::bench::deck "Delta VBE and core current of $block" "op at $name" $library $corner $netlist $body]]
+        lappend runs [dict create bench op label $name corner $name sample_corner "" seed "" folder $folder required {}]
+    }
+    return [gather $runs {dvbe_mv core_ua}]
+}
+
+# Check a sensor's predicted delta VBE and core current against an op run of its schematic
+proc ::ilot::report::check_sensor {build sizing netlist library} {
+    variable sensor_corners
+    variable checked
+    puts "report: op of [dict get $sizing block] at [join $sensor_corners {, }] on [::ilot::bench::shown $netlist] (schematic)"
+    flush stdout
+    lassign [simulate_sensor $build $sizing $netlist $library $sensor_corners] simulated faults
+    dict for {corner figures} $faults {
+        dict for {figure message} $figures {
+            puts "report: no $figure at $corner: $message"
+        }
+    }
+    set rows [judge_all $sizing $sensor_corners $simulated [dict get $checked delta_vbe]]
+    lassign [table $rows] text failed
+    return [dict create text $text failed $failed rows $rows simulated $simulated]
+}
+
 # Run the report command: report build/B ?-check?
 proc ::ilot::report::main {arguments} {
     set usage "usage: tclsh ilot.tcl report build/B ?-check?"
@@ -388,8 +451,8 @@ proc ::ilot::report::main {arguments} {
 
     # Find the datasheet's results before simulating, so a missing or broken run fails at once
     if {$options ne "-check"} {
-        load_writer
-        ::ilot::datasheet::read_results $build
+        set writer [load_writer $build]
+        ${writer}::read_results $build
     }
     set result [check $build]
     puts ""
@@ -406,17 +469,25 @@ proc ::ilot::report::main {arguments} {
         return
     }
 
-    ::ilot::datasheet::write $build "" [dict get $result simulated]
+    ${writer}::write $build "" [dict get $result simulated]
 }
 
-# Load the datasheet writer, failing when it is not there
-proc ::ilot::report::load_writer {} {
+# Load the datasheet writer of a build's topology and return its namespace, failing when it is not there
+proc ::ilot::report::load_writer {build} {
     variable here
-    set writer [file join $here datasheet.tcl]
-    if {[info commands ::ilot::datasheet::write] eq "" && [file isfile $writer]} {
+    set sizing [::ilot::sizing::read [file join $build sizing.tcl]]
+    if {[dict exists $sizing topology] && [dict get $sizing topology] eq "delta_vbe"} {
+        set writer [file join [file dirname $here] topologies delta_vbe datasheet.tcl]
+        set space ::ilot::tsense::datasheet
+    } else {
+        set writer [file join [file dirname $here] topologies folded_cascode datasheet.tcl]
+        set space ::ilot::datasheet
+    }
+    if {[info commands ${space}::write] eq "" && [file isfile $writer]} {
         source $writer
     }
-    if {[info commands ::ilot::datasheet::write] eq ""} {
+    if {[info commands ${space}::write] eq ""} {
         fail $writer "no datasheet writer, so no datasheet was written"
     }
+    return $space
 }

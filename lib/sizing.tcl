@@ -2,14 +2,15 @@
 
 namespace eval ::ilot::sizing {
     variable format 1
-    variable devices {nfet_g5v0d10v5 pfet_g5v0d10v5 pnp_05v5}
+    variable devices {nfet_g5v0d10v5 pfet_g5v0d10v5 pnp_05v5 res_xhigh_po}
     variable top_keys {format kit prefix block ports cells predictions}
     variable cell_keys {ports devices}
     variable device_keys {type role w wf nf l m pins}
-    variable optional_device_keys {match stack}
+    variable optional_device_keys {match stack use}
     variable instance_keys {cell pins}
     variable mos_pins {d g s b}
     variable pnp_pins {c b e}
+    variable resistor_pins {r0 r1 sub}
     variable timing_keys {clock clocks_per_conversion settle accuracy}
     variable decimal {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     # Non-overlap in ps on each side of the reset slot
@@ -217,6 +218,7 @@ proc ::ilot::sizing::check_device {file cell name device} {
     variable device_keys
     variable mos_pins
     variable pnp_pins
+    variable resistor_pins
     variable optional_device_keys
     set where "device '$name' of '$cell'"
     require_keys $file $where $device $device_keys
@@ -245,12 +247,15 @@ proc ::ilot::sizing::check_device {file cell name device} {
     if {abs($total - [dict get $device w]) > 1e-6 * $total} {
         fail $file "$where has w [dict get $device w], but wf times nf is $total"
     }
-    set expected [expr {$type eq "pnp_05v5" ? $pnp_pins : $mos_pins}]
+    set expected [dict get [dict create nfet_g5v0d10v5 $mos_pins pfet_g5v0d10v5 $mos_pins pnp_05v5 $pnp_pins res_xhigh_po $resistor_pins] $type]
     set pins [dict get $device pins]
     if {[catch {dict keys $pins} names] || [lsort $names] ne [lsort $expected]} {
         fail $file "$where must connect exactly the pins $expected"
     }
-    if {$type ne "pnp_05v5"} {
+    if {$type eq "res_xhigh_po" && [dict get $device w] < 0.35} {
+        fail $file "$where has w [dict get $device w], under the 0.35 um minimum of $type"
+    }
+    if {$type in {nfet_g5v0d10v5 pfet_g5v0d10v5}} {
         if {[dict get $device l] < 0.5} {
             fail $file "$where has l [dict get $device l], under the 0.5 um minimum of $type"
         }

@@ -1,7 +1,8 @@
 # Specification file reader
 
 namespace eval ::ilot::spec {
-    variable commands {prefix block kit ports condition corner limit timing target search}
+    variable commands {prefix block kit ports topology condition corner limit timing sweep target search}
+    variable topologies {folded_cascode delta_vbe}
     # Most candidates that one search may hold
     variable most_candidates 256
     variable tolerance 1e-12
@@ -252,6 +253,37 @@ proc ::ilot::spec::declare_limit {name args} {
     entry limits limit $name $limit
 }
 
+# Declare the block's topology
+proc ::ilot::spec::declare_topology {name} {
+    variable topologies
+    if {$name ni $topologies} {
+        refuse "topology '$name' is not one of [join $topologies {, }]"
+    }
+    once topology $name
+}
+
+# Declare the temperature sweep of the benches and the trim point
+proc ::ilot::spec::declare_sweep {args} {
+    set keys {from to step trim}
+    set options [options sweep $args $keys]
+    require sweep $options $keys
+    set sweep {}
+    foreach key $keys {
+        dict set sweep $key [number "sweep -$key" [dict get $options $key]]
+    }
+    dict with sweep {}
+    if {$step <= 0 || $to <= $from} {
+        refuse "sweep runs from $from to $to C in steps of $step, not upwards"
+    }
+    if {abs(($to - $from) / double($step) - round(($to - $from) / double($step))) > 1e-9} {
+        refuse "sweep steps of $step C do not divide $from to $to C"
+    }
+    if {$trim < $from || $trim > $to} {
+        refuse "sweep -trim $trim lies outside $from to $to C"
+    }
+    once sweep $sweep
+}
+
 # Declare the conversion timing
 proc ::ilot::spec::declare_timing {args} {
     set keys {clock clocks_per_conversion settle accuracy}
@@ -343,8 +375,21 @@ proc ::ilot::spec::complete {file building} {
     if {[dict size [dict get $building corners]] == 0} {
         fail $file "has no corner"
     }
-    if {![dict exists $building timing]} {
-        fail $file "has no timing"
+    if {![dict exists $building topology]} {
+        dict set building topology folded_cascode
+    }
+    switch -- [dict get $building topology] {
+        folded_cascode {
+            if {![dict exists $building timing]} {
+                fail $file "has no timing"
+            }
+        }
+        delta_vbe {
+            if {![dict exists $building sweep]} {
+                fail $file "has no sweep, which a delta_vbe sensor needs"
+            }
+            dict set building timing {}
+        }
     }
 
     set prefix [dict get $building prefix]
@@ -363,11 +408,13 @@ proc ::ilot::spec::complete {file building} {
 
     # Put the parts in their usual order
     set spec {}
-    foreach part {prefix block kit ports conditions corners limits timing targets} {
+    foreach part {prefix block kit ports topology conditions corners limits timing targets} {
         dict set spec $part [dict get $building $part]
     }
-    if {[dict exists $building search]} {
-        dict set spec search [dict get $building search]
+    foreach part {sweep search} {
+        if {[dict exists $building $part]} {
+            dict set spec $part [dict get $building $part]
+        }
     }
     return $spec
 }

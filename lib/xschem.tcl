@@ -6,6 +6,15 @@ namespace eval ::ilot::xschem {
     variable symbols {
         nfet_g5v0d10v5 sky130_fd_pr/nfet_g5v0d10v5.sym
         pfet_g5v0d10v5 sky130_fd_pr/pfet_g5v0d10v5.sym
+        pnp_05v5 sky130_fd_pr/pnp_05v5.sym
+        res_xhigh_po sky130_fd_pr/res_xhigh_po.sym
+    }
+    # Each kit symbol's pin for a sizing pin, in the order of the kit's subckt
+    variable symbol_pins {
+        nfet_g5v0d10v5 {d D g G s S b B}
+        pfet_g5v0d10v5 {d D g G s S b B}
+        pnp_05v5 {c collector b base e emitter}
+        res_xhigh_po {r0 M r1 P sub B}
     }
     # Keep undo in memory, because undo files on disk clash when many runs start at once.
     # Close the kit's TCP listener, which parallel runs would fight over.
@@ -299,15 +308,9 @@ proc ::ilot::xschem::write_schematic {file kit_dir partial sizing cell} {
         set type [dict get $device type]
         set symbol [dict get $symbols $type]
         set pins [symbol_pins [file join $kit_dir $symbol]]
-        set attributes [list name=$name \
-            L=[number [dict get $device l]] \
-            W=[number [dict get $device w]] \
-            nf=[format %d [dict get $device nf]] \
-            mult=[format %d [dict get $device m]] \
-            model=$type spiceprefix=X]
-        append text "C {$symbol} $x $y 0 0 {[join $attributes]}\n"
+        append text "C {$symbol} $x $y 0 0 {[join [attributes $name $device]]}\n"
         dict for {pin net} [dict get $device pins] {
-            set key [string toupper $pin]
+            set key [dict get $::ilot::xschem::symbol_pins $type $pin]
             if {![dict exists $pins $key]} {
                 fail [file join $kit_dir $symbol] "kit symbol has no pin $key"
             }
@@ -332,6 +335,30 @@ proc ::ilot::xschem::write_schematic {file kit_dir partial sizing cell} {
         incr x 400
     }
     write_file $file $text
+}
+
+# Return the symbol attributes of a kit device
+proc ::ilot::xschem::attributes {name device} {
+    switch -- [dict get $device type] {
+        pnp_05v5 {
+            return [list name=$name model=[pnp_model $device] m=[format %d [dict get $device m]] spiceprefix=X]
+        }
+        res_xhigh_po {
+            return [list name=$name W=[number [dict get $device w]] L=[number [dict get $device l]] \
+                mult=[format %d [dict get $device m]] model=res_xhigh_po spiceprefix=X]
+        }
+        default {
+            return [list name=$name L=[number [dict get $device l]] W=[number [dict get $device w]] \
+                nf=[format %d [dict get $device nf]] mult=[format %d [dict get $device m]] \
+                model=[dict get $device type] spiceprefix=X]
+        }
+    }
+}
+
+# Return the kit's model of a PNP unit, named by its emitter's width and length (pnp_05v5_W0p68L0p68)
+proc ::ilot::xschem::pnp_model {device} {
+    set size [string map {. p} "W[format %.2f [dict get $device w]]L[format %.2f [dict get $device l]]"]
+    return pnp_05v5_$size
 }
 
 # Return a wire led away from a pin of a symbol placed at x y, labelled at its end
@@ -510,20 +537,22 @@ proc ::ilot::xschem::check_subckt {spice sizing cell} {
 
 # Check a kit device line against its sizing entry
 proc ::ilot::xschem::check_device_line {spice cell line device} {
+    variable symbol_pins
     set where "device [dict get $line name] of subckt $cell"
-    set model sky130_fd_pr__[dict get $device type]
+    set type [dict get $device type]
+    set model sky130_fd_pr__[expr {$type eq "pnp_05v5" ? [pnp_model $device] : $type}]
     if {[dict get $line model] ne $model} {
         fail $spice "$where has model [dict get $line model], not $model"
     }
-    set nets {}
-    foreach pin {d g s b} {
-        lappend nets [dict get $device pins $pin]
-    }
+    set order [dict keys [dict get $symbol_pins $type]]
+    set nets [lmap pin $order {dict get $device pins $pin}]
     if {[dict get $line nodes] ne $nets} {
-        fail $spice "$where connects {[dict get $line nodes]}, not {$nets} (d g s b)"
+        fail $spice "$where connects {[dict get $line nodes]}, not {$nets} ($order)"
     }
     set params [dict get $line params]
-    foreach {key param} {w w l l nf nf m mult} {
+    set checked [dict get {nfet_g5v0d10v5 {w w l l nf nf m mult} pfet_g5v0d10v5 {w w l l nf nf m mult}
+        pnp_05v5 {m m} res_xhigh_po {w w l l m mult}} $type]
+    foreach {key param} $checked {
         if {![dict exists $params $param]} {
             fail $spice "$where has no $param"
         }

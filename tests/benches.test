@@ -4,6 +4,7 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 set here [file join $root tests]
 source [file join $root lib xschem.tcl]
 source [file join $root lib limits.tcl]
+source [file join $root topologies folded_cascode benches.tcl]
 set cases [file join $here cases benches]
 set block rx_icmfb
 set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]

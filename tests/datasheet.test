@@ -1,7 +1,7 @@
 # Datasheet writer
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
-source [file join $root lib datasheet.tcl]
+source [file join $root topologies folded_cascode datasheet.tcl]
 set cases [file join $root tests cases datasheet]
 set block_file [file join $root tests cases rx_icmfb_block.sizing.tcl]
 set previous "previous datasheet\n"
@@ -132,10 +132,10 @@ set rows {
 # Judge every row on a values.csv written from lines, returning each row's worst as {where value}
 proc worst_of {name lines} {
     set file [spill [file join [makeDirectory $name] values.csv] "row,where,value,unit,netlist\n[join $lines \n]\n"]
-    set values [::ilot::datasheet::read_values $file $::rows]
+    set values [::ilot::results::read_values $file $::rows]
     set picked {}
     foreach row $::rows {
-        set judged [::ilot::datasheet::judge $row [dict get $values [dict get $row name]]]
+        set judged [::ilot::results::judge $row [dict get $values [dict get $row name]]]
         lappend picked [list [dict get $judged where] [dict get $judged value]]
     }
     return $picked
@@ -165,14 +165,14 @@ test datasheet-2.4 {a value just past a limit is missed and one just inside is m
         {name supply max 250} 250.01 {name supply max 250} 249.99
         {name offset min -10 max 10} -10.01 {name offset min -10 max 10} 9.99
     } {
-        set result [::ilot::datasheet::judge $row [list [list tt $value]]]
+        set result [::ilot::results::judge $row [list [list tt $value]]]
         lappend judged [dict get $result met] [format %.1e [dict get $result relative]]
     }
     set judged
 } -result {0 -2.0e-04 1 2.0e-04 0 -4.0e-05 1 4.0e-05 0 -1.0e-03 1 1.0e-03}
 
 test datasheet-2.5 {the margin against a zero limit is given in the row's unit} -body {
-    set result [::ilot::datasheet::judge {name drift min 0 unit mV} {{tt 0.5}}]
+    set result [::ilot::results::judge {name drift min 0 unit mV} {{tt 0.5}}]
     list [dict get $result relative] [dict get $result margin] [dict get $result met]
 } -result {{} 0.5 1}
 

@@ -1,7 +1,7 @@
 # Behavioural model
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
-source [file join $root lib model.tcl]
+source [file join $root topologies folded_cascode model.tcl]
 set cases [file join $root tests cases model]
 set sizing_case [file join $root tests cases rx_icmfb.sizing.tcl]
 set limits_file [file join $root signoff rx_icmfb.limits.toml]

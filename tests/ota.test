@@ -1,7 +1,7 @@
 # Folded-cascode sizer
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
-source [file join $root lib ota.tcl]
+source [file join $root topologies folded_cascode sizer.tcl]
 
 set spec [::ilot::spec::read [file join $root specs rx_icmfb.tcl]]
 

@@ -2,6 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $root lib placement.tcl]
+source [file join $root topologies folded_cascode floorplan.tcl]
 source [file join $root lib sizing.tcl]
 set block [::ilot::sizing::read [file join $root tests cases rx_icmfb_block.sizing.tcl]]
 set hand [::ilot::sizing::read [file join $root tests cases rx_icmfb.sizing.tcl]]

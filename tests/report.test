@@ -2,7 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $root lib report.tcl]
-source [file join $root lib ota.tcl]
+source [file join $root topologies folded_cascode sizer.tcl]
 set cases [file join $root tests cases report]
 set block_case [file join $root tests cases rx_icmfb_block.sizing.tcl]
 set dropped_case [file join $cases gds_dropped.sizing.tcl]
@@ -85,7 +85,7 @@ test report-2.6 {a zero prediction of a relative figure is a failed row} -body {
 
 test report-2.7 {an unknown figure fails} -body {
     ::ilot::report::judge pm_deg tt 65 70
-} -returnCodes error -result {no tolerance for the figure 'pm_deg' (known: gm_pair_ms gain_db ugb_mhz)}
+} -returnCodes error -result {no tolerance for the figure 'pm_deg' (known: gm_pair_ms gain_db ugb_mhz dvbe_mv core_ua)}
 
 test report-2.8 {a sizing without a corner's predictions fails each of its rows and names them} -body {
     set sizing {predictions {tt {gm_pair_ms 0.8554 gain_db 63.45 ugb_mhz 103.6 ugb_schematic_mhz 114}}}
@@ -442,5 +442,72 @@ test report-8.3 {the UGB tolerances from 0.1 to 25 % that pass the correct sizin
     list [lindex $separating 0] [lindex $separating end] [expr {[llength $separating] == $span}] \
         [lindex $both end] [expr {"7.0" in $both}] [dict get $::ilot::report::tolerances ugb_mhz]
 } -result {3.9 10.6 1 10.0 1 {relative 0.07 %}}
+
+puts "judging the temperature sensor's delta VBE and core current"
+
+set sensor_case [file join $root tests cases tsense probe_tsense.sizing.tcl]
+set sensor_sizing [::ilot::sizing::read $sensor_case]
+
+test report-9.1 {delta VBE passes at 4.9 % and fails at 5.1 %, of either sign} -body {
+    verdicts dvbe_mv tt {57.15 59.95035 57.15 60.06465 57.15 54.34965 57.15 54.23535}
+} -result {1 0 1 0}
+
+test report-9.2 {the core current passes at 4.9 % and fails at 5.1 %, of either sign} -body {
+    verdicts core_ua tt {1.5 1.5735 1.5 1.5765 1.5 1.4265 1.5 1.4235}
+} -result {1 0 1 0}
+
+test report-9.3 {the sensor's committed predictions pass against the values of its schematic} -body {
+    set rows [::ilot::report::judge_all $sensor_sizing tt {tt {dvbe_mv 57.15 core_ua 1.503}} {dvbe_mv core_ua}]
+    lassign [::ilot::report::table $rows] text failed
+    list [llength $rows] $failed [lindex [split [string trim $text] \n] end]
+} -result {2 {} {prediction check: PASS, 2 rows within tolerance}}
+
+test report-9.4 {a missing, infinite or NaN sensor prediction fails its own row only} -body {
+    set simulated {tt {dvbe_mv 57.15 core_ua 1.503}}
+    lmap predictions {{core_ua 1.501} {dvbe_mv 57.15 core_ua Inf} {dvbe_mv NaN core_ua 1.501}} {
+        set rows [::ilot::report::judge_all [dict create predictions [dict create tt $predictions]] tt $simulated {dvbe_mv core_ua}]
+        lmap row $rows {
+            if {[dict get $row pass]} continue
+            list [dict get $row figure] [dict get $row note]
+        }
+    }
+} -result {{{dvbe_mv {no prediction}}} {{core_ua {prediction is infinite (Inf)}}} {{dvbe_mv {prediction is NaN}}}}
+
+puts "running the check on a scratch build of the sensor"
+
+set sensor_build [makeDirectory report_sensor]
+file copy -force $sensor_case [file join $sensor_build sizing.tcl]
+exec [info nameofexecutable] [file join $root ilot.tcl] emit xschem $sensor_build
+
+test report-9.5 {the sensor's check judges delta VBE and the core current at tt and passes} -setup {
+    fake_ngspice {op/tt {echo 'dvbe_mv = 57.2'; echo 'core_ua = 1.49'}}
+} -body {
+    set result [::ilot::report::check $sensor_build]
+    list [lmap row [dict get $result rows] {list [dict get $row figure] [dict get $row corner] [dict get $row pass]}] \
+        [dict get $result failed]
+} -cleanup {
+    real_ngspice
+} -result {{{dvbe_mv tt 1} {core_ua tt 1}} {}}
+
+test report-9.6 {an op run that prints no core current, or nothing, fails the missing rows} -setup {
+    fake_ngspice {op/tt {echo 'dvbe_mv = 57.2'}}
+} -body {
+    set partial [dict get [::ilot::report::check $sensor_build] failed]
+    real_ngspice
+    fake_ngspice {* {exit 0}}
+    set result [::ilot::report::check $sensor_build]
+    list $partial [lsort -unique [lmap row [dict get $result rows] {dict get $row note}]] [dict get $result failed]
+} -cleanup {
+    real_ngspice
+} -result {{{core_ua at tt}} {{the simulation printed no value}} {{dvbe_mv at tt} {core_ua at tt}}}
+
+test report-9.7 {the command exits 1 when the core current is 6 % off} -setup {
+    fake_ngspice {op/tt {echo 'dvbe_mv = 57.2'; echo 'core_ua = 1.591'}}
+} -body {
+    lassign [ilot report $sensor_build -check] status output
+    list $status [lindex [split $output \n] end]
+} -cleanup {
+    real_ngspice
+} -match glob -result {1 {ilot: prediction check of */report_sensor/sizing.tcl failed (core_ua at tt)}}
 
 finish

@@ -304,4 +304,39 @@ test sizing-9.9 {a written timing reads back equal} -body {
     dict get [::ilot::sizing::read $file] timing
 } -result $fifty_timing
 
+puts "reading the temperature sensor's PNPs and resistor"
+
+set sensor_case [file join $root tests cases tsense probe_tsense.sizing.tcl]
+
+# Read the sensor case and change one value
+proc sensor_with {path value} {
+    set sizing [::ilot::sizing::read $::sensor_case]
+    dict set sizing {*}$path $value
+    return $sizing
+}
+
+test sizing-10.1 {the sensor case reads, with three PNPs and a resistor} -body {
+    set devices [dict get [::ilot::sizing::read $sensor_case] cells probe_tsense devices]
+    lmap name {q1 q8 qb rcore} {
+        list $name [dict get $devices $name type] [dict get $devices $name pins]
+    }
+} -result {{q1 pnp_05v5 {c vss b vss e ve1}} {q8 pnp_05v5 {c vss b vss e ve8}} {qb pnp_05v5 {c vss b vss e vbe}} {rcore res_xhigh_po {r0 vr r1 ve8 sub vss}}}
+
+test sizing-10.2 {a resistor of 0.35 um passes and one of 0.34 um fails} -body {
+    lmap width {0.35 0.34} {
+        set sizing [sensor_with {cells probe_tsense devices rcore w} $width]
+        dict set sizing cells probe_tsense devices rcore wf $width
+        fault_of $sizing
+    }
+} -result {passes {case: device 'rcore' of 'probe_tsense' has w 0.34, under the 0.35 um minimum of res_xhigh_po}}
+
+test sizing-10.3 {a PNP or a resistor with MOS pins fails} -body {
+    list [fault_of [sensor_with {cells probe_tsense devices q8 pins} {d vss g vss s ve8 b vss}]] \
+        [fault_of [sensor_with {cells probe_tsense devices rcore pins} {d vr g vr s ve8 b vss}]]
+} -result {{case: device 'q8' of 'probe_tsense' must connect exactly the pins c b e} {case: device 'rcore' of 'probe_tsense' must connect exactly the pins r0 r1 sub}}
+
+test sizing-10.4 {a MOS device with PNP pins fails} -body {
+    fault_of [sensor_with {cells probe_tsense devices mpd pins} {c vbp b vbp e vdd}]
+} -result {case: device 'mpd' of 'probe_tsense' must connect exactly the pins d g s b}
+
 finish

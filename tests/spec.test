@@ -114,4 +114,75 @@ test spec-4.1 {a missing or garbled limits file fails} -body {
         [catch {agree $real $garbled} message] $message
 } -match glob -result {1 {*absent.toml: no such limits file} 1 {*garbled.toml: is not valid TOML*}}
 
+puts "reading the temperature sensor's topology and sweep"
+
+set sensor [file join $root specs probe_tsense.tcl]
+set sensor_text [slurp $sensor]
+set sensor_sweep "sweep -from 0 -to 70 -step 5 -trim 35"
+
+# Write a copy of the sensor's spec with some text replaced
+proc sensor_variant {name map} {
+    spill [file join $::scratch $name.tcl] [string map $map $::sensor_text]
+}
+
+# Return the last part of the message of a sensor spec with one sweep line, or "reads"
+proc sweep_fault {line} {
+    if {[catch {::ilot::spec::read [sensor_variant sweep [list $::sensor_sweep $line]]} message]} {
+        return [regsub {^.*sweep\.tcl: } $message {}]
+    }
+    return reads
+}
+
+test spec-5.1 {the sensor's spec reads as delta_vbe with its sweep and no timing, and an OTA's as folded_cascode} -body {
+    set spec [::ilot::spec::read $sensor]
+    list [dict get $spec topology] [dict get $spec sweep] [dict get $spec timing] \
+        [dict get [::ilot::spec::read $real] topology] [dict exists [::ilot::spec::read $real] sweep]
+} -result {delta_vbe {from 0 to 70 step 5 trim 35} {} folded_cascode 0}
+
+test spec-5.2 {the sensor's spec agrees with its locked limits file} -body {
+    agree $sensor [file join $root signoff probe_tsense.limits.toml]
+} -match glob -output "*probe_tsense.tcl agrees with *probe_tsense.limits.toml: 3 corners, 0 conditions, 4 limit rows\n"
+
+test spec-5.3 {an unknown topology and a second topology line are refused} -body {
+    list [catch {::ilot::spec::read [sensor_variant topology {"topology delta_vbe" "topology bandgap"}]} unknown] $unknown \
+        [catch {::ilot::spec::read [sensor_variant topology {"topology delta_vbe" "topology delta_vbe\ntopology delta_vbe"}]} twice] $twice
+} -match glob -result {1 {*topology.tcl: line 6: topology 'bandgap' is not one of folded_cascode, delta_vbe} 1 {*topology.tcl: line 7: topology given twice}}
+
+test spec-5.4 {a delta_vbe spec without a sweep is refused} -body {
+    ::ilot::spec::read [sensor_variant unswept [list $sensor_sweep ""]]
+} -returnCodes error -match glob -result {*unswept.tcl: has no sweep, which a delta_vbe sensor needs}
+
+test spec-5.5 {a downward sweep and a step that is not above zero are refused} -body {
+    lmap line {"sweep -from 70 -to 0 -step 5 -trim 35" "sweep -from 70 -to 0 -step -5 -trim 35"
+        "sweep -from 0 -to 70 -step 0 -trim 35" "sweep -from 0 -to 0 -step 5 -trim 0"} {
+        sweep_fault $line
+    }
+} -result {{line 21: sweep runs from 70 to 0 C in steps of 5, not upwards} {line 21: sweep runs from 70 to 0 C in steps of -5, not upwards} {line 21: sweep runs from 0 to 70 C in steps of 0, not upwards} {line 21: sweep runs from 0 to 0 C in steps of 5, not upwards}}
+
+test spec-5.6 {a step that does not divide the span is refused, and one that does reads} -body {
+    lmap line {"sweep -from 0 -to 70 -step 7.5 -trim 30" "sweep -from 0 -to 70 -step 4.0 -trim 36"
+        "sweep -from -40 -to 125 -step 2.5 -trim 37.5"} {
+        sweep_fault $line
+    }
+} -result {{line 21: sweep steps of 7.5 C do not divide 0 to 70 C} {line 21: sweep steps of 4.0 C do not divide 0 to 70 C} reads}
+
+# Written as whole numbers, 70 / 4 would divide to 17 in integer arithmetic, so the span would look divided
+test spec-5.6b {a sweep from 0 to 70 C by a whole step of 4 C is refused} -body {
+    sweep_fault "sweep -from 0 -to 70 -step 4 -trim 36"
+} -result "line 21: sweep steps of 4 C do not divide 0 to 70 C"
+
+test spec-5.7 {a trim outside the span is refused, one at either end reads} -body {
+    lmap line {"sweep -from 0 -to 70 -step 5 -trim 75" "sweep -from 0 -to 70 -step 5 -trim -5"
+        "sweep -from 0 -to 70 -step 5 -trim 0" "sweep -from 0 -to 70 -step 5 -trim 70"} {
+        sweep_fault $line
+    }
+} -result {{line 21: sweep -trim 75 lies outside 0 to 70 C} {line 21: sweep -trim -5 lies outside 0 to 70 C} reads reads}
+
+test spec-5.8 {a sweep without -trim, with an unknown option or a word for a number, or given twice is refused} -body {
+    lmap line [list "sweep -from 0 -to 70 -step 5" "sweep -from 0 -to 70 -step 5 -trim 35 -points 15" \
+        "sweep -from 0 -to 70 -step five -trim 35" "$sensor_sweep\n$sensor_sweep"] {
+        sweep_fault $line
+    }
+} -result {{line 21: sweep: -trim is missing} {line 21: sweep: unknown option '-points'} {line 21: sweep -step 'five' is not a number} {line 22: sweep given twice}}
+
 finish

@@ -133,14 +133,15 @@ test xschem-2.2 {a device of unknown type fails, naming the file and the type} -
     message_of {::ilot::xschem::emit $build}
 } -match glob -result "[file join * sizing.tcl]: device 'm2' of '$cell' has unknown device type 'nfet_bogus'*"
 
-test xschem-2.3 {a pnp device is refused, naming the file} -setup {
+test xschem-2.3 {a pnp device is drawn and netlisted as the kit's model of its emitter size} -setup {
     set sizing [::ilot::sizing::read $case]
     dict set sizing cells $cell devices q1 \
         {type pnp_05v5 role ref w 3.4 wf 3.4 nf 1 l 3.4 m 1 pins {c vss b vss e tail}}
     set build [dict_build $sizing]
 } -body {
-    list [message_of {::ilot::xschem::emit $build}] [file exists [file join $build xschem]]
-} -match glob -result [list "[file join * sizing.tcl]: device 'q1' of '$cell' has type 'pnp_05v5', which the xschem writer can't draw yet*" 0]
+    list [message_of {::ilot::xschem::emit $build}] \
+        [regexp -line {^Xq1 vss vss tail sky130_fd_pr__pnp_05v5_W3p40L3p40 m=1} [slurp [file join $build xschem $cell.spice]]]
+} -result {{no error} 1}
 
 test xschem-2.4 {a missing sizing file fails, naming it} -setup {
     set build [fresh_folder]
@@ -315,5 +316,50 @@ test xschem-4.14 {xschem reads the symbol past its comment, so the ac bench call
     set spice [file join $whole xschem bench_ac.spice]
     lsearch -all -inline -nocase [::ilot::xschem::logical_lines $spice] {xdut *}
 } -result {{Xdut vdd GND ibias inp fb out rx_icmfb}}
+
+puts "drawing the temperature sensor's PNPs and resistor"
+
+set sensor_sizing [::ilot::sizing::read [file join $here cases tsense probe_tsense.sizing.tcl]]
+set sensor_devices [dict get $sensor_sizing cells probe_tsense devices]
+
+test xschem-5.1 {the attributes of a PNP, a resistor and a MOS device} -body {
+    lmap name {q8 rcore mpd} {
+        ::ilot::xschem::attributes $name [dict get $sensor_devices $name]
+    }
+} -result {{name=q8 model=pnp_05v5_W0p68L0p68 m=8 spiceprefix=X} {name=rcore W=0.35 L=5.19 mult=1 model=res_xhigh_po spiceprefix=X} {name=mpd L=2 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}}
+
+test xschem-5.2 {the PNP model names the emitter's width and length} -body {
+    list [::ilot::xschem::pnp_model [dict get $sensor_devices q1]] \
+        [::ilot::xschem::pnp_model {type pnp_05v5 w 3.4 l 3.4}]
+} -result {pnp_05v5_W0p68L0p68 pnp_05v5_W3p40L3p40}
+
+test xschem-5.3 {each device's pin map names exactly the pins of its kit symbol} -body {
+    set kit [::ilot::xschem::kit_dir $sensor_sizing]
+    lmap {type map} $::ilot::xschem::symbol_pins {
+        set pins [::ilot::xschem::symbol_pins [file join $kit [dict get $::ilot::xschem::symbols $type]]]
+        list $type [expr {[lsort [dict values $map]] eq [lsort [dict keys $pins]]}]
+    }
+} -result {{nfet_g5v0d10v5 1} {pfet_g5v0d10v5 1} {pnp_05v5 1} {res_xhigh_po 1}}
+
+puts "emitting the sensor case once for the tests that read it"
+set sensor_build [dict_build $sensor_sizing]
+::ilot::xschem::emit $sensor_build
+set sensor_spice [file join $sensor_build xschem probe_tsense.spice]
+
+test xschem-5.4 {the sensor's netlist calls the kit's PNP unit and resistor on the sizing's nets, and passes the check} -body {
+    ::ilot::xschem::check_netlist $sensor_spice $sensor_sizing probe_tsense
+    lsearch -all -inline -regexp [::ilot::xschem::logical_lines $sensor_spice] {^X(q8|rcore) }
+} -result {{Xq8 vss vss ve8 sky130_fd_pr__pnp_05v5_W0p68L0p68 m=8 mult=8} {Xrcore vr ve8 vss sky130_fd_pr__res_xhigh_po W=0.35 L=5.19 mult=1 m=1}}
+
+test xschem-5.5 {a PNP on swapped pins, a PNP of another unit and a resistor of another length fail the check} -body {
+    lmap {from to} {
+        "Xq8 vss vss ve8" "Xq8 ve8 vss vss"
+        "Xq8 vss vss ve8 sky130_fd_pr__pnp_05v5_W0p68L0p68" "Xq8 vss vss ve8 sky130_fd_pr__pnp_05v5_W3p40L3p40"
+        "W=0.35 L=5.19" "W=0.35 L=5.2"
+    } {
+        set copy [edited_netlist $sensor_spice $from $to]
+        regsub {^.*probe_tsense\.spice: } [message_of {::ilot::xschem::check_netlist $copy $sensor_sizing probe_tsense}] {}
+    }
+} -result {{device Xq8 of subckt probe_tsense connects {ve8 vss vss}, not {vss vss ve8} (c b e)} {device Xq8 of subckt probe_tsense has model sky130_fd_pr__pnp_05v5_W3p40L3p40, not sky130_fd_pr__pnp_05v5_W0p68L0p68} {device Xrcore of subckt probe_tsense has l=5.2, not 5.19}}
 
 finish

@@ -2,17 +2,15 @@
 
 namespace eval ::ilot::datasheet {
     variable here [file normalize [file dirname [info script]]]
-    variable project [file dirname $here]
+    variable project [file dirname [file dirname $here]]
     variable typical tt
     variable corners {tt ss_hot}
     variable samples 40
     variable seed 11
-    variable most_bytes 100000
     variable predicted {gm_pair_ms {Pair gm} mS gain_db {DC gain} dB ugb_mhz {UGB with wiring} MHz
         ugb_schematic_mhz {UGB without wiring} MHz}
     # The prediction check's figures, each named after the prediction it is held to
     variable compared {gm_pair_ms {Pair gm} mS gain_db {DC gain} dB ugb_mhz {UGB, schematic without wiring} MHz}
-    variable units {dB dB MHz MHz deg ° ns ns uA µA mV mV nV/rtHz nV/√Hz um2 µm²}
 
     # Data that each run appends to its bench's control block, and the figures it must print
     variable outputs {
@@ -46,179 +44,13 @@ namespace eval ::ilot::datasheet {
     }
 }
 
-foreach library {bench op lut report} {
+foreach library {bench op lut report results} {
     if {[info commands ::ilot::${library}::fail] eq ""} {
-        source [file join $::ilot::datasheet::here $library.tcl]
+        source [file join $::ilot::datasheet::project lib $library.tcl]
     }
 }
-package require json
-package require csv
 namespace eval ::ilot::datasheet {
-    namespace import ::ilot::run::finite ::ilot::run::processors
-}
-
-# Report a fault and stop, naming the file at fault
-proc ::ilot::datasheet::fail {file message} {
-    return -code error -errorcode {ILOT DATASHEET} "$file: $message"
-}
-
-# Sign-off results
-
-# Read a JSON file whose top level is an object, as a dict
-#
-# Python reads the JSON, because the Tcl reader ignores text after the
-# closing brace, so a file cut and joined to another would pass.
-proc ::ilot::datasheet::read_json {file what} {
-    set dump {
-import json, sys
-with open(sys.argv[1], encoding="utf-8") as handle:
-    report = json.load(handle)
-if not isinstance(report, dict):
-    sys.exit("the top level is not an object")
-json.dump(report, sys.stdout, allow_nan=False)
-}
-    if {[catch {exec python3 -c $dump $file 2>@1} text]} {
-        set lines [lsearch -all -inline -not [split [string trim $text] \n] "child process exited abnormally"]
-        fail $file "is not a JSON $what ([string trim [lindex $lines end]])"
-    }
-    return [::json::json2dict $text]
-}
-
-# Read the sign-off report and check that it holds a figure for every row
-proc ::ilot::datasheet::read_report {file block rows} {
-    if {![file isfile $file]} {
-        fail $file "no sign-off report (run signoff run signoff/$block.toml first)"
-    }
-    set report [read_json $file "sign-off report"]
-    foreach key {name verdict figures checks} {
-        if {![dict exists $report $key]} {
-            fail $file "has no '$key', so it is not a whole sign-off report"
-        }
-    }
-    if {[dict get $report name] ne $block} {
-        fail $file "is the sign-off of '[dict get $report name]', not of $block"
-    }
-    foreach row $rows {
-        set key spec.[dict get $row name]
-        if {![dict exists $report figures $key]} {
-            fail $file "has no figure $key, but the limits file has the row '[dict get $row name]'"
-        }
-        if {![finite [dict get $report figures $key]]} {
-            fail $file "figure $key is '[dict get $report figures $key]', not a finite number"
-        }
-    }
-    return $report
-}
-
-# Read every value of the sign-off's spec table, as a dict of row to {where value netlist} entries
-proc ::ilot::datasheet::read_values {file rows} {
-    set header {row where value unit netlist}
-    if {![file isfile $file]} {
-        fail $file "no sign-off values (run signoff run to write them)"
-    }
-    set lines [split [string map {\r ""} [::ilot::xschem::read_file $file "sign-off values"]] \n]
-    if {[catch {::csv::split [lindex $lines 0]} names] || $names ne $header} {
-        fail $file "line 1 is not the header '[join $header ,]'"
-    }
-    set values {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {[catch {::csv::split $line} fields] || [llength $fields] != [llength $header]} {
-            fail $file "line $number is not a row of [llength $header] fields"
-        }
-        lassign $fields name where value unit netlist
-        if {![finite $value]} {
-            fail $file "line $number gives '$name' the value '$value', not a finite number"
-        }
-        dict lappend values $name [list $where $value $unit $netlist]
-    }
-
-    # Check that every row of the limits file has a value in its unit
-    foreach row $rows {
-        set name [dict get $row name]
-        if {![dict exists $values $name]} {
-            fail $file "has no value of the row '$name', which the limits file has"
-        }
-        if {[dict exists $row unit]} {
-            foreach entry [dict get $values $name] {
-                if {[lindex $entry 2] ne [dict get $row unit]} {
-                    fail $file "row '$name' is in [lindex $entry 2], but the limits file gives [dict get $row unit]"
-                }
-            }
-        }
-    }
-    return $values
-}
-
-# Judge one row on its values, returning its worst value, where it was found and its margin
-#
-# The worst is picked as bench and signoff pick it. The margin is taken on the
-# side that binds, relative to that limit, or in the row's unit when the limit is zero.
-proc ::ilot::datasheet::judge {row entries} {
-    set candidates [lmap entry $entries {lrange $entry 0 1}]
-    lassign [::ilot::bench::worst $row $candidates] where value
-    set margins {}
-    if {[dict exists $row min]} {
-        lappend margins [list [expr {$value - [dict get $row min]}] [dict get $row min]]
-    }
-    if {[dict exists $row max]} {
-        lappend margins [list [expr {[dict get $row max] - $value}] [dict get $row max]]
-    }
-    lassign [lindex [lsort -real -index 0 $margins] 0] amount limit
-    if {$limit == 0} {
-        set relative ""
-    } else {
-        set relative [expr {$amount / abs(double($limit))}]
-    }
-    set stretch [expr {[dict exists $row stretch] && [string is true -strict [dict get $row stretch]]}]
-    return [dict create where $where value $value margin $amount relative $relative \
-        met [expr {$amount >= 0}] stretch $stretch]
-}
-
-# Check that the worst of each row agrees with the figure of the sign-off report
-proc ::ilot::datasheet::check_figures {file report rows judged} {
-    foreach row $rows {
-        set name [dict get $row name]
-        set figure [dict get $report figures spec.$name]
-        set value [dict get $judged $name value]
-        if {abs($value - $figure) > 1e-6 * max(abs($figure), 1e-12)} {
-            fail $file "gives the worst of '$name' as $value at [dict get $judged $name where], but the report has $figure,\
-                so the two come from different runs"
-        }
-    }
-}
-
-# Return the git commit of the project and whether the tree has local changes
-proc ::ilot::datasheet::commit {} {
-    variable project
-    if {[catch {exec git -C $project rev-parse --short HEAD 2>@1} hash]} {
-        fail $project "git can't name the commit ([lindex [split $hash \n] 0])"
-    }
-    if {[catch {exec git -C $project status --porcelain 2>@1} status]} {
-        fail $project "git can't list the local changes ([lindex [split $status \n] 0])"
-    }
-    return [list $hash [expr {[string trim $status] ne ""}]]
-}
-
-# Return the inputs of the sign-off run that changed since, each as "path (why)"
-proc ::ilot::datasheet::changed_inputs {report folder} {
-    set changed {}
-    if {![dict exists $report inputs]} {
-        return $changed
-    }
-    dict for {path hash} [dict get $report inputs] {
-        set file [file join $folder $path]
-        if {![file isfile $file]} {
-            lappend changed "$path (gone)"
-        } elseif {[catch {exec sha256sum $file 2>@1} line] || [lindex $line 0] ne $hash} {
-            lappend changed "$path (changed)"
-        }
-    }
-    return $changed
+    namespace import ::ilot::run::finite ::ilot::run::processors ::ilot::results::*
 }
 
 # Bench results
@@ -566,17 +398,6 @@ proc ::ilot::datasheet::pair_point {sizing devices measured log} {
 
 # Simulation runs for the plots
 
-# Return a bench deck's body with lines added at the end of its control block
-proc ::ilot::datasheet::append_control {file body lines} {
-    set all [split $body \n]
-    set ends [lsearch -all -exact [lmap line $all {string tolower [string trim $line]}] .endc]
-    if {[llength $ends] == 0} {
-        fail $file "has no .control block to add the data output to"
-    }
-    set added [concat {{set wr_singlescale} {set wr_vecnames}} $lines]
-    return [join [linsert $all [lindex $ends end] {*}$added] \n]
-}
-
 # Return the 40 offset samples of the bench command's last run, as {samples seeds netlist}, or nothing
 proc ::ilot::datasheet::bench_samples {build} {
     variable typical
@@ -726,34 +547,6 @@ proc ::ilot::datasheet::read_data {file columns} {
 
 # Plots
 
-# Run gnuplot on a script written next to its image, and check the image
-proc ::ilot::datasheet::gnuplot {image script} {
-    variable most_bytes
-    if {[auto_execok gnuplot] eq ""} {
-        fail $image "gnuplot is not on PATH (bash .ci/install installs gnuplot-nox)"
-    }
-    set file [file rootname $image].gp
-    set text "set terminal pngcairo size 800,560 font 'sans,10' noenhanced\nset output [quoted $image]\n$script\nunset output\n"
-    ::ilot::xschem::write_file $file $text
-    file delete -force $image
-    if {[catch {exec gnuplot $file 2>@1} message]} {
-        set lines [lsearch -all -inline -not [split [string trim $message] \n] "child process exited abnormally"]
-        fail $file "gnuplot failed ([string trim [lindex $lines end]])"
-    }
-    if {![file isfile $image] || [file size $image] == 0} {
-        fail $image "gnuplot wrote no image"
-    }
-    if {[file size $image] >= $most_bytes} {
-        fail $image "is [file size $image] bytes, over the $most_bytes bytes that a plot may take"
-    }
-    return $image
-}
-
-# Return a gnuplot string
-proc ::ilot::datasheet::quoted {text} {
-    return '[string map {' ''} $text]'
-}
-
 # Plot the loop gain and phase of each corner from its data file
 proc ::ilot::datasheet::plot_loop {image files title} {
     set magnitude {}
@@ -867,49 +660,6 @@ proc ::ilot::datasheet::write_curve {file table l vds vsb} {
 
 # Text
 
-# Return a list as words joined by commas and a last "and"
-proc ::ilot::datasheet::series {words} {
-    if {[llength $words] < 2} {
-        return [join $words]
-    }
-    return "[join [lrange $words 0 end-1] {, }] and [lindex $words end]"
-}
-
-# Return a number in four significant digits
-proc ::ilot::datasheet::number {value} {
-    return [format %.4g $value]
-}
-
-# Return a unit as the datasheet writes it
-proc ::ilot::datasheet::unit {unit} {
-    variable units
-    if {[dict exists $units $unit]} {
-        return [dict get $units $unit]
-    }
-    return $unit
-}
-
-# Return a value with its unit
-proc ::ilot::datasheet::with_unit {value unit} {
-    set shown [unit $unit]
-    if {$shown eq "°"} {
-        return "[number $value]°"
-    }
-    return "[number $value] $shown"
-}
-
-# Return a row's limit as text
-proc ::ilot::datasheet::limit_text {row} {
-    set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
-    if {[dict exists $row min] && [dict exists $row max]} {
-        return "[number [dict get $row min]] to [with_unit [dict get $row max] $unit]"
-    }
-    if {[dict exists $row min]} {
-        return "≥ [with_unit [dict get $row min] $unit]"
-    }
-    return "≤ [with_unit [dict get $row max] $unit]"
-}
-
 # Return the specification table
 proc ::ilot::datasheet::spec_table {rows judged} {
     set text "| Row | Limit | Worst | Where | Margin | Status |\n|---|---|---|---|---|---|\n"
@@ -1009,7 +759,7 @@ proc ::ilot::datasheet::device_table {sizing devices measured temp} {
         if {[dict get $entry m] != 1} {
             append fingers " × [dict get $entry m]"
         }
-        set region [dict get {sat saturation weak "weak inversion" triode triode stack "in a bias stack, not judged"} \
+        set region [dict get {sat saturation weak "weak inversion" triode triode stack "in a bias stack, not judged" inverted "capacitor, inverted" depleted "capacitor, depleted"} \
             [dict get $row region]]
         set gm_id [expr {[dict get $row id_ua] > 0 ? [format %.1f [expr {[dict get $row gm_us] / [dict get $row id_ua]}]] : "–"}]
         append text "| `$name` | [dict get $entry type] | [dict get $entry role] | [number [dict get $entry w]]\
@@ -1222,7 +972,7 @@ proc ::ilot::datasheet::write {build {root ""} {checked {}}} {
     set judged [dict get $spec_results judged]
     set netlists [dict get $spec_results netlists]
     set changed [dict get $spec_results changed]
-    lassign [commit] hash dirty
+    lassign [commit $project] hash dirty
     if {$origin eq "signoff"} {
         set report [dict get $spec_results report]
         set report_file [dict get $spec_results report_file]
@@ -1447,7 +1197,8 @@ proc ::ilot::datasheet::write {build {root ""} {checked {}}} {
     append text "\n## Devices\n\n"
     append text "Every finger is [number [dict get $device wf]] µm wide. The gm/ID and the region come from the op run\
         of the schematic at $typical (`[::ilot::bench::shown $op_log]`). A device is in saturation when\
-        |Vds| − |Vdsat| is at least 50 mV, and the lower members of a bias stack are not judged.\n\n"
+        |Vds| − |Vdsat| is at least 50 mV, and the lower members of a bias stack are not judged.\
+        A MOS capacitor is judged by its gate, which must lie at least 0.2 V past Vth.\n\n"
     append text [device_table $sizing $devices $measured [dict get $typical_corner temp]]
     append text [format "\nThe plot gives gm/ID against ID/W of one %s finger at the pair's length from the lookup tables\
         at %s, at the pair's own Vds and Vsb at %s. At the pair's current density (%.3g µA/µm) the table at %s\
@@ -1528,18 +1279,5 @@ proc ::ilot::datasheet::write {build {root ""} {checked {}}} {
         on the files of the build at commit $hash[expr {$dirty ? " with local changes" : ""}].\n"
 
     # Replace the plots and then the page
-    set folder [file join $root doc datasheets]
-    file mkdir $folder
-    foreach image $images {
-        file copy -force $image [file join $folder [file tail $image].partial[pid]]
-    }
-    set page [file join $folder $block.md]
-    ::ilot::xschem::write_file $page.partial[pid] $text
-    foreach image $images {
-        file rename -force [file join $folder [file tail $image].partial[pid]] [file join $folder [file tail $image]]
-    }
-    file rename -force $page.partial[pid] $page
-    puts "datasheet: wrote [::ilot::bench::shown $page] and [llength $images] plots"
-    flush stdout
-    return $page
+    return [publish $root $block $text $images]
 }

@@ -2,6 +2,7 @@
 
 namespace eval ::ilot::model {
     variable here [file normalize [file dirname [info script]]]
+    variable root [file dirname [file dirname $here]]
     variable ports {vdd vss ibias inp inn out}
     # Each compared figure: bench, content, kind of error, tolerance, unit
     variable contents {
@@ -52,7 +53,7 @@ namespace eval ::ilot::model {
     variable spiceinit "set ngbehavior=hsa\nset num_threads=1\n"
 }
 
-source [file join $::ilot::model::here bench.tcl]
+source [file join $::ilot::model::root lib bench.tcl]
 package require sha256
 namespace eval ::ilot::model {
     namespace import ::ilot::run::finite ::ilot::run::processors
@@ -541,11 +542,11 @@ proc ::ilot::model::compile {va osdi} {
 # Return what a build's model command needs: sizing, block, corners, library and the extracted netlist
 proc ::ilot::model::setup {build} {
     global env
-    variable here
+    variable root
     set build [file normalize $build]
     set sizing [::ilot::sizing::read [file join $build sizing.tcl]]
     set block [dict get $sizing block]
-    set limits_file [file join [file dirname $here] signoff $block.limits.toml]
+    set limits_file [file join $root signoff $block.limits.toml]
     set names [lmap corner [::ilot::limits::corners $limits_file] {dict get $corner name}]
     set corners [::ilot::bench::pick_corners $limits_file $names]
     set extracted [file join [file dirname $build] extracted $block.spice]

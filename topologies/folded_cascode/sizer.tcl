@@ -2,6 +2,7 @@
 
 namespace eval ::ilot::ota {
     variable here [file normalize [file dirname [info script]]]
+    variable lib [file join [file dirname [file dirname $here]] lib]
     variable types {n nfet_g5v0d10v5 p pfet_g5v0d10v5}
     variable tables {}
     variable quiet 0
@@ -15,7 +16,7 @@ namespace eval ::ilot::ota {
 
 foreach library {sizing limits spec lut} {
     if {[info commands ::ilot::${library}::read] eq "" && [info commands ::ilot::${library}::load] eq ""} {
-        source [file join $::ilot::ota::here $library.tcl]
+        source [file join $::ilot::ota::lib $library.tcl]
     }
 }
 

@@ -1,8 +1,8 @@
 # ilot-sizer
 
-ilot-sizer sizes analog blocks on the SKY130 3.3 V and 5 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5, pnp_05v5) by the gm/ID method. From a specification file it sizes a block, writes the xschem schematic and its testbenches, and draws the layout with Magic's own sky130 device generators. Every block is signed off after extraction, over corners and mismatch. The first block is the input common-mode feedback (ICMFB) OTA of an ultrasound receive front end ("A 125 µm-Pitch-Matched Transceiver ASIC", Section III-D), whose cells carry the prefix `rx`. The second is the ICMFB OTA of the 20 MS/s receive chip, whose cells carry the prefix `lrx`.
+ilot-sizer sizes analog blocks on the SKY130 3.3 V and 5 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5, pnp_05v5) by the gm/ID method. From a specification file it sizes a block, writes the xschem schematic and its testbenches, and draws the layout with Magic's own sky130 device generators. Every block is signed off after extraction, over corners and mismatch. The first block is the input common-mode feedback (ICMFB) OTA of an ultrasound receive front end ("A 125 µm-Pitch-Matched Transceiver ASIC", Section III-D), whose cells carry the prefix `rx`. The second is the ICMFB OTA of the 20 MS/s receive chip, whose cells carry the prefix `lrx`. The third is the ΔVBE temperature sensor of the probe chip (prefix `probe`), sized and simulated on its schematic.
 
-In this release the tool sizes each whole OTA from its specification (`specs/rx_icmfb.tcl`, `specs/lrx_icmfb.tcl`) and the lookup tables in `luts/` by a search over a grid of candidates, writes its xschem schematic and symbol, checks its operating point in ngspice, draws the layout of the block with its input pair, and measures every row of its specification on the extracted layout with four testbenches. Nothing in the tool changed between the two blocks. `signoff run signoff/rx_icmfb.toml` and `signoff run signoff/lrx_icmfb.toml` each end in SIGNOFF PASS.
+In this release the tool sizes each whole OTA from its specification (`specs/rx_icmfb.tcl`, `specs/lrx_icmfb.tcl`) and the lookup tables in `luts/` by a search over a grid of candidates, writes its xschem schematic and symbol, checks its operating point in ngspice, draws the layout of the block with its input pair, and measures every row of its specification on the extracted layout with four testbenches. Nothing in the tool changed between the two blocks. `signoff run signoff/rx_icmfb.toml` and `signoff run signoff/lrx_icmfb.toml` each end in SIGNOFF PASS. The temperature sensor is sized from the PNP table, written as a schematic with two testbenches, and judged on its schematic, so `signoff run signoff/probe_tsense.toml` ends in SIGNOFF OPEN until its layout exists.
 
 ## Set-up
 
@@ -29,6 +29,7 @@ bash .ci/install && make test
 | `tclsh ilot.tcl lut compare luts build/luts` | compares two sets of tables, number for number | built |
 | `tclsh ilot.tcl check spec specs/rx_icmfb.tcl signoff/rx_icmfb.limits.toml` | reads the specification and holds it to the locked limits | built |
 | `tclsh ilot.tcl size ota -spec S -topology folded_cascode -out build/B` | searches the specification's grid of candidates, prints the candidates, the chosen design's steps and every check, and writes `build/B/sizing.tcl` | built |
+| `tclsh ilot.tcl size tsense -spec S -topology delta_vbe -out build/B` | sizes the ΔVBE temperature sensor from the PNP and MOS tables, prints every step, and writes `build/B/sizing.tcl` | built |
 | `tclsh ilot.tcl emit xschem build/B` | writes each cell's schematic and symbol and the four testbench schematics, and netlists them with xschem | built |
 | `tclsh ilot.tcl op build/B -corners {tt ss_hot}` | runs an ngspice operating point of the block and judges each device's region and the supply current | built |
 | `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ilot_layout.tcl build/B` | draws the layout and writes the `.mag` cells and the GDS, and a flat copy of the pair | the block and its pair |
@@ -41,7 +42,17 @@ bash .ci/install && make test
 | `tclsh ilot.tcl check model build/B` | runs each bench on the extracted netlist and on the model at every corner and holds each content to its tolerance | built |
 | `tclsh ilot.tcl report build/B ?-check?` | compares the sizer's predictions with ngspice on the schematic; without `-check` it then writes the datasheet from the last sign-off run, or from the last bench command when no sign-off run exists | built |
 
-`make` builds every specification in `specs/` into `build/BLOCK/`, each with its own `signoff/BLOCK.limits.toml`: the specification check, the sizer, the schematic, the layout, the guard-ring and port checks, the operating point, the prediction check, the extraction with `signoff extract`, the behavioural model and its check against the extracted netlist, and then merges the blocks' GDS into `build/library.gds`. A new block needs only its specification, its locked limits and its sign-off configuration, and `make BLOCKS=rx_icmfb` builds one block alone. Each step also has a target of its own for one block (`make layout-lrx_icmfb`). `make report` signs off every configuration and then writes each block's datasheet. `make luts` rebuilds the tables in place from every specification, and `make check-luts` rebuilds them under `build/luts/` and compares them with the committed ones, as CI does. A command that fails prints one line naming the file and the cause, exits non-zero, and leaves the earlier results in place.
+`make` builds every specification in `specs/` into `build/BLOCK/`, each with its own `signoff/BLOCK.limits.toml`: the specification check, the sizer, the schematic, the layout, the guard-ring and port checks, the operating point, the prediction check, the extraction with `signoff extract`, the behavioural model and its check against the extracted netlist, and then merges the blocks' GDS into `build/library.gds`. A sensor (a specification with `topology delta_vbe`) has no layout yet, so `make` sizes it, writes its schematic and testbenches and runs its prediction check. A new block needs only its specification, its locked limits and its sign-off configuration, and `make BLOCKS=rx_icmfb` builds one block alone. Each step also has a target of its own for one block (`make layout-lrx_icmfb`). `make report` signs off every configuration and then writes each block's datasheet. `make luts` rebuilds the tables in place from every specification, and `make check-luts` rebuilds them under `build/luts/` and compares them with the committed ones, as CI does. A command that fails prints one line naming the file and the cause, exits non-zero, and leaves the earlier results in place.
+
+## Source tree
+
+Everything about one topology lies in its own folder under `topologies/`, and `lib/` holds only what every block uses.
+
+| Folder | Contents |
+|---|---|
+| `lib/` | the lookup tables (`lut.tcl`, `pnp.tcl`), the specification reader, the sizing file, the run pool, the xschem writer and its testbench machinery, the op run, the bench command, the Magic primitives and row drawing, the guard-ring, port and library checks, and the prediction check (`report.tcl`) and the sign-off reading and plotting that both datasheet writers share (`results.tcl`) |
+| `topologies/folded_cascode/` | the OTA's sizer (`sizer.tcl`), testbenches, floorplan, layout of the pair and the block, Verilog-A model and datasheet writer |
+| `topologies/delta_vbe/` | the temperature sensor's sizer, testbenches and datasheet writer |
 
 ## Specification file
 
@@ -71,6 +82,27 @@ A table holds one device, one finger width, one process section and one temperat
 | VSB | 0, 0.4, 0.8, 1.2 V |
 
 The columns are `id_w` (A/µm), `gm_id`, `gm_gds`, `cgg_w` and `cdd_w` (F/µm), `vth` and `vdsat`, as magnitudes for the PMOS, and two mismatch columns: `sid`, the relative sigma of the drain current, and `svgs`, the sigma of the gate voltage, each for one finger. They come from 16 fixed-seed samples of the kit's mismatch models, swept in the same ngspice run after the nominal sweep, with the kit's mismatch switch turned on by `alterparam` and `reset`, so the models load once. Sixteen samples leave each sigma about 18 % uncertain. The reader interpolates the current geometrically and the rest linearly, and between two VSB planes it aligns them at equal VGS − Vth. Against a direct ngspice operating point (`tests/lut.test`), an nfet at L = 1.2 µm and VGS = 1.025 V is within 1.2 % in ID/W, gm/ID and gm/gds on a VSB plane, and within 3.1 % in ID/W and 1.6 % in gm/ID halfway between two planes. The current is interpolated least well in weak inversion between VSB planes, where it can read about 6 % high. The mismatch samples are drawn in the order of the deck, so adding a length moves the sigma at the other lengths within that uncertainty. The ten tables of `specs/rx_icmfb.tcl` (4.4 MB) took 28 s on eight cores, 58 s with `-jobs 2` and 111 s with `-jobs 1`, and one process run alone took 17 s at one temperature and 22 s at two (each measured with other jobs on the machine).
+
+A temperature sensor (`topology delta_vbe`) takes each device's lengths from its sizer (`::ilot::tsense::lengths`) and needs its MOS tables at both ends of its sweep and at each corner's own temperature, which is 0, 27 and 70 °C at tt, ss and ff for `specs/probe_tsense.tcl`. Its corners are left off the `corners` line of the header, so a table that it shares with an OTA keeps its bytes. The samples are drawn once, before the temperature loop, so a temperature added to a run does not move the sigma of the other temperatures. With the sensor added, `make luts` kept the 14 tables of the OTAs byte for byte.
+
+### PNP table
+
+The sensor's core is read from one table a process, `luts/pnp_05v5/w0p68/PROCESS.lut`. It holds one unit of `sky130_fd_pr__pnp_05v5_W0p68L0p68`, whose emitter current is forced while its base and collector each go to ground through a 0 V source, so both currents are measured. Each process is one ngspice run in the same pool as the MOS runs, which loads the models once and sweeps the current at every temperature of the sensor's sweep. `make luts` builds it from every sensor specification, and this builds it alone:
+
+```
+tclsh ilot.tcl lut build -device pnp_05v5 -processes {tt ss ff} -temps {0 5 10 15 20 25 30 35 40 45 50 55 60 65 70} -out luts/
+```
+
+| Axis or column | Points or meaning |
+|---|---|
+| `temp` | 0 to 70 °C in 5 °C steps (°C) |
+| `ie` | 10 nA to 100 µA, ten points a decade (A) |
+| `vbe` | emitter to base voltage (V) |
+| `beta` | collector current over base current |
+
+The header names the device and unit, the process, the temperatures, the current grid, the kit, the model file and section, the simulator and the command. `::ilot::pnp::load DIR PROCESS` refuses a table whose header names another device, unit or process than its path, or whose grid lacks a temperature or current point, and names the `lut build` command when the table is missing. `::ilot::pnp::vbe` and `::ilot::pnp::beta` interpolate linearly in log(IE) and in temperature and refuse a point outside the grid. `::ilot::pnp::delta_vbe TABLE I RATIO TEMP` returns VBE(I) − VBE(I / RATIO). Against a direct ngspice operating point at 1.5 µA (`tests/pnp.test`), the tt table reads VBE at 27 °C within 0.01 mV, beta within 0.1 %, and the ΔVBE of one unit against eight within 0.01 mV at 0, 27 and 70 °C (51.88, 57.15 and 65.49 mV). Note that the eight units of that check are one subcircuit with `m=8`, because `mult` alone only scales the mismatch.
+
+With the sensor's specification, `make luts` writes 25 tables (10.1 MB) from nine runs, six MOS runs and three PNP runs. It took 47 s on three cores (`-jobs 3`), and each PNP run took 5 to 9 s of that.
 
 ## Sizer
 
@@ -149,7 +181,47 @@ The settling row and the supply row pull against each other. At 85 °C the pair'
 | `mpbias1` to `mpbias8`, `mnbias1` to `mnbias8` | cascode bias stacks | pfet, nfet | 1 each | 1.2 |
 | `mbypass1` | `vbpc` bypass, 662 fF | pfet | 32 | 2.0 |
 
-With a 10 % design margin no candidate passes in full (36.26 ns against 36 ns and 180.6 µA against 180 µA), and at 9.5 % the settling still misses, so the specification carries 9 %. The sizer reads this block's UGB about 6 % high (see the prediction check), so after extraction the UGB keeps 4.7 % and the settling 6.2 %. `doc/studies/closing_the_table.md` records each attempt, and [`doc/datasheets/lrx_icmfb.md`](doc/datasheets/lrx_icmfb.md) is its datasheet.
+With a 10 % design margin no candidate passes in full (36.26 ns against 36 ns and 180.6 µA against 180 µA), and at 9.5 % the settling still misses, so the specification carries 9 %. The sizer reads this block's UGB about 6 % high (see the prediction check), so after extraction the UGB keeps 4.6 %, and with the `vbpc` bypass the settling keeps 17 % (6.2 % before it). `doc/studies/closing_the_table.md` records each attempt, and [`doc/datasheets/lrx_icmfb.md`](doc/datasheets/lrx_icmfb.md) is its datasheet.
+
+## The temperature sensor
+
+`specs/probe_tsense.tcl` (topology `delta_vbe`, prefix `probe`) sizes the probe chip's ΔVBE temperature sensor. Its core holds one unit of the kit's vertical PNP `sky130_fd_pr__pnp_05v5_W0p68L0p68` in branch 1 and eight in branch 2, each with base and collector on `vss`. A PMOS mirror feeds both branches and a third branch of one unit at half the core current (`vbe`). A PMOS-input core OTA forces `ve1` equal to the top of the `res_xhigh_po` resistor above the eight units, so the core current is ΔVBE over R. The OTA drives an NMOS device (`mnd`) that sinks the current of the mirror's PMOS diode, which sets the mirror gate `vbp`, because a one-stage OTA's output can't reach that gate. An NMOS capacitor to `vss` on the OTA output compensates the loop. The start-up branch is a PMOS capacitor from `vdd` to the driver's gate (`mpk`): while the supply ramps it lifts that gate above threshold, the driver pulls the mirror gate down and the loop takes over, and it draws no current afterwards. The layout, with its trim, is a later release.
+
+| Port | Direction | Function |
+|---|---|---|
+| `vdd` | supply | 3.3 V |
+| `vss` | supply | ground, substrate and PNP collectors |
+| `ve1`, `ve8` | output | the two core emitters, across which ΔVBE is read |
+| `vbe` | output | emitter of the VBE branch |
+
+`tclsh ilot.tcl size tsense -spec specs/probe_tsense.tcl -topology delta_vbe -out build/probe_tsense` reads the PNP table and the MOS tables at 0, 27 and 70 °C and prints each step, which `build/probe_tsense/sizing.log` keeps. ΔVBE is taken as VBE(I) − VBE(I/8) from the PNP table, never from kT/q·ln 8. α and A are fitted together at tt over 0 to 70 °C for the least error, with A set so that the reading at the trim temperature is exact without a trim, because a trim that adds a term in ΔVBE trades α against A and leaves them otherwise undetermined. The sizer checks the OTA's output range against the driver's gate voltage at every corner and temperature, gives the pair and load fingers until the OTA's offset from mismatch meets `target ota -mismatch_mv`, places the loop's crossover at a third of the mirror gate's pole, and gives the start-up capacitor 40 % of the driver gate's capacitance to `vdd`. In the `make` run of this release:
+
+| Figure | Value |
+|---|---|
+| ΔVBE at 27 °C, 1.5 µA | 57.15 mV (kT/q·ln 8 gives 53.78 mV), slope 199.7 µV/K, zero near 13.9 K |
+| R | 38.07 kΩ, `res_xhigh_po` 0.35 by 5.19 µm, 18.92 squares |
+| Core current at 0, 27 and 70 °C | 1.36, 1.50 and 1.73 µA at tt; 1.18 to 2.04 µA over the corners |
+| α and A | 9.325 and 713.9 K, 0.065 °C at most after the trim at tt |
+| Mirror unit | one 4 by 2 µm finger at half the core current, gm/ID 11.9 |
+| Core OTA | pair 7 fingers at 2 µm, load 7 fingers at 1.2 µm, gain 111 to 113, 2.83 mV offset from mismatch (1σ) |
+| Loop | 41.2 dB, crossover 3.9 MHz against the mirror gate's 12.1 MHz pole, 72° |
+| Start-up capacitor | 10 fingers at 2 µm, 213 fF, lifting the driver's gate to 1.23 to 1.50 V against a threshold of 0.72 to 0.87 V |
+| Supply current | 4.1 to 7.1 µA in ngspice, 3.9 to 8.0 µA with the resistor card's tc1 and tc2 applied by hand |
+
+ngspice does not scale the kit's `res_xhigh_po` body by its card's tc1 and tc2, so the simulated R barely moves with temperature. The sizer prints the supply current both ways. The readout does not depend on R.
+
+The sensor has two testbenches. `startup` ramps `vdd` from 0 in 10 µs and prints `core_ua`, the current in one head of the resistor 20 µs after the ramp starts, because ngspice turns the resistor body's expression into a behavioural source. Sign-off runs it at 0 and 70 °C. `sweep` sweeps the temperature from the trim point to 70 °C and down to 0 °C in two DC sweeps, forms µ = α·ΔVBE / (VBE + α·ΔVBE) from the emitters, applies the one-point trim at 35 °C as a term in proportion to ΔVBE added to VBE, maps µ with A, and prints `error_c`, the largest error, and `idd_ua`, the largest supply current. It sets the mirror gate and the driver's gate near their working points with `.nodeset`, because the first solve at 0 °C otherwise ends at times where the resistor's expression has no physical meaning (−302 V on its top).
+
+`tclsh ilot.tcl report build/probe_tsense -check` holds the predicted ΔVBE and core current at tt, 27 °C, to an op run of the schematic within 5 %: 57.15 mV against 57.15 mV and 1.501 µA against 1.503 µA in the `make` run. `signoff run signoff/probe_tsense.toml` judges the rows on the schematic. It ends in SIGNOFF OPEN, because the `startup` row has no layout to hold and stays in `signoff/pending`.
+
+| Row | Limit | Worst on the schematic | Where | Status |
+|---|---|---|---|---|
+| Core current 20 µs after the ramp | ≥ 1 µA | 1.181 µA | ss, 0 °C | met on the schematic, pending for the layout |
+| Error after the trim, 0 to 70 °C (stretch) | ≤ 0.5 °C | 0.065 °C | ss | met |
+| The same over 20 mismatch samples, mean + 3σ (stretch) | ≤ 0.5 °C | 4.45 °C | tt | missed |
+| Supply current, 0 to 70 °C (stretch) | ≤ 10 µA | 7.03 µA | ff | met |
+
+The planted fault `startup_removed` leaves the start-up capacitor out, and the `startup` row fails on it (0.95 nA at ss, 0 °C). The start-up relies on the supply ramp: a supply that rises much more slowly than the driver gate's leakage discharges it would not start the core, and no bench covers that case. The mismatch row is missed because ΔVBE spreads over the samples (σ 1.76 mV at 0 °C), which a trim of VBE does not reach.
 
 ## Sizing file
 
@@ -282,31 +354,34 @@ The sign-off command is `signoff`, a tool that this project needs and does not c
 | Row | `rx_icmfb` limit | worst | corner | margin | `lrx_icmfb` limit | worst | corner | margin |
 |---|---|---|---|---|---|---|---|---|
 | DC gain | ≥ 50 dB | 61.9 dB | ss_hot | 24 % | ≥ 55 dB | 64.0 dB | ss_hot | 16 % |
-| Unity-gain bandwidth | ≥ 80 MHz | 84.7 MHz | ss_hot | 5.9 % | ≥ 35 MHz | 36.66 MHz | ss_hot | 4.7 % |
-| Phase margin | ≥ 60° | 65.1° | ss_cold | 8.4 % | ≥ 60° | 71.1° | ss_cold | 19 % |
-| Common-mode step settled to 0.5 % | ≤ 20 ns | 17.7 ns | ss_hot | 11 % | ≤ 40 ns | 37.5 ns | ss_hot | 6.2 % |
+| Unity-gain bandwidth | ≥ 80 MHz | 84.5 MHz | ss_hot | 5.7 % | ≥ 35 MHz | 36.60 MHz | ss_hot | 4.6 % |
+| Phase margin | ≥ 60° | 65.2° | ss_cold | 8.7 % | ≥ 60° | 71.3° | ss_cold | 19 % |
+| Common-mode step settled to 0.5 % | ≤ 20 ns | 16.1 ns | ss_hot | 20 % | ≤ 40 ns | 33.3 ns | ss_hot | 17 % |
 | Supply current, reference included | ≤ 250 µA | 232.0 µA | ff_cold | 7.2 % | ≤ 200 µA | 180.6 µA | ff_cold | 9.7 % |
-| Offset, mean ± 3σ of 40 samples | within ±10 mV | 6.53 mV | tt | 35 % | within ±8 mV | 5.33 mV | tt | 33 % |
-| Input noise at 10 MHz (stretch) | ≤ 10 nV/√Hz | 10.86 nV/√Hz | ss_hot | missed | ≤ 12 nV/√Hz | 10.97 nV/√Hz | ss_hot | met |
-| Area (stretch) | ≤ 2000 µm² | 7921.4 µm² | | missed | ≤ 2500 µm² | 10768 µm² | | missed |
+| Offset, mean ± 3σ of 40 samples | within ±10 mV | −8.35 mV | tt | 16 % | within ±8 mV | −5.16 mV | tt | 35 % |
+| Input noise at 10 MHz (stretch) | ≤ 10 nV/√Hz | 10.86 nV/√Hz | ss_hot | missed | ≤ 12 nV/√Hz | 10.96 nV/√Hz | ss_hot | met |
+| Area (stretch) | ≤ 2000 µm² | 9295.8 µm² | | missed | ≤ 2500 µm² | 11702 µm² | | missed |
+
+These figures come from the sign-off runs of the tree of this release, with the `vbpc` bypass. The bypass devices changed the order in which sign-off draws its mismatch samples, so the offset row moved from 6.53 mV to −8.35 mV on `rx_icmfb` with the pair unchanged.
 
 | Check | `rx_icmfb_pair` | `rx_icmfb` | `lrx_icmfb_pair` | `lrx_icmfb` |
 |---|---|---|---|---|
 | `drc` (KLayout deck and Magic's full rules) | pass | pass | pass | pass |
 | `lvs` | pass | pass | pass | pass |
 | `pex` | pass | pass | pass | pass |
-| area | 577.95 µm² | 7921.4 µm² | 1244.7 µm² | 10768 µm² |
+| area | 577.95 µm² | 9295.8 µm² | 1244.7 µm² | 11702 µm² |
 
 Each planted fault is a patch in `tests/faults/` that sign-off applies to a copy of the project.
 
-Every block runs the same four faults.
+Every OTA runs the same five faults.
 
 | Fault | What the patch breaks | Caught on `rx_icmfb` by | Caught on `lrx_icmfb` by |
 |---|---|---|---|
-| `tail_halved` | the tail is drawn and netlisted with half its fingers (19 become 9, 30 become 15), the predictions left as sized | `spec:ugb`, 44.4 MHz at ss_hot | `spec:ugb`, 19.5 MHz at ss_hot |
-| `tail_halved_settling` | the same patch | `spec:cm_settle`, 39.2 ns at ss_hot | `spec:cm_settle`, 73.6 ns at ss_hot |
+| `tail_halved` | the tail is drawn and netlisted with half its fingers (19 become 9, 30 become 15), the predictions left as sized | `spec:ugb`, 44.3 MHz at ss_hot | `spec:ugb`, 19.4 MHz at ss_hot |
+| `tail_halved_settling` | the same patch | `spec:cm_settle`, 37.3 ns at ss_hot | `spec:cm_settle`, 69.9 ns at ss_hot |
 | `gds_dropped` | the sizer's gain loses the output PMOS cascode's gds | the prediction check, on the gain at tt and ss_hot | the same |
 | `guard_ring_removed` | the pair is drawn without its guard ring | `check guard_ring` | `check guard_ring` |
+| `model_slew_halved` | the model writer takes the output current limit from the pair's branch current | `check model`, on both slew rows | the same |
 
 The drains of the pair are the OTA's folding nodes, so the two drains are routed alike. `signoff extract signoff/rx_icmfb.toml rx_icmfb_pair` gives the pair's own wiring capacitance.
 

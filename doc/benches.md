@@ -59,6 +59,6 @@ In the reset state, C_CM and C_SNS are empty and `inn` and `out` are at vcm. C_S
 
 Each read is judged against the common mode of its nodes at the end of its own hold H, five settling allowances or 200 ns, whichever is longer. A read cut off at S would be judged against its own value at S, so it could never take longer than S and could never fail. For each read the bench finds the time after which the common mode stays within `accuracy` times vstep of that final value (0.75 mV for the receive chip), and `settle_ns` is the longer of the two.
 
-`settle_ns` is printed only when both final values lie within 15 mV of vcm. The final common mode sits (2·csns + C_in)/(2·csns) times the OTA's input error from vcm, about 1.13 times for the 0.13 pF of the sized block. That error is the offset plus the static error of 50 dB of gain, so 15 mV leaves room for a die that meets the `offset` row. A loop that does not act leaves the common mode a whole vstep (150 mV) away, so it prints no `settle_ns` and fails `cm_settle`. The window is a constant of the benches (`window` in `lib/benches.tcl`) and is set from the receive chip's offset row, so a block with another offset row needs its own window.
+`settle_ns` is printed only when both final values lie within 15 mV of vcm. The final common mode sits (2·csns + C_in)/(2·csns) times the OTA's input error from vcm, about 1.13 times for the 0.13 pF of the sized block. That error is the offset plus the static error of 50 dB of gain, so 15 mV leaves room for a die that meets the `offset` row. A loop that does not act leaves the common mode a whole vstep (150 mV) away, so it prints no `settle_ns` and fails `cm_settle`. The window is a constant of the benches (`window` in `topologies/folded_cascode/benches.tcl`) and is set from the receive chip's offset row, so a block with another offset row needs its own window.
 
 The bench prints no residual of the reset. Through ideal 500 Ω switches that residual is tens of microvolts whatever the OTA does, so a row on it could never fail on the OTA. The study of the reset of C_SNS from vcm shows it once (`ngspice -b doc/studies/reset_residual.sp`), and the study of repeated reads shows the walk of `out` without the S_i reset (`ngspice -b doc/studies/repeated_reads.sp`).

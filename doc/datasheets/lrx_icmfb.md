@@ -34,13 +34,13 @@ Every row below comes from the last sign-off run on the extracted layout. The wo
 | Row | Limit | Worst | Where | Margin | Status |
 |---|---|---|---|---|---|
 | DC loop gain in unity feedback, 2 pF load (`dc_gain`) | ≥ 55 dB | 64.03 dB | ss_hot | 16.4 % | met |
-| Unity-gain bandwidth, 2 pF load (`ugb`) | ≥ 35 MHz | 36.66 MHz | ss_hot | 4.7 % | met |
-| Phase margin at the unity-gain frequency, 2 pF load (`phase_margin`) | ≥ 60° | 71.15° | ss_cold | 18.6 % | met |
-| Common-mode step of vstep at the ADC input nodes settled to 0.5 % of the step, 40 MHz boxcar clock (`cm_settle`) | ≤ 40 ns | 37.52 ns | ss_hot | 6.2 % | met |
+| Unity-gain bandwidth, 2 pF load (`ugb`) | ≥ 35 MHz | 36.6 MHz | ss_hot | 4.6 % | met |
+| Phase margin at the unity-gain frequency, 2 pF load (`phase_margin`) | ≥ 60° | 71.31° | ss_cold | 18.8 % | met |
+| Common-mode step of vstep at the ADC input nodes settled to 0.5 % of the step, 40 MHz boxcar clock (`cm_settle`) | ≤ 40 ns | 33.32 ns | ss_hot | 16.7 % | met |
 | Current from the supply, reference current included (`supply_current`) | ≤ 200 µA | 180.6 µA | ff_cold | 9.7 % | met |
-| Input offset, mean and three sigma over mismatch samples (`offset`) | -8 to 8 mV | -5.327 mV | tt, 3sigma of 40 samples | 33.4 % | met |
-| Input-referred noise density at 10 MHz (`input_noise`) | ≤ 12 nV/√Hz | 10.97 nV/√Hz | ss_hot | 8.6 % | met (stretch) |
-| Bounding box of the laid-out block (`area`) | ≤ 2500 µm² | 1.077e+04 µm² | the bounding box of lrx_icmfb | -330.7 % | missed (stretch) |
+| Input offset, mean and three sigma over mismatch samples (`offset`) | -8 to 8 mV | -5.162 mV | tt, 3sigma of 40 samples | 35.5 % | met |
+| Input-referred noise density at 10 MHz (`input_noise`) | ≤ 12 nV/√Hz | 10.96 nV/√Hz | ss_hot | 8.7 % | met (stretch) |
+| Bounding box of the laid-out block (`area`) | ≤ 2500 µm² | 1.17e+04 µm² | the bounding box of lrx_icmfb | -368.1 % | missed (stretch) |
 
 ## Loop gain
 
@@ -48,20 +48,20 @@ The `ac` testbench breaks the unity-feedback loop at `out` with Tian's double in
 
 | Corner | DC gain (dB) | UGB (MHz) | Phase margin (°) |
 |---|---|---|---|
-| tt | 66.15 | 41.92 | 71.69 |
-| ss_hot | 64.03 | 36.66 | 72.11 |
+| tt | 66.15 | 41.85 | 71.86 |
+| ss_hot | 64.03 | 36.6 | 72.27 |
 
 ![Loop gain and phase at tt and ss_hot](lrx_icmfb_loop.png)
 
 ## Common-mode step
 
-The `cmstep` testbench drives the two reads of the read phase at tt on the same netlist. Read 1 starts from the reset state with channel A's nodes vstep above vcm. Read 2 follows a cut-off read and the reset slot, with channel B's nodes vstep below vcm. The lower panel shows how far the common mode of each read is from its own final value, and the dashed line is the settling band of 0.5 % of vstep. Read 1 settles in 31.25 ns and read 2 in 33.17 ns.
+The `cmstep` testbench drives the two reads of the read phase at tt on the same netlist. Read 1 starts from the reset state with channel A's nodes vstep above vcm. Read 2 follows a cut-off read and the reset slot, with channel B's nodes vstep below vcm. The lower panel shows how far the common mode of each read is from its own final value, and the dashed line is the settling band of 0.5 % of vstep. Read 1 settles in 28.77 ns and read 2 in 29.14 ns.
 
 ![Common mode of both reads at tt](lrx_icmfb_cmstep.png)
 
 ## Offset
 
-The 40 mismatch samples at tt (seeds 110001 to 110040) come from runs of the offset deck for this datasheet on `build/extracted/lrx_icmfb.spice`. Their mean is -0.23 mV and their sigma 1.71 mV, so mean − 3σ is -5.37 mV and mean + 3σ is 4.92 mV. Sign-off draws its own samples, so its figures in the specification table differ.
+The 40 mismatch samples at tt (seeds 110001 to 110040) come from runs of the offset deck for this datasheet on `build/extracted/lrx_icmfb.spice`. Their mean is -0.31 mV and their sigma 1.77 mV, so mean − 3σ is -5.61 mV and mean + 3σ is 5.00 mV. Sign-off draws its own samples, so its figures in the specification table differ.
 
 ![Histogram of the offset samples](lrx_icmfb_offset.png)
 
@@ -73,14 +73,14 @@ The sizer predicts these figures from the lookup tables, and the prediction chec
 |---|---|---|---|---|
 | tt | Pair gm (mS) | 0.7025 | 0.7044 | +0.3 % |
 | tt | DC gain (dB) | 64.94 | 66.17 | +1.23 dB |
-| tt | UGB, schematic without wiring (MHz) | 47.66 | 44.55 | -6.5 % |
+| tt | UGB, schematic without wiring (MHz) | 47.66 | 44.49 | -6.7 % |
 | ss_hot | Pair gm (mS) | 0.6145 | 0.6199 | +0.9 % |
 | ss_hot | DC gain (dB) | 62.51 | 64.42 | +1.91 dB |
-| ss_hot | UGB, schematic without wiring (MHz) | 41.73 | 39.12 | -6.3 % |
+| ss_hot | UGB, schematic without wiring (MHz) | 41.73 | 39.07 | -6.4 % |
 
 ## Devices
 
-Every finger is 4 µm wide. The gm/ID and the region come from the op run of the schematic at tt (`build/lrx_icmfb/op/tt/op.log`). A device is in saturation when |Vds| − |Vdsat| is at least 50 mV, and the lower members of a bias stack are not judged.
+Every finger is 4 µm wide. The gm/ID and the region come from the op run of the schematic at tt (`build/lrx_icmfb/op/tt/op.log`). A device is in saturation when |Vds| − |Vdsat| is at least 50 mV, and the lower members of a bias stack are not judged. A MOS capacitor is judged by its gate, which must lie at least 0.2 V past Vth.
 
 | Device | Type | Role | W (µm) | L (µm) | Fingers | gm/ID at tt (1/V) | Region at tt |
 |---|---|---|---|---|---|---|---|
@@ -101,6 +101,7 @@ Every finger is 4 µm wide. The gm/ID and the region come from the op run of the
 | `mpdc` | pfet_g5v0d10v5 | pdiode_cascode | 4 | 0.8 | 1 | 12.3 | saturation |
 | `mpsink` | nfet_g5v0d10v5 | pbias_sink | 4 | 1.2 | 1 | 13.7 | saturation |
 | `mnsrc` | pfet_g5v0d10v5 | nbias_source | 8 | 2 | 2 | 7.0 | saturation |
+| `mbypass1` | pfet_g5v0d10v5 | bypass | 128 | 2 | 32 | – | capacitor, inverted |
 | `mpbias1` | pfet_g5v0d10v5 | pbias | 4 | 1.2 | 1 | 1.5 | in a bias stack, not judged |
 | `mpbias2` | pfet_g5v0d10v5 | pbias | 4 | 1.2 | 1 | 1.7 | in a bias stack, not judged |
 | `mpbias3` | pfet_g5v0d10v5 | pbias | 4 | 1.2 | 1 | 1.8 | in a bias stack, not judged |
@@ -128,12 +129,59 @@ The plot gives gm/ID against ID/W of one nfet_g5v0d10v5 finger at the pair's len
 
 | Cell | Area (µm²) |
 |---|---|
-| `lrx_icmfb` | 1.077e+04 |
+| `lrx_icmfb` | 1.17e+04 |
 | `lrx_icmfb_pair` | 1245 |
+
+## Views
+
+The block is handed over with these views under `views/`. Sign-off compares each with the one that a fresh build writes.
+
+| View | Made by |
+|---|---|
+| `lrx_icmfb.sym` | `tclsh ilot.tcl emit xschem build/lrx_icmfb` |
+| `lrx_icmfb.lef` | Magic's `lef write -hide` in `ilot_layout.tcl` |
+| `lrx_icmfb.va` | `tclsh ilot.tcl emit model build/lrx_icmfb`, from runs of the extracted netlist |
+
+The Verilog-A model holds, for each sign-off corner, the gain, two poles, the output current limits of each edge, the swing limits, the input capacitances and the supply current, and picks its corner from V(vdd, vss) and the temperature. `tclsh ilot.tcl check model build/lrx_icmfb` runs each bench on the extracted netlist and on the model. Its verdict is PASS, and these are its rows at tt and ss_hot.
+
+| Content | Corner | Extracted | Model | Unit | Error | Tolerance | Verdict |
+|---|---|---|---|---|---|---|---|
+| DC gain | tt | 66.15 | 66.15 | dB | +2e-05 dB | 1 dB | PASS |
+| DC gain | ss_hot | 64.03 | 64.03 | dB | +0 dB | 1 dB | PASS |
+| UGB | tt | 41.85 | 41.65 | MHz | -0.48 % | 5 % | PASS |
+| UGB | ss_hot | 36.6 | 36.53 | MHz | -0.19 % | 5 % | PASS |
+| Phase margin | tt | 71.86 | 71.46 | deg | -0.3962 deg | 5 deg | PASS |
+| Phase margin | ss_hot | 72.27 | 71.87 | deg | -0.4007 deg | 5 deg | PASS |
+| Supply current | tt | 180.4 | 180.4 | uA | +0.00 % | 5 % | PASS |
+| Supply current | ss_hot | 180.2 | 180.2 | uA | +0.00 % | 5 % | PASS |
+| Slew rate, rising | tt | 34.02 | 31.88 | V/us | -6.31 % | 10 % | PASS |
+| Slew rate, rising | ss_hot | 33.26 | 30.49 | V/us | -8.33 % | 10 % | PASS |
+| Slew rate, falling | tt | 25.13 | 23.75 | V/us | -5.48 % | 10 % | PASS |
+| Slew rate, falling | ss_hot | 24.71 | 23.32 | V/us | -5.62 % | 10 % | PASS |
+| Output swing, low | tt | 0.01488 | 0.02156 | V | +0.00668 V | 0.05 V | PASS |
+| Output swing, low | ss_hot | 0.01746 | 0.0242 | V | +0.006733 V | 0.05 V | PASS |
+| Output swing, high | tt | 3.286 | 3.283 | V | -0.002691 V | 0.05 V | PASS |
+| Output swing, high | ss_hot | 2.953 | 2.95 | V | -0.002699 V | 0.05 V | PASS |
+| Read settling | tt | 29.14 | 26.93 | ns | -7.59 % | 10 % | PASS |
+| Read settling | ss_hot | 33.32 | 30.85 | ns | -7.42 % | 10 % | PASS |
+
+To use the model in ngspice, compile it with OpenVAF and load the library in `.spiceinit`:
+
+```
+openvaf views/lrx_icmfb.va -o lrx_icmfb.osdi
+echo 'osdi lrx_icmfb.osdi' >> .spiceinit
+```
+
+In the netlist, give the module a model card and place it with an `N` line, ports in the order of the block:
+
+```
+.model lrx_icmfb_model lrx_icmfb
+Ndut vdd vss ibias inp inn out lrx_icmfb_model
+```
 
 ## Where the figures come from
 
 The specification table and the area come from `signoff run signoff/lrx_icmfb.toml` (signoff 1.6c), whose verdict was SIGNOFF PASS for lrx_icmfb. The checks lock, drc, lvs, pex, lef, spec, rebuilt and faults passed, and goals did not apply.
-The report carries no date, and its file was written at 2026-12-20 08:06 UTC.
-Its 15 inputs (layouts, netlists, decks and fault patches) are unchanged.
-The loop gain, the common-mode step, the device table and the gm/ID plot come from runs of this datasheet on the files of the build at commit a88d898 with local changes.
+The report carries no date, and its file was written at 2026-12-20 12:52 UTC.
+Its 18 inputs (layouts, netlists, decks and fault patches) are unchanged.
+The loop gain, the common-mode step, the device table and the gm/ID plot come from runs of this datasheet on the files of the build at commit 0aade5b with local changes.

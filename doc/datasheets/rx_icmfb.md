@@ -34,13 +34,13 @@ Every row below comes from the last sign-off run on the extracted layout. The wo
 | Row | Limit | Worst | Where | Margin | Status |
 |---|---|---|---|---|---|
 | DC loop gain in unity feedback, 1 pF load (`dc_gain`) | ≥ 50 dB | 61.89 dB | ss_hot | 23.8 % | met |
-| Unity-gain bandwidth, 1 pF load (`ugb`) | ≥ 80 MHz | 84.72 MHz | ss_hot | 5.9 % | met |
-| Phase margin at the unity-gain frequency, 1 pF load (`phase_margin`) | ≥ 60° | 65.07° | ss_cold | 8.4 % | met |
-| Common-mode step of vstep at the ADC input nodes settled to 0.5 % of the step (`cm_settle`) | ≤ 20 ns | 17.75 ns | ss_hot | 11.3 % | met |
+| Unity-gain bandwidth, 1 pF load (`ugb`) | ≥ 80 MHz | 84.52 MHz | ss_hot | 5.7 % | met |
+| Phase margin at the unity-gain frequency, 1 pF load (`phase_margin`) | ≥ 60° | 65.22° | ss_cold | 8.7 % | met |
+| Common-mode step of vstep at the ADC input nodes settled to 0.5 % of the step (`cm_settle`) | ≤ 20 ns | 16.09 ns | ss_hot | 19.5 % | met |
 | Current from the supply, reference current included (`supply_current`) | ≤ 250 µA | 232 µA | ff_cold | 7.2 % | met |
-| Input offset, mean and three sigma over mismatch samples (`offset`) | -10 to 10 mV | 6.533 mV | tt, 3sigma of 40 samples | 34.7 % | met |
+| Input offset, mean and three sigma over mismatch samples (`offset`) | -10 to 10 mV | -8.352 mV | tt, 3sigma of 40 samples | 16.5 % | met |
 | Input-referred noise density at 10 MHz (`input_noise`) | ≤ 10 nV/√Hz | 10.86 nV/√Hz | ss_hot | -8.6 % | missed (stretch) |
-| Bounding box of the laid-out block (`area`) | ≤ 2000 µm² | 7921 µm² | the bounding box of rx_icmfb | -296.1 % | missed (stretch) |
+| Bounding box of the laid-out block (`area`) | ≤ 2000 µm² | 9296 µm² | the bounding box of rx_icmfb | -364.8 % | missed (stretch) |
 
 ## Loop gain
 
@@ -48,20 +48,20 @@ The `ac` testbench breaks the unity-feedback loop at `out` with Tian's double in
 
 | Corner | DC gain (dB) | UGB (MHz) | Phase margin (°) |
 |---|---|---|---|
-| tt | 64.85 | 101 | 65.81 |
-| ss_hot | 61.89 | 84.72 | 66.46 |
+| tt | 64.85 | 100.7 | 65.97 |
+| ss_hot | 61.89 | 84.52 | 66.62 |
 
 ![Loop gain and phase at tt and ss_hot](rx_icmfb_loop.png)
 
 ## Common-mode step
 
-The `cmstep` testbench drives the two reads of the read phase at tt on the same netlist. Read 1 starts from the reset state with channel A's nodes vstep above vcm. Read 2 follows a cut-off read and the reset slot, with channel B's nodes vstep below vcm. The lower panel shows how far the common mode of each read is from its own final value, and the dashed line is the settling band of 0.5 % of vstep. Read 1 settles in 14.27 ns and read 2 in 15 ns.
+The `cmstep` testbench drives the two reads of the read phase at tt on the same netlist. Read 1 starts from the reset state with channel A's nodes vstep above vcm. Read 2 follows a cut-off read and the reset slot, with channel B's nodes vstep below vcm. The lower panel shows how far the common mode of each read is from its own final value, and the dashed line is the settling band of 0.5 % of vstep. Read 1 settles in 13.45 ns and read 2 in 13.49 ns.
 
 ![Common mode of both reads at tt](rx_icmfb_cmstep.png)
 
 ## Offset
 
-The 40 mismatch samples at tt (seeds 110001 to 110040) come from runs of the offset deck for this datasheet on `build/extracted/rx_icmfb.spice`. Their mean is -0.49 mV and their sigma 1.97 mV, so mean − 3σ is -6.39 mV and mean + 3σ is 5.42 mV. Sign-off draws its own samples, so its figures in the specification table differ.
+The 40 mismatch samples at tt (seeds 110001 to 110040) come from runs of the offset deck for this datasheet on `build/extracted/rx_icmfb.spice`. Their mean is 0.01 mV and their sigma 1.79 mV, so mean − 3σ is -5.37 mV and mean + 3σ is 5.39 mV. Sign-off draws its own samples, so its figures in the specification table differ.
 
 ![Histogram of the offset samples](rx_icmfb_offset.png)
 
@@ -76,11 +76,11 @@ The sizer predicts these figures from the lookup tables, and the prediction chec
 | tt | UGB, schematic without wiring (MHz) | 114 | 109.6 | -3.8 % |
 | ss_hot | Pair gm (mS) | 0.7201 | 0.7295 | +1.3 % |
 | ss_hot | DC gain (dB) | 60.39 | 62.13 | +1.74 dB |
-| ss_hot | UGB, schematic without wiring (MHz) | 95.87 | 92.6 | -3.4 % |
+| ss_hot | UGB, schematic without wiring (MHz) | 95.87 | 92.59 | -3.4 % |
 
 ## Devices
 
-Every finger is 4 µm wide. The gm/ID and the region come from the op run of the schematic at tt (`build/rx_icmfb/op/tt/op.log`). A device is in saturation when |Vds| − |Vdsat| is at least 50 mV, and the lower members of a bias stack are not judged.
+Every finger is 4 µm wide. The gm/ID and the region come from the op run of the schematic at tt (`build/rx_icmfb/op/tt/op.log`). A device is in saturation when |Vds| − |Vdsat| is at least 50 mV, and the lower members of a bias stack are not judged. A MOS capacitor is judged by its gate, which must lie at least 0.2 V past Vth.
 
 | Device | Type | Role | W (µm) | L (µm) | Fingers | gm/ID at tt (1/V) | Region at tt |
 |---|---|---|---|---|---|---|---|
@@ -101,6 +101,8 @@ Every finger is 4 µm wide. The gm/ID and the region come from the op run of the
 | `mpdc` | pfet_g5v0d10v5 | pdiode_cascode | 4 | 0.8 | 1 | 9.2 | saturation |
 | `mpsink` | nfet_g5v0d10v5 | pbias_sink | 4 | 1.2 | 1 | 10.8 | saturation |
 | `mnsrc` | pfet_g5v0d10v5 | nbias_source | 8 | 2 | 2 | 5.0 | saturation |
+| `mbypass1` | pfet_g5v0d10v5 | bypass | 80 | 2 | 20 | – | capacitor, inverted |
+| `mbypass2` | pfet_g5v0d10v5 | bypass | 80 | 2 | 20 | – | capacitor, inverted |
 | `mpbias1` | pfet_g5v0d10v5 | pbias | 4 | 1.2 | 1 | 1.2 | in a bias stack, not judged |
 | `mpbias2` | pfet_g5v0d10v5 | pbias | 4 | 1.2 | 1 | 1.4 | in a bias stack, not judged |
 | `mpbias3` | pfet_g5v0d10v5 | pbias | 4 | 1.2 | 1 | 1.6 | in a bias stack, not judged |
@@ -125,12 +127,59 @@ The plot gives gm/ID against ID/W of one nfet_g5v0d10v5 finger at the pair's len
 
 | Cell | Area (µm²) |
 |---|---|
-| `rx_icmfb` | 7921 |
+| `rx_icmfb` | 9296 |
 | `rx_icmfb_pair` | 578 |
+
+## Views
+
+The block is handed over with these views under `views/`. Sign-off compares each with the one that a fresh build writes.
+
+| View | Made by |
+|---|---|
+| `rx_icmfb.sym` | `tclsh ilot.tcl emit xschem build/rx_icmfb` |
+| `rx_icmfb.lef` | Magic's `lef write -hide` in `ilot_layout.tcl` |
+| `rx_icmfb.va` | `tclsh ilot.tcl emit model build/rx_icmfb`, from runs of the extracted netlist |
+
+The Verilog-A model holds, for each sign-off corner, the gain, two poles, the output current limits of each edge, the swing limits, the input capacitances and the supply current, and picks its corner from V(vdd, vss) and the temperature. `tclsh ilot.tcl check model build/rx_icmfb` runs each bench on the extracted netlist and on the model. Its verdict is PASS, and these are its rows at tt and ss_hot.
+
+| Content | Corner | Extracted | Model | Unit | Error | Tolerance | Verdict |
+|---|---|---|---|---|---|---|---|
+| DC gain | tt | 64.85 | 64.85 | dB | +0 dB | 1 dB | PASS |
+| DC gain | ss_hot | 61.89 | 61.89 | dB | +1e-05 dB | 1 dB | PASS |
+| UGB | tt | 100.7 | 100.4 | MHz | -0.33 % | 5 % | PASS |
+| UGB | ss_hot | 84.52 | 84.27 | MHz | -0.29 % | 5 % | PASS |
+| Phase margin | tt | 65.97 | 65.35 | deg | -0.6174 deg | 5 deg | PASS |
+| Phase margin | ss_hot | 66.62 | 66.04 | deg | -0.5708 deg | 5 deg | PASS |
+| Supply current | tt | 231.7 | 231.7 | uA | -0.00 % | 5 % | PASS |
+| Supply current | ss_hot | 231.5 | 231.5 | uA | +0.00 % | 5 % | PASS |
+| Slew rate, rising | tt | 82.37 | 83.02 | V/us | +0.78 % | 10 % | PASS |
+| Slew rate, rising | ss_hot | 79.28 | 77.35 | V/us | -2.43 % | 10 % | PASS |
+| Slew rate, falling | tt | 61.92 | 58.1 | V/us | -6.17 % | 10 % | PASS |
+| Slew rate, falling | ss_hot | 60.96 | 56.96 | V/us | -6.56 % | 10 % | PASS |
+| Output swing, low | tt | 0.01446 | 0.02035 | V | +0.005889 V | 0.05 V | PASS |
+| Output swing, low | ss_hot | 0.01812 | 0.02407 | V | +0.005957 V | 0.05 V | PASS |
+| Output swing, high | tt | 3.284 | 3.281 | V | -0.002674 V | 0.05 V | PASS |
+| Output swing, high | ss_hot | 2.949 | 2.946 | V | -0.002683 V | 0.05 V | PASS |
+| Read settling | tt | 13.49 | 12.3 | ns | -8.83 % | 10 % | PASS |
+| Read settling | ss_hot | 16.09 | 14.73 | ns | -8.47 % | 10 % | PASS |
+
+To use the model in ngspice, compile it with OpenVAF and load the library in `.spiceinit`:
+
+```
+openvaf views/rx_icmfb.va -o rx_icmfb.osdi
+echo 'osdi rx_icmfb.osdi' >> .spiceinit
+```
+
+In the netlist, give the module a model card and place it with an `N` line, ports in the order of the block:
+
+```
+.model rx_icmfb_model rx_icmfb
+Ndut vdd vss ibias inp inn out rx_icmfb_model
+```
 
 ## Where the figures come from
 
 The specification table and the area come from `signoff run signoff/rx_icmfb.toml` (signoff 1.6c), whose verdict was SIGNOFF PASS for rx_icmfb. The checks lock, drc, lvs, pex, lef, spec, rebuilt and faults passed, and goals did not apply.
-The report carries no date, and its file was written at 2026-12-20 07:59 UTC.
-Its 15 inputs (layouts, netlists, decks and fault patches) are unchanged.
-The loop gain, the common-mode step, the device table and the gm/ID plot come from runs of this datasheet on the files of the build at commit a88d898 with local changes.
+The report carries no date, and its file was written at 2026-12-20 12:58 UTC.
+Its 18 inputs (layouts, netlists, decks and fault patches) are unchanged.
+The loop gain, the common-mode step, the device table and the gm/ID plot come from runs of this datasheet on the files of the build at commit 0aade5b with local changes.
