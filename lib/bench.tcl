@@ -206,14 +206,12 @@ proc ::ilot::bench::read_deck {file block cells corner_params} {
 
 # Return the text of one run's deck
 proc ::ilot::bench::deck {title label library corner netlist body {seed ""}} {
-    set process [dict get $corner process]
     set text "* [string trimleft $title "* "] ($label"
     if {$seed ne ""} {
         append text ", seed $seed"
-        append process _mm
     }
     append text ")\n"
-    append text ".lib $library $process\n"
+    append text [models $library $corner [expr {$seed ne ""}]]
     if {$seed ne ""} {
         append text ".option seed=$seed\n"
     }
@@ -226,6 +224,32 @@ proc ::ilot::bench::deck {title label library corner netlist body {seed ""}} {
     }
     append text ".include $netlist\n\n"
     append text "$body\n.end\n"
+    return $text
+}
+
+# Return the model lines of a corner: the kit's section of its process, or, when the corner names
+# its resistor and capacitor sheets, that section's files with those sheets, as sign-off loads them
+proc ::ilot::bench::models {library corner mismatch} {
+    set process [dict get $corner process]
+    set sheets [lmap key {res cap} {expr {[dict exists $corner $key] ? [dict get $corner $key] : ""}}]
+    lassign $sheets res cap
+    if {$res eq "" && $cap eq ""} {
+        return ".lib $library $process[expr {$mismatch ? "_mm" : ""}]\n"
+    }
+    if {$res ni {high low} || $cap ni {high low}} {
+        fail [dict get $corner name] "corner gives res '$res' and cap '$cap', not each high or low"
+    }
+    set folder [file dirname $library]
+    set text ".param MC_MM_SWITCH=$mismatch\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n"
+    append text ".param process_mc_factor=1\n.param mismatch_factor=1\n"
+    foreach file [list parameters_fet_$process parameters_res_$res parameters_cap_$cap \
+            models_global models_fet models_bjt models_diodes models_resistors models_capacitors] {
+        append text ".include [file join $folder continuous $file.spice]\n"
+    }
+    foreach file [list [file join corners $process.spice] [file join corners $process specialized_cells.spice] \
+            [file join rescap res_${res}__cap_$cap.spice] [file join rescap res_${res}__cap_${cap}__lin.spice]] {
+        append text ".include [file join $folder $file]\n"
+    }
     return $text
 }
 

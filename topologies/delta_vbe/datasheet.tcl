@@ -668,8 +668,7 @@ proc ::ilot::tsense::datasheet::write {build {root ""} {checked {}}} {
         }
     }
     if {[llength $res_notes] > 0} {
-        append text "\nThese runs load the kit's process section, which holds the typical resistor and capacitor, while\
-            sign-off takes [join $res_notes {, and }]. The two columns can differ for that reason.\n"
+        append text "\nThese runs take the corners' resistor and capacitor sheets as sign-off does ([join $res_notes {, and }]).\n"
     }
     append text "\n!\[Error after the trim at [series [dict keys $curves]]\]([file tail $error_image])\n"
 

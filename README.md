@@ -37,7 +37,7 @@ bash .ci/install && make test
 | `tclsh ilot.tcl check pins build/B` | holds the labelled ports of each drawn cell to its netlist's, in order | built |
 | `tclsh ilot.tcl check sizing FILE` | reads a sizing file and reports its first fault | built |
 | `tclsh ilot.tcl check library build/library.gds build/rx_icmfb build/lrx_icmfb` | merges the blocks' GDS into one library with KLayout, and fails on a cell without its block's chip prefix or on one name with two different contents | built |
-| `tclsh ilot.tcl bench build/B -corners {tt ss ff} -mc N -seed S` | runs the testbenches over corners and mismatch samples, on the extracted netlist when one exists | built |
+| `tclsh ilot.tcl bench build/B -corners {tt ss ff} -mc N -seed S` | runs an OTA's testbenches over corners and mismatch samples, on the extracted netlist when one exists; a sensor is judged by sign-off only | built |
 | `tclsh ilot.tcl emit model build/B` | fits the Verilog-A model to runs of the extracted netlist and compiles it with OpenVAF | built |
 | `tclsh ilot.tcl check model build/B` | runs each bench on the extracted netlist and on the model at every corner and holds each content to its tolerance | built |
 | `tclsh ilot.tcl report build/B ?-check?` | compares the sizer's predictions with ngspice on the schematic; without `-check` it then writes the datasheet from the last sign-off run, or from the last bench command when no sign-off run exists | built |
@@ -273,7 +273,7 @@ With the first allowances the sizer predicted a phase margin of 67.6° to 69.9°
 
 ## Testbenches
 
-`emit xschem` also writes four testbench schematics from xschem's own device symbols and the block's symbol, and netlists each into an ngspice deck (`build/rx_icmfb/xschem/bench_NAME.spice`). Each deck instantiates `rx_icmfb`, is fed from `{vdd}`, takes its conditions from the corner's parameters, and prints its figures as `name = number`. The ideal sources and switches belong to the benches only. `doc/benches.md` gives the rules of each.
+`emit xschem` also writes four testbench schematics from xschem's own device symbols and the block's symbol, and netlists each into an ngspice deck (`build/rx_icmfb/xschem/bench_NAME.spice`). Each deck instantiates `rx_icmfb`, is fed from `{vdd}`, takes its conditions from the corner's parameters, and prints its figures as `name = number`. The project's own runs of a deck load the kit's models as sign-off does, with the resistor and capacitor sheets that the corner names (`res` and `cap`, high at ss and low at ff) and the typical ones where it names none. The ideal sources and switches belong to the benches only. `doc/benches.md` gives the rules of each.
 
 | Bench | What it does | Figures |
 |---|---|---|

@@ -49,10 +49,10 @@ The plot gives the error after the trim against temperature at tt, ss and ff, fr
 | Corner | Largest error, these runs (°C) | At (°C) | Sign-off (°C) |
 |---|---|---|---|
 | tt | 0.05433 | 0 | 0.05433 |
-| ss | 0.05528 | 0 | 0.06501 |
-| ff | 0.05992 | 0 | 0.05774 |
+| ss | 0.06501 | 0 | 0.06501 |
+| ff | 0.05774 | 0 | 0.05774 |
 
-These runs load the kit's process section, which holds the typical resistor and capacitor, while sign-off takes res high and cap high at ss, and res low and cap low at ff. The two columns can differ for that reason.
+These runs take the corners' resistor and capacitor sheets as sign-off does (res high and cap high at ss, and res low and cap low at ff).
 
 ![Error after the trim at tt, ss and ff](probe_tsense_error.png)
 
