@@ -204,14 +204,16 @@ proc ::ilot::bench::read_deck {file block cells corner_params} {
     return [list $title [join $body \n]]
 }
 
-# Return the text of one run's deck
+# Return the text of one run's deck, without the kit's models when library is empty (a run of a behavioural model)
 proc ::ilot::bench::deck {title label library corner netlist body {seed ""}} {
     set text "* [string trimleft $title "* "] ($label"
     if {$seed ne ""} {
         append text ", seed $seed"
     }
     append text ")\n"
-    append text [models $library $corner [expr {$seed ne ""}]]
+    if {$library ne ""} {
+        append text [models $library $corner [expr {$seed ne ""}]]
+    }
     if {$seed ne ""} {
         append text ".option seed=$seed\n"
     }

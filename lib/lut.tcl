@@ -1277,14 +1277,14 @@ proc ::ilot::lut::length_index {table l} {
     fail [dict get $table file] "length $l is not on the grid ([join [dict get $table l] {, }]), build it with `$command`"
 }
 
-# Return the lengths that the header of a table in a folder names, or nothing
-proc ::ilot::lut::sibling_lengths {folder} {
+# Return the list that a header line of a table in a folder gives, such as its lengths, or nothing
+proc ::ilot::lut::sibling_header {folder key unit} {
     foreach file [lsort [glob -nocomplain -types f -directory $folder *.lut]] {
         set channel [open $file r]
         try {
             while {[gets $channel line] >= 0 && [string match #* $line]} {
-                if {[regexp {^# lengths: (.*) um$} $line -> lengths] && ![catch {llength $lengths}]} {
-                    return $lengths
+                if {[regexp "^# $key: (.*) $unit\$" $line -> values] && ![catch {llength $values}]} {
+                    return $values
                 }
             }
         } finally {
@@ -1292,6 +1292,11 @@ proc ::ilot::lut::sibling_lengths {folder} {
         }
     }
     return ""
+}
+
+# Return the lengths that the header of a table in a folder names, or nothing
+proc ::ilot::lut::sibling_lengths {folder} {
+    return [sibling_header $folder lengths um]
 }
 
 # Return the lower index and weight of a value between two grid values

@@ -340,19 +340,7 @@ proc ::ilot::pnp::load {dir process} {
 
 # Return the temperatures that the header of a table in a folder names, or nothing
 proc ::ilot::pnp::sibling_temps {folder} {
-    foreach file [lsort [glob -nocomplain -types f -directory $folder *.lut]] {
-        set channel [open $file r]
-        try {
-            while {[gets $channel line] >= 0 && [string match #* $line]} {
-                if {[regexp {^# temps: (.*) C$} $line -> temps] && ![catch {llength $temps}]} {
-                    return $temps
-                }
-            }
-        } finally {
-            close $channel
-        }
-    }
-    return ""
+    return [::ilot::lut::sibling_header $folder temps C]
 }
 
 # Return the lower index and weight of a value on a sorted grid, refusing one outside it

@@ -682,8 +682,7 @@ proc ::ilot::model::prepare {context bench deck_file corner kind run_folder requ
     set label "$kind [dict get $corner name]"
     if {$kind eq "model"} {
         set netlist [file join $build model ${block}_wrapper.spice]
-        set text [::ilot::bench::deck $title "$bench at $label" $library [dict remove $corner res cap] $netlist $body]
-        set text [join [lsearch -all -inline -not -glob [split $text \n] ".lib *"] \n]
+        set text [::ilot::bench::deck $title "$bench at $label" "" $corner $netlist $body]
         set init "${spiceinit}osdi $osdi\n"
     } else {
         set text [::ilot::bench::deck $title "$bench at $label" $library $corner $extracted $body]
