@@ -86,7 +86,11 @@ views: xschem layout model
 
 # Merge the blocks' GDS into one library, which fails on a clash of cell names
 library: layout
+ifneq ($(OTAS),)
 	tclsh ilot.tcl check library build/library.gds $(addprefix build/,$(OTAS))
+else
+	@echo "library: no block with a layout among $(BLOCKS), so there is no GDS to merge"
+endif
 
 # Run the testbenches over corners and mismatch
 bench: $(addprefix bench-,$(BLOCKS))

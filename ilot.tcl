@@ -59,7 +59,15 @@ proc ilot_main {arguments} {
             if {[lindex $rest 0] eq "model"} {
                 ::ilot::model::emit [lindex $rest 1]
             } else {
-                ::ilot::xschem::emit [lindex $rest 1]
+                set here [file normalize [pwd]]
+                foreach netlist [::ilot::xschem::emit [lindex $rest 1]] {
+                    set stem [file rootname $netlist]
+                    set kinds [lmap extension {sch sym spice} {expr {[file exists $stem.$extension] ? $extension : [continue]}}]
+                    if {[string first $here/ $stem] == 0} {
+                        set stem [string range $stem [string length $here/] end]
+                    }
+                    puts "emit xschem: wrote $stem.{[join $kinds ,]}"
+                }
             }
         }
         check {

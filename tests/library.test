@@ -14,11 +14,14 @@ proc gds {name args} {
     return $file
 }
 
-# Run library.py and return its exit status and output
+# Run library.py and return its exit status, its standard output and then its standard error
+# Read the two streams apart, because their order in one pipe depends on Python's buffering.
 proc library {out args} {
-    set status [catch {exec $::python $::script [file join $::scratch $out] {*}$args 2>@1} output]
-    regsub {\nchild process exited abnormally$} $output {} output
-    return [list $status $output]
+    set errors [file join $::scratch stderr.txt]
+    set status [catch {exec $::python $::script [file join $::scratch $out] {*}$args 2> $errors} output]
+    regsub {\n?child process exited abnormally$} $output {} output
+    set errors [string trim [slurp $errors]]
+    return [list $status [string trim [join [list $output $errors] \n]]]
 }
 
 # Run ilot.tcl and return its exit status and output

@@ -57,4 +57,14 @@ test makefile-1.3 {a block named on the command line builds alone} -body {
     list $status [regexp {build/aux_icmfb} $output] [regexp {build/rx_icmfb} $output]
 } -result {0 1 0}
 
+puts "building the sensor alone in the scratch tree"
+
+test makefile-1.4 {make builds a block that has no layout alone} -body {
+    lassign [make_in $tree BLOCKS=probe_tsense] status output
+    list $status [regexp {wrote build/probe_tsense/sizing.tcl} $output] [regexp {no block with a layout} $output] \
+        [regexp {usage} $output] [file exists [file join $tree build probe_tsense xschem probe_tsense.spice]] \
+        [regexp {emit xschem: wrote build/probe_tsense/xschem/probe_tsense\.\{sch,sym,spice\}} $output] \
+        [regexp {emit xschem: wrote build/probe_tsense/xschem/bench_sweep\.\{sch,spice\}} $output]
+} -result {0 1 1 0 1 1 1}
+
 finish

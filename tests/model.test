@@ -298,6 +298,22 @@ test model-6.1 {a compiled one-corner model draws the extracted supply current} 
         [format %.1f [dict get $values idd_ua]] [format %.3f [dict get $values vout_v]] [format %.3f [dict get $values vbias_v]]
 } -result {values 1 231.7 1.650 2.191}
 
+test model-6.4 {two corners of one supply and temperature are told apart by the process parameter} -body {
+    set fitted [::ilot::model::fit [tt_figures] [tt_corner]]
+    set skewed [dict merge $fitted {process fs idd 100e-6}]
+    set folder [makeDirectory two_processes]
+    set va [spill [file join $folder rx_icmfb.va] \
+        [::ilot::model::verilog rx_icmfb cmd extracted [dict create tt $fitted fs_hot $skewed]]]
+    ::ilot::model::compile $va [file join $folder rx_icmfb.osdi]
+    set drawn {}
+    foreach process {0 1} {
+        spill [file join $folder rx_icmfb_wrapper.spice] [::ilot::model::wrapper rx_icmfb $process]
+        lassign [run_follower $folder [file join $folder rx_icmfb.osdi]] kind values
+        lappend drawn $kind [format %.1f [dict get $values idd_ua]]
+    }
+    list [regexp {// Process of the kit's models: 0 tt, 1 fs} [slurp $va]] $drawn
+} -result {1 {values 231.7 values 110.0}}
+
 test model-6.2 {a garbled OSDI library fails the run} -body {
     set folder [makeDirectory garbled]
     spill [file join $folder rx_icmfb_wrapper.spice] [::ilot::model::wrapper rx_icmfb]

@@ -7,46 +7,60 @@ module lrx_icmfb(vdd, vss, ibias, inp, inn, out);
     inout vdd, vss, ibias, inp, inn, out;
     electrical vdd, vss, ibias, inp, inn, out;
     electrical tail, pole;
+    // Process of the kit's models: 0 tt, 1 ss, 2 ff, 3 sf, 4 fs
+    parameter integer process = 0 from [0:4];
     integer corner;
     real supply, celsius, distance, nearest;
     real gain, pole1, pole2, gm, itail, kslew, kfall, sharpness, cgs, cgbp, cgbn, ctail, cout, vlow, vhigh, idd, rbias;
     real slope, rout, i0, u1, u2, i1, i2, ilimit, drive, x, idiff, limited, x1, x2, q1, q2, xh, xl, sh, sl;
 
     analog begin
-        // Pick the nearest corner in supply and temperature
+        // Pick the nearest corner of the process in supply and temperature
         supply = V(vdd, vss);
         celsius = $temperature - 273.15;
         nearest = 1e99;
         corner = 0;
         // tt
         distance = pow((supply - 3.3) / 0.1, 2) + pow((celsius - 27) / 10, 2);
-        if (distance < nearest) begin
+        if (process == 0 && distance < nearest) begin
             nearest = distance;
             corner = 0;
         end
         // ss_hot
         distance = pow((supply - 2.97) / 0.1, 2) + pow((celsius - 70) / 10, 2);
-        if (distance < nearest) begin
+        if (process == 1 && distance < nearest) begin
             nearest = distance;
             corner = 1;
         end
         // ss_cold
         distance = pow((supply - 2.97) / 0.1, 2) + pow((celsius - 0) / 10, 2);
-        if (distance < nearest) begin
+        if (process == 1 && distance < nearest) begin
             nearest = distance;
             corner = 2;
         end
         // ff_hot
         distance = pow((supply - 3.63) / 0.1, 2) + pow((celsius - 70) / 10, 2);
-        if (distance < nearest) begin
+        if (process == 2 && distance < nearest) begin
             nearest = distance;
             corner = 3;
         end
         // ff_cold
         distance = pow((supply - 3.63) / 0.1, 2) + pow((celsius - 0) / 10, 2);
-        if (distance < nearest) begin
+        if (process == 2 && distance < nearest) begin
             nearest = distance;
             corner = 4;
+        end
+        // sf_cold
+        distance = pow((supply - 2.97) / 0.1, 2) + pow((celsius - 0) / 10, 2);
+        if (process == 3 && distance < nearest) begin
+            nearest = distance;
+            corner = 5;
+        end
+        // fs_hot
+        distance = pow((supply - 2.97) / 0.1, 2) + pow((celsius - 70) / 10, 2);
+        if (process == 4 && distance < nearest) begin
+            nearest = distance;
+            corner = 6;
         end
 
         // Gain (V/V), poles (Hz), transconductance (S), tail current (A), output current limit
@@ -151,6 +165,46 @@ module lrx_icmfb(vdd, vss, ibias, inp, inn, out);
             vhigh = 3.61735;
             idd = 0.000170556;
             rbias = 205088;
+        end
+        else if (corner == 5) begin
+            // sf_cold
+            gain = 1940.93;
+            pole1 = 25046.2;
+            pole2 = 1.35416e+08;
+            gm = 0.000749473;
+            itail = 7.34346e-05;
+            kslew = 1.19524;
+            kfall = 1.04198;
+            sharpness = 1.96725;
+            cgs = 4.78363e-13;
+            cgbp = 2.61708e-13;
+            cgbn = 2.55792e-13;
+            ctail = 5.63676e-13;
+            cout = 0;
+            vlow = 0.0127806;
+            vhigh = 2.95749;
+            idd = 0.000170226;
+            rbias = 196350;
+        end
+        else if (corner == 6) begin
+            // fs_hot
+            gain = 1474.86;
+            pole1 = 25791;
+            pole2 = 1.14929e+08;
+            gm = 0.000586869;
+            itail = 7.20884e-05;
+            kslew = 1.22843;
+            kfall = 1.03141;
+            sharpness = 1.96692;
+            cgs = 4.42131e-13;
+            cgbp = 2.66773e-13;
+            cgbn = 2.60336e-13;
+            ctail = 5.51765e-13;
+            cout = 4.7596e-16;
+            vlow = 0.0180934;
+            vhigh = 2.95265;
+            idd = 0.000170209;
+            rbias = 213311;
         end
 
         // Input pair: exponential branches around a tail node that sinks the tail current

@@ -7,46 +7,60 @@ module rx_icmfb(vdd, vss, ibias, inp, inn, out);
     inout vdd, vss, ibias, inp, inn, out;
     electrical vdd, vss, ibias, inp, inn, out;
     electrical tail, pole;
+    // Process of the kit's models: 0 tt, 1 ss, 2 ff, 3 sf, 4 fs
+    parameter integer process = 0 from [0:4];
     integer corner;
     real supply, celsius, distance, nearest;
     real gain, pole1, pole2, gm, itail, kslew, kfall, sharpness, cgs, cgbp, cgbn, ctail, cout, vlow, vhigh, idd, rbias;
     real slope, rout, i0, u1, u2, i1, i2, ilimit, drive, x, idiff, limited, x1, x2, q1, q2, xh, xl, sh, sl;
 
     analog begin
-        // Pick the nearest corner in supply and temperature
+        // Pick the nearest corner of the process in supply and temperature
         supply = V(vdd, vss);
         celsius = $temperature - 273.15;
         nearest = 1e99;
         corner = 0;
         // tt
         distance = pow((supply - 3.3) / 0.1, 2) + pow((celsius - 27) / 10, 2);
-        if (distance < nearest) begin
+        if (process == 0 && distance < nearest) begin
             nearest = distance;
             corner = 0;
         end
         // ss_hot
         distance = pow((supply - 2.97) / 0.1, 2) + pow((celsius - 85) / 10, 2);
-        if (distance < nearest) begin
+        if (process == 1 && distance < nearest) begin
             nearest = distance;
             corner = 1;
         end
         // ss_cold
         distance = pow((supply - 2.97) / 0.1, 2) + pow((celsius - 0) / 10, 2);
-        if (distance < nearest) begin
+        if (process == 1 && distance < nearest) begin
             nearest = distance;
             corner = 2;
         end
         // ff_hot
         distance = pow((supply - 3.63) / 0.1, 2) + pow((celsius - 85) / 10, 2);
-        if (distance < nearest) begin
+        if (process == 2 && distance < nearest) begin
             nearest = distance;
             corner = 3;
         end
         // ff_cold
         distance = pow((supply - 3.63) / 0.1, 2) + pow((celsius - 0) / 10, 2);
-        if (distance < nearest) begin
+        if (process == 2 && distance < nearest) begin
             nearest = distance;
             corner = 4;
+        end
+        // sf_cold
+        distance = pow((supply - 2.97) / 0.1, 2) + pow((celsius - 0) / 10, 2);
+        if (process == 3 && distance < nearest) begin
+            nearest = distance;
+            corner = 5;
+        end
+        // fs_hot
+        distance = pow((supply - 2.97) / 0.1, 2) + pow((celsius - 85) / 10, 2);
+        if (process == 4 && distance < nearest) begin
+            nearest = distance;
+            corner = 6;
         end
 
         // Gain (V/V), poles (Hz), transconductance (S), tail current (A), output current limit
@@ -151,6 +165,46 @@ module rx_icmfb(vdd, vss, ibias, inp, inn, out);
             vhigh = 3.61623;
             idd = 0.000222001;
             rbias = 216450;
+        end
+        else if (corner == 5) begin
+            // sf_cold
+            gain = 1635.15;
+            pole1 = 74390.6;
+            pole2 = 2.3705e+08;
+            gm = 0.000914019;
+            itail = 9.33392e-05;
+            kslew = 1.19413;
+            kfall = 1.2264;
+            sharpness = 2.00919;
+            cgs = 1.87089e-13;
+            cgbp = 9.96276e-14;
+            cgbn = 9.42901e-14;
+            ctail = 5.21583e-13;
+            cout = 1.92297e-14;
+            vlow = 0.0122453;
+            vhigh = 2.95635;
+            idd = 0.000221562;
+            rbias = 207819;
+        end
+        else if (corner == 6) begin
+            // fs_hot
+            gain = 1163.26;
+            pole1 = 78457.6;
+            pole2 = 1.98905e+08;
+            gm = 0.000689775;
+            itail = 9.1301e-05;
+            kslew = 1.1973;
+            kfall = 1.24399;
+            sharpness = 2.05196;
+            cgs = 1.75617e-13;
+            cgbp = 1.01344e-13;
+            cgbn = 9.57846e-14;
+            ctail = 5.17141e-13;
+            cout = 2.97404e-14;
+            vlow = 0.0188506;
+            vhigh = 2.94885;
+            idd = 0.000221497;
+            rbias = 224525;
         end
 
         // Input pair: exponential branches around a tail node that sinks the tail current

@@ -386,7 +386,7 @@ proc ::ilot::model::fit {figures corner} {
         return -code error -errorcode {ILOT MODEL} "the dominant pole needs [number $ctotal] F in all, less than the load and inn ([number [expr {$cload + $cinn_ff * 1e-15}]] F)"
     }
     return [dict create \
-        vdd [dict get $corner vdd] temp [dict get $corner temp] \
+        process [dict get $corner process] vdd [dict get $corner vdd] temp [dict get $corner temp] \
         gain $gain pole1 $pole1 pole2 $pole2 gm $gm itail $itail kslew $kslew kfall $kfall sharpness $sharpness \
         cgs $cgs cgbp $cgbp cgbn $cgbn ctail $ctail cout $cout \
         vlow $swing_low_v vhigh $swing_high_v \
@@ -411,14 +411,20 @@ proc ::ilot::model::verilog {block command source fitted} {
     append text "    inout vdd, vss, ibias, inp, inn, out;\n"
     append text "    electrical vdd, vss, ibias, inp, inn, out;\n"
     append text "    electrical tail, pole;\n"
+
+    # Number the processes, because a skewed corner can share its supply and temperature with another
+    set processes [processes [dict values $fitted]]
+    set numbered [join [lmap process $processes {format "%d %s" [lsearch $processes $process] $process}] ", "]
+    append text "    // Process of the kit's models: $numbered\n"
+    append text "    parameter integer process = 0 from \[0:[expr {[llength $processes] - 1}]\];\n"
     append text "    integer corner;\n"
     append text "    real supply, celsius, distance, nearest;\n"
     append text "    real [join $names {, }];\n"
     append text "    real slope, rout, i0, u1, u2, i1, i2, ilimit, drive, x, idiff, limited, x1, x2, q1, q2, xh, xl, sh, sl;\n\n"
     append text "    analog begin\n"
 
-    # Pick the nearest corner in supply and temperature
-    append text "        // Pick the nearest corner in supply and temperature\n"
+    # Pick the nearest corner of the process in supply and temperature
+    append text "        // Pick the nearest corner of the process in supply and temperature\n"
     append text "        supply = V(vdd, vss);\n"
     append text "        celsius = \$temperature - 273.15;\n"
     append text "        nearest = 1e99;\n"
@@ -429,7 +435,7 @@ proc ::ilot::model::verilog {block command source fitted} {
         append text "        // $name\n"
         append text "        distance = pow((supply - [number [dict get $values vdd]]) / [number $vdd_scale], 2)\
             + pow((celsius - [number [dict get $values temp]]) / [number $temp_scale], 2);\n"
-        append text "        if (distance < nearest) begin\n"
+        append text "        if (process == [lsearch $processes [dict get $values process]] && distance < nearest) begin\n"
         append text "            nearest = distance;\n"
         append text "            corner = $index;\n"
         append text "        end\n"
@@ -512,14 +518,25 @@ endmodule
 }
 
 # Return the text of the netlist that wraps the compiled model in the block's subckt
-proc ::ilot::model::wrapper {block} {
+proc ::ilot::model::wrapper {block {process 0}} {
     variable ports
     return "* $block wrapped around its Verilog-A model
 .subckt $block [join $ports]
 Nmodel [join $ports] ${block}_model
 .ends
-.model ${block}_model $block
+.model ${block}_model $block process=$process
 "
+}
+
+# Return the process names of some corners, each once, in the order of the corners
+proc ::ilot::model::processes {corners} {
+    set names {}
+    foreach corner $corners {
+        if {[dict get $corner process] ni $names} {
+            lappend names [dict get $corner process]
+        }
+    }
+    return $names
 }
 
 # Compile a model with OpenVAF and return the seconds it took
@@ -681,7 +698,8 @@ proc ::ilot::model::prepare {context bench deck_file corner kind run_folder requ
     lassign [::ilot::bench::read_deck $deck_file $block [dict keys [dict get $sizing cells]] $corner_params] title body
     set label "$kind [dict get $corner name]"
     if {$kind eq "model"} {
-        set netlist [file join $build model ${block}_wrapper.spice]
+        set netlist [file join $run_folder ${block}_wrapper.spice]
+        set process [lsearch [processes $corners] [dict get $corner process]]
         set text [::ilot::bench::deck $title "$bench at $label" "" $corner $netlist $body]
         set init "${spiceinit}osdi $osdi\n"
     } else {
@@ -708,6 +726,9 @@ proc ::ilot::model::prepare {context bench deck_file corner kind run_folder requ
     file mkdir $run_folder
     ::ilot::xschem::write_file [file join $run_folder .spiceinit] $init
     ::ilot::xschem::write_file [file join $run_folder bench.spice] $text
+    if {$kind eq "model"} {
+        ::ilot::xschem::write_file $netlist [wrapper $block $process]
+    }
     return $run
 }
 

@@ -83,7 +83,7 @@ A table holds one device, one finger width, one process section and one temperat
 
 The columns are `id_w` (A/µm), `gm_id`, `gm_gds`, `cgg_w` and `cdd_w` (F/µm), `vth` and `vdsat`, as magnitudes for the PMOS, and two mismatch columns: `sid`, the relative sigma of the drain current, and `svgs`, the sigma of the gate voltage, each for one finger. They come from 16 fixed-seed samples of the kit's mismatch models, swept in the same ngspice run after the nominal sweep, with the kit's mismatch switch turned on by `alterparam` and `reset`, so the models load once. Sixteen samples leave each sigma about 18 % uncertain. The reader interpolates the current geometrically and the rest linearly, and between two VSB planes it aligns them at equal VGS − Vth. Against a direct ngspice operating point (`tests/lut.test`), an nfet at L = 1.2 µm and VGS = 1.025 V is within 1.2 % in ID/W, gm/ID and gm/gds on a VSB plane, and within 3.1 % in ID/W and 1.6 % in gm/ID halfway between two planes. The current is interpolated least well in weak inversion between VSB planes, where it can read about 6 % high. The mismatch samples are drawn in the order of the deck, so adding a length moves the sigma at the other lengths within that uncertainty. The ten tables of `specs/rx_icmfb.tcl` (4.4 MB) took 28 s on eight cores, 58 s with `-jobs 2` and 111 s with `-jobs 1`, and one process run alone took 17 s at one temperature and 22 s at two (each measured with other jobs on the machine).
 
-A temperature sensor (`topology delta_vbe`) takes each device's lengths from its sizer (`::ilot::tsense::lengths`) and needs its MOS tables at both ends of its sweep and at each corner's own temperature, which is 0, 27 and 70 °C at tt, ss and ff for `specs/probe_tsense.tcl`. Its corners are left off the `corners` line of the header, so a table that it shares with an OTA keeps its bytes. The samples are drawn once, before the temperature loop, so a temperature added to a run does not move the sigma of the other temperatures. With the sensor added, `make luts` kept the 14 tables of the OTAs byte for byte.
+A temperature sensor (`topology delta_vbe`) takes each device's lengths from its sizer (`::ilot::tsense::lengths`) and needs its MOS tables at both ends of its sweep and at each corner's own temperature. `specs/probe_tsense.tcl` puts its three corners (tt, ss and ff) at 27 °C and sweeps each from 0 to 70 °C, so it needs the tables at 0, 27 and 70 °C of each of those processes. Its corners are left off the `corners` line of the header, so a table that it shares with an OTA keeps its bytes. The samples are drawn once, before the temperature loop, so a temperature added to a run does not move the sigma of the other temperatures. With the sensor added, `make luts` kept the 14 tables of the OTAs byte for byte.
 
 ### PNP table
 
@@ -221,7 +221,7 @@ The sensor has two testbenches. `startup` ramps `vdd` from 0 in 10 µs and print
 | The same over 20 mismatch samples, mean + 3σ (stretch) | ≤ 0.5 °C | 4.45 °C | tt | missed |
 | Supply current, 0 to 70 °C (stretch) | ≤ 10 µA | 7.03 µA | ff | met |
 
-The planted fault `startup_removed` leaves the start-up capacitor out, and the `startup` row fails on it (0.95 nA at ss, 0 °C). The start-up relies on the supply ramp: a supply that rises much more slowly than the driver gate's leakage discharges it would not start the core, and no bench covers that case. The mismatch row is missed because ΔVBE spreads over the samples (σ 1.76 mV at 0 °C), which a trim of VBE does not reach.
+The planted fault `startup_removed` leaves the start-up capacitor out, and the `startup` row fails on it (0.95 nA at ss, 0 °C). Slow supply ramps start the core too. In `doc/studies/sensor_startup.tcl` at ss and 0 °C, the core current reaches half its final value at 1.58 V of `vdd` on a ramp of 1 ms and at 1.42 V on a ramp of 100 ms. Without the start-up capacitor the core still starts, from the models' leakage, but only after about 3.4 ms, so the `startup` row fails on the planted fault by its timing. The mismatch row is missed because ΔVBE spreads over the samples (σ 1.76 mV at 0 °C), which a trim of VBE does not reach.
 
 ## Sizing file
 
@@ -320,24 +320,24 @@ Each signed-off block is handed over with its views, committed under `views/` an
 
 ### Behavioural model
 
-`tclsh ilot.tcl emit model build/BLOCK` writes `build/BLOCK/model/BLOCK.va` from runs of the extracted netlist (`make model-BLOCK` runs `signoff extract` first). For each sign-off corner the model holds the DC gain, a dominant and a second pole that give the extracted UGB and phase margin, the tail current, the output current limit of each edge, the output swing limits, the input capacitances, the tail node's capacitance and the supply current. It picks its corner at run time from V(vdd, vss) and the temperature. The input pair is a pair of exponential branches around a tail node, so the tail node's charge and the pair's gate charge move as in the block.
+`tclsh ilot.tcl emit model build/BLOCK` writes `build/BLOCK/model/BLOCK.va` from runs of the extracted netlist (`make model-BLOCK` runs `signoff extract` first). For each sign-off corner the model holds the DC gain, a dominant and a second pole that give the extracted UGB and phase margin, the tail current, the output current limit of each edge, the output swing limits, the input capacitances, the tail node's capacitance and the supply current. It picks its corner at run time from the instance's `process` parameter, numbered in a comment at the top of the model (`0 tt, 1 ss, 2 ff, 3 sf, 4 fs` for both OTAs), and then the nearest corner of that process in V(vdd, vss) and temperature. The process must be given, because the skewed corners share their supply and temperature with ss_cold and ss_hot. A deck loads the model with `.model BLOCK_model BLOCK process=3` for the sf corner, as `build/BLOCK/model/BLOCK_wrapper.spice` does with process 0. The input pair is a pair of exponential branches around a tail node, so the tail node's charge and the pair's gate charge move as in the block.
 
 The output current limits come from a 1 V step in unity feedback on the extracted netlist. The block slews with about 1.2 times its DC short-circuit current, because the folding sources carry more than the tail and the mirror node lags, so the fit takes the mean slope between 30 and 70 % of each edge times the output node's capacitance. On the falling edge the model's tail node falls with the output and takes part of the tail current, and the fit counts that share. A factor outside 0.8 to 1.3 of the tail current stops the fit, because the model would then not describe the block.
 
 OpenVAF compiles the model in about 0.2 s into `BLOCK.osdi`, which ngspice loads with `osdi` in the run folder's `.spiceinit` (`pre_osdi` there is not a command under `set ngbehavior=hsa`). The datasheet's Views section shows how to load it.
 
-`tclsh ilot.tcl check model build/BLOCK` runs each bench on the extracted netlist and on the model at every sign-off corner, prints one table of extracted, model and error for each content, writes it to `build/BLOCK/model/check.tsv` for the datasheet, and fails when any content is outside its tolerance or any run gives no value. The slew bench's 0.6 V step and 10 to 90 % reading differ from the fit's 1 V step and 30 to 70 % reading, so the slew rate is held to a measurement of its own. In the `make check-model` run of this release every content passed at every corner. These are the worst errors.
+`tclsh ilot.tcl check model build/BLOCK` runs each bench on the extracted netlist and on the model at every sign-off corner, prints one table of extracted, model and error for each content, writes it to `build/BLOCK/model/check.tsv` for the datasheet, and fails when any content is outside its tolerance or any run gives no value. The slew bench's 0.6 V step and 10 to 90 % reading differ from the fit's 1 V step and 30 to 70 % reading, so the slew rate is held to a measurement of its own. In the `make check-model` run of the change that added the skewed corners, every content passed at all seven corners. These are the worst errors. Before the model took its process from a parameter, it ran sf_cold and fs_hot on the ss_cold and ss_hot figures, which share their supply and temperature, and still passed (read settling −9.99 % at fs_hot for `rx_icmfb`), so the check alone could not tell that the skewed corners were missing from the model.
 
 | Content | Bench on both | Tolerance | `rx_icmfb` | `lrx_icmfb` |
 |---|---|---|---|---|
-| DC gain | `ac` | 1 dB | +2e-5 dB | +2e-5 dB |
+| DC gain | `ac` | 1 dB | +4e-5 dB (fs_hot) | +3e-5 dB (fs_hot) |
 | UGB | `ac` | 5 % | −0.37 % (ff_cold) | −0.69 % (ff_cold) |
-| Phase margin | `ac` | 5° | −0.66° (ff_cold) | −0.42° (ff_hot) |
+| Phase margin | `ac` | 5° | −0.66° (ff_cold) | −0.42° (fs_hot) |
 | Supply current | operating point of `ac` | 5 % | 0.00 % | 0.00 % |
-| Slew rate, rising | a 0.6 V step in unity feedback, 10 to 90 % | 10 % | −2.43 % (ss_hot) | −8.33 % (ss_hot) |
+| Slew rate, rising | a 0.6 V step in unity feedback, 10 to 90 % | 10 % | −2.55 % (fs_hot) | −8.51 % (fs_hot) |
 | Slew rate, falling | the same | 10 % | −7.18 % (ff_hot) | −5.99 % (ff_hot) |
 | Output swing, low and high | DC sweep of the differential input | 50 mV | +6.0 mV and −2.7 mV | +6.7 mV and −2.7 mV |
-| Read settling | `cmstep` | 10 % | −8.83 % (tt) | −7.70 % (ss_cold) |
+| Read settling | `cmstep` | 10 % | −9.09 % (sf_cold) | −7.91 % (sf_cold) |
 
 The model settles a little faster than the block in every corner, and the margin on `cmstep` is thin. Before `vbpc` was bypassed, the block's settling had a slow tail from that bias line, and the model read 18 to 21 % fast. `cmstep` moves with the output current limit too: with the limit halved by the planted fault below, the read settling error of `rx_icmfb` moved by about 10 points.
 
