@@ -9,7 +9,7 @@ foreach source {sizer model} {
 }
 
 set ilot_usage {
-    {lut    "lut build -specs {specs/*.tcl} -out luts/ ?-jobs N? | lut build -device D -finger_width W -L {0.5 0.8 1.2} -tables {tt_27 ss_0 ss_85} -out luts/ ?-jobs N? | lut compare DIR_A DIR_B" ""}
+    {lut    "lut build -specs {specs/*.tcl} -out luts/ ?-jobs N? | lut build -device D -L {0.5 0.8 1.2} -corners {tt ss ff} ?-finger_width W? -out luts/ ?-jobs N? | lut build -device D -finger_width W -L {0.5 0.8 1.2} -tables {tt_27 ss_0 ss_85} -out luts/ ?-jobs N? | lut compare DIR_A DIR_B" ""}
     {size   "size ota -spec S -topology folded_cascode -out build/B ?-luts luts? | size tsense -spec S -topology delta_vbe -out build/B ?-luts luts?" ""}
     {emit   "emit xschem build/B | emit model build/B" ""}
     {check  "check sizing FILE | check guard_ring build/B | check pins build/B | check spec SPEC LIMITS | check library OUT.gds build/A ?build/B ...? | check model build/B" ""}

@@ -7,10 +7,10 @@ namespace eval ::ilot::lut {
     variable library [file join libs.tech combined sky130.lib.spice]
     variable runs [file join $root build lut_runs]
 
-    # Devices, with the sign that turns table voltages into node voltages
+    # Devices, with the sign that turns table voltages into node voltages and the least drawn length in um
     variable devices {
-        nfet_g5v0d10v5 {model sky130_fd_pr__nfet_g5v0d10v5 sign 1}
-        pfet_g5v0d10v5 {model sky130_fd_pr__pfet_g5v0d10v5 sign -1}
+        nfet_g5v0d10v5 {model sky130_fd_pr__nfet_g5v0d10v5 sign 1 least_l 0.5}
+        pfet_g5v0d10v5 {model sky130_fd_pr__pfet_g5v0d10v5 sign -1 least_l 0.5}
     }
 
     # Grid
@@ -32,6 +32,7 @@ namespace eval ::ilot::lut {
 
     variable usage_specs "tclsh ilot.tcl lut build -specs {specs/*.tcl} -out luts/ ?-jobs N?"
     variable usage_single "tclsh ilot.tcl lut build -device D -finger_width W -L {0.5 0.8 1.2} -tables {tt_27 ss_0 ss_85} -out luts/ ?-jobs N?"
+    variable usage_corners "tclsh ilot.tcl lut build -device D -L {0.5 0.8 1.2} -corners {tt ss ff} ?-finger_width W? -out luts/ ?-jobs N?"
     variable usage_compare "tclsh ilot.tcl lut compare DIR_A DIR_B"
     variable usage_pnp "tclsh ilot.tcl lut build -device pnp_05v5 -processes {tt ss ff} -temps {0 5 70} -out luts/ ?-jobs N?"
 
@@ -54,10 +55,11 @@ proc ::ilot::lut::fail {file message} {
 # Return the usage of the lut command
 proc ::ilot::lut::usage {} {
     variable usage_specs
+    variable usage_corners
     variable usage_single
     variable usage_pnp
     variable usage_compare
-    return "usage: $usage_specs | $usage_single | $usage_pnp | $usage_compare"
+    return "usage: $usage_specs | $usage_corners | $usage_single | $usage_pnp | $usage_compare"
 }
 
 # Return the gate voltages of the sweep
@@ -144,23 +146,45 @@ proc ::ilot::lut::single_command {device width lengths names out} {
 
 # Plan
 
-# Return the plan of one table set, a run for each process
-proc ::ilot::lut::single_plan {device width lengths names} {
+# Refuse a device that has no model
+proc ::ilot::lut::known_device {device} {
     variable devices
     if {![dict exists $devices $device]} {
         return -code error -errorcode {ILOT LUT} "unknown device '$device' (known: [join [dict keys $devices] {, }])"
     }
-    set width [finger_width $width]
+}
+
+# Return the least drawn length of a device in um
+proc ::ilot::lut::least_length {device} {
+    variable devices
+    known_device $device
+    return [dict get $devices $device least_l]
+}
+
+# Return the lengths of a build in their shortest form and sorted, refusing one that the device can't draw
+proc ::ilot::lut::build_lengths {device lengths} {
+    set least [least_length $device]
     set shortest {}
     foreach length $lengths {
         if {![finite $length] || $length <= 0} {
             return -code error -errorcode {ILOT LUT} "length '$length' is not a positive number"
+        }
+        if {$length < $least} {
+            return -code error -errorcode {ILOT LUT} "length $length is under $least um, the least length of $device"
         }
         lappend shortest [format %.5g $length]
     }
     if {[llength [lsort -unique -real $shortest]] != [llength $shortest]} {
         return -code error -errorcode {ILOT LUT} "lengths '$lengths' repeat a length"
     }
+    return [lsort -real $shortest]
+}
+
+# Return the plan of one table set, a run for each process
+proc ::ilot::lut::single_plan {device width lengths names} {
+    known_device $device
+    set width [finger_width $width]
+    set shortest [build_lengths $device $lengths]
     set temps [dict create]
     foreach name $names {
         lassign [split_name $name] process temp
@@ -172,15 +196,16 @@ proc ::ilot::lut::single_plan {device width lengths names} {
     set plan {}
     foreach process [lsort [dict keys $temps]] {
         lappend plan [dict create kind mos device $device width $width process $process \
-            temps [lsort -real [dict keys [dict get $temps $process]]] lengths [lsort -real $shortest] users {}]
+            temps [lsort -real [dict keys [dict get $temps $process]]] lengths $shortest users {}]
     }
     return $plan
 }
 
-# Return the plan of every table that the specifications need.
-# Each device and finger width gets the union of the specifications' lengths
-# and of their process and temperature pairs, and each process one run.
-proc ::ilot::lut::spec_plan {files} {
+# Return what the specifications need of each device and finger width.
+# The result holds the lengths and the users (process, temperature, corner and
+# file) of each device and finger width, the PNP temperatures of each process
+# and the finger width of each file.
+proc ::ilot::lut::spec_needs {files} {
     variable here
     variable root
     variable devices
@@ -193,6 +218,7 @@ proc ::ilot::lut::spec_plan {files} {
     set lengths [dict create]
     set users [dict create]
     set pnp_users [dict create]
+    set widths [dict create]
     foreach file $files {
         set spec [::ilot::spec::read $file]
         if {![dict exists $spec targets design finger_width]} {
@@ -201,6 +227,7 @@ proc ::ilot::lut::spec_plan {files} {
         if {[catch {finger_width [dict get $spec targets design finger_width]} width]} {
             fail $file $width
         }
+        dict set widths $file $width
         set corners [dict create]
         dict for {corner body} [dict get $spec corners] {
             if {[catch {temperature [dict get $body temp]} temp]} {
@@ -262,36 +289,132 @@ proc ::ilot::lut::spec_plan {files} {
             }
         }
     }
+    return [dict create lengths $lengths users $users pnp $pnp_users widths $widths]
+}
+
+# Return the plan of every table that the specifications need.
+# Each device and finger width gets the union of the specifications' lengths
+# and of their process and temperature pairs, and each process one run.
+proc ::ilot::lut::spec_plan {files} {
+    set needs [spec_needs $files]
 
     # Order the runs by device, finger width and process
     set plan {}
-    foreach key [lsort -command compare_keys [dict keys $lengths]] {
+    foreach key [lsort -command compare_keys [dict keys [dict get $needs lengths]]] {
         lassign $key device width
-        set union [lsort -unique -real [lmap length [dict get $lengths $key] {format %.5g $length}]]
-        set by_process [dict create]
-        foreach user [dict get $users $key] {
-            lassign $user process temp corner file
-            dict lappend by_process $process $user
-        }
-        foreach process [lsort [dict keys $by_process]] {
-            set temps [lsort -unique -real [lmap user [dict get $by_process $process] {lindex $user 1}]]
-            set named [dict create]
-            foreach user [dict get $by_process $process] {
-                lassign $user process temp corner file
-                if {$corner ne "" && (![dict exists $named $temp] || "$corner of $file" ni [dict get $named $temp])} {
-                    dict lappend named $temp "$corner of $file"
-                }
-            }
-            lappend plan [dict create kind mos device $device width $width process $process temps $temps lengths $union users $named]
-        }
+        set union [lsort -unique -real [lmap length [dict get $needs lengths $key] {format %.5g $length}]]
+        lappend plan {*}[process_runs $device $width $union [dict get $needs users $key]]
     }
-    if {[dict size $pnp_users] > 0} {
-        dict for {process temps} $pnp_users {
+    if {[dict size [dict get $needs pnp]] > 0} {
+        dict for {process temps} [dict get $needs pnp] {
             lappend plan {*}[::ilot::pnp::single_plan $process [lsort -unique -real $temps]]
         }
         set plan [lsort -command compare_runs $plan]
     }
     return $plan
+}
+
+# Return a run for each process that the users name, at each temperature they name, with the corners that use each temperature
+proc ::ilot::lut::process_runs {device width lengths users} {
+    set by_process [dict create]
+    foreach user $users {
+        dict lappend by_process [lindex $user 0] $user
+    }
+    set runs {}
+    foreach process [lsort [dict keys $by_process]] {
+        set temps [lsort -unique -real [lmap user [dict get $by_process $process] {lindex $user 1}]]
+        set named [dict create]
+        foreach user [dict get $by_process $process] {
+            lassign $user process temp corner file
+            if {$corner ne "" && (![dict exists $named $temp] || "$corner of $file" ni [dict get $named $temp])} {
+                dict lappend named $temp "$corner of $file"
+            }
+        }
+        lappend runs [dict create kind mos device $device width $width process $process temps $temps lengths $lengths users $named]
+    }
+    return $runs
+}
+
+# Return the plan of one device's tables at the processes given, at every
+# temperature that the specifications give those processes. The finger width
+# is the one that every specification commits to, unless one is given.
+proc ::ilot::lut::corner_plan {device width lengths processes files} {
+    known_device $device
+    set lengths [build_lengths $device $lengths]
+    foreach process $processes {
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $process]} {
+            return -code error -errorcode {ILOT LUT} "process '$process' is not a name"
+        }
+    }
+    if {[llength [lsort -unique $processes]] != [llength $processes]} {
+        return -code error -errorcode {ILOT LUT} "processes '$processes' repeat a process"
+    }
+    set needs [spec_needs $files]
+
+    # Take the finger width that the specifications agree on
+    if {$width eq ""} {
+        set found [dict create]
+        dict for {file file_width} [dict get $needs widths] {
+            dict lappend found $file_width $file
+        }
+        if {[dict size $found] != 1} {
+            set named [lmap {file_width users} $found {expr {"$file_width um in [join $users {, }]"}}]
+            return -code error -errorcode {ILOT LUT} \
+                "the specifications commit to more than one finger width ([join $named {; }]), so give -finger_width"
+        }
+        set width [lindex [dict keys $found] 0]
+    } else {
+        set width [finger_width $width]
+    }
+
+    # Gather the temperatures of each process from every specification of this device, whatever its width
+    set users {}
+    set known {}
+    dict for {key key_users} [dict get $needs users] {
+        if {[lindex $key 0] ne $device} {
+            continue
+        }
+        foreach user $key_users {
+            lappend known [lindex $user 0]
+            if {[lindex $user 0] in $processes} {
+                lappend users $user
+            }
+        }
+    }
+    set known [lsort -unique $known]
+    if {[llength $known] == 0} {
+        return -code error -errorcode {ILOT LUT} "no specification uses $device"
+    }
+    foreach process $processes {
+        if {$process ni $known} {
+            return -code error -errorcode {ILOT LUT} \
+                "no specification has a corner of $device at process $process (processes: [join $known {, }])"
+        }
+    }
+    return [process_runs $device $width $lengths $users]
+}
+
+# Return the specification files of the project, named from the working folder when it is the project's root
+proc ::ilot::lut::project_specs {} {
+    variable root
+    set folder [file join $root specs]
+    set names [lsort [glob -nocomplain -types f -directory $folder -tails *.tcl]]
+    if {[llength $names] == 0} {
+        fail $folder "holds no specification file"
+    }
+    if {[file normalize [pwd]] eq $root} {
+        set folder specs
+    }
+    return [lmap name $names {file join $folder $name}]
+}
+
+# Return the build command of one device's tables at some processes
+proc ::ilot::lut::corner_command {device width lengths processes out} {
+    set command "tclsh ilot.tcl lut build -device $device -L {[join $lengths]} -corners {[join $processes]}"
+    if {$width ne ""} {
+        append command " -finger_width $width"
+    }
+    return "$command -out $out"
 }
 
 # Return the temperatures at both ends of a sensor's sweep
@@ -375,7 +498,7 @@ proc ::ilot::lut::build {args} {
         set jobs [::ilot::run::processors]
     }
     set out [dict get $options -out]
-    set single {-device -finger_width -L -tables -processes -temps}
+    set single {-device -finger_width -L -tables -corners -processes -temps}
     set given [lmap key $single {expr {[dict exists $options $key] ? $key : [continue]}}]
 
     if {[dict exists $options -specs]} {
@@ -391,7 +514,7 @@ proc ::ilot::lut::build {args} {
                 return -code error -errorcode {ILOT LUT} "missing $key; [usage]"
             }
         }
-        foreach key {-finger_width -L -tables} {
+        foreach key {-finger_width -L -tables -corners} {
             if {$key in $given} {
                 return -code error -errorcode {ILOT LUT} "$key does not apply to $::ilot::pnp::device; [usage]"
             }
@@ -404,15 +527,34 @@ proc ::ilot::lut::build {args} {
                 return -code error -errorcode {ILOT LUT} "$key applies to $::ilot::pnp::device only; [usage]"
             }
         }
-        foreach key {-device -finger_width -L -tables} {
-            if {$key ni $given} {
-                return -code error -errorcode {ILOT LUT} "missing $key; [usage]"
+        if {[dict exists $options -corners]} {
+            if {[dict exists $options -tables]} {
+                return -code error -errorcode {ILOT LUT} "-corners can't be given with -tables; [usage]"
             }
+            foreach key {-device -L} {
+                if {$key ni $given} {
+                    return -code error -errorcode {ILOT LUT} "missing $key; [usage]"
+                }
+            }
+            set width ""
+            if {[dict exists $options -finger_width]} {
+                set width [dict get $options -finger_width]
+            }
+            set device [dict get $options -device]
+            set processes [dict get $options -corners]
+            set plan [corner_plan $device $width [dict get $options -L] $processes [project_specs]]
+            set command [corner_command $device $width [dict get $options -L] $processes $out]
+        } else {
+            foreach key {-device -finger_width -L -tables} {
+                if {$key ni $given} {
+                    return -code error -errorcode {ILOT LUT} "missing $key; [usage]"
+                }
+            }
+            set plan [single_plan [dict get $options -device] [dict get $options -finger_width] \
+                [dict get $options -L] [dict get $options -tables]]
+            set command [single_command [dict get $options -device] [dict get $options -finger_width] \
+                [dict get $options -L] [dict get $options -tables] $out]
         }
-        set plan [single_plan [dict get $options -device] [dict get $options -finger_width] \
-            [dict get $options -L] [dict get $options -tables]]
-        set command [single_command [dict get $options -device] [dict get $options -finger_width] \
-            [dict get $options -L] [dict get $options -tables] $out]
     }
     execute $plan $out $command $jobs
 
@@ -456,7 +598,7 @@ proc ::ilot::lut::parse_options {words} {
     set key ""
     foreach word $words {
         if {[regexp {^-[A-Za-z]} $word]} {
-            if {$word ni {-specs -device -finger_width -L -tables -processes -temps -out -jobs}} {
+            if {$word ni {-specs -device -finger_width -L -tables -corners -processes -temps -out -jobs}} {
                 return -code error -errorcode {ILOT LUT} "unknown option '$word'; [usage]"
             }
             if {[dict exists $options $word]} {
@@ -507,6 +649,7 @@ proc ::ilot::lut::execute {plan out command jobs} {
     if {![file isfile $models]} {
         fail $models "no such model library"
     }
+    check_sections $plan $models
     catch {exec ngspice -v 2>@1} version
     if {![regexp {ngspice-[0-9A-Za-z.+-]+} $version simulator]} {
         return -code error -errorcode {ILOT LUT} "ngspice -v names no version: [string range [string trim $version] 0 200]"
@@ -600,6 +743,36 @@ proc ::ilot::lut::execute {plan out command jobs} {
     puts [format "%d tables from %d runs on %d workers in %.1f s" [llength $files] [llength $folders] $workers \
         [expr {([clock milliseconds] - $started) / 1000.0}]]
     flush stdout
+}
+
+# Return the section names of a model library, in the order it defines them
+proc ::ilot::lut::sections {models} {
+    set sections {}
+    foreach line [split [slurp_file $models] \n] {
+        if {[regexp -nocase {^\s*\.lib\s+(\S+)\s*$} $line -> name] && $name ni $sections} {
+            lappend sections $name
+        }
+    }
+    if {[llength $sections] == 0} {
+        fail $models "defines no .lib section"
+    }
+    return $sections
+}
+
+# Refuse a plan that names a process section that the model library does not define
+proc ::ilot::lut::check_sections {plan models} {
+    set sections [sections $models]
+    set unknown {}
+    foreach run $plan {
+        set process [dict get $run process]
+        if {$process ni $sections && $process ni $unknown} {
+            lappend unknown $process
+        }
+    }
+    if {[llength $unknown] > 0} {
+        set noun [expr {[llength $unknown] == 1 ? "section" : "sections"}]
+        fail $models "has no process $noun [join $unknown {, }] (its sections: [join $sections {, }])"
+    }
 }
 
 # Print the start of a run as the pool starts it
@@ -1270,6 +1443,10 @@ proc ::ilot::lut::length_index {table l} {
             return $position
         }
         incr position
+    }
+    set least [least_length [dict get $table device]]
+    if {$l < $least} {
+        fail [dict get $table file] "length $l is under $least um, the least length of [dict get $table device], so no table can hold it"
     }
     set lengths [lsort -unique -real [lmap length [list {*}[dict get $table l] $l] {format %.5g $length}]]
     set command [single_command [dict get $table device] [dict get $table finger_width] $lengths \

@@ -9,6 +9,8 @@ namespace eval ::ilot::spec {
     variable decimal {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     variable word {^[A-Za-z][A-Za-z0-9_]*$}
     variable building {}
+    variable current_line 0
+    variable here [file normalize [file dirname [info script]]]
 }
 
 # Load the kit check and the limits reader unless already loaded
@@ -39,7 +41,7 @@ proc ::ilot::spec::read {file} {
     close $channel
 
     # Evaluate one command at a time to name the line of a fault
-    set building {conditions {} corners {} limits {} targets {}}
+    set building {conditions {} corners {} limits {} targets {} lines {}}
     set safe [interpreter]
     try {
         set command ""
@@ -91,6 +93,7 @@ proc ::ilot::spec::interpreter {} {
 # Evaluate one command and name its line on a fault
 proc ::ilot::spec::evaluate {file safe line script} {
     variable commands
+    variable current_line $line
     if {![catch {$safe eval $script} message options]} {
         return
     }
@@ -149,22 +152,44 @@ proc ::ilot::spec::require {what options required} {
     }
 }
 
-# Set a part that may be given once only
+# Set a part that may be given once only, keeping its line
 proc ::ilot::spec::once {part value} {
     variable building
+    variable current_line
     if {[dict exists $building $part]} {
         refuse "$part given twice"
     }
     dict set building $part $value
+    dict set building lines $part $current_line
 }
 
-# Add a named entry to a part, once only
+# Add a named entry to a part, once only, keeping its line
 proc ::ilot::spec::entry {part kind name value} {
     variable building
+    variable current_line
     if {[dict exists $building $part $name]} {
         refuse "$kind $name given twice"
     }
     dict set building $part $name $value
+    dict set building lines "$kind $name" $current_line
+}
+
+# Refuse a length that no MOS device can draw
+proc ::ilot::spec::length {what value} {
+    set least [least_length]
+    if {$value < $least} {
+        refuse "$what $value is under $least um, the least length of any MOS device"
+    }
+}
+
+# Return the least length of any MOS device, in um
+proc ::ilot::spec::least_length {} {
+    variable here
+    if {[info commands ::ilot::lut::least_length] eq ""} {
+        uplevel #0 [list source [file join $here lut.tcl]]
+    }
+    set lengths [lmap device [dict keys $::ilot::lut::devices] {::ilot::lut::least_length $device}]
+    return [tcl::mathfunc::min {*}$lengths]
 }
 
 # Declare the prefix
@@ -315,12 +340,15 @@ proc ::ilot::spec::declare_target {name args} {
         refuse "$what: has no -key value pair"
     }
 
-    # Allow a corner name as the one value that is not a number
+    # Allow a corner name as the one value that is not a number, and hold every gate length to the devices' least
     dict for {key value} $options {
         if {$key eq "corner"} {
             name "$what -corner" $value
         } else {
             number "$what -$key" $value
+        }
+        if {$key eq "l" || [string match *_l $key]} {
+            length "$what -$key" $value
         }
     }
     entry targets target $name $options
@@ -345,6 +373,9 @@ proc ::ilot::spec::declare_search {args} {
         foreach value $values {
             if {[number "search -$key" $value] <= 0} {
                 refuse "search -$key $value is not above zero"
+            }
+            if {[string match *_l $key]} {
+                length "search -$key" $value
             }
         }
         if {[llength [lsort -unique -real $values]] != $size} {
@@ -402,7 +433,7 @@ proc ::ilot::spec::complete {file building} {
     # Check that a target's corner is declared
     dict for {target options} [dict get $building targets] {
         if {[dict exists $options corner] && ![dict exists $building corners [dict get $options corner]]} {
-            fail $file "target $target names corner '[dict get $options corner]', which is not declared"
+            fail [place $file $building "target $target"] "target $target names corner '[dict get $options corner]', which is not declared"
         }
     }
 
@@ -416,7 +447,44 @@ proc ::ilot::spec::complete {file building} {
             dict set spec $part [dict get $building $part]
         }
     }
+    dict set spec lines [dict get $building lines]
     return $spec
+}
+
+# Return a file with the line of one declaration of its specification, such as "target tail", when the line is known
+proc ::ilot::spec::place {file spec declaration} {
+    if {[dict exists $spec lines $declaration]} {
+        return "$file: line [dict get $spec lines $declaration]"
+    }
+    return $file
+}
+
+# Refuse a specification of another topology than the sizer's, naming the command that sizes it
+proc ::ilot::spec::require_topology {file spec topology} {
+    set found [dict get $spec topology]
+    if {$found eq $topology} {
+        return
+    }
+    set commands {folded_cascode ota delta_vbe tsense}
+    set usage "tclsh ilot.tcl size [dict get $commands $found] -spec $file -topology $found -out build/[dict get $spec block]"
+    if {[dict exists $spec lines topology]} {
+        fail [place $file $spec topology] "the specification's topology is $found, not $topology, so size it with `$usage`"
+    }
+    fail $file "the specification has no topology line, so its topology is $found, not $topology; size it with `$usage`"
+}
+
+# Refuse a specification that lacks a target that a sizer reads, naming the line of the target when it is declared
+proc ::ilot::spec::require_targets {file spec topology needed} {
+    dict for {target keys} $needed {
+        if {![dict exists $spec targets $target]} {
+            fail $file "has no target $target, which the $topology sizer needs (-[join $keys { -}])"
+        }
+        foreach key $keys {
+            if {![dict exists $spec targets $target $key]} {
+                fail [place $file $spec "target $target"] "target $target has no -$key, which the $topology sizer needs"
+            }
+        }
+    }
 }
 
 # Compare two values, numbers within the relative tolerance

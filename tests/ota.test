@@ -283,4 +283,21 @@ test ota-10.3 {a specification of a finger width that no table holds is refused}
     list $status [string match "*w5/*: no such lookup table, build it with `tclsh ilot.tcl lut build*-finger_width 5*" $message]
 } -result {1 1}
 
+test ota-12.1 {the sizer refuses a sensor specification and one that lacks a target it reads, before any table loads} -body {
+    set scratch [makeDirectory ota_refusals]
+    set sensor [file join $root specs probe_tsense.tcl]
+    set text [slurp [file join $root tests cases spec unequal_tail.tcl]]
+    set messages {}
+    foreach file [list $sensor \
+        [spill [file join $scratch no_headroom.tcl] [string map {"target headroom -min 0.1\n" ""} $text]] \
+        [spill [file join $scratch no_wiring.tcl] [string map {" -wiring 43e-15" ""} $text]]] {
+        catch {::ilot::ota::size $file [file join $scratch no_tables]} message
+        lappend messages [string map [list $scratch/ "" $root/ ""] $message]
+    }
+    set messages
+} -result {{specs/probe_tsense.tcl: line 6: the specification's topology is delta_vbe, not folded_cascode, so size it with\
+    `tclsh ilot.tcl size tsense -spec specs/probe_tsense.tcl -topology delta_vbe -out build/probe_tsense`}\
+    {no_headroom.tcl: has no target headroom, which the folded_cascode sizer needs (-min)}\
+    {no_wiring.tcl: line 46: target mirror has no -wiring, which the folded_cascode sizer needs}}
+
 finish

@@ -26,15 +26,15 @@ test spec-1.1 {the real spec reads} -body {
     set spec [::ilot::spec::read $real]
     list [dict get $spec block] [dict keys [dict get $spec corners]] [dict get $spec limits offset] \
         [dict get $spec timing settle] [dict get $spec targets design corner]
-} -result {rx_icmfb {tt ss_hot ss_cold ff_hot ff_cold} {min -10 max 10 unit mV stretch 0} 20e-9 ss_hot}
+} -result {rx_icmfb {tt ss_hot ss_cold ff_hot ff_cold sf_cold fs_hot} {min -10 max 10 unit mV stretch 0} 20e-9 ss_hot}
 
 test spec-1.2 {the real spec agrees with the locked limits file} -body {
     agree $real
-} -match glob -output "*rx_icmfb.tcl agrees with *rx_icmfb.limits.toml: 5 corners, 7 conditions, 8 limit rows\n"
+} -match glob -output "*rx_icmfb.tcl agrees with *rx_icmfb.limits.toml: 7 corners, 7 conditions, 8 limit rows\n"
 
 test spec-1.3 {check spec passes on the command line} -body {
     exec [info nameofexecutable] [file join $root ilot.tcl] check spec $real $locked 2>@1
-} -match glob -result {*: 5 corners, 7 conditions, 8 limit rows}
+} -match glob -result {*: 7 corners, 7 conditions, 8 limit rows}
 
 test spec-2.1 {a missing spec fails} -body {
     ::ilot::spec::read [file join $scratch absent.tcl]
@@ -73,12 +73,13 @@ test spec-3.1 {a condition off the limits file fails naming both values} -body {
     agree [variant vcm {"condition vcm 1.65" "condition vcm 1.6"}]
 } -returnCodes error -match glob -result {*vcm.tcl: disagrees with *rx_icmfb.limits.toml:
   condition vcm at corner tt: spec 1.6, limits file 1.65
-*  condition vcm at corner ff_cold: spec 1.6, limits file 1.65}
+*  condition vcm at corner fs_hot: spec 1.6, limits file 1.65}
 
 test spec-3.2 {a corner at another temperature fails} -body {
     agree [variant temp {"-vdd 2.97 -temp 85" "-vdd 2.97 -temp 80"}]
 } -returnCodes error -match glob -result {*
-  corner ss_hot temp: spec 80, limits file 85}
+  corner ss_hot temp: spec 80, limits file 85
+  corner fs_hot temp: spec 80, limits file 85}
 
 test spec-3.3 {a bound just above or just below fails, an equal one written otherwise passes} -body {
     lmap bound {50.001 49.999 50.0 5e1} {
@@ -106,7 +107,7 @@ test spec-3.6 {a missing corner and a swapped order fail} -body {
     agree [variant order [list "$cold$hot" "$hot$cold" "corner ff_cold -process ff -vdd 3.63 -temp 0\n" ""]]
 } -returnCodes error -match glob -result {*
   corner ff_cold: spec has none, limits file has process ff vdd 3.63 temp 0
-  corner order: spec {tt ss_hot ff_hot ss_cold}, limits file {tt ss_hot ss_cold ff_hot}}
+  corner order: spec {tt ss_hot ff_hot ss_cold sf_cold fs_hot}, limits file {tt ss_hot ss_cold ff_hot sf_cold fs_hot}}
 
 test spec-4.1 {a missing or garbled limits file fails} -body {
     set garbled [spill [file join $scratch garbled.toml] "\[\[corner\]\nname = \"tt\"\n"]
@@ -184,5 +185,108 @@ test spec-5.8 {a sweep without -trim, with an unknown option or a word for a num
         sweep_fault $line
     }
 } -result {{line 21: sweep: -trim is missing} {line 21: sweep: unknown option '-points'} {line 21: sweep -step 'five' is not a number} {line 22: sweep given twice}}
+
+puts "holding lengths to the devices' least and naming the line of each declaration"
+
+set spec_cases [file join $root tests cases spec]
+
+# Write a copy of the OTA case whose tail differs from its bias, with some text replaced
+proc case_variant {name map} {
+    set text [slurp [file join $::spec_cases unequal_tail.tcl]]
+    spill [file join $::scratch $name.tcl] [string map $map $text]
+}
+
+# Return the fault of reading a spec, less the folder of its file, or "reads"
+proc read_fault {file} {
+    if {[catch {::ilot::spec::read $file} message]} {
+        return [string map [list [file dirname $file]/ ""] $message]
+    }
+    return reads
+}
+
+test spec-6.1 {a tail of 0.3 um is refused with its file and line} -body {
+    read_fault [file join $spec_cases short_tail.tcl]
+} -result {short_tail.tcl: line 42: target tail -l 0.3 is under 0.5 um, the least length of any MOS device}
+
+test spec-6.2 {a target length just under 0.5 um is refused, one of 0.5 um reads} -body {
+    lmap length {0.4999 0.5 0.50} {
+        read_fault [case_variant length [list "target ncasc -l 0.5 " "target ncasc -l $length "]]
+    }
+} -result {{length.tcl: line 45: target ncasc -l 0.4999 is under 0.5 um, the least length of any MOS device} reads reads}
+
+test spec-6.3 {a search length under 0.5 um is refused with its line, in the pair and in the folding source} -body {
+    list [read_fault [file join $spec_cases short_pair_search.tcl]] \
+        [read_fault [case_variant fold {"-fold_l {1.2 2.0}" "-fold_l {2.0 0.45}"}]]
+} -result {{short_pair_search.tcl: line 53: search -pair_l 0.3 is under 0.5 um, the least length of any MOS device}\
+    {fold.tcl: line 53: search -fold_l 0.45 is under 0.5 um, the least length of any MOS device}}
+
+test spec-6.4 {the sensor's OTA load under 0.5 um is refused, and a wire width of 0.35 um is not a length} -body {
+    list [catch {::ilot::spec::read [sensor_variant load {"-load_l 1.2" "-load_l 0.3"}]} message] \
+        [regsub {^.*/load\.tcl: } $message {}] [dict get [::ilot::spec::read $sensor] targets resistor width]
+} -result {1 {line 28: target ota -load_l 0.3 is under 0.5 um, the least length of any MOS device} 0.35}
+
+test spec-6.5 {the least length of the reader is the least of the tables' MOS devices} -body {
+    source [file join $root lib lut.tcl]
+    list [::ilot::spec::least_length] \
+        [lmap device {nfet_g5v0d10v5 pfet_g5v0d10v5} {::ilot::lut::least_length $device}]
+} -result {0.5 {0.5 0.5}}
+
+test spec-6.5b {the reader takes the least of unequal device lengths, in both orders} -body {
+    set saved $::ilot::lut::devices
+    set results {}
+    try {
+        foreach lengths {{0.5 0.35} {0.35 0.5}} {
+            dict set ::ilot::lut::devices nfet_g5v0d10v5 least_l [lindex $lengths 0]
+            dict set ::ilot::lut::devices pfet_g5v0d10v5 least_l [lindex $lengths 1]
+            lappend results [::ilot::spec::least_length]
+        }
+    } finally {
+        set ::ilot::lut::devices $saved
+    }
+    lappend results [::ilot::spec::least_length]
+} -result {0.35 0.35 0.5}
+
+test spec-6.6 {the reader keeps the line of every declaration, and place names it} -body {
+    set file [file join $spec_cases unequal_tail.tcl]
+    set spec [::ilot::spec::read $file]
+    list [dict get $spec lines {target tail}] [dict get $spec lines {target bias}] [dict get $spec lines search] \
+        [dict get $spec lines {corner tt}] [dict get $spec lines timing] [dict exists $spec lines topology] \
+        [string equal [::ilot::spec::place $file $spec {target offset}] "$file: line 49"] \
+        [string equal [::ilot::spec::place $file $spec topology] $file]
+} -result {42 48 53 18 37 0 1 1}
+
+test spec-6.7 {a target that names an undeclared corner is refused with its line} -body {
+    read_fault [case_variant corner {"target offset -corner tt" "target offset -corner typical"}]
+} -result {corner.tcl: line 49: target offset names corner 'typical', which is not declared}
+
+puts "refusing a specification that its sizer can't take"
+
+test spec-7.1 {a sensor spec held to the OTA's topology is refused at its topology line, naming size tsense} -body {
+    set spec [::ilot::spec::read $sensor]
+    catch {::ilot::spec::require_topology $sensor $spec folded_cascode} message
+    string equal $message "$sensor: line 6: the specification's topology is delta_vbe, not folded_cascode, so size it with\
+        `tclsh ilot.tcl size tsense -spec $sensor -topology delta_vbe -out build/probe_tsense`"
+} -result 1
+
+test spec-7.2 {an OTA spec held to the sensor's topology is refused, naming size ota, and each passes its own} -body {
+    set spec [::ilot::spec::read $real]
+    catch {::ilot::spec::require_topology $real $spec delta_vbe} message
+    list [string equal $message "$real: the specification has no topology line, so its topology is folded_cascode, not delta_vbe;\
+        size it with `tclsh ilot.tcl size ota -spec $real -topology folded_cascode -out build/rx_icmfb`"] \
+        [::ilot::spec::require_topology $real $spec folded_cascode] \
+        [::ilot::spec::require_topology $sensor [::ilot::spec::read $sensor] delta_vbe]
+} -result {1 {} {}}
+
+test spec-7.3 {a missing target and a target without a key are refused, the second at its line} -body {
+    set file [case_variant targets {" -max_stack 8" "" "target headroom -min 0.1\n" ""}]
+    set spec [::ilot::spec::read $file]
+    set messages {}
+    foreach needed {{tail l headroom min} {tail l bias {l max_stack}}} {
+        catch {::ilot::spec::require_targets $file $spec folded_cascode $needed} message
+        lappend messages [string map [list $file FILE] $message]
+    }
+    lappend messages [::ilot::spec::require_targets $file $spec folded_cascode {tail l bias {l unit_current}}]
+} -result {{FILE: has no target headroom, which the folded_cascode sizer needs (-min)}\
+    {FILE: line 48: target bias has no -max_stack, which the folded_cascode sizer needs} {}}
 
 finish

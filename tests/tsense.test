@@ -223,4 +223,20 @@ test tsense-6.1 {the sizer writes the committed case's resistor, core current an
     list [dict get $resistor w] [dict get $resistor l] [format %.3f [dict get $fresh predictions tt core_ua]] $same
 } -result {0.35 5.19 1.501 {1 1 1 1}}
 
+test tsense-7.1 {the sizer refuses an OTA specification and a sensor's that lacks a target it reads, before any table loads} -body {
+    set ota [file join $root specs rx_icmfb.tcl]
+    set messages {}
+    foreach file [list $ota \
+        [spill [file join $scratch no_loop.tcl] [string map {"target loop -ugb_over_pole 0.33 -headroom 0.1\n" ""} [slurp $sensor]]] \
+        [spill [file join $scratch no_kick.tcl] [string map {" -kick_share 0.4" ""} [slurp $sensor]]]] {
+        lappend messages [string map [list $scratch/ "" $root/ ""] [message_of {
+            ::ilot::tsense::size $file [file join $scratch no_tables] [file join $scratch no_limits.toml]
+        }]]
+    }
+    set messages
+} -result {{specs/rx_icmfb.tcl: the specification has no topology line, so its topology is folded_cascode, not delta_vbe;\
+    size it with `tclsh ilot.tcl size ota -spec specs/rx_icmfb.tcl -topology folded_cascode -out build/rx_icmfb`}\
+    {no_loop.tcl: has no target loop, which the delta_vbe sizer needs (-ugb_over_pole -headroom)}\
+    {no_kick.tcl: line 30: target startup has no -kick_share, which the delta_vbe sizer needs}}
+
 finish

@@ -16,6 +16,17 @@ namespace eval ::ilot::tsense {
     variable vds_top 2.6
     variable vgs_top 2.2
     variable lines {}
+    # Targets that the sizer reads, with their keys
+    variable needed {
+        design {corner finger_width}
+        core {current temp ratio vbe_share}
+        resistor {width}
+        mirror {l}
+        ota {l gm_id tail_share load_l mismatch_mv}
+        driver {l}
+        startup {l kick_share}
+        loop {ugb_over_pole headroom}
+    }
 }
 
 foreach library {sizing limits spec lut pnp} {
@@ -324,11 +335,11 @@ proc ::ilot::tsense::size {spec_file lut_dir limits_file} {
     variable kelvin
     variable sheets
     variable lines
+    variable needed
     set lines {}
     set spec [::ilot::spec::read $spec_file]
-    if {[dict get $spec topology] ne "delta_vbe"} {
-        fail "$spec_file: topology [dict get $spec topology] is not delta_vbe"
-    }
+    ::ilot::spec::require_topology $spec_file $spec delta_vbe
+    ::ilot::spec::require_targets $spec_file $spec delta_vbe $needed
     load_tables $spec $lut_dir
     set design [target $spec design corner]
     set process [dict get $spec corners $design process]
@@ -621,6 +632,10 @@ proc ::ilot::tsense::main {arguments} {
         if {![dict exists $options $key]} {
             fail "missing $key; $usage"
         }
+    }
+    if {[dict get $options -topology] eq "folded_cascode"} {
+        fail "topology folded_cascode is an OTA, sized by\
+            `tclsh ilot.tcl size ota -spec [dict get $options -spec] -topology folded_cascode -out [dict get $options -out]`"
     }
     if {[dict get $options -topology] ne "delta_vbe"} {
         fail "topology [dict get $options -topology] is not delta_vbe; $usage"

@@ -12,6 +12,20 @@ namespace eval ::ilot::ota {
     variable pi 3.14159265358979
     # Bypass of vbpc over the PMOS cascodes' gate capacitance
     variable bypass_ratio 3.0
+    # Targets that the sizer reads, with their keys
+    variable needed {
+        design {corner margin finger_width}
+        pair {l gm_id min_area gate_wiring drain_wiring}
+        tail {l}
+        fold {l gm_id_min gm_id_max over_tail}
+        pcasc {l gm_id}
+        ncasc {l gm_id}
+        mirror {l gm_id gm_id_min gm_id_max wiring}
+        output {wiring}
+        bias {l unit_current max_stack}
+        offset {corner systematic_mv mismatch_mv}
+        headroom {min}
+    }
 }
 
 foreach library {sizing limits spec lut} {
@@ -1272,12 +1286,16 @@ proc ::ilot::ota::print_candidates {title records} {
 # Size the block through the search, print every step, and return the verdict and the sizing dict
 proc ::ilot::ota::size {spec_file lut_dir} {
     variable pair_cache
+    variable needed
     set spec [::ilot::spec::read $spec_file]
+    ::ilot::spec::require_topology $spec_file $spec folded_cascode
+    ::ilot::spec::require_targets $spec_file $spec folded_cascode $needed
     set corners [dict keys [dict get $spec corners]]
     set design [target $spec design corner]
     set margin [target $spec design margin]
     if {[target $spec tail l] != [target $spec bias l]} {
-        fail "the tail length [target $spec tail l] must equal the bias length [target $spec bias l], because the tail mirrors the reference"
+        fail "[::ilot::spec::place $spec_file $spec {target tail}]: the tail length [target $spec tail l] must equal the bias\
+            length [target $spec bias l] of line [dict get $spec lines {target bias}], because the tail mirrors the reference"
     }
     load_tables $lut_dir [target $spec design finger_width] [dict get $spec corners]
     puts "sizing [dict get $spec block] from $spec_file, designed at $design with a margin of [format %g [expr {$margin * 100}]] %, tables from $lut_dir"
@@ -1511,6 +1529,10 @@ proc ::ilot::ota::main {arguments} {
         if {![dict exists $options $key]} {
             fail "missing $key; $usage"
         }
+    }
+    if {[dict get $options -topology] eq "delta_vbe"} {
+        fail "topology delta_vbe is a temperature sensor, sized by\
+            `tclsh ilot.tcl size tsense -spec [dict get $options -spec] -topology delta_vbe -out [dict get $options -out]`"
     }
     if {[dict get $options -topology] ne "folded_cascode"} {
         fail "unknown topology '[dict get $options -topology]' (known: folded_cascode)"

@@ -25,6 +25,7 @@ bash .ci/install && make test
 | Command | What it does | State |
 |---|---|---|
 | `tclsh ilot.tcl lut build -specs {specs/*.tcl} -out luts/` | lookup tables of gm/ID, gm/gds, ID/W, Cgg, drain capacitance, Vth, Vdsat and mismatch for every device, finger width, process and temperature that the specifications ask for | built |
+| `tclsh ilot.tcl lut build -device D -L {0.5 0.8 1.2} -corners {tt ss ff} -out luts/` | one device's tables at the processes named, at every temperature that the specifications give those processes and at the finger width that they all use (`-finger_width W` when they differ) | built |
 | `tclsh ilot.tcl lut build -device D -finger_width 4 -L {0.5 0.8 1.2} -tables {tt_27 ss_85} -out luts/` | one device's tables of one finger width | built |
 | `tclsh ilot.tcl lut compare luts build/luts` | compares two sets of tables, number for number | built |
 | `tclsh ilot.tcl check spec specs/rx_icmfb.tcl signoff/rx_icmfb.limits.toml` | reads the specification and holds it to the locked limits | built |
@@ -68,11 +69,15 @@ Everything about one topology lies in its own folder under `topologies/`, and `l
 | `target NAME -key value …` | a sizing target: lengths, gm/ID, least pair area, wiring allowances, design corner, design margin and finger width |
 | `search -pair_l {…} -pair_gm_id {…} -fold_l {…} -unit_current {…} -tail_scale {…} -full N` | the grid of the sizer's search, 256 candidates at most, and how many of the screened candidates may be solved in full |
 
+Every length of a target (`-l`, or a key that ends in `_l`) and of the search must be 0.5 µm or more, and a shorter one is refused with its file and line. `size ota` and `size tsense` refuse a specification of the other topology, naming the command that sizes it, and one that lacks a target that the sizer reads, naming the file and the target's line.
+
 ## Lookup tables
 
 A table holds one device, one finger width, one process section and one temperature, at `luts/DEVICE/wW/PROCESS_TEMP.lut` (for example `luts/nfet_g5v0d10v5/w4/ss_85.lut`). A decimal point in the width or temperature is written `p` and a minus sign `m` (`w4p5`, `ss_m40`). The finger width is part of the key because the kit's models are binned on W, and a 5 µm finger differs from a 4 µm one by up to 19 % in ID/W and 46 % in gm/gds. The header repeats the key in its `device`, `finger_width`, `process` and `temp` lines and names the command that made it. The reader refuses a table whose header disagrees with its path, and names the `lut build` command to run when a table or a length is missing.
 
 `make luts` runs `tclsh ilot.tcl lut build -specs {specs/*.tcl} -out luts/`. It gives each device and finger width the union of the lengths and of the process and temperature pairs of every specification of that width, so two chips that share a process and temperature share a table and no build overwrites another's. Each device, width and process is one ngspice run, which loads the kit's combined models once and sweeps every temperature of that process. The runs share a pool of one worker a core (`-jobs N` sets it), and no table is written unless every run succeeds. Run `make luts` again after you add a specification or change its lengths, finger width or corners.
+
+`lut build -device D -L {…} -corners {tt ss ff} -out luts/` builds one device's tables at the lengths you give. It reads the process and temperature pairs of `specs/*.tcl` as `-specs` does, so it takes every temperature of those processes that a corner or a sensor's sweep needs (0, 27 and 70 °C at tt, and 0, 27, 70 and 85 °C at ss and ff), and the finger width of their `target design -finger_width`. Run from the project's root for the nfet at 0.5, 0.8 and 1.2 µm, its 11 tables equalled the committed ones but for their command line (`tests/cli.test`, about 30 s on two cores). Every build checks its processes against the `.lib` sections of the kit's combined library before ngspice starts, so `-tables {tt_27 zz_27}` is refused naming `zz`. A length under 0.5 µm, the least length of both MOS devices, is refused by `lut build` and by the table reader.
 
 | Axis | Points |
 |---|---|
