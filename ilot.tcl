@@ -14,7 +14,7 @@ set ilot_usage {
     {emit   "emit xschem build/B | emit model build/B" ""}
     {check  "check sizing FILE | check guard_ring build/B | check pins build/B | check spec SPEC LIMITS | check library OUT.gds build/A ?build/B ...? | check model build/B" ""}
     {op     "op build/B -corners {tt ss_hot} ?-limits signoff/rx_icmfb.limits.toml?" ""}
-    {bench  "bench build/B -corners {tt ss ff} -mc N -seed S ?-limits FILE? ?-benches {ac cmstep noise offset}? ?-jobs N? ?-schematic?" ""}
+    {bench  "bench build/B -corners {tt ss ff} -mc N -seed S ?-limits FILE? ?-benches {the topology's own}? ?-jobs N? ?-schematic?" ""}
     {report "report build/B ?-check?" ""}
 }
 

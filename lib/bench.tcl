@@ -2,9 +2,7 @@
 
 namespace eval ::ilot::bench {
     variable here [file normalize [file dirname [info script]]]
-    variable default_benches {ac cmstep noise offset}
     variable typical tt
-    variable mismatch_bench offset
     # Sample k of seed S draws with .option seed=S*10000+k, the numbering that
     # signoff gives its own samples, so the seeds of two runs never collide
     variable seed_stride 10000
@@ -19,6 +17,10 @@ namespace eval ::ilot::bench {
     variable reserved {ln log exp}
     variable spiceinit "set ngbehavior=hsa\nset num_threads=1\n"
     variable summary_format 1
+    # The statistics of a row over samples that bench judges; a row without one is judged on every sample
+    variable sample_statistics {3sigma}
+    # A value of a row's at, a number with an optional ngspice scale suffix
+    variable at_value {^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?[A-Za-z]*$}
 }
 
 source [file join $::ilot::bench::here sizing.tcl]
@@ -99,9 +101,101 @@ proc ::ilot::bench::spec_rows {limits_file} {
         if {[dict exists $row min] && [dict exists $row max] && [dict get $row min] > [dict get $row max]} {
             fail $limits_file "row '$name' has min [dict get $row min] over max [dict get $row max]"
         }
+        check_row_runs $limits_file $row
         lappend rows $row
     }
     return $rows
+}
+
+# Check a row's samples and its at, the conditions that it is judged under
+proc ::ilot::bench::check_row_runs {limits_file row} {
+    variable reserved
+    variable at_value
+    set name [dict get $row name]
+    if {[dict exists $row samples]} {
+        set count [dict get $row samples]
+        if {![string is integer -strict $count] || $count < 2} {
+            fail $limits_file "row '$name' has samples = '$count', not a whole number of at least 2"
+        }
+        if {[dict exists $row at]} {
+            fail $limits_file "row '$name' has both samples and at, which bench can't judge together"
+        }
+    }
+    if {![dict exists $row at]} {
+        return
+    }
+    set at [dict get $row at]
+    if {[catch {dict size $at} size] || $size == 0} {
+        fail $limits_file "row '$name' has at = '$at', not a table of conditions"
+    }
+    dict for {key values} $at {
+        if {![regexp {^[A-Za-z_]\w*$} $key] || [string tolower $key] in $reserved} {
+            fail $limits_file "row '$name' has the condition '$key' in at, which bench can't set"
+        }
+        if {[llength $values] == 0} {
+            fail $limits_file "row '$name' gives no value of $key in at"
+        }
+        foreach value $values {
+            set number [expr {[string tolower $key] in {temp vdd} ? [finite $value] : [regexp $at_value $value]}]
+            if {!$number} {
+                fail $limits_file "row '$name' gives $key = '$value' in at, not a number"
+            }
+        }
+    }
+}
+
+# Return the combinations of a row's at, each a list of condition and value, or one empty combination without at
+proc ::ilot::bench::combinations {row} {
+    if {![dict exists $row at]} {
+        return [list {}]
+    }
+    set combinations [list {}]
+    dict for {key values} [dict get $row at] {
+        set next {}
+        foreach combination $combinations {
+            foreach value $values {
+                lappend next [concat $combination [list $key $value]]
+            }
+        }
+        set combinations $next
+    }
+    return $combinations
+}
+
+# Return a combination as signoff writes it beside the corner, "temp=0 vdd=1.2"
+proc ::ilot::bench::combination_text {combination} {
+    return [join [lmap {key value} $combination {string cat $key = $value}] " "]
+}
+
+# Return a corner with a combination's conditions in place of its own
+proc ::ilot::bench::at_corner {corner combination} {
+    foreach {key value} $combination {
+        set lower [string tolower $key]
+        if {$lower in {temp vdd}} {
+            dict set corner $lower $value
+            continue
+        }
+        set params [expr {[dict exists $corner params] ? [dict get $corner params] : {}}]
+        foreach name [dict keys $params] {
+            if {[string tolower $name] eq $lower} {
+                dict unset params $name
+            }
+        }
+        dict set params $key $value
+        dict set corner params $params
+    }
+    return $corner
+}
+
+# Return where a run was taken: its corner, and its combination after a space when it has one
+proc ::ilot::bench::where {corner combination} {
+    set text [combination_text $combination]
+    return [expr {$text eq "" ? $corner : "$corner $text"}]
+}
+
+# Return whether a row is judged over mismatch samples
+proc ::ilot::bench::sampled_row {row} {
+    return [dict exists $row samples]
 }
 
 # Return the bench and the figure name of a row
@@ -391,18 +485,47 @@ proc ::ilot::bench::worst {row candidates} {
     return $picked
 }
 
-# Return the judged candidates of a figure: each corner's value and, over samples, mean +- 3 sigma
-proc ::ilot::bench::candidates {corner_values sample_values} {
+# Return the candidates for a row's worst from its figure's values, each as {where value}
+#
+# A row over mismatch samples is judged on its samples alone, as signoff judges it:
+# on mean - 3 sigma and mean + 3 sigma of each sample corner under the statistic
+# 3sigma, and on every sample without a statistic. It gets no candidate when the
+# run took no samples, so it is not judged. Any other row is judged on the runs at
+# each corner under its own at, and never on the samples.
+proc ::ilot::bench::row_candidates {row corner_values sample_values} {
     set candidates {}
-    dict for {corner value} $corner_values {
-        lappend candidates [list $corner $value]
+    if {[sampled_row $row]} {
+        set every [expr {![dict exists $row statistic]}]
+        dict for {corner values} $sample_values {
+            if {[llength $values] == 0} {
+                continue
+            }
+            if {$every} {
+                set index 0
+                foreach value $values {
+                    lappend candidates [list "$corner sample [incr index]" $value]
+                }
+                continue
+            }
+            lassign [statistics $values] mean sigma
+            lappend candidates [list "$corner mean-3sigma" [expr {$mean - 3 * $sigma}]]
+            lappend candidates [list "$corner mean+3sigma" [expr {$mean + 3 * $sigma}]]
+        }
+        return $candidates
     }
-    dict for {corner values} $sample_values {
-        lassign [statistics $values] mean sigma
-        lappend candidates [list "$corner mean-3sigma" [expr {$mean - 3 * $sigma}]]
-        lappend candidates [list "$corner mean+3sigma" [expr {$mean + 3 * $sigma}]]
+    set wanted [lmap combination [combinations $row] {combination_text $combination}]
+    dict for {where value} $corner_values {
+        if {[join [lrange [split $where " "] 1 end] " "] in $wanted} {
+            lappend candidates [list $where $value]
+        }
     }
     return $candidates
+}
+
+# Return the count of samples that a row was judged on, the least of its sample corners, or 0 without any
+proc ::ilot::bench::sample_count {sample_values} {
+    set counts [lmap samples [dict values $sample_values] {llength $samples}]
+    return [expr {[llength $counts] ? [tcl::mathfunc::min {*}$counts] : 0}]
 }
 
 # Return a row's limit as text
@@ -417,14 +540,30 @@ proc ::ilot::bench::limit_text {row} {
     return "<= [dict get $row max]$unit"
 }
 
-# Return the report text and the failed rows of the measured figures
+# Return the report text, the failed rows and the rows not run, of the measured figures
 #
-# measured holds, for each figure bench.name, a dict of corner values and a
-# dict of sample values (a list for each sample corner).
+# measured holds, for each figure bench.name, a dict of values at each corner,
+# keyed by where they were taken (the corner, and the row's at after a space),
+# and a dict of sample values (a list for each sample corner). A row over
+# mismatch samples without a sample was not run, and is neither passed nor failed.
 proc ::ilot::bench::report {corners rows measured} {
+    # Give each figure a line for each of its conditions: the corner alone, or each combination of at
+    set lines {}
+    dict for {figure values} $measured {
+        set texts {}
+        dict for {where -} [dict get $values corners] {
+            set text [join [lrange [split $where " "] 1 end] " "]
+            if {$text ni $texts} {
+                lappend texts $text
+            }
+        }
+        foreach text $texts {
+            lappend lines [list $figure $text [string trim "$figure $text"]]
+        }
+    }
     set width 14
-    dict for {figure -} $measured {
-        set width [expr {max($width, [string length $figure] + 2)}]
+    foreach line $lines {
+        set width [expr {max($width, [string length [lindex $line 2]] + 2)}]
     }
 
     # Figures at each corner
@@ -434,24 +573,34 @@ proc ::ilot::bench::report {corners rows measured} {
         append text [format " %${column}s" $corner]
     }
     append text "  worst\n"
-    set figure_rows {}
-    dict for {figure values} $measured {
-        set row_of_figure ""
+    foreach line $lines {
+        lassign $line figure condition label
+        set values [dict get $measured $figure corners]
+        append text [format "%-${width}s" $label]
+        set found {}
+        foreach corner $corners {
+            set where [string trim "$corner $condition"]
+            if {[dict exists $values $where]} {
+                append text [format " %${column}.4g" [dict get $values $where]]
+                dict set found $where [dict get $values $where]
+            } else {
+                append text [format " %${column}s" -]
+            }
+        }
+
+        # Name the worst corner of the first row that is judged on these runs
+        set judging ""
         foreach row $rows {
-            if {[join [row_figure $row] .] eq $figure} {
-                set row_of_figure $row
+            if {[join [row_figure $row] .] eq $figure && ![sampled_row $row]
+                    && $condition in [lmap combination [combinations $row] {combination_text $combination}]} {
+                set judging $row
                 break
             }
         }
-        append text [format "%-${width}s" $figure]
-        foreach corner $corners {
-            append text [format " %${column}.4g" [dict get $values corners $corner]]
-        }
-        if {$row_of_figure eq ""} {
+        if {$judging eq "" || [dict size $found] == 0} {
             append text "  -\n"
         } else {
-            set corner_candidates [candidates [dict get $values corners] {}]
-            append text "  [lindex [worst $row_of_figure $corner_candidates] 0]\n"
+            append text "  [lindex [worst $judging [row_candidates $judging $found {}]] 0]\n"
         }
     }
 
@@ -472,6 +621,7 @@ proc ::ilot::bench::report {corners rows measured} {
 
     # Judge each row whose figure was measured
     set failed {}
+    set not_run {}
     set unmeasured {}
     set judged 0
     foreach row $rows {
@@ -486,19 +636,27 @@ proc ::ilot::bench::report {corners rows measured} {
             set judged 1
         }
         set values [dict get $measured $figure]
-        lassign [worst $row [candidates [dict get $values corners] [dict get $values samples]]] label value
+        set notes {}
+        if {[dict exists $row stretch] && [string is true -strict [dict get $row stretch]]} {
+            lappend notes stretch
+        }
+        set candidates [row_candidates $row [dict get $values corners] [dict get $values samples]]
+        if {[llength $candidates] == 0} {
+            # A row over samples without a sample, or a row whose conditions no run took
+            lappend not_run $name
+            set reason [expr {[sampled_row $row] ? "no samples" : "no run under its at"}]
+            append text [format "%-16s %-${width}s %-16s %-20s %11s %11s  %s\n" $name $figure \
+                [limit_text $row] - - - "not run ([join [concat [list $reason] $notes] {, }])"]
+            continue
+        }
+        lassign [worst $row $candidates] label value
         set margin [margin $row $value]
         set verdict [expr {$margin >= 0 ? "PASS" : "FAIL"}]
         if {$margin < 0} {
             lappend failed $name
         }
-        set notes {}
-        if {[dict exists $row stretch] && [dict get $row stretch] eq "true"} {
-            lappend notes stretch
-        }
-        if {[dict exists $row samples]} {
-            set counts [lmap samples [dict values [dict get $values samples]] {llength $samples}]
-            set least [expr {[llength $counts] ? [tcl::mathfunc::min {*}$counts] : 0}]
+        if {[sampled_row $row]} {
+            set least [sample_count [dict get $values samples]]
             if {$least < [dict get $row samples]} {
                 lappend notes "$least of [dict get $row samples] samples"
             }
@@ -510,7 +668,7 @@ proc ::ilot::bench::report {corners rows measured} {
     if {[llength $unmeasured] > 0} {
         append text "rows not measured by these benches: [join $unmeasured {, }]\n"
     }
-    return [list $text $failed]
+    return [list $text $failed $not_run]
 }
 
 # Return the block netlist to simulate and what it is
@@ -527,8 +685,9 @@ proc ::ilot::bench::pick_netlist {build block schematic_only} {
 }
 
 # Read the command's options into a dict
+#
+# Without -benches, benches is empty, and the run takes the benches of the block's topology.
 proc ::ilot::bench::options {arguments} {
-    variable default_benches
     set usage "usage: tclsh ilot.tcl bench build/B -corners {tt ss ff} -mc N -seed S ?-limits FILE? ?-benches {ac cmstep noise offset}? ?-jobs N? ?-schematic?"
     set build [lindex $arguments 0]
     if {$build eq "" || [string index $build 0] eq "-"} {
@@ -576,9 +735,6 @@ proc ::ilot::bench::options {arguments} {
         }
         dict set options $key $words
     }
-    if {[llength [dict get $options benches]] == 0} {
-        dict set options benches $default_benches
-    }
     return $options
 }
 
@@ -600,13 +756,37 @@ proc ::ilot::bench::check_counts {options} {
     }
 }
 
-# Run the benches and return the report text, the failed rows and the run count
+# Return the benches of a block's topology, which a run takes when -benches names none
+proc ::ilot::bench::own_benches {sizing_file sizing} {
+    try {
+        set kind [::ilot::benches::kind $sizing]
+    } trap {ILOT BENCHES} message {
+        fail $sizing_file "names no topology with benches of its own ($message), so give -benches"
+    }
+    return [set ${kind}::names]
+}
+
+# Return the earlier summary of a build when it holds mismatch samples, as a dict, or "" when it holds none
+#
+# A summary that can't be read holds none, and is replaced.
+proc ::ilot::bench::sampled_summary {file} {
+    if {![file isfile $file]} {
+        return ""
+    }
+    if {[catch {::json::json2dict [::ilot::xschem::read_file $file "bench summary"]} summary]
+            || [catch {dict get $summary mc} mc] || ![string is integer -strict $mc] || $mc <= 0} {
+        return ""
+    }
+    return $summary
+}
+
+# Run the benches and return the report text, the failed rows, the run count, the binding rows not run and notes
 proc ::ilot::bench::run {options} {
     global env
     variable here
     variable typical
-    variable mismatch_bench
     variable spiceinit
+    variable sample_statistics
     check_counts $options
     set build [file normalize [dict get $options build]]
     set sizing_file [file join $build sizing.tcl]
@@ -623,22 +803,40 @@ proc ::ilot::bench::run {options} {
     set corners [pick_corners $limits_file $names]
     set rows [spec_rows $limits_file]
     set benches [dict get $options benches]
+    if {[llength $benches] == 0} {
+        set benches [own_benches $sizing_file $sizing]
+    }
     set mc [dict get $options mc]
     set seed [dict get $options seed]
 
-    # Pick the corners of the mismatch samples
+    # Take samples of each bench that judges a row over mismatch samples
+    set sample_benches {}
+    set sampled_rows {}
+    foreach row $rows {
+        set bench [lindex [row_figure $row] 0]
+        if {![sampled_row $row]} {
+            continue
+        }
+        lappend sampled_rows "[dict get $row name] ([join [row_figure $row] .])"
+        if {$bench ni $benches} {
+            continue
+        }
+        if {[dict exists $row statistic] && [dict get $row statistic] ni $sample_statistics} {
+            fail $limits_file "row '[dict get $row name]' asks for the statistic '[dict get $row statistic]', but bench judges samples\
+                by [join $sample_statistics {, }] or every sample only"
+        }
+        if {$bench ni $sample_benches} {
+            lappend sample_benches $bench
+        }
+    }
     set sample_corners {}
     if {$mc > 0} {
-        if {$mismatch_bench ni $benches} {
-            return -code error "-mc $mc asks for samples of the $mismatch_bench bench, which is not among the benches ($benches)"
+        if {[llength $sample_benches] == 0} {
+            set known [expr {[llength $sampled_rows] ? "the rows over samples are [join $sampled_rows {, }]" : "no row of the limits file is judged over samples"}]
+            return -code error "-mc $mc asks for mismatch samples, but none of the benches ([join $benches {, }]) judges a row over\
+                samples ($known)"
         }
         set sample_corners [pick_corners $limits_file [list $typical]]
-    }
-    foreach row $rows {
-        if {[lindex [row_figure $row] 0] in $benches && [dict exists $row statistic]
-                && [dict get $row statistic] ne "3sigma"} {
-            fail $limits_file "row '[dict get $row name]' asks for the statistic '[dict get $row statistic]', but bench judges samples by 3sigma only"
-        }
     }
 
     # Check the block netlist and the kit
@@ -652,8 +850,28 @@ proc ::ilot::bench::run {options} {
         fail $library "no combined model library in the kit"
     }
 
-    # Read every deck before running any
+    # Plan each bench's conditions: the corner alone for a row without at, and each combination of a row's at
+    set conditions {}
     set corner_params {vdd}
+    foreach bench $benches {
+        set wanted {}
+        foreach row $rows {
+            if {[lindex [row_figure $row] 0] ne $bench} {
+                continue
+            }
+            foreach combination [combinations $row] {
+                if {$combination ni $wanted} {
+                    lappend wanted $combination
+                }
+                foreach {key -} $combination {
+                    lappend corner_params [string tolower $key]
+                }
+            }
+        }
+        dict set conditions $bench [expr {[llength $wanted] ? $wanted : [list {}]}]
+    }
+
+    # Read every deck before running any
     foreach corner [concat $corners $sample_corners] {
         if {[dict exists $corner params]} {
             foreach key [dict keys [dict get $corner params]] {
@@ -665,13 +883,24 @@ proc ::ilot::bench::run {options} {
     foreach bench $benches {
         set file [file join $build xschem bench_$bench.spice]
         if {![file isfile $file]} {
-            fail $file "no deck for the bench $bench"
+            fail $file "no deck for the bench $bench (the benches of [shown $build] are\
+                [join [own_benches $sizing_file $sizing] {, }])"
         }
         dict set decks $bench [read_deck $file $block [dict keys [dict get $sizing cells]] [lsort -unique $corner_params]]
     }
 
-    # Drop the last summary, so a command that fails leaves none behind
-    file delete -force [file join $build bench summary.json]
+    # Drop the last summary, so a command that fails leaves none behind, but keep one with
+    # samples from a run without any, which writes its own beside it
+    set summary_file [file join $build bench summary.json]
+    set spare_file [file join $build bench summary_no_samples.json]
+    set kept [expr {$mc == 0 ? [sampled_summary $summary_file] : ""}]
+    file delete -force $spare_file
+    if {$kept eq ""} {
+        file delete -force $summary_file
+        set written_file $summary_file
+    } else {
+        set written_file $spare_file
+    }
 
     # Write one folder a run
     set runs {}
@@ -685,25 +914,33 @@ proc ::ilot::bench::run {options} {
         }
         set plan {}
         foreach corner $corners {
-            lappend plan [list $corner [dict get $corner name] "" ""]
+            foreach combination [dict get $conditions $bench] {
+                set label [dict get $corner name]
+                if {[llength $combination] > 0} {
+                    append label _[string map {= _ " " _} [combination_text $combination]]
+                }
+                lappend plan [list [at_corner $corner $combination] $label "" "" \
+                    [where [dict get $corner name] $combination]]
+            }
         }
-        if {$bench eq $mismatch_bench} {
+        if {$bench in $sample_benches} {
             foreach corner $sample_corners {
                 for {set index 1} {$index <= $mc} {incr index} {
-                    lappend plan [list $corner "[dict get $corner name]_s$index" [sample_seed $seed $index] [dict get $corner name]]
+                    lappend plan [list $corner "[dict get $corner name]_s$index" [sample_seed $seed $index] \
+                        [dict get $corner name] [dict get $corner name]]
                 }
             }
         }
         file delete -force [file join $build bench $bench]
         lassign [dict get $decks $bench] title body
         foreach entry $plan {
-            lassign $entry corner label sample_seed sample_corner
+            lassign $entry corner label sample_seed sample_corner where
             set folder [file join $build bench $bench $label]
             file mkdir $folder
             ::ilot::xschem::write_file [file join $folder .spiceinit] $spiceinit
             ::ilot::xschem::write_file [file join $folder bench.spice] \
                 [deck $title "$bench at $label" $library $corner $netlist $body $sample_seed]
-            lappend runs [dict create bench $bench label $label corner [dict get $corner name] \
+            lappend runs [dict create bench $bench label $label corner [dict get $corner name] where $where \
                 sample_corner $sample_corner seed $sample_seed folder $folder required $required]
         }
     }
@@ -719,8 +956,14 @@ proc ::ilot::bench::run {options} {
         puts "bench: note that [shown $netlist] is older than [shown $sizing_file], so the layout may not follow the sizes"
     }
     set line "bench: [join $benches {, }] at [join [lmap corner $corners {dict get $corner name}] {, }]"
+    foreach bench $benches {
+        set texts [lmap combination [dict get $conditions $bench] {combination_text $combination}]
+        if {$texts ne {{}}} {
+            append line " ($bench at [join [lmap text $texts {expr {$text eq "" ? "the corner alone" : $text}}] {, }])"
+        }
+    }
     foreach corner $sample_corners {
-        append line ", $mc samples of $mismatch_bench at [dict get $corner name]"
+        append line ", $mc samples of [join $sample_benches { and }] at [dict get $corner name]"
     }
     if {$mc > 0} {
         append line " (seeds [sample_seed $seed 1] to [sample_seed $seed $mc])"
@@ -766,7 +1009,7 @@ proc ::ilot::bench::run {options} {
                 dict set measured $figure [dict create corners {} samples {}]
             }
             if {[dict get $run seed] eq ""} {
-                dict set measured $figure corners [dict get $run corner] $value
+                dict set measured $figure corners [dict get $run where] $value
             } else {
                 set corner [dict get $run sample_corner]
                 set samples {}
@@ -793,19 +1036,36 @@ proc ::ilot::bench::run {options} {
     ::ilot::xschem::write_file [file join $build bench values.csv] $csv
 
     set corner_names [lmap corner $corners {dict get $corner name}]
-    lassign [report $corner_names $rows $measured] text failed
-    write_summary [file join $build bench summary.json] [dict create \
+    lassign [report $corner_names $rows $measured] text failed not_run
+    write_summary $written_file [dict create \
         block $block command [command_line $options] netlist $netlist netlist_kind $netlist_kind \
         limits [file normalize $limits_file] benches $benches corners $corner_names mc $mc seed $seed \
-        sample_corners [lmap corner $sample_corners {dict get $corner name}] runs [llength $runs] \
-        rows $rows measured $measured failed $failed \
+        sample_corners [lmap corner $sample_corners {dict get $corner name}] sample_benches $sample_benches \
+        runs [llength $runs] rows $rows measured $measured failed $failed not_run $not_run \
         inputs [list $netlist $sizing_file [file normalize $limits_file]]]
-    return [list $text $failed [llength $runs]]
+
+    # Name the binding rows that were not run, and the summary that this run wrote
+    set binding {}
+    foreach row $rows {
+        set stretch [expr {[dict exists $row stretch] && [string is true -strict [dict get $row stretch]]}]
+        if {[dict get $row name] in $not_run && !$stretch} {
+            set reason [expr {[sampled_row $row] ? "over [dict get $row samples] mismatch samples, and the run took none" : "under at, and no run took its conditions"}]
+            lappend binding "[dict get $row name] ($reason)"
+        }
+    }
+    set notes {}
+    if {$kept ne ""} {
+        lappend notes "kept [shown $summary_file], the summary of the earlier run with [dict get $kept mc] samples\
+            ([expr {[dict exists $kept command] ? "`[dict get $kept command]`" : "command unknown"}]), because this run took\
+            no samples; this run's summary is [shown $spare_file]"
+    } else {
+        lappend notes "wrote [shown $summary_file]"
+    }
+    return [list $text $failed [llength $runs] $binding $notes]
 }
 
 # Return the bench command line that a set of options stands for
 proc ::ilot::bench::command_line {options} {
-    variable default_benches
     set line "tclsh ilot.tcl bench [dict get $options build]"
     if {[llength [dict get $options corners]] > 0} {
         append line " -corners \{[dict get $options corners]\}"
@@ -814,7 +1074,7 @@ proc ::ilot::bench::command_line {options} {
     if {[dict get $options limits] ne ""} {
         append line " -limits [shown [dict get $options limits]]"
     }
-    if {[dict get $options benches] ne $default_benches} {
+    if {[llength [dict get $options benches]] > 0} {
         append line " -benches \{[dict get $options benches]\}"
     }
     if {[dict get $options schematic]} {
@@ -838,8 +1098,9 @@ proc ::ilot::bench::json_strings {words} {
 
 # Write the summary of a run: its figures at each corner, its samples, and each row's worst and verdict
 #
-# The file is written beside its final name and then renamed, so it is never
-# found cut short.
+# A row over samples that the run took none of is written as not measured, with
+# not_run giving why. The file is written beside its final name and then
+# renamed, so it is never found cut short.
 proc ::ilot::bench::write_summary {file run} {
     variable summary_format
     dict with run {}
@@ -864,7 +1125,7 @@ proc ::ilot::bench::write_summary {file run} {
     foreach row $rows {
         set figure [join [row_figure $row] .]
         set entry [list name [::json::write string [dict get $row name]] figure [::json::write string $figure]]
-        foreach key {min max} {
+        foreach key {min max samples} {
             if {[dict exists $row $key]} {
                 lappend entry $key [json_number [dict get $row $key]]
             }
@@ -878,10 +1139,16 @@ proc ::ilot::bench::write_summary {file run} {
             lappend entry measured false
         } else {
             set values [dict get $measured $figure]
-            lassign [worst $row [candidates [dict get $values corners] [dict get $values samples]]] where value
-            set margin [margin $row $value]
-            lappend entry measured true where [::json::write string $where] worst [json_number $value] \
-                margin [json_number $margin] verdict [::json::write string [expr {$margin >= 0 ? "PASS" : "FAIL"}]]
+            set candidates [row_candidates $row [dict get $values corners] [dict get $values samples]]
+            if {[llength $candidates] == 0} {
+                set reason [expr {[sampled_row $row] ? "no samples" : "no run under its at"}]
+                lappend entry measured false not_run [::json::write string $reason]
+            } else {
+                lassign [worst $row $candidates] where value
+                set margin [margin $row $value]
+                lappend entry measured true where [::json::write string $where] worst [json_number $value] \
+                    margin [json_number $margin] verdict [::json::write string [expr {$margin >= 0 ? "PASS" : "FAIL"}]]
+            }
         }
         lappend row_entries [::json::write object {*}$entry]
     }
@@ -912,24 +1179,38 @@ proc ::ilot::bench::write_summary {file run} {
         mc [format %d $mc] \
         seed [format %d $seed] \
         sample_corners [json_strings $sample_corners] \
+        sample_benches [json_strings $sample_benches] \
         sample_seeds [::json::write array {*}$seeds] \
         runs [format %d $runs] \
         figures [::json::write object {*}$figure_entries] \
         rows [::json::write array {*}$row_entries] \
         failed [json_strings $failed] \
+        not_run [json_strings $not_run] \
         inputs [::json::write object {*}$input_entries]]
+    file mkdir [file dirname $file]
     ::ilot::xschem::write_file $file.partial "$text\n"
     file rename -force $file.partial $file
     return $file
 }
 
-# Run the benches and print the table; a failed row does not fail the command
+# Run the benches and print the table
+#
+# A failed row does not fail the command, but a binding row that was not run
+# (a row over mismatch samples in a run without samples) does.
 proc ::ilot::bench::main {arguments} {
     set started [clock milliseconds]
-    lassign [run [options $arguments]] text failed count
+    lassign [run [options $arguments]] text failed count binding notes
     puts ""
     puts -nonewline $text
+    foreach note $notes {
+        puts "bench: $note"
+    }
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     set verdict [expr {[llength $failed] ? "rows failing: [join $failed {, }]" : "every measured row passes"}]
     puts [format "bench: %d runs in %.1f s, %s" $count $seconds $verdict]
+    flush stdout
+    if {[llength $binding] > 0} {
+        return -code error -errorcode {ILOT BENCH} "[llength $binding] binding [expr {[llength $binding] > 1 ? "rows were" : "row was"}]\
+            not run, so nothing judged [expr {[llength $binding] > 1 ? "them" : "it"}]: [join $binding {; }]"
+    }
 }

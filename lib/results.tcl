@@ -5,7 +5,7 @@ namespace eval ::ilot::results {
     variable most_bytes 100000
     variable units {dB dB MHz MHz deg ° ns ns uA µA mV mV nV/rtHz nV/√Hz um2 µm² C °C kohm kΩ}
     namespace export fail read_json figure_key read_report read_values judge check_figures commit changed_inputs \
-        append_control gnuplot quoted number series with_unit limit_text publish
+        append_control gnuplot quoted number series with_unit limit_text has_layout place publish
 }
 
 if {[info commands ::ilot::bench::fail] eq ""} {
@@ -279,23 +279,60 @@ proc ::ilot::results::limit_text {row} {
 
 # Datasheet
 
-# Put the plots and then the page into doc/datasheets under root, and return the page
+# Return whether the sign-off configuration of a block gives its cell a layout
+#
+# A block without a configuration, or one that can't be read, counts as having a
+# layout, so only a sign-off run of its extracted layout goes into doc/datasheets.
+proc ::ilot::results::has_layout {project block} {
+    set file [file join $project signoff $block.toml]
+    if {![file isfile $file] || [catch {::ilot::limits::read $file} config] || ![dict exists $config cell]} {
+        return 1
+    }
+    foreach cell [dict get $config cell] {
+        if {[dict exists $cell name] && [dict get $cell name] eq $block} {
+            return [expr {[dict exists $cell layout] && [string trim [dict get $cell layout]] ne ""}]
+        }
+    }
+    return 1
+}
+
+# Return where the datasheet of a run goes, as {folder page reason}
+#
+# origin is signoff or bench, and netlists the kinds of netlist that the run judged
+# its rows on (layout, schematic). Only a sign-off run of the extracted layout, or
+# of the schematic of a block that has no layout, goes into doc/datasheets under
+# root, where the committed datasheets are. Any other run's datasheet goes into the
+# build folder as datasheet.md, with its plots beside it, and reason says why.
+proc ::ilot::results::place {root build block origin netlists layout} {
+    if {$origin eq "signoff" && ([lsort -unique $netlists] eq "layout" || !$layout)} {
+        return [list [file join $root doc datasheets] $block.md ""]
+    }
+    if {$origin eq "signoff"} {
+        set kinds [lmap kind [lsort -unique $netlists] {expr {$kind eq "layout" ? "the extracted layout" : "the $kind"}}]
+        set reason "the sign-off run judged its rows on [series $kinds], not on the extracted layout alone"
+    } else {
+        set reason "its figures come from a bench run, not from a sign-off run"
+    }
+    return [list $build datasheet.md $reason]
+}
+
+# Put the plots and then the page into a folder, print what was written and from what, and return the page
 #
 # Each file is copied beside its place first and then renamed into it, so a copy
-# that fails leaves the old datasheet whole.
-proc ::ilot::results::publish {root block text images} {
-    set folder [file join $root doc datasheets]
+# that fails leaves the old datasheet whole. The line printed last says where the
+# page went and why.
+proc ::ilot::results::publish {folder name text images said} {
     file mkdir $folder
     foreach image $images {
         file copy -force $image [file join $folder [file tail $image].partial[pid]]
     }
-    set page [file join $folder $block.md]
+    set page [file join $folder $name]
     ::ilot::xschem::write_file $page.partial[pid] $text
     foreach image $images {
         file rename -force [file join $folder [file tail $image].partial[pid]] [file join $folder [file tail $image]]
     }
     file rename -force $page.partial[pid] $page
-    puts "datasheet: wrote [::ilot::bench::shown $page] and [llength $images] plots"
+    puts "datasheet: wrote [::ilot::bench::shown $page] and [llength $images] plots$said"
     flush stdout
     return $page
 }

@@ -101,12 +101,45 @@ test bench-1.4 {a value just past each limit fails and one just inside passes} -
     set results
 } -result {0 1 0 1 0 0 1}
 
-test bench-1.5 {the samples give mean and sample sigma, judged at mean +- 3 sigma} -body {
+test bench-1.5 {the samples give mean and sample sigma, and a row over samples is judged at mean +- 3 sigma alone} -body {
     lassign [::ilot::bench::statistics {-1 1 3}] mean sigma
-    set ends [::ilot::bench::candidates {tt 0.5} {tt {-1 1 3}}]
+    set row {name offset min -10 max 10 samples 3 statistic 3sigma}
+    set ends [::ilot::bench::row_candidates $row {tt 0.5 ss_hot 9.5} {tt {-1 1 3}}]
     list $mean $sigma [lmap candidate $ends {list [lindex $candidate 0] [format %.3f [lindex $candidate 1]]}] \
-        [lindex [::ilot::bench::worst {min -10 max 10} $ends] 0]
-} -result {1.0 2.0 {{tt 0.500} {{tt mean-3sigma} -5.000} {{tt mean+3sigma} 7.000}} {tt mean+3sigma}}
+        [lindex [::ilot::bench::worst $row $ends] 0]
+} -result {1.0 2.0 {{{tt mean-3sigma} -5.000} {{tt mean+3sigma} 7.000}} {tt mean+3sigma}}
+
+test bench-1.6 {a row over samples without any has no candidate, and a plain row never takes the samples} -body {
+    set corners {tt 0.05 ss 0.07}
+    set samples {tt {2 3 4}}
+    list [::ilot::bench::row_candidates {name trim_error_mismatch max 0.5 samples 20 statistic 3sigma} $corners {}] \
+        [::ilot::bench::row_candidates {name trim_error_mismatch max 0.5 samples 20 statistic 3sigma} $corners {tt {}}] \
+        [::ilot::bench::row_candidates {name trim_error max 0.5} $corners $samples] \
+        [::ilot::bench::row_candidates {name every max 5 samples 3} $corners $samples]
+} -result {{} {} {{tt 0.05} {ss 0.07}} {{{tt sample 1} 2} {{tt sample 2} 3} {{tt sample 3} 4}}}
+
+test bench-1.7 {a row with at takes every combination at each corner, and only the runs under it} -body {
+    set row {name startup min 1 at {temp {0 70} vdd 3.0}}
+    set combinations [::ilot::bench::combinations $row]
+    set corner {name ss process ss vdd 2.97 temp 27 params {Cload 1e-12 vcm 1.65}}
+    set moved [::ilot::bench::at_corner $corner {temp 0 cload 2p}]
+    list $combinations [lmap combination $combinations {::ilot::bench::where ss $combination}] \
+        [dict get $moved temp] [dict get $moved params] [::ilot::bench::combinations {name plain min 1}] \
+        [::ilot::bench::row_candidates {name startup min 1 at {temp {0 70}}} {ss 1.3 {ss temp=0} 1.18 {ss temp=70} 1.5} {}]
+} -result {{{temp 0 vdd 3.0} {temp 70 vdd 3.0}} {{ss temp=0 vdd=3.0} {ss temp=70 vdd=3.0}} 0 {vcm 1.65 cload 2p} {{}}\
+    {{{ss temp=0} 1.18} {{ss temp=70} 1.5}}}
+
+test bench-1.8 {a row with a garbled at, a garbled sample count, or both samples and at fails naming the row} -body {
+    set folder [makeDirectory bad_rows]
+    set results {}
+    foreach line {{at = {temp = ["hot"]}} {at = {exp = [1]}} {samples = 1} {samples = 20
+at = {temp = [0]}}} {
+        set file [spill [file join $folder rows.toml] "\[\[spec\]\]\nname = \"startup\"\nfigure = \"startup.core_ua\"\nmin = 1\n$line\n"]
+        lappend results [lindex [split [message_of {::ilot::bench::spec_rows $file}] :] 1]
+    }
+    set results
+} -result {{ row 'startup' gives temp = 'hot' in at, not a number} { row 'startup' has the condition 'exp' in at, which bench can't set}\
+    { row 'startup' has samples = '1', not a whole number of at least 2} { row 'startup' has both samples and at, which bench can't judge together}}
 
 puts "parsing logs"
 
@@ -220,7 +253,7 @@ test bench-4.4 {options read brace words from a shell and refuse bad counts} -bo
     }
     lappend results [message_of {::ilot::bench::options {b -mc}}]
     set results
-} -result {{tt ss} {ac cmstep noise offset} 1 {-mc takes 0 or 2 to 9999 samples (a sigma needs two), not '1'} {-mc takes 0 or 2 to 9999 samples (a sigma needs two), not '-2'} {-seed takes an integer from 0 to 99999, not 'x'} {-seed takes an integer from 0 to 99999, not '100000'} {-jobs takes a positive integer, not '0'} {-mc needs a value; usage: tclsh ilot.tcl bench build/B -corners {tt ss ff} -mc N -seed S ?-limits FILE? ?-benches {ac cmstep noise offset}? ?-jobs N? ?-schematic?}}
+} -result {{tt ss} {} 1 {-mc takes 0 or 2 to 9999 samples (a sigma needs two), not '1'} {-mc takes 0 or 2 to 9999 samples (a sigma needs two), not '-2'} {-seed takes an integer from 0 to 99999, not 'x'} {-seed takes an integer from 0 to 99999, not '100000'} {-jobs takes a positive integer, not '0'} {-mc needs a value; usage: tclsh ilot.tcl bench build/B -corners {tt ss ff} -mc N -seed S ?-limits FILE? ?-benches {ac cmstep noise offset}? ?-jobs N? ?-schematic?}}
 
 test bench-4.5 {the extracted netlist beside the build is taken unless -schematic asks otherwise} -body {
     set base [makeDirectory netlists]
@@ -259,7 +292,7 @@ test bench-5.1 {the table gives each corner, the worst corner and the samples, a
 } -result [list 0 settle 15 \
     {{ac.gain_db                  60          55          58  ss_hot}} \
     {{cmstep.settle_ns            18          18          21  ss_cold}} \
-    {{offset.vos_mv             -0.5         0.2         0.7  ss_cold} {offset.vos_mv      tt             3           1           2          -5           7}} \
+    {{offset.vos_mv             -0.5         0.2         0.7  -} {offset.vos_mv      tt             3           1           2          -5           7}} \
     {{settle           cmstep.settle_ns   <= 20 ns         ss_cold                       21          -1  FAIL}} \
     {{offset           offset.vos_mv      -10 to 10 mV     tt mean+3sigma                 7           3  PASS (3 of 40 samples)}} \
     {{rows not measured by these benches: area (rx_icmfb.area_um2)}}]
@@ -351,11 +384,11 @@ test bench-5.8 {a missing deck fails before any run} -body {
     set bare [make_build bench_bare]
     file delete [file join $bare xschem bench_noise.spice]
     message_of {::ilot::bench::run [::ilot::bench::options [list $bare -corners tt -limits $limits]]}
-} -match glob -result {*/xschem/bench_noise.spice: no deck for the bench noise}
+} -match glob -result {*/xschem/bench_noise.spice: no deck for the bench noise (the benches of */bench_bare are ac, cmstep, noise, offset)}
 
-test bench-5.9 {samples without the offset bench fail} -body {
+test bench-5.9 {samples without a bench that judges a row over samples fail} -body {
     message_of {::ilot::bench::run [::ilot::bench::options [list $build -corners tt -mc 3 -benches ac -limits $limits]]}
-} -result {-mc 3 asks for samples of the offset bench, which is not among the benches (ac)}
+} -result {-mc 3 asks for mismatch samples, but none of the benches (ac) judges a row over samples (the rows over samples are offset (offset.vos_mv))}
 
 test bench-5.10 {the command exits 0 on a failing row and 1 on a failed run} -body {
     set results {}
@@ -410,12 +443,13 @@ test bench-5.11 {the summary holds the command, the netlist, every figure, the s
         [expr {[dict get $summary netlist] eq [file join $summarized xschem rx_icmfb.spice]}] [dict get $summary netlist_kind] \
         [dict get $summary corners] [dict get $summary mc] [dict get $summary seed] [dict get $summary sample_seeds] \
         [dict get $summary runs] [dict get $summary figures ac.gain_db corners] [dict get $summary figures offset.vos_mv samples] \
-        $rows [dict get $summary failed] [lsort [lmap path [dict keys [dict get $summary inputs]] {file tail $path}]]
+        $rows [dict get $summary failed] [lsort [lmap path [dict keys [dict get $summary inputs]] {file tail $path}]] \
+        [dict get $summary sample_benches] [dict get $summary not_run]
 } -cleanup {
     real_ngspice
 } -result {1 rx_icmfb 1 1 schematic {tt ss_hot} 3 11 {110001 110003} 11 {tt 60 ss_hot 55} {tt {-1 1 3}}\
     {{gain ss_hot 55 PASS} {supply ss_hot 240 PASS} {settle ss_hot 21 FAIL} {offset {tt mean+3sigma} 7 PASS} {noise tt 8 PASS} {area unmeasured}}\
-    settle {bench.limits.toml rx_icmfb.spice sizing.tcl}}
+    settle {bench.limits.toml rx_icmfb.spice sizing.tcl} offset {}}
 
 test bench-5.12 {a run that fails leaves no summary, and a run on the extracted netlist names it} -body {
     set summarized [file join [temporaryDirectory] bench_summary]
@@ -436,6 +470,142 @@ test bench-5.12 {a run that fails leaves no summary, and a run on the extracted 
     real_ngspice
     file delete -force [file join [temporaryDirectory] extracted]
 } -result {1 {} {extracted layout} extracted 0 {} {ac.gain_db ac.idd_ua}}
+
+puts "judging a row over samples in a run without samples, and keeping the summary of a run with samples"
+
+# Run the bench command in its own process and return its exit status and output
+proc ilot_bench {args} {
+    set status [catch {exec [info nameofexecutable] [file join $::root ilot.tcl] bench {*}$args 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    return [list $status $output]
+}
+
+# Return the mc of a build's summary, or "none" when the file is not there
+proc summary_mc {build {name summary.json}} {
+    set file [file join $build bench $name]
+    expr {[file isfile $file] ? [dict get [read_summary $file] mc] : "none"}
+}
+
+test bench-8.1 {bench -mc 0 leaves the offset row not run instead of passing it on the nominal value, and exits 1} -body {
+    set bare [make_build bench_no_samples]
+    fake_ngspice $summary_choices
+    lassign [ilot_bench $bare -corners tt -mc 0 -seed 11 -limits $limits] status output
+    set row [lsearch -inline [dict get [read_summary [file join $bare bench summary.json]] rows] {*name offset*}]
+    list $status [lines_of $output offset] [lindex [split $output \n] end] [regexp {PASS \(0 of} $output] \
+        [dict get $row measured] [dict get $row not_run] [dict get [read_summary [file join $bare bench summary.json]] not_run]
+} -cleanup {
+    real_ngspice
+} -result {1 {{offset           offset.vos_mv      -10 to 10 mV     -                              -           -  not run (no samples)}}\
+    {ilot: 1 binding row was not run, so nothing judged it: offset (over 40 mismatch samples, and the run took none)} 0 false {no samples} offset}
+
+test bench-8.2 {a stretch row over samples that was not run does not fail the command} -body {
+    set bare [make_build bench_no_samples_stretch]
+    set stretched [spill [file join $bare stretched.limits.toml] \
+        [string map {{statistic = "3sigma"} "statistic = \"3sigma\"\nstretch = true"} [slurp $limits]]]
+    fake_ngspice $summary_choices
+    lassign [ilot_bench $bare -corners tt -mc 0 -limits $stretched] status output
+    list $status [regexp -line {^offset .* not run \(no samples, stretch\)$} $output] [lindex [split $output \n] end]
+} -cleanup {
+    real_ngspice
+} -match glob -result {0 1 {bench: 4 runs in * s, every measured row passes}}
+
+test bench-8.3 {a run without samples after one with samples keeps its summary and writes its own beside it} -body {
+    set ordered [make_build bench_samples_first]
+    fake_ngspice $summary_choices
+    lassign [ilot_bench $ordered -corners tt -mc 3 -seed 11 -limits $limits] first
+    lassign [ilot_bench $ordered -corners tt -mc 0 -seed 11 -limits $limits] second output
+    set kept [read_summary [file join $ordered bench summary.json]]
+    list $first $second [summary_mc $ordered] [dict get $kept figures offset.vos_mv samples] \
+        [summary_mc $ordered summary_no_samples.json] \
+        [string match "bench: kept */bench_samples_first/bench/summary.json, the summary of the earlier run with 3 samples\
+            (`tclsh ilot.tcl bench * -mc 3 -seed 11 *`), because this run took no samples; this run's summary is\
+            */bench_samples_first/bench/summary_no_samples.json" [lsearch -inline [split $output \n] "bench: kept*"]]
+} -cleanup {
+    real_ngspice
+} -result {0 1 3 {tt {-1 1 3}} 0 1}
+
+test bench-8.4 {a run with samples after one without replaces its summary, and a later one leaves no summary beside it} -body {
+    set ordered [make_build bench_samples_last]
+    fake_ngspice $summary_choices
+    lassign [ilot_bench $ordered -corners tt -mc 0 -seed 11 -limits $limits] first
+    set before [summary_mc $ordered]
+    lassign [ilot_bench $ordered -corners tt -mc 3 -seed 11 -limits $limits] second
+    set after [list [summary_mc $ordered] [summary_mc $ordered summary_no_samples.json]]
+    ilot_bench $ordered -corners tt -mc 0 -seed 11 -limits $limits
+    lassign [ilot_bench $ordered -corners tt -mc 2 -seed 11 -limits $limits] third
+    list $first $before $second $after $third [summary_mc $ordered] [summary_mc $ordered summary_no_samples.json]
+} -cleanup {
+    real_ngspice
+} -result {1 0 0 {3 none} 0 2 none}
+
+puts "running the sensor's own benches, startup at 0 and 70 C and sweep over mismatch, on a fake ngspice"
+
+# Make a sensor build from the datasheet's fixture and the startup deck beside it
+proc make_sensor {name} {
+    set build [makeDirectory $name]
+    set fixture [file join $::root tests cases tsense_datasheet]
+    file copy -force [file join $fixture sizing.tcl] $build
+    file mkdir [file join $build xschem]
+    file copy -force [file join $fixture probe_tsense.spice] [file join $fixture bench_startup.spice] [file join $build xschem]
+
+    # Retitle the sweep deck as the writer now titles it, because ngspice echoes the title and "error" in it reads as a crash
+    spill [file join $build xschem bench_sweep.spice] \
+        [string map {{Temperature error of} {Temperature reading of}} [slurp [file join $fixture bench_sweep.spice]]]
+    return $build
+}
+
+# The sensor's figures: the start-up current grows with temperature and corner, each sample's error is its index in C
+set sensor_choices {
+    startup/tt_temp_0 {echo 'core_ua = 1.36'}
+    startup/tt_temp_70 {echo 'core_ua = 1.73'}
+    startup/ss_temp_0 {echo 'core_ua = 1.18'}
+    startup/ss_temp_70 {echo 'core_ua = 1.50'}
+    startup/ff_temp_0 {echo 'core_ua = 1.61'}
+    startup/ff_temp_70 {echo 'core_ua = 2.05'}
+    sweep/tt {echo 'error_c = 0.054'; echo 'idd_ua = 5.96'}
+    sweep/ss {echo 'error_c = 0.065'; echo 'idd_ua = 5.10'}
+    sweep/ff {echo 'error_c = 0.058'; echo 'idd_ua = 7.03'}
+    sweep/tt_s1 {echo 'error_c = 1'; echo 'idd_ua = 5.8'}
+    sweep/tt_s2 {echo 'error_c = 2'; echo 'idd_ua = 5.9'}
+    sweep/tt_s3 {echo 'error_c = 3'; echo 'idd_ua = 6.0'}
+}
+
+test bench-9.1 {bench on a sensor with no option takes its own startup and sweep benches, not the OTA's} -body {
+    set sensor [make_sensor sensor_own]
+    fake_ngspice $sensor_choices
+    lassign [ilot_bench $sensor] status output
+    set decks [lsort [glob -tails -directory [file join $sensor bench] */*]]
+    list $status [regexp {bench_ac|no deck} $output] $decks \
+        [regexp -line {^startup +startup\.core_ua +>= 1 uA +ss temp=0 +1\.18 +0\.18 +PASS$} $output] \
+        [regexp -line {^trim_error +sweep\.error_c +<= 0\.5 C +ss +0\.065 +0\.435 +PASS \(stretch\)$} $output] \
+        [regexp -line {^trim_error_mismatch +sweep\.error_c +<= 0\.5 C +- +- +- +not run \(no samples, stretch\)$} $output] \
+        [regexp -line {^\.temp 70$} [slurp [file join $sensor bench startup ss_temp_70 bench.spice]]] \
+        [regexp -line {^\.temp 27$} [slurp [file join $sensor bench sweep ss bench.spice]]] \
+        [lindex [split $output \n] end]
+} -cleanup {
+    real_ngspice
+} -match glob -result {0 0 {startup/ff_temp_0 startup/ff_temp_70 startup/ss_temp_0 startup/ss_temp_70 startup/tt_temp_0 startup/tt_temp_70\
+    sweep/ff sweep/ss sweep/tt} 1 1 1 1 1 {bench: 9 runs in * s, every measured row passes}}
+
+test bench-9.2 {the sensor's sweep runs over mismatch samples, and only the row over samples is judged on them} -body {
+    set sensor [file join [temporaryDirectory] sensor_own]
+    fake_ngspice $sensor_choices
+    lassign [ilot_bench $sensor -corners {tt ss} -mc 3 -seed 11] status output
+    set deck [slurp [file join $sensor bench sweep tt_s2 bench.spice]]
+    set summary [read_summary [file join $sensor bench summary.json]]
+    list $status [regexp -line {^\.option seed=110002$} $deck] [regexp -line {^\.lib \S+ tt_mm$} $deck] \
+        [regexp -line {^trim_error +sweep\.error_c +<= 0\.5 C +ss +0\.065 } $output] \
+        [regexp -line {^trim_error_mismatch +sweep\.error_c +<= 0\.5 C +tt mean\+3sigma +5 +-4\.5 +FAIL \(stretch, 3 of 20 samples\)$} $output] \
+        [regexp -line {^supply_current +sweep\.idd_ua +<= 10 uA +tt +5\.96 } $output] \
+        [dict get $summary sample_benches] [dict get $summary figures sweep.error_c samples]
+} -cleanup {
+    real_ngspice
+} -result {0 1 1 1 1 1 sweep {tt {1 2 3}}}
+
+test bench-9.3 {samples asked of a sensor bench that judges no row over samples fail, naming the row that does} -body {
+    set sensor [file join [temporaryDirectory] sensor_own]
+    ilot_bench $sensor -corners tt -mc 3 -benches startup
+} -result {1 {ilot: -mc 3 asks for mismatch samples, but none of the benches (startup) judges a row over samples (the rows over samples are trim_error_mismatch (sweep.error_c))}}
 
 puts "running the offset bench at tt with ngspice and the kit's models (about 10 s)"
 
@@ -464,6 +634,31 @@ test bench-6.1 {ngspice runs the corner and two mismatch samples of the stand-in
         [expr {[lsearch -not -inline -regexp $values {^-?[0-9.e+-]+$}] eq ""}] $checks \
         [slurp [file join $real bench offset tt .spiceinit]]
 } -result [list 0 3 3 1 {1 1 1 1 1 1 1} "set ngbehavior=hsa\nset num_threads=1\n"]
+
+test bench-6.2 {the same build run again with -mc 0 leaves the offset row not run, exits 1 and keeps the summary of the samples} -body {
+    lassign [ilot_bench $real -corners tt -mc 0 -seed 11 -benches offset -limits $limits] status output
+    list $status [regexp -line {^offset +offset\.vos_mv +-10 to 10 mV +- +- +- +not run \(no samples\)$} $output] \
+        [summary_mc $real] [llength [dict get [read_summary [file join $real bench summary.json]] figures offset.vos_mv samples tt]] \
+        [summary_mc $real summary_no_samples.json] [string match "ilot: 1 binding row was not run*" [lindex [split $output \n] end]]
+} -result {1 1 2 2 0 1}
+
+puts "running the sensor's startup and sweep with ngspice, with two mismatch samples of the sweep (about 15 s)"
+
+test bench-6.3 {ngspice runs the sensor's startup at 0 and 70 C, its sweep, and two samples of the sweep} -body {
+    set sensor [make_sensor sensor_real]
+    lassign [ilot_bench $sensor -corners tt -mc 2 -seed 11] status output
+    puts $output
+    set values {}
+    foreach name {startup trim_error trim_error_mismatch supply_current} {
+        regexp -line "^$name +\\S+ +.+? (tt\[^0-9\]*?\\S*) +(\\S+) +(\\S+) +(PASS|FAIL)(.*)$" $output -> where value margin verdict note
+        lappend values [list $name [string trim $where] $verdict [string trim $note]]
+        dict set figures $name $value
+    }
+    set samples [dict get [read_summary [file join $sensor bench summary.json]] figures sweep.error_c samples tt]
+    list $status $values [expr {[dict get $figures startup] > 1.2 && [dict get $figures startup] < 1.5}] \
+        [expr {[dict get $figures trim_error] > 0 && [dict get $figures trim_error] < 0.5}] \
+        [llength $samples] [llength [lsort -unique $samples]]
+} -match glob -result {0 {{startup {tt temp=0} PASS {}} {trim_error tt PASS (stretch)} {trim_error_mismatch {tt mean+3sigma} * {(stretch, 2 of 20 samples)}} {supply_current tt PASS (stretch)}} 1 1 2 2}
 
 puts "comparing the bench command with signoff sim and with the sizer's noise, on the sized block"
 set second [makeDirectory second_opinion]

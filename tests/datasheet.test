@@ -35,8 +35,9 @@ proc make_tree {name report values} {
 
 # Put a bench summary case into a tree's build, with its paths and the hashes of its inputs filled in
 #
-# An input that is not there gets the hash "none", so the writer finds it gone.
-proc place_summary {tree name} {
+# An input that is not there gets the hash "none", so the writer finds it gone. The
+# case goes in as summary.json unless another name is given.
+proc place_summary {tree name {target summary.json}} {
     set build [file join $tree build rx_icmfb]
     file mkdir [file join $build bench]
     set text [string map [list @BUILD@ $build @ROOT@ $::root] [slurp [file join $::cases $name]]]
@@ -48,7 +49,7 @@ proc place_summary {tree name} {
         }
         lappend lines $line
     }
-    return [spill [file join $build bench summary.json] [join $lines \n]]
+    return [spill [file join $build bench $target] [join $lines \n]]
 }
 
 # Run the writer on a scratch tree and return its message and the datasheet it leaves
@@ -389,6 +390,47 @@ test datasheet-6.13 {an input of the bench run that changed since is named} -bod
     list $unchanged [llength $changed] [string match "`*/bench_changed/build/rx_icmfb/sizing.tcl` (changed)" [lindex $changed 0]]
 } -result {{} 1 1}
 
+test datasheet-6.14 {a summary with samples beside a later one without is read, and the text names both} -body {
+    set tree [make_tree bench_spare "" ""]
+    place_summary $tree bench_summary.json
+    place_summary $tree bench_summary_no_samples.json summary_no_samples.json
+    set results [::ilot::datasheet::read_results [file join $tree build rx_icmfb]]
+    set status [::ilot::datasheet::status_text $results]
+    list [dict get $results kind] [dict get $results summary mc] [dict get $results not_run] \
+        [dict get [dict get $results judged] offset where] \
+        [string match "*comes from the bench command's last run with mismatch samples,\
+            `tclsh ilot.tcl bench build/rx_icmfb -corners {tt ss_hot ff_cold} -mc 40 -seed 11`,*" $status] \
+        [string match "*A later run without mismatch samples,\
+            `tclsh ilot.tcl bench build/rx_icmfb -corners {tt ss_hot ff_cold} -mc 0 -seed 11`, left its summary in\
+            `*/bench_spare/build/rx_icmfb/bench/summary_no_samples.json` at 2026-12-20 06:02 UTC, and it is not used,\
+            because it judged no row over samples.*" $status]
+} -result {bench 40 {} {tt, mean − 3σ of 40 samples} 1 1}
+
+test datasheet-6.15 {a summary without samples leaves the offset row not run instead of judging the nominal offset} -body {
+    set tree [make_tree bench_no_samples "" ""]
+    place_summary $tree bench_summary_no_samples.json
+    set results [::ilot::datasheet::read_results [file join $tree build rx_icmfb]]
+    set table [::ilot::datasheet::spec_table [dict get $results rows] [dict get $results judged] [dict get $results not_run]]
+    list [dict get $results not_run] [dict exists $results judged offset] [dict get $results spare] \
+        [lsearch -inline [split $table \n] "*(`offset`)*"] \
+        [string match "*, without mismatch samples.*That run took no samples, so `offset` was not run.\
+            The bench command does not measure `area`, so that row is left open.\n" [::ilot::datasheet::status_text $results]]
+} -result {{offset {no samples}} 0 {} {| Input offset, mean and three sigma over mismatch samples (`offset`) | -10 to 10 mV | – | – | – | not run (no samples) |} 1}
+
+test datasheet-6.16 {only a sign-off run of the extracted layout, or of the schematic of a block without one, goes into doc/datasheets} -body {
+    set results {}
+    foreach {origin netlists layout} {signoff layout 1 signoff {layout schematic} 1 signoff schematic 0 bench layout 1 bench schematic 0} {
+        lassign [::ilot::results::place /root /root/build/b b $origin $netlists $layout] folder name reason
+        lappend results [list $folder $name $reason]
+    }
+    concat $results [::ilot::results::has_layout $root rx_icmfb] [::ilot::results::has_layout $root probe_tsense] \
+        [::ilot::results::has_layout $root no_such_block]
+} -result {{/root/doc/datasheets b.md {}}\
+    {/root/build/b datasheet.md {the sign-off run judged its rows on the extracted layout and the schematic, not on the extracted layout alone}}\
+    {/root/doc/datasheets b.md {}}\
+    {/root/build/b datasheet.md {its figures come from a bench run, not from a sign-off run}}\
+    {/root/build/b datasheet.md {its figures come from a bench run, not from a sign-off run}} 1 0 1}
+
 puts "reading the model check's table for the Views section"
 
 # Write a model check table into a build's model folder
@@ -454,8 +496,9 @@ test datasheet-5.1 {the writer replaces the datasheet, with its tables and four 
         [string match "*These runs use the schematic, because no extracted netlist exists*" $text] \
         [string match "*come from the bench command's last run*" $text] \
         $plots $small [expr {abs($table / $op - 1) < 0.05}] \
-        [expr {[lsearch -exact $lines "| UGB | tt | 100.7 | 100.4 | MHz | -0.28 % | 5 % | PASS |"] > [lsearch -exact $lines "## Views"]}]
-} -result {1 1 1 1 1 1 {rx_icmfb_cmstep.png rx_icmfb_gm_id.png rx_icmfb_loop.png rx_icmfb_offset.png} {1 1 1 1} 1 1}
+        [expr {[lsearch -exact $lines "| UGB | tt | 100.7 | 100.4 | MHz | -0.28 % | 5 % | PASS |"] > [lsearch -exact $lines "## Views"]}] \
+        [expr {$page eq [file join $tree doc datasheets rx_icmfb.md]}] [file exists [file join $build datasheet.md]]
+} -result {1 1 1 1 1 1 {rx_icmfb_cmstep.png rx_icmfb_gm_id.png rx_icmfb_loop.png rx_icmfb_offset.png} {1 1 1 1} 1 1 1 0}
 
 puts "writing the datasheet of the same build again from a bench summary alone, on a fake ngspice"
 
@@ -482,8 +525,12 @@ test datasheet-5.2 {without a sign-off run the writer takes the bench summary an
     file delete -force [file join $tree build signoff]
     place_summary $tree bench_summary.json
     spill [file join $tree doc datasheets rx_icmfb.md] $previous
-    set text [slurp [::ilot::datasheet::write $build $tree]]
+    set page [::ilot::datasheet::write $build $tree]
+    set text [slurp $page]
     set lines [split $text \n]
+    set placed [list [expr {$page eq [file join $build datasheet.md]}] \
+        [expr {[slurp [file join $tree doc datasheets rx_icmfb.md]] eq $previous}] \
+        [lsort [glob -tails -directory $build *.png]]]
     set where [lsearch -exact $lines "## Where the figures come from"]
     list [lindex $lines 1] \
         [string match "\*\*rx_icmfb is not signed off.\*\* No sign-off run exists in *" [lindex $lines 3]] \
@@ -496,10 +543,69 @@ test datasheet-5.2 {without a sign-off run the writer takes the bench summary an
         [expr {[lsearch -exact $lines "| Bounding box of the laid-out block (`area`) | ≤ 2000 µm² | – | – | – | not measured |"] > 0}] \
         [expr {[lsearch -exact $lines "Only sign-off measures the area, and no sign-off run exists yet."] > 0}] \
         [string match "The specification table comes from `tclsh ilot.tcl bench build/rx_icmfb *` (61 runs)*" [lindex $lines $where+2]] \
-        [string match "*The specification table judges the same run's samples.*" $text]
+        [string match "*The specification table judges the same run's samples.*" $text] $placed
 } -cleanup {
     set env(PATH) $saved_path
 } -result [list "# rx_icmfb, the ICMFB OTA" 1 1 {{| Figures | Run | Netlist |} |---|---|---|} 1 \
-    {| Area | none, because only sign-off measures it | – |} 1 1 1 1 1]
+    {| Area | none, because only sign-off measures it | – |} 1 1 1 1 1 \
+    {1 1 {rx_icmfb_cmstep.png rx_icmfb_gm_id.png rx_icmfb_loop.png rx_icmfb_offset.png}}]
+
+puts "running the report command on the same build, as a new user would after a bench run (fake ngspice)"
+
+# Return the shell lines that print an op of the block with a gm for each pair device
+proc op_lines {build gm} {
+    set sizing [::ilot::sizing::read [file join $build sizing.tcl]]
+    set lines [list ilot_op_begin {i(vdd) = -2.3e-04}]
+    foreach device [::ilot::op::devices sizing.tcl $sizing rx_icmfb] {
+        if {[dict get $device role] eq "pair"} {
+            foreach {parameter value} [list id 4.7e-05 gm $gm vds 1.8 vgs 0.9 vdsat 0.1 vth 0.8] {
+                lappend lines "@[dict get $device vector]\[$parameter\] = $value"
+            }
+        }
+    }
+    lappend lines ilot_op_end
+    return [join [lmap line $lines {format "echo '%s'" $line}] "; "]
+}
+
+# Put a fake ngspice first on PATH for the prediction check and the datasheet's runs, with figures of each corner
+proc fake_report_ngspice {build} {
+    global env saved_path
+    set bin [makeDirectory fake_report_bin]
+    set script "#!/bin/sh\ncorner=\$(basename \"\$(/bin/pwd)\")\n"
+    append script "case \"\$(basename \"\$(dirname \"\$(/bin/pwd)\")\")/\$corner\" in\n"
+    append script "op/tt) [op_lines $build 8.6e-04] ;;\n"
+    append script "op/ss_hot) [op_lines $build 7.3e-04] ;;\n"
+    append script "ac/tt) cp '[file join $::cases loop_tt.dat]' loop.dat; echo 'gain_db = 64.87'; echo 'ugb_mhz = 109.6'; echo 'pm_deg = 70.29' ;;\n"
+    append script "ac/ss_hot) cp '[file join $::cases loop_ss_hot.dat]' loop.dat; echo 'gain_db = 62.13'; echo 'ugb_mhz = 92.6'; echo 'pm_deg = 70.5' ;;\n"
+    append script "cmstep/tt) cp '[file join $::cases cmstep.dat]' cmstep.dat; echo 'read1_ns = 14.08'; echo 'read2_ns = 14.87';\
+        echo 'settled1 = 1.908e-08'; echo 'settled2 = 4.487e-08'; echo 'band = 0.00075' ;;\n"
+    append script "*) exit 3 ;;\nesac\n"
+    spill [file join $bin ngspice] $script
+    file attributes [file join $bin ngspice] -permissions 0755
+    set saved_path $env(PATH)
+    set env(PATH) $bin:$env(PATH)
+}
+
+# Return the SHA-256 of each committed datasheet file of a block
+proc committed {block} {
+    lmap file [lsort [glob -directory [file join $::root doc datasheets] $block*]] {exec sha256sum $file}
+}
+
+test datasheet-5.3 {tclsh ilot.tcl report after a bench run writes build/B/datasheet.md, leaves doc/datasheets alone and says so last} -body {
+    set tree [file join [temporaryDirectory] whole]
+    set build [file join $tree build rx_icmfb]
+    file delete -force [file join $build datasheet.md]
+    fake_report_ngspice $build
+    set before [committed rx_icmfb]
+    set status [catch {exec [info nameofexecutable] [file join $root ilot.tcl] report $build 2>@1} output]
+    set last [lindex [split $output \n] end]
+    list $status [expr {[committed rx_icmfb] eq $before}] [file isfile [file join $build datasheet.md]] \
+        [string match "datasheet: wrote */whole/build/rx_icmfb/datasheet.md and 4 plots beside it from the bench command's last run,\
+            `tclsh ilot.tcl bench build/rx_icmfb -corners {tt ss_hot ff_cold} -mc 40 -seed 11`, and left *doc/datasheets/rx_icmfb.md\
+            as it was, because its figures come from a bench run, not from a sign-off run" $last] \
+        [string match "*prediction check: PASS*" $output]
+} -cleanup {
+    set env(PATH) $saved_path
+} -result {0 1 1 1 1}
 
 finish

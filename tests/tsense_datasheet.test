@@ -192,4 +192,35 @@ test tsense_datasheet-4.2 {the datasheet of the fixture holds its sections, tabl
     {{# probe_tsense, the temperature sensor} {## Ports} {## Specification} {## Error after the trim} {## Mismatch}\
         {## Predictions} {## Where the figures come from}} {1 1} 1 1 1 1 1]
 
+test tsense_datasheet-4.3 {the sign-off run of the schematic of a sensor without a layout goes into doc/datasheets, naming the run} -setup {
+    fake_ngspice
+} -body {
+    set tree [make_tree placed report.json values.csv]
+    lassign [write_tree $tree] message text
+    list $message [expr {$text ne $previous}] [file exists [file join $tree build probe_tsense datasheet.md]] \
+        [::ilot::results::has_layout $root probe_tsense]
+} -cleanup {
+    real_ngspice
+} -match glob -output "*\ndatasheet: wrote */placed/doc/datasheets/probe_tsense.md and 2 plots from the sign-off run in\
+    */placed/build/signoff/probe_tsense (SIGNOFF OPEN, on the schematic)\n" -result {{no error} 1 0 0}
+
+test tsense_datasheet-4.4 {once the sensor has a layout, a sign-off run of its schematic goes into the build, and says so last} -setup {
+    fake_ngspice
+    proc ::ilot::tsense::datasheet::has_layout {project block} {
+        return 1
+    }
+} -body {
+    set tree [make_tree laid_out report.json values.csv]
+    lassign [write_tree $tree] message text
+    set build [file join $tree build probe_tsense]
+    list $message [expr {$text eq $previous}] [file isfile [file join $build datasheet.md]] \
+        [lsort [glob -tails -directory $build *.png]]
+} -cleanup {
+    namespace eval ::ilot::tsense::datasheet {namespace import -force ::ilot::results::has_layout}
+    real_ngspice
+} -match glob -output "*\ndatasheet: wrote */laid_out/build/probe_tsense/datasheet.md and 2 plots beside it from the sign-off run in\
+    */laid_out/build/signoff/probe_tsense, and left */laid_out/doc/datasheets/probe_tsense.md as it was, because the sign-off run\
+    judged its rows on the schematic, not on the extracted layout alone\n" \
+    -result {{no error} 1 1 {probe_tsense_error.png probe_tsense_mismatch.png}}
+
 finish

@@ -508,7 +508,11 @@ proc ::ilot::tsense::datasheet::prediction_table {sizing checked} {
 
 # Writer
 
-# Write the datasheet of a sensor's build into doc/datasheets under root
+# Write the datasheet of a sensor's build from its last sign-off run, and return the page
+#
+# The page goes into doc/datasheets under root when the run judged the extracted
+# layout, or the schematic of a sensor that has no layout, and into the build as
+# datasheet.md with its plots beside it otherwise.
 #
 # checked holds the prediction check's simulated values at tt. Every input is read
 # and every plot drawn before the old datasheet is replaced.
@@ -743,6 +747,16 @@ proc ::ilot::tsense::datasheet::write {build {root ""} {checked {}}} {
         $hash[expr {$dirty ? " with local changes" : ""}]. The sizes and the supply table come from `$sizing_command`,\
         whose log is `[::ilot::bench::shown [file join $build sizing.log]]`.\n"
 
-    # Replace the plots and then the page
-    return [publish $root $block $text $images]
+    # Replace the plots and then the page, in doc/datasheets when the sign-off run is of the extracted layout,
+    # or of the schematic while the block has no layout
+    set signoff_shown [::ilot::bench::shown [dict get $results signoff]]
+    lassign [place $root $build $block signoff $kinds [has_layout $project $block]] folder name reason
+    if {$reason eq ""} {
+        set said " from the sign-off run in $signoff_shown (SIGNOFF $verdict, on the\
+            [series [lmap kind $kinds {expr {$kind eq "layout" ? "extracted layout" : $kind}}]])"
+    } else {
+        set said " beside it from the sign-off run in $signoff_shown, and left\
+            [::ilot::bench::shown [file join $root doc datasheets $block.md]] as it was, because $reason"
+    }
+    return [publish $folder $name $text $images $said]
 }

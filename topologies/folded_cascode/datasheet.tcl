@@ -56,14 +56,27 @@ namespace eval ::ilot::datasheet {
 # Bench results
 
 # Return the candidates for a row's worst from a figure of the bench summary, each as {where value}
-proc ::ilot::datasheet::bench_candidates {entry} {
-    set candidates {}
-    dict for {corner value} [dict get $entry corners] {
-        lappend candidates [list $corner $value]
+#
+# A row over mismatch samples takes its samples alone and any other row its corners
+# alone, as the bench command judges them, so a row over samples without any has none.
+proc ::ilot::datasheet::bench_candidates {row entry} {
+    if {![::ilot::bench::sampled_row $row]} {
+        return [::ilot::bench::row_candidates $row [dict get $entry corners] {}]
     }
+    set candidates {}
     dict for {corner samples} [dict get $entry samples] {
-        lassign [::ilot::bench::statistics $samples] mean sigma
         set count [llength $samples]
+        if {$count == 0} {
+            continue
+        }
+        if {![dict exists $row statistic]} {
+            set index 0
+            foreach value $samples {
+                lappend candidates [list "$corner, sample [incr index] of $count" $value]
+            }
+            continue
+        }
+        lassign [::ilot::bench::statistics $samples] mean sigma
         lappend candidates [list "$corner, mean − 3σ of $count samples" [expr {$mean - 3 * $sigma}]]
         lappend candidates [list "$corner, mean + 3σ of $count samples" [expr {$mean + 3 * $sigma}]]
     }
@@ -77,17 +90,19 @@ proc ::ilot::datasheet::check_bench_figure {file figure entry corners mc} {
             fail $file "figure $figure has no object '$key'"
         }
     }
+    # A value is keyed by its corner, and by the conditions of a row's at after a space
+    set taken [lmap where [dict keys [dict get $entry corners]] {lindex [split $where " "] 0}]
     foreach corner $corners {
-        if {![dict exists $entry corners $corner]} {
+        if {$corner ni $taken} {
             fail $file "has no value of $figure at $corner, one of the run's corners"
         }
     }
-    dict for {corner value} [dict get $entry corners] {
-        if {$corner ni $corners} {
-            fail $file "gives $figure at $corner, which is not one of the run's corners ([join $corners {, }])"
+    dict for {where value} [dict get $entry corners] {
+        if {[lindex [split $where " "] 0] ni $corners} {
+            fail $file "gives $figure at $where, which is not one of the run's corners ([join $corners {, }])"
         }
         if {![finite $value]} {
-            fail $file "gives $figure at $corner as '$value', not a finite number"
+            fail $file "gives $figure at $where as '$value', not a finite number"
         }
     }
     dict for {corner samples} [dict get $entry samples] {
@@ -105,7 +120,8 @@ proc ::ilot::datasheet::check_bench_figure {file figure entry corners mc} {
     }
 }
 
-# Read the bench command's summary, returning it with each row's values as {where value unit netlist} entries
+# Read the bench command's summary, returning it with each row's values as {where value unit netlist} entries,
+# and the rows that it did not run with why
 #
 # A row of a bench that the run did not take gets no values. Each row's worst
 # is worked out again from the figures and held to the summary's own when the
@@ -149,8 +165,14 @@ proc ::ilot::datasheet::read_summary {file block rows limits_file} {
     dict for {figure entry} $figures {
         check_bench_figure $file $figure $entry $corners $mc
     }
+    # A summary written before sample_benches took samples of the offset bench only
+    set sample_benches [expr {[dict exists $summary sample_benches] ? [dict get $summary sample_benches] : {offset}}]
+    if {$mc == 0} {
+        set sample_benches {}
+    }
+    dict set summary sample_benches $sample_benches
     dict for {figure entry} $figures {
-        if {[lindex [split $figure .] 0] ne $::ilot::bench::mismatch_bench} {
+        if {[lindex [split $figure .] 0] ni $sample_benches} {
             continue
         }
         foreach corner [dict get $summary sample_corners] {
@@ -160,9 +182,10 @@ proc ::ilot::datasheet::read_summary {file block rows limits_file} {
         }
     }
 
-    # Gather each row's values from the benches that the run took
+    # Gather each row's values from the benches that the run took; a row over samples of a run without any is not run
     set netlist [expr {[dict get $summary netlist_kind] eq "schematic" ? "schematic" : "layout"}]
     set values {}
+    set not_run {}
     foreach row $rows {
         lassign [::ilot::bench::row_figure $row] bench
         set figure [join [::ilot::bench::row_figure $row] .]
@@ -173,7 +196,11 @@ proc ::ilot::datasheet::read_summary {file block rows limits_file} {
             fail $file "has no figure $figure, though the run took the bench $bench"
         }
         set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
-        foreach candidate [bench_candidates [dict get $figures $figure]] {
+        set candidates [bench_candidates $row [dict get $figures $figure]]
+        if {[llength $candidates] == 0} {
+            dict set not_run [dict get $row name] [expr {[::ilot::bench::sampled_row $row] ? "no samples" : "no run under its at"}]
+        }
+        foreach candidate $candidates {
             dict lappend values [dict get $row name] [concat $candidate [list $unit $netlist]]
         }
     }
@@ -188,7 +215,8 @@ proc ::ilot::datasheet::read_summary {file block rows limits_file} {
             if {[catch {dict get $entry name} name] || ![dict exists $entry measured]} {
                 fail $file "has a row without its name or its 'measured'"
             }
-            if {![string is true -strict [dict get $entry measured]] || ![dict exists $by_name $name]} {
+            if {![string is true -strict [dict get $entry measured]] || ![dict exists $by_name $name]
+                    || [dict exists $not_run $name]} {
                 continue
             }
             if {![dict exists $values $name]} {
@@ -204,7 +232,7 @@ proc ::ilot::datasheet::read_summary {file block rows limits_file} {
             }
         }
     }
-    return [list $summary $values]
+    return [list $summary $values $not_run]
 }
 
 # Return the inputs of a bench run that changed since, each as "path (why)"
@@ -241,9 +269,10 @@ proc ::ilot::datasheet::read_results {build {rows {}}} {
     set report_file [file join $signoff report.json]
     set values_file [file join $signoff spec values.csv]
     set summary_file [file join $build bench summary.json]
+    set spare_file [file join $build bench summary_no_samples.json]
     set results [dict create block $block rows $rows limits_file $limits_file signoff $signoff \
         report_file $report_file values_file $values_file summary_file $summary_file \
-        bench_too [file isfile $summary_file]]
+        bench_too [file isfile $summary_file] not_run {} spare {} layout [has_layout $project $block]]
 
     # Take the sign-off run first
     if {[file isfile $report_file] || [file isfile $values_file]} {
@@ -264,8 +293,11 @@ proc ::ilot::datasheet::read_results {build {rows {}}} {
             (run signoff run signoff/$block.toml or tclsh ilot.tcl bench [::ilot::bench::shown $build] first)"
     }
 
-    # Take the bench command's last run otherwise
-    lassign [read_summary $summary_file $block $rows $limits_file] summary values
+    # Take the bench command's last run otherwise, or its last run with samples when a run without any followed it
+    lassign [read_summary $summary_file $block $rows $limits_file] summary values not_run
+    if {[file isfile $spare_file]} {
+        dict set results spare [spare_summary $spare_file]
+    }
     set judged {}
     foreach row $rows {
         set name [dict get $row name]
@@ -275,7 +307,21 @@ proc ::ilot::datasheet::read_results {build {rows {}}} {
     }
     set netlists [list [expr {[dict get $summary netlist_kind] eq "schematic" ? "schematic" : "layout"}]]
     return [dict merge $results [dict create kind bench summary $summary values $values judged $judged \
-        netlists $netlists changed [changed_bench_inputs $summary]]]
+        netlists $netlists changed [changed_bench_inputs $summary] not_run $not_run]]
+}
+
+# Return what the datasheet says of a later bench run without samples, whose summary bench wrote beside
+# the summary with samples: its file, command and time, each "" when it can't be read
+proc ::ilot::datasheet::spare_summary {file} {
+    set spare [dict create file $file command "" written ""]
+    if {![catch {read_json $file "bench summary"} summary]} {
+        foreach key {command written} {
+            if {[dict exists $summary $key]} {
+                dict set spare $key [dict get $summary $key]
+            }
+        }
+    }
+    return $spare
 }
 
 # Operating point
@@ -661,14 +707,17 @@ proc ::ilot::datasheet::write_curve {file table l vds vsb} {
 # Text
 
 # Return the specification table
-proc ::ilot::datasheet::spec_table {rows judged} {
+#
+# not_run gives why each row that the run took the bench of was not run.
+proc ::ilot::datasheet::spec_table {rows judged {not_run {}}} {
     set text "| Row | Limit | Worst | Where | Margin | Status |\n|---|---|---|---|---|---|\n"
     foreach row $rows {
         set name [dict get $row name]
         set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
         set about [expr {[dict exists $row about] ? [dict get $row about] : $name}]
         if {![dict exists $judged $name]} {
-            append text "| [string toupper $about 0 0] (`$name`) | [limit_text $row] | – | – | – | not measured |\n"
+            set status [expr {[dict exists $not_run $name] ? "not run ([dict get $not_run $name])" : "not measured"}]
+            append text "| [string toupper $about 0 0] (`$name`) | [limit_text $row] | – | – | – | $status |\n"
             continue
         }
         dict with judged $name {
@@ -821,20 +870,31 @@ proc ::ilot::datasheet::status_text {results} {
     set summary [dict get $results summary]
     set mc [dict get $summary mc]
     set text "**$block is not signed off.** No sign-off run exists in `$signoff`, so the specification table comes from\
-        the bench command's last run, `[dict get $summary command]`, on $kinds (`[::ilot::bench::shown [dict get $summary netlist]]`).\
+        [bench_run_name $results], `[dict get $summary command]`, on $kinds (`[::ilot::bench::shown [dict get $summary netlist]]`).\
         It ran the benches [series [dict get $summary benches]] at [series [dict get $summary corners]]"
     if {$mc > 0} {
         lassign [dict get $summary sample_seeds] first last
-        append text ", and $mc mismatch samples of $::ilot::bench::mismatch_bench at [series [dict get $summary sample_corners]]\
+        append text ", and $mc mismatch samples of [series [dict get $summary sample_benches]] at [series [dict get $summary sample_corners]]\
             with seed [dict get $summary seed] (sample seeds $first to $last)"
     } else {
         append text ", without mismatch samples"
     }
     append text ". Its summary is `$summary_file`, written at [dict get $summary written]."
+    set spare [dict get $results spare]
+    if {[dict size $spare] > 0} {
+        append text " A later run without mismatch samples[expr {[dict get $spare command] eq "" ? "" : ", `[dict get $spare command]`,"}]\
+            left its summary in `[::ilot::bench::shown [dict get $spare file]]`[expr {[dict get $spare written] eq "" ? "" : " at [dict get $spare written]"}],\
+            and it is not used, because it judged no row over samples."
+    }
+    set not_run [lmap name [dict keys [dict get $results not_run]] {string cat ` $name `}]
+    if {[llength $not_run] > 0} {
+        append text " That run took no samples, so [series $not_run] [expr {[llength $not_run] > 1 ? "were" : "was"}] not run."
+    }
     set open {}
     foreach row [dict get $results rows] {
-        if {![dict exists $results judged [dict get $row name]]} {
-            lappend open `[dict get $row name]`
+        set name [dict get $row name]
+        if {![dict exists $results judged $name] && ![dict exists $results not_run $name]} {
+            lappend open `$name`
         }
     }
     if {[llength $open] > 0} {
@@ -843,13 +903,16 @@ proc ::ilot::datasheet::status_text {results} {
     return "$text\n"
 }
 
+# Return how the text names the bench run that the specification table comes from
+proc ::ilot::datasheet::bench_run_name {results} {
+    if {[dict size [dict get $results spare]] > 0} {
+        return "the bench command's last run with mismatch samples"
+    }
+    return "the bench command's last run"
+}
+
 # Writer
 
-# Write the datasheet of a build into doc/datasheets under root
-#
-# checked holds the simulated values of the prediction check, as a dict of
-# corner to {gm_pair_ms gain_db ugb_mhz}. Every input is read and every plot is
-# drawn before the old datasheet is replaced.
 # Read the model check's table, and return its verdict and its rows, each {content corner extracted model unit error tolerance verdict}
 proc ::ilot::datasheet::read_model_check {file} {
     if {[catch {open $file r} channel]} {
@@ -914,6 +977,13 @@ proc ::ilot::datasheet::views_section {build block origin} {
     return $text
 }
 
+# Write the datasheet of a build, and return the page
+#
+# From a sign-off run of the extracted layout the page goes into doc/datasheets
+# under root, and from any other run into the build as datasheet.md with its plots
+# beside it. checked holds the simulated values of the prediction check, as a dict
+# of corner to {gm_pair_ms gain_db ugb_mhz}. Every input is read and every plot is
+# drawn before the old datasheet is replaced.
 proc ::ilot::datasheet::write {build {root ""} {checked {}}} {
     global env
     variable project
@@ -979,8 +1049,16 @@ proc ::ilot::datasheet::write {build {root ""} {checked {}}} {
         puts "datasheet: sign-off [dict get $report verdict] in [::ilot::bench::shown $report_file], [llength $rows] rows"
     } else {
         set summary [dict get $spec_results summary]
-        puts "datasheet: no sign-off run, so the rows come from the bench run in\
-            [::ilot::bench::shown [dict get $spec_results summary_file]], [dict size $judged] of [llength $rows] rows measured"
+        puts "datasheet: no sign-off run, so the rows come from [bench_run_name $spec_results], `[dict get $summary command]`\
+            ([dict get $summary mc] samples), in [::ilot::bench::shown [dict get $spec_results summary_file]],\
+            [dict size $judged] of [llength $rows] rows judged"
+        set spare [dict get $spec_results spare]
+        if {[dict size $spare] > 0} {
+            puts "datasheet: not used: the later run without samples in [::ilot::bench::shown [dict get $spare file]]"
+        }
+        foreach {name reason} [dict get $spec_results not_run] {
+            puts "datasheet: row $name not run ($reason)"
+        }
     }
     flush stdout
 
@@ -1083,7 +1161,7 @@ proc ::ilot::datasheet::write {build {root ""} {checked {}}} {
             | [series [netlist_names $netlists]] |\n"
         append text "| Area | the same sign-off run | the drawn layout |\n"
     } else {
-        append text "| Specification table | the bench command's last run, `[dict get $summary command]`\
+        append text "| Specification table | [bench_run_name $spec_results], `[dict get $summary command]`\
             | [series [netlist_names $netlists]] (`[::ilot::bench::shown [dict get $summary netlist]]`) |\n"
         append text "| Area | none, because only sign-off measures it | – |\n"
     }
@@ -1133,14 +1211,14 @@ proc ::ilot::datasheet::write {build {root ""} {checked {}}} {
     if {$origin eq "signoff"} {
         append text "Every row below comes from the last sign-off run on [series [netlist_names $netlists]]."
     } else {
-        append text "Every row below comes from the bench command's last run on [series [netlist_names $netlists]],\
+        append text "Every row below comes from [bench_run_name $spec_results] on [series [netlist_names $netlists]],\
             judged against `signoff/$block.limits.toml`. The block is not signed off, and a row that the bench command\
-            does not measure is left open."
+            does not measure, or a row over mismatch samples of a run that took none, is left open."
     }
     append text " The worst value is the least for a lower limit, the greatest for an upper limit and the one farthest from the middle\
         for a two-sided row. The margin is taken to the limit that binds, relative to it. The offset row is judged on the mean\
         and three sigma of its mismatch samples, so its two values are mean − 3σ and mean + 3σ. A stretch row gates nothing.\n\n"
-    append text [spec_table $rows $judged]
+    append text [spec_table $rows $judged [dict get $spec_results not_run]]
 
     # Plots
     append text "\n## Loop gain\n\n"
@@ -1168,6 +1246,8 @@ proc ::ilot::datasheet::write {build {root ""} {checked {}}} {
         set sample_note "Sign-off draws its own samples, so its figures in the specification table differ."
     } elseif {$bench_samples ne ""} {
         set sample_note "The specification table judges the same run's samples."
+    } elseif {[dict get $summary mc] == 0} {
+        set sample_note "The bench command's run took no samples, so the specification table leaves the offset row not run."
     } else {
         set sample_note "The specification table judges the bench command's own samples, so its figures differ."
     }
@@ -1278,6 +1358,16 @@ proc ::ilot::datasheet::write {build {root ""} {checked {}}} {
     append text "The loop gain, the common-mode step, the device table and the gm/ID plot come from runs of this datasheet\
         on the files of the build at commit $hash[expr {$dirty ? " with local changes" : ""}].\n"
 
-    # Replace the plots and then the page
-    return [publish $root $block $text $images]
+    # Replace the plots and then the page, in doc/datasheets from a sign-off run of the extracted layout only
+    lassign [place $root $build $block $origin $netlists [dict get $spec_results layout]] folder name reason
+    if {$reason eq ""} {
+        set said " from the sign-off run in [::ilot::bench::shown [dict get $spec_results signoff]]\
+            (SIGNOFF [dict get $report verdict], on [series [netlist_names $netlists]])"
+    } else {
+        set source [expr {$origin eq "signoff" ? "the sign-off run in [::ilot::bench::shown [dict get $spec_results signoff]]"
+            : "[bench_run_name $spec_results], `[dict get $summary command]`"}]
+        set said " beside it from $source, and left [::ilot::bench::shown [file join $root doc datasheets $block.md]]\
+            as it was, because $reason"
+    }
+    return [publish $folder $name $text $images $said]
 }

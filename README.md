@@ -38,7 +38,7 @@ bash .ci/install && make test
 | `tclsh ilot.tcl check pins build/B` | holds the labelled ports of each drawn cell to its netlist's, in order | built |
 | `tclsh ilot.tcl check sizing FILE` | reads a sizing file and reports its first fault | built |
 | `tclsh ilot.tcl check library build/library.gds build/rx_icmfb build/lrx_icmfb` | merges the blocks' GDS into one library with KLayout, and fails on a cell without its block's chip prefix or on one name with two different contents | built |
-| `tclsh ilot.tcl bench build/B -corners {tt ss ff} -mc N -seed S` | runs an OTA's testbenches over corners and mismatch samples, on the extracted netlist when one exists; a sensor is judged by sign-off only | built |
+| `tclsh ilot.tcl bench build/B -corners {tt ss ff} -mc N -seed S` | runs the topology's own testbenches (`ac`, `cmstep`, `noise` and `offset` of an OTA, `startup` and `sweep` of a sensor) over corners and mismatch samples, on the extracted netlist when one exists | built |
 | `tclsh ilot.tcl emit model build/B` | fits the Verilog-A model to runs of the extracted netlist and compiles it with OpenVAF | built |
 | `tclsh ilot.tcl check model build/B` | runs each bench on the extracted netlist and on the model at every corner and holds each content to its tolerance | built |
 | `tclsh ilot.tcl report build/B ?-check?` | compares the sizer's predictions with ngspice on the schematic; without `-check` it then writes the datasheet from the last sign-off run, or from the last bench command when no sign-off run exists | built |
@@ -291,6 +291,8 @@ The `cmstep` schedule follows the specification's `timing`, which the sizing fil
 
 `tclsh ilot.tcl bench build/rx_icmfb -corners {tt ss ff} -mc 40 -seed 11` runs the same decks on the extracted netlist (or the schematic with `-schematic`) at every corner and on 40 mismatch samples of the offset bench, with as many workers as cores, each run in its own folder under `build/rx_icmfb/bench/`. It prints each figure at each corner, its worst corner and the verdict of each row. A run that crashes or prints no number fails the command. On six cores it took 155 s.
 
+Without `-benches` the command runs the topology's own benches, and it draws mismatch samples for every bench that a row judges over samples (`offset` for an OTA, `sweep` for a sensor). A row over samples is judged on its samples alone, as sign-off judges it, and a row that gives `at` (the sensor's `startup` row at 0 and 70 °C) is run there. With `-mc 0` such a row was not judged, so it prints `not run (no samples)`, and `bench` exits non-zero when that row is binding. Such a run never replaces a `summary.json` that holds samples. It writes `bench/summary_no_samples.json` beside it and says so, and the datasheet names it as not used.
+
 ## Prediction check and datasheet
 
 `tclsh ilot.tcl report build/rx_icmfb -check` runs the operating point and the `ac` bench on the schematic at tt and ss_hot and compares them with the sizer's predictions: the pair's gm within 20 %, the DC gain within 3 dB and the UGB within 7 %. The schematic has no wiring, so its UGB is held to the sizer's `ugb_schematic_mhz`, the UGB of the same operating point with every wiring allowance at zero. A prediction that is missing, infinite or not a number fails its row. In the `make` run of the committed sizes every row passed.
@@ -306,7 +308,7 @@ The `cmstep` schedule follows the specification's `timing`, which the sizing fil
 
 The second chip's UGB error of −6.5 % lies close to the band's edge. The 7 % band lies between the receive chip's errors and those of a sizer that leaves the pair's input capacitance out of the load, which predicts 122.6 and 102.9 MHz (−10.6 % and −10.0 %). Against the UGB with wiring the same two sizers read +5.8 % and −5.4 %, which no band could tell apart. `tests/report.test` holds both cases.
 
-Without `-check`, `report` then writes the datasheet [`doc/datasheets/rx_icmfb.md`](doc/datasheets/rx_icmfb.md): ports, the specification table with each row's worst corner and margin, the predictions against simulation, the device table, the area, and plots of the loop gain, the two reads of `cmstep`, the offset samples and the pair's gm/ID. It takes its figures from the last `signoff run` (`build/signoff/rx_icmfb/report.json`). When there is none, it takes them from the last bench command (`build/rx_icmfb/bench/summary.json`, which `bench` writes with its command line, netlist, corners, samples and seed), and the datasheet then opens by saying that the block is not signed off and which run and netlist each figure comes from. With neither, `report` fails with one line that names both places and leaves the earlier datasheet as it was.
+Without `-check`, `report` then writes the datasheet [`doc/datasheets/rx_icmfb.md`](doc/datasheets/rx_icmfb.md): ports, the specification table with each row's worst corner and margin, the predictions against simulation, the device table, the area, and plots of the loop gain, the two reads of `cmstep`, the offset samples and the pair's gm/ID. It takes its figures from the last `signoff run` (`build/signoff/rx_icmfb/report.json`). `report` writes under `doc/datasheets/` only from a sign-off run of the extracted layout, or of the schematic for a block that has no layout yet (a block has a layout when its sign-off configuration gives a `[[cell]]` with a `layout`). From any other run, such as the last bench command (`build/rx_icmfb/bench/summary.json`, which `bench` writes with its command line, netlist, corners, samples and seed), it writes `build/rx_icmfb/datasheet.md` with its plots beside it, the page opens by saying that the block is not signed off and which run and netlist each figure comes from, and the last line of `report` says where the page went and why. With neither run, `report` fails with one line that names both places and leaves the earlier datasheet as it was.
 
 ## Views
 
