@@ -163,3 +163,13 @@ The third review took up the sensor, the sizer's search, the second chip, the sh
      - minor
      - The budget rests on measured times and gives the second chip 12 minutes. No corner, sample or fault is dropped.
      - The CI job's wall time on two cores with both blocks signed off whole, every corner, sample and fault kept: 36.5 minutes in the clean-clone run of ``a88d898`` (14.0 minutes at ``4485c86``, before the second chip). The second chip's sign-off took 22 of them, 13 in its four faults, most of it in ``cmstep`` runs held for 400 ns. The hold is now five settling allowances or 200 ns, whichever is longer, which halves those runs.
+   * - 24
+     - The sizer's settling estimate is 17 % pessimistic (19.17 ns predicted at fs_hot, 16.36 ns extracted on ``rx_icmfb``) while its UGB reads 3 to 6 % high. Once the UGB is right, the settling row asks for about 19 % more gm, a tail near 113 µA and about 261 µA at ff_hot on ``rx_icmfb``, over the 250 µA row, and the tail axis is empty.
+     - serious
+     - The sizer draws its own tail axis from the least current that the settling and UGB rows need up to what the supply row allows at the floor. When the least current already draws more than that, the axis is empty and the sizer says so, naming the tail that the rows need and the tail that the supply row allows. The UGB row carries a guard of 6.5 %, the largest error that the prediction check measured on it. The settling model itself is corrected in the issue of the wiring loop.
+     - ``tests/ota.test`` checks the empty-axis note against a hand count (``ota-9.10``), and ``tests/cli.test`` sizes a specification whose supply row leaves no tail and must be refused with that note. The guard is printed by every ``size`` run.
+   * - 26
+     - A least-margin pick with one margin for every row spends the offset row's margin below its sampling error: with 5 % predicted margin on the 3σ offset of 40 samples, 28 % of seed sets fail the row. A pair at 0.5 µm rather than 0.8 µm keeps gm and UGB and raises the pair's σ by 26 %.
+     - serious
+     - Each row's margin is taken against its limit less its own guard. The offset row is predicted as the worst systematic offset plus three times the sigma at the offset corner, raised by 18 % for the spread of a sigma from 40 samples. Each predicted row's guard is the prediction check's measured error on it, and the specification's design margin is a floor over those.
+     - ``tests/ota.test`` holds the offset row's value to a hand calculation just inside and just past its limit (``ota-8.offset``), and picks between two candidates whose least row is the offset row, in both orders (``ota-9.5``).

@@ -18,6 +18,7 @@ namespace eval ::ilot::lut {
     variable vgs_stop 2.20
     variable vgs_step 0.05
     variable vds_grid {0.02 0.05 0.1 0.2 0.35 0.5 0.8 1.2 1.8 2.6}
+    variable vds_step 0.6
     variable vsb_grid {0 0.4 0.8 1.2}
 
     variable columns {l vgs vds vsb id_w gm_id gm_gds cgg_w cdd_w vth vdsat sid svgs}
@@ -75,6 +76,39 @@ proc ::ilot::lut::vgs_grid {} {
     return $grid
 }
 
+# Return the drain voltages of the sweep up to a supply, the grid and then steps to the supply itself.
+# The grid is kept whole under a low supply, because the tables of every supply must share its points.
+proc ::ilot::lut::vds_axis {{supply ""}} {
+    variable vds_grid
+    variable vds_step
+    variable tolerance
+    set axis $vds_grid
+    if {$supply eq ""} {
+        return $axis
+    }
+    set supply [supply $supply]
+    set top [lindex $vds_grid end]
+    if {$supply <= $top + $tolerance} {
+        return $axis
+    }
+
+    # Count the steps, so the points do not gather rounding errors
+    for {set index 1} {1} {incr index} {
+        set point [format %.5g [expr {$top + $index * $vds_step}]]
+        if {$point >= $supply - $tolerance} {
+            break
+        }
+        lappend axis $point
+    }
+    lappend axis $supply
+    return $axis
+}
+
+# Return the highest drain voltage of a loaded table
+proc ::ilot::lut::vds_top {table} {
+    return [lindex [dict get $table vds] end]
+}
+
 # Keys
 
 # Return a number as a word of a table's path, with p for the decimal point and m for a minus sign
@@ -110,6 +144,15 @@ proc ::ilot::lut::finger_width {value} {
 # Return a temperature in its shortest form
 proc ::ilot::lut::temperature {value} {
     return [unword [word temperature $value]]
+}
+
+# Return a supply in its shortest form, refusing one that is not above zero
+proc ::ilot::lut::supply {value} {
+    set shown [unword [word supply $value]]
+    if {$shown <= 0} {
+        return -code error -errorcode {ILOT LUT} "supply '$value' is not above zero"
+    }
+    return $shown
 }
 
 # Return the name of the table of a process and temperature, such as ss_85 or ss_m40
@@ -180,8 +223,9 @@ proc ::ilot::lut::build_lengths {device lengths} {
     return [lsort -real $shortest]
 }
 
-# Return the plan of one table set, a run for each process
-proc ::ilot::lut::single_plan {device width lengths names} {
+# Return the plan of one table set, a run for each process, swept to the
+# highest supply of the specifications given that use the device and width
+proc ::ilot::lut::single_plan {device width lengths names {files {}}} {
     known_device $device
     set width [finger_width $width]
     set shortest [build_lengths $device $lengths]
@@ -193,18 +237,22 @@ proc ::ilot::lut::single_plan {device width lengths names} {
         }
         dict set temps $process $temp {}
     }
+    set supply ""
+    if {[llength $files] > 0} {
+        set supply [highest_supply [spec_needs $files] [list $device $width]]
+    }
     set plan {}
     foreach process [lsort [dict keys $temps]] {
-        lappend plan [dict create kind mos device $device width $width process $process \
-            temps [lsort -real [dict keys [dict get $temps $process]]] lengths $shortest users {}]
+        lappend plan [dict merge [dict create kind mos device $device width $width process $process \
+            temps [lsort -real [dict keys [dict get $temps $process]]] lengths $shortest users {}] [drain_axis $supply]]
     }
     return $plan
 }
 
 # Return what the specifications need of each device and finger width.
-# The result holds the lengths and the users (process, temperature, corner and
-# file) of each device and finger width, the PNP temperatures of each process
-# and the finger width of each file.
+# The result holds the lengths, the users (process, temperature, corner and
+# file) and the supplies (supply, corner and file) of each device and finger
+# width, the PNP temperatures of each process and the finger width of each file.
 proc ::ilot::lut::spec_needs {files} {
     variable here
     variable root
@@ -217,6 +265,7 @@ proc ::ilot::lut::spec_needs {files} {
 
     set lengths [dict create]
     set users [dict create]
+    set supplies [dict create]
     set pnp_users [dict create]
     set widths [dict create]
     foreach file $files {
@@ -229,11 +278,16 @@ proc ::ilot::lut::spec_needs {files} {
         }
         dict set widths $file $width
         set corners [dict create]
+        set corner_supplies [dict create]
         dict for {corner body} [dict get $spec corners] {
             if {[catch {temperature [dict get $body temp]} temp]} {
                 fail $file "corner $corner: $temp"
             }
+            if {[catch {supply [dict get $body vdd]} vdd]} {
+                fail $file "corner $corner: $vdd"
+            }
             dict set corners $corner [list [dict get $body process] $temp]
+            dict set corner_supplies $corner $vdd
         }
         # Load each sizer for its lengths here and not above, because each sizer loads this file
         switch -- [dict get $spec topology] {
@@ -267,6 +321,9 @@ proc ::ilot::lut::spec_needs {files} {
             }
             set key [list $device $width]
             dict lappend lengths $key {*}$device_lengths
+            dict for {corner vdd} $corner_supplies {
+                dict lappend supplies $key [list $vdd $corner $file]
+            }
 
             # Leave the sensor's corners off the header, so a table that it shares with an OTA keeps its bytes
             dict for {corner pair} $corners {
@@ -289,7 +346,27 @@ proc ::ilot::lut::spec_needs {files} {
             }
         }
     }
-    return [dict create lengths $lengths users $users pnp $pnp_users widths $widths]
+    return [dict create lengths $lengths users $users supplies $supplies pnp $pnp_users widths $widths]
+}
+
+# Return the highest supply of the corners that use a device and finger width, with those corners that reach it, or nothing
+proc ::ilot::lut::highest_supply {needs key} {
+    if {![dict exists $needs supplies $key]} {
+        return ""
+    }
+    set highest ""
+    set reaching {}
+    foreach entry [dict get $needs supplies $key] {
+        lassign $entry vdd corner file
+        if {$highest eq "" || $vdd > $highest} {
+            set highest $vdd
+            set reaching {}
+        }
+        if {$vdd == $highest && "$corner of $file" ni $reaching} {
+            lappend reaching "$corner of $file"
+        }
+    }
+    return [list $highest $reaching]
 }
 
 # Return the plan of every table that the specifications need.
@@ -303,7 +380,7 @@ proc ::ilot::lut::spec_plan {files} {
     foreach key [lsort -command compare_keys [dict keys [dict get $needs lengths]]] {
         lassign $key device width
         set union [lsort -unique -real [lmap length [dict get $needs lengths $key] {format %.5g $length}]]
-        lappend plan {*}[process_runs $device $width $union [dict get $needs users $key]]
+        lappend plan {*}[process_runs $device $width $union [dict get $needs users $key] [highest_supply $needs $key]]
     }
     if {[dict size [dict get $needs pnp]] > 0} {
         dict for {process temps} [dict get $needs pnp] {
@@ -315,7 +392,7 @@ proc ::ilot::lut::spec_plan {files} {
 }
 
 # Return a run for each process that the users name, at each temperature they name, with the corners that use each temperature
-proc ::ilot::lut::process_runs {device width lengths users} {
+proc ::ilot::lut::process_runs {device width lengths users supply} {
     set by_process [dict create]
     foreach user $users {
         dict lappend by_process [lindex $user 0] $user
@@ -330,9 +407,16 @@ proc ::ilot::lut::process_runs {device width lengths users} {
                 dict lappend named $temp "$corner of $file"
             }
         }
-        lappend runs [dict create kind mos device $device width $width process $process temps $temps lengths $lengths users $named]
+        lappend runs [dict merge [dict create kind mos device $device width $width process $process temps $temps \
+            lengths $lengths users $named] [drain_axis $supply]]
     }
     return $runs
+}
+
+# Return the drain axis of a run and the supply that sets it, from a highest supply and its corners or from nothing
+proc ::ilot::lut::drain_axis {supply} {
+    lassign $supply highest reaching
+    return [dict create vds [vds_axis $highest] supply $highest supplied_by $reaching]
 }
 
 # Return the plan of one device's tables at the processes given, at every
@@ -391,17 +475,24 @@ proc ::ilot::lut::corner_plan {device width lengths processes files} {
                 "no specification has a corner of $device at process $process (processes: [join $known {, }])"
         }
     }
-    return [process_runs $device $width $lengths $users]
+    return [process_runs $device $width $lengths $users [highest_supply $needs [list $device $width]]]
 }
 
-# Return the specification files of the project, named from the working folder when it is the project's root
+# Return the specification files of the project, failing when there is none
 proc ::ilot::lut::project_specs {} {
+    variable root
+    set files [project_spec_files]
+    if {[llength $files] == 0} {
+        fail [file join $root specs] "holds no specification file"
+    }
+    return $files
+}
+
+# Return the specification files of the project, or nothing, named from the working folder when it is the project's root
+proc ::ilot::lut::project_spec_files {} {
     variable root
     set folder [file join $root specs]
     set names [lsort [glob -nocomplain -types f -directory $folder -tails *.tcl]]
-    if {[llength $names] == 0} {
-        fail $folder "holds no specification file"
-    }
     if {[file normalize [pwd]] eq $root} {
         set folder specs
     }
@@ -498,6 +589,9 @@ proc ::ilot::lut::build {args} {
         set jobs [::ilot::run::processors]
     }
     set out [dict get $options -out]
+
+    # Check the kit before a specification is read, because the reader refuses a specification of a kit that is not installed
+    model_library
     set single {-device -finger_width -L -tables -corners -processes -temps}
     set given [lmap key $single {expr {[dict exists $options $key] ? $key : [continue]}}]
 
@@ -551,7 +645,7 @@ proc ::ilot::lut::build {args} {
                 }
             }
             set plan [single_plan [dict get $options -device] [dict get $options -finger_width] \
-                [dict get $options -L] [dict get $options -tables]]
+                [dict get $options -L] [dict get $options -tables] [project_spec_files]]
             set command [single_command [dict get $options -device] [dict get $options -finger_width] \
                 [dict get $options -L] [dict get $options -tables] $out]
         }
@@ -633,22 +727,13 @@ proc ::ilot::lut::parse_options {words} {
 
 # Run every sweep of a plan in the pool and write the tables once all have succeeded
 proc ::ilot::lut::execute {plan out command jobs} {
-    variable kit
-    variable library
     variable runs
     variable begun
     variable read
     variable waiting
-    global env
 
     # Check the kit and the simulator
-    if {![info exists env(PDK_ROOT)]} {
-        return -code error -errorcode {ILOT LUT} "PDK_ROOT is not set, so kit '$kit' can't be found"
-    }
-    set models [file join $env(PDK_ROOT) $kit $library]
-    if {![file isfile $models]} {
-        fail $models "no such model library"
-    }
+    set models [model_library]
     check_sections $plan $models
     catch {exec ngspice -v 2>@1} version
     if {![regexp {ngspice-[0-9A-Za-z.+-]+} $version simulator]} {
@@ -656,6 +741,16 @@ proc ::ilot::lut::execute {plan out command jobs} {
     }
     set files [plan_files $plan $out]
     set started [clock milliseconds]
+
+    # Name the supply that ends the drain axis of each device and finger width
+    set shown {}
+    foreach run $plan {
+        set key "[dict get $run device] w[dict get $run width]"
+        if {[kind $run] ne "pnp" && $key ni $shown} {
+            lappend shown $key
+            puts "$key: [axis_source $run]"
+        }
+    }
 
     # Start the longest sweeps first, because the pool takes the runs in order
     set order [lsort -integer -decreasing -index 1 [lmap run $plan index [lsearch -all $plan *] {
@@ -745,6 +840,21 @@ proc ::ilot::lut::execute {plan out command jobs} {
     flush stdout
 }
 
+# Return the kit's model library, failing when it is not installed
+proc ::ilot::lut::model_library {} {
+    variable kit
+    variable library
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        return -code error -errorcode {ILOT LUT} "PDK_ROOT is not set, so kit '$kit' can't be found"
+    }
+    set models [file join $env(PDK_ROOT) $kit $library]
+    if {![file isfile $models]} {
+        fail $models "no such model library"
+    }
+    return $models
+}
+
 # Return the section names of a model library, in the order it defines them
 proc ::ilot::lut::sections {models} {
     set sections {}
@@ -817,6 +927,24 @@ proc ::ilot::lut::read_run {labels folders pool_runs index} {
     flush stdout
 }
 
+# Return what ends the drain axis of a run
+proc ::ilot::lut::axis_source {run} {
+    set top [lindex [dict get $run vds] end]
+    if {[dict get $run supply] eq ""} {
+        return "vds up to $top V, the grid alone, because no specification uses [dict get $run device] at this finger width"
+    }
+    return "vds up to $top V, the highest supply, of [join [dict get $run supplied_by] {, }]"
+}
+
+# Return the header line of a table that gives its drain axis
+proc ::ilot::lut::vds_line {run} {
+    set line "# vds: [join [dict get $run vds]] V, "
+    if {[dict get $run supply] eq ""} {
+        return "${line}the grid alone, as no specification uses the table"
+    }
+    return "${line}to the highest supply [dict get $run supply] V of the corners that use the table"
+}
+
 # Return the header lines of one table
 proc ::ilot::lut::header {run temp users command simulator} {
     variable devices
@@ -839,7 +967,8 @@ proc ::ilot::lut::header {run temp users command simulator} {
         "# finger_width: $width um" \
         "# process: $process" \
         "# temp: $temp C" \
-        "# lengths: [join [dict get $run lengths]] um"]
+        "# lengths: [join [dict get $run lengths]] um" \
+        [vds_line $run]]
     if {[llength $users] > 0} {
         lappend lines "# corners: [join $users {, }]"
     }
@@ -917,8 +1046,8 @@ proc ::ilot::lut::sample_vectors {device lengths} {
     return $vectors
 }
 
-# Return the sweep deck of one process
-proc ::ilot::lut::deck {device width process temps lengths models} {
+# Return the sweep deck of one process, by default on the drain axis of no supply
+proc ::ilot::lut::deck {device width process temps lengths models {vds ""}} {
     variable devices
     variable vgs_start
     variable vgs_stop
@@ -930,6 +1059,9 @@ proc ::ilot::lut::deck {device width process temps lengths models} {
     set finger [finger $width]
     set vectors [vectors $device $lengths]
     set sample_vectors [sample_vectors $device $lengths]
+    if {$vds eq ""} {
+        set vds [vds_axis]
+    }
 
     set lines [list "* Lookup table sweep of $device, $width um finger, process $process" \
         ".lib $models $process" \
@@ -954,18 +1086,19 @@ proc ::ilot::lut::deck {device width process temps lengths models} {
     # Each phase saves only its own vectors, because every saved device
     # quantity is queried at every point and that costs seconds.
     lappend lines "save [join $vectors]"
-    lappend lines {*}[sweep_commands $temps $sign $sweep nominal $vectors]
+    lappend lines {*}[sweep_commands $temps $vds $sign $sweep nominal $vectors]
 
     # Switch the mismatch on and draw every instance afresh. The reset reuses
     # the deck already read, so the models are not loaded a second time.
     lappend lines "alterparam mc_mm_switch=1" reset "delete all" "save [join $sample_vectors]"
-    lappend lines {*}[sweep_commands $temps $sign $sweep mismatch $sample_vectors]
+    lappend lines {*}[sweep_commands $temps $vds $sign $sweep mismatch $sample_vectors]
     lappend lines .endc .end
     return [join $lines \n]\n
 }
-# Return the control lines that sweep the grid at every temperature and write the given vectors
-proc ::ilot::lut::sweep_commands {temps sign sweep set vectors} {
-    variable vds_grid
+
+# Return the control lines that sweep the grid at every temperature and write the given vectors.
+# The drain voltages keep their order, so a point of the grid keeps its file when the axis grows.
+proc ::ilot::lut::sweep_commands {temps axis sign sweep set vectors} {
     variable vsb_grid
     set lines {}
     set temp_index 0
@@ -975,7 +1108,7 @@ proc ::ilot::lut::sweep_commands {temps sign sweep set vectors} {
         foreach vsb $vsb_grid {
             lappend lines [format "alter vb dc=%.5g" [expr {-$sign * $vsb}]]
             set vds_index 0
-            foreach vds $vds_grid {
+            foreach vds $axis {
                 lappend lines [format "alter vd dc=%.5g" [expr {$sign * $vds}]] $sweep
                 lappend lines "wrdata [data_name $temp_index $vsb_index $vds_index $set] [join $vectors]"
                 lappend lines "destroy all"
@@ -1006,7 +1139,7 @@ proc ::ilot::lut::prepare {folder run models} {
         puts -nonewline $channel [::ilot::pnp::deck $run $models]
     } else {
         puts -nonewline $channel [deck [dict get $run device] [dict get $run width] [dict get $run process] \
-            [dict get $run temps] [dict get $run lengths] $models]
+            [dict get $run temps] [dict get $run lengths] $models [dict get $run vds]]
     }
     close $channel
 
@@ -1021,7 +1154,6 @@ proc ::ilot::lut::prepare {folder run models} {
 
 # Read the sweeps of a finished run and return its rows by temperature
 proc ::ilot::lut::collect {folder run} {
-    variable vds_grid
     variable vsb_grid
     if {[kind $run] eq "pnp"} {
         return [::ilot::pnp::collect $folder $run]
@@ -1036,7 +1168,7 @@ proc ::ilot::lut::collect {folder run} {
         set vsb_index 0
         foreach vsb $vsb_grid {
             set vds_index 0
-            foreach vds $vds_grid {
+            foreach vds [dict get $run vds] {
                 set file [file join $folder [data_name $temp_index $vsb_index $vds_index]]
                 dict set sweeps $vsb_index $vds_index [read_sweep $file $device $lengths]
                 set file [file join $folder [data_name $temp_index $vsb_index $vds_index mismatch]]
@@ -1045,7 +1177,7 @@ proc ::ilot::lut::collect {folder run} {
             }
             incr vsb_index
         }
-        dict set rows $temp [table_rows $sweeps $sample_sweeps $lengths [dict get $run width]]
+        dict set rows $temp [table_rows $sweeps $sample_sweeps $lengths [dict get $run width] [dict get $run vds]]
         incr temp_index
     }
     return $rows
@@ -1122,14 +1254,16 @@ proc ::ilot::lut::finite_row {values} {
     return [expr {[tcl::mathfunc::max {*}$values] < 1e300 && [tcl::mathfunc::min {*}$values] > -1e300}]
 }
 
-# Turn the nominal and mismatch sweeps of one temperature into table rows
-proc ::ilot::lut::table_rows {sweeps sample_sweeps lengths width} {
-    variable vds_grid
+# Turn the nominal and mismatch sweeps of one temperature into table rows, by default on the drain axis of no supply
+proc ::ilot::lut::table_rows {sweeps sample_sweeps lengths width {axis ""}} {
     variable vsb_grid
     variable saved
     variable samples
     variable sample_saved
     set grid [vgs_grid]
+    if {$axis eq ""} {
+        set axis [vds_axis]
+    }
     set rows {}
     set length_index 0
     set sample_width [expr {$samples * [llength $sample_saved]}]
@@ -1137,7 +1271,7 @@ proc ::ilot::lut::table_rows {sweeps sample_sweeps lengths width} {
         set vsb_index 0
         foreach vsb $vsb_grid {
             set vds_index 0
-            foreach vds $vds_grid {
+            foreach vds $axis {
                 set first [expr {1 + $length_index * [llength $saved]}]
                 set last [expr {$first + [llength $saved] - 1}]
                 set sample_first [expr {1 + $length_index * $sample_width}]
@@ -1327,6 +1461,10 @@ proc ::ilot::lut::load {dir device finger_width process temp} {
             fail $file "header names $key $found$unit, but its path names $wanted$unit"
         }
     }
+    if {![dict exists $header vds]} {
+        fail $file "has no vds line in its header, rebuild the table with lut build"
+    }
+    set header_vds [header_axis $file [dict get $header vds]]
     set names [string trim [lindex $lines $number-1]]
     if {$names ne $columns} {
         # Name the columns that a table of an earlier build lacks
@@ -1383,6 +1521,19 @@ proc ::ilot::lut::load {dir device finger_width process temp} {
             incr position
         }
     }
+
+    # Check the drain voltages of the rows against the header
+    set row_vds [dict get $table vds]
+    set same [expr {[llength $row_vds] == [llength $header_vds]}]
+    foreach found $row_vds wanted $header_vds {
+        if {$same && abs($found - $wanted) > $tolerance * max(1.0, abs($wanted))} {
+            set same 0
+        }
+    }
+    if {!$same} {
+        fail $file "rows hold vds [join [lmap value $row_vds {format %.5g $value}]] V, but its header names [join $header_vds] V"
+    }
+
     set points [dict create]
     foreach {number row} $rows {
         set key [lmap axis {l vgs vds vsb} value [lrange $row 0 3] {dict get $index $axis $value}]
@@ -1424,6 +1575,22 @@ proc ::ilot::lut::load {dir device finger_width process temp} {
     dict set table flat $flat
     dict set table strides [list [expr {$vgs_count * $vds_count * $vsb_count}] [expr {$vds_count * $vsb_count}] $vsb_count]
     return $table
+}
+
+# Return the drain voltages that a table's vds header line gives, refusing a line that is not an ascending list of numbers in V
+proc ::ilot::lut::header_axis {file text} {
+    set garbled "header line vds '$text' is not an ascending list of drain voltages in V"
+    if {![regexp {^([^,]*\S) V(,.*)?$} $text -> values] || [catch {llength $values} count] || $count == 0} {
+        fail $file $garbled
+    }
+    set previous ""
+    foreach value $values {
+        if {![finite $value] || ($previous ne "" && $value <= $previous)} {
+            fail $file $garbled
+        }
+        set previous $value
+    }
+    return $values
 }
 
 # Return the lengths of a table

@@ -85,6 +85,9 @@ proc ::ilot::sizing::check {file sizing} {
     if {[dict exists $sizing timing]} {
         check_timing $file [dict get $sizing timing]
     }
+    if {[dict exists $sizing corners]} {
+        check_corners $file [dict get $sizing corners]
+    }
     set earlier {}
     dict for {cell body} [dict get $sizing cells] {
         if {[string first "${prefix}_" $cell] != 0} {
@@ -116,6 +119,21 @@ proc ::ilot::sizing::check {file sizing} {
             fail $file "cell '$cell' has no device and no instance"
         }
         lappend earlier $cell
+    }
+}
+
+# Check the corners copied from the specification: the design corner and, for an OTA, the offset corner
+proc ::ilot::sizing::check_corners {file corners} {
+    if {[catch {dict size $corners}] || ![dict exists $corners design]} {
+        fail $file "corners '$corners' is not a dict with a design corner"
+    }
+    dict for {key value} $corners {
+        if {$key ni {design offset}} {
+            fail $file "corners has unknown key '$key' (known: design offset)"
+        }
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
+            fail $file "corners $key '$value' is not a corner name"
+        }
     }
 }
 

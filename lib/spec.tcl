@@ -357,9 +357,14 @@ proc ::ilot::spec::declare_target {name args} {
 # Declare the grid of the sizer's search, each option a list of values
 proc ::ilot::spec::declare_search {args} {
     variable most_candidates
-    set keys {pair_l pair_gm_id pair_area tail_scale fold_l unit_current full}
+    set keys {pair_l pair_gm_id pair_area fold_l unit_current full}
+
+    # Refuse the old tail axis by name, because the sizer now makes its own from the rows
+    if {"-tail_scale" in $args} {
+        refuse "search -tail_scale is no longer read: the sizer steps the tail current in whole units from the least\
+            current that the settling and UGB rows need up to what the supply row allows, so remove it"
+    }
     set options [options search $args $keys]
-    require search $options {pair_l pair_gm_id tail_scale fold_l unit_current full}
     set grid {}
     set count 1
     foreach key $keys {
@@ -386,9 +391,11 @@ proc ::ilot::spec::declare_search {args} {
             set count [expr {$count * $size}]
         }
     }
-    set full [dict get $grid full]
-    if {[llength $full] != 1 || ![string is integer -strict $full]} {
-        refuse "search -full '$full' is not one whole number"
+    if {[dict exists $grid full]} {
+        set full [dict get $grid full]
+        if {[llength $full] != 1 || ![string is integer -strict $full]} {
+            refuse "search -full '$full' is not one whole number"
+        }
     }
     if {$count > $most_candidates} {
         refuse "search holds $count candidates, more than the $most_candidates that one search may try"

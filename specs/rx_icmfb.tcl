@@ -37,10 +37,8 @@ limit area -max 2000 -unit um2 -stretch
 timing -clock 80e6 -clocks_per_conversion 2 -settle 20e-9 -accuracy 0.005
 
 # Sizing targets, with the wiring that signoff extract finds in the block's layout
-# The design margin was lowered from 0.045 to 0.04, just enough that the sizer keeps the design signed off at five
-# corners once the skewed corners were added (19.17 ns against 19.1 ns of predicted settling at fs_hot). It is a tuned
-# value that stands until the sizer takes each row's margin against its own guard.
-target design -corner ss_hot -margin 0.04 -finger_width 4
+# The design margin is the floor that every binding row must keep over its own guard
+target design -corner ss_hot -margin 0.02 -finger_width 4
 target pair -l 0.5 -gm_id 14 -min_area 50 -gate_wiring 44e-15 -drain_wiring 83e-15
 target tail -l 1.2
 target fold -l 2.0 -gm_id_min 3.5 -gm_id_max 7 -over_tail 1.05
@@ -52,5 +50,5 @@ target bias -l 1.2 -unit_current 5e-6 -max_stack 8
 target offset -corner tt -systematic_mv 1 -mismatch_mv 2.2
 target headroom -min 0.1
 
-# Grid of the sizer's search, whose candidates override the pair, folding-source and bias targets
-search -pair_l {0.5 0.8} -pair_gm_id {12 15} -fold_l {1.2 2.0} -unit_current {2.5e-6 5e-6} -tail_scale {1 1.05 1.1 1.15 1.2} -full 3
+# Free axes of the sizer's search, whose candidates override the pair, folding-source and bias targets
+search -pair_l {0.5 0.8} -pair_gm_id {12 15} -fold_l {1.2 2.0} -unit_current {2.5e-6 5e-6}

@@ -90,7 +90,7 @@ test ota-6.1 {the loop of a single pole crosses at gm over 2 pi C} -body {
 # Build corner results that pass every rule
 proc passing_results {} {
     set results {}
-    foreach corner {tt ss_hot ss_cold ff_hot ff_cold} {
+    foreach corner [dict keys [dict get $::spec corners]] {
         dict set results $corner figures {gain_db 60 ugb_mhz 120 pm_deg 70 settle_ns 17 idd_ua 220 fold_over_tail 1.05 offset_mv 0.2 mismatch_mv 1.8}
         dict set results $corner op devices {fold {gm_id 5} mirror {gm_id 5}}
         dict set results $corner headroom {pair 0.5 tail 0.3}
@@ -120,7 +120,7 @@ test ota-7.1 {the passing results pass every rule} -body {
 # Each rule just inside and just past its limit
 foreach {name what path inside past pattern} {
     gain results {ss_hot figures gain_db} 50.01 49.99 {dc_gain at ss_hot*}
-    ugb results {ss_cold figures ugb_mhz} 80.01 79.99 {ugb at ss_cold*}
+    ugb results {ss_cold figures ugb_mhz} 85.21 85.19 {ugb at ss_cold*}
     phase results {ff_cold figures pm_deg} 60.01 59.99 {phase_margin at ff_cold*}
     settle results {ss_hot figures settle_ns} 19.99 20.01 {cm_settle at ss_hot*}
     supply results {ff_hot figures idd_ua} 249.9 250.1 {supply_current at ff_hot*}
@@ -145,17 +145,17 @@ foreach {name what path inside past pattern} {
     } -result {0 1 1}
 }
 
-puts "judging the binding rows with a design margin"
+puts "judging the binding rows with a floor over each row's guard"
 
-# Each binding row just inside and just past its limit less a 10 % margin
+# Each binding row just inside and just past its limit less its guard and a 10 % floor (the UGB row's guard is 6.5 %)
 foreach {name path inside past pattern} {
     gain {ss_hot figures gain_db} 55.01 54.99 {dc_gain at ss_hot*}
-    ugb {ss_cold figures ugb_mhz} 88.01 87.99 {ugb at ss_cold*}
+    ugb {ss_cold figures ugb_mhz} 93.21 93.19 {ugb at ss_cold*}
     phase {ff_cold figures pm_deg} 66.01 65.99 {phase_margin at ff_cold*}
     settle {ss_hot figures settle_ns} 17.99 18.01 {cm_settle at ss_hot*}
     supply {ff_hot figures idd_ua} 224.9 225.1 {supply_current at ff_hot*}
 } {
-    test ota-8.$name "row $name with a 10 % margin passes just inside and fails just past" -body {
+    test ota-8.$name "row $name with a 10 % floor passes just inside and fails just past" -body {
         set saved $::spec
         dict set ::spec targets design margin 0.1
         set results [passing_results]
@@ -177,57 +177,140 @@ foreach {name path inside past pattern} {
     } -result {0 1 1}
 }
 
+test ota-8.exact {a supply row met exactly at its floor passes, and 1e-6 past it fails} -body {
+    set trial $::spec
+    dict set trial targets design margin 0.05
+    dict set trial limits supply_current max 300
+    set outcome {}
+    foreach value [list [expr {300 * (1 - 0.05)}] [expr {300 * (1 - 0.05) * (1 + 1e-6)}]] {
+        set results [passing_results]
+        dict set results ff_hot figures idd_ua $value
+        set failed [lmap line [::ilot::ota::rules $trial $::plan $results] {expr {[lindex $line 0] eq "fail" ? [lindex $line 1] : [continue]}}]
+        lappend outcome [llength $failed]
+    }
+    set outcome
+} -result {0 1}
+
+test ota-8.offset {the offset row takes the worst systematic offset and three sigma raised by 18 %} -body {
+    set trial $::spec
+    dict set trial targets offset mismatch_mv 5
+    set results [passing_results]
+    dict set results ff_hot figures offset_mv -0.5
+    set outcome {}
+
+    # Hand value: 0.5 + 3 * 2.6 * 1.18 = 9.704 mV against 10 mV, and 2.7 mV of sigma gives 10.058 mV
+    foreach sigma {2.6 2.7} {
+        dict set results tt figures mismatch_mv $sigma
+        set margins [::ilot::ota::row_margins $trial $results]
+        set failed [lmap line [::ilot::ota::rules $trial $::plan $results $margins] {expr {[lindex $line 0] eq "fail" ? [lindex $line 2] : [continue]}}]
+        lappend outcome [format %.3f [dict get $margins offset value]] [format %.4f [dict get $margins offset margin]] $failed
+    }
+    set outcome
+} -result {9.704 0.0296 {} 10.058 -0.0058 offset}
+
 puts "picking a candidate"
 
-# Return a screened record of a candidate
-proc candidate {index state supply area} {
-    dict create index $index state $state supply $supply area $area
+# Return a fully solved record with its least margin
+proc candidate {index state least row area} {
+    dict create index $index state $state least_margin $least least_row $row area $area
 }
 
-test ota-9.1 {the least supply current is picked, in both orders} -body {
-    set low [candidate 1 pass 220.0 900]
-    set high [candidate 2 pass 231.5 600]
-    list [::ilot::ota::pick [list $low $high]] [::ilot::ota::pick [list $high $low]]
-} -result {1 1}
+test ota-9.1 {the largest least margin is picked when the least rows differ, in both orders} -body {
+    set tight [candidate 1 pass 0.021 supply_current 600]
+    set wide [candidate 2 pass 0.043 ugb 900]
+    list [::ilot::ota::pick [list $tight $wide]] [::ilot::ota::pick [list $wide $tight]]
+} -result {2 2}
 
-test ota-9.2 {a tie on supply current is broken by the least area, in both orders} -body {
-    set large [candidate 3 pass 225.0 950]
-    set small [candidate 4 pass 225.0 700]
+test ota-9.2 {a tie on the least margin is broken by the least area, in both orders} -body {
+    set large [candidate 3 pass 0.03 cm_settle 950]
+    set small [candidate 4 pass 0.03 supply_current 700]
     list [::ilot::ota::pick [list $large $small]] [::ilot::ota::pick [list $small $large]]
 } -result {4 4}
 
-test ota-9.3 {a failing candidate is never picked, however little it draws} -body {
-    ::ilot::ota::pick [list [candidate 5 fail 150.0 300] [candidate 6 pass 240.0 900]]
+test ota-9.3 {a failing candidate is never picked, however large its margin} -body {
+    ::ilot::ota::pick [list [candidate 5 fail 0.2 ugb 300] [candidate 6 pass 0.02 ugb 900]]
 } -result 6
 
 test ota-9.4 {no passing candidate gives no pick} -body {
-    ::ilot::ota::pick [list [candidate 7 fail 150.0 300]]
+    ::ilot::ota::pick [list [candidate 7 fail 0.1 ugb 300]]
 } -result {}
 
-test ota-9.5 {the conflicts name each failing row once with its best figure, in both orders} -body {
-    set first [dict merge [candidate 1 fail 260 500] [dict create checks {
-        {fail {supply_current at tt} supply_current 260.0 <= 225.0 uA}
-        {pass {ugb at ss_hot} ugb 95.0 >= 88.0 MHz}}]]
-    set second [dict merge [candidate 2 fail 230 500] [dict create checks {
-        {fail {supply_current at tt} supply_current 230.0 <= 225.0 uA}
-        {fail {ugb at ss_hot} ugb 84.0 >= 88.0 MHz}}]]
+test ota-9.5 {a pick in which the offset row has the least margin} -body {
+    set trial $::spec
+    dict set trial targets design margin 0.02
+    dict set trial targets offset mismatch_mv 5
+    set records {}
+    foreach {index sigma} {1 2.55 2 2.5} {
+        set results [passing_results]
+        dict set results tt figures mismatch_mv $sigma
+        set margins [::ilot::ota::row_margins $trial $results]
+        lassign [::ilot::ota::least $margins] row least
+        lappend records [candidate $index pass $least $row [expr {1000 - $index}]]
+    }
+    list [lmap record $records {dict get $record least_row}] [::ilot::ota::pick $records] [::ilot::ota::pick [lreverse $records]]
+} -result {{offset offset} 2 2}
+
+# Return a fully solved record with its checks and the margins of its rows
+proc solved {index checks margins} {
+    set failed [lmap check $checks {expr {[lindex $check 0] eq "fail" ? [lindex $check 1] : [continue]}}]
+    dict create index $index state [expr {[llength $failed] ? "fail" : "pass"}] checks $checks failed $failed \
+        margins $margins floor 0.02
+}
+
+# Return the margin entry of a row
+proc row {value corner bound margin relation unit} {
+    dict create value $value corner $corner bound $bound margin $margin relation $relation unit $unit
+}
+
+test ota-9.6 {a refusal takes each row's best figure only from a full solve that met every sizing rule, in both orders} -body {
+    # Candidate 1 misses the UGB row only. Candidate 2 has the better UGB but fails its headroom,
+    # so its 91 MHz must not be quoted.
+    set first [solved 1 {
+        {fail {ugb at fs_hot} ugb 84.0 >= 86.8 MHz}
+        {pass {supply_current at ff_hot} supply_current 230.0 <= 245.0 uA}
+        {pass {headroom of tail at ss_cold} {headroom of tail} 0.3 >= 0.1 V}} \
+        [dict create ugb [row 84.0 fs_hot 86.8 -0.015 >= MHz] supply_current [row 230.0 ff_hot 245.0 0.08 <= uA]]]
+    set second [solved 2 {
+        {pass {ugb at fs_hot} ugb 91.0 >= 86.8 MHz}
+        {fail {supply_current at ff_hot} supply_current 251.0 <= 245.0 uA}
+        {fail {headroom of tail at ss_cold} {headroom of tail} 0.05 >= 0.1 V}} \
+        [dict create ugb [row 91.0 fs_hot 86.8 0.072 >= MHz] supply_current [row 251.0 ff_hot 245.0 -0.004 <= uA]]]
     list [::ilot::ota::conflicts [list $first $second]] [::ilot::ota::conflicts [list $second $first]]
-} -result [lrepeat 2 [list {supply_current: best 230 uA against <= 225 uA} {ugb: best 95 MHz against >= 88 MHz}]]
+} -result [lrepeat 2 [list {ugb: best 84 MHz at fs_hot against >= 86.8 MHz (margin -1.50 %)} \
+    {supply_current: best 230 uA at ff_hot against <= 245 uA (margin 8.00 %)}]]
 
-test ota-9.6 {the grid holds every combination, numbered in order} -body {
+test ota-9.7 {a refusal where every full solve failed a sizing rule quotes no figure and names the rules} -body {
+    set only [solved 3 {
+        {fail {ugb at fs_hot} ugb 84.0 >= 86.8 MHz}
+        {fail {headroom of tail at ss_cold} {headroom of tail} 0.05 >= 0.1 V}} \
+        [dict create ugb [row 84.0 fs_hot 86.8 -0.015 >= MHz]]]
+    ::ilot::ota::conflicts [list $only]
+} -result {{ugb: no fully solved candidate that met every sizing rule reached a value} {not sized: ugb at fs_hot} {not sized: headroom of tail at ss_cold}}
+
+test ota-9.8 {the grid holds every base combination, numbered in order, with 12 solved in full by default} -body {
     set trial $spec
-    dict set trial search {pair_l {0.5 0.8} pair_gm_id {14} fold_l {1.2 2.0} unit_current {5e-6} tail_scale {1 1.1} full 2}
-    lassign [::ilot::ota::grid $trial] candidates full
-    list [llength $candidates] $full [dict get [lindex $candidates 0] pair_l] [dict get [lindex $candidates end] index] \
-        [lsort -unique [lmap candidate $candidates {dict get $candidate gm_id}]]
-} -result {8 2 0.5 8 14}
+    dict set trial search {pair_l {0.5 0.8} pair_gm_id {14} fold_l {1.2 2.0} unit_current {5e-6}}
+    lassign [::ilot::ota::grid $trial] candidates full source
+    list [llength $candidates] $full [dict get [lindex $candidates 0] pair_l] [dict get [lindex $candidates end] base] \
+        [lsort -unique [lmap candidate $candidates {dict get $candidate gm_id}]] $source
+} -result {4 12 0.5 4 14 {the specification's search line}}
 
-test ota-9.7 {a specification without a search is one candidate of its own targets} -body {
+test ota-9.9 {a specification without a search line takes every length of its tables} -body {
+    ::ilot::ota::load_tables [file join $root luts] 4 [dict get $spec corners]
     set trial $spec
     dict unset trial search
-    lassign [::ilot::ota::grid $trial] candidates full
-    list [llength $candidates] $full [dict get [lindex $candidates 0] scale]
-} -result {1 1 1}
+    lassign [::ilot::ota::grid $trial] candidates full source
+    list [llength $candidates] $full [lsort -unique -real [lmap candidate $candidates {dict get $candidate pair_l}]] \
+        [lsort -unique -real [lmap candidate $candidates {dict get $candidate fold_l}]] $source
+} -result {9 12 {0.5 0.8 1.2} {0.8 1.2 2.0} {the lengths of the tables and the targets}}
+
+test ota-9.10 {an empty tail axis names the least tail current of the rows and the tail that the supply row allows} -body {
+    # Hand count: 120 uA of tail with 126 uA a folding source draws 2 x 126 + 20 = 272 uA.
+    # A 250 uA bound leaves 230 uA for the folding sources, so a tail of 230 / 2.1 = 109.5 uA.
+    set record [dict create base 3 pair_l 0.5 gm_id 14 pair_area 50 fold_l 2.0 unit 5e-6 tail_ua 120.0 fold_ua 126.0 supply 272.0]
+    ::ilot::ota::empty_axis $record 250.0
+} -match glob -result {base 3 (pair L 0.5, *): the tail axis is empty, because the settling and UGB rows need a tail of 120.0 uA,\
+    which draws 272.0 uA of supply, while the supply row allows 250.0 uA and so a tail of about 109.5 uA}
 
 puts "loading the tables of two finger widths from one set"
 

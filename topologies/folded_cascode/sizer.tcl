@@ -12,6 +12,21 @@ namespace eval ::ilot::ota {
     variable pi 3.14159265358979
     # Bypass of vbpc over the PMOS cascodes' gate capacitance
     variable bypass_ratio 3.0
+    # Guard of each binding row: the share by which the sizer reads the row better than the block.
+    # The prediction check read the schematic's UGB 3.4 to 6.5 % under the prediction on both chips at
+    # 0af88ef. The gain, phase margin, settling and supply current were each read worse than the block,
+    # so they take no guard beyond the specification's floor.
+    variable guards {dc_gain 0 ugb 0.065 phase_margin 0 cm_settle 0 supply_current 0 offset 0}
+    # A sigma from 40 samples can read 18 % high, so the predicted 3 sigma of the offset row is raised by that
+    variable sigma_spread 0.18
+    # Rows that the sizer predicts: figure, sense
+    variable rows {dc_gain {gain_db min} ugb {ugb_mhz min} phase_margin {pm_deg min} cm_settle {settle_ns max}
+        supply_current {idd_ua max} offset {offset_mv band}}
+    # Candidates solved in full when the search gives no -full, and tail steps at most a base candidate
+    variable full_default 12
+    variable most_tail_steps 24
+    # Relative tolerance of every comparison with a limit
+    variable tolerance 1e-9
     # Targets that the sizer reads, with their keys
     variable needed {
         design {corner margin finger_width}
@@ -101,9 +116,10 @@ proc ::ilot::ota::judge {name value relation limit unit} {
     if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
         return [list fail "$name: no finite value ($value)"]
     }
+    set slack [expr {$::ilot::ota::tolerance * abs($limit)}]
     switch -- $relation {
-        >= { set ok [expr {$value >= $limit}] }
-        <= { set ok [expr {$value <= $limit}] }
+        >= { set ok [expr {$value >= $limit - $slack}] }
+        <= { set ok [expr {$value <= $limit + $slack}] }
         default { fail "unknown relation '$relation' of rule $name" }
     }
     set by [expr {abs($value - $limit)}]
@@ -203,7 +219,10 @@ proc ::ilot::ota::diode {kind corner l w id vsb} {
 }
 
 # Return the drain voltage at which a device with a fixed gate carries a current
-proc ::ilot::ota::vds_for {kind corner l w id vgs vsb {low 0.02} {high 2.6}} {
+proc ::ilot::ota::vds_for {kind corner l w id vgs vsb {low 0.02} {high ""}} {
+    if {$high eq ""} {
+        set high [::ilot::lut::vds_top [dict get $::ilot::ota::tables $kind $corner]]
+    }
     if {[dict get [point $kind $corner $l $w $vgs $high $vsb] id] < $id} {
         return -code error -errorcode {ILOT SIZER RANGE} "current [format %.3g $id] A is out of reach at vgs [format %.3f $vgs] V"
     }
@@ -259,6 +278,21 @@ proc ::ilot::ota::target {spec name key} {
     return [dict get $spec targets $name $key]
 }
 
+# Return the bound of a binding row that the sizer designs to: its limit less its guard and the floor
+proc ::ilot::ota::bound {spec row} {
+    variable guards
+    set limit [dict get $spec limits $row]
+    set share [expr {[dict get $guards $row] + [target $spec design margin]}]
+    if {[dict exists $limit min] && ![dict exists $limit max]} {
+        return [expr {[dict get $limit min] * (1 + $share)}]
+    }
+    if {[dict exists $limit max] && ![dict exists $limit min]} {
+        return [expr {[dict get $limit max] * (1 - $share)}]
+    }
+    set band [expr {min(abs([dict get $limit min]), abs([dict get $limit max]))}]
+    return [expr {$band * (1 - $share)}]
+}
+
 # Return the feedback network seen in the read phase
 proc ::ilot::ota::network {spec input_cap output_cap} {
     set conditions [dict get $spec conditions]
@@ -300,7 +334,8 @@ proc ::ilot::ota::pair_at {spec plan gm_id} {
     set finger [dict get $plan finger]
     set l [target $spec pair l]
     set unit [dict get $plan unit_n]
-    set settle [expr {[dict get $spec timing settle] * (1 - [target $spec design margin])}]
+    set settle [expr {[bound $spec cm_settle] * 1e-9}]
+    set ugb [expr {[dict exists $spec limits ugb] ? [bound $spec ugb] * 1e6 : 0.0}]
     set wiring [target $spec pair gate_wiring]
     set output_cap [dict get $plan output_cap]
     set min_fingers [round_fingers [expr {[target $spec pair min_area] / $l}] $finger 4]
@@ -323,7 +358,12 @@ proc ::ilot::ota::pair_at {spec plan gm_id} {
                 set high $gm
             }
         }
-        set gm_needed $high
+        set gm_settle $high
+
+        # Take the UGB row's gm into the unity-feedback load of the ac bench, if it asks for more
+        set ugb_load [expr {[dict get $spec conditions cload] + $output_cap + $input_cap}]
+        set gm_ugb [expr {2 * $::ilot::ota::pi * $ugb * $ugb_load}]
+        set gm_needed [expr {max($gm_settle, $gm_ugb)}]
 
         # Size at the gm/ID, then round the pair to fingers and the tail to unit currents
         set row [::ilot::lut::vgs_for_gm_id [dict get $::ilot::ota::tables n $corner] $l $gm_id $vds $vsb]
@@ -355,34 +395,40 @@ proc ::ilot::ota::pair_at {spec plan gm_id} {
     set net [network $spec $input_cap $output_cap]
     return [dict create gm_id $gm_id l $l fingers $fingers width $width natural $natural current $current tail_fingers $tail_fingers \
         device $device input_cap $input_cap net $net gm_needed $gm_needed rounds $round min_fingers $min_fingers \
+        gm_settle $gm_settle gm_ugb $gm_ugb binding [expr {$gm_ugb > $gm_settle ? "ugb" : "cm_settle"}] \
         timing [settling $spec [dict get $device gm] $current $net]]
 }
 
-# Return the pair sized for the settling row, its current and width then scaled by the candidate's factor
-#
-# The pair of one length, gm/ID and unit current is sized once a search, because
-# its input capacitance takes up to twelve rounds to settle.
-proc ::ilot::ota::scaled_pair {spec plan} {
+# Return the least pair that the settling and UGB rows need, sized once a search for each length, gm/ID and unit
+# current because its input capacitance takes up to twelve rounds to settle
+proc ::ilot::ota::least_pair {spec plan} {
     variable pair_cache
     set corner [dict get $plan corner]
     set finger [dict get $plan finger]
     set unit [dict get $plan unit_n]
-    set key [list $corner $finger $unit [dict get $plan output_cap] [dict get $spec targets pair] [target $spec design margin]]
+    set key [list $corner $finger $unit [dict get $plan output_cap] [dict get $spec targets pair] [dict get $spec limits] \
+        [target $spec design margin]]
     if {![dict exists $pair_cache $key]} {
         dict set pair_cache $key [pair_at $spec $plan [target $spec pair gm_id]]
     }
-    set base [dict get $pair_cache $key]
-    set scale 1.0
-    if {[dict exists $plan tail_scale]} {
-        set scale [dict get $plan tail_scale]
-    }
-    if {$scale == 1.0} {
+    return [dict get $pair_cache $key]
+}
+
+# Return the least pair with its tail raised by the candidate's whole unit steps, the pair widened in proportion
+proc ::ilot::ota::scaled_pair {spec plan} {
+    set base [least_pair $spec $plan]
+    set finger [dict get $plan finger]
+    set unit [dict get $plan unit_n]
+    set corner [dict get $plan corner]
+    set steps [expr {[dict exists $plan tail_step] ? [dict get $plan tail_step] : 0}]
+    if {$steps == 0} {
         return $base
     }
 
-    # Scale the tail in whole units and the pair in groups of four fingers, at least the least area
+    # Raise the tail in whole units and widen the pair in groups of four fingers, at least the least area
     set l [dict get $base l]
-    set tail_fingers [expr {int(ceil($scale * [dict get $base current] / $unit - 1e-9))}]
+    set tail_fingers [expr {[dict get $base tail_fingers] + $steps}]
+    set scale [expr {double($tail_fingers) / [dict get $base tail_fingers]}]
     set current [expr {$tail_fingers * $unit}]
     set min_fingers [dict get $base min_fingers]
     set fingers [round_fingers [expr {$scale * [dict get $base natural]}] $finger 4]
@@ -417,7 +463,7 @@ proc ::ilot::ota::size_pair {spec plan} {
     say "conversion period (one read phase)" [expr {$conversion * 1e9}] ns
     say "settling allowed" [expr {[dict get $spec timing settle] * 1e9}] ns
     say "left for reset and non-overlap" [expr {($conversion - [dict get $spec timing settle]) * 1e9}] ns
-    say "settling designed for" [expr {[dict get $spec timing settle] * (1 - $margin) * 1e9}] ns "margin $margin"
+    say "settling designed for" [bound $spec cm_settle] ns "limit less its guard and the floor of $margin"
     say "time constants to [expr {$accuracy * 100}] %" [expr {log(1.0 / $accuracy)}] ""
 
     # Size at the target gm/ID, unless the least area makes the pair wider
@@ -430,7 +476,9 @@ proc ::ilot::ota::size_pair {spec plan} {
     say "feedback factor" [dict get $net beta] ""
     say "load seen by out" [expr {[dict get $net load] * 1e12}] pF
     say "output step of a read" [dict get $timing step] V
-    say "gm needed" [expr {$gm_needed * 1e3}] mS
+    say "gm the settling row needs" [expr {$gm_settle * 1e3}] mS
+    say "gm the UGB row needs" [expr {$gm_ugb * 1e3}] mS "into cload, the output wiring and the pair's input"
+    say "gm needed" [expr {$gm_needed * 1e3}] mS "set by the $binding row"
     say "crossover needed, beta*gm/(2 pi C)" [expr {$gm_needed * [dict get $net beta] / (2 * $::ilot::ota::pi * [dict get $net load]) / 1e6}] MHz
     say "open-loop UGB needed into that load" [expr {$gm_needed / (2 * $::ilot::ota::pi * [dict get $net load]) / 1e6}] MHz
     say "pair gm/ID target" $gm_id 1/V [expr {$fingers == $min_fingers ? "the least area sets the width instead" : ""}]
@@ -438,6 +486,7 @@ proc ::ilot::ota::size_pair {spec plan} {
     say "pair fingers a device" $fingers "" "multiple of 4, at least $min_fingers for W*L >= [target $spec pair min_area] um2"
     say "pair width a device" $width um
     say "pair W*L a device" [expr {$width * $l}] um2
+    say "least tail current of the rows" [expr {[dict get [least_pair $spec $plan] current] * 1e6}] uA
     say "tail current" [expr {$current * 1e6}] uA "$tail_fingers unit fingers of [expr {$unit * 1e6}] uA"
     say "pair gm" [expr {[dict get $device gm] * 1e3}] mS
     say "pair gm/ID" [dict get $device gm_id] 1/V
@@ -1047,15 +1096,29 @@ proc ::ilot::ota::quick {spec plan corner} {
     return [dict create corner $corner vdd $vdd devices $devices nodes $nodes idd $idd offset 0.0 cascode $cascode]
 }
 
-# Return the candidates of the search grid and the count to solve in full
+# Return the base candidates of the search grid, without their tail steps, and the count to solve in full
 #
-# A specification without a search line is one candidate, its own targets.
+# A specification without a search line takes every length that its tables hold for the pair and the
+# folding sources, and its own targets for the rest.
 proc ::ilot::ota::grid {spec} {
-    set grid [dict create pair_l [target $spec pair l] pair_gm_id [target $spec pair gm_id] \
-        pair_area [target $spec pair min_area] fold_l [target $spec fold l] \
-        unit_current [target $spec bias unit_current] tail_scale 1 full 1]
+    variable tables
+    variable full_default
+    set design [target $spec design corner]
+    set grid [dict create pair_gm_id [target $spec pair gm_id] pair_area [target $spec pair min_area] \
+        unit_current [target $spec bias unit_current] full $full_default]
     if {[dict exists $spec search]} {
         set grid [dict merge $grid [dict get $spec search]]
+        set source "the specification's search line"
+    } else {
+        set source "the lengths of the tables and the targets"
+    }
+    foreach {key kind} {pair_l n fold_l p} {
+        if {![dict exists $grid $key]} {
+            if {![dict exists $tables $kind $design]} {
+                fail "no $kind table is loaded at $design for the default lengths of the search"
+            }
+            dict set grid $key [dict get $tables $kind $design l]
+        }
     }
     set candidates {}
     set index 0
@@ -1064,16 +1127,14 @@ proc ::ilot::ota::grid {spec} {
             foreach area [dict get $grid pair_area] {
                 foreach fold_l [dict get $grid fold_l] {
                     foreach unit [dict get $grid unit_current] {
-                        foreach scale [dict get $grid tail_scale] {
-                            lappend candidates [dict create index [incr index] pair_l $pair_l gm_id $gm_id \
-                                pair_area $area fold_l $fold_l unit $unit scale $scale]
-                        }
+                        lappend candidates [dict create base [incr index] pair_l $pair_l gm_id $gm_id \
+                            pair_area $area fold_l $fold_l unit $unit]
                     }
                 }
             }
         }
     }
-    return [list $candidates [dict get $grid full]]
+    return [list $candidates [dict get $grid full] $source]
 }
 
 # Return the specification and the first plan of one candidate
@@ -1091,14 +1152,15 @@ proc ::ilot::ota::candidate_plan {spec candidate} {
     if {abs($ratio - round($ratio)) > 1e-6 || round($ratio) < 1} {
         fail "the reference current [format %.3g $iref] A is not a whole number of [format %.3g $unit] A units"
     }
+    set steps [expr {[dict exists $candidate tail_step] ? [dict get $candidate tail_step] : 0}]
     set plan [dict create corner [target $spec design corner] finger [target $spec design finger_width] unit_n $unit \
-        output_cap [target $spec output wiring] tail_scale [dict get $candidate scale]]
+        output_cap [target $spec output wiring] tail_step $steps]
     dict set plan ref [dict create l [target $spec bias l] fingers [expr {int(round($ratio))}]]
     dict set plan ref_cascode [dict get $plan ref]
     return [list $spec $plan]
 }
 
-# Return the gate area of the core devices, the search's second key
+# Return the gate area of the core devices, the search's tie-break
 proc ::ilot::ota::gate_area {plan} {
     set area 0.0
     foreach {role count} {pair 2 tail 1 fold 2 pcasc 2 ncasc 2 mirror 2} {
@@ -1116,7 +1178,77 @@ proc ::ilot::ota::evaluate {spec plan ops} {
     return $results
 }
 
-# Return a candidate's record: its sizes, worst figures, checks and verdict
+# Return the offset row's predicted value: the worst systematic offset plus three sigma of mismatch
+# at the offset corner, the sigma raised by the spread of a sigma taken from the row's samples
+proc ::ilot::ota::offset_value {spec results} {
+    variable sigma_spread
+    set systematic 0.0
+    dict for {corner result} $results {
+        set systematic [expr {max($systematic, abs([dict get $result figures offset_mv]))}]
+    }
+    set sigma [dict get $results [target $spec offset corner] figures mismatch_mv]
+    return [expr {$systematic + 3 * $sigma * (1 + $sigma_spread)}]
+}
+
+# Return each binding row's worst value, its corner, its bound and its relative margin after its guard
+#
+# The margin is taken against the limit, so a row exactly at its guard has margin zero
+# and the specification's floor must still lie under it.
+proc ::ilot::ota::row_margins {spec results} {
+    variable rows
+    variable guards
+    set margins {}
+    dict for {row pick} $rows {
+        if {![dict exists $spec limits $row]} {
+            continue
+        }
+        lassign $pick key sense
+        set limit [dict get $spec limits $row]
+        set guard [dict get $guards $row]
+        if {$sense eq "band"} {
+            set value [offset_value $spec $results]
+            set corner [target $spec offset corner]
+            set edge [expr {min(abs([dict get $limit min]), abs([dict get $limit max]))}]
+            set relative [expr {($edge - $value) / double($edge)}]
+            set relation <=
+        } else {
+            set values {}
+            dict for {name result} $results {
+                dict set values $name [dict get $result figures $key]
+            }
+            set corner [worst $values $sense]
+            set value [dict get $values $corner]
+            set edge [dict get $limit $sense]
+            if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+                set relative -Inf
+            } elseif {$sense eq "min"} {
+                set relative [expr {($value - $edge) / abs(double($edge))}]
+            } else {
+                set relative [expr {($edge - $value) / abs(double($edge))}]
+            }
+            set relation [expr {$sense eq "min" ? ">=" : "<="}]
+        }
+        dict set margins $row [dict create value $value corner $corner limit $edge guard $guard \
+            bound [bound $spec $row] relation $relation unit [dict get $limit unit] \
+            margin [expr {$relative == -Inf ? -Inf : $relative - $guard}]]
+    }
+    return $margins
+}
+
+# Return the row of least margin and that margin
+proc ::ilot::ota::least {margins} {
+    set row ""
+    set least Inf
+    dict for {name entry} $margins {
+        if {$row eq "" || [dict get $entry margin] < $least} {
+            set row $name
+            set least [dict get $entry margin]
+        }
+    }
+    return [list $row $least]
+}
+
+# Return a candidate's record: its sizes, worst figures, row margins, checks and verdict
 proc ::ilot::ota::record {spec candidate plan results} {
     set worst {}
     foreach {key sense} {gain_db min ugb_mhz min pm_deg min settle_ns max idd_ua max} {
@@ -1127,13 +1259,21 @@ proc ::ilot::ota::record {spec candidate plan results} {
         dict set worst $key [dict get $values [worst $values $sense]]
     }
     dict set worst mismatch_mv [dict get $results [target $spec offset corner] figures mismatch_mv]
-    set checks [rules $spec $plan $results]
+    set margins [row_margins $spec $results]
+    lassign [least $margins] least_row least_margin
+    set checks [rules $spec $plan $results $margins]
     set failed [lmap check $checks {expr {[lindex $check 0] eq "fail" ? [lindex $check 1] : [continue]}}]
     return [dict merge $candidate [dict create state [expr {[llength $failed] ? "fail" : "pass"}] \
-        plan $plan results $results worst $worst checks $checks failed $failed \
-        area [gate_area $plan] supply [dict get $worst idd_ua] \
+        plan $plan results $results worst $worst margins $margins least_row $least_row least_margin $least_margin \
+        checks $checks failed $failed area [gate_area $plan] supply [dict get $worst idd_ua] \
         tail_ua [expr {[dict get $plan tail current] * 1e6}] pair_fingers [dict get $plan pair fingers] \
-        fold_fingers [dict get $plan fold fingers]]]
+        fold_fingers [dict get $plan fold fingers] fold_ua [expr {[dict get $plan fold current] * 1e6}]]]
+}
+
+# Return the record of a candidate that stopped before it had figures
+proc ::ilot::ota::stopped {candidate message} {
+    return [dict merge $candidate [dict create state fail failed [list $message] checks {} \
+        area Inf supply Inf least_row "" least_margin -Inf]]
 }
 
 # Screen one candidate at some corners with ideal bias, returning its record
@@ -1149,7 +1289,7 @@ proc ::ilot::ota::screen {spec candidate corners} {
         }
         return [record $spec $candidate $plan [evaluate $spec $plan $ops]]
     } trap {ILOT} message {
-        return [dict merge $candidate [dict create state fail failed [list $message] checks {} area Inf supply Inf]]
+        return [stopped $candidate $message]
     } finally {
         set quiet 0
     }
@@ -1170,27 +1310,25 @@ proc ::ilot::ota::solve_in_full {spec candidate} {
         }
         set record [record $spec $candidate $plan [evaluate $spec $plan $ops]]
     } trap {ILOT} message {
-        set record [dict merge $candidate [dict create state fail failed [list $message] checks {} area Inf supply Inf]]
+        set record [stopped $candidate $message]
     } finally {
         set capturing 0
     }
     dict set record steps $captured
     dict set record spec $spec
+    dict set record solved full
     return $record
 }
 
-# Return the index of the record to pick: least supply current, then least area, then the first listed
-proc ::ilot::ota::pick {records} {
-    set order [ranked $records]
-    if {[llength $order] == 0} {
-        return ""
-    }
-    return [dict get [lindex $order 0] index]
-}
-
-# Order two records by supply current, then area, then index
+# Order two records by their least margin, the larger first, then by gate area, then by index
 proc ::ilot::ota::compare_records {first second} {
-    foreach key {supply area index} {
+    variable tolerance
+    set a [dict get $first least_margin]
+    set b [dict get $second least_margin]
+    if {$a != $b && abs($a - $b) > $tolerance * max(abs($a), abs($b))} {
+        return [expr {$a > $b ? -1 : 1}]
+    }
+    foreach key {area index} {
         set a [dict get $first $key]
         set b [dict get $second $key]
         if {$a < $b} {
@@ -1203,63 +1341,101 @@ proc ::ilot::ota::compare_records {first second} {
     return 0
 }
 
-# Return the passing records in the order the pick takes them
+# Return the passing records in the order of the pick
 proc ::ilot::ota::ranked {records} {
     set passing [lmap record $records {expr {[dict get $record state] eq "pass" ? $record : [continue]}}]
     return [lsort -command ::ilot::ota::compare_records $passing]
 }
 
-# Return the failing checks of the records, each named once with the best figure any record reached
+# Return the index of the record to pick: the largest least margin, then the least gate area
+proc ::ilot::ota::pick {records} {
+    set order [ranked $records]
+    if {[llength $order] == 0} {
+        return ""
+    }
+    return [dict get [lindex $order 0] index]
+}
+
+# Return the binding rows in conflict over some fully solved records, each with the best figure that a
+# record reached while failing no sizing rule, so that no figure comes from a design refused on other grounds
 proc ::ilot::ota::conflicts {records} {
-    set best {}
+    variable rows
     set failing {}
+    set best {}
+    set eligible 0
     foreach record $records {
-        foreach check [dict get $record checks] {
-            lassign $check state text key value relation bound unit
-            if {$key eq ""} {
-                continue
+        if {![dict exists $record margins]} {
+            continue
+        }
+        set rules_failed [lmap check [dict get $record checks] {
+            expr {[lindex $check 0] eq "fail" && ![dict exists $rows [lindex $check 2]] ? [lindex $check 2] : [continue]}
+        }]
+        dict for {row entry} [dict get $record margins] {
+            if {[dict get $entry margin] < [dict get $record floor] * (1 - $::ilot::ota::tolerance) - $::ilot::ota::tolerance} {
+                dict set failing $row 1
             }
-            if {$state eq "fail"} {
-                dict set failing $key 1
-            }
-            if {![string is double -strict $value] || $value != $value} {
-                continue
-            }
-            if {![dict exists $best $key]
-                    || ($relation eq ">=" && $value > [lindex [dict get $best $key] 0])
-                    || ($relation eq "<=" && $value < [lindex [dict get $best $key] 0])} {
-                dict set best $key [list $value $relation $bound $unit]
+        }
+        if {[llength $rules_failed] > 0} {
+            continue
+        }
+        incr eligible
+        dict for {row entry} [dict get $record margins] {
+            if {![dict exists $best $row] || [dict get $entry margin] > [dict get $best $row margin]} {
+                dict set best $row $entry
             }
         }
     }
     set lines {}
-    foreach key [dict keys $failing] {
-        if {[dict exists $best $key]} {
-            lassign [dict get $best $key] value relation bound unit
-            lappend lines [format "%s: best %.4g %s against %s %.4g %s" $key $value $unit $relation $bound $unit]
+    foreach row [dict keys $rows] {
+        if {![dict exists $failing $row]} {
+            continue
+        }
+        if {[dict exists $best $row]} {
+            set entry [dict get $best $row]
+            lappend lines [format "%s: best %.4g %s at %s against %s %.4g %s (margin %.2f %%)" $row [dict get $entry value] \
+                [dict get $entry unit] [dict get $entry corner] [dict get $entry relation] [dict get $entry bound] \
+                [dict get $entry unit] [expr {100 * [dict get $entry margin]}]]
         } else {
-            lappend lines "$key: no candidate reached a value"
+            lappend lines "$row: no fully solved candidate that met every sizing rule reached a value"
         }
     }
-    set reasons {}
-    foreach record $records {
-        if {[llength [dict get $record checks]] == 0} {
-            dict set reasons [lindex [dict get $record failed] 0] 1
+    if {$eligible == 0} {
+        set reasons {}
+        foreach record $records {
+            foreach text [dict get $record failed] {
+                dict incr reasons $text
+            }
         }
-    }
-    foreach reason [dict keys $reasons] {
-        lappend lines "not sized: $reason"
+        foreach reason [dict keys $reasons] {
+            lappend lines "not sized: $reason"
+        }
     }
     return $lines
+}
+
+# Return the screen's failures, each kind once with the number of candidates that met it
+proc ::ilot::ota::screen_failures {records} {
+    set counts {}
+    foreach record $records {
+        if {[dict get $record state] eq "pass"} {
+            continue
+        }
+        set text [lindex [dict get $record failed] 0]
+        regsub {^at [^:]*: } $text {} text
+        regsub { \(worst.*$} $text {} text
+        regsub {: [-0-9.e+]+ [^ ]* (>=|<=) .*$} $text {} text
+        dict incr counts $text
+    }
+    return [lmap {text count} $counts {format "%s (%d candidates)" $text $count}]
 }
 
 # Print the candidates as a table
 proc ::ilot::ota::print_candidates {title records} {
     show "\n$title"
-    show [format "  %3s %5s %5s %5s %5s %5s %5s %6s %4s %4s %6s %6s %5s %6s %6s %5s %6s  %s" \
-        "#" "L" "gm/ID" "WL" "Lfold" "unit" "scale" "tail" "pair" "fold" "gain" "UGB" "PM" "settle" "supply" "vos" "area" verdict]
-    show [format "  %3s %5s %5s %5s %5s %5s %5s %6s %4s %4s %6s %6s %5s %6s %6s %5s %6s" \
-        "" "um" "1/V" "um2" "um" "uA" "" "uA" "nf" "nf" "dB" "MHz" "deg" "ns" "uA" "mV" "um2"]
+    show [format "  %3s %4s %5s %5s %5s %5s %5s %6s %4s %4s %6s %6s %5s %6s %6s %5s %6s %7s  %s" \
+        "#" "base" "L" "gm/ID" "WL" "Lfold" "unit" "tail" "pair" "fold" "gain" "UGB" "PM" "settle" "supply" "vos" "area" "least" verdict]
+    show [format "  %3s %4s %5s %5s %5s %5s %5s %6s %4s %4s %6s %6s %5s %6s %6s %5s %6s %7s" \
+        "" "" "um" "1/V" "um2" "um" "uA" "uA" "nf" "nf" "dB" "MHz" "deg" "ns" "uA" "mV" "um2" "%"]
     foreach record $records {
         set verdict [dict get $record state]
         if {$verdict eq "fail"} {
@@ -1268,19 +1444,76 @@ proc ::ilot::ota::print_candidates {title records} {
                 append verdict " (+[expr {[llength [dict get $record failed]] - 1}] more)"
             }
         }
-        set cells [list [dict get $record index] [dict get $record pair_l] [dict get $record gm_id] [dict get $record pair_area] [dict get $record fold_l] \
-            [format %.3g [expr {[dict get $record unit] * 1e6}]] [dict get $record scale]]
+        set cells [list [dict get $record index] [dict get $record base] [dict get $record pair_l] [dict get $record gm_id] \
+            [dict get $record pair_area] [dict get $record fold_l] [format %.3g [expr {[dict get $record unit] * 1e6}]]]
         if {[dict exists $record worst]} {
             dict with record {}
-            lappend cells [format %.0f $tail_ua] $pair_fingers $fold_fingers \
+            lappend cells [format %.1f $tail_ua] $pair_fingers $fold_fingers \
                 [format %.1f [dict get $worst gain_db]] [format %.1f [dict get $worst ugb_mhz]] [format %.1f [dict get $worst pm_deg]] \
                 [format %.1f [dict get $worst settle_ns]] [format %.1f [dict get $worst idd_ua]] \
-                [format %.2f [dict get $worst mismatch_mv]] [format %.0f $area]
+                [format %.2f [dict get $worst mismatch_mv]] [format %.0f $area] [format %.2f [expr {100 * $least_margin}]]
         } else {
-            lappend cells - - - - - - - - - -
+            lappend cells - - - - - - - - - - -
         }
-        show [format "  %3s %5s %5s %5s %5s %5s %5s %6s %4s %4s %6s %6s %5s %6s %6s %5s %6s  %s" {*}$cells $verdict]
+        show [format "  %3s %4s %5s %5s %5s %5s %5s %6s %4s %4s %6s %6s %5s %6s %6s %5s %6s %7s  %s" {*}$cells $verdict]
     }
+}
+
+# Print each fully solved candidate's margin on every binding row and which row is least
+proc ::ilot::ota::print_margins {records} {
+    variable rows
+    set names [dict keys $rows]
+    show "\nMargins of the candidates solved in full, in % of each limit after the row's guard"
+    show [format "  %3s %s  %s" "#" [join [lmap name $names {format %13s $name}] " "] "least"]
+    foreach record $records {
+        if {![dict exists $record margins]} {
+            show [format "  %3s %s" [dict get $record index] "stopped: [lindex [dict get $record failed] 0]"]
+            continue
+        }
+        set cells {}
+        foreach name $names {
+            if {[dict exists $record margins $name]} {
+                lappend cells [format %13.2f [expr {100 * [dict get $record margins $name margin]}]]
+            } else {
+                lappend cells [format %13s -]
+            }
+        }
+        show [format "  %3s %s  %s" [dict get $record index] [join $cells " "] [dict get $record least_row]]
+    }
+}
+
+# Return the tail axis of one base candidate: screened records from the least tail current of the rows up to
+# what the supply row allows at its floor, and a note when the least current already draws too much
+proc ::ilot::ota::tail_axis {spec base corners first_index} {
+    variable most_tail_steps
+    set supply_bound [bound $spec supply_current]
+    set records {}
+    set note ""
+    for {set step 0} {$step < $most_tail_steps} {incr step} {
+        set candidate [dict merge $base [dict create index [expr {$first_index + $step}] tail_step $step]]
+        set record [screen $spec $candidate $corners]
+        if {[dict exists $record worst] && [dict get $record supply] > $supply_bound * (1 + $::ilot::ota::tolerance)} {
+            if {$step == 0} {
+                set note [empty_axis $record $supply_bound]
+            }
+            break
+        }
+        lappend records $record
+    }
+    return [list $records $note]
+}
+
+# Return the note of an empty tail axis, naming the least tail current of the rows and the tail that the supply row allows
+proc ::ilot::ota::empty_axis {record supply_bound} {
+    set tail [dict get $record tail_ua]
+    set fold [dict get $record fold_ua]
+    set other [expr {[dict get $record supply] - 2 * $fold}]
+    set allowed [expr {($supply_bound - $other) / (2 * $fold / $tail)}]
+    return [format "base %d (pair L %s, gm/ID %s, W*L %s, folding L %s, unit %.3g uA): the tail axis is empty, because the\
+        settling and UGB rows need a tail of %.1f uA, which draws %.1f uA of supply, while the supply row allows %.1f uA\
+        and so a tail of about %.1f uA" [dict get $record base] [dict get $record pair_l] [dict get $record gm_id] \
+        [dict get $record pair_area] [dict get $record fold_l] [expr {[dict get $record unit] * 1e6}] $tail \
+        [dict get $record supply] $supply_bound $allowed]
 }
 
 # Size the block through the search, print every step, and return the verdict and the sizing dict
@@ -1290,69 +1523,94 @@ proc ::ilot::ota::size {spec_file lut_dir} {
     set spec [::ilot::spec::read $spec_file]
     ::ilot::spec::require_topology $spec_file $spec folded_cascode
     ::ilot::spec::require_targets $spec_file $spec folded_cascode $needed
+    foreach row {cm_settle supply_current} {
+        if {![dict exists $spec limits $row]} {
+            fail "$spec_file: has no limit $row, which the sizer's tail axis is drawn from"
+        }
+    }
     set corners [dict keys [dict get $spec corners]]
     set design [target $spec design corner]
-    set margin [target $spec design margin]
+    set floor [target $spec design margin]
     if {[target $spec tail l] != [target $spec bias l]} {
         fail "[::ilot::spec::place $spec_file $spec {target tail}]: the tail length [target $spec tail l] must equal the bias\
             length [target $spec bias l] of line [dict get $spec lines {target bias}], because the tail mirrors the reference"
     }
     load_tables $lut_dir [target $spec design finger_width] [dict get $spec corners]
-    puts "sizing [dict get $spec block] from $spec_file, designed at $design with a margin of [format %g [expr {$margin * 100}]] %, tables from $lut_dir"
+    puts "sizing [dict get $spec block] from $spec_file, designed at $design with a floor of [format %g [expr {$floor * 100}]] %\
+        over each row's guard, tables from $lut_dir"
+    set guard_text [lmap row [dict keys $::ilot::ota::rows] {
+        expr {[dict exists $spec limits $row] ? "$row [format %g [expr {100 * [dict get $::ilot::ota::guards $row]}]] %" : [continue]}
+    }]
+    puts "guards: [join $guard_text {, }], and the offset row's sigma raised by [format %g [expr {100 * $::ilot::ota::sigma_spread}]] %"
 
-    # Screen every candidate with ideal bias, first at the design and offset corners, then at every corner
-    lassign [grid $spec] candidates full
+    # Screen each base candidate's tail axis with ideal bias at the design and offset corners
+    lassign [grid $spec] bases full source
     set pair_cache {}
     set started [clock milliseconds]
     set first [lsort -unique [list $design [target $spec offset corner]]]
-    puts "screening [llength $candidates] candidates at [join $first { and }], then the survivors at all [llength $corners] corners"
+    puts "screening the tail axes of [llength $bases] base candidates from $source at [join $first { and }],\
+        then the survivors at all [llength $corners] corners"
     flush stdout
     set screened {}
-    foreach candidate $candidates {
-        set record [screen $spec $candidate $first]
-        if {[dict get $record state] eq "pass"} {
-            set record [screen $spec $candidate $corners]
-        } else {
-            set failed [dict get $record failed]
-            dict set record failed [lreplace $failed 0 0 "at [join $first { and }]: [lindex $failed 0]"]
+    set notes {}
+    foreach base $bases {
+        lassign [tail_axis $spec $base $first [expr {[llength $screened] + 1}]] records note
+        if {$note ne ""} {
+            lappend notes $note
         }
-        lappend screened $record
+        foreach record $records {
+            if {[dict get $record state] eq "pass"} {
+                set record [screen $spec [dict filter $record key index base pair_l gm_id pair_area fold_l unit tail_step] $corners]
+            } else {
+                set failed [dict get $record failed]
+                dict set record failed [lreplace $failed 0 0 "at [join $first { and }]: [lindex $failed 0]"]
+            }
+            lappend screened $record
+        }
     }
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     print_candidates "Candidates screened with ideal bias ([format %.1f $seconds] s)" $screened
+    foreach note $notes {
+        puts $note
+    }
     set survivors [ranked $screened]
     puts "\n[llength $survivors] of [llength $screened] candidates pass the screen"
     if {[llength $survivors] == 0} {
-        puts "no candidate meets every row with a margin of [format %g [expr {$margin * 100}]] %; the rows in conflict, with the best figure each reached:"
-        foreach line [conflicts $screened] {
-            puts "  $line"
+        if {[llength $screened] == 0} {
+            puts "no candidate was screened, because every tail axis is empty"
+        } else {
+            puts "no candidate passed the screen, so none reached the full solve; the screen's failures:"
+            foreach line [screen_failures $screened] {
+                puts "  $line"
+            }
         }
         return [list fail {}]
     }
 
-    # Solve the survivors in full in the order of the pick, bias stacks included, until one passes
+    # Solve the survivors of the largest screened margin in full, bias stacks included, and pick by the least margin
     set solved {}
-    set chosen ""
     foreach candidate [lrange $survivors 0 [expr {$full - 1}]] {
         puts "solving candidate [dict get $candidate index] in full"
         flush stdout
-        set record [solve_in_full $spec [dict filter $candidate key index pair_l gm_id pair_area fold_l unit scale]]
+        set record [solve_in_full $spec [dict filter $candidate key index base pair_l gm_id pair_area fold_l unit tail_step]]
+        dict set record floor $floor
         lappend solved $record
-        if {[dict get $record state] eq "pass"} {
-            set chosen [dict get $record index]
-            break
-        }
     }
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     print_candidates "Candidates solved in full ([format %.1f $seconds] s since the screen began)" $solved
+    print_margins $solved
+    set chosen [pick $solved]
     if {$chosen eq ""} {
-        puts "no candidate solved in full meets every row with a margin of [format %g [expr {$margin * 100}]] %; the rows in conflict, with the best figure each reached:"
+        puts "no candidate solved in full meets every row with its guard and the floor of [format %g [expr {$floor * 100}]] %;\
+            the rows in conflict, with the best figure that a fully solved candidate reached:"
         foreach line [conflicts $solved] {
             puts "  $line"
         }
         return [list fail {}]
     }
-    puts "chosen: candidate $chosen, the first in the order of least supply current, then least area, that passes in full"
+    set record [lindex $solved [lsearch -exact [lmap entry $solved {dict get $entry index}] $chosen]]
+    puts [format "chosen: candidate %s, the largest least margin of those solved in full (%.2f %% on %s), then the least gate area" \
+        $chosen [expr {100 * [dict get $record least_margin]}] [dict get $record least_row]]
 
     # Print the chosen design's steps, operating points and figures
     set spec [dict get $record spec]
@@ -1387,7 +1645,8 @@ proc ::ilot::ota::size {spec_file lut_dir} {
     set prefix [dict get $spec prefix]
     set block [dict get $spec block]
     set sizing [dict create format 1 kit [dict get $spec kit] prefix $prefix block $block \
-        ports [dict get $spec ports] timing [dict get $spec timing] cells [dict create \
+        ports [dict get $spec ports] timing [dict get $spec timing] \
+        corners [dict create design $design offset [target $spec offset corner]] cells [dict create \
             ${block}_pair [dict create ports {inp inn dp dn tail vss} devices [dict create \
                 m1 [dict merge $pair_entry {pins {d dp g inp s tail b vss}}] \
                 m2 [dict merge $pair_entry {pins {d dn g inn s tail b vss}}]]] \
@@ -1432,7 +1691,7 @@ proc ::ilot::ota::print_figures {spec figures} {
 
 # Judge the sizing rules and the binding rows, printing each, and return pass or fail
 proc ::ilot::ota::judge_all {spec plan results} {
-    set lines [rules $spec $plan $results]
+    set lines [rules $spec $plan $results [row_margins $spec $results]]
     heading "Checks"
     set failed 0
     foreach line $lines {
@@ -1447,35 +1706,29 @@ proc ::ilot::ota::judge_all {spec plan results} {
 }
 
 # Return every sizing rule and binding row as {pass|fail text}
-proc ::ilot::ota::rules {spec plan results} {
+proc ::ilot::ota::rules {spec plan results {margins ""}} {
     set lines {}
-    set limits [dict get $spec limits]
-    set margin [target $spec design margin]
+    set floor [target $spec design margin]
+    if {$margins eq ""} {
+        set margins [row_margins $spec $results]
+    }
 
     # Judge one rule and keep its key, value and bound for the search's list of conflicts
     set check {{key text value relation bound unit} {
         return [concat [::ilot::ota::judge $text $value $relation $bound $unit] [list $key $value $relation $bound $unit]]
     }}
 
-    # Worst corner of each binding row, against its limit less the design margin
-    foreach {row key relation} {dc_gain gain_db >= ugb ugb_mhz >= phase_margin pm_deg >= cm_settle settle_ns <= supply_current idd_ua <=} {
-        set values {}
-        dict for {corner result} $results {
-            dict set values $corner [dict get $result figures $key]
-        }
-        set sense [expr {$relation eq ">=" ? "min" : "max"}]
-        set corner [worst $values $sense]
-        set limit [dict get $limits $row [expr {$relation eq ">=" ? "min" : "max"}]]
-        set bound [expr {$relation eq ">=" ? $limit * (1 + $margin) : $limit * (1 - $margin)}]
-        set text "$row at $corner (worst, limit [format %g $limit] less [format %g [expr {$margin * 100}]] %)"
-        lappend lines [apply $check $row $text [dict get $values $corner] $relation $bound [dict get $limits $row unit]]
+    # Worst corner of each binding row, against its limit less its guard and the floor
+    dict for {row entry} $margins {
+        dict with entry {}
+        set text [format "%s at %s (worst, limit %g less %g %% of guard and %g %% of floor, margin %.2f %%)" $row $corner \
+            $limit [expr {100 * $guard}] [expr {100 * $floor}] [expr {100 * $margin}]]
+        lappend lines [apply $check $row $text $value $relation $bound $unit]
     }
 
     # Folding current against the tail at the slow and fast corners (design review, finding 6)
     dict for {corner result} $results {
-        if {[dict get $spec corners $corner process] in {ss ff}} {
-            lappend lines [apply $check "folding over tail" "folding over tail at $corner" [dict get $result figures fold_over_tail] >= 1.0 ""]
-        }
+        lappend lines [apply $check "folding over tail" "folding over tail at $corner" [dict get $result figures fold_over_tail] >= 1.0 ""]
     }
 
     # Lengths and inversion levels (findings 8 and 9)

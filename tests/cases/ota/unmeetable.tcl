@@ -48,4 +48,4 @@ target offset -corner tt -systematic_mv 1 -mismatch_mv 2.2
 target headroom -min 0.1
 
 # Grid of the sizer's search
-search -pair_l {0.5 0.8} -pair_gm_id {14} -fold_l {2.0} -unit_current {5e-6} -tail_scale {1 1.1} -full 1
+search -pair_l {0.5 0.8} -pair_gm_id {14} -fold_l {2.0} -unit_current {5e-6} -full 1

@@ -50,4 +50,4 @@ target offset -corner tt -systematic_mv 1 -mismatch_mv 2.2
 target headroom -min 0.1
 
 # Grid of the sizer's search, whose candidates override the pair, folding-source and bias targets
-search -pair_l {0.5 0.8} -pair_gm_id {12 15} -fold_l {1.2 2.0} -unit_current {2.5e-6 5e-6} -tail_scale {1 1.05 1.1 1.15 1.2} -full 3
+search -pair_l {0.5 0.8} -pair_gm_id {12 15} -fold_l {1.2 2.0} -unit_current {2.5e-6 5e-6}

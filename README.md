@@ -66,8 +66,8 @@ Everything about one topology lies in its own folder under `topologies/`, and `l
 | `corner NAME -process P -vdd V -temp T` | a sign-off corner |
 | `limit NAME ?-min X? ?-max Y? -unit U ?-stretch?` | a row of the specification table |
 | `timing -clock HZ -clocks_per_conversion N -settle S -accuracy F` | the read phase that the settling row comes from |
-| `target NAME -key value …` | a sizing target: lengths, gm/ID, least pair area, wiring allowances, design corner, design margin and finger width |
-| `search -pair_l {…} -pair_gm_id {…} -fold_l {…} -unit_current {…} -tail_scale {…} -full N` | the grid of the sizer's search, 256 candidates at most, and how many of the screened candidates may be solved in full |
+| `target NAME -key value …` | a sizing target: lengths, gm/ID, least pair area, wiring allowances, design corner, the floor of every row's margin (`target design -margin`) and finger width |
+| `search -pair_l {…} -pair_gm_id {…} -pair_area {…} -fold_l {…} -unit_current {…} -full N` | the free axes of the sizer's search, 256 base candidates at most, and how many of the screened candidates may be solved in full (12 when absent); the sizer draws the tail axis itself, and `-tail_scale` is refused |
 
 Every length of a target (`-l`, or a key that ends in `_l`) and of the search must be 0.5 µm or more, and a shorter one is refused with its file and line. `size ota` and `size tsense` refuse a specification of the other topology, naming the command that sizes it, and one that lacks a target that the sizer reads, naming the file and the target's line.
 
@@ -83,10 +83,12 @@ A table holds one device, one finger width, one process section and one temperat
 |---|---|
 | L | the union of the specifications' lengths, now 0.5, 0.8 and 1.2 µm for the NMOS and 0.8, 1.2 and 2.0 µm for the PMOS |
 | VGS | 0.30 to 2.20 V in 50 mV steps |
-| VDS | 0.02, 0.05, 0.1, 0.2, 0.35, 0.5, 0.8, 1.2, 1.8, 2.6 V |
+| VDS | 0.02, 0.05, 0.1, 0.2, 0.35, 0.5, 0.8, 1.2, 1.8 and 2.6 V, then 0.6 V steps under the highest supply and that supply itself (3.2 and 3.63 V in every committed table) |
 | VSB | 0, 0.4, 0.8, 1.2 V |
 
-The columns are `id_w` (A/µm), `gm_id`, `gm_gds`, `cgg_w` and `cdd_w` (F/µm), `vth` and `vdsat`, as magnitudes for the PMOS, and two mismatch columns: `sid`, the relative sigma of the drain current, and `svgs`, the sigma of the gate voltage, each for one finger. They come from 16 fixed-seed samples of the kit's mismatch models, swept in the same ngspice run after the nominal sweep, with the kit's mismatch switch turned on by `alterparam` and `reset`, so the models load once. Sixteen samples leave each sigma about 18 % uncertain. The reader interpolates the current geometrically and the rest linearly, and between two VSB planes it aligns them at equal VGS − Vth. Against a direct ngspice operating point (`tests/lut.test`), an nfet at L = 1.2 µm and VGS = 1.025 V is within 1.2 % in ID/W, gm/ID and gm/gds on a VSB plane, and within 3.1 % in ID/W and 1.6 % in gm/ID halfway between two planes. The current is interpolated least well in weak inversion between VSB planes, where it can read about 6 % high. The mismatch samples are drawn in the order of the deck, so adding a length moves the sigma at the other lengths within that uncertainty. The ten tables of `specs/rx_icmfb.tcl` (4.4 MB) took 28 s on eight cores, 58 s with `-jobs 2` and 111 s with `-jobs 1`, and one process run alone took 17 s at one temperature and 22 s at two (each measured with other jobs on the machine).
+The columns are `id_w` (A/µm), `gm_id`, `gm_gds`, `cgg_w` and `cdd_w` (F/µm), `vth` and `vdsat`, as magnitudes for the PMOS, and two mismatch columns: `sid`, the relative sigma of the drain current, and `svgs`, the sigma of the gate voltage, each for one finger. They come from 16 fixed-seed samples of the kit's mismatch models, swept in the same ngspice run after the nominal sweep, with the kit's mismatch switch turned on by `alterparam` and `reset`, so the models load once. Sixteen samples leave each sigma about 18 % uncertain. The reader interpolates the current geometrically and the rest linearly, and between two VSB planes it aligns them at equal VGS − Vth. Against a direct ngspice operating point (`tests/lut.test`), an nfet at L = 1.2 µm and VGS = 1.025 V is within 1.2 % in ID/W, gm/ID and gm/gds on a VSB plane, and within 3.1 % in ID/W and 1.6 % in gm/ID halfway between two planes. The current is interpolated least well in weak inversion between VSB planes, where it can read about 6 % high. The mismatch samples are drawn in the order of the deck, so adding a length moves the sigma at the other lengths within that uncertainty. `make luts` writes the 28 MOS tables (15.3 MB) and the three PNP tables in 101 s with `-jobs 2` on two cores.
+
+The VDS axis of each device and finger width ends at the highest `vdd` of every corner of every specification that uses it, so no candidate is dropped for a drain voltage under the supply. The committed tables serve 3.3 V blocks whose ff corners run at 3.63 V, so they end with 3.2 and 3.63 V, and a corner at 5.5 V would add 3.8, 4.4, 5.0 and 5.5 V. The header's `vds` line gives the axis and the supply that ends it, and `lut build` prints that supply and the corners that reach it. The reader refuses a table without the line, or one whose rows disagree with it. `-tables` takes the supply from the specifications in `specs/*.tcl` that use its device and finger width, and keeps the ten points when none does. When the axis grew from 2.6 to 3.63 V, every earlier row kept its bytes, mismatch columns included, because the samples are drawn once before the sweeps. At VDS = 3.5 V the tt nfet at L = 1.2 µm and VGS = 1.2 V reads ID/W within 0.01 % of a direct ngspice operating point (`tests/lut.test`).
 
 A temperature sensor (`topology delta_vbe`) takes each device's lengths from its sizer (`::ilot::tsense::lengths`) and needs its MOS tables at both ends of its sweep and at each corner's own temperature. `specs/probe_tsense.tcl` puts its three corners (tt, ss and ff) at 27 °C and sweeps each from 0 to 70 °C, so it needs the tables at 0, 27 and 70 °C of each of those processes. Its corners are left off the `corners` line of the header, so a table that it shares with an OTA keeps its bytes. The samples are drawn once, before the temperature loop, so a temperature added to a run does not move the sigma of the other temperatures. With the sensor added, `make luts` kept the 14 tables of the OTAs byte for byte.
 
@@ -111,29 +113,38 @@ With the sensor's specification, `make luts` writes 25 tables (10.1 MB) from nin
 
 ## Sizer
 
-`size ota` searches the grid of the specification's `search` line. A candidate is one pair length, pair gm/ID, folding-source length and unit current, and one scale factor on the tail current. The pair is first sized at its gm/ID for the settling row at the design corner (`ss_hot`, from the 85 °C tables), and the scale then widens the tail in whole units and the pair in groups of four fingers. The folding sources, the cascodes and the mirror follow from the tail current as before. Every candidate is screened with ideal bias, where the cascode gates sit where the bias stacks would aim them and every current is its drawn ratio of the reference. The screen runs first at the design corner and at the offset row's corner (`tt`) and then, for those that pass, at every corner. The survivors are ranked by their worst supply current, then by their gate area, and are solved in full in that order, bias stacks included, until one passes or `-full` have been tried. The sizer prints the screened and the fully solved candidates as tables, then the chosen design's every step: the settling budget, the feedback factor of the read network with the pair's own input capacitance, the gm that the settling row needs, the pair, the folding sources, the cascodes, the mirror, the cascode bias stacks, and for each corner the operating point of every device, each resistance of the gain, each pole and phase term, the settling time, the folding-to-tail ratio, each device's share of the offset, the systematic offset, a white-noise estimate and the supply current. It then prints each check with its margin. When no candidate passes, it names each row that failed with the best figure that any candidate reached, exits non-zero and writes no sizing file.
+`size ota` designs every row that it can predict from the specification and the tables. For each base candidate of the search (one pair length, pair gm/ID, pair W·L, folding-source length and unit current) the pair is first sized at the design corner (`ss_hot`, from the 85 °C tables) for the larger of the gm that the settling row needs, with the read network's feedback factor and the pair's own input capacitance counted, and the gm that the UGB row needs into `cload`, the output wiring and the pair's input. That gives the least tail current of the rows. The sizer then draws its own tail axis, in whole unit currents from that least current up to what the supply row allows, and widens the pair in groups of four fingers with the tail. When the least current already draws more than the supply row allows, the axis is empty and the sizer says so, naming the tail that the rows need and the tail that the supply row allows. The specification's `search` line gives only the free axes (pair length, pair gm/ID or least W·L, folding-source length and unit current, and `-full`), and a specification without one takes every length that its tables hold for the pair and the folding sources and its own targets for the rest.
 
-Each binding row is judged at its worst corner against its limit less the specification's design margin (a 50 dB gain row needs 52.25 dB at 4.5 %, a 250 µA supply row 238.75 µA). A candidate that fails the first screen shows the figures of those two corners only. The grid holds 256 candidates at most. `make sizing` screened the 80 candidates of `specs/rx_icmfb.tcl` in 15.8 s, solved one in full, and took 31.0 s in all on one core.
+Every candidate is screened with ideal bias, where the cascode gates sit where the bias stacks would aim them and every current is its drawn ratio of the reference. The screen runs first at the design corner and at the offset row's corner (`tt`) and then, for those that pass, at every corner. The survivors of the largest screened least margin are solved in full, bias stacks included, up to `-full` of them (12 when the search gives none). Of those that pass in full the sizer picks the one whose least margin over the binding rows is largest and breaks a tie by gate area, so spare current buys margin on the tightest row. It prints the screened and the fully solved candidates as tables, each fully solved candidate's margin on every row with the least one named, and then the chosen design's every step: the settling budget, the feedback factor of the read network, the gm that each of the settling and UGB rows needs, the pair, the folding sources, the cascodes, the mirror, the cascode bias stacks, and for each corner the operating point of every device, each resistance of the gain, each pole and phase term, the settling time, the folding-to-tail ratio, each device's share of the offset, the systematic offset, a white-noise estimate and the supply current. It then prints each check with its margin. When no candidate passes, it names each row in conflict with the best figure that a fully solved candidate reached while meeting every sizing rule, says when no candidate reached the full solve, exits non-zero and writes no sizing file.
+
+Each binding row's margin is taken at its worst corner against its limit less its own guard, and the specification's design margin is a floor that every row must keep over that. A UGB row of 80 MHz with a floor of 2 % needs 86.8 MHz, and a supply row of 250 µA needs 245 µA. Every comparison with a limit carries a relative tolerance of 1e-9, so a supply row of 300 µA at 5 % accepts 285 µA.
+
+| Row | Guard | Why |
+|---|---|---|
+| `ugb` | 6.5 % | the prediction check read the schematic's UGB 3.4 to 6.5 % under the sizer's on both chips |
+| `dc_gain`, `phase_margin`, `cm_settle`, `supply_current` | none | each was read worse than the block |
+| `offset` | σ raised by 18 % | the row is judged on 40 samples, whose sigma can read 18 % high, so the row is predicted as the worst systematic offset plus 3 × 1.18 × σ at the offset corner |
 
 The block is a folded cascode with an NMOS input pair. The reference current sunk by `ibias` runs through two stacked NMOS diodes (`mrefc` on `mref`), which give the mirror gate `vbn` and the cascode gate of the NMOS-to-PMOS transfer device. The transfer current feeds a PMOS diode (`mpd`) whose own cascode (`mpdc`) holds it at the folding sources' drain voltage, so the folding current follows the finger ratio at every corner. The cascode gates `vbpc` and `vbnc` come from diode-connected series stacks of one-finger devices, which act as one long device of low W/L, because a single 4 µm finger would need about 25 µA to reach the 1.7 V that `vbpc` needs. Such a stack is a weak source, and the gates of both PMOS cascodes couple every swing of the folding nodes into `vbpc`. In a read of the extracted block at tt, `vbpc` moved by up to 100 mV and recovered over tens of ns, which added a slow tail to the settling. `vbpc` is therefore bypassed to `vdd` by a PMOS capacitor (`mbypass1`, …), gate on `vbpc` and source, drain and body on `vdd`, in inversion at every corner. The sizer gives it at least three times the cascodes' gate capacitance from the tables and fills whole rows as long as a folding source. For `rx_icmfb` that is 165 fF of cascode gates, 494 fF needed and 830 fF drawn (two rows of 20 fingers at L = 2 µm), and the `cm_settle` row at ss_hot went from 17.7 ns to 16.1 ns in sign-off. `make op` judges such a capacitor by its gate, which must lie at least 0.2 V past Vth.
 
 | Check | Source |
 |---|---|
-| the five binding rows that the sizer predicts, at their worst corner, with the design margin | the specification |
-| folding current over tail current at least 1 at `ss_hot`, `ss_cold`, `ff_hot` and `ff_cold` | design review, finding 6 |
+| the six binding rows that the sizer predicts, at their worst corner, each with its guard and the floor | the specification, design review cases 24 and 26 |
+| folding current over tail current at least 1 at every corner | design review, finding 6 |
 | PMOS cascode length at most 0.8 µm | finding 8 |
 | folding sources and mirror at gm/ID 3.5 to 7 | findings 8 and 9 |
 | pair W·L at least the target, pair fingers a multiple of four, matched pairs even | findings 4 and 5 |
 | systematic offset at most 1 mV, and offset from mismatch at most 2.2 mV (1σ) at tt, the pair and the folding sources and mirror referred by their gm | finding 4 |
 | Vds − Vdsat of every device at least 0.1 V at every corner, and at both ends of the output swing | the architecture's headroom |
 
-The search of `make sizing`, with the candidates that pass the first screen (the other 78 fail it, most on the supply current or the offset from mismatch):
+The search of `make sizing` screened 54 candidates on 16 base candidates in 6.6 s, and 5 passed. These are the candidates solved in full, with their margins after each row's guard (floor 2 %):
 
-| # | Pair L (µm) | Pair gm/ID | Folding L (µm) | Unit (µA) | Scale | Tail (µA) | Gain (dB) | UGB (MHz) | PM (°) | Settling (ns) | Supply (µA) | Mismatch (mV) | Verdict |
+| # | Pair L (µm) | Pair gm/ID | Folding L (µm) | Unit (µA) | Tail (µA) | Gain | UGB | PM | Settling | Supply | Offset | Least | Verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 17 | 0.5 | 12 | 2.0 | 5 | 1.05 | 95 | 60.0 | 88.4 | 63.0 | 18.8 | 225.0 | 2.06 | passes the screen |
-| 37 | 0.5 | 15 | 2.0 | 5 | 1.05 | 95 | 60.0 | 88.4 | 63.0 | 18.8 | 225.0 | 2.06 | passes the screen |
-| 17 | in full | | | | | | 60.4 | 87.2 | 63.6 | 19.1 | 232.4 | 2.08 | chosen |
+| 19 | 0.5 | 12 | 2.0 | 5 | 95 | 19.8 % | 2.47 % | 6.05 % | 4.13 % | 7.05 % | 23.9 % | UGB | chosen |
+| 39 | 0.5 | 15 | 2.0 | 5 | 95 | 19.8 % | 2.47 % | 6.05 % | 4.13 % | 7.05 % | 23.9 % | UGB | passes, the same sizes |
+| 53 | 0.8 | 15 | 2.0 | 2.5 | 102.5 | 19.9 % | 0.62 % | 2.49 % | 1.07 % | 3.75 % | 26.8 % | UGB | fails the floor on UGB and settling |
+| 20, 40 | 0.5 | 12, 15 | 2.0 | 5 | 100 | 17.9 % | 6.80 % | 6.18 % | 7.82 % | −0.99 % | 22.6 % | supply | fails the supply row (252.5 µA at ff_cold) |
 
 Both candidates give the same device sizes, because gm/ID 12 and 15 both leave the pair at its least area at L = 0.5 µm. These are the sizes that `make sizing` writes into `build/rx_icmfb/sizing.tcl`. Every finger is 4 µm wide.
 
@@ -162,17 +173,17 @@ The predictions that the same run writes are below. The UGB is the loop's in uni
 | ff_hot | 0.736 | 63.0 | 90.1 | 66.0 | 18.6 | 231.7 | 1.057 | 2.12 | 8.6 |
 | ff_cold | 0.950 | 65.0 | 115.2 | 64.6 | 14.6 | 232.4 | 1.068 | 2.05 | 6.5 |
 
-The settling row and the supply row pull against each other. At 85 °C the pair's gm/ID can't exceed about 15.5, so the 0.72 mS that 19 ns needs takes a 95 µA tail, and the folding sources must carry more than that at every corner. With a 10 % design margin the search finds no candidate: the best figures are 66.8° of phase margin against 66°, 15.4 ns against 18 ns and 227.5 µA against 225 µA, each from a different candidate. It finds none at 8, 6 or 5 % either, and at 4.5 % it picks the design above, so the specification carries a 4.5 % margin. A sizer run with the architecture's first estimate, a pair of 120 µm² at L = 1.2 µm, gave 0.49 pF of input capacitance, which lowers the feedback factor to 0.31 and needed a 150 µA tail and 365 µA of supply current. The pair is therefore drawn at L = 0.5 µm and W·L = 56 µm², which `doc/studies/pair_mismatch.tcl` puts at 1.61 mV (1σ) of pair offset from the kit's mismatch models (A_VT of about 8.5 mV·µm). With the folding sources at L = 1.2 µm the offset from mismatch exceeds the 2.2 mV budget (2.74 mV in the search), so they are drawn at L = 2 µm. `doc/studies/closing_the_table.md` records each attempt and the search.
+The settling and UGB rows pull against the supply row. At 85 °C the pair's gm/ID can't exceed about 15.5, so the 0.72 mS that the rows need takes a 95 µA tail, and the folding sources must carry more than that at every corner. The next step of 5 µA buys 4 points of UGB and settling margin but puts the supply current over its row, so the pick stops at 95 µA with 2.47 % left on the UGB row after its guard. The design is the one that the earlier search chose with a 4.5 % margin on every row, which the skewed corners had brought under that margin at fs_hot by 0.07 ns of predicted settling. A sizer run with the architecture's first estimate, a pair of 120 µm² at L = 1.2 µm, gave 0.49 pF of input capacitance, which lowers the feedback factor to 0.31 and needed a 150 µA tail and 365 µA of supply current. The pair is therefore drawn at L = 0.5 µm and W·L = 56 µm², which `doc/studies/pair_mismatch.tcl` puts at 1.61 mV (1σ) of pair offset from the kit's mismatch models (A_VT of about 8.5 mV·µm). With the folding sources at L = 1.2 µm the offset from mismatch exceeds the 2.2 mV budget (2.74 mV in the search), so they are drawn at L = 2 µm. `doc/studies/closing_the_table.md` records each attempt and the earlier search.
 
 `make op` checks the schematic in ngspice at `tt` and `ss_hot`. Every device that is not a lower member of a bias stack must be in saturation (Vds − Vdsat of 0.05 V or more, or weak inversion above 4kT/q), and the supply current must lie within 10 % of the prediction. In the `make` run of the sizes above, every judged device was saturated, and the supply current was 231.7 µA at tt and 229.3 µA at ss_hot, 0.3 % and 0.8 % under the predictions. The pair's gm was 0.862 mS at tt and 0.731 mS at ss_hot, 0.7 % and 1.5 % over the predictions.
 
 ## The second chip's block
 
-`specs/lrx_icmfb.tcl` sizes the ICMFB OTA of the 20 MS/s receive chip with the same tool. Its read phase runs on a 40 MHz boxcar clock (a 50 ns conversion with 40 ns to settle), it drives 2 pF, and its hot corners stop at 70 °C, so it is sized from the `ss_70` and `ff_70` tables. The search adds the pair's least W·L as a further axis, because the ±8 mV offset row leaves 1.8 mV (1σ) for mismatch. Of its 72 candidates one passes the screen, and `make sizing` took 31.7 s on one core.
+`specs/lrx_icmfb.tcl` sizes the ICMFB OTA of the 20 MS/s receive chip with the same tool. Its read phase runs on a 40 MHz boxcar clock (a 50 ns conversion with 40 ns to settle), it drives 2 pF, and its hot corners stop at 70 °C, so it is sized from the `ss_70` and `ff_70` tables. The search adds the pair's least W·L as a further axis, because the ±8 mV offset row leaves 1.8 mV (1σ) for mismatch. Here the UGB row sets the pair's gm (0.564 mS against 0.555 mS for settling). Of its 42 candidates 13 pass the screen and 12 are solved in full, and `make sizing` took 80 s on one core. Eight of the twelve fail a mirror's headroom or the mismatch budget by a few mV or µV, and of the two that pass, candidate 11 keeps 4.20 % on the UGB row and candidate 22 only 2.03 %.
 
-| # | Pair L (µm) | Pair W·L (µm²) | Folding L (µm) | Unit (µA) | Scale | Tail (µA) | Gain (dB) | UGB (MHz) | PM (°) | Settling (ns) | Supply (µA) | Mismatch (mV) | Verdict |
+| # | Pair L (µm) | Pair W·L (µm²) | Folding L (µm) | Unit (µA) | Tail (µA) | Gain (dB) | UGB (MHz) | PM (°) | Settling (ns) | Supply (µA) | Mismatch (mV) | Least margin | Verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 14 | 0.5 | 160 | 2.0 | 2.5 | 1.02 | 75 | 62.5 | 38.9 | 69.3 | 36.3 | 180.6 | 1.75 | chosen, solved in full |
+| 11 | 0.5 | 160 | 2.0 | 2.5 | 75 | 62.0 | 38.7 | 69.3 | 36.5 | 180.6 | 1.75 | 4.20 % (UGB) | chosen, solved in full |
 
 | Device | Role | Type | Fingers | L (µm) |
 |---|---|---|---|---|
@@ -186,7 +197,7 @@ The settling row and the supply row pull against each other. At 85 °C the pair'
 | `mpbias1` to `mpbias8`, `mnbias1` to `mnbias8` | cascode bias stacks | pfet, nfet | 1 each | 1.2 |
 | `mbypass1` | `vbpc` bypass, 662 fF | pfet | 32 | 2.0 |
 
-With a 10 % design margin no candidate passes in full (36.26 ns against 36 ns and 180.6 µA against 180 µA), and at 9.5 % the settling still misses, so the specification carries 9 %. The sizer reads this block's UGB about 6 % high (see the prediction check), so after extraction the UGB keeps 4.6 %, and with the `vbpc` bypass the settling keeps 17 % (6.2 % before it). `doc/studies/closing_the_table.md` records each attempt, and [`doc/datasheets/lrx_icmfb.md`](doc/datasheets/lrx_icmfb.md) is its datasheet.
+The design is again the one that the earlier search chose with a tuned 9 % margin on every row. The sizer reads this block's UGB about 6 % high (see the prediction check), which the UGB row's guard now covers, and with the `vbpc` bypass the extracted settling keeps 15 % at fs_hot. `doc/studies/closing_the_table.md` records each attempt, and [`doc/datasheets/lrx_icmfb.md`](doc/datasheets/lrx_icmfb.md) is its datasheet.
 
 ## The temperature sensor
 
