@@ -173,3 +173,8 @@ The third review took up the sensor, the sizer's search, the second chip, the sh
      - serious
      - Each row's margin is taken against its limit less its own guard. The offset row is predicted as the worst systematic offset plus three times the sigma at the offset corner, raised by 18 % for the spread of a sigma from 40 samples. Each predicted row's guard is the prediction check's measured error on it, and the specification's design margin is a floor over those.
      - ``tests/ota.test`` holds the offset row's value to a hand calculation just inside and just past its limit (``ota-8.offset``), and picks between two candidates whose least row is the offset row, in both orders (``ota-9.5``).
+   * - 27
+     - A slewing bound of the tail current at the low end rejects a correct block whose tail node takes part of the current (about 0.9 times the tail), and a bound of twice the tail at the high end lets a factor of 2 through.
+     - minor
+     - The fit is refused only outside half to twice the tail current of that corner's operating point, and the check's 10 % comparison with the extracted slewing holds it.
+     - The planted fault ``model_slew_halved``, whose ``check model`` must fail on both slew rows, and ``tests/model.test`` (``model-5.5`` fits a block slewing at 1.35 times its tail, ``model-5.6`` and ``model-5.6b`` keep 0.501 and 1.999 and refuse 0.499 and 2.001 on each edge, naming the edge and corner).

@@ -190,20 +190,20 @@ test model-5.4 {kslew at tt agrees with the hand calculation} -body {
     format %.4f [dict get $fitted kslew]
 } -result 1.2008
 
+# Return the rising slope of the tt figures, in V/us, that gives factor
+proc rise_slope {factor} {
+    expr {$factor * 92.683595e-6 / 1169.58449e-15 / 1e6}
+}
+
 # Return the fit error, or "no error", of the tt figures with a large-step slope that gives factor
 proc fit_at_kslew {factor} {
-    set slope [expr {$factor * 92.683595e-6 / 1169.58449e-15 / 1e6}]
-    set figures [dict replace [tt_figures] step_rise_vus $slope]
+    set figures [dict replace [tt_figures] step_rise_vus [rise_slope $factor]]
     message_of {::ilot::model::fit $figures [tt_corner]}
 }
 
-test model-5.5 {kslew 0.801 is kept and 0.799 refused} -body {
-    list [fit_at_kslew 0.801] [fit_at_kslew 0.799]
-} -match glob -result {{no error} {*0.799 times the tail current*outside 0.8 to 1.3*}}
-
-test model-5.6 {kslew 1.299 is kept and 1.301 refused} -body {
-    list [fit_at_kslew 1.299] [fit_at_kslew 1.301]
-} -match glob -result {{no error} {*1.301 times the tail current*outside 0.8 to 1.3*}}
+test model-5.6 {kslew 0.501 and 1.999 are kept, 0.499 and 2.001 refused naming the rising edge at tt} -body {
+    list [fit_at_kslew 0.501] [fit_at_kslew 0.499] [fit_at_kslew 1.999] [fit_at_kslew 2.001]
+} -match glob -result {{no error} {at tt the rising edge *takes 0.499 times the tail current of 92.68 uA, outside 0.5 to 2.0 times (46.34 to 185.4 uA)*} {no error} {at tt the rising edge *takes 2.001 times the tail current of 92.68 uA, outside 0.5 to 2.0 times (46.34 to 185.4 uA)*}}
 
 # The falling edge of the same run reads 62.949 V/us. The model's tail node falls with
 # the output and its 519.18 fF (710.59 fF out of vss less 191.41 fF common mode) take
@@ -215,16 +215,38 @@ test model-5.4b {kfall at tt agrees with the hand calculation} -body {
     format %.4f [dict get $fitted kfall]
 } -result 1.2270
 
+# Return the falling slope of the tt figures, in V/us, that gives factor
+proc fall_slope {factor} {
+    expr {$factor * 92.683595e-6 / (1169.58449e-15 + $factor * 519.1844e-15) / 1e6}
+}
+
 # Return the fit error, or "no error", of the tt figures with a falling slope that gives factor
 proc fit_at_kfall {factor} {
-    set slope [expr {$factor * 92.683595e-6 / (1169.58449e-15 + $factor * 519.1844e-15) / 1e6}]
-    set figures [dict replace [tt_figures] step_fall_vus $slope]
+    set figures [dict replace [tt_figures] step_fall_vus [fall_slope $factor]]
     message_of {::ilot::model::fit $figures [tt_corner]}
 }
 
-test model-5.6b {kfall 0.801 and 1.299 are kept, 0.799 and 1.301 refused} -body {
-    list [fit_at_kfall 0.801] [fit_at_kfall 0.799] [fit_at_kfall 1.299] [fit_at_kfall 1.301]
-} -match glob -result {{no error} {*falls at*0.799 times the tail current*outside 0.8 to 1.3*} {no error} {*falls at*1.301 times*}}
+test model-5.6b {kfall 0.501 and 1.999 are kept, 0.499 and 2.001 refused naming the falling edge at tt} -body {
+    list [fit_at_kfall 0.501] [fit_at_kfall 0.499] [fit_at_kfall 1.999] [fit_at_kfall 2.001]
+} -match glob -result {{no error} {at tt the falling edge *takes 0.499 times the tail current of 92.68 uA, outside 0.5 to 2.0 times (46.34 to 185.4 uA)*} {no error} {at tt the falling edge *takes 2.001 times the tail current of 92.68 uA, outside 0.5 to 2.0 times (46.34 to 185.4 uA)*}}
+
+# A third block's large step rose at 1.303 times its tail current, past the first blocks' 1.2 to 1.3
+test model-5.5 {a block slewing at 1.35 times its tail current is fitted on both edges} -body {
+    set figures [dict replace [tt_figures] step_rise_vus [rise_slope 1.35] step_fall_vus [fall_slope 1.35]]
+    set fitted [::ilot::model::fit $figures [tt_corner]]
+    list [format %.4f [dict get $fitted kslew]] [format %.4f [dict get $fitted kfall]]
+} -result {1.3500 1.3500}
+
+test model-5.6c {a refusal names the corner it was given} -body {
+    set figures [dict replace [tt_figures] step_fall_vus [fall_slope 2.001]]
+    message_of {::ilot::model::fit $figures [dict replace [tt_corner] name fs_hot]}
+} -match glob -result {at fs_hot the falling edge *takes 2.001 times*}
+
+# The tail node would take the whole 92.68 uA at 92.684e-6 / 519.18e-15 = 178.5 V/us
+test model-5.6d {a falling slope past the tail node's share and a negative rising slope are refused} -body {
+    list [message_of {::ilot::model::fit [dict replace [tt_figures] step_fall_vus 200.0] [tt_corner]}] \
+        [message_of {::ilot::model::fit [dict replace [tt_figures] step_rise_vus -95.156] [tt_corner]}]
+} -match glob -result {{at tt the falling edge *takes -* times the tail current*outside 0.5 to 2.0*} {at tt the rising edge *takes -1.201 times*}}
 
 test model-5.7 {the written model raises both current limits by kslew or kfall, not the slope} -body {
     set fitted [::ilot::model::fit [tt_figures] [tt_corner]]

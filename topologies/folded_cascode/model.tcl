@@ -30,8 +30,10 @@ namespace eval ::ilot::model {
     # rising output's move over which it reads the slope
     variable step_half 0.5
     variable step_window {0.3 0.7}
-    # Accepted range of the output current limit over the tail current
-    variable kslew_range {0.8 1.3}
+    # Output current limit of either edge over its corner's tail current, refused outside.
+    # The range is wide on purpose, because a tail node that takes part of the current
+    # can put a correct block near 0.9, and the check's slew rows hold the fit to 10 %.
+    variable limit_range {0.5 2.0}
     # File in each extracted run's folder that holds its key and printed figures
     variable cache_file figures.cache
     # Half the differential sweep of the swing and fit benches in V, and the swing bench's step.
@@ -353,15 +355,18 @@ proc ::ilot::model::fit {figures corner} {
     # its own capacitance and only the gate-to-bulk part of inn. While it falls, inn's
     # gate is bootstrapped, and the model's tail node falls with the output and takes
     # ctail times the slope from the tail current.
-    variable kslew_range
-    lassign $kslew_range kslew_low kslew_high
+    variable limit_range
+    lassign $limit_range low high
     set cslew [expr {$cload + $cout_ff * 1e-15 + $cgbn}]
     set kslew [expr {$step_rise_vus * 1e6 * $cslew / $itail}]
     set kfall [expr {$step_fall_vus * 1e6 * $cslew / ($itail - $ctail * $step_fall_vus * 1e6)}]
-    foreach {edge factor slope} [list rises $kslew $step_rise_vus falls $kfall $step_fall_vus] {
-        if {!($factor >= $kslew_low && $factor <= $kslew_high)} {
-            return -code error -errorcode {ILOT MODEL} [format "the large step %s at %.4g V/us, which takes %.4g times the tail current of %.4g uA into %.4g fF, outside %s to %s, so the two-pole model does not describe the block's slewing" \
-                $edge $slope $factor [expr {$itail * 1e6}] [expr {$cslew * 1e15}] $kslew_low $kslew_high]
+
+    # Refuse an edge outside the range of this corner's tail current
+    foreach {edge factor slope} [list rising $kslew $step_rise_vus falling $kfall $step_fall_vus] {
+        if {!($factor >= $low && $factor <= $high)} {
+            return -code error -errorcode {ILOT MODEL} [format "at %s the %s edge of the large step (%.4g V/us into %.4g fF) takes %.4g times the tail current of %.4g uA, outside %s to %s times (%.4g to %.4g uA), so the two-pole model does not describe the block's slewing" \
+                [dict get $corner name] $edge $slope [expr {$cslew * 1e15}] $factor [expr {$itail * 1e6}] \
+                $low $high [expr {$low * $itail * 1e6}] [expr {$high * $itail * 1e6}]]
         }
     }
 

@@ -340,7 +340,7 @@ Each signed-off block is handed over with its views, committed under `views/` an
 
 `tclsh ilot.tcl emit model build/BLOCK` writes `build/BLOCK/model/BLOCK.va` from runs of the extracted netlist (`make model-BLOCK` runs `signoff extract` first). For each sign-off corner the model holds the DC gain, a dominant and a second pole that give the extracted UGB and phase margin, the tail current, the output current limit of each edge, the output swing limits, the input capacitances, the tail node's capacitance and the supply current. It picks its corner at run time from the instance's `process` parameter, numbered in a comment at the top of the model (`0 tt, 1 ss, 2 ff, 3 sf, 4 fs` for both OTAs), and then the nearest corner of that process in V(vdd, vss) and temperature. The process must be given, because the skewed corners share their supply and temperature with ss_cold and ss_hot. A deck loads the model with `.model BLOCK_model BLOCK process=3` for the sf corner, as `build/BLOCK/model/BLOCK_wrapper.spice` does with process 0. The input pair is a pair of exponential branches around a tail node, so the tail node's charge and the pair's gate charge move as in the block.
 
-The output current limits come from a 1 V step in unity feedback on the extracted netlist. The block slews with about 1.2 times its DC short-circuit current, because the folding sources carry more than the tail and the mirror node lags, so the fit takes the mean slope between 30 and 70 % of each edge times the output node's capacitance. On the falling edge the model's tail node falls with the output and takes part of the tail current, and the fit counts that share. A factor outside 0.8 to 1.3 of the tail current stops the fit, because the model would then not describe the block.
+The output current limits come from a 1 V step in unity feedback on the extracted netlist. The block slews with about 1.2 times its DC short-circuit current, because the folding sources carry more than the tail and the mirror node lags, so the fit takes the mean slope between 30 and 70 % of each edge times the output node's capacitance. On the falling edge the model's tail node falls with the output and takes part of the tail current, and the fit counts that share. A factor outside 0.5 to 2 times the tail current of the corner's operating point stops the fit, and the message names the edge, the corner, the factor and both bounds. The range is wide because a tail node that takes part of the current can put a correct block near 0.9 times the tail, so the check's 10 % comparison with the extracted slew rate is what holds the model to the block.
 
 OpenVAF compiles the model in about 0.2 s into `BLOCK.osdi`, which ngspice loads with `osdi` in the run folder's `.spiceinit` (`pre_osdi` there is not a command under `set ngbehavior=hsa`). The datasheet's Views section shows how to load it.
 
