@@ -49,11 +49,11 @@ check-layout-%: xschem-% layout-%
 	tclsh ilot.tcl check guard_ring build/$*
 	tclsh ilot.tcl check pins build/$*
 
-# Check the operating point of each block at two corners
+# Check the operating point of each block at the offset and design corners of its sizing
 op: $(addprefix op-,$(OTAS))
 
 op-%: xschem-%
-	tclsh ilot.tcl op build/$* -corners 'tt ss_hot'
+	tclsh ilot.tcl op build/$*
 
 # Compare the sizer's predictions with the schematic at two corners
 check-predictions: $(addprefix check-predictions-,$(BLOCKS))
@@ -92,11 +92,11 @@ else
 	@echo "library: no block with a layout among $(BLOCKS), so there is no GDS to merge"
 endif
 
-# Run the testbenches over corners and mismatch
+# Run the testbenches at every corner of each limits file and over mismatch
 bench: $(addprefix bench-,$(BLOCKS))
 
 bench-%: xschem-%
-	tclsh ilot.tcl bench build/$* -corners 'tt ss ff' -mc 40 -seed 11
+	tclsh ilot.tcl bench build/$* -mc 40 -seed 11
 
 test:
 	tclsh tests/run.tcl

@@ -10,11 +10,12 @@ foreach source {sizer model} {
 
 set ilot_usage {
     {lut    "lut build -specs {specs/*.tcl} -out luts/ ?-jobs N? | lut build -device D -L {0.5 0.8 1.2} -corners {tt ss ff} ?-finger_width W? -out luts/ ?-jobs N? | lut build -device D -finger_width W -L {0.5 0.8 1.2} -tables {tt_27 ss_0 ss_85} -out luts/ ?-jobs N? | lut compare DIR_A DIR_B" ""}
-    {size   "size ota -spec S -topology folded_cascode -out build/B ?-luts luts? | size tsense -spec S -topology delta_vbe -out build/B ?-luts luts?" ""}
+    {size   "size ota -spec S -topology folded_cascode -out build/B ?-luts luts? ?-wiring build/B/wiring.tcl? | size tsense -spec S -topology delta_vbe -out build/B ?-luts luts?" ""}
+    {wiring "wiring converge -spec S -out build/B | wiring estimate build/B" ""}
     {emit   "emit xschem build/B | emit model build/B" ""}
     {check  "check sizing FILE | check guard_ring build/B | check pins build/B | check spec SPEC LIMITS | check library OUT.gds build/A ?build/B ...? | check model build/B" ""}
-    {op     "op build/B -corners {tt ss_hot} ?-limits signoff/rx_icmfb.limits.toml?" ""}
-    {bench  "bench build/B -corners {tt ss ff} -mc N -seed S ?-limits FILE? ?-benches {the topology's own}? ?-jobs N? ?-schematic?" ""}
+    {op     "op build/B ?-corners {the sizing's offset and design corners}? ?-limits signoff/B.limits.toml?" ""}
+    {bench  "bench build/B ?-corners {every corner of the limits file}? -mc N -seed S ?-limits signoff/B.limits.toml? ?-benches {the topology's own}? ?-jobs N? ?-schematic?" ""}
     {report "report build/B ?-check?" ""}
 }
 
@@ -43,6 +44,26 @@ proc ilot_check_guard_ring {build} {
     }
     if {$checked == 0} {
         return -code error "[file join $build sizing.tcl]: no pair cell to check"
+    }
+}
+
+# Print the floorplan estimate of a build's named nets beside its extracted netlist, when there is one
+proc ilot_wiring_estimate {build} {
+    set sizing [::ilot::sizing::read [file join $build sizing.tcl]]
+    set estimate [::ilot::wiring::estimate $sizing]
+    set netlist [file join build extracted [dict get $sizing block].spice]
+    set extracted {}
+    if {[file isfile $netlist]} {
+        set extracted [::ilot::wiring::extracted $netlist]
+    }
+    puts [format "%-8s %12s %14s %8s" net "estimate fF" "extracted fF" error]
+    dict for {net cap} $estimate {
+        if {[dict exists $extracted $net]} {
+            set drawn [dict get $extracted $net]
+            puts [format "%-8s %12.1f %14.1f %+7.1f %%" $net [expr {$cap * 1e15}] [expr {$drawn * 1e15}] [expr {100 * ($cap - $drawn) / $drawn}]]
+        } else {
+            puts [format "%-8s %12.1f %14s %8s" $net [expr {$cap * 1e15}] - -]
+        }
     }
 }
 
@@ -109,6 +130,25 @@ proc ilot_main {arguments} {
                 ::ilot::ota::main $rest
             }
         }
+        wiring {
+            switch -- [lindex $rest 0] {
+                converge {
+                    if {[llength $rest] != 5 || [lindex $rest 1] ne "-spec" || [lindex $rest 3] ne "-out"} {
+                        return -code error "usage: tclsh ilot.tcl [lindex [lsearch -inline -index 0 $ilot_usage wiring] 1]"
+                    }
+                    ::ilot::wiring::converge [lindex $rest 2] [lindex $rest 4]
+                }
+                estimate {
+                    if {[llength $rest] != 2} {
+                        return -code error "usage: tclsh ilot.tcl [lindex [lsearch -inline -index 0 $ilot_usage wiring] 1]"
+                    }
+                    ilot_wiring_estimate [lindex $rest 1]
+                }
+                default {
+                    return -code error "usage: tclsh ilot.tcl [lindex [lsearch -inline -index 0 $ilot_usage wiring] 1]"
+                }
+            }
+        }
         bench {
             ::ilot::bench::main $rest
         }
@@ -116,14 +156,19 @@ proc ilot_main {arguments} {
             ::ilot::report::main $rest
         }
         op {
-            set usage "usage: tclsh ilot.tcl op build/B -corners {tt ss_hot} ?-limits FILE?"
+            set usage "usage: tclsh ilot.tcl [lindex [lsearch -inline -index 0 $ilot_usage op] 1]"
             set build [lindex $rest 0]
+            if {$build eq "" || [string index $build 0] eq "-"} {
+                return -code error $usage
+            }
             set words {}
             set limits ""
             set option ""
+            set given {}
             foreach word [lrange $rest 1 end] {
-                if {$word in {-corners -limits}} {
+                if {$word in {-corners -limits} && $word ni $given} {
                     set option $word
+                    lappend given $word
                 } elseif {$option eq "-corners"} {
                     lappend words $word
                 } elseif {$option eq "-limits" && $limits eq ""} {
@@ -138,7 +183,7 @@ proc ilot_main {arguments} {
             if {[string match "\{*\}" $corners]} {
                 set corners [string range $corners 1 end-1]
             }
-            if {$build eq "" || ![regexp {^[A-Za-z0-9_ ]+$} $corners]} {
+            if {("-corners" in $given && ![regexp {^[A-Za-z0-9_ ]+$} $corners]) || ("-limits" in $given && $limits eq "")} {
                 return -code error $usage
             }
             ::ilot::op::main $build $corners $limits

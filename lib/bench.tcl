@@ -686,9 +686,10 @@ proc ::ilot::bench::pick_netlist {build block schematic_only} {
 
 # Read the command's options into a dict
 #
+# Without -corners, corners is empty, and the run takes every corner of the limits file.
 # Without -benches, benches is empty, and the run takes the benches of the block's topology.
 proc ::ilot::bench::options {arguments} {
-    set usage "usage: tclsh ilot.tcl bench build/B -corners {tt ss ff} -mc N -seed S ?-limits FILE? ?-benches {ac cmstep noise offset}? ?-jobs N? ?-schematic?"
+    set usage "usage: tclsh ilot.tcl bench build/B ?-corners {every corner of the limits file}? -mc N -seed S ?-limits FILE? ?-benches {ac cmstep noise offset}? ?-jobs N? ?-schematic?"
     set build [lindex $arguments 0]
     if {$build eq "" || [string index $build 0] eq "-"} {
         return -code error $usage

@@ -86,6 +86,28 @@ proc ::ilot::op::stack_tops {file cell devices} {
     return $tops
 }
 
+# Return the sizing's corners of the given kinds (design, offset), in the order asked and each once
+#
+# A sizing file that an older sizer wrote has no corners, and fails instead of
+# falling back on fixed corner names.
+proc ::ilot::op::sizing_corners {file sizing kinds} {
+    if {![dict exists $sizing corners]} {
+        fail $file "has no corners entry, so an older sizer wrote it; run the sizer again\
+            (tclsh ilot.tcl size ... -out [file dirname $file]) to record the specification's design and offset corners"
+    }
+    set corners [dict get $sizing corners]
+    set names {}
+    foreach kind $kinds {
+        if {[catch {dict get $corners $kind} name]} {
+            fail $file "corners {$corners} has no $kind corner; run the sizer again (tclsh ilot.tcl size ... -out [file dirname $file])"
+        }
+        if {$name ni $names} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
 # Return the corners of a limits file picked by name, in the order asked
 proc ::ilot::op::pick_corners {limits_file names} {
     set picked [::ilot::limits::pick $limits_file $names]
@@ -285,6 +307,8 @@ proc ::ilot::op::run_decks {folders jobs} {
 }
 
 # Run the op at each corner and return the report text and the names of failed corners
+#
+# Without names the op runs at the sizing's offset and design corners.
 proc ::ilot::op::run {build names {limits_file ""}} {
     global env
     variable here
@@ -296,9 +320,8 @@ proc ::ilot::op::run {build names {limits_file ""}} {
     if {$limits_file eq ""} {
         set limits_file [file join [file dirname $here] signoff $block.limits.toml]
     }
-    set corners [pick_corners $limits_file $names]
 
-    # Check the block and its netlist
+    # Check the block before picking its corners
     if {![dict exists $sizing cells $block]} {
         fail $sizing_file "no cell for the block $block"
     }
@@ -306,6 +329,14 @@ proc ::ilot::op::run {build names {limits_file ""}} {
     if {[lsort $ports] ne [lsort $bench_ports]} {
         fail $sizing_file "block $block has ports {$ports}, but the op testbench drives {$bench_ports}"
     }
+    set chosen ""
+    if {[llength $names] == 0} {
+        set names [sizing_corners $sizing_file $sizing {offset design}]
+        set chosen " (the sizing's offset and design corners)"
+    }
+    set corners [pick_corners $limits_file $names]
+
+    # Check the netlist and the kit
     set netlist [file join $build xschem $block.spice]
     if {![file isfile $netlist]} {
         fail $netlist "no block netlist (run tclsh ilot.tcl emit xschem $build first)"
@@ -331,7 +362,7 @@ proc ::ilot::op::run {build names {limits_file ""}} {
         lappend folders $folder
     }
     set jobs [expr {min([llength $folders], [processors])}]
-    puts "op: running ngspice at [join $names {, }], $jobs at once"
+    puts "op: running ngspice at [join [lmap corner $corners {dict get $corner name}] {, }]$chosen, $jobs at once"
     flush stdout
     set logs [run_decks $folders $jobs]
 

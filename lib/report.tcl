@@ -2,7 +2,6 @@
 
 namespace eval ::ilot::report {
     variable here [file normalize [file dirname [info script]]]
-    variable corners {tt ss_hot}
     # Each figure's error as {kind tolerance unit}, inclusive at the limit
     variable tolerances {
         gm_pair_ms {relative 0.20 %}
@@ -11,12 +10,15 @@ namespace eval ::ilot::report {
         dvbe_mv {relative 0.05 %}
         core_ua {relative 0.05 %}
     }
-    # Figures of each topology, and the corners at which they are checked
+    # Figures of each topology, and the corners of its sizing at which they are checked
     variable checked {
         folded_cascode {gm_pair_ms gain_db ugb_mhz}
         delta_vbe {dvbe_mv core_ua}
     }
-    variable sensor_corners {tt}
+    variable checked_corners {
+        folded_cascode {offset design}
+        delta_vbe {design}
+    }
     # Hold the simulated UGB to the sizer's UGB without wiring, because the check runs on the schematic.
     # 7 % lies between the committed sizing's -3.9 % and the -10 % of a sizer that leaves the input
     # capacitance out of the load.
@@ -345,12 +347,30 @@ proc ::ilot::report::limits_file {sizing} {
     return [file join [file dirname $here] signoff [dict get $sizing block].limits.toml]
 }
 
+# Return the topology of a sizing, folded_cascode when it names none
+proc ::ilot::report::topology {sizing} {
+    if {[dict exists $sizing topology]} {
+        return [dict get $sizing topology]
+    }
+    return folded_cascode
+}
+
+# Return the corners of a sizing at which its predictions are checked
+proc ::ilot::report::corners_of {sizing_file sizing} {
+    variable checked_corners
+    set topology [topology $sizing]
+    if {![dict exists $checked_corners $topology]} {
+        fail $sizing_file "names the topology '$topology', which the prediction check does not know\
+            (known: [dict keys $checked_corners])"
+    }
+    return [::ilot::op::sizing_corners $sizing_file $sizing [dict get $checked_corners $topology]]
+}
+
 # Simulate the schematic and judge its figures against the predictions
 #
 # Returns a dict of the table text, the failed rows, the rows and the simulated values.
 proc ::ilot::report::check {build} {
     global env
-    variable corners
     variable ac_bench
     set build [file normalize $build]
     set sizing_file [file join $build sizing.tcl]
@@ -359,16 +379,18 @@ proc ::ilot::report::check {build} {
     if {![dict exists $sizing cells $block]} {
         fail $sizing_file "no cell for the block $block"
     }
+    set corners [corners_of $sizing_file $sizing]
     lassign [::ilot::bench::pick_netlist $build $block 1] netlist
     ::ilot::xschem::check_netlist $netlist $sizing $block
     set library [file join $env(PDK_ROOT) [dict get $sizing kit] libs.tech combined sky130.lib.spice]
     if {![file isfile $library]} {
         fail $library "no combined model library in the kit"
     }
-    if {[dict exists $sizing topology] && [dict get $sizing topology] eq "delta_vbe"} {
-        return [check_sensor $build $sizing $netlist $library]
+    if {[topology $sizing] eq "delta_vbe"} {
+        return [check_sensor $build $sizing $netlist $library $corners]
     }
-    puts "report: op and $ac_bench of $block at [join $corners {, }] on [::ilot::bench::shown $netlist] (schematic)"
+    puts "report: op and $ac_bench of $block at [join $corners {, }], the sizing's offset and design corners,\
+        on [::ilot::bench::shown $netlist] (schematic)"
     flush stdout
 
     # Simulate, keeping each missing value as a fault of its row
@@ -423,19 +445,19 @@ print dvbe_mv core_ua
     return [gather $runs {dvbe_mv core_ua}]
 }
 
-# Check a sensor's predicted delta VBE and core current against an op run of its schematic
-proc ::ilot::report::check_sensor {build sizing netlist library} {
-    variable sensor_corners
+# Check a sensor's predicted delta VBE and core current against an op run of its schematic at the given corners
+proc ::ilot::report::check_sensor {build sizing netlist library corners} {
     variable checked
-    puts "report: op of [dict get $sizing block] at [join $sensor_corners {, }] on [::ilot::bench::shown $netlist] (schematic)"
+    puts "report: op of [dict get $sizing block] at [join $corners {, }], the sizing's design corner,\
+        on [::ilot::bench::shown $netlist] (schematic)"
     flush stdout
-    lassign [simulate_sensor $build $sizing $netlist $library $sensor_corners] simulated faults
+    lassign [simulate_sensor $build $sizing $netlist $library $corners] simulated faults
     dict for {corner figures} $faults {
         dict for {figure message} $figures {
             puts "report: no $figure at $corner: $message"
         }
     }
-    set rows [judge_all $sizing $sensor_corners $simulated [dict get $checked delta_vbe]]
+    set rows [judge_all $sizing $corners $simulated [dict get $checked delta_vbe]]
     lassign [table $rows] text failed
     return [dict create text $text failed $failed rows $rows simulated $simulated]
 }
@@ -476,7 +498,7 @@ proc ::ilot::report::main {arguments} {
 proc ::ilot::report::load_writer {build} {
     variable here
     set sizing [::ilot::sizing::read [file join $build sizing.tcl]]
-    if {[dict exists $sizing topology] && [dict get $sizing topology] eq "delta_vbe"} {
+    if {[topology $sizing] eq "delta_vbe"} {
         set writer [file join [file dirname $here] topologies delta_vbe datasheet.tcl]
         set space ::ilot::tsense::datasheet
     } else {

@@ -88,6 +88,9 @@ proc ::ilot::sizing::check {file sizing} {
     if {[dict exists $sizing corners]} {
         check_corners $file [dict get $sizing corners]
     }
+    if {[dict exists $sizing wiring]} {
+        check_wiring $file [dict get $sizing wiring]
+    }
     set earlier {}
     dict for {cell body} [dict get $sizing cells] {
         if {[string first "${prefix}_" $cell] != 0} {
@@ -133,6 +136,21 @@ proc ::ilot::sizing::check_corners {file corners} {
         }
         if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
             fail $file "corners $key '$value' is not a corner name"
+        }
+    }
+}
+
+# Check the wiring that the sizer counted on each named net, and where it came from
+proc ::ilot::sizing::check_wiring {file wiring} {
+    if {[catch {dict size $wiring}] || ![dict exists $wiring source] || ![dict exists $wiring nets]} {
+        fail $file "wiring '$wiring' is not a dict with a source and nets"
+    }
+    if {[catch {dict size [dict get $wiring nets]}]} {
+        fail $file "wiring nets is not a dict"
+    }
+    dict for {net value} [dict get $wiring nets] {
+        if {![string is double -strict $value] || $value < 0 || $value != $value || $value == Inf} {
+            fail $file "wiring of $net '$value' is not a capacitance"
         }
     }
 }

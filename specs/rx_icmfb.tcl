@@ -36,16 +36,15 @@ limit area -max 2000 -unit um2 -stretch
 # Read phase of the boxcar clock
 timing -clock 80e6 -clocks_per_conversion 2 -settle 20e-9 -accuracy 0.005
 
-# Sizing targets, with the wiring that signoff extract finds in the block's layout
+# Sizing targets, with no wiring: the sizer estimates it from its floorplan and make feeds back the extracted wiring
 # The design margin is the floor that every binding row must keep over its own guard
 target design -corner ss_hot -margin 0.02 -finger_width 4
-target pair -l 0.5 -gm_id 14 -min_area 50 -gate_wiring 44e-15 -drain_wiring 83e-15
+target pair -l 0.5 -gm_id 14 -min_area 50
 target tail -l 1.2
 target fold -l 2.0 -gm_id_min 3.5 -gm_id_max 7 -over_tail 1.05
 target pcasc -l 0.8 -gm_id 10
 target ncasc -l 0.5 -gm_id 10
-target mirror -l 1.2 -gm_id 5 -gm_id_min 3.5 -gm_id_max 7 -wiring 43e-15
-target output -wiring 37e-15
+target mirror -l 1.2 -gm_id 5 -gm_id_min 3.5 -gm_id_max 7
 target bias -l 1.2 -unit_current 5e-6 -max_stack 8
 target offset -corner tt -systematic_mv 1 -mismatch_mv 2.2
 target headroom -min 0.1

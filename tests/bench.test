@@ -253,7 +253,7 @@ test bench-4.4 {options read brace words from a shell and refuse bad counts} -bo
     }
     lappend results [message_of {::ilot::bench::options {b -mc}}]
     set results
-} -result {{tt ss} {} 1 {-mc takes 0 or 2 to 9999 samples (a sigma needs two), not '1'} {-mc takes 0 or 2 to 9999 samples (a sigma needs two), not '-2'} {-seed takes an integer from 0 to 99999, not 'x'} {-seed takes an integer from 0 to 99999, not '100000'} {-jobs takes a positive integer, not '0'} {-mc needs a value; usage: tclsh ilot.tcl bench build/B -corners {tt ss ff} -mc N -seed S ?-limits FILE? ?-benches {ac cmstep noise offset}? ?-jobs N? ?-schematic?}}
+} -result {{tt ss} {} 1 {-mc takes 0 or 2 to 9999 samples (a sigma needs two), not '1'} {-mc takes 0 or 2 to 9999 samples (a sigma needs two), not '-2'} {-seed takes an integer from 0 to 99999, not 'x'} {-seed takes an integer from 0 to 99999, not '100000'} {-jobs takes a positive integer, not '0'} {-mc needs a value; usage: tclsh ilot.tcl bench build/B ?-corners {every corner of the limits file}? -mc N -seed S ?-limits FILE? ?-benches {ac cmstep noise offset}? ?-jobs N? ?-schematic?}}
 
 test bench-4.5 {the extracted netlist beside the build is taken unless -schematic asks otherwise} -body {
     set base [makeDirectory netlists]
@@ -470,6 +470,18 @@ test bench-5.12 {a run that fails leaves no summary, and a run on the extracted 
     real_ngspice
     file delete -force [file join [temporaryDirectory] extracted]
 } -result {1 {} {extracted layout} extracted 0 {} {ac.gain_db ac.idd_ua}}
+
+test bench-5.13 {without -corners the run takes every corner of the limits file, in its order} -body {
+    set every [make_build bench_every]
+    fake_ngspice [list noise/* [good noise]]
+    lassign [bench_run [list $every -benches noise -limits $limits]] status result
+    set summary [read_summary [file join $every bench summary.json]]
+    list $status [dict get $summary corners] [lsort [glob -tails -directory [file join $every bench noise] *]] \
+        [string match "tclsh ilot.tcl bench */bench_every -mc 0 -seed 0 -limits tests/cases/bench/bench.limits.toml -benches {noise}" \
+            [dict get $summary command]]
+} -cleanup {
+    real_ngspice
+} -result {0 {tt ss_hot ss_cold ff_hot ff_cold} {ff_cold ff_hot ss_cold ss_hot tt} 1}
 
 puts "judging a row over samples in a run without samples, and keeping the summary of a run with samples"
 

@@ -28,6 +28,13 @@ test cli-1.4 {report on a missing build fails naming its sizing file} -body {
     ilot report build/absent -check
 } -match glob -result {1 {ilot: *build/absent/sizing.tcl: no such sizing file}}
 
+test cli-1.5 {the usage of op and bench gives -corners as optional, with its default, and names no fixed corner or block} -body {
+    lassign [ilot help] status output
+    set lines [lsearch -all -inline -regexp [split $output \n] {^  tclsh ilot\.tcl (op|bench|report|check) }]
+    list $status [llength $lines] [lsearch -all -inline -regexp $lines {\mtt\M|ss_hot|rx_icmfb}] [lindex $lines end-2] \
+        [string match "* bench build/B ?-corners {every corner of the limits file}? *" [lindex $lines end-1]]
+} -result {0 4 {} {  tclsh ilot.tcl op build/B ?-corners {the sizing's offset and design corners}? ?-limits signoff/B.limits.toml?} 1}
+
 test cli-2.1 {check sizing passes the pair case} -body {
     lindex [ilot check sizing $case] 0
 } -result 0
@@ -62,13 +69,14 @@ test cli-3.3 {size with a missing specification fails naming it} -body {
 
 puts "sizing a specification that no candidate meets"
 
-test cli-3.4 {a specification that no candidate meets fails with the rows in conflict and writes no sizing file} -body {
+test cli-3.4 {a supply row that leaves no tail empties every tail axis, names both currents and writes no sizing file} -body {
     set out [makeDirectory unmeetable_build]
     lassign [ilot size ota -spec [file join $root tests cases ota unmeetable.tcl] -topology folded_cascode -out $out] status output
-    list $status [regexp {0 of 4 candidates pass the screen} $output] \
-        [regexp {the rows in conflict, with the best figure each reached:(\n  [^\n]*)*\n  supply_current: best 2[0-9.]+ uA against <= 142.5 uA} $output] \
+    list $status [regexp {0 of 0 candidates pass the screen} $output] \
+        [llength [regexp -all -inline {the tail axis is empty, because the settling and UGB rows need a tail of [0-9.]+ uA, which draws [0-9.]+ uA of supply, while the supply row allows 142.5 uA and so a tail of about [0-9.]+ uA} $output]] \
+        [regexp {no candidate was screened, because every tail axis is empty} $output] \
         [file exists [file join $out sizing.tcl]] [lindex [split $output \n] end]
-} -result {1 1 1 0 {ilot: the sizing of rx_icmfb fails its checks, so no sizing file was written}}
+} -result {1 1 2 1 0 {ilot: the sizing of rx_icmfb fails its checks, so no sizing file was written}}
 
 # Return a copy of the project's code, specifications and limits in a fresh scratch folder, so its runs stay out of build/
 set copies 0

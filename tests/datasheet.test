@@ -122,6 +122,15 @@ test datasheet-1.8 {a values.csv of another run than report.json fails} -body {
         [expr {$text eq $previous}]
 } -result {1 1}
 
+test datasheet-1.9 {a sizing file without corners fails naming it and keeps the previous datasheet} -body {
+    set tree [make_tree no_corners report.json values.csv]
+    set file [file join $tree build rx_icmfb sizing.tcl]
+    spill $file [string map {"corners {design ss_hot offset tt} " ""} [slurp $file]]
+    lassign [write_tree $tree] message text
+    list [string match "*/no_corners/build/rx_icmfb/sizing.tcl: has no corners entry, so an older sizer wrote it;\
+        run the sizer again *" $message] [expr {$text eq $previous}]
+} -result {1 1}
+
 puts "picking the worst value and its margin"
 
 set rows {
@@ -181,7 +190,7 @@ puts "checking the prediction table and its UGB against a hand calculation"
 
 test datasheet-3.1 {the predicted UGB at tt is gm over 2 pi times about 1.2 pF with wiring and 1.14 pF without, within 25 %} -body {
     set sizing [::ilot::sizing::read $block_file]
-    set table [::ilot::datasheet::prediction_table $sizing {}]
+    set table [::ilot::datasheet::prediction_table $sizing [::ilot::report::corners_of $block_file $sizing] {}]
     set line [lsearch -inline [split $table \n] "| tt |*"]
     lassign [lmap cell [split [string trim $line |] |] {string trim $cell}] corner gm_ms gain_db ugb_mhz ugb_schematic_mhz
 
@@ -197,7 +206,7 @@ test datasheet-3.1 {the predicted UGB at tt is gm over 2 pi times about 1.2 pF w
 test datasheet-3.2 {the prediction table gives each simulated value with its difference} -body {
     set sizing [::ilot::sizing::read $block_file]
     set checked {tt {gm_pair_ms 0.94094 gain_db 64.45 ugb_mhz 109.6} ss_hot {gm_pair_ms 0.7201 gain_db 58.39}}
-    set lines [split [::ilot::datasheet::prediction_table $sizing $checked] \n]
+    set lines [split [::ilot::datasheet::prediction_table $sizing [::ilot::report::corners_of $block_file $sizing] $checked] \n]
     lrange $lines 2 7
 } -result {{| tt | Pair gm (mS) | 0.8554 | 0.9409 | +10.0 % |} {| tt | DC gain (dB) | 63.45 | 64.45 | +1.00 dB |}\
     {| tt | UGB, schematic without wiring (MHz) | 114 | 109.6 | -3.9 % |} {| ss_hot | Pair gm (mS) | 0.7201 | 0.7201 | +0.0 % |}\
@@ -205,17 +214,17 @@ test datasheet-3.2 {the prediction table gives each simulated value with its dif
 
 test datasheet-3.3 {the table of predictions alone gives the UGB with and without wiring} -body {
     set sizing [::ilot::sizing::read $block_file]
-    lrange [split [::ilot::datasheet::prediction_table $sizing {}] \n] 0 3
+    lrange [split [::ilot::datasheet::prediction_table $sizing [::ilot::report::corners_of $block_file $sizing] {}] \n] 0 3
 } -result {{| Corner | Pair gm (mS) | DC gain (dB) | UGB with wiring (MHz) | UGB without wiring (MHz) |} |---|---|---|---|---|\
     {| tt | 0.8554 | 63.45 | 103.6 | 114 |} {| ss_hot | 0.7201 | 60.39 | 87.22 | 95.87 |}}
 
 test datasheet-3.4 {the compared UGB row takes the prediction without wiring, whichever is larger, and none when it is missing} -body {
     set sizing {predictions {tt {ugb_mhz 50 ugb_schematic_mhz 100} ss_hot {ugb_mhz 100 ugb_schematic_mhz 50}}}
     set checked {tt {ugb_mhz 100} ss_hot {ugb_mhz 100}}
-    set both [lsearch -all -inline [split [::ilot::datasheet::prediction_table $sizing $checked] \n] "*UGB*"]
+    set both [lsearch -all -inline [split [::ilot::datasheet::prediction_table $sizing {tt ss_hot} $checked] \n] "*UGB*"]
     set old {predictions {tt {ugb_mhz 103.6} ss_hot {ugb_mhz 87.22 ugb_schematic_mhz 95.87MHz}}}
-    set missing [lsearch -all -inline [split [::ilot::datasheet::prediction_table $old $checked] \n] "*UGB*"]
-    concat $both $missing [lrange [split [::ilot::datasheet::prediction_table $old {}] \n] 2 3]
+    set missing [lsearch -all -inline [split [::ilot::datasheet::prediction_table $old {tt ss_hot} $checked] \n] "*UGB*"]
+    concat $both $missing [lrange [split [::ilot::datasheet::prediction_table $old {tt ss_hot} {}] \n] 2 3]
 } -result {{| tt | UGB, schematic without wiring (MHz) | 100 | 100 | +0.0 % |}\
     {| ss_hot | UGB, schematic without wiring (MHz) | 50 | 100 | +100.0 % |}\
     {| tt | UGB, schematic without wiring (MHz) | none | 100 | – |}\
@@ -254,7 +263,7 @@ test datasheet-4.4 {the gm/ID plot from the lookup tables is a PNG under 100 kB}
         set table [::ilot::lut::load [file join $root luts] nfet_g5v0d10v5 4 $process $temp]
         dict set curves $corner [::ilot::datasheet::write_curve [file join $folder $corner.dat] $table 0.5 2.06 0.74]
     }
-    set image [::ilot::datasheet::plot_gm_id [file join $folder gm_id.png] $curves {0.42 18.3} "gm/ID"]
+    set image [::ilot::datasheet::plot_gm_id [file join $folder gm_id.png] $curves {0.42 18.3} tt "gm/ID"]
     small_png $image
 } -result 1
 
@@ -444,7 +453,7 @@ set check_head "# Written by: tclsh ilot.tcl check model build/rx_icmfb\n# verdi
 test datasheet-7.1 {the Views section gives the model check's rows at tt and ss_hot only} -body {
     set build [file join [makeDirectory views_good] rx_icmfb]
     place_check $build "${check_head}UGB\ttt\t100.7\t100.4\tMHz\t-0.28 %\t5 %\tPASS\nUGB\tss_hot\t84.52\t84.27\tMHz\t-0.30 %\t5 %\tPASS\nUGB\tff_cold\t111.8\t111.4\tMHz\t-0.37 %\t5 %\tPASS\n"
-    set lines [split [::ilot::datasheet::views_section $build rx_icmfb signoff] \n]
+    set lines [split [::ilot::datasheet::views_section $build rx_icmfb signoff {tt ss_hot}] \n]
     list [llength [lsearch -all -glob $lines "| UGB |*"]] [expr {[lsearch -exact $lines "| UGB | ss_hot | 84.52 | 84.27 | MHz | -0.30 % | 5 % | PASS |"] >= 0}] \
         [llength [lsearch -all -glob $lines "*ff_cold*"]] [llength [lsearch -all -glob $lines "Ndut vdd vss ibias inp inn out rx_icmfb_model"]]
 } -result {2 1 0 1}
@@ -452,17 +461,27 @@ test datasheet-7.1 {the Views section gives the model check's rows at tt and ss_
 test datasheet-7.2 {without a model check a sign-off datasheet fails and a bench datasheet says so} -body {
     set build [file join [makeDirectory views_none] rx_icmfb]
     file mkdir $build
-    list [message_of {::ilot::datasheet::views_section $build rx_icmfb signoff}] \
-        [string match "*has not been checked in this build*" [::ilot::datasheet::views_section $build rx_icmfb bench]]
+    list [message_of {::ilot::datasheet::views_section $build rx_icmfb signoff {tt ss_hot}}] \
+        [string match "*has not been checked in this build*" [::ilot::datasheet::views_section $build rx_icmfb bench {tt ss_hot}]]
 } -match glob -result {{*check.tsv: no model check of this build (run tclsh ilot.tcl check model *)} 1}
 
 test datasheet-7.3 {a model check table with a short row or without its verdict fails} -body {
     set build [file join [makeDirectory views_bad] rx_icmfb]
     place_check $build "${check_head}UGB\ttt\t100.7\n"
-    set short [message_of {::ilot::datasheet::views_section $build rx_icmfb signoff}]
+    set short [message_of {::ilot::datasheet::views_section $build rx_icmfb signoff {tt ss_hot}}]
     place_check $build [string map {"# verdict: PASS\n" ""} "${check_head}UGB\ttt\t100.7\t100.4\tMHz\t-0.28 %\t5 %\tPASS\n"]
-    list $short [message_of {::ilot::datasheet::views_section $build rx_icmfb signoff}]
+    list $short [message_of {::ilot::datasheet::views_section $build rx_icmfb signoff {tt ss_hot}}]
 } -match glob -result {{*check.tsv: line 4 is not a row of eight columns: UGB	tt	100.7} {*check.tsv: has no verdict line}}
+
+test datasheet-7.4 {the Views section takes the rows of the corners it is given, in either order} -body {
+    set build [file join [makeDirectory views_corners] rx_icmfb]
+    place_check $build "${check_head}UGB\ttt\t100.7\t100.4\tMHz\t-0.28 %\t5 %\tPASS\nUGB\tss_hot\t84.52\t84.27\tMHz\t-0.30 %\t5 %\tPASS\nUGB\tff_cold\t111.8\t111.4\tMHz\t-0.37 %\t5 %\tPASS\n"
+    lmap corners {{ff_cold ss_hot} {ss_hot ff_cold}} {
+        set text [::ilot::datasheet::views_section $build rx_icmfb signoff $corners]
+        list [lmap line [lsearch -all -inline [split $text \n] "| UGB |*"] {lindex [split $line |] 2}] \
+            [regexp {these are its rows at (\S+ and \S+)\.} $text -> named] $named
+    }
+} -result {{{{ ss_hot } { ff_cold }} 1 {ff_cold and ss_hot}} {{{ ss_hot } { ff_cold }} 1 {ss_hot and ff_cold}}}
 
 puts "writing a whole datasheet of the case sizing on its schematic (op, two ac runs and one cmstep run)"
 
@@ -497,8 +516,11 @@ test datasheet-5.1 {the writer replaces the datasheet, with its tables and four 
         [string match "*come from the bench command's last run*" $text] \
         $plots $small [expr {abs($table / $op - 1) < 0.05}] \
         [expr {[lsearch -exact $lines "| UGB | tt | 100.7 | 100.4 | MHz | -0.28 % | 5 % | PASS |"] > [lsearch -exact $lines "## Views"]}] \
-        [expr {$page eq [file join $tree doc datasheets rx_icmfb.md]}] [file exists [file join $build datasheet.md]]
-} -result {1 1 1 1 1 1 {rx_icmfb_cmstep.png rx_icmfb_gm_id.png rx_icmfb_loop.png rx_icmfb_offset.png} {1 1 1 1} 1 1 1 0}
+        [expr {$page eq [file join $tree doc datasheets rx_icmfb.md]}] [file exists [file join $build datasheet.md]] \
+        [lsearch -inline $lines "| Device | Type | Role *"] \
+        [string match "*(`*/xschem/rx_icmfb.spice`), at tt, the offset corner of the specification, and ss_hot, its design corner.*" $text]
+} -result {1 1 1 1 1 1 {rx_icmfb_cmstep.png rx_icmfb_gm_id.png rx_icmfb_loop.png rx_icmfb_offset.png} {1 1 1 1} 1 1 1 0\
+    {| Device | Type | Role | W (µm) | L (µm) | Fingers | gm/ID at tt (1/V) | Region at tt |} 1}
 
 puts "writing the datasheet of the same build again from a bench summary alone, on a fake ngspice"
 
@@ -577,7 +599,7 @@ proc fake_report_ngspice {build} {
     append script "op/ss_hot) [op_lines $build 7.3e-04] ;;\n"
     append script "ac/tt) cp '[file join $::cases loop_tt.dat]' loop.dat; echo 'gain_db = 64.87'; echo 'ugb_mhz = 109.6'; echo 'pm_deg = 70.29' ;;\n"
     append script "ac/ss_hot) cp '[file join $::cases loop_ss_hot.dat]' loop.dat; echo 'gain_db = 62.13'; echo 'ugb_mhz = 92.6'; echo 'pm_deg = 70.5' ;;\n"
-    append script "cmstep/tt) cp '[file join $::cases cmstep.dat]' cmstep.dat; echo 'read1_ns = 14.08'; echo 'read2_ns = 14.87';\
+    append script "cmstep/*) cp '[file join $::cases cmstep.dat]' cmstep.dat; echo 'read1_ns = 14.08'; echo 'read2_ns = 14.87';\
         echo 'settled1 = 1.908e-08'; echo 'settled2 = 4.487e-08'; echo 'band = 0.00075' ;;\n"
     append script "*) exit 3 ;;\nesac\n"
     spill [file join $bin ngspice] $script
@@ -607,5 +629,44 @@ test datasheet-5.3 {tclsh ilot.tcl report after a bench run writes build/B/datas
 } -cleanup {
     set env(PATH) $saved_path
 } -result {0 1 1 1 1}
+
+puts "running the report command on a build whose offset corner is ss_hot and design corner tt (op at ss_hot with ngspice)"
+
+test datasheet-5.4 {the typical tables follow the sizing's offset corner and the loop gain both corners, each named} -setup {
+    set tree [makeDirectory swapped]
+    set build [file join $tree build rx_icmfb]
+    file mkdir $build [file join $tree doc datasheets]
+    spill [file join $build sizing.tcl] \
+        [string map {"corners {design ss_hot offset tt}" "corners {design tt offset ss_hot}"} [slurp $block_file]]
+    ::ilot::xschem::emit $build
+    place_summary $tree bench_summary.json
+    ::ilot::op::run $build {ss_hot}
+
+    # Stand in for the bench command's 40 offset samples at ss_hot
+    set netlist [file join $build xschem rx_icmfb.spice]
+    set csv "bench,run,corner,seed,figure,value\n"
+    for {set index 1} {$index <= 40} {incr index} {
+        append csv "offset,ss_hot_s$index,ss_hot,[expr {110000 + $index}],vos_mv,[format %.3f [expr {2.0 * sin(1.7 * $index) - 0.5}]]\n"
+    }
+    file mkdir [file join $build bench offset ss_hot_s1]
+    spill [file join $build bench offset ss_hot_s1 bench.spice] "* offset at ss_hot_s1\n.include $netlist\n.end\n"
+    spill [file join $build bench values.csv] $csv
+    fake_report_ngspice $build
+} -body {
+    set status [catch {exec [info nameofexecutable] [file join $root ilot.tcl] report $build 2>@1} output]
+    set text [slurp [file join $build datasheet.md]]
+    set lines [split $text \n]
+    list $status \
+        [string match "*report: op and ac of rx_icmfb at ss_hot, tt, the sizing's offset and design corners, on *" $output] \
+        [lsearch -inline $lines "| Device | Type | Role *"] \
+        [string match "*At ss_hot the op run of the schematic gives*" $text] \
+        [string match "*(`*/xschem/rx_icmfb.spice`), at ss_hot, the offset corner of the specification, and tt, its design corner.*" $text] \
+        [string match "*the two reads of the read phase at ss_hot on the same netlist*" $text] \
+        [string match "*The 40 mismatch samples at ss_hot (seeds 110001 to 110040)*" $text] \
+        [expr {[lsearch $lines "| ss_hot | Pair gm (mS) |*"] < [lsearch $lines "| tt | Pair gm (mS) |*"]}] \
+        [regexp -line {^\| `vdd` \| supply \| supply, [0-9.]+ V at ss_hot \|$} $text]
+} -cleanup {
+    set env(PATH) $saved_path
+} -result {0 1 {| Device | Type | Role | W (µm) | L (µm) | Fingers | gm/ID at ss_hot (1/V) | Region at ss_hot |} 1 1 1 1 1 1}
 
 finish

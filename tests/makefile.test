@@ -10,7 +10,7 @@ set text [slurp [file join $root specs rx_icmfb.tcl]]
 set text [string map {"prefix rx\n" "prefix aux\n" "block rx_icmfb\n" "block aux_icmfb\n"} $text]
 
 # Search only the receive chip's chosen candidate, to keep the test short
-set text [regsub -line {^search .*$} $text {search -pair_l {0.5} -pair_gm_id {12} -fold_l {2.0} -unit_current {5e-6} -tail_scale {1.05} -full 1}]
+set text [regsub -line {^search .*$} $text {search -pair_l {0.5} -pair_gm_id {12} -fold_l {2.0} -unit_current {5e-6} -full 1}]
 spill [file join $tree specs aux_icmfb.tcl] "# ICMFB OTA of a third chip, copied from the receive chip's for the Makefile's test\n[string range $text [string first \n $text] end]"
 set limits [string map {rx_icmfb.area_um2 aux_icmfb.area_um2} [slurp [file join $root signoff rx_icmfb.limits.toml]]]
 spill [file join $tree signoff aux_icmfb.limits.toml] $limits
@@ -31,7 +31,7 @@ test makefile-1.1 {make with no target plans every step of the third block, with
         {ilot_layout.tcl build/aux_icmfb}
         {tclsh ilot.tcl check guard_ring build/aux_icmfb}
         {tclsh ilot.tcl check pins build/aux_icmfb}
-        {tclsh ilot.tcl op build/aux_icmfb -corners 'tt ss_hot'}
+        {tclsh ilot.tcl op build/aux_icmfb}
         {tclsh ilot.tcl report build/aux_icmfb -check}
     } {
         if {[string first $step $output] < 0} {

@@ -189,7 +189,7 @@ file copy $hand_file [file join $build sizing.tcl]
 
 test op-5.1 {a corner that the limits file lacks fails} -body {
     message_of {::ilot::op::run $build {tt nokit_hot}}
-} -match glob -result {*rx_icmfb.limits.toml: no corner or process named 'nokit_hot' (corners: tt ss_hot ss_cold ff_hot ff_cold; processes: tt ss ff)}
+} -match glob -result {*rx_icmfb.limits.toml: no corner or process named 'nokit_hot' (corners: tt ss_hot ss_cold ff_hot ff_cold sf_cold fs_hot; processes: tt ss ff sf fs)}
 
 test op-5.2 {ngspice exiting with failure fails the run} -body {
     fake_ngspice "echo 'Error: something broke'; exit 3"
@@ -245,5 +245,63 @@ test op-6.2 {the deck has the corner, the block, the bench sources and unity fee
     }
     set report
 } -result {1 1 1 1 1 1 1 1 1 1}
+
+puts "running the op at the sizing's corners when -corners is not given (fake ngspice)"
+
+# Run ilot.tcl and return its exit status and output
+proc ilot {args} {
+    set status [catch {exec [info nameofexecutable] [file join $::root ilot.tcl] {*}$args 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    return [list $status $output]
+}
+
+# Make a build of the hand case with the given corners and its netlist, and return it
+#
+# An empty corners leaves the entry out, as an older sizer wrote it.
+proc build_at {name corners} {
+    set build [makeDirectory $name]
+    set sizing $::hand
+    dict unset sizing corners
+    if {$corners ne ""} {
+        dict set sizing corners $corners
+    }
+    ::ilot::sizing::write [file join $build sizing.tcl] $sizing "rx_icmfb hand case with the corners {$corners}"
+    ::ilot::xschem::emit $build
+    return $build
+}
+
+test op-7.1 {op without -corners runs the sizing's offset and design corners, offset first, in either order} -setup {
+    fake_ngspice "exit 0"
+} -body {
+    lmap {name corners} {op_tt_offset {design ss_hot offset tt} op_ff_offset {design tt offset ff_cold}} {
+        set build [build_at $name $corners]
+        lassign [ilot op $build] status output
+        list $status [lindex [split $output \n] 0] [lsort [glob -tails -directory [file join $build op] *]]
+    }
+} -cleanup {
+    real_ngspice
+} -match glob -result {{1 {op: running ngspice at tt, ss_hot (the sizing's offset and design corners), * at once} {ss_hot tt}}\
+    {1 {op: running ngspice at ff_cold, tt (the sizing's offset and design corners), * at once} {ff_cold tt}}}
+
+test op-7.2 {op without -corners on a sizing written before the corners fails naming it, before any run} -setup {
+    fake_ngspice "exit 0"
+} -body {
+    set build [build_at op_old ""]
+    lassign [ilot op $build] status output
+    list $status [file exists [file join $build op]] $output
+} -cleanup {
+    real_ngspice
+} -match glob -result {1 0 {ilot: */op_old/sizing.tcl: has no corners entry, so an older sizer wrote it; run the sizer again *}}
+
+test op-7.3 {-corners still names the corners, and an empty -corners or no build fails with the usage} -setup {
+    fake_ngspice "exit 0"
+} -body {
+    set build [file join [temporaryDirectory] op_tt_offset]
+    set usage "ilot: usage: tclsh ilot.tcl op build/B ?-corners {the sizing's offset and design corners}? ?-limits signoff/B.limits.toml?"
+    list [lindex [split [lindex [ilot op $build -corners ff_hot] 1] \n] 0] \
+        [expr {[ilot op $build -corners] eq [list 1 $usage]}] [expr {[ilot op -corners tt] eq [list 1 $usage]}]
+} -cleanup {
+    real_ngspice
+} -match glob -result {{op: running ngspice at ff_hot, * at once} 1 1}
 
 finish

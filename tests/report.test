@@ -363,6 +363,58 @@ test report-6.7 {the command exits 1 on a sizing written before ugb_schematic_mh
     real_ngspice
 } -match glob -result {1 2 {ilot: prediction check of */report_old/sizing.tcl failed (ugb_mhz at tt, ugb_mhz at ss_hot)}}
 
+# Write the block's sizing into a copy of its schematic's build, with the given corners, and return the copy
+#
+# An empty corners leaves the entry out, as an older sizer wrote it. The predictions at fs_hot are those at ss_hot.
+proc build_at {name corners} {
+    set copy [makeDirectory $name]
+    file copy -force [file join $::build xschem] $copy
+    set sizing $::sizing
+    dict set sizing predictions fs_hot [dict get $sizing predictions ss_hot]
+    if {$corners eq ""} {
+        dict unset sizing corners
+    } else {
+        dict set sizing corners $corners
+    }
+    ::ilot::sizing::write [file join $copy sizing.tcl] $sizing "rx_icmfb with the corners {$corners}"
+    return $copy
+}
+
+test report-6.8 {the check runs at the sizing's offset and design corners, offset first, whichever they are} -setup {
+    fake_ngspice [list op/* [op_output 8.0e-04] ac/tt {echo 'gain_db = 64.8'; echo 'ugb_mhz = 110'} \
+        ac/fs_hot {echo 'gain_db = 61.2'; echo 'ugb_mhz = 92'}]
+} -body {
+    lmap {name corners} {report_tt_offset {design fs_hot offset tt} report_fs_hot_offset {design tt offset fs_hot}} {
+        set copy [build_at $name $corners]
+        set result [::ilot::report::check $copy]
+        list [lmap row [lrange [dict get $result rows] 0 1] {dict get $row corner}] [llength [dict get $result rows]] \
+            [dict get $result simulated fs_hot gain_db] [lsort [glob -tails -directory [file join $copy report] */*]]
+    }
+} -cleanup {
+    real_ngspice
+} -result {{{tt fs_hot} 6 61.2 {ac/fs_hot ac/tt op/fs_hot op/tt}} {{fs_hot tt} 6 61.2 {ac/fs_hot ac/tt op/fs_hot op/tt}}}
+
+test report-6.9 {a sizing file without corners fails naming it, before any run} -setup {
+    fake_ngspice {* {exit 0}}
+} -body {
+    set copy [build_at report_no_corners ""]
+    lassign [ilot report $copy -check] status output
+    list $status [file exists [file join $copy report]] $output
+} -cleanup {
+    real_ngspice
+} -match glob -result {1 0 {ilot: */report_no_corners/sizing.tcl: has no corners entry, so an older sizer wrote it; run the sizer again\
+    (tclsh ilot.tcl size ... -out */report_no_corners) to record the specification's design and offset corners}}
+
+test report-6.10 {an OTA sizing without an offset corner, or with a corner that the limits file lacks, fails naming the file} -setup {
+    fake_ngspice {* {exit 0}}
+} -body {
+    list [catch {::ilot::report::check [build_at report_no_offset {design ss_hot}]} first] $first \
+        [catch {::ilot::report::check [build_at report_unknown {design nokit_hot offset tt}]} second] $second
+} -cleanup {
+    real_ngspice
+} -match glob -result {1 {*/report_no_offset/sizing.tcl: corners {design ss_hot} has no offset corner; run the sizer again *}\
+    1 {*/signoff/rx_icmfb.limits.toml: no corner or process named 'nokit_hot' *}}
+
 test report-7.1 {the check passes on the block's schematic at tt and ss_hot} -body {
     lassign [ilot report $build -check] status output
     puts $output
@@ -509,5 +561,30 @@ test report-9.7 {the command exits 1 when the core current is 6 % off} -setup {
 } -cleanup {
     real_ngspice
 } -match glob -result {1 {ilot: prediction check of */report_sensor/sizing.tcl failed (core_ua at tt)}}
+
+test report-9.8 {the sensor's check runs at its design corner, ss here, and fails without corners} -setup {
+    fake_ngspice {op/ss {echo 'dvbe_mv = 57.2'; echo 'core_ua = 1.49'}}
+} -body {
+    set outcomes {}
+    foreach {name corners} {report_sensor_ss {design ss} report_sensor_old {}} {
+        set copy [makeDirectory $name]
+        file copy -force [file join $sensor_build xschem] $copy
+        set sizing $sensor_sizing
+        dict set sizing predictions ss [dict get $sizing predictions tt]
+        dict unset sizing corners
+        if {$corners ne ""} {
+            dict set sizing corners $corners
+        }
+        ::ilot::sizing::write [file join $copy sizing.tcl] $sizing "probe_tsense with the corners {$corners}"
+        if {[catch {::ilot::report::check $copy} result]} {
+            lappend outcomes $result
+        } else {
+            lappend outcomes [lmap row [dict get $result rows] {list [dict get $row figure] [dict get $row corner] [dict get $row pass]}]
+        }
+    }
+    set outcomes
+} -cleanup {
+    real_ngspice
+} -match glob -result {{{dvbe_mv ss 1} {core_ua ss 1}} {*/report_sensor_old/sizing.tcl: has no corners entry, so an older sizer wrote it; run the sizer again *}}
 
 finish

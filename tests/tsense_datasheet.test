@@ -139,6 +139,15 @@ test tsense_datasheet-1.6 {the report command fails at once in one line naming r
         [expr {[slurp [file join $tree doc datasheets probe_tsense.md]] eq $previous}]
 } -result {1 1 1 1}
 
+test tsense_datasheet-1.7 {a sizing file without corners fails naming it and keeps the previous datasheet} -body {
+    set tree [make_tree no_corners report.json values.csv]
+    set file [file join $tree build probe_tsense sizing.tcl]
+    spill $file [string map {"corners {design tt} " ""} [slurp $file]]
+    lassign [write_tree $tree] message text
+    list [string match "*/no_corners/build/probe_tsense/sizing.tcl: has no corners entry, so an older sizer wrote it;\
+        run the sizer again *" $message] [expr {$text eq $previous}]
+} -result {1 1}
+
 puts "reading the mismatch samples"
 
 test tsense_datasheet-2.1 {the samples' mean and 3 sigma agree with a hand calculation} -body {
@@ -222,5 +231,21 @@ test tsense_datasheet-4.4 {once the sensor has a layout, a sign-off run of its s
     */laid_out/build/signoff/probe_tsense, and left */laid_out/doc/datasheets/probe_tsense.md as it was, because the sign-off run\
     judged its rows on the schematic, not on the extracted layout alone\n" \
     -result {{no error} 1 1 {probe_tsense_error.png probe_tsense_mismatch.png}}
+
+test tsense_datasheet-4.5 {a sensor designed at ss names ss in its ports, design and predictions} -setup {
+    fake_ngspice
+} -body {
+    set tree [make_tree design_ss report.json values.csv]
+    set file [file join $tree build probe_tsense sizing.tcl]
+    spill $file [string map [list "corners {design tt}" "corners {design ss}" "predictions \{tt " "predictions \{ss "] [slurp $file]]
+    set message [message_of {::ilot::tsense::datasheet::write [file join $tree build probe_tsense] $tree \
+        {ss {dvbe_mv 57.15 core_ua 1.503}}}]
+    set text [slurp [file join $tree doc datasheets probe_tsense.md]]
+    list $message [regexp -line {^\| `vdd` \| supply \| supply, [0-9.]+ V at ss \|$} $text] \
+        [string match "* µA at ss and 27 °C with a ΔVBE of *" $text] [string match "*an operating point of the schematic at ss, the design corner, and 27 °C*" $text] \
+        [string match "*Error after the trim at tt, ss and ff*" $text]
+} -cleanup {
+    real_ngspice
+} -result {{no error} 1 1 1 1}
 
 finish

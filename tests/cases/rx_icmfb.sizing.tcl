@@ -5,6 +5,7 @@ set sizing {
     prefix rx
     block rx_icmfb
     ports {vdd vss ibias inp inn out}
+    corners {design ss_hot offset tt}
     cells {
         rx_icmfb_pair {
             ports {inp inn dp dn tail vss}

@@ -3,8 +3,6 @@
 namespace eval ::ilot::tsense::datasheet {
     variable here [file normalize [file dirname [info script]]]
     variable project [file dirname [file dirname $here]]
-    variable typical tt
-    variable corners {tt ss ff}
     variable sweep_bench sweep
     # A row's figure in the report is spec.NAME on the layout or spec.NAME.schematic on the schematic
     variable figure_suffixes {{} .schematic}
@@ -12,9 +10,9 @@ namespace eval ::ilot::tsense::datasheet {
     variable sweep_columns {temp_up error_up temp_down error_down}
     variable supply_header {corner T/C ngspice/uA {card R/kohm} {with card/uA}}
 
-    # Port directions and functions, with @name@ filled in from the sizing and the tt corner
+    # Port directions and functions, with @name@ filled in from the sizing and its design corner
     variable ports {
-        vdd {supply "supply, @vdd@ at tt"}
+        vdd {supply "supply, @vdd@ at @corner@"}
         vss {supply "ground, substrate and the PNP collectors and bases"}
         ve1 {output "emitter of the single PNP unit"}
         ve8 {output "emitter of the @ratio@ parallel PNP units, at the foot of the core resistor"}
@@ -229,13 +227,12 @@ proc ::ilot::tsense::datasheet::read_results {build} {
 
 # Sweep runs
 
-# Run the sweep deck once a corner, each in its own folder, and return each run with its figures
+# Run the sweep deck at every corner of the limits file, each in its own folder, and return each run with its figures
 proc ::ilot::tsense::datasheet::simulate {build sizing netlist library limits_file} {
-    variable corners
     variable sweep_bench
     variable sweep_columns
     set block [dict get $sizing block]
-    set picked [::ilot::bench::pick_corners $limits_file $corners]
+    set picked [::ilot::bench::pick_corners $limits_file [lmap corner [::ilot::limits::corners $limits_file] {dict get $corner name}]]
     set corner_params {vdd}
     foreach corner $picked {
         if {[dict exists $corner params]} {
@@ -431,11 +428,11 @@ proc ::ilot::tsense::datasheet::pnp_cell {device} {
     return "sky130_fd_pr__[dict get $device type]_$size"
 }
 
-# Return the paragraphs of the design, from the sizing and the sizer's log
-proc ::ilot::tsense::datasheet::design_text {sizing file log} {
+# Return the paragraphs of the design, from the sizing, its design corner and the sizer's log
+proc ::ilot::tsense::datasheet::design_text {sizing file design log} {
     set block [dict get $sizing block]
     set readout [dict get $sizing readout]
-    set predicted [dict get $sizing predictions tt]
+    set predicted [dict get $sizing predictions $design]
     set single [device_of $sizing $file core_pnp]
     set parallel $single
     dict for {name device} [dict get $sizing cells $block devices] {
@@ -460,7 +457,7 @@ proc ::ilot::tsense::datasheet::design_text {sizing file log} {
         [number [dict get $resistor w]] µm wide and [number [dict get $resistor l]] µm long\
         ([number [dict get $log resistance_kohm]] kΩ), and lies in series with the [dict get $parallel m] units.\
         The core current is therefore ΔVBE over R, which the sizer puts at [number [dict get $predicted core_ua]] µA\
-        at tt and [number [dict get $predicted temp_c]] °C with a ΔVBE of [number [dict get $predicted dvbe_mv]] mV.\n\n"
+        at $design and [number [dict get $predicted temp_c]] °C with a ΔVBE of [number [dict get $predicted dvbe_mv]] mV.\n\n"
     append text "A PMOS mirror ([series [names_of $sizing mirror]], [dict get $mirror nf] fingers each of\
         [number [dict get $mirror wf]] µm at L = [number [dict get $mirror l]] µm) feeds both core branches from the\
         diode `[dict get $diode name]`, and `[dict get $source name]` ([dict get $source nf] of the same fingers)\
@@ -475,7 +472,7 @@ proc ::ilot::tsense::datasheet::design_text {sizing file log} {
         (`[dict get $compensation name]`, [number [dict get $log compensation_ff]] fF) compensates the loop.\n\n"
     append text "You read ΔVBE between `ve1` and `ve8` and VBE at `vbe`. The readout forms\
         µ = α·ΔVBE / (VBE + α·ΔVBE) and gives the temperature as T = A·µ − 273.15 °C, with α =\
-        [number [dict get $readout alpha]] and A = [number [dict get $readout scale]] K. The sizer fits both at tt over\
+        [number [dict get $readout alpha]] and A = [number [dict get $readout scale]] K. The sizer fits both at $design over\
         [number [dict get $readout from]] to [number [dict get $readout to]] °C, and they are then held for every corner\
         and sample. The one-point trim at [number [dict get $readout trim]] °C adds to VBE a term in proportion to ΔVBE\
         that makes the reading exact there, and that term is held over the whole range. ΔVBE rises by\
@@ -495,11 +492,11 @@ proc ::ilot::tsense::datasheet::supply_table {log} {
     return $text
 }
 
-# Return the prediction table of the check's simulated values
-proc ::ilot::tsense::datasheet::prediction_table {sizing checked} {
+# Return the prediction table of the check's simulated values at a corner
+proc ::ilot::tsense::datasheet::prediction_table {sizing corner checked} {
     set text "| Figure | Predicted | Simulated | Difference | Tolerance |\n|---|---|---|---|---|\n"
     foreach {key name unit} {dvbe_mv ΔVBE mV core_ua {Core current} µA} {
-        set row [::ilot::report::judge $key tt [::ilot::report::prediction $sizing tt $key] [dict get $checked tt $key]]
+        set row [::ilot::report::judge $key $corner [::ilot::report::prediction $sizing $corner $key] [dict get $checked $corner $key]]
         append text "| $name ($unit) | [number [dict get $row predicted]] | [number [dict get $row simulated]]\
             | [::ilot::report::error_text $row [dict get $row error]] | [::ilot::report::tolerance_text $row] |\n"
     }
@@ -514,12 +511,11 @@ proc ::ilot::tsense::datasheet::prediction_table {sizing checked} {
 # layout, or the schematic of a sensor that has no layout, and into the build as
 # datasheet.md with its plots beside it otherwise.
 #
-# checked holds the prediction check's simulated values at tt. Every input is read
+# checked holds the prediction check's simulated values at the design corner. Every input is read
 # and every plot drawn before the old datasheet is replaced.
 proc ::ilot::tsense::datasheet::write {build {root ""} {checked {}}} {
     global env
     variable project
-    variable typical
     variable ports
     variable sweep_bench
     if {$root eq ""} {
@@ -538,15 +534,19 @@ proc ::ilot::tsense::datasheet::write {build {root ""} {checked {}}} {
             fail $sizing_file "holds no $key"
         }
     }
+    set design [lindex [::ilot::op::sizing_corners $sizing_file $sizing {design}] 0]
+    if {![dict exists $sizing predictions $design]} {
+        fail $sizing_file "holds no predictions at its design corner $design"
+    }
     foreach port [dict get $sizing ports] {
         if {![dict exists $ports $port]} {
             fail $sizing_file "port $port of $block is not in the datasheet writer's port table ([dict keys $ports])"
         }
     }
     foreach key {dvbe_mv core_ua} {
-        if {[catch {dict get $checked $typical $key} value] || ![finite $value]} {
+        if {[catch {dict get $checked $design $key} value] || ![finite $value]} {
             return -code error -errorcode {ILOT DATASHEET} \
-                "the prediction check passed in no simulated $key at $typical, so no datasheet was written"
+                "the prediction check passed in no simulated $key at $design, so no datasheet was written"
         }
     }
     puts "datasheet: $block from [::ilot::bench::shown $sizing_file]"
@@ -606,12 +606,12 @@ proc ::ilot::tsense::datasheet::write {build {root ""} {checked {}}} {
     lappend images $sample_image
 
     # Design and ports
-    set typical_corner [lindex [::ilot::bench::pick_corners $limits_file [list $typical]] 0]
+    set design_corner [lindex [::ilot::bench::pick_corners $limits_file [list $design]] 0]
     set text "<!-- Written by: tclsh ilot.tcl report $shown_build -->\n"
     append text "# $block, the temperature sensor\n\n"
-    append text [design_text $sizing $sizing_file $log]
+    append text [design_text $sizing $sizing_file $design $log]
     append text "\n## Ports\n\n| Port | Direction | Function |\n|---|---|---|\n"
-    set map [list @vdd@ "[number [dict get $typical_corner vdd]] V" @ratio@ [dict get $readout ratio] \
+    set map [list @vdd@ "[number [dict get $design_corner vdd]] V" @corner@ $design @ratio@ [dict get $readout ratio] \
         @share@ [number [dict get $readout vbe_share]]]
     foreach port [dict get $sizing ports] {
         lassign [dict get $ports $port] direction function
@@ -694,10 +694,10 @@ proc ::ilot::tsense::datasheet::write {build {root ""} {checked {}}} {
 
     # Predictions
     append text "\n## Predictions\n\n"
-    append text "The prediction check runs an operating point of the schematic at tt and\
-        [number [dict get $sizing predictions tt temp_c]] °C and holds ΔVBE and the core current to the\
+    append text "The prediction check runs an operating point of the schematic at $design, the design corner, and\
+        [number [dict get $sizing predictions $design temp_c]] °C and holds ΔVBE and the core current to the\
         sizer's predictions from the lookup tables.\n\n"
-    append text [prediction_table $sizing $checked]
+    append text [prediction_table $sizing $design $checked]
 
     # Origin of the figures
     set passed {}

@@ -611,7 +611,7 @@ proc ::ilot::tsense::size {spec_file lut_dir limits_file} {
         say $name $value ""
     }
     return [dict create format 1 kit [dict get $spec kit] prefix [dict get $spec prefix] block [dict get $spec block] \
-        ports [dict get $spec ports] topology delta_vbe \
+        ports [dict get $spec ports] topology delta_vbe corners [dict create design $design] \
         cells [dict create [dict get $spec block] [dict create ports [dict get $spec ports] devices $devices]] \
         predictions $predictions \
         readout [dict create alpha $alpha scale $scale trim $trim from [lindex $temps 0] to [lindex $temps end] \

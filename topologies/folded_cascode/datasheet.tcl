@@ -3,8 +3,6 @@
 namespace eval ::ilot::datasheet {
     variable here [file normalize [file dirname [info script]]]
     variable project [file dirname [file dirname $here]]
-    variable typical tt
-    variable corners {tt ss_hot}
     variable samples 40
     variable seed 11
     variable predicted {gm_pair_ms {Pair gm} mS gain_db {DC gain} dB ugb_mhz {UGB with wiring} MHz
@@ -22,7 +20,7 @@ namespace eval ::ilot::datasheet {
     }
 
     # What the sizing file does not say about a kind of block, after the architecture, keyed by a pattern
-    # of block names. Port functions may name a tt condition as @name@.
+    # of block names. Port functions may name a condition of the offset corner as @name@, and that corner as @corner@.
     variable blocks {
         *_icmfb {
             title "ICMFB OTA"
@@ -33,7 +31,7 @@ namespace eval ::ilot::datasheet {
             use {You hold `inp` at vcm and close the loop from `out` through the read network of the ADC\
                 (C_CM on `out`, C_SNS on `inn`), as the `cmstep` testbench does.}
             ports {
-                vdd {supply "supply, @vdd@ at tt"}
+                vdd {supply "supply, @vdd@ at @corner@"}
                 vss {supply "ground and substrate"}
                 ibias {input "reference current into the block (@iref@)"}
                 inp {input "common-mode reference, held at vcm (@vcm@)"}
@@ -444,9 +442,8 @@ proc ::ilot::datasheet::pair_point {sizing devices measured log} {
 
 # Simulation runs for the plots
 
-# Return the 40 offset samples of the bench command's last run, as {samples seeds netlist}, or nothing
-proc ::ilot::datasheet::bench_samples {build} {
-    variable typical
+# Return the 40 offset samples at a corner of the bench command's last run, as {samples seeds netlist}, or nothing
+proc ::ilot::datasheet::bench_samples {build typical} {
     variable samples
     set file [file join $build bench values.csv]
     if {![file isfile $file]} {
@@ -480,10 +477,9 @@ proc ::ilot::datasheet::bench_samples {build} {
     return [list $found [lsort -integer $seeds] $netlist]
 }
 
-# Run the ac and cmstep decks for their data, and the offset samples when asked
-proc ::ilot::datasheet::simulate {build sizing netlist library limits_file with_samples} {
-    variable corners
-    variable typical
+# Run the ac decks at each corner and the cmstep deck at the typical corner for their data,
+# and the offset samples there when asked
+proc ::ilot::datasheet::simulate {build sizing netlist library limits_file corners typical with_samples} {
     variable samples
     variable seed
     variable outputs
@@ -491,7 +487,7 @@ proc ::ilot::datasheet::simulate {build sizing netlist library limits_file with_
     set picked [::ilot::bench::pick_corners $limits_file $corners]
     set typical_corner [lindex [::ilot::bench::pick_corners $limits_file [list $typical]] 0]
 
-    # Plan one run a corner of ac, one cmstep at tt and the samples
+    # Plan one run a corner of ac, one cmstep at the typical corner and the samples
     set plan {}
     foreach corner $picked {
         lappend plan [list ac $corner [dict get $corner name] "" ""]
@@ -675,8 +671,8 @@ proc ::ilot::datasheet::plot_offset {image samples limits title} {
 # Plot gm/ID against ID/W of each corner's curve, with the operating point as a mark
 #
 # curves holds a data file of ID/W in uA/um and gm/ID for each corner, point the
-# operating point as {ID/W gm/ID}.
-proc ::ilot::datasheet::plot_gm_id {image curves point title} {
+# operating point at the corner of the op run as {ID/W gm/ID}.
+proc ::ilot::datasheet::plot_gm_id {image curves point op_corner title} {
     set lines {}
     dict for {corner file} $curves {
         read_data $file {id_w_ua gm_id}
@@ -686,7 +682,7 @@ proc ::ilot::datasheet::plot_gm_id {image curves point title} {
     set script "set title [quoted $title]\nset grid\nset logscale x\nset format x '%g'\nset key bottom left\n"
     append script "set xlabel 'ID/W (uA/um)'\nset ylabel 'gm/ID (1/V)'\n"
     append script "plot [join $lines {, }], '-' using 1:2 with points pointtype 7 pointsize 1.5 linecolor rgb 'black'\
-        title [quoted [format "op run at tt, %.3g uA/um and %.3g 1/V" $id_w $gm_id]]\n$id_w $gm_id\ne"
+        title [quoted [format "op run at %s, %.3g uA/um and %.3g 1/V" $op_corner $id_w $gm_id]]\n$id_w $gm_id\ne"
     return [gnuplot $image $script]
 }
 
@@ -741,8 +737,7 @@ proc ::ilot::datasheet::spec_table {rows judged {not_run {}}} {
 #
 # Each simulated figure is set against the prediction that the check holds it to,
 # so the simulated UGB of the schematic meets the UGB predicted without wiring.
-proc ::ilot::datasheet::prediction_table {sizing checked} {
-    variable corners
+proc ::ilot::datasheet::prediction_table {sizing corners checked} {
     variable predicted
     variable compared
     set text ""
@@ -796,10 +791,10 @@ proc ::ilot::datasheet::shown_prediction {value} {
     return [number $value]
 }
 
-# Return the device table, with gm/ID and region at tt from the op run
-proc ::ilot::datasheet::device_table {sizing devices measured temp} {
+# Return the device table, with gm/ID and region from the op run at a corner and its temperature
+proc ::ilot::datasheet::device_table {sizing devices measured corner temp} {
     set entries [flat_entries $sizing [dict get $sizing block]]
-    set text "| Device | Type | Role | W (µm) | L (µm) | Fingers | gm/ID at tt (1/V) | Region at tt |\n"
+    set text "| Device | Type | Role | W (µm) | L (µm) | Fingers | gm/ID at $corner (1/V) | Region at $corner |\n"
     append text "|---|---|---|---|---|---|---|---|\n"
     foreach row [::ilot::op::rows $devices $measured $temp] {
         set name [dict get $row name]
@@ -828,6 +823,14 @@ proc ::ilot::datasheet::flat_entries {sizing cell {path {}}} {
         set found [dict merge $found [flat_entries $sizing [dict get $instance cell] [concat $path [list $name]]]]
     }
     return $found
+}
+
+# Return the offset and design corners as the text names them
+proc ::ilot::datasheet::corner_names {offset design} {
+    if {$offset eq $design} {
+        return "$offset, both the offset and the design corner of the specification"
+    }
+    return "$offset, the offset corner of the specification, and $design, its design corner"
 }
 
 # Return a condition of a corner as text
@@ -942,8 +945,8 @@ proc ::ilot::datasheet::read_model_check {file} {
     return [list $verdict $rows]
 }
 
-# Return the Views section: the committed views, the model check at tt and ss_hot, and how to load the model
-proc ::ilot::datasheet::views_section {build block origin} {
+# Return the Views section: the committed views, the model check's rows at the given corners, and how to load the model
+proc ::ilot::datasheet::views_section {build block origin corners} {
     set file [file join $build model check.tsv]
     set command "tclsh ilot.tcl check model [::ilot::bench::shown $build]"
     set text "## Views\n\n"
@@ -963,10 +966,10 @@ proc ::ilot::datasheet::views_section {build block origin} {
     append text "The Verilog-A model holds, for each sign-off corner, the gain, two poles, the output current limits of\
         each edge, the swing limits, the input capacitances and the supply current, and picks its corner from\
         V(vdd, vss) and the temperature. `$command` runs each bench on the extracted netlist and on the model.\
-        Its verdict is $verdict, and these are its rows at tt and ss_hot.\n\n"
+        Its verdict is $verdict, and these are its rows at [join $corners { and }].\n\n"
     append text "| Content | Corner | Extracted | Model | Unit | Error | Tolerance | Verdict |\n|---|---|---|---|---|---|---|---|\n"
     foreach row $rows {
-        if {[lindex $row 1] in {tt ss_hot}} {
+        if {[lindex $row 1] in $corners} {
             append text "| [join $row { | }] |\n"
         }
     }
@@ -987,8 +990,6 @@ proc ::ilot::datasheet::views_section {build block origin} {
 proc ::ilot::datasheet::write {build {root ""} {checked {}}} {
     global env
     variable project
-    variable typical
-    variable corners
     variable blocks
     if {$root eq ""} {
         set root $project
@@ -1013,6 +1014,11 @@ proc ::ilot::datasheet::write {build {root ""} {checked {}}} {
     }
     set limits_file [file join $project signoff $block.limits.toml]
     set rows [::ilot::bench::spec_rows $limits_file]
+
+    # Take the typical figures at the offset corner, and the loop gain and predictions there and at the design corner
+    set typical [lindex [::ilot::op::sizing_corners $sizing_file $sizing {offset}] 0]
+    set design [lindex [::ilot::op::sizing_corners $sizing_file $sizing {design}] 0]
+    set corners [::ilot::report::corners_of $sizing_file $sizing]
     set typical_corner [lindex [::ilot::limits::pick $limits_file [list $typical]] 0]
 
     # Take the limits of the offset row for the histogram
@@ -1062,7 +1068,7 @@ proc ::ilot::datasheet::write {build {root ""} {checked {}}} {
     }
     flush stdout
 
-    # Operating point at tt
+    # Operating point at the offset corner
     lassign [operating_point $build $sizing $typical] devices measured op_log
     set pair [pair_point $sizing $devices $measured $op_log]
 
@@ -1072,8 +1078,8 @@ proc ::ilot::datasheet::write {build {root ""} {checked {}}} {
         fail $library "no combined model library in the kit"
     }
     lassign [::ilot::bench::pick_netlist $build $block 0] netlist netlist_kind
-    set bench_samples [bench_samples $build]
-    set results [simulate $build $sizing $netlist $library $limits_file [expr {$bench_samples eq ""}]]
+    set bench_samples [bench_samples $build $typical]
+    set results [simulate $build $sizing $netlist $library $limits_file $corners $typical [expr {$bench_samples eq ""}]]
     if {$bench_samples ne ""} {
         lassign $bench_samples offsets seeds sample_netlist
         set sample_source "the bench command's last run (`[::ilot::bench::shown [file join $build bench values.csv]]`)"
@@ -1140,7 +1146,7 @@ proc ::ilot::datasheet::write {build {root ""} {checked {}}} {
     set width [expr {[dict get $device w] * [dict get $device m]}]
     set pair_id_w [expr {1e6 * abs([dict get $pair values id]) / $width}]
     set pair_gm_id [expr {abs([dict get $pair values gm] / [dict get $pair values id])}]
-    lappend images [plot_gm_id [file join $staging ${block}_gm_id.png] $curves [list $pair_id_w $pair_gm_id] \
+    lappend images [plot_gm_id [file join $staging ${block}_gm_id.png] $curves [list $pair_id_w $pair_gm_id] $typical \
         [format "gm/ID of %s at L = %g um, Vds = %.2f V, Vsb = %.2f V" $type $length $vds $vsb]]
     set table_point [::ilot::lut::vgs_for_id_w $typical_table $length [expr {1e-6 * $pair_id_w}] $vds $vsb]
     set table_gm_id [dict get $table_point gm_id]
@@ -1191,7 +1197,7 @@ proc ::ilot::datasheet::write {build {root ""} {checked {}}} {
     append text "`$block` [string map {"\n" " "} [dict get $about design]]\
         The input pair ([join $pair_names { and }])\
         has [dict get $device nf] fingers of [number [dict get $device wf]] µm at L = [number $length] µm in each device.\
-        At tt the op run of the schematic gives [format %.1f [dict get $measured idd_ua]] µA from `vdd`, the reference included,$tail.\n\n"
+        At $typical the op run of the schematic gives [format %.1f [dict get $measured idd_ua]] µA from `vdd`, the reference included,$tail.\n\n"
     append text "[string map {"\n" " "} [dict get $about use]] The testbenches take vcm = [condition $typical_corner vcm],\
         `ibias` = [condition $typical_corner iref] and a load of [condition $typical_corner cload] on `out`.\n\n"
 
@@ -1203,6 +1209,7 @@ proc ::ilot::datasheet::write {build {root ""} {checked {}}} {
         foreach key {vdd vcm iref} {
             lappend map @$key@ [condition $typical_corner $key]
         }
+        lappend map @corner@ $typical
         append text "| `$port` | $direction | [string map $map $function] |\n"
     }
 
@@ -1224,7 +1231,7 @@ proc ::ilot::datasheet::write {build {root ""} {checked {}}} {
     append text "\n## Loop gain\n\n"
     append text "The `ac` testbench breaks the unity-feedback loop at `out` with Tian's double injection.\
         These runs use the [expr {$netlist_kind eq "schematic" ? "schematic, because no extracted netlist exists" : "extracted layout"}]\
-        (`[::ilot::bench::shown $netlist]`).\n\n"
+        (`[::ilot::bench::shown $netlist]`), at [corner_names $typical $design].\n\n"
     append text "| Corner | DC gain (dB) | UGB (MHz) | Phase margin (°) |\n|---|---|---|---|\n"
     foreach corner $corners {
         append text "| $corner | [number [dict get $figures $corner gain_db]] | [number [dict get $figures $corner ugb_mhz]]\
@@ -1271,15 +1278,15 @@ proc ::ilot::datasheet::write {build {root ""} {checked {}}} {
             The schematic has no wiring, so its UGB is compared with the UGB that the sizer predicts with every\
             wiring allowance at zero.\n\n"
     }
-    append text [prediction_table $sizing $checked]
+    append text [prediction_table $sizing $corners $checked]
 
     # Devices
     append text "\n## Devices\n\n"
     append text "Every finger is [number [dict get $device wf]] µm wide. The gm/ID and the region come from the op run\
-        of the schematic at $typical (`[::ilot::bench::shown $op_log]`). A device is in saturation when\
+        of the schematic at $typical, the offset corner (`[::ilot::bench::shown $op_log]`). A device is in saturation when\
         |Vds| − |Vdsat| is at least 50 mV, and the lower members of a bias stack are not judged.\
         A MOS capacitor is judged by its gate, which must lie at least 0.2 V past Vth.\n\n"
-    append text [device_table $sizing $devices $measured [dict get $typical_corner temp]]
+    append text [device_table $sizing $devices $measured $typical [dict get $typical_corner temp]]
     append text [format "\nThe plot gives gm/ID against ID/W of one %s finger at the pair's length from the lookup tables\
         at %s, at the pair's own Vds and Vsb at %s. At the pair's current density (%.3g µA/µm) the table at %s\
         gives a gm/ID of %.2f 1/V, and the op run gives %.2f 1/V (%+.1f %%).\n\n" \
@@ -1299,7 +1306,7 @@ proc ::ilot::datasheet::write {build {root ""} {checked {}}} {
     }
 
     # Views
-    append text "\n" [views_section $build $block $origin]
+    append text "\n" [views_section $build $block $origin $corners]
 
     # Origin of the figures
     append text "\n## Where the figures come from\n\n"

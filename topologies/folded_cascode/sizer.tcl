@@ -6,6 +6,7 @@ namespace eval ::ilot::ota {
     variable types {n nfet_g5v0d10v5 p pfet_g5v0d10v5}
     variable tables {}
     variable quiet 0
+    variable silent 0
     variable capturing 0
     variable captured ""
     variable pair_cache {}
@@ -30,13 +31,12 @@ namespace eval ::ilot::ota {
     # Targets that the sizer reads, with their keys
     variable needed {
         design {corner margin finger_width}
-        pair {l gm_id min_area gate_wiring drain_wiring}
+        pair {l gm_id min_area}
         tail {l}
         fold {l gm_id_min gm_id_max over_tail}
         pcasc {l gm_id}
         ncasc {l gm_id}
-        mirror {l gm_id gm_id_min gm_id_max wiring}
-        output {wiring}
+        mirror {l gm_id gm_id_min gm_id_max}
         bias {l unit_current max_stack}
         offset {corner systematic_mv mismatch_mv}
         headroom {min}
@@ -48,6 +48,9 @@ foreach library {sizing limits spec lut} {
         source [file join $::ilot::ota::lib $library.tcl]
     }
 }
+if {[info commands ::ilot::wiring::estimate] eq ""} {
+    source [file join $::ilot::ota::here wiring.tcl]
+}
 
 # Report a fault of the sizer and stop
 proc ::ilot::ota::fail {message} {
@@ -57,9 +60,10 @@ proc ::ilot::ota::fail {message} {
 # Print one line of the sizing, or keep it while a candidate's steps are captured
 proc ::ilot::ota::show {text} {
     variable quiet
+    variable silent
     variable capturing
     variable captured
-    if {$quiet} {
+    if {$quiet || $silent} {
         return
     }
     if {$capturing} {
@@ -1516,41 +1520,23 @@ proc ::ilot::ota::empty_axis {record supply_bound} {
         [dict get $record supply] $supply_bound $allowed]
 }
 
-# Size the block through the search, print every step, and return the verdict and the sizing dict
-proc ::ilot::ota::size {spec_file lut_dir} {
+# Search the candidates of a specification, printing the tables, and return the verdict and the chosen record
+proc ::ilot::ota::search {spec full_override} {
     variable pair_cache
-    variable needed
-    set spec [::ilot::spec::read $spec_file]
-    ::ilot::spec::require_topology $spec_file $spec folded_cascode
-    ::ilot::spec::require_targets $spec_file $spec folded_cascode $needed
-    foreach row {cm_settle supply_current} {
-        if {![dict exists $spec limits $row]} {
-            fail "$spec_file: has no limit $row, which the sizer's tail axis is drawn from"
-        }
+
+    # Screen each base candidate's tail axis with ideal bias at the design and offset corners
+    lassign [grid $spec] bases full source
+    if {$full_override ne ""} {
+        set full $full_override
     }
     set corners [dict keys [dict get $spec corners]]
     set design [target $spec design corner]
     set floor [target $spec design margin]
-    if {[target $spec tail l] != [target $spec bias l]} {
-        fail "[::ilot::spec::place $spec_file $spec {target tail}]: the tail length [target $spec tail l] must equal the bias\
-            length [target $spec bias l] of line [dict get $spec lines {target bias}], because the tail mirrors the reference"
-    }
-    load_tables $lut_dir [target $spec design finger_width] [dict get $spec corners]
-    puts "sizing [dict get $spec block] from $spec_file, designed at $design with a floor of [format %g [expr {$floor * 100}]] %\
-        over each row's guard, tables from $lut_dir"
-    set guard_text [lmap row [dict keys $::ilot::ota::rows] {
-        expr {[dict exists $spec limits $row] ? "$row [format %g [expr {100 * [dict get $::ilot::ota::guards $row]}]] %" : [continue]}
-    }]
-    puts "guards: [join $guard_text {, }], and the offset row's sigma raised by [format %g [expr {100 * $::ilot::ota::sigma_spread}]] %"
-
-    # Screen each base candidate's tail axis with ideal bias at the design and offset corners
-    lassign [grid $spec] bases full source
     set pair_cache {}
     set started [clock milliseconds]
     set first [lsort -unique [list $design [target $spec offset corner]]]
-    puts "screening the tail axes of [llength $bases] base candidates from $source at [join $first { and }],\
+    tell "screening the tail axes of [llength $bases] base candidates from $source at [join $first { and }],\
         then the survivors at all [llength $corners] corners"
-    flush stdout
     set screened {}
     set notes {}
     foreach base $bases {
@@ -1571,17 +1557,17 @@ proc ::ilot::ota::size {spec_file lut_dir} {
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     print_candidates "Candidates screened with ideal bias ([format %.1f $seconds] s)" $screened
     foreach note $notes {
-        puts $note
+        tell $note
     }
     set survivors [ranked $screened]
-    puts "\n[llength $survivors] of [llength $screened] candidates pass the screen"
+    tell "\n[llength $survivors] of [llength $screened] candidates pass the screen"
     if {[llength $survivors] == 0} {
         if {[llength $screened] == 0} {
-            puts "no candidate was screened, because every tail axis is empty"
+            tell "no candidate was screened, because every tail axis is empty"
         } else {
-            puts "no candidate passed the screen, so none reached the full solve; the screen's failures:"
+            tell "no candidate passed the screen, so none reached the full solve; the screen's failures:"
             foreach line [screen_failures $screened] {
-                puts "  $line"
+                tell "  $line"
             }
         }
         return [list fail {}]
@@ -1590,9 +1576,8 @@ proc ::ilot::ota::size {spec_file lut_dir} {
     # Solve the survivors of the largest screened margin in full, bias stacks included, and pick by the least margin
     set solved {}
     foreach candidate [lrange $survivors 0 [expr {$full - 1}]] {
-        puts "solving candidate [dict get $candidate index] in full"
-        flush stdout
-        set record [solve_in_full $spec [dict filter $candidate key index base pair_l gm_id pair_area fold_l unit tail_step]]
+        tell "solving candidate [dict get $candidate index] in full"
+                set record [solve_in_full $spec [dict filter $candidate key index base pair_l gm_id pair_area fold_l unit tail_step]]
         dict set record floor $floor
         lappend solved $record
     }
@@ -1601,16 +1586,77 @@ proc ::ilot::ota::size {spec_file lut_dir} {
     print_margins $solved
     set chosen [pick $solved]
     if {$chosen eq ""} {
-        puts "no candidate solved in full meets every row with its guard and the floor of [format %g [expr {$floor * 100}]] %;\
+        tell "no candidate solved in full meets every row with its guard and the floor of [format %g [expr {$floor * 100}]] %;\
             the rows in conflict, with the best figure that a fully solved candidate reached:"
         foreach line [conflicts $solved] {
-            puts "  $line"
+            tell "  $line"
         }
         return [list fail {}]
     }
     set record [lindex $solved [lsearch -exact [lmap entry $solved {dict get $entry index}] $chosen]]
-    puts [format "chosen: candidate %s, the largest least margin of those solved in full (%.2f %% on %s), then the least gate area" \
+    tell [format "chosen: candidate %s, the largest least margin of those solved in full (%.2f %% on %s), then the least gate area" \
         $chosen [expr {100 * [dict get $record least_margin]}] [dict get $record least_row]]
+    return [list pass $record]
+}
+
+# Size the block through the search, print every step, and return the verdict and the sizing dict
+#
+# The wiring of the named nets comes from a wiring file of an extracted layout when one is given,
+# then from the specification, and otherwise from the floorplan of a first search without wiring.
+proc ::ilot::ota::size {spec_file lut_dir {wiring_file ""}} {
+    variable pair_cache
+    variable needed
+    variable silent
+    set spec [::ilot::spec::read $spec_file]
+    ::ilot::spec::require_topology $spec_file $spec folded_cascode
+    ::ilot::spec::require_targets $spec_file $spec folded_cascode $needed
+    foreach row {cm_settle supply_current} {
+        if {![dict exists $spec limits $row]} {
+            fail "$spec_file: has no limit $row, which the sizer's tail axis is drawn from"
+        }
+    }
+    set design [target $spec design corner]
+    set floor [target $spec design margin]
+    if {[target $spec tail l] != [target $spec bias l]} {
+        fail "[::ilot::spec::place $spec_file $spec {target tail}]: the tail length [target $spec tail l] must equal the bias\
+            length [target $spec bias l] of line [dict get $spec lines {target bias}], because the tail mirrors the reference"
+    }
+    load_tables $lut_dir [target $spec design finger_width] [dict get $spec corners]
+    puts "sizing [dict get $spec block] from $spec_file, designed at $design with a floor of [format %g [expr {$floor * 100}]] %\
+        over each row's guard, tables from $lut_dir"
+    set guard_text [lmap row [dict keys $::ilot::ota::rows] {
+        expr {[dict exists $spec limits $row] ? "$row [format %g [expr {100 * [dict get $::ilot::ota::guards $row]}]] %" : [continue]}
+    }]
+    puts "guards: [join $guard_text {, }], and the offset row's sigma raised by [format %g [expr {100 * $::ilot::ota::sigma_spread}]] %"
+
+    # Take the wiring of the named nets, estimating it from a first search's floorplan when nothing gives it
+    set wiring [wiring_given $spec_file $spec $wiring_file]
+    if {$wiring eq ""} {
+        puts "no wiring is given, so a first search without wiring sizes a floorplan to estimate it from"
+        flush stdout
+        set bare [with_wiring $spec [dict create inp 0 inn 0 fold_p 0 fold_n 0 mirror 0 out 0]]
+        set silent 1
+        try {
+            lassign [search $bare 2] verdict record
+        } finally {
+            set silent 0
+        }
+        set wiring [dict create source "floorplan estimate" nets {inp 0.0 inn 0.0 fold_p 0.0 fold_n 0.0 mirror 0.0 out 0.0}]
+        if {$verdict eq "pass"} {
+            dict set wiring nets [::ilot::wiring::estimate [sizing_dict [dict get $record spec] [dict get $record plan] {}]]
+        } else {
+            dict set wiring source "none, because the first search found no design to estimate from"
+        }
+    }
+    heading "Wiring of the named nets ([dict get $wiring source])"
+    dict for {net cap} [dict get $wiring nets] {
+        say $net [expr {$cap * 1e15}] fF
+    }
+    set spec [with_wiring $spec [dict get $wiring nets]]
+    lassign [search $spec ""] verdict record
+    if {$verdict ne "pass"} {
+        return [list fail {}]
+    }
 
     # Print the chosen design's steps, operating points and figures
     set spec [dict get $record spec]
@@ -1639,14 +1685,21 @@ proc ::ilot::ota::size {spec_file lut_dir} {
         dict set predictions $corner ugb_schematic_mhz [format %.4g [dict get $schematic ugb_mhz]]
     }
 
+    set sizing [sizing_dict $spec $plan $predictions]
+    dict set sizing wiring [dict create source [dict get $wiring source] nets [dict get $wiring nets]]
+    return [list $verdict $sizing]
+}
+
+# Return the sizing dict of a plan
+proc ::ilot::ota::sizing_dict {spec plan predictions} {
     set pair_fingers [dict get $plan pair fingers]
     set pair_entry [dict create type nfet_g5v0d10v5 role pair w [expr {$pair_fingers * [dict get $plan finger]}] \
         wf [dict get $plan finger] nf $pair_fingers l [dict get $plan pair l] m 1]
     set prefix [dict get $spec prefix]
     set block [dict get $spec block]
-    set sizing [dict create format 1 kit [dict get $spec kit] prefix $prefix block $block \
+    return [dict create format 1 kit [dict get $spec kit] prefix $prefix block $block \
         ports [dict get $spec ports] timing [dict get $spec timing] \
-        corners [dict create design $design offset [target $spec offset corner]] cells [dict create \
+        corners [dict create design [target $spec design corner] offset [target $spec offset corner]] cells [dict create \
             ${block}_pair [dict create ports {inp inn dp dn tail vss} devices [dict create \
                 m1 [dict merge $pair_entry {pins {d dp g inp s tail b vss}}] \
                 m2 [dict merge $pair_entry {pins {d dn g inn s tail b vss}}]]] \
@@ -1655,8 +1708,47 @@ proc ::ilot::ota::size {spec_file lut_dir} {
                     pins {inp inp inn inn dp fold_p dn fold_n tail tail vss vss}]] \
                 devices [devices $plan]]] \
         predictions $predictions]
-    return [list $verdict $sizing]
 }
+
+# Return the wiring that a wiring file or the specification gives, or nothing
+proc ::ilot::ota::wiring_given {spec_file spec wiring_file} {
+    if {$wiring_file ne ""} {
+        set given [::ilot::wiring::read $wiring_file]
+        return [dict create source "extracted, pass [dict get $given pass], from $wiring_file" nets [dict get $given extracted]]
+    }
+    set keys {pair gate_wiring pair drain_wiring mirror wiring output wiring}
+    set present [lmap {role key} $keys {dict exists $spec targets $role $key}]
+    if {[lsearch $present 0] >= 0} {
+        if {[lsearch $present 1] >= 0} {
+            fail "$spec_file: gives only some of -gate_wiring, -drain_wiring, the mirror's -wiring and the output's -wiring;\
+                give all four or none"
+        }
+        return ""
+    }
+    set gate [target $spec pair gate_wiring]
+    set drain [target $spec pair drain_wiring]
+    return [dict create source "specification" nets [dict create inp $gate inn $gate fold_p $drain fold_n $drain \
+        mirror [target $spec mirror wiring] out [target $spec output wiring]]]
+}
+
+# Return a specification with the wiring targets taken from the named nets' capacitance
+proc ::ilot::ota::with_wiring {spec nets} {
+    dict set spec targets pair gate_wiring [dict get $nets inn]
+    dict set spec targets pair drain_wiring [expr {max([dict get $nets fold_p], [dict get $nets fold_n])}]
+    dict set spec targets mirror wiring [dict get $nets mirror]
+    dict set spec targets output wiring [dict get $nets out]
+    return $spec
+}
+
+# Print a line of the search unless the search is silent
+proc ::ilot::ota::tell {text} {
+    variable silent
+    if {!$silent} {
+        puts $text
+        flush stdout
+    }
+}
+
 
 # Print the small-signal figures of one corner
 proc ::ilot::ota::print_figures {spec figures} {
@@ -1767,13 +1859,13 @@ proc ::ilot::ota::rules {spec plan results {margins ""}} {
 
 # Run the size command: size ota -spec S -topology T -out build/B ?-luts DIR?
 proc ::ilot::ota::main {arguments} {
-    set usage "usage: tclsh ilot.tcl size ota -spec S -topology folded_cascode -out build/B ?-luts luts?"
+    set usage "usage: tclsh ilot.tcl size ota -spec S -topology folded_cascode -out build/B ?-luts luts? ?-wiring build/B/wiring.tcl?"
     if {[lindex $arguments 0] ne "ota" || [llength $arguments] % 2 != 1} {
         fail $usage
     }
-    set options [dict create -luts luts]
+    set options [dict create -luts luts -wiring ""]
     foreach {key value} [lrange $arguments 1 end] {
-        if {$key ni {-spec -topology -out -luts}} {
+        if {$key ni {-spec -topology -out -luts -wiring}} {
             fail "unknown option '$key'; $usage"
         }
         dict set options $key $value
@@ -1791,7 +1883,7 @@ proc ::ilot::ota::main {arguments} {
         fail "unknown topology '[dict get $options -topology]' (known: folded_cascode)"
     }
     set started [clock milliseconds]
-    lassign [size [dict get $options -spec] [dict get $options -luts]] verdict sizing
+    lassign [size [dict get $options -spec] [dict get $options -luts] [dict get $options -wiring]] verdict sizing
     if {$verdict ne "pass"} {
         set block [dict get [::ilot::spec::read [dict get $options -spec]] block]
         fail "the sizing of $block fails its checks, so no sizing file was written"

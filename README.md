@@ -32,13 +32,13 @@ bash .ci/install && make test
 | `tclsh ilot.tcl size ota -spec S -topology folded_cascode -out build/B` | searches the specification's grid of candidates, prints the candidates, the chosen design's steps and every check, and writes `build/B/sizing.tcl` | built |
 | `tclsh ilot.tcl size tsense -spec S -topology delta_vbe -out build/B` | sizes the ΔVBE temperature sensor from the PNP and MOS tables, prints every step, and writes `build/B/sizing.tcl` | built |
 | `tclsh ilot.tcl emit xschem build/B` | writes each cell's schematic and symbol and the four testbench schematics, and netlists them with xschem | built |
-| `tclsh ilot.tcl op build/B -corners {tt ss_hot}` | runs an ngspice operating point of the block and judges each device's region and the supply current | built |
+| `tclsh ilot.tcl op build/B ?-corners {C …}?` | runs an ngspice operating point of the block at the offset and design corners of its sizing, or at the corners you give, and judges each device's region and the supply current | built |
 | `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ilot_layout.tcl build/B` | draws the layout and writes the `.mag` cells and the GDS, and a flat copy of the pair | the block and its pair |
 | `tclsh ilot.tcl check guard_ring build/B` | checks that a closed p+ ring labelled `vss` encloses the pair's devices | built |
 | `tclsh ilot.tcl check pins build/B` | holds the labelled ports of each drawn cell to its netlist's, in order | built |
 | `tclsh ilot.tcl check sizing FILE` | reads a sizing file and reports its first fault | built |
 | `tclsh ilot.tcl check library build/library.gds build/rx_icmfb build/lrx_icmfb` | merges the blocks' GDS into one library with KLayout, and fails on a cell without its block's chip prefix or on one name with two different contents | built |
-| `tclsh ilot.tcl bench build/B -corners {tt ss ff} -mc N -seed S` | runs the topology's own testbenches (`ac`, `cmstep`, `noise` and `offset` of an OTA, `startup` and `sweep` of a sensor) over corners and mismatch samples, on the extracted netlist when one exists | built |
+| `tclsh ilot.tcl bench build/B ?-corners {C …}? -mc N -seed S` | runs, at every corner of the block's limits file or at the corners you give, the topology's own testbenches (`ac`, `cmstep`, `noise` and `offset` of an OTA, `startup` and `sweep` of a sensor) over corners and mismatch samples, on the extracted netlist when one exists | built |
 | `tclsh ilot.tcl emit model build/B` | fits the Verilog-A model to runs of the extracted netlist and compiles it with OpenVAF | built |
 | `tclsh ilot.tcl check model build/B` | runs each bench on the extracted netlist and on the model at every corner and holds each content to its tolerance | built |
 | `tclsh ilot.tcl report build/B ?-check?` | compares the sizer's predictions with ngspice on the schematic; without `-check` it then writes the datasheet from the last sign-off run, or from the last bench command when no sign-off run exists | built |
@@ -175,7 +175,7 @@ The predictions that the same run writes are below. The UGB is the loop's in uni
 
 The settling and UGB rows pull against the supply row. At 85 °C the pair's gm/ID can't exceed about 15.5, so the 0.72 mS that the rows need takes a 95 µA tail, and the folding sources must carry more than that at every corner. The next step of 5 µA buys 4 points of UGB and settling margin but puts the supply current over its row, so the pick stops at 95 µA with 2.47 % left on the UGB row after its guard. The design is the one that the earlier search chose with a 4.5 % margin on every row, which the skewed corners had brought under that margin at fs_hot by 0.07 ns of predicted settling. A sizer run with the architecture's first estimate, a pair of 120 µm² at L = 1.2 µm, gave 0.49 pF of input capacitance, which lowers the feedback factor to 0.31 and needed a 150 µA tail and 365 µA of supply current. The pair is therefore drawn at L = 0.5 µm and W·L = 56 µm², which `doc/studies/pair_mismatch.tcl` puts at 1.61 mV (1σ) of pair offset from the kit's mismatch models (A_VT of about 8.5 mV·µm). With the folding sources at L = 1.2 µm the offset from mismatch exceeds the 2.2 mV budget (2.74 mV in the search), so they are drawn at L = 2 µm. `doc/studies/closing_the_table.md` records each attempt and the earlier search.
 
-`make op` checks the schematic in ngspice at `tt` and `ss_hot`. Every device that is not a lower member of a bias stack must be in saturation (Vds − Vdsat of 0.05 V or more, or weak inversion above 4kT/q), and the supply current must lie within 10 % of the prediction. In the `make` run of the sizes above, every judged device was saturated, and the supply current was 231.7 µA at tt and 229.3 µA at ss_hot, 0.3 % and 0.8 % under the predictions. The pair's gm was 0.862 mS at tt and 0.731 mS at ss_hot, 0.7 % and 1.5 % over the predictions.
+`make op` checks the schematic in ngspice at the offset and design corners of the specification, which the sizer copies into `build/B/sizing.tcl` (`corners {design ss_hot offset tt}` for both OTAs, so tt and ss_hot). Every device that is not a lower member of a bias stack must be in saturation (Vds − Vdsat of 0.05 V or more, or weak inversion above 4kT/q), and the supply current must lie within 10 % of the prediction. In the `make` run of the sizes above, every judged device was saturated, and the supply current was 231.7 µA at tt and 229.3 µA at ss_hot, 0.3 % and 0.8 % under the predictions. The pair's gm was 0.862 mS at tt and 0.731 mS at ss_hot, 0.7 % and 1.5 % over the predictions.
 
 ## The second chip's block
 
@@ -300,13 +300,13 @@ With the first allowances the sizer predicted a phase margin of 67.6° to 69.9°
 
 The `cmstep` schedule follows the specification's `timing`, which the sizing file carries. The first read lasts the settling allowance, the reset slot fills the rest of the conversion period with 0.5 ns of non-overlap on each side, and channel B's read starts one conversion period after channel A's. For `specs/rx_icmfb.tcl` (80 MHz, two clocks a conversion, 20 ns to settle) the reads start at 5 and 30 ns, the slot ties the nodes to vcm from 25.5 to 29.5 ns, and each read is held for 200 ns. The settling band is the specification's `accuracy` of vstep.
 
-`tclsh ilot.tcl bench build/rx_icmfb -corners {tt ss ff} -mc 40 -seed 11` runs the same decks on the extracted netlist (or the schematic with `-schematic`) at every corner and on 40 mismatch samples of the offset bench, with as many workers as cores, each run in its own folder under `build/rx_icmfb/bench/`. It prints each figure at each corner, its worst corner and the verdict of each row. A run that crashes or prints no number fails the command. On six cores it took 155 s.
+`tclsh ilot.tcl bench build/rx_icmfb -mc 40 -seed 11` runs the same decks on the extracted netlist (or the schematic with `-schematic`) at every corner of `signoff/rx_icmfb.limits.toml` and on 40 mismatch samples of the offset bench, with as many workers as cores, each run in its own folder under `build/rx_icmfb/bench/`. It prints each figure at each corner, its worst corner and the verdict of each row. A run that crashes or prints no number fails the command.
 
 Without `-benches` the command runs the topology's own benches, and it draws mismatch samples for every bench that a row judges over samples (`offset` for an OTA, `sweep` for a sensor). A row over samples is judged on its samples alone, as sign-off judges it, and a row that gives `at` (the sensor's `startup` row at 0 and 70 °C) is run there. With `-mc 0` such a row was not judged, so it prints `not run (no samples)`, and `bench` exits non-zero when that row is binding. Such a run never replaces a `summary.json` that holds samples. It writes `bench/summary_no_samples.json` beside it and says so, and the datasheet names it as not used.
 
 ## Prediction check and datasheet
 
-`tclsh ilot.tcl report build/rx_icmfb -check` runs the operating point and the `ac` bench on the schematic at tt and ss_hot and compares them with the sizer's predictions: the pair's gm within 20 %, the DC gain within 3 dB and the UGB within 7 %. The schematic has no wiring, so its UGB is held to the sizer's `ugb_schematic_mhz`, the UGB of the same operating point with every wiring allowance at zero. A prediction that is missing, infinite or not a number fails its row. In the `make` run of the committed sizes every row passed.
+`tclsh ilot.tcl report build/rx_icmfb -check` runs the operating point and the `ac` bench on the schematic at the sizing's offset and design corners (tt and ss_hot for both OTAs, and a sensor's design corner alone) and compares them with the sizer's predictions: the pair's gm within 20 %, the DC gain within 3 dB and the UGB within 7 %. The schematic has no wiring, so its UGB is held to the sizer's `ugb_schematic_mhz`, the UGB of the same operating point with every wiring allowance at zero. A prediction that is missing, infinite or not a number fails its row, and a sizing file written before the sizer recorded its corners is refused, so size the block again. In the `make` run of the committed sizes every row passed.
 
 | Figure | Corner | `rx_icmfb` predicted | simulated | error | `lrx_icmfb` predicted | simulated | error |
 |---|---|---|---|---|---|---|---|
