@@ -2,7 +2,6 @@
 
 namespace eval ::ilot::bench {
     variable here [file normalize [file dirname [info script]]]
-    variable typical tt
     # Sample k of seed S draws with .option seed=S*10000+k, the numbering that
     # signoff gives its own samples, so the seeds of two runs never collide
     variable seed_stride 10000
@@ -781,11 +780,20 @@ proc ::ilot::bench::sampled_summary {file} {
     return $summary
 }
 
+# Return the corner of the mismatch samples: the sizing's offset corner, or its design corner where it has none
+proc ::ilot::bench::sample_corner {file sizing} {
+    foreach key {offset design} {
+        if {[dict exists $sizing corners $key]} {
+            return [dict get $sizing corners $key]
+        }
+    }
+    fail $file "has no corners entry, so an older sizer wrote it; run the sizer again to record the corner of the mismatch samples"
+}
+
 # Run the benches and return the report text, the failed rows, the run count, the binding rows not run and notes
 proc ::ilot::bench::run {options} {
     global env
     variable here
-    variable typical
     variable spiceinit
     variable sample_statistics
     check_counts $options
@@ -837,7 +845,7 @@ proc ::ilot::bench::run {options} {
             return -code error "-mc $mc asks for mismatch samples, but none of the benches ([join $benches {, }]) judges a row over\
                 samples ($known)"
         }
-        set sample_corners [pick_corners $limits_file [list $typical]]
+        set sample_corners [pick_corners $limits_file [list [sample_corner $sizing_file $sizing]]]
     }
 
     # Check the block netlist and the kit

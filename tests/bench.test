@@ -722,4 +722,10 @@ test bench-7.2 {the noise at tt lies within a factor of two of the sizer's 8kT/3
     expr {$simulated / $predicted > 0.5 && $simulated / $predicted < 2.0}
 } -result 1
 
+test bench-5.14 {the mismatch samples run at the sizing's offset corner, at its design corner when it has none, and fail without corners} -body {
+    list [::ilot::bench::sample_corner a.tcl {corners {design ss_hot offset tt}}] \
+        [::ilot::bench::sample_corner b.tcl {corners {design fs_hot}}] \
+        [catch {::ilot::bench::sample_corner c.tcl {block x}} message] [string match "c.tcl: has no corners entry*" $message]
+} -result {tt fs_hot 1 1}
+
 finish
