@@ -3,7 +3,8 @@
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SIZER := topologies/folded_cascode/sizer.tcl topologies/delta_vbe/sizer.tcl lib/spec.tcl lib/lut.tcl lib/pnp.tcl lib/sizing.tcl lib/limits.tcl lib/run.tcl \
+SIZER := topologies/folded_cascode/sizer.tcl topologies/folded_cascode/wiring.tcl topologies/delta_vbe/sizer.tcl lib/spec.tcl lib/lut.tcl lib/pnp.tcl \
+	lib/sizing.tcl lib/limits.tcl lib/run.tcl \
 	$(wildcard luts/*/*/*.lut)
 
 # Build every block that has a specification, or only those named (make BLOCKS=rx_icmfb)
@@ -24,10 +25,11 @@ spec: $(addprefix spec-,$(BLOCKS))
 spec-%:
 	tclsh ilot.tcl check spec specs/$*.tcl signoff/$*.limits.toml
 
-# Size each block from its specification and the lookup tables
+# Size each block from its specification and the lookup tables. An OTA is sized, drawn and extracted
+# until the wiring that it was sized with matches its own layout's, which leaves build/B/wiring.tcl.
 build/%/sizing.tcl: specs/%.tcl signoff/%.limits.toml $(SIZER)
 	tclsh ilot.tcl check spec specs/$*.tcl signoff/$*.limits.toml
-	tclsh ilot.tcl size $(if $(filter $*,$(SENSORS)),tsense -spec specs/$*.tcl -topology delta_vbe,ota -spec specs/$*.tcl -topology folded_cascode) -out build/$*
+	$(if $(filter $*,$(SENSORS)),tclsh ilot.tcl size tsense -spec specs/$*.tcl -topology delta_vbe -out build/$*,tclsh ilot.tcl wiring converge -spec specs/$*.tcl -out build/$*)
 
 sizing: $(addsuffix /sizing.tcl,$(BUILDS))
 

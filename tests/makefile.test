@@ -15,6 +15,11 @@ spill [file join $tree specs aux_icmfb.tcl] "# ICMFB OTA of a third chip, copied
 set limits [string map {rx_icmfb.area_um2 aux_icmfb.area_um2} [slurp [file join $root signoff rx_icmfb.limits.toml]]]
 spill [file join $tree signoff aux_icmfb.limits.toml] $limits
 
+# Give it a sign-off configuration of its cells alone, which the wiring loop's extraction reads
+set config [slurp [file join $root signoff rx_icmfb.toml]]
+set config [string range $config 0 [expr {[string first "\n\[\[rebuilt\]\]" $config] - 1}]]
+spill [file join $tree signoff aux_icmfb.toml] "[string map {rx_icmfb aux_icmfb} $config]\n"
+
 # Run make in the scratch tree and return its exit status and output
 proc make_in {tree args} {
     set status [catch {exec make -C $tree {*}$args 2>@1} output]
@@ -26,7 +31,7 @@ test makefile-1.1 {make with no target plans every step of the third block, with
     set missing {}
     foreach step {
         {tclsh ilot.tcl check spec specs/aux_icmfb.tcl signoff/aux_icmfb.limits.toml}
-        {tclsh ilot.tcl size ota -spec specs/aux_icmfb.tcl -topology folded_cascode -out build/aux_icmfb}
+        {tclsh ilot.tcl wiring converge -spec specs/aux_icmfb.tcl -out build/aux_icmfb}
         {tclsh ilot.tcl emit xschem build/aux_icmfb}
         {ilot_layout.tcl build/aux_icmfb}
         {tclsh ilot.tcl check guard_ring build/aux_icmfb}
@@ -44,13 +49,14 @@ test makefile-1.1 {make with no target plans every step of the third block, with
 
 puts "building and checking the third block's layout in the scratch tree"
 
-test makefile-1.2 {make builds the third block and checks its guard ring and ports} -body {
+test makefile-1.2 {make builds the third block through its wiring loop and checks its guard ring and ports} -body {
     lassign [make_in $tree check-layout-aux_icmfb] status output
     set cells [lsort [lmap file [glob -nocomplain -directory [file join $tree build aux_icmfb layout] *.mag] {file rootname [file tail $file]}]]
     set foreign [lmap cell $cells {expr {[string match aux_icmfb* $cell] ? [continue] : $cell}}]
     list $status [regexp {guard ring of aux_icmfb_pair: closed} $output] [regexp {ports of aux_icmfb: 6 labelled} $output] \
-        [expr {[llength $cells] > 3}] $foreign
-} -result {0 1 1 1 {}}
+        [expr {[llength $cells] > 3}] $foreign [regexp {wiring: aux_icmfb settled in pass [23]} $output] \
+        [regexp {Wiring of the named nets \(floorplan estimate\)} $output] [file exists [file join $tree build aux_icmfb wiring.tcl]]
+} -result {0 1 1 1 {} 1 1 1}
 
 test makefile-1.3 {a block named on the command line builds alone} -body {
     lassign [make_in $tree -n xschem BLOCKS=aux_icmfb] status output

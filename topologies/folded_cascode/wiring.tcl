@@ -554,39 +554,27 @@ proc ::ilot::wiring::step {label command} {
 #
 # The first pass takes the wiring file of an earlier run when there is one, and otherwise lets the
 # sizer estimate the wiring from its floorplan. Each later pass sizes with the last extraction.
-proc ::ilot::wiring::converge {spec_file out} {
+# A pass is run by the command given, which the tests replace with a stand-in.
+proc ::ilot::wiring::converge {spec_file out {pass_command ::ilot::wiring::run_pass}} {
     variable most_passes
     variable nets
-    global env ilot_root
+    variable settled
     set block [file tail $out]
     set file [file join $out wiring.tcl]
     set command "tclsh ilot.tcl wiring converge -spec $spec_file -out $out"
-    set config [file join signoff $block.toml]
-    if {![file isfile $config]} {
-        fail $config "no sign-off configuration, which signoff extract needs"
-    }
-    set netlist [file join build extracted $block.spice]
-    set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     set history {}
     for {set pass 1} {$pass <= $most_passes} {incr pass} {
-        set size [list [info nameofexecutable] [file join $ilot_root ilot.tcl] size ota -spec $spec_file -topology folded_cascode -out $out]
-        if {[file isfile $file]} {
-            ::ilot::wiring::read $file
-            lappend size -wiring $file
+        set given [expr {[file isfile $file] ? $file : ""}]
+        if {$given ne ""} {
+            read $given
         }
-        step "pass $pass: sizing [lrange $size 2 end]" $size
-        set sizing [::ilot::sizing::read [file join $out sizing.tcl]]
-        step "pass $pass: writing the schematic, which the extraction is compared with" \
-            [list [info nameofexecutable] [file join $ilot_root ilot.tcl] emit xschem $out]
-        step "pass $pass: drawing the layout" [list magic -dnull -noconsole -rcfile $magicrc [file join $ilot_root ilot_layout.tcl] $out < /dev/null]
-        file delete -force $netlist
-        step "pass $pass: extracting it" [list signoff extract $config $block]
-        set used [dict get $sizing wiring nets]
-        set found [extracted $netlist]
-        lappend history [list $pass [dict get $sizing wiring source] $used $found]
+        set result [{*}$pass_command $spec_file $out $pass $given]
+        set used [dict get $result used]
+        set found [dict get $result extracted]
+        lappend history [list $pass [dict get $result source] $used $found]
         write $file [dict create block $block pass $pass used $used extracted $found history $history] $command
         set moving [moved $used $found]
-        puts "wiring: pass $pass sized with [dict get $sizing wiring source]"
+        puts "wiring: pass $pass sized with [dict get $result source]"
         puts [format "  %-8s %10s %10s %8s" net "sized fF" "drawn fF" moved]
         foreach net $nets {
             set before [dict get $used $net]
@@ -596,9 +584,34 @@ proc ::ilot::wiring::converge {spec_file out} {
         }
         flush stdout
         if {[llength $moving] == 0} {
-            puts "wiring: $block settled in pass $pass, no net moved by more than [format %g [expr {100 * $::ilot::wiring::settled}]] %"
+            puts "wiring: $block settled in pass $pass, no net moved by more than [format %g [expr {100 * $settled}]] %"
             return $history
         }
     }
     fail $file "the wiring of $block still moves after $most_passes passes, on [join $moving {, }]"
+}
+
+# Run one pass of the loop: size with the given wiring file, write the schematic, draw, extract and sum
+proc ::ilot::wiring::run_pass {spec_file out pass given} {
+    global env ilot_root
+    set block [file tail $out]
+    set config [file join signoff $block.toml]
+    if {![file isfile $config]} {
+        fail $config "no sign-off configuration, which signoff extract needs"
+    }
+    set netlist [file join build extracted $block.spice]
+    set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set tclsh [info nameofexecutable]
+    set size [list $tclsh [file join $ilot_root ilot.tcl] size ota -spec $spec_file -topology folded_cascode -out $out]
+    if {$given ne ""} {
+        lappend size -wiring $given
+    }
+    step "pass $pass: sizing [lrange $size 2 end]" $size
+    set sizing [::ilot::sizing::read [file join $out sizing.tcl]]
+    step "pass $pass: writing the schematic, which the extraction is compared with" \
+        [list $tclsh [file join $ilot_root ilot.tcl] emit xschem $out]
+    step "pass $pass: drawing the layout" [list magic -dnull -noconsole -rcfile $magicrc [file join $ilot_root ilot_layout.tcl] $out < /dev/null]
+    file delete -force $netlist
+    step "pass $pass: extracting it" [list signoff extract $config $block]
+    return [dict create source [dict get $sizing wiring source] used [dict get $sizing wiring nets] extracted [extracted $netlist]]
 }
