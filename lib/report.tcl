@@ -7,12 +7,13 @@ namespace eval ::ilot::report {
         gm_pair_ms {relative 0.20 %}
         gain_db {absolute 3.0 dB}
         ugb_mhz {relative 0.07 %}
+        settle_ns {relative 0.10 %}
         dvbe_mv {relative 0.05 %}
         core_ua {relative 0.05 %}
     }
     # Figures of each topology, and the corners of its sizing at which they are checked
     variable checked {
-        folded_cascode {gm_pair_ms gain_db ugb_mhz}
+        folded_cascode {gm_pair_ms gain_db ugb_mhz settle_ns}
         delta_vbe {dvbe_mv core_ua}
     }
     variable checked_corners {
@@ -22,8 +23,9 @@ namespace eval ::ilot::report {
     # Hold the simulated UGB to the sizer's UGB without wiring, because the check runs on the schematic.
     # 7 % lies between the committed sizing's -3.9 % and the -10 % of a sizer that leaves the input
     # capacitance out of the load.
-    variable predicted_as {ugb_mhz ugb_schematic_mhz}
+    variable predicted_as {ugb_mhz ugb_schematic_mhz settle_ns settle_schematic_ns}
     variable ac_bench ac
+    variable settle_bench cmstep
 }
 
 foreach library {sizing op bench} {
@@ -285,15 +287,14 @@ proc ::ilot::report::simulate_op {build sizing_file sizing netlist library names
     return [list $values $faults]
 }
 
-# Return the gain and UGB at each corner from the ac bench, and the faults of corners without them
-proc ::ilot::report::simulate_ac {build sizing netlist library names} {
-    variable ac_bench
+# Return some figures of one bench at each corner, the gain and UGB of ac by default, and the faults of corners without them
+proc ::ilot::report::simulate_bench {build sizing netlist library names {bench ac} {figures {gain_db ugb_mhz}}} {
     set block [dict get $sizing block]
     set limits [limits_file $sizing]
     set corners [::ilot::bench::pick_corners $limits $names]
-    set file [file join $build xschem bench_$ac_bench.spice]
+    set file [file join $build xschem bench_$bench.spice]
     if {![file isfile $file]} {
-        fail $file "no deck for the bench $ac_bench"
+        fail $file "no deck for the bench $bench"
     }
     set corner_params {vdd}
     foreach corner $corners {
@@ -310,14 +311,14 @@ proc ::ilot::report::simulate_ac {build sizing netlist library names} {
     set runs {}
     foreach corner $corners {
         set name [dict get $corner name]
-        set folder [file join $build report $ac_bench $name]
+        set folder [file join $build report $bench $name]
         prepare $folder [dict create .spiceinit $::ilot::bench::spiceinit \
-            bench.spice [::ilot::bench::deck $title "$ac_bench at $name" $library $corner $netlist $body]]
+            bench.spice [::ilot::bench::deck $title "$bench at $name" $library $corner $netlist $body]]
         # Ask the parser for no figure, so a missing one fails its own row only
-        lappend runs [dict create bench $ac_bench label $name corner $name sample_corner "" seed "" \
+        lappend runs [dict create bench $bench label $name corner $name sample_corner "" seed "" \
             folder $folder required {}]
     }
-    return [gather $runs {gain_db ugb_mhz}]
+    return [gather $runs $figures]
 }
 
 # Run the prepared runs and return each corner's figures and the faults of those it lacks
@@ -372,6 +373,8 @@ proc ::ilot::report::corners_of {sizing_file sizing} {
 proc ::ilot::report::check {build} {
     global env
     variable ac_bench
+    variable settle_bench
+    variable checked
     set build [file normalize $build]
     set sizing_file [file join $build sizing.tcl]
     set sizing [::ilot::sizing::read $sizing_file]
@@ -389,23 +392,26 @@ proc ::ilot::report::check {build} {
     if {[topology $sizing] eq "delta_vbe"} {
         return [check_sensor $build $sizing $netlist $library $corners]
     }
-    puts "report: op and $ac_bench of $block at [join $corners {, }], the sizing's offset and design corners,\
+    puts "report: op, $ac_bench and $settle_bench of $block at [join $corners {, }], the sizing's offset and design corners,\
         on [::ilot::bench::shown $netlist] (schematic)"
     flush stdout
 
     # Simulate, keeping each missing value as a fault of its row
     lassign [simulate_op $build $sizing_file $sizing $netlist $library $corners] op_values op_faults
-    lassign [simulate_ac $build $sizing $netlist $library $corners] ac_values ac_faults
+    lassign [simulate_bench $build $sizing $netlist $library $corners $ac_bench] ac_values ac_faults
+    lassign [simulate_bench $build $sizing $netlist $library $corners $settle_bench settle_ns] settle_values settle_faults
     set simulated $op_values
-    dict for {corner figures} $ac_values {
-        dict for {figure value} $figures {
-            dict set simulated $corner $figure $value
-        }
-    }
     set faults $op_faults
-    dict for {corner figures} $ac_faults {
-        dict for {figure message} $figures {
-            dict set faults $corner $figure $message
+    foreach {values bench_faults} [list $ac_values $ac_faults $settle_values $settle_faults] {
+        dict for {corner figures} $values {
+            dict for {figure value} $figures {
+                dict set simulated $corner $figure $value
+            }
+        }
+        dict for {corner figures} $bench_faults {
+            dict for {figure message} $figures {
+                dict set faults $corner $figure $message
+            }
         }
     }
     dict for {corner figures} $faults {
@@ -413,7 +419,7 @@ proc ::ilot::report::check {build} {
             puts "report: no $figure at $corner: $message"
         }
     }
-    set rows [judge_all $sizing $corners $simulated]
+    set rows [judge_all $sizing $corners $simulated [dict get $checked folded_cascode]]
 
     lassign [table $rows] text failed
     return [dict create text $text failed $failed rows $rows simulated $simulated]

@@ -599,8 +599,10 @@ proc fake_report_ngspice {build} {
     append script "op/ss_hot) [op_lines $build 7.3e-04] ;;\n"
     append script "ac/tt) cp '[file join $::cases loop_tt.dat]' loop.dat; echo 'gain_db = 64.87'; echo 'ugb_mhz = 109.6'; echo 'pm_deg = 70.29' ;;\n"
     append script "ac/ss_hot) cp '[file join $::cases loop_ss_hot.dat]' loop.dat; echo 'gain_db = 62.13'; echo 'ugb_mhz = 92.6'; echo 'pm_deg = 70.5' ;;\n"
-    append script "cmstep/*) cp '[file join $::cases cmstep.dat]' cmstep.dat; echo 'read1_ns = 14.08'; echo 'read2_ns = 14.87';\
-        echo 'settled1 = 1.908e-08'; echo 'settled2 = 4.487e-08'; echo 'band = 0.00075' ;;\n"
+    foreach {corner settle} {tt 14.87 ss_hot 17.29} {
+        append script "cmstep/$corner) cp '[file join $::cases cmstep.dat]' cmstep.dat; echo 'read1_ns = 14.08'; echo 'read2_ns = 14.87';\
+            echo 'settled1 = 1.908e-08'; echo 'settled2 = 4.487e-08'; echo 'band = 0.00075'; echo 'settle_ns = $settle' ;;\n"
+    }
     append script "*) exit 3 ;;\nesac\n"
     spill [file join $bin ngspice] $script
     file attributes [file join $bin ngspice] -permissions 0755
@@ -657,7 +659,7 @@ test datasheet-5.4 {the typical tables follow the sizing's offset corner and the
     set text [slurp [file join $build datasheet.md]]
     set lines [split $text \n]
     list $status \
-        [string match "*report: op and ac of rx_icmfb at ss_hot, tt, the sizing's offset and design corners, on *" $output] \
+        [string match "*report: op, ac and cmstep of rx_icmfb at ss_hot, tt, the sizing's offset and design corners, on *" $output] \
         [lsearch -inline $lines "| Device | Type | Role *"] \
         [string match "*At ss_hot the op run of the schematic gives*" $text] \
         [string match "*(`*/xschem/rx_icmfb.spice`), at ss_hot, the offset corner of the specification, and tt, its design corner.*" $text] \

@@ -4,6 +4,7 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $root topologies folded_cascode sizer.tcl]
 
 set spec [::ilot::spec::read [file join $root specs rx_icmfb.tcl]]
+set spec [::ilot::ota::with_wiring $spec {inp 47.7e-15 inn 44e-15 fold_p 81.5e-15 fold_n 83e-15 mirror 42.9e-15 out 39e-15}]
 
 # Judge the rules without a design margin unless a test sets one
 dict set spec targets design margin 0
@@ -372,15 +373,25 @@ test ota-12.1 {the sizer refuses a sensor specification and one that lacks a tar
     set text [slurp [file join $root tests cases spec unequal_tail.tcl]]
     set messages {}
     foreach file [list $sensor \
-        [spill [file join $scratch no_headroom.tcl] [string map {"target headroom -min 0.1\n" ""} $text]] \
-        [spill [file join $scratch no_wiring.tcl] [string map {" -wiring 43e-15" ""} $text]]] {
+        [spill [file join $scratch no_headroom.tcl] [string map {"target headroom -min 0.1\n" ""} $text]]] {
         catch {::ilot::ota::size $file [file join $scratch no_tables]} message
         lappend messages [string map [list $scratch/ "" $root/ ""] $message]
     }
     set messages
 } -result {{specs/probe_tsense.tcl: line 6: the specification's topology is delta_vbe, not folded_cascode, so size it with\
     `tclsh ilot.tcl size tsense -spec specs/probe_tsense.tcl -topology delta_vbe -out build/probe_tsense`}\
-    {no_headroom.tcl: has no target headroom, which the folded_cascode sizer needs (-min)}\
-    {no_wiring.tcl: line 46: target mirror has no -wiring, which the folded_cascode sizer needs}}
+    {no_headroom.tcl: has no target headroom, which the folded_cascode sizer needs (-min)}}
+
+test ota-12.2 {a specification that gives only some of the wiring targets is refused, and one that gives none or all is taken} -body {
+    set text [slurp [file join $root tests cases spec unequal_tail.tcl]]
+    set full [::ilot::spec::read [spill [file join [makeDirectory ota_wiring] all.tcl] $text]]
+    set some [::ilot::spec::read [spill [file join [makeDirectory ota_wiring_some] some.tcl] [string map {" -wiring 43e-15" ""} $text]]]
+    set none $some
+    foreach {role key} {pair gate_wiring pair drain_wiring output wiring} {
+        dict unset none targets $role $key
+    }
+    list [dict get [::ilot::ota::wiring_given all.tcl $full ""] source] [::ilot::ota::wiring_given none.tcl $none ""] \
+        [catch {::ilot::ota::wiring_given some.tcl $some ""} message] $message
+} -result {specification {} 1 {some.tcl: gives only some of -gate_wiring, -drain_wiring, the mirror's -wiring and the output's -wiring; give all four or none}}
 
 finish

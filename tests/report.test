@@ -48,14 +48,19 @@ test report-1.3 {UGB passes at 6.9 % and fails at 7.1 %, of either sign} -body {
 
 test report-1.4 {an error exactly at the limit passes} -body {
     concat [verdicts gm_pair_ms tt [list 0.8554 [expr {0.8554 * 1.2}] 0.8554 [expr {0.8554 * 0.8}]]] \
-        [verdicts gain_db tt {60.39 63.39 60.39 57.39}] [verdicts ugb_mhz tt [list 95.87 [expr {95.87 * 1.07}] 95.87 [expr {95.87 * 0.93}]]]
-} -result {1 1 1 1 1 1}
+        [verdicts gain_db tt {60.39 63.39 60.39 57.39}] [verdicts ugb_mhz tt [list 95.87 [expr {95.87 * 1.07}] 95.87 [expr {95.87 * 0.93}]]] \
+        [verdicts settle_ns ss_hot [list 17.45 [expr {17.45 * 1.1}] 17.45 [expr {17.45 * 0.9}]]]
+} -result {1 1 1 1 1 1 1 1}
 
 test report-1.5 {the error keeps its sign, relative or in dB} -body {
     list [format %.3f [dict get [row_with gm_pair_ms tt 0.8 0.9] error]] \
         [format %.3f [dict get [row_with ugb_mhz tt 100 90] error]] \
         [format %.2f [dict get [row_with gain_db tt 60 58.5] error]]
 } -result {0.125 -0.100 -1.50}
+
+test report-1.6 {settling passes at 9.9 % and fails at 10.1 %, of either sign} -body {
+    verdicts settle_ns tt {15 16.485 15 16.515 15 13.515 15 13.485}
+} -result {1 0 1 0}
 
 puts "judging missing and garbled values"
 
@@ -85,7 +90,7 @@ test report-2.6 {a zero prediction of a relative figure is a failed row} -body {
 
 test report-2.7 {an unknown figure fails} -body {
     ::ilot::report::judge pm_deg tt 65 70
-} -returnCodes error -result {no tolerance for the figure 'pm_deg' (known: gm_pair_ms gain_db ugb_mhz dvbe_mv core_ua)}
+} -returnCodes error -result {no tolerance for the figure 'pm_deg' (known: gm_pair_ms gain_db ugb_mhz settle_ns dvbe_mv core_ua)}
 
 test report-2.8 {a sizing without a corner's predictions fails each of its rows and names them} -body {
     set sizing {predictions {tt {gm_pair_ms 0.8554 gain_db 63.45 ugb_mhz 103.6 ugb_schematic_mhz 114}}}
@@ -128,6 +133,38 @@ test report-2.11 {the UGB row takes ugb_schematic_mhz and never ugb_mhz, whichev
     list $ugb [::ilot::report::prediction $sizing tt gain_db] [::ilot::report::prediction $sizing ss_hot gm_pair_ms]
 } -result {{{100 0.0 1} {50 1.0 0}} 63.45 {}}
 
+puts "holding the simulated settling to the prediction without wiring"
+
+# Return the failed rows and the settling rows' notes of a sizing against the block's schematic
+#
+# The settling times are those that the check simulates on the schematic of the block case.
+proc settle_notes {sizing} {
+    set simulated {tt {gm_pair_ms 0.8602 gain_db 64.87 ugb_mhz 109.6 settle_ns 14.87}
+        ss_hot {gm_pair_ms 0.7295 gain_db 62.13 ugb_mhz 92.6 settle_ns 17.29}}
+    set rows [::ilot::report::judge_all $sizing {tt ss_hot} $simulated {gm_pair_ms gain_db ugb_mhz settle_ns}]
+    lassign [::ilot::report::table $rows] text failed
+    set notes [lmap row $rows {
+        if {[dict get $row figure] ne "settle_ns"} continue
+        dict get $row note
+    }]
+    list $failed $notes [lindex [split [string trim $text] \n] end]
+}
+
+test report-2.12 {a sizing without settle_schematic_ns fails both settling rows as having no prediction, without a crash} -body {
+    settle_notes [::ilot::sizing::read [file join $cases before_settle.sizing.tcl]]
+} -result {{{settle_ns at tt} {settle_ns at ss_hot}} {{no prediction} {no prediction}} {prediction check: FAIL, 2 of 8 rows fail: settle_ns at tt, settle_ns at ss_hot}}
+
+test report-2.13 {a garbled settle_schematic_ns fails its row although settle_ns is a number} -body {
+    settle_notes {predictions {tt {gm_pair_ms 0.8554 gain_db 63.45 ugb_schematic_mhz 114 settle_ns 16.12 settle_schematic_ns 14.76ns}
+        ss_hot {gm_pair_ms 0.7201 gain_db 60.39 ugb_schematic_mhz 95.87 settle_ns 19.1 settle_schematic_ns Inf}}}
+} -result {{{settle_ns at tt} {settle_ns at ss_hot}} {{prediction '14.76ns' is not a number} {prediction is infinite (Inf)}} {prediction check: FAIL, 2 of 8 rows fail: settle_ns at tt, settle_ns at ss_hot}}
+
+test report-2.14 {the settling row takes settle_schematic_ns and never settle_ns, whichever is larger} -body {
+    set sizing {predictions {tt {settle_ns 30 settle_schematic_ns 15} ss_hot {settle_ns 15 settle_schematic_ns 30}}}
+    set rows [::ilot::report::judge_all $sizing {tt ss_hot} {tt {settle_ns 15} ss_hot {settle_ns 15}} settle_ns]
+    lmap row $rows {list [dict get $row predicted] [dict get $row error] [dict get $row pass]}
+} -result {{15 0.0 1} {30 -0.5 0}}
+
 puts "picking the worst corner of each figure"
 
 test report-3.1 {the worst corner has the largest error, of either sign, in both orders} -body {
@@ -168,7 +205,9 @@ test report-4.2 {a build without a sizing file fails naming it} -body {
 puts "sizing the block's gain with gds terms set to zero"
 
 # Size the block at ss_hot once and solve its operating point there
+# Give it the wiring that signoff extract found on the receive chip's block
 set spec [::ilot::spec::read [file join $root specs rx_icmfb.tcl]]
+set spec [::ilot::ota::with_wiring $spec {inp 47.7e-15 inn 44e-15 fold_p 81.5e-15 fold_n 83e-15 mirror 42.9e-15 out 39e-15}]
 ::ilot::ota::load_tables [file join $root luts] [::ilot::ota::target $spec design finger_width] \
     [dict filter [dict get $spec corners] key ss_hot]
 set ::ilot::ota::quiet 1
@@ -264,6 +303,29 @@ proc op_output {gm} {
     return [join [lmap line $lines {format "echo '%s'" $line}] "; "]
 }
 
+# Return the shell body that prints a cmstep run as the bench does
+#
+# The reads start at 5 and 30 ns around a vcm of 1.65 V, as in the receive chip's schedule.
+# The longer read is printed as settle_ns only when both final common modes lie within
+# the bench's window of 15 mV around vcm.
+proc cmstep_output {read1 read2 final1 final2} {
+    set lines {}
+    foreach {name value} [list final1 [expr {1.65 + $final1 / 1e3}] final2 [expr {1.65 + $final2 / 1e3}] \
+        settled1 [expr {($read1 + 5) * 1e-9}] settled2 [expr {($read2 + 30) * 1e-9}]] {
+        lappend lines [format "%-19s =  %e" $name $value]
+    }
+    foreach {name value} [list read1_ns $read1 read2_ns $read2 final1_mv $final1 final2_mv $final2] {
+        lappend lines [format "%s = %e" $name $value]
+    }
+    if {abs($final1) < 15 && abs($final2) < 15} {
+        lappend lines [format "settle_ns = %e" [expr {max($read1, $read2)}]]
+    }
+    return [join [lmap line $lines {format "echo '%s'" $line}] "; "]
+}
+
+# Reads of the block case's schematic at tt and ss_hot, as the real bench gives them
+set settled [list cmstep/tt [cmstep_output 14.08 14.87 -0.236 -0.303] cmstep/ss_hot [cmstep_output 16.51 17.29 -0.297 -0.485]]
+
 test report-6.1 {an ngspice that prints nothing fails every row without a crash} -setup {
     fake_ngspice {* {exit 0}}
 } -body {
@@ -272,10 +334,10 @@ test report-6.1 {an ngspice that prints nothing fails every row without a crash}
     list [llength [dict get $result failed]] $notes
 } -cleanup {
     real_ngspice
-} -result {6 {{the simulation printed no value}}}
+} -result {8 {{the simulation printed no value}}}
 
 test report-6.2 {an ac run without the UGB fails only the UGB rows} -setup {
-    fake_ngspice [list op/* [op_output 8.0e-04] ac/tt {echo 'gain_db = 64.8'} ac/ss_hot {echo 'gain_db = 61.2'}]
+    fake_ngspice [list op/* [op_output 8.0e-04] ac/tt {echo 'gain_db = 64.8'} ac/ss_hot {echo 'gain_db = 61.2'} {*}$settled]
 } -body {
     dict get [::ilot::report::check $build] failed
 } -cleanup {
@@ -284,7 +346,7 @@ test report-6.2 {an ac run without the UGB fails only the UGB rows} -setup {
 
 test report-6.3 {the command exits 0 when every figure agrees, and 1 on the gds_dropped predictions} -setup {
     fake_ngspice [list op/* [op_output 8.0e-04] ac/tt {echo 'gain_db = 64.8'; echo 'ugb_mhz = 110'} \
-        ac/ss_hot {echo 'gain_db = 61.2'; echo 'ugb_mhz = 92'}]
+        ac/ss_hot {echo 'gain_db = 61.2'; echo 'ugb_mhz = 92'} {*}$settled]
 } -body {
     set passing [lindex [ilot report $build -check] 0]
     set copy [makeDirectory report_copy]
@@ -298,7 +360,7 @@ test report-6.3 {the command exits 0 when every figure agrees, and 1 on the gds_
 
 test report-6.4 {without -check the command passes the simulated values to the datasheet writer} -setup {
     fake_ngspice [list op/* [op_output 8.0e-04] ac/tt {echo 'gain_db = 64.8'; echo 'ugb_mhz = 110'} \
-        ac/ss_hot {echo 'gain_db = 61.2'; echo 'ugb_mhz = 92'}]
+        ac/ss_hot {echo 'gain_db = 61.2'; echo 'ugb_mhz = 92'} {*}$settled]
     namespace eval ::ilot::datasheet {}
     proc ::ilot::datasheet::write {build root checked} {
         set ::written [list $build $root $checked]
@@ -310,12 +372,12 @@ test report-6.4 {without -check the command passes the simulated values to the d
     ::ilot::report::main [list $build]
     lassign $::written written_build root checked
     list [expr {$written_build eq $build}] $root [dict get $checked tt gain_db] [dict get $checked ss_hot ugb_mhz] \
-        [format %.2f [dict get $checked tt gm_pair_ms]]
+        [format %.2f [dict get $checked tt gm_pair_ms]] [format %.2f [dict get $checked ss_hot settle_ns]]
 } -cleanup {
     rename ::ilot::datasheet::write {}
     rename ::ilot::datasheet::read_results {}
     real_ngspice
-} -result {1 {} 64.8 92 0.80}
+} -result {1 {} 64.8 92 0.80 17.29}
 
 test report-6.5 {without -check and with neither a sign-off nor a bench run the command fails at once in one line} -setup {
     fake_ngspice {* {exit 0}}
@@ -334,7 +396,7 @@ test report-6.5 {without -check and with neither a sign-off nor a bench run the 
 
 test report-6.6 {the command exits 1 on the input_cap_dropped predictions and names both UGB rows} -setup {
     fake_ngspice [list op/* [op_output 8.0e-04] ac/tt {echo 'gain_db = 64.8'; echo 'ugb_mhz = 110'} \
-        ac/ss_hot {echo 'gain_db = 61.2'; echo 'ugb_mhz = 92'}]
+        ac/ss_hot {echo 'gain_db = 61.2'; echo 'ugb_mhz = 92'} {*}$settled]
 } -body {
     set copy [makeDirectory report_planted]
     file copy -force [file join $build xschem] $copy
@@ -345,23 +407,24 @@ test report-6.6 {the command exits 1 on the input_cap_dropped predictions and na
     real_ngspice
 } -match glob -result {1 {ilot: prediction check of */report_planted/sizing.tcl failed (ugb_mhz at tt, ugb_mhz at ss_hot)}}
 
-test report-6.7 {the command exits 1 on a sizing written before ugb_schematic_mhz, with no prediction in both UGB rows} -setup {
+test report-6.7 {the command exits 1 on a sizing written before ugb_schematic_mhz, with no prediction in both UGB and both settling rows} -setup {
     fake_ngspice [list op/* [op_output 8.0e-04] ac/tt {echo 'gain_db = 64.8'; echo 'ugb_mhz = 110'} \
-        ac/ss_hot {echo 'gain_db = 61.2'; echo 'ugb_mhz = 92'}]
+        ac/ss_hot {echo 'gain_db = 61.2'; echo 'ugb_mhz = 92'} {*}$settled]
 } -body {
     set copy [makeDirectory report_old]
     file copy -force [file join $build xschem] $copy
     set old $sizing
     foreach corner [dict keys [dict get $old predictions]] {
         dict unset old predictions $corner ugb_schematic_mhz
+        dict unset old predictions $corner settle_schematic_ns
     }
     ::ilot::sizing::write [file join $copy sizing.tcl] $old "rx_icmfb without ugb_schematic_mhz"
     lassign [ilot report $copy -check] status output
-    set notes [regexp -all -line {^ugb_mhz .*FAIL \(no prediction\)$} $output]
+    set notes [lmap figure {ugb_mhz settle_ns} {regexp -all -line "^$figure .*FAIL \\(no prediction\\)\$" $output}]
     list $status $notes [lindex [split $output \n] end]
 } -cleanup {
     real_ngspice
-} -match glob -result {1 2 {ilot: prediction check of */report_old/sizing.tcl failed (ugb_mhz at tt, ugb_mhz at ss_hot)}}
+} -match glob -result {1 {2 2} {ilot: prediction check of */report_old/sizing.tcl failed (ugb_mhz at tt, ugb_mhz at ss_hot, settle_ns at tt, settle_ns at ss_hot)}}
 
 # Write the block's sizing into a copy of its schematic's build, with the given corners, and return the copy
 #
@@ -382,7 +445,8 @@ proc build_at {name corners} {
 
 test report-6.8 {the check runs at the sizing's offset and design corners, offset first, whichever they are} -setup {
     fake_ngspice [list op/* [op_output 8.0e-04] ac/tt {echo 'gain_db = 64.8'; echo 'ugb_mhz = 110'} \
-        ac/fs_hot {echo 'gain_db = 61.2'; echo 'ugb_mhz = 92'}]
+        ac/fs_hot {echo 'gain_db = 61.2'; echo 'ugb_mhz = 92'} \
+        cmstep/tt [cmstep_output 14.08 14.87 -0.236 -0.303] cmstep/fs_hot [cmstep_output 16.51 17.29 -0.297 -0.485]]
 } -body {
     lmap {name corners} {report_tt_offset {design fs_hot offset tt} report_fs_hot_offset {design tt offset fs_hot}} {
         set copy [build_at $name $corners]
@@ -392,7 +456,8 @@ test report-6.8 {the check runs at the sizing's offset and design corners, offse
     }
 } -cleanup {
     real_ngspice
-} -result {{{tt fs_hot} 6 61.2 {ac/fs_hot ac/tt op/fs_hot op/tt}} {{fs_hot tt} 6 61.2 {ac/fs_hot ac/tt op/fs_hot op/tt}}}
+} -result {{{tt fs_hot} 8 61.2 {ac/fs_hot ac/tt cmstep/fs_hot cmstep/tt op/fs_hot op/tt}}\
+    {{fs_hot tt} 8 61.2 {ac/fs_hot ac/tt cmstep/fs_hot cmstep/tt op/fs_hot op/tt}}}
 
 test report-6.9 {a sizing file without corners fails naming it, before any run} -setup {
     fake_ngspice {* {exit 0}}
@@ -415,20 +480,48 @@ test report-6.10 {an OTA sizing without an offset corner, or with a corner that 
 } -match glob -result {1 {*/report_no_offset/sizing.tcl: corners {design ss_hot} has no offset corner; run the sizer again *}\
     1 {*/signoff/rx_icmfb.limits.toml: no corner or process named 'nokit_hot' *}}
 
-test report-7.1 {the check passes on the block's schematic at tt and ss_hot} -body {
+test report-6.11 {the command exits 1 on a sizing written before settle_schematic_ns, with no prediction in both settling rows only} -setup {
+    fake_ngspice [list op/* [op_output 8.0e-04] ac/tt {echo 'gain_db = 64.8'; echo 'ugb_mhz = 110'} \
+        ac/ss_hot {echo 'gain_db = 61.2'; echo 'ugb_mhz = 92'} {*}$settled]
+} -body {
+    set copy [makeDirectory report_before_settle]
+    file copy -force [file join $build xschem] $copy
+    file copy -force [file join $cases before_settle.sizing.tcl] [file join $copy sizing.tcl]
+    lassign [ilot report $copy -check] status output
+    set notes [regexp -all -line {^settle_ns .*FAIL \(no prediction\)$} $output]
+    list $status $notes [lindex [split $output \n] end]
+} -cleanup {
+    real_ngspice
+} -match glob -result {1 2 {ilot: prediction check of */report_before_settle/sizing.tcl failed (settle_ns at tt, settle_ns at ss_hot)}}
+
+test report-6.12 {a cmstep run that prints no settle_ns fails only the settling rows and names each log} -setup {
+    # Leave both final common modes a whole vstep from vcm, as a loop that does not act does
+    fake_ngspice [list op/* [op_output 8.0e-04] ac/tt {echo 'gain_db = 64.8'; echo 'ugb_mhz = 110'} \
+        ac/ss_hot {echo 'gain_db = 61.2'; echo 'ugb_mhz = 92'} cmstep/* [cmstep_output 2.1 2.3 -150 -150]]
+} -body {
+    lassign [ilot report $build -check] status output
+    set faults [regexp -all -line {^report: no settle_ns at \S+: \S+/report/cmstep/\S+/bench\.log: no value printed for the figure 'settle_ns'$} $output]
+    set notes [regexp -all -line {^settle_ns .*FAIL \(the simulation printed no value\)$} $output]
+    list $status $faults $notes [lindex [split $output \n] end]
+} -cleanup {
+    real_ngspice
+} -match glob -result {1 2 2 {ilot: prediction check of */report_build/sizing.tcl failed (settle_ns at tt, settle_ns at ss_hot)}}
+
+test report-7.1 {the check passes on the block's schematic at tt and ss_hot, settling rows included} -body {
     lassign [ilot report $build -check] status output
     puts $output
     set table {}
     set verdicts {}
     foreach line [split $output \n] {
-        if {[regexp {^(gm_pair_ms|gain_db|ugb_mhz) +(\S+) +\S+ +(\S+) .*(PASS|FAIL)} $line -> figure corner simulated verdict]} {
+        if {[regexp {^(gm_pair_ms|gain_db|ugb_mhz|settle_ns) +(\S+) +\S+ +(\S+) .*(PASS|FAIL)} $line -> figure corner simulated verdict]} {
             dict set table $corner $figure $simulated
             lappend verdicts $verdict
         }
     }
     set ::simulated $table
-    list $status [lsort -unique $verdicts] [llength [dict keys $table]] [lindex [split $output \n] end]
-} -result {0 PASS 2 {prediction check: PASS, 6 rows within tolerance}}
+    list $status [lsort -unique $verdicts] [llength [dict keys $table]] [llength $verdicts] \
+        [lmap corner {tt ss_hot} {dict exists $table $corner settle_ns}] [lindex [split $output \n] end]
+} -result {0 PASS 2 8 {1 1} {prediction check: PASS, 8 rows within tolerance}}
 
 test report-7.2 {the predictions of the gds_dropped sizer fail both gain rows against the same simulation} -body {
     set dropped [::ilot::sizing::read $dropped_case]

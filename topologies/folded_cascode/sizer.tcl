@@ -1670,7 +1670,7 @@ proc ::ilot::ota::size {spec_file lut_dir {wiring_file ""}} {
     }
     set verdict [judge_all $spec $plan $results]
 
-    # Predict the UGB of the schematic too, without the wiring, so the prediction check compares like with like
+    # Predict the UGB and settling of the schematic too, without the wiring, so the prediction check compares like with like
     set bare $spec
     foreach {role key} {pair gate_wiring pair drain_wiring mirror wiring output wiring} {
         dict set bare targets $role $key 0
@@ -1683,6 +1683,7 @@ proc ::ilot::ota::size {spec_file lut_dir {wiring_file ""}} {
         }
         set schematic [small_signal $bare $plan [dict get $result op]]
         dict set predictions $corner ugb_schematic_mhz [format %.4g [dict get $schematic ugb_mhz]]
+        dict set predictions $corner settle_schematic_ns [format %.4g [dict get $schematic settle_ns]]
     }
 
     set sizing [sizing_dict $spec $plan $predictions]

@@ -306,7 +306,7 @@ Without `-benches` the command runs the topology's own benches, and it draws mis
 
 ## Prediction check and datasheet
 
-`tclsh ilot.tcl report build/rx_icmfb -check` runs the operating point and the `ac` bench on the schematic at the sizing's offset and design corners (tt and ss_hot for both OTAs, and a sensor's design corner alone) and compares them with the sizer's predictions: the pair's gm within 20 %, the DC gain within 3 dB and the UGB within 7 %. The schematic has no wiring, so its UGB is held to the sizer's `ugb_schematic_mhz`, the UGB of the same operating point with every wiring allowance at zero. A prediction that is missing, infinite or not a number fails its row, and a sizing file written before the sizer recorded its corners is refused, so size the block again. In the `make` run of the committed sizes every row passed.
+`tclsh ilot.tcl report build/rx_icmfb -check` runs the operating point and the `ac` bench on the schematic at the sizing's offset and design corners (tt and ss_hot for both OTAs, and a sensor's design corner alone) and the `cmstep` bench there too, and compares them with the sizer's predictions: the pair's gm within 20 %, the DC gain within 3 dB, the UGB within 7 % and the settling time within 10 %. The schematic has no wiring, so its UGB and settling are held to the sizer's `ugb_schematic_mhz` and `settle_schematic_ns`, the figures of the same operating point with every wiring allowance at zero. A prediction that is missing, infinite or not a number fails its row, and a sizing file written before the sizer recorded its corners is refused, so size the block again. In the `make` run of the committed sizes every row passed.
 
 | Figure | Corner | `rx_icmfb` predicted | simulated | error | `lrx_icmfb` predicted | simulated | error |
 |---|---|---|---|---|---|---|---|
