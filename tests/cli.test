@@ -13,7 +13,7 @@ proc ilot {args} {
 test cli-1.1 {help prints the usage lines} -body {
     lassign [ilot help] status output
     list $status [llength [lsearch -all [split $output "\n"] "  tclsh ilot.tcl *"]]
-} -result {0 7}
+} -result {0 8}
 
 test cli-1.2 {an unknown command fails} -body {
     lindex [split [lindex [ilot frobnicate] 1] "\n"] end
@@ -68,6 +68,10 @@ test cli-3.3 {size with a missing specification fails naming it} -body {
 } -result {1 {ilot: specs/absent.tcl: no such specification file}}
 
 puts "sizing a specification that no candidate meets"
+
+test cli-3.5 {wiring without its words prints its usage} -body {
+    ilot wiring converge -spec specs/rx_icmfb.tcl
+} -result {1 {ilot: usage: tclsh ilot.tcl wiring converge -spec S -out build/B | wiring estimate build/B}}
 
 test cli-3.4 {a supply row that leaves no tail empties every tail axis, names both currents and writes no sizing file} -body {
     set out [makeDirectory unmeetable_build]
