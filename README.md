@@ -66,7 +66,7 @@ Everything about one topology lies in its own folder under `topologies/`, and `l
 | `corner NAME -process P -vdd V -temp T` | a sign-off corner |
 | `limit NAME ?-min X? ?-max Y? -unit U ?-stretch?` | a row of the specification table |
 | `timing -clock HZ -clocks_per_conversion N -settle S -accuracy F` | the read phase that the settling row comes from |
-| `target NAME -key value …` | a sizing target: lengths, gm/ID, least pair area, wiring allowances, design corner, the floor of every row's margin (`target design -margin`) and finger width |
+| `target NAME -key value …` | a sizing target: lengths, gm/ID, least pair area, optional first figures of the wiring, design corner, the floor of every row's margin (`target design -margin`) and finger width |
 | `search -pair_l {…} -pair_gm_id {…} -pair_area {…} -fold_l {…} -unit_current {…} -full N` | the free axes of the sizer's search, 256 base candidates at most, and how many of the screened candidates may be solved in full (12 when absent); the sizer draws the tail axis itself, and `-tail_scale` is refused |
 
 Every length of a target (`-l`, or a key that ends in `_l`) and of the search must be 0.5 µm or more, and a shorter one is refused with its file and line. `size ota` and `size tsense` refuse a specification of the other topology, naming the command that sizes it, and one that lacks a target that the sizer reads, naming the file and the target's line.
@@ -163,7 +163,7 @@ Both candidates give the same device sizes, because gm/ID 12 and 15 both leave t
 | `mnsrc`, `mnbias1` to `mnbias7` | `vbnc` source and stack, 10 µA | pfet, nfet | 2, 1 each | 2.0, 1.2 | |
 | `mbypass1`, `mbypass2` | `vbpc` bypass, 830 fF | pfet | 20 each | 2.0 | |
 
-The predictions that the same run writes are below. The UGB is the loop's in unity feedback into the specification's `cload` (1 pF) plus the block's own output and input capacitance, and the settling time is the single-pole estimate of a full read. The sizer counts the wiring that `signoff extract` finds in the block's layout (see below).
+The predictions that the same run writes are below. The UGB is the loop's in unity feedback into the specification's `cload` (1 pF) plus the block's own output and input capacitance, and the settling time is the single-pole estimate of a full read. The sizer counts the wiring that `signoff extract` finds in the block's layout (see "Wiring of the block" below).
 
 | Corner | Pair gm (mS) | DC gain (dB) | UGB (MHz) | Phase margin (°) | Settling (ns) | Supply (µA) | Folding over tail | Offset, mismatch (mV, 1σ) | Noise (nV/√Hz) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -274,18 +274,34 @@ The block is drawn flat in Magic around the pair cell. Magic's generated device 
 
 Inside a row, each source and drain net has its own metal2 track over the diffusion (five at most on a 4 µm finger), each gate net a track beyond the gate pads, and the series devices of a stack are bridged on metal1. The tracks run left into a channel of vertical metal3 spines, one for each net that leaves a row. The pair's ports reach their spines on metal4. The signal spines (`fold_p`, `fold_n`, `out`, `mirror`) lie nearest the rows, at twice the spine pitch. The block's ports are labelled at the top of their spines.
 
-`signoff extract signoff/rx_icmfb.toml rx_icmfb` gives this wiring capacitance, the pair's own included.
+The block is 76.48 by 121.36 µm (9295.8 µm² in sign-off), 4.6 times the 2000 µm² of the stretch row, because every row has its own ring, the folding sources are 2 µm long, the spine channel takes about 18 µm of the width, and the two bypass rows take 18 µm of the height.
 
-| Net | Wiring capacitance | Largest part | First sizer allowance |
-|---|---|---|---|
-| `fold_p` | 81.5 fF | 17.6 fF to `tail` | 26 fF |
-| `fold_n` | 83.0 fF | 17.9 fF to `tail` | 26 fF |
-| `out` | 37.2 fF | 11.1 fF to `fold_n` | 20 fF |
-| `mirror` | 42.9 fF | 10.5 fF to `vss` | 10 fF |
-| `inn` | 41.3 fF | 15.1 fF to `inp` | 32 fF |
-| `inp` | 44.0 fF | 15.1 fF to `inn` | 32 fF |
+### Wiring of the block
 
-With the first allowances the sizer predicted a phase margin of 67.6° to 69.9° before extraction. With the extracted wiring it predicts 63.7° to 66.0°, and the sizes stay as they were, so the specification now carries the extracted figures. `out` couples 0.64 fF to `inn`. The block is 76.48 by 121.36 µm (9295.8 µm² in sign-off), 4.6 times the 2000 µm² of the stretch row, because every row has its own ring, the folding sources are 2 µm long, the spine channel takes about 18 µm of the width, and the two bypass rows take 18 µm of the height. The wiring figures above were extracted before the bypass rows were added.
+The sizer counts the wiring capacitance of six named nets: `inp` and `inn` (the pair's gates, of which `inn` loads the read network), `fold_p` and `fold_n` (the folding nodes, whose pole sets the phase margin), `mirror` and `out`. It takes each from one of three places, and prints which.
+
+| Source | When |
+|---|---|
+| `build/B/wiring.tcl` | given with `size ota -wiring`, as the wiring loop does: the sum of every capacitor on the net in the extracted layout |
+| the specification | when it gives all four of `target pair -gate_wiring -drain_wiring`, `target mirror -wiring` and `target output -wiring` (a specification that gives some of them is refused) |
+| the floorplan estimate | otherwise: a first search without wiring sizes a design, and `topologies/folded_cascode/wiring.tcl` follows that design's rows, tracks and spines as the layout generator draws them |
+
+The estimate takes each metal wire to the substrate by the kit's area and perimeter capacitance, the coupling of tracks and spines that run side by side by the kit's sidewall capacitance over their spacing, each finger's source and drain columns facing each other across the gate, the gate's fringe onto them, and each finger's poly beyond the diffusion. Every figure is read from the kit's Magic technology file (`defaultareacap`, `defaultperimeter`, `defaultsidewall` and `defaultsideoverlap`). `tclsh ilot.tcl wiring estimate build/B` prints the estimate beside the extracted netlist.
+
+`make` sizes each OTA with `tclsh ilot.tcl wiring converge -spec specs/B.tcl -out build/B`. Each pass sizes, writes the schematic, draws the layout and runs `signoff extract`, and sums the extracted capacitance on each named net into `build/B/wiring.tcl`, a generated file that names its generator and keeps every pass. The next pass sizes with those sums. The loop stops when no net's extracted wiring lies more than 10 % from the wiring that its pass was sized with, and fails after three passes, naming the nets that still move. The first pass takes the wiring file of an earlier run when there is one.
+
+In the runs of the change that added the loop (on two cores), both chips and a third specification of the project's own (`tests/cases/ota/wide_load.tcl`) settled in their second pass with the same sizes, and the second pass drew exactly the wiring it was sized with. The table gives the first pass: the wiring it was sized with and the wiring that its layout gave.
+
+| Net | `rx_icmfb` estimate | extracted | `lrx_icmfb` estimate | extracted | third block, its specification's first figures | extracted |
+|---|---|---|---|---|---|---|
+| `inp` | 39.1 fF | 47.7 fF | 67.8 fF | 89.9 fF | 60.0 fF | 57.9 fF |
+| `inn` | 37.0 fF | 44.0 fF | 66.0 fF | 86.7 fF | 60.0 fF | 54.2 fF |
+| `fold_p` | 80.2 fF | 81.5 fF | 128.0 fF | 131.5 fF | 100.0 fF | 94.8 fF |
+| `fold_n` | 83.4 fF | 83.0 fF | 131.1 fF | 132.9 fF | 100.0 fF | 96.2 fF |
+| `mirror` | 42.7 fF | 42.9 fF | 40.2 fF | 42.3 fF | 45.0 fF | 52.7 fF |
+| `out` | 42.5 fF | 39.0 fF | 39.7 fF | 37.7 fF | 40.0 fF | 49.4 fF |
+
+The estimate reads the pair's gates 16 to 25 % low, more so for the larger pair of `lrx_icmfb`, where the extraction finds more coupling between the gate bars, the dummies and the ring than the model counts. `tests/wiring.test` holds every net of the receive chip's block within 25 % of `signoff extract`. The loop took 108 s for `rx_icmfb` and 192 s for `lrx_icmfb` on two cores, most of it in the three searches (the estimate's first search, and the two passes).
 
 ## Testbenches
 
