@@ -8,6 +8,7 @@ namespace eval ::ilot::report {
         gain_db {absolute 3.0 dB}
         ugb_mhz {relative 0.07 %}
         settle_ns {relative 0.10 %}
+        ugb_extracted_mhz {relative 0.03 %}
         dvbe_mv {relative 0.05 %}
         core_ua {relative 0.05 %}
     }
@@ -23,7 +24,7 @@ namespace eval ::ilot::report {
     # Hold the simulated UGB to the sizer's UGB without wiring, because the check runs on the schematic.
     # 7 % lies between the committed sizing's -3.9 % and the -10 % of a sizer that leaves the input
     # capacitance out of the load.
-    variable predicted_as {ugb_mhz ugb_schematic_mhz settle_ns settle_schematic_ns}
+    variable predicted_as {ugb_mhz ugb_schematic_mhz settle_ns settle_schematic_ns ugb_extracted_mhz ugb_mhz}
     variable ac_bench ac
     variable settle_bench cmstep
 }
@@ -288,7 +289,10 @@ proc ::ilot::report::simulate_op {build sizing_file sizing netlist library names
 }
 
 # Return some figures of one bench at each corner, the gain and UGB of ac by default, and the faults of corners without them
-proc ::ilot::report::simulate_bench {build sizing netlist library names {bench ac} {figures {gain_db ugb_mhz}}} {
+proc ::ilot::report::simulate_bench {build sizing netlist library names {bench ac} {figures {gain_db ugb_mhz}} {folder_name ""}} {
+    if {$folder_name eq ""} {
+        set folder_name $bench
+    }
     set block [dict get $sizing block]
     set limits [limits_file $sizing]
     set corners [::ilot::bench::pick_corners $limits $names]
@@ -311,7 +315,7 @@ proc ::ilot::report::simulate_bench {build sizing netlist library names {bench a
     set runs {}
     foreach corner $corners {
         set name [dict get $corner name]
-        set folder [file join $build report $bench $name]
+        set folder [file join $build report $folder_name $name]
         prepare $folder [dict create .spiceinit $::ilot::bench::spiceinit \
             bench.spice [::ilot::bench::deck $title "$bench at $name" $library $corner $netlist $body]]
         # Ask the parser for no figure, so a missing one fails its own row only
@@ -420,9 +424,35 @@ proc ::ilot::report::check {build} {
         }
     }
     set rows [judge_all $sizing $corners $simulated [dict get $checked folded_cascode]]
+    lappend rows [extracted_ugb $build $sizing $library]
 
     lassign [table $rows] text failed
     return [dict create text $text failed $failed rows $rows simulated $simulated]
+}
+
+# Return the row of the UGB of the extracted layout at the design corner, against the sizer's UGB with its wiring
+#
+# The sizer is sized with the wiring of its own extracted layout, so the two must agree within 3 %.
+# A build without an extracted netlist fails the row.
+proc ::ilot::report::extracted_ugb {build sizing library} {
+    variable ac_bench
+    set block [dict get $sizing block]
+    set design [dict get $sizing corners design]
+    set netlist [file join [file dirname $build] extracted $block.spice]
+    set predicted [prediction $sizing $design ugb_extracted_mhz]
+    if {![file isfile $netlist]} {
+        set row [judge ugb_extracted_mhz $design $predicted ""]
+        dict set row note "no extracted netlist [::ilot::bench::shown $netlist] (run signoff extract)"
+        return $row
+    }
+    puts "report: $ac_bench of $block at $design on [::ilot::bench::shown $netlist] (extracted layout)"
+    flush stdout
+    lassign [simulate_bench $build $sizing $netlist $library [list $design] $ac_bench ugb_mhz ${ac_bench}_extracted] values faults
+    set simulated ""
+    if {[dict exists $values $design ugb_mhz]} {
+        set simulated [dict get $values $design ugb_mhz]
+    }
+    return [judge ugb_extracted_mhz $design $predicted $simulated]
 }
 
 # Return delta VBE and the core current of a sensor at each corner from an op run, and the faults

@@ -49,5 +49,8 @@ target bias -l 1.2 -unit_current 5e-6 -max_stack 8
 target offset -corner tt -systematic_mv 1 -mismatch_mv 2.2
 target headroom -min 0.1
 
-# Free axes of the sizer's search, whose candidates override the pair, folding-source and bias targets
-search -pair_l {0.5 0.8} -pair_gm_id {12 15} -fold_l {1.2 2.0} -unit_current {2.5e-6 5e-6}
+# Free axes of the sizer's search, whose candidates override the pair, folding-source and bias targets.
+# The bias unit stays at 5 uA: the design that a 2.5 uA unit gives (a 39-finger tail, 42-finger folding sources)
+# met every row after extraction, but its behavioural model settled 11 % fast and slewed 11 % slow on the
+# falling edge, outside the model check's 10 %.
+search -pair_l {0.5 0.8} -pair_gm_id {12 15} -fold_l {1.2 2.0} -unit_current {5e-6}

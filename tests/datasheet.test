@@ -603,11 +603,19 @@ proc fake_report_ngspice {build} {
         append script "cmstep/$corner) cp '[file join $::cases cmstep.dat]' cmstep.dat; echo 'read1_ns = 14.08'; echo 'read2_ns = 14.87';\
             echo 'settled1 = 1.908e-08'; echo 'settled2 = 4.487e-08'; echo 'band = 0.00075'; echo 'settle_ns = $settle' ;;\n"
     }
+    append script "ac_extracted/tt) echo 'gain_db = 64.85'; echo 'ugb_mhz = 101' ;;\n"
+    append script "ac_extracted/ss_hot) echo 'gain_db = 61.89'; echo 'ugb_mhz = 84.72' ;;\n"
     append script "*) exit 3 ;;\nesac\n"
     spill [file join $bin ngspice] $script
     file attributes [file join $bin ngspice] -permissions 0755
     set saved_path $env(PATH)
     set env(PATH) $bin:$env(PATH)
+}
+
+# Write a stand-in extracted netlist of the block into a scratch tree, for the check's extracted UGB row
+proc place_extracted {tree} {
+    file mkdir [file join $tree build extracted]
+    spill [file join $tree build extracted rx_icmfb.spice] ".subckt rx_icmfb vdd vss ibias inp inn out\n.ends\n"
 }
 
 # Return the SHA-256 of each committed datasheet file of a block
@@ -619,6 +627,7 @@ test datasheet-5.3 {tclsh ilot.tcl report after a bench run writes build/B/datas
     set tree [file join [temporaryDirectory] whole]
     set build [file join $tree build rx_icmfb]
     file delete -force [file join $build datasheet.md]
+    place_extracted $tree
     fake_report_ngspice $build
     set before [committed rx_icmfb]
     set status [catch {exec [info nameofexecutable] [file join $root ilot.tcl] report $build 2>@1} output]
@@ -653,6 +662,7 @@ test datasheet-5.4 {the typical tables follow the sizing's offset corner and the
     file mkdir [file join $build bench offset ss_hot_s1]
     spill [file join $build bench offset ss_hot_s1 bench.spice] "* offset at ss_hot_s1\n.include $netlist\n.end\n"
     spill [file join $build bench values.csv] $csv
+    place_extracted $tree
     fake_report_ngspice $build
 } -body {
     set status [catch {exec [info nameofexecutable] [file join $root ilot.tcl] report $build 2>@1} output]
@@ -662,7 +672,8 @@ test datasheet-5.4 {the typical tables follow the sizing's offset corner and the
         [string match "*report: op, ac and cmstep of rx_icmfb at ss_hot, tt, the sizing's offset and design corners, on *" $output] \
         [lsearch -inline $lines "| Device | Type | Role *"] \
         [string match "*At ss_hot the op run of the schematic gives*" $text] \
-        [string match "*(`*/xschem/rx_icmfb.spice`), at ss_hot, the offset corner of the specification, and tt, its design corner.*" $text] \
+        [string match "*These runs use the extracted layout (`*/build/extracted/rx_icmfb.spice`), at ss_hot, the offset corner\
+            of the specification, and tt, its design corner.*" $text] \
         [string match "*the two reads of the read phase at ss_hot on the same netlist*" $text] \
         [string match "*The 40 mismatch samples at ss_hot (seeds 110001 to 110040)*" $text] \
         [expr {[lsearch $lines "| ss_hot | Pair gm (mS) |*"] < [lsearch $lines "| tt | Pair gm (mS) |*"]}] \

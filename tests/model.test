@@ -420,4 +420,41 @@ test model-7.3 {a cache cut short, with a broken key line or a word for a number
     set states
 } -result {garbled garbled garbled}
 
+puts "model: seeding an extracted run from the schematic's operating point"
+
+test model-8.1 {a seeded run gains a .nodeset line for each node that the extracted block also has, from the schematic's op} -body {
+    set folder [makeDirectory seeded]
+    set schematic [spill [file join $folder schematic.spice] ".subckt divider top bottom\nRa top middle 1k\nRb middle bottom 3k\n.ends\n"]
+    set extracted [spill [file join $folder extracted.spice] ".subckt divider top bottom\nRa top middle 1k\nRb middle bottom 3k\nC0 middle bottom 1f\n.ends\n"]
+    set run_folder [file join $folder run]
+    file mkdir $run_folder
+    spill [file join $run_folder bench.spice] "* Divider
+.include $extracted
+Vtop top 0 4
+X1 top 0 divider
+.control
+op
+let tap = v(x1.middle)
+print tap
+.endc
+.end
+"
+    ::ilot::model::seed [list [dict create bench fit kind extracted folder $run_folder extracted $extracted schematic $schematic]] 1
+    set deck [slurp [file join $run_folder bench.spice]]
+    list [regexp -line {^\.nodeset v\(x1\.middle\)=3\.0+e\+00$} $deck] [regexp -line {^\.nodeset v\(top\)=4\.0+e\+00$} $deck] \
+        [expr {[string first ".nodeset" $deck] < [string first ".control" $deck]}]
+} -result {1 1 1}
+
+test model-8.2 {a run of another bench is not seeded, and a seeded deck without a .control block fails naming it} -body {
+    set folder [makeDirectory seeded_not]
+    set run_folder [file join $folder run]
+    file mkdir $run_folder
+    set text "* No control\n.end\n"
+    spill [file join $run_folder bench.spice] $text
+    ::ilot::model::seed [list [dict create bench ac kind extracted folder $run_folder extracted x schematic y]] 1
+    set untouched [expr {[slurp [file join $run_folder bench.spice]] eq $text}]
+    set status [catch {::ilot::model::seed [list [dict create bench fit kind extracted folder $run_folder extracted x schematic y]] 1} message]
+    list $untouched $status [string match "*bench.spice: has no .control block*" $message]
+} -result {1 1 1}
+
 finish

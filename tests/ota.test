@@ -121,9 +121,9 @@ test ota-7.1 {the passing results pass every rule} -body {
 # Each rule just inside and just past its limit
 foreach {name what path inside past pattern} {
     gain results {ss_hot figures gain_db} 50.01 49.99 {dc_gain at ss_hot*}
-    ugb results {ss_cold figures ugb_mhz} 85.21 85.19 {ugb at ss_cold*}
-    phase results {ff_cold figures pm_deg} 60.01 59.99 {phase_margin at ff_cold*}
-    settle results {ss_hot figures settle_ns} 19.99 20.01 {cm_settle at ss_hot*}
+    ugb results {ss_cold figures ugb_mhz} 81.21 81.19 {ugb at ss_cold*}
+    phase results {ff_cold figures pm_deg} 61.21 61.19 {phase_margin at ff_cold*}
+    settle results {ss_hot figures settle_ns} 19.19 19.21 {cm_settle at ss_hot*}
     supply results {ff_hot figures idd_ua} 249.9 250.1 {supply_current at ff_hot*}
     folding results {ss_cold figures fold_over_tail} 1.001 0.999 {folding over tail at ss_cold*}
     offset_high results {tt figures offset_mv} 0.99 1.01 {systematic offset at tt*}
@@ -148,12 +148,12 @@ foreach {name what path inside past pattern} {
 
 puts "judging the binding rows with a floor over each row's guard"
 
-# Each binding row just inside and just past its limit less its guard and a 10 % floor (the UGB row's guard is 6.5 %)
+# Each binding row just inside and just past its limit less its guard and a 10 % floor (the UGB row's guard is 1.5 %, the phase margin's 2 % and the settling's 4 %)
 foreach {name path inside past pattern} {
     gain {ss_hot figures gain_db} 55.01 54.99 {dc_gain at ss_hot*}
-    ugb {ss_cold figures ugb_mhz} 93.21 93.19 {ugb at ss_cold*}
-    phase {ff_cold figures pm_deg} 66.01 65.99 {phase_margin at ff_cold*}
-    settle {ss_hot figures settle_ns} 17.99 18.01 {cm_settle at ss_hot*}
+    ugb {ss_cold figures ugb_mhz} 89.21 89.19 {ugb at ss_cold*}
+    phase {ff_cold figures pm_deg} 67.21 67.19 {phase_margin at ff_cold*}
+    settle {ss_hot figures settle_ns} 17.19 17.21 {cm_settle at ss_hot*}
     supply {ff_hot figures idd_ua} 224.9 225.1 {supply_current at ff_hot*}
 } {
     test ota-8.$name "row $name with a 10 % floor passes just inside and fails just past" -body {

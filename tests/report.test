@@ -62,6 +62,11 @@ test report-1.6 {settling passes at 9.9 % and fails at 10.1 %, of either sign} -
     verdicts settle_ns tt {15 16.485 15 16.515 15 13.515 15 13.485}
 } -result {1 0 1 0}
 
+test report-1.7 {the extracted UGB passes at 2.9 % and fails at 3.1 %, of either sign, and passes exactly at 3 %} -body {
+    concat [verdicts ugb_extracted_mhz ss_hot {100 102.9 100 103.1 100 97.1 100 96.9}] \
+        [verdicts ugb_extracted_mhz ss_hot [list 87.22 [expr {87.22 * 1.03}] 87.22 [expr {87.22 * 0.97}]]]
+} -result {1 0 1 0 1 1}
+
 puts "judging missing and garbled values"
 
 test report-2.1 {a missing prediction is a failed row} -body {
@@ -90,7 +95,7 @@ test report-2.6 {a zero prediction of a relative figure is a failed row} -body {
 
 test report-2.7 {an unknown figure fails} -body {
     ::ilot::report::judge pm_deg tt 65 70
-} -returnCodes error -result {no tolerance for the figure 'pm_deg' (known: gm_pair_ms gain_db ugb_mhz settle_ns dvbe_mv core_ua)}
+} -returnCodes error -result {no tolerance for the figure 'pm_deg' (known: gm_pair_ms gain_db ugb_mhz settle_ns ugb_extracted_mhz dvbe_mv core_ua)}
 
 test report-2.8 {a sizing without a corner's predictions fails each of its rows and names them} -body {
     set sizing {predictions {tt {gm_pair_ms 0.8554 gain_db 63.45 ugb_mhz 103.6 ugb_schematic_mhz 114}}}
@@ -164,6 +169,16 @@ test report-2.14 {the settling row takes settle_schematic_ns and never settle_ns
     set rows [::ilot::report::judge_all $sizing {tt ss_hot} {tt {settle_ns 15} ss_hot {settle_ns 15}} settle_ns]
     lmap row $rows {list [dict get $row predicted] [dict get $row error] [dict get $row pass]}
 } -result {{15 0.0 1} {30 -0.5 0}}
+
+puts "holding the extracted layout's UGB to the prediction with wiring"
+
+test report-2.15 {the extracted UGB row takes ugb_mhz and never ugb_schematic_mhz, whichever is larger} -body {
+    set sizing {predictions {tt {ugb_mhz 50 ugb_schematic_mhz 100} ss_hot {ugb_mhz 100 ugb_schematic_mhz 50} ff_cold {ugb_schematic_mhz 126.8}}}
+    set rows [lmap corner {tt ss_hot ff_cold} {
+        ::ilot::report::judge ugb_extracted_mhz $corner [::ilot::report::prediction $sizing $corner ugb_extracted_mhz] 100
+    }]
+    lmap row $rows {list [dict get $row predicted] [dict get $row pass] [dict get $row note]}
+} -result {{50 0 {}} {100 1 {}} {{} 0 {no prediction}}}
 
 puts "picking the worst corner of each figure"
 
@@ -266,6 +281,14 @@ file copy -force $block_case [file join $build sizing.tcl]
 exec [info nameofexecutable] [file join $root ilot.tcl] emit xschem $build
 set sizing [::ilot::sizing::read [file join $build sizing.tcl]]
 
+# Stand in for the extracted layout of the scratch builds, which all sit in one folder
+# The fake ngspice never reads it, so the subckt is left empty.
+proc place_extracted {top} {
+    file mkdir [file join $top extracted]
+    spill [file join $top extracted rx_icmfb.spice] ".subckt rx_icmfb vdd vss ibias inp inn out\n.ends\n"
+}
+place_extracted [temporaryDirectory]
+
 # Put a fake ngspice first on PATH that runs a shell body picked by the run folder
 proc fake_ngspice {choices} {
     global env saved_path
@@ -326,6 +349,9 @@ proc cmstep_output {read1 read2 final1 final2} {
 # Reads of the block case's schematic at tt and ss_hot, as the real bench gives them
 set settled [list cmstep/tt [cmstep_output 14.08 14.87 -0.236 -0.303] cmstep/ss_hot [cmstep_output 16.51 17.29 -0.297 -0.485]]
 
+# Loop gain of the block case's extracted layout at its design corner, as the real bench gives it
+set extracted {ac_extracted/ss_hot {echo 'gain_db = 61.89'; echo 'ugb_mhz = 84.72'}}
+
 test report-6.1 {an ngspice that prints nothing fails every row without a crash} -setup {
     fake_ngspice {* {exit 0}}
 } -body {
@@ -334,19 +360,20 @@ test report-6.1 {an ngspice that prints nothing fails every row without a crash}
     list [llength [dict get $result failed]] $notes
 } -cleanup {
     real_ngspice
-} -result {8 {{the simulation printed no value}}}
+} -result {9 {{the simulation printed no value}}}
 
-test report-6.2 {an ac run without the UGB fails only the UGB rows} -setup {
-    fake_ngspice [list op/* [op_output 8.0e-04] ac/tt {echo 'gain_db = 64.8'} ac/ss_hot {echo 'gain_db = 61.2'} {*}$settled]
+test report-6.2 {ac runs without the UGB fail only the UGB rows, the extracted one included} -setup {
+    fake_ngspice [list op/* [op_output 8.0e-04] ac/tt {echo 'gain_db = 64.8'} ac/ss_hot {echo 'gain_db = 61.2'} {*}$settled \
+        ac_extracted/ss_hot {echo 'gain_db = 61.89'}]
 } -body {
     dict get [::ilot::report::check $build] failed
 } -cleanup {
     real_ngspice
-} -result {{ugb_mhz at tt} {ugb_mhz at ss_hot}}
+} -result {{ugb_mhz at tt} {ugb_mhz at ss_hot} {ugb_extracted_mhz at ss_hot}}
 
 test report-6.3 {the command exits 0 when every figure agrees, and 1 on the gds_dropped predictions} -setup {
     fake_ngspice [list op/* [op_output 8.0e-04] ac/tt {echo 'gain_db = 64.8'; echo 'ugb_mhz = 110'} \
-        ac/ss_hot {echo 'gain_db = 61.2'; echo 'ugb_mhz = 92'} {*}$settled]
+        ac/ss_hot {echo 'gain_db = 61.2'; echo 'ugb_mhz = 92'} {*}$settled {*}$extracted]
 } -body {
     set passing [lindex [ilot report $build -check] 0]
     set copy [makeDirectory report_copy]
@@ -360,7 +387,7 @@ test report-6.3 {the command exits 0 when every figure agrees, and 1 on the gds_
 
 test report-6.4 {without -check the command passes the simulated values to the datasheet writer} -setup {
     fake_ngspice [list op/* [op_output 8.0e-04] ac/tt {echo 'gain_db = 64.8'; echo 'ugb_mhz = 110'} \
-        ac/ss_hot {echo 'gain_db = 61.2'; echo 'ugb_mhz = 92'} {*}$settled]
+        ac/ss_hot {echo 'gain_db = 61.2'; echo 'ugb_mhz = 92'} {*}$settled {*}$extracted]
     namespace eval ::ilot::datasheet {}
     proc ::ilot::datasheet::write {build root checked} {
         set ::written [list $build $root $checked]
@@ -370,8 +397,8 @@ test report-6.4 {without -check the command passes the simulated values to the d
     }
 } -body {
     ::ilot::report::main [list $build]
-    lassign $::written written_build root checked
-    list [expr {$written_build eq $build}] $root [dict get $checked tt gain_db] [dict get $checked ss_hot ugb_mhz] \
+    lassign $::written written_build written_root checked
+    list [expr {$written_build eq $build}] $written_root [dict get $checked tt gain_db] [dict get $checked ss_hot ugb_mhz] \
         [format %.2f [dict get $checked tt gm_pair_ms]] [format %.2f [dict get $checked ss_hot settle_ns]]
 } -cleanup {
     rename ::ilot::datasheet::write {}
@@ -394,9 +421,9 @@ test report-6.5 {without -check and with neither a sign-off nor a bench run the 
     */report_build/bench/summary.json, so there is nothing to write the datasheet of rx_icmfb from\
     (run signoff run signoff/rx_icmfb.toml or tclsh ilot.tcl bench */report_build first)" 0 1]
 
-test report-6.6 {the command exits 1 on the input_cap_dropped predictions and names both UGB rows} -setup {
+test report-6.6 {the command exits 1 on the input_cap_dropped predictions and names both UGB rows and the extracted one} -setup {
     fake_ngspice [list op/* [op_output 8.0e-04] ac/tt {echo 'gain_db = 64.8'; echo 'ugb_mhz = 110'} \
-        ac/ss_hot {echo 'gain_db = 61.2'; echo 'ugb_mhz = 92'} {*}$settled]
+        ac/ss_hot {echo 'gain_db = 61.2'; echo 'ugb_mhz = 92'} {*}$settled {*}$extracted]
 } -body {
     set copy [makeDirectory report_planted]
     file copy -force [file join $build xschem] $copy
@@ -405,11 +432,11 @@ test report-6.6 {the command exits 1 on the input_cap_dropped predictions and na
     list $status [lindex [split $output \n] end]
 } -cleanup {
     real_ngspice
-} -match glob -result {1 {ilot: prediction check of */report_planted/sizing.tcl failed (ugb_mhz at tt, ugb_mhz at ss_hot)}}
+} -match glob -result {1 {ilot: prediction check of */report_planted/sizing.tcl failed (ugb_mhz at tt, ugb_mhz at ss_hot, ugb_extracted_mhz at ss_hot)}}
 
 test report-6.7 {the command exits 1 on a sizing written before ugb_schematic_mhz, with no prediction in both UGB and both settling rows} -setup {
     fake_ngspice [list op/* [op_output 8.0e-04] ac/tt {echo 'gain_db = 64.8'; echo 'ugb_mhz = 110'} \
-        ac/ss_hot {echo 'gain_db = 61.2'; echo 'ugb_mhz = 92'} {*}$settled]
+        ac/ss_hot {echo 'gain_db = 61.2'; echo 'ugb_mhz = 92'} {*}$settled {*}$extracted]
 } -body {
     set copy [makeDirectory report_old]
     file copy -force [file join $build xschem] $copy
@@ -446,18 +473,21 @@ proc build_at {name corners} {
 test report-6.8 {the check runs at the sizing's offset and design corners, offset first, whichever they are} -setup {
     fake_ngspice [list op/* [op_output 8.0e-04] ac/tt {echo 'gain_db = 64.8'; echo 'ugb_mhz = 110'} \
         ac/fs_hot {echo 'gain_db = 61.2'; echo 'ugb_mhz = 92'} \
-        cmstep/tt [cmstep_output 14.08 14.87 -0.236 -0.303] cmstep/fs_hot [cmstep_output 16.51 17.29 -0.297 -0.485]]
+        cmstep/tt [cmstep_output 14.08 14.87 -0.236 -0.303] cmstep/fs_hot [cmstep_output 16.51 17.29 -0.297 -0.485] \
+        ac_extracted/tt {echo 'gain_db = 64.85'; echo 'ugb_mhz = 101'} ac_extracted/fs_hot {echo 'gain_db = 61.89'; echo 'ugb_mhz = 84.72'}]
 } -body {
     lmap {name corners} {report_tt_offset {design fs_hot offset tt} report_fs_hot_offset {design tt offset fs_hot}} {
         set copy [build_at $name $corners]
         set result [::ilot::report::check $copy]
+        set last [lindex [dict get $result rows] end]
         list [lmap row [lrange [dict get $result rows] 0 1] {dict get $row corner}] [llength [dict get $result rows]] \
-            [dict get $result simulated fs_hot gain_db] [lsort [glob -tails -directory [file join $copy report] */*]]
+            [dict get $result simulated fs_hot gain_db] [lsort [glob -tails -directory [file join $copy report] */*]] \
+            [dict get $last corner] [dict get $last pass] [dict get $result failed]
     }
 } -cleanup {
     real_ngspice
-} -result {{{tt fs_hot} 8 61.2 {ac/fs_hot ac/tt cmstep/fs_hot cmstep/tt op/fs_hot op/tt}}\
-    {{fs_hot tt} 8 61.2 {ac/fs_hot ac/tt cmstep/fs_hot cmstep/tt op/fs_hot op/tt}}}
+} -result {{{tt fs_hot} 9 61.2 {ac/fs_hot ac/tt ac_extracted/fs_hot cmstep/fs_hot cmstep/tt op/fs_hot op/tt} fs_hot 1 {}}\
+    {{fs_hot tt} 9 61.2 {ac/fs_hot ac/tt ac_extracted/tt cmstep/fs_hot cmstep/tt op/fs_hot op/tt} tt 1 {}}}
 
 test report-6.9 {a sizing file without corners fails naming it, before any run} -setup {
     fake_ngspice {* {exit 0}}
@@ -482,7 +512,7 @@ test report-6.10 {an OTA sizing without an offset corner, or with a corner that 
 
 test report-6.11 {the command exits 1 on a sizing written before settle_schematic_ns, with no prediction in both settling rows only} -setup {
     fake_ngspice [list op/* [op_output 8.0e-04] ac/tt {echo 'gain_db = 64.8'; echo 'ugb_mhz = 110'} \
-        ac/ss_hot {echo 'gain_db = 61.2'; echo 'ugb_mhz = 92'} {*}$settled]
+        ac/ss_hot {echo 'gain_db = 61.2'; echo 'ugb_mhz = 92'} {*}$settled {*}$extracted]
 } -body {
     set copy [makeDirectory report_before_settle]
     file copy -force [file join $build xschem] $copy
@@ -497,7 +527,7 @@ test report-6.11 {the command exits 1 on a sizing written before settle_schemati
 test report-6.12 {a cmstep run that prints no settle_ns fails only the settling rows and names each log} -setup {
     # Leave both final common modes a whole vstep from vcm, as a loop that does not act does
     fake_ngspice [list op/* [op_output 8.0e-04] ac/tt {echo 'gain_db = 64.8'; echo 'ugb_mhz = 110'} \
-        ac/ss_hot {echo 'gain_db = 61.2'; echo 'ugb_mhz = 92'} cmstep/* [cmstep_output 2.1 2.3 -150 -150]]
+        ac/ss_hot {echo 'gain_db = 61.2'; echo 'ugb_mhz = 92'} cmstep/* [cmstep_output 2.1 2.3 -150 -150] {*}$extracted]
 } -body {
     lassign [ilot report $build -check] status output
     set faults [regexp -all -line {^report: no settle_ns at \S+: \S+/report/cmstep/\S+/bench\.log: no value printed for the figure 'settle_ns'$} $output]
@@ -507,21 +537,107 @@ test report-6.12 {a cmstep run that prints no settle_ns fails only the settling 
     real_ngspice
 } -match glob -result {1 2 2 {ilot: prediction check of */report_build/sizing.tcl failed (settle_ns at tt, settle_ns at ss_hot)}}
 
-test report-7.1 {the check passes on the block's schematic at tt and ss_hot, settling rows included} -body {
+puts "holding the extracted layout's UGB at the design corner to the prediction with wiring"
+
+# Run the check with the extracted layout's ac printing the given lines, and return the check's result
+proc check_extracted {lines} {
+    fake_ngspice [list op/* [op_output 8.0e-04] ac/tt {echo 'gain_db = 64.8'; echo 'ugb_mhz = 110'} \
+        ac/ss_hot {echo 'gain_db = 61.2'; echo 'ugb_mhz = 92'} {*}$::settled \
+        ac_extracted/ss_hot [join [lmap line $lines {format "echo '%s'" $line}] "; "]]
+    try {
+        return [::ilot::report::check $::build]
+    } finally {
+        real_ngspice
+    }
+}
+
+test report-6.13 {the extracted UGB row passes at 2.9 % and fails at 3.1 % from the 87.22 MHz with wiring, of either sign} -body {
+    lmap ugb {84.69 84.52 89.75 89.92} {
+        set result [check_extracted [list {gain_db = 61.89} "ugb_mhz = $ugb"]]
+        set row [lindex [dict get $result rows] end]
+        list [dict get $row figure] [dict get $row predicted] [format %+.1f [expr {100 * [dict get $row error]}]] \
+            [dict get $row pass] [dict get $result failed]
+    }
+} -result {{ugb_extracted_mhz 87.22 -2.9 1 {}} {ugb_extracted_mhz 87.22 -3.1 0 {{ugb_extracted_mhz at ss_hot}}}\
+    {ugb_extracted_mhz 87.22 +2.9 1 {}} {ugb_extracted_mhz 87.22 +3.1 0 {{ugb_extracted_mhz at ss_hot}}}}
+
+test report-6.14 {the extracted ac runs at the design corner on the extracted netlist, in its own folder} -body {
+    check_extracted {{gain_db = 61.89} {ugb_mhz = 84.72}}
+    set deck [slurp [file join $build report ac_extracted ss_hot bench.spice]]
+    list [lsort [glob -tails -directory [file join $build report ac_extracted] *]] \
+        [regexp -all -line {^\.include .*/extracted/rx_icmfb\.spice$} $deck] [regexp -all -line {^\.include .*/xschem/} $deck]
+} -result {ss_hot 1 0}
+
+test report-6.15 {a build without an extracted netlist fails the extracted UGB row only, with its note, and runs no extracted ac} -setup {
+    fake_ngspice [list op/* [op_output 8.0e-04] ac/tt {echo 'gain_db = 64.8'; echo 'ugb_mhz = 110'} \
+        ac/ss_hot {echo 'gain_db = 61.2'; echo 'ugb_mhz = 92'} {*}$settled {*}$extracted]
+} -body {
+    set copy [file join [makeDirectory report_unextracted] rx_icmfb]
+    file mkdir $copy
+    file copy -force [file join $build xschem] [file join $build sizing.tcl] $copy
+    lassign [ilot report $copy -check] status output
+    set notes [regexp -all -line {^ugb_extracted_mhz +ss_hot +87\.22 +- +- +3 % +FAIL \(no extracted netlist \S+/report_unextracted/extracted/rx_icmfb\.spice \(run signoff extract\)\)$} $output]
+    list $status $notes [file exists [file join $copy report ac_extracted]] [lindex [split $output \n] end]
+} -cleanup {
+    real_ngspice
+} -match glob -result {1 1 0 {ilot: prediction check of */report_unextracted/rx_icmfb/sizing.tcl failed (ugb_extracted_mhz at ss_hot)}}
+
+test report-6.16 {an extracted ac run that prints no UGB, or a UGB that is not a number, fails the extracted UGB row only} -body {
+    lmap lines {{{gain_db = 61.89}} {{gain_db = 61.89} {ugb_mhz = nan}}} {
+        set result [check_extracted $lines]
+        list [dict get $result failed] [dict get [lindex [dict get $result rows] end] note]
+    }
+} -result {{{{ugb_extracted_mhz at ss_hot}} {the simulation printed no value}} {{{ugb_extracted_mhz at ss_hot}} {the simulation printed no value}}}
+
+puts "extracting the block case's drawn layout for the check on the real kit"
+
+# Draw and extract the block case in a copy of the project, and put its netlist in place of the stand-in
+proc extract_block {} {
+    # Refuse a root without ilot.tcl, because rsync would copy whatever folder it names
+    if {![file isfile [file join $::root ilot.tcl]]} {
+        error "no ilot.tcl in the project root '$::root'"
+    }
+    set tree [makeDirectory report_layout]
+    exec rsync -a --exclude build --exclude .git $::root/ $tree/
+    file mkdir [file join $tree build rx_icmfb]
+    file copy [file join $::root tests cases rx_icmfb_block.sizing.tcl] [file join $tree build rx_icmfb sizing.tcl]
+    set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set here [pwd]
+    cd $tree
+    try {
+        exec [info nameofexecutable] ilot.tcl emit xschem build/rx_icmfb
+        exec magic -dnull -noconsole -rcfile $magicrc ilot_layout.tcl build/rx_icmfb < /dev/null
+        exec signoff extract signoff/rx_icmfb.toml rx_icmfb
+    } finally {
+        cd $here
+    }
+    set netlist [file join [file dirname $::build] extracted rx_icmfb.spice]
+    file copy -force [file join $tree build extracted rx_icmfb.spice] $netlist
+    puts "  extracted [file size $netlist] bytes into $netlist"
+}
+
+test report-7.1 {the check passes on the block's schematic at tt and ss_hot, settling rows included, and on its extracted layout at ss_hot} -setup {
+    extract_block
+} -body {
     lassign [ilot report $build -check] status output
     puts $output
     set table {}
     set verdicts {}
+    set extracted_rows {}
     foreach line [split $output \n] {
-        if {[regexp {^(gm_pair_ms|gain_db|ugb_mhz|settle_ns) +(\S+) +\S+ +(\S+) .*(PASS|FAIL)} $line -> figure corner simulated verdict]} {
-            dict set table $corner $figure $simulated
+        if {[regexp {^(gm_pair_ms|gain_db|ugb_mhz|settle_ns|ugb_extracted_mhz) +(\S+) +\S+ +(\S+) .*(PASS|FAIL)} $line -> figure corner simulated verdict]} {
+            if {$figure eq "ugb_extracted_mhz"} {
+                lappend extracted_rows $corner
+            } else {
+                dict set table $corner $figure $simulated
+            }
             lappend verdicts $verdict
         }
     }
     set ::simulated $table
     list $status [lsort -unique $verdicts] [llength [dict keys $table]] [llength $verdicts] \
-        [lmap corner {tt ss_hot} {dict exists $table $corner settle_ns}] [lindex [split $output \n] end]
-} -result {0 PASS 2 8 {1 1} {prediction check: PASS, 8 rows within tolerance}}
+        [lmap corner {tt ss_hot} {dict exists $table $corner settle_ns}] $extracted_rows [lindex [split $output \n] end]
+} -result {0 PASS 2 9 {1 1} ss_hot {prediction check: PASS, 9 rows within tolerance}}
 
 test report-7.2 {the predictions of the gds_dropped sizer fail both gain rows against the same simulation} -body {
     set dropped [::ilot::sizing::read $dropped_case]

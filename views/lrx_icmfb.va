@@ -68,142 +68,142 @@ module lrx_icmfb(vdd, vss, ibias, inp, inn, out);
         // the reference (A), reference load (ohm)
         if (corner == 0) begin
             // tt
-            gain = 2029.23;
-            pole1 = 21707;
-            pole2 = 1.27491e+08;
-            gm = 0.000678726;
-            itail = 7.29397e-05;
-            kslew = 1.21225;
-            kfall = 1.03338;
-            sharpness = 1.95962;
-            cgs = 4.6079e-13;
-            cgbp = 2.63076e-13;
-            cgbn = 2.56861e-13;
-            ctail = 5.61852e-13;
+            gain = 2881.04;
+            pole1 = 15429.1;
+            pole2 = 1.28763e+08;
+            gm = 0.000698448;
+            itail = 7.24716e-05;
+            kslew = 1.22899;
+            kfall = 1.04079;
+            sharpness = 1.90229;
+            cgs = 5.17063e-13;
+            cgbp = 2.9287e-13;
+            cgbn = 2.87367e-13;
+            ctail = 5.42597e-13;
             cout = 0;
-            vlow = 0.014879;
-            vhigh = 3.28567;
-            idd = 0.000170362;
+            vlow = 0.016023;
+            vhigh = 3.28471;
+            idd = 0.000170353;
             rbias = 206626;
         end
         else if (corner == 1) begin
             // ss_hot
-            gain = 1590.28;
-            pole1 = 24167.7;
-            pole2 = 1.14251e+08;
-            gm = 0.000591137;
-            itail = 7.23583e-05;
-            kslew = 1.207;
-            kfall = 1.0279;
-            sharpness = 2.00104;
-            cgs = 4.40815e-13;
-            cgbp = 2.60698e-13;
-            cgbn = 2.54393e-13;
-            ctail = 5.23513e-13;
+            gain = 2433.91;
+            pole1 = 16154.4;
+            pole2 = 1.15316e+08;
+            gm = 0.000616601;
+            itail = 7.20163e-05;
+            kslew = 1.2198;
+            kfall = 1.03485;
+            sharpness = 1.94961;
+            cgs = 5.01479e-13;
+            cgbp = 2.89851e-13;
+            cgbn = 2.84151e-13;
+            ctail = 5.09221e-13;
             cout = 0;
-            vlow = 0.0174648;
-            vhigh = 2.95287;
-            idd = 0.000170247;
+            vlow = 0.0185004;
+            vhigh = 2.95224;
+            idd = 0.000170239;
             rbias = 204594;
         end
         else if (corner == 2) begin
             // ss_cold
-            gain = 1953.48;
-            pole1 = 24323.1;
-            pole2 = 1.32767e+08;
-            gm = 0.000731261;
-            itail = 7.25061e-05;
-            kslew = 1.23814;
-            kfall = 1.02264;
-            sharpness = 1.89293;
-            cgs = 4.61929e-13;
-            cgbp = 2.61952e-13;
-            cgbn = 2.56063e-13;
-            ctail = 5.51639e-13;
+            gain = 2817.51;
+            pole1 = 17098.5;
+            pole2 = 1.34416e+08;
+            gm = 0.000756057;
+            itail = 7.20817e-05;
+            kslew = 1.25877;
+            kfall = 1.03199;
+            sharpness = 1.82512;
+            cgs = 5.17975e-13;
+            cgbp = 2.92176e-13;
+            cgbn = 2.86817e-13;
+            ctail = 5.40286e-13;
             cout = 0;
-            vlow = 0.0149209;
-            vhigh = 2.95557;
-            idd = 0.000170255;
+            vlow = 0.0158906;
+            vhigh = 2.95471;
+            idd = 0.000170247;
             rbias = 220387;
         end
         else if (corner == 3) begin
             // ff_hot
-            gain = 1972.26;
-            pole1 = 19921.3;
-            pole2 = 1.18883e+08;
-            gm = 0.000606034;
-            itail = 7.31455e-05;
-            kslew = 1.19814;
-            kfall = 1.04948;
-            sharpness = 2.00959;
-            cgs = 4.54875e-13;
-            cgbp = 2.64621e-13;
-            cgbn = 2.58133e-13;
-            ctail = 5.68009e-13;
+            gain = 2807.42;
+            pole1 = 14088.7;
+            pole2 = 1.19673e+08;
+            gm = 0.000622194;
+            itail = 7.26644e-05;
+            kslew = 1.20165;
+            kfall = 1.05524;
+            sharpness = 1.98029;
+            cgs = 5.13169e-13;
+            cgbp = 2.93636e-13;
+            cgbn = 2.87748e-13;
+            ctail = 5.46263e-13;
             cout = 0;
-            vlow = 0.0154532;
-            vhigh = 3.61494;
-            idd = 0.000170531;
+            vlow = 0.0167783;
+            vhigh = 3.61398;
+            idd = 0.000170522;
             rbias = 188999;
         end
         else if (corner == 4) begin
             // ff_cold
-            gain = 2385.69;
-            pole1 = 20413.3;
-            pole2 = 1.38519e+08;
-            gm = 0.000752007;
-            itail = 7.33065e-05;
-            kslew = 1.21476;
-            kfall = 1.04535;
-            sharpness = 1.92647;
-            cgs = 4.79114e-13;
-            cgbp = 2.65581e-13;
-            cgbn = 2.59315e-13;
-            ctail = 5.98001e-13;
+            gain = 3218.37;
+            pole1 = 15055.7;
+            pole2 = 1.39892e+08;
+            gm = 0.00076301;
+            itail = 7.27639e-05;
+            kslew = 1.23004;
+            kfall = 1.05189;
+            sharpness = 1.87732;
+            cgs = 5.30125e-13;
+            cgbp = 2.95858e-13;
+            cgbn = 2.90507e-13;
+            ctail = 5.72262e-13;
             cout = 0;
-            vlow = 0.0132269;
-            vhigh = 3.61735;
-            idd = 0.000170556;
+            vlow = 0.0144158;
+            vhigh = 3.61628;
+            idd = 0.000170547;
             rbias = 205088;
         end
         else if (corner == 5) begin
             // sf_cold
-            gain = 1940.93;
-            pole1 = 25046.2;
-            pole2 = 1.35416e+08;
-            gm = 0.000749473;
-            itail = 7.34346e-05;
-            kslew = 1.19524;
-            kfall = 1.04198;
-            sharpness = 1.96725;
-            cgs = 4.78363e-13;
-            cgbp = 2.61708e-13;
-            cgbn = 2.55792e-13;
-            ctail = 5.63676e-13;
+            gain = 2932.3;
+            pole1 = 16777.4;
+            pole2 = 1.36781e+08;
+            gm = 0.000772812;
+            itail = 7.29292e-05;
+            kslew = 1.2053;
+            kfall = 1.04729;
+            sharpness = 1.91602;
+            cgs = 5.31949e-13;
+            cgbp = 2.9098e-13;
+            cgbn = 2.85702e-13;
+            ctail = 5.43201e-13;
             cout = 0;
-            vlow = 0.0127806;
-            vhigh = 2.95749;
-            idd = 0.000170226;
+            vlow = 0.0139062;
+            vhigh = 2.95647;
+            idd = 0.000170217;
             rbias = 196350;
         end
         else if (corner == 6) begin
             // fs_hot
-            gain = 1474.86;
-            pole1 = 25791;
-            pole2 = 1.14929e+08;
-            gm = 0.000586869;
-            itail = 7.20884e-05;
-            kslew = 1.22843;
-            kfall = 1.03141;
-            sharpness = 1.96692;
-            cgs = 4.42131e-13;
-            cgbp = 2.66773e-13;
-            cgbn = 2.60336e-13;
-            ctail = 5.51765e-13;
-            cout = 4.7596e-16;
-            vlow = 0.0180934;
-            vhigh = 2.95265;
-            idd = 0.000170209;
+            gain = 2214.1;
+            pole1 = 17582.3;
+            pole2 = 1.16164e+08;
+            gm = 0.000612315;
+            itail = 7.17558e-05;
+            kslew = 1.24625;
+            kfall = 1.03931;
+            sharpness = 1.9082;
+            cgs = 5.02498e-13;
+            cgbp = 2.9561e-13;
+            cgbn = 2.89631e-13;
+            ctail = 5.37283e-13;
+            cout = 0;
+            vlow = 0.0191022;
+            vhigh = 2.95207;
+            idd = 0.000170201;
             rbias = 213311;
         end
 

@@ -71,16 +71,16 @@ module rx_icmfb(vdd, vss, ibias, inp, inn, out);
             gain = 1746.83;
             pole1 = 63147.7;
             pole2 = 2.25467e+08;
-            gm = 0.000829715;
-            itail = 9.26836e-05;
-            kslew = 1.20373;
-            kfall = 1.22773;
-            sharpness = 2.00968;
+            gm = 0.000829786;
+            itail = 9.26888e-05;
+            kslew = 1.20366;
+            kfall = 1.22763;
+            sharpness = 2.00936;
             cgs = 1.82026e-13;
             cgbp = 9.99471e-14;
             cgbn = 9.4593e-14;
             ctail = 5.23135e-13;
-            cout = 2.23716e-14;
+            cout = 2.24746e-14;
             vlow = 0.0144641;
             vhigh = 3.28409;
             idd = 0.000221724;
@@ -91,36 +91,36 @@ module rx_icmfb(vdd, vss, ibias, inp, inn, out);
             gain = 1243.45;
             pole1 = 74083.9;
             pole2 = 1.9499e+08;
-            gm = 0.000694248;
-            itail = 9.16179e-05;
-            kslew = 1.17704;
-            kfall = 1.23083;
-            sharpness = 2.08749;
-            cgs = 1.74874e-13;
-            cgbp = 9.92716e-14;
-            cgbn = 9.37404e-14;
-            ctail = 4.94412e-13;
-            cout = 2.86974e-14;
+            gm = 0.000694353;
+            itail = 9.16223e-05;
+            kslew = 1.1772;
+            kfall = 1.23059;
+            sharpness = 2.08631;
+            cgs = 1.74712e-13;
+            cgbp = 9.9348e-14;
+            cgbn = 9.39603e-14;
+            ctail = 4.94117e-13;
+            cout = 2.8731e-14;
             vlow = 0.0181177;
             vhigh = 2.94913;
             idd = 0.000221511;
-            rbias = 215929;
+            rbias = 215930;
         end
         else if (corner == 2) begin
             // ss_cold
             gain = 1610.39;
             pole1 = 73921.7;
             pole2 = 2.33614e+08;
-            gm = 0.000893414;
-            itail = 9.23043e-05;
-            kslew = 1.22287;
-            kfall = 1.19858;
-            sharpness = 1.95823;
-            cgs = 1.81857e-13;
-            cgbp = 9.94559e-14;
-            cgbn = 9.42227e-14;
-            ctail = 5.07633e-13;
-            cout = 2.01429e-14;
+            gm = 0.000893694;
+            itail = 9.23073e-05;
+            kslew = 1.22283;
+            kfall = 1.19852;
+            sharpness = 1.95715;
+            cgs = 1.81868e-13;
+            cgbp = 9.94606e-14;
+            cgbn = 9.42178e-14;
+            ctail = 5.07635e-13;
+            cout = 2.05173e-14;
             vlow = 0.0145245;
             vhigh = 2.95418;
             idd = 0.000221569;
@@ -131,80 +131,80 @@ module rx_icmfb(vdd, vss, ibias, inp, inn, out);
             gain = 1664.33;
             pole1 = 56659.1;
             pole2 = 2.04021e+08;
-            gm = 0.000711475;
-            itail = 9.25271e-05;
-            kslew = 1.17766;
-            kfall = 1.27522;
-            sharpness = 2.08209;
-            cgs = 1.79864e-13;
-            cgbp = 1.00584e-13;
-            cgbn = 9.48036e-14;
-            ctail = 5.34005e-13;
-            cout = 2.67876e-14;
+            gm = 0.000711591;
+            itail = 9.25352e-05;
+            kslew = 1.17771;
+            kfall = 1.27479;
+            sharpness = 2.08102;
+            cgs = 1.79532e-13;
+            cgbp = 1.00734e-13;
+            cgbn = 9.495e-14;
+            ctail = 5.3371e-13;
+            cout = 2.69841e-14;
             vlow = 0.0157837;
             vhigh = 3.61172;
             idd = 0.000221953;
-            rbias = 200069;
+            rbias = 200070;
         end
         else if (corner == 4) begin
             // ff_cold
             gain = 2096.63;
             pole1 = 58574.1;
             pole2 = 2.45879e+08;
-            gm = 0.000923288;
-            itail = 9.31926e-05;
-            kslew = 1.21969;
-            kfall = 1.2414;
-            sharpness = 1.95144;
-            cgs = 1.87876e-13;
-            cgbp = 1.00795e-13;
-            cgbn = 9.52773e-14;
-            ctail = 5.49687e-13;
-            cout = 1.85283e-14;
+            gm = 0.000923403;
+            itail = 9.31929e-05;
+            kslew = 1.21968;
+            kfall = 1.24139;
+            sharpness = 1.95107;
+            cgs = 1.87887e-13;
+            cgbp = 1.00799e-13;
+            cgbn = 9.52727e-14;
+            ctail = 5.49688e-13;
+            cout = 1.86779e-14;
             vlow = 0.012665;
             vhigh = 3.61623;
             idd = 0.000222001;
-            rbias = 216450;
+            rbias = 216451;
         end
         else if (corner == 5) begin
             // sf_cold
             gain = 1635.15;
             pole1 = 74390.6;
             pole2 = 2.3705e+08;
-            gm = 0.000914019;
-            itail = 9.33392e-05;
-            kslew = 1.19413;
-            kfall = 1.2264;
-            sharpness = 2.00919;
-            cgs = 1.87089e-13;
-            cgbp = 9.96276e-14;
-            cgbn = 9.42901e-14;
-            ctail = 5.21583e-13;
-            cout = 1.92297e-14;
+            gm = 0.000913411;
+            itail = 9.33394e-05;
+            kslew = 1.19401;
+            kfall = 1.22649;
+            sharpness = 2.01187;
+            cgs = 1.87357e-13;
+            cgbp = 9.95972e-14;
+            cgbn = 9.41721e-14;
+            ctail = 5.21747e-13;
+            cout = 1.84342e-14;
             vlow = 0.0122453;
             vhigh = 2.95635;
             idd = 0.000221562;
-            rbias = 207819;
+            rbias = 207824;
         end
         else if (corner == 6) begin
             // fs_hot
             gain = 1163.26;
             pole1 = 78457.6;
             pole2 = 1.98905e+08;
-            gm = 0.000689775;
-            itail = 9.1301e-05;
-            kslew = 1.1973;
-            kfall = 1.24399;
-            sharpness = 2.05196;
-            cgs = 1.75617e-13;
-            cgbp = 1.01344e-13;
-            cgbn = 9.57846e-14;
-            ctail = 5.17141e-13;
-            cout = 2.97404e-14;
+            gm = 0.000690227;
+            itail = 9.13053e-05;
+            kslew = 1.19745;
+            kfall = 1.24374;
+            sharpness = 2.0496;
+            cgs = 1.75505e-13;
+            cgbp = 1.01443e-13;
+            cgbn = 9.59823e-14;
+            ctail = 5.16862e-13;
+            cout = 3.03806e-14;
             vlow = 0.0188506;
             vhigh = 2.94885;
             idd = 0.000221497;
-            rbias = 224525;
+            rbias = 224529;
         end
 
         // Input pair: exponential branches around a tail node that sinks the tail current

@@ -36,6 +36,10 @@ namespace eval ::ilot::model {
     variable limit_range {0.5 2.0}
     # File in each extracted run's folder that holds its key and printed figures
     variable cache_file figures.cache
+    # Benches whose extracted runs start from the schematic's operating point. Every DC point of the
+    # fit bench's five copies of the extracted block needed gmin stepping, 50 s of a 60 s run of
+    # lrx_icmfb at tt; started from .nodeset values of the schematic it took 16 s and printed the same figures.
+    variable seeded_benches {fit}
     # Half the differential sweep of the swing and fit benches in V, and the swing bench's step.
     # Every point of the open-loop sweep of the extracted block needs gmin stepping,
     # so the step is coarse; the limits lie at the ends of the sweep.
@@ -713,6 +717,10 @@ proc ::ilot::model::prepare {context bench deck_file corner kind run_folder requ
     }
     set run [dict create bench $bench label $label corner [dict get $corner name] kind $kind \
         folder $run_folder required $required]
+    if {$kind eq "extracted"} {
+        dict set run extracted $extracted
+        dict set run schematic [file join $build xschem $block.spice]
+    }
 
     # Look for a cached extracted run
     if {$kind eq "extracted"} {
@@ -735,6 +743,94 @@ proc ::ilot::model::prepare {context bench deck_file corner kind run_folder requ
         ::ilot::xschem::write_file $netlist [wrapper $block $process]
     }
     return $run
+}
+
+# Give each fresh extracted run of a seeded bench the node voltages of the same deck on the schematic
+#
+# The schematic's operating point is run in a folder of its own inside the run's folder, and every
+# node of it that the extracted netlist also has becomes a .nodeset line of the extracted deck.
+# The cache key is taken before, so a seeded run keeps the key of its deck.
+proc ::ilot::model::seed {runs jobs} {
+    variable seeded_benches
+    variable spiceinit
+    set seeded {}
+    foreach run $runs {
+        if {[dict get $run kind] eq "extracted" && [dict get $run bench] in $seeded_benches && [dict exists $run schematic]} {
+            lappend seeded $run
+        }
+    }
+    if {[llength $seeded] == 0} {
+        return
+    }
+    set folders {}
+    foreach run $seeded {
+        set folder [file join [dict get $run folder] schematic_op]
+        file delete -force $folder
+        file mkdir $folder
+        set text [::ilot::xschem::read_file [file join [dict get $run folder] bench.spice] deck]
+        set text [string map [list [dict get $run extracted] [dict get $run schematic]] $text]
+        set control [string first .control $text]
+        set end [string first .endc $text]
+        if {$control < 0 || $end < $control} {
+            fail [file join [dict get $run folder] bench.spice] "has no .control block to replace with the operating point"
+        }
+        set text "[string range $text 0 [expr {$control - 1}]].control
+op
+print all
+[string range $text $end end]"
+        ::ilot::xschem::write_file [file join $folder .spiceinit] $spiceinit
+        ::ilot::xschem::write_file [file join $folder bench.spice] $text
+        lappend folders $folder
+    }
+    puts "model: [llength $folders] operating points of the schematic to seed the extracted [join $seeded_benches {, }] runs"
+    flush stdout
+    set faults [::ilot::run::pool $folders bench.spice [expr {min($jobs, [llength $folders])}]]
+
+    # Keep the nodes that the extracted block has, at every hierarchical level of its copies
+    foreach run $seeded folder $folders fault $faults {
+        if {$fault ne ""} {
+            fail [file join $folder bench.spice] "the schematic's operating point failed: $fault"
+        }
+        set nodes [extracted_nodes [dict get $run extracted]]
+        set lines {}
+        foreach line [split [::ilot::xschem::read_file [file join $folder bench.log] log] \n] {
+            if {![regexp {^(\S+) = (\S+)$} $line -> name value] || [string first # $name] >= 0 || ![string is double -strict $value]} {
+                continue
+            }
+            set node [lindex [split $name .] end]
+            if {[string first . $name] < 0 || $node in $nodes} {
+                lappend lines ".nodeset v($name)=$value"
+            }
+        }
+        if {[llength $lines] == 0} {
+            fail [file join $folder bench.log] "the schematic's operating point printed no node voltage"
+        }
+        set file [file join [dict get $run folder] bench.spice]
+        set text [::ilot::xschem::read_file $file deck]
+        set control [string first .control $text]
+        ::ilot::xschem::write_file $file "[string range $text 0 [expr {$control - 1}]]* Start from the schematic's operating point\n[join $lines \n]\n[string range $text $control end]"
+    }
+}
+
+# Return the node names of an extracted block's subcircuit, read once a netlist
+proc ::ilot::model::extracted_nodes {netlist} {
+    variable node_cache
+    if {[info exists node_cache($netlist)]} {
+        return $node_cache($netlist)
+    }
+    set nodes [dict create]
+    foreach line [split [::ilot::xschem::read_file $netlist netlist] \n] {
+        switch -glob -- $line {
+            X* { set names [lrange $line 1 4] }
+            C* - R* { set names [lrange $line 1 2] }
+            default { continue }
+        }
+        foreach name $names {
+            dict set nodes $name {}
+        }
+    }
+    set node_cache($netlist) [dict keys $nodes]
+    return $node_cache($netlist)
 }
 
 # Return a run's progress line
@@ -781,7 +877,8 @@ proc ::ilot::model::run {runs} {
         return $outcomes
     }
 
-    # Run the rest and cache what the extracted runs print
+    # Start the seeded extracted runs from the schematic's operating point, then run the rest
+    seed [lmap index $fresh {lindex $runs $index}] $jobs
     set made [::ilot::bench::run_all [lmap index $fresh {lindex $runs $index}] $jobs]
     foreach index $fresh outcome $made {
         lset outcomes $index $outcome

@@ -13,11 +13,16 @@ namespace eval ::ilot::ota {
     variable pi 3.14159265358979
     # Bypass of vbpc over the PMOS cascodes' gate capacitance
     variable bypass_ratio 3.0
+    # Gate overlap a side in F per um of width, the kit's cgso and cgdo with their bias-dependent part.
+    # The tables' cgg_w is ngspice's intrinsic cgg, which leaves both overlaps out.
+    variable gate_overlap {n 0.30e-15 p 0.21e-15}
+    # Share of the channel charge that the kit's models give the drain (xpart 0, 40/60)
+    variable drain_share 0.4
     # Guard of each binding row: the share by which the sizer reads the row better than the block.
-    # The prediction check read the schematic's UGB 3.4 to 6.5 % under the prediction on both chips at
-    # 0af88ef. The gain, phase margin, settling and supply current were each read worse than the block,
-    # so they take no guard beyond the specification's floor.
-    variable guards {dc_gain 0 ugb 0.065 phase_margin 0 cm_settle 0 supply_current 0 offset 0}
+    # On the schematics of both chips at tt, ss_hot and fs_hot the sizer read the UGB at most 0.9 % high,
+    # the phase margin at most 1.2 deg high and the read's settling at most 3.6 % short. The gain and
+    # the supply current were each read worse than the block, so they take no guard beyond the floor.
+    variable guards {dc_gain 0 ugb 0.015 phase_margin 0.02 cm_settle 0.04 supply_current 0 offset 0}
     # A sigma from 40 samples can read 18 % high, so the predicted 3 sigma of the offset row is raised by that
     variable sigma_spread 0.18
     # Rows that the sizer predicts: figure, sense
@@ -185,6 +190,29 @@ proc ::ilot::ota::point {kind corner l w vgs vds vsb} {
     return $row
 }
 
+# Return a device's body transconductance from the slope of its threshold over the source-body voltage
+proc ::ilot::ota::body_gm {kind corner row} {
+    variable tables
+    set top [lindex [dict get $tables $kind $corner vsb] end]
+    set low [expr {max(0.0, [dict get $row vsb] - 0.2)}]
+    set high [expr {min($top, [dict get $row vsb] + 0.2)}]
+    set vth {}
+    foreach vsb [list $low $high] {
+        lappend vth [dict get [point $kind $corner [dict get $row l] [dict get $row w] [dict get $row vgs] [dict get $row vds] $vsb] vth]
+    }
+    return [expr {[dict get $row gm] * ([lindex $vth 1] - [lindex $vth 0]) / ($high - $low)}]
+}
+
+# Return the drain capacitance of a drawn device, whose fingers share each drain in pairs
+# The tables hold one finger with a drain of its own, so only the gate overlap is kept whole.
+proc ::ilot::ota::drain_cap {plan role kind row} {
+    variable gate_overlap
+    set fingers [dict get $plan $role fingers]
+    set overlap [expr {[dict get $gate_overlap $kind] * [dict get $row w]}]
+    set junction [expr {max(0.0, [dict get $row cdd] - $overlap)}]
+    return [expr {$overlap + $junction * (($fingers + 1) / 2) / double($fingers)}]
+}
+
 # Return the gate voltage that carries a current
 proc ::ilot::ota::vgs_for {kind corner l w id vds vsb} {
     variable tables
@@ -316,7 +344,11 @@ proc ::ilot::ota::network {spec input_cap output_cap} {
 }
 
 # Return the settling time of a read from the loop's gm, current and network
-proc ::ilot::ota::settling {spec gm current net} {
+#
+# Given the read's loop model, the linear part follows two poles, the loop's crossover and one pole that
+# leaves the model's phase margin there. Without one, as when the pair is first sized, it is a single pole.
+proc ::ilot::ota::settling {spec gm current net {model ""}} {
+    variable pi
     set accuracy [dict get $spec timing accuracy]
     set step [expr {[dict get $spec conditions vstep] / [dict get $net beta_node]}]
     set beta [dict get $net beta]
@@ -327,9 +359,84 @@ proc ::ilot::ota::settling {spec gm current net} {
     set linear [expr {$current / ($gm * $beta)}]
     set slewing [expr {max(0.0, $step - $linear) * $load / $current}]
     set start [expr {min($step, $linear)}]
-    set linear_time [expr {$tau * log($start / ($accuracy * $step))}]
-    return [dict create step $step tau $tau slew $slewing \
-        linear $linear_time total [expr {$slewing + $linear_time}]]
+    set band [expr {$accuracy * $step / $start}]
+    set timing [dict create step $step tau $tau slew $slewing]
+    if {$model eq ""} {
+        set linear_time [expr {$tau * log(1.0 / $band)}]
+    } else {
+        lassign [crossing $model] crossover margin
+        set linear_time [two_pole_time $crossover $margin $band]
+        dict set timing tau [expr {1.0 / (2 * $pi * $crossover)}]
+        dict set timing crossover $crossover
+        dict set timing margin $margin
+    }
+    return [dict merge $timing [dict create linear $linear_time total [expr {$slewing + $linear_time}]]]
+}
+
+# Return the time after which a two-pole loop's step error stays within a band, from its crossover and phase margin
+proc ::ilot::ota::two_pole_time {crossover margin band} {
+    variable pi
+    if {$margin <= 0} {
+        return Inf
+    }
+    if {$margin >= 89.9} {
+        return [expr {log(1.0 / $band) / (2 * $pi * $crossover)}]
+    }
+    set second [expr {2 * $pi * $crossover * tan($margin * $pi / 180)}]
+    set unity [expr {2 * $pi * $crossover * hypot(1.0, 2 * $pi * $crossover / $second)}]
+    set root [expr {$second * $second - 4 * $unity * $second}]
+
+    # Bisect an overdamped error, which falls without overshoot
+    if {$root >= 0} {
+        set slow [expr {($second - sqrt($root)) / 2}]
+        set fast [expr {($second + sqrt($root)) / 2}]
+        set error {{t slow fast} {
+            if {$fast - $slow < 1e-6 * $fast} {
+                return [expr {(1 + $slow * $t) * exp(-$slow * $t)}]
+            }
+            return [expr {($fast * exp(-$slow * $t) - $slow * exp(-$fast * $t)) / ($fast - $slow)}]
+        }}
+        set low 0.0
+        set high [expr {1.0 / $slow}]
+        while {[apply $error $high $slow $fast] > $band} {
+            set high [expr {2 * $high}]
+        }
+        for {set step 0} {$step < 60} {incr step} {
+            set middle [expr {($low + $high) / 2}]
+            if {[apply $error $middle $slow $fast] > $band} {
+                set low $middle
+            } else {
+                set high $middle
+            }
+        }
+        return $high
+    }
+
+    # Step back from where an underdamped error's envelope enters the band to the last peak outside it
+    set decay [expr {$second / 2}]
+    set ring [expr {sqrt(-$root) / 2}]
+    set error {{t decay ring} {
+        expr {exp(-$decay * $t) * (cos($ring * $t) + $decay / $ring * sin($ring * $t))}
+    }}
+    set high [expr {log(hypot(1.0, $decay / $ring) / $band) / $decay}]
+    set stride [expr {$pi / $ring / 64}]
+    set low [expr {$high - $stride}]
+    while {$low > 0 && abs([apply $error $low $decay $ring]) < $band} {
+        set high $low
+        set low [expr {$low - $stride}]
+    }
+    if {$low <= 0} {
+        return 0.0
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {($low + $high) / 2}]
+        if {abs([apply $error $middle $decay $ring]) >= $band} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $high
 }
 
 # Size the pair at one gm/ID for the settling row, iterating its input capacitance
@@ -805,18 +912,42 @@ proc ::ilot::ota::cdiv {a b} {
 
 # Return the loop gain at a frequency as {re im}
 proc ::ilot::ota::loop {model frequency} {
+    set zero Inf
     dict with model {}
     set pole {{f p} {list 1.0 [expr {$f / $p}]}}
     set direct [::ilot::ota::cdiv {1.0 0.0} [apply $pole $frequency $fold_pole]]
     set through [::ilot::ota::cdiv {1.0 0.0} [::ilot::ota::cmul [apply $pole $frequency $mirror_pole] [apply $pole $frequency $mid_pole]]]
     set paths [list [expr {0.5 * (1.0 + [lindex $through 0])}] [expr {0.5 * [lindex $through 1]}]]
     set gain [::ilot::ota::cdiv [list $dc 0.0] [apply $pole $frequency $dominant]]
-    return [::ilot::ota::cmul [::ilot::ota::cmul $gain $direct] $paths]
+    set feedthrough [list 1.0 [expr {-$frequency / $zero}]]
+    return [::ilot::ota::cmul [::ilot::ota::cmul [::ilot::ota::cmul $gain $direct] $paths] $feedthrough]
+}
+
+# Return the unity-gain frequency of a loop model and its phase margin there
+proc ::ilot::ota::crossing {model} {
+    variable pi
+    set low 1e3
+    set high 1e10
+    for {set step 0} {$step < 80} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        lassign [loop $model $middle] re im
+        if {hypot($re, $im) > 1.0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set frequency [expr {sqrt($low * $high)}]
+    lassign [loop $model $frequency] re im
+    return [list $frequency [expr {180.0 + atan2($im, $re) * 180.0 / $pi}]]
 }
 
 # Return the small-signal figures of one corner's operating point
 proc ::ilot::ota::small_signal {spec plan op} {
     variable pi
+    variable gate_overlap
+    variable drain_share
+    set corner [dict get $op corner]
     set devices [dict get $op devices]
     foreach name {pair fold pcasc pcasc_mirror ncasc ncasc_mirror mirror mirror_out} {
         set $name [dict get $devices $name]
@@ -836,50 +967,52 @@ proc ::ilot::ota::small_signal {spec plan op} {
     set up [expr {1.0 / $up_g}]
     set down [expr {1.0 / $down_g}]
     set rout [expr {1.0 / $out_g}]
-    set dc [expr {[dict get $pair gm] / $out_g}]
+
+    # Share of the pair's signal current that the PMOS cascode's source takes from the folding node
+    set pcasc_y [expr {[dict get $pcasc gm] + [body_gm p $corner $pcasc]}]
+    set passed [expr {$pcasc_y / ($pcasc_y + $fold_g)}]
+    set gm [expr {[dict get $pair gm] * $passed}]
+    set dc [expr {$gm / $out_g}]
 
     # Floor the loop model's conductance at a gain of 1e9. With no gds left the dominant
     # pole would be zero, and Inf times zero is a domain error in Tcl. The UGB stays put.
     set loop_g [expr {max($out_g, [dict get $pair gm] * 1e-9)}]
 
-    # Node capacitances with the wiring allowances
-    set fold_cap [expr {[dict get $pcasc cgg] + [dict get $fold cdd] + [dict get $pair cdd] + [target $spec pair drain_wiring]}]
-    set mirror_cap [expr {2 * [dict get $mirror cgg] + [dict get $ncasc_mirror cdd] + [dict get $pcasc_mirror cdd] + [target $spec mirror wiring]}]
-    set mid_cap [expr {[dict get $ncasc cgg] + [dict get $mirror_out cdd]}]
-    set out_cap [expr {[dict get $pcasc cdd] + [dict get $ncasc cdd] + [target $spec output wiring]}]
-    set input_cap [expr {[dict get $pair cgg] + [target $spec pair gate_wiring]}]
+    # Pair's gate as the loop sees it: the tail follows inn by about half, and the folding node swings against it
+    set overlap [expr {[dict get $gate_overlap n] * [dict get $pair w]}]
+    set follow [expr {[dict get $pair gm] / (2 * ([dict get $pair gm] + [body_gm n $corner $pair]))}]
+    set swing [expr {[dict get $pair gm] / (2 * $pcasc_y)}]
+    set gate_cap [expr {([dict get $pair cgg] + $overlap) * (1 - $follow) + $overlap * (1 + $swing)}]
+
+    # Node capacitances with the wiring allowances and the gate overlaps
+    set fold_cap [expr {[dict get $pcasc cgg] + [dict get $gate_overlap p] * [dict get $pcasc w] \
+        + [drain_cap $plan fold p $fold] + [drain_cap $plan pair n $pair] + [target $spec pair drain_wiring]}]
+    set mirror_cap [expr {2 * [dict get $mirror cgg] + 4 * [dict get $gate_overlap n] * [dict get $mirror w] \
+        + [drain_cap $plan ncasc n $ncasc_mirror] + [drain_cap $plan pcasc p $pcasc_mirror] + [target $spec mirror wiring]}]
+    set mid_cap [expr {[dict get $ncasc cgg] + [drain_cap $plan mirror n $mirror_out]}]
+    set out_cap [expr {[drain_cap $plan pcasc p $pcasc] + [drain_cap $plan ncasc n $ncasc] + [target $spec output wiring]}]
+    set input_cap [expr {$gate_cap + [target $spec pair gate_wiring]}]
     set load [expr {[dict get $spec conditions cload] + $out_cap + $input_cap}]
 
-    set model [dict create dc [expr {[dict get $pair gm] / $loop_g}] \
+    set model [dict create dc [expr {$gm / $loop_g}] \
         dominant [expr {$loop_g / (2 * $pi * $load)}] \
-        fold_pole [expr {[dict get $pcasc gm] / (2 * $pi * $fold_cap)}] \
+        fold_pole [expr {($pcasc_y + $fold_g) / (2 * $pi * $fold_cap)}] \
         mirror_pole [expr {[dict get $mirror gm] / (2 * $pi * $mirror_cap)}] \
-        mid_pole [expr {[dict get $ncasc gm] / (2 * $pi * $mid_cap)}]]
+        mid_pole [expr {[dict get $ncasc gm] / (2 * $pi * $mid_cap)}] \
+        zero [expr {[dict get $pair gm] / (2 * $pi * ($overlap + $drain_share * [dict get $pair cgg]))}]]
 
     # Find the unity-gain frequency of the loop in unity feedback
-    set low 1e3
-    set high 1e10
-    for {set step 0} {$step < 80} {incr step} {
-        set middle [expr {sqrt($low * $high)}]
-        lassign [loop $model $middle] re im
-        if {hypot($re, $im) > 1.0} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    set ugb [expr {sqrt($low * $high)}]
-    lassign [loop $model $ugb] re im
-    set margin [expr {180.0 + atan2($im, $re) * 180.0 / $pi}]
+    lassign [crossing $model] ugb margin
 
     # Each phase term at the unity-gain frequency
     set degrees [expr {180.0 / $pi}]
     set terms [dict create \
         dominant [expr {atan($ugb / [dict get $model dominant]) * $degrees}] \
-        fold [expr {atan($ugb / [dict get $model fold_pole]) * $degrees}]]
+        fold [expr {atan($ugb / [dict get $model fold_pole]) * $degrees}] \
+        feedthrough [expr {atan($ugb / [dict get $model zero]) * $degrees}]]
     lassign [cdiv {1.0 0.0} [cmul [list 1.0 [expr {$ugb / [dict get $model mirror_pole]}]] {1.0 0.0}]] re im
     set mirror_only [expr {-atan2(0.5 * $im, 0.5 * (1 + $re)) * $degrees}]
-    set mirror_path [loop [dict replace $model fold_pole Inf dominant Inf dc 1.0] $ugb]
+    set mirror_path [loop [dict replace $model fold_pole Inf dominant Inf dc 1.0 zero Inf] $ugb]
     set both [expr {-atan2([lindex $mirror_path 1], [lindex $mirror_path 0]) * $degrees}]
     dict set terms mirror $mirror_only
     dict set terms cascode_source [expr {$both - $mirror_only}]
@@ -901,14 +1034,17 @@ proc ::ilot::ota::small_signal {spec plan op} {
         set density [expr {$density + 2 * 8 * 1.380649e-23 * $kelvin / 3.0 * [dict get $row gm] / pow([dict get $pair gm], 2)}]
     }
 
+    # Settle a read in the read network's own loop: its feedback factor, its load at out
     set net [network $spec $input_cap $out_cap]
-    set timing [settling $spec [dict get $pair gm] [expr {2 * [dict get $pair id]}] $net]
+    set read [dict replace $model dc [expr {[dict get $net beta] * [dict get $model dc]}] \
+        dominant [expr {[dict get $model dominant] * $load / [dict get $net load]}]]
+    set timing [settling $spec $gm [expr {2 * [dict get $pair id]}] $net $read]
     return [dict create vn_nv [expr {sqrt($density) * 1e9}] mismatch_mv [expr {sqrt($sum) * 1e3}] shares $shares gain_db [expr {20 * log10($dc)}] ugb_mhz [expr {$ugb / 1e6}] pm_deg $margin \
         gm_pair_ms [expr {[dict get $pair gm] * 1e3}] idd_ua [expr {[dict get $op idd] * 1e6}] \
         settle_ns [expr {[dict get $timing total] * 1e9}] \
         fold_over_tail [expr {[dict get $fold id] / (2 * [dict get $pair id])}] \
         offset_mv [expr {[dict get $op offset] * 1e3}] \
-        terms $terms model $model rout $rout up $up down $down fold_r $fold_r \
+        terms $terms model $model rout $rout up $up down $down fold_r $fold_r passed $passed \
         caps [dict create fold $fold_cap mirror $mirror_cap mid $mid_cap out $out_cap input $input_cap load $load] \
         net $net timing $timing]
 }
@@ -1638,6 +1774,11 @@ proc ::ilot::ota::size {spec_file lut_dir {wiring_file ""}} {
         set silent 1
         try {
             lassign [search $bare 2] verdict record
+
+            # Solve the search's own count when both miss, because two gm/ID targets often give one size twice
+            if {$verdict ne "pass"} {
+                lassign [search $bare ""] verdict record
+            }
         } finally {
             set silent 0
         }
@@ -1769,8 +1910,13 @@ proc ::ilot::ota::print_figures {spec figures} {
     say "phase of the folding node" [dict get $terms fold] deg
     say "phase of the mirror doublet" [dict get $terms mirror] deg
     say "phase of the cascode source node" [dict get $terms cascode_source] deg
+    say "phase of the pair's gate-drain feedthrough" [dict get $terms feedthrough] deg
     say "phase margin" [dict get $figures pm_deg] deg
+    say "pair input capacitance in the loop" [expr {[dict get $caps input] * 1e15}] fF
+    say "signal current past the folding node" [dict get $figures passed] ""
     say "feedback factor of the read" [dict get $figures net beta] ""
+    say "crossover of the read" [expr {[dict get $figures timing crossover] / 1e6}] MHz \
+        "phase margin [format %.1f [dict get $figures timing margin]] deg"
     say "settling of a read" [dict get $figures settle_ns] ns "slewing [format %.2f [expr {[dict get $figures timing slew] * 1e9}]] ns"
     say "folding over tail" [dict get $figures fold_over_tail] ""
     dict for {name share} [dict get $figures shares] {

@@ -117,13 +117,17 @@ With the sensor's specification, `make luts` writes 25 tables (10.1 MB) from nin
 
 Every candidate is screened with ideal bias, where the cascode gates sit where the bias stacks would aim them and every current is its drawn ratio of the reference. The screen runs first at the design corner and at the offset row's corner (`tt`) and then, for those that pass, at every corner. The survivors of the largest screened least margin are solved in full, bias stacks included, up to `-full` of them (12 when the search gives none). Of those that pass in full the sizer picks the one whose least margin over the binding rows is largest and breaks a tie by gate area, so spare current buys margin on the tightest row. It prints the screened and the fully solved candidates as tables, each fully solved candidate's margin on every row with the least one named, and then the chosen design's every step: the settling budget, the feedback factor of the read network, the gm that each of the settling and UGB rows needs, the pair, the folding sources, the cascodes, the mirror, the cascode bias stacks, and for each corner the operating point of every device, each resistance of the gain, each pole and phase term, the settling time, the folding-to-tail ratio, each device's share of the offset, the systematic offset, a white-noise estimate and the supply current. It then prints each check with its margin. When no candidate passes, it names each row in conflict with the best figure that a fully solved candidate reached while meeting every sizing rule, says when no candidate reached the full solve, exits non-zero and writes no sizing file.
 
-Each binding row's margin is taken at its worst corner against its limit less its own guard, and the specification's design margin is a floor that every row must keep over that. A UGB row of 80 MHz with a floor of 2 % needs 86.8 MHz, and a supply row of 250 µA needs 245 µA. Every comparison with a limit carries a relative tolerance of 1e-9, so a supply row of 300 µA at 5 % accepts 285 µA.
+Each binding row's margin is taken at its worst corner against its limit less its own guard, and the specification's design margin is a floor that every row must keep over that. A UGB row of 80 MHz with its 1.5 % guard and a floor of 2 % needs 82.8 MHz, and a supply row of 250 µA needs 245 µA. Every comparison with a limit carries a relative tolerance of 1e-9, so a supply row of 300 µA at 5 % accepts 285 µA.
 
 | Row | Guard | Why |
 |---|---|---|
-| `ugb` | 6.5 % | the prediction check read the schematic's UGB 3.4 to 6.5 % under the sizer's on both chips |
-| `dc_gain`, `phase_margin`, `cm_settle`, `supply_current` | none | each was read worse than the block |
+| `ugb` | 1.5 % | on the schematics of both chips at tt, ss_hot and fs_hot the sizer read the UGB at most 0.9 % high |
+| `phase_margin` | 2 % | the same runs read the phase margin at most 1.2° high |
+| `cm_settle` | 4 % | the same runs read the read's settling at most 3.6 % short |
+| `dc_gain`, `supply_current` | none | each was read worse than the block |
 | `offset` | σ raised by 18 % | the row is judged on 40 samples, whose sigma can read 18 % high, so the row is predicted as the worst systematic offset plus 3 × 1.18 × σ at the offset corner |
+
+The loop model counts the pair's gate overlaps, which the tables' intrinsic `cgg_w` leaves out (0.30 fF/µm a side for the NMOS and 0.21 fF/µm for the PMOS, the kit's `cgso` and `cgdo` with their bias-dependent part), so `inn` sees the pair's gate capacitance less what the tail follows plus the Miller share of its drain. It passes to the folding node's cascode only the share of the pair's current that the cascode's gm and gmb take from the folding node's own conductance, takes gmb from the slope of Vth over VSB in the tables, halves the junction of drains that fingers share, and adds the right-half-plane zero of the gate-to-drain feedthrough. The read's settling follows two poles, the crossover of the read network's own loop and one pole placed to give that loop's phase margin, because a loop near 80° settles to 0.5 % in about 4.4 time constants where a single pole takes 5.3. In the first version of the sizer, whose model had none of these, the UGB read 3.4 to 6.5 % high and the settling 17 % long after extraction on `rx_icmfb`.
 
 The block is a folded cascode with an NMOS input pair. The reference current sunk by `ibias` runs through two stacked NMOS diodes (`mrefc` on `mref`), which give the mirror gate `vbn` and the cascode gate of the NMOS-to-PMOS transfer device. The transfer current feeds a PMOS diode (`mpd`) whose own cascode (`mpdc`) holds it at the folding sources' drain voltage, so the folding current follows the finger ratio at every corner. The cascode gates `vbpc` and `vbnc` come from diode-connected series stacks of one-finger devices, which act as one long device of low W/L, because a single 4 µm finger would need about 25 µA to reach the 1.7 V that `vbpc` needs. Such a stack is a weak source, and the gates of both PMOS cascodes couple every swing of the folding nodes into `vbpc`. In a read of the extracted block at tt, `vbpc` moved by up to 100 mV and recovered over tens of ns, which added a slow tail to the settling. `vbpc` is therefore bypassed to `vdd` by a PMOS capacitor (`mbypass1`, …), gate on `vbpc` and source, drain and body on `vdd`, in inversion at every corner. The sizer gives it at least three times the cascodes' gate capacitance from the tables and fills whole rows as long as a folding source. For `rx_icmfb` that is 165 fF of cascode gates, 494 fF needed and 830 fF drawn (two rows of 20 fingers at L = 2 µm), and the `cm_settle` row at ss_hot went from 17.7 ns to 16.1 ns in sign-off. `make op` judges such a capacitor by its gate, which must lie at least 0.2 V past Vth.
 
@@ -137,14 +141,15 @@ The block is a folded cascode with an NMOS input pair. The reference current sun
 | systematic offset at most 1 mV, and offset from mismatch at most 2.2 mV (1σ) at tt, the pair and the folding sources and mirror referred by their gm | finding 4 |
 | Vds − Vdsat of every device at least 0.1 V at every corner, and at both ends of the output swing | the architecture's headroom |
 
-The search of `make sizing` screened 54 candidates on 16 base candidates in 6.6 s, and 5 passed. These are the candidates solved in full, with their margins after each row's guard (floor 2 %):
+In the second pass of the wiring loop the search screened 8 candidates on 8 base candidates, and 4 passed. These are the candidates solved in full, with their margins after each row's guard (floor 2 %):
 
 | # | Pair L (µm) | Pair gm/ID | Folding L (µm) | Unit (µA) | Tail (µA) | Gain | UGB | PM | Settling | Supply | Offset | Least | Verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 19 | 0.5 | 12 | 2.0 | 5 | 95 | 19.8 % | 2.47 % | 6.05 % | 4.13 % | 7.05 % | 23.9 % | UGB | chosen |
-| 39 | 0.5 | 15 | 2.0 | 5 | 95 | 19.8 % | 2.47 % | 6.05 % | 4.13 % | 7.05 % | 23.9 % | UGB | passes, the same sizes |
-| 53 | 0.8 | 15 | 2.0 | 2.5 | 102.5 | 19.9 % | 0.62 % | 2.49 % | 1.07 % | 3.75 % | 26.8 % | UGB | fails the floor on UGB and settling |
-| 20, 40 | 0.5 | 12, 15 | 2.0 | 5 | 100 | 17.9 % | 6.80 % | 6.18 % | 7.82 % | −0.99 % | 22.6 % | supply | fails the supply row (252.5 µA at ff_cold) |
+| 3 | 0.5 | 12 | 2.0 | 5 | 95 | 19.0 % | 3.48 % | 8.09 % | 14.2 % | 7.05 % | 23.9 % | UGB | chosen |
+| 7 | 0.5 | 15 | 2.0 | 5 | 95 | 19.0 % | 3.48 % | 8.09 % | 14.2 % | 7.05 % | 23.9 % | UGB | passes, the same sizes |
+| 4, 8 | 0.5 | 12, 15 | 2.0 | 5 | 100 | 17.2 % | 8.19 % | 8.00 % | 18.0 % | −0.99 % | 22.6 % | supply | fails the supply row (252.5 µA at ff_cold) |
+
+The search keeps the bias unit at 5 µA. With a 2.5 µA unit the search picked a 97.5 µA tail of 39 fingers and folding sources of 42 fingers, with 4.95 % least margin. That block met every row after extraction, but its behavioural model settled 11 % faster and slewed 11 % slower on the falling edge than the extracted block, outside the model check's 10 %, so the view could not be handed over. A second bypass row did not change that (−11.0 % and −10.9 %), so the misfit lies in the model's two poles rather than in the `vbpc` line.
 
 Both candidates give the same device sizes, because gm/ID 12 and 15 both leave the pair at its least area at L = 0.5 µm. These are the sizes that `make sizing` writes into `build/rx_icmfb/sizing.tcl`. Every finger is 4 µm wide.
 
@@ -173,21 +178,21 @@ The predictions that the same run writes are below. The UGB is the loop's in uni
 | ff_hot | 0.736 | 63.0 | 90.1 | 66.0 | 18.6 | 231.7 | 1.057 | 2.12 | 8.6 |
 | ff_cold | 0.950 | 65.0 | 115.2 | 64.6 | 14.6 | 232.4 | 1.068 | 2.05 | 6.5 |
 
-The settling and UGB rows pull against the supply row. At 85 °C the pair's gm/ID can't exceed about 15.5, so the 0.72 mS that the rows need takes a 95 µA tail, and the folding sources must carry more than that at every corner. The next step of 5 µA buys 4 points of UGB and settling margin but puts the supply current over its row, so the pick stops at 95 µA with 2.47 % left on the UGB row after its guard. The design is the one that the earlier search chose with a 4.5 % margin on every row, which the skewed corners had brought under that margin at fs_hot by 0.07 ns of predicted settling. A sizer run with the architecture's first estimate, a pair of 120 µm² at L = 1.2 µm, gave 0.49 pF of input capacitance, which lowers the feedback factor to 0.31 and needed a 150 µA tail and 365 µA of supply current. The pair is therefore drawn at L = 0.5 µm and W·L = 56 µm², which `doc/studies/pair_mismatch.tcl` puts at 1.61 mV (1σ) of pair offset from the kit's mismatch models (A_VT of about 8.5 mV·µm). With the folding sources at L = 1.2 µm the offset from mismatch exceeds the 2.2 mV budget (2.74 mV in the search), so they are drawn at L = 2 µm. `doc/studies/closing_the_table.md` records each attempt and the earlier search.
+The settling and UGB rows pull against the supply row. At 85 °C the pair's gm/ID can't exceed about 15.5, so the 0.72 mS that the rows need takes a 95 µA tail, and the folding sources must carry more than that at every corner. The next step of 5 µA buys almost 5 points of UGB margin but puts the supply current over its row, so the pick stops at 95 µA with 3.48 % left on the UGB row after its guard. The design is the one that the earlier search chose with a 4.5 % margin on every row, which the skewed corners had brought under that margin at fs_hot by 0.07 ns of predicted settling. A sizer run with the architecture's first estimate, a pair of 120 µm² at L = 1.2 µm, gave 0.49 pF of input capacitance, which lowers the feedback factor to 0.31 and needed a 150 µA tail and 365 µA of supply current. The pair is therefore drawn at L = 0.5 µm and W·L = 56 µm², which `doc/studies/pair_mismatch.tcl` puts at 1.61 mV (1σ) of pair offset from the kit's mismatch models (A_VT of about 8.5 mV·µm). With the folding sources at L = 1.2 µm the offset from mismatch exceeds the 2.2 mV budget (2.74 mV in the search), so they are drawn at L = 2 µm. `doc/studies/closing_the_table.md` records each attempt and the earlier search.
 
 `make op` checks the schematic in ngspice at the offset and design corners of the specification, which the sizer copies into `build/B/sizing.tcl` (`corners {design ss_hot offset tt}` for both OTAs, so tt and ss_hot). Every device that is not a lower member of a bias stack must be in saturation (Vds − Vdsat of 0.05 V or more, or weak inversion above 4kT/q), and the supply current must lie within 10 % of the prediction. In the `make` run of the sizes above, every judged device was saturated, and the supply current was 231.7 µA at tt and 229.3 µA at ss_hot, 0.3 % and 0.8 % under the predictions. The pair's gm was 0.862 mS at tt and 0.731 mS at ss_hot, 0.7 % and 1.5 % over the predictions.
 
 ## The second chip's block
 
-`specs/lrx_icmfb.tcl` sizes the ICMFB OTA of the 20 MS/s receive chip with the same tool. Its read phase runs on a 40 MHz boxcar clock (a 50 ns conversion with 40 ns to settle), it drives 2 pF, and its hot corners stop at 70 °C, so it is sized from the `ss_70` and `ff_70` tables. The search adds the pair's least W·L as a further axis, because the ±8 mV offset row leaves 1.8 mV (1σ) for mismatch. Here the UGB row sets the pair's gm (0.564 mS against 0.555 mS for settling). Of its 42 candidates 13 pass the screen and 12 are solved in full, and `make sizing` took 80 s on one core. Eight of the twelve fail a mirror's headroom or the mismatch budget by a few mV or µV, and of the two that pass, candidate 11 keeps 4.20 % on the UGB row and candidate 22 only 2.03 %.
+`specs/lrx_icmfb.tcl` sizes the ICMFB OTA of the 20 MS/s receive chip with the same tool. Its read phase runs on a 40 MHz boxcar clock (a 50 ns conversion with 40 ns to settle), it drives 2 pF, and its hot corners stop at 70 °C, so it is sized from the `ss_70` and `ff_70` tables. The search adds the pair's least W·L as a further axis, because the ±8 mV offset row leaves 1.8 mV (1σ) for mismatch. In the second pass of its wiring loop, sized with the wiring of its own extracted layout, 11 candidates were solved in full. Candidate 30 keeps 5.40 % on the UGB row, its least, against 4.20 % on the supply row of candidate 33, which draws 191.6 µA. The design of the first release (candidate 11, a pair of 160 µm² at L = 0.5 µm) now fails a mirror's headroom by a few mV once the sizer counts the pair's gate overlaps, and the search moved the pair to L = 0.8 µm.
 
 | # | Pair L (µm) | Pair W·L (µm²) | Folding L (µm) | Unit (µA) | Tail (µA) | Gain (dB) | UGB (MHz) | PM (°) | Settling (ns) | Supply (µA) | Mismatch (mV) | Least margin | Verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 11 | 0.5 | 160 | 2.0 | 2.5 | 75 | 62.0 | 38.7 | 69.3 | 36.5 | 180.6 | 1.75 | 4.20 % (UGB) | chosen, solved in full |
+| 30 | 0.8 | 200 | 2.0 | 2.5 | 75 | 65.4 | 37.4 | 71.1 | 33.2 | 180.6 | 1.72 | 5.40 % (UGB) | chosen, solved in full |
 
 | Device | Role | Type | Fingers | L (µm) |
 |---|---|---|---|---|
-| `xpair.m1`, `xpair.m2` | input pair | nfet | 80 | 0.5 |
+| `xpair.m1`, `xpair.m2` | input pair | nfet | 64 | 0.8 |
 | `mtail` | tail, 75 µA | nfet | 30 | 1.2 |
 | `mfoldp`, `mfoldn` | folding sources, 80 µA | pfet | 32 | 2.0 |
 | `mpcp`, `mpcn` | PMOS cascodes | pfet | 14 | 0.8 |
@@ -197,7 +202,7 @@ The settling and UGB rows pull against the supply row. At 85 °C the pair's gm/I
 | `mpbias1` to `mpbias8`, `mnbias1` to `mnbias8` | cascode bias stacks | pfet, nfet | 1 each | 1.2 |
 | `mbypass1` | `vbpc` bypass, 662 fF | pfet | 32 | 2.0 |
 
-The design is again the one that the earlier search chose with a tuned 9 % margin on every row. The sizer reads this block's UGB about 6 % high (see the prediction check), which the UGB row's guard now covers, and with the `vbpc` bypass the extracted settling keeps 15 % at fs_hot. `doc/studies/closing_the_table.md` records each attempt, and [`doc/datasheets/lrx_icmfb.md`](doc/datasheets/lrx_icmfb.md) is its datasheet.
+After extraction the block keeps 6.0 % on the UGB row (37.09 MHz at fs_hot) and 15.7 % on settling (33.71 ns at fs_hot), and its offset row is −4.29 mV (3σ of 40 samples) against ±8 mV, half the first release's −5.16 mV with the longer pair. `doc/studies/closing_the_table.md` records each attempt, and [`doc/datasheets/lrx_icmfb.md`](doc/datasheets/lrx_icmfb.md) is its datasheet.
 
 ## The temperature sensor
 
@@ -360,18 +365,18 @@ The output current limits come from a 1 V step in unity feedback on the extracte
 
 OpenVAF compiles the model in about 0.2 s into `BLOCK.osdi`, which ngspice loads with `osdi` in the run folder's `.spiceinit` (`pre_osdi` there is not a command under `set ngbehavior=hsa`). The datasheet's Views section shows how to load it.
 
-`tclsh ilot.tcl check model build/BLOCK` runs each bench on the extracted netlist and on the model at every sign-off corner, prints one table of extracted, model and error for each content, writes it to `build/BLOCK/model/check.tsv` for the datasheet, and fails when any content is outside its tolerance or any run gives no value. The slew bench's 0.6 V step and 10 to 90 % reading differ from the fit's 1 V step and 30 to 70 % reading, so the slew rate is held to a measurement of its own. In the `make check-model` run of the change that added the skewed corners, every content passed at all seven corners. These are the worst errors. Before the model took its process from a parameter, it ran sf_cold and fs_hot on the ss_cold and ss_hot figures, which share their supply and temperature, and still passed (read settling −9.99 % at fs_hot for `rx_icmfb`), so the check alone could not tell that the skewed corners were missing from the model.
+`tclsh ilot.tcl check model build/BLOCK` runs each bench on the extracted netlist and on the model at every sign-off corner, prints one table of extracted, model and error for each content, writes it to `build/BLOCK/model/check.tsv` for the datasheet, and fails when any content is outside its tolerance or any run gives no value. The slew bench's 0.6 V step and 10 to 90 % reading differ from the fit's 1 V step and 30 to 70 % reading, so the slew rate is held to a measurement of its own. In the `make check-model` run of the change that corrected the sizer's loop model, every content passed at all seven corners of both blocks. These are the worst errors. Before the model took its process from a parameter, it ran sf_cold and fs_hot on the ss_cold and ss_hot figures, which share their supply and temperature, and still passed (read settling −9.99 % at fs_hot for `rx_icmfb`), so the check alone could not tell that the skewed corners were missing from the model.
 
 | Content | Bench on both | Tolerance | `rx_icmfb` | `lrx_icmfb` |
 |---|---|---|---|---|
-| DC gain | `ac` | 1 dB | +4e-5 dB (fs_hot) | +3e-5 dB (fs_hot) |
-| UGB | `ac` | 5 % | −0.37 % (ff_cold) | −0.69 % (ff_cold) |
-| Phase margin | `ac` | 5° | −0.66° (ff_cold) | −0.42° (fs_hot) |
+| DC gain | `ac` | 1 dB | +4e-5 dB (fs_hot) | +1e-5 dB (tt) |
+| UGB | `ac` | 5 % | −0.37 % (ff_cold) | −0.93 % (sf_cold) |
+| Phase margin | `ac` | 5° | −0.66° (ff_cold) | −0.40° (fs_hot) |
 | Supply current | operating point of `ac` | 5 % | 0.00 % | 0.00 % |
-| Slew rate, rising | a 0.6 V step in unity feedback, 10 to 90 % | 10 % | −2.55 % (fs_hot) | −8.51 % (fs_hot) |
-| Slew rate, falling | the same | 10 % | −7.18 % (ff_hot) | −5.99 % (ff_hot) |
+| Slew rate, rising | a 0.6 V step in unity feedback, 10 to 90 % | 10 % | −2.61 % (fs_hot) | −6.48 % (ff_hot) |
+| Slew rate, falling | the same | 10 % | −7.20 % (fs_hot) | −6.66 % (fs_hot) |
 | Output swing, low and high | DC sweep of the differential input | 50 mV | +6.0 mV and −2.7 mV | +6.7 mV and −2.7 mV |
-| Read settling | `cmstep` | 10 % | −9.09 % (sf_cold) | −7.91 % (sf_cold) |
+| Read settling | `cmstep` | 10 % | −9.11 % (sf_cold) | −7.59 % (sf_cold) |
 
 The model settles a little faster than the block in every corner, and the margin on `cmstep` is thin. Before `vbpc` was bypassed, the block's settling had a slow tail from that bias line, and the model read 18 to 21 % fast. `cmstep` moves with the output current limit too: with the limit halved by the planted fault below, the read settling error of `rx_icmfb` moved by about 10 points.
 
@@ -387,23 +392,23 @@ The sign-off command is `signoff`, a tool that this project needs and does not c
 
 | Row | `rx_icmfb` limit | worst | corner | margin | `lrx_icmfb` limit | worst | corner | margin |
 |---|---|---|---|---|---|---|---|---|
-| DC gain | ≥ 50 dB | 61.9 dB | ss_hot | 24 % | ≥ 55 dB | 64.0 dB | ss_hot | 16 % |
-| Unity-gain bandwidth | ≥ 80 MHz | 84.5 MHz | ss_hot | 5.7 % | ≥ 35 MHz | 36.60 MHz | ss_hot | 4.6 % |
-| Phase margin | ≥ 60° | 65.2° | ss_cold | 8.7 % | ≥ 60° | 71.3° | ss_cold | 19 % |
-| Common-mode step settled to 0.5 % | ≤ 20 ns | 16.1 ns | ss_hot | 20 % | ≤ 40 ns | 33.3 ns | ss_hot | 17 % |
-| Supply current, reference included | ≤ 250 µA | 232.0 µA | ff_cold | 7.2 % | ≤ 200 µA | 180.6 µA | ff_cold | 9.7 % |
-| Offset, mean ± 3σ of 40 samples | within ±10 mV | −8.35 mV | tt | 16 % | within ±8 mV | −5.16 mV | tt | 35 % |
-| Input noise at 10 MHz (stretch) | ≤ 10 nV/√Hz | 10.86 nV/√Hz | ss_hot | missed | ≤ 12 nV/√Hz | 10.96 nV/√Hz | ss_hot | met |
+| DC gain | ≥ 50 dB | 61.3 dB | fs_hot | 23 % | ≥ 55 dB | 66.9 dB | fs_hot | 22 % |
+| Unity-gain bandwidth | ≥ 80 MHz | 84.07 MHz | fs_hot | 5.1 % | ≥ 35 MHz | 37.09 MHz | fs_hot | 6.0 % |
+| Phase margin | ≥ 60° | 65.1° | sf_cold | 8.5 % | ≥ 60° | 71.2° | sf_cold | 19 % |
+| Common-mode step settled to 0.5 % | ≤ 20 ns | 16.36 ns | fs_hot | 18 % | ≤ 40 ns | 33.71 ns | fs_hot | 16 % |
+| Supply current, reference included | ≤ 250 µA | 232.0 µA | ff_cold | 7.2 % | ≤ 200 µA | 180.5 µA | ff_cold | 9.7 % |
+| Offset, mean ± 3σ of 40 samples | within ±10 mV | −8.35 mV | tt | 16 % | within ±8 mV | −4.29 mV | tt | 46 % |
+| Input noise at 10 MHz (stretch) | ≤ 10 nV/√Hz | 10.92 nV/√Hz | fs_hot | missed | ≤ 12 nV/√Hz | 11.24 nV/√Hz | fs_hot | met |
 | Area (stretch) | ≤ 2000 µm² | 9295.8 µm² | | missed | ≤ 2500 µm² | 11702 µm² | | missed |
 
-These figures come from the sign-off runs of the tree of this release, with the `vbpc` bypass. The bypass devices changed the order in which sign-off draws its mismatch samples, so the offset row moved from 6.53 mV to −8.35 mV on `rx_icmfb` with the pair unchanged.
+These figures come from the sign-off runs at seven corners of the change that corrected the sizer's loop model, on layouts extracted with capacitance only. `rx_icmfb` keeps the sizes of the first release. `lrx_icmfb` moved to a pair of 64 fingers at L = 0.8 µm. At five corners the worst corner of gain, UGB and settling had been ss_hot; the skewed corner fs_hot is now the worst of all three on both blocks.
 
 | Check | `rx_icmfb_pair` | `rx_icmfb` | `lrx_icmfb_pair` | `lrx_icmfb` |
 |---|---|---|---|---|
 | `drc` (KLayout deck and Magic's full rules) | pass | pass | pass | pass |
 | `lvs` | pass | pass | pass | pass |
 | `pex` | pass | pass | pass | pass |
-| area | 577.95 µm² | 9295.8 µm² | 1244.7 µm² | 11702 µm² |
+| area | 577.95 µm² | 9295.8 µm² | 1324.0 µm² | 11702 µm² |
 
 Each planted fault is a patch in `tests/faults/` that sign-off applies to a copy of the project.
 

@@ -33,18 +33,18 @@ Every row below comes from the last sign-off run on the extracted layout. The wo
 
 | Row | Limit | Worst | Where | Margin | Status |
 |---|---|---|---|---|---|
-| DC loop gain in unity feedback, 1 pF load (`dc_gain`) | ≥ 50 dB | 61.89 dB | ss_hot | 23.8 % | met |
-| Unity-gain bandwidth, 1 pF load (`ugb`) | ≥ 80 MHz | 84.52 MHz | ss_hot | 5.7 % | met |
-| Phase margin at the unity-gain frequency, 1 pF load (`phase_margin`) | ≥ 60° | 65.22° | ss_cold | 8.7 % | met |
-| Common-mode step of vstep at the ADC input nodes settled to 0.5 % of the step (`cm_settle`) | ≤ 20 ns | 16.09 ns | ss_hot | 19.5 % | met |
+| DC loop gain in unity feedback, 1 pF load (`dc_gain`) | ≥ 50 dB | 61.31 dB | fs_hot | 22.6 % | met |
+| Unity-gain bandwidth, 1 pF load (`ugb`) | ≥ 80 MHz | 84.07 MHz | fs_hot | 5.1 % | met |
+| Phase margin at the unity-gain frequency, 1 pF load (`phase_margin`) | ≥ 60° | 65.09° | sf_cold | 8.5 % | met |
+| Common-mode step of vstep at the ADC input nodes settled to 0.5 % of the step (`cm_settle`) | ≤ 20 ns | 16.36 ns | fs_hot | 18.2 % | met |
 | Current from the supply, reference current included (`supply_current`) | ≤ 250 µA | 232 µA | ff_cold | 7.2 % | met |
 | Input offset, mean and three sigma over mismatch samples (`offset`) | -10 to 10 mV | -8.352 mV | tt, 3sigma of 40 samples | 16.5 % | met |
-| Input-referred noise density at 10 MHz (`input_noise`) | ≤ 10 nV/√Hz | 10.86 nV/√Hz | ss_hot | -8.6 % | missed (stretch) |
+| Input-referred noise density at 10 MHz (`input_noise`) | ≤ 10 nV/√Hz | 10.92 nV/√Hz | fs_hot | -9.2 % | missed (stretch) |
 | Bounding box of the laid-out block (`area`) | ≤ 2000 µm² | 9296 µm² | the bounding box of rx_icmfb | -364.8 % | missed (stretch) |
 
 ## Loop gain
 
-The `ac` testbench breaks the unity-feedback loop at `out` with Tian's double injection. These runs use the extracted layout (`build/extracted/rx_icmfb.spice`).
+The `ac` testbench breaks the unity-feedback loop at `out` with Tian's double injection. These runs use the extracted layout (`build/extracted/rx_icmfb.spice`), at tt, the offset corner of the specification, and ss_hot, its design corner.
 
 | Corner | DC gain (dB) | UGB (MHz) | Phase margin (°) |
 |---|---|---|---|
@@ -72,15 +72,15 @@ The sizer predicts these figures from the lookup tables, and the prediction chec
 | Corner | Figure | Predicted | Simulated | Difference |
 |---|---|---|---|---|
 | tt | Pair gm (mS) | 0.8554 | 0.8602 | +0.6 % |
-| tt | DC gain (dB) | 63.45 | 64.87 | +1.42 dB |
-| tt | UGB, schematic without wiring (MHz) | 114 | 109.6 | -3.8 % |
+| tt | DC gain (dB) | 63.14 | 64.87 | +1.73 dB |
+| tt | UGB, schematic without wiring (MHz) | 109.7 | 109.6 | -0.1 % |
 | ss_hot | Pair gm (mS) | 0.7201 | 0.7295 | +1.3 % |
-| ss_hot | DC gain (dB) | 60.39 | 62.13 | +1.74 dB |
-| ss_hot | UGB, schematic without wiring (MHz) | 95.87 | 92.59 | -3.4 % |
+| ss_hot | DC gain (dB) | 60.03 | 62.13 | +2.10 dB |
+| ss_hot | UGB, schematic without wiring (MHz) | 91.93 | 92.59 | +0.7 % |
 
 ## Devices
 
-Every finger is 4 µm wide. The gm/ID and the region come from the op run of the schematic at tt (`build/rx_icmfb/op/tt/op.log`). A device is in saturation when |Vds| − |Vdsat| is at least 50 mV, and the lower members of a bias stack are not judged. A MOS capacitor is judged by its gate, which must lie at least 0.2 V past Vth.
+Every finger is 4 µm wide. The gm/ID and the region come from the op run of the schematic at tt, the offset corner (`build/rx_icmfb/op/tt/op.log`). A device is in saturation when |Vds| − |Vdsat| is at least 50 mV, and the lower members of a bias stack are not judged. A MOS capacitor is judged by its gate, which must lie at least 0.2 V past Vth.
 
 | Device | Type | Role | W (µm) | L (µm) | Fingers | gm/ID at tt (1/V) | Region at tt |
 |---|---|---|---|---|---|---|---|
@@ -147,21 +147,21 @@ The Verilog-A model holds, for each sign-off corner, the gain, two poles, the ou
 | DC gain | tt | 64.85 | 64.85 | dB | +0 dB | 1 dB | PASS |
 | DC gain | ss_hot | 61.89 | 61.89 | dB | +1e-05 dB | 1 dB | PASS |
 | UGB | tt | 100.7 | 100.4 | MHz | -0.33 % | 5 % | PASS |
-| UGB | ss_hot | 84.52 | 84.27 | MHz | -0.29 % | 5 % | PASS |
-| Phase margin | tt | 65.97 | 65.35 | deg | -0.6174 deg | 5 deg | PASS |
-| Phase margin | ss_hot | 66.62 | 66.04 | deg | -0.5708 deg | 5 deg | PASS |
+| UGB | ss_hot | 84.52 | 84.28 | MHz | -0.29 % | 5 % | PASS |
+| Phase margin | tt | 65.97 | 65.35 | deg | -0.6173 deg | 5 deg | PASS |
+| Phase margin | ss_hot | 66.62 | 66.05 | deg | -0.5699 deg | 5 deg | PASS |
 | Supply current | tt | 231.7 | 231.7 | uA | -0.00 % | 5 % | PASS |
 | Supply current | ss_hot | 231.5 | 231.5 | uA | +0.00 % | 5 % | PASS |
-| Slew rate, rising | tt | 82.37 | 83.02 | V/us | +0.78 % | 10 % | PASS |
-| Slew rate, rising | ss_hot | 79.28 | 77.35 | V/us | -2.43 % | 10 % | PASS |
-| Slew rate, falling | tt | 61.92 | 58.1 | V/us | -6.17 % | 10 % | PASS |
-| Slew rate, falling | ss_hot | 60.96 | 56.96 | V/us | -6.56 % | 10 % | PASS |
+| Slew rate, rising | tt | 82.37 | 83.01 | V/us | +0.77 % | 10 % | PASS |
+| Slew rate, rising | ss_hot | 79.28 | 77.34 | V/us | -2.44 % | 10 % | PASS |
+| Slew rate, falling | tt | 61.92 | 58.09 | V/us | -6.18 % | 10 % | PASS |
+| Slew rate, falling | ss_hot | 60.96 | 56.96 | V/us | -6.57 % | 10 % | PASS |
 | Output swing, low | tt | 0.01446 | 0.02035 | V | +0.005889 V | 0.05 V | PASS |
-| Output swing, low | ss_hot | 0.01812 | 0.02407 | V | +0.005957 V | 0.05 V | PASS |
+| Output swing, low | ss_hot | 0.01812 | 0.02408 | V | +0.005957 V | 0.05 V | PASS |
 | Output swing, high | tt | 3.284 | 3.281 | V | -0.002674 V | 0.05 V | PASS |
 | Output swing, high | ss_hot | 2.949 | 2.946 | V | -0.002683 V | 0.05 V | PASS |
 | Read settling | tt | 13.49 | 12.3 | ns | -8.83 % | 10 % | PASS |
-| Read settling | ss_hot | 16.09 | 14.73 | ns | -8.47 % | 10 % | PASS |
+| Read settling | ss_hot | 16.09 | 14.73 | ns | -8.46 % | 10 % | PASS |
 
 To use the model in ngspice, compile it with OpenVAF and load the library in `.spiceinit`:
 
@@ -180,6 +180,6 @@ Ndut vdd vss ibias inp inn out rx_icmfb_model
 ## Where the figures come from
 
 The specification table and the area come from `signoff run signoff/rx_icmfb.toml` (signoff 1.6c), whose verdict was SIGNOFF PASS for rx_icmfb. The checks lock, drc, lvs, pex, lef, spec, rebuilt and faults passed, and goals did not apply.
-The report carries no date, and its file was written at 2026-12-20 12:58 UTC.
+The report carries no date, and its file was written at 2026-12-20 18:38 UTC.
 Its 18 inputs (layouts, netlists, decks and fault patches) are unchanged.
-The loop gain, the common-mode step, the device table and the gm/ID plot come from runs of this datasheet on the files of the build at commit 0aade5b with local changes.
+The loop gain, the common-mode step, the device table and the gm/ID plot come from runs of this datasheet on the files of the build at commit 15928bf with local changes.
