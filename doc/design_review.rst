@@ -166,8 +166,8 @@ The third review took up the sensor, the sizer's search, the second chip, the sh
    * - 24
      - The sizer's settling estimate is 17 % pessimistic (19.17 ns predicted at fs_hot, 16.36 ns extracted on ``rx_icmfb``) while its UGB reads 3 to 6 % high. Once the UGB is right, the settling row asks for about 19 % more gm, a tail near 113 µA and about 261 µA at ff_hot on ``rx_icmfb``, over the 250 µA row, and the tail axis is empty.
      - serious
-     - The sizer draws its own tail axis from the least current that the settling and UGB rows need up to what the supply row allows at the floor. When the least current already draws more than that, the axis is empty and the sizer says so, naming the tail that the rows need and the tail that the supply row allows. The UGB row carries a guard of 6.5 %, the largest error that the prediction check measured on it. The settling model itself is corrected in the issue of the wiring loop.
-     - ``tests/ota.test`` checks the empty-axis note against a hand count (``ota-9.10``), and ``tests/cli.test`` sizes a specification whose supply row leaves no tail and must be refused with that note. The guard is printed by every ``size`` run.
+     - The sizer draws its own tail axis from the least current that the settling and UGB rows need up to what the supply row allows at the floor. When the least current already draws more than that, the axis is empty and the sizer says so, naming the tail that the rows need and the tail that the supply row allows. The sizer's loop model counts the pair's gate overlaps and the current that the folding node keeps, and the read's settling follows two poles placed at the read loop's crossover and phase margin, so the UGB now reads within 1 % and the settling within 4 % of the schematic's benches. Each row's guard is the largest error measured on it (UGB 1.5 %, phase margin 2 %, settling 4 %).
+     - ``tests/ota.test`` checks the empty-axis note against a hand count (``ota-9.10``), and ``tests/cli.test`` sizes a specification whose supply row leaves no tail and must be refused with that note (``cli-3.4``). The prediction check holds the settling to the ``cmstep`` bench on the schematic within 10 % and the UGB to the extracted layout's ``ac`` run at the design corner within 3 %: in the sign-off build of the change that corrected the loop model, 13.16 against 13.48 ns and 15.64 against 15.77 ns on ``rx_icmfb``, and 84.2 against 84.52 MHz (+0.4 %) and 37.63 against 37.4 MHz (−0.6 %) after extraction.
    * - 26
      - A least-margin pick with one margin for every row spends the offset row's margin below its sampling error: with 5 % predicted margin on the 3σ offset of 40 samples, 28 % of seed sets fail the row. A pair at 0.5 µm rather than 0.8 µm keeps gm and UGB and raises the pair's σ by 26 %.
      - serious
