@@ -56,3 +56,37 @@ proc ::ilot::placement::floorplan {sizing cell} {
     return $rows
 }
 
+
+# Return the channel's spines as a dict of net and x, in the block's order: the signal nets nearest the
+# rows and twice as far apart, then the pair's other ports, the rails and every other net that a row reaches
+proc ::ilot::placement::spines {rows pair first pitch} {
+    set nets {}
+    foreach port {dp dn} {
+        lappend nets [dict get $pair pins $port]
+    }
+    lappend nets out mirror
+    set signals $nets
+    foreach port {tail inn inp} {
+        lappend nets [dict get $pair pins $port]
+    }
+    lappend nets vdd vss
+    foreach spec $rows {
+        foreach net [concat [dict get $spec tracks] [dict get $spec above] [dict get $spec below]] {
+            if {$net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    dict for {port net} [dict get $pair pins] {
+        if {$net ni $nets} {
+            lappend nets $net
+        }
+    }
+    set spines {}
+    set x $first
+    foreach net $nets {
+        dict set spines $net $x
+        set x [expr {$x - ($net in $signals ? 2 : 1) * $pitch}]
+    }
+    return $spines
+}

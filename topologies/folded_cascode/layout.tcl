@@ -247,41 +247,13 @@ proc ::ilot::draw::block {sizing cell} {
         return -code error "the pair cell $pair_cell must be drawn before the block"
     }
 
-    # Give every net that leaves a row, the pair or the block a spine, the signal path nearest the rows
-    set nets {}
-    foreach port {dp dn} {
-        lappend nets [dict get $pair pins $port]
-    }
-    lappend nets out mirror
-    set signals $nets
-    foreach port {tail inn inp} {
-        lappend nets [dict get $pair pins $port]
-    }
-    lappend nets vdd vss
-    foreach spec $rows {
-        foreach net [concat [dict get $spec tracks] [dict get $spec above] [dict get $spec below]] {
-            if {$net ni $nets} {
-                lappend nets $net
-            }
-        }
-    }
-    dict for {port net} [dict get $pair pins] {
-        if {$net ni $nets} {
-            lappend nets $net
-        }
-    }
+    # Give every net that leaves a row, the pair or the block a spine, the signal spines nearest the rows and
+    # twice as far apart, to keep their coupling low
+    set spines [::ilot::placement::spines $rows $pair [expr {-$channel_gap - $ring_width}] $spine_pitch]
     foreach net [dict get $body ports] {
-        if {$net ni $nets} {
+        if {![dict exists $spines $net]} {
             return -code error "port $net of $cell reaches no device"
         }
-    }
-
-    # Space the signal spines twice as far apart, to keep their coupling low
-    set spines {}
-    set x [expr {-$channel_gap - $ring_width}]
-    foreach net $nets {
-        dict set spines $net $x
-        set x [expr {$x - ($net in $signals ? 2 : 1) * $spine_pitch}]
     }
 
     load $cell -silent

@@ -234,30 +234,8 @@ proc ::ilot::wiring::routes {sizing} {
     set pair [dict get $body instances $pair_name]
     set inside [pair_cell $sizing [dict get $pair cell]]
 
-    # Spines in the block's order, the signal spines twice as far apart
-    set nets {}
-    foreach port {dp dn} {
-        lappend nets [dict get $pair pins $port]
-    }
-    lappend nets out mirror
-    set signals $nets
-    foreach port {tail inn inp} {
-        lappend nets [dict get $pair pins $port]
-    }
-    lappend nets vdd vss
-    foreach spec $rows {
-        foreach net [concat [dict get $spec tracks] [dict get $spec above] [dict get $spec below]] {
-            if {$net ni $nets} {
-                lappend nets $net
-            }
-        }
-    }
-    set spines {}
-    set x [expr {-$channel_gap - $ring_width}]
-    foreach net $nets {
-        dict set spines $net $x
-        set x [expr {$x - ($net in $signals ? 2 : 1) * $spine_pitch}]
-    }
+    set spines [::ilot::placement::spines $rows $pair [expr {-$channel_gap - $ring_width}] $spine_pitch]
+    set nets [dict keys $spines]
 
     # Wires and couplings inside the pair, renamed to the block's nets
     set lengths {}
