@@ -78,6 +78,40 @@ test ota-4.3 {settling with slewing adds the slew time} -body {
     list [near [dict get $timing slew] 3.383e-9] [near [dict get $timing total] 19.27e-9]
 } -result {1 1}
 
+# Step a closed two-pole loop in time and return when its error last leaves the band, as a second simulation
+# The loop is the open-loop gain wu / (s (1 + s / p2)), so the error e obeys e'' + p2 e' + wu p2 e = 0 from e = 1.
+proc stepped_settling {crossover margin band} {
+    set pi 3.14159265358979
+    set second [expr {2 * $pi * $crossover * tan($margin * $pi / 180)}]
+    set unity [expr {2 * $pi * $crossover * hypot(1.0, 2 * $pi * $crossover / $second)}]
+    set dt [expr {0.5e-4 / ($crossover)}]
+    set error 1.0
+    set rate 0.0
+    set last 0.0
+    for {set step 1} {$step <= 400000} {incr step} {
+        set accel [expr {-$second * $rate - $unity * $second * $error}]
+        set rate [expr {$rate + $accel * $dt}]
+        set error [expr {$error + $rate * $dt}]
+        if {abs($error) > $band} {
+            set last [expr {$step * $dt}]
+        }
+    }
+    return $last
+}
+
+test ota-4.4 {the two-pole settling of the read agrees with a hand calculation and a time-stepped loop} -body {
+    # Hand calculation at 44.6 MHz and 80.8 deg: second pole 44.6 MHz x tan(80.8 deg) = 275.4 MHz, closed-loop
+    # poles at 56.97 and 218.4 MHz, so the error is 1.353 exp(-2 pi 56.97 MHz t) and enters 0.5 % after 15.65 ns
+    set hand [::ilot::ota::two_pole_time 44.6e6 80.8 0.005]
+    set outcome [list [format %.2f [expr {$hand * 1e9}]]]
+    foreach margin {80.8 65 50} {
+        set computed [::ilot::ota::two_pole_time 44.6e6 $margin 0.005]
+        set stepped [stepped_settling 44.6e6 $margin 0.005]
+        lappend outcome [expr {abs($computed / $stepped - 1) < 0.01}]
+    }
+    set outcome
+} -result {15.65 1 1 1}
+
 test ota-5.1 {a missing target fails with its name} -body {
     ::ilot::ota::target $spec pair nothing
 } -returnCodes error -result {the specification has no target pair -nothing}
