@@ -412,12 +412,12 @@ These figures come from the sign-off runs at seven corners of the change that co
 
 Each planted fault is a patch in `tests/faults/` that sign-off applies to a copy of the project.
 
-Every OTA runs the same five faults.
+Every OTA runs the same five faults. The figures below come from the same sign-off runs as the table above. A fault that patches the sizer sizes the block again through its wiring loop, which starts from the wiring file of the unpatched build.
 
 | Fault | What the patch breaks | Caught on `rx_icmfb` by | Caught on `lrx_icmfb` by |
 |---|---|---|---|
-| `tail_halved` | the tail is drawn and netlisted with half its fingers (19 become 9, 30 become 15), the predictions left as sized | `spec:ugb`, 44.3 MHz at ss_hot | `spec:ugb`, 19.4 MHz at ss_hot |
-| `tail_halved_settling` | the same patch | `spec:cm_settle`, 37.3 ns at ss_hot | `spec:cm_settle`, 69.9 ns at ss_hot |
+| `tail_halved` | the tail is drawn and netlisted with half its fingers (19 become 9, 30 become 15), the predictions left as sized | `spec:ugb`, 43.9 MHz at fs_hot | `spec:ugb`, 19.3 MHz at fs_hot |
+| `tail_halved_settling` | the same patch | `spec:cm_settle`, 37.7 ns at fs_hot | `spec:cm_settle`, 71.9 ns at fs_hot |
 | `gds_dropped` | the sizer's gain loses the output PMOS cascode's gds | the prediction check, on the gain at tt and ss_hot | the same |
 | `guard_ring_removed` | the pair is drawn without its guard ring | `check guard_ring` | `check guard_ring` |
 | `model_slew_halved` | the model writer takes the output current limit from the pair's branch current | `check model`, on both slew rows | the same |
