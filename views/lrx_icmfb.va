@@ -71,11 +71,11 @@ module lrx_icmfb(vdd, vss, ibias, inp, inn, out);
             gain = 2881.04;
             pole1 = 15429.1;
             pole2 = 1.28763e+08;
-            gm = 0.000698448;
+            gm = 0.000698519;
             itail = 7.24716e-05;
             kslew = 1.22899;
             kfall = 1.04079;
-            sharpness = 1.90229;
+            sharpness = 1.90196;
             cgs = 5.17063e-13;
             cgbp = 2.9287e-13;
             cgbn = 2.87367e-13;
@@ -84,38 +84,38 @@ module lrx_icmfb(vdd, vss, ibias, inp, inn, out);
             vlow = 0.016023;
             vhigh = 3.28471;
             idd = 0.000170353;
-            rbias = 206626;
+            rbias = 206627;
         end
         else if (corner == 1) begin
             // ss_hot
             gain = 2433.91;
             pole1 = 16154.4;
             pole2 = 1.15316e+08;
-            gm = 0.000616601;
-            itail = 7.20163e-05;
-            kslew = 1.2198;
-            kfall = 1.03485;
-            sharpness = 1.94961;
-            cgs = 5.01479e-13;
-            cgbp = 2.89851e-13;
-            cgbn = 2.84151e-13;
-            ctail = 5.09221e-13;
+            gm = 0.000616527;
+            itail = 7.20181e-05;
+            kslew = 1.21981;
+            kfall = 1.03486;
+            sharpness = 1.95004;
+            cgs = 5.01655e-13;
+            cgbp = 2.89781e-13;
+            cgbn = 2.84221e-13;
+            ctail = 5.09232e-13;
             cout = 0;
             vlow = 0.0185004;
             vhigh = 2.95224;
             idd = 0.000170239;
-            rbias = 204594;
+            rbias = 204597;
         end
         else if (corner == 2) begin
             // ss_cold
             gain = 2817.51;
             pole1 = 17098.5;
             pole2 = 1.34416e+08;
-            gm = 0.000756057;
+            gm = 0.000756007;
             itail = 7.20817e-05;
-            kslew = 1.25877;
+            kslew = 1.25878;
             kfall = 1.03199;
-            sharpness = 1.82512;
+            sharpness = 1.82531;
             cgs = 5.17975e-13;
             cgbp = 2.92176e-13;
             cgbn = 2.86817e-13;
@@ -131,40 +131,40 @@ module lrx_icmfb(vdd, vss, ibias, inp, inn, out);
             gain = 2807.42;
             pole1 = 14088.7;
             pole2 = 1.19673e+08;
-            gm = 0.000622194;
-            itail = 7.26644e-05;
+            gm = 0.000622472;
+            itail = 7.26645e-05;
             kslew = 1.20165;
             kfall = 1.05524;
-            sharpness = 1.98029;
+            sharpness = 1.97849;
             cgs = 5.13169e-13;
             cgbp = 2.93636e-13;
             cgbn = 2.87748e-13;
-            ctail = 5.46263e-13;
+            ctail = 5.46275e-13;
             cout = 0;
             vlow = 0.0167783;
             vhigh = 3.61398;
             idd = 0.000170522;
-            rbias = 188999;
+            rbias = 189002;
         end
         else if (corner == 4) begin
             // ff_cold
             gain = 3218.37;
             pole1 = 15055.7;
             pole2 = 1.39892e+08;
-            gm = 0.00076301;
+            gm = 0.00076338;
             itail = 7.27639e-05;
             kslew = 1.23004;
             kfall = 1.05189;
-            sharpness = 1.87732;
-            cgs = 5.30125e-13;
-            cgbp = 2.95858e-13;
-            cgbn = 2.90507e-13;
-            ctail = 5.72262e-13;
+            sharpness = 1.87591;
+            cgs = 5.30131e-13;
+            cgbp = 2.9586e-13;
+            cgbn = 2.90505e-13;
+            ctail = 5.72277e-13;
             cout = 0;
             vlow = 0.0144158;
             vhigh = 3.61628;
             idd = 0.000170547;
-            rbias = 205088;
+            rbias = 205092;
         end
         else if (corner == 5) begin
             // sf_cold
@@ -173,10 +173,10 @@ module lrx_icmfb(vdd, vss, ibias, inp, inn, out);
             pole2 = 1.36781e+08;
             gm = 0.000772812;
             itail = 7.29292e-05;
-            kslew = 1.2053;
-            kfall = 1.04729;
-            sharpness = 1.91602;
-            cgs = 5.31949e-13;
+            kslew = 1.20538;
+            kfall = 1.04736;
+            sharpness = 1.9159;
+            cgs = 5.3195e-13;
             cgbp = 2.9098e-13;
             cgbn = 2.85702e-13;
             ctail = 5.43201e-13;
@@ -192,13 +192,13 @@ module lrx_icmfb(vdd, vss, ibias, inp, inn, out);
             pole1 = 17582.3;
             pole2 = 1.16164e+08;
             gm = 0.000612315;
-            itail = 7.17558e-05;
-            kslew = 1.24625;
-            kfall = 1.03931;
+            itail = 7.17574e-05;
+            kslew = 1.24622;
+            kfall = 1.03928;
             sharpness = 1.9082;
-            cgs = 5.02498e-13;
+            cgs = 5.02499e-13;
             cgbp = 2.9561e-13;
-            cgbn = 2.89631e-13;
+            cgbn = 2.8963e-13;
             ctail = 5.37283e-13;
             cout = 0;
             vlow = 0.0191022;

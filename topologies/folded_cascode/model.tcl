@@ -703,6 +703,7 @@ proc ::ilot::model::write_cache {folder key figures} {
 # folder and carries the cached figures instead.
 proc ::ilot::model::prepare {context bench deck_file corner kind run_folder required osdi} {
     variable spiceinit
+    variable seeded_benches
     dict with context {}
     lassign [::ilot::bench::read_deck $deck_file $block [dict keys [dict get $sizing cells]] $corner_params] title body
     set label "$kind [dict get $corner name]"
@@ -722,9 +723,10 @@ proc ::ilot::model::prepare {context bench deck_file corner kind run_folder requ
         dict set run schematic [file join $build xschem $block.spice]
     }
 
-    # Look for a cached extracted run
+    # Look for a cached extracted run, whose key also says whether the run starts from the schematic's operating point
     if {$kind eq "extracted"} {
-        set key [run_key [string map [list $extracted <extracted>] $text] $init $netlist_digest]
+        set seeding [expr {$bench in $seeded_benches ? "\n* seeded from the schematic's operating point" : ""}]
+        set key [run_key [string map [list $extracted <extracted>] $text]$seeding $init $netlist_digest]
         lassign [read_cache $run_folder $key $required] state figures
         dict set run key $key
         dict set run cache $state
