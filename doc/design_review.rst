@@ -178,3 +178,8 @@ The third review took up the sensor, the sizer's search, the second chip, the sh
      - minor
      - The fit is refused only outside half to twice the tail current of that corner's operating point, and the check's 10 % comparison with the extracted slewing holds it.
      - The planted fault ``model_slew_halved``, whose ``check model`` must fail on both slew rows, and ``tests/model.test`` (``model-5.5`` fits a block slewing at 1.35 times its tail, ``model-5.6`` and ``model-5.6b`` keep 0.501 and 1.999 and refuse 0.499 and 2.001 on each edge, naming the edge and corner).
+   * - 25
+     - Scaled to seven corners the 40-minute CI job takes about 53 minutes on two cores, before the wiring loop's passes and the sensor's extracted sign-off with eighteen DEM states, and the earlier budget gave 12 minutes to what measured 26.
+     - serious
+     - The job is measured on two cores with every corner, sample and fault kept. Each extracted run of the model's benches is made once a corner and netlist and shared by ``emit`` and ``check`` (cached under the SHA-256 of its deck, its ``.spiceinit``, the netlist and whether it was seeded). The fit bench's extracted runs start from ``.nodeset`` values of the schematic's operating point, which took a run of ``lrx_icmfb`` at tt from 50 s to 16 s with the same figures. A planted fault that patches the sizer starts its wiring loop from the unpatched build's wiring file, so it settles in one pass.
+     - The CI job on a clean clone pinned to two cores: 37.9 minutes at seven corners before the seeding and the corrected loop model (``faf48a1``: tests 6.6, tables 1.2, build and sign-off 30.0, of which the models 11.3), and 33.2 minutes after them (``fe9f2b7``: tests 7.6, tables 1.3, build and sign-off 24.3, of which the models 7.8).
