@@ -295,18 +295,18 @@ The estimate takes each metal wire to the substrate by the kit's area and perime
 
 `make` sizes each OTA with `tclsh ilot.tcl wiring converge -spec specs/B.tcl -out build/B`. Each pass sizes, writes the schematic, draws the layout and runs `signoff extract`, and sums the extracted capacitance on each named net into `build/B/wiring.tcl`, a generated file that names its generator and keeps every pass. The next pass sizes with those sums. The loop stops when no net's extracted wiring lies more than 10 % from the wiring that its pass was sized with, and fails after three passes, naming the nets that still move. The first pass takes the wiring file of an earlier run when there is one.
 
-In the runs of the change that added the loop (on two cores), both chips and a third specification of the project's own (`tests/cases/ota/wide_load.tcl`) settled in their second pass with the same sizes, and the second pass drew exactly the wiring it was sized with. The table gives the first pass: the wiring it was sized with and the wiring that its layout gave.
+In the CI run of the change that corrected the sizer's loop model (`fe9f2b7`, on two cores), both chips settled in their second pass, and the second pass drew exactly the wiring it was sized with. So did a third specification of the project's own (`tests/cases/ota/wide_load.tcl`), which gives its own first figures, in a run outside CI. The table gives the first pass: the wiring it was sized with and the wiring that its layout gave.
 
 | Net | `rx_icmfb` estimate | extracted | `lrx_icmfb` estimate | extracted | third block, its specification's first figures | extracted |
 |---|---|---|---|---|---|---|
-| `inp` | 39.1 fF | 47.7 fF | 67.8 fF | 89.9 fF | 60.0 fF | 57.9 fF |
-| `inn` | 37.0 fF | 44.0 fF | 66.0 fF | 86.7 fF | 60.0 fF | 54.2 fF |
-| `fold_p` | 80.2 fF | 81.5 fF | 128.0 fF | 131.5 fF | 100.0 fF | 94.8 fF |
-| `fold_n` | 83.4 fF | 83.0 fF | 131.1 fF | 132.9 fF | 100.0 fF | 96.2 fF |
+| `inp` | 39.1 fF | 47.7 fF | 66.3 fF | 98.3 fF | 60.0 fF | 57.4 fF |
+| `inn` | 37.0 fF | 44.0 fF | 64.5 fF | 95.1 fF | 60.0 fF | 53.7 fF |
+| `fold_p` | 80.2 fF | 81.5 fF | 116.1 fF | 120.2 fF | 100.0 fF | 87.6 fF |
+| `fold_n` | 83.4 fF | 83.0 fF | 119.2 fF | 121.6 fF | 100.0 fF | 89.0 fF |
 | `mirror` | 42.7 fF | 42.9 fF | 40.2 fF | 42.3 fF | 45.0 fF | 52.7 fF |
 | `out` | 42.5 fF | 39.0 fF | 39.7 fF | 37.7 fF | 40.0 fF | 49.4 fF |
 
-The estimate reads the pair's gates 16 to 25 % low, more so for the larger pair of `lrx_icmfb`, where the extraction finds more coupling between the gate bars, the dummies and the ring than the model counts. `tests/wiring.test` holds every net of the receive chip's block within 25 % of `signoff extract`. The loop took 108 s for `rx_icmfb` and 192 s for `lrx_icmfb` on two cores, most of it in the three searches (the estimate's first search, and the two passes).
+The estimate reads the pair's gates low: by 16 to 18 % on `rx_icmfb` and by 33 % on the pair of 64 fingers at L = 0.8 µm of `lrx_icmfb`, where the extraction finds more coupling between the gate bars, the dummies and the ring than the model counts. The loop corrects it in its second pass. `tests/wiring.test` holds every net of the receive chip's block within 25 % of `signoff extract`. In that run the sizer's two passes took 38 s and 26 s for `rx_icmfb` and 107 s and 67 s for `lrx_icmfb` on one core, the first pass including the search that the estimate is drawn from.
 
 ## Testbenches
 
