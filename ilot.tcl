@@ -51,7 +51,7 @@ proc ilot_check_guard_ring {build} {
 proc ilot_wiring_estimate {build} {
     set sizing [::ilot::sizing::read [file join $build sizing.tcl]]
     set estimate [::ilot::wiring::estimate $sizing]
-    set netlist [file join build extracted [dict get $sizing block].spice]
+    set netlist [::ilot::sizing::extracted_netlist $build [dict get $sizing block]]
     set extracted {}
     if {[file isfile $netlist]} {
         set extracted [::ilot::wiring::extracted $netlist]

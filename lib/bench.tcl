@@ -672,7 +672,7 @@ proc ::ilot::bench::report {corners rows measured} {
 
 # Return the block netlist to simulate and what it is
 proc ::ilot::bench::pick_netlist {build block schematic_only} {
-    set extracted [file join [file dirname $build] extracted $block.spice]
+    set extracted [::ilot::sizing::extracted_netlist $build $block]
     set schematic [file join $build xschem $block.spice]
     if {!$schematic_only && [file isfile $extracted]} {
         return [list $extracted "extracted layout"]

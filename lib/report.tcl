@@ -438,7 +438,7 @@ proc ::ilot::report::extracted_ugb {build sizing library} {
     variable ac_bench
     set block [dict get $sizing block]
     set design [dict get $sizing corners design]
-    set netlist [file join [file dirname $build] extracted $block.spice]
+    set netlist [::ilot::sizing::extracted_netlist $build $block]
     set predicted [prediction $sizing $design ugb_extracted_mhz]
     if {![file isfile $netlist]} {
         set row [judge ugb_extracted_mhz $design $predicted ""]

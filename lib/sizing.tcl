@@ -22,6 +22,11 @@ proc ::ilot::sizing::fail {file message} {
     return -code error -errorcode {ILOT SIZING} "$file: $message"
 }
 
+# Return the extracted netlist of a build, which signoff extract writes beside the build folders
+proc ::ilot::sizing::extracted_netlist {build block} {
+    return [file join [file dirname $build] extracted $block.spice]
+}
+
 # Read a sizing file in a safe interpreter and check it
 proc ::ilot::sizing::read {file} {
     if {![file exists $file]} {

@@ -289,7 +289,7 @@ test ota-9.5 {a pick in which the offset row has the least margin} -body {
 proc solved {index checks margins} {
     set failed [lmap check $checks {expr {[lindex $check 0] eq "fail" ? [lindex $check 1] : [continue]}}]
     dict create index $index state [expr {[llength $failed] ? "fail" : "pass"}] checks $checks failed $failed \
-        margins $margins floor 0.02
+        margins $margins
 }
 
 # Return the margin entry of a row

@@ -575,7 +575,7 @@ proc ::ilot::model::setup {build} {
     set limits_file [file join $root signoff $block.limits.toml]
     set names [lmap corner [::ilot::limits::corners $limits_file] {dict get $corner name}]
     set corners [::ilot::bench::pick_corners $limits_file $names]
-    set extracted [file join [file dirname $build] extracted $block.spice]
+    set extracted [::ilot::sizing::extracted_netlist $build $block]
     if {![file isfile $extracted]} {
         fail [::ilot::bench::shown $extracted] "no extracted netlist (run signoff extract signoff/$block.toml $block first)"
     }

@@ -1507,12 +1507,16 @@ proc ::ilot::ota::conflicts {records} {
         if {![dict exists $record margins]} {
             continue
         }
-        set rules_failed [lmap check [dict get $record checks] {
-            expr {[lindex $check 0] eq "fail" && ![dict exists $rows [lindex $check 2]] ? [lindex $check 2] : [continue]}
-        }]
-        dict for {row entry} [dict get $record margins] {
-            if {[dict get $entry margin] < [dict get $record floor] * (1 - $::ilot::ota::tolerance) - $::ilot::ota::tolerance} {
-                dict set failing $row 1
+        set rules_failed {}
+        foreach check [dict get $record checks] {
+            lassign $check state text key
+            if {$state ne "fail"} {
+                continue
+            }
+            if {[dict exists $rows $key]} {
+                dict set failing $key 1
+            } else {
+                lappend rules_failed $key
             }
         }
         if {[llength $rules_failed] > 0} {
@@ -1714,7 +1718,6 @@ proc ::ilot::ota::search {spec full_override} {
     foreach candidate [lrange $survivors 0 [expr {$full - 1}]] {
         tell "solving candidate [dict get $candidate index] in full"
                 set record [solve_in_full $spec [dict filter $candidate key index base pair_l gm_id pair_area fold_l unit tail_step]]
-        dict set record floor $floor
         lappend solved $record
     }
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]

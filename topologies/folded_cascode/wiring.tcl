@@ -577,7 +577,7 @@ proc ::ilot::wiring::run_pass {spec_file out pass given} {
     if {![file isfile $config]} {
         fail $config "no sign-off configuration, which signoff extract needs"
     }
-    set netlist [file join build extracted $block.spice]
+    set netlist [::ilot::sizing::extracted_netlist $out $block]
     set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     set tclsh [info nameofexecutable]
     set size [list $tclsh [file join $ilot_root ilot.tcl] size ota -spec $spec_file -topology folded_cascode -out $out]
