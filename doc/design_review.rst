@@ -183,3 +183,8 @@ The third review took up the sensor, the sizer's search, the second chip, the sh
      - serious
      - The job is measured on two cores with every corner, sample and fault kept. Each extracted run of the model's benches is made once a corner and netlist and shared by ``emit`` and ``check`` (cached under the SHA-256 of its deck, its ``.spiceinit``, the netlist and whether it was seeded). The fit bench's extracted runs start from ``.nodeset`` values of the schematic's operating point, which took a run of ``lrx_icmfb`` at tt from 50 s to 16 s with the same figures. A planted fault that patches the sizer starts its wiring loop from the unpatched build's wiring file, so it settles in one pass.
      - The CI job on a clean clone pinned to two cores: 37.9 minutes at seven corners before the seeding and the corrected loop model (``faf48a1``: tests 6.6, tables 1.2, build and sign-off 30.0, of which the models 11.3), and 33.2 minutes after them (``fe9f2b7``: tests 7.6, tables 1.3, build and sign-off 24.3, of which the models 7.8).
+   * - 30
+     - The LEF views gave no pin a use or direction, so place and route took ``vdd`` and ``vss`` for signal pins.
+     - minor
+     - Each port's label carries its direction and use.
+     - ``tests/lef.test`` reads both committed views.

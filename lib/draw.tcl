@@ -94,11 +94,13 @@ proc ::ilot::draw::columns {x count pitch} {
     return $centres
 }
 
-# Label a rectangle as a port on a layer
-proc ::ilot::draw::pin {name index layer x1 y1 x2 y2} {
+# Label a rectangle as a port on a layer, with its direction and use for the LEF
+proc ::ilot::draw::pin {name index direction use layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
     port make $index
+    port class [dict get {in input out output inout inout} $direction]
+    port use $use
 }
 
 # Draw a closed tap ring with contacts and metal1 over it, p+ unless told

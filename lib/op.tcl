@@ -51,7 +51,7 @@ proc ::ilot::op::devices {file sizing cell {path ""} {scope x1}} {
             capacitor [expr {[dict exists $device use] && [dict get $device use] eq "capacitor"}] \
             vector [string tolower "m.$scope.x$name.msky130_fd_pr__$type"]]
     }
-    dict for {name instance} [::ilot::xschem::instances $body] {
+    dict for {name instance} [::ilot::sizing::instances $body] {
         lappend found {*}[devices $file $sizing [dict get $instance cell] \
             [concat $path [list $name]] [string tolower "$scope.x$name"]]
     }

@@ -345,6 +345,92 @@ proc ::ilot::sizing::devices_with_role {sizing cell role} {
     return [lsort $names]
 }
 
+# Guess each port's direction from the pins it drives
+proc ::ilot::sizing::port_directions {sizing cell} {
+    set body [dict get $sizing cells $cell]
+    set directions {}
+    foreach port [dict get $body ports] {
+        set uses {}
+        set diode 0
+        dict for {name device} [dict get $body devices] {
+            set pins [dict get $device pins]
+            dict for {pin net} $pins {
+                if {$net eq $port} {
+                    lappend uses $pin
+                }
+            }
+            if {[dict exists $pins d] && [dict get $pins d] eq $port && [dict get $pins g] eq $port} {
+                set diode 1
+            }
+        }
+
+        # Take a placed cell's port as a gate, drain or source of the same direction
+        dict for {name instance} [instances $body] {
+            set inner [port_directions $sizing [dict get $instance cell]]
+            foreach {pin net} [dict get $instance pins] {
+                if {$net eq $port} {
+                    lappend uses [dict get {in g out d inout s} [dict get $inner $pin]]
+                }
+            }
+        }
+        set uses [lsort -unique $uses]
+
+        # A diode-connected device on a port takes a bias current in
+        if {$uses eq "g" || ($diode && "s" ni $uses && "b" ni $uses)} {
+            dict set directions $port in
+        } elseif {"d" in $uses && "s" ni $uses && "b" ni $uses} {
+            dict set directions $port out
+        } else {
+            dict set directions $port inout
+        }
+    }
+    return $directions
+}
+
+# Give each port its use: power on a pfet's body, ground on an nfet's body or a PNP's collector, analog otherwise
+proc ::ilot::sizing::port_uses {sizing cell} {
+    set body [dict get $sizing cells $cell]
+    set uses {}
+    foreach port [dict get $body ports] {
+        set supplies {}
+        dict for {name device} [dict get $body devices] {
+            set type [dict get $device type]
+            dict for {pin net} [dict get $device pins] {
+                if {$net ne $port} continue
+                if {$pin eq "b" && [string match pfet_* $type]} {
+                    lappend supplies power
+                } elseif {($pin eq "b" && [string match nfet_* $type]) || ($pin eq "c" && [string match pnp_* $type])} {
+                    lappend supplies ground
+                }
+            }
+        }
+
+        # Take a placed cell's supply port as the same supply
+        dict for {name instance} [instances $body] {
+            set inner [port_uses $sizing [dict get $instance cell]]
+            foreach {pin net} [dict get $instance pins] {
+                if {$net eq $port && [dict get $inner $pin] ne "analog"} {
+                    lappend supplies [dict get $inner $pin]
+                }
+            }
+        }
+        set supplies [lsort -unique $supplies]
+        if {[llength $supplies] > 1} {
+            return -code error "port '$port' of '$cell' is both power and ground"
+        }
+        dict set uses $port [expr {$supplies eq "" ? "analog" : $supplies}]
+    }
+    return $uses
+}
+
+# Return a cell's instances, none when it has no instances key
+proc ::ilot::sizing::instances {body} {
+    if {[dict exists $body instances]} {
+        return [dict get $body instances]
+    }
+    return {}
+}
+
 # Return the cells that hold an input pair
 proc ::ilot::sizing::pair_cells {sizing} {
     set cells {}

@@ -122,25 +122,17 @@ proc ::ilot::xschem::check_cell {file cell body} {
             }
         }
     }
-    dict for {name instance} [instances $body] {
+    dict for {name instance} [::ilot::sizing::instances $body] {
         if {![regexp {^[A-Za-z0-9_]+$} $name]} {
             fail $file "instance name '$name' of '$cell' is not made of letters, digits and underscores"
         }
     }
 }
 
-# Return a cell's instances, none when it has no instances key
-proc ::ilot::xschem::instances {body} {
-    if {[dict exists $body instances]} {
-        return [dict get $body instances]
-    }
-    return {}
-}
-
 # Return every cell that a cell places, at any depth, in dict order
 proc ::ilot::xschem::placed_cells {sizing cell} {
     set found {}
-    dict for {name instance} [instances [dict get $sizing cells $cell]] {
+    dict for {name instance} [::ilot::sizing::instances [dict get $sizing cells $cell]] {
         set placed [dict get $instance cell]
         foreach below [concat [placed_cells $sizing $placed] [list $placed]] {
             if {$below ni $found} {
@@ -168,48 +160,6 @@ proc ::ilot::xschem::symbol_pins {file} {
         fail $file "kit symbol has no pins"
     }
     return $pins
-}
-
-# Guess each port's direction from the pins it drives
-proc ::ilot::xschem::port_directions {sizing cell} {
-    set body [dict get $sizing cells $cell]
-    set directions {}
-    foreach port [dict get $body ports] {
-        set uses {}
-        set diode 0
-        dict for {name device} [dict get $body devices] {
-            set pins [dict get $device pins]
-            dict for {pin net} $pins {
-                if {$net eq $port} {
-                    lappend uses $pin
-                }
-            }
-            if {[dict exists $pins d] && [dict get $pins d] eq $port && [dict get $pins g] eq $port} {
-                set diode 1
-            }
-        }
-
-        # Take a placed cell's port as a gate, drain or source of the same direction
-        dict for {name instance} [instances $body] {
-            set inner [port_directions $sizing [dict get $instance cell]]
-            foreach {pin net} [dict get $instance pins] {
-                if {$net eq $port} {
-                    lappend uses [dict get {in g out d inout s} [dict get $inner $pin]]
-                }
-            }
-        }
-        set uses [lsort -unique $uses]
-
-        # A diode-connected device on a port takes a bias current in
-        if {$uses eq "g" || ($diode && "s" ni $uses && "b" ni $uses)} {
-            dict set directions $port in
-        } elseif {"d" in $uses && "s" ni $uses && "b" ni $uses} {
-            dict set directions $port out
-        } else {
-            dict set directions $port inout
-        }
-    }
-    return $directions
 }
 
 # Format a number for a schematic attribute
@@ -245,7 +195,7 @@ proc ::ilot::xschem::write_file {file text} {
 # Write a cell's symbol in port order
 proc ::ilot::xschem::write_symbol {file sizing cell} {
     set body [dict get $sizing cells $cell]
-    set directions [port_directions $sizing $cell]
+    set directions [::ilot::sizing::port_directions $sizing $cell]
     set left 0
     set right 0
     set pins {}
@@ -285,9 +235,9 @@ proc ::ilot::xschem::write_symbol {file sizing cell} {
 proc ::ilot::xschem::write_schematic {file kit_dir partial sizing cell} {
     variable symbols
     set body [dict get $sizing cells $cell]
-    set directions [port_directions $sizing $cell]
+    set directions [::ilot::sizing::port_directions $sizing $cell]
     set devices [dict get $body devices]
-    set taken [concat [dict keys $devices] [dict keys [instances $body]]]
+    set taken [concat [dict keys $devices] [dict keys [::ilot::sizing::instances $body]]]
     set text "v {xschem version=3.4.5 file_version=1.2}\n"
     append text "G {}\nK {}\nV {}\nS {}\nE {}\n"
     set index 0
@@ -323,7 +273,7 @@ proc ::ilot::xschem::write_schematic {file kit_dir partial sizing cell} {
     # Place the other cells in a row below, through their own symbols written beside this one
     set x 80
     set y [expr {(($count + 7) / 8) * 200 + 40}]
-    dict for {name instance} [instances $body] {
+    dict for {name instance} [::ilot::sizing::instances $body] {
         set symbol [dict get $instance cell].sym
         set pins [symbol_pins [file join $partial $symbol]]
         append text "C {$symbol} $x $y 0 0 {name=$name}\n"
@@ -510,7 +460,7 @@ proc ::ilot::xschem::check_subckt {spice sizing cell} {
     }
 
     set devices [dict get $body devices]
-    set instances [instances $body]
+    set instances [::ilot::sizing::instances $body]
     set seen {}
     foreach line [subckt_devices $spice $cell] {
         set element [dict get $line name]

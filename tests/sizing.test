@@ -339,4 +339,34 @@ test sizing-10.4 {a MOS device with PNP pins fails} -body {
     fault_of [sensor_with {cells probe_tsense devices mpd pins} {c vbp b vbp e vdd}]
 } -result {case: device 'mpd' of 'probe_tsense' must connect exactly the pins d g s b}
 
+puts "giving each port its direction and use"
+
+set whole_case [file join $root tests cases rx_icmfb.sizing.tcl]
+
+test sizing-11.1 {the OTA's ports take their directions and uses from the devices on them} -body {
+    set sizing [::ilot::sizing::read $whole_case]
+    list [::ilot::sizing::port_directions $sizing rx_icmfb] [::ilot::sizing::port_uses $sizing rx_icmfb]
+} -result {{vdd inout vss inout ibias in inp in inn in out out} {vdd power vss ground ibias analog inp analog inn analog out analog}}
+
+test sizing-11.2 {the pair's vss is ground through its bodies, and its drains are outputs} -body {
+    set sizing [::ilot::sizing::read $whole_case]
+    list [::ilot::sizing::port_directions $sizing rx_icmfb_pair] [::ilot::sizing::port_uses $sizing rx_icmfb_pair]
+} -result {{inp in inn in dp out dn out tail inout vss inout} {inp analog inn analog dp analog dn analog tail analog vss ground}}
+
+test sizing-11.3 {the sensor's vss is ground through the PNP collectors} -body {
+    dict get [::ilot::sizing::port_uses [::ilot::sizing::read $sensor_case] probe_tsense] vss
+} -result ground
+
+test sizing-11.4 {a port on both a pfet body and an nfet body fails} -body {
+    set sizing [::ilot::sizing::read $whole_case]
+    dict set sizing cells rx_icmfb devices mtail pins b vdd
+    ::ilot::sizing::port_uses $sizing rx_icmfb
+} -returnCodes error -result {port 'vdd' of 'rx_icmfb' is both power and ground}
+
+test sizing-11.5 {a supply of a placed cell that meets the other supply fails} -body {
+    set sizing [::ilot::sizing::read $whole_case]
+    dict set sizing cells rx_icmfb instances xpair pins vss vdd
+    ::ilot::sizing::port_uses $sizing rx_icmfb
+} -returnCodes error -result {port 'vdd' of 'rx_icmfb' is both power and ground}
+
 finish

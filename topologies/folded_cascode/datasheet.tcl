@@ -354,7 +354,7 @@ proc ::ilot::datasheet::flat_pins {sizing cell {path {}} {ports {}}} {
         }
         dict set found [join [concat $path [list $name]] .] $pins
     }
-    dict for {name instance} [::ilot::xschem::instances $body] {
+    dict for {name instance} [::ilot::sizing::instances $body] {
         set inner {}
         foreach {port net} [dict get $instance pins] {
             dict set inner $port [outer_net $net $path $ports]
@@ -819,7 +819,7 @@ proc ::ilot::datasheet::flat_entries {sizing cell {path {}}} {
     dict for {name device} [dict get $body devices] {
         dict set found [join [concat $path [list $name]] .] $device
     }
-    dict for {name instance} [::ilot::xschem::instances $body] {
+    dict for {name instance} [::ilot::sizing::instances $body] {
         set found [dict merge $found [flat_entries $sizing [dict get $instance cell] [concat $path [list $name]]]]
     }
     return $found

@@ -197,22 +197,25 @@ proc ::ilot::draw::pair {sizing cell} {
     # Label the ports in the cell's port order, and keep their places for the block
     variable pins
     set ports [dict get $body ports]
+    set directions [::ilot::sizing::port_directions $sizing $cell]
+    set uses [::ilot::sizing::port_uses $sizing $cell]
     set index 0
     dict set pins $cell ring $ring
     foreach net $ports {
         incr index
+        set attributes [list [dict get $directions $net] [dict get $uses $net]]
         if {$net eq $vss} {
             lassign $ring x1 y1 x2 y2
-            pin $net $index metal1 $x1 [expr {$y2 - $ring_width}] $x2 $y2
+            pin $net $index {*}$attributes metal1 $x1 [expr {$y2 - $ring_width}] $x2 $y2
         } elseif {[dict exists $middle $net]} {
             set x [dict get $middle $net]
             set y [dict get $source_tracks 0 $net]
-            pin $net $index metal3 [expr {$x - $strap / 2.0}] [expr {$y - 0.2}] [expr {$x + $strap / 2.0}] [expr {$y + 0.2}]
+            pin $net $index {*}$attributes metal3 [expr {$x - $strap / 2.0}] [expr {$y - 0.2}] [expr {$x + $strap / 2.0}] [expr {$y + 0.2}]
             dict set pins $cell ports $net [list $x $y]
         } elseif {[dict exists $strap_x $net]} {
             set x [lindex [dict get $strap_x $net] 0]
             set y [dict get $gate_tracks 0 $net]
-            pin $net $index metal3 [expr {$x - $strap / 2.0}] [expr {$y - 0.2}] [expr {$x + $strap / 2.0}] [expr {$y + 0.2}]
+            pin $net $index {*}$attributes metal3 [expr {$x - $strap / 2.0}] [expr {$y - 0.2}] [expr {$x + $strap / 2.0}] [expr {$y + 0.2}]
             dict set pins $cell ports $net [list $x $y]
         } else {
             return -code error "port '$net' of '$cell' has no place in the pair layout"
@@ -315,11 +318,14 @@ proc ::ilot::draw::block {sizing cell} {
         set high [expr {max($high, $low + 1.0)}]
         rect metal3 [expr {$x - $strap / 2.0}] $low [expr {$x + $strap / 2.0}] $high
     }
+    set directions [::ilot::sizing::port_directions $sizing $cell]
+    set uses [::ilot::sizing::port_uses $sizing $cell]
     set index 0
     foreach net [dict get $body ports] {
         incr index
+        set attributes [list [dict get $directions $net] [dict get $uses $net]]
         set x [dict get $spines $net]
-        pin $net $index metal3 [expr {$x - $strap / 2.0}] [expr {$top - 0.8}] [expr {$x + $strap / 2.0}] $top
+        pin $net $index {*}$attributes metal3 [expr {$x - $strap / 2.0}] [expr {$top - 0.8}] [expr {$x + $strap / 2.0}] $top
     }
     select top cell
     return $spines

@@ -349,7 +349,7 @@ Each signed-off block is handed over with its views, committed under `views/` an
 | View | Made by | Checked by |
 |---|---|---|
 | `BLOCK.sym` | `tclsh ilot.tcl emit xschem build/BLOCK` | netlisted by xschem in every build, and `rebuilt` |
-| `BLOCK.lef` | Magic's `lef write -hide` in `ilot_layout.tcl`: the ports on their metal3 spines, everything else as obstruction | sign-off's `lef` check against the layout, and `rebuilt` |
+| `BLOCK.lef` | Magic's `lef write -hide` in `ilot_layout.tcl`: the ports on their metal3 spines with their use and direction (`vdd` power and `vss` ground, both inout), everything else as obstruction | sign-off's `lef` check against the layout, and `rebuilt` |
 | `BLOCK.va` | `tclsh ilot.tcl emit model build/BLOCK`, from runs of the extracted netlist | `tclsh ilot.tcl check model build/BLOCK` in every `make`, and `rebuilt` |
 
 | Block | LEF size |
