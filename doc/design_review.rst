@@ -151,7 +151,7 @@ The third review took up the sensor, the sizer's search, the second chip, the sh
    * - 20
      - ngspice does not scale the kit's ``res_xhigh_po`` body by its card's tc1 and tc2: 38.17 kΩ at 0 °C and 38.16 kΩ at 70 °C against 40.4 and 34.0 kΩ from the card. Supply current at ff, 70 °C reads 9.5 µA in simulation and about 10.6 µA with the card's coefficients.
      - minor
-     - The sizer budgets the supply current with the card's coefficients applied by hand, and prints it beside the simulated one. The readout does not depend on R.
+     - The sizer budgets the supply current with the card's coefficients applied by hand, and prints it beside the simulated one. The readout depends on R through the current of the VBE branch, so the error rows, like the supply row, are judged on ngspice's flat resistor and leave out the card's tc1 and tc2.
      - The sizer's supply table: at tt the card gives 40.47 kΩ at 0 °C and 34.06 kΩ at 70 °C for the drawn 38.07 kΩ, and at ff, 70 °C the supply current reads 7.14 µA as ngspice simulates it and 7.95 µA with the card's coefficients. ``tests/tsense.test`` compares the card's value at 0 and 70 °C with a hand calculation (``tsense-3.2``), close enough to catch a swapped tc1 or a doubled tc2.
    * - 21
      - The sensor needs MOS tables at 70 °C and a PNP table, which the OTA's five corners don't give, so ``size tsense`` would stop on a missing table in every CI run.
@@ -188,3 +188,8 @@ The third review took up the sensor, the sizer's search, the second chip, the sh
      - minor
      - Each port's label carries its direction and use.
      - ``tests/lef.test`` reads both committed views.
+   * - 31
+     - Datasheets loaded the model at tt only, called the readout independent of R, gave ``ibias`` no tolerance and put ``cload`` on ``cmstep``.
+     - minor
+     - Writers state the process card, R's effect, the reference's needs and each load.
+     - ``datasheet-7.5`` and ``5.1b``.

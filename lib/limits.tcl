@@ -66,16 +66,22 @@ proc ::ilot::limits::expand {file processes} {
     return $picked
 }
 
+# Return the process names of some corners, each once, in the order of the corners
+proc ::ilot::limits::processes {corners} {
+    set names {}
+    foreach corner $corners {
+        if {[dict get $corner process] ni $names} {
+            lappend names [dict get $corner process]
+        }
+    }
+    return $names
+}
+
 # Return the corners asked for, by corner name or by process, in the order asked and each once
 proc ::ilot::limits::pick {file names} {
     set corners [corners $file]
     set known [lmap corner $corners {dict get $corner name}]
-    set processes {}
-    foreach corner $corners {
-        if {[dict get $corner process] ni $processes} {
-            lappend processes [dict get $corner process]
-        }
-    }
+    set processes [processes $corners]
     set picked {}
     foreach name $names {
         set index [lsearch -exact $known $name]

@@ -448,12 +448,13 @@ proc place_check {build text} {
     spill [file join $build model check.tsv] $text
 }
 
+set limits [file join $root signoff rx_icmfb.limits.toml]
 set check_head "# Written by: tclsh ilot.tcl check model build/rx_icmfb\n# verdict: PASS\ncontent\tcorner\textracted\tmodel\tunit\terror\ttolerance\tverdict\n"
 
 test datasheet-7.1 {the Views section gives the model check's rows at tt and ss_hot only} -body {
     set build [file join [makeDirectory views_good] rx_icmfb]
     place_check $build "${check_head}UGB\ttt\t100.7\t100.4\tMHz\t-0.28 %\t5 %\tPASS\nUGB\tss_hot\t84.52\t84.27\tMHz\t-0.30 %\t5 %\tPASS\nUGB\tff_cold\t111.8\t111.4\tMHz\t-0.37 %\t5 %\tPASS\n"
-    set lines [split [::ilot::datasheet::views_section $build rx_icmfb signoff {tt ss_hot}] \n]
+    set lines [split [::ilot::datasheet::views_section $build rx_icmfb signoff {tt ss_hot} $limits ss_hot] \n]
     list [llength [lsearch -all -glob $lines "| UGB |*"]] [expr {[lsearch -exact $lines "| UGB | ss_hot | 84.52 | 84.27 | MHz | -0.30 % | 5 % | PASS |"] >= 0}] \
         [llength [lsearch -all -glob $lines "*ff_cold*"]] [llength [lsearch -all -glob $lines "Ndut vdd vss ibias inp inn out rx_icmfb_model"]]
 } -result {2 1 0 1}
@@ -461,27 +462,37 @@ test datasheet-7.1 {the Views section gives the model check's rows at tt and ss_
 test datasheet-7.2 {without a model check a sign-off datasheet fails and a bench datasheet says so} -body {
     set build [file join [makeDirectory views_none] rx_icmfb]
     file mkdir $build
-    list [message_of {::ilot::datasheet::views_section $build rx_icmfb signoff {tt ss_hot}}] \
-        [string match "*has not been checked in this build*" [::ilot::datasheet::views_section $build rx_icmfb bench {tt ss_hot}]]
+    list [message_of {::ilot::datasheet::views_section $build rx_icmfb signoff {tt ss_hot} $limits ss_hot}] \
+        [string match "*has not been checked in this build*" [::ilot::datasheet::views_section $build rx_icmfb bench {tt ss_hot} $limits ss_hot]]
 } -match glob -result {{*check.tsv: no model check of this build (run tclsh ilot.tcl check model *)} 1}
 
 test datasheet-7.3 {a model check table with a short row or without its verdict fails} -body {
     set build [file join [makeDirectory views_bad] rx_icmfb]
     place_check $build "${check_head}UGB\ttt\t100.7\n"
-    set short [message_of {::ilot::datasheet::views_section $build rx_icmfb signoff {tt ss_hot}}]
+    set short [message_of {::ilot::datasheet::views_section $build rx_icmfb signoff {tt ss_hot} $limits ss_hot}]
     place_check $build [string map {"# verdict: PASS\n" ""} "${check_head}UGB\ttt\t100.7\t100.4\tMHz\t-0.28 %\t5 %\tPASS\n"]
-    list $short [message_of {::ilot::datasheet::views_section $build rx_icmfb signoff {tt ss_hot}}]
+    list $short [message_of {::ilot::datasheet::views_section $build rx_icmfb signoff {tt ss_hot} $limits ss_hot}]
 } -match glob -result {{*check.tsv: line 4 is not a row of eight columns: UGB	tt	100.7} {*check.tsv: has no verdict line}}
 
 test datasheet-7.4 {the Views section takes the rows of the corners it is given, in either order} -body {
     set build [file join [makeDirectory views_corners] rx_icmfb]
     place_check $build "${check_head}UGB\ttt\t100.7\t100.4\tMHz\t-0.28 %\t5 %\tPASS\nUGB\tss_hot\t84.52\t84.27\tMHz\t-0.30 %\t5 %\tPASS\nUGB\tff_cold\t111.8\t111.4\tMHz\t-0.37 %\t5 %\tPASS\n"
     lmap corners {{ff_cold ss_hot} {ss_hot ff_cold}} {
-        set text [::ilot::datasheet::views_section $build rx_icmfb signoff $corners]
+        set text [::ilot::datasheet::views_section $build rx_icmfb signoff $corners $limits ss_hot]
         list [lmap line [lsearch -all -inline [split $text \n] "| UGB |*"] {lindex [split $line |] 2}] \
             [regexp {these are its rows at (\S+ and \S+)\.} $text -> named] $named
     }
 } -result {{{{ ss_hot } { ff_cold }} 1 {ff_cold and ss_hot}} {{{ ss_hot } { ff_cold }} 1 {ss_hot and ff_cold}}}
+
+test datasheet-7.5 {the Views section numbers the processes as the model does, and its card takes the design corner's process} -body {
+    set build [file join [makeDirectory views_process] rx_icmfb]
+    place_check $build "${check_head}UGB\ttt\t100.7\t100.4\tMHz\t-0.28 %\t5 %\tPASS\n"
+    lmap design {ss_hot tt fs_hot} {
+        set text [::ilot::datasheet::views_section $build rx_icmfb signoff {tt ss_hot} $limits $design]
+        regexp {`process` parameter \(([^)]*)\)} $text -> numbered
+        list $numbered [lsearch -inline [split $text \n] ".model *"]
+    }
+} -result {{{0 tt, 1 ss, 2 ff, 3 sf, 4 fs, and tt when it is not given} {.model rx_icmfb_model rx_icmfb process=1}} {{0 tt, 1 ss, 2 ff, 3 sf, 4 fs, and tt when it is not given} {.model rx_icmfb_model rx_icmfb process=0}} {{0 tt, 1 ss, 2 ff, 3 sf, 4 fs, and tt when it is not given} {.model rx_icmfb_model rx_icmfb process=4}}}
 
 puts "writing a whole datasheet of the case sizing on its schematic (op, two ac runs and one cmstep run)"
 
@@ -521,6 +532,12 @@ test datasheet-5.1 {the writer replaces the datasheet, with its tables and four 
         [string match "*(`*/xschem/rx_icmfb.spice`), at tt, the offset corner of the specification, and ss_hot, its design corner.*" $text]
 } -result {1 1 1 1 1 1 {rx_icmfb_cmstep.png rx_icmfb_gm_id.png rx_icmfb_loop.png rx_icmfb_offset.png} {1 1 1 1} 1 1 1 0\
     {| Device | Type | Role | W (µm) | L (µm) | Fingers | gm/ID at tt (1/V) | Region at tt |} 1}
+
+# The case's UGB is 101, 85 and 112 MHz, so its margin is (85 - 80) / 80 = 6.25 % at ss_hot
+test datasheet-5.1b {the page says what ibias must sink, with the UGB row's margin, and which benches load out} -body {
+    set lines [split [slurp [file join [temporaryDirectory] whole doc datasheets rx_icmfb.md]] \n]
+    list [lsearch -inline $lines "`ibias` must sink *"] [lrange [split [lsearch -inline $lines "You hold `inp` at vcm*"] .] end-2 end-1]
+} -result {{`ibias` must sink 10 µA. Every row is signed off at exactly that current, and the UGB falls with it, so with the UGB row's margin of 6.2 % at ss_hot a reference that runs low can miss that row. The pin sits two NMOS gate-source voltages (`mrefc` on `mref`) above `vss`, so the source that feeds it must keep its current with only the rest of the supply across it.} {{ The `ac`, `noise` and `offset` testbenches put `cload` (1 pF) on `out`} { `cmstep` loads `out` with the read network alone, and the settling row holds for that load}}}
 
 puts "writing the datasheet of the same build again from a bench summary alone, on a fake ngspice"
 

@@ -639,8 +639,9 @@ proc ::ilot::tsense::datasheet::write {build {root ""} {checked {}}} {
         supply current with the card's coefficients applied by hand, and this table comes from its log\
         (`[::ilot::bench::shown [file join $build sizing.log]]`). With the coefficients the supply current reaches\
         [number [lindex $card_worst 4]] µA at [lindex $card_worst 0] and [number [lindex $card_worst 1]] °C, against\
-        [number [lindex $simulated_worst 2]] µA at the sizer's worst point in ngspice. The readout uses ratios of\
-        voltages, so it does not depend on R.\n\n"
+        [number [lindex $simulated_worst 2]] µA at the sizer's worst point in ngspice. The readout depends on R\
+        through the current of the VBE branch, so the error rows, like the supply row, are judged on ngspice's flat\
+        resistor and leave out the card's tc1 and tc2.\n\n"
     append text [supply_table $log]
 
     # Error after the trim

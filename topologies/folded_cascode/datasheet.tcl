@@ -946,7 +946,7 @@ proc ::ilot::datasheet::read_model_check {file} {
 }
 
 # Return the Views section: the committed views, the model check's rows at the given corners, and how to load the model
-proc ::ilot::datasheet::views_section {build block origin corners} {
+proc ::ilot::datasheet::views_section {build block origin corners limits_file design} {
     set file [file join $build model check.tsv]
     set command "tclsh ilot.tcl check model [::ilot::bench::shown $build]"
     set text "## Views\n\n"
@@ -963,9 +963,16 @@ proc ::ilot::datasheet::views_section {build block origin corners} {
         return $text
     }
     lassign [read_model_check $file] verdict rows
+
+    # Number the processes as the model does, and give the card the design corner's process
+    set processes [::ilot::limits::processes [::ilot::limits::corners $limits_file]]
+    set numbered [join [lmap process $processes {format "%d %s" [lsearch $processes $process] $process}] ", "]
+    set design_process [dict get [lindex [::ilot::limits::pick $limits_file [list $design]] 0] process]
     append text "The Verilog-A model holds, for each sign-off corner, the gain, two poles, the output current limits of\
-        each edge, the swing limits, the input capacitances and the supply current, and picks its corner from\
-        V(vdd, vss) and the temperature. `$command` runs each bench on the extracted netlist and on the model.\
+        each edge, the swing limits, the input capacitances and the supply current. It takes its process from the\
+        `process` parameter ($numbered, and [lindex $processes 0] when it is not given) and then the nearest sign-off\
+        corner of that process in V(vdd, vss) and temperature, with no interpolation, so it matches the extracted\
+        block at the sign-off corners only. `$command` runs each bench on the extracted netlist and on the model.\
         Its verdict is $verdict, and these are its rows at [join $corners { and }].\n\n"
     append text "| Content | Corner | Extracted | Model | Unit | Error | Tolerance | Verdict |\n|---|---|---|---|---|---|---|---|\n"
     foreach row $rows {
@@ -975,8 +982,9 @@ proc ::ilot::datasheet::views_section {build block origin corners} {
     }
     append text "\nTo use the model in ngspice, compile it with OpenVAF and load the library in `.spiceinit`:\n\n"
     append text "```\nopenvaf views/$block.va -o $block.osdi\necho 'osdi $block.osdi' >> .spiceinit\n```\n\n"
-    append text "In the netlist, give the module a model card and place it with an `N` line, ports in the order of the block:\n\n"
-    append text "```\n.model ${block}_model $block\nNdut vdd vss ibias inp inn out ${block}_model\n```\n"
+    append text "In the netlist, give the module a model card with the process of the corners that you simulate, and place\
+        it with an `N` line, ports in the order of the block. This card picks the $design_process corners:\n\n"
+    append text "```\n.model ${block}_model $block process=[lsearch $processes $design_process]\nNdut vdd vss ibias inp inn out ${block}_model\n```\n"
     return $text
 }
 
@@ -1198,8 +1206,10 @@ proc ::ilot::datasheet::write {build {root ""} {checked {}}} {
         The input pair ([join $pair_names { and }])\
         has [dict get $device nf] fingers of [number [dict get $device wf]] µm at L = [number $length] µm in each device.\
         At $typical the op run of the schematic gives [format %.1f [dict get $measured idd_ua]] µA from `vdd`, the reference included,$tail.\n\n"
-    append text "[string map {"\n" " "} [dict get $about use]] The testbenches take vcm = [condition $typical_corner vcm],\
-        `ibias` = [condition $typical_corner iref] and a load of [condition $typical_corner cload] on `out`.\n\n"
+    append text "[string map {"\n" " "} [dict get $about use]] The testbenches take vcm = [condition $typical_corner vcm]\
+        and `ibias` = [condition $typical_corner iref]. The `ac`, `noise` and `offset` testbenches put `cload`\
+        ([condition $typical_corner cload]) on `out`. `cmstep` loads `out` with the read network alone, and the settling\
+        row holds for that load.\n\n"
 
     # Ports
     append text "## Ports\n\n| Port | Direction | Function |\n|---|---|---|\n"
@@ -1212,6 +1222,26 @@ proc ::ilot::datasheet::write {build {root ""} {checked {}}} {
         lappend map @corner@ $typical
         append text "| `$port` | $direction | [string map $map $function] |\n"
     }
+
+    # Say what the reference must do, with the UGB row's margin where the run judged it
+    set reference {}
+    foreach role {ref_cascode ref} {
+        set names [::ilot::sizing::devices_with_role $sizing $block $role]
+        if {[llength $names] != 1} {
+            fail $sizing_file "no single device of role $role, which the reference's text names"
+        }
+        lappend reference `[lindex $names 0]`
+    }
+    if {[dict exists $judged ugb] && [dict get $judged ugb relative] ne ""} {
+        set ugb_text [format "with the UGB row's margin of %.1f %% at %s a reference that runs low can miss that row" \
+            [expr {100 * [dict get $judged ugb relative]}] [dict get $judged ugb where]]
+    } else {
+        set ugb_text "a reference that runs low can miss the UGB row"
+    }
+    append text "\n`ibias` must sink [condition $typical_corner iref]. Every row is\
+        [expr {$origin eq "signoff" ? "signed off" : "measured"}] at exactly that current, and the UGB falls with it,\
+        so $ugb_text. The pin sits two NMOS gate-source voltages ([join $reference { on }]) above `vss`, so the source\
+        that feeds it must keep its current with only the rest of the supply across it.\n"
 
     # Specification
     append text "\n## Specification\n\n"
@@ -1306,7 +1336,7 @@ proc ::ilot::datasheet::write {build {root ""} {checked {}}} {
     }
 
     # Views
-    append text "\n" [views_section $build $block $origin $corners]
+    append text "\n" [views_section $build $block $origin $corners $limits_file $design]
 
     # Origin of the figures
     append text "\n## Where the figures come from\n\n"

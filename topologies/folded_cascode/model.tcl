@@ -422,7 +422,7 @@ proc ::ilot::model::verilog {block command source fitted} {
     append text "    electrical tail, pole;\n"
 
     # Number the processes, because a skewed corner can share its supply and temperature with another
-    set processes [processes [dict values $fitted]]
+    set processes [::ilot::limits::processes [dict values $fitted]]
     set numbered [join [lmap process $processes {format "%d %s" [lsearch $processes $process] $process}] ", "]
     append text "    // Process of the kit's models: $numbered\n"
     append text "    parameter integer process = 0 from \[0:[expr {[llength $processes] - 1}]\];\n"
@@ -535,17 +535,6 @@ Nmodel [join $ports] ${block}_model
 .ends
 .model ${block}_model $block process=$process
 "
-}
-
-# Return the process names of some corners, each once, in the order of the corners
-proc ::ilot::model::processes {corners} {
-    set names {}
-    foreach corner $corners {
-        if {[dict get $corner process] ni $names} {
-            lappend names [dict get $corner process]
-        }
-    }
-    return $names
 }
 
 # Compile a model with OpenVAF and return the seconds it took
@@ -709,7 +698,7 @@ proc ::ilot::model::prepare {context bench deck_file corner kind run_folder requ
     set label "$kind [dict get $corner name]"
     if {$kind eq "model"} {
         set netlist [file join $run_folder ${block}_wrapper.spice]
-        set process [lsearch [processes $corners] [dict get $corner process]]
+        set process [lsearch [::ilot::limits::processes $corners] [dict get $corner process]]
         set text [::ilot::bench::deck $title "$bench at $label" "" $corner $netlist $body]
         set init "${spiceinit}osdi $osdi\n"
     } else {

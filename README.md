@@ -222,14 +222,14 @@ After extraction the block keeps 6.0 % on the UGB row (37.09 MHz at fs_hot) and 
 | ΔVBE at 27 °C, 1.5 µA | 57.15 mV (kT/q·ln 8 gives 53.78 mV), slope 199.7 µV/K, zero near 13.9 K |
 | R | 38.07 kΩ, `res_xhigh_po` 0.35 by 5.19 µm, 18.92 squares |
 | Core current at 0, 27 and 70 °C | 1.36, 1.50 and 1.73 µA at tt; 1.18 to 2.04 µA over the corners |
-| α and A | 9.325 and 713.9 K, 0.065 °C at most after the trim at tt |
+| α and A | 9.325 and 713.9 K, 0.065 °C at most after the trim at tt with ngspice's flat resistor |
 | Mirror unit | one 4 by 2 µm finger at half the core current, gm/ID 11.9 |
 | Core OTA | pair 7 fingers at 2 µm, load 7 fingers at 1.2 µm, gain 111 to 113, 2.83 mV offset from mismatch (1σ) |
 | Loop | 41.2 dB, crossover 3.9 MHz against the mirror gate's 12.1 MHz pole, 72° |
 | Start-up capacitor | 10 fingers at 2 µm, 213 fF, lifting the driver's gate to 1.23 to 1.50 V against a threshold of 0.72 to 0.87 V |
 | Supply current | 4.1 to 7.1 µA in ngspice, 3.9 to 8.0 µA with the resistor card's tc1 and tc2 applied by hand |
 
-ngspice does not scale the kit's `res_xhigh_po` body by its card's tc1 and tc2, so the simulated R barely moves with temperature. The sizer prints the supply current both ways. The readout does not depend on R.
+ngspice does not scale the kit's `res_xhigh_po` body by its card's tc1 and tc2, so the simulated R barely moves with temperature. The sizer prints the supply current both ways. The readout depends on R through the current of the VBE branch, so the error rows, like the supply row, are judged on ngspice's flat resistor and leave out the card's tc1 and tc2.
 
 The sensor has two testbenches. `startup` ramps `vdd` from 0 in 10 µs and prints `core_ua`, the current in one head of the resistor 20 µs after the ramp starts, because ngspice turns the resistor body's expression into a behavioural source. Sign-off runs it at 0 and 70 °C. `sweep` sweeps the temperature from the trim point to 70 °C and down to 0 °C in two DC sweeps, forms µ = α·ΔVBE / (VBE + α·ΔVBE) from the emitters, applies the one-point trim at 35 °C as a term in proportion to ΔVBE added to VBE, maps µ with A, and prints `error_c`, the largest error, and `idd_ua`, the largest supply current. It sets the mirror gate and the driver's gate near their working points with `.nodeset`, because the first solve at 0 °C otherwise ends at times where the resistor's expression has no physical meaning (−302 V on its top).
 

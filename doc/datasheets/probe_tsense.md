@@ -28,7 +28,7 @@ Every row is judged on the schematic, because the layout with its trim is a late
 | The same error over mismatch samples, mean plus three sigma (`trim_error_mismatch`) | ≤ 0.5 °C | 4.451 °C | tt, mean + 3σ of 20 samples | -3.951 °C (-790 %) | missed on the schematic (stretch) |
 | Largest current from the supply from 0 to 70 C (`supply_current`) | ≤ 10 µA | 7.034 µA | ff | 2.966 µA (30 %) | met on the schematic (stretch) |
 
-ngspice does not scale the body of `res_xhigh_po` by the tc1 and tc2 of its model card, so the simulated resistor is nearly flat over temperature and the simulated core current barely follows the resistor's temperature coefficient. The supply row above is judged on that flat resistor. The sizer also works out the supply current with the card's coefficients applied by hand, and this table comes from its log (`build/probe_tsense/sizing.log`). With the coefficients the supply current reaches 7.953 µA at ff and 70 °C, against 7.14 µA at the sizer's worst point in ngspice. The readout uses ratios of voltages, so it does not depend on R.
+ngspice does not scale the body of `res_xhigh_po` by the tc1 and tc2 of its model card, so the simulated resistor is nearly flat over temperature and the simulated core current barely follows the resistor's temperature coefficient. The supply row above is judged on that flat resistor. The sizer also works out the supply current with the card's coefficients applied by hand, and this table comes from its log (`build/probe_tsense/sizing.log`). With the coefficients the supply current reaches 7.953 µA at ff and 70 °C, against 7.14 µA at the sizer's worst point in ngspice. The readout depends on R through the current of the VBE branch, so the error rows, like the supply row, are judged on ngspice's flat resistor and leave out the card's tc1 and tc2.
 
 | Corner | Temperature (°C) | Supply in ngspice (µA) | R with tc1 and tc2 (kΩ) | Supply with tc1 and tc2 (µA) |
 |---|---|---|---|---|

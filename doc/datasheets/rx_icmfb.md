@@ -14,7 +14,7 @@ The specification table and the area come from the sign-off run in `build/signof
 
 `rx_icmfb` is the input common-mode feedback OTA of an ultrasound receive front end. It is a single-ended folded cascode on the SKY130 5 V devices. The NMOS input pair folds into PMOS current sources with PMOS cascodes, and the output is taken from a wide-swing NMOS cascode mirror. Every bias voltage is made inside the block from the current that `ibias` sinks. The input pair (`xpair.m1` and `xpair.m2`) has 28 fingers of 4 µm at L = 0.5 µm in each device. At tt the op run of the schematic gives 231.7 µA from `vdd`, the reference included, and 94.1 µA in the tail (`mtail`).
 
-You hold `inp` at vcm and close the loop from `out` through the read network of the ADC (C_CM on `out`, C_SNS on `inn`), as the `cmstep` testbench does. The testbenches take vcm = 1.65 V, `ibias` = 10 µA and a load of 1 pF on `out`.
+You hold `inp` at vcm and close the loop from `out` through the read network of the ADC (C_CM on `out`, C_SNS on `inn`), as the `cmstep` testbench does. The testbenches take vcm = 1.65 V and `ibias` = 10 µA. The `ac`, `noise` and `offset` testbenches put `cload` (1 pF) on `out`. `cmstep` loads `out` with the read network alone, and the settling row holds for that load.
 
 ## Ports
 
@@ -26,6 +26,8 @@ You hold `inp` at vcm and close the loop from `out` through the read network of 
 | `inp` | input | common-mode reference, held at vcm (1.65 V) |
 | `inn` | input | sensed common mode from C_SNS |
 | `out` | output | drives C_CM |
+
+`ibias` must sink 10 µA. Every row is signed off at exactly that current, and the UGB falls with it, so with the UGB row's margin of 5.1 % at fs_hot a reference that runs low can miss that row. The pin sits two NMOS gate-source voltages (`mrefc` on `mref`) above `vss`, so the source that feeds it must keep its current with only the rest of the supply across it.
 
 ## Specification
 
@@ -140,7 +142,7 @@ The block is handed over with these views under `views/`. Sign-off compares each
 | `rx_icmfb.lef` | Magic's `lef write -hide` in `ilot_layout.tcl` |
 | `rx_icmfb.va` | `tclsh ilot.tcl emit model build/rx_icmfb`, from runs of the extracted netlist |
 
-The Verilog-A model holds, for each sign-off corner, the gain, two poles, the output current limits of each edge, the swing limits, the input capacitances and the supply current, and picks its corner from V(vdd, vss) and the temperature. `tclsh ilot.tcl check model build/rx_icmfb` runs each bench on the extracted netlist and on the model. Its verdict is PASS, and these are its rows at tt and ss_hot.
+The Verilog-A model holds, for each sign-off corner, the gain, two poles, the output current limits of each edge, the swing limits, the input capacitances and the supply current. It takes its process from the `process` parameter (0 tt, 1 ss, 2 ff, 3 sf, 4 fs, and tt when it is not given) and then the nearest sign-off corner of that process in V(vdd, vss) and temperature, with no interpolation, so it matches the extracted block at the sign-off corners only. `tclsh ilot.tcl check model build/rx_icmfb` runs each bench on the extracted netlist and on the model. Its verdict is PASS, and these are its rows at tt and ss_hot.
 
 | Content | Corner | Extracted | Model | Unit | Error | Tolerance | Verdict |
 |---|---|---|---|---|---|---|---|
@@ -170,10 +172,10 @@ openvaf views/rx_icmfb.va -o rx_icmfb.osdi
 echo 'osdi rx_icmfb.osdi' >> .spiceinit
 ```
 
-In the netlist, give the module a model card and place it with an `N` line, ports in the order of the block:
+In the netlist, give the module a model card with the process of the corners that you simulate, and place it with an `N` line, ports in the order of the block. This card picks the ss corners:
 
 ```
-.model rx_icmfb_model rx_icmfb
+.model rx_icmfb_model rx_icmfb process=1
 Ndut vdd vss ibias inp inn out rx_icmfb_model
 ```
 
