@@ -68,6 +68,16 @@ proc small_png {file} {
 
 puts "failing on missing, garbled and incomplete sign-off results"
 
+test datasheet-1.0 {a sizing without the reference's cascode diode fails and keeps the previous datasheet} -body {
+    set tree [make_tree no_reference report.json values.csv]
+    set file [file join $tree build rx_icmfb sizing.tcl]
+    set sizing [::ilot::sizing::read $file]
+    dict set sizing cells rx_icmfb devices mrefc role transfer_cascode
+    ::ilot::sizing::write $file $sizing "Sizing case without a reference cascode"
+    lassign [write_tree $tree] message text
+    list [string match "*sizing.tcl: no single device of role ref_cascode, which the text on ibias names" $message] [expr {$text eq $previous}]
+} -result {1 1}
+
 test datasheet-1.1 {a missing report.json fails and keeps the previous datasheet} -body {
     set tree [make_tree missing_report "" values.csv]
     lassign [write_tree $tree] message text

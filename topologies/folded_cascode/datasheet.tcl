@@ -1023,6 +1023,16 @@ proc ::ilot::datasheet::write {build {root ""} {checked {}}} {
     set limits_file [file join $project signoff $block.limits.toml]
     set rows [::ilot::bench::spec_rows $limits_file]
 
+    # Name the reference's two diodes, which the Ports section gives
+    set reference {}
+    foreach role {ref_cascode ref} {
+        set names [::ilot::sizing::devices_with_role $sizing $block $role]
+        if {[llength $names] != 1} {
+            fail $sizing_file "no single device of role $role, which the text on ibias names"
+        }
+        lappend reference `[lindex $names 0]`
+    }
+
     # Take the typical figures at the offset corner, and the loop gain and predictions there and at the design corner
     set typical [lindex [::ilot::op::sizing_corners $sizing_file $sizing {offset}] 0]
     set design [lindex [::ilot::op::sizing_corners $sizing_file $sizing {design}] 0]
@@ -1224,14 +1234,6 @@ proc ::ilot::datasheet::write {build {root ""} {checked {}}} {
     }
 
     # Say what the reference must do, with the UGB row's margin where the run judged it
-    set reference {}
-    foreach role {ref_cascode ref} {
-        set names [::ilot::sizing::devices_with_role $sizing $block $role]
-        if {[llength $names] != 1} {
-            fail $sizing_file "no single device of role $role, which the reference's text names"
-        }
-        lappend reference `[lindex $names 0]`
-    }
     if {[dict exists $judged ugb] && [dict get $judged ugb relative] ne ""} {
         set ugb_text [format "with the UGB row's margin of %.1f %% at %s a reference that runs low can miss that row" \
             [expr {100 * [dict get $judged ugb relative]}] [dict get $judged ugb where]]
