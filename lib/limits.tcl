@@ -77,6 +77,12 @@ proc ::ilot::limits::processes {corners} {
     return $names
 }
 
+# Return the processes numbered as the behavioural model's process parameter takes them ("0 tt, 1 ss")
+proc ::ilot::limits::numbered {processes} {
+    set index -1
+    return [join [lmap process $processes {format "%d %s" [incr index] $process}] ", "]
+}
+
 # Return the corners asked for, by corner name or by process, in the order asked and each once
 proc ::ilot::limits::pick {file names} {
     set corners [corners $file]

@@ -390,6 +390,10 @@ proc ::ilot::sizing::port_directions {sizing cell} {
 # Give each port its use: power on a pfet's body, ground on an nfet's body or a PNP's collector, analog otherwise
 proc ::ilot::sizing::port_uses {sizing cell} {
     set body [dict get $sizing cells $cell]
+    set inner {}
+    dict for {name instance} [instances $body] {
+        dict set inner $name [port_uses $sizing [dict get $instance cell]]
+    }
     set uses {}
     foreach port [dict get $body ports] {
         set supplies {}
@@ -407,10 +411,9 @@ proc ::ilot::sizing::port_uses {sizing cell} {
 
         # Take a placed cell's supply port as the same supply
         dict for {name instance} [instances $body] {
-            set inner [port_uses $sizing [dict get $instance cell]]
             foreach {pin net} [dict get $instance pins] {
-                if {$net eq $port && [dict get $inner $pin] ne "analog"} {
-                    lappend supplies [dict get $inner $pin]
+                if {$net eq $port && [dict get $inner $name $pin] ne "analog"} {
+                    lappend supplies [dict get $inner $name $pin]
                 }
             }
         }

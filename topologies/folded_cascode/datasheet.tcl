@@ -966,7 +966,7 @@ proc ::ilot::datasheet::views_section {build block origin corners limits_file de
 
     # Number the processes as the model does, and give the card the design corner's process
     set processes [::ilot::limits::processes [::ilot::limits::corners $limits_file]]
-    set numbered [join [lmap process $processes {format "%d %s" [lsearch $processes $process] $process}] ", "]
+    set numbered [::ilot::limits::numbered $processes]
     set design_process [dict get [lindex [::ilot::limits::pick $limits_file [list $design]] 0] process]
     append text "The Verilog-A model holds, for each sign-off corner, the gain, two poles, the output current limits of\
         each edge, the swing limits, the input capacitances and the supply current. It takes its process from the\

@@ -423,7 +423,7 @@ proc ::ilot::model::verilog {block command source fitted} {
 
     # Number the processes, because a skewed corner can share its supply and temperature with another
     set processes [::ilot::limits::processes [dict values $fitted]]
-    set numbered [join [lmap process $processes {format "%d %s" [lsearch $processes $process] $process}] ", "]
+    set numbered [::ilot::limits::numbered $processes]
     append text "    // Process of the kit's models: $numbered\n"
     append text "    parameter integer process = 0 from \[0:[expr {[llength $processes] - 1}]\];\n"
     append text "    integer corner;\n"
